@@ -1,0 +1,42 @@
+* CML buffer amplifier with rail-to-rail outputs, for the latch resets
+.subckt cml_amp ip in op on vdd vss
+
+* Input stage, 4 fins and 2-fin loads: isolates the mux from the pre-amplifier
+Nsp cn1 ip stail vss nmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
+Nsn cp1 in stail vss nmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
+Nsla cp1 vss vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+Nslb cn1 vss vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+Rstail stail vss {2k*rscale}
+
+* Pre-amplifier with 1-fin loads: its low level sits near 0.13 V, under the inverter threshold
+Npp b cp1 tail vss nmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
+Npn a cn1 tail vss nmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
+Nla a vss vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Nlb b vss vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Rtail tail vss {2k*rscale}
+
+* Rail-to-rail outputs. The first inverter is 1 fin with a 40 nm NMOS, which sets the reset
+* pulse at the pump drivers near 48 ps at tt, within 36 ps (ff, -40 C) and 79 ps (ss, 125 C,
+* doubled wires).
+No1n a1 a vss vss nmos_lvt l=40n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+No1p a1 a vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Nq1n b1 b vss vss nmos_lvt l=40n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Nq1p b1 b vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+
+* 4 and 5 fins drive the reset gates of the four latches
+No2n op a1 vss vss nmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
+No2p op a1 vdd vdd pmos_lvt l=20n nfin=5 asej={5*ajunc} adej={5*ajunc} psej={5*pjunc} pdej={5*pjunc}
+Nq2n on b1 vss vss nmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
+Nq2p on b1 vdd vdd pmos_lvt l=20n nfin=5 asej={5*ajunc} adej={5*ajunc} psej={5*pjunc} pdej={5*pjunc}
+
+Cw_cp1 cp1 vss {cwire_dp}
+Cw_cn1 cn1 vss {cwire_dp}
+Cw_stail stail vss {cwire_dp}
+Cw_a a vss {cwire_dp}
+Cw_b b vss {cwire_dp}
+Cw_tail tail vss {cwire_dp}
+Cw_a1 a1 vss {cwire_dp}
+Cw_b1 b1 vss {cwire_dp}
+Cw_op op vss {cwire_dp}
+Cw_on on vss {cwire_dp}
+.ends cml_amp

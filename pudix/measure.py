@@ -1,0 +1,306 @@
+"""Edge, pulse, spur, band and power measurements on simulated waveforms."""
+
+import operator
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    """An input that can't be measured, or a waveform without what was to be measured."""
+
+
+# Input checks
+
+def _array(name, values):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} is not a list of numbers") from None
+    if array.ndim != 1:
+        raise MeasurementError(f"{name} is not a one-dimensional series")
+    if array.size == 0:
+        raise MeasurementError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{name} holds a value that is not finite")
+    return array
+
+
+def _times(name, values, strict=True):
+    array = _array(name, values)
+    steps = np.diff(array)
+    if strict and np.any(steps <= 0):
+        raise MeasurementError(f"{name} is not strictly increasing")
+    if not strict and np.any(steps < 0):
+        raise MeasurementError(f"{name} goes backwards")
+    return array
+
+
+def _number(name, value, positive=False):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{name} is not a number") from None
+    if not np.isfinite(number):
+        raise MeasurementError(f"{name} is not finite")
+    if positive and number <= 0:
+        raise MeasurementError(f"{name} must be positive")
+    return number
+
+
+def _count(name, value):
+    try:
+        count = operator.index(value)
+    except TypeError:
+        raise MeasurementError(f"{name} is not a whole number") from None
+    if count < 1:
+        raise MeasurementError(f"{name} must be at least 1")
+    return count
+
+
+def _waveform(t, v, name="v"):
+    time = _times("t", t, strict=False)
+    values = _array(name, v)
+    if values.size != time.size:
+        raise MeasurementError(f"t has {time.size} samples and {name} has {values.size}")
+    if time.size < 2:
+        raise MeasurementError("a waveform needs at least 2 samples")
+    return time, values
+
+
+def _pulse_pairs(rise, fall, name):
+    rise = _times(f"{name} rise", rise)
+    fall = _times(f"{name} fall", fall)
+    if rise.size != fall.size:
+        raise MeasurementError(f"{name} has {rise.size} rises and {fall.size} falls")
+    if np.any(fall <= rise) or np.any(rise[1:] <= fall[:-1]):
+        raise MeasurementError(f"{name} rises and falls do not alternate")
+    return rise, fall
+
+
+# Edges
+
+def _crossings(time, values, level, rising):
+    above = values >= level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    v0, v1 = values[index], values[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level in one direction, interpolated between samples."""
+    time, values = _waveform(t, v)
+    level = _number("level", level)
+    found = _crossings(time, values, level, rising)
+    if found.size == 0:
+        direction = "rising" if rising else "falling"
+        raise MeasurementError(f"no {direction} crossing of {level:g}")
+    return found
+
+
+def _frequency(name, edges):
+    edges = _times(name, edges)
+    if edges.size < 2:
+        raise MeasurementError(f"{name} needs at least 2 edges for a frequency")
+    return float((edges.size - 1) / (edges[-1] - edges[0]))
+
+
+def frequency(edges):
+    """Mean frequency of same-direction edges."""
+    return _frequency("edges", edges)
+
+
+def _pair(reference, feedback, period):
+    index = np.searchsorted(feedback, reference)
+    before = feedback[np.clip(index - 1, 0, feedback.size - 1)] - reference
+    after = feedback[np.clip(index, 0, feedback.size - 1)] - reference
+    errors = np.where(np.abs(before) <= np.abs(after), before, after)
+    far = np.flatnonzero(np.abs(errors) > period / 2)
+    if far.size:
+        raise MeasurementError(
+            f"no feedback edge within half a period of the reference edge at {reference[far[0]]:.6g} s")
+    return errors
+
+
+def pair_edges(reference, feedback):
+    """Feedback minus reference for every reference edge, against the nearest feedback edge."""
+    period = 1.0 / _frequency("reference", reference)
+    return _pair(_times("reference", reference), _times("feedback", feedback), period)
+
+
+def phase_errors(ref_edges, div_edges, cycles):
+    """Div minus ref time errors at the last cycles reference edges."""
+    cycles = _count("cycles", cycles)
+    period = 1.0 / _frequency("ref_edges", ref_edges)
+    reference = _times("ref_edges", ref_edges)
+    if reference.size < cycles:
+        raise MeasurementError(f"{reference.size} reference edges, fewer than the {cycles} asked for")
+    return _pair(reference[-cycles:], _times("div_edges", div_edges), period)
+
+
+def static_phase_error(errors):
+    return float(np.mean(_array("errors", errors)))
+
+
+def peak_phase_error(errors):
+    return float(np.max(np.abs(_array("errors", errors))))
+
+
+# Reference spur
+
+def spur_dbc(edges, fref):
+    """Reference spur in dBc of a clock, from the phase modulation of its rising edges at fref.
+
+    Only the first whole number of reference periods is used, so ripple at harmonics of
+    fref does not leak in. The line and the sinusoid are fitted together, because a sine
+    over a few periods is not orthogonal to a ramp.
+    """
+    edges = _times("edges", edges)
+    fref = _number("fref", fref, positive=True)
+    if edges.size < 8:
+        raise MeasurementError("a spur needs at least 8 edges")
+
+    period = (edges[-1] - edges[0]) / (edges.size - 1)
+    per_reference = 1.0 / (fref * period)
+    if per_reference < 2:
+        raise MeasurementError("fref is above half the clock frequency")
+    references = int(np.floor(edges.size / per_reference + 1e-3))
+    if references < 1:
+        raise MeasurementError("the edges span less than one reference period")
+    used = edges[:int(round(references * per_reference))]
+
+    # joint fit of line and sinusoid, in clock periods
+    index = np.arange(used.size, dtype=float)
+    angle = 2 * np.pi * fref * (used - used[0])
+    basis = np.column_stack([np.ones_like(index), index, np.cos(angle), np.sin(angle)])
+    solution, _, rank, _ = np.linalg.lstsq(basis, (used - used[0]) / period, rcond=None)
+    if rank < 4:
+        raise MeasurementError("the edges do not resolve a component at fref")
+    _, slope, cosine, sine = solution
+
+    beta = 2 * np.pi * np.hypot(cosine, sine) / slope
+    if not np.isfinite(beta) or beta <= 0:
+        raise MeasurementError("no phase component at fref")
+    return float(20 * np.log10(beta / 2))
+
+
+# Pump pulses
+
+def pulses(t, i, level):
+    """Rise and fall times of the whole positive pulses of a current at level."""
+    time, current = _waveform(t, i, "i")
+    level = _number("level", level, positive=True)
+    rise = _crossings(time, current, level, True)
+    fall = _crossings(time, current, level, False)
+    if fall.size and rise.size and fall[0] < rise[0]:
+        fall = fall[1:]
+    if rise.size and fall.size and rise[-1] > fall[-1]:
+        rise = rise[:-1]
+    if rise.size == 0 or fall.size == 0:
+        raise MeasurementError(f"no complete pulse above {level:g} A")
+    return _pulse_pairs(rise, fall, "pulse")
+
+
+def pulse_widths(rise, fall):
+    rise, fall = _pulse_pairs(rise, fall, "pulse")
+    return fall - rise
+
+
+def _nearest(times, others):
+    index = np.searchsorted(others, times)
+    before = np.abs(others[np.clip(index - 1, 0, others.size - 1)] - times)
+    after = np.abs(others[np.clip(index, 0, others.size - 1)] - times)
+    return np.minimum(before, after)
+
+
+def pulse_skew(up_rise, up_fall, dn_rise, dn_fall):
+    """Worst difference between each UP edge and the nearest DN edge of the same direction."""
+    up_rise, up_fall = _pulse_pairs(up_rise, up_fall, "UP")
+    dn_rise, dn_fall = _pulse_pairs(dn_rise, dn_fall, "DN")
+    return float(max(np.max(_nearest(up_rise, dn_rise)), np.max(_nearest(up_fall, dn_fall))))
+
+
+# Divider
+
+def divider_slips(ck_edges, div_edges, ratio=16):
+    """Divider periods that do not hold exactly ratio clock edges."""
+    ck = _times("ck_edges", ck_edges)
+    div = _times("div_edges", div_edges)
+    ratio = _count("ratio", ratio)
+    if div.size < 2:
+        raise MeasurementError("slips need at least 2 divider edges")
+    if ck.size < 2:
+        raise MeasurementError("slips need at least 2 clock edges")
+
+    # A divider period outside the clock record would count as a slip.
+    # Refuse a record that misses either end.
+    clock_period = np.median(np.diff(ck))
+    if div[0] < ck[0] - clock_period or div[-1] > ck[-1] + clock_period:
+        raise MeasurementError("the clock edges do not cover the divider periods")
+
+    counts = np.diff(np.searchsorted(ck, div))
+    return int(np.count_nonzero(counts != ratio))
+
+
+# Band coverage
+
+def band_coverage(f_low, f_high, low=4.0e9, high=4.4e9):
+    """Lowest band bottom, highest band top, and the least band overlap in percent inside low to high."""
+    f_low = _array("f_low", f_low)
+    f_high = _array("f_high", f_high)
+    low = _number("low", low, positive=True)
+    high = _number("high", high, positive=True)
+    if f_low.size != f_high.size:
+        raise MeasurementError(f"{f_low.size} band bottoms and {f_high.size} band tops")
+    if np.any(f_low <= 0):
+        raise MeasurementError("a band frequency is not positive")
+    if np.any(f_high <= f_low):
+        raise MeasurementError("a band top is not above its bottom")
+    if high <= low:
+        raise MeasurementError("the range top is not above its bottom")
+
+    # fastest band first
+    order = np.argsort(-(f_low + f_high), kind="stable")
+    bottoms, tops = f_low[order], f_high[order]
+
+    overlaps = []
+    for faster in range(bottoms.size - 1):
+        slower = faster + 1
+        edge_low = min(bottoms[faster], tops[slower])
+        edge_high = max(bottoms[faster], tops[slower])
+        if edge_low <= high and edge_high >= low:
+            overlaps.append((tops[slower] - bottoms[faster]) / bottoms[faster] * 100)
+
+    if overlaps:
+        overlap = min(overlaps)
+    else:
+        covering = (f_low <= low) & (f_high >= high)
+        if not np.any(covering):
+            raise MeasurementError(f"no band reaches the range {low:g} to {high:g} Hz")
+        margins = np.minimum((f_high - high) / high, (low - f_low) / low) * 100
+        overlap = np.max(margins[covering])
+    return float(np.min(f_low)), float(np.max(f_high)), float(overlap)
+
+
+# Power
+
+def average_power(t, i_supply, vdd, start, stop):
+    """Average of vdd times the magnitude of the supply current from start to stop, in watts."""
+    time, current = _waveform(t, i_supply, "i_supply")
+    vdd = _number("vdd", vdd, positive=True)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if stop <= start:
+        raise MeasurementError("the window stops before it starts")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError("the window reaches outside the data")
+
+    inside = (time > start) & (time < stop)
+    window = np.concatenate([[start], time[inside], [stop]])
+    ends = np.interp([start, stop], time, current)
+    magnitude = np.abs(np.concatenate([[ends[0]], current[inside], [ends[1]]]))
+    energy = np.sum((magnitude[1:] + magnitude[:-1]) * np.diff(window)) / 2
+    return float(vdd * energy / (stop - start))

@@ -1,0 +1,151 @@
+"""Decks and ngspice runs for the command benches that signoff starts."""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Lines of an ngspice log that void its results. ngspice can abort a transient and still exit 0.
+FATAL = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|doanalyses|"
+    r"no such command|unable to open|undefined parameter|too (few|many) parameters|singular matrix|"
+    r"could not find a valid modelname|is not a valid .* line",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+DONE = "pudix bench deck done"
+
+
+class SimulationError(RuntimeError):
+    """A deck that did not run to its end, or whose output can't be read."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    rscale: float
+    cscale: float
+    folder: Path
+    header: Path
+    netlist: Path
+
+
+def corner_from_environment(environ=None):
+    """The corner and folders that signoff hands a command bench."""
+    environ = os.environ if environ is None else environ
+    names = ["CORNER", "PROCESS", "VDD", "TEMP", "RSCALE", "CSCALE", "DIR", "HEADER", "NETLIST"]
+    missing = [f"SIGNOFF_{name}" for name in names if not environ.get(f"SIGNOFF_{name}")]
+    if missing:
+        raise SimulationError(f"not started by signoff: {', '.join(missing)} unset")
+    get = lambda name: environ[f"SIGNOFF_{name}"]
+    return Corner(get("CORNER"), get("PROCESS"), float(get("VDD")), float(get("TEMP")),
+                  float(get("RSCALE")), float(get("CSCALE")), Path(get("DIR")),
+                  Path(get("HEADER")), Path(get("NETLIST")))
+
+
+def deck(corner, title, body, parents=()):
+    """A whole deck: the corner's models and leaf cells, the parents named, then the bench's own lines."""
+    lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {ROOT / 'ip' / (parent + '.sp')}" for parent in parents]
+    lines += [body.rstrip(), ".end", ""]
+    return "\n".join(lines)
+
+
+def control(analysis, *commands):
+    """A .control block that runs one analysis, the commands after it, and marks its own end."""
+    lines = [".control", "set num_threads=1", analysis, *commands, f"echo {DONE}", ".endc"]
+    return "\n".join(lines)
+
+
+def run(corner, name, text, minutes=30):
+    """Write and run one deck in the corner's folder. Returns the log; any failure raises SimulationError."""
+    folder = corner.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                              text=True, timeout=60 * minutes)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name} ran over {minutes} minutes") from None
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    check(output, name, done.returncode)
+    return output
+
+
+def check(output, name="deck", returncode=0):
+    """Raise SimulationError unless the log shows a whole, clean run."""
+    fatal = FATAL.search(output)
+    if fatal:
+        raise SimulationError(f"{name}: {fatal.group(0).strip()}")
+    if returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit code {returncode}")
+    if DONE not in output:
+        raise SimulationError(f"{name}: the deck stopped before its end")
+
+
+def measures(output, names):
+    """Values of .meas or print lines 'name = number'. A missing or failed one raises SimulationError."""
+    found = {}
+    for name in names:
+        match = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", output, re.IGNORECASE | re.MULTILINE)
+        if not match:
+            raise SimulationError(f"measure {name} is missing or failed")
+        found[name] = float(match[-1])
+    return found
+
+
+def read_table(path, columns):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path.name} was not written")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    wanted = [name.lower() for name in columns]
+    lower = [name.lower() for name in header]
+    absent = [name for name in wanted if name not in lower]
+    if absent:
+        raise SimulationError(f"{path.name} has no column {', '.join(absent)}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError:
+        raise SimulationError(f"{path.name} has a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise SimulationError(f"{path.name} holds no usable table")
+    return {name: data[:, lower.index(name.lower())] for name in columns}
+
+
+def pwl(points):
+    """The points of a PWL source, as (time, value) pairs."""
+    return " ".join(f"{time:.6e} {value:.4g}" for time, value in points)
+
+
+def bench(main, name):
+    """Run a bench's main and turn a failed simulation or measurement into a non-zero exit."""
+    from pudix.measure import MeasurementError
+
+    try:
+        main()
+    except (SimulationError, MeasurementError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def figures(values):
+    """Print figures as signoff reads them, one 'name = number' a line."""
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")

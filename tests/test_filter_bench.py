@@ -1,0 +1,54 @@
+import math
+
+import numpy as np
+import pytest
+
+from pudix import spice
+from pudix.bench import filter as bench
+
+CORNER = spice.Corner("tt", "tt", 0.7, 25, 1.0, 1.0, None, None, None)
+TAU = 3e-9
+
+
+def table(vc1_offset=0.0, vctrl_offset=0.0, on_step=1):
+    """Waveforms that sit exactly on each force level, with an offset on one node at one step."""
+    time = np.arange(0, bench.FIRST_STEP + len(bench.STEPS) * bench.STEP, 50e-12)
+    level = np.full_like(time, 0.5 * CORNER.vdd)
+    vc1 = level.copy()
+    vctrl = level.copy()
+    for index, (_, _, _, fraction) in enumerate(bench.STEPS):
+        inside = time >= bench.FIRST_STEP + index * bench.STEP
+        vc1[inside] = fraction * CORNER.vdd + (vc1_offset if index == on_step else 0.0)
+        vctrl[inside] = fraction * CORNER.vdd + (vctrl_offset if index == on_step else 0.0)
+    iref = np.where(time < bench.PON_RISE, 0.0, 10e-6 * (1 - np.exp(-(time - bench.PON_RISE) / TAU)))
+    return {"time": time, "v(vc1)": vc1, "v(vctrl)": vctrl, "v(vref)": level, "i(vm_iref)": iref,
+            "i(vm_iamp)": 1.01 * iref, "i(vm_ioff)": -2 * iref, "i(vbias)": -20 * iref}
+
+
+def test_settling_of_an_exponential():
+    figures = bench.evaluate(CORNER, table())
+    assert figures["settle_ns"] == pytest.approx(TAU * math.log(100) * 1e9, abs=0.1)
+    assert figures["iref_ua"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["ioff_ua"] == pytest.approx(-20.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("vc1, vctrl", [(1.5e-3, 0.4e-3), (0.4e-3, 1.5e-3), (-1.5e-3, 0.4e-3)])
+def test_force_error_is_the_worse_node(vc1, vctrl):
+    figures = bench.evaluate(CORNER, table(vc1, vctrl))
+    assert figures["force_error_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["vc1_error_mv"] == pytest.approx(abs(vc1) * 1e3, abs=1e-6)
+    assert figures["vctrl_error_mv"] == pytest.approx(abs(vctrl) * 1e3, abs=1e-6)
+
+
+def test_current_that_never_settles_fails():
+    waves = table()
+    waves["i(vm_iref)"] = waves["i(vm_iref)"] * (1 + 0.05 * np.sin(waves["time"] * 2e9))
+    with pytest.raises(spice.SimulationError):
+        bench.evaluate(CORNER, waves)
+
+
+def test_missing_waveform_fails():
+    waves = table()
+    del waves["v(vctrl)"]
+    with pytest.raises(KeyError):
+        bench.evaluate(CORNER, waves)

@@ -1,0 +1,393 @@
+"""Tests of the waveform measurements."""
+
+import numpy as np
+import pytest
+
+from pudix.measure import (MeasurementError, average_power, band_coverage, crossings, divider_slips,
+                           frequency, pair_edges, peak_phase_error, phase_errors, pulse_skew,
+                           pulse_widths, pulses, spur_dbc, static_phase_error)
+
+PS = 1e-12
+NS = 1e-9
+
+
+def clock(period, stop, step, delay=0.0, rise=20 * PS, swing=0.7):
+    """Trapezoid clock whose rising mid-swing crossings fall at delay + rise/2 + k * period."""
+    starts = np.arange(delay, stop, period)
+    corners = np.concatenate([starts, starts + rise, starts + period / 2, starts + period / 2 + rise])
+    levels = np.concatenate([np.zeros_like(starts), np.full_like(starts, swing),
+                             np.full_like(starts, swing), np.zeros_like(starts)])
+    order = np.argsort(corners)
+    t = np.arange(0.0, stop, step)
+    return t, np.interp(t, corners[order], levels[order], left=0.0)
+
+
+def pulse_train(period, width, count, delay=0.0, edge=5 * PS, height=50e-6, step=0.5 * PS):
+    """Current pulses whose half-height crossings fall at delay + k * period and width later."""
+    starts = delay + period * np.arange(count) - edge / 2
+    corners = np.sort(np.concatenate([starts, starts + edge, starts + width, starts + width + edge]))
+    levels = np.tile([0.0, height, height, 0.0], count)
+    t = np.arange(0.0, period * (count + 1), step)
+    return t, np.interp(t, corners, levels)
+
+
+def modulated_edges(beta, fm=250e6, f0=4.0e9, step=1.1 * PS, periods=20):
+    """Rising edges of a phase-modulated clock, found with crossings() on its sampled waveform."""
+    t = np.arange(0.0, (periods + 1) / fm, step) + 0.37 * PS
+    v = 0.35 + 0.35 * np.tanh(3 * np.sin(2 * np.pi * f0 * t + beta * np.sin(2 * np.pi * fm * t + 0.4)))
+    edges = crossings(t, v, 0.35)
+    return edges[edges > 0.5 / fm][:int(periods * f0 / fm) + 1]
+
+
+# Crossings and frequency
+
+def test_crossings_of_square_wave():
+    t, v = clock(250 * PS, 10 * NS, 1 * PS, delay=3.3 * PS)
+    rising = crossings(t, v, 0.35)
+    falling = crossings(t, v, 0.35, rising=False)
+    expected = 13.3 * PS + 250 * PS * np.arange(40)
+    assert rising.size == 40 and falling.size == 40
+    np.testing.assert_allclose(rising, expected, rtol=0, atol=1e-16)
+    np.testing.assert_allclose(falling, expected + 125 * PS, rtol=0, atol=1e-16)
+
+
+def test_crossing_interpolates_between_samples():
+    assert crossings([0.0, 4 * PS], [0.0, 1.0], 0.25)[0] == pytest.approx(1 * PS, abs=1e-18)
+    assert crossings([0.0, 4 * PS], [1.0, 0.0], 0.25, rising=False)[0] == pytest.approx(3 * PS, abs=1e-18)
+
+
+def test_touching_the_level_is_no_crossing():
+    with pytest.raises(MeasurementError):
+        crossings([0.0, 1.0, 2.0], [1.0, 0.5, 1.0], 0.5, rising=False)
+
+
+def test_frequency_of_square_wave():
+    t, v = clock(250 * PS, 10 * NS, 1 * PS, delay=3.3 * PS)
+    assert frequency(crossings(t, v, 0.35)) == pytest.approx(4.0e9, rel=1e-9)
+    assert frequency(crossings(t, v, 0.35, rising=False)) == pytest.approx(4.0e9, rel=1e-9)
+
+
+# Phase error
+
+def test_lagging_divider_reads_positive():
+    reference = 4 * NS * np.arange(30)
+    errors = pair_edges(reference, reference + 12 * PS)
+    np.testing.assert_allclose(errors, 12 * PS, rtol=0, atol=1e-18)
+
+
+def test_leading_divider_reads_negative():
+    reference = 4 * NS * np.arange(30) + 1 * NS
+    feedback = np.concatenate([[0.2 * NS], reference - 7 * PS, [reference[-1] + 3 * NS]])
+    np.testing.assert_allclose(pair_edges(reference, feedback), -7 * PS, rtol=0, atol=1e-18)
+
+
+def test_missing_feedback_edge_fails():
+    reference = 4 * NS * np.arange(30)
+    feedback = np.delete(reference + 12 * PS, 17)
+    with pytest.raises(MeasurementError):
+        pair_edges(reference, feedback)
+
+
+def test_phase_errors_take_the_last_cycles():
+    reference = 4 * NS * np.arange(40)
+    settling = np.where(np.arange(40) < 20, 300 * PS, 12 * PS)
+    errors = phase_errors(reference, reference + settling, 20)
+    assert errors.size == 20
+    np.testing.assert_allclose(errors, 12 * PS, rtol=0, atol=1e-18)
+    assert static_phase_error(errors) == pytest.approx(12 * PS, abs=1e-18)
+
+
+def test_phase_errors_need_enough_cycles():
+    reference = 4 * NS * np.arange(10)
+    with pytest.raises(MeasurementError):
+        phase_errors(reference, reference, 20)
+    with pytest.raises(MeasurementError):
+        phase_errors(reference, reference, 0)
+
+
+@pytest.mark.parametrize("errors, peak", [([3 * PS, -5 * PS, 1 * PS], 5 * PS),
+                                          ([-3 * PS, 5 * PS, 1 * PS], 5 * PS),
+                                          ([1 * PS, 3 * PS, -2 * PS], 3 * PS)])
+def test_peak_phase_error_is_largest_magnitude(errors, peak):
+    assert peak_phase_error(errors) == pytest.approx(peak, abs=1e-18)
+
+
+def test_static_phase_error_is_signed_mean():
+    assert static_phase_error([3 * PS, -5 * PS, 1 * PS]) == pytest.approx(-1 * PS / 3, abs=1e-18)
+
+
+# Reference spur
+
+def test_spur_known_answer():
+    assert spur_dbc(modulated_edges(35.6e-3), 250e6) == pytest.approx(-35.0, abs=0.5)
+
+
+def test_spur_doubles_with_beta():
+    single = spur_dbc(modulated_edges(35.6e-3), 250e6)
+    double = spur_dbc(modulated_edges(71.2e-3), 250e6)
+    assert double - single == pytest.approx(6.02, abs=0.1)
+
+
+def test_clean_clock_has_no_spur():
+    assert spur_dbc(modulated_edges(0.0), 250e6) < -100
+
+
+def test_spur_ignores_second_harmonic():
+    edges = modulated_edges(35.6e-3, fm=500e6, periods=40)
+    assert spur_dbc(edges[:328], 250e6) < -90
+    assert spur_dbc(edges, 500e6) == pytest.approx(-35.0, abs=0.5)
+
+
+def test_spur_over_two_reference_periods():
+    assert spur_dbc(modulated_edges(35.6e-3, periods=2), 250e6) == pytest.approx(-35.0, abs=0.05)
+
+
+def test_spur_from_known_edge_times():
+    period = 250 * PS
+    index = np.arange(321)
+    ideal = index * period
+    edges = ideal - 35.6e-3 / (2 * np.pi) * period * np.cos(2 * np.pi * 250e6 * ideal)
+    assert spur_dbc(edges + 2 * NS, 250e6) == pytest.approx(20 * np.log10(17.8e-3), abs=0.01)
+
+
+@pytest.mark.parametrize("fref", [0.0, -250e6, np.nan, 3.0e9])
+def test_spur_rejects_bad_reference(fref):
+    with pytest.raises(MeasurementError):
+        spur_dbc(250 * PS * np.arange(321), fref)
+
+
+# Pump pulses
+
+def test_pulses_drop_unfinished_ends():
+    t, i = pulse_train(4 * NS, 40 * PS, 6, delay=1 * NS)
+    inside = (t > 1.02 * NS) & (t < 21.02 * NS)
+    rise, fall = pulses(t[inside], i[inside], 25e-6)
+    assert rise.size == 4
+    np.testing.assert_allclose(rise, 5 * NS + 4 * NS * np.arange(4), rtol=0, atol=1e-16)
+    np.testing.assert_allclose(pulse_widths(rise, fall), 40 * PS, rtol=0, atol=1e-16)
+
+
+def test_pulses_need_a_whole_pulse():
+    t = np.linspace(0.0, 1 * NS, 101)
+    with pytest.raises(MeasurementError):
+        pulses(t, np.where(t > 0.5 * NS, 50e-6, 0.0), 25e-6)
+    with pytest.raises(MeasurementError):
+        pulses(t, np.full_like(t, 10e-6), 25e-6)
+
+
+def test_pulses_reject_negative_level():
+    t, i = pulse_train(4 * NS, 40 * PS, 3, delay=1 * NS)
+    with pytest.raises(MeasurementError):
+        pulses(t, -i, -25e-6)
+
+
+def test_pulse_widths():
+    np.testing.assert_allclose(pulse_widths([1 * NS, 5 * NS], [1.04 * NS, 5.05 * NS]), [40 * PS, 50 * PS])
+
+
+@pytest.mark.parametrize("rise, fall", [([1.0, 5.0], [2.0]), ([2.0, 6.0], [1.0, 5.0]),
+                                        ([1.0, 2.0], [3.0, 4.0])])
+def test_pulse_widths_reject_unpaired_edges(rise, fall):
+    with pytest.raises(MeasurementError):
+        pulse_widths(rise, fall)
+
+
+def test_skew_of_offset_pulse_trains():
+    t, up = pulse_train(4 * NS, 40 * PS, 5, delay=1 * NS)
+    _, dn = pulse_train(4 * NS, 40 * PS, 5, delay=1 * NS + 3 * PS)
+    skew = pulse_skew(*pulses(t, up, 25e-6), *pulses(t, dn, 25e-6))
+    assert skew == pytest.approx(3 * PS, abs=1e-16)
+
+
+@pytest.mark.parametrize("rising, falling", [(3 * PS, 1 * PS), (1 * PS, 3 * PS),
+                                             (-3 * PS, 1 * PS), (1 * PS, -3 * PS)])
+def test_skew_takes_the_worse_edge(rising, falling):
+    up_rise = 4 * NS * np.arange(5)
+    up_fall = up_rise + 40 * PS
+    skew = pulse_skew(up_rise, up_fall, up_rise + rising, up_fall + falling)
+    assert skew == pytest.approx(3 * PS, abs=1e-18)
+
+
+def test_skew_takes_the_worst_pulse():
+    up_rise = 4 * NS * np.arange(5)
+    dn_rise = up_rise + np.array([0.5, 1.0, -2.5, 0.0, 0.2]) * PS
+    skew = pulse_skew(up_rise, up_rise + 40 * PS, dn_rise, dn_rise + 40 * PS)
+    assert skew == pytest.approx(2.5 * PS, abs=1e-18)
+
+
+# Divider
+
+def divider_stream(counts, ratio_period=250 * PS, delay=30 * PS):
+    ck = ratio_period * np.arange(sum(counts) + 4)
+    div = ck[np.concatenate([[0], np.cumsum(counts)])] + delay
+    return ck, div
+
+
+def test_divider_without_slips():
+    ck, div = divider_stream([16] * 10)
+    assert divider_slips(ck, div) == 0
+
+
+def test_divider_with_one_short_period():
+    ck, div = divider_stream([16] * 4 + [15] + [16] * 5)
+    assert divider_slips(ck, div) == 1
+
+
+def test_divider_counts_long_and_short_periods():
+    ck, div = divider_stream([16, 17, 16, 16, 14, 16])
+    assert divider_slips(ck, div) == 2
+    assert divider_slips(*divider_stream([4, 4, 4]), ratio=4) == 0
+
+
+def test_divider_from_waveforms():
+    t, v = clock(250 * PS, 45 * NS, 1 * PS)
+    _, divided = clock(16 * 250 * PS, 45 * NS, 1 * PS, delay=35 * PS)
+    assert divider_slips(crossings(t, v, 0.35), crossings(t, divided, 0.35)) == 0
+
+
+def test_divider_needs_clock_over_its_periods():
+    ck, div = divider_stream([16] * 10)
+    with pytest.raises(MeasurementError):
+        divider_slips(ck[40:], div)
+    with pytest.raises(MeasurementError):
+        divider_slips(ck, div[:1])
+    with pytest.raises(MeasurementError):
+        divider_slips(ck, div, ratio=0)
+
+
+# Band coverage
+
+GHZ = 1e9
+BANDS = [(4.78, 5.20), (4.30, 4.80), (4.05, 4.50), (3.80, 4.25), (3.55, 4.00), (3.40, 3.60)]
+
+
+def table(bands):
+    return [low * GHZ for low, _ in bands], [high * GHZ for _, high in bands]
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1), [3, 0, 5, 1, 4, 2]])
+def test_band_coverage_in_any_order(order):
+    bands = [BANDS[index] for index in np.arange(len(BANDS))[order]]
+    f_low_min, f_high_max, overlap = band_coverage(*table(bands))
+    assert f_low_min == pytest.approx(3.40 * GHZ)
+    assert f_high_max == pytest.approx(5.20 * GHZ)
+    assert overlap == pytest.approx((4.50 - 4.30) / 4.30 * 100, abs=1e-9)
+
+
+@pytest.mark.parametrize("bands", [[(4.30, 4.80), (4.10, 4.34), (3.80, 4.22)],
+                                   [(4.30, 4.80), (3.98, 4.40), (3.70, 4.02)]])
+def test_band_coverage_takes_the_least_overlap(bands):
+    *_, overlap = band_coverage(*table(bands))
+    least = min((bands[1][1] - bands[0][0]) / bands[0][0], (bands[2][1] - bands[1][0]) / bands[1][0])
+    assert overlap == pytest.approx(least * 100, abs=1e-9)
+
+
+def test_band_gap_is_negative():
+    *_, overlap = band_coverage(*table([(4.25, 4.60), (3.90, 4.20)]))
+    assert overlap == pytest.approx((4.20 - 4.25) / 4.25 * 100, abs=1e-9)
+
+
+@pytest.mark.parametrize("band, margin", [((3.90, 4.60), 2.5), ((3.80, 4.50), 0.1 / 4.4 * 100)])
+def test_one_band_over_the_range_gives_its_margin(band, margin):
+    *_, overlap = band_coverage(*table([(4.70, 5.20), band]))
+    assert overlap == pytest.approx(margin, abs=1e-9)
+
+
+def test_band_coverage_fails_outside_the_range():
+    with pytest.raises(MeasurementError):
+        band_coverage(*table([(4.50, 5.00)]))
+
+
+def test_band_coverage_rejects_swapped_columns():
+    low, high = table(BANDS)
+    with pytest.raises(MeasurementError):
+        band_coverage(high, low)
+
+
+# Power
+
+def test_power_of_constant_supply_current():
+    t = np.linspace(0.0, 10 * NS, 11)
+    assert average_power(t, np.full_like(t, -2e-3), 0.7, 1 * NS, 9 * NS) == pytest.approx(1.4e-3, rel=1e-12)
+
+
+def test_power_interpolates_window_ends():
+    t = np.linspace(0.0, 10 * NS, 11)
+    assert average_power(t, 1e-3 * np.arange(11), 0.7, 2.5 * NS, 7.5 * NS) == pytest.approx(3.5e-3, rel=1e-12)
+
+
+def test_power_is_time_weighted():
+    t = np.array([0.0, 8.999, 9.0, 9.25, 9.5, 9.75, 10.0]) * NS
+    current = np.array([1, 1, 10, 10, 10, 10, 10]) * 1e-3
+    average = (8.999 * 1 + 0.001 * 5.5 + 1.0 * 10) / 10 * 1e-3
+    assert average_power(t, current, 1.0, 0.0, 10 * NS) == pytest.approx(average, rel=1e-12)
+
+
+@pytest.mark.parametrize("start, stop, vdd", [(-1 * NS, 5 * NS, 0.7), (1 * NS, 11 * NS, 0.7),
+                                              (5 * NS, 5 * NS, 0.7), (1 * NS, 5 * NS, 0.0)])
+def test_power_rejects_bad_window(start, stop, vdd):
+    t = np.linspace(0.0, 10 * NS, 11)
+    with pytest.raises(MeasurementError):
+        average_power(t, np.full_like(t, 1e-3), vdd, start, stop)
+
+
+# Garbled input
+
+T = np.linspace(0.0, 1 * NS, 5)
+V = np.array([0.0, 0.7, 0.0, 0.7, 0.0])
+EDGES = 250 * PS * np.arange(6)
+BACKWARDS = np.array([0.0, 250, 500, 400, 1000]) * PS
+GARBLED = {
+    "crossings empty": lambda: crossings([], [], 0.35),
+    "crossings nan": lambda: crossings(T, np.where(np.arange(5) == 2, np.nan, V), 0.35),
+    "crossings unequal": lambda: crossings(T, V[:4], 0.35),
+    "crossings backwards": lambda: crossings(BACKWARDS, V, 0.35),
+    "crossings never": lambda: crossings(T, V, 0.9),
+    "crossings nan level": lambda: crossings(T, V, np.nan),
+    "crossings none": lambda: crossings(None, V, 0.35),
+    "crossings table": lambda: crossings(np.tile(T, (2, 1)), np.tile(V, (2, 1)), 0.35),
+    "frequency empty": lambda: frequency([]),
+    "frequency single": lambda: frequency([1 * NS]),
+    "frequency nan": lambda: frequency([0.0, np.nan, 2 * NS]),
+    "frequency backwards": lambda: frequency(BACKWARDS),
+    "frequency repeated": lambda: frequency([0.0, 1 * NS, 1 * NS]),
+    "frequency text": lambda: frequency(["edge", "edge"]),
+    "pair empty": lambda: pair_edges(EDGES, []),
+    "pair backwards": lambda: pair_edges(BACKWARDS, EDGES),
+    "pair infinite": lambda: pair_edges(EDGES, np.append(EDGES[:-1], np.inf)),
+    "phase backwards": lambda: phase_errors(EDGES, BACKWARDS, 3),
+    "phase fraction": lambda: phase_errors(EDGES, EDGES, 2.5),
+    "static empty": lambda: static_phase_error([]),
+    "static nan": lambda: static_phase_error([1 * PS, np.nan]),
+    "peak empty": lambda: peak_phase_error([]),
+    "peak infinite": lambda: peak_phase_error([1 * PS, -np.inf]),
+    "spur empty": lambda: spur_dbc([], 250e6),
+    "spur few": lambda: spur_dbc(EDGES, 250e6),
+    "spur backwards": lambda: spur_dbc(np.concatenate([EDGES, BACKWARDS + 2 * NS]), 250e6),
+    "spur short": lambda: spur_dbc(250 * PS * np.arange(12), 250e6),
+    "pulses unequal": lambda: pulses(T, V[1:] * 1e-4, 25e-6),
+    "pulses nan": lambda: pulses(T, np.append(V[:-1], np.nan) * 1e-4, 25e-6),
+    "pulses backwards": lambda: pulses(BACKWARDS, V * 1e-4, 25e-6),
+    "widths empty": lambda: pulse_widths([], []),
+    "skew empty": lambda: pulse_skew([], [], EDGES, EDGES + 40 * PS),
+    "skew unequal": lambda: pulse_skew(EDGES, EDGES[:-1] + 40 * PS, EDGES, EDGES + 40 * PS),
+    "skew swapped": lambda: pulse_skew(EDGES + 40 * PS, EDGES, EDGES, EDGES + 40 * PS),
+    "slips empty": lambda: divider_slips([], EDGES),
+    "slips nan": lambda: divider_slips(EDGES, [0.0, np.nan]),
+    "slips backwards": lambda: divider_slips(EDGES, BACKWARDS),
+    "bands empty": lambda: band_coverage([], []),
+    "bands unequal": lambda: band_coverage([4.0 * GHZ, 4.2 * GHZ], [4.5 * GHZ]),
+    "bands nan": lambda: band_coverage([3.9 * GHZ, np.nan], [4.5 * GHZ, 4.6 * GHZ]),
+    "bands negative": lambda: band_coverage([-3.9 * GHZ], [4.5 * GHZ]),
+    "bands inverted range": lambda: band_coverage([3.9 * GHZ], [4.5 * GHZ], 4.4 * GHZ, 4.0 * GHZ),
+    "power empty": lambda: average_power([], [], 0.7, 0.0, 1 * NS),
+    "power unequal": lambda: average_power(T, V[:3], 0.7, 0.0, 1 * NS),
+    "power nan": lambda: average_power(T, np.append(V[:-1], np.nan), 0.7, 0.0, 1 * NS),
+    "power backwards": lambda: average_power(BACKWARDS, V, 0.7, 0.0, 1 * NS),
+}
+
+
+@pytest.mark.parametrize("call", GARBLED.values(), ids=GARBLED.keys())
+def test_garbled_input_fails(call):
+    with pytest.raises(MeasurementError):
+        call()

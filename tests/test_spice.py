@@ -1,0 +1,98 @@
+import pytest
+
+from pudix import spice
+from pudix.bench import loop
+
+CLEAN = "No. of Data Rows : 10\n" + spice.DONE + "\n"
+
+
+# Log checks
+
+def test_clean_log_passes():
+    spice.check(CLEAN)
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 6.2e-08",
+    "Error: no such vector v(div)",
+    "tran simulation(s) aborted",
+    "Undefined parameter [cwire_dp]",
+])
+def test_fatal_lines_fail(line):
+    with pytest.raises(spice.SimulationError):
+        spice.check(line + "\n" + CLEAN)
+
+
+def test_log_without_end_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.check("No. of Data Rows : 10\n")
+
+
+def test_exit_code_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.check(CLEAN, returncode=1)
+
+
+# Measures
+
+def test_measures_take_the_last_value():
+    found = spice.measures("tdelay = 1.5e-11\nother = 2\ntdelay               =  2.5e-11 targ= 1e-9\n", ["tdelay"])
+    assert found == {"tdelay": 2.5e-11}
+
+
+def test_failed_measure_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.measures("tdelay = failed\n", ["tdelay"])
+
+
+# Tables
+
+def test_table_by_name(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(a) v(b)\n 0 0.1 0.7\n 1e-12 0.2 0.6\n 2e-12 0.3 0.5\n")
+    table = spice.read_table(path, ["time", "v(b)"])
+    assert list(table["v(b)"]) == [0.7, 0.6, 0.5]
+    assert table["time"][-1] == 2e-12
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(a)\n",
+    " time v(a)\n 0 0.1\n 1e-12 nonsense\n",
+    " time v(a)\n 0 0.1 0.2\n 1e-12 0.2 0.3\n",
+])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "run.txt"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(path, ["time", "v(a)"])
+
+
+def test_missing_column_or_file_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(a)\n 0 0.1\n 1e-12 0.2\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(path, ["time", "v(b)"])
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(tmp_path / "absent.txt", ["time"])
+
+
+# Corner
+
+def test_corner_needs_signoff():
+    with pytest.raises(spice.SimulationError):
+        spice.corner_from_environment({"SIGNOFF_CORNER": "tt"})
+
+
+# Loop bench stimulus
+
+def test_codes_are_least_significant_first():
+    assert loop.bits(6, 4) == [0, 1, 1, 0]
+    assert loop.bits(1, 3) == [1, 0, 0]
+
+
+def test_reference_clock_rises_at_the_given_times():
+    points = loop.clock_points([1e-9, 5e-9], 0.7, 4e-9)
+    rises = [time for (time, value), (_, before) in zip(points[1:], points) if value == 0.7 and before == 0.0]
+    assert rises == pytest.approx([1e-9 + 20e-12, 5e-9 + 20e-12])
+    assert points[-1] == (5e-9 + 2e-9 + 20e-12, 0.0)
