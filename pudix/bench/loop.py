@@ -10,7 +10,9 @@ from pudix import measure, spice
 REFERENCE_HZ = 250e6
 RATIO = 16
 PHASE_ERROR = 100e-12
-SETTLE_CYCLES = 20
+# A 100 ps step leaves an undershoot of about 23 ps that decays with the filter zero (R1 C1 = 108 ns at tt),
+# so the last 20 cycles start 40 cycles after the step.
+SETTLE_CYCLES = 40
 FINAL_CYCLES = 20
 START = 10e-9
 HOLD = START + 2.5 / REFERENCE_HZ
@@ -126,7 +128,7 @@ def main():
     # Closed loop
     text = spice.deck(corner, "PUDIX loop on transistors", body(corner, preset, ref_edges, release, stop),
                       parents=["pfd", "div16", "pudix"])
-    spice.run(corner, "loop", text, minutes=80)
+    spice.run(corner, "loop", text, minutes=100)
     table = spice.read_table(corner.folder / "loop.txt", ["time", "v(ref)", "v(div)", "v(out)", "i(vdd)"])
     t = table["time"]
     level = corner.vdd / 2

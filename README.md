@@ -26,7 +26,24 @@ of clock and data pairs under PMOS loads.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn on ASAP7), with nominal wire loads, from the
+`signoff sim` runs named in the last column. Rows not listed are open: `signoff/pending` says why.
+
+| Row | Limit | Worst figure | Where | Run |
+|---|---|---|---|---|
+| lowest reachable output | at most 4.0 GHz | 3.78 GHz | ff, 125 °C | ring bench, nine points |
+| highest reachable output | at least 4.4 GHz | 4.65 GHz | ss, -40 °C | ring bench, nine points |
+| band overlap across 4.0 to 4.4 GHz | at least 3% | 4.9% | ss, 125 °C | ring bench, nine points |
+| divider slips at the fastest band | 0 | 0 | every point | ring bench, nine points |
+| UP/DN skew of the pump currents | at most 4 ps | 5.04 ps (open) | ss, 25 °C | pfd bench, nine points |
+| reset pulse | 30 to 80 ps (plan) | 32.4 to 66.4 ps | ff -40 °C, ss 125 °C | pfd bench, nine points |
+| force level error 8 cycles after a step | 2 mV (plan) | 1.05 mV | ss | filter bench, tt and ss |
+| lock on transistors, last 20 cycles | at most 20 ps | see `signoff/pending` and the loop bench log | tt, ss, ff | loop bench |
+The ring bench measures an oscillator gain of 1.68 GHz/V in band 8 at tt (1.0 to 2.7 GHz/V over the nine
+points), and the loop filter (R1 6 kΩ, C1 18 pF, C2 0.6 pF) is sized from it with 53 µA of pump current at trim
+code 4, for a 10 MHz closed-loop bandwidth and 64° by hand calculation. The model that judges bandwidth and
+phase margin is not built yet.
+
 
 ## Tools
 
