@@ -21,9 +21,8 @@ Nxap ab bb vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*p
 Nxbn bb ab vss vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 Nxbp bb ab vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 
-* Output inverters, 12 and 16 fins: about 6 ps edges (10 to 90%) into either steering pair of
-* the pump. The UP pair is the heavier load and delays its crossing by at most 0.6 ps at tt
-* and 0.8 ps at ss, both with vctrl at its top.
+* Output inverters, 12 and 16 fins: about 6 ps edges (10 to 90%) into either 16-fin steering
+* pair of the pump
 Noan op ab vss vss nmos_lvt l=20n nfin=12 asej={12*ajunc} adej={12*ajunc} psej={12*pjunc} pdej={12*pjunc}
 Noap op ab vdd vdd pmos_lvt l=20n nfin=16 asej={16*ajunc} adej={16*ajunc} psej={16*pjunc} pdej={16*pjunc}
 Nobn on bb vss vss nmos_lvt l=20n nfin=12 asej={12*ajunc} adej={12*ajunc} psej={12*pjunc} pdej={12*pjunc}
