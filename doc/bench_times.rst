@@ -25,7 +25,7 @@ the process time of ngspice. The plan's budget is 240 CPU minutes for both wire 
      - (not in the plan)
    * - loop
      - 3 (tt, ss, ff)
-     - LOOP_MINUTES
+     - 56 at tt and 57 at ff (both from the same run); ss stopped after its first held run
      - 20
 
 The loop bench holds about 400 BSIM-CMG devices and runs at a 1.1 ps step from start to end, since the ring's

@@ -140,3 +140,19 @@ Gain curvature.
    to VDD - 0.15 V at 0.7 V. Their overlap moves with the threshold voltages, so the gain between vlo and vhi
    bends by 6 to 27% against the plan's 5%. This is not fixed. It bears on the gain measurement of the
    controller, which is not built yet.
+
+Loop settling
+-------------
+
+Lock error of 23 ps after 20 settling cycles.
+   From a 100 ps step the error crossed zero after seven cycles and undershot to -23 ps, then recovered at
+   about 0.6 ps a cycle. The undershoot is the charge that C1 gathered during the step, which leaves with the
+   filter zero (R1 C1 = 108 ns, 27 cycles). With 20 settling cycles the peak of the last 20 was 23.2 ps and
+   the mean 19.2 ps. The bench now waits 40 cycles, and the tt run reads 11.7 ps peak and 6.7 ps mean.
+
+Slow-corner preset outside the control range.
+   At ss, 125 C the held run gave 4.23 GHz for band 4 at vctrl 0.378 V, 5.7% above what the ring bench
+   measures for the same band and voltage, so the corrected preset (0.115 V) fell below 0.15 V and the bench
+   stopped. The cause is not found yet. The ring bench starts from an operating point, while the loop bench
+   starts from zero, where the bias generator needs up to 36 ns to settle at ss against the 10 ns the bench
+   allows.

@@ -27,7 +27,8 @@ of clock and data pairs under PMOS loads.
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn on ASAP7), with nominal wire loads, from the
-`signoff sim` runs named in the last column. Rows not listed are open: `signoff/pending` says why.
+benches named in the last column, as `signoff run signoff/pudix.toml` ran them in a fresh clone at commit a8a1462
+(the loop's REF at 250 MHz, from a 100 ps phase error, figures over the last 20 reference cycles). Rows not listed are open: `signoff/pending` says why.
 
 | Row | Limit | Worst figure | Where | Run |
 |---|---|---|---|---|
@@ -37,8 +38,11 @@ Every figure below comes from the schematic (no layout is drawn on ASAP7), with 
 | divider slips at the fastest band | 0 | 0 | every point | ring bench, nine points |
 | UP/DN skew of the pump currents | at most 4 ps | 5.04 ps (open) | ss, 25 °C | pfd bench, nine points |
 | reset pulse | 30 to 80 ps (plan) | 32.4 to 66.4 ps | ff -40 °C, ss 125 °C | pfd bench, nine points |
-| force level error 8 cycles after a step | 2 mV (plan) | 1.05 mV | ss | filter bench, tt and ss |
-| lock on transistors, last 20 cycles | at most 20 ps | see `signoff/pending` and the loop bench log | tt, ss, ff | loop bench |
+| force level error 8 cycles after a step | 2 mV (plan) | 1.05 mV | ss | filter bench through `signoff sim` (it has no locked row, so `signoff run` skips it) |
+| lock at tt, peak error of the last 20 cycles | at most 20 ps | 11.7 ps | tt | loop bench |
+| lock at every corner | at most 20 ps | 13.5 ps at ff; ss open | ff (ss stops at its preset) | loop bench |
+| static phase error | at most 10 ps | 7.7 ps at ff, 6.7 ps at tt; ss open | ff | loop bench |
+| power in lock | at most 12 mW | 1.38 mW | tt | loop bench |
 The ring bench measures an oscillator gain of 1.68 GHz/V in band 8 at tt (1.0 to 2.7 GHz/V over the nine
 points), and the loop filter (R1 6 kΩ, C1 18 pF, C2 0.6 pF) is sized from it with 53 µA of pump current at trim
 code 4, for a 10 MHz closed-loop bandwidth and 64° by hand calculation. The model that judges bandwidth and
