@@ -148,7 +148,9 @@ Lock error of 23 ps after 20 settling cycles.
    From a 100 ps step the error crossed zero after seven cycles and undershot to -23 ps, then recovered at
    about 0.6 ps a cycle. The undershoot is the charge that C1 gathered during the step, which leaves with the
    filter zero (R1 C1 = 108 ns, 27 cycles). With 20 settling cycles the peak of the last 20 was 23.2 ps and
-   the mean 19.2 ps. The bench now waits 40 cycles, and the tt run reads 11.7 ps peak and 6.7 ps mean.
+   the mean 19.2 ps (a scratch run of the loop bench at tt, with the earlier 24-fin UP steering pair). The
+   bench now waits 40 cycles, and the tt run of ``signoff run`` at commit a8a1462 reads 11.7 ps peak and
+   6.7 ps mean.
 
 Slow-corner preset outside the control range.
    At ss, 125 C the held run gave 4.23 GHz for band 4 at vctrl 0.378 V, 5.7% above what the ring bench

@@ -1,8 +1,9 @@
 * Loop filter: R1 in series with C1, shunted by C2, with C1 forced to vref during calibration
 .subckt lpf vctrl vc1 vref force vdd vss
 
-* Zero and poles for a 10 MHz closed-loop bandwidth and 64 deg with the measured 2.0 GHz/V
-* and 55 uA at trim code 4 (zero at 1.5 MHz, C1/C2 = 30)
+* Zero and poles for a 10 MHz closed-loop bandwidth and 64 deg with 2.0 GHz/V, the gain of the
+* first ring, and 55 uA at trim code 4 (zero at 1.5 MHz, C1/C2 = 30). The final ring's 1.68 GHz/V
+* gives 8.0 MHz by hand calculation.
 R1 vctrl vc1 {6k*rscale}
 C1 vc1 vss {18p*cscale}
 C2 vctrl vss {0.6p*cscale}

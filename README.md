@@ -43,9 +43,10 @@ benches named in the last column, as `signoff run signoff/pudix.toml` ran them i
 | lock at every corner | at most 20 ps | 13.5 ps at ff; ss open | ff (ss stops at its preset) | loop bench |
 | static phase error | at most 10 ps | 7.7 ps at ff, 6.7 ps at tt; ss open | ff | loop bench |
 | power in lock | at most 12 mW | 1.38 mW | tt | loop bench |
-The ring bench measures an oscillator gain of 1.68 GHz/V in band 8 at tt (1.0 to 2.7 GHz/V over the nine
-points), and the loop filter (R1 6 kΩ, C1 18 pF, C2 0.6 pF) is sized from it with 53 µA of pump current at trim
-code 4, for a 10 MHz closed-loop bandwidth and 64° by hand calculation. The model that judges bandwidth and
+The loop filter (R1 6 kΩ, C1 18 pF, C2 0.6 pF) was sized for a 10 MHz closed-loop bandwidth and 64° from
+2.0 GHz/V, the gain of the first ring, and 55 µA at trim code 4. The final ring bench measures 1.68 GHz/V in
+band 8 at tt (1.0 to 2.7 GHz/V over the nine points), which with 53 µA gives 8.0 MHz and 64° by hand
+calculation, inside the 7 to 13 MHz row but below the 10 MHz aim. The model that judges bandwidth and
 phase margin is not built yet.
 
 
