@@ -223,6 +223,39 @@ def pulse_skew(up_rise, up_fall, dn_rise, dn_fall):
     return float(max(np.max(_nearest(up_rise, dn_rise)), np.max(_nearest(up_fall, dn_fall))))
 
 
+def merged_pulses(t, i, level, glitch):
+    """Pulses of a current at level, with crossings closer than glitch taken as one edge.
+
+    Gate feedthrough can make a pump current recross its threshold a few picoseconds after an
+    edge. Such a recrossing is kept as part of the pulse, from its first rise to its last fall.
+    """
+    rise, fall = pulses(t, i, level)
+    glitch = _number("glitch", glitch, positive=True)
+    keep = np.concatenate([[True], rise[1:] - fall[:-1] > glitch])
+    return rise[keep], fall[np.concatenate([keep[1:], [True]])]
+
+
+def signed_skews(up_rise, up_fall, dn_rise, dn_fall):
+    """UP minus DN edge times, pulse by pulse, for the rising and the falling edges."""
+    up_rise, up_fall = _pulse_pairs(up_rise, up_fall, "UP")
+    dn_rise, dn_fall = _pulse_pairs(dn_rise, dn_fall, "DN")
+    if up_rise.size != dn_rise.size:
+        raise MeasurementError(f"{up_rise.size} UP pulses and {dn_rise.size} DN pulses")
+    widths = np.minimum(up_fall - up_rise, dn_fall - dn_rise)
+    rising, falling = up_rise - dn_rise, up_fall - dn_fall
+    if np.any(np.abs(rising) > widths) or np.any(np.abs(falling) > widths):
+        raise MeasurementError("an UP pulse does not overlap its DN pulse")
+    return rising, falling
+
+
+def three_sigma(values):
+    """Magnitude of the mean plus three sample standard deviations."""
+    values = _array("values", values)
+    if values.size < 2:
+        raise MeasurementError("a spread needs at least 2 values")
+    return float(abs(np.mean(values)) + 3 * np.std(values, ddof=1))
+
+
 # Divider
 
 def divider_slips(ck_edges, div_edges, ratio=16):

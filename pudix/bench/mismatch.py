@@ -1,0 +1,98 @@
+"""Mismatch bench: UP/DN misalignment of the pump currents over fixed seeds at VDD/2."""
+
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from pudix import measure, mismatch, spice
+from pudix.bench import pfd
+
+SEEDS = range(1, 41)
+
+# Two pulses after pon are enough: only the pump-current edges are timed.
+PULSES = 2
+
+# Instances that get device offsets. The bias generator feeds both pumps alike, so it stays nominal.
+MISMATCHED = ("xdetector", "xpump_up", "xreplica_up", "xpump_dn", "xreplica_dn")
+
+
+def split(body):
+    """The bench lines, with the instance lines that take offsets pulled out."""
+    kept, instances = [], []
+    for line in body.splitlines():
+        name = line.split()[0].lower() if line.strip() else ""
+        (instances if name in MISMATCHED else kept).append(line)
+    if len(instances) != len(MISMATCHED):
+        raise spice.SimulationError(f"the detector bench has {len(instances)} of the {len(MISMATCHED)} instances")
+    return kept, instances
+
+
+def skews(corner, name, icp):
+    """Mean signed UP minus DN skew of the rising and of the falling current edges in one run."""
+    table = spice.read_table(corner.folder / f"{name}.txt", ["time", "i(vctrl_up)", "i(vctrl_dn)"])
+    time = table["time"]
+    quiet = time < pfd.PON_RISE
+    up = table["i(vctrl_up)"] - np.median(table["i(vctrl_up)"][quiet])
+    dn = np.median(table["i(vctrl_dn)"][quiet]) - table["i(vctrl_dn)"]
+    up_edges = measure.merged_pulses(time, up, icp / 2, pfd.GLITCH)
+    dn_edges = measure.merged_pulses(time, dn, icp / 2, pfd.GLITCH)
+    if up_edges[0].size != PULSES:
+        raise measure.MeasurementError(f"{name}: {up_edges[0].size} UP pulses, {PULSES} expected")
+    rising, falling = measure.signed_skews(*up_edges, *dn_edges)
+    return float(np.mean(rising)), float(np.mean(falling))
+
+
+def misalignment(rising, falling):
+    """The worse of the rising- and falling-edge spreads, each as |mean| + 3 sigma over the seeds."""
+    return max(measure.three_sigma(rising), measure.three_sigma(falling))
+
+
+def main():
+    corner = spice.corner_from_environment()
+    vdd = corner.vdd
+    period = 1 / pfd.REFERENCE_HZ
+    stop = pfd.FIRST_EDGE + (PULSES - 1) * period + period / 4
+
+    static = spice.run(corner, "mismatch_static", spice.deck(corner, "Pump current held on", pfd.static_body(corner)))
+    icp = -spice.measures(static, ["icp_mid"])["icp_mid"]
+    if icp <= 0:
+        raise measure.MeasurementError("no pump current at VDD/2")
+
+    body = pfd.transient_body(corner, stop, levels=[("mid", vdd / 2)])
+    kept, instances = split(body)
+    cells = mismatch.library(Path(corner.netlist).read_text(), (spice.ROOT / "ip" / "pfd.sp").read_text())
+
+    # Seed 0 is the nominal netlist
+    text = spice.deck(corner, "Detector and pump, no mismatch", body, parents=["pfd"])
+    spice.run(corner, "mismatch_nominal", text)
+    (corner.folder / "mismatch_nominal_pfd.txt").write_bytes((corner.folder / "pfd_mid.txt").read_bytes())
+    nominal = skews(corner, "mismatch_nominal_pfd", icp)
+
+    rising, falling, rows = [], [], ["seed,rise_skew_ps,fall_skew_ps"]
+    for seed in SEEDS:
+        definitions, renamed = mismatch.mismatched(cells, instances, seed)
+        text = spice.deck(corner, f"Detector and pump, mismatch seed {seed}",
+                          definitions + "\n".join(renamed + kept))
+        spice.run(corner, "mismatch_seed", text)
+        rise, fall = skews(corner, "pfd_mid", icp)
+        rising.append(rise)
+        falling.append(fall)
+        rows.append(f"{seed},{rise * 1e12:.4f},{fall * 1e12:.4f}")
+    (corner.folder / "mismatch.csv").write_text("\n".join(rows) + "\n")
+
+    spice.figures({
+        "misalign_3sigma_ps": misalignment(rising, falling) * 1e12,
+        "rise_mean_ps": np.mean(rising) * 1e12,
+        "rise_sigma_ps": np.std(rising, ddof=1) * 1e12,
+        "fall_mean_ps": np.mean(falling) * 1e12,
+        "fall_sigma_ps": np.std(falling, ddof=1) * 1e12,
+        "nominal_rise_ps": nominal[0] * 1e12,
+        "nominal_fall_ps": nominal[1] * 1e12,
+        "seeds": len(rising),
+        "cpu_minutes": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60,
+    })
+
+
+if __name__ == "__main__":
+    spice.bench(main, "mismatch")

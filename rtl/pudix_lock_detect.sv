@@ -1,0 +1,68 @@
+// Lock detector on a running sum of (window count - target), which is the phase gained or lost in FB4
+// periods since the sum last started. Before lock the sum and the window tally start again whenever the
+// sum leaves -1..1, because the pull-in leaves a lasting offset of a few periods. Lock is asserted once
+// the sum has held within -1..1 for LOCK_WINDOWS windows, and from then on a sum of +-2, or a REF stall,
+// is a loss of lock.
+
+module pudix_lock_detect #(
+  parameter int LOCK_WINDOWS = 4
+) (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               clear,
+  input  logic               window_done,
+  input  logic        [11:0] count,
+  input  logic        [11:0] target,
+  input  logic               ref_stalled,
+  output logic               lock,
+  output logic               lost,
+  output logic signed [12:0] sum,
+  output logic        [2:0]  good
+);
+
+  logic signed [13:0] next;
+  logic               in_range;
+
+  assign next     = sum + $signed({2'b00, count}) - $signed({2'b00, target});
+  assign in_range = next >= -14'sd1 && next <= 14'sd1;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      lock <= 1'b0;
+      lost <= 1'b0;
+      sum  <= '0;
+      good <= '0;
+    end else begin
+      lost <= 1'b0;
+      if (clear) begin
+        lock <= 1'b0;
+        sum  <= '0;
+        good <= '0;
+      end else if (lock && ref_stalled) begin
+        lock <= 1'b0;
+        lost <= 1'b1;
+        sum  <= '0;
+        good <= '0;
+      end else if (window_done) begin
+        if (lock) begin
+          if (in_range) begin
+            sum <= next[12:0];
+          end else begin
+            lock <= 1'b0;
+            lost <= 1'b1;
+            sum  <= '0;
+            good <= '0;
+          end
+        end else if (in_range) begin
+          sum  <= next[12:0];
+          good <= good + 1'b1;
+          if (good == 3'(LOCK_WINDOWS - 1))
+            lock <= 1'b1;
+        end else begin
+          sum  <= '0;
+          good <= '0;
+        end
+      end
+    end
+
+endmodule

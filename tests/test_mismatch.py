@@ -1,0 +1,138 @@
+"""Tests of the mismatch netlists and the misalignment statistics."""
+
+import numpy as np
+import pytest
+
+from pudix import mismatch
+from pudix.bench.mismatch import misalignment
+from pudix.measure import MeasurementError, merged_pulses, signed_skews, three_sigma
+
+PS = 1e-12
+
+CELLS = """
+.subckt inv in out vdd vss
+Nn out in vss vss nmos_lvt l=20n nfin=1
+Np out in vdd vdd pmos_lvt l=20n nfin=4
+Cw out vss 0.15f
+.ends inv
+.subckt pair a b vdd vss
+X1 a m vdd vss inv
+X2 m b vdd vss inv
+.ends pair
+"""
+
+
+def offsets(text):
+    return [float(word.split("=")[1]) for word in text.split() if word.startswith("delvtrand=")]
+
+
+# Netlists
+
+def test_every_device_gets_an_offset_and_nothing_else_does():
+    definitions, renamed = mismatch.mismatched(mismatch.library(CELLS), ["Xtop a b vdd 0 pair"], seed=3)
+    assert len(offsets(definitions)) == 4
+    assert "Cw out vss 0.15f" in definitions and "delvtrand" not in definitions.split("Cw out")[1].split("\n")[0]
+    assert renamed == ["Xtop a b vdd 0 pair__xtop"]
+    assert ".subckt inv__xtop_x1 in out vdd vss" in definitions
+    assert ".subckt inv__xtop_x2 in out vdd vss" in definitions
+    assert "X1 a m vdd vss inv__xtop_x1" in definitions
+
+
+def test_two_instances_draw_different_offsets():
+    definitions, _ = mismatch.mismatched(mismatch.library(CELLS), ["Xa a b vdd 0 inv", "Xb b c vdd 0 inv"], 1)
+    values = offsets(definitions)
+    assert len(values) == 4 and len(set(values)) == 4
+
+
+def test_a_seed_repeats_and_another_differs():
+    cells = mismatch.library(CELLS)
+    first = mismatch.mismatched(cells, ["Xtop a b vdd 0 pair"], 7)
+    assert mismatch.mismatched(cells, ["Xtop a b vdd 0 pair"], 7) == first
+    assert mismatch.mismatched(cells, ["Xtop a b vdd 0 pair"], 8) != first
+
+
+def test_sigma_falls_with_the_root_of_the_fin_count():
+    lines = [f"N{k} d g s b nmos_lvt l=20n nfin=1" for k in range(2000)]
+    lines += [f"N{2000 + k} d g s b pmos_lvt l=20n nfin=4" for k in range(2000)]
+    cells = mismatch.library(".subckt big d g s b\n" + "\n".join(lines) + "\n.ends big\n")
+    values = np.array(offsets(mismatch.mismatched(cells, ["Xbig d g s b big"], 11)[0]))
+    assert np.std(values[:2000]) == pytest.approx(15e-3, rel=0.06)
+    assert np.std(values[2000:]) == pytest.approx(7.5e-3, rel=0.06)
+    assert abs(np.mean(values)) < 1e-3
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt a x\nN1 x x 0 0 nmos_lvt l=20n\n",               # no .ends
+    ".subckt a x\n.subckt b y\n.ends b\n.ends a\n",           # nested
+    ".ends a\n",                                              # stray .ends
+])
+def test_garbled_library_fails(text):
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.library(text)
+
+
+def test_device_without_fins_fails():
+    cells = mismatch.library(".subckt a x\nN1 x x 0 0 nmos_lvt l=20n\n.ends a\n")
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.mismatched(cells, ["Xa n a"], 1)
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(mismatch.NetlistError):
+        mismatch.mismatched(mismatch.library(CELLS), ["Xa n vdd 0 nosuch"], 1)
+
+
+# Pulses and skews
+
+def test_glitch_after_an_edge_is_one_pulse():
+    t = np.arange(0, 200) * PS
+    i = np.zeros_like(t)
+    i[50:60] = 1.0      # rise at 49.5 ps
+    i[60:62] = 0.2      # feedthrough dip below the threshold
+    i[62:100] = 1.0     # fall at 99.5 ps
+    rise, fall = merged_pulses(t, i, 0.5, 10 * PS)
+    np.testing.assert_allclose(rise, [49.5 * PS])
+    np.testing.assert_allclose(fall, [99.5 * PS])
+
+
+def test_separate_pulses_stay_apart():
+    t = np.arange(0, 200) * PS
+    i = np.zeros_like(t)
+    i[20:40] = 1.0
+    i[100:120] = 1.0
+    rise, _ = merged_pulses(t, i, 0.5, 10 * PS)
+    assert rise.size == 2
+
+
+def test_late_up_reads_positive_and_early_up_negative():
+    rising, falling = signed_skews([10 * PS, 110 * PS], [60 * PS, 160 * PS],
+                                   [8 * PS, 108 * PS], [63 * PS, 163 * PS])
+    np.testing.assert_allclose(rising, [2 * PS, 2 * PS])
+    np.testing.assert_allclose(falling, [-3 * PS, -3 * PS])
+
+
+def test_unpaired_pulses_fail():
+    with pytest.raises(MeasurementError):
+        signed_skews([10 * PS, 110 * PS], [60 * PS, 160 * PS], [8 * PS], [63 * PS])
+    with pytest.raises(MeasurementError):
+        signed_skews([10 * PS], [60 * PS], [70 * PS], [120 * PS])
+
+
+def test_three_sigma_known_answer():
+    values = np.array([-1.0, 1.0, -1.0, 1.0]) + 0.5
+    assert three_sigma(values) == pytest.approx(0.5 + 3 * np.std(values, ddof=1))
+    assert three_sigma(-values) == pytest.approx(three_sigma(values))
+
+
+@pytest.mark.parametrize("values", [[1.0], [], [1.0, float("nan")], "abc"])
+def test_three_sigma_rejects_bad_input(values):
+    with pytest.raises(MeasurementError):
+        three_sigma(values)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_misalignment_takes_the_worse_edge(swap):
+    narrow = [0.1 * PS, -0.1 * PS, 0.1 * PS, -0.1 * PS]
+    wide = [2 * PS, -1 * PS, 1 * PS, -2 * PS]
+    rising, falling = (wide, narrow) if swap else (narrow, wide)
+    assert misalignment(rising, falling) == pytest.approx(three_sigma(wide))
