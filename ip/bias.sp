@@ -50,7 +50,7 @@ Niamp iamp pg vdd vdd pmos_lvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={
 * Ring reference amplifier, sized as the pump one
 No_tail os pb vdd vdd pmos_lvt l=40n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 No_a om y os vdd pmos_slvt l=40n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
-No_b oa tap2 os vdd pmos_slvt l=40n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+No_b oa tap3 os vdd pmos_slvt l=40n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 No_ma om om vss vss nmos_slvt l=40n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 No_mb oa om vss vss nmos_slvt l=40n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 No_gain og oa vss vss nmos_slvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
@@ -60,13 +60,18 @@ Noa_off oa ponb vss vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej
 Nog_off og pon vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 
 * Ring reference
-* Ioff is (Vgs - VDD/4)/Roff, not VDD/R. The Vgs of No_ref rises at ss and offsets most of the larger
-* Roff, so Ioff moves -10% to +12% over the nine points, where VDD/R would move -21% to +31%.
-* No_ref carries the resistor current itself, and 3 fins at 50 nm hold its Vgs nearly flat in temperature.
-Roff g y {12.5k*rscale}
-No_ref y g vss vss nmos_lvt l=50n nfin=3 asej={3*ajunc} adej={3*ajunc} psej={3*pjunc} pdej={3*pjunc}
-No_out ioff g vss vss nmos_lvt l=50n nfin=3 asej={3*ajunc} adej={3*ajunc} psej={3*pjunc} pdej={3*pjunc}
-* 8 fins at 40 nm: 20 uA with 0.25 V of Vsd at ss
+* Ioff is (Vgs - 3VDD/8)/Roff. At ss the larger Vgs of No_ref offsets most of the larger Roff, so the
+* ring current spreads over the corners about as little as with a VDD/4 reference.
+* At a fixed current the ring slows by 3 to 6% from -40 to 125 C, so Ioff must rise over that range,
+* by about 6% at tt. RVT at 100 nm and 4.6 uA a fin hold the Vgs of No_ref nearly flat at tt, and
+* No_out adds the rise, because its drain follows the V2I diode up as the diode's Vsg falls with
+* temperature. The band drift is steep in this density (Roff 3% higher moves it by about -2%), so
+* resize No_ref, Roff and No_out together.
+Roff g y {25.95k*rscale}
+No_ref y g vss vss nmos_rvt l=100n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+* 18 fins: 83 uA into the 32-fin V2I diode at tt
+No_out ioff g vss vss nmos_rvt l=100n nfin=18 asej={18*ajunc} adej={18*ajunc} psej={18*pjunc} pdej={18*pjunc}
+* 8 fins at 40 nm: 10 uA with 0.1 V of Vsd at ss, 125 C
 No_feed g og vdd vdd pmos_lvt l=40n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
 * 2 uA into g: the loop has a stable zero-current state without it
 No_start g pb vdd vdd pmos_lvt l=40n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}

@@ -24,8 +24,8 @@ Nepn bpen cp_en vbp vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej
 Nepp bpen cp_enb vbp vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 Neph bpen cp_en vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 
-* Trim gate switches, 1 fin. The two product segments take their gate from the t2 line through
-* a second switch, so they turn on only when both bits are set.
+* Trim gate switches, 1 fin. The three product segments take their gate from the t1 or t2 line
+* through a second switch, so they turn on only when both bits are set.
 Ntn0n bn0 t0 bnen vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 Ntn0p bn0 t0b bnen vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 Ntn0l bn0 t0b vss vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
@@ -57,29 +57,42 @@ Ntp02n bp02 t0 bp2 vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej=
 Ntp02p bp02 t0b bp2 vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 Ntp02h bp02 t0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 
-* DN sink segments. A base of 13 fins, 2, 4 and 8 fins on t0, t1 and t2, and 2 and 1 fins on
-* t1.t2 and t0.t2 give 32.5 to 75 uA in near-geometric steps of 10% to 15%.
-Ndnbase sn bnen vss vss nmos_rvt l=40n nfin=13 asej={13*ajunc} adej={13*ajunc} psej={13*pjunc} pdej={13*pjunc}
+Ntn01n bn01 t0 bn1 vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Ntn01p bn01 t0b bn1 vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Ntn01l bn01 t0b vss vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Ntp01n bp01 t0 bp1 vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Ntp01p bp01 t0b bp1 vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Ntp01h bp01 t0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+
+* DN sink segments. A base of 11 fins, 2, 5 and 12 fins on t0, t1 and t2, and 1, 4 and 7 fins on
+* t0.t1, t0.t2 and t1.t2 give 11 to 42 fins, each code within 2.5% of 11 * 1.21**k.
+Ndnbase sn bnen vss vss nmos_rvt l=40n nfin=11 asej={11*ajunc} adej={11*ajunc} psej={11*pjunc} pdej={11*pjunc}
 Ndn0 sn bn0 vss vss nmos_rvt l=40n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
-Ndn1 sn bn1 vss vss nmos_rvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
-Ndn2 sn bn2 vss vss nmos_rvt l=40n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
-Ndn12 sn bn12 vss vss nmos_rvt l=40n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
-Ndn02 sn bn02 vss vss nmos_rvt l=40n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Ndn1 sn bn1 vss vss nmos_rvt l=40n nfin=5 asej={5*ajunc} adej={5*ajunc} psej={5*pjunc} pdej={5*pjunc}
+Ndn2 sn bn2 vss vss nmos_rvt l=40n nfin=12 asej={12*ajunc} adej={12*ajunc} psej={12*pjunc} pdej={12*pjunc}
+Ndn01 sn bn01 vss vss nmos_rvt l=40n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Ndn02 sn bn02 vss vss nmos_rvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
+Ndn12 sn bn12 vss vss nmos_rvt l=40n nfin=7 asej={7*ajunc} adej={7*ajunc} psej={7*pjunc} pdej={7*pjunc}
 
 * UP source segments with the same fins, so that vbp hardly moves with the code
-Nupbase sp bpen vdd vdd pmos_rvt l=40n nfin=13 asej={13*ajunc} adej={13*ajunc} psej={13*pjunc} pdej={13*pjunc}
+Nupbase sp bpen vdd vdd pmos_rvt l=40n nfin=11 asej={11*ajunc} adej={11*ajunc} psej={11*pjunc} pdej={11*pjunc}
 Nup0 sp bp0 vdd vdd pmos_rvt l=40n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
-Nup1 sp bp1 vdd vdd pmos_rvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
-Nup2 sp bp2 vdd vdd pmos_rvt l=40n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
-Nup12 sp bp12 vdd vdd pmos_rvt l=40n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
-Nup02 sp bp02 vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Nup1 sp bp1 vdd vdd pmos_rvt l=40n nfin=5 asej={5*ajunc} adej={5*ajunc} psej={5*pjunc} pdej={5*pjunc}
+Nup2 sp bp2 vdd vdd pmos_rvt l=40n nfin=12 asej={12*ajunc} adej={12*ajunc} psej={12*pjunc} pdej={12*pjunc}
+Nup01 sp bp01 vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Nup02 sp bp02 vdd vdd pmos_rvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
+Nup12 sp bp12 vdd vdd pmos_rvt l=40n nfin=7 asej={7*ajunc} adej={7*ajunc} psej={7*pjunc} pdej={7*pjunc}
 
-* Steering pairs, 16 fins on both sides so that UP and DN load their drivers alike (24 PMOS fins
-* gave 5 ps of skew). They drop under 70 mV at 75 uA at ss, 125 C.
-Nsuv vctrl upn sp vdd pmos_lvt l=20n nfin=16 asej={16*ajunc} adej={16*ajunc} psej={16*pjunc} pdej={16*pjunc}
-Nsud dump upp sp vdd pmos_lvt l=20n nfin=16 asej={16*ajunc} adej={16*ajunc} psej={16*pjunc} pdej={16*pjunc}
-Nsdv vctrl dnp sn vss nmos_lvt l=20n nfin=16 asej={16*ajunc} adej={16*ajunc} psej={16*pjunc} pdej={16*pjunc}
-Nsdd dump dnn sn vss nmos_lvt l=20n nfin=16 asej={16*ajunc} adej={16*ajunc} psej={16*pjunc} pdej={16*pjunc}
+* Steering pairs, 32 RVT fins on every side. With LVT pairs the vctrl-side device was in triode
+* at one end of the control range and saturated at the other, and a saturated device loses its
+* current early at turn-off because its source node cannot follow the gate. UP and DN swap
+* regimes across the range, so their fall edges parted by up to 5 ps. The higher threshold gives
+* both pairs nearly the same dead band around the drivers' crossing at every vctrl.
+* 32 fins keep the drop under 50 mV at code 7 at ss, 125 C, so the sources keep 0.1 V.
+Nsuv vctrl upn sp vdd pmos_rvt l=20n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
+Nsud dump upp sp vdd pmos_rvt l=20n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
+Nsdv vctrl dnp sn vss nmos_rvt l=20n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
+Nsdd dump dnn sn vss nmos_rvt l=20n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
 
 * Keeper. While disabled, this UP and DN pair on dump alone lets the replica amplifier keep
 * dump and vbp at their working values, so the pump restarts balanced. 48 fins (120 uA) move
@@ -111,4 +124,6 @@ Cw_bn12 bn12 vss {cwire_dp}
 Cw_bn02 bn02 vss {cwire_dp}
 Cw_bp12 bp12 vss {cwire_dp}
 Cw_bp02 bp02 vss {cwire_dp}
+Cw_bn01 bn01 vss {cwire_dp}
+Cw_bp01 bp01 vss {cwire_dp}
 .ends cp

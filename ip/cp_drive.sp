@@ -21,8 +21,10 @@ Nxap ab bb vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*p
 Nxbn bb ab vss vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 Nxbp bb ab vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 
-* Output inverters, 12 and 16 fins: about 6 ps edges (10 to 90%) into either 16-fin steering
-* pair of the pump
+* Output inverters, 12 and 16 fins: 9 ps edges (10 to 90%) at ss, 125 C and 4.5 ps at ff, -40 C
+* into a 32-fin RVT steering pair. The P to N ratio also sets the output crossing, where the UP
+* and DN pairs must see equal dead bands. Equal 14-fin devices lowered the crossing, which helped
+* UP when cold but left the DN current rising 7 ps late at ff, 125 C.
 Noan op ab vss vss nmos_lvt l=20n nfin=12 asej={12*ajunc} adej={12*ajunc} psej={12*pjunc} pdej={12*pjunc}
 Noap op ab vdd vdd pmos_lvt l=20n nfin=16 asej={16*ajunc} adej={16*ajunc} psej={16*pjunc} pdej={16*pjunc}
 Nobn on bb vss vss nmos_lvt l=20n nfin=12 asej={12*ajunc} adej={12*ajunc} psej={12*pjunc} pdej={12*pjunc}

@@ -1,12 +1,14 @@
 * Loop filter: R1 in series with C1, shunted by C2, with C1 forced to vref during calibration
 .subckt lpf vctrl vc1 vref force vdd vss
 
-* Zero and poles for a 10 MHz closed-loop bandwidth and 64 deg with 2.0 GHz/V, the gain of the
-* first ring, and 55 uA at trim code 4 (zero at 1.5 MHz, C1/C2 = 30). The final ring's 1.68 GHz/V
-* gives 8.0 MHz by hand calculation.
-R1 vctrl vc1 {6k*rscale}
-C1 vc1 vss {18p*cscale}
-C2 vctrl vss {0.6p*cscale}
+* Sized from the measured gain: Icp*R1*Kvco = 6.6e8 Hz (47.4 uA at 1.68 GHz/V, trim code 3.1 at
+* tt) gives a 6.4 MHz crossover, 10 MHz closed-loop bandwidth and 64 deg with the sampling delay
+* and a 500 MHz V2I pole. At the codes the trim then picks, the linear loop gives 9.8 MHz and
+* 64 deg at tt (code 3), 10.6 MHz and 64 deg at ss with 0.87 GHz/V (code 7), and 9.8 MHz and
+* 61 deg at ff with 2.7 GHz/V (code 0). Zero at 1.3 MHz, C1/C2 = 30.
+R1 vctrl vc1 {8.3k*rscale}
+C1 vc1 vss {14.8p*cscale}
+C2 vctrl vss {0.49p*cscale}
 
 * Force switch on the C1 node, so that C1 charges through the switch and not through R1.
 * An LVT fin is about 14 kohm here at 0.665 V and 125 C, so 72 fins a side hold the path

@@ -15,7 +15,7 @@ Xfilter vctrl vc1 vref force vdd vss lpf
 Xbias vdd vsel0 vsel1 iref iamp ioff vref vdd vss bias
 
 * Oscillator
-Xv2i vctrl iring ioff vdd vss v2i
+Xv2i vctrl iring ioff pon vdd vss v2i
 Xring iring b0 b1 b2 b3 outp outn vdd vss ring
 
 * Divider and output

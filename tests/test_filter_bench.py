@@ -10,7 +10,7 @@ CORNER = spice.Corner("tt", "tt", 0.7, 25, 1.0, 1.0, None, None, None)
 TAU = 3e-9
 
 
-def table(vc1_offset=0.0, vctrl_offset=0.0, on_step=1):
+def table(vc1_offset=0.0, vctrl_offset=0.0, on_step=1, ioff_tau=TAU):
     """Waveforms that sit exactly on each force level, with an offset on one node at one step."""
     time = np.arange(0, bench.FIRST_STEP + len(bench.STEPS) * bench.STEP, 50e-12)
     level = np.full_like(time, 0.5 * CORNER.vdd)
@@ -20,9 +20,10 @@ def table(vc1_offset=0.0, vctrl_offset=0.0, on_step=1):
         inside = time >= bench.FIRST_STEP + index * bench.STEP
         vc1[inside] = fraction * CORNER.vdd + (vc1_offset if index == on_step else 0.0)
         vctrl[inside] = fraction * CORNER.vdd + (vctrl_offset if index == on_step else 0.0)
-    iref = np.where(time < bench.PON_RISE, 0.0, 10e-6 * (1 - np.exp(-(time - bench.PON_RISE) / TAU)))
+    rise = lambda tau: np.where(time < bench.PON_RISE, 0.0, 1 - np.exp(-(time - bench.PON_RISE) / tau))
+    iref = 10e-6 * rise(TAU)
     return {"time": time, "v(vc1)": vc1, "v(vctrl)": vctrl, "v(vref)": level, "i(vm_iref)": iref,
-            "i(vm_iamp)": 1.01 * iref, "i(vm_ioff)": -2 * iref, "i(vbias)": -20 * iref}
+            "i(vm_iamp)": 1.01 * iref, "i(vm_ioff)": -20e-6 * rise(ioff_tau), "i(vbias)": -20 * iref}
 
 
 def test_settling_of_an_exponential():
@@ -30,6 +31,14 @@ def test_settling_of_an_exponential():
     assert figures["settle_ns"] == pytest.approx(TAU * math.log(100) * 1e9, abs=0.1)
     assert figures["iref_ua"] == pytest.approx(10.0, rel=1e-3)
     assert figures["ioff_ua"] == pytest.approx(-20.0, rel=1e-3)
+    assert figures["ioff_settle_ns"] == pytest.approx(figures["settle_ns"], abs=0.1)
+
+
+@pytest.mark.parametrize("ioff_tau", [1.5e-9, 6e-9])
+def test_ioff_settles_on_its_own_time(ioff_tau):
+    figures = bench.evaluate(CORNER, table(ioff_tau=ioff_tau))
+    assert figures["ioff_settle_ns"] == pytest.approx(ioff_tau * math.log(100) * 1e9, abs=0.1)
+    assert figures["settle_ns"] == pytest.approx(TAU * math.log(100) * 1e9, abs=0.1)
 
 
 @pytest.mark.parametrize("vc1, vctrl", [(1.5e-3, 0.4e-3), (0.4e-3, 1.5e-3), (-1.5e-3, 0.4e-3)])
@@ -44,6 +53,13 @@ def test_current_that_never_settles_fails():
     waves = table()
     waves["i(vm_iref)"] = waves["i(vm_iref)"] * (1 + 0.05 * np.sin(waves["time"] * 2e9))
     with pytest.raises(spice.SimulationError):
+        bench.evaluate(CORNER, waves)
+
+
+def test_ioff_that_never_settles_fails():
+    waves = table()
+    waves["i(vm_ioff)"] = waves["i(vm_ioff)"] * (1 + 0.05 * np.sin(waves["time"] * 2e9))
+    with pytest.raises(spice.SimulationError, match="ioff"):
         bench.evaluate(CORNER, waves)
 
 

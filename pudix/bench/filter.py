@@ -25,7 +25,7 @@ Nload_iref iref_load iref_load 0 0 nmos_rvt l=40n nfin=4 asej={4*ajunc} adej={4*
 Vm_iamp iamp iamp_load 0
 Nload_iamp iamp_load iamp_load 0 0 nmos_lvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
 Vm_ioff ioff_load ioff 0
-Nload_ioff ioff_load ioff_load vdd vdd pmos_lvt l=40n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+Nload_ioff ioff_load ioff_load vdd vdd pmos_lvt l=40n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
 """
 
 COLUMNS = ["v(vc1)", "v(vctrl)", "v(vref)", "i(vm_iref)", "i(vm_iamp)", "i(vm_ioff)", "i(vbias)"]
@@ -73,12 +73,12 @@ def at(time, values, when):
     return float(np.interp(when, time, values))
 
 
-def settle_time(time, current, final, start, stop):
+def settle_time(time, current, final, start, stop, name="iref"):
     """Time from start until current stays within 1% of final, up to stop."""
     window = (time >= start) & (time <= stop)
     outside = np.abs(current[window] - final) > 0.01 * abs(final)
     if outside[-1]:
-        raise spice.SimulationError("iref is not within 1% of its final value before the first vsel step")
+        raise spice.SimulationError(f"{name} is not within 1% of its final value before the first vsel step")
     if not outside.any():
         return 0.0
     last = np.nonzero(outside)[0][-1]
@@ -96,6 +96,7 @@ def evaluate(corner, table):
     ioff = table["i(vm_ioff)"][quiet].mean()
     power = -vdd * table["i(vbias)"][quiet].mean()
     settle = settle_time(time, table["i(vm_iref)"], iref, PON_RISE, FIRST_STEP)
+    ioff_settle = settle_time(time, table["i(vm_ioff)"], ioff, PON_RISE, FIRST_STEP, "ioff")
 
     # Force error a fixed number of reference cycles after each step
     wait = SETTLE_CYCLES / REFERENCE_HZ
@@ -118,6 +119,7 @@ def evaluate(corner, table):
         "iamp_ua": 1e6 * iamp,
         "ioff_ua": 1e6 * ioff,
         "settle_ns": 1e9 * settle,
+        "ioff_settle_ns": 1e9 * ioff_settle,
         "power_uw": 1e6 * power,
         "standby_na": 1e9 * standby,
     }

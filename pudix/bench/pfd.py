@@ -17,6 +17,10 @@ SOURCE_OHMS = 200
 # Pump at mid trim, enabled
 TRIM = 4
 
+# Trim sweep: one held run at mid-rail for each code. Stepping the code within one run reads up
+# to 0.8% low, because iref takes several nanoseconds to settle after each step.
+CODES = range(8)
+
 # Time steps. The step is held near FINE_STEP for FINE_AFTER after every rising clock edge and
 # for START_WINDOW after pon, and may grow to MAX_STEP elsewhere. Against a 1 ps grid, skew_ps
 # moves by under 0.1 ps at 3 ps, but by 0.5 ps at 4 ps. Without the window after pon, a 20 ps
@@ -34,7 +38,12 @@ GLITCH = 10e-12
 # operating point at ff, -40 C fails in gmin stepping and then in source stepping. A 10 Gohm
 # shunt on every node (under 0.1 nA) and going straight to source stepping let it converge,
 # and the shunts also clear the singular first iterations on gate lines that start floating.
-SOLVER = ".options rshunt=1e10 gminsteps=0"
+# The pump's trim gate lines still float early in source stepping, and at some codes and corners
+# ngspice then prints a "singular matrix" warning, which voids the run although stepping goes on.
+# A smaller relative pivot threshold clears most cases, and a 1 Gohm shunt the rest (under 1 nA
+# on a held current). Every deck runs with the first start that runs clean.
+SOLVER = ".options rshunt=1e10 gminsteps=0 pivrel=1e-6"
+STARTS = [SOLVER, ".options rshunt=1e9 gminsteps=0 pivrel=1e-6", ".options rshunt=1e9"]
 
 # Held pump current: the DN pair switches on at HOLD_START and its current is read at HOLD_STOP
 HOLD_START = 0.2e-9
@@ -103,11 +112,11 @@ def fine_grid():
     ]
 
 
-def transient_body(corner, stop, levels=None):
+def transient_body(corner, stop, levels=None, solver=SOLVER):
     """Detector, converters and the two pumps, one transient for each held vctrl level."""
     vdd = corner.vdd
     levels = levels or control_levels(vdd)
-    lines = [SOLVER] + fine_grid() + [
+    lines = [solver] + fine_grid() + [
         f"Vdd vdd 0 {vdd}",
         f"Vdet vdd_det 0 {vdd}",
         f"Vref ref_source 0 PWL({spice.pwl(clock_points(vdd, FIRST_EDGE, CYCLES))})",
@@ -134,7 +143,7 @@ def transient_body(corner, stop, levels=None):
     return "\n".join(lines)
 
 
-def static_body(corner):
+def static_body(corner, solver=SOLVER):
     """The DN pair switched on and held, for the pump current at each level.
 
     The replica loop sets the UP source to match the DN sink with both pairs idle, so the DN
@@ -145,7 +154,7 @@ def static_body(corner):
     levels = control_levels(vdd)
     drive = [(0, 0), (HOLD_START, 0), (HOLD_START + EDGE, vdd)]
     lines = [
-        SOLVER,
+        solver,
         f"Vdd vdd 0 {vdd}",
         f"Vdnp dnp 0 PWL({spice.pwl(drive)})",
         f"Vdnn dnn 0 PWL({spice.pwl([(time, vdd - value) for time, value in drive])})",
@@ -160,15 +169,48 @@ def static_body(corner):
     return "\n".join(lines)
 
 
+def code_body(corner, code, solver):
+    """The DN pair held on at mid-rail at one trim code."""
+    vdd = corner.vdd
+    trim = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(3))
+    drive = [(0, 0), (HOLD_START, 0), (HOLD_START + EDGE, vdd)]
+    lines = [
+        solver,
+        f"Vdd vdd 0 {vdd}",
+        f"Vdnp dnp 0 PWL({spice.pwl(drive)})",
+        f"Vdnn dnn 0 PWL({spice.pwl([(time, vdd - value) for time, value in drive])})",
+    ]
+    lines += bias()
+    lines += [
+        "Viref_dn iref_sense iref_dn 0",
+        "Viamp_dn iamp_sense iamp_dn 0",
+        f"Vctrl_dn vctrl_dn 0 {vdd / 2:.4f}",
+        f"Xpump_dn 0 vdd dnp dnn vctrl_dn dump_dn vbp_dn vdd {trim} iref_dn vdd 0 cp",
+        "Xreplica_dn vctrl_dn dump_dn vbp_dn iamp_dn vdd 0 cp_amp",
+    ]
+    analysis = f"tran {HOLD_STEP:.3e} {HOLD_STOP:.4e} 0 {HOLD_STEP:.3e}"
+    lines.append(spice.control(analysis, f"meas tran icp_code{code} find i(vctrl_dn) at={HOLD_STOP:.4e}"))
+    return "\n".join(lines)
+
+
+def run_clean(corner, name, title, body, parents=()):
+    """Run the deck that body(solver) gives with the first start in STARTS that runs clean."""
+    failures = []
+    for solver in STARTS:
+        try:
+            return spice.run(corner, name, spice.deck(corner, title, body(solver), parents=parents))
+        except spice.SimulationError as error:
+            failures.append(f"{solver.removeprefix('.options ')}: {error}")
+    raise spice.SimulationError(f"{name} failed with every start ({'; '.join(failures)})")
+
+
 def edges(time, current, full, level):
     """Rise and fall times of the pulses at half of full, with the median current of each pulse.
 
     Gate feedthrough can make a pump current recross half of Icp within a few picoseconds of
     an edge. Crossings closer than GLITCH are taken as one edge, at its first rise and last fall.
     """
-    rise, fall = measure.pulses(time, current, full / 2)
-    keep = np.concatenate([[True], rise[1:] - fall[:-1] > GLITCH])
-    rise, fall = rise[keep], fall[np.concatenate([keep[1:], [True]])]
+    rise, fall = measure.merged_pulses(time, current, full / 2, GLITCH)
     if rise.size != CYCLES + 1:
         raise measure.MeasurementError(f"{rise.size} pulses at vctrl {level:.3f} V, {CYCLES + 1} expected")
     plateau = [np.median(current[(time >= start) & (time <= end)]) for start, end in zip(rise, fall)]
@@ -181,12 +223,20 @@ def main():
     stop = FIRST_EDGE + (CYCLES + 0.5) * period
     levels = control_levels(corner.vdd)
 
-    static = spice.run(corner, "pfd_static", spice.deck(corner, "Pump current held on", static_body(corner)))
+    static = run_clean(corner, "pfd_static", "Pump current held on", lambda solver: static_body(corner, solver))
     held = spice.measures(static, [f"icp_{name}" for name, _ in levels])
     icp = [-held[f"icp_{name}"] for name, _ in levels]
 
-    text = spice.deck(corner, "CML detector with the pump as its load", transient_body(corner, stop), parents=["pfd"])
-    spice.run(corner, "pfd", text)
+    icp_codes = []
+    for code in CODES:
+        output = run_clean(corner, f"pfd_code{code}", f"Pump current at trim code {code}",
+                           lambda solver: code_body(corner, code, solver))
+        icp_codes.append(-spice.measures(output, [f"icp_code{code}"])[f"icp_code{code}"])
+    if min(icp_codes) <= 0:
+        raise measure.MeasurementError("a trim code gives no pump current")
+
+    run_clean(corner, "pfd", "CML detector with the pump as its load",
+              lambda solver: transient_body(corner, stop, solver=solver), parents=["pfd"])
 
     skews, widths, plateaus, powers = [], [], [], []
     for index, (name, level) in enumerate(levels):
@@ -216,6 +266,7 @@ def main():
         "reset_max_ps": max(widths) * 1e12,
         "pulse_level_pct": min(plateaus) * 100,
         "icp_ua": float(np.mean(icp)) * 1e6,
+        **{f"icp_code{code}_ua": value * 1e6 for code, value in zip(CODES, icp_codes)},
         "detector_power_mw": float(np.mean(powers)) * 1e3,
         "cpu_minutes": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60,
     })

@@ -43,7 +43,7 @@ Namp iamp iamp 0 0 nmos_lvt l=40n nfin=2 asej={{2*ajunc}} adej={{2*ajunc}} psej=
 Cvref vref 0 1f
 
 * Oscillator on its own supply, so that its power can be read
-Xv2i vctrl iring ioff vdd_osc 0 v2i
+Xv2i vctrl iring ioff pon vdd_osc 0 v2i
 Xring iring b0 b1 b2 b3 outp outn vdd_osc 0 ring
 
 * Loads: the divider with its counter and detector inputs, and the output buffer into 20 fF
