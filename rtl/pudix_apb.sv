@@ -61,7 +61,8 @@ module pudix_apb (
   assign known   = paddr <= WINDOW;
   assign access  = psel && penable;
   assign write   = access && pwrite && known;
-  assign pready  = 1'b1;
+  // Wait states while the synchronised reset is still asserted, so that an early write is held, not dropped
+  assign pready  = rst_n;
   assign pslverr = access && !known;
 
   logic lost;

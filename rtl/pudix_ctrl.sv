@@ -4,7 +4,7 @@
 // by two flops on the receiving side, while the REF-domain lock flag clears the FB4 lock flops directly.
 
 module pudix_ctrl #(
-  parameter int TRIM_TARGET = 140
+  parameter int TRIM_TARGET = 130
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,

@@ -1,8 +1,9 @@
 // Lock detector on a running sum of (window count - target), which is the phase gained or lost in FB4
 // periods since the sum last started. Before lock the sum and the window tally start again whenever the
 // sum leaves -1..1, because the pull-in leaves a lasting offset of a few periods. Lock is asserted once
-// the sum has held within -1..1 for LOCK_WINDOWS windows, and from then on a sum of +-2, or a REF stall,
-// is a loss of lock.
+// the sum has held within -1..1 for LOCK_WINDOWS windows. The sum then starts again from zero, because
+// the tail of the pull-in can leave it at +-1 while the phase still creeps, and from then on a sum of +-2,
+// or a REF stall, is a loss of lock.
 
 module pudix_lock_detect #(
   parameter int LOCK_WINDOWS = 4
@@ -56,8 +57,10 @@ module pudix_lock_detect #(
         end else if (in_range) begin
           sum  <= next[12:0];
           good <= good + 1'b1;
-          if (good == 3'(LOCK_WINDOWS - 1))
+          if (good == 3'(LOCK_WINDOWS - 1)) begin
             lock <= 1'b1;
+            sum  <= '0;
+          end
         end else begin
           sum  <= '0;
           good <= '0;

@@ -6,7 +6,7 @@
 
 module pudix_sequencer #(
   parameter int BIAS_CYCLES     = 25,
-  parameter int TRIM_TARGET     = 140,
+  parameter int TRIM_TARGET     = 130,
   parameter int ACQUIRE_WINDOWS = 24
 ) (
   input  logic        clk,

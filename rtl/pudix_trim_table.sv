@@ -2,7 +2,7 @@
 
 module pudix_trim_table #(
   // Count difference (vhi minus vlo over a 128-cycle window) at which code 0 meets the design loop gain
-  parameter int TRIM_TARGET = 140
+  parameter int TRIM_TARGET = 130
 ) (
   input  logic [11:0] difference,
   input  logic [3:0]  gain_log2,

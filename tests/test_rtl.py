@@ -110,6 +110,10 @@ module apb_tb;
     @(negedge ref_clk);
     penable = 1;
     #1;
+    for (int waits = 0; !pready && waits < 8; waits++) begin
+      @(negedge ref_clk);
+      #1;
+    end
     read = prdata;
     expect_value($sformatf("pready at %0d", address), pready, 1);
     expect_value($sformatf("pslverr at %0d", address), pslverr, error);

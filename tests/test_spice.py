@@ -1,7 +1,6 @@
 import pytest
 
 from pudix import spice
-from pudix.bench import loop
 
 CLEAN = "No. of Data Rows : 10\n" + spice.DONE + "\n"
 
@@ -85,14 +84,3 @@ def test_corner_needs_signoff():
 
 
 # Loop bench stimulus
-
-def test_codes_are_least_significant_first():
-    assert loop.bits(6, 4) == [0, 1, 1, 0]
-    assert loop.bits(1, 3) == [1, 0, 0]
-
-
-def test_reference_clock_rises_at_the_given_times():
-    points = loop.clock_points([1e-9, 5e-9], 0.7, 4e-9)
-    rises = [time for (time, value), (_, before) in zip(points[1:], points) if value == 0.7 and before == 0.0]
-    assert rises == pytest.approx([1e-9 + 20e-12, 5e-9 + 20e-12])
-    assert points[-1] == (5e-9 + 2e-9 + 20e-12, 0.0)

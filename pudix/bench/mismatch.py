@@ -54,27 +54,32 @@ def main():
     period = 1 / pfd.REFERENCE_HZ
     stop = pfd.FIRST_EDGE + (PULSES - 1) * period + period / 4
 
-    static = spice.run(corner, "mismatch_static", spice.deck(corner, "Pump current held on", pfd.static_body(corner)))
+    static = pfd.run_clean(corner, "mismatch_static", "Pump current held on",
+                           lambda solver: pfd.static_body(corner, solver=solver))
     icp = -spice.measures(static, ["icp_mid"])["icp_mid"]
     if icp <= 0:
         raise measure.MeasurementError("no pump current at VDD/2")
 
-    body = pfd.transient_body(corner, stop, levels=[("mid", vdd / 2)])
-    kept, instances = split(body)
+    def body(solver):
+        return pfd.transient_body(corner, stop, levels=[("mid", vdd / 2)], solver=solver)
+
+    def mismatched(seed):
+        def seeded(solver):
+            kept, instances = split(body(solver))
+            definitions, renamed = mismatch.mismatched(cells, instances, seed)
+            return definitions + "\n".join(renamed + kept)
+        return seeded
+
     cells = mismatch.library(Path(corner.netlist).read_text(), (spice.ROOT / "ip" / "pfd.sp").read_text())
 
     # Seed 0 is the nominal netlist
-    text = spice.deck(corner, "Detector and pump, no mismatch", body, parents=["pfd"])
-    spice.run(corner, "mismatch_nominal", text)
+    pfd.run_clean(corner, "mismatch_nominal", "Detector and pump, no mismatch", body, parents=["pfd"])
     (corner.folder / "mismatch_nominal_pfd.txt").write_bytes((corner.folder / "pfd_mid.txt").read_bytes())
     nominal = skews(corner, "mismatch_nominal_pfd", icp)
 
     rising, falling, rows = [], [], ["seed,rise_skew_ps,fall_skew_ps"]
     for seed in SEEDS:
-        definitions, renamed = mismatch.mismatched(cells, instances, seed)
-        text = spice.deck(corner, f"Detector and pump, mismatch seed {seed}",
-                          definitions + "\n".join(renamed + kept))
-        spice.run(corner, "mismatch_seed", text)
+        pfd.run_clean(corner, "mismatch_seed", f"Detector and pump, mismatch seed {seed}", mismatched(seed))
         rise, fall = skews(corner, "pfd_mid", icp)
         rising.append(rise)
         falling.append(fall)

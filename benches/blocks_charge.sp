@@ -1,0 +1,61 @@
+* PUDIX charge curve: CML detector with the pump as its load, vctrl held by sources
+
+* Run values. The bench replaces the DIV source with one whose edges carry the phase errors, and the
+* grid with fine windows around every pair of edges.
+.param vctrl_level=0.35 trim=4 ref_period=4n ref_first=1.5n release=0.5n
+
+.func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
+
+Vdd vdd 0 {vdd}
+Vdet vdd_det 0 {vdd}
+Vt0 t0 0 {vdd*bit(trim, 1)}
+Vt1 t1 0 {vdd*bit(trim, 2)}
+Vt2 t2 0 {vdd*bit(trim, 4)}
+
+* REF, DIV and pon through 200 ohm with 20 ps edges
+Vref ref_source 0 PULSE(0 {vdd} {ref_first} 20p 20p {ref_period/2 - 20p} {ref_period})
+Rref ref_source ref 200
+Vdiv div_source 0 PULSE(0 {vdd} {ref_first} 20p 20p {ref_period/2 - 20p} {ref_period})
+Rdiv div_source div 200
+Vpon pon_source 0 PWL(0 0 {release} 0 {release + 20p} {vdd})
+Rpon pon_source pon 200
+Xdetector ref div pon upp upn dnp dnn vdd_det 0 pfd
+
+* Breakpoints that hold the step near 3 ps around the edges. The bench writes one window for each cycle.
+Vgrid grid 0 0
+Rgrid grid 0 1k
+
+* Bias generator, powered and at vsel 00. Each bias output feeds exactly one diode, so the DN pump
+* gets copies of the two reference currents from controlled sources.
+Xbias vdd 0 0 iref iamp ioff vref vdd 0 bias
+* 32 fins stand in for the V2I diode on ioff
+Nload_ioff ioff_load ioff_load vdd vdd pmos_lvt l=40n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
+Vm_ioff ioff_load ioff 0
+Vsense_iref iref iref_sense 0
+Vsense_iamp iamp iamp_sense 0
+
+* One pump for UP and one for DN, each with the other pair tied off, so that each vctrl source carries
+* one current alone while both drivers see the loads they have in the loop
+Viref_up iref_sense iref_up 0
+Viamp_up iamp_sense iamp_up 0
+Vctrl_up vctrl_up 0 {vctrl_level}
+Xpump_up upp upn 0 vdd vctrl_up dump_up vbp_up vdd t0 t1 t2 iref_up vdd 0 cp
+Xreplica_up vctrl_up dump_up vbp_up iamp_up vdd 0 cp_amp
+
+Firef_dn vdd iref_dn Vsense_iref 1
+Fiamp_dn vdd iamp_dn Vsense_iamp 1
+Vctrl_dn vctrl_dn 0 {vctrl_level}
+Xpump_dn 0 vdd dnp dnn vctrl_dn dump_dn vbp_dn vdd t0 t1 t2 iref_dn vdd 0 cp
+Xreplica_dn vctrl_dn dump_dn vbp_dn iamp_dn vdd 0 cp_amp
+
+* Operating-point aids, as in the pump deck
+.options rshunt=1e10 gminsteps=0 pivrel=1e-6
+
+.control
+set num_threads=1
+tran 0.5p 10n 0 40p
+set wr_singlescale
+set wr_vecnames
+wrdata blocks_charge.txt i(vctrl_up) i(vctrl_dn)
+echo pudix bench deck done
+.endc

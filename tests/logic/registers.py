@@ -1,0 +1,129 @@
+"""Register block: reset values, unknown addresses, manual band and trim, the sticky lost flag, enable."""
+
+import numpy as np
+
+from scenario import FIRST_ACCESS_US, LOCK_TIME_S, TARGET, Case, edges_text, fired, nearest_band, transfer_text
+
+from pudix import cosim
+
+REFERENCE_HZ = 262.5e6
+CTRL, BAND, TRIM, STATUS, COUNT, GAIN, WINDOW = range(7)
+RESET_VALUES = {CTRL: 0x0003, BAND: 0x0008, TRIM: 0x0004, COUNT: 0x0000, GAIN: 0x0000, WINDOW: 0x8575}
+
+# The sequencer state field of STATUS moves on right after release
+STATUS_STATE = 0x00F0
+
+# Unknown addresses, two of which alias CTRL and WINDOW if the decode drops paddr[3]
+UNKNOWN_WRITES = ((8, 0x0000), (14, 0x0000), (7, 0xFFFF), (15, 0xFFFF))
+UNKNOWN_READ = 9
+
+MANUAL_TRIM = 3
+CTRL_MANUAL = 0x0005
+CTRL_ENABLE_ONLY = 0x0001
+CTRL_DISABLED = 0x0002
+DISTURBANCE = 0.05
+
+
+
+def check_reset_and_unknown(runs, expect):
+    run = runs[0]
+    for address, value in RESET_VALUES.items():
+        read = run.transfer(f"reset {address}")
+        expect(f"reset value of register {address}", read["data"] == value and read["slverr"] == 0,
+               f"read 0x{read['data'] or 0:04x}, expected 0x{value:04x}")
+    status = run.transfer(f"reset {STATUS}")
+    expect("reset value of STATUS", status["data"] is not None and status["data"] & ~STATUS_STATE == 0,
+           f"read 0x{status['data'] or 0:04x}")
+
+    for address, _ in UNKNOWN_WRITES:
+        write = run.transfer(f"unknown write {address}")
+        expect(f"PSLVERR on a write to {address}", write["done"] and write["slverr"] == 1, transfer_text(write))
+    read = run.transfer("unknown read")
+    expect(f"PSLVERR on a read of {UNKNOWN_READ}", read["done"] and read["slverr"] == 1 and read["data"] == 0,
+           transfer_text(read))
+    for address in (CTRL, WINDOW):
+        read = run.transfer(f"after {address}")
+        expect(f"register {address} unchanged", read["data"] == RESET_VALUES[address],
+               f"read 0x{read['data'] or 0:04x}")
+    expect("lock after the unknown accesses", run.lock_asserted() is not None, "")
+
+
+def check_manual(runs, expect, band):
+    run = runs[0]
+    after = run.times > 0.5e-6
+    expect("band from BAND", bool(np.all(run.cycles["band"][after] == band)),
+           f"bands {sorted(set(run.cycles['band'][after].astype(int).tolist()))}")
+    expect("trim from TRIM", bool(np.all(run.cycles["trim"][after] == MANUAL_TRIM)),
+           f"trims {sorted(set(run.cycles['trim'][after].astype(int).tolist()))}")
+    expect("no gain levels forced", not np.any(np.isin(run.cycles["vsel"], (1, 2))), "")
+    band_read, trim_read = run.transfer("band read"), run.transfer("trim read")
+    expect("BAND reads back", band_read["data"] == band, transfer_text(band_read))
+    expect("TRIM reads back", trim_read["data"] == MANUAL_TRIM, transfer_text(trim_read))
+    expect("true lock", run.lock_asserted() is not None and not run.false_lock(), edges_text(run))
+
+
+def check_sticky(runs, expect):
+    run = runs[0]
+    if fired(expect, run, "frequency_override") is None:
+        return
+    first, kept, cleared = (run.transfer(tag)["data"] for tag in ("lost read", "after writing 0", "after writing 1"))
+    bit = lambda word: None if word is None else word >> cosim.STATUS_LOST & 1
+    expect("lost set after the loss", bit(first) == 1, f"0x{first or 0:04x}")
+    expect("lost kept after writing 0", bit(kept) == 1, f"0x{kept or 0:04x}")
+    expect("lost cleared by writing 1", bit(cleared) == 0, f"0x{cleared or 0:04x}")
+
+
+def check_enable(runs, expect):
+    run = runs[0]
+    off, on = run.transfer("disable"), run.transfer("enable")
+    if not (off["done"] and on["done"]):
+        expect("CTRL writes completed", False, f"{transfer_text(off)}; {transfer_text(on)}")
+        return
+    between = (run.times > off["t"] + 0.1e-6) & (run.times < on["t"])
+    expect("pon low and filter forced while disabled",
+           bool(np.all(run.cycles["pon"][between] == 0) and np.all(run.cycles["force"][between] == 1)), "")
+    expect("lock low while disabled", bool(np.all(run.cycles["lock"][between] == 0)), edges_text(run))
+    rises = [time for time in run.lock_rises() if time > on["t"]]
+    expect("lock within 3 us of enable", rises and rises[0] - on["t"] <= LOCK_TIME_S and not run.false_lock(),
+           "no lock" if not rises else f"{(rises[0] - on['t']) * 1e6:.3f} us")
+
+
+def cases(context):
+    blocks = context.blocks("tt")
+    found = []
+
+    name = "register reset values and unknown addresses"
+    transfers = [cosim.transfer(f"reset {address}", address, at_us=0.0) for address in range(7)]
+    transfers += [cosim.transfer(f"unknown write {address}", address, value) for address, value in UNKNOWN_WRITES]
+    transfers += [cosim.transfer("unknown read", UNKNOWN_READ)]
+    transfers += [cosim.transfer(f"after {address}", address) for address in (CTRL, WINDOW)]
+    plan = cosim.plan(name, blocks, REFERENCE_HZ, stop_us=6.0, stop_after_lock_us=0.5, transfers=transfers)
+    found.append(Case(name, [plan], check_reset_and_unknown))
+
+    name = "manual band and trim"
+    band = nearest_band(context.load("tt"), REFERENCE_HZ)
+    transfers = [cosim.transfer("band", BAND, band, at_us=FIRST_ACCESS_US), cosim.transfer("trim", TRIM, MANUAL_TRIM),
+                 cosim.transfer("ctrl", CTRL, CTRL_MANUAL), cosim.transfer("band read", BAND, at_us=1.0),
+                 cosim.transfer("trim read", TRIM)]
+    plan = cosim.plan(name, blocks, REFERENCE_HZ, stop_us=5.0, stop_after_lock_us=0.5, transfers=transfers)
+    found.append(Case(name, [plan], lambda runs, expect: check_manual(runs, expect, band)))
+
+    name = "sticky lost cleared by writing 1"
+    target = TARGET * REFERENCE_HZ
+    disturbance = [cosim.action("frequency_override", after_lock_us=0.3, value=target * (1 + DISTURBANCE)),
+                   cosim.action("frequency_override", on_status_bit=cosim.STATUS_LOST, value=None)]
+    transfers = [cosim.transfer("ctrl", CTRL, CTRL_ENABLE_ONLY, at_us=FIRST_ACCESS_US),
+                 cosim.transfer("lost read", STATUS, after_lock_us=1.5),
+                 cosim.transfer("write 0", STATUS, 0x0000), cosim.transfer("after writing 0", STATUS),
+                 cosim.transfer("write 1", STATUS, 1 << cosim.STATUS_LOST), cosim.transfer("after writing 1", STATUS)]
+    plan = cosim.plan(name, blocks, REFERENCE_HZ, stop_us=7.0, stop_after_lock_us=2.0, poll_cycles=1,
+                      actions=disturbance,
+                      transfers=transfers)
+    found.append(Case(name, [plan], check_sticky))
+
+    name = "enable cleared and set again"
+    transfers = [cosim.transfer("disable", CTRL, CTRL_DISABLED, after_lock_us=0.3),
+                 cosim.transfer("enable", CTRL, RESET_VALUES[CTRL], after_lock_us=0.8)]
+    plan = cosim.plan(name, blocks, REFERENCE_HZ, stop_us=9.0, stop_after_lock_us=4.3, transfers=transfers)
+    found.append(Case(name, [plan], check_enable))
+    return found

@@ -1,0 +1,152 @@
+import json
+from dataclasses import fields, replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pudix.blocks import Blocks, BlocksError, blend
+
+
+def record(**changes):
+    vctrl = np.linspace(0.1, 0.6, 6)
+    freq = 4.65e9 / 1.042 ** np.arange(16)[:, None] * (1 + 0.3 * (vctrl - 0.35))[None, :]
+    error = np.linspace(-150e-12, 150e-12, 31)
+    values = dict(
+        corner="tt", process="tt", vdd=0.7, temp=25.0, vctrl=vctrl.tolist(), freq=freq.tolist(),
+        divider_max_hz=5.5e9, v2i_pole_hz=800e6, icp=(25e-6 * 1.21 ** np.arange(8)).tolist(),
+        charge_error=error.tolist(), charge=(50e-6 * error + 1e-17).tolist(), charge_trim=4, leak=2e-9,
+        reset=45e-12, skew=0.5e-12, r1=9e3, c1=12e-12, c2=0.4e-12, vlo=0.175, vmid=0.35, vhi=0.525,
+        generated_by="test record",
+    )
+    values.update(changes)
+    return values
+
+
+def write(path, values):
+    path.write_text(json.dumps(values))
+    return path
+
+
+def test_round_trip(tmp_path):
+    blocks = Blocks(**record())
+    blocks.to_json(tmp_path / "blocks.json")
+    again = Blocks.from_json(tmp_path / "blocks.json")
+    for field in fields(Blocks):
+        assert np.array_equal(getattr(again, field.name), getattr(blocks, field.name)), field.name
+    assert again.freq.shape == (16, 6)
+    assert again.charge_trim == 4 and isinstance(again.charge_trim, int)
+
+
+def test_force_levels_by_code():
+    blocks = Blocks(**record())
+    assert [blocks.level(code) for code in (0b01, 0b00, 0b10)] == [0.175, 0.35, 0.525]
+
+
+@pytest.mark.parametrize("name", [field.name for field in fields(Blocks)])
+def test_missing_field_raises(tmp_path, name):
+    values = record()
+    del values[name]
+    with pytest.raises(BlocksError, match=name):
+        Blocks.from_json(write(tmp_path / "blocks.json", values))
+
+
+@pytest.mark.parametrize("changes", [
+    {"vdd": "0.7"},
+    {"vdd": None},
+    {"r1": -9e3},
+    {"c2": 0},
+    {"temp": float("nan")},
+    {"charge_trim": 8},
+    {"charge_trim": 4.0},
+    {"charge_trim": True},
+    {"corner": ""},
+    {"generated_by": 3},
+    {"icp": [25e-6] * 7},
+    {"icp": [25e-6] * 7 + [-1e-6]},
+    {"freq": [[4e9] * 6] * 15},
+    {"freq": [[4e9 - k for k in range(6)]] * 16},
+    {"vctrl": [0.1, 0.3, 0.2, 0.4, 0.5, 0.6]},
+    {"vctrl": [0.2, 0.25, 0.3, 0.35, 0.4, 0.45]},
+    {"charge_error": np.linspace(-50e-12, 50e-12, 31).tolist()},
+    {"charge": [0.0] * 31},
+    {"charge": [0.0] * 30},
+    {"vlo": 0.4},
+    {"freq": "fast"},
+])
+def test_garbled_field_raises(tmp_path, changes):
+    with pytest.raises(BlocksError):
+        Blocks.from_json(write(tmp_path / "blocks.json", record(**changes)))
+
+
+def test_unknown_field_raises(tmp_path):
+    with pytest.raises(BlocksError, match="unknown"):
+        Blocks.from_json(write(tmp_path / "blocks.json", record(kvco=1.5e9)))
+
+
+def test_bad_files_raise(tmp_path):
+    with pytest.raises(BlocksError):
+        Blocks.from_json(tmp_path / "absent.json")
+    (tmp_path / "cut.json").write_text(json.dumps(record())[:-20])
+    with pytest.raises(BlocksError):
+        Blocks.from_json(tmp_path / "cut.json")
+    with pytest.raises(BlocksError):
+        Blocks.from_json(write(tmp_path / "list.json", [record()]))
+
+
+def test_blend_interpolates_both_ways():
+    cold = Blocks(**record(temp=-40.0, r1=8e3))
+    hot_values = record(temp=125.0, r1=10e3)
+    hot_values["freq"] = (0.96 * np.array(hot_values["freq"])).tolist()
+    hot = Blocks(**hot_values)
+
+    quarter = blend(cold, hot, 0.25)
+    assert quarter.temp == pytest.approx(1.25)
+    assert quarter.r1 == pytest.approx(8.5e3)
+    assert np.allclose(quarter.freq, 0.99 * cold.freq)
+    assert np.array_equal(blend(cold, hot, 0.0).freq, cold.freq)
+    assert np.allclose(Blocks.blend(hot, cold, 0.25).freq, 0.97 * cold.freq)
+    with pytest.raises(BlocksError):
+        blend(cold, hot, 1.5)
+
+
+def test_blend_puts_charge_on_one_trim():
+    first = Blocks(**record())
+    other = replace(first, charge_trim=0, charge=first.charge * first.icp[0] / first.icp[4])
+    assert np.allclose(blend(first, other, 1.0).charge, first.charge)
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def lock_on(blocks):
+    from pudix import model
+
+    target = 16 * 262.5e6
+    reaching = [band for band in range(16) if blocks.freq[band, 0] <= target <= blocks.freq[band, -1]]
+    assert reaching, f"no band reaches {target / 1e9:.2f} GHz"
+    band = min(reaching, key=lambda band: abs(np.log(target / np.sqrt(blocks.freq[band, 0] * blocks.freq[band, -1]))))
+    model.settle(blocks, band, blocks.charge_trim, 262.5e6, cycles=1500)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_benched_case_files(corner):
+    blocks = Blocks.from_json(CASES / f"blocks_{corner}.json")
+    assert blocks.corner == corner
+    lock_on(blocks)
+
+
+@pytest.mark.parametrize("path", sorted(CASES.glob("blocks_*_*c.json")), ids=lambda path: path.stem)
+def test_benched_temperature_files(path):
+    blocks = Blocks.from_json(path)
+    assert path.stem == f"blocks_{blocks.corner}_{blocks.temp:g}c"
+    lock_on(blocks)
+
+
+def test_charge_curve_may_start_exactly_at_the_span():
+    error = np.linspace(-100e-12, 100e-12, 9)
+    blocks = Blocks(**record(charge_error=error.tolist(), charge=(50e-6 * error + 1e-17).tolist()))
+    assert blocks.charge_error[0] == pytest.approx(-100e-12)
+    short = np.linspace(-99e-12, 100e-12, 9)
+    with pytest.raises(BlocksError, match="span"):
+        Blocks(**record(charge_error=short.tolist(), charge=(50e-6 * short + 1e-17).tolist()))
