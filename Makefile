@@ -4,7 +4,8 @@ CONFIG := signoff/pudix.toml
 CORNER ?= tt
 RUNS := build/signoff/pudix-nominal
 
-.PHONY: setup test signoff pending ring pfd loop filter plots tuning-plot lock-plot
+.PHONY: setup test signoff pending ring pfd mismatch model loop step logic blocks filter cases plots \
+        tuning-plot lock-plot phase-noise-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,15 +24,34 @@ pending:
 	@cat signoff/pending
 
 # One bench at one corner, with the temperatures of its rows
-ring pfd loop filter: setup
+ring pfd mismatch model loop step blocks filter: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-plots: tuning-plot lock-plot
+logic: setup
+	signoff sim $(CONFIG) logic
+
+# Block figures that the logic bench reads, regenerated from the block benches. Each file's
+# generated_by names its run.
+CASES := tt:tt ss:ss ff:ff tt_temp_-40.0:tt_-40c tt_temp_125.0:tt_125c ss_temp_-40.0:ss_-40c ff_temp_125.0:ff_125c
+
+cases: setup
+	@set -e; for case in $(CASES); do \
+	  point=$${case%%:*}; name=$${case##*:}; corner=$${point%%_*}; \
+	  case $$point in *_temp_*) at="--at temp=$${point##*_temp_}";; *) at="";; esac; \
+	  signoff sim $(CONFIG) blocks --corner $$corner $$at --out build/cases-$$name; \
+	  cp build/cases-$$name/spec/blocks/$$point/blocks.json tests/cases/blocks_$$name.json; \
+	done
+
+plots: tuning-plot lock-plot phase-noise-plot
 
 tuning-plot: setup
 	signoff sim $(CONFIG) ring --corner tt
 	$(PYTHON) -m pudix.plots.tuning $(RUNS).sim.ring/spec/ring/tt_temp_25/tuning.csv --output doc/plots/tuning_tt.png
 
 lock-plot: setup
-	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) -m pudix.plots.lock $(RUNS).sim.loop/spec/loop doc/plots/lock_tt.png
+	signoff sim $(CONFIG) step --corner tt
+	$(PYTHON) -m pudix.plots.lock $(RUNS).sim.step/spec/step doc/plots/lock_tt.png
+
+phase-noise-plot: setup
+	signoff sim $(CONFIG) model --corner ss
+	$(PYTHON) -m pudix.plots.phase_noise $(RUNS).sim.model/spec/model doc/plots/phase_noise_ss.png

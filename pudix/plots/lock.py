@@ -1,4 +1,4 @@
-"""Lock transient of the transistor loop: phase error at the detector and control voltage."""
+"""Phase-step response of the transistor loop against the model, and its control voltage."""
 
 import sys
 from pathlib import Path
@@ -7,37 +7,43 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import numpy as np
 
-from pudix import measure, spice
-
-
-def find_table(folder):
-    tables = sorted(Path(folder).rglob("loop.txt"))
-    if not tables:
-        raise SystemExit(f"no loop.txt under {folder}: run the loop bench first")
-    return tables[0]
+from pudix import spice
 
 
-def draw(table_path, output):
-    table = spice.read_table(table_path, ["time", "v(ref)", "v(div)", "v(xdut.vctrl)"])
-    t = table["time"]
-    level = max(table["v(ref)"]) / 2
-    refs = measure.crossings(t, table["v(ref)"], level)
-    divs = measure.crossings(t, table["v(div)"], level)
-    refs = refs[refs < divs[-1]]
-    errors = measure.pair_edges(refs, divs)
+def find_run(folder):
+    found = sorted(Path(folder).rglob("step_errors.csv"))
+    if not found:
+        raise SystemExit(f"no step_errors.csv under {folder}: run the step bench first")
+    return found[0].parent
 
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
-    upper.plot(refs * 1e9, errors * 1e12, ".-", markersize=3)
+
+def read_errors(path):
+    lines = Path(path).read_text().split("\n")
+    if lines[0].split(",") != ["cycle", "time_s", "transistor_s", "model_s"]:
+        raise SystemExit(f"{path} is not a step bench record")
+    rows = np.array([[float(word) for word in line.split(",")] for line in lines[1:] if line.strip()])
+    return rows[:, 1], rows[:, 2], rows[:, 3]
+
+
+def draw(run, output):
+    time, transistor, model = read_errors(run / "step_errors.csv")
+    table = spice.read_table(run / "step.txt", ["time", "v(xdut.vctrl)"])
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100)
+    upper.plot(time * 1e9, transistor * 1e12, ".-", markersize=3, label="transistors")
+    upper.plot(time * 1e9, model * 1e12, "--", linewidth=1, label="model")
     upper.axhspan(-20, 20, color="tab:green", alpha=0.15, label="lock limit, +-20 ps")
     upper.set_ylabel("DIV - REF (ps)")
+    upper.set_xlabel("time after the step (ns)")
     upper.legend(loc="upper right", fontsize=8)
     upper.grid(alpha=0.3)
-    lower.plot(t * 1e9, table["v(xdut.vctrl)"] * 1e3, linewidth=0.6)
+    lower.plot(table["time"] * 1e9, table["v(xdut.vctrl)"] * 1e3, linewidth=0.6)
     lower.set_ylabel("vctrl (mV)")
-    lower.set_xlabel("time (ns)")
+    lower.set_xlabel("simulated time (ns)")
     lower.grid(alpha=0.3)
-    figure.suptitle("Transistor loop at tt, 250 MHz reference, 100 ps initial error (schematic)", fontsize=9)
+    figure.suptitle("100 ps phase step at tt, 250 MHz reference (schematic)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output)
 
@@ -45,4 +51,4 @@ def draw(table_path, output):
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         raise SystemExit("usage: python3 -m pudix.plots.lock RUN_FOLDER OUTPUT.png")
-    draw(find_table(sys.argv[1]), sys.argv[2])
+    draw(find_run(sys.argv[1]), sys.argv[2])

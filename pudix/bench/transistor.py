@@ -1,0 +1,350 @@
+"""The whole IP on transistors: its deck, its start from an operating point, and held runs that set vctrl."""
+
+import re
+import resource
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from pudix import measure, spice
+from pudix.bench.model import calibrate
+from pudix.blocks import BlocksError
+from pudix.model import ModelError
+
+RATIO = 16
+
+# One step limit for every run of both benches, held and locked, because the simulated ring runs about
+# 0.1% faster at 1.1 ps than at 4.8 ps, and 170 ppm faster at 1.1 ps than at 2.2 ps. We use 2.2 ps
+# from a study at tt (band 8, trim 4, the first filter, and REF 7 ps off the static offset, so the error
+# still moved):
+#
+#   step     static phase error   spur        power      drift      locked run, CPU
+#   2.2 ps   6.947 ps             -64.18 dBc  1.3849 mW  -5.72 ps   about 11.5 minutes
+#   1.1 ps   6.843 ps             -64.23 dBc  1.3847 mW  -5.60 ps   about 19 minutes
+#
+# and the per-cycle errors of the two runs agree within 0.17 ps.
+STEP = 2.2e-12
+
+PARENTS = ["pfd", "div16", "pudix"]
+SAVED = ["v(ref)", "v(div)", "v(out)", "i(vdd)", "v(xdut.vctrl)", "v(xdut.vc1)"]
+
+# Held runs. OUT settles as the restoring inverters of the ring find their bias, within about 3 ns at tt
+# and with a tail of about 0.05% from 3.5 to 9 ns at ss, so every run waits for the third DIV edge, near
+# 8.2 ns. The divider's load moves the ring frequency by about 100 ppm over each DIV period, so the
+# frequency is read over a whole DIV period, from the DIV edge near 8.2 ns to the next.
+HELD_SETTLE = 7.2e-9
+HELD_STOP = 13e-9
+
+# pon rises between the DIV edges near 4.2 and 8.2 ns, at any ring frequency within 5% of 4 GHz. The V2I
+# filter's bypass opens there and moves the ring current by up to 350 ppm, so the held runs release pon
+# too and read OUT after it. They run REF as well, with the pump disabled: without REF the first DIV edge
+# leaves DN on, and its steering switch puts 0.5 mV on vctrl, which is 250 ppm at OUT.
+RELEASE = 6.2e-9
+FIRST_DIV = 8.2e-9
+
+# Preset iteration
+HELD_RUNS = 4
+PRESET_PPM = 30
+HELD_DRIFT_PCT = 0.05
+MARGIN = 0.15
+
+# The REF source ramps over 20 ps, so its pin crosses VDD/2 about 10 ps after the ramp starts.
+REF_CROSSING = 10e-12
+
+# Ports of pudix that the bench drives, and those that the IP drives. The pump inputs are held at the
+# rails in the start deck and are left to the detector in the whole deck, because a node held exactly at
+# a rail makes the operating point singular.
+DRIVEN = {"ref", "b0", "b1", "b2", "b3", "t0", "t1", "t2", "cp_en", "force", "vsel0", "vsel1", "pon", "vdd", "0",
+          "upp", "upn", "dnp", "dnn"}
+OUTPUTS = {"out", "fb4", "div"}
+PUMP_NETS = {"xdut.dump", "xdut.vbp", "xdut.iref", "xdut.iamp"}
+
+# Operating-point settings tried after the deck's own, as in the ring bench
+STARTS = ["", ".option rshunt=1e9", ".option rshunt=1e8"]
+
+
+@dataclass(frozen=True)
+class Setting:
+    band: int
+    trim: int
+    vctrl: float
+    vc1: float
+
+
+@dataclass(frozen=True)
+class Held:
+    setting: Setting
+    frequency: float
+    error_ppm: float
+    drift_pct: float
+    div_edges: np.ndarray
+    start: dict
+
+
+def cpu_minutes():
+    """CPU time of the bench and every simulator it has run."""
+    usages = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(usage.ru_utime + usage.ru_stime for usage in usages) / 60
+
+
+def calibrated(corner, fref):
+    """The controller's codes and the model's lock state at the corner, with model errors as failed runs."""
+    try:
+        return calibrate(corner, fref_hz=fref)
+    except (ModelError, BlocksError) as error:
+        raise spice.SimulationError(f"calibration: {error}") from None
+
+
+# Decks
+
+def template(name):
+    return (spice.ROOT / "benches" / f"{name}.sp").read_text()
+
+
+def complete(text, values):
+    """The deck with its .param defaults replaced. A name that the deck does not set raises."""
+    lines = text.split("\n")
+    for name, value in values.items():
+        pattern = re.compile(rf"(?<![\w.]){re.escape(name)}\s*=\s*[^\s{{}}]+", re.IGNORECASE)
+        count = 0
+        for index, line in enumerate(lines):
+            if line.lower().startswith(".param"):
+                lines[index], found = pattern.subn(f"{name}={value:.12g}", line)
+                count += found
+        if count != 1:
+            raise spice.SimulationError(f"the deck sets parameter {name} {count} times, not once")
+    return "\n".join(lines)
+
+
+def initial_conditions(values, per_line=6):
+    items = [f"v({node})={value:.9g}" for node, value in values.items()]
+    return "\n".join(".ic " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line))
+
+
+def read_first_point(path):
+    """Node voltages at the first point of an ASCII rawfile."""
+    if not path.is_file():
+        raise spice.SimulationError(f"{path.name} was not written")
+    lines = path.read_text().split("\n")
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [line.split() for line in lines[first:first + count]]
+        values_at = lines.index("Values:") + 1
+        values = [float(lines[values_at].split()[1])]
+        values += [float(line) for line in lines[values_at + 1:values_at + count]]
+    except (StopIteration, ValueError, IndexError):
+        raise spice.SimulationError(f"{path.name} is not a whole ASCII rawfile") from None
+    if len(values) != count:
+        raise spice.SimulationError(f"{path.name} holds {len(values)} of {count} values")
+    return {name: value for (_, name, kind), value in zip(names, values) if kind == "voltage"}
+
+
+def node_map(voltages):
+    """Operating-point voltages of the start deck, named as nodes of the whole deck."""
+    mapped = {}
+    for name, value in voltages.items():
+        node = name[2:-1] if name.startswith("v(") else name
+        if "#" in node or node in DRIVEN:
+            continue
+        mapped[node if node in OUTPUTS else f"xdut.{node}"] = value
+    return mapped
+
+
+def start_point(corner, setting, cp_en, name):
+    """Bias, V2I, ring, pump and filter at their own operating point, with vctrl held at the setting.
+
+    The whole IP has no operating point of its own, and the bias takes tens of nanoseconds to settle
+    from zero at ss. These voltages go to the whole deck as .ic, which holds them while ngspice solves
+    the detector and the devices' internal nodes. With uic instead, those internal nodes start at zero
+    and kick the V2I mirror gates, and OUT then moves by about 2% over 3 ns. The filter nodes are taken from
+    the setting, because vc1 is not vctrl in lock.
+    """
+    body = complete(template("loop_start"), {"band": setting.band, "trim": setting.trim, "cp_en": cp_en,
+                                             "vctrl_hold": setting.vctrl})
+    for attempt, options in enumerate(STARTS):
+        commands = ["set filetype=ascii", f"write {name}.raw"]
+        text = spice.deck(corner, "PUDIX operating point without the detector",
+                          "\n".join([body, options, spice.control("tran 1p 2p", *commands)]),
+                          parents=["div16"])
+        try:
+            spice.run(corner, name, text, minutes=5)
+            break
+        except spice.SimulationError:
+            if attempt == len(STARTS) - 1:
+                raise
+    voltages = node_map(read_first_point(corner.folder / f"{name}.raw"))
+    voltages["xdut.vctrl"] = setting.vctrl
+    voltages["xdut.vc1"] = setting.vc1
+    return voltages
+
+
+def whole_deck(corner, setting, cp_en, start, step, stop, ref_period, ref_first, name):
+    body = complete(template("loop"), {"band": setting.band, "trim": setting.trim, "cp_en": cp_en,
+                                       "ref_period": ref_period, "ref_first": ref_first, "release": RELEASE})
+    control = spice.control(f"tran {step:.4g} {stop:.6e} 0 {step:.4g}", "set wr_singlescale", "set wr_vecnames",
+                            f"wrdata {name}.txt {' '.join(SAVED)}")
+    return spice.deck(corner, "PUDIX on transistors", "\n".join([body, initial_conditions(start), control]), PARENTS)
+
+
+def pump_free(start):
+    """A start point without the pump, the replica amplifier and their bias lines, which cp_en moves."""
+    return {node: value for node, value in start.items()
+            if not node.startswith(("xdut.xpump.", "xdut.xreplica.")) and node not in PUMP_NETS}
+
+
+def run_whole(corner, setting, cp_en, step, stop, ref_period, ref_first, name, minutes, start=None):
+    """One transient of the whole IP at one step limit. Returns its table, its start point and its CPU minutes.
+
+    Without a start point given, the run solves its own. The mirror gate behind the V2I filter holds
+    whatever the start point gives it for microseconds, and two solutions of the start deck can differ
+    there by 0.1 mV, which is 700 ppm at OUT. So the run in lock takes the start point of its last held
+    run, less the pump nodes that cp_en moves.
+    """
+    before = cpu_minutes()
+    start = start_point(corner, setting, cp_en, f"{name}_start") if start is None else start
+    text = whole_deck(corner, setting, cp_en, start, step, stop, ref_period, ref_first, name)
+    spice.run(corner, name, text, minutes=minutes)
+    table = spice.read_table(corner.folder / f"{name}.txt", ["time"] + SAVED)
+    steps = np.diff(table["time"])
+    if steps.max() > step * 1.001:
+        raise spice.SimulationError(f"{name} ran at steps up to {steps.max() * 1e12:.2f} ps, above {step * 1e12:.2f} ps")
+    return table, start, cpu_minutes() - before
+
+
+# Measurements of the held and locked runs
+
+def frequency_error_ppm(frequency, target):
+    """Relative error of a frequency against its target, in ppm."""
+    for name, value in (("frequency", frequency), ("target", target)):
+        if not np.isfinite(value) or value <= 0:
+            raise measure.MeasurementError(f"{name} must be a positive number")
+    return (frequency / target - 1) * 1e6
+
+
+def _series(name, values, least):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise measure.MeasurementError(f"{name} is not a list of numbers") from None
+    if array.ndim != 1 or array.size < least:
+        raise measure.MeasurementError(f"{name} needs at least {least} values")
+    if not np.all(np.isfinite(array)):
+        raise measure.MeasurementError(f"{name} holds a value that is not finite")
+    return array
+
+
+def frequency_drift_pct(edges):
+    """Change of frequency from the first to the last edge, in percent, from a line fitted to the periods."""
+    edges = _series("edges", edges, 4)
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise measure.MeasurementError("edges are not strictly increasing")
+    middles = (edges[1:] + edges[:-1]) / 2
+    slope, intercept = np.polyfit(middles - edges[0], periods, 1)
+    first, last = intercept, intercept + slope * (edges[-1] - edges[0])
+    if first <= 0 or last <= 0:
+        raise measure.MeasurementError("the fitted period is not positive across the edges")
+    mean = (edges.size - 1) / (edges[-1] - edges[0])
+    return float((1 / last - 1 / first) / mean * 100)
+
+
+def phase_drift(errors):
+    """Largest move of the phase error across the cycles, from its earlier extreme to its later one.
+
+    A settling loop can rise and fall again within the cycles, which a fitted line would hide.
+    """
+    errors = _series("errors", errors, 3)
+    low, high = int(np.argmin(errors)), int(np.argmax(errors))
+    return float(errors[high] - errors[low]) if high > low else float(errors[low] - errors[high])
+
+
+# Held runs
+
+def held(corner, setting, fref, ref_first, step, name):
+    """The IP with the pump disabled: OUT frequency after pon, its drift, the DIV edges, and the start point."""
+    table, start, minutes = run_whole(corner, setting, 0, step, HELD_STOP, 1 / fref, ref_first, name, minutes=15)
+    level = corner.vdd / 2
+    outs = measure.crossings(table["time"], table["v(out)"], level)
+    divs = measure.crossings(table["time"], table["v(div)"], level)
+    divs = divs[divs > HELD_SETTLE]
+    if divs.size < 2:
+        raise spice.SimulationError(f"the held run {name} gave {divs.size} DIV edges after {HELD_SETTLE * 1e9:g} ns")
+    frequency = RATIO * measure.frequency(divs)
+    drift = frequency_drift_pct(outs[outs > HELD_SETTLE])
+    return Held(setting, frequency, 0.0, drift, divs, pump_free(start)), minutes
+
+
+def slope_at(blocks, band, vctrl):
+    """Oscillator gain of a band at vctrl, from the block figures' ring table."""
+    voltages = np.asarray(blocks.vctrl, dtype=float)
+    frequencies = np.asarray(blocks.freq, dtype=float)[band]
+    gains = np.diff(frequencies) / np.diff(voltages)
+    return float(np.interp(vctrl, (voltages[1:] + voltages[:-1]) / 2, gains))
+
+
+def preset(corner, calibration, fref, step, prefix, log=print):
+    """Held runs from the calibrated lock voltage, corrected until OUT is within 30 ppm of 16 times REF.
+
+    Returns every held run and the CPU minutes of each.
+    """
+    target = RATIO * fref
+    setting = Setting(calibration.band, calibration.trim, calibration.vctrl, calibration.vc1)
+    runs, minutes = [], []
+    ref_first = FIRST_DIV - calibration.phase_offset_s - REF_CROSSING
+    for index in range(HELD_RUNS):
+        result, cpu = held(corner, setting, fref, ref_first, step, f"{prefix}_held{index}")
+        result = replace(result, error_ppm=frequency_error_ppm(result.frequency, target))
+        runs.append(result)
+        minutes.append(cpu)
+        log(f"held run {index}: vctrl {setting.vctrl:.5f} V, {result.frequency / 1e9:.6f} GHz, "
+            f"{result.error_ppm:+.1f} ppm, drift {result.drift_pct:+.4f}%, {cpu:.2f} CPU minutes")
+        if abs(result.drift_pct) > HELD_DRIFT_PCT or abs(result.error_ppm) <= PRESET_PPM:
+            break
+        if len(runs) > 1:
+            gain = (runs[-1].frequency - runs[-2].frequency) / (runs[-1].setting.vctrl - runs[-2].setting.vctrl)
+        else:
+            gain = slope_at(calibration.blocks, setting.band, setting.vctrl)
+        if not gain > 0:
+            raise spice.SimulationError(f"the held runs give an oscillator gain of {gain:.3g} Hz/V")
+        move = (target - result.frequency) / gain
+        if not MARGIN <= setting.vctrl + move <= corner.vdd - MARGIN:
+            raise spice.SimulationError(f"band {setting.band} reaches {target / 1e9:.4f} GHz only at vctrl "
+                                        f"{setting.vctrl + move:.3f} V")
+        setting = replace(setting, vctrl=setting.vctrl + move, vc1=setting.vc1 + move)
+        ref_first = first_edge(result.div_edges, calibration.phase_offset_s)
+    return runs, minutes
+
+
+def settle_preset(corner, calibration, fref, step, prefix, log=print):
+    """The held runs of a bench, checked. Returns the last held run and the figures so far."""
+    runs, minutes = preset(corner, calibration, fref, step, prefix, log)
+    last = runs[-1]
+    worst = max(runs, key=lambda run: abs(run.drift_pct))
+    figures = {
+        "preset_error_ppm": last.error_ppm,
+        "held_drift_pct": worst.drift_pct,
+        "held_runs": len(runs),
+        "preset_vctrl_v": last.setting.vctrl,
+        "model_vctrl_v": calibration.vctrl,
+        "held_cpu_minutes": sum(minutes),
+    }
+    if abs(worst.drift_pct) > HELD_DRIFT_PCT:
+        void(figures, f"OUT drifts by {worst.drift_pct:+.3f}% over a held run")
+    if abs(last.error_ppm) > PRESET_PPM:
+        void(figures, f"OUT is {last.error_ppm:+.1f} ppm from {RATIO} times REF after {len(runs)} held runs")
+    return last, figures
+
+
+def void(figures, reason):
+    """Print the figures found so far and fail the run."""
+    spice.figures(figures | {"cpu_minutes": cpu_minutes()})
+    raise spice.SimulationError(reason)
+
+
+def first_edge(div_edges, offset):
+    """Start of the REF ramp that crosses offset before the first held DIV edge after pon."""
+    after = np.asarray(div_edges)[np.asarray(div_edges) > RELEASE + 1e-9]
+    if after.size < 1:
+        raise spice.SimulationError("the held run gave no DIV edge 1 ns after pon")
+    return float(after[0] - offset - REF_CROSSING)

@@ -1,0 +1,235 @@
+import re
+
+import numpy as np
+import pytest
+
+from pudix import measure, spice
+from pudix.bench import loop, step, transistor
+
+
+def chirp(f0, change, periods):
+    """Rising edges of a clock whose frequency moves linearly in time by `change` (a fraction) over the run."""
+    length = periods / f0
+    rate = change / length
+    # phase f0 (t + rate t^2 / 2) reaches each whole cycle
+    cycles = np.arange(periods + 1)
+    if rate == 0:
+        return cycles / f0
+    return (-1 + np.sqrt(1 + 2 * rate * cycles / f0)) / rate
+
+
+# Preset error
+
+@pytest.mark.parametrize("ppm", [25.0, -40.0])
+def test_preset_error_in_ppm(ppm):
+    assert transistor.frequency_error_ppm(4e9 * (1 + ppm * 1e-6), 4e9) == pytest.approx(ppm, rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency, target", [(0.0, 4e9), (4e9, -1.0), (float("nan"), 4e9)])
+def test_preset_error_refuses_bad_input(frequency, target):
+    with pytest.raises(measure.MeasurementError):
+        transistor.frequency_error_ppm(frequency, target)
+
+
+# Held-run drift
+
+@pytest.mark.parametrize("change", [0.002, -0.0008])
+def test_held_drift_of_a_chirp(change):
+    edges = chirp(4e9, change, 40)
+    expected = change / (1 + change / 2) * 100
+    assert transistor.frequency_drift_pct(edges) == pytest.approx(expected, rel=0.02)
+
+
+def test_held_drift_of_a_steady_clock():
+    assert transistor.frequency_drift_pct(np.arange(30) / 4e9 + 1e-9) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("edges", [[1e-9, 2e-9, 3e-9], [1e-9, 3e-9, 2e-9, 4e-9], [1e-9, float("nan"), 3e-9, 4e-9],
+                                   "edges"])
+def test_held_drift_refuses_bad_edges(edges):
+    with pytest.raises(measure.MeasurementError):
+        transistor.frequency_drift_pct(edges)
+
+
+# Phase-error drift
+
+@pytest.mark.parametrize("slope", [0.1e-12, -0.04e-12])
+def test_phase_drift_of_a_ramp(slope):
+    errors = -3e-12 + slope * np.arange(20)
+    assert transistor.phase_drift(errors) == pytest.approx(19 * slope, rel=1e-9)
+
+
+def test_phase_drift_ignores_a_steady_error():
+    assert transistor.phase_drift(np.full(20, 4e-12)) == pytest.approx(0.0, abs=1e-18)
+
+
+def test_phase_drift_of_a_settling_tail_is_its_whole_move():
+    errors = -2.8e-12 - 8.2e-12 * np.exp(-np.arange(20) / 6.0)
+    assert transistor.phase_drift(errors) == pytest.approx(8.2e-12 * (1 - np.exp(-19 / 6.0)), rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_phase_drift_sees_a_hump(sign):
+    errors = sign * (2e-12 + 1.2e-12 * np.sin(np.pi * np.arange(20) / 19))
+    assert transistor.phase_drift(errors) == pytest.approx(sign * 1.2e-12 * np.sin(np.pi * 9 / 19), rel=1e-9)
+
+
+@pytest.mark.parametrize("errors", [[1e-12, 2e-12], ["a", "b", "c"], [[1e-12, 2e-12, 3e-12]], [1e-12, np.inf, 0.0]])
+def test_phase_drift_refuses_bad_errors(errors):
+    with pytest.raises(measure.MeasurementError):
+        transistor.phase_drift(errors)
+
+
+# Deck completion and the start point
+
+def test_parameters_are_set_once():
+    text = ".param band=8 trim=4\n.param ref_first=9n\nVref a 0 {ref_first}\n"
+    done = transistor.complete(text, {"band": 11, "ref_first": 7.5e-9})
+    assert ".param band=11 trim=4" in done
+    assert ".param ref_first=7.5e-09" in done
+    assert "Vref a 0 {ref_first}" in done
+
+
+@pytest.mark.parametrize("text", [".param band=8\n", ".param trim=4 trim=5\n"])
+def test_a_parameter_missing_or_repeated_fails(text):
+    with pytest.raises(spice.SimulationError):
+        transistor.complete(text, {"trim": 3})
+
+
+def test_the_bench_decks_take_every_value():
+    transistor.complete(transistor.template("loop"), {"band": 1, "trim": 2, "cp_en": 0, "ref_period": 4e-9,
+                                                      "ref_first": 1e-9, "release": 1e-9})
+    transistor.complete(transistor.template("loop_start"), {"band": 1, "trim": 2, "cp_en": 0, "vctrl_hold": 0.3})
+
+
+def test_start_nodes_map_into_the_ip():
+    voltages = {"v(ioff)": 0.34, "v(xring.p1)": 0.05, "v(out)": 0.7, "v(b3)": 0.7, "v(vdd)": 0.7,
+                "v(n.xbias.nbias#di)": 0.1}
+    assert transistor.node_map(voltages) == {"xdut.ioff": 0.34, "xdut.xring.p1": 0.05, "out": 0.7}
+
+
+def test_first_point_of_a_rawfile(tmp_path):
+    path = tmp_path / "start.raw"
+    path.write_text("Title: t\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n"
+                    "\t2\ti(v1)\tcurrent\nValues:\n 0\t0.0\n\t0.25\n\t-1e-6\n\n 1\t1e-12\n\t0.26\n\t-1e-6\n")
+    assert transistor.read_first_point(path) == {"v(a)": 0.25}
+
+
+def test_a_cut_rawfile_fails(tmp_path):
+    path = tmp_path / "start.raw"
+    path.write_text("Title: t\nNo. Variables: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n")
+    with pytest.raises(spice.SimulationError):
+        transistor.read_first_point(path)
+
+
+# Alignment
+
+def test_reference_is_placed_against_the_first_divider_edge_after_pon():
+    edges = np.array([0.2e-9, transistor.RELEASE + 0.5e-9, transistor.RELEASE + 2e-9, transistor.RELEASE + 6e-9])
+    first = transistor.first_edge(edges, 2e-12)
+    assert first == pytest.approx(transistor.RELEASE + 2e-9 - 2e-12 - transistor.REF_CROSSING)
+    assert transistor.first_edge(edges, -3e-12) - first == pytest.approx(5e-12)
+
+
+def test_alignment_needs_a_divider_edge_after_pon():
+    with pytest.raises(spice.SimulationError):
+        transistor.first_edge(np.array([0.2e-9, transistor.RELEASE + 0.5e-9]), 0.0)
+
+
+# Model agreement of the step bench
+
+def decay(cycles=60):
+    return 100e-12 * np.exp(-np.arange(cycles) / 12.0) * np.cos(np.arange(cycles) / 5.0)
+
+
+@pytest.mark.parametrize("cycle, moved", [(10, 5e-12), (40, -7e-12)])
+def test_step_deviation_is_the_worst_cycle(cycle, moved):
+    model = decay()
+    errors = model.copy()
+    errors[cycle] += moved
+    errors[3] += 1e-12
+    assert step.deviation_pct(errors, model) == pytest.approx(abs(moved) / 100e-12 * 100, rel=1e-9)
+    assert step.deviation_pct(model, errors) == pytest.approx(abs(moved) / 100e-12 * 100, rel=1e-9)
+
+
+def test_step_deviation_scales_with_the_initial_error():
+    model = decay()
+    assert step.deviation_pct(model + 2e-12, model, initial=50e-12) == pytest.approx(4.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("errors, model", [(decay(60), decay(59)), (decay(0), decay(0)),
+                                           (np.full(60, np.nan), decay(60))])
+def test_step_deviation_refuses_unlike_responses(errors, model):
+    with pytest.raises(measure.MeasurementError):
+        step.deviation_pct(errors, model)
+
+
+# Figures of the run in lock
+
+def clock(time, rises, vdd, edge=20e-12):
+    """A clock that crosses vdd/2 rising at each given time and stays high for half its spacing."""
+    spacing = np.median(np.diff(rises))
+    points = []
+    for rise in rises:
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd), (rise + spacing / 2 - edge / 2, vdd),
+                   (rise + spacing / 2 + edge / 2, 0.0)]
+    times, values = zip(*points)
+    return np.interp(time, times, values)
+
+
+def locked_table(offset, ramp, beta=0.02):
+    fref, vdd = 250e6, 0.7
+    ref_edges = 1e-9 + np.arange(loop.LEAD_IN + loop.CYCLES + 1) / fref
+    time = np.arange(0, ref_edges[-1] + 1e-9, 0.5e-12)
+    errors = offset + ramp * np.arange(ref_edges.size) / (loop.CYCLES - 1)
+    cycles = np.arange(int(16 * (time[-1] - 0.2e-9) * fref))
+    outs = 0.1e-9 + cycles / (16 * fref) + beta / (2 * np.pi * 16 * fref) * np.sin(2 * np.pi * cycles / 16)
+    table = {"time": time, "v(ref)": clock(time, ref_edges, vdd), "v(div)": clock(time, ref_edges + errors, vdd),
+             "v(out)": clock(time, outs, vdd), "i(vdd)": np.full_like(time, -2e-3)}
+    return table, vdd, ref_edges, fref
+
+
+@pytest.mark.parametrize("offset, ramp", [(-4e-12, 0.5e-12), (6e-12, -2e-12)])
+def test_lock_figures_read_the_measured_cycles(offset, ramp):
+    table, vdd, ref_edges, fref = locked_table(offset, ramp)
+    figures = loop.lock_figures(table, vdd, ref_edges, fref)
+    start = loop.LEAD_IN / (loop.CYCLES - 1)
+    mean = offset + ramp * (start + 0.5)
+    assert figures["phase_offset_ps"] == pytest.approx(mean * 1e12, abs=0.01)
+    assert figures["static_phase_error_ps"] == pytest.approx(abs(mean) * 1e12, abs=0.01)
+    assert figures["drift_ps"] == pytest.approx(ramp * 1e12, abs=0.01)
+    assert figures["initial_error_ps"] == pytest.approx(offset * 1e12, abs=0.01)
+    assert figures["power_mw"] == pytest.approx(1.4, rel=1e-6)
+    assert figures["spur_dbc"] == pytest.approx(20 * np.log10(0.01), abs=0.2)
+
+
+def test_lock_figures_need_the_whole_window():
+    table, vdd, ref_edges, fref = locked_table(0.0, 0.0)
+    cut = table["time"] < ref_edges[loop.LEAD_IN + 5]
+    with pytest.raises(measure.MeasurementError):
+        loop.lock_figures({name: values[cut] for name, values in table.items()}, vdd, ref_edges, fref)
+
+
+# Stimulus in the bench deck
+
+def deck_bit(code, weight):
+    """The deck's .func bit(code, weight), in Python."""
+    return int(np.floor(code / weight) - 2 * np.floor(code / (2 * weight)))
+
+
+def test_codes_are_least_significant_first():
+    text = transistor.template("loop")
+    assert "bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}" in text
+    for name, width in (("b", 4), ("t", 3)):
+        weights = [int(re.search(rf"^V{name}{bit} {name}{bit}_source 0 {{vdd\*bit\(\w+, (\d+)\)}}", text, re.M).group(1))
+                   for bit in range(width)]
+        assert weights == [1 << bit for bit in range(width)]
+    assert [deck_bit(6, 1 << bit) for bit in range(4)] == [0, 1, 1, 0]
+    assert [deck_bit(1, 1 << bit) for bit in range(3)] == [1, 0, 0]
+
+
+def test_reference_rises_at_ref_first_with_20_ps_edges():
+    text = transistor.template("loop")
+    assert "Vref ref_source 0 PULSE(0 {vdd} {ref_first} 20p 20p {ref_period/2 - 20p} {ref_period})" in text
+    assert "Rref ref_source ref 200" in text
+    assert "Cout out 0 20f" in text
