@@ -86,9 +86,23 @@ def run(corner, name, text, minutes=30):
     return output
 
 
+# A singular matrix inside a gmin or source stepping that completes is one of the stepping's own trial
+# points, which ngspice steps past. Anywhere else it voids the run.
+STEPPING = re.compile(
+    r"^Note: Starting (?:dynamic gmin|true gmin|source) stepping$(?P<body>.*?)"
+    r"^Note: (?:Dynamic gmin|True gmin|Source) stepping completed$",
+    re.IGNORECASE | re.MULTILINE | re.DOTALL,
+)
+STEPPING_WARNING = re.compile(r"^Warning: singular matrix:.*$\n?", re.IGNORECASE | re.MULTILINE)
+
+
+def _without_recovered_steps(output):
+    return STEPPING.sub(lambda match: STEPPING_WARNING.sub("", match.group(0)), output)
+
+
 def check(output, name="deck", returncode=0):
     """Raise SimulationError unless the log shows a whole, clean run."""
-    fatal = FATAL.search(output)
+    fatal = FATAL.search(_without_recovered_steps(output))
     if fatal:
         raise SimulationError(f"{name}: {fatal.group(0).strip()}")
     if returncode != 0:

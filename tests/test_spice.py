@@ -22,6 +22,28 @@ def test_fatal_lines_fail(line):
         spice.check(line + "\n" + CLEAN)
 
 
+GMIN = ("Note: Starting dynamic gmin stepping\n"
+        "Warning: singular matrix:  check node n.xdut.xpump.nsud#t\n\n"
+        "Warning: singular matrix:  check nodes n.xdut.xpump.nsud#t and xdut.xpump.sp\n\n")
+
+
+def test_singular_step_inside_completed_stepping_passes():
+    spice.check(GMIN + "Note: Dynamic gmin stepping completed\n" + CLEAN)
+    spice.check("Note: Starting source stepping\nWarning: singular matrix:  check node a\n"
+                "Note: Source stepping completed\n" + CLEAN)
+
+
+@pytest.mark.parametrize("log", [
+    GMIN + "Warning: Dynamic gmin stepping failed\n" + CLEAN,
+    GMIN + CLEAN,
+    "Warning: singular matrix:  check node a\n" + CLEAN,
+    "Note: Starting source stepping\nNote: Source stepping completed\nWarning: singular matrix:  check node a\n" + CLEAN,
+])
+def test_singular_matrix_outside_a_completed_stepping_fails(log):
+    with pytest.raises(spice.SimulationError, match="singular"):
+        spice.check(log)
+
+
 def test_log_without_end_fails():
     with pytest.raises(spice.SimulationError):
         spice.check("No. of Data Rows : 10\n")
