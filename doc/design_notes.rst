@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each note is a design failure met while building the first loop, with its cause and its fix. The figures are
-from the schematic, in the scratch and bench runs named.
+Each note is a design failure met while building the blocks, the loop and the controller, with its cause and
+its fix. The figures are from the schematic, or from the model where a note says so, in the scratch and bench
+runs named.
 
 Loop bring-up
 -------------
@@ -14,9 +15,18 @@ then put in one at a time, oscillator first (bias, V2I and ring), then the divid
 
 The whole IP has no operating point.
    ngspice found no operating point for the full deck (gmin and source stepping both failed), although each
-   block bench converges on its own. The loop bench therefore starts from zero (``uic``) with the filter
-   preset and one ring stage kicked, and gives the bias generator and the ring 10 ns before the detector is
-   released. The held runs that align REF start the same way, so the alignment still holds.
+   block bench converges on its own. The first loop bench therefore started from zero (``uic``), and at ss
+   its held run read the ring while the bias generator was still settling (up to 36 ns at ss), 5.7% above
+   the ring bench, so its corrected preset fell outside the control range. The transistor benches now solve
+   the bias generator, V2I, ring, pump, replica amplifier and filter alone, with the divider nodes held, and
+   hand that solution to the whole deck as ``.ic`` on every node, so that only the detector is solved there.
+
+``uic`` left the devices' internal nodes at zero.
+   With ``uic`` and the operating point as ``.ic``, OUT still ramped by 2% over the first 3.5 ns, because
+   ngspice takes no ``.ic`` on the BSIM-CMG internal nodes and they start at 0 V, which kicked the V2I mirror
+   gate to 1.01 V. The whole deck now solves its own operating point with every start node held by ``.ic``
+   (no ``uic``), with ``noopiter`` so that it goes straight to gmin stepping. A node held exactly at a rail
+   (the pump inputs) makes that solve singular, so the pump inputs are left to the detector.
 
 The time step moved the ring's frequency.
    With the oscillator on transistors, the first bench ran the settling part at a 4.8 ps step limit and the
@@ -106,8 +116,27 @@ Reset pulse too short.
 Skew from the pump's steering pairs.
    With 24 PMOS fins on the UP pair and 16 NMOS fins on the DN pair, the two pump drivers saw unequal loads,
    and the UP and DN current edges parted by up to 6.35 ps (ss, 125 C), although the flip-flop outputs agree
-   within 0.01 ps. Equal 16-fin pairs bring the worst to 5.04 ps (ss, 25 C). The rest moves with vctrl
-   (about 3 ps between its ends), so the ``detector_skew`` row is still open.
+   within 0.01 ps. Equal 16-fin pairs brought the worst to 5.04 ps (ss, 25 C). The rest moved with vctrl,
+   because with LVT pairs the vctrl-side device of each pair was in triode at one end of the control range
+   and saturated at the other. A saturated device loses its current early at turn-off, since its source node
+   cannot follow the gate, while a device in triode adds gate-drain feedthrough that delays its apparent
+   fall. UP and DN swap regimes across the range, so the fall edges parted by up to 5 ps. Faster drivers made
+   it worse (6.96 ps), and so did SLVT pairs (5.22 ps) and dummies that cancel the feedthrough (4.95 ps). RVT
+   pairs of 32 fins give both pairs nearly the same dead band around the drivers' crossing at every vctrl,
+   and the pfd bench then reads 3.55 ps at worst (ss, -40 C) over the nine points (the three attempts are
+   the 24/16 pairs, the 16/16 pairs and the RVT pairs, each run through the pfd bench).
+
+Singular matrix at some trim codes.
+   The trim gate lines float early in source stepping, and ngspice's warning voids the run even where the
+   solve recovers. The first nine-point run with the new trim lost tt, 125 C to it. Every pfd deck now tries
+   ``pivrel=1e-6`` with the 10 Gohm shunt first, then a 1 Gohm shunt.
+
+Trim range too narrow for the slow corner.
+   The first trim spanned 32.5 to 75 uA in steps of 10 to 15%, so at ss the highest code gave only 6.1 MHz
+   of closed-loop bandwidth. The segments now hold 11, 13, 16, 19, 23, 29, 35 and 42 fins (a new t0.t1
+   product segment added), within -3.3% and +0.9% of 11 x 1.21^k, for 26.9 to 101 uA at tt. The filter was
+   re-centred with them (R1 8.3 kohm, C1 14.8 pF, C2 0.49 pF) for 10 MHz at tt, 64 degrees, by a linear
+   calculation with the sampling delay.
 
 Divider
 -------
@@ -141,6 +170,33 @@ Gain curvature.
    bends by 6 to 27% against the plan's 5%. This is not fixed. It bears on the gain measurement of the
    controller, which is not built yet.
 
+Bands drifted with temperature.
+   At ss a band moved by 3.7 to 4.8% between -40 and 125 C at a fixed code and vctrl, against a half fine
+   range of 4.25%, so a loop calibrated at one end of the range lost lock at the other. The fixed ring
+   current rose by 16% over the range at ss (9% at tt, 4% at ff), more than the 3 to 6% that the ring's own
+   slowing asks for. The ring reference now compares its RVT reference device (100 nm, 2 fins) against
+   3VDD/8 through 25.95 kohm, with an 18-fin RVT output. Every band that the search can choose now drifts
+   0.35 to 1.41%, and a loop calibrated at either end keeps at least 0.49% of fine range at the other (a
+   scratch replay of the ring bench's tables). The unused fast bands 0 to 8 at ff drift up to 3%. The
+   drift is steep in Roff (3% of Roff moves it about 2%), so a change of the V2I diode or of the reference
+   needs the drift run again.
+
+Bias noise in the ring current.
+   About 85% of the ring current is mirrored from ioff. Unfiltered, the jitter estimate read 34 ps at tt and
+   47 ps at ss, almost all of it from the bias generator's ring reference (the ladder at tap2, the reference
+   amplifier's pair and mirror), not only from the ioff sink and diode. The mirror gate now sits behind
+   160 kohm and 10 pF (a pole near 100 kHz, 69 kHz at ss), a hundred times below the loop bandwidth, and the
+   estimate falls to 2.3 ps at ss.
+
+Bypass switch that did not conduct.
+   The filter is shorted while pon is low so that start-up stays fast. An LVT transmission gate of 8 + 8 fins
+   hardly conducts at the 0.3 V of ioff at 0.665 V, so at ss the gate lagged ioff by 16 to 60 mV and the ring
+   current was 3 to 10% low when pon rose. SLVT switches (24 + 24 fins) hold no voltage when open, so their
+   leakage does not matter, and the ioff diode grew from 8 to 32 fins so that the bypass charges 10 pF
+   through a 4 times larger gm. The fixed current is within 1% 52 to 95 ns after the supply comes up.
+   At pon's rise the filter's charge injection steps the ring current by at most 354 ppm (ff, 125 C), which
+   decays with the 1.6 us filter constant.
+
 Loop settling
 -------------
 
@@ -152,9 +208,69 @@ Lock error of 23 ps after 20 settling cycles.
    bench now waits 40 cycles, and the tt run of ``signoff run`` at commit a8a1462 reads 11.7 ps peak and
    6.7 ps mean.
 
-Slow-corner preset outside the control range.
-   At ss, 125 C the held run gave 4.23 GHz for band 4 at vctrl 0.378 V, 5.7% above what the ring bench
-   measures for the same band and voltage, so the corrected preset (0.115 V) fell below 0.15 V and the bench
-   stopped. The cause is not found yet. The ring bench starts from an operating point, while the loop bench
-   starts from zero, where the bias generator needs up to 36 ns to settle at ss against the 10 ns the bench
-   allows.
+Static phase error read on the settling tail.
+   The first loop's 6.7 ps at tt was mostly the undershoot of its 100 ps step leaving with the filter zero.
+   The steady-state rows now come from the loop bench, which starts in lock: held runs with the pump
+   disabled are iterated on vctrl until OUT is within 30 ppm of 16 times REF, and the run then starts at the
+   model's static phase offset, fails on more than 1 ps of drift over its 20 measured cycles, and fails on a
+   held run that drifts by more than 0.05%. The step bench keeps the 100 ps step for the lock rows and the
+   comparison with the model.
+
+Held runs could not see the V2I filter's bypass.
+   The bypass of the V2I mirror filter opens at pon's rise and moves the ring current by up to 354 ppm,
+   decaying over 1.6 us. A held run with pon low never sees it, so the run in lock would start with a step of
+   that size. Every transistor run now releases pon at 6.2 ns, the held runs with the pump disabled, and reads
+   OUT from the DIV edge near 8.2 ns. Without REF the first DIV edge after pon left DN on, and the disabled
+   pump's steering switch still put 0.53 mV on vctrl (127 ppm at OUT), so the held runs run REF too.
+
+Two operating points 700 ppm apart.
+   The first final loop run at tt started 7 ps from its aim and drifted 3.5 ps. The held run and the run in
+   lock had each solved their own start point, and the two solutions differed by 0.13 mV on the V2I mirror
+   gate, within the Newton tolerance. The 100 kHz filter then holds that difference for microseconds, so OUT
+   ran 700 ppm faster in lock. The run in lock now takes the last held run's start point, less the pump and
+   replica nodes, and lands 0.01 ps from the held run's DIV edge (scratch check at tt, build/loop/verify).
+
+Step limit of the transistor runs.
+   At tt, halving the loop bench's step from 2.2 to 1.1 ps moved the static phase error by 0.10 ps and the
+   spur by 0.05 dB, under the 0.3 ps and 0.5 dB allowed, so both transistor benches run at 2.2 ps. The step
+   bench at 4.4 ps moved the lock error by 0.85 ps against 2.2 ps, so it may not use the coarser step. The
+   study is recorded beside the step constants in the bench code.
+
+Controller
+----------
+
+Lock lost by a loop in lock.
+   In a model cold start at ss, 262.5 MHz, lock was asserted with the running sum at -1. The settled phase
+   then crept by 0.7 ps, an FB4 edge that sat on the window-closing REF edge moved across it, that window read
+   127, the sum reached -2 and ``lost`` was set, so auto-recover calibrated a healthy loop. A locked loop puts
+   FB4 edges on REF edges, so a sum of +-1 at lock left no room for the one-count ambiguity. The sum now
+   starts again from zero when lock is asserted (the model bench at ss, run after the change, locks at all
+   three references).
+
+Early register writes dropped.
+   A write in the first two REF cycles after reset completed on the bus but was lost, because the register
+   block was still in its synchronised reset. The block now answers with wait states (pready low) until that
+   reset ends.
+
+Model
+-----
+
+Reduced ring table at ss.
+   The block bench measures every band at both ends of the control range and takes the curve's shape from
+   band 0 at nine levels. At tt it matches a full sixteen-by-nine table within 0.19% (0.27% with its shorter
+   windows). With the V2I filter and the new ring reference, the bands' shapes at ss part from band 0's by up
+   to 0.36% (0.58% with the short windows), against the 0.3% aim. The test stays in as a listed miss. The
+   transistor benches correct the lock voltage by their own held runs, so the miss moves only the model's
+   lock voltage.
+
+Mismatch
+--------
+
+Misalignment just over the row.
+   With the LVT steering pairs the mismatch bench read 3.97 ps (|mean| + 3 sigma of the rising edges), but
+   those pairs missed ``detector_skew``. The RVT pairs meet ``detector_skew`` and leave a systematic -1.86 ps
+   on the falling edges at VDD/2 (UP current falls before DN), so the bench reads 4.08 ps (falling edges,
+   mean -1.72 ps, sigma 0.79 ps) against 4 ps. A 24-fin DN pair halved that offset at tt but gave 6.84 ps of
+   ``detector_skew`` at ss, 125 C, and was taken out. Sizing the steering pairs moves the rise edges along
+   with the fall edges, so the remedy probably lies in where the identical drivers' outputs cross. The row
+   is open.

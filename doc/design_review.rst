@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design started by three reviewers who had no part in it. They read the
 specification, the plan, the locked limits and the tool notes, worked concrete cases by hand, and ran no
-simulation. Each finding below changed the plan, and no limit was eased. The last column says what covers the
-finding today. Where that work is not built, it says so.
+simulation. A second reading of the plan added R12 and R13, the review of the first transistor loop added R14
+to R17, and a review of the updated plan added R18 to R21. Each finding changed the plan, and no limit was
+eased. The last column says what covers the finding today. Where that work is not built, it says so.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +22,9 @@ finding today. Where that work is not built, it says so.
      - fatal
      - Bandwidth is the closed-loop -3 dB frequency with the sampling delay. The filter is sized for a 6.5 MHz
        crossover (Icp 50 uA, R1 9 kohm, C1 15 pF, C2 0.5 pF).
-     - Not yet built: the bandwidth measurement, its unit test on a textbook type-II loop and the model bench.
-       The filter values are in the loop filter.
+     - The bandwidth measurement's unit test on a textbook type-II loop (zeta 0.707, -3 dB at 2.06 wn,
+       crossover at 1.55 wn), and the model bench's bandwidth and phase-margin rows at every corner at 250,
+       262.5 and 275 MHz.
    * - R2
      - CML levels cannot switch the pump's PMOS UP pair at 0.665 V, so UP and DN switch with unequal drive.
      - fatal
@@ -33,15 +35,18 @@ finding today. Where that work is not built, it says so.
    * - R3
      - The binary band search can keep a band that cannot reach the target (about one target in five).
      - serious
-     - One more count on the next slower band, keeping the band whose count is nearer 128.
-     - Not yet built: the controller, its cocotb case and the model sweep of REF.
+     - One more count on the next slower band, keeping the band whose count is nearer 128. The controller takes
+       that count from the search itself, whose last rejected trial is always the next slower band.
+     - The logic bench's two-band case at 262.5 MHz (bands at 4.45 and 4.178 GHz), its cold starts at 250,
+       262.5 and 275 MHz at every corner and its sweep of 12 references from 255 to 270 MHz. The sweep in
+       1 MHz steps at every corner is not run.
    * - R4
      - Forcing vctrl leaves C1 charging through R1 when the count starts, so the gain reads 17 to 30% low.
      - serious
      - The switch forces the C1 node from a vref buffered in the bias block, at most 250 ohm, leaking at most
        20 nA at 125 C.
-     - The filter bench (bias and filter, force levels stepped) at tt, ss and ff. The model check of the gain
-       measurement is not yet built.
+     - The filter bench (bias and filter, force levels stepped) at tt, ss and ff, run by ``make filter``. The
+       model forces both filter nodes ideally, so the model check of the gain measurement is not built.
    * - R5
      - A 2:1 band span and a VDD/R ring current leave about 4% for every device and temperature effect, and the
        ring bench had no bias generator.
@@ -59,28 +64,97 @@ finding today. Where that work is not built, it says so.
      - serious
      - The divider must divide at the ring's highest frequency at every corner (row divider_count), the SDC
        times FB4 at 2 GHz, and the model's divider stops counting above its benched limit.
-     - The ring bench (divider_slips at band 0 and the highest vctrl, nine points). The SDC and the model's
-       divider are not yet built.
+     - The ring bench (divider_slips at band 0 and the highest vctrl, nine points), and the logic bench's case
+       whose model divider fails above 4.6 GHz (cal_fail, no false lock). The SDC is not yet built.
    * - R8
      - A stopped clock hangs the sequencer or freezes lock.
      - serious
      - A REF-domain timeout on every count, an FB4-domain watchdog, and asynchronous reset in the FB4 domain.
-     - Not yet built: the controller and its cocotb cases.
+     - The logic bench's cases with FB4 held low from reset, FB4 stopped in lock and REF stopped for 1 us, and
+       the Icarus reset test with FB4 static.
    * - R9
      - A one-count tolerance lets a loop that slips by 0.5% read as locked.
      - serious
      - A free-running FB4 counter and a running sum of count errors, lock within +-1 and lost at +-2.
-     - Not yet built: the controller and its cocotb cases.
+     - The logic bench's cases with the model 0.3% off frequency and with counts alternating 127 and 129.
    * - R10
      - The spur was to be read at a 4.8 ps step, three times the 1.4 ps of modulation that -35 dBc means.
      - serious
-     - The last 20 reference cycles of the transistor loop run at 1.1 ps or less.
-     - The loop bench checks its step over those cycles and fails above 1.1 ps. The spur measurement's
-       known-answer test (beta 35.6 mrad reads -35.0 +- 0.5 dBc) is in the unit tests.
+     - The last 20 reference cycles of the transistor loop run at 1.1 ps or less, or at a coarser step that a
+       recorded convergence study justifies (R17).
+     - The loop bench runs at 2.2 ps, which moved the static phase error by 0.10 ps and the spur by 0.05 dB
+       against 1.1 ps at tt, and checks its step. The spur measurement's known-answer test (beta 35.6 mrad
+       reads -35.0 +- 0.5 dBc) is in the unit tests.
    * - R11
      - The CI time missed its aim on the plan's own numbers.
      - serious
      - A 240 CPU-minute budget for both variants, two control voltages a band, short mismatch runs, and faults
        aimed at short rows.
-     - The CPU minutes of every bench, recorded in the bench notes. The doubled-wire variant and the faults are
-       not yet built.
+     - The CPU minutes of every bench, recorded in the bench notes. The doubled-wire variant and three of the
+       four faults are not yet built.
+   * - R12
+     - About 85% of the ring current is mirrored from ioff with no filter, so the bias chain adds several ps of
+       jitter that the planned estimate left out.
+     - fatal
+     - The V2I mirror gate sits behind 160 kohm and 10 pF (near 100 kHz), bypassed while pon is low, and the
+       jitter estimate takes every source that feeds the ring from ``.noise``.
+     - The model bench's jitter row at ss with its table of sources (bias generator, ioff diode, mirror,
+       filter resistor, V2I halves, ring, R1, pump) and ``doc/plots/phase_noise_ss.png``.
+   * - R13
+     - A running sum that never restarts keeps the pull-in of a few FB4 periods, so lock is never asserted.
+     - serious
+     - Before lock the sum and the window tally restart whenever the sum leaves +-1, ``lost`` is armed only
+       after lock, and the sum starts from zero again when lock is asserted.
+     - The logic bench's cold starts with eight DIV phases at release, its slip case after lock, and the
+       planted fault that removes the restart.
+   * - R14
+     - The highest trim code gives about 6.1 MHz at ss, under 7 MHz, and tt sat at 7.9 MHz.
+     - fatal
+     - A 3-bit trim in steps of 1.21 over 3.8:1 and a filter re-centred for 10 MHz at tt.
+     - The model bench's bandwidth and phase-margin rows at every corner and reference, after the
+       controller's own trim.
+   * - R15
+     - At ss the held run read the ring while the bias was still settling, and its preset fell outside the
+       control range.
+     - serious
+     - The transistor benches start from the operating point of the bias, V2I, ring, pump and filter, solved
+       alone, and fail a held run that drifts by more than 0.05%.
+     - The loop and step benches at every corner, with ``held_drift_pct`` printed.
+   * - R16
+     - The static phase error was read on the settling tail of a 100 ps step.
+     - serious
+     - The steady-state rows come from a run that starts in lock and fails on more than 1 ps of drift.
+     - The loop bench at every corner, with ``drift_ps`` printed beside the static phase error.
+   * - R17
+     - The loop bench took 56 CPU minutes a corner.
+     - serious
+     - Split benches, each with its own budget, and a coarser step only where a convergence study allows it.
+     - The bench notes. The step bench needs about 43 CPU minutes a corner against 15, because its 4.4 ps step
+       failed the convergence study, so this finding is still open.
+   * - R18
+     - Bands drifted 3.7 to 4.8% over temperature at ss, so a loop calibrated at one end lost lock at the
+       other.
+     - serious
+     - The ring reference holds every band that the search can choose within 0.35 to 1.41% over -40 to 125 C.
+     - The logic bench's cases that move the model's ring from one temperature end to the other while locked,
+       at tt, ss and ff in both directions at 250 and 275 MHz.
+   * - R19
+     - At ss the gain count, the trim step, the reference and the V2I curvature stack to about -40% of loop
+       gain.
+     - serious
+     - 128-cycle gain windows at vlo and vhi (about 40 counts at ss), and a wider trim.
+     - Partly: the model bench prints the bandwidth one trim code either side. At 262.5 and 275 MHz at tt and
+       ff one code high exceeds 13 MHz, so a count that errs by a code would break the row. The case with the
+       count forced one high and one low is not built, and this finding is still open.
+   * - R20
+     - A run started from a 440 ppm preset at zero phase was not in lock.
+     - serious
+     - Held runs iterated to 30 ppm, the run in lock started at the model's static phase offset, with a
+       lead-in.
+     - The loop bench prints ``preset_error_ppm`` and ``drift_ps`` and fails above 30 ppm or 1 ps.
+   * - R21
+     - One loop bench with its block benches, held runs, steady-state run and step run needs at least 43
+       CPU minutes a corner.
+     - serious
+     - The loop and step benches run side by side, each with the block benches and the calibration.
+     - Both benches at every corner in ``signoff run``, with ``cpu_minutes`` in the bench notes.
