@@ -1,5 +1,6 @@
 """Oscillator bench: bias, V2I, ring, divider and output buffer, all 16 bands at both ends of the control range."""
 
+import resource
 
 import numpy as np
 
@@ -193,6 +194,7 @@ def main():
         "kvco_vlo_vhi_ghz_v": chord / 1e9,
         "kvco_curvature_pct": curvature,
         "power_mw": power * 1e3,
+        "cpu_minutes": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60,
     })
 
 

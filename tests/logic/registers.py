@@ -75,6 +75,12 @@ def check_sticky(runs, expect):
 
 def check_enable(runs, expect):
     run = runs[0]
+
+    # The writes wait for the first lock, so a loop that never locks never issues them
+    issued = [transfer["tag"] for transfer in run.transfers if transfer["tag"] in ("disable", "enable")]
+    if sorted(issued) != ["disable", "enable"]:
+        expect("CTRL writes issued after the first lock", False, f"issued {issued}; {edges_text(run)}")
+        return
     off, on = run.transfer("disable"), run.transfer("enable")
     if not (off["done"] and on["done"]):
         expect("CTRL writes completed", False, f"{transfer_text(off)}; {transfer_text(on)}")

@@ -3,7 +3,7 @@
 PUDIX is a 4 GHz integer-N clock multiplier that gives a data converter its sampling clock. It takes a 250 to
 275 MHz reference, multiplies it by 16 and delivers 4.0 to 4.4 GHz into 20 fF. It is a type-II, third-order
 charge-pump PLL on the ASAP7 predictive FinFET kit, at 0.7 V ±5% from -40 to 125 °C, and it is a pre-layout
-design: every figure here comes from the schematic.
+design: every figure here comes from the schematic or from the loop model.
 
 Its detector is a fully differential current-mode-logic phase-frequency detector. UP and DN pass through
 identical gates and reach the pump through identical drivers, so the detector adds no systematic UP/DN
@@ -19,36 +19,49 @@ of clock and data pairs under PMOS loads.
   └──────────── div16 (4 × tspc_div2) ◄──────┼───────────── ring outputs
                     │ FB4 (VCO/4)            │
                     ▼                        │
-              controller (not built yet): band, trim, cp_en, force, vsel, pon, lock
+              pudix_ctrl (SystemVerilog, REF clock): band, trim, cp_en, force, vsel, pon, lock
                                              │
                                 bias: pump reference, ring current, buffered force levels
 ```
 
+The controller `rtl/pudix_ctrl.sv` runs the cold start by itself after reset: 25 reference cycles with `pon`
+low for the bias, a binary band search by FB4 count with the C1 node forced to VDD/2, a gain count at VDD/4 and
+3VDD/4 that picks the pump trim (codes in steps of 1.21), then it closes the loop and watches lock with a
+running sum of count errors. An APB3 register block gives manual band and trim, auto-recover and the status.
+
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn on ASAP7), with nominal wire loads, from the
-benches named in the last column, as `signoff run signoff/pudix.toml` ran them in a fresh clone at commit a8a1462
-(the loop's REF at 250 MHz, from a 100 ps phase error, figures over the last 20 reference cycles). Rows not listed are open: `signoff/pending` says why.
+Each figure below names its bench and says whether it comes from the schematic (ngspice on the transistor
+netlists, nominal wire loads) or from the model (the edge-by-edge loop model on block figures that the same bench
+measured on the schematic at that corner, with the RTL as the controller). They come from `signoff run
+signoff/pudix.toml`, run by `.ci/run` in a fresh clone at commit 79c891f with an empty HOME. Rows that miss
+are open, and `signoff/pending` gives each with its figure and reason.
 
-| Row | Limit | Worst figure | Where | Run |
-|---|---|---|---|---|
-| lowest reachable output | at most 4.0 GHz | 3.78 GHz | ff, 125 °C | ring bench, nine points |
-| highest reachable output | at least 4.4 GHz | 4.65 GHz | ss, -40 °C | ring bench, nine points |
-| band overlap across 4.0 to 4.4 GHz | at least 3% | 4.9% | ss, 125 °C | ring bench, nine points |
-| divider slips at the fastest band | 0 | 0 | every point | ring bench, nine points |
-| UP/DN skew of the pump currents | at most 4 ps | 5.04 ps (open) | ss, 25 °C | pfd bench, nine points |
-| reset pulse | 30 to 80 ps (plan) | 32.4 to 66.4 ps | ff -40 °C, ss 125 °C | pfd bench, nine points |
-| force level error 8 cycles after a step | 2 mV (plan) | 1.05 mV | ss | filter bench through `signoff sim` (it has no locked row, so `signoff run` skips it) |
-| lock at tt, peak error of the last 20 cycles | at most 20 ps | 11.7 ps | tt | loop bench |
-| lock at every corner | at most 20 ps | 13.5 ps at ff; ss open | ff (ss stops at its preset) | loop bench |
-| static phase error | at most 10 ps | 7.7 ps at ff, 6.7 ps at tt; ss open | ff | loop bench |
-| power in lock | at most 12 mW | 1.38 mW | tt | loop bench |
-The loop filter (R1 6 kΩ, C1 18 pF, C2 0.6 pF) was sized for a 10 MHz closed-loop bandwidth and 64° from
-2.0 GHz/V, the gain of the first ring, and 55 µA at trim code 4. The final ring bench measures 1.68 GHz/V in
-band 8 at tt (1.0 to 2.7 GHz/V over the nine points), which with 53 µA gives 8.0 MHz and 64° by hand
-calculation, inside the 7 to 13 MHz row but below the 10 MHz aim. The model that judges bandwidth and
-phase margin is not built yet.
+| Row | Limit | tt | ss | ff | Bench, source |
+|---|---|---|---|---|---|
+| lowest reachable output | at most 4.0 GHz | 2.99 to 3.07 GHz | 2.52 to 2.61 GHz | 3.58 to 3.62 GHz | ring, schematic, at -40, 25 and 125 °C |
+| highest reachable output | at least 4.4 GHz | 5.53 to 5.60 GHz | 4.65 to 4.67 GHz | 6.55 to 6.81 GHz | ring, schematic, three temperatures |
+| least band overlap | at least 3% | 13.4 to 15.4% | 5.63 to 7.32% | 23.9 to 26.7% | ring, schematic, three temperatures |
+| divider slips at band 0, top of vctrl | 0 | 0 | 0 | 0 | ring, schematic, three temperatures |
+| UP/DN skew of the pump currents | at most 4 ps | 1.75 to 3.23 ps | 1.57 to 3.55 ps | 2.39 to 3.50 ps | pfd, schematic, three temperatures |
+| misalignment, mean + 3σ of 40 seeds | at most 4 ps | 4.08 ps, **missed** | | | mismatch, schematic |
+| closed-loop bandwidth, after trim | 7 to 13 MHz | 10.3 to 11.9 MHz | 8.50 to 10.2 MHz | 9.62 to 11.9 MHz | model, at 250, 262.5 and 275 MHz |
+| phase margin | at least 55° | 68.2 to 68.7° | 68.0 to 68.7° | 66.1 to 67.4° | model, three references |
+| cold start to lock | at most 3 µs | 2.35 to 2.58 µs | 2.34 to 2.58 µs | 2.35 to 2.46 µs | model with the RTL, three references |
+| random jitter, 10 kHz to 100 MHz | at most 5 ps (stretch 4 ps) | 2.49 ps (not a row) | 2.48 ps | 3.09 ps (not a row) | model estimate from the ISF and `.noise` |
+| lock after a 100 ps step, last 20 of 60 cycles | at most 20 ps | 8.26 ps | 7.40 ps | 11.4 ps | step, schematic |
+| static phase error, run started in lock | at most 10 ps | 0.82 ps | 0.76 ps | 1.05 ps | loop, schematic |
+| reference spur | at most -35 dBc (stretch -40) | -94.1 dBc (not a row) | -85.4 dBc | -78.0 dBc (not a row) | loop, schematic, noiseless run |
+| power of the analog blocks in lock | at most 12 mW | 1.42 mW | 1.14 mW (not a row) | 1.87 mW (not a row) | loop, schematic |
+| step response, model against transistors | at most 20% | 7.84% | 8.69% | 19.7% | step, schematic and model |
+| logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 67, 0 | | | logic, RTL against the model on every corner's block figures |
+| controller flow: routing, derate, slack | see the limits | not built | | | |
 
+The model's block figures come from short block benches that the model bench runs on the schematic at the same
+corner. The controller chose band 8, 6 and 5 at tt for 250, 262.5 and 275 MHz, all at trim code 3, and the
+transistor benches take their codes from the same calibration at 250 MHz. The loop bench's run starts within
+8 ppm of 16 times REF and drifts by under 0.81 ps over its 20 measured cycles at every corner. The jitter and
+the spur are estimates of a noiseless design: the reference, the supply and the layout are not modelled.
 
 ## Tools
 
@@ -57,28 +70,30 @@ The project needs these on the machine. Only `make setup` installs anything (the
 | Tool | Use |
 |---|---|
 | `signoff` | the project's sign-off command. It runs the benches at every corner and holds each figure to the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. |
-| ngspice 45 with OSDI | every simulation |
+| ngspice 45 with OSDI | every circuit simulation |
 | ASAP7 under `$PDK_ROOT` | BSIM-CMG models (`models/ngspice/7nm_*.pm`, `models/osdi/bsimcmg.osdi`) |
-| Python 3 with numpy, scipy, matplotlib, pytest | bench scripts, measurements, plots, tests (`requirements.txt`) |
+| Icarus Verilog 13 (`/usr/local/bin/iverilog`) | the controller under cocotb, and its reset test |
+| Yosys with `read_slang` | the controller's synthesis check (no latch) |
+| Python 3 with numpy, scipy, matplotlib, pytest, cocotb | bench scripts, the loop model, measurements, plots, tests (`requirements.txt`) |
 
 ## Use
 
-Two commands do all the set-up on a fresh machine:
-
-    make lock-plot    # the transistor loop at tt, and doc/plots/lock_tt.png
     make test         # unit tests, the open items, then signoff run on signoff/pudix.toml
 
-`make ring`, `make pfd`, `make loop` and `make filter` run one bench at one corner (`CORNER=ss`, say) through
-`signoff sim`. `make tuning-plot` redraws the ring's tuning curves. CI runs `.ci/run`, which installs the Python
-packages and runs `make test`.
+`make ring`, `make pfd`, `make mismatch`, `make model`, `make loop`, `make step`, `make blocks` and `make filter`
+run one bench at one corner (`CORNER=ss`, say) through `signoff sim`, and `make logic` runs the controller's
+bench. `make cases` regenerates the block figures in `tests/cases/` that the logic bench reads. `make
+tuning-plot`, `make lock-plot` and `make phase-noise-plot` redraw the plots in `doc/plots/`. CI runs `.ci/run`,
+which installs the Python packages and runs `make test`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | ip/ | the blocks, one subcircuit a file, and the wire and junction estimates they share |
-| benches/ | behavioural oscillator, divider, detector and pump for the loop's bring-up and its settling run |
-| pudix/ | the bench scripts (`pudix/bench`), the measurements, the plots |
-| tests/ | pytest tests of the measurements and bench scripts |
+| rtl/ | the controller: sequencer, band search, trim, lock detector, FB4 counter and register block |
+| benches/ | ngspice decks that the bench scripts complete, and the behavioural blocks of the first bring-up |
+| pudix/ | the bench scripts (`pudix/bench`), the loop model, the cocotb harness, the jitter estimate, the measurements and the plots |
+| tests/ | pytest tests, the logic bench's scenarios (`tests/logic`), block figures (`tests/cases`) and planted faults (`tests/faults`) |
 | signoff/ | the configuration, the locked limits, and `pending`, the list of what is not met or not built |
-| doc/ | the datasheet notes, the design review, design notes and plots |
+| doc/ | the design review, design notes, bench times and plots |
