@@ -421,7 +421,7 @@ def measure_pump(corner):
 # Charge curve, reset and skew
 
 def charge_edges(errors, lead=LEAD_CYCLES):
-    """REF and DIV rising edges at the sources, the lead cycles at zero error first."""
+    """REF and DIV rising edges at the sources, the zero-error lead-in cycles first."""
     errors = np.concatenate([np.zeros(lead), errors])
     period = 1 / REFERENCE_HZ
     ref = FIRST_EDGE + period * np.arange(errors.size)
