@@ -186,7 +186,7 @@ Bias noise in the ring current.
    47 ps at ss, almost all of it from the bias generator's ring reference (the ladder at tap2, the reference
    amplifier's pair and mirror), not only from the ioff sink and diode. The mirror gate now sits behind
    160 kohm and 10 pF (a pole near 100 kHz, 69 kHz at ss), a hundred times below the loop bandwidth, and the
-   estimate falls to 2.3 ps at ss.
+   model bench's estimate is 2.48 ps at ss (check run at commit 79c891f).
 
 Bypass switch that did not conduct.
    The filter is shorted while pon is low so that start-up stays fast. An LVT transmission gate of 8 + 8 fins

@@ -86,8 +86,8 @@ def run(corner, name, text, minutes=30):
     return output
 
 
-# A singular matrix inside a gmin or source stepping that completes is one of the stepping's own trial
-# points, which ngspice steps past. Anywhere else it voids the run.
+# A singular matrix between the start of a gmin or source stepping and the next stepping that completes
+# is a trial point that ngspice steps past on its way to the operating point. Anywhere else it voids the run.
 STEPPING = re.compile(
     r"^Note: Starting (?:dynamic gmin|true gmin|source) stepping$(?P<body>.*?)"
     r"^Note: (?:Dynamic gmin|True gmin|Source) stepping completed$",

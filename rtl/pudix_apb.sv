@@ -1,4 +1,4 @@
-// APB3 register block, clocked by REF, no wait states
+// APB3 register block, clocked by REF, with wait states only while its reset is asserted
 
 module pudix_apb (
   input  logic        clk,
