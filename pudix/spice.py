@@ -66,6 +66,51 @@ def control(analysis, *commands):
     return "\n".join(lines)
 
 
+def template(name):
+    """The text of the bench deck benches/NAME.sp."""
+    path = ROOT / "benches" / f"{name}.sp"
+    if not path.is_file():
+        raise SimulationError(f"no bench deck {path.name}")
+    return path.read_text()
+
+
+def _value(value):
+    return f"{value:.12g}" if isinstance(value, float) else str(value)
+
+
+def complete(text, values=None, sources=None, options=None, commands=None):
+    """A bench deck with its .param defaults, named sources, option line and control block replaced.
+
+    Every name must be found exactly once, so a deck edited out of step with its bench raises.
+    """
+    lines = text.split("\n")
+    for name, value in (values or {}).items():
+        pattern = re.compile(rf"(?<![\w.]){re.escape(name)}\s*=\s*[^\s{{}}]+", re.IGNORECASE)
+        count = 0
+        for index, line in enumerate(lines):
+            if line.lower().startswith(".param"):
+                lines[index], found = pattern.subn(lambda match: f"{name}={_value(value)}", line)
+                count += found
+        if count != 1:
+            raise SimulationError(f"the deck sets parameter {name} {count} times, not once")
+    text = "\n".join(lines)
+    for name, replacement in (sources or {}).items():
+        pattern = re.compile(rf"^{re.escape(name)}\s.*$", re.MULTILINE | re.IGNORECASE)
+        text, count = pattern.subn(lambda match: replacement, text)
+        if count != 1:
+            raise SimulationError(f"the deck holds source {name} {count} times, not once")
+    if options is not None:
+        text, count = re.subn(r"^\.options?\s.*$", lambda match: options, text, flags=re.MULTILINE | re.IGNORECASE)
+        if count != 1:
+            raise SimulationError(f"the deck holds {count} option lines, not one")
+    if commands is not None:
+        text, count = re.subn(r"^\.control\s*$.*?^\.endc\s*$", lambda match: commands, text,
+                              flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if count != 1:
+            raise SimulationError(f"the deck holds {count} control blocks, not one")
+    return text
+
+
 def run(corner, name, text, minutes=30):
     """Write and run one deck in the corner's folder. Returns the log; any failure raises SimulationError."""
     folder = corner.folder

@@ -18,7 +18,7 @@ PERIOD = 1 / blocks.REFERENCE_HZ
 
 def test_complete_sets_parameters_sources_and_control():
     text = "* t\n.param a=1 b=2\nVx x 0 1\n.options rshunt=1e9\n.control\ntran 1p 1n\n.endc\n"
-    done = blocks.complete(text, {"b": 5}, {"Vx": "Bx x 0 V = 2"}, ".options rshunt=1e8", ".control\nop\n.endc")
+    done = spice.complete(text, {"b": 5}, {"Vx": "Bx x 0 V = 2"}, ".options rshunt=1e8", ".control\nop\n.endc")
     assert ".param a=1 b=5" in done
     assert "Bx x 0 V = 2" in done and "Vx" not in done
     assert ".options rshunt=1e8" in done and "tran" not in done
@@ -27,7 +27,7 @@ def test_complete_sets_parameters_sources_and_control():
 @pytest.mark.parametrize("values, sources", [({"c": 1}, None), (None, {"Vy": "Vy y 0 1"})])
 def test_complete_refuses_a_name_the_deck_lacks(values, sources):
     with pytest.raises(spice.SimulationError):
-        blocks.complete("* t\n.param a=1\nVx x 0 1\n", values, sources)
+        spice.complete("* t\n.param a=1\nVx x 0 1\n", values, sources)
 
 
 @pytest.mark.parametrize("name", ["ring", "v2i", "pump", "charge", "filter"])
@@ -50,7 +50,7 @@ def test_ring_and_charge_decks_take_their_generated_sources():
 
 def test_every_pump_start_sets_the_shunt_that_the_leak_is_corrected_for():
     for options in blocks.PUMP_STARTS:
-        assert blocks.complete(blocks.template("pump"), options=options).count("rshunt=") == 1
+        assert spice.complete(blocks.template("pump"), options=options).count("rshunt=") == 1
         assert "rshunt=1e" in options
 
 

@@ -84,7 +84,7 @@ def test_phase_drift_refuses_bad_errors(errors):
 
 def test_parameters_are_set_once():
     text = ".param band=8 trim=4\n.param ref_first=9n\nVref a 0 {ref_first}\n"
-    done = transistor.complete(text, {"band": 11, "ref_first": 7.5e-9})
+    done = spice.complete(text, {"band": 11, "ref_first": 7.5e-9})
     assert ".param band=11 trim=4" in done
     assert ".param ref_first=7.5e-09" in done
     assert "Vref a 0 {ref_first}" in done
@@ -93,13 +93,13 @@ def test_parameters_are_set_once():
 @pytest.mark.parametrize("text", [".param band=8\n", ".param trim=4 trim=5\n"])
 def test_a_parameter_missing_or_repeated_fails(text):
     with pytest.raises(spice.SimulationError):
-        transistor.complete(text, {"trim": 3})
+        spice.complete(text, {"trim": 3})
 
 
 def test_the_bench_decks_take_every_value():
-    transistor.complete(transistor.template("loop"), {"band": 1, "trim": 2, "cp_en": 0, "ref_period": 4e-9,
+    spice.complete(spice.template("loop"), {"band": 1, "trim": 2, "cp_en": 0, "ref_period": 4e-9,
                                                       "ref_first": 1e-9, "release": 1e-9})
-    transistor.complete(transistor.template("loop_start"), {"band": 1, "trim": 2, "cp_en": 0, "vctrl_hold": 0.3})
+    spice.complete(spice.template("loop_start"), {"band": 1, "trim": 2, "cp_en": 0, "vctrl_hold": 0.3})
 
 
 def test_start_nodes_map_into_the_ip():
@@ -218,7 +218,7 @@ def deck_bit(code, weight):
 
 
 def test_codes_are_least_significant_first():
-    text = transistor.template("loop")
+    text = spice.template("loop")
     assert "bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}" in text
     for name, width in (("b", 4), ("t", 3)):
         weights = [int(re.search(rf"^V{name}{bit} {name}{bit}_source 0 {{vdd\*bit\(\w+, (\d+)\)}}", text, re.M).group(1))
@@ -229,7 +229,7 @@ def test_codes_are_least_significant_first():
 
 
 def test_reference_rises_at_ref_first_with_20_ps_edges():
-    text = transistor.template("loop")
+    text = spice.template("loop")
     assert "Vref ref_source 0 PULSE(0 {vdd} {ref_first} 20p 20p {ref_period/2 - 20p} {ref_period})" in text
     assert "Rref ref_source ref 200" in text
     assert "Cout out 0 20f" in text

@@ -112,34 +112,7 @@ FORCE_CODES = {"vlo": (0, 1), "vmid": (0, 0), "vhi": (1, 0)}
 # Decks
 
 def template(name):
-    return (spice.ROOT / "benches" / f"blocks_{name}.sp").read_text()
-
-
-def complete(text, values=None, sources=None, options=None, commands=None):
-    """The deck with its .param defaults, named sources, option line and control block replaced.
-
-    Every name must be found exactly once, so a deck edited out of step with the bench raises.
-    """
-    for name, value in (values or {}).items():
-        pattern = re.compile(rf"^(\.param\b.*?\b{re.escape(name)}\s*=\s*)(\S+)", re.MULTILINE | re.IGNORECASE)
-        text, count = pattern.subn(lambda match: match.group(1) + str(value), text)
-        if count != 1:
-            raise spice.SimulationError(f"the deck sets parameter {name} {count} times, not once")
-    for name, lines in (sources or {}).items():
-        pattern = re.compile(rf"^{re.escape(name)}\s.*$", re.MULTILINE | re.IGNORECASE)
-        text, count = pattern.subn(lambda match: lines, text)
-        if count != 1:
-            raise spice.SimulationError(f"the deck holds source {name} {count} times, not once")
-    if options is not None:
-        text, count = re.subn(r"^\.options?\s.*$", lambda match: options, text, flags=re.MULTILINE | re.IGNORECASE)
-        if count != 1:
-            raise spice.SimulationError(f"the deck holds {count} option lines, not one")
-    if commands is not None:
-        text, count = re.subn(r"^\.control\s*$.*?^\.endc\s*$", lambda match: commands, text,
-                              flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
-        if count != 1:
-            raise spice.SimulationError(f"the deck holds {count} control blocks, not one")
-    return text
+    return spice.template(f"blocks_{name}")
 
 
 def body(text):
@@ -235,7 +208,7 @@ def ring_deck(corner, timed, start, stop, name, step):
     options, kick = start
     commands = spice.control(f"tran {step:.3g} {stop:.6g}", "set wr_singlescale", "set wr_vecnames",
                              f"wrdata {name}.txt v(outp) v(outn) v(div)")
-    text = complete(template("ring"), {"kick": f"{kick:g}"}, sources, options, commands)
+    text = spice.complete(template("ring"), {"kick": f"{kick:g}"}, sources, options, commands)
     return spice.deck(corner, "PUDIX ring table", body(text), parents=["div16"])
 
 
@@ -377,7 +350,7 @@ def v2i_commands(levels):
 def measure_v2i(corner):
     levels = v2i_levels(corner.vdd)
     commands = spice.control(*v2i_commands(levels))
-    decks = [(options, complete(template("v2i"), options=options, commands=commands)) for options in V2I_STARTS]
+    decks = [(options, spice.complete(template("v2i"), options=options, commands=commands)) for options in V2I_STARTS]
     run_first(corner, "blocks_v2i", "PUDIX V2I into the ring current node", decks)
     poles = []
     for index in range(levels.size):
@@ -403,7 +376,7 @@ def pump_commands(vdd):
 def measure_pump(corner):
     values = {"vctrl_level": f"{corner.vdd / 2:.4f}", "hold_start": f"{HOLD_START:.4e}"}
     commands = spice.control(*pump_commands(corner.vdd))
-    decks = [(options, complete(template("pump"), values, options=options, commands=commands))
+    decks = [(options, spice.complete(template("pump"), values, options=options, commands=commands))
              for options in PUMP_STARTS]
     output, options = run_first(corner, "blocks_pump", "PUDIX pump current held on", decks)
     found = spice.measures(output, [f"icp_{code}" for code in range(TRIMS)] + ["idle", "leak"])
@@ -456,7 +429,7 @@ def charge_deck(corner, ref, div, stop, name, options):
                "Vgrid": pwl_lines("Vgrid", "grid 0", grid_points(ref, div))}
     commands = spice.control(f"tran {TIME_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}", "set wr_singlescale",
                              "set wr_vecnames", f"wrdata {name}.txt i(vctrl_up) i(vctrl_dn)")
-    return complete(template("charge"), values, sources, options, commands)
+    return spice.complete(template("charge"), values, sources, options, commands)
 
 
 def window_charge(time, current, begin, end):
@@ -569,7 +542,7 @@ def filter_commands(vdd):
 
 def measure_filter(corner):
     commands = filter_commands(corner.vdd)
-    text = complete(template("filter"), {"vctrl_level": f"{corner.vdd / 2:.4f}"},
+    text = spice.complete(template("filter"), {"vctrl_level": f"{corner.vdd / 2:.4f}"},
                     commands=spice.control(*commands))
     output = spice.run(corner, "blocks_filter", spice.deck(corner, "PUDIX loop filter and force levels", body(text)))
     levels = spice.measures(output, list(FORCE_CODES))

@@ -97,25 +97,6 @@ def calibrated(corner, fref):
 
 # Decks
 
-def template(name):
-    return (spice.ROOT / "benches" / f"{name}.sp").read_text()
-
-
-def complete(text, values):
-    """The deck with its .param defaults replaced. A name that the deck does not set raises."""
-    lines = text.split("\n")
-    for name, value in values.items():
-        pattern = re.compile(rf"(?<![\w.]){re.escape(name)}\s*=\s*[^\s{{}}]+", re.IGNORECASE)
-        count = 0
-        for index, line in enumerate(lines):
-            if line.lower().startswith(".param"):
-                lines[index], found = pattern.subn(f"{name}={value:.12g}", line)
-                count += found
-        if count != 1:
-            raise spice.SimulationError(f"the deck sets parameter {name} {count} times, not once")
-    return "\n".join(lines)
-
-
 def initial_conditions(values, per_line=6):
     items = [f"v({node})={value:.9g}" for node, value in values.items()]
     return "\n".join(".ic " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line))
@@ -160,7 +141,7 @@ def start_point(corner, setting, cp_en, name):
     and kick the V2I mirror gates, and OUT then moves by about 2% over 3 ns. The filter nodes are taken from
     the setting, because vc1 is not vctrl in lock.
     """
-    body = complete(template("loop_start"), {"band": setting.band, "trim": setting.trim, "cp_en": cp_en,
+    body = spice.complete(spice.template("loop_start"), {"band": setting.band, "trim": setting.trim, "cp_en": cp_en,
                                              "vctrl_hold": setting.vctrl})
     for attempt, options in enumerate(STARTS):
         commands = ["set filetype=ascii", f"write {name}.raw"]
@@ -180,7 +161,7 @@ def start_point(corner, setting, cp_en, name):
 
 
 def whole_deck(corner, setting, cp_en, start, step, stop, ref_period, ref_first, name):
-    body = complete(template("loop"), {"band": setting.band, "trim": setting.trim, "cp_en": cp_en,
+    body = spice.complete(spice.template("loop"), {"band": setting.band, "trim": setting.trim, "cp_en": cp_en,
                                        "ref_period": ref_period, "ref_first": ref_first, "release": RELEASE})
     control = spice.control(f"tran {step:.4g} {stop:.6e} 0 {step:.4g}", "set wr_singlescale", "set wr_vecnames",
                             f"wrdata {name}.txt {' '.join(SAVED)}")
