@@ -2,22 +2,33 @@
 PYTHON ?= python3
 CONFIG := signoff/pudix.toml
 CORNER ?= tt
-RUNS := build/signoff/pudix-nominal
+WIRES ?= nominal
+RUNS := build/signoff/pudix-$(WIRES)
 
-.PHONY: setup test signoff pending ring pfd mismatch model loop step logic blocks filter cases plots \
+# Both wire variants run side by side, each on half of the cores
+JOBS := $(shell cores=$$(nproc); echo $$(( cores > 1 ? cores / 2 : 1 )))
+
+.PHONY: setup test signoff signoff-nominal signoff-double wire-margins pending ring pfd mismatch model loop step logic blocks filter cases plots \
         tuning-plot lock-plot phase-noise-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# Unit tests, the open items, then the whole sign-off
+# Unit tests, the open items, then the whole sign-off with nominal and with doubled wire loads
 test: setup
 	$(PYTHON) -m pytest -q tests
 	@$(MAKE) --no-print-directory pending
-	signoff run $(CONFIG)
+	@$(MAKE) --no-print-directory -j2 --output-sync=target signoff
 
-signoff:
-	signoff run $(CONFIG)
+signoff: signoff-nominal signoff-double
+
+signoff-nominal signoff-double:
+	signoff run $(CONFIG) -D wires=$(@:signoff-%=%) -j $(JOBS)
+
+# Margin report from the two runs' folders. Name the runs: make wire-margins RUN="fresh clone at 1234abc"
+wire-margins:
+	$(PYTHON) -m pudix.wire_margins build/signoff/pudix-nominal build/signoff/pudix-double \
+	  --nominal-name "$(RUN), nominal wires" --double-name "$(RUN), -D wires=double"
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -25,7 +36,7 @@ pending:
 
 # One bench at one corner, with the temperatures of its rows
 ring pfd mismatch model loop step blocks filter: setup
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) -D wires=$(WIRES)
 
 logic: setup
 	signoff sim $(CONFIG) logic

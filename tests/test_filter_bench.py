@@ -68,3 +68,21 @@ def test_missing_waveform_fails():
     del waves["v(vctrl)"]
     with pytest.raises(KeyError):
         bench.evaluate(CORNER, waves)
+
+
+# The deck
+
+def test_the_deck_takes_the_bench_times_and_writes_every_column():
+    corner = spice.Corner("tt", "tt", 0.7, 25, 1.0, 1.0, None, "header.spice", "cells.spice")
+    text = bench.deck(corner, 250e-9)
+    assert ".param pon_rise=1e-08 first_step=1.3e-07 step=4e-08 edge=5e-11 source_ohms=200" in text
+    assert text.count(".include") == 2 and spice.DONE in text
+    assert f"wrdata filter.txt {' '.join(bench.COLUMNS)}" in text
+
+
+def test_the_deck_steps_vsel_in_the_order_of_the_bench_table():
+    # vsel0 rises at the first step and falls at the second; vsel1 rises at the second and falls at the third
+    assert [step[1:3] for step in bench.STEPS] == [(1, 0), (0, 1), (0, 0)]
+    text = spice.template("filter")
+    assert "Vsel0 vsel0_source 0 PWL(0 0 {first_step} 0 {first_step+edge} {vdd}" in text
+    assert "Vsel1 vsel1_source 0 PWL(0 0 {first_step+step} 0 {first_step+step+edge} {vdd}" in text

@@ -18,55 +18,16 @@ TIME_STEP = 5e-12
 # Levels after each vsel step: name, vsel0, vsel1, fraction of VDD
 STEPS = [("vlo", 1, 0, 0.25), ("vhi", 0, 1, 0.75), ("vmid", 0, 0, 0.5)]
 
-# Stand-ins for the diodes that the bias feeds, sized as in cp, cp_amp and v2i
-LOADS = """
-Vm_iref iref iref_load 0
-Nload_iref iref_load iref_load 0 0 nmos_rvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
-Vm_iamp iamp iamp_load 0
-Nload_iamp iamp_load iamp_load 0 0 nmos_lvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
-Vm_ioff ioff_load ioff 0
-Nload_ioff ioff_load ioff_load vdd vdd pmos_lvt l=40n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
-"""
-
 COLUMNS = ["v(vc1)", "v(vctrl)", "v(vref)", "i(vm_iref)", "i(vm_iamp)", "i(vm_ioff)", "i(vbias)"]
 
 
-def control_wave(vdd, levels):
-    """A CMOS control input that starts at levels[0] and takes each later level at its vsel step."""
-    points = [(0.0, vdd * levels[0])]
-    for index, level in enumerate(levels[1:]):
-        time = FIRST_STEP + index * STEP
-        points += [(time, points[-1][1]), (time + EDGE, vdd * level)]
-    return points
-
-
-def body(corner, stop):
-    vdd = corner.vdd
-    vsel0 = control_wave(vdd, [0] + [step[1] for step in STEPS])
-    vsel1 = control_wave(vdd, [0] + [step[2] for step in STEPS])
-    pon = [(0.0, 0.0), (PON_RISE, 0.0), (PON_RISE + EDGE, vdd)]
-    lines = [
-        f"Vdd vdd 0 {vdd}",
-        f"Vbias vdd_bias 0 {vdd}",
-        f"Vpon pon_source 0 PWL({spice.pwl(pon)})",
-        f"Rpon pon_source pon {SOURCE_OHMS}",
-        f"Vforce force_source 0 {vdd}",
-        f"Rforce force_source force {SOURCE_OHMS}",
-        f"Vsel0 vsel0_source 0 PWL({spice.pwl(vsel0)})",
-        f"Rsel0 vsel0_source vsel0 {SOURCE_OHMS}",
-        f"Vsel1 vsel1_source 0 PWL({spice.pwl(vsel1)})",
-        f"Rsel1 vsel1_source vsel1 {SOURCE_OHMS}",
-        "Xbias pon vsel0 vsel1 iref iamp ioff vref vdd_bias 0 bias",
-        "Xlpf vctrl vc1 vref force vdd 0 lpf",
-        LOADS.strip(),
-        spice.control(
-            f"tran {TIME_STEP:.3e} {stop:.6e}",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            f"wrdata filter.txt {' '.join(COLUMNS)}",
-        ),
-    ]
-    return "\n".join(lines)
+def deck(corner, stop):
+    """The filter deck with the bench's times and its own stop."""
+    values = {"pon_rise": PON_RISE, "first_step": FIRST_STEP, "step": STEP, "edge": EDGE, "source_ohms": SOURCE_OHMS}
+    commands = spice.control(f"tran {TIME_STEP:.3e} {stop:.6e}", "set wr_singlescale", "set wr_vecnames",
+                             f"wrdata filter.txt {' '.join(COLUMNS)}")
+    body = spice.complete(spice.template("filter"), values, commands=commands)
+    return spice.deck(corner, "Bias force levels on the loop filter", body.split("\n", 1)[1])
 
 
 def at(time, values, when):
@@ -128,7 +89,7 @@ def evaluate(corner, table):
 def main():
     corner = spice.corner_from_environment()
     stop = FIRST_STEP + len(STEPS) * STEP
-    spice.run(corner, "filter", spice.deck(corner, "Bias force levels on the loop filter", body(corner, stop)))
+    spice.run(corner, "filter", deck(corner, stop))
     table = spice.read_table(corner.folder / "filter.txt", ["time", *COLUMNS])
     spice.figures(evaluate(corner, table))
 
