@@ -8,7 +8,7 @@ RUNS := build/signoff/pudix-$(WIRES)
 # Both wire variants run side by side, each on half of the cores
 JOBS := $(shell cores=$$(nproc); echo $$(( cores > 1 ? cores / 2 : 1 )))
 
-.PHONY: setup test signoff signoff-nominal signoff-double wire-margins pending ring pfd mismatch model loop step logic blocks filter cases plots \
+.PHONY: setup test signoff signoff-nominal signoff-double wire-margins bench-times pending ring pfd mismatch model loop step logic blocks filter cases plots \
         tuning-plot lock-plot phase-noise-plot
 
 setup:
@@ -29,6 +29,9 @@ signoff-nominal signoff-double:
 wire-margins:
 	$(PYTHON) -m pudix.wire_margins build/signoff/pudix-nominal build/signoff/pudix-double \
 	  --nominal-name "$(RUN), nominal wires" --double-name "$(RUN), -D wires=double"
+
+bench-times:
+	$(PYTHON) -m pudix.bench_times build/signoff/pudix-nominal build/signoff/pudix-double --name "$(RUN)"
 
 pending:
 	@echo "Open items (signoff/pending):"

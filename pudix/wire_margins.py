@@ -185,11 +185,12 @@ def document(lines, nominal, double, nominal_name, double_name, kept):
     return "\n".join(text) + kept
 
 
-def kept_text(path):
+def kept_text(path, end=END):
+    """The hand-written text after the end marker of a generated document."""
     if not path.is_file():
         return ""
     old = path.read_text()
-    return old.split(END + "\n", 1)[1] if END + "\n" in old else ""
+    return old.split(end + "\n", 1)[1] if end + "\n" in old else ""
 
 
 def main(argv=None):
