@@ -16,7 +16,7 @@ Nlb b vss vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pj
 Rtail tail vss {2k*rscale}
 
 * Rail-to-rail outputs. The first inverter is 1 fin with a 40 nm NMOS, which sets the reset
-* pulse at the pump drivers near 48 ps at tt, within 36 ps (ff, -40 C) and 79 ps (ss, 125 C,
+* pulse at the pump drivers near 48 ps at tt, within 36 ps (ff, -40 C) and 80 ps (ss, 125 C,
 * doubled wires).
 No1n a1 a vss vss nmos_lvt l=40n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 No1p a1 a vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}

@@ -6,25 +6,26 @@ import numpy as np
 
 from pudix import measure, spice
 
-# Aligned REF and DIV after pon, through the source resistance with real edges
+# Aligned REF and DIV after pon, with real edges. Every edge of the pulses repeats within 0.05 ps
+# from the first pulse on, so three pulses are timed.
 REFERENCE_HZ = 250e6
-CYCLES = 3
+CYCLES = 2
 PON_RISE = 0.5e-9
 FIRST_EDGE = 1.5e-9
 EDGE = 20e-12
-SOURCE_OHMS = 200
 
 # Pump at mid trim, enabled
 TRIM = 4
 
-# Trim sweep: one held run at mid-rail for each code. Stepping the code within one run reads up
-# to 0.8% low, because iref takes several nanoseconds to settle after each step.
+# Trim sweep: one held transient at mid-rail for each code. Stepping the code within one transient
+# reads up to 0.8% low, because iref takes several nanoseconds to settle after each step.
 CODES = range(8)
 
 # Time steps. The step is held near FINE_STEP for FINE_AFTER after every rising clock edge and
 # for START_WINDOW after pon, and may grow to MAX_STEP elsewhere. Against a 1 ps grid, skew_ps
 # moves by under 0.1 ps at 3 ps, but by 0.5 ps at 4 ps. Without the window after pon, a 20 ps
-# step across its release failed to converge.
+# step across its release failed to converge, and a rising clock edge without its window stopped
+# the transient on a step that was too small.
 TIME_STEP = 0.5e-12
 MAX_STEP = 40e-12
 FINE_STEP = 3e-12
@@ -41,9 +42,11 @@ GLITCH = 10e-12
 # The pump's trim gate lines still float early in source stepping, and at some codes and corners
 # ngspice then prints a "singular matrix" warning, which voids the run although stepping goes on.
 # A smaller relative pivot threshold clears most cases, and a 1 Gohm shunt the rest (under 1 nA
-# on a held current). Every deck runs with the first start that runs clean.
-SOLVER = ".options rshunt=1e10 gminsteps=0 pivrel=1e-6"
-STARTS = [SOLVER, ".options rshunt=1e9 gminsteps=0 pivrel=1e-6", ".options rshunt=1e9"]
+# on a held current). Every deck runs with the first start that runs clean. The direct Newton
+# iteration that ngspice tries first failed on every operating point in the logs at tt, ss and ff,
+# so noopiter skips it. That gives the same operating point to the last digit, a sixth sooner.
+SOLVER = ".options rshunt=1e10 gminsteps=0 pivrel=1e-6 noopiter"
+STARTS = [SOLVER, ".options rshunt=1e9 gminsteps=0 pivrel=1e-6 noopiter", ".options rshunt=1e9 noopiter"]
 
 # Held pump current: the DN pair switches on at HOLD_START and its current is read at HOLD_STOP
 HOLD_START = 0.2e-9
@@ -68,35 +71,6 @@ def clock_points(vdd, first, cycles):
     return points
 
 
-def bias():
-    """The bias generator, powered and at vsel 00, with its pump and replica references."""
-    return [
-        "Xbias vdd 0 0 iref iamp ioff vref vdd 0 bias",
-        "Vsense_iref iref iref_sense 0",
-        "Vsense_iamp iamp iamp_sense 0",
-    ]
-
-
-def pump(side, level, up_inputs, dn_inputs, first=True):
-    """A pump core with its replica amplifier, its vctrl held by its own source.
-
-    The first pump takes its references from the bias generator. A second pump gets
-    copies of the same two currents from controlled sources, because each bias output
-    feeds exactly one diode.
-    """
-    trim = " ".join("vdd" if (TRIM >> bit) & 1 else "0" for bit in range(3))
-    (upp, upn), (dnp, dnn) = up_inputs, dn_inputs
-    if first:
-        lines = [f"Viref_{side} iref_sense iref_{side} 0", f"Viamp_{side} iamp_sense iamp_{side} 0"]
-    else:
-        lines = [f"Firef_{side} vdd iref_{side} Vsense_iref 1", f"Fiamp_{side} vdd iamp_{side} Vsense_iamp 1"]
-    return lines + [
-        f"Vctrl_{side} vctrl_{side} 0 {level:.4f}",
-        f"Xpump_{side} {upp} {upn} {dnp} {dnn} vctrl_{side} dump_{side} vbp_{side} vdd {trim} iref_{side} vdd 0 cp",
-        f"Xreplica_{side} vctrl_{side} dump_{side} vbp_{side} iamp_{side} vdd 0 cp_amp",
-    ]
-
-
 def fine_grid():
     """Dummy sources whose corners are breakpoints, one window after pon and one every clock edge."""
     period = 1 / REFERENCE_HZ
@@ -104,93 +78,84 @@ def fine_grid():
     def window(length):
         return [(index * FINE_STEP, index % 2) for index in range(int(round(length / FINE_STEP)) + 1)]
 
-    return [
-        f"Vgrid grid 0 PWL({spice.pwl(window(FINE_AFTER) + [(period, 0)])}) td={FIRST_EDGE:.6e} r=0",
-        "Rgrid grid 0 1k",
-        f"Vstart start 0 PWL({spice.pwl(window(START_WINDOW))}) td={PON_RISE:.6e}",
-        "Rstart start 0 1k",
-    ]
+    return {
+        "Vgrid": f"Vgrid grid 0 PWL({spice.pwl(window(FINE_AFTER) + [(period, 0)])}) td={FIRST_EDGE:.6e} r=0",
+        "Vstart": f"Vstart start 0 PWL({spice.pwl(window(START_WINDOW))}) td={PON_RISE:.6e}",
+    }
+
+
+def without_title(text):
+    """A completed deck without its title line, which spice.deck writes."""
+    return text.split("\n", 1)[1]
+
+
+def trim_bits(code):
+    return [code >> bit & 1 for bit in range(3)]
 
 
 def transient_body(corner, stop, levels=None, solver=SOLVER):
     """Detector, converters and the two pumps, one transient for each held vctrl level."""
     vdd = corner.vdd
     levels = levels or control_levels(vdd)
-    lines = [solver] + fine_grid() + [
-        f"Vdd vdd 0 {vdd}",
-        f"Vdet vdd_det 0 {vdd}",
-        f"Vref ref_source 0 PWL({spice.pwl(clock_points(vdd, FIRST_EDGE, CYCLES))})",
-        f"Rref ref_source ref {SOURCE_OHMS}",
-        f"Vdiv div_source 0 PWL({spice.pwl(clock_points(vdd, FIRST_EDGE, CYCLES))})",
-        f"Rdiv div_source div {SOURCE_OHMS}",
-        f"Vpon pon_source 0 PWL({spice.pwl([(0, 0), (PON_RISE, 0), (PON_RISE + EDGE, vdd)])})",
-        f"Rpon pon_source pon {SOURCE_OHMS}",
-        "Xdetector ref div pon upp upn dnp dnn vdd_det 0 pfd",
-    ]
+    clocks = spice.pwl(clock_points(vdd, FIRST_EDGE, CYCLES))
+    values = {"vctrl_level": f"{levels[0][1]:.4f}", "trim": TRIM, "ref_period": f"{1 / REFERENCE_HZ:.6e}",
+              "ref_first": f"{FIRST_EDGE:.6e}", "release": f"{PON_RISE:.6e}", "edge": f"{EDGE:.6e}"}
+    sources = {"Vref": f"Vref ref_source 0 PWL({clocks})", "Vdiv": f"Vdiv div_source 0 PWL({clocks})", **fine_grid()}
 
-    # One pump for UP and one for DN, each with the other pair tied off, so that each vctrl
-    # source carries one current alone while both drivers see the loads they have in the loop
-    lines += bias()
-    lines += pump("up", levels[0][1], ("upp", "upn"), ("0", "vdd"))
-    lines += pump("dn", levels[0][1], ("0", "vdd"), ("dnp", "dnn"), first=False)
-
+    analysis = f"tran {TIME_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}"
     columns = "i(vctrl_up) i(vctrl_dn) i(vdet)"
     commands = ["set wr_singlescale", "set wr_vecnames", f"wrdata pfd_{levels[0][0]}.txt {columns}"]
     for name, level in levels[1:]:
-        commands += [f"alter vctrl_up dc={level:.4f}", f"alter vctrl_dn dc={level:.4f}",
-                     f"tran {TIME_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}", f"wrdata pfd_{name}.txt {columns}"]
-    lines.append(spice.control(f"tran {TIME_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}", *commands))
-    return "\n".join(lines)
+        commands += [f"alter vctrl_up dc={level:.4f}", f"alter vctrl_dn dc={level:.4f}", analysis,
+                     f"wrdata pfd_{name}.txt {columns}"]
+    text = spice.complete(spice.template("pfd"), values, sources, solver, spice.control(analysis, *commands))
+    return without_title(text)
 
 
-def static_body(corner, solver=SOLVER):
-    """The DN pair switched on and held, for the pump current at each level.
+def hold_commands(vdd, levels, codes=()):
+    """Held runs at trim code TRIM for each level, then at mid-rail for each other code.
 
-    The replica loop sets the UP source to match the DN sink with both pairs idle, so the DN
-    current serves as Icp for both. An operating point with a pair held on opens that loop and
-    can fail to converge, so the pair is switched on in a short transient from the idle state.
+    Code TRIM at mid-rail is the run at the mid level.
     """
-    vdd = corner.vdd
-    levels = control_levels(vdd)
-    drive = [(0, 0), (HOLD_START, 0), (HOLD_START + EDGE, vdd)]
-    lines = [
-        solver,
-        f"Vdd vdd 0 {vdd}",
-        f"Vdnp dnp 0 PWL({spice.pwl(drive)})",
-        f"Vdnn dnn 0 PWL({spice.pwl([(time, vdd - value) for time, value in drive])})",
-    ]
-    lines += bias() + pump("dn", levels[0][1], ("0", "vdd"), ("dnp", "dnn"))
     analysis = f"tran {HOLD_STEP:.3e} {HOLD_STOP:.4e} 0 {HOLD_STEP:.3e}"
-    commands = [f"meas tran icp_low find i(vctrl_dn) at={HOLD_STOP:.4e}"]
+    commands = [analysis, f"meas tran icp_{levels[0][0]} find i(vctrl_dn) at={HOLD_STOP:.4e}"]
     for name, level in levels[1:]:
         commands += [f"alter vctrl_dn dc={level:.4f}", analysis,
                      f"meas tran icp_{name} find i(vctrl_dn) at={HOLD_STOP:.4e}"]
-    lines.append(spice.control(analysis, *commands))
-    return "\n".join(lines)
+
+    # An operating point solved from the state that the previous code left failed at ff, -40 C,
+    # so each code starts from the reset deck
+    for code in codes:
+        if code != TRIM:
+            commands += ["reset", f"alter vctrl_dn dc={vdd / 2:.4f}"]
+            commands += [f"alter vt{bit} dc={vdd * value:.4g}" for bit, value in enumerate(trim_bits(code))]
+            commands += [analysis, f"meas tran icp_code{code} find i(vctrl_dn) at={HOLD_STOP:.4e}"]
+    return commands
 
 
-def code_body(corner, code, solver):
-    """The DN pair held on at mid-rail at one trim code."""
-    vdd = corner.vdd
-    trim = " ".join("vdd" if (code >> bit) & 1 else "0" for bit in range(3))
-    drive = [(0, 0), (HOLD_START, 0), (HOLD_START + EDGE, vdd)]
-    lines = [
-        solver,
-        f"Vdd vdd 0 {vdd}",
-        f"Vdnp dnp 0 PWL({spice.pwl(drive)})",
-        f"Vdnn dnn 0 PWL({spice.pwl([(time, vdd - value) for time, value in drive])})",
-    ]
-    lines += bias()
-    lines += [
-        "Viref_dn iref_sense iref_dn 0",
-        "Viamp_dn iamp_sense iamp_dn 0",
-        f"Vctrl_dn vctrl_dn 0 {vdd / 2:.4f}",
-        f"Xpump_dn 0 vdd dnp dnn vctrl_dn dump_dn vbp_dn vdd {trim} iref_dn vdd 0 cp",
-        "Xreplica_dn vctrl_dn dump_dn vbp_dn iamp_dn vdd 0 cp_amp",
-    ]
-    analysis = f"tran {HOLD_STEP:.3e} {HOLD_STOP:.4e} 0 {HOLD_STEP:.3e}"
-    lines.append(spice.control(analysis, f"meas tran icp_code{code} find i(vctrl_dn) at={HOLD_STOP:.4e}"))
-    return "\n".join(lines)
+def static_body(corner, solver=SOLVER, codes=()):
+    """The DN pair switched on and held, for the pump current at each level and each trim code given.
+
+    The replica loop sets the UP source to match the DN sink with both pairs idle, so the DN
+    current serves as Icp for both.
+    """
+    levels = control_levels(corner.vdd)
+    values = {"vctrl_level": f"{levels[0][1]:.4f}", "trim": TRIM, "hold_start": f"{HOLD_START:.4e}",
+              "edge": f"{EDGE:.6e}"}
+    commands = spice.control(*hold_commands(corner.vdd, levels, codes))
+    return without_title(spice.complete(spice.template("pfd_hold"), values, options=solver, commands=commands))
+
+
+def held_currents(output, levels, codes):
+    """Pump currents of the held runs, at each level and at each trim code, as positive numbers."""
+    held = spice.measures(output, [f"icp_{name}" for name, _ in levels])
+    coded = spice.measures(output, [f"icp_code{code}" for code in codes if code != TRIM])
+    coded[f"icp_code{TRIM}"] = held["icp_mid"]
+    icp = [-held[f"icp_{name}"] for name, _ in levels]
+    icp_codes = [-coded[f"icp_code{code}"] for code in codes]
+    if min(icp_codes) <= 0:
+        raise measure.MeasurementError("a trim code gives no pump current")
+    return icp, icp_codes
 
 
 def run_clean(corner, name, title, body, parents=()):
@@ -220,20 +185,12 @@ def edges(time, current, full, level):
 def main():
     corner = spice.corner_from_environment()
     period = 1 / REFERENCE_HZ
-    stop = FIRST_EDGE + (CYCLES + 0.5) * period
+    stop = FIRST_EDGE + (CYCLES + 0.375) * period
     levels = control_levels(corner.vdd)
 
-    static = run_clean(corner, "pfd_static", "Pump current held on", lambda solver: static_body(corner, solver))
-    held = spice.measures(static, [f"icp_{name}" for name, _ in levels])
-    icp = [-held[f"icp_{name}"] for name, _ in levels]
-
-    icp_codes = []
-    for code in CODES:
-        output = run_clean(corner, f"pfd_code{code}", f"Pump current at trim code {code}",
-                           lambda solver: code_body(corner, code, solver))
-        icp_codes.append(-spice.measures(output, [f"icp_code{code}"])[f"icp_code{code}"])
-    if min(icp_codes) <= 0:
-        raise measure.MeasurementError("a trim code gives no pump current")
+    static = run_clean(corner, "pfd_static", "Pump current held on",
+                       lambda solver: static_body(corner, solver, codes=CODES))
+    icp, icp_codes = held_currents(static, levels, CODES)
 
     run_clean(corner, "pfd", "CML detector with the pump as its load",
               lambda solver: transient_body(corner, stop, solver=solver), parents=["pfd"])

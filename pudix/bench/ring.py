@@ -8,16 +8,37 @@ from pudix import measure, spice
 
 BANDS = 16
 MARGIN = 0.15
-MAX_STEPS = [4e-12, 3e-12, 2.5e-12]
 EDGE = 5e-12
 
-# Segment timing. Each segment of a run holds one band and control voltage. The gain segments
-# are longer, because a quarter of the fine range is only about 2% of the frequency.
-START = 1.0e-9
-SETTLE = 0.4e-9
-WINDOW = 1.3e-9
-GAIN_WINDOW = 3e-9
-DIVIDER_PERIODS = 17
+# Maximum steps, tried in turn. The first gives about 50 steps a cycle at 4.4 GHz, where the range and
+# overlap rows are tightest (ss). The fastest bands at ff get about 33, and read 0.25% low at 6.8 GHz
+# against a 2 ps step.
+MAX_STEPS = [4.5e-12, 3e-12, 2.5e-12]
+
+# Segment timing. Each segment of a run holds one band and control voltage. Half a period after a
+# one-code band step the ring reads within about 0.1%, and 1 ns after a vctrl step up within 0.03%,
+# but a step down from vhi to vlo still reads 0.2% high after 1 ns. The bands therefore run up at vlo
+# from band 0, vctrl steps up once, and they run back down at vhi. Both runs start at band 0 and vlo,
+# so they share one operating point.
+START = 0.8e-9
+SETTLE = 1.0e-9
+BAND_SETTLE_PERIODS = 0.5
+WINDOW_PERIODS = 2
+MIN_EDGES = 2
+
+# Windows are counted in periods of a ring that runs at SLOW_HZ in band 0 and slows by BAND_SLOWING
+# a code, about 10% below the slowest corner (ss at -40 C runs 2.50 to 4.17 GHz at vlo). Two of
+# them hold at least two edges of every series at every corner.
+SLOW_HZ = 3.7e9
+BAND_SLOWING = 0.047
+
+# Gain segments, each after a vctrl step of a quarter of vlo to vhi
+GAIN_WINDOW = 1.0e-9
+
+# The divider is counted over whole periods at band 0 and vhi. With the ring held at one frequency
+# its states repeat from one period to the next, so a few periods show a steady miscount.
+RATIO = 16
+DIVIDER_PERIODS = 3
 
 # Operating-point settings, tried in turn. Each corner finds the operating point with one of them
 # but not always with the first: gmin and source stepping now and then report a singular matrix
@@ -29,42 +50,10 @@ STARTS = [
     (".option rshunt=1e8", 0.1),
 ]
 
-CIRCUIT = """
-Vdd vdd 0 {vdd}
-Vosc vdd_osc 0 {vdd}
-Vpon pon 0 {vdd}
-Vsel0 vsel0 0 0
-Vsel1 vsel1 0 0
-{sources}
+SAVED = ["v(outp)", "v(outn)", "v(div)", "i(vosc)"]
 
-* Bias generator, with diodes standing in for the pump and replica amplifier inputs
-Xbias pon vsel0 vsel1 iref iamp ioff vref vdd 0 bias
-Nref iref iref 0 0 nmos_lvt l=40n nfin=2 asej={{2*ajunc}} adej={{2*ajunc}} psej={{2*pjunc}} pdej={{2*pjunc}}
-Namp iamp iamp 0 0 nmos_lvt l=40n nfin=2 asej={{2*ajunc}} adej={{2*ajunc}} psej={{2*pjunc}} pdej={{2*pjunc}}
-Cvref vref 0 1f
 
-* Oscillator on its own supply, so that its power can be read
-Xv2i vctrl iring ioff pon vdd_osc 0 v2i
-Xring iring b0 b1 b2 b3 outp outn vdd_osc 0 ring
-
-* Loads: the divider with its counter and detector inputs, and the output buffer into 20 fF
-Xdivider outp fb4 div vdd 0 div16
-Cfb4 fb4 0 1f
-Cdiv div 0 1f
-Xbuffer outn out vdd 0 clkbuf
-Cout out 0 20f
-
-* Kick one ring stage, or the ring stays at its metastable point. The kick stops short of 0 V
-* because a device with its drain held exactly at its source leaves the operating point singular.
-.ic v(xring.p1)={kick} v(xring.n1)={{0.6*vdd}}
-
-* The TSPC dynamic nodes leave the operating point without a solution, so the divider's clock and
-* the inverted outputs of its stages are held for it, and every node gets a shunt to ground.
-.ic v(outp)=0 v(outn)={vdd}
-.ic v(xdivider.qb1)={vdd} v(xdivider.qb2)={vdd} v(xdivider.qb3)={vdd} v(xdivider.qb4)={vdd}
-{options}
-"""
-
+# Sources and deck
 
 def stepped_source(name, node, levels, times):
     """A source that moves to levels[k] at times[k], each step a tanh of EDGE time constant."""
@@ -76,28 +65,88 @@ def stepped_source(name, node, levels, times):
     return f"B{name} {node} 0 V = " + " + ".join(terms)
 
 
+def text(corner, name, timed, start, step, stop):
+    starts = [segment[2] for segment in timed]
+    sources = {"Vctrl": stepped_source("ctrl", "vctrl", [segment[1] for segment in timed], starts)}
+    for bit in range(4):
+        levels = [(segment[0] >> bit & 1) * corner.vdd for segment in timed]
+        sources[f"Vb{bit}"] = stepped_source(f"b{bit}", f"b{bit}", levels, starts)
+    options, kick = start
+    commands = spice.control(f"tran {step:.3g} {stop:.6g}", "set wr_singlescale", "set wr_vecnames",
+                             f"wrdata {name}.txt {' '.join(SAVED)}")
+    body = spice.complete(spice.template("ring"), {"kick": kick}, sources, options, commands)
+    return spice.deck(corner, f"ring bench: {name}", body.split("\n", 1)[1], parents=["div16"])
+
+
+# Schedule
+
+def slow_period(band):
+    return (1 + BAND_SLOWING * band) / SLOW_HZ
+
+
+def band_segments(vdd):
+    """(band, vctrl, length, settle) of every band at vlo from band 0 up, then at vhi back down."""
+    top = vdd - MARGIN
+    window = lambda band: WINDOW_PERIODS * slow_period(band)
+    settle = lambda band: BAND_SETTLE_PERIODS * slow_period(band)
+    segments = [(band, MARGIN, window(band), settle(band)) for band in range(BANDS)]
+    segments += [(band, top, window(band), settle(band)) for band in range(BANDS - 1, -1, -1)]
+    segments[0] = segments[0][:3] + (START,)
+    segments[BANDS] = segments[BANDS][:3] + (SETTLE,)
+    return segments
+
+
+def gain_levels(vdd):
+    return np.linspace(vdd / 4, 3 * vdd / 4, 5)
+
+
+def check_segments(vdd, top_hz, band):
+    """The gain band up through its levels, then the divider at band 0 and vhi.
+
+    The first segment is empty and holds band 0 at vlo for the operating point only.
+    """
+    segments = [(0, MARGIN, 0.0, 0.0)]
+    segments += [(band, float(level), GAIN_WINDOW, SETTLE) for level in gain_levels(vdd)]
+    segments += [(0, vdd - MARGIN, RATIO * (DIVIDER_PERIODS + 1.2) / top_hz, BAND_SETTLE_PERIODS * slow_period(0))]
+    return segments
+
+
 def schedule(segments):
-    """Start, measurement start and stop of each (band, vctrl, length) segment, run back to back."""
+    """Start, measurement start and stop of each (band, vctrl, length[, settle]) segment, run back to back.
+
+    A segment without its own settling time gets START if it is the first, or else SETTLE.
+    """
     timed, time = [], 0.0
-    for index, (band, vctrl, length) in enumerate(segments):
-        settle = START if index == 0 else SETTLE
+    for index, segment in enumerate(segments):
+        band, vctrl, length = segment[:3]
+        settle = segment[3] if len(segment) > 3 else START if index == 0 else SETTLE
         timed.append((band, vctrl, time, time + settle, time + settle + length))
         time += settle + length
     return timed
 
 
-def transient(corner, name, segments):
-    """One run through the segments. Returns the segment times and the waveforms."""
-    timed = schedule(segments)
+# Runs and edges
 
-    # A few picoseconds of the run show whether its operating point is found cleanly.
+def operating_start(corner, name, timed):
+    """The first of STARTS whose operating point is clean, from a few picoseconds of the run."""
     for attempt, start in enumerate(STARTS):
         try:
             spice.run(corner, f"{name}_start", text(corner, name, timed, start, MAX_STEPS[0], 4e-12))
-            break
+            return start
         except spice.SimulationError:
             if attempt == len(STARTS) - 1:
                 raise
+
+
+def transient(corner, name, segments, start=None):
+    """One run through the segments. Returns the segment times and the waveforms.
+
+    A start found for another run that begins at the same band and vctrl can be given, because the
+    operating point is then the same.
+    """
+    timed = schedule(segments)
+    if start is None:
+        start = operating_start(corner, name, timed)
 
     # ngspice on this kit can stall (timestep too small) at a fast edge of the ring,
     # so a stalled run is repeated with a shorter maximum step.
@@ -108,44 +157,47 @@ def transient(corner, name, segments):
         except spice.SimulationError as error:
             if "doanalyses" not in str(error).lower() or attempt == len(MAX_STEPS) - 1:
                 raise
-    table = spice.read_table(corner.folder / f"{name}.txt", ["time", "v(outp)", "v(div)", "i(vosc)"])
-    table["edges"] = measure.crossings(table["time"], table["v(outp)"], corner.vdd / 2)
+    table = spice.read_table(corner.folder / f"{name}.txt", ["time"] + SAVED)
+    table["series"] = [measure.crossings(table["time"], table[output], corner.vdd / 2, rising)
+                       for output in ("v(outp)", "v(outn)") for rising in (True, False)]
+    table["edges"] = table["series"][0]
     return timed, table
 
 
-def text(corner, name, timed, start, step, stop):
-    starts = [segment[2] for segment in timed]
-    sources = [stepped_source("ctrl", "vctrl", [segment[1] for segment in timed], starts)]
-    for bit in range(4):
-        levels = [(segment[0] >> bit & 1) * corner.vdd for segment in timed]
-        sources.append(stepped_source(f"b{bit}", f"b{bit}", levels, starts))
-    options, kick = start
-    body = CIRCUIT.format(vdd=f"{corner.vdd:.6g}", sources="\n".join(sources), kick=f"{kick:g}", options=options)
-    commands = ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt v(outp) v(div) i(Vosc)"]
-    return spice.deck(corner, f"ring bench: {name}", body + "\n" +
-                      spice.control(f"tran {step:.3g} {stop:.6g}", *commands), parents=["div16"])
-
-
-def window_edges(table, segment):
+def window_edges(edges, segment):
     _, _, _, begin, end = segment
-    edges = table["edges"]
-    edges = edges[(edges >= begin) & (edges <= end)]
-    if edges.size < 5:
-        raise spice.SimulationError(f"{edges.size} ring edges from {begin:.3g} to {end:.3g} s")
-    return edges
+    inside = edges[(edges >= begin) & (edges <= end)]
+    if inside.size < MIN_EDGES:
+        raise spice.SimulationError(f"{inside.size} ring edges from {begin:.3g} to {end:.3g} s")
+    return inside
+
+
+def window_frequency(series, segment):
+    """Mean of the frequencies of the edge series in the segment's window.
+
+    Each crossing carries an error of its own from the time step, and the rising and falling
+    edges drift apart while the restoring inverters find their bias, so all four series are used.
+    """
+    return float(np.mean([measure.frequency(window_edges(edges, segment)) for edges in series]))
+
+
+# Figures
+
+def gain_curve(levels, frequencies):
+    """Gain from the first to the last level, and the largest departure of a step's gain from it in percent."""
+    chord = (frequencies[-1] - frequencies[0]) / (levels[-1] - levels[0])
+    steps = np.diff(frequencies) / np.diff(levels)
+    return chord, float(np.max(np.abs(steps / chord - 1)) * 100)
 
 
 def main():
     corner = spice.corner_from_environment()
     top = corner.vdd - MARGIN
 
-    # Every band at both ends, ordered so that each step changes either the band or vctrl
-    segments = []
-    for band in range(BANDS):
-        ends = [top, MARGIN] if band % 2 == 0 else [MARGIN, top]
-        segments += [(band, vctrl, WINDOW * (1 + band / 10)) for vctrl in ends]
-    bands, table = transient(corner, "ring_bands", segments)
-    frequency = {segment[:2]: measure.frequency(window_edges(table, segment)) for segment in bands}
+    segments = band_segments(corner.vdd)
+    start = operating_start(corner, "ring_bands", schedule(segments))
+    bands, table = transient(corner, "ring_bands", segments, start)
+    frequency = {segment[:2]: window_frequency(table["series"], segment) for segment in bands}
     f_low = np.array([frequency[band, MARGIN] for band in range(BANDS)])
     f_high = np.array([frequency[band, top] for band in range(BANDS)])
 
@@ -155,27 +207,23 @@ def main():
 
     # Divider at the highest frequency, then the gain from vlo to vhi in the band nearest 4.2 GHz
     nearest = int(np.argmin(np.abs((f_low + f_high) / 2 - 4.2e9)))
-    levels = np.linspace(corner.vdd / 4, 3 * corner.vdd / 4, 5)
-    segments = [(0, top, 16 * (DIVIDER_PERIODS + 1.5) / f_high[0])]
-    segments += [(nearest, level, GAIN_WINDOW) for level in levels]
-    checks, table = transient(corner, "ring_checks", segments)
+    checks, table = transient(corner, "ring_checks", check_segments(corner.vdd, f_high[0], nearest), start)
 
-    # The first divider period follows the divider's own start-up state, so it is not counted.
-    divider = checks[0]
-    ck_edges = window_edges(table, divider)
+    # The divider has run since the start, so every whole period in its window counts
+    divider = checks[-1]
+    ck_edges = window_edges(table["edges"], divider)
     div_edges = measure.crossings(table["time"], table["v(div)"], corner.vdd / 2)
-    div_edges = div_edges[(div_edges > ck_edges[0]) & (div_edges < ck_edges[-1])][1:]
-    if div_edges.size < DIVIDER_PERIODS:
+    div_edges = div_edges[(div_edges > ck_edges[0]) & (div_edges < ck_edges[-1])]
+    if div_edges.size < DIVIDER_PERIODS + 1:
         raise spice.SimulationError(f"{div_edges.size} divider edges at the highest frequency")
-    slips = measure.divider_slips(ck_edges, div_edges, 16)
+    slips = measure.divider_slips(ck_edges, div_edges, RATIO)
 
     # Curvature: the gain of each quarter of vlo to vhi against the gain over the whole of it
-    gain = np.array([measure.frequency(window_edges(table, segment)) for segment in checks[1:]])
-    chord = (gain[-1] - gain[0]) / (levels[-1] - levels[0])
-    quarters = np.diff(gain) / np.diff(levels)
-    curvature = np.max(np.abs(quarters / chord - 1)) * 100
-    middle = checks[3]
-    mid_edges = window_edges(table, middle)
+    levels = gain_levels(corner.vdd)
+    gains = checks[1:-1]
+    gain = np.array([window_frequency(table["series"], segment) for segment in gains])
+    chord, curvature = gain_curve(levels, gain)
+    mid_edges = window_edges(table["edges"], gains[2])
     power = measure.average_power(table["time"], table["i(vosc)"], corner.vdd, mid_edges[0], mid_edges[-1])
 
     _, _, overlap = measure.band_coverage(f_low, f_high)

@@ -1,0 +1,44 @@
+* PUDIX detector bench: pump current held on, with vctrl held by a source
+
+* Run values. The DN pair switches on at hold_start, and the pump current is read at the end of the run.
+.param vctrl_level=0.35 trim=4 hold_start=0.2n edge=20p
+
+.func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
+
+Vdd vdd 0 {vdd}
+
+* The replica loop sets the UP source to match the DN sink with both pairs idle, so the DN current
+* stands for Icp. An operating point with a pair held on opens that loop and can fail to converge,
+* so the pair is switched on in a short transient from the idle state.
+Vdnp dnp 0 PWL(0 0 {hold_start} 0 {hold_start + edge} {vdd})
+Vdnn dnn 0 PWL(0 {vdd} {hold_start} {vdd} {hold_start + edge} 0)
+
+* Bias generator, powered and at vsel 00, with its pump and replica references
+Xbias vdd 0 0 iref iamp ioff vref vdd 0 bias
+Vsense_iref iref iref_sense 0
+Vsense_iamp iamp iamp_sense 0
+
+* Trim code
+Vt0 t0 0 {vdd*bit(trim, 1)}
+Vt1 t1 0 {vdd*bit(trim, 2)}
+Vt2 t2 0 {vdd*bit(trim, 4)}
+
+* Pump with its replica amplifier, enabled, UP pair idle
+Viref_dn iref_sense iref_dn 0
+Viamp_dn iamp_sense iamp_dn 0
+Vctrl_dn vctrl_dn 0 {vctrl_level}
+Xpump_dn 0 vdd dnp dnn vctrl_dn dump_dn vbp_dn vdd t0 t1 t2 iref_dn vdd 0 cp
+Xreplica_dn vctrl_dn dump_dn vbp_dn iamp_dn vdd 0 cp_amp
+
+* With the bias generator, pump and replica amplifier together the operating point at ff, -40 C
+* fails in gmin stepping and then in source stepping. A 10 Gohm shunt on every node and going
+* straight to source stepping let it converge, and a small pivot threshold keeps the floating trim
+* gate lines from leaving the matrix singular.
+.options rshunt=1e10 gminsteps=0 pivrel=1e-6 noopiter
+
+.control
+set num_threads=1
+tran 5p 1.2n 0 5p
+meas tran icp find i(vctrl_dn) at=1.2n
+echo pudix bench deck done
+.endc

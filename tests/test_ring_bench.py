@@ -1,0 +1,162 @@
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pudix import spice
+from pudix.bench import ring
+
+CORNER = spice.Corner("tt", "tt", 0.7, 25, 1.0, 1.0, Path("run"), Path("header.spice"), Path("cells.spice"))
+
+
+def evaluate(source, time):
+    """Value of a stepped_source line at one time."""
+    expression = source.split("V = ", 1)[1]
+    return eval(expression, {"tanh": math.tanh, "time": time})
+
+
+# Deck
+
+def test_deck_holds_one_control_block_that_ends_at_the_marker():
+    text = spice.template("ring")
+    block = re.search(r"^\.control$(.*?)^\.endc$", text, re.MULTILINE | re.DOTALL).group(1)
+    assert text.count(".control") == 1
+    assert block.strip().split("\n")[-1] == f"echo {spice.DONE}"
+    assert len(re.findall(r"^\.options?\s", text, re.MULTILINE)) == 1
+
+
+def test_completed_deck_takes_every_value():
+    timed = ring.schedule(ring.band_segments(0.7))
+    options, kick = ring.STARTS[3]
+    text = ring.text(CORNER, "ring_bands", timed, ring.STARTS[3], 3e-12, 2.5e-8)
+    assert text.startswith("* ring bench: ring_bands\n.include header.spice\n.include cells.spice\n")
+    assert f".include {spice.ROOT / 'ip' / 'div16.sp'}" in text
+    assert f"kick={kick:g}" in text and "kick=0.05" not in text
+    for name, node in [("ctrl", "vctrl"), ("b0", "b0"), ("b1", "b1"), ("b2", "b2"), ("b3", "b3")]:
+        assert text.count(f"\nB{name} {node} 0 V = ") == 1
+    assert not re.search(r"^V(ctrl|b[0-3]) ", text, re.MULTILINE)
+    assert re.findall(r"^\.options?\s.*$", text, re.MULTILINE) == [options]
+    assert "\ntran 3e-12 2.5e-08\n" in text
+    assert "wrdata ring_bands.txt v(outp) v(outn) v(div) i(vosc)" in text
+    assert text.count(spice.DONE) == 1 and text.rstrip().endswith(".end")
+
+
+@pytest.mark.parametrize("old, new", [("Vb3 b3 0", "* Vb3 b3 0"), ("kick=0.05", ""),
+                                      (".options rshunt", "* .options rshunt"), (".endc", "")])
+def test_deck_without_a_completed_name_fails(monkeypatch, old, new):
+    broken = spice.template("ring").replace(old, new)
+    monkeypatch.setattr(spice, "template", lambda name: broken)
+    timed = ring.schedule(ring.band_segments(0.7))
+    with pytest.raises(spice.SimulationError):
+        ring.text(CORNER, "ring_bands", timed, ring.STARTS[0], 4e-12, 1e-9)
+
+
+def test_stepped_source_moves_at_each_segment_start():
+    source = ring.stepped_source("b2", "b2", [0, 0.7, 0.7, 0], [0, 1e-9, 2e-9, 3e-9])
+    assert source.startswith("Bb2 b2 0 V = 0 + ")
+    assert source.count("tanh") == 2
+    delay = 4 * ring.EDGE
+    assert evaluate(source, 0.0) == pytest.approx(0, abs=1e-9)
+    assert evaluate(source, 1e-9 + delay - 4 * ring.EDGE) == pytest.approx(0, abs=1e-3)
+    assert evaluate(source, 1e-9 + delay) == pytest.approx(0.35)
+    assert evaluate(source, 1e-9 + delay + 4 * ring.EDGE) == pytest.approx(0.7, abs=1e-3)
+    assert evaluate(source, 2.5e-9) == pytest.approx(0.7)
+    assert evaluate(source, 3e-9 + 2 * delay) == pytest.approx(0, abs=1e-3)
+
+
+# Schedule
+
+def test_schedule_takes_start_settle_or_a_segment_of_its_own():
+    timed = ring.schedule([(0, 0.55, 1e-9), (1, 0.55, 2e-9), (2, 0.15, 3e-9, 0.25e-9)])
+    start, settle = ring.START, ring.SETTLE
+    assert timed[0] == (0, 0.55, 0.0, start, start + 1e-9)
+    assert timed[1] == pytest.approx((1, 0.55, start + 1e-9, start + 1e-9 + settle, start + 3e-9 + settle))
+    assert timed[2][2:] == pytest.approx((start + settle + 3e-9, start + settle + 3.25e-9,
+                                          start + settle + 6.25e-9))
+
+
+def test_band_schedule_steps_one_code_or_vctrl_once():
+    vdd = 0.7
+    segments = ring.band_segments(vdd)
+    points = [(band, level) for band, level, _, _ in segments]
+    assert sorted(points) == sorted((band, level) for band in range(16) for level in (0.15, vdd - 0.15))
+    assert segments[0][:2] == (0, 0.15) and segments[0][3] == ring.START
+    assert segments[-1][:2] == (0, vdd - 0.15)
+    level_steps = 0
+    for before, after in zip(segments, segments[1:]):
+        if after[1] != before[1]:
+            level_steps += 1
+            assert after[0] == before[0] and after[3] == ring.SETTLE
+        else:
+            assert abs(after[0] - before[0]) == 1
+            assert after[3] == pytest.approx(ring.BAND_SETTLE_PERIODS * ring.slow_period(after[0]))
+        assert after[2] == pytest.approx(ring.WINDOW_PERIODS * ring.slow_period(after[0]))
+    assert level_steps == 1
+
+
+def test_slow_period_is_below_every_measured_band():
+    # ss at -40 C, the slowest point: 2.50 GHz in band 15 and 4.17 GHz in band 0 at vlo
+    assert 1 / ring.slow_period(15) < 2.50e9 * 0.95
+    assert 1 / ring.slow_period(0) < 4.17e9 * 0.95
+    assert ring.slow_period(15) / ring.slow_period(0) == pytest.approx(1 + 15 * ring.BAND_SLOWING)
+
+
+def test_checks_share_the_first_point_and_size_the_divider_from_its_frequency():
+    vdd = 0.7
+    segments = ring.check_segments(vdd, 5e9, 6)
+    assert segments[0] == (*ring.band_segments(vdd)[0][:2], 0.0, 0.0)
+    levels = [level for band, level, _, _ in segments[1:-1]]
+    assert levels == pytest.approx([0.175, 0.2625, 0.35, 0.4375, 0.525])
+    assert {band for band, _, _, _ in segments[1:-1]} == {6}
+    assert segments[-1][:2] == (0, vdd - 0.15)
+    assert segments[-1][2] == pytest.approx(16 * (ring.DIVIDER_PERIODS + 1.2) / 5e9)
+    assert segments[1][3] == ring.SETTLE
+
+
+# Measurement
+
+def test_window_frequency_averages_every_series_inside_the_window():
+    segment = (0, 0.55, 0.0, 1e-9, 3e-9)
+    series = [np.arange(0, 5e-9, 1 / 4e9), np.arange(0.1e-9, 5e-9, 1 / 4e9),
+              np.arange(0, 5e-9, 1 / 4.4e9), np.arange(0, 1e-9, 1e-11)]
+    series[3] = np.concatenate([series[3], np.arange(1e-9, 5e-9, 1 / 4.2e9)])
+    assert ring.window_frequency(series, segment) == pytest.approx((4e9 * 2 + 4.4e9 + 4.2e9) / 4, rel=1e-9)
+
+
+def test_window_with_too_few_edges_fails():
+    segment = (0, 0.55, 0.0, 0.9e-9, 1.2e-9)
+    series = [np.arange(0, 5e-9, 1 / 4e9)] * 4
+    with pytest.raises(spice.SimulationError):
+        ring.window_frequency(series, segment)
+
+
+def test_gain_curve_of_a_line_and_of_a_bent_curve():
+    levels = np.linspace(0.175, 0.525, 5)
+    chord, curvature = ring.gain_curve(levels, 4e9 + 2e9 * levels)
+    assert chord == pytest.approx(2e9) and curvature == pytest.approx(0, abs=1e-9)
+
+    # quarter gains 1.2, 1.0, 1.0 and 0.8 of the chord, in both orders
+    steps = np.array([1.2, 1.0, 1.0, 0.8]) * 1e9 * 0.0875
+    for order in (steps, steps[::-1]):
+        frequencies = 4e9 + np.concatenate([[0], np.cumsum(order)])
+        chord, curvature = ring.gain_curve(levels, frequencies)
+        assert chord == pytest.approx(1e9) and curvature == pytest.approx(20)
+
+
+# Planted fault
+
+def test_band_fault_applies_and_changes_only_the_b1_capacitors(tmp_path):
+    fault = spice.ROOT / "tests" / "faults" / "ring_band_b1_capacitor.patch"
+    assert fault.read_text().startswith("Deliberate test bug")
+    shutil.copytree(spice.ROOT / "ip", tmp_path / "ip")
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(fault)], cwd=tmp_path, check=True)
+    clean = (spice.ROOT / "ip" / "ring.sp").read_text().split("\n")
+    patched = (tmp_path / "ip" / "ring.sp").read_text().split("\n")
+    changed = [(before, after) for before, after in zip(clean, patched) if before != after]
+    assert len(clean) == len(patched) and len(changed) == 6
+    for before, after in changed:
+        assert re.match(r"Cb1_[pn][123] ", before) and after == before.replace("{3.4f*", "{6.8f*")
