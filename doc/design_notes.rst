@@ -274,3 +274,35 @@ Misalignment just over the row.
    ``detector_skew`` at ss, 125 C, and was taken out. Sizing the steering pairs moves the rise edges along
    with the fall edges, so the remedy probably lies in where the identical drivers' outputs cross. The row
    is open.
+
+Benches
+-------
+
+The ring bench read its bands before they settled.
+   The first ring bench stepped vctrl at every other band with 0.4 ns to settle, and read band 0 at vhi in
+   the first nanosecond after the operating point from OUT's rising edges alone, while the restoring
+   inverters were still finding their bias. Against the same bench run with 3 ns and 2 ns of settling, every
+   even band's f_low read 0.12 to 0.32% high, band 0 at vhi read 0.15% low at tt and 0.29% low at ss, 125 C,
+   and the fine range read 0.5 points low. The bench now runs up through the bands at vlo, steps vctrl up
+   once (a step down still reads 0.19% high after 1 ns) and runs back down at vhi, and it averages the
+   rising and falling edges of both outputs. f_low and f_high now read within 0.06% of the settled runs and
+   every band within 0.16%, and the worst overlap at ss, 125 C reads 5.95% where it read 5.63%.
+
+The ring bench cost 4.2 to 5.4 CPU minutes a point.
+   Its two runs held 37,000 to 42,000 time points, and the 17 divider periods at the fastest band were a
+   third of them. The divider is now counted over 3 whole periods, after it has run since the start of the
+   run, the windows are two periods of a ring slower than the slowest corner, and the step limit is 4.5 ps
+   (50 steps a cycle at 4.4 GHz, 0.07% low at 6.8 GHz against 4 ps). The bench holds 11,300 to 12,300 time
+   points and takes 1.4 to 1.8 CPU minutes. With the ring held at one frequency the divider repeats itself,
+   so 3 periods show a steady miscount, but a slip rarer than one period in three would not be seen.
+
+A detector deck opened by hand stopped at the clock edges.
+   The detector bench holds the time step near 3 ps after pon and after every rising clock edge through the
+   breakpoints of two dummy PWL sources, which the script wrote. A plain deck without them stopped with
+   "timestep too small" at pon and at the second rising edge. ``benches/pfd.sp`` now holds the windows in its
+   own defaults, and the script still writes them from its step settings.
+
+Trim codes stepped in one deck lost their operating point.
+   Folding the eight held trim-code runs into one deck with ``alter`` failed the operating point of code 0
+   at ff, -40 C, solved from the state that code 7 left. A ``reset`` before each code solves it afresh and
+   gives the same currents as separate decks.

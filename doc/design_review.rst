@@ -31,7 +31,8 @@ eased. The last column says what covers the finding today. Where that work is no
      - One identical pump driver on UP and on DN restores near rail-to-rail levels. Skew is timed on the pump
        currents.
      - The pfd bench at nine points with vctrl at 0.15 V, VDD/2 and VDD - 0.15 V, timing the UP and DN
-       currents of two pump copies.
+       currents of two pump copies, with nominal and with doubled wire loads, and the planted fault that
+       weakens one output inverter of the pump driver.
    * - R3
      - The binary band search can keep a band that cannot reach the target (about one target in five).
      - serious
@@ -58,7 +59,9 @@ eased. The last column says what covers the finding today. Where that work is no
      - A binary bank with ideal capacitors steps about 8% at ss, leaving 1.9% of overlap.
      - serious
      - Bank elements sized for near-equal steps, step at most 7% and fine range at least 12.5%.
-     - The ring bench at ss, -40 and 125 C (overlap_pct).
+     - The ring bench at ss, -40 and 125 C (overlap_pct), and the planted fault that gives the b1 bank
+       capacitor the b2 value, which the same row catches at ss. At ss the fine range is 9.9 to 11.7%,
+       under the 12.5% aim, and the overlap is 5.95% at worst.
    * - R7
      - Calibration can drive the ring to 5 GHz and more, past the divider and the counter's budget.
      - serious
@@ -90,8 +93,11 @@ eased. The last column says what covers the finding today. Where that work is no
      - serious
      - A 240 CPU-minute budget for both variants, two control voltages a band, short mismatch runs, and faults
        aimed at short rows.
-     - The CPU minutes of every bench, recorded in the bench notes. The doubled-wire variant and three of the
-       four faults are not yet built.
+     - Every bench prints its CPU minutes, and ``doc/bench_times.rst`` gives them for both wire variants from
+       the sign-off run. Both variants run side by side in ``make test``, each on half of the cores. The
+       ring bench takes 1.4 to 1.8 CPU minutes a point (2 allowed) and the pfd bench 1.0 to 1.8 (1.2
+       allowed). The faults are aimed at the ring, pfd and model benches and at the logic bench. The step
+       bench keeps this finding open (R17), and the flow's fault is not written yet.
    * - R12
      - About 85% of the ring current is mirrored from ioff with no filter, so the bias chain adds several ps of
        jitter that the planned estimate left out.
@@ -112,7 +118,8 @@ eased. The last column says what covers the finding today. Where that work is no
      - fatal
      - A 3-bit trim in steps of 1.21 over 3.8:1 and a filter re-centred for 10 MHz at tt.
      - The model bench's bandwidth and phase-margin rows at every corner and reference, after the
-       controller's own trim.
+       controller's own trim, and the planted fault that doubles the pump's reference diode, which the
+       bandwidth row catches because the trim counts the oscillator gain and not the pump current.
    * - R15
      - At ss the held run read the ring while the bias was still settling, and its preset fell outside the
        control range.
@@ -129,8 +136,9 @@ eased. The last column says what covers the finding today. Where that work is no
      - The loop bench took 56 CPU minutes a corner.
      - serious
      - Split benches, each with its own budget, and a coarser step only where a convergence study allows it.
-     - The bench notes. The step bench needs about 43 CPU minutes a corner against 15, because its 4.4 ps step
-       failed the convergence study, so this finding is still open.
+     - The bench notes. The step bench needs about 40 CPU minutes a corner against 15, because its 4.4 ps step
+       failed the convergence study, so this finding is still open. With both wire variants the sign-off
+       takes about 560 CPU minutes against the plan's 460, and the step runs are most of the excess.
    * - R18
      - Bands drifted 3.7 to 4.8% over temperature at ss, so a loop calibrated at one end lost lock at the
        other.
