@@ -293,8 +293,9 @@ The ring bench cost 4.2 to 5.4 CPU minutes a point.
    third of them. The divider is now counted over 3 whole periods, after it has run since the start of the
    run, the windows are two periods of a ring slower than the slowest corner, and the step limit is 4.5 ps
    (50 steps a cycle at 4.4 GHz, 0.07% low at 6.8 GHz against 4 ps). The bench holds 11,300 to 12,300 time
-   points and takes 1.4 to 1.8 CPU minutes. With the ring held at one frequency the divider repeats itself,
-   so 3 periods show a steady miscount, but a slip rarer than one period in three would not be seen.
+   points and took 1.5 to 1.9 CPU minutes a point in the check run at commit 10eb657. With the ring held at
+   one frequency the divider repeats itself, so 3 periods show a steady miscount, but a slip rarer than one
+   period in three would not be seen.
 
 A detector deck opened by hand stopped at the clock edges.
    The detector bench holds the time step near 3 ps after pon and after every rising clock edge through the

@@ -95,7 +95,7 @@ eased. The last column says what covers the finding today. Where that work is no
        aimed at short rows.
      - Every bench prints its CPU minutes, and ``doc/bench_times.rst`` gives them for both wire variants from
        the sign-off run. Both variants run side by side in ``make test``, each on half of the cores. The
-       ring bench takes 1.4 to 1.8 CPU minutes a point (2 allowed) and the pfd bench 1.0 to 1.8 (1.2
+       ring bench takes 1.5 to 1.9 CPU minutes a point (2 allowed) and the pfd bench 1.1 to 1.6 (1.2
        allowed). The faults are aimed at the ring, pfd and model benches and at the logic bench. The step
        bench keeps this finding open (R17), and the flow's fault is not written yet.
    * - R12
@@ -138,7 +138,8 @@ eased. The last column says what covers the finding today. Where that work is no
      - Split benches, each with its own budget, and a coarser step only where a convergence study allows it.
      - The bench notes. The step bench needs about 40 CPU minutes a corner against 15, because its 4.4 ps step
        failed the convergence study, so this finding is still open. With both wire variants the sign-off
-       takes about 560 CPU minutes against the plan's 460, and the step runs are most of the excess.
+       takes 579 CPU minutes against the plan's 460 (``doc/bench_times.rst``), and the step runs are most of
+       the excess.
    * - R18
      - Bands drifted 3.7 to 4.8% over temperature at ss, so a loop calibrated at one end lost lock at the
        other.

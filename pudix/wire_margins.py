@@ -91,7 +91,11 @@ def load(folder):
                 raise MarginError(f"{values_path} line {number} holds no number: {line[2]!r}") from None
             if not math.isfinite(value):
                 raise MarginError(f"{values_path} line {number} holds {line[2]}")
-            values.setdefault(line[0], {})[line[1]] = value
+            # A bench may print one figure several times at a point (once for each reference, say),
+            # so the nth value at a point is paired with the nth of the other run.
+            points = values.setdefault(line[0], {})
+            count = sum(1 for where in points if where[0] == line[1])
+            points[(line[1], count + 1)] = value
     return Run(name, verdict, status, values)
 
 
@@ -103,9 +107,11 @@ def rows(limit_rows, nominal, double):
         if not points:
             lines.append({"limit": limit, "where": None, "nominal": None, "double": None})
             continue
-        for where in points:
-            lines.append({"limit": limit, "where": where, "nominal": nominal.values.get(limit.name, {}).get(where),
-                          "double": double.values.get(limit.name, {}).get(where)})
+        repeated = {where for where, count in points if count > 1}
+        for where, count in points:
+            label = f"{where} #{count}" if where in repeated else where
+            lines.append({"limit": limit, "where": label, "nominal": nominal.values.get(limit.name, {}).get((where, count)),
+                          "double": double.values.get(limit.name, {}).get((where, count))})
     for line in lines:
         limit, low, high = line["limit"], line["nominal"], line["double"]
         line["nominal_margin"] = None if low is None else limit.margin(low)
@@ -174,7 +180,9 @@ def document(lines, nominal, double, nominal_name, double_name, kept):
         "layout is extracted. The margin is the distance to the nearer limit in the row's unit, positive",
         "where the row holds. The move is the doubled figure less the nominal one. The last column is the",
         "wire load on each detector and pump net at which the margin reaches zero, on a straight line",
-        "through the two runs, for the points whose margin shrinks.", "",
+        "through the two runs, for the points whose margin shrinks. Where a bench prints a figure several",
+        "times at one point, the point is numbered in the order of printing (the model bench prints its",
+        "rows for REF at 250, 262.5 and 275 MHz in that order).", "",
     ]
     if first is not None:
         text += [f"On that straight line the first binding row to fail is {first['limit'].name} at {first['where']},",

@@ -122,3 +122,12 @@ def test_a_report_without_a_spec_check_fails(tmp_path):
 def test_the_command_fails_on_a_missing_run(tmp_path):
     assert wire_margins.main([str(tmp_path / "none"), str(CASES / "double"), "--nominal-name", "a",
                               "--double-name", "b", "--output", str(tmp_path / "out.rst")]) == 1
+
+
+def test_a_figure_printed_twice_at_a_point_pairs_in_order():
+    lines = lines_of()
+    first, second = line(lines, "overlap", "ss #1"), line(lines, "overlap", "ss #2")
+    assert (first["nominal"], first["double"], first["move"]) == (6.0, 5.0, -1.0)
+    assert (second["nominal"], second["double"]) == (8.0, 8.5)
+    assert second["grows_to_ff"] is None
+    assert line(lines, "overlap", "tt")["nominal"] == 5.0

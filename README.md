@@ -32,36 +32,48 @@ running sum of count errors. An APB3 register block gives manual band and trim, 
 ## Results
 
 Each figure below names its bench and says whether it comes from the schematic (ngspice on the transistor
-netlists, nominal wire loads) or from the model (the edge-by-edge loop model on block figures that the same bench
-measured on the schematic at that corner, with the RTL as the controller). They come from `signoff run
-signoff/pudix.toml`, run by `.ci/run` in a fresh clone at commit 79c891f with an empty HOME. Rows that miss
-are open, and `signoff/pending` gives each with its figure and reason.
+netlists) or from the model (the edge-by-edge loop model on block figures that the same bench measured on the
+schematic at that corner, with the RTL as the controller). They come from the two runs of `signoff run
+signoff/pudix.toml`, with nominal wire loads and with the detector and pump wire loads doubled (`-D
+wires=double`), that `.ci/run` made side by side in a fresh clone at commit 10eb657 with an empty HOME. The
+tt, ss and ff columns hold the nominal run, and the last column the doubled run's worst point. Rows that miss
+are open, and `signoff/pending` gives each with its figure and reason. `doc/wire_margins.rst` gives every
+point of both runs with its margin.
 
-| Row | Limit | tt | ss | ff | Bench, source |
-|---|---|---|---|---|---|
-| lowest reachable output | at most 4.0 GHz | 2.99 to 3.07 GHz | 2.52 to 2.61 GHz | 3.58 to 3.62 GHz | ring, schematic, at -40, 25 and 125 °C |
-| highest reachable output | at least 4.4 GHz | 5.53 to 5.60 GHz | 4.65 to 4.67 GHz | 6.55 to 6.81 GHz | ring, schematic, three temperatures |
-| least band overlap | at least 3% | 13.4 to 15.4% | 5.63 to 7.32% | 23.9 to 26.7% | ring, schematic, three temperatures |
-| divider slips at band 0, top of vctrl | 0 | 0 | 0 | 0 | ring, schematic, three temperatures |
-| UP/DN skew of the pump currents | at most 4 ps | 1.75 to 3.23 ps | 1.57 to 3.55 ps | 2.39 to 3.50 ps | pfd, schematic, three temperatures |
-| misalignment, mean + 3σ of 40 seeds | at most 4 ps | 4.08 ps, **missed** | | | mismatch, schematic |
-| closed-loop bandwidth, after trim | 7 to 13 MHz | 10.3 to 11.9 MHz | 8.50 to 10.2 MHz | 9.62 to 11.9 MHz | model, at 250, 262.5 and 275 MHz |
-| phase margin | at least 55° | 68.2 to 68.7° | 68.0 to 68.7° | 66.1 to 67.4° | model, three references |
-| cold start to lock | at most 3 µs | 2.35 to 2.58 µs | 2.34 to 2.58 µs | 2.35 to 2.46 µs | model with the RTL, three references |
-| random jitter, 10 kHz to 100 MHz | at most 5 ps (stretch 4 ps) | 2.49 ps (not a row) | 2.48 ps | 3.09 ps (not a row) | model estimate from the ISF and `.noise` |
-| lock after a 100 ps step, last 20 of 60 cycles | at most 20 ps | 8.26 ps | 7.40 ps | 11.4 ps | step, schematic |
-| static phase error, run started in lock | at most 10 ps | 0.82 ps | 0.76 ps | 1.05 ps | loop, schematic |
-| reference spur | at most -35 dBc (stretch -40) | -94.1 dBc (not a row) | -85.4 dBc | -78.0 dBc (not a row) | loop, schematic, noiseless run |
-| power of the analog blocks in lock | at most 12 mW | 1.42 mW | 1.14 mW (not a row) | 1.87 mW (not a row) | loop, schematic |
-| step response, model against transistors | at most 20% | 7.84% | 8.69% | 19.7% | step, schematic and model |
-| logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 67, 0 | | | logic, RTL against the model on every corner's block figures |
-| controller flow: routing, derate, slack | see the limits | not built | | | |
+| Row | Limit | tt | ss | ff | Doubled wires, worst | Bench, source |
+|---|---|---|---|---|---|---|
+| lowest reachable output | at most 4.0 GHz | 2.99 to 3.07 GHz | 2.52 to 2.61 GHz | 3.57 to 3.62 GHz | 3.62 GHz (ff, 25 °C) | ring, schematic, at -40, 25 and 125 °C |
+| highest reachable output | at least 4.4 GHz | 5.53 to 5.61 GHz | 4.67 to 4.68 GHz | 6.55 to 6.80 GHz | 4.67 GHz (ss, 125 °C) | ring, schematic, three temperatures |
+| least band overlap | at least 3% | 13.5 to 15.5% | 5.95 to 7.38% | 23.9 to 26.7% | 5.95% (ss, 125 °C) | ring, schematic, three temperatures |
+| divider slips at band 0, top of vctrl | 0 | 0 | 0 | 0 | 0 | ring, schematic, three temperatures |
+| UP/DN skew of the pump currents | at most 4 ps | 1.75 to 3.24 ps | 1.57 to 3.55 ps | 2.39 to 3.50 ps | 3.72 ps (ff, 125 °C) | pfd, schematic, three temperatures |
+| misalignment, mean + 3σ of 40 seeds | at most 4 ps | 4.08 ps, **missed** | | | 4.25 ps, **missed** | mismatch, schematic |
+| closed-loop bandwidth, after trim | 7 to 13 MHz | 10.3 to 11.9 MHz | 8.50 to 10.2 MHz | 9.62 to 11.9 MHz | 8.47 and 12.0 MHz (ss and ff) | model, at 250, 262.5 and 275 MHz |
+| phase margin | at least 55° | 68.2 to 68.7° | 68.0 to 68.7° | 66.1 to 67.4° | 66.1° (ff) | model, three references |
+| cold start to lock | at most 3 µs | 2.35 to 2.58 µs | 2.34 to 2.58 µs | 2.35 to 2.46 µs | 2.58 µs (tt and ss) | model with the RTL, three references |
+| random jitter, 10 kHz to 100 MHz | at most 5 ps (stretch 4 ps) | 2.49 ps (not a row) | 2.48 ps | 3.09 ps (not a row) | 2.49 ps (ss) | model estimate from the ISF and `.noise` |
+| lock after a 100 ps step, last 20 of 60 cycles | at most 20 ps | 8.26 ps | 7.40 ps | 11.4 ps | 11.0 ps (ff) | step, schematic |
+| static phase error, run started in lock | at most 10 ps | 0.82 ps | 0.76 ps | 1.05 ps | 1.25 ps (ff) | loop, schematic |
+| reference spur | at most -35 dBc (stretch -40) | -94.1 dBc (not a row) | -85.4 dBc | -78.0 dBc (not a row) | -86.0 dBc (ss) | loop, schematic, noiseless run |
+| power of the analog blocks in lock | at most 12 mW | 1.42 mW | 1.14 mW (not a row) | 1.87 mW (not a row) | 1.42 mW (tt) | loop, schematic |
+| step response, model against transistors | at most 20% | 7.84% | 8.69% | 19.7% | 18.4% (ff) | step, schematic and model |
+| logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 67, 0 | | | 0, 67, 0 | logic, RTL against the model on every corner's block figures |
+| controller flow: routing, derate, slack | see the limits | not built | | | | |
+
+The wire loads reach only the detector and pump, so the ring rows are the same in both runs. The detector's
+reset pulse, which is not a row, grows most, from 67.6 ps to 79.9 ps at ss, 125 °C, against the 80 ps that the
+plan allows it.
 
 The model's block figures come from short block benches that the model bench runs on the schematic at the same
 corner. The controller chose band 8, 6 and 5 at tt for 250, 262.5 and 275 MHz, all at trim code 3, and the
 transistor benches take their codes from the same calibration at 250 MHz. The loop bench's run starts within
-8 ppm of 16 times REF and drifts by under 0.81 ps over its 20 measured cycles at every corner. The jitter and
+8 ppm of 16 times REF and drifts by at most 0.82 ps over its 20 measured cycles at every corner in both runs. The jitter and
 the spur are estimates of a noiseless design: the reference, the supply and the layout are not modelled.
+
+The plots in `doc/plots/` are drawn from bench outputs: `tuning_tt.png` from the ring bench's tuning table at
+tt, 25 °C in the nominal run at commit 10eb657 (schematic), and `lock_tt.png` and `phase_noise_ss.png` from the
+step bench at tt (schematic and model) and the model bench at ss (model estimate) in the check run at commit
+79c891f.
 
 ## Tools
 
@@ -78,13 +90,16 @@ The project needs these on the machine. Only `make setup` installs anything (the
 
 ## Use
 
-    make test         # unit tests, the open items, then signoff run on signoff/pudix.toml
+    make test         # unit tests, the open items, then signoff run with nominal and with doubled wire loads
 
-`make ring`, `make pfd`, `make mismatch`, `make model`, `make loop`, `make step`, `make blocks` and `make filter`
-run one bench at one corner (`CORNER=ss`, say) through `signoff sim`, and `make logic` runs the controller's
-bench. `make cases` regenerates the block figures in `tests/cases/` that the logic bench reads. `make
-tuning-plot`, `make lock-plot` and `make phase-noise-plot` redraw the plots in `doc/plots/`. CI runs `.ci/run`,
-which installs the Python packages and runs `make test`.
+`make test` runs the two sign-off runs side by side, each on half of the cores (`signoff run signoff/pudix.toml
+-D wires=nominal` and `-D wires=double`), and fails when either fails. `make ring`, `make pfd`, `make mismatch`,
+`make model`, `make loop`, `make step`, `make blocks` and `make filter` run one bench at one corner (`CORNER=ss`,
+`WIRES=double`, say) through `signoff sim`, and `make logic` runs the controller's bench. After both sign-off
+runs, `make wire-margins RUN="..."` writes `doc/wire_margins.rst` and `make bench-times RUN="..."` writes
+`doc/bench_times.rst` from their folders, naming the runs. `make cases` regenerates the block figures in
+`tests/cases/` that the logic bench reads. `make tuning-plot`, `make lock-plot` and `make phase-noise-plot` redraw
+the plots in `doc/plots/`. CI runs `.ci/run`, which installs the Python packages and runs `make test`.
 
 ## Files
 
