@@ -8,8 +8,8 @@ RUNS := build/signoff/pudix-$(WIRES)
 # Both wire variants run side by side, each on half of the cores
 JOBS := $(shell cores=$$(nproc); echo $$(( cores > 1 ? cores / 2 : 1 )))
 
-.PHONY: setup test signoff signoff-nominal signoff-double wire-margins bench-times pending ring pfd mismatch model loop step logic blocks filter cases plots \
-        tuning-plot lock-plot phase-noise-plot
+.PHONY: setup test signoff signoff-nominal signoff-double wire-margins bench-times datasheet pending ring pfd mismatch model loop step logic blocks filter cases plots \
+        tuning-plot lock-plot phase-noise-plot reference-sweep recovery flow ctrl-layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -33,6 +33,12 @@ wire-margins:
 bench-times:
 	$(PYTHON) -m pudix.bench_times build/signoff/pudix-nominal build/signoff/pudix-double --name "$(RUN)"
 
+# Figures that doc/datasheet.rst includes, from the two runs' folders: make datasheet RUN="release run at 1234abc"
+datasheet:
+	@test -n "$(RUN)" || { echo 'Name the runs: make datasheet RUN="..."'; exit 1; }
+	$(PYTHON) -m pudix.datasheet build/signoff/pudix-nominal build/signoff/pudix-double \
+	  --nominal-name "$(RUN), nominal wires" --double-name "$(RUN), -D wires=double" --output doc/datasheet_figures.rst
+
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
@@ -43,6 +49,15 @@ ring pfd mismatch model loop step blocks filter: setup
 
 logic: setup
 	signoff sim $(CONFIG) logic
+
+# The controller's flow, and its routed layout drawn from the run that make flow leaves
+FLOW_RUN := build/signoff/pudix-nominal.sim.flow
+
+flow: setup
+	signoff sim $(CONFIG) flow
+
+ctrl-layout:
+	$(PYTHON_EXE) flow/plot_layout.py $$(find $(FLOW_RUN) -name 6_final.gds | head -1) doc/plots/ctrl_layout.png
 
 # Block figures that the logic bench reads, regenerated from the block benches. Each file's
 # generated_by names its run.
@@ -69,3 +84,18 @@ lock-plot: setup
 phase-noise-plot: setup
 	signoff sim $(CONFIG) model --corner ss
 	$(PYTHON) -m pudix.plots.phase_noise $(RUNS).sim.model/spec/model doc/plots/phase_noise_ss.png
+
+# Cold starts over the reference range at every corner, on the model bench's block figures and jitter
+# spectra. Name the runs if you like: make reference-sweep RUN="fresh clone at 1234abc"
+SWEEP_RUNS := build/reference-sweep
+
+reference-sweep: setup
+	signoff sim $(CONFIG) model --corner tt,ss,ff -j 2 -D wires=$(WIRES) --out $(SWEEP_RUNS)-model
+	$(PYTHON) -m pudix.reference_sweep $(SWEEP_RUNS)-model --output-table doc/reference_sweep.rst \
+	  --output-csv $(SWEEP_RUNS) $(if $(RUN),--name "$(RUN)")
+	$(PYTHON) -m pudix.plots.reference_sweep $(SWEEP_RUNS) doc/plots/reference_sweep.png
+
+# Loss of lock after a reference step beyond the band's reach, with and without auto-recover
+recovery: setup
+	$(PYTHON) -m pudix.recovery --output-table doc/recovery.rst --output-folder build/recovery $(if $(RUN),--name "$(RUN)")
+	$(PYTHON) -m pudix.plots.recovery build/recovery doc/plots/recovery.png

@@ -252,6 +252,69 @@ Early register writes dropped.
    block was still in its synchronised reset. The block now answers with wait states (pready low) until that
    reset ends.
 
+Controller flow
+---------------
+
+The controller is placed and routed by the kit's stock OpenROAD flow with the files in ``flow/``. Synthesis
+maps to the slow library, and repair sees the slow and the fast library together. Once the clock tree is
+built the constraints are read again, so that every port budget counts from the mean clock arrival at the
+registers, and setup and hold are repaired with 20 ps of margin. The flow bench then times the routed layout
+in OpenSTA with one library loaded in each session, the flow's extracted parasitics and a 5% derate (0.95
+early, 1.05 late) on cells and nets. The same derate is in the SDC, so the flow repairs against it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Clock
+     - Delay, max
+     - Reason
+   * - ref_clk
+     - ref, 3636 ps
+     -
+     - the highest reference frequency, 275 MHz
+   * - fb4
+     - fb4, 500 ps
+     -
+     - calibration can drive the ring far above its lock frequency
+   * - psel, penable, pwrite, paddr, pwdata, prdata, pready, pslverr
+     - ref
+     - 1454 ps
+     - the APB master sits on the same REF tree, so each side gets 40% of the period
+   * - band, trim, cp_en, force_en, vsel, pon
+     - ref
+     - 1818 ps
+     - static levels to the analog blocks, with half a REF period for the wire
+   * - lock
+     - fb4
+     - 250 ps
+     - launched by an FB4 flop and synchronised by its receiver
+
+REF and FB4 are asynchronous, but the SDC declares neither clock groups nor false paths between them,
+because OpenSTA gives both precedence over set_max_delay and the crossings would lose their bounds. Every
+crossing instead has a 500 ps set_max_delay with -ignore_clock_latency and no hold check. For the Gray count
+the bound is what makes the sample right: the REF side reads a value within one count of the truth only if
+every bit arrives within one FB4 period of the others. It is set on the D pins of the first synchroniser
+stage, because synthesis merges the top Gray bit with the top counter bit. The REF/2 toggle, its echo, the
+stall flag, the lock_ref clear of the FB4 lock flops and rst_n (which reaches only the reset synchronisers)
+need only a prompt arrival and take the same bound.
+
+The kit's slow Liberty is characterised at 0.63 V and 100 C, not at the IP's slow corner of 0.665 V and
+125 C, and its fast Liberty at 0.77 V and 0 C rather than 0.735 V and -40 C. No library at the IP's own
+corners was made. The lower voltage makes the slow figures pessimistic, while the effect of the 25 C
+difference was not measured.
+
+The FB4 counter missed 2 GHz with the kit's half-adder map.
+   Synthesis built the counter's increment as a ripple of eleven half-adder cells, which missed the FB4
+   period by 174 ps at the slow corner after the clock tree, beyond what repair recovers. The adders are now
+   left to ABC (``ADDER_MAP_FILE`` empty), which misses by 36 ps before placement, and the flow repairs that.
+   No RTL was changed.
+
+The flow bench takes twice its budget.
+   Detailed routing of the roughly 3,000 cells takes about 15 CPU minutes on one thread, with 615
+   violations after its first pass and four passes to reach none, and the whole bench about 21 against the
+   plan's 10. A lower placement density was started and stopped for time, so the overrun stands.
+
 Model
 -----
 
@@ -274,6 +337,22 @@ Misalignment just over the row.
    ``detector_skew`` at ss, 125 C, and was taken out. Sizing the steering pairs moves the rise edges along
    with the fall edges, so the remedy probably lies in where the identical drivers' outputs cross. The row
    is open.
+
+An UP hold-down moved only the falling edge, and the rising edges then set the figure.
+   The UP and DN currents follow mainly their vctrl-side gates (upn and dnp) at both edges, while a load
+   on upn moves both UP edges alike and the output inverters' ratio moves the rising edge more than the
+   falling one. A 3-fin NMOS from upn to ground, gated by upp, was therefore tried in the pump. It fights
+   the UP driver's pull-up until upp falls, and it delayed the UP turn-off by 0.83 ps at tt while moving
+   the turn-on by -0.03 ps. With nominal wires the mismatch bench then read 3.98 ps, set by the rising
+   edges (mean +0.58 ps, sigma 1.13 ps), and the detector bench read at worst 3.46 ps (ff, 125 C). With
+   doubled wires the mismatch bench read 4.22 ps, again from the rising edges (mean +0.51 ps, sigma
+   1.24 ps), so the hold-down was taken out. The unchanged design with doubled wires reads 4.25 ps on its
+   falling edges and already 4.19 ps on its rising edges (mean +0.55 ps, sigma 1.22 ps), so no change to
+   the falling edges alone can meet the row. Over the detector bench's points the rising edges run from
+   -3.50 ps (ff, 125 C) to +2.01 ps (ss, -40 C), which leaves them about 0.5 ps of room toward negative
+   before ``detector_skew`` fails. All of these are schematic runs made while designing (signoff sim, run
+   folders misalign-1 and misalign-1-double, 40 seeds), not sign-off runs, and with the hold-down in
+   place the weak pull-down fault read 3.77 ps at ss, -40 C and would have escaped.
 
 Benches
 -------

@@ -78,6 +78,13 @@ class Reference:
         self.index = index + 1
         return time
 
+    def retune(self, time, fref_hz):
+        """A new frequency from the edge just taken at time, so the next edge follows it by the new period."""
+        if not isinstance(fref_hz, (int, float)) or not fref_hz > 0 or not math.isfinite(fref_hz):
+            raise CosimError(f"reference frequency {fref_hz!r} is not a positive number")
+        self.period = 1.0 / fref_hz
+        self.origin = time - (self.index - 1) * self.period
+
 
 # FB4 pin events
 

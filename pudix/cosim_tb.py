@@ -196,6 +196,9 @@ class Bench:
                 duration = action.get("duration_s")
                 self.fb4_until = None if duration is None else t0 + duration
                 events.append((t0, "fb4", 0))
+            elif kind == "reference_frequency":
+                self.reference.retune(t0, action["value"])
+                self.period = self.reference.period
             elif kind == "stop_ref":
                 self.reference.stop(t0 + self.period / 2, action["duration_s"])
             elif kind == "fb4_delay":

@@ -101,6 +101,41 @@ def crossings(t, v, level, rising=True):
     return found
 
 
+def transition_times(t, v, low, high, rising=True):
+    """Durations of the whole rising (or falling) transitions between low and high, one a transition.
+
+    Each transition runs from the last crossing of its starting level to the first crossing of its end
+    level, both interpolated between samples. An edge cut off at either end of the record is left out.
+    """
+    time, values = _waveform(t, v)
+    low = _number("low", low)
+    high = _number("high", high)
+    if high <= low:
+        raise MeasurementError("the high level is not above the low level")
+    first, last = (low, high) if rising else (high, low)
+    starts = _crossings(time, values, first, rising)
+    ends = _crossings(time, values, last, rising)
+    index = np.searchsorted(starts, ends) - 1
+    ends, index = ends[index >= 0], index[index >= 0]
+    index, keep = np.unique(index, return_index=True)
+    if index.size == 0:
+        direction = "rising" if rising else "falling"
+        raise MeasurementError(f"no whole {direction} transition between {low:g} and {high:g}")
+    return ends[keep] - starts[index]
+
+
+def duty_cycle(t, v, level):
+    """Time above level over the period in percent, over the whole periods from the first rise to the last."""
+    rise = crossings(t, v, level, rising=True)
+    fall = crossings(t, v, level, rising=False)
+    if rise.size < 2:
+        raise MeasurementError("a duty cycle needs at least 2 rising crossings")
+    fall = fall[(fall > rise[0]) & (fall < rise[-1])]
+    if fall.size != rise.size - 1 or np.any(fall <= rise[:-1]) or np.any(fall >= rise[1:]):
+        raise MeasurementError("rising and falling crossings do not alternate")
+    return float(np.sum(fall - rise[:-1]) / (rise[-1] - rise[0]) * 100)
+
+
 def _frequency(name, edges):
     edges = _times(name, edges)
     if edges.size < 2:
@@ -322,7 +357,20 @@ def band_coverage(f_low, f_high, low=4.0e9, high=4.4e9):
 
 def average_power(t, i_supply, vdd, start, stop):
     """Average of vdd times the magnitude of the supply current from start to stop, in watts."""
-    time, current = _waveform(t, i_supply, "i_supply")
+    return _power(t, i_supply, vdd, start, stop, "i_supply", magnitude=True)
+
+
+def drawn_power(t, i_drawn, vdd, start, stop):
+    """Average of vdd times a current drawn from the supply from start to stop, in watts.
+
+    The current keeps its sign, so charge that a block gives back to the supply counts against it,
+    and the blocks of a circuit add up to its whole supply power.
+    """
+    return _power(t, i_drawn, vdd, start, stop, "i_drawn", magnitude=False)
+
+
+def _power(t, i, vdd, start, stop, name, magnitude):
+    time, current = _waveform(t, i, name)
     vdd = _number("vdd", vdd, positive=True)
     start = _number("start", start)
     stop = _number("stop", stop)
@@ -334,6 +382,8 @@ def average_power(t, i_supply, vdd, start, stop):
     inside = (time > start) & (time < stop)
     window = np.concatenate([[start], time[inside], [stop]])
     ends = np.interp([start, stop], time, current)
-    magnitude = np.abs(np.concatenate([[ends[0]], current[inside], [ends[1]]]))
-    energy = np.sum((magnitude[1:] + magnitude[:-1]) * np.diff(window)) / 2
+    values = np.concatenate([[ends[0]], current[inside], [ends[1]]])
+    if magnitude:
+        values = np.abs(values)
+    energy = np.sum((values[1:] + values[:-1]) * np.diff(window)) / 2
     return float(vdd * energy / (stop - start))

@@ -186,7 +186,12 @@ def locked_table(offset, ramp, beta=0.02):
     outs = 0.1e-9 + cycles / (16 * fref) + beta / (2 * np.pi * 16 * fref) * np.sin(2 * np.pi * cycles / 16)
     table = {"time": time, "v(ref)": clock(time, ref_edges, vdd), "v(div)": clock(time, ref_edges + errors, vdd),
              "v(out)": clock(time, outs, vdd), "i(vdd)": np.full_like(time, -2e-3)}
+    for share, vector in zip(SHARES, transistor.PROBES.values()):
+        table[vector] = np.full_like(time, 2e-3 * share)
     return table, vdd, ref_edges, fref
+
+
+SHARES = np.arange(1, len(transistor.BLOCKS) + 1) / np.sum(np.arange(1, len(transistor.BLOCKS) + 1))
 
 
 @pytest.mark.parametrize("offset, ramp", [(-4e-12, 0.5e-12), (6e-12, -2e-12)])
@@ -201,6 +206,19 @@ def test_lock_figures_read_the_measured_cycles(offset, ramp):
     assert figures["initial_error_ps"] == pytest.approx(offset * 1e12, abs=0.01)
     assert figures["power_mw"] == pytest.approx(1.4, rel=1e-6)
     assert figures["spur_dbc"] == pytest.approx(20 * np.log10(0.01), abs=0.2)
+    for share, block in zip(SHARES, transistor.BLOCKS):
+        assert figures[f"power_{block}_mw"] == pytest.approx(1.4 * share, rel=1e-6)
+    assert figures["power_sum_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["out_duty_pct"] == pytest.approx(50.0, abs=0.05)
+    assert figures["out_rise_ps"] == pytest.approx(16.0, abs=0.01)
+    assert figures["out_fall_ps"] == pytest.approx(16.0, abs=0.01)
+
+
+def test_lock_figures_show_a_block_left_out_of_the_sum():
+    table, vdd, ref_edges, fref = locked_table(0.0, 0.0)
+    table[transistor.PROBES["ring"]] = np.zeros_like(table["time"])
+    figures = loop.lock_figures(table, vdd, ref_edges, fref)
+    assert figures["power_sum_error_pct"] == pytest.approx(-SHARES[transistor.BLOCKS.index("ring")] * 100, rel=1e-6)
 
 
 def test_lock_figures_need_the_whole_window():

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from pudix.measure import (MeasurementError, average_power, band_coverage, crossings, divider_slips,
-                           frequency, pair_edges, peak_phase_error, phase_errors, pulse_skew,
-                           pulse_widths, pulses, spur_dbc, static_phase_error)
+                           drawn_power, duty_cycle, frequency, pair_edges, peak_phase_error, phase_errors,
+                           pulse_skew, pulse_widths, pulses, spur_dbc, static_phase_error, transition_times)
 
 PS = 1e-12
 NS = 1e-9
@@ -304,6 +304,49 @@ def test_band_coverage_rejects_swapped_columns():
         band_coverage(high, low)
 
 
+# Edge times and duty cycle
+
+def trapezoid(rise, top, fall, period=250 * PS, stop=2.6 * NS, step=0.25 * PS, delay=40 * PS, swing=0.7):
+    """Clock that ramps up over rise, stays high for top and ramps down over fall, once a period."""
+    starts = np.arange(delay, stop, period)
+    corners = np.concatenate([starts, starts + rise, starts + rise + top, starts + rise + top + fall])
+    levels = np.concatenate([np.zeros_like(starts), np.full_like(starts, swing),
+                             np.full_like(starts, swing), np.zeros_like(starts)])
+    order = np.argsort(corners)
+    t = np.arange(0.0, stop, step)
+    return t, np.interp(t, corners[order], levels[order], left=0.0)
+
+
+@pytest.mark.parametrize("rise, fall", [(12 * PS, 7 * PS), (7 * PS, 12 * PS)])
+def test_edge_times_of_trapezoid(rise, fall):
+    t, v = trapezoid(rise, 100 * PS, fall)
+    rising = transition_times(t, v, 0.07, 0.63)
+    falling = transition_times(t, v, 0.07, 0.63, rising=False)
+    assert rising.size == 11 and falling.size == 10
+    np.testing.assert_allclose(rising, 0.8 * rise, rtol=0, atol=1e-16)
+    np.testing.assert_allclose(falling, 0.8 * fall, rtol=0, atol=1e-16)
+
+
+def test_edge_cut_by_the_record_is_left_out():
+    t, v = trapezoid(12 * PS, 100 * PS, 7 * PS)
+    late = t >= 45 * PS
+    rising = transition_times(t[late], v[late], 0.07, 0.63)
+    assert rising.size == 10
+    np.testing.assert_allclose(rising, 9.6 * PS, rtol=0, atol=1e-16)
+
+
+def test_edge_times_interpolate_between_samples():
+    t = np.array([0.0, 10.0, 20.0, 30.0]) * PS
+    assert transition_times(t, [0.0, 0.0, 1.0, 1.0], 0.1, 0.9)[0] == pytest.approx(8 * PS, abs=1e-18)
+    assert transition_times(t, [1.0, 0.5, 0.0, 0.0], 0.1, 0.9, rising=False)[0] == pytest.approx(16 * PS, abs=1e-18)
+
+
+@pytest.mark.parametrize("rise, top, fall, duty", [(12 * PS, 100 * PS, 7 * PS, 43.8), (7 * PS, 150 * PS, 12 * PS, 63.8)])
+def test_duty_cycle_of_trapezoid(rise, top, fall, duty):
+    t, v = trapezoid(rise, top, fall)
+    assert duty_cycle(t, v, 0.35) == pytest.approx(duty, abs=1e-9)
+
+
 # Power
 
 def test_power_of_constant_supply_current():
@@ -321,6 +364,13 @@ def test_power_is_time_weighted():
     current = np.array([1, 1, 10, 10, 10, 10, 10]) * 1e-3
     average = (8.999 * 1 + 0.001 * 5.5 + 1.0 * 10) / 10 * 1e-3
     assert average_power(t, current, 1.0, 0.0, 10 * NS) == pytest.approx(average, rel=1e-12)
+
+
+def test_drawn_power_keeps_the_sign():
+    t = np.array([0.0, 5.0, 5.0, 10.0]) * NS
+    current = np.array([1.0, 1.0, -0.5, -0.5]) * 1e-3
+    assert drawn_power(t, current, 0.7, 1 * NS, 9 * NS) == pytest.approx(0.7 * 0.25e-3, rel=1e-9)
+    assert average_power(t, current, 0.7, 1 * NS, 9 * NS) == pytest.approx(0.7 * 0.75e-3, rel=1e-9)
 
 
 @pytest.mark.parametrize("start, stop, vdd", [(-1 * NS, 5 * NS, 0.7), (1 * NS, 11 * NS, 0.7),
@@ -384,6 +434,20 @@ GARBLED = {
     "power unequal": lambda: average_power(T, V[:3], 0.7, 0.0, 1 * NS),
     "power nan": lambda: average_power(T, np.append(V[:-1], np.nan), 0.7, 0.0, 1 * NS),
     "power backwards": lambda: average_power(BACKWARDS, V, 0.7, 0.0, 1 * NS),
+    "drawn empty": lambda: drawn_power([], [], 0.7, 0.0, 1 * NS),
+    "drawn nan": lambda: drawn_power(T, np.append(V[:-1], np.nan), 0.7, 0.0, 1 * NS),
+    "drawn outside": lambda: drawn_power(T, V, 0.7, 0.0, 2 * NS),
+    "edges flat": lambda: transition_times(T, np.full(5, 0.35), 0.07, 0.63),
+    "edges partial": lambda: transition_times(T, [0.0, 0.3, 0.0, 0.3, 0.0], 0.07, 0.63),
+    "edges one sample": lambda: transition_times([0.0], [0.7], 0.07, 0.63),
+    "edges swapped levels": lambda: transition_times(T, V, 0.63, 0.07),
+    "edges unequal": lambda: transition_times(T, V[:4], 0.07, 0.63),
+    "edges nan": lambda: transition_times(T, np.where(np.arange(5) == 1, np.nan, V), 0.07, 0.63),
+    "edges backwards": lambda: transition_times(BACKWARDS, V, 0.07, 0.63),
+    "duty flat": lambda: duty_cycle(T, np.zeros(5), 0.35),
+    "duty one rise": lambda: duty_cycle(T, [0.0, 0.7, 0.7, 0.0, 0.0], 0.35),
+    "duty one sample": lambda: duty_cycle([0.0], [0.7], 0.35),
+    "duty nan": lambda: duty_cycle(T, np.where(np.arange(5) == 3, np.nan, V), 0.35),
 }
 
 

@@ -10,6 +10,14 @@ LEAD_IN = 3
 CYCLES = 20
 DRIFT_PS = 1.0
 
+# The blocks' supply currents add up to i(vdd) but for the bias enable pin, which is tied to vdd and
+# drives only gates, and the 10 Gohm shunts, both far below a microwatt.
+POWER_SUM_PCT = 0.1
+
+# OUT levels for the edge times, as fractions of VDD
+EDGE_LOW = 0.1
+EDGE_HIGH = 0.9
+
 STEP = transistor.STEP
 
 
@@ -27,17 +35,19 @@ def steady_state(corner, calibration, fref=REFERENCE_HZ, step=STEP, log=print):
     ref_edges = first + period * np.arange(LEAD_IN + CYCLES + 1)
     stop = ref_edges[-1] + period / 4
     table, _, lock_minutes = transistor.run_whole(corner, last.setting, 1, step, stop, period, first, "loop_lock",
-                                                  minutes=45, start=last.start)
+                                                  minutes=45, start=last.start, probes=True)
     figures["lock_cpu_minutes"] = lock_minutes
     figures["model_offset_ps"] = calibration.phase_offset_s * 1e12
     figures.update(lock_figures(table, corner.vdd, ref_edges, fref))
+    if abs(figures["power_sum_error_pct"]) > POWER_SUM_PCT:
+        transistor.void(figures, f"the blocks' power is {figures['power_sum_error_pct']:+.3f}% off the supply power")
     if abs(figures["drift_ps"]) > DRIFT_PS:
         transistor.void(figures, f"the phase error drifts by {figures['drift_ps']:+.2f} ps over the {CYCLES} cycles")
     return figures
 
 
 def lock_figures(table, vdd, ref_edges, fref):
-    """Phase error at the detector's inputs, spur at OUT and supply power over the measured cycles."""
+    """Phase error at the detector's inputs, spur and edges at OUT, and supply power over the measured cycles."""
     t = table["time"]
     level = vdd / 2
     window = (ref_edges[LEAD_IN], ref_edges[LEAD_IN + CYCLES])
@@ -47,7 +57,7 @@ def lock_figures(table, vdd, ref_edges, fref):
     errors = measure.phase_errors(refs, divs, CYCLES)
     outs = measure.crossings(t, table["v(out)"], level)
     outs = outs[(outs >= window[0]) & (outs < window[1])]
-    return {
+    figures = {
         "static_phase_error_ps": abs(measure.static_phase_error(errors)) * 1e12,
         "phase_offset_ps": measure.static_phase_error(errors) * 1e12,
         "initial_error_ps": measure.pair_edges(refs, divs)[0] * 1e12,
@@ -55,6 +65,22 @@ def lock_figures(table, vdd, ref_edges, fref):
         "spur_dbc": measure.spur_dbc(outs, fref),
         "power_mw": measure.average_power(t, table["i(vdd)"], vdd, *window) * 1e3,
     }
+
+    # Power of each block
+    for block, vector in transistor.PROBES.items():
+        figures[f"power_{block}_mw"] = measure.drawn_power(t, table[vector], vdd, *window) * 1e3
+    total = sum(figures[f"power_{block}_mw"] for block in transistor.BLOCKS)
+    figures["power_sum_error_pct"] = (total / figures["power_mw"] - 1) * 100
+
+    # Output clock
+    inside = (t >= window[0]) & (t <= window[1])
+    out = table["v(out)"][inside]
+    rises = measure.transition_times(t[inside], out, EDGE_LOW * vdd, EDGE_HIGH * vdd, rising=True)
+    falls = measure.transition_times(t[inside], out, EDGE_LOW * vdd, EDGE_HIGH * vdd, rising=False)
+    figures["out_duty_pct"] = measure.duty_cycle(t[inside], out, level)
+    figures["out_rise_ps"] = float(np.mean(rises)) * 1e12
+    figures["out_fall_ps"] = float(np.mean(falls)) * 1e12
+    return figures
 
 
 def main():

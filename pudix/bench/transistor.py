@@ -28,6 +28,11 @@ STEP = 2.2e-12
 PARENTS = ["pfd", "div16", "pudix"]
 SAVED = ["v(ref)", "v(div)", "v(out)", "i(vdd)", "v(xdut.vctrl)", "v(xdut.vc1)"]
 
+# Block supply probes. ngspice's .probe reaches only top-level instances, so the probed deck carries its
+# own copy of ip/pudix.sp with each block's vdd pin behind a 0 V source, whose current is drawn by the block.
+BLOCKS = ["detector", "pump", "replica", "filter", "bias", "v2i", "ring", "divider", "buffer"]
+PROBES = {block: f"i(v.xdut.vprobe_{block})" for block in BLOCKS}
+
 # Held runs. OUT settles as the restoring inverters of the ring find their bias, within about 3 ns at tt
 # and with a tail of about 0.05% from 3.5 to 9 ns at ss, so every run waits for the third DIV edge, near
 # 8.2 ns. The divider's load moves the ring frequency by about 100 ppm over each DIV period, so the
@@ -160,12 +165,46 @@ def start_point(corner, setting, cp_en, name):
     return voltages
 
 
-def whole_deck(corner, setting, cp_en, start, step, stop, ref_period, ref_first, name):
+def probed_pudix():
+    """The text of ip/pudix.sp with each block's vdd pin on its own node, fed through a 0 V source."""
+    ports = {}
+    for path in (spice.ROOT / "ip").glob("*.sp"):
+        for line in path.read_text().split("\n"):
+            words = line.lower().split()
+            if len(words) > 1 and words[0] == ".subckt":
+                ports[words[1]] = words[2:]
+
+    lines, probed = [], []
+    for line in (spice.ROOT / "ip" / "pudix.sp").read_text().split("\n"):
+        words = line.lower().split()
+        if words and words[0].startswith("x"):
+            block, nodes, cell = words[0][1:], words[1:-1], words[-1]
+            if ports.get(cell, [None]).count("vdd") != 1 or len(ports[cell]) != len(nodes):
+                raise spice.SimulationError(f"pudix instance {words[0]} does not match a cell with one vdd pin")
+            pin = ports[cell].index("vdd")
+            if nodes[pin] != "vdd":
+                raise spice.SimulationError(f"pudix instance {words[0]} has {nodes[pin]} on its vdd pin")
+            nodes[pin] = f"vdd_{block}"
+            lines += [" ".join([words[0], *nodes, cell]), f"Vprobe_{block} vdd vdd_{block} 0"]
+            probed.append(block)
+        else:
+            lines.append(line)
+    if sorted(probed) != sorted(BLOCKS):
+        raise spice.SimulationError(f"pudix holds the blocks {', '.join(probed)}, not those probed")
+    return "\n".join(lines)
+
+
+def whole_deck(corner, setting, cp_en, start, step, stop, ref_period, ref_first, name, probes=False):
     body = spice.complete(spice.template("loop"), {"band": setting.band, "trim": setting.trim, "cp_en": cp_en,
                                        "ref_period": ref_period, "ref_first": ref_first, "release": RELEASE})
+    saved = SAVED + list(PROBES.values()) if probes else SAVED
     control = spice.control(f"tran {step:.4g} {stop:.6e} 0 {step:.4g}", "set wr_singlescale", "set wr_vecnames",
-                            f"wrdata {name}.txt {' '.join(SAVED)}")
-    return spice.deck(corner, "PUDIX on transistors", "\n".join([body, initial_conditions(start), control]), PARENTS)
+                            f"wrdata {name}.txt {' '.join(saved)}")
+    parents = PARENTS
+    if probes:
+        body = "\n".join([probed_pudix(), body, f".save {' '.join(PROBES.values())}"])
+        parents = [parent for parent in PARENTS if parent != "pudix"]
+    return spice.deck(corner, "PUDIX on transistors", "\n".join([body, initial_conditions(start), control]), parents)
 
 
 def pump_free(start):
@@ -174,7 +213,7 @@ def pump_free(start):
             if not node.startswith(("xdut.xpump.", "xdut.xreplica.")) and node not in PUMP_NETS}
 
 
-def run_whole(corner, setting, cp_en, step, stop, ref_period, ref_first, name, minutes, start=None):
+def run_whole(corner, setting, cp_en, step, stop, ref_period, ref_first, name, minutes, start=None, probes=False):
     """One transient of the whole IP at one step limit. Returns its table, its start point and its CPU minutes.
 
     Without a start point given, the run solves its own. The mirror gate behind the V2I filter holds
@@ -184,9 +223,9 @@ def run_whole(corner, setting, cp_en, step, stop, ref_period, ref_first, name, m
     """
     before = cpu_minutes()
     start = start_point(corner, setting, cp_en, f"{name}_start") if start is None else start
-    text = whole_deck(corner, setting, cp_en, start, step, stop, ref_period, ref_first, name)
+    text = whole_deck(corner, setting, cp_en, start, step, stop, ref_period, ref_first, name, probes)
     spice.run(corner, name, text, minutes=minutes)
-    table = spice.read_table(corner.folder / f"{name}.txt", ["time"] + SAVED)
+    table = spice.read_table(corner.folder / f"{name}.txt", ["time"] + SAVED + (list(PROBES.values()) if probes else []))
     steps = np.diff(table["time"])
     if steps.max() > step * 1.001:
         raise spice.SimulationError(f"{name} ran at steps up to {steps.max() * 1e12:.2f} ps, above {step * 1e12:.2f} ps")

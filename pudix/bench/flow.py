@@ -1,0 +1,131 @@
+"""Flow bench: the stock ORFS flow on the controller, then OpenSTA on the routed layout at the slow and
+the fast corner (one per session, 5% derate), and the controller's area, cells and power."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from pudix import flow_reports as reports
+from pudix.bench.logic import cpu_minutes
+
+FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+PLATFORM_PATH = Path("asap7") / "pudix_ctrl" / "base"
+DERATE = {"early": 0.95, "late": 1.05}
+FB4_LOCK_PS = 1e6 / 1100
+FLOW_MINUTES = 40
+STA_MINUTES = 5
+
+# Timing at both ends of the kit, and power at its typical library (0.70 V, 25 C)
+SESSIONS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES", "power": "TC_NLDM_LIB_FILES"}
+
+
+class FlowError(RuntimeError):
+    """A flow step or STA session that failed or ran out of time."""
+
+
+def run(command, log, minutes, cwd, env=None):
+    with open(log, "w") as output:
+        try:
+            done = subprocess.run(command, cwd=cwd, env=env, stdout=output, stderr=subprocess.STDOUT,
+                                  timeout=60 * minutes)
+        except subprocess.TimeoutExpired:
+            raise FlowError(f"{command[0]} ran out of its {minutes} minutes (see {log})") from None
+    if done.returncode != 0:
+        raise FlowError(f"{command[0]} exited with {done.returncode} (see {log})")
+    return Path(log).read_text()
+
+
+def make_command(root, work):
+    return ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={root / 'flow' / 'config.mk'}",
+            f"PUDIX_ROOT={root}", f"WORK_HOME={work}", f"FLOW_HOME={FLOW_HOME}"]
+
+
+def library_lists(root, work, folder):
+    """The Liberty files of each session, as the flow's own configuration spells them."""
+    names = sorted(set(SESSIONS.values()))
+    text = run(make_command(root, work) + [f"print-{name}" for name in names], folder / "libraries.log", 2, work)
+    lists = {}
+    for line in text.splitlines():
+        name, colon, value = line.partition(": ")
+        if colon and name in names and value.split():
+            lists[name] = value.split()
+    missing = [name for name in names if name not in lists]
+    if missing:
+        raise FlowError(f"the flow names no Liberty files for {', '.join(missing)}")
+    return lists
+
+
+def session(name, libraries, results, root, folder):
+    env = dict(os.environ)
+    env.update({
+        "PUDIX_LIBS": " ".join(libraries),
+        "PUDIX_ODB": str(results / "6_final.odb"),
+        "PUDIX_SPEF": str(results / "6_final.spef"),
+        "PUDIX_SDC": str(root / "flow" / "pudix_ctrl.sdc"),
+        "PUDIX_SDC_OUT": str(folder / f"sta_{name}.sdc"),
+        "PUDIX_DERATE_EARLY": str(DERATE["early"]),
+        "PUDIX_DERATE_LATE": str(DERATE["late"]),
+    })
+    if name == "power":
+        env["PUDIX_POWER_FB4_PS"] = f"{FB4_LOCK_PS:.2f}"
+    for needed in ("6_final.odb", "6_final.spef"):
+        if not (results / needed).is_file():
+            raise FlowError(f"the flow left no {needed} in {results}")
+    command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(root / "flow" / "sta.tcl")]
+    return run(command, folder / f"sta_{name}.log", STA_MINUTES, folder, env)
+
+
+def timing(text, sdc):
+    """Worst setup and hold slack in ns, and the derate in percent, of one corner's session."""
+    unit = reports.time_unit_ns(reports.section(text, "units"))
+    setup = reports.worst_slack(reports.section(text, "setup"), "setup") * unit
+    hold = reports.worst_slack(reports.section(text, "hold"), "hold") * unit
+    return setup, hold, reports.derate_pct(reports.read(sdc))
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise FlowError("SIGNOFF_DIR is not set")
+    folder = Path(folder).resolve()
+    root = Path.cwd().resolve()
+    work = folder / "orfs"
+    work.mkdir(parents=True, exist_ok=True)
+    results = work / "results" / PLATFORM_PATH
+    logs = work / "logs" / PLATFORM_PATH
+
+    # Flow
+    run(make_command(root, work), folder / "flow.log", FLOW_MINUTES, work)
+    lists = library_lists(root, work, folder)
+
+    # OpenSTA, one corner a session
+    figures = {}
+    derates = []
+    for corner in ("slow", "fast"):
+        text = session(corner, lists[SESSIONS[corner]], results, root, folder)
+        setup, hold, derate = timing(text, folder / f"sta_{corner}.sdc")
+        figures[f"setup_slack_{corner}_ns"] = setup
+        figures[f"hold_slack_{corner}_ns"] = hold
+        derates.append(derate)
+    power = session("power", lists[SESSIONS["power"]], results, root, folder)
+
+    figures = {
+        "route_violations": reports.metric(logs / "5_2_route.json", "detailedroute__route__drc_errors"),
+        "derate_pct": min(derates),
+        **figures,
+        "ctrl_area_um2": reports.metric(logs / "6_report.json", "finish__design__instance__area__stdcell"),
+        "ctrl_cells": reports.metric(logs / "6_report.json", "finish__design__instance__count__stdcell"),
+        "ctrl_power_uw": reports.total_power_uw(reports.section(power, "power")),
+        "cpu_minutes": cpu_minutes(),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FlowError, reports.ReportError) as error:
+        print(f"flow bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,557 @@
+"""Datasheet figures from the sign-off runs with nominal and with doubled detector and pump wire loads."""
+
+import argparse
+import csv
+import math
+import re
+import shlex
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from pudix import bench_times, wire_margins
+from pudix.bench import loop
+from pudix.bench.model import REFERENCES_HZ
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "pudix.limits.toml"
+PENDING = ROOT / "signoff" / "pending"
+OUTPUT = ROOT / "doc" / "datasheet_figures.rst"
+
+# A pending key under the configuration's own name covers both wire variants
+CONFIGURATION = "pudix"
+VARIANTS = {"nominal": "nominal-wire", "double": "doubled-wire"}
+
+# Source of a row's figure, by bench: benches that run their cells' SPICE netlists, and benches with no cell
+SCHEMATIC_SOURCES = {"ring": "schematic", "pfd": "schematic", "mismatch": "schematic", "model": "model",
+                     "loop": "schematic", "step": "schematic"}
+RTL_SOURCES = {"logic": "RTL against the model", "flow": "RTL, placed and routed"}
+FIGURE_SOURCES = {"step.step_deviation_pct": "schematic and model"}
+
+BENCH_TITLES = {"ring": "Oscillator", "pfd": "Detector and pump", "mismatch": "Detector mismatch",
+                "model": "Loop model", "step": "Transistor loop after a phase step",
+                "loop": "Transistor loop started in lock", "logic": "Controller logic", "flow": "Controller flow"}
+
+# Loop bench figures at OUT and by block, one instance of ip/pudix.sp each
+BLOCKS = {"detector": "Xdetector (pfd: converters, latches, reset path, pump drivers)", "pump": "Xpump (cp)",
+          "replica": "Xreplica (cp_amp)", "filter": "Xfilter (lpf)", "bias": "Xbias (bias)", "v2i": "Xv2i (v2i)",
+          "ring": "Xring (ring)", "divider": "Xdivider (div16)", "buffer": "Xbuffer (clkbuf, into 20 fF)"}
+OUTPUT_CLOCK = {"out_duty_pct": ("duty cycle at VDD/2", "%"), "out_rise_ps": ("rise time", "ps"),
+                "out_fall_ps": ("fall time", "ps")}
+CONTROLLER = {"ctrl_area_um2": ("cell area", "µm²"), "ctrl_cells": ("cells", ""), "ctrl_power_uw": ("power", "µW")}
+CONTROLLER_ROWS = ["route_clean", "flow_derate", "setup_slack_slow", "hold_slack_slow", "setup_slack_fast",
+                   "hold_slack_fast"]
+
+# Output range that a calibrated loop must hold, and the temperature that the drift is taken against
+OUT_LOW_HZ = 4.0e9
+OUT_HIGH_HZ = 4.4e9
+REFERENCE_TEMP = 25.0
+TUNING_HEADER = ["band", "f_low_hz", "f_high_hz", "vctrl_low_v", "vctrl_high_v"]
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
+
+
+class DatasheetError(RuntimeError):
+    """A run folder, a figure or the open-items list that is missing or can't be read."""
+
+
+@dataclass(frozen=True)
+class Spec:
+    limit: wire_margins.Limit
+    figure: str
+    about: str
+
+    @property
+    def bench(self):
+        return self.figure.partition(".")[0]
+
+
+@dataclass(frozen=True)
+class Run:
+    folder: Path
+    name: str
+    signoff: wire_margins.Run
+    netlists: dict
+
+
+# Inputs
+
+def specs(path=LIMITS):
+    try:
+        limits = wire_margins.limits(path)
+    except wire_margins.MarginError as error:
+        raise DatasheetError(str(error)) from None
+    rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text())["spec"]}
+    return [Spec(limit, rows[limit.name].get("figure", ""), rows[limit.name].get("about", "")) for limit in limits]
+
+
+def corners(path=LIMITS):
+    names = [corner["name"] for corner in tomllib.loads(Path(path).read_text()).get("corner", [])]
+    if not names:
+        raise DatasheetError(f"{path} holds no [[corner]]")
+    return names
+
+
+def load(folder, name, variant):
+    """One signoff run folder, which must be the run of the given wire variant."""
+    folder = Path(folder)
+    try:
+        signoff = wire_margins.load(folder)
+    except wire_margins.MarginError as error:
+        raise DatasheetError(str(error)) from None
+    if not signoff.name.endswith(f"-{variant}"):
+        raise DatasheetError(f"{folder} holds the run {signoff.name}, not the {VARIANTS[variant]} run")
+    netlists = {}
+    with open(folder / "spec" / "values.csv", newline="") as stream:
+        for line in csv.DictReader(stream):
+            netlists.setdefault(line["row"], set()).add(line["netlist"])
+    return Run(folder, name, signoff, netlists)
+
+
+def existing(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    return path
+
+
+def pending_entries(path=PENDING):
+    """(key, reason) of every line of the open-items list."""
+    entries = []
+    for line in existing(path).read_text().split("\n"):
+        if line.strip() and not line.lstrip().startswith("#"):
+            key, *reason = line.split(None, 1)
+            entries.append((key, " ".join(reason).strip()))
+    return entries
+
+
+def glob_match(pattern, name):
+    return re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), name) is not None
+
+
+def pending_reason(entries, run_name, row):
+    """The reason of the last open item that covers the row in this run, as signoff reads the list."""
+    found = None
+    for key, reason in entries:
+        name, check, item = (key.split(":", 2) + ["", ""])[:3]
+        if check == "spec" and (name == CONFIGURATION or glob_match(name, run_name)) and glob_match(item or "*", row):
+            found = reason
+    return found
+
+
+def printed(log, names):
+    """The figures that a bench printed once each in its command log."""
+    found = {}
+    for number, line in enumerate(existing(log).read_text(errors="replace").split("\n"), start=1):
+        match = FIGURE_LINE.match(line)
+        if not match or match[1].lower() not in names:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value) or match[1].lower() in found:
+            raise DatasheetError(f"{log} line {number} prints {match[1]} = {match[2]!r}, once at most and finite")
+        found[match[1].lower()] = value
+    if missing := [name for name in names if name not in found]:
+        raise DatasheetError(f"{log} prints no {', '.join(missing)}")
+    return found
+
+
+def point_folder(run, bench, corner):
+    """The folder of one bench at one corner, with no other condition."""
+    folder = run.folder / "spec" / bench / corner
+    if not folder.is_dir():
+        raise DatasheetError(f"{folder} is missing")
+    return folder
+
+
+def tuning(path):
+    """f_low and f_high of every band, in Hz, from a ring bench's tuning.csv."""
+    with open(existing(path), newline="") as stream:
+        table = list(csv.reader(stream))
+    if not table or table[0] != TUNING_HEADER:
+        raise DatasheetError(f"{path} does not start with {','.join(TUNING_HEADER)}")
+    bands = []
+    for number, line in enumerate(table[1:], start=2):
+        try:
+            band, low, high = int(line[0]), float(line[1]), float(line[2])
+        except (ValueError, IndexError):
+            raise DatasheetError(f"{path} line {number} is not a band and two frequencies: {line}") from None
+        if len(line) != len(TUNING_HEADER) or band != len(bands) or not 0 < low < high < math.inf:
+            raise DatasheetError(f"{path} line {number} is not band {len(bands)} with 0 < f_low < f_high: {line}")
+        bands.append((low, high))
+    if not bands:
+        raise DatasheetError(f"{path} holds no band")
+    return bands
+
+
+# Rows
+
+def source(spec, netlists):
+    """Model, schematic or RTL, from the netlist column of values.csv and the bench that printed the figure."""
+    if spec.bench in SCHEMATIC_SOURCES and netlists == {"schematic"}:
+        return FIGURE_SOURCES.get(spec.figure, SCHEMATIC_SOURCES[spec.bench])
+    if spec.bench in RTL_SOURCES and netlists == {"configured"}:
+        return RTL_SOURCES[spec.bench]
+    if netlists == {"layout"}:
+        return "extracted layout"
+    raise DatasheetError(f"row {spec.limit.name}: bench {spec.bench} with netlist {', '.join(sorted(netlists))}"
+                         " has no known source")
+
+
+def point_label(where, count, repeats, bench):
+    """The corner, its temperature, and the reference where the model bench printed one figure for each.
+
+    repeats holds how many times each run printed the figure at this point. signoff keeps one of equal
+    values at a point, so a point that lost one is numbered in printing order and not given a reference.
+    """
+    corner, *changes = where.split()
+    words = [corner]
+    for change in changes:
+        name, _, value = change.partition("=")
+        words.append(f"{value} °C" if name == "temp" else change)
+    if bench == "model" and set(repeats) == {len(REFERENCES_HZ)}:
+        words.append(f"REF {REFERENCES_HZ[count - 1] / 1e6:g} MHz")
+    elif max(repeats) > 1:
+        words.append(f"#{count}")
+    return ", ".join(words)
+
+
+def verdict(limit, value):
+    word = "pass" if limit.margin(value) >= 0 else "missed"
+    return word + " (stretch)" if limit.stretch else word
+
+
+def row_lines(spec_rows, nominal, double):
+    """One line for each row and point: both runs' figures and verdicts, and the source."""
+    lines = []
+    for spec in spec_rows:
+        name = spec.limit.name
+        runs = (nominal, double)
+        values = [run.signoff.values.get(name, {}) for run in runs]
+        for run, found in zip(runs, values):
+            state = run.signoff.status.get(name, ("not judged", ""))[0]
+            missed = [where for where, value in found.items() if spec.limit.margin(value) < 0]
+            if not spec.limit.stretch and found and (state == "pass") == bool(missed):
+                raise DatasheetError(f"row {name} is {state} in run {run.signoff.name}, and {len(missed)} of its"
+                                     f" {len(found)} figures miss the limit in {LIMITS.name}")
+        sources = {source(spec, run.netlists[name]) for run in runs if name in run.netlists}
+        if len(sources) > 1:
+            raise DatasheetError(f"row {name} comes from {' and from '.join(sorted(sources))} in the two runs")
+        origin = sources.pop() if sources else ""
+        points = list(dict.fromkeys([*values[0], *values[1]]))
+        if not points:
+            lines.append({"spec": spec, "point": None, "values": [None, None], "source": origin})
+        for where, count in points:
+            repeats = [sum(1 for other, _ in found if other == where) for found in values if (where, 1) in found]
+            lines.append({"spec": spec, "point": point_label(where, count, repeats, spec.bench),
+                          "values": [found.get((where, count)) for found in values], "source": origin})
+    return lines
+
+
+def misses(spec_rows, nominal, double, entries):
+    """(row, which runs, reason) of every binding row that a run did not pass, with its open-items reason."""
+    found = []
+    for spec in spec_rows:
+        if spec.limit.stretch:
+            continue
+        failed = [run for run in (nominal, double) if run.signoff.status.get(spec.limit.name, ("",))[0] != "pass"]
+        if not failed:
+            continue
+        reasons = {pending_reason(entries, run.signoff.name, spec.limit.name) for run in failed}
+        if None in reasons:
+            raise DatasheetError(f"row {spec.limit.name} is not passed in run "
+                                 f"{', '.join(run.signoff.name for run in failed)} and stands on no open-items line")
+        which = "both runs" if len(failed) == 2 else f"the {VARIANTS['nominal' if failed[0] is nominal else 'double']} run"
+        found.append((spec, which, " / ".join(sorted(reasons))))
+    return found
+
+
+# Loop and flow figures that are not rows. report.json's figures hold only each row's worst value
+# (spec.ROW), so these are read where the bench printed them, in its command log at the point.
+
+def loop_figures(run, corner, names):
+    return printed(point_folder(run, "loop", corner) / "command.log", names)
+
+
+def block_power(run):
+    """{block: mW} at tt in lock, with the whole supply, which must be the power row's own figure."""
+    figures = loop_figures(run, "tt", [f"power_{block}_mw" for block in BLOCKS] + ["power_mw"])
+    row = [value for (where, _), value in run.signoff.values.get("power", {}).items() if where == "tt"]
+    if row != [figures["power_mw"]]:
+        raise DatasheetError(f"run {run.signoff.name}: the loop bench at tt prints power_mw = {figures['power_mw']},"
+                             f" and values.csv holds {row or 'none'} for the power row there")
+    return figures
+
+
+def controller_figures(run):
+    return printed(point_folder(run, "flow", "tt") / "command.log", list(CONTROLLER))
+
+
+# Temperature drift
+
+def ring_tables(run, spec_rows):
+    """{process corner: {temperature: [(f_low, f_high) of each band]}} from the ring bench's points."""
+    wheres = {where for spec in spec_rows if spec.bench == "ring"
+              for where, _ in run.signoff.values.get(spec.limit.name, {})}
+    if not wheres:
+        raise DatasheetError(f"run {run.signoff.name} holds no figure of the ring bench")
+    tables = {}
+    for where in sorted(wheres):
+        corner, *changes = where.split()
+        temps = [float(change.partition("=")[2]) for change in changes if change.startswith("temp=")]
+        if len(temps) != 1 or len(changes) != 1:
+            raise DatasheetError(f"the ring bench point {where!r} is not one corner at one temperature")
+        folder = run.folder / "spec" / "ring" / re.sub(r"[^\w.+-]", "_", where)
+        tables.setdefault(corner, {})[temps[0]] = tuning(folder / "tuning.csv")
+    for corner, by_temp in tables.items():
+        if REFERENCE_TEMP not in by_temp or len(by_temp) < 2:
+            raise DatasheetError(f"the ring bench ran {corner} at {sorted(by_temp)} C, without {REFERENCE_TEMP:g} C"
+                                 " and another temperature")
+        if len({len(bands) for bands in by_temp.values()}) != 1:
+            raise DatasheetError(f"the ring bench's tables at {corner} hold different numbers of bands")
+    return tables
+
+
+def band_drift(by_temp, band):
+    """Move of the band's two ends from the coldest to the hottest run, in % of the 25 C frequency, the least
+    half fine range over the temperatures in % of the band centre, and the range held at every temperature."""
+    coldest, hottest = min(by_temp), max(by_temp)
+    reference = by_temp[REFERENCE_TEMP][band]
+    moves = [(by_temp[hottest][band][end] - by_temp[coldest][band][end]) / reference[end] * 100 for end in (0, 1)]
+    half = min((high - low) / (high + low) * 100 for low, high in (bands[band] for bands in by_temp.values()))
+    held = (max(bands[band][0] for bands in by_temp.values()), min(bands[band][1] for bands in by_temp.values()))
+    return {"band": band, "range": reference, "moves": moves, "half": half, "held": held}
+
+
+def bands_in_use(by_temp, low=OUT_LOW_HZ, high=OUT_HIGH_HZ):
+    """Bands whose fine range at 25 C reaches into the output range."""
+    return [band for band, (f_low, f_high) in enumerate(by_temp[REFERENCE_TEMP]) if f_low < high and f_high > low]
+
+
+def least_room(drifts, low=OUT_LOW_HZ, high=OUT_HIGH_HZ):
+    """The output frequency in low..high that the best band holds with the least room at every temperature.
+
+    The room of a band at a target is its distance to the nearer end of the range that the band holds at
+    every temperature, in % of the target, negative outside it. The best band's room is the upper envelope
+    of these tents, whose least value lies at an end of low..high or where a falling side meets a rising one.
+    Returns (room, target, band).
+    """
+    if not drifts:
+        raise DatasheetError("no band reaches into the output range")
+    candidates = {low, high} | {(a["held"][1] + b["held"][0]) / 2 for a in drifts for b in drifts}
+    candidates = [target for target in candidates if low <= target <= high]
+
+    def best(target):
+        return max((min(target - d["held"][0], d["held"][1] - target) / target * 100, d["band"]) for d in drifts)
+
+    room, band, target = min((*best(target), target) for target in candidates)
+    return room, target, band
+
+
+# Document
+
+def list_table(title, head, rows, widths=None):
+    out = [f".. list-table:: {title}", "   :header-rows: 1"]
+    if widths:
+        out.append(f"   :widths: {' '.join(map(str, widths))}")
+    out.append("")
+    for cells in [head, *rows]:
+        out += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
+    return out + [""]
+
+
+def part(name, lines):
+    return [f".. begin {name}", "", *lines, f".. end {name}", ""]
+
+
+def figure_cell(limit, value):
+    if value is None:
+        return "not measured"
+    word = verdict(limit, value)
+    return f"{wire_margins.number(value)}, " + (f"**{word}**" if word.startswith("missed") else word)
+
+
+def runs_text(nominal, double):
+    return ["The figures come from two sign-off runs (``signoff run signoff/pudix.toml``), which differ only in "
+            "the wire load on every detector and pump net:", "",
+            f"* {nominal.signoff.name}, {wire_margins.NOMINAL_FF:g} fF a net: {nominal.name}, verdict "
+            f"{nominal.signoff.verdict}.",
+            f"* {double.signoff.name}, {wire_margins.DOUBLE_FF:g} fF a net (``-D wires=double``): {double.name}, "
+            f"verdict {double.signoff.verdict}.", ""]
+
+
+def rows_text(spec_rows, nominal, double, entries):
+    lines = row_lines(spec_rows, nominal, double)
+    missed = misses(spec_rows, nominal, double, entries)
+    out = ["Each table gives a row of the specification at every point at which sign-off judged it, with the",
+           "specification's limit. The source column follows from the netlist column of the run's values.csv and",
+           "from the bench. A bench that holds cells ran them as SPICE netlists with the wire loads of ip/wires/",
+           "(schematic). The model bench runs the edge-by-edge loop model, with the RTL as its controller, on",
+           "block figures that it measures on the schematic at the same corner (model), and the step bench",
+           "compares the two. The logic and flow benches hold no cells and run the RTL. No layout is extracted.",
+           "A stretch row is printed and gates nothing.", ""]
+    for bench in dict.fromkeys(spec.bench for spec in spec_rows):
+        rows = []
+        for line in (line for line in lines if line["spec"].bench == bench):
+            limit, spec = line["spec"].limit, line["spec"]
+            first = not rows or rows[-1][-1] != limit.name
+            name = f"``{limit.name}``" + (" (stretch)" if limit.stretch else "")
+            cells = [f"{name}: {spec.about}" if first and spec.about else name if first else "",
+                     line["point"] or "no figure", f"{limit.text()} {limit.unit}".strip() if first else "",
+                     *(figure_cell(limit, value) for value in line["values"]), line["source"], limit.name]
+            rows.append(cells)
+        title = f"{BENCH_TITLES.get(bench, bench)} ({bench} bench) in runs {nominal.signoff.name} and {double.signoff.name}"
+        out += list_table(title, ["Row", "Point", "Limit", "Nominal wires", "Doubled wires", "Source"],
+                          [cells[:-1] for cells in rows], [30, 16, 12, 12, 12, 12])
+        here = [miss for miss in missed if miss[0].bench == bench]
+        if here:
+            out += ["Rows not met, with the reason that the open-items list gives:", ""]
+            out += [f"* ``{spec.limit.name}``, in {which}: {reason}" for spec, which, reason in here] + [""]
+    return out
+
+
+def power_text(nominal, double):
+    blocks = [block_power(run) for run in (nominal, double)]
+    flow = [controller_figures(run) for run in (nominal, double)]
+    rows = [[block, BLOCKS[block], *(f"{figures[f'power_{block}_mw']:.4g}" for figures in blocks)] for block in BLOCKS]
+    sums = [sum(figures[f"power_{block}_mw"] for block in BLOCKS) for figures in blocks]
+    rows.append(["sum of the blocks", "", *(f"{total:.4g}" for total in sums)])
+    rows.append(["whole supply", "the ``power`` row", *(f"{figures['power_mw']:.4g}" for figures in blocks)])
+    rows.append(["controller", "pudix_ctrl (flow bench, RTL placed and routed)",
+                 *(f"{figures['ctrl_power_uw'] / 1e3:.4g}" for figures in flow)])
+    out = [f"The loop bench reads each block's power from its own vdd pin at tt in lock, over the {loop.CYCLES} measured",
+           "reference cycles of its run started in lock (schematic), as the supply voltage times the current that",
+           "the block draws, so a block that gives charge back is credited with it. The blocks add up to the",
+           "supply of the analog macro. The controller's power comes from the OpenROAD flow and is not part of",
+           "the ``power`` row.", ""]
+    return out + list_table(f"Power at tt in lock in runs {nominal.signoff.name} and {double.signoff.name} (mW)",
+                            ["Block", "Instance", "Nominal wires", "Doubled wires"], rows, [14, 44, 14, 14])
+
+
+def output_text(nominal, double, corner_names):
+    rows = []
+    for figure, (words, unit) in OUTPUT_CLOCK.items():
+        for corner in corner_names:
+            values = [loop_figures(run, corner, list(OUTPUT_CLOCK))[figure] for run in (nominal, double)]
+            rows.append([f"{words} ({unit})", corner, *(f"{value:.4g}" for value in values)])
+    out = [f"The loop bench measures OUT, loaded with 20 fF, over the {loop.CYCLES} cycles of its run started in lock",
+           f"at each corner (schematic). Rise and fall times run from {loop.EDGE_LOW:.0%} to {loop.EDGE_HIGH:.0%} of",
+           "VDD, and the duty cycle is the time above VDD/2 over whole periods. PUDIX architecture (Blocks) budgets the output",
+           "buffer at a duty cycle of 45 to 55% with 20 ps edges, which are not rows of the specification.", ""]
+    return out + list_table(f"Output clock in runs {nominal.signoff.name} and {double.signoff.name}",
+                            ["Figure", "Corner", "Nominal wires", "Doubled wires"], rows)
+
+
+def drift_text(run, spec_rows, corner_names):
+    tables = ring_tables(run, spec_rows)
+    temps = sorted({temp for by_temp in tables.values() for temp in by_temp})
+    summary, detail = [], []
+    for corner in sorted(tables, key=lambda name: corner_names.index(name) if name in corner_names else len(corner_names)):
+        by_temp = tables[corner]
+        drifts = [band_drift(by_temp, band) for band in bands_in_use(by_temp)]
+        if not drifts:
+            raise DatasheetError(f"no band at {corner} reaches into {OUT_LOW_HZ / 1e9:g} to {OUT_HIGH_HZ / 1e9:g} GHz")
+        worst = max(drifts, key=lambda drift: max(map(abs, drift["moves"])))
+        move = max(worst["moves"], key=abs)
+        narrowest = min(drifts, key=lambda drift: drift["half"])
+        room, target, band = least_room(drifts)
+        summary.append([corner, f"{drifts[0]['band']} to {drifts[-1]['band']}", f"{move:+.3g} (band {worst['band']})",
+                        f"{narrowest['half']:.3g} (band {narrowest['band']})",
+                        f"{room:.3g}" + (", **not held**" if room < 0 else ""), f"{target / 1e9:.4g} (band {band})"])
+        for drift in drifts:
+            low, high = drift["held"]
+            detail.append([corner, str(drift["band"]), f"{drift['range'][0] / 1e9:.4g} to {drift['range'][1] / 1e9:.4g}",
+                           *(f"{value:+.3g}" for value in drift["moves"]), f"{drift['half']:.3g}",
+                           f"{low / 1e9:.4g} to {high / 1e9:.4g}" if low < high else "none"])
+    span = f"{temps[0]:g} to {temps[-1]:g} °C"
+    out = ["The controller calibrates once, so a locked loop must hold its band while the temperature moves over",
+           f"{span}. The ring bench measures every band at both ends of the fine range (vctrl at 0.15 V and at",
+           f"VDD - 0.15 V) at each temperature (schematic, run {run.signoff.name}). From its tables we take, for",
+           f"each band whose fine range at {REFERENCE_TEMP:g} °C reaches into {OUT_LOW_HZ / 1e9:g} to "
+           f"{OUT_HIGH_HZ / 1e9:g} GHz:", "",
+           f"* the move of each end of the fine range from {temps[0]:g} to {temps[-1]:g} °C, in % of its frequency "
+           f"at {REFERENCE_TEMP:g} °C,",
+           "* the half fine range, (f_high - f_low) / (f_high + f_low), at its least over the temperatures,",
+           "* the range held at every temperature, from the highest f_low to the lowest f_high.", "",
+           "A band calibrated at any of these temperatures keeps lock at the others for every output frequency",
+           "in its held range. The room at a target is the distance to the nearer end of the held range in % of",
+           "the target, and the table gives the least room, over the output range, of the band with the most",
+           "room at each target. The table does not replay the controller's band choice: it shows whether a",
+           "band exists that holds each target, and the controller must also choose it.", ""]
+    out += list_table(f"Temperature drift by corner in run {run.signoff.name}",
+                      ["Corner", "Bands in use", "Largest move (%)", "Least half fine range (%)",
+                       "Least room (%)", "At (GHz)"], summary)
+    out += list_table(f"Bands in use in run {run.signoff.name}",
+                      ["Corner", "Band", f"Range at {REFERENCE_TEMP:g} °C (GHz)", "Move at vlo (%)", "Move at vhi (%)",
+                       "Least half fine range (%)", "Held at every temperature (GHz)"], detail)
+    return out
+
+
+def controller_text(nominal, double, spec_rows):
+    flow = [controller_figures(run) for run in (nominal, double)]
+    rows = [[f"{words} ({unit})" if unit else words, *(f"{figures[name]:.4g}" for figures in flow)]
+            for name, (words, unit) in CONTROLLER.items() if name != "ctrl_power_uw"]
+    units = {spec.limit.name: spec.limit.unit for spec in spec_rows}
+    for name in CONTROLLER_ROWS:
+        found = [list(run.signoff.values.get(name, {}).values()) for run in (nominal, double)]
+        if name not in units or not all(len(values) == 1 for values in found):
+            raise DatasheetError(f"the row {name} has {[len(values) for values in found]} figures, not one a run")
+        label = f"``{name}`` ({units[name]})" if units[name] else f"``{name}``"
+        rows.append([label, *(f"{values[0]:.4g}" for values in found)])
+    out = ["The controller goes through the kit's stock OpenROAD flow, and OpenSTA times the routed design at",
+           "the slow and the fast Liberty corner with the derate in the table (flow bench, RTL placed and routed).",
+           "Its power is listed with the analog blocks.", ""]
+    return out + list_table(f"Controller implementation in runs {nominal.signoff.name} and {double.signoff.name}",
+                            ["Figure", "Nominal wires", "Doubled wires"], rows)
+
+
+def times_text(nominal, double):
+    try:
+        times = [bench_times.collect(run.folder) for run in (nominal, double)]
+    except bench_times.TimesError as error:
+        raise DatasheetError(str(error)) from None
+    return [f"CPU minutes of every bench point in the spec check of runs {nominal.signoff.name} and",
+            f"{double.signoff.name}, from the ``cpu_minutes`` figure that each bench prints. The planted faults'",
+            "reruns are not counted.", "", *bench_times.table(*times), ""]
+
+
+def document(nominal, double, spec_rows, corner_names, entries, command):
+    head = [f".. Generated by ``{command}`` from the runs {nominal.signoff.name} ({nominal.name}) and "
+            f"{double.signoff.name} ({double.name}). Rerun the command rather than edit this file.", ""]
+    parts = [("runs", runs_text(nominal, double)), ("rows", rows_text(spec_rows, nominal, double, entries)),
+             ("power", power_text(nominal, double)), ("output", output_text(nominal, double, corner_names)),
+             ("drift", drift_text(nominal, spec_rows, corner_names)),
+             ("controller", controller_text(nominal, double, spec_rows)),
+             ("times", times_text(nominal, double))]
+    return "\n".join(head + [line for name, lines in parts for line in part(name, lines)])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pudix.datasheet", description=__doc__,
+                                     epilog="Each run is a signoff output folder (build/signoff/pudix-nominal, say).")
+    for variant, words in VARIANTS.items():
+        parser.add_argument(variant, help=f"signoff output folder of the {words} run")
+    for variant, words in VARIANTS.items():
+        parser.add_argument(f"--{variant}-name", required=True, help=f"what made the {words} run (commit, command)")
+    parser.add_argument("--limits", default=LIMITS, help="the locked limits")
+    parser.add_argument("--pending", default=PENDING, help="the open-items list")
+    parser.add_argument("--output", default=OUTPUT, help="the reST file that doc/datasheet.rst includes")
+    args = parser.parse_args(argv)
+    command = shlex.join(["python3", "-m", "pudix.datasheet", *(sys.argv[1:] if argv is None else argv)])
+    try:
+        nominal = load(args.nominal, args.nominal_name, "nominal")
+        double = load(args.double, args.double_name, "double")
+        text = document(nominal, double, specs(args.limits), corners(args.limits), pending_entries(args.pending),
+                        command)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    Path(args.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,124 @@
+"""Figures from the controller's OpenROAD flow: OpenSTA reports, derates, route and area metrics, power."""
+
+import json
+import re
+from pathlib import Path
+
+
+class ReportError(RuntimeError):
+    """A flow report that is missing, incomplete or can't be read."""
+
+
+TIME_UNITS_NS = {"fs": 1e-6, "ps": 1e-3, "ns": 1.0, "us": 1e3}
+POWER_UNITS_UW = {"pW": 1e-6, "nW": 1e-3, "uW": 1.0, "mW": 1e3, "W": 1e6}
+
+GROUP = re.compile(r"^(max|min)_delay/(setup|hold) group (\S.*)$")
+ROW = re.compile(r"^(\S.*?)\s+(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?) \((MET|VIOLATED)\)$")
+TABLE_LINES = re.compile(r"^\s*(Required\s+Actual|Endpoint\s+Delay\s+Delay\s+Slack|-+)\s*$")
+NOTICE = re.compile(r"^\[(WARNING|INFO) [A-Z]+-\d+\] ")
+DERATE = re.compile(r"^set_timing_derate\s+(.*?)\s+(-?\d+(?:\.\d+)?)\s*$")
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"missing flow report {path}")
+    return path.read_text()
+
+
+def section(text, name):
+    """The lines that the STA script wrote between its begin and end markers for NAME."""
+    match = re.search(rf"^pudix begin {re.escape(name)}\n(.*?)^pudix end {re.escape(name)}$", text,
+                      re.MULTILINE | re.DOTALL)
+    if not match:
+        raise ReportError(f"no complete '{name}' section in the STA log")
+    return match.group(1)
+
+
+def time_unit_ns(text):
+    """One time unit of the session's reports, in ns, from report_units."""
+    match = re.search(r"^\s*time\s+(\d*\.?\d*)\s*([fpnu]s)\s*$", text, re.MULTILINE)
+    if not match:
+        raise ReportError("report_units gave no time unit")
+    scale = float(match.group(1)) if match.group(1) else 1.0
+    return scale * TIME_UNITS_NS[match.group(2)]
+
+
+def worst_slack(text, check):
+    """The least slack of a report_checks -format end section, in the report's unit. check is
+    "setup" (max paths, recovery among them) or "hold" (min paths, removal among them)."""
+    side = {"setup": "max", "hold": "min"}[check]
+    worst = None
+    group = None
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or TABLE_LINES.match(line) or NOTICE.match(line):
+            continue
+        header = GROUP.match(line)
+        if header:
+            if header.group(1) != side:
+                raise ReportError(f"line {number}: a {header.group(1)} group in the {check} report")
+            group = header.group(3)
+            continue
+        row = ROW.match(line)
+        if not row or group is None:
+            raise ReportError(f"line {number} of the {check} report can't be read: {line!r}")
+        required, actual, slack = (float(row.group(index)) for index in (2, 3, 4))
+        expected = required - actual if check == "setup" else actual - required
+        if abs(expected - slack) > 0.02 or (slack < 0) != (row.group(5) == "VIOLATED"):
+            raise ReportError(f"line {number}: slack {slack} does not follow from its delays")
+        worst = slack if worst is None else min(worst, slack)
+    if worst is None:
+        raise ReportError(f"the {check} report holds no path")
+    return worst
+
+
+def derate_pct(sdc_text):
+    """The least early and late derate margin that the session holds, in percent, from its written SDC.
+    Cell and net delays must both carry an early and a late derate."""
+    margins = {}
+    for line in sdc_text.splitlines():
+        match = DERATE.match(line.strip())
+        if not match:
+            continue
+        options = match.group(1).split()
+        factor = float(match.group(2))
+        kinds = [kind for kind in ("-cell_delay", "-net_delay") if kind in options] or ["-cell_delay", "-net_delay"]
+        sides = [side for side in ("-early", "-late") if side in options] or ["-early", "-late"]
+        for kind in kinds:
+            for side in sides:
+                margin = (1 - factor) if side == "-early" else (factor - 1)
+                key = (kind, side)
+                margins[key] = min(margins.get(key, margin), margin)
+    needed = [(kind, side) for kind in ("-cell_delay", "-net_delay") for side in ("-early", "-late")]
+    missing = [" ".join(key) for key in needed if key not in margins]
+    if missing:
+        raise ReportError(f"no derate for {', '.join(missing)}")
+    return 100 * min(margins.values())
+
+
+def total_power_uw(text):
+    """Total power of a report_power table, in uW."""
+    unit = re.search(r"Power \((\w+)\)", text)
+    total = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text, re.MULTILINE)
+    if not unit or not total or unit.group(1) not in {"Watts", *POWER_UNITS_UW}:
+        raise ReportError("report_power gave no total")
+    try:
+        values = [float(value) for value in total.groups()]
+    except ValueError:
+        raise ReportError(f"report_power total can't be read: {total.group(0)!r}") from None
+    internal, switching, leakage, summed = values
+    if abs(internal + switching + leakage - summed) > 1e-3 * abs(summed) + 1e-12:
+        raise ReportError("report_power total is not the sum of its parts")
+    scale = POWER_UNITS_UW["W" if unit.group(1) == "Watts" else unit.group(1)]
+    return summed * scale
+
+
+def metric(path, key):
+    """One figure from an ORFS metrics file."""
+    try:
+        values = json.loads(read(path))
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path} is not JSON: {error}") from None
+    if key not in values or not isinstance(values[key], (int, float)) or isinstance(values[key], bool):
+        raise ReportError(f"{path} has no figure {key}")
+    return values[key]

@@ -1,0 +1,348 @@
+"""Cold starts through the controller over the reference range at each corner, with the loop figures at each."""
+
+import argparse
+import csv
+import math
+import re
+import shlex
+import sys
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+from pudix import cosim, jitter, model
+from pudix.bench import model as model_bench
+from pudix.blocks import Blocks, BlocksError
+from pudix.measure import MeasurementError
+from pudix.plots import phase_noise
+
+REFERENCES_MHZ = (250, 255, 260, 262.5, 265, 270, 275)
+CORNERS = ("tt", "ss", "ff")
+STOP_US = 6.0
+HOLD_US = 1.5
+TABLE = "reference_sweep.csv"
+
+# Sources whose shaping passes through the oscillator gain, as the jitter estimate labels them
+KVCO_SHAPING = "Kvco"
+
+# At the model bench's own estimate point the reshaped jitter must give back the bench's figure
+AGREEMENT = 0.01
+
+
+class SweepError(cosim.CosimError):
+    """A sweep input that is missing or garbled, or a point that did not lock."""
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    fref_hz: float
+    band: int
+    trim: int
+    lock_voltage: float
+    lock_asserted_s: float
+    settled_s: float
+    lock_time_s: float
+    bandwidth_hz: float
+    crossover_hz: float
+    phase_margin_deg: float
+    jitter_s: float
+
+
+# Cold start record
+
+def locked_start(run):
+    """The cold start of a run record, which must have calibrated and locked truly."""
+    start = cosim.cold_start_result(run)
+    if start.cal_fail or start.timeout:
+        raise SweepError(f"{run.name}: calibration ended with cal_fail {start.cal_fail}, timeout {start.timeout} "
+                         f"(status 0x{start.status:04x})")
+    if start.lock_asserted_s is None:
+        raise SweepError(f"{run.name}: lock is not asserted at the end of the run")
+    if start.settled_s is None:
+        raise SweepError(f"{run.name}: the phase error is not within +-{cosim.SETTLED_S * 1e12:g} ps at the end")
+    if start.false_lock:
+        raise SweepError(f"{run.name}: lock asserted while DIV slips against REF")
+    return start
+
+
+# Source spectra of a model bench run
+
+@dataclass(frozen=True)
+class Spectra:
+    """The jitter estimate's sources at one lock state, each already shaped by that state's loop."""
+
+    offsets: np.ndarray
+    densities: dict
+    kvco_shaped: frozenset
+    transfer: model.Transfer
+    fref_hz: float
+    carrier_hz: float
+    kvco_hz_v: float
+    jitter_s: float
+
+
+def model_folders(run):
+    """The corner folders of a model bench run: those that hold blocks.json and the jitter spectra."""
+    run = Path(run).resolve()
+    found = [path.parent for path in sorted(run.rglob("phase_noise.csv")) if (path.parent / "blocks.json").is_file()]
+    if not found:
+        raise SweepError(f"{run} holds no model bench folder with blocks.json and phase_noise.csv")
+    return found
+
+
+def _text(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path} does not exist")
+    return path.read_text()
+
+
+def estimate_point(results):
+    """Reference, band, trim and lock voltage of the point at which a model bench run made its estimate."""
+    found = re.search(r"^Jitter at ([0-9.]+) MHz", results, re.MULTILINE)
+    if found is None:
+        raise SweepError("the model bench results hold no jitter estimate")
+    fref = float(found.group(1)) * 1e6
+    for line in results.split("\n"):
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        try:
+            if len(cells) > 4 and abs(float(cells[0]) * 1e6 - fref) < 1e3:
+                return fref, int(cells[1]), int(cells[2]), float(cells[3])
+        except ValueError:
+            continue
+    raise SweepError(f"the model bench results hold no row for {fref / 1e6:g} MHz")
+
+
+def estimate_header(sources):
+    """Total jitter (s), carrier (Hz) and the sources whose shaping goes through Kvco, from jitter_sources.md."""
+    found = re.search(r"Random jitter ([0-9.]+) ps rms.* at ([0-9.]+) GHz", sources)
+    if found is None:
+        raise SweepError("the jitter sources table has no total line")
+    shaped = set()
+    for line in sources.split("\n"):
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 4 and KVCO_SHAPING in cells[1]:
+            shaped.add(cells[0])
+    return float(found.group(1)) * 1e-12, float(found.group(2)) * 1e9, frozenset(shaped)
+
+
+def read_transfer(path, fref_hz):
+    """The closed-loop transfer that a model bench run measured at one reference."""
+    rows = []
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        if next(reader, None) != ["fref_hz", "frequency_hz", "h_real", "h_imag"]:
+            raise SweepError(f"{path} is not a transfer table")
+        for row in reader:
+            try:
+                values = [float(word) for word in row]
+            except ValueError:
+                raise SweepError(f"{path} has a row that is not numbers: {row}") from None
+            if len(values) == 4 and abs(values[0] - fref_hz) < 1e3:
+                rows.append(values)
+    if len(rows) < 2:
+        raise SweepError(f"{path} holds {len(rows)} samples at {fref_hz / 1e6:g} MHz")
+    rows = np.array(rows)
+    return model.Transfer(rows[:, 1], rows[:, 2] + 1j * rows[:, 3])
+
+
+def read_spectra(folder, blocks):
+    folder = Path(folder)
+    fref, band, _, vctrl = estimate_point(_text(folder / "results.md"))
+    total, carrier, shaped = estimate_header(_text(folder / "jitter_sources.md"))
+    offsets, levels = phase_noise.read(folder / "phase_noise.csv")
+    densities = {name: 2 * 10 ** (np.asarray(level) / 10) for name, level in levels.items() if name != "total"}
+    missing = shaped - set(densities)
+    if not densities or missing:
+        raise SweepError(f"{folder}: the spectra lack {', '.join(sorted(missing)) or 'every source'}")
+    kvco, _ = jitter._kvco(blocks, band, vctrl)
+    return Spectra(np.asarray(offsets), densities, shaped, read_transfer(folder / "transfer.csv", fref), fref,
+                   carrier, kvco, total)
+
+
+def reshaped_jitter(spectra, transfer, fref_hz, kvco):
+    """Random jitter (s rms) of the estimate's sources moved to another lock state.
+
+    Each source keeps its free-running spectrum and is shaped again by the new point's 1 - H. The ring and
+    ring-current sources keep their timing jitter as the carrier moves, and those that reach the ring through
+    vctrl scale with Kvco squared.
+    """
+    offsets = spectra.offsets
+    loop = jitter.high_pass(transfer, offsets) / jitter.high_pass(spectra.transfer, offsets)
+    ratio = fref_hz / spectra.fref_hz
+    total = np.zeros(offsets.size)
+    for name, density in spectra.densities.items():
+        scale = (kvco / spectra.kvco_hz_v) ** 2 if name in spectra.kvco_shaped else ratio ** 2
+        total += density * loop * scale
+    return jitter.rms_jitter(offsets, total, spectra.carrier_hz * ratio)
+
+
+# Sweep
+
+def plans(corner, blocks_path):
+    return [cosim.plan(f"{corner} {reference:g} MHz", blocks_path, reference * 1e6, stop_us=STOP_US,
+                       stop_after_lock_us=HOLD_US) for reference in REFERENCES_MHZ]
+
+
+def measure(corner, blocks, run, spectra):
+    start = locked_start(run)
+    lock = model_bench.locked(blocks, start, run.fref_hz)
+    transfer, figures = model_bench.loop_figures(lock)
+    kvco, _ = jitter._kvco(blocks, start.band, lock.loop.vctrl)
+    return Point(corner, run.fref_hz, start.band, start.trim, start.lock_voltage, start.lock_asserted_s,
+                 start.settled_s, start.lock_time_s, figures.bandwidth_hz, figures.crossover_hz,
+                 figures.phase_margin_deg, reshaped_jitter(spectra, transfer, run.fref_hz, kvco))
+
+
+def sweep_corner(folder, output):
+    """Every reference at the corner of one model bench folder. Returns the points and the failures."""
+    blocks = Blocks.from_json(folder / "blocks.json")
+    spectra = read_spectra(folder, blocks)
+    runs = cosim.run_plans(plans(blocks.corner, folder / "blocks.json"), output / f"cosim_{blocks.corner}",
+                           keep_errors=True)
+    points, failures = [], []
+    for reference, run in zip(REFERENCES_MHZ, runs):
+        try:
+            if isinstance(run, Exception):
+                raise run
+            points.append(measure(blocks.corner, blocks, run, spectra))
+        except (cosim.CosimError, model.ModelError, MeasurementError) as error:
+            failures.append(f"{blocks.corner} {reference:g} MHz: {error}")
+    try:
+        check_own_point(points, spectra)
+    except SweepError as error:
+        failures.append(f"{blocks.corner}: {error}")
+    return blocks, spectra, points, failures
+
+
+def check_own_point(points, spectra):
+    """Raise unless the sweep's point at the estimate's reference gives back the estimate."""
+    own = [point for point in points if abs(point.fref_hz - spectra.fref_hz) < 1e3]
+    if len(own) != 1:
+        raise SweepError(f"{len(own)} points at the estimate's reference of {spectra.fref_hz / 1e6:g} MHz")
+    found = own[0].jitter_s
+    if not abs(found / spectra.jitter_s - 1) <= AGREEMENT:
+        raise SweepError(f"the reshaped jitter at {spectra.fref_hz / 1e6:g} MHz is {found * 1e12:.3f} ps against "
+                         f"the bench's {spectra.jitter_s * 1e12:.3f} ps")
+
+
+# Outputs
+
+def write_csv(points, path):
+    names = [field.name for field in fields(Point)]
+    lines = [",".join(names)]
+    for point in points:
+        lines.append(",".join(str(getattr(point, name)) if isinstance(getattr(point, name), (str, int))
+                              else f"{getattr(point, name):.6g}" for name in names))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_csv(path):
+    """Points written by write_csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path} does not exist")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    names = [field.name for field in fields(Point)]
+    if not rows or list(rows[0]) != names:
+        raise SweepError(f"{path} holds no sweep points")
+    points = []
+    for row in rows:
+        try:
+            values = {name: (row[name] if name == "corner" else int(row[name]) if name in ("band", "trim")
+                             else float(row[name])) for name in names}
+        except (TypeError, ValueError):
+            raise SweepError(f"{path} has a row that can't be read: {row}") from None
+        if not all(math.isfinite(value) for value in values.values() if isinstance(value, float)):
+            raise SweepError(f"{path} has a value that is not finite: {row}")
+        points.append(Point(**values))
+    return points
+
+
+def table(points, failures, run_name, command, notes):
+    """The reST table file that the datasheet includes."""
+    if not points:
+        raise SweepError("no point to tabulate")
+    order = {corner: index for index, corner in enumerate(CORNERS)}
+    points = sorted(points, key=lambda point: (order.get(point.corner, len(order)), point.fref_hz))
+    lines = [f".. Generated by {command} from {run_name}. Do not edit by hand: rerun the command.", "",
+             *notes, "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Corner", "     - REF (MHz)", "     - Band", "     - Trim", "     - Lock voltage (V)",
+             "     - Lock time (us)", "     - Bandwidth (MHz)", "     - Phase margin (deg)",
+             "     - Random jitter, estimate (ps rms)"]
+    for point in points:
+        cells = [point.corner, f"{point.fref_hz / 1e6:g}", str(point.band), str(point.trim),
+                 f"{point.lock_voltage:.3f}", f"{point.lock_time_s * 1e6:.2f}", f"{point.bandwidth_hz / 1e6:.2f}",
+                 f"{point.phase_margin_deg:.1f}", f"{point.jitter_s * 1e12:.2f}"]
+        lines += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
+    if failures:
+        lines += ["", "These points did not give figures:", ""] + [f"* {failure}" for failure in failures]
+    return "\n".join(lines) + "\n"
+
+
+def notes_text(corners, spectra, runs):
+    estimates = ", ".join(f"{corner} at {spectra[corner].fref_hz / 1e6:g} MHz" for corner in corners)
+    return [
+        f"Each row is a cold start of the controller RTL in Icarus against the loop model, on the block figures "
+        f"that the model bench measured on the schematic at that corner, in {runs}. Band, trim and lock voltage "
+        f"are those of the cold start. The lock time is counted from reset release to the later of lock asserted "
+        f"and the phase error settled within +-{cosim.SETTLED_S * 1e12:g} ps. Bandwidth and phase margin come "
+        f"from the model's small-signal response at the lock state.",
+        "",
+        f"The random jitter is a model estimate from {jitter.LOW_HZ / 1e3:g} kHz to {jitter.HIGH_HZ / 1e6:g} MHz, "
+        f"with the reference taken as noiseless. The model bench makes one estimate a corner from the ring's "
+        f"impulse sensitivity and .noise, at the reference with the lowest bandwidth of its three ({estimates}), "
+        f"and that row repeats the bench's own figure. Every other row reshapes the same source spectra through "
+        f"its own loop transfer. The ring and ring-current sources keep their timing jitter, and the pump and R1 "
+        f"scale with the square of Kvco at the row's lock voltage. No noise simulation was run for those rows.",
+    ]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", nargs="+", type=Path, help="model bench run folders")
+    parser.add_argument("--output-table", type=Path, required=True)
+    parser.add_argument("--output-csv", type=Path, required=True, help="folder for the points and the cosim runs")
+    parser.add_argument("--name", help="how the runs were made, for the table's first line")
+    arguments = parser.parse_args(argv)
+    output = arguments.output_csv.resolve()
+    output.mkdir(parents=True, exist_ok=True)
+
+    folders = {}
+    for folder in [folder for run in arguments.runs for folder in model_folders(run)]:
+        try:
+            corner = Blocks.from_json(folder / "blocks.json").corner
+        except BlocksError as error:
+            raise SweepError(str(error)) from None
+        if corner in folders:
+            raise SweepError(f"two model bench folders at {corner}: {folders[corner]} and {folder}")
+        folders[corner] = folder
+
+    points, failures, spectra, sources = [], [], {}, []
+    for corner, folder in folders.items():
+        try:
+            blocks, spectra[corner], found, failed = sweep_corner(folder, output)
+        except (BlocksError, MeasurementError, SystemExit) as error:
+            raise SweepError(f"{folder}: {error}") from None
+        sources.append(blocks.generated_by)
+        points += found
+        failures += failed
+
+    for failure in failures:
+        print(f"reference sweep: {failure}", file=sys.stderr)
+    write_csv(points, output / TABLE)
+    command = shlex.join(["python3", "-m", "pudix.reference_sweep"] + (sys.argv[1:] if argv is None else argv))
+    runs = "; ".join(([arguments.name] if arguments.name else []) + sources)
+    corners = [corner for corner in CORNERS if corner in spectra]
+    notes = notes_text(corners, spectra, arguments.name or "; ".join(sources))
+    arguments.output_table.write_text(table(points, failures, runs, command, notes))
+    print(f"{len(points)} points, {len(failures)} failed, {model_bench.cpu_minutes():.2f} CPU minutes")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,243 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from pudix import datasheet
+from pudix.datasheet import DatasheetError
+
+CASES = Path(__file__).parent / "cases" / "datasheet"
+LIMITS = CASES / "limits.toml"
+PENDING = CASES / "pending"
+
+
+def runs(folder=CASES):
+    return datasheet.load(folder / "nominal", "case A", "nominal"), datasheet.load(folder / "double", "case B", "double")
+
+
+def specs():
+    return datasheet.specs(LIMITS)
+
+
+def line(lines, name, point):
+    return next(line for line in lines if line["spec"].limit.name == name and line["point"] == point)
+
+
+def copy(tmp_path):
+    for run in ("nominal", "double"):
+        shutil.copytree(CASES / run, tmp_path / run)
+    return tmp_path
+
+
+def generate(folder, output, pending=PENDING):
+    return datasheet.main([str(folder / "nominal"), str(folder / "double"), "--nominal-name", "case A",
+                           "--double-name", "case B", "--limits", str(LIMITS), "--pending", str(pending),
+                           "--output", str(output)])
+
+
+# Rows
+
+def test_every_point_of_a_row_with_both_runs_side_by_side():
+    lines = datasheet.row_lines(specs(), *runs())
+    skew = line(lines, "skew", "ss")
+    assert skew["values"] == [3.5, 4.5]
+    assert skew["source"] == "schematic"
+    limit = skew["spec"].limit
+    assert datasheet.figure_cell(limit, 3.5) == "3.5, pass"
+    assert datasheet.figure_cell(limit, 4.5) == "4.5, **missed**"
+    assert line(lines, "overlap", "ss, -40 °C")["values"] == [6.0, 6.0]
+    assert len([line for line in lines if line["spec"].limit.name == "overlap"]) == 6
+
+
+def test_model_points_are_named_by_reference_only_when_every_run_printed_three():
+    lines = datasheet.row_lines(specs(), *runs())
+    assert line(lines, "bandwidth", "tt, REF 262.5 MHz")["values"] == [11.0, 10.9]
+    assert line(lines, "bandwidth", "ss, #2")["values"] == [9.0, 8.6]
+    assert line(lines, "bandwidth", "ss, #3")["values"] == [None, 9.1]
+
+
+def test_source_follows_the_netlist_column_and_the_bench():
+    by_name = {spec.limit.name: spec for spec in specs()}
+    assert datasheet.source(by_name["bandwidth"], {"schematic"}) == "model"
+    assert datasheet.source(by_name["model_agreement"], {"schematic"}) == "schematic and model"
+    assert datasheet.source(by_name["logic_bench"], {"configured"}) == "RTL against the model"
+    assert datasheet.source(by_name["hold_slack_fast"], {"configured"}) == "RTL, placed and routed"
+    for spec, netlist in ((by_name["skew"], {"configured"}), (by_name["logic_bench"], {"schematic"}),
+                          (by_name["skew"], {"schematic", "configured"})):
+        with pytest.raises(DatasheetError):
+            datasheet.source(spec, netlist)
+
+
+def test_missed_rows_carry_the_reason_of_the_open_items_list():
+    found = {spec.limit.name: (which, reason) for spec, which, reason in
+             datasheet.misses(specs(), *runs(), datasheet.pending_entries(PENDING))}
+    assert found["misalignment"][0] == "both runs"
+    assert found["misalignment"][1].startswith("4.1 ps with nominal wires")
+    assert found["skew"] == ("the doubled-wire run", "4.5 ps at ss with doubled wires: the pump drivers see the added load")
+    assert found["spur"][1] == "the spur measurement is not in these cases"
+    assert "jitter_stretch" not in found and "overlap" not in found
+
+
+def test_a_variant_key_covers_only_its_own_run():
+    entries = datasheet.pending_entries(PENDING)
+    assert datasheet.pending_reason(entries, "pudix-nominal", "skew") is None
+    assert datasheet.pending_reason(entries, "pudix-double", "skew").startswith("4.5 ps")
+    assert datasheet.pending_reason([("pudix-*:spec:sk*", "a reason here")], "pudix-double", "skew") == "a reason here"
+
+
+def test_a_miss_without_an_open_item_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("\n".join(line for line in PENDING.read_text().split("\n") if "spec:skew" not in line))
+    with pytest.raises(DatasheetError, match="skew"):
+        datasheet.misses(specs(), *runs(), datasheet.pending_entries(pending))
+
+
+def test_a_report_that_passes_a_missed_figure_fails(tmp_path):
+    report = copy(tmp_path) / "double" / "report.json"
+    text = json.loads(report.read_text())
+    for item in text["checks"]["spec"]["items"]:
+        if item["name"] == "skew":
+            item["status"] = "pass"
+    report.write_text(json.dumps(text))
+    with pytest.raises(DatasheetError, match="skew"):
+        datasheet.row_lines(specs(), *runs(tmp_path))
+
+
+def test_stretch_rows_are_judged_but_need_no_open_item():
+    lines = datasheet.row_lines(specs(), *runs())
+    jitter = line(lines, "jitter_stretch", "ss")
+    assert datasheet.figure_cell(jitter["spec"].limit, jitter["values"][0]) == "2.5, **missed (stretch)**"
+    assert datasheet.figure_cell(jitter["spec"].limit, jitter["values"][1]) == "1.9, pass (stretch)"
+
+
+# Variant order
+
+def test_runs_given_in_the_wrong_order_fail(tmp_path):
+    with pytest.raises(DatasheetError, match="not the nominal-wire run"):
+        datasheet.load(CASES / "double", "case B", "nominal")
+    assert datasheet.main([str(CASES / "double"), str(CASES / "nominal"), "--nominal-name", "a", "--double-name", "b",
+                           "--limits", str(LIMITS), "--pending", str(PENDING), "--output", str(tmp_path / "x.rst")]) == 1
+    assert not (tmp_path / "x.rst").exists()
+
+
+# Power, output clock and controller
+
+def test_block_power_at_tt_adds_up_to_the_power_row():
+    nominal, double = runs()
+    power = datasheet.block_power(double)
+    assert power["power_pump_mw"] == pytest.approx(0.07)
+    assert sum(power[f"power_{block}_mw"] for block in datasheet.BLOCKS) == pytest.approx(1.45)
+    assert datasheet.block_power(nominal)["power_detector_mw"] == pytest.approx(0.30)
+
+
+def test_output_clock_at_every_corner():
+    nominal, double = runs()
+    assert datasheet.loop_figures(nominal, "ss", list(datasheet.OUTPUT_CLOCK)) == \
+        {"out_duty_pct": 48.1, "out_rise_ps": 18.6, "out_fall_ps": 16.2}
+    assert datasheet.loop_figures(double, "ff", ["out_fall_ps"]) == {"out_fall_ps": 9.9}
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("power_ring_mw = 0.4\n", ""),
+    lambda text: text.replace("power_ring_mw = 0.4", "power_ring_mw = lots"),
+    lambda text: text.replace("power_ring_mw = 0.4", "power_ring_mw = nan"),
+    lambda text: text.replace("power_ring_mw = 0.4", "power_ring_mw ="),
+    lambda text: text + "power_ring_mw = 0.4\n",
+    lambda text: text.replace("power_mw = 1.4", "power_mw = 1.5"),
+])
+def test_a_missing_or_garbled_block_figure_fails(tmp_path, change):
+    log = copy(tmp_path) / "nominal" / "spec" / "loop" / "tt" / "command.log"
+    log.write_text(change(log.read_text()))
+    with pytest.raises(DatasheetError):
+        datasheet.block_power(runs(tmp_path)[0])
+
+
+@pytest.mark.parametrize("missing", ["spec/loop/ss", "spec/flow/tt/command.log", "spec/ring/ss_temp_125/tuning.csv",
+                                     "report.json", "spec/values.csv"])
+def test_a_missing_file_fails(tmp_path, missing):
+    path = copy(tmp_path) / "nominal" / missing
+    shutil.rmtree(path) if path.is_dir() else path.unlink()
+    assert generate(tmp_path, tmp_path / "out.rst") == 1
+    assert not (tmp_path / "out.rst").exists()
+
+
+# Temperature drift
+
+def drifts(corner):
+    tables = datasheet.ring_tables(runs()[0], specs())[corner]
+    return [datasheet.band_drift(tables, band) for band in datasheet.bands_in_use(tables)]
+
+
+def test_band_drift_against_the_half_fine_range():
+    tt, ss = drifts("tt"), drifts("ss")
+    assert [drift["band"] for drift in tt] == [1, 2, 3]
+    assert [drift["band"] for drift in ss] == [1, 2]
+    assert tt[0]["moves"] == pytest.approx([2.0, 2.0])
+    assert ss[0]["moves"] == pytest.approx([-5.0, -5.0])
+    assert ss[1]["moves"] == pytest.approx([-6.0, -6.0])
+    assert tt[0]["half"] == pytest.approx(0.4 / 8.8 * 100)
+    assert ss[0]["held"] == pytest.approx((4.10e9 * 1.025, 4.45e9 * 0.975))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_room_in_either_band_order(order):
+    room, target, _ = datasheet.least_room(drifts("tt")[::order])
+    assert target == pytest.approx((4.35e9 * 0.99 + 4.20e9 * 1.01) / 2)
+    assert room == pytest.approx((4.35e9 * 0.99 - target) / target * 100)
+    room, target, _ = datasheet.least_room(drifts("ss")[::order])
+    assert room < 0
+    assert target == pytest.approx((4.20e9 * 0.97 + 4.10e9 * 1.025) / 2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_move_is_picked_in_either_band_order(tmp_path, order):
+    text = copy(tmp_path)
+    for temp in (-40, 25, 125):
+        table = text / "nominal" / "spec" / "ring" / f"ss_temp_{temp}" / "tuning.csv"
+        lines = table.read_text().split("\n")
+        if order < 0:
+            lines[2], lines[3] = lines[3].replace("2,", "1,", 1), lines[2].replace("1,", "2,", 1)
+        table.write_text("\n".join(lines))
+    summary = "\n".join(datasheet.drift_text(runs(tmp_path)[0], specs(), ["tt", "ss", "ff"]))
+    assert f"-6 (band {2 if order > 0 else 1})" in summary
+    assert "**not held**" in summary
+
+
+@pytest.mark.parametrize("row", ["1,4.1e9,nan,0.15,0.515", "1,4.1e9,4.0e9,0.15,0.515", "1,4.1e9,4.4e9",
+                                 "3,4.1e9,4.4e9,0.15,0.515", "one,4.1e9,4.4e9,0.15,0.515"])
+def test_a_garbled_tuning_table_fails(tmp_path, row):
+    table = copy(tmp_path) / "nominal" / "spec" / "ring" / "tt_temp_25" / "tuning.csv"
+    lines = table.read_text().split("\n")
+    lines[2] = row
+    table.write_text("\n".join(lines))
+    with pytest.raises(DatasheetError):
+        datasheet.ring_tables(runs(tmp_path)[0], specs())
+
+
+# The generated file
+
+def test_generated_file_names_its_command_and_runs(tmp_path):
+    output = tmp_path / "figures.rst"
+    assert generate(CASES, output) == 0
+    text = output.read_text()
+    first = text.split("\n")[0]
+    assert first.startswith(".. Generated by ``python3 -m pudix.datasheet ")
+    assert "--nominal-name 'case A'" in first and "pudix-nominal (case A)" in first and "pudix-double (case B)" in first
+    for name in ("runs", "rows", "power", "output", "drift", "controller", "times"):
+        assert text.count(f".. begin {name}\n") == 1 and text.count(f".. end {name}\n") == 1
+    assert "the pump drivers see the added load" in text
+    times = text.split(".. begin times")[1]
+    loop = times.split("* - loop")[1].split("* -")[0]
+    assert "- 18 to 20.5" in loop and "- 58" in loop
+
+
+def test_every_part_that_the_datasheet_includes_is_generated(tmp_path):
+    output = tmp_path / "figures.rst"
+    assert generate(CASES, output) == 0
+    text = output.read_text()
+    hand = (Path(__file__).parents[1] / "doc" / "datasheet.rst").read_text()
+    markers = [line.split(":", 2)[2].strip() for line in hand.split("\n")
+               if line.strip().startswith((":start-after:", ":end-before:"))]
+    assert len(markers) == 14
+    assert all(f"\n{marker}\n" in text for marker in markers)

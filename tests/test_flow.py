@@ -1,0 +1,106 @@
+from pathlib import Path
+
+import pytest
+
+from pudix import flow_reports as reports
+from pudix.bench import flow
+
+CASES = Path(__file__).resolve().parent / "cases" / "flow"
+
+
+def slow_log():
+    return (CASES / "sta_slow.log").read_text()
+
+
+def test_slow_corner_figures_in_ns():
+    setup, hold, derate = flow.timing(slow_log(), CASES / "sta_slow.sdc")
+    assert setup == pytest.approx(-0.0123)
+    assert hold == pytest.approx(0.01654)
+    assert derate == pytest.approx(5.0)
+
+
+def test_time_unit_scales_the_slack():
+    assert reports.time_unit_ns(" time 1ps\n") == pytest.approx(1e-3)
+    assert reports.time_unit_ns(" time 1ns\n") == pytest.approx(1.0)
+    assert reports.time_unit_ns(" time 10ps\n") == pytest.approx(1e-2)
+    in_ns = slow_log().replace(" time 1ps", " time 1ns")
+    setup, _, _ = flow.timing(in_ns, CASES / "sta_slow.sdc")
+    assert setup == pytest.approx(-12.3)
+
+
+@pytest.mark.parametrize("check, worst", [("setup", -12.30), ("hold", 16.54)])
+def test_worst_path_in_both_orders(check, worst):
+    text = reports.section(slow_log(), check)
+    assert reports.worst_slack(text, check) == pytest.approx(worst)
+    reversed_text = "\n".join(reversed(text.splitlines()))
+    header = [line for line in text.splitlines() if "group" in line][0]
+    rows = [line for line in reversed_text.splitlines() if "(MET)" in line or "(VIOLATED)" in line]
+    assert reports.worst_slack(header + "\n" + "\n".join(rows), check) == pytest.approx(worst)
+
+
+def test_missing_section_fails():
+    text = slow_log().replace("pudix end hold", "")
+    with pytest.raises(reports.ReportError):
+        flow.timing(text, CASES / "sta_slow.sdc")
+    with pytest.raises(reports.ReportError):
+        reports.time_unit_ns(reports.section(slow_log().replace(" time 1ps", ""), "units"))
+
+
+@pytest.mark.parametrize("garble", [
+    ("-12.30 (VIOLATED)", "-12.30"),
+    ("-12.30 (VIOLATED)", "12.30 (VIOLATED)"),
+    ("478.13  -12.30", "478.13  -1.23"),
+    ("prdata[11] (output)", "Error: prdata[11] has no delay\nprdata[11] (output)"),
+    ("prdata[11] (output)", "[ERROR STA-0001] prdata[11] has no delay\nprdata[11] (output)"),
+])
+def test_garbled_setup_report_fails(garble):
+    text = reports.section(slow_log(), "setup").replace(*garble)
+    with pytest.raises(reports.ReportError):
+        reports.worst_slack(text, "setup")
+
+
+def test_empty_or_wrong_side_report_fails():
+    with pytest.raises(reports.ReportError):
+        reports.worst_slack("No paths found.\n", "setup")
+    with pytest.raises(reports.ReportError):
+        reports.worst_slack("", "hold")
+    with pytest.raises(reports.ReportError):
+        reports.worst_slack(reports.section(slow_log(), "setup"), "hold")
+
+
+def test_derate_needs_both_sides_of_cells_and_nets():
+    assert reports.derate_pct("set_timing_derate -early 0.9000\nset_timing_derate -late 1.0500\n") == pytest.approx(5.0)
+    assert reports.derate_pct("set_timing_derate -early 0.9500\nset_timing_derate -late 1.0800\n") == pytest.approx(5.0)
+    with pytest.raises(reports.ReportError):
+        reports.derate_pct("set_timing_derate -late 1.0500\n")
+    with pytest.raises(reports.ReportError):
+        reports.derate_pct("set_timing_derate -cell_delay -early 0.9500\nset_timing_derate -cell_delay -late 1.0500\n")
+    with pytest.raises(reports.ReportError):
+        reports.derate_pct("")
+
+
+def test_power_total_in_microwatts():
+    text = reports.section((CASES / "sta_power.log").read_text(), "power")
+    assert reports.total_power_uw(text) == pytest.approx(618.0)
+    with pytest.raises(reports.ReportError):
+        reports.total_power_uw(text.replace("6.18e-04 100.0%", "3.09e-04 100.0%"))
+    with pytest.raises(reports.ReportError):
+        reports.total_power_uw(text.replace("Power (Watts)", "Power"))
+    with pytest.raises(reports.ReportError):
+        reports.total_power_uw("")
+
+
+def test_metrics_must_be_numbers(tmp_path):
+    path = CASES / "6_report.json"
+    assert reports.metric(path, "finish__design__instance__count__stdcell") == 2715
+    assert reports.metric(path, "finish__design__instance__area__stdcell") == pytest.approx(301.25)
+    with pytest.raises(reports.ReportError):
+        reports.metric(path, "finish__timing__setup__ws")
+    with pytest.raises(reports.ReportError):
+        reports.metric(path, "detailedroute__route__drc_errors")
+    with pytest.raises(reports.ReportError):
+        reports.metric(tmp_path / "absent.json", "finish__design__instance__count__stdcell")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"finish__design__instance__count__stdcell": 27')
+    with pytest.raises(reports.ReportError):
+        reports.metric(garbled, "finish__design__instance__count__stdcell")
