@@ -86,6 +86,8 @@ The project needs these on the machine. Only `make setup` installs anything (the
 | ASAP7 under `$PDK_ROOT` | BSIM-CMG models (`models/ngspice/7nm_*.pm`, `models/osdi/bsimcmg.osdi`) |
 | Icarus Verilog 13 (`/usr/local/bin/iverilog`) | the controller under cocotb, and its reset test |
 | Yosys with `read_slang` | the controller's synthesis check (no latch) |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and OpenSTA | the controller's layout on the kit's ASAP7 cells (`flow/`), and its timing at the slow and fast Liberty |
+| `$PYTHON_EXE` with the klayout module | the picture of the routed controller (`flow/plot_layout.py`) |
 | Python 3 with numpy, scipy, matplotlib, pytest, cocotb | bench scripts, the loop model, measurements, plots, tests (`requirements.txt`) |
 
 ## Use
@@ -99,7 +101,12 @@ The project needs these on the machine. Only `make setup` installs anything (the
 runs, `make wire-margins RUN="..."` writes `doc/wire_margins.rst` and `make bench-times RUN="..."` writes
 `doc/bench_times.rst` from their folders, naming the runs. `make cases` regenerates the block figures in
 `tests/cases/` that the logic bench reads. `make tuning-plot`, `make lock-plot` and `make phase-noise-plot` redraw
-the plots in `doc/plots/`. CI runs `.ci/run`, which installs the Python packages and runs `make test`.
+the plots in `doc/plots/`. `make flow` runs the controller's flow bench alone (about 21 CPU minutes on one
+core), and `make ctrl-layout` draws `doc/plots/ctrl_layout.png` from the layout that it leaves. `make
+reference-sweep` and `make recovery` run the controller against the model across the reference range and
+after a reference step, and write the tables and plots that the datasheet includes. `make datasheet
+RUN="..."` writes `doc/datasheet_figures.rst` from the two sign-off runs' folders. CI runs `.ci/run`, which
+installs the Python packages and runs `make test`.
 
 ## Files
 
@@ -111,4 +118,5 @@ the plots in `doc/plots/`. CI runs `.ci/run`, which installs the Python packages
 | pudix/ | the bench scripts (`pudix/bench`), the loop model, the cocotb harness, the jitter estimate, the measurements and the plots |
 | tests/ | pytest tests, the logic bench's scenarios (`tests/logic`), block figures (`tests/cases`) and planted faults (`tests/faults`) |
 | signoff/ | the configuration, the locked limits, and `pending`, the list of what is not met or not built |
-| doc/ | the design review, design notes, bench times and plots |
+| flow/ | the controller's OpenROAD configuration, its constraints, the OpenSTA script and the layout picture's script |
+| doc/ | the datasheet, the design review, design notes, bench times and plots |
