@@ -360,12 +360,33 @@ not at the IP's 0.665 V and 125 °C, so the slow-corner slack below is that of t
 Sign-off status
 ---------------
 
-.. The paragraph below is the one place for the release run's result. Replace both bracketed fields.
+The release check is ``signoff run signoff/pudix.toml --release``. It was run once in each wire variant
+(``-D wires=nominal`` and ``-D wires=double``), side by side with four workers each, in a fresh clone at
+commit 194dcd2. Both runs ended ``SIGNOFF FAIL pudix-nominal (not signed off)`` and ``SIGNOFF FAIL
+pudix-double (not signed off)``, because a release admits no open item. Their checks were these:
 
-The release was judged by ``make test``, which runs ``signoff run signoff/pudix.toml -D wires=nominal`` and
-``-D wires=double`` side by side. **[RELEASE RUN: where and at which commit it ran]** gave
-**[VERDICTS: the last line of each of the two runs]**. Every row that is not met is listed under Electrical
-characteristics with its reason.
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Nominal wires
+     - Doubled wires
+   * - lock (the locked limits are the project's copy)
+     - pass, 2 of 2
+     - pass, 2 of 2
+   * - spec
+     - fail, 24 of 25 (``misalignment`` 4.08 ps)
+     - fail, 24 of 25 (``misalignment`` 4.25 ps)
+   * - faults
+     - pass, 5 of 5
+     - pass, 5 of 5
+   * - logic, reference, arcs, liberty, rebuilt, goals
+     - not applicable
+     - not applicable
+
+``misalignment`` is the only row not met. It is open, with four attempts recorded in the design notes,
+and is not marked out of reach, so PUDIX is not signed off. The spec check took 97 minutes of wall time
+in each run and the fault check 45, with the two runs sharing eight cores with another sign-off run.
 
 CPU minutes
 -----------

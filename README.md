@@ -34,11 +34,11 @@ running sum of count errors. An APB3 register block gives manual band and trim, 
 Each figure below names its bench and says whether it comes from the schematic (ngspice on the transistor
 netlists) or from the model (the edge-by-edge loop model on block figures that the same bench measured on the
 schematic at that corner, with the RTL as the controller). They come from the two runs of `signoff run
-signoff/pudix.toml`, with nominal wire loads and with the detector and pump wire loads doubled (`-D
-wires=double`), that `.ci/run` made side by side in a fresh clone at commit 10eb657 with an empty HOME. The
+signoff/pudix.toml --release`, with nominal wire loads and with the detector and pump wire loads doubled
+(`-D wires=double`), made side by side in a fresh clone at commit 194dcd2. The
 tt, ss and ff columns hold the nominal run, and the last column the doubled run's worst point. Rows that miss
-are open, and `signoff/pending` gives each with its figure and reason. `doc/wire_margins.rst` gives every
-point of both runs with its margin.
+are open, and `signoff/pending` gives each with its figure and reason. `doc/datasheet.rst` gives every point
+of both runs, and `doc/wire_margins.rst` gives the margin of each point in both.
 
 | Row | Limit | tt | ss | ff | Doubled wires, worst | Bench, source |
 |---|---|---|---|---|---|---|
@@ -53,12 +53,17 @@ point of both runs with its margin.
 | cold start to lock | at most 3 µs | 2.35 to 2.58 µs | 2.34 to 2.58 µs | 2.35 to 2.46 µs | 2.58 µs (tt and ss) | model with the RTL, three references |
 | random jitter, 10 kHz to 100 MHz | at most 5 ps (stretch 4 ps) | 2.49 ps (not a row) | 2.48 ps | 3.09 ps (not a row) | 2.49 ps (ss) | model estimate from the ISF and `.noise` |
 | lock after a 100 ps step, last 20 of 60 cycles | at most 20 ps | 8.26 ps | 7.40 ps | 11.4 ps | 11.0 ps (ff) | step, schematic |
-| static phase error, run started in lock | at most 10 ps | 0.82 ps | 0.76 ps | 1.05 ps | 1.25 ps (ff) | loop, schematic |
+| static phase error, run started in lock | at most 10 ps | 0.82 ps | 0.76 ps | 1.06 ps | 1.25 ps (ff) | loop, schematic |
 | reference spur | at most -35 dBc (stretch -40) | -94.1 dBc (not a row) | -85.4 dBc | -78.0 dBc (not a row) | -86.0 dBc (ss) | loop, schematic, noiseless run |
 | power of the analog blocks in lock | at most 12 mW | 1.42 mW | 1.14 mW (not a row) | 1.87 mW (not a row) | 1.42 mW (tt) | loop, schematic |
 | step response, model against transistors | at most 20% | 7.84% | 8.69% | 19.7% | 18.4% (ff) | step, schematic and model |
 | logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 67, 0 | | | 0, 67, 0 | logic, RTL against the model on every corner's block figures |
-| controller flow: routing, derate, slack | see the limits | not built | | | | |
+| controller flow: routing violations, derate | 0, at least 5% | 0, 5% | | | 0, 5% | flow, OpenROAD on the RTL |
+| controller setup and hold slack, slow and fast Liberty | at least 0 | 0.024 and 0.043 ns slow, 0.178 and 0.020 ns fast | | | the same | flow, OpenSTA on the routed layout with its extracted parasitics |
+
+Both release runs end `SIGNOFF FAIL`, so PUDIX is not signed off. In each, 24 of the 25 spec items pass, the lock
+check passes and all five planted faults are caught. The one miss is `misalignment`, which is open and is
+not marked out of reach. A release admits only rows marked out of reach.
 
 The wire loads reach only the detector and pump, so the ring rows are the same in both runs. The detector's
 reset pulse, which is not a row, grows most, from 67.6 ps to 79.9 ps at ss, 125 °C, against the 80 ps that the
@@ -73,7 +78,10 @@ the spur are estimates of a noiseless design: the reference, the supply and the 
 The plots in `doc/plots/` are drawn from bench outputs: `tuning_tt.png` from the ring bench's tuning table at
 tt, 25 °C in the nominal run at commit 10eb657 (schematic), and `lock_tt.png` and `phase_noise_ss.png` from the
 step bench at tt (schematic and model) and the model bench at ss (model estimate) in the check run at commit
-79c891f.
+79c891f. `reference_sweep.png` comes from the model bench's block figures and noise spectra in the nominal
+release run at 194dcd2 (model with the RTL, jitter an estimate), `recovery.png` from the logic bench's block
+figures at tt at commit 194dcd2 (model with the RTL), and `ctrl_layout.png` from the flow bench's routed
+layout in the nominal release run.
 
 ## Tools
 
