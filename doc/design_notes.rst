@@ -350,7 +350,7 @@ An UP hold-down moved only the falling edge, and the rising edges then set the f
    falling edges and already 4.19 ps on its rising edges (mean +0.55 ps, sigma 1.22 ps), so no change to
    the falling edges alone can meet the row. Over the detector bench's points the rising edges run from
    -3.50 ps (ff, 125 C) to +2.01 ps (ss, -40 C), which leaves them about 0.5 ps of room toward negative
-   before ``detector_skew`` fails. All of these are schematic runs made while designing (signoff sim, run
+   before ``detector_skew`` fails with nominal wires, and 0.29 ps with doubled wires (3.72 ps there). All of these are schematic runs made while designing (signoff sim, run
    folders misalign-1 and misalign-1-double, 40 seeds), not sign-off runs, and with the hold-down in
    place the weak pull-down fault read 3.77 ps at ss, -40 C and would have escaped.
 
