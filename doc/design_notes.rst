@@ -310,6 +310,13 @@ The FB4 counter missed 2 GHz with the kit's half-adder map.
    left to ABC (``ADDER_MAP_FILE`` empty), which misses by 36 ps before placement, and the flow repairs that.
    No RTL was changed.
 
+The flow stopped at its floorplan under make test.
+   Run by hand, the flow bench passed, but under ``make test`` the flow's own make inherited the parent's
+   MAKEFLAGS (two jobs and output sync) and MAKELEVEL, ran its steps out of order and stopped at once with
+   no rule for ``2_1_floorplan.sdc``. The flow rows then had no figure in either variant, and the flow fault
+   could catch nothing (``.ci/run`` at commit c00b1d7). The bench now starts the flow's make without the
+   parent make's variables, and a test checks that they are dropped.
+
 The flow bench takes twice its budget.
    Detailed routing of the roughly 3,000 cells takes about 15 CPU minutes on one thread, with 615
    violations after its first pass and four passes to reach none, and the whole bench about 21 against the

@@ -104,3 +104,12 @@ def test_metrics_must_be_numbers(tmp_path):
     garbled.write_text('{"finish__design__instance__count__stdcell": 27')
     with pytest.raises(reports.ReportError):
         reports.metric(garbled, "finish__design__instance__count__stdcell")
+
+
+def test_flow_environment_drops_a_parent_make(monkeypatch):
+    monkeypatch.setenv("MAKEFLAGS", "-j2 --output-sync=target")
+    monkeypatch.setenv("MAKELEVEL", "1")
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    env = flow.flow_environment()
+    assert "MAKEFLAGS" not in env and "MAKELEVEL" not in env
+    assert env["PDK_ROOT"] == "/opt/pdk"

@@ -36,6 +36,15 @@ def run(command, log, minutes, cwd, env=None):
     return Path(log).read_text()
 
 
+# A parent make (make test) passes its job count and output sync down through these, and the flow's own
+# make then runs its steps out of order, so the flow gets an environment without them.
+PARENT_MAKE = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+
+
+def flow_environment():
+    return {name: value for name, value in os.environ.items() if name not in PARENT_MAKE}
+
+
 def make_command(root, work):
     return ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={root / 'flow' / 'config.mk'}",
             f"PUDIX_ROOT={root}", f"WORK_HOME={work}", f"FLOW_HOME={FLOW_HOME}"]
@@ -44,7 +53,8 @@ def make_command(root, work):
 def library_lists(root, work, folder):
     """The Liberty files of each session, as the flow's own configuration spells them."""
     names = sorted(set(SESSIONS.values()))
-    text = run(make_command(root, work) + [f"print-{name}" for name in names], folder / "libraries.log", 2, work)
+    text = run(make_command(root, work) + [f"print-{name}" for name in names], folder / "libraries.log", 2, work,
+               flow_environment())
     lists = {}
     for line in text.splitlines():
         name, colon, value = line.partition(": ")
@@ -96,7 +106,7 @@ def main():
     logs = work / "logs" / PLATFORM_PATH
 
     # Flow
-    run(make_command(root, work), folder / "flow.log", FLOW_MINUTES, work)
+    run(make_command(root, work), folder / "flow.log", FLOW_MINUTES, work, flow_environment())
     lists = library_lists(root, work, folder)
 
     # OpenSTA, one corner a session
