@@ -308,7 +308,8 @@ The FB4 counter missed 2 GHz with the kit's half-adder map.
    Synthesis built the counter's increment as a ripple of eleven half-adder cells, which missed the FB4
    period by 174 ps at the slow corner after the clock tree, beyond what repair recovers. The adders are now
    left to ABC (``ADDER_MAP_FILE`` empty), which misses by 36 ps before placement, and the flow repairs that.
-   No RTL was changed.
+   No RTL was changed. Both figures come from scratch flow runs made while designing (signoff sim of the
+   flow bench and its synthesis alone), not from a sign-off run.
 
 The flow stopped at its floorplan under make test.
    Run by hand, the flow bench passed, but under ``make test`` the flow's own make inherited the parent's
@@ -319,8 +320,9 @@ The flow stopped at its floorplan under make test.
 
 The flow bench takes twice its budget.
    Detailed routing of the roughly 3,000 cells takes about 15 CPU minutes on one thread, with 615
-   violations after its first pass and four passes to reach none, and the whole bench about 21 against the
-   plan's 10. A lower placement density was started and stopped for time, so the overrun stands.
+   violations after its first pass and four passes to reach none (scratch run build/flow-helper). The whole
+   bench took 26 CPU minutes in each release run at commit 194dcd2, against the plan's 10. A lower placement
+   density was started and stopped for time, so the overrun stands.
 
 Model
 -----
