@@ -5,8 +5,9 @@ CORNER ?= tt
 WIRES ?= nominal
 RUNS := build/signoff/pudix-$(WIRES)
 
-# Both wire variants run side by side, each on half of the cores
-JOBS := $(shell cores=$$(nproc); echo $$(( cores > 1 ? cores / 2 : 1 )))
+# Both wire variants run side by side on one pool of cores. Each may start a bench on every core, because
+# the nominal run carries three faults that the doubled run does not, so the two no longer weigh the same.
+JOBS := $(shell nproc)
 
 .PHONY: setup test signoff signoff-nominal signoff-double wire-margins bench-times datasheet pending ring pfd mismatch model loop step logic blocks filter cases plots \
         tuning-plot lock-plot phase-noise-plot reference-sweep recovery flow ctrl-layout
@@ -31,6 +32,7 @@ wire-margins:
 	  --nominal-name "$(RUN), nominal wires" --double-name "$(RUN), -D wires=double"
 
 bench-times:
+	@test -n "$(RUN)" || { echo 'Name the runs: make bench-times RUN="..."'; exit 1; }
 	$(PYTHON) -m pudix.bench_times build/signoff/pudix-nominal build/signoff/pudix-double --name "$(RUN)"
 
 # Figures that doc/datasheet.rst includes, from the two runs' folders: make datasheet RUN="release run at 1234abc"

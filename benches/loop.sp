@@ -46,8 +46,9 @@ Cfb4 fb4 0 1f
 
 * The benches start every run with .ic on each node outside the detector. Its operating point goes
 * straight to gmin stepping, because the first direct iteration can be singular on the pump's source
-* nodes while the pump is disabled. 10 Gohm shunts on every node leak under 0.1 nA. KLU would save a
-* fifth of the time, but its first iteration is singular as well.
+* nodes while the pump is disabled. 10 Gohm shunts on every node leak under 0.1 nA. KLU solves this
+* point too, but it saves under 5% of a run, because the device models take nearly all of the
+* time, so we keep the default solver.
 .option rshunt=1e10 noopiter
 
 .save v(ref) v(div) v(out) i(vdd) v(xdut.vctrl) v(xdut.vc1)

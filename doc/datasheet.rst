@@ -343,6 +343,57 @@ Output clock
    :start-after: .. begin output
    :end-before: .. end output
 
+Random jitter by source
+-----------------------
+
+The jitter is a model estimate: ngspice has no periodic noise analysis, so the model bench takes the ring's
+impulse sensitivity from charge kicks in one transient and each device's noise from ``.noise``, and shapes
+each source by its own transfer to OUT. At ff most of the variance comes from the current that feeds the
+ring, and the largest single source is the V2I's mirror-gate filter resistor (Rflt), not the loop filter's
+R1. The table gives the model bench at ff, 250 MHz (a scratch ``signoff sim`` run at commit 5c4e24c with a
+comment edit in ``ip/v2i.sp``, model estimate on schematic blocks), which reads 3.09 ps in all.
+
+.. list-table:: Jitter by source at ff, 250 MHz, 10 kHz to 100 MHz (model estimate)
+   :header-rows: 1
+
+   * - Source
+     - Jitter (ps rms)
+     - Share of the variance
+   * - mirror-gate filter resistor Rflt, into the ring current
+     - 1.70
+     - 30%
+   * - ring devices, white noise
+     - 1.34
+     - 19%
+   * - bias generator, ioff output
+     - 1.25
+     - 16%
+   * - V2I PMOS half and its mirror
+     - 1.20
+     - 15%
+   * - ring mirror (240 fins)
+     - 0.92
+     - 9%
+   * - V2I NMOS half and its mirror
+     - 0.69
+     - 5%
+   * - pump, gated by its on-time
+     - 0.54
+     - 3%
+   * - loop filter R1
+     - 0.46
+     - 2%
+   * - ring flicker, ioff diode and bypass switch
+     - 0.15
+     - 0.2%
+
+Reference spur
+--------------
+
+.. include:: datasheet_figures.rst
+   :start-after: .. begin spur
+   :end-before: .. end spur
+
 Controller implementation
 -------------------------
 

@@ -395,3 +395,77 @@ Trim codes stepped in one deck lost their operating point.
    Folding the eight held trim-code runs into one deck with ``alter`` failed the operating point of code 0
    at ff, -40 C, solved from the state that code 7 left. A ``reset`` before each code solves it afresh and
    gives the same currents as separate decks.
+
+CI cost
+-------
+
+A CI run failed on a wall-clock time-out with no design fault.
+   The step run and the run in lock each had a 45-minute limit, and the flow's make had its own, so a CI
+   run that shared its machine with two other sign-off runs stopped the step bench at 45 minutes for a run
+   of about 40 CPU minutes (``.ci/run`` at commit c00b1d7). No bench now sets a time limit. Every
+   transient gets ``stop after N`` in front of its ``tran`` line, with N three times the points that its
+   stop time and step limit allow plus 20,000, and a run that reaches N fails. Detailed routing is bounded
+   by 20 passes (it needs four), and signoff's ``minutes`` for each bench are at least twice its CPU. A
+   test scans the bench code for a time-out on any process call.
+
+The CPU minutes of the release runs followed the load on the host.
+   The release runs recorded 37 to 41 CPU minutes a step bench, 20 to 21 a loop bench and 26 for the flow,
+   with three sign-off runs sharing eight cores. On a quieter host, in scratch runs of ``signoff sim``, the
+   step bench at 2.5 ps took 11.3 to 18.8 CPU minutes over the three corners, the loop bench at 1.65 ps took
+   8.3 at tt, and the flow bench 8.8 to 13.5. A 5 ns held deck at tt took 19.1 CPU seconds alone, 21.0 each
+   as eight runs on eight cores and 22.3 each as sixteen, so sharing the cores costs little, and most of the
+   excess came from the host. The CPU figures of ``doc/bench_times.rst`` are therefore those of one run on
+   one machine.
+
+Faults that cannot reach the doubled wire loads ran twice.
+   The controller, ring and flow faults patch files that the doubled wire loads do not touch, so in the
+   doubled run their decks and figures were those of the nominal run, for about 44 CPU minutes. Each
+   variant now includes its own fault list (``signoff/faults-nominal.toml`` and
+   ``signoff/faults-double.toml``), and the doubled run keeps the detector and pump faults. A test checks
+   that the doubled list holds exactly the faults whose patches touch a block with the ``cwire_dp`` load.
+
+KLU saved almost nothing on the whole IP.
+   KLU solves the operating point of the held and locked decks at tt, ss and ff, and its singular trial
+   matrices all fall inside a gmin or source stepping that completes. Its saving is in that operating point,
+   2 to 5 s a deck: a 100 ns locked run at tt took 274.5 against 282.7 CPU seconds, and 30 ns runs at ss and
+   ff moved by -0.2% to 1.6%, because the BSIM-CMG evaluation takes nearly all of the time. The early
+   estimate of a fifth came from a 2 ns run, where the operating point is most of the work. The decks keep
+   the default solver (scratch runs in ``build/klu``).
+
+The loop bench may not use a coarser step.
+   At tt the loop bench at 3.3 ps against 1.65 ps moved the static phase error by 0.41 ps (0.53 against
+   0.94 ps) and the spur by 5.7 dB (-87.5 against -93.3 dBc), over the 0.3 ps and 0.5 dB allowed, and at ff
+   the 3.3 ps run failed its own 1 ps drift check (-1.26 ps). The bench stays at 2.2 ps (scratch runs of
+   ``signoff sim`` with the step edited in a copy of the project).
+
+The step bench could use 2.5 ps, but it would buy little.
+   At tt the step bench at 2.5 ps against 1.25 ps moved the lock error by 0.13 ps (8.04 against 7.92 ps) and
+   the model agreement by 0.07 points, within the 0.3 ps allowed. The step run took 14.4 CPU minutes at
+   2.5 ps and 21.8 at 1.25 ps, so its cost follows the count of points only as about its 0.6th power, and
+   2.5 ps would save about 7% of it against 2.2 ps. At ff the 2.5 ps run read 19.79% of model agreement
+   against 19.68% at 2.2 ps in the release run, which leaves 0.21 points to the 20% row. The step bench
+   stays at 2.2 ps until the pump's UP current after a long pulse is mended (scratch runs with the step
+   edited in a copy of the project; ss read 7.37 ps and 8.63% at 2.5 ps).
+
+The flow bench kept its configuration.
+   The unchanged layout needs four detailed-route passes (615, 63, 10 and then no violations), and the bench
+   took 8.8 to 13.5 CPU minutes with the host's load. A one-site cell pad with signals up to M5 at a
+   placement density of 0.65 cut pin access from about 42 to 11 s and saved 2.1 of 9.4 CPU minutes against
+   the unchanged flow run beside it, and a density of 0.45 saved 1.3 minutes. Neither met the 5-minute
+   aim, so the configuration stands (scratch runs of the flow bench, flow-now, flow-now2, flow-try,
+   flow-try2, flow-try2-paired and flow-base-paired). The flow fault was still caught on the first
+   candidate (setup slack -0.150 ns slow and -0.067 ns fast).
+
+One transient for the loop and the step bench was not built.
+   A run that starts in lock, gives its 20 steady cycles and then takes the step would drop the step bench's
+   own calibration, held runs and lead-in. The locked rows, however, name their figures by bench
+   (``loop.static_phase_error_ps`` and ``step.lock_error_ps``), and signoff takes a figure from the bench of
+   that name, so one bench cannot serve both rows without running its transient twice. The two benches
+   stay apart, and each repeats the calibration and the held runs, about 5 CPU minutes a corner.
+
+Block figures could outlive their netlists.
+   The logic bench reads block figures from ``tests/cases``, generated from the netlists of one commit, and
+   nothing tied them to today's ``ip/``. Each file now records the SHA-256 of the SPICE lines of every
+   netlist that the blocks bench included, with comments and spacing left out, and a test fails when
+   today's ``ip/`` gives another digest. A copy of ``ip/`` with one fin changed fails the same check. The
+   regenerated files hold the same figures as before, within 1e-13.

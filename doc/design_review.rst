@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design started by three reviewers who had no part in it. They read the
 specification, the plan, the locked limits and the tool notes, worked concrete cases by hand, and ran no
 simulation. A second reading of the plan added R12 and R13, the review of the first transistor loop added R14
-to R17, and a review of the updated plan added R18 to R21. Each finding changed the plan, and no limit was
+to R17, a review of the updated plan added R18 to R21, and the review of the first complete design and of
+the plan for its next release added R22 to R40. The table holds those of R22 to R40 that the present work
+covers. Each finding changed the plan, and no limit was
 eased. The last column says what covers the finding today. Where that work is not built, it says so.
 
 .. list-table::
@@ -67,8 +69,9 @@ eased. The last column says what covers the finding today. Where that work is no
      - serious
      - The divider must divide at the ring's highest frequency at every corner (row divider_count), the SDC
        times FB4 at 2 GHz, and the model's divider stops counting above its benched limit.
-     - The ring bench (divider_slips at band 0 and the highest vctrl, nine points), and the logic bench's case
-       whose model divider fails above 4.6 GHz (cal_fail, no false lock). The SDC is not yet built.
+     - The ring bench (divider_slips at band 0 and the highest vctrl, nine points), the logic bench's case
+       whose model divider fails above 4.6 GHz (cal_fail, no false lock), and the flow bench, whose SDC times
+       FB4 at 500 ps and whose OpenSTA sessions hold the routed counter to it at the slow and fast Liberty.
    * - R8
      - A stopped clock hangs the sequencer or freezes lock.
      - serious
@@ -93,11 +96,10 @@ eased. The last column says what covers the finding today. Where that work is no
      - serious
      - A 240 CPU-minute budget for both variants, two control voltages a band, short mismatch runs, and faults
        aimed at short rows.
-     - Every bench prints its CPU minutes, and ``doc/bench_times.rst`` gives them for both wire variants from
-       the sign-off run. Both variants run side by side in ``make test``, each on half of the cores. The
-       ring bench takes 1.5 to 1.9 CPU minutes a point (2 allowed) and the pfd bench 1.1 to 1.6 (1.2
-       allowed). The faults are aimed at the ring, pfd and model benches and at the logic bench. The step
-       bench keeps this finding open (R17), and the flow's fault is not written yet.
+     - Every bench prints its CPU minutes, and ``doc/bench_times.rst`` gives them for both wire variants and
+       for the planted faults from the CI run. Both variants run side by side in ``make test`` on one pool of
+       cores. The faults are aimed at the ring, pfd and model benches, the logic bench and the flow bench, and
+       the doubled run plants only the detector and pump faults (R29).
    * - R12
      - About 85% of the ring current is mirrored from ioff with no filter, so the bias chain adds several ps of
        jitter that the planned estimate left out.
@@ -136,10 +138,10 @@ eased. The last column says what covers the finding today. Where that work is no
      - The loop bench took 56 CPU minutes a corner.
      - serious
      - Split benches, each with its own budget, and a coarser step only where a convergence study allows it.
-     - The bench notes. The step bench needs about 40 CPU minutes a corner against 15, because its 4.4 ps step
-       failed the convergence study, so this finding is still open. With both wire variants the sign-off
-       takes 579 CPU minutes against the plan's 460 (``doc/bench_times.rst``), and the step runs are most of
-       the excess.
+     - The step constants' convergence studies in the bench code and ``doc/bench_times.rst``. The step bench
+       is still the largest bench, because no coarser step that the studies pass saves much (design notes,
+       CI cost), and the two benches cannot share one transient while the locked rows name their figures
+       by bench.
    * - R18
      - Bands drifted 3.7 to 4.8% over temperature at ss, so a loop calibrated at one end lost lock at the
        other.
@@ -167,3 +169,45 @@ eased. The last column says what covers the finding today. Where that work is no
      - serious
      - The loop and step benches run side by side, each with the block benches and the calibration.
      - Both benches at every corner in ``signoff run``, with ``cpu_minutes`` in the bench notes.
+   * - R25
+     - At ff the mirror-gate filter resistor Rflt is the largest jitter source, and the notes named the loop
+       filter's R1 instead. About 70% of the variance comes from the ring's current feed.
+     - serious
+     - The datasheet and the comment beside Rflt name it, with the figures by source. The feed redesign is
+       later work.
+     - The datasheet's jitter table by source at ff (model bench, model estimate). The 1.5 ps stretch row
+       ``jitter_all_corners`` is printed at every corner and not met, and it stands on the open-items list.
+   * - R28
+     - Benches limited runs by wall-clock time, and a CI run on a loaded machine failed on one.
+     - serious
+     - Every transient is bounded by its count of time points, detailed routing by its passes, and signoff's
+       minutes are at least twice each bench's CPU.
+     - The unit tests of the point bound (a deck that reaches it fails), a scan of the bench code for a
+       time-out on any process call, and the minutes check of ``doc/bench_times.rst``.
+   * - R29
+     - CI did not fit its aim, and a 2-core machine could not run it.
+     - serious
+     - The controller, ring and flow faults are planted in the nominal run alone, and both variants share
+       the cores. The transistor benches keep 2.2 ps, because the coarser steps studied either failed or saved
+       about 7%.
+     - ``doc/bench_times.rst`` from the CI run, with its wall time and the 2-core estimate, and the test that
+       the doubled run plants exactly the faults that its wire loads reach.
+   * - R32
+     - Spurs of -85 to -94 dBc are printed below the simulation's own floor.
+     - moderate
+     - The loop bench prints ``spur_floor_dbc``, the same fit at 1.5 times REF, and the datasheet gives a spur
+       under its floor as below the floor.
+     - The unit tests of the floor (a tone at REF is not seen at 1.5 times REF, and the reverse) and the
+       datasheet's spur table.
+   * - R33
+     - The logic bench reads block figures that nothing ties to today's netlists.
+     - moderate
+     - Each block-figure file records the SHA-256 of the netlists that made it, comments left out.
+     - A test that fails when ``ip/`` gives another digest, and its run on a copy with one fin changed.
+   * - R38
+     - The listed CPU cuts leave about 530 CPU minutes.
+     - serious
+     - Faults planted where they can act, both variants on one pool of cores, minutes at twice the CPU, and a
+       re-total from the CI run.
+     - ``doc/bench_times.rst``. KLU, a coarser step and one shared transient were each tried or weighed and
+       not taken, for the reasons in the design notes (CI cost).

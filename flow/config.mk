@@ -30,4 +30,7 @@ export PUDIX_SDC              = $(SDC_FILE)
 export SETUP_SLACK_MARGIN = 20
 export HOLD_SLACK_MARGIN  = 20
 
+# A fixed thread count, so the flow takes the same path and CPU on any machine. Detailed routing is
+# bounded by its passes rather than by time; it needs four today.
 export NUM_CORES = 1
+export DETAILED_ROUTE_END_ITERATION = 20

@@ -9,8 +9,10 @@ Npm iring ig vdd vdd pmos_lvt l=40n nfin=240 asej={240*ajunc} adej={240*ajunc} p
 
 * Mirror gate filter
 * The pole sits near 100 kHz, a hundred times below the loop bandwidth, so the loop's high-pass
-* removes what is left of the bias and diode noise. A lower pole needs a larger R, whose own noise
-* passes the same pole, or a larger C, which the diode charges too slowly while pon is low.
+* removes what is left of the bias and diode noise. Above the pole Rflt's own noise at the gate falls
+* as 1/(R*C^2) in power, so its jitter scales as 1/(sqrt(R)*C) and a larger R or a larger C both lower
+* it. At ff Rflt is the largest jitter source. Start-up bounds the pole, because the diode must charge
+* Cflt through the bypass while pon is low.
 Rflt ioff ig {160k*rscale}
 Cflt ig vdd {10p*cscale}
 

@@ -1,24 +1,32 @@
-"""CPU minutes of every bench point in the two wire variants' sign-off runs."""
+"""CPU minutes of every bench point, and of the planted faults, in the two wire variants' sign-off runs."""
 
 import argparse
+import json
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 from pudix.wire_margins import kept_text
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "doc" / "bench_times.rst"
+CONFIG = ROOT / "signoff" / "pudix.toml"
 END = ".. The text below is written by hand. pudix/bench_times.py keeps it when it writes the table above."
 
 # CPU minutes a point in the plan's bench table
 BUDGET = {"ring": 2, "pfd": 1.2, "mismatch": 10, "model": 10, "loop": 20, "step": 15, "logic": 3, "flow": 10}
 
+# signoff's own limit on a bench run when its [[bench]] sets none, and the share of it that the measured CPU
+# may take
+DEFAULT_MINUTES = 30
+HEADROOM = 2
+
 FIGURE = re.compile(r"^cpu_minutes\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 class TimesError(RuntimeError):
-    """A run folder whose bench logs can't be read."""
+    """A run folder whose bench logs or report can't be read."""
 
 
 def minutes(log):
@@ -35,17 +43,75 @@ def minutes(log):
     return value
 
 
+def _points(spec):
+    times = {}
+    for log in sorted(spec.glob("*/*/command.log")):
+        times.setdefault(log.parent.parent.name, {})[log.parent.name] = minutes(log)
+    return times
+
+
 def collect(run):
     """{bench: {point: CPU minutes}} from the spec folder of one signoff run."""
     spec = Path(run) / "spec"
     if not spec.is_dir():
         raise TimesError(f"{spec} is missing")
-    times = {}
-    for log in sorted(spec.glob("*/*/command.log")):
-        times.setdefault(log.parent.parent.name, {})[log.parent.name] = minutes(log)
+    times = _points(spec)
     if not times:
         raise TimesError(f"{spec} holds no bench log")
     return times
+
+
+def collect_faults(run):
+    """{fault: CPU minutes of its reruns} from the faults folder of one signoff run."""
+    faults = Path(run) / "faults"
+    if not faults.is_dir():
+        raise TimesError(f"{faults} is missing")
+    found = {}
+    for folder in sorted(path for path in faults.iterdir() if path.is_dir()):
+        times = _points(folder / "run" / "spec")
+        if not times:
+            raise TimesError(f"{folder} holds no bench log of its rerun")
+        found[folder.name] = sum(value for points in times.values() for value in points.values())
+    if not found:
+        raise TimesError(f"{faults} holds no fault")
+    return found
+
+
+def wall_minutes(run):
+    """{check: wall minutes} of the spec and faults checks, from the run's report.json."""
+    path = Path(run) / "report.json"
+    try:
+        checks = json.loads(path.read_text())["checks"]
+        found = {name: float(checks[name]["seconds"]) / 60 for name in ("spec", "faults")}
+    except FileNotFoundError:
+        raise TimesError(f"{path} is missing") from None
+    except (ValueError, KeyError, TypeError):
+        raise TimesError(f"{path} gives no seconds for the spec and faults checks") from None
+    if not all(value >= 0 for value in found.values()):
+        raise TimesError(f"{path} gives a negative time")
+    return found
+
+
+def limits(config=CONFIG):
+    """{bench: minutes} that signoff allows a run of each bench."""
+    try:
+        benches = tomllib.loads(Path(config).read_text())["bench"]
+    except (FileNotFoundError, tomllib.TOMLDecodeError, KeyError):
+        raise TimesError(f"{config} lists no [[bench]]") from None
+    return {bench["name"]: bench.get("minutes", DEFAULT_MINUTES) for bench in benches}
+
+
+def short_limits(times, allowed):
+    """(bench, limit, worst point) of every bench whose limit is under HEADROOM times its worst point."""
+    short = []
+    for run in times:
+        for bench, points in run.items():
+            worst = max(points.values())
+            if bench not in allowed:
+                raise TimesError(f"bench {bench} is not in the configuration")
+            if allowed[bench] < HEADROOM * worst:
+                short.append((bench, allowed[bench], worst))
+    return sorted(set(short))
 
 
 def span(values):
@@ -53,33 +119,86 @@ def span(values):
     return f"{low:.3g}" if f"{low:.3g}" == f"{high:.3g}" else f"{low:.3g} to {high:.3g}"
 
 
-def table(nominal, double):
+def _rows(head, rows):
     out = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [head, *rows]:
+        out += ["   * - " + cells[0]] + [f"     - {cell}".rstrip() for cell in cells[1:]]
+    return out
+
+
+def table(nominal, double, allowed=None):
     head = ["Bench", "Points", "Nominal, a point", "Nominal, total", "Doubled, a point", "Doubled, total", "Budget a point"]
-    out += ["   * - " + head[0]] + [f"     - {word}" for word in head[1:]]
-    totals = [0.0, 0.0]
-    for bench in sorted(set(nominal) | set(double), key=lambda name: (list(BUDGET).index(name) if name in BUDGET else 99, name)):
+    if allowed is not None:
+        head.append("signoff minutes")
+    rows, totals = [], [0.0, 0.0]
+    order = lambda name: (list(BUDGET).index(name) if name in BUDGET else 99, name)
+    for bench in sorted(set(nominal) | set(double), key=order):
         cells = [bench, str(max(len(nominal.get(bench, {})), len(double.get(bench, {}))))]
         for index, run in enumerate((nominal, double)):
             values = list(run.get(bench, {}).values())
             cells += [span(values), f"{sum(values):.3g}"] if values else ["not run", ""]
             totals[index] += sum(values)
         cells.append(f"{BUDGET[bench]:g}" if bench in BUDGET else "")
-        out += ["   * - " + cells[0]] + [f"     - {cell}" for cell in cells[1:]]
-    out += ["   * - all benches", "     - ", "     - ", f"     - {totals[0]:.3g}", "     - ", f"     - {totals[1]:.3g}", "     - "]
-    return out
+        if allowed is not None:
+            cells.append(f"{allowed[bench]:g}")
+        rows.append(cells)
+    rows.append(["all benches", "", "", f"{totals[0]:.3g}", "", f"{totals[1]:.3g}", ""] + ([""] if allowed else []))
+    return _rows(head, rows)
 
 
-def document(nominal, double, name, kept):
+def faults_table(nominal, double):
+    rows = [[fault, *(f"{run[fault]:.3g}" if fault in run else "not planted" for run in (nominal, double))]
+            for fault in sorted(set(nominal) | set(double))]
+    rows.append(["all faults", f"{sum(nominal.values()):.3g}", f"{sum(double.values()):.3g}"])
+    return _rows(["Fault", "Nominal, CPU minutes", "Doubled, CPU minutes"], rows)
+
+
+def summary(spec, faults, walls, cores=2):
+    """Totals and wall times of both variants, with the least wall time on a machine of the given cores."""
+    cpu = [sum(value for points in run.values() for value in points.values()) + sum(fault.values())
+           for run, fault in zip(spec, faults)]
+    longest = max(value for run in spec for points in run.values() for value in points.values())
+    total = sum(cpu)
+    wall = max(sum(run.values()) for run in walls)
+    return {"cpu": total, "nominal": cpu[0], "double": cpu[1], "wall": wall,
+            "spec_wall": [run["spec"] for run in walls], "faults_wall": [run["faults"] for run in walls],
+            "least": max(total / cores, longest), "cores": cores}
+
+
+def summary_text(figures):
+    nominal_spec, double_spec = figures["spec_wall"]
+    nominal_faults, double_faults = figures["faults_wall"]
+    return [
+        f"Both variants with their faults took {figures['cpu']:.0f} CPU minutes ({figures['nominal']:.0f} nominal and "
+        f"{figures['double']:.0f} doubled).",
+        f"The spec check took {nominal_spec:.0f} and {double_spec:.0f} minutes of wall time and the faults check "
+        f"{nominal_faults:.0f} and {double_faults:.0f},",
+        f"so the longer variant's sign-off took {figures['wall']:.0f} minutes. On {figures['cores']} cores the same "
+        f"work needs at least {figures['least']:.0f} minutes,",
+        "the CPU minutes over the cores, since no bench point can run faster than its own CPU.",
+    ]
+
+
+def document(nominal, double, name, kept, faults=None, walls=None, allowed=None):
     title = "Bench times"
     text = [
         title, "=" * len(title), "",
         "Generated by ``python3 -m pudix.bench_times`` (pudix/bench_times.py) from the ``cpu_minutes`` figure that",
-        "each bench prints (process time of the script and of its ngspice and Icarus runs) in the spec check of",
-        f"two sign-off runs: {name}. Do not edit the table by hand: rerun the generator. The planted faults'",
-        "reruns are not in the table.", "",
+        "each bench prints (process time of the script and of its ngspice and Icarus runs) in the spec and faults",
+        f"checks of two sign-off runs: {name}. Do not edit the tables by hand: rerun the generator.", "",
     ]
-    return "\n".join(text + table(nominal, double) + ["", END, ""]) + kept
+    text += table(nominal, double, allowed)
+    if faults is not None:
+        text += ["", "Each planted fault reruns its row's bench at every corner on a patched copy.", ""]
+        text += faults_table(*faults)
+    if walls is not None:
+        text += [""] + summary_text(summary((nominal, double), faults, walls))
+    if allowed is not None:
+        short = short_limits((nominal, double), allowed)
+        text += ["", f"signoff's minutes for a bench must be at least {HEADROOM} times its worst point's CPU."]
+        text += [f"Bench {bench} has {limit:g} minutes against {worst:.3g} CPU minutes at its worst point, too few."
+                 for bench, limit, worst in short] or ["Every bench has that."]
+    return "\n".join(text + ["", END, ""]) + kept
 
 
 def main(argv=None):
@@ -87,15 +206,20 @@ def main(argv=None):
     parser.add_argument("nominal", help="signoff output folder of the nominal-wire run")
     parser.add_argument("double", help="signoff output folder of the doubled-wire run")
     parser.add_argument("--name", required=True, help="what made the runs (commit, command)")
+    parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--output", default=OUTPUT)
     args = parser.parse_args(argv)
     try:
         nominal, double = collect(args.nominal), collect(args.double)
+        faults = collect_faults(args.nominal), collect_faults(args.double)
+        walls = wall_minutes(args.nominal), wall_minutes(args.double)
+        allowed = limits(args.config)
+        output = Path(args.output)
+        text = document(nominal, double, args.name, kept_text(output, END), faults, walls, allowed)
     except TimesError as error:
         print(f"bench times: {error}", file=sys.stderr)
         return 1
-    output = Path(args.output)
-    output.write_text(document(nominal, double, args.name, kept_text(output, END)))
+    output.write_text(text)
     return 0
 
 

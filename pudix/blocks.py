@@ -1,7 +1,9 @@
 """Block figures that the loop model runs on, as measured by the block benches at one corner."""
 
+import hashlib
 import json
 import math
+import re
 from dataclasses import dataclass, fields
 from pathlib import Path
 
@@ -44,6 +46,47 @@ def _ascending(name, array):
         raise BlocksError(f"{name} is not strictly ascending")
 
 
+# Netlist hash
+
+def spice_lines(text):
+    """The lines of a netlist that ngspice reads, without comments and with single spaces."""
+    lines = []
+    for line in text.splitlines():
+        words = re.split(r"[$;]", line, maxsplit=1)[0].split()
+        if words and not words[0].startswith("*"):
+            lines.append(" ".join(words))
+    return lines
+
+
+def netlist_digest(paths):
+    """SHA-256 of the netlists' SPICE lines in the order given, each line ended by a newline.
+
+    A comment or spacing edit keeps the digest, while any device, value or connection changes it.
+    """
+    digest = hashlib.sha256()
+    for path in paths:
+        try:
+            text = Path(path).read_text()
+        except FileNotFoundError:
+            raise BlocksError(f"netlist {path} does not exist") from None
+        for line in spice_lines(text):
+            digest.update(f"{line}\n".encode())
+    return digest.hexdigest()
+
+
+def _netlists(value):
+    if value is None:
+        return None
+    if not isinstance(value, dict) or sorted(value) != ["files", "sha256"]:
+        raise BlocksError("netlists is not a record of files and sha256")
+    files, digest = value["files"], value["sha256"]
+    if not isinstance(files, list) or not files or not all(isinstance(name, str) and name for name in files):
+        raise BlocksError("netlists names no files")
+    if not isinstance(digest, str) or not re.fullmatch(r"[0-9a-f]{64}", digest):
+        raise BlocksError("netlists holds no SHA-256 digest")
+    return {"files": list(files), "sha256": digest}
+
+
 @dataclass(frozen=True, eq=False)
 class Blocks:
     corner: str
@@ -68,6 +111,10 @@ class Blocks:
     vmid: float
     vhi: float
     generated_by: str
+
+    # Files that the benches included, relative to the project's root, and their netlist_digest.
+    # Figures that no bench made have none.
+    netlists: dict | None = None
 
     def __post_init__(self):
         set_field = lambda name, value: object.__setattr__(self, name, value)
@@ -115,6 +162,17 @@ class Blocks:
         if not 0 < self.vlo < self.vmid < self.vhi < self.vdd:
             raise BlocksError("force levels are not 0 < vlo < vmid < vhi < VDD")
 
+        set_field("netlists", _netlists(self.netlists))
+
+    def check_netlists(self, root):
+        """Raise BlocksError unless the recorded netlists under root still give the recorded digest."""
+        if self.netlists is None:
+            raise BlocksError("the block figures record no netlist digest")
+        today = netlist_digest([Path(root) / name for name in self.netlists["files"]])
+        if today != self.netlists["sha256"]:
+            raise BlocksError(f"the netlists under {root} hash to {today[:12]}, not to the recorded "
+                              f"{self.netlists['sha256'][:12]}: the figures are stale")
+
     def to_json(self, path):
         record = {}
         for field in fields(self):
@@ -134,7 +192,7 @@ class Blocks:
         if not isinstance(record, dict):
             raise BlocksError(f"{path} does not hold one record")
         names = [field.name for field in fields(cls)]
-        missing = [name for name in names if name not in record]
+        missing = [name for name in names if name not in record and name != "netlists"]
         unknown = [name for name in record if name not in names]
         if missing or unknown:
             raise BlocksError(f"{path}: missing {missing}, unknown {unknown}")
@@ -161,7 +219,7 @@ class Blocks:
             corner=a.corner, process=a.process, vctrl=a.vctrl, freq=mix(a.freq, freq_b),
             icp=mix(a.icp, b.icp), charge_error=a.charge_error, charge=mix(a.charge, charge_b),
             charge_trim=a.charge_trim, generated_by=f"blend {x:.3g} from {a.temp:g} C to {b.temp:g} C",
-            **numbers,
+            netlists=a.netlists if a.netlists == b.netlists else None, **numbers,
         )
 
 

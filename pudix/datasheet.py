@@ -445,6 +445,24 @@ def output_text(nominal, double, corner_names):
                             ["Figure", "Corner", "Nominal wires", "Doubled wires"], rows)
 
 
+def spur_cell(spur, floor):
+    """A spur figure against the simulation's floor. A spur under its floor is only known to be there."""
+    return f"below the floor ({floor:.4g})" if spur < floor else f"{spur:.4g} (floor {floor:.4g})"
+
+
+def spur_text(nominal, double, corner_names):
+    rows = []
+    for corner in corner_names:
+        figures = [loop_figures(run, corner, ["spur_dbc", "spur_floor_dbc"]) for run in (nominal, double)]
+        rows.append([corner, *(spur_cell(found["spur_dbc"], found["spur_floor_dbc"]) for found in figures)])
+    out = [f"The loop bench reads the spur from the phase modulation of OUT's rising edges at REF over the {loop.CYCLES}",
+           f"cycles of its run started in lock (schematic, noiseless). The same fit at {loop.FLOOR_RATIO:g} times REF, where",
+           "a locked integer-N loop carries no tone, gives the floor that the simulation's step and crossing",
+           "interpolation set. A spur under that floor is given as below the floor.", ""]
+    return out + list_table(f"Reference spur and the simulation's floor in runs {nominal.signoff.name} and "
+                            f"{double.signoff.name} (dBc)", ["Corner", "Nominal wires", "Doubled wires"], rows)
+
+
 def drift_text(run, spec_rows, corner_names):
     tables = ring_tables(run, spec_rows)
     temps = sorted({temp for by_temp in tables.values() for temp in by_temp})
@@ -523,6 +541,7 @@ def document(nominal, double, spec_rows, corner_names, entries, command):
             f"{double.signoff.name} ({double.name}). Rerun the command rather than edit this file.", ""]
     parts = [("runs", runs_text(nominal, double)), ("rows", rows_text(spec_rows, nominal, double, entries)),
              ("power", power_text(nominal, double)), ("output", output_text(nominal, double, corner_names)),
+             ("spur", spur_text(nominal, double, corner_names)),
              ("drift", drift_text(nominal, spec_rows, corner_names)),
              ("controller", controller_text(nominal, double, spec_rows)),
              ("times", times_text(nominal, double))]

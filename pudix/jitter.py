@@ -395,13 +395,12 @@ def bench_deck(corner, deck, parameters, control, extra=""):
     return spice.deck(corner, title.lstrip("* ").strip(), "\n".join([extra, body, values, control]))
 
 
-def run_deck(corner, deck, parameters, control, extra="", starts=None, minutes=10):
+def run_deck(corner, deck, parameters, control, extra="", starts=None):
     """Run a bench deck, trying each operating-point setting in turn. Returns the log."""
     last = None
     for option in starts or STARTS:
         try:
-            return spice.run(corner, deck, bench_deck(corner, deck, parameters, control, extra + "\n" + option),
-                             minutes=minutes)
+            return spice.run(corner, deck, bench_deck(corner, deck, parameters, control, extra + "\n" + option))
         except spice.SimulationError as error:
             last = error
     raise last
@@ -441,7 +440,7 @@ def run_isf(corner, probe, band, vctrl, frequency, ring_current):
     step = 1 / frequency / STEPS_PER_CYCLE
     control = spice.control(f"tran {step:.4g} {stop:.6g}", "set wr_singlescale", "set wr_vecnames",
                             f"wrdata jitter_isf.txt {saved}")
-    run_deck(corner, "jitter_isf", parameters, control, probe, minutes=20)
+    run_deck(corner, "jitter_isf", parameters, control, probe)
     table = spice.read_table(corner.folder / "jitter_isf.txt",
                              ["time"] + [f"v({node})" for node in STAGE_NODES] + ["v(iring)"])
     return kicks, kick_charge, table, steps

@@ -45,11 +45,9 @@ def _files(paths):
 
 def _run(command, folder, what):
     try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise RtlError(f"{command[0]} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise RtlError(f"{what} did not finish in 600 s") from None
     text = done.stdout + done.stderr
     # Icarus says "sorry" for constructs it skips or gets wrong, and may still exit 0
     if done.returncode != 0 or re.search(r"\bsorry\b|^error\b|\berror:", text, re.IGNORECASE | re.MULTILINE):

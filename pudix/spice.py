@@ -111,24 +111,67 @@ def complete(text, values=None, sources=None, options=None, commands=None):
     return text
 
 
-def run(corner, name, text, minutes=30):
-    """Write and run one deck in the corner's folder. Returns the log; any failure raises SimulationError."""
+def run(corner, name, text):
+    """Write and run one deck in the corner's folder. Returns the log; any failure raises SimulationError.
+
+    The run has no wall-clock limit: every transient in the deck is bounded by its count of time points.
+    """
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
-    path.write_text(text)
+    path.write_text(bounded(text))
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                              text=True, timeout=60 * minutes)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise SimulationError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name} ran over {minutes} minutes") from None
     output = done.stdout + done.stderr
     log.write_text(output)
     check(output, name, done.returncode)
     return output
+
+
+# Time points a transient may take, against the least that its stop and step limit allow. A run that
+# cuts its step far below the limit is a failed run, and ngspice stops it at this count.
+POINTS_FACTOR = 3
+POINTS_SLACK = 20000
+TRAN_LINE = re.compile(r"^([ \t]*)tran\b[^\n]*$", re.IGNORECASE | re.MULTILINE)
+TRAN = re.compile(r"^\s*tran[ \t]+(\S+)[ \t]+(\S+)(?:[ \t]+(\S+))?(?:[ \t]+(\S+))?", re.IGNORECASE)
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+BOUND_HIT = re.compile(r"condition met: stop\s+after\s+(\d+)", re.IGNORECASE)
+
+
+def number(word):
+    """A SPICE number such as 2.2p, 1e-9 or 10meg."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?s?", word.strip().lower())
+    if not found:
+        raise SimulationError(f"{word!r} is not a SPICE number")
+    return float(found.group(1)) * SUFFIXES.get(found.group(2), 1.0)
+
+
+def point_bound(line):
+    """The count of time points allowed to one control-block tran line."""
+    found = TRAN.match(line)
+    if not found:
+        raise SimulationError(f"{line.strip()!r} is not a tran command")
+    step, stop = number(found.group(1)), number(found.group(2))
+    start = number(found.group(3)) if found.group(3) and found.group(3).lower() != "uic" else 0.0
+    limit = number(found.group(4)) if found.group(4) and found.group(4).lower() != "uic" else step
+    if not (step > 0 and stop > start and limit > 0):
+        raise SimulationError(f"{line.strip()!r} has no usable step and stop")
+    return int(POINTS_FACTOR * stop / min(step, limit)) + POINTS_SLACK
+
+
+def bounded(text):
+    """The deck with a 'stop after N' before every tran of its control blocks.
+
+    ngspice counts N per analysis, and reset clears it, so each tran gets its own.
+    """
+    def bound(match):
+        return f"{match.group(1)}stop after {point_bound(match.group(0))}\n{match.group(0)}"
+
+    parts = re.split(r"(^\.control\s*$.*?^\.endc\s*$)", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    return "".join(TRAN_LINE.sub(bound, part) if part.lower().startswith(".control") else part for part in parts)
 
 
 # A singular matrix between the start of a gmin or source stepping and the next stepping that completes
@@ -147,6 +190,9 @@ def _without_recovered_steps(output):
 
 def check(output, name="deck", returncode=0):
     """Raise SimulationError unless the log shows a whole, clean run."""
+    hit = BOUND_HIT.search(output)
+    if hit:
+        raise SimulationError(f"{name}: a transient ran past its bound of {hit.group(1)} time points")
     fatal = FATAL.search(_without_recovered_steps(output))
     if fatal:
         raise SimulationError(f"{name}: {fatal.group(0).strip()}")

@@ -1,3 +1,5 @@
+import json
+
 import pytest
 
 from pudix import bench_times
@@ -45,11 +47,79 @@ def test_a_missing_run_fails(tmp_path):
                              "--output", str(tmp_path / "out.rst")]) == 1
 
 
+def whole_run(folder, spec, faults, seconds):
+    run(folder, spec)
+    for (fault, bench, point), text in faults.items():
+        path = folder / "faults" / fault / "run" / "spec" / bench / point / "command.log"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    checks = {name: {"status": "pass", "seconds": value} for name, value in seconds.items()}
+    (folder / "report.json").write_text(json.dumps({"checks": checks}))
+    return folder
+
+
+def pair(tmp_path):
+    nominal = whole_run(tmp_path / "n", {("ring", "tt"): "cpu_minutes = 1\n", ("step", "tt"): "cpu_minutes = 40\n"},
+                        {("ring_fault", "ring", "tt"): "cpu_minutes = 2\n", ("ring_fault", "ring", "ss"): "cpu_minutes = 3\n",
+                         ("flow_fault", "flow", "tt"): "cpu_minutes = 25\n"}, {"spec": 3000, "faults": 1500})
+    double = whole_run(tmp_path / "d", {("ring", "tt"): "cpu_minutes = 1.1\n", ("step", "tt"): "cpu_minutes = 30\n"},
+                       {("pump_fault", "pfd", "tt"): "cpu_minutes = 4\n"}, {"spec": 3600, "faults": 600})
+    return nominal, double
+
+
 def test_document_keeps_the_hand_text(tmp_path):
-    nominal = run(tmp_path / "n", {("ring", "tt"): "cpu_minutes = 1\n"})
-    double = run(tmp_path / "d", {("ring", "tt"): "cpu_minutes = 1.1\n"})
+    nominal, double = pair(tmp_path)
     output = tmp_path / "bench_times.rst"
     output.write_text("old\n" + bench_times.END + "\nWall time notes.\n")
     assert bench_times.main([str(nominal), str(double), "--name", "run X", "--output", str(output)]) == 0
     text = output.read_text()
     assert "run X" in text and "old" not in text and text.endswith("Wall time notes.\n")
+
+
+def test_faults_add_up_their_reruns(tmp_path):
+    nominal, double = pair(tmp_path)
+    assert bench_times.collect_faults(nominal) == {"flow_fault": 25.0, "ring_fault": 5.0}
+    text = "\n".join(bench_times.faults_table(bench_times.collect_faults(nominal), bench_times.collect_faults(double)))
+    assert "* - pump_fault\n     - not planted\n     - 4" in text
+    assert "* - all faults\n     - 30\n     - 4" in text
+
+
+def test_summary_of_both_variants(tmp_path):
+    nominal, double = pair(tmp_path)
+    spec = bench_times.collect(nominal), bench_times.collect(double)
+    faults = bench_times.collect_faults(nominal), bench_times.collect_faults(double)
+    walls = bench_times.wall_minutes(nominal), bench_times.wall_minutes(double)
+    figures = bench_times.summary(spec, faults, walls, cores=2)
+    assert figures["cpu"] == pytest.approx(41 + 30 + 31.1 + 4)
+    assert figures["wall"] == pytest.approx(75.0)
+    assert figures["least"] == pytest.approx((41 + 30 + 31.1 + 4) / 2)
+    assert bench_times.summary(spec, faults, walls, cores=64)["least"] == pytest.approx(40.0)
+
+
+def test_a_fault_without_logs_or_a_report_without_times_fails(tmp_path):
+    nominal, _ = pair(tmp_path)
+    (nominal / "faults" / "empty").mkdir()
+    with pytest.raises(TimesError):
+        bench_times.collect_faults(nominal)
+    (nominal / "report.json").write_text(json.dumps({"checks": {"spec": {"seconds": 10}}}))
+    with pytest.raises(TimesError):
+        bench_times.wall_minutes(nominal)
+    with pytest.raises(TimesError):
+        bench_times.collect_faults(tmp_path / "none")
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_bench_limit_under_twice_its_worst_point_is_named(order):
+    runs = [{"step": {"tt": 38.0, "ff": 46.0}}, {"step": {"tt": 30.0}}]
+    if order:
+        runs.reverse()
+    assert bench_times.short_limits(runs, {"step": 90}) == [("step", 90, 46.0)]
+    assert bench_times.short_limits(runs, {"step": 92}) == []
+
+
+def test_limits_come_from_the_configuration(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('[[bench]]\nname = "ring"\n\n[[bench]]\nname = "step"\nminutes = 120\n')
+    assert bench_times.limits(config) == {"ring": bench_times.DEFAULT_MINUTES, "step": 120}
+    with pytest.raises(TimesError):
+        bench_times.limits(tmp_path / "none.toml")

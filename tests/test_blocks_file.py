@@ -5,7 +5,19 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pudix.blocks import Blocks, BlocksError, blend
+from pudix.blocks import Blocks, BlocksError, blend, netlist_digest
+
+INVERTER = """* Inverter
+.subckt inv a y vdd vss
+Nn y a vss vss nmos_lvt l=20n   nfin=2 $ pull-down
+  Np y a vdd vdd pmos_lvt l=20n nfin=3 ; pull-up
+
+.ends inv
+"""
+
+# sha256sum of ".subckt inv a y vdd vss", "Nn y a vss vss nmos_lvt l=20n nfin=2",
+# "Np y a vdd vdd pmos_lvt l=20n nfin=3" and ".ends inv", each ended by a newline
+INVERTER_SHA256 = "6b10bbcd20e3cbf9f60e6223d475003d7d817e7d73c079231fac7460154a5d92"
 
 
 def record(**changes):
@@ -17,7 +29,7 @@ def record(**changes):
         divider_max_hz=5.5e9, v2i_pole_hz=800e6, icp=(25e-6 * 1.21 ** np.arange(8)).tolist(),
         charge_error=error.tolist(), charge=(50e-6 * error + 1e-17).tolist(), charge_trim=4, leak=2e-9,
         reset=45e-12, skew=0.5e-12, r1=9e3, c1=12e-12, c2=0.4e-12, vlo=0.175, vmid=0.35, vhi=0.525,
-        generated_by="test record",
+        generated_by="test record", netlists={"files": ["ip/inv.sp"], "sha256": INVERTER_SHA256},
     )
     values.update(changes)
     return values
@@ -43,7 +55,7 @@ def test_force_levels_by_code():
     assert [blocks.level(code) for code in (0b01, 0b00, 0b10)] == [0.175, 0.35, 0.525]
 
 
-@pytest.mark.parametrize("name", [field.name for field in fields(Blocks)])
+@pytest.mark.parametrize("name", [field.name for field in fields(Blocks) if field.name != "netlists"])
 def test_missing_field_raises(tmp_path, name):
     values = record()
     del values[name]
@@ -73,6 +85,10 @@ def test_missing_field_raises(tmp_path, name):
     {"charge": [0.0] * 30},
     {"vlo": 0.4},
     {"freq": "fast"},
+    {"netlists": INVERTER_SHA256},
+    {"netlists": {"files": [], "sha256": INVERTER_SHA256}},
+    {"netlists": {"files": ["ip/inv.sp"], "sha256": INVERTER_SHA256[:40]}},
+    {"netlists": {"files": ["ip/inv.sp"], "sha256": INVERTER_SHA256, "wires": "nominal"}},
 ])
 def test_garbled_field_raises(tmp_path, changes):
     with pytest.raises(BlocksError):
@@ -94,6 +110,55 @@ def test_bad_files_raise(tmp_path):
         Blocks.from_json(write(tmp_path / "list.json", [record()]))
 
 
+# Netlist digest
+
+def netlist(folder, text=INVERTER):
+    path = folder / "ip" / "inv.sp"
+    path.parent.mkdir(exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def test_netlist_digest_known_answer(tmp_path):
+    assert netlist_digest([netlist(tmp_path)]) == INVERTER_SHA256
+
+
+def test_comment_edit_keeps_the_digest(tmp_path):
+    text = INVERTER.replace("* Inverter", "* Inverter, 20 fF load").replace("pull-down", "weak") + "* end\n"
+    assert netlist_digest([netlist(tmp_path, text)]) == INVERTER_SHA256
+
+
+def test_fin_count_changes_the_digest(tmp_path):
+    assert netlist_digest([netlist(tmp_path, INVERTER.replace("nfin=3", "nfin=4"))]) != INVERTER_SHA256
+
+
+def test_missing_netlist_raises(tmp_path):
+    with pytest.raises(BlocksError, match="does not exist"):
+        netlist_digest([netlist(tmp_path), tmp_path / "ip" / "absent.sp"])
+
+
+def test_netlist_check(tmp_path):
+    blocks = Blocks(**record())
+    netlist(tmp_path)
+    blocks.check_netlists(tmp_path)
+    netlist(tmp_path, INVERTER.replace("l=20n nfin=3", "l=40n nfin=3"))
+    with pytest.raises(BlocksError, match="stale"):
+        blocks.check_netlists(tmp_path)
+    (tmp_path / "ip" / "inv.sp").unlink()
+    with pytest.raises(BlocksError, match="does not exist"):
+        blocks.check_netlists(tmp_path)
+
+
+def test_figures_without_netlists_load_but_fail_the_check(tmp_path):
+    values = record()
+    del values["netlists"]
+    blocks = Blocks.from_json(write(tmp_path / "blocks.json", values))
+    assert blocks.netlists is None
+    netlist(tmp_path)
+    with pytest.raises(BlocksError, match="no netlist digest"):
+        blocks.check_netlists(tmp_path)
+
+
 def test_blend_interpolates_both_ways():
     cold = Blocks(**record(temp=-40.0, r1=8e3))
     hot_values = record(temp=125.0, r1=10e3)
@@ -106,6 +171,8 @@ def test_blend_interpolates_both_ways():
     assert np.allclose(quarter.freq, 0.99 * cold.freq)
     assert np.array_equal(blend(cold, hot, 0.0).freq, cold.freq)
     assert np.allclose(Blocks.blend(hot, cold, 0.25).freq, 0.97 * cold.freq)
+    assert quarter.netlists == cold.netlists
+    assert blend(cold, replace(hot, netlists=None), 0.25).netlists is None
     with pytest.raises(BlocksError):
         blend(cold, hot, 1.5)
 

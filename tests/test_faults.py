@@ -9,12 +9,32 @@ ROOT = Path(__file__).resolve().parents[1]
 PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
-def planted():
-    return {entry["patch"]: entry["fails"] for entry in tomllib.loads((ROOT / "signoff" / "pudix.toml").read_text())["fault"]}
+def planted(wires="nominal"):
+    entries = tomllib.loads((ROOT / "signoff" / f"faults-{wires}.toml").read_text())["fault"]
+    patches = [entry["patch"] for entry in entries]
+    assert len(patches) == len(set(patches)), f"a patch is planted twice in the {wires} run"
+    return {entry["patch"]: entry["fails"] for entry in entries}
 
 
-def test_every_patch_is_planted_once():
+def touched(patch):
+    return {line.split()[1].split("/", 1)[1] for line in patch.read_text().splitlines() if line.startswith("+++ ")}
+
+
+def test_the_configuration_takes_the_fault_list_of_its_variant():
+    includes = tomllib.loads((ROOT / "signoff" / "pudix.toml").read_text())["include"]
+    assert "signoff/faults-$wires.toml" in includes
+    assert sorted(path.stem for path in (ROOT / "ip" / "wires").glob("*.sp")) == ["double", "nominal"]
+
+
+def test_every_patch_is_planted_once_in_the_nominal_run():
     assert sorted(planted()) == [str(path.relative_to(ROOT)) for path in PATCHES]
+
+
+def test_the_doubled_run_keeps_every_fault_that_its_wire_loads_reach():
+    wired = {f"ip/{path.name}" for path in (ROOT / "ip").glob("*.sp") if "cwire_dp" in path.read_text()}
+    reached = {str(path.relative_to(ROOT)) for path in PATCHES if touched(path) & wired}
+    assert reached, "no fault reaches the detector and pump"
+    assert planted("double") == {patch: fails for patch, fails in planted().items() if patch in reached}
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)

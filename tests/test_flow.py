@@ -1,3 +1,4 @@
+import sys
 from pathlib import Path
 
 import pytest
@@ -113,3 +114,18 @@ def test_flow_environment_drops_a_parent_make(monkeypatch):
     env = flow.flow_environment()
     assert "MAKEFLAGS" not in env and "MAKELEVEL" not in env
     assert env["PDK_ROOT"] == "/opt/pdk"
+
+
+def test_run_returns_the_log_and_fails_on_exit_status(tmp_path):
+    text = flow.run([sys.executable, "-c", "print('routed')"], tmp_path / "good.log", tmp_path)
+    assert text == "routed\n"
+    with pytest.raises(flow.FlowError, match="exited with 3"):
+        flow.run([sys.executable, "-c", "import sys; print('stopped'); sys.exit(3)"], tmp_path / "bad.log", tmp_path)
+    assert (tmp_path / "bad.log").read_text() == "stopped\n"
+
+
+def test_run_passes_its_environment(tmp_path):
+    env = {"PATH": "/usr/bin:/bin", "PUDIX_PROBE": "fb4"}
+    text = flow.run([sys.executable, "-c", "import os; print(os.environ['PUDIX_PROBE'])"], tmp_path / "env.log",
+                    tmp_path, env)
+    assert text == "fb4\n"

@@ -177,13 +177,13 @@ def clock(time, rises, vdd, edge=20e-12):
     return np.interp(time, times, values)
 
 
-def locked_table(offset, ramp, beta=0.02):
+def locked_table(offset, ramp, beta=0.02, tone=1.0):
     fref, vdd = 250e6, 0.7
     ref_edges = 1e-9 + np.arange(loop.LEAD_IN + loop.CYCLES + 1) / fref
     time = np.arange(0, ref_edges[-1] + 1e-9, 0.5e-12)
     errors = offset + ramp * np.arange(ref_edges.size) / (loop.CYCLES - 1)
     cycles = np.arange(int(16 * (time[-1] - 0.2e-9) * fref))
-    outs = 0.1e-9 + cycles / (16 * fref) + beta / (2 * np.pi * 16 * fref) * np.sin(2 * np.pi * cycles / 16)
+    outs = 0.1e-9 + cycles / (16 * fref) + beta / (2 * np.pi * 16 * fref) * np.sin(2 * np.pi * tone * cycles / 16)
     table = {"time": time, "v(ref)": clock(time, ref_edges, vdd), "v(div)": clock(time, ref_edges + errors, vdd),
              "v(out)": clock(time, outs, vdd), "i(vdd)": np.full_like(time, -2e-3)}
     for share, vector in zip(SHARES, transistor.PROBES.values()):
@@ -212,6 +212,18 @@ def test_lock_figures_read_the_measured_cycles(offset, ramp):
     assert figures["out_duty_pct"] == pytest.approx(50.0, abs=0.05)
     assert figures["out_rise_ps"] == pytest.approx(16.0, abs=0.01)
     assert figures["out_fall_ps"] == pytest.approx(16.0, abs=0.01)
+
+
+def test_the_spur_floor_reads_no_tone_at_the_reference():
+    figures = loop.lock_figures(*locked_table(0.0, 0.0))
+    assert figures["spur_dbc"] == pytest.approx(-40.0, abs=0.2)
+    assert figures["spur_floor_dbc"] < -90
+
+
+def test_the_spur_floor_reads_a_tone_between_the_harmonics():
+    figures = loop.lock_figures(*locked_table(0.0, 0.0, tone=loop.FLOOR_RATIO))
+    assert figures["spur_floor_dbc"] == pytest.approx(-40.0, abs=0.2)
+    assert figures["spur_dbc"] < -90
 
 
 def test_lock_figures_show_a_block_left_out_of_the_sum():

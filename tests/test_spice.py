@@ -1,3 +1,6 @@
+import ast
+import shutil
+
 import pytest
 
 from pudix import spice
@@ -106,3 +109,80 @@ def test_corner_needs_signoff():
 
 
 # Loop bench stimulus
+
+
+# Runs bounded by count
+
+def test_every_tran_gets_its_own_point_bound():
+    deck = ("* t\nV1 a 0 1\n.control\nset num_threads=1\ntran 1p 10n 0 1p\nreset\n  tran 5p 2n\n"
+            "echo done\n.endc\n.end\n")
+    lines = spice.bounded(deck).split("\n")
+    first = lines.index("tran 1p 10n 0 1p")
+    second = lines.index("  tran 5p 2n")
+    assert lines[first - 1] == f"stop after {3 * 10000 + spice.POINTS_SLACK}"
+    assert lines[second - 1] == f"  stop after {3 * 400 + spice.POINTS_SLACK}"
+    assert lines.count("reset") == 1
+
+
+def test_the_step_limit_sets_the_bound_when_it_is_finer():
+    assert spice.point_bound("tran 10p 10n 0 1p") == 3 * 10000 + spice.POINTS_SLACK
+    assert spice.point_bound("tran 1p 10n 0 10p") == 3 * 10000 + spice.POINTS_SLACK
+    assert spice.point_bound("tran 1p 10n 5n 10p uic") == 3 * 10000 + spice.POINTS_SLACK
+
+
+def test_lines_outside_the_control_block_are_left():
+    deck = "* t\n* tran 1p 1n is a comment here\n.control\ntran 1p 1n\n.endc\n"
+    assert spice.bounded(deck).count("stop after") == 1
+
+
+@pytest.mark.parametrize("line", ["tran 1p", "tran abc 1n", "tran 1p 0", "tran -1p 1n"])
+def test_a_tran_without_step_and_stop_fails(line):
+    with pytest.raises(spice.SimulationError):
+        spice.bounded(f".control\n{line}\n.endc\n")
+
+
+def test_a_run_that_reaches_its_bound_fails():
+    log = "1 : condition met: stop  after 50000\ndoAnalyses: pause requested\ntran simulation interrupted\n"
+    with pytest.raises(spice.SimulationError, match="bound of 50000"):
+        spice.check(log + CLEAN)
+
+
+def test_ngspice_stops_a_tran_at_its_bound(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    corner = spice.Corner("tt", "tt", 0.7, 25, 1, 1, tmp_path, tmp_path / "h", tmp_path / "n")
+    deck = ("* bound\nV1 a 0 sin(0 1 1g)\nR1 a b 1k\nC1 b 0 1p\n.control\nset num_threads=1\n"
+            "tran 1p 10n 0 1p\necho " + spice.DONE + "\n.endc\n.end\n")
+    spice.run(corner, "free", deck)
+    small = deck.replace("tran 1p 10n 0 1p", "tran 1p 10n 0 0.1p")
+    original = spice.POINTS_FACTOR
+    try:
+        spice.POINTS_FACTOR = 0.1
+        with pytest.raises(spice.SimulationError, match="time points"):
+            spice.run(corner, "bounded", small)
+    finally:
+        spice.POINTS_FACTOR = original
+
+
+# No wall-clock limit on any simulation or tool
+
+PROCESS_CALLS = {"run", "Popen", "call", "check_call", "check_output", "communicate", "wait", "join"}
+
+
+def _calls_with_timeouts(path):
+    tree = ast.parse(path.read_text())
+    name = lambda function: function.attr if isinstance(function, ast.Attribute) else getattr(function, "id", "")
+    return [f"{path.name}:{node.lineno}" for node in ast.walk(tree)
+            if isinstance(node, ast.Call) and name(node.func) in PROCESS_CALLS
+            and any(keyword.arg == "timeout" for keyword in node.keywords)]
+
+
+def test_no_bench_gives_a_tool_a_wall_clock_limit():
+    found = [place for path in sorted((spice.ROOT / "pudix").rglob("*.py")) for place in _calls_with_timeouts(path)]
+    assert found == []
+
+
+def test_the_scan_sees_a_timeout(tmp_path):
+    path = tmp_path / "planted.py"
+    path.write_text("import subprocess\nsubprocess.run(['ngspice'], timeout=60)\n")
+    assert _calls_with_timeouts(path) == ["planted.py:2"]

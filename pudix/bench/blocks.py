@@ -5,11 +5,12 @@ import json
 import re
 import resource
 import subprocess
+from pathlib import Path
 
 import numpy as np
 
 from pudix import spice
-from pudix.blocks import Blocks, BlocksError
+from pudix.blocks import Blocks, BlocksError, netlist_digest
 from pudix.measure import (MeasurementError, crossings, divider_slips, frequency, merged_pulses,
                            signed_skews)
 from pudix.bench import ring
@@ -225,7 +226,7 @@ def ring_run(corner, timed, name="blocks_ring"):
     # As in the ring bench, a run that stalls at a fast ring edge is repeated with a shorter step
     for attempt, step in enumerate(STEPS):
         try:
-            spice.run(corner, name, ring_deck(corner, timed, start, timed[-1][4], name, step), minutes=20)
+            spice.run(corner, name, ring_deck(corner, timed, start, timed[-1][4], name, step))
             break
         except spice.SimulationError as error:
             if "doanalyses" not in str(error).lower() or attempt == len(STEPS) - 1:
@@ -580,9 +581,36 @@ def generated_by(corner):
     return f"{command} (run folder {relative}, {state})"
 
 
+INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?', re.IGNORECASE | re.MULTILINE)
+
+
+def included(path):
+    path = Path(path)
+    return [(path.parent / name).resolve() for name in INCLUDE.findall(path.read_text())]
+
+
+def netlists(corner):
+    """The project's netlists that the block decks included, and their digest.
+
+    The cell netlist that signoff writes is listed as the ip/ files of its subcircuits, but its own
+    text is hashed, so figures from cells that differ from those files never match them.
+    """
+    root = spice.ROOT.resolve()
+    header = [path for path in included(corner.header) if path.is_relative_to(root)]
+    cells = re.findall(r"^\.subckt\s+(\S+)", corner.netlist.read_text(), re.IGNORECASE | re.MULTILINE)
+    decks = sorted(corner.folder.glob("blocks_*.sp"))
+    parents = sorted({path for deck in decks for path in included(deck) if path.is_relative_to(root / "ip")})
+    if not header or not cells or not parents:
+        raise MeasurementError("the block decks include no header, cells or parents from ip/")
+    files = [path.relative_to(root).as_posix() for path in header]
+    files += [f"ip/{cell}.sp" for cell in cells]
+    files += [path.relative_to(root).as_posix() for path in parents]
+    return {"files": files, "sha256": netlist_digest(header + [corner.netlist] + parents)}
+
+
 BLOCK_FIELDS = ["corner", "process", "vdd", "temp", "vctrl", "freq", "divider_max_hz", "v2i_pole_hz", "icp",
                 "charge_error", "charge", "charge_trim", "leak", "reset", "skew", "r1", "c1", "c2",
-                "vlo", "vmid", "vhi", "generated_by"]
+                "vlo", "vmid", "vhi", "generated_by", "netlists"]
 
 
 def measure(corner):
@@ -614,7 +642,7 @@ def measure_all(corner):
         "charge_trim": CHARGE_TRIM, "leak": pump["leak"], "reset": charge["reset"], "skew": charge["skew"],
         "r1": filtered["r1"], "c1": filtered["c1"], "c2": filtered["c2"],
         "vlo": filtered["vlo"], "vmid": filtered["vmid"], "vhi": filtered["vhi"],
-        "generated_by": generated_by(corner),
+        "generated_by": generated_by(corner), "netlists": netlists(corner),
 
         # by-products, written to blocks_extra.json
         "ring_points": oscillator["measured"], "ring_step": oscillator["ring_step"],

@@ -13,24 +13,19 @@ FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM_PATH = Path("asap7") / "pudix_ctrl" / "base"
 DERATE = {"early": 0.95, "late": 1.05}
 FB4_LOCK_PS = 1e6 / 1100
-FLOW_MINUTES = 40
-STA_MINUTES = 5
 
 # Timing at both ends of the kit, and power at its typical library (0.70 V, 25 C)
 SESSIONS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES", "power": "TC_NLDM_LIB_FILES"}
 
 
 class FlowError(RuntimeError):
-    """A flow step or STA session that failed or ran out of time."""
+    """A flow step or STA session that failed."""
 
 
-def run(command, log, minutes, cwd, env=None):
+def run(command, log, cwd, env=None):
+    """One flow or STA command, with no wall-clock limit: the flow's own iteration counts bound it."""
     with open(log, "w") as output:
-        try:
-            done = subprocess.run(command, cwd=cwd, env=env, stdout=output, stderr=subprocess.STDOUT,
-                                  timeout=60 * minutes)
-        except subprocess.TimeoutExpired:
-            raise FlowError(f"{command[0]} ran out of its {minutes} minutes (see {log})") from None
+        done = subprocess.run(command, cwd=cwd, env=env, stdout=output, stderr=subprocess.STDOUT)
     if done.returncode != 0:
         raise FlowError(f"{command[0]} exited with {done.returncode} (see {log})")
     return Path(log).read_text()
@@ -53,7 +48,7 @@ def make_command(root, work):
 def library_lists(root, work, folder):
     """The Liberty files of each session, as the flow's own configuration spells them."""
     names = sorted(set(SESSIONS.values()))
-    text = run(make_command(root, work) + [f"print-{name}" for name in names], folder / "libraries.log", 2, work,
+    text = run(make_command(root, work) + [f"print-{name}" for name in names], folder / "libraries.log", work,
                flow_environment())
     lists = {}
     for line in text.splitlines():
@@ -83,7 +78,7 @@ def session(name, libraries, results, root, folder):
         if not (results / needed).is_file():
             raise FlowError(f"the flow left no {needed} in {results}")
     command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", str(root / "flow" / "sta.tcl")]
-    return run(command, folder / f"sta_{name}.log", STA_MINUTES, folder, env)
+    return run(command, folder / f"sta_{name}.log", folder, env)
 
 
 def timing(text, sdc):
@@ -106,7 +101,7 @@ def main():
     logs = work / "logs" / PLATFORM_PATH
 
     # Flow
-    run(make_command(root, work), folder / "flow.log", FLOW_MINUTES, work, flow_environment())
+    run(make_command(root, work), folder / "flow.log", work, flow_environment())
     lists = library_lists(root, work, folder)
 
     # OpenSTA, one corner a session

@@ -20,6 +20,11 @@ EDGE_HIGH = 0.9
 
 STEP = transistor.STEP
 
+# The spur fit repeated at 1.5 times REF, where a locked loop carries no tone: every periodic disturbance
+# of an integer-N loop repeats each REF period. What it reads there is the simulation's own floor, the
+# crossing interpolation and step error, below which a spur figure means nothing.
+FLOOR_RATIO = 1.5
+
 
 def steady_state(corner, calibration, fref=REFERENCE_HZ, step=STEP, log=print):
     """Held runs to the lock voltage, then 20 measured cycles that start in lock. Returns the figures.
@@ -35,7 +40,7 @@ def steady_state(corner, calibration, fref=REFERENCE_HZ, step=STEP, log=print):
     ref_edges = first + period * np.arange(LEAD_IN + CYCLES + 1)
     stop = ref_edges[-1] + period / 4
     table, _, lock_minutes = transistor.run_whole(corner, last.setting, 1, step, stop, period, first, "loop_lock",
-                                                  minutes=45, start=last.start, probes=True)
+                                                  start=last.start, probes=True)
     figures["lock_cpu_minutes"] = lock_minutes
     figures["model_offset_ps"] = calibration.phase_offset_s * 1e12
     figures.update(lock_figures(table, corner.vdd, ref_edges, fref))
@@ -63,6 +68,7 @@ def lock_figures(table, vdd, ref_edges, fref):
         "initial_error_ps": measure.pair_edges(refs, divs)[0] * 1e12,
         "drift_ps": transistor.phase_drift(errors) * 1e12,
         "spur_dbc": measure.spur_dbc(outs, fref),
+        "spur_floor_dbc": measure.spur_dbc(outs, FLOOR_RATIO * fref),
         "power_mw": measure.average_power(t, table["i(vdd)"], vdd, *window) * 1e3,
     }
 

@@ -152,7 +152,7 @@ def transient(corner, name, segments, start=None):
     # so a stalled run is repeated with a shorter maximum step.
     for attempt, step in enumerate(MAX_STEPS):
         try:
-            spice.run(corner, name, text(corner, name, timed, start, step, timed[-1][4]), minutes=20)
+            spice.run(corner, name, text(corner, name, timed, start, step, timed[-1][4]))
             break
         except spice.SimulationError as error:
             if "doanalyses" not in str(error).lower() or attempt == len(MAX_STEPS) - 1:

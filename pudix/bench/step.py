@@ -18,6 +18,13 @@ FINAL_CYCLES = 20
 #   step     lock_error_ps   initial error   largest per-cycle difference   step run, CPU
 #   4.4 ps   9.80 ps         99.61 ps        1.27 ps (cycle 41)             16.2 minutes
 #   2.2 ps   8.95 ps         99.93 ps                                       28.4 minutes
+#
+# A later study at tt (band 8, trim 3) passed 2.5 ps, but it saves only about 7% of the step run, and at
+# ff it put step_deviation_pct at 19.79% against 19.68%, so we keep 2.2 ps:
+#
+#   step     lock_error_ps   step_deviation_pct   step run, CPU (quiet host)
+#   2.5 ps   8.04 ps         8.14%                14.4 minutes
+#   1.25 ps  7.92 ps         8.07%                21.8 minutes
 STEP = transistor.STEP
 
 
@@ -32,7 +39,7 @@ def transistor_step(corner, calibration, fref=REFERENCE_HZ, step=STEP, log=print
     first = transistor.first_edge(last.div_edges, calibration.phase_offset_s + PHASE_STEP)
     ref_edges = first + period * np.arange(CYCLES + 1)
     table, _, step_minutes = transistor.run_whole(corner, last.setting, 1, step, ref_edges[-1], period, first, "step",
-                                                  minutes=45, start=last.start)
+                                                  start=last.start)
     figures["step_cpu_minutes"] = step_minutes
     level = corner.vdd / 2
     refs = measure.crossings(table["time"], table["v(ref)"], level)

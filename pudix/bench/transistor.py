@@ -22,7 +22,8 @@ RATIO = 16
 #   2.2 ps   6.947 ps             -64.18 dBc  1.3849 mW  -5.72 ps   about 11.5 minutes
 #   1.1 ps   6.843 ps             -64.23 dBc  1.3847 mW  -5.60 ps   about 19 minutes
 #
-# and the per-cycle errors of the two runs agree within 0.17 ps.
+# and the per-cycle errors of the two runs agree within 0.17 ps. At 3.3 ps against 1.65 ps the static phase
+# error moved by 0.41 ps and the spur by 5.7 dB at tt, and the ff run drifted by 1.26 ps, so 2.2 ps stands.
 STEP = 2.2e-12
 
 PARENTS = ["pfd", "div16", "pudix"]
@@ -154,7 +155,7 @@ def start_point(corner, setting, cp_en, name):
                           "\n".join([body, options, spice.control("tran 1p 2p", *commands)]),
                           parents=["div16"])
         try:
-            spice.run(corner, name, text, minutes=5)
+            spice.run(corner, name, text)
             break
         except spice.SimulationError:
             if attempt == len(STARTS) - 1:
@@ -213,7 +214,7 @@ def pump_free(start):
             if not node.startswith(("xdut.xpump.", "xdut.xreplica.")) and node not in PUMP_NETS}
 
 
-def run_whole(corner, setting, cp_en, step, stop, ref_period, ref_first, name, minutes, start=None, probes=False):
+def run_whole(corner, setting, cp_en, step, stop, ref_period, ref_first, name, start=None, probes=False):
     """One transient of the whole IP at one step limit. Returns its table, its start point and its CPU minutes.
 
     Without a start point given, the run solves its own. The mirror gate behind the V2I filter holds
@@ -224,7 +225,7 @@ def run_whole(corner, setting, cp_en, step, stop, ref_period, ref_first, name, m
     before = cpu_minutes()
     start = start_point(corner, setting, cp_en, f"{name}_start") if start is None else start
     text = whole_deck(corner, setting, cp_en, start, step, stop, ref_period, ref_first, name, probes)
-    spice.run(corner, name, text, minutes=minutes)
+    spice.run(corner, name, text)
     table = spice.read_table(corner.folder / f"{name}.txt", ["time"] + SAVED + (list(PROBES.values()) if probes else []))
     steps = np.diff(table["time"])
     if steps.max() > step * 1.001:
@@ -283,7 +284,7 @@ def phase_drift(errors):
 
 def held(corner, setting, fref, ref_first, step, name):
     """The IP with the pump disabled: OUT frequency after pon, its drift, the DIV edges, and the start point."""
-    table, start, minutes = run_whole(corner, setting, 0, step, HELD_STOP, 1 / fref, ref_first, name, minutes=15)
+    table, start, minutes = run_whole(corner, setting, 0, step, HELD_STOP, 1 / fref, ref_first, name)
     level = corner.vdd / 2
     outs = measure.crossings(table["time"], table["v(out)"], level)
     divs = measure.crossings(table["time"], table["v(div)"], level)

@@ -1,0 +1,68 @@
+"""Block figures in tests/cases against today's netlists."""
+
+import re
+import shutil
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from pudix.blocks import Blocks, BlocksError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+# The ring reference tables come from the ring_table bench and hold no block set
+FIGURES = sorted(path for path in CASES.glob("blocks_*.json") if not path.name.startswith("blocks_ring_reference_"))
+
+
+def made_by_make_cases():
+    found = re.search(r"^CASES\s*:=(.*)$", (ROOT / "Makefile").read_text(), re.MULTILINE)
+    assert found, "the Makefile has no CASES list"
+    return sorted(f"blocks_{case.split(':')[1]}.json" for case in found.group(1).split())
+
+
+def bench_files(wires):
+    """The ip/ files that the blocks bench includes with one wire variant."""
+    config = tomllib.loads((ROOT / "signoff" / "pudix.toml").read_text())
+    bench = next(bench for bench in config["bench"] if bench["name"] == "blocks")
+    includes = [name.replace("$wires", wires) for name in config["spice"]["include"]]
+    return sorted(includes + [f"ip/{cell}.sp" for cell in bench["cell"]] + ["ip/div16.sp", "ip/pfd.sp"])
+
+
+def check(path, root):
+    blocks = Blocks.from_json(path)
+    blocks.check_netlists(root)
+    wires = [name for name in blocks.netlists["files"] if name.startswith("ip/wires/")]
+    assert len(wires) == 1, f"{path.name} names wire loads {wires}"
+    assert sorted(blocks.netlists["files"]) == bench_files(Path(wires[0]).stem), \
+        f"{path.name} does not list the netlists that the blocks bench includes"
+
+
+def test_make_cases_writes_every_figure_file():
+    assert [path.name for path in FIGURES] == made_by_make_cases()
+
+
+@pytest.mark.parametrize("path", FIGURES, ids=[path.stem for path in FIGURES])
+def test_case_figures_come_from_todays_netlists(path):
+    try:
+        check(path, ROOT)
+    except BlocksError as error:
+        pytest.fail(f"{path.name}: {error}. Rerun make cases.")
+
+
+def test_one_changed_device_fails_the_check(tmp_path):
+    shutil.copytree(ROOT / "ip", tmp_path / "ip")
+    ring = tmp_path / "ip" / "ring.sp"
+    text = ring.read_text()
+    check(CASES / "blocks_tt.json", tmp_path)
+
+    # A comment keeps the figures current
+    ring.write_text("* Extra comment line\n" + text.replace("\n.ends", "\n* last device above\n.ends"))
+    check(CASES / "blocks_tt.json", tmp_path)
+
+    device = re.search(r"^N\S+ .* nfin=(\d+) ", text, re.MULTILINE)
+    start, end = device.span(1)
+    ring.write_text(text[:start] + str(int(device.group(1)) + 1) + text[end:])
+    with pytest.raises(BlocksError, match="stale"):
+        check(CASES / "blocks_tt.json", tmp_path)

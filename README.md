@@ -6,9 +6,12 @@ charge-pump PLL on the ASAP7 predictive FinFET kit, at 0.7 V ±5% from -40 to 12
 design: every figure here comes from the schematic or from the loop model.
 
 Its detector is a fully differential current-mode-logic phase-frequency detector. UP and DN pass through
-identical gates and reach the pump through identical drivers, so the detector adds no systematic UP/DN
-misalignment, and its reset pulses are short and concurrent. A start-up multiplexer in the reset path holds the
-detector in reset until `pon` rises. At 0.7 V the latches are tailless: a resistor tail feeds a two-level stack
+identical gates and reach the pump through identical drivers, so the detector's flip-flop outputs agree within
+0.01 ps, and its reset pulses are short and concurrent. The pump is not symmetric in the same way: its UP pair
+is PMOS and its DN pair NMOS, and at the falling edges the DN current hands over later than UP, so the pump
+currents carry a systematic offset of -1.86 ps at tt and VDD/2 (schematic, the scratch pfd runs of the
+design notes, Mismatch). That offset is why `misalignment` is still open. A start-up multiplexer in the reset
+path holds the detector in reset until `pon` rises. At 0.7 V the latches are tailless: a resistor tail feeds a two-level stack
 of clock and data pairs under PMOS loads.
 
 ```
