@@ -105,15 +105,18 @@ The project needs these on the machine. Only `make setup` installs anything (the
 
     make test         # unit tests, the open items, then signoff run with nominal and with doubled wire loads
 
-`make test` runs the two sign-off runs side by side, each on half of the cores (`signoff run signoff/pudix.toml
--D wires=nominal` and `-D wires=double`), and fails when either fails. `make ring`, `make pfd`, `make mismatch`,
+`make test` runs the two sign-off runs side by side on one pool of cores (`signoff run signoff/pudix.toml
+-D wires=nominal` and `-D wires=double`, each with `-j` of every core), and fails when either fails. The
+nominal run plants all five faults, and the doubled run only the detector and pump faults, since the others
+cannot reach the doubled wire loads. No bench sets a time limit: every transient is bounded by its count of
+time points, and detailed routing by its passes. `make ring`, `make pfd`, `make mismatch`,
 `make model`, `make loop`, `make step`, `make blocks` and `make filter` run one bench at one corner (`CORNER=ss`,
 `WIRES=double`, say) through `signoff sim`, and `make logic` runs the controller's bench. After both sign-off
 runs, `make wire-margins RUN="..."` writes `doc/wire_margins.rst` and `make bench-times RUN="..."` writes
 `doc/bench_times.rst` from their folders, naming the runs. `make cases` regenerates the block figures in
 `tests/cases/` that the logic bench reads. `make tuning-plot`, `make lock-plot` and `make phase-noise-plot` redraw
-the plots in `doc/plots/`. `make flow` runs the controller's flow bench alone (about 21 CPU minutes on one
-core), and `make ctrl-layout` draws `doc/plots/ctrl_layout.png` from the layout that it leaves. `make
+the plots in `doc/plots/`. `make flow` runs the controller's flow bench alone (9 to 14 CPU minutes on one
+core in the scratch runs of the design notes, CI cost), and `make ctrl-layout` draws `doc/plots/ctrl_layout.png` from the layout that it leaves. `make
 reference-sweep` and `make recovery` run the controller against the model across the reference range and
 after a reference step, and write the tables and plots that the datasheet includes. `make datasheet
 RUN="..."` writes `doc/datasheet_figures.rst` from the two sign-off runs' folders. CI runs `.ci/run`, which
