@@ -350,8 +350,8 @@ The jitter is a model estimate: ngspice has no periodic noise analysis, so the m
 impulse sensitivity from charge kicks in one transient and each device's noise from ``.noise``, and shapes
 each source by its own transfer to OUT. At ff most of the variance comes from the current that feeds the
 ring, and the largest single source is the V2I's mirror-gate filter resistor (Rflt), not the loop filter's
-R1. The table gives the model bench at ff, 250 MHz (a scratch ``signoff sim`` run at commit 5c4e24c with a
-comment edit in ``ip/v2i.sp``, model estimate on schematic blocks), which reads 3.09 ps in all.
+R1. The table gives the model bench at ff, 250 MHz, with nominal wires, in the CI run at commit 6b55e5c
+(model estimate on schematic blocks), which reads 3.09 ps in all.
 
 .. list-table:: Jitter by source at ff, 250 MHz, 10 kHz to 100 MHz (model estimate)
    :header-rows: 1
@@ -411,10 +411,10 @@ not at the IP's 0.665 V and 125 °C, so the slow-corner slack below is that of t
 Sign-off status
 ---------------
 
-The release check is ``signoff run signoff/pudix.toml --release``. It was run once in each wire variant
-(``-D wires=nominal`` and ``-D wires=double``), side by side with four workers each, in a fresh clone at
-commit 194dcd2. Both runs ended ``SIGNOFF FAIL pudix-nominal (not signed off)`` and ``SIGNOFF FAIL
-pudix-double (not signed off)``, because a release admits no open item. Their checks were these:
+CI runs both sign-off runs (``make test``, ``-D wires=nominal`` and ``-D wires=double``) on every landing,
+without ``--release`` while an item is open. In the CI run at commit 6b55e5c (a fresh clone with an empty
+HOME, alone on eight cores) both ended ``SIGNOFF OPEN``: every check passed except the one open row, which
+stands on ``signoff/pending``. Their checks were these:
 
 .. list-table::
    :header-rows: 1
@@ -426,18 +426,20 @@ pudix-double (not signed off)``, because a release admits no open item. Their ch
      - pass, 2 of 2
      - pass, 2 of 2
    * - spec
-     - fail, 24 of 25 (``misalignment`` 4.08 ps)
-     - fail, 24 of 25 (``misalignment`` 4.25 ps)
+     - open, 24 of 25 (``misalignment`` 4.08 ps)
+     - open, 24 of 25 (``misalignment`` 4.25 ps)
    * - faults
      - pass, 5 of 5
-     - pass, 5 of 5
+     - pass, 2 of 2 (the detector and pump faults)
    * - logic, reference, arcs, liberty, rebuilt, goals
      - not applicable
      - not applicable
 
-``misalignment`` is the only row not met. It is open, with four attempts recorded in the design notes,
-and is not marked out of reach, so PUDIX is not signed off. The spec check took 97 minutes of wall time
-in each run and the fault check 45, with the two runs sharing eight cores with another sign-off run.
+``misalignment`` is the only row not met. It is open, with four attempts recorded in the design notes, and is
+not marked out of reach, so PUDIX is not signed off: a release run (``--release``) ends ``SIGNOFF FAIL``, as
+it did at commit 194dcd2. The stretch row ``jitter_all_corners`` (1.5 ps at every corner) is printed and
+missed at every corner, and gates nothing. The whole CI run took 54.7 minutes, and ``doc/bench_times.rst``
+gives its CPU minutes.
 
 CPU minutes
 -----------

@@ -457,8 +457,8 @@ def spur_text(nominal, double, corner_names):
         rows.append([corner, *(spur_cell(found["spur_dbc"], found["spur_floor_dbc"]) for found in figures)])
     out = [f"The loop bench reads the spur from the phase modulation of OUT's rising edges at REF over the {loop.CYCLES}",
            f"cycles of its run started in lock (schematic, noiseless). The same fit at {loop.FLOOR_RATIO:g} times REF, where",
-           "a locked integer-N loop carries no tone, gives the floor that the simulation's step and crossing",
-           "interpolation set. A spur under that floor is given as below the floor.", ""]
+           "a locked integer-N loop carries no tone, gives the floor of the run: the simulation's step and crossing",
+           "interpolation, and what is left of the settling. A spur under that floor is given as below the floor.", ""]
     return out + list_table(f"Reference spur and the simulation's floor in runs {nominal.signoff.name} and "
                             f"{double.signoff.name} (dBc)", ["Corner", "Nominal wires", "Doubled wires"], rows)
 

@@ -21,8 +21,8 @@ EDGE_HIGH = 0.9
 STEP = transistor.STEP
 
 # The spur fit repeated at 1.5 times REF, where a locked loop carries no tone: every periodic disturbance
-# of an integer-N loop repeats each REF period. What it reads there is the simulation's own floor, the
-# crossing interpolation and step error, below which a spur figure means nothing.
+# of an integer-N loop repeats each REF period. What it reads there is the run's own floor (step and
+# crossing interpolation error, and what is left of the settling), below which a spur figure means nothing.
 FLOOR_RATIO = 1.5
 
 

@@ -36,12 +36,13 @@ running sum of count errors. An APB3 register block gives manual band and trim, 
 
 Each figure below names its bench and says whether it comes from the schematic (ngspice on the transistor
 netlists) or from the model (the edge-by-edge loop model on block figures that the same bench measured on the
-schematic at that corner, with the RTL as the controller). They come from the two runs of `signoff run
-signoff/pudix.toml --release`, with nominal wire loads and with the detector and pump wire loads doubled
-(`-D wires=double`), made side by side in a fresh clone at commit 194dcd2. The
-tt, ss and ff columns hold the nominal run, and the last column the doubled run's worst point. Rows that miss
-are open, and `signoff/pending` gives each with its figure and reason. `doc/datasheet.rst` gives every point
-of both runs, and `doc/wire_margins.rst` gives the margin of each point in both.
+schematic at that corner, with the RTL as the controller). They come from the two sign-off runs of the CI run
+(`.ci/run`, which runs `make test`) in a fresh clone at commit 6b55e5c, with nominal wire loads and with the
+detector and pump wire loads doubled (`-D wires=double`). Every row's figure equals that of the release runs
+at commit 194dcd2 to the digits printed here. The tt, ss and ff columns hold the nominal run, and the last
+column the doubled run's worst point. Rows that miss are open, and `signoff/pending` gives each with its
+figure and reason. `doc/datasheet.rst` gives every point of both runs, and `doc/wire_margins.rst` gives the
+margin of each point in both.
 
 | Row | Limit | tt | ss | ff | Doubled wires, worst | Bench, source |
 |---|---|---|---|---|---|---|
@@ -54,19 +55,24 @@ of both runs, and `doc/wire_margins.rst` gives the margin of each point in both.
 | closed-loop bandwidth, after trim | 7 to 13 MHz | 10.3 to 11.9 MHz | 8.50 to 10.2 MHz | 9.62 to 11.9 MHz | 8.47 and 12.0 MHz (ss and ff) | model, at 250, 262.5 and 275 MHz |
 | phase margin | at least 55° | 68.2 to 68.7° | 68.0 to 68.7° | 66.1 to 67.4° | 66.1° (ff) | model, three references |
 | cold start to lock | at most 3 µs | 2.35 to 2.58 µs | 2.34 to 2.58 µs | 2.35 to 2.46 µs | 2.58 µs (tt and ss) | model with the RTL, three references |
-| random jitter, 10 kHz to 100 MHz | at most 5 ps (stretch 4 ps) | 2.49 ps (not a row) | 2.48 ps | 3.09 ps (not a row) | 2.49 ps (ss) | model estimate from the ISF and `.noise` |
+| random jitter, 10 kHz to 100 MHz | at most 5 ps at ss (stretch 4 ps, and 1.5 ps at every corner) | 2.49 ps (stretch missed) | 2.48 ps | 3.09 ps (stretch missed) | 2.49 ps (ss) | model estimate from the ISF and `.noise` |
 | lock after a 100 ps step, last 20 of 60 cycles | at most 20 ps | 8.26 ps | 7.40 ps | 11.4 ps | 11.0 ps (ff) | step, schematic |
 | static phase error, run started in lock | at most 10 ps | 0.82 ps | 0.76 ps | 1.06 ps | 1.25 ps (ff) | loop, schematic |
-| reference spur | at most -35 dBc (stretch -40) | -94.1 dBc (not a row) | -85.4 dBc | -78.0 dBc (not a row) | -86.0 dBc (ss) | loop, schematic, noiseless run |
+| reference spur, with the run's floor | at most -35 dBc (stretch -40) | -94.0 dBc, floor -107 (not a row) | -85.4 dBc, floor -134 | -78.0 dBc, floor -85.6 (not a row) | -86.0 dBc, floor -108 (ss) | loop, schematic, noiseless run |
 | power of the analog blocks in lock | at most 12 mW | 1.42 mW | 1.14 mW (not a row) | 1.87 mW (not a row) | 1.42 mW (tt) | loop, schematic |
 | step response, model against transistors | at most 20% | 7.84% | 8.69% | 19.7% | 18.4% (ff) | step, schematic and model |
 | logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 67, 0 | | | 0, 67, 0 | logic, RTL against the model on every corner's block figures |
 | controller flow: routing violations, derate | 0, at least 5% | 0, 5% | | | 0, 5% | flow, OpenROAD on the RTL |
 | controller setup and hold slack, slow and fast Liberty | at least 0 | 0.024 and 0.043 ns slow, 0.178 and 0.020 ns fast | | | the same | flow, OpenSTA on the routed layout with its extracted parasitics |
 
-Both release runs end `SIGNOFF FAIL`, so PUDIX is not signed off. In each, 24 of the 25 spec items pass, the lock
-check passes and all five planted faults are caught. The one miss is `misalignment`, which is open and is
-not marked out of reach. A release admits only rows marked out of reach.
+Both runs end `SIGNOFF OPEN`, so PUDIX is not signed off: only `SIGNOFF PASS` is. In each, 24 of the 25 spec
+items pass and the lock check passes. The nominal run catches all five planted faults, and the doubled run its
+two detector and pump faults. The one miss is `misalignment`, which is open and is not marked out of reach,
+so a release run (`--release`) ends `SIGNOFF FAIL`, as it did at commit 194dcd2. The stretch row
+`jitter_all_corners` is missed at every corner and gates nothing. The loop bench also fits its spur at 1.5
+times REF, where a locked loop carries no tone, and prints that as the run's floor. Every spur stands above its
+floor, by 7.6 dB at ff and by more elsewhere. The CI run took 54.7 minutes and 364 CPU minutes on eight cores
+(`doc/bench_times.rst`).
 
 The wire loads reach only the detector and pump, so the ring rows are the same in both runs. The detector's
 reset pulse, which is not a row, grows most, from 67.6 ps to 79.9 ps at ss, 125 °C, against the 80 ps that the
