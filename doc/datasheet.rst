@@ -350,7 +350,7 @@ The jitter is a model estimate: ngspice has no periodic noise analysis, so the m
 impulse sensitivity from charge kicks in one transient and each device's noise from ``.noise``, and shapes
 each source by its own transfer to OUT. At ff most of the variance comes from the current that feeds the
 ring, and the largest single source is the V2I's mirror-gate filter resistor (Rflt), not the loop filter's
-R1. The table gives the model bench at ff, 250 MHz, with nominal wires, in the CI run at commit 6b55e5c
+R1. The table gives the model bench at ff, 250 MHz, with nominal wires, in the CI run at commit e33c42b
 (model estimate on schematic blocks), which reads 3.09 ps in all.
 
 .. list-table:: Jitter by source at ff, 250 MHz, 10 kHz to 100 MHz (model estimate)
@@ -412,7 +412,7 @@ Sign-off status
 ---------------
 
 CI runs both sign-off runs (``make test``, ``-D wires=nominal`` and ``-D wires=double``) on every landing,
-without ``--release`` while an item is open. In the CI run at commit 6b55e5c (a fresh clone with an empty
+without ``--release`` while an item is open. In the CI run at commit e33c42b (a fresh clone with an empty
 HOME, alone on eight cores) both ended ``SIGNOFF OPEN``: every check passed except the one open row, which
 stands on ``signoff/pending``. Their checks were these:
 
@@ -438,7 +438,7 @@ stands on ``signoff/pending``. Their checks were these:
 ``misalignment`` is the only row not met. It is open, with four attempts recorded in the design notes, and is
 not marked out of reach, so PUDIX is not signed off: a release run (``--release``) ends ``SIGNOFF FAIL``, as
 it did at commit 194dcd2. The stretch row ``jitter_all_corners`` (1.5 ps at every corner) is printed and
-missed at every corner, and gates nothing. The whole CI run took 54.7 minutes, and ``doc/bench_times.rst``
+missed at every corner, and gates nothing. The whole CI run took 64.2 minutes, and ``doc/bench_times.rst``
 gives its CPU minutes.
 
 CPU minutes

@@ -320,9 +320,9 @@ The flow stopped at its floorplan under make test.
 
 The flow bench takes more than its budget.
    Detailed routing of the roughly 3,000 cells needs four passes to reach no violation (615, 63, 10, 0).
-   The whole bench took 26 CPU minutes in each release run at commit 194dcd2, on a loaded host, and 12.6 and
-   12.8 in the CI run at commit 6b55e5c, against the plan's 10. Two lighter placements saved too little to
-   be taken (CI cost, below).
+   The whole bench took 26 CPU minutes in each release run at commit 194dcd2, on a loaded host, and 12.6
+   to 15.5 in the CI runs at commits 6b55e5c and e33c42b, against the plan's 10. Two lighter placements
+   saved too little to be taken (CI cost, below).
 
 Model
 -----
@@ -414,8 +414,9 @@ The CPU minutes of the release runs followed the load on the host.
    step bench at 2.5 ps took 11.3 to 18.8 CPU minutes over the three corners, the loop bench at 1.65 ps took
    8.3 at tt, and the flow bench 8.8 to 13.5. A 5 ns held deck at tt took 19.1 CPU seconds alone, 21.0 each
    as eight runs on eight cores and 22.3 each as sixteen, so sharing the cores costs little, and most of the
-   excess came from the host. The CI run at commit 6b55e5c, alone on eight cores, took 364 CPU minutes and
-   54.7 minutes of wall time with the same benches and steps, against 671 CPU minutes for the release runs.
+   excess came from the host. Two CI runs alone on eight cores, at commits 6b55e5c and e33c42b, took 364 and
+   427 CPU minutes and 54.7 and 64.2 minutes of wall time with the same benches and steps, against 671 CPU
+   minutes for the release runs.
    The CPU figures of ``doc/bench_times.rst`` are therefore those of one run on one machine.
 
 Faults that cannot reach the doubled wire loads ran twice.

@@ -37,7 +37,7 @@ running sum of count errors. An APB3 register block gives manual band and trim, 
 Each figure below names its bench and says whether it comes from the schematic (ngspice on the transistor
 netlists) or from the model (the edge-by-edge loop model on block figures that the same bench measured on the
 schematic at that corner, with the RTL as the controller). They come from the two sign-off runs of the CI run
-(`.ci/run`, which runs `make test`) in a fresh clone at commit 6b55e5c, with nominal wire loads and with the
+(`.ci/run`, which runs `make test`) in a fresh clone at commit e33c42b, with nominal wire loads and with the
 detector and pump wire loads doubled (`-D wires=double`). Every row's figure equals that of the release runs
 at commit 194dcd2 to the digits printed here. The tt, ss and ff columns hold the nominal run, and the last
 column the doubled run's worst point. Rows that miss are open, and `signoff/pending` gives each with its
@@ -71,7 +71,7 @@ two detector and pump faults. The one miss is `misalignment`, which is open and 
 so a release run (`--release`) ends `SIGNOFF FAIL`, as it did at commit 194dcd2. The stretch row
 `jitter_all_corners` is missed at every corner and gates nothing. The loop bench also fits its spur at 1.5
 times REF, where a locked loop carries no tone, and prints that as the run's floor. Every spur stands above its
-floor, by 7.6 dB at ff and by more elsewhere. The CI run took 54.7 minutes and 364 CPU minutes on eight cores
+floor, by 7.6 dB at ff and by more elsewhere. The CI run took 64.2 minutes and 427 CPU minutes on eight cores
 (`doc/bench_times.rst`).
 
 The wire loads reach only the detector and pump, so the ring rows are the same in both runs. The detector's
