@@ -71,7 +71,10 @@ two detector and pump faults. The one miss is `misalignment`, which is open and 
 so a release run (`--release`) ends `SIGNOFF FAIL`, as it did at commit 194dcd2. The stretch row
 `jitter_all_corners` is missed at every corner and gates nothing. The loop bench also fits its spur at 1.5
 times REF, where a locked loop carries no tone, and prints that as the run's floor. Every spur stands above its
-floor, by 7.6 dB at ff and by more elsewhere. The CI run took 64.2 minutes and 427 CPU minutes on eight cores
+floor, by 7.6 dB at ff and by more elsewhere, but one fit is not a safe floor: at ff the phase error still
+wanders by about 0.8 ps over the 20 cycles, and the same fit at 0.5 times REF reads -76.6 dBc, above the
+spur (a scratch `signoff sim` of the loop bench at ff, commit 38fe721, same figures as CI). The ff spur is
+therefore that wander, not a reference tone. ff is not the spur row's corner. The CI run took 64.2 minutes and 427 CPU minutes on eight cores
 (`doc/bench_times.rst`).
 
 The wire loads reach only the detector and pump, so the ring rows are the same in both runs. The detector's
