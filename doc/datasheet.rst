@@ -395,7 +395,7 @@ Reference spur
    :end-before: .. end spur
 
 A floor read at one frequency can be too low. At ff the phase error of the run in lock still wanders by
-about 0.8 ps over its 20 cycles (1.41 ps at most, 0.61 ps at least), at roughly a thirteenth of REF, and that
+about 0.8 ps over its 20 cycles (1.41 ps at most, 0.61 ps at least), at roughly a fifteenth of REF, and that
 wander leaks into every fit: at 0.5, 1.0, 1.5 and 2.0 times REF it reads -76.6, -78.0, -85.6 and -87.9 dBc
 (a scratch ``signoff sim`` of the loop bench at ff, commit 38fe721, schematic, whose figures equal the CI
 run's). The ff spur of -78 dBc is therefore the settling wander and not a reference tone. The spur row is

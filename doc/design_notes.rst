@@ -475,7 +475,7 @@ Block figures could outlive their netlists.
 One fit is not a safe spur floor.
    At ff the loop bench's floor at 1.5 times REF reads -85.6 dBc against a spur of -78.0 dBc, but the phase
    error of the run in lock still swings between 0.61 and 1.41 ps over its 20 cycles, at roughly a
-   thirteenth of REF, and that slow wander leaks into the fit at any frequency. The same fit at 0.5 times
+   fifteenth of REF, and that slow wander leaks into the fit at any frequency. The same fit at 0.5 times
    REF reads -76.6 dBc, above the spur, so the ff spur is the wander and not a tone (a scratch ``signoff sim``
    of the loop bench at ff at commit 38fe721, whose figures equal the CI run's). The floor is not mended
    yet. Taking it as the largest fit over several frequencies between the harmonics (0.5, 1.5 and 2.5 times
