@@ -68,17 +68,24 @@ def _rename(line, old, new):
     raise NetlistError(f"instance without a subcircuit: {line.strip()}")
 
 
-def mismatched(cells, instances, seed, sigma=SIGMA_1FIN):
-    """Copies of the subcircuits under the given top-level instance lines, each device offset.
+def expanded(cells, instances, offset, shared=None):
+    """Copies of the subcircuits under the given top-level instance lines, with device offsets.
 
-    Every instance gets copies of its own, so two instances of one cell draw different offsets.
-    Returns the definitions and the instance lines renamed to them. The draws follow the order
-    of the instances and of the lines in each subcircuit, so a seed always gives the same netlist.
+    offset(path, fins) gives the threshold offset of the device at path (xdetector.xupm.nlp),
+    or None to leave it nominal. It is called for every device once, in the order of the
+    instances and of the lines in each subcircuit. Every instance gets copies of its own,
+    except that the instances that shared maps to one group name all take the group's copy,
+    so each device under them has one offset in all of them. Returns the definitions and the
+    instance lines renamed to them.
     """
-    random = np.random.default_rng(seed)
-    definitions, renamed = [], []
+    shared = {name.lower(): group for name, group in (shared or {}).items()}
+    named = {line.split()[0].lower() for line in instances if line.strip()}
+    absent = sorted(set(shared) - named)
+    if absent:
+        raise NetlistError(f"no instance line for {', '.join(absent)}")
+    definitions, renamed, groups = [], [], {}
 
-    def expand(cell, path):
+    def expand(cell, path, scope):
         if cell not in cells:
             raise NetlistError(f"no subcircuit {cell}")
         subcircuit = cells[cell]
@@ -90,12 +97,12 @@ def mismatched(cells, instances, seed, sigma=SIGMA_1FIN):
                 fins = FINS.findall(line)
                 if len(fins) != 1:
                     raise NetlistError(f"no fin count on {line.strip()}")
-                offset = random.normal(0.0, sigma / np.sqrt(int(fins[0])))
-                body.append(f"{line.rstrip()} delvtrand={offset:.6e}")
+                value = offset(f"{scope}.{line.split()[0].lower()}", int(fins[0]))
+                body.append(line if value is None else f"{line.rstrip()} delvtrand={value:.6e}")
             elif first == "X":
                 child = _instance_cell(line)
                 instance = line.split()[0].lower()
-                body.append(_rename(line, child, expand(child, f"{path}_{instance}")))
+                body.append(_rename(line, child, expand(child, f"{path}_{instance}", f"{scope}.{instance}")))
             else:
                 body.append(line)
         header = subcircuit.header.split()
@@ -104,5 +111,47 @@ def mismatched(cells, instances, seed, sigma=SIGMA_1FIN):
 
     for line in instances:
         cell = _instance_cell(line)
-        renamed.append(_rename(line, cell, expand(cell, line.split()[0].lower())))
+        instance = line.split()[0].lower()
+        group = shared.get(instance)
+        if group is None:
+            renamed.append(_rename(line, cell, expand(cell, instance, instance)))
+            continue
+        if group not in groups:
+            groups[group] = (cell, expand(cell, group, group))
+        if groups[group][0] != cell:
+            raise NetlistError(f"{instance} is a {cell}, but group {group} holds a {groups[group][0]}")
+        renamed.append(_rename(line, cell, groups[group][1]))
     return "\n\n".join(definitions) + "\n", renamed
+
+
+def mismatched(cells, instances, seed, sigma=SIGMA_1FIN, shared=None):
+    """Every device offset by a normal draw of sigma / sqrt(fins), one seed a netlist.
+
+    Two instances of one cell draw different offsets unless shared puts them in one group.
+    The draws follow the order of the devices, so a seed always gives the same netlist.
+    """
+    random = np.random.default_rng(seed)
+    return expanded(cells, instances, lambda path, fins: random.normal(0.0, sigma / np.sqrt(fins)), shared)
+
+
+def devices(cells, instances, shared=None):
+    """Every device under the instance lines as (path, fins), a shared group's once."""
+    found = []
+    expanded(cells, instances, lambda path, fins: found.append((path, fins)), shared)
+    return found
+
+
+def one_offset(cells, instances, path, value, shared=None):
+    """The device at path offset by value, and every other device nominal."""
+    hits = []
+
+    def offset(at, fins):
+        if at != path:
+            return None
+        hits.append(at)
+        return value
+
+    definitions, renamed = expanded(cells, instances, offset, shared)
+    if len(hits) != 1:
+        raise NetlistError(f"device {path} found {len(hits)} times, not once")
+    return definitions, renamed

@@ -1,9 +1,12 @@
 """Tests of the mismatch netlists and the misalignment statistics."""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from pudix import mismatch
+from pudix import mismatch, spice
+from pudix.bench import mismatch as bench, pfd
 from pudix.bench.mismatch import misalignment
 from pudix.measure import MeasurementError, merged_pulses, signed_skews, three_sigma
 
@@ -136,3 +139,68 @@ def test_misalignment_takes_the_worse_edge(swap):
     wide = [2 * PS, -1 * PS, 1 * PS, -2 * PS]
     rising, falling = (wide, narrow) if swap else (narrow, wide)
     assert misalignment(rising, falling) == pytest.approx(three_sigma(wide))
+
+
+# One pump draw for both copies
+
+def flattened(definitions, line):
+    """Offsets of every device under one renamed instance line, by device path below it."""
+    cells = mismatch.library(definitions)
+    found = {}
+
+    def walk(cell, prefix):
+        for device in cells[cell].lines:
+            words = device.split()
+            if words[0][:1].upper() == "N":
+                found[prefix + words[0].lower()] = offsets(device)[0]
+            elif words[0][:1].upper() == "X":
+                walk(words[-1].lower(), f"{prefix}{words[0].lower()}.")
+
+    walk(line.split()[-1].lower(), "")
+    return found
+
+
+def bench_netlist(seed):
+    corner = spice.Corner("tt", "tt", 0.7, 25, 1.0, 1.0, None, Path("header.spice"), Path("cells.spice"))
+    texts = [path.read_text() for path in sorted((spice.ROOT / "ip").glob("*.sp"))]
+    _, instances = bench.split(bench.timed_body(corner, pfd.SOLVER))
+    definitions, renamed = mismatch.mismatched(mismatch.library(*texts), instances, seed, shared=bench.SHARED)
+    return {line.split()[0].lower(): flattened(definitions, line) for line in renamed}
+
+
+def test_both_pump_copies_take_one_draw():
+    devices = bench_netlist(seed=5)
+    for up, dn in [("xpump_up", "xpump_dn"), ("xreplica_up", "xreplica_dn")]:
+        assert len(devices[up]) > 20
+        assert devices[up] == devices[dn]
+        assert len(set(devices[up].values())) == len(devices[up])
+    assert len(devices["xpump_up"]) == 73 and len(devices["xreplica_up"]) == 21
+
+
+def test_the_detector_draws_its_own():
+    devices = bench_netlist(seed=5)
+    detector = devices["xdetector"]
+    pump = set(devices["xpump_up"].values()) | set(devices["xreplica_up"].values())
+    assert len(detector) == 124 and len(set(detector.values())) == len(detector)
+    assert not pump & set(detector.values())
+    drivers = [[value for path, value in detector.items() if path.startswith(f"{name}.")]
+               for name in ("xupdrive", "xdndrive")]
+    assert len(drivers[0]) == len(drivers[1]) == 16
+    assert not set(drivers[0]) & set(drivers[1])
+
+
+def test_one_draw_repeats_for_a_seed_and_differs_for_another():
+    first = bench_netlist(seed=12)
+    assert bench_netlist(seed=12) == first
+    assert bench_netlist(seed=13)["xpump_dn"] != first["xpump_dn"]
+
+
+def test_a_group_takes_one_copy_and_a_bad_group_fails():
+    definitions, _ = mismatch.mismatched(mismatch.library(CELLS), ["Xa a b vdd 0 inv", "Xb b c vdd 0 inv"], 1,
+                                         shared={"xa": "x", "xb": "x"})
+    assert len(offsets(definitions)) == 2 and ".subckt inv__x in out vdd vss" in definitions
+    with pytest.raises(mismatch.NetlistError, match="xc"):
+        mismatch.mismatched(mismatch.library(CELLS), ["Xa a b vdd 0 inv"], 1, shared={"xa": "x", "xc": "x"})
+    with pytest.raises(mismatch.NetlistError, match="group"):
+        mismatch.mismatched(mismatch.library(CELLS), ["Xa a b vdd 0 inv", "Xb a b vdd 0 pair"], 1,
+                            shared={"xa": "x", "xb": "x"})

@@ -16,6 +16,11 @@ PULSES = 2
 # Instances that get device offsets. The bias generator feeds both pumps alike, so it stays nominal.
 MISMATCHED = ("xdetector", "xpump_up", "xreplica_up", "xpump_dn", "xreplica_dn")
 
+# The bench times UP on one pump copy and DN on another, but the IP has one pump, one reference diode
+# and one replica amplifier. Both copies therefore take one draw, so that a diode offset moves UP and
+# DN together as it does in the IP. The detector and its drivers draw their own.
+SHARED = {"xpump_up": "xpump", "xpump_dn": "xpump", "xreplica_up": "xreplica", "xreplica_dn": "xreplica"}
+
 
 def split(body):
     """The bench lines, with the instance lines that take offsets pulled out."""
@@ -48,38 +53,58 @@ def misalignment(rising, falling):
     return max(measure.three_sigma(rising), measure.three_sigma(falling))
 
 
-def main():
-    corner = spice.corner_from_environment()
-    vdd = corner.vdd
+def stop_time():
     period = 1 / pfd.REFERENCE_HZ
-    stop = pfd.FIRST_EDGE + (PULSES - 1) * period + period / 4
+    return pfd.FIRST_EDGE + (PULSES - 1) * period + period / 4
 
-    static = pfd.run_clean(corner, "mismatch_static", "Pump current held on",
-                           lambda solver: pfd.static_body(corner, solver=solver))
+
+def timed_body(corner, solver):
+    """The detector deck at VDD/2 alone, with the bench's pulses."""
+    return pfd.transient_body(corner, stop_time(), levels=[("mid", corner.vdd / 2)], solver=solver)
+
+
+def cells_of(corner):
+    """The corner's leaf cells and the detector parent, by name."""
+    return mismatch.library(Path(corner.netlist).read_text(), (spice.ROOT / "ip" / "pfd.sp").read_text())
+
+
+def offset_body(corner, expand):
+    """A deck body whose mismatched instances expand(instances) rewrites, for pfd.run_clean."""
+    def body(solver):
+        kept, instances = split(timed_body(corner, solver))
+        definitions, renamed = expand(instances)
+        return definitions + "\n".join(renamed + kept)
+    return body
+
+
+def seeded_body(corner, cells, seed):
+    return offset_body(corner, lambda instances: mismatch.mismatched(cells, instances, seed, shared=SHARED))
+
+
+def pump_current(corner, name="mismatch_static"):
+    """Icp at VDD/2 from the held deck, as a positive number."""
+    static = pfd.run_clean(corner, name, "Pump current held on", lambda solver: pfd.static_body(corner, solver=solver))
     icp = -spice.measures(static, ["icp_mid"])["icp_mid"]
     if icp <= 0:
         raise measure.MeasurementError("no pump current at VDD/2")
+    return icp
 
-    def body(solver):
-        return pfd.transient_body(corner, stop, levels=[("mid", vdd / 2)], solver=solver)
 
-    def mismatched(seed):
-        def seeded(solver):
-            kept, instances = split(body(solver))
-            definitions, renamed = mismatch.mismatched(cells, instances, seed)
-            return definitions + "\n".join(renamed + kept)
-        return seeded
-
-    cells = mismatch.library(Path(corner.netlist).read_text(), (spice.ROOT / "ip" / "pfd.sp").read_text())
+def main():
+    corner = spice.corner_from_environment()
+    icp = pump_current(corner)
+    cells = cells_of(corner)
 
     # Seed 0 is the nominal netlist
-    pfd.run_clean(corner, "mismatch_nominal", "Detector and pump, no mismatch", body, parents=["pfd"])
+    pfd.run_clean(corner, "mismatch_nominal", "Detector and pump, no mismatch",
+                  lambda solver: timed_body(corner, solver), parents=["pfd"])
     (corner.folder / "mismatch_nominal_pfd.txt").write_bytes((corner.folder / "pfd_mid.txt").read_bytes())
     nominal = skews(corner, "mismatch_nominal_pfd", icp)
 
     rising, falling, rows = [], [], ["seed,rise_skew_ps,fall_skew_ps"]
     for seed in SEEDS:
-        pfd.run_clean(corner, "mismatch_seed", f"Detector and pump, mismatch seed {seed}", mismatched(seed))
+        pfd.run_clean(corner, "mismatch_seed", f"Detector and pump, mismatch seed {seed}",
+                      seeded_body(corner, cells, seed))
         rise, fall = skews(corner, "pfd_mid", icp)
         rising.append(rise)
         falling.append(fall)
