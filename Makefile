@@ -10,7 +10,7 @@ RUNS := build/signoff/pudix-$(WIRES)
 JOBS := $(shell nproc)
 
 .PHONY: setup test signoff signoff-nominal signoff-double wire-margins bench-times datasheet pending ring pfd mismatch model loop step logic blocks filter cases plots \
-        tuning-plot lock-plot phase-noise-plot reference-sweep recovery flow ctrl-layout
+        tuning-plot lock-plot phase-noise-plot reference-sweep recovery flow ctrl-layout contributions
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -101,3 +101,17 @@ reference-sweep: setup
 recovery: setup
 	$(PYTHON) -m pudix.recovery --output-table doc/recovery.rst --output-folder build/recovery $(if $(RUN),--name "$(RUN)")
 	$(PYTHON) -m pudix.plots.recovery build/recovery doc/plots/recovery.png
+
+# Each detector, pump and replica device at +1 sigma alone, against the mismatch bench's 40 seeds, at tt
+# and VDD/2. signoff supplies the corner through a bench entry written beside the run folder, because the
+# study is no sign-off bench. make contributions JOBS=2 caps the ngspice runs at once.
+CONTRIBUTIONS := build/contributions-$(WIRES)
+CONTRIBUTION_CELLS := "cmos_to_cml", "cml_latch", "cml_and", "cml_mux", "cml_amp", "cp_drive", "cp", "cp_amp", "bias"
+
+contributions: setup
+	@mkdir -p build
+	@printf '%s\n' 'include = ["$(CONFIG)"]' '' '[[bench]]' 'name = "contributions"' \
+	  'command = "$(PYTHON) -m pudix.contributions --jobs $(JOBS)"' 'cell = [$(CONTRIBUTION_CELLS)]' \
+	  'minutes = 240' > $(CONTRIBUTIONS).toml
+	signoff sim $(CONTRIBUTIONS).toml contributions --corner tt -D wires=$(WIRES) --out $(CONTRIBUTIONS)
+	@cat $(CONTRIBUTIONS)/spec/contributions/tt/contributions.txt
