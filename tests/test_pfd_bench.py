@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pudix import spice
+from pudix import measure, spice
 from pudix.bench import mismatch, pfd
 from pudix.measure import MeasurementError
 
@@ -176,3 +176,52 @@ def test_held_current_of_the_wrong_sign_fails():
     log = held_log(pfd.CODES).replace("icp_code2 = -", "icp_code2 = ")
     with pytest.raises(MeasurementError):
         pfd.held_currents(log, LEVELS, pfd.CODES)
+
+
+# Rising and falling offsets
+
+PS = 1e-12
+
+
+def test_edge_offsets_of_a_known_pulse_train():
+    up_rise, up_fall = np.array([10, 110, 210]) * PS, np.array([60, 160, 260]) * PS
+    dn_rise = np.array([8, 108.5, 208]) * PS
+    dn_fall = np.array([63, 163, 262.5]) * PS
+    rise, fall = pfd.edge_offsets(up_rise, up_fall, dn_rise, dn_fall)
+    assert rise == pytest.approx(2 * PS)
+    assert fall == pytest.approx(-3 * PS)
+    assert max(abs(rise), abs(fall)) == pytest.approx(measure.pulse_skew(up_rise, up_fall, dn_rise, dn_fall))
+
+
+@pytest.mark.parametrize("values, worst", [([1.0, -3.0, 2.0], -3.0), ([-3.0, 1.0, 2.0], -3.0),
+                                           ([-1.0, 3.0, -2.0], 3.0), ([-2.0, -1.0, 3.0], 3.0)])
+def test_worst_signed_keeps_the_sign_in_either_order(values, worst):
+    assert pfd.worst_signed(values) == worst
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")], [[1.0, 2.0]], "abc"])
+def test_worst_signed_rejects_bad_input(values):
+    with pytest.raises(MeasurementError):
+        pfd.worst_signed(values)
+
+
+@pytest.mark.parametrize("order", [["low", "mid", "high"], ["high", "mid", "low"]])
+def test_edge_figures_by_level_and_worst(order):
+    offsets = {"low": (-3.5 * PS, 0.2 * PS), "mid": (0.4 * PS, -1.9 * PS), "high": (1.1 * PS, -2.4 * PS)}
+    figures = pfd.edge_figures({name: offsets[name] for name in order})
+    assert figures["rise_low_ps"] == pytest.approx(-3.5) and figures["fall_low_ps"] == pytest.approx(0.2)
+    assert figures["rise_mid_ps"] == pytest.approx(0.4) and figures["fall_mid_ps"] == pytest.approx(-1.9)
+    assert figures["rise_high_ps"] == pytest.approx(1.1) and figures["fall_high_ps"] == pytest.approx(-2.4)
+    assert figures["rise_skew_ps"] == pytest.approx(3.5)
+    assert figures["fall_skew_ps"] == pytest.approx(2.4)
+    assert len(figures) == 8
+
+
+def test_edge_figures_without_levels_fail():
+    with pytest.raises(MeasurementError):
+        pfd.edge_figures({})
+
+
+def test_edge_offsets_of_unpaired_pulses_fail():
+    with pytest.raises(MeasurementError):
+        pfd.edge_offsets(np.array([10, 110]) * PS, np.array([60, 160]) * PS, np.array([8]) * PS, np.array([63]) * PS)

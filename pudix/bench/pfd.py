@@ -182,6 +182,35 @@ def edges(time, current, full, level):
     return rise, fall, np.array(plateau) / full
 
 
+def worst_signed(values):
+    """The value of the largest magnitude, with its sign."""
+    try:
+        values = np.asarray(values, dtype=float)
+    except ValueError:
+        raise measure.MeasurementError("a worst offset needs numbers") from None
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasurementError("a worst offset needs finite values")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def edge_offsets(up_rise, up_fall, dn_rise, dn_fall):
+    """Signed UP minus DN offset of the rising and of the falling edges, each from its worst pulse."""
+    rising, falling = measure.signed_skews(up_rise, up_fall, dn_rise, dn_fall)
+    return worst_signed(rising), worst_signed(falling)
+
+
+def edge_figures(offsets):
+    """Figures in ps from the (rising, falling) offsets at each level: signed at each, and the worst magnitude."""
+    if not offsets:
+        raise measure.MeasurementError("no levels")
+    figures = {}
+    for index, edge in enumerate(["rise", "fall"]):
+        for name, pair in offsets.items():
+            figures[f"{edge}_{name}_ps"] = pair[index] * 1e12
+        figures[f"{edge}_skew_ps"] = abs(worst_signed([pair[index] for pair in offsets.values()])) * 1e12
+    return figures
+
+
 def main():
     corner = spice.corner_from_environment()
     period = 1 / REFERENCE_HZ
@@ -195,7 +224,7 @@ def main():
     run_clean(corner, "pfd", "CML detector with the pump as its load",
               lambda solver: transient_body(corner, stop, solver=solver), parents=["pfd"])
 
-    skews, widths, plateaus, powers = [], [], [], []
+    skews, offsets, widths, plateaus, powers = [], {}, [], [], []
     for index, (name, level) in enumerate(levels):
         table = spice.read_table(corner.folder / f"pfd_{name}.txt", ["time", "i(vctrl_up)", "i(vctrl_dn)", "i(vdet)"])
         time = table["time"]
@@ -210,6 +239,7 @@ def main():
         up_rise, up_fall, up_plateau = edges(time, up, icp[index], level)
         dn_rise, dn_fall, dn_plateau = edges(time, dn, icp[index], level)
         skews.append(measure.pulse_skew(up_rise, up_fall, dn_rise, dn_fall))
+        offsets[name] = edge_offsets(up_rise, up_fall, dn_rise, dn_fall)
         widths += list(measure.pulse_widths(up_rise, up_fall)) + list(measure.pulse_widths(dn_rise, dn_fall))
         plateaus += list(up_plateau) + list(dn_plateau)
 
@@ -218,6 +248,7 @@ def main():
 
     spice.figures({
         "skew_ps": max(skews) * 1e12,
+        **edge_figures(offsets),
         "reset_ps": float(np.mean(widths)) * 1e12,
         "reset_min_ps": min(widths) * 1e12,
         "reset_max_ps": max(widths) * 1e12,
