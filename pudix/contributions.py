@@ -13,6 +13,15 @@ from pudix.bench import mismatch as bench, pfd
 
 TOP = 20
 
+# Blocks of the sums by block, by the instance under the bench's top. Any other instance is its own block.
+BLOCKS = {
+    "xupdrive": "UP pump driver", "xdndrive": "DN pump driver",
+    "xupm": "latches", "xups": "latches", "xdnm": "latches", "xdns": "latches",
+    "xref": "converters", "xdiv": "converters", "xpon": "converters",
+    "xamp": "reset amplifier", "xand": "AND", "xmux": "mux",
+    "xpump": "pump", "xreplica": "replica amplifier",
+}
+
 
 @dataclasses.dataclass(frozen=True)
 class Contribution:
@@ -43,6 +52,23 @@ def root_sum_square(values):
 def ranked(contributions, count=TOP):
     """The count largest by the larger of their rising and falling change."""
     return sorted(contributions, key=lambda item: item.larger, reverse=True)[:count]
+
+
+def block(path):
+    """The block that a device path falls in: the detector's instance, or the top instance."""
+    parts = path.split(".")
+    instance = parts[1] if parts[0] == "xdetector" and len(parts) > 2 else parts[0]
+    return BLOCKS.get(instance, instance)
+
+
+def by_block(contributions):
+    """Root sums of squares of the rising and falling changes by block, largest first, with device counts."""
+    groups = {}
+    for item in contributions:
+        groups.setdefault(block(item.path), []).append(item)
+    sums = [(name, len(items), root_sum_square([item.rise for item in items]),
+             root_sum_square([item.fall for item in items])) for name, items in groups.items()]
+    return sorted(sums, key=lambda entry: entry[2] ** 2 + entry[3] ** 2, reverse=True)
 
 
 def changes(paths, results, nominal):
@@ -88,10 +114,11 @@ def table_text(contributions, sigmas, folder, cpu_minutes):
     ]
     for rank, item in enumerate(ranked(contributions), 1):
         lines.append(f"{rank:>4}  {item.path:<28} {item.fins:>4}  {item.rise * 1e12:>+9.3f}  {item.fall * 1e12:>+10.3f}")
+    lines += ["", f"{'root sum of squares':<34} {'rising ps':>9}  {'falling ps':>10}"]
+    for name, count, rise, fall in by_block(contributions):
+        lines.append(f"{f'{name} ({count})':<34} {rise * 1e12:>9.3f}  {fall * 1e12:>10.3f}")
     lines += [
-        "",
-        f"{'':<34} {'rising ps':>9}  {'falling ps':>10}",
-        f"{'root sum of squares, all devices':<34} {rise_rss * 1e12:>9.3f}  {fall_rss * 1e12:>10.3f}",
+        f"{'all devices':<34} {rise_rss * 1e12:>9.3f}  {fall_rss * 1e12:>10.3f}",
         f"{'sigma over seeds 1 to 40':<34} {sigmas[0] * 1e12:>9.3f}  {sigmas[1] * 1e12:>10.3f}",
         f"{'ratio':<34} {rise_rss / sigmas[0]:>9.2f}  {fall_rss / sigmas[1]:>10.2f}",
     ]

@@ -137,11 +137,30 @@ def test_table_and_csv():
     assert "build/run, 2 devices, 2.5 CPU minutes" in text
     rows = [line.split() for line in text.split("\n") if line.strip()[:1].isdigit()]
     assert rows == [["1", "xpump.nref", "1", "+0.000", "+0.400"], ["2", "xdetector.xupdrive.nla", "1", "+0.300", "-0.100"]]
-    lines = {line[:34].strip(): line[34:].split() for line in text.split("\n")[-5:] if line.strip()}
-    assert lines["root sum of squares, all devices"] == ["0.300", "0.412"]
+    lines = {line[:34].strip(): line[34:].split() for line in text.split("\n")[-7:] if line.strip()}
+    assert lines["root sum of squares"] == ["rising", "ps", "falling", "ps"]
+    assert lines["pump (1)"] == ["0.000", "0.400"] and lines["UP pump driver (1)"] == ["0.300", "0.100"]
+    assert lines["all devices"] == ["0.300", "0.412"]
     assert lines["sigma over seeds 1 to 40"] == ["0.500", "0.800"]
     assert lines["ratio"] == ["0.60", "0.52"]
     assert contributions.csv_text(items).split("\n")[1] == "xdetector.xupdrive.nla,1,0.3000,-0.1000"
+
+
+@pytest.mark.parametrize("path, name", [("xdetector.xupdrive.nla", "UP pump driver"), ("xdetector.xdns.nlp", "latches"),
+                                        ("xdetector.xpon.nn", "converters"), ("xpump.nref", "pump"),
+                                        ("xreplica.nib", "replica amplifier"), ("xdetector.xnew.n1", "xnew")])
+def test_block_of_a_path(path, name):
+    assert contributions.block(path) == name
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sums_by_block_largest_first(reverse):
+    items = [item("xdetector.xupm.nlp", 0.3, 0.0), item("xdetector.xdns.nlp", -0.4, 0.0),
+             item("xpump.nref", 0.1, 0.2), item("xdetector.xamp.no1n", 0.0, -0.6)]
+    found = contributions.by_block(items[::-1] if reverse else items)
+    assert [(name, count) for name, count, _, _ in found] == [("reset amplifier", 1), ("latches", 2), ("pump", 1)]
+    assert found[1][2] == pytest.approx(0.5 * PS) and found[1][3] == 0.0
+    assert found[2][2:] == pytest.approx((0.1 * PS, 0.2 * PS))
 
 
 # Runs
