@@ -81,9 +81,10 @@ def seeded_body(corner, cells, seed):
     return offset_body(corner, lambda instances: mismatch.mismatched(cells, instances, seed, shared=SHARED))
 
 
-def pump_current(corner, name="mismatch_static"):
+def pump_current(corner):
     """Icp at VDD/2 from the held deck, as a positive number."""
-    static = pfd.run_clean(corner, name, "Pump current held on", lambda solver: pfd.static_body(corner, solver=solver))
+    static = pfd.run_clean(corner, "mismatch_static", "Pump current held on",
+                           lambda solver: pfd.static_body(corner, solver=solver))
     icp = -spice.measures(static, ["icp_mid"])["icp_mid"]
     if icp <= 0:
         raise measure.MeasurementError("no pump current at VDD/2")
