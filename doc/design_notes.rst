@@ -364,13 +364,13 @@ An UP hold-down moved only the falling edge, and the rising edges then set the f
    place the weak pull-down fault read 3.77 ps at ss, -40 C and would have escaped.
 
 The mismatch bench drew two pumps where the IP has one.
-   The bench times UP on one pump copy and DN on another, and each copy drew its own offsets, including
-   its own 4-fin reference diode and its own replica amplifier. In the IP both currents come from one diode
-   and one replica, so a diode offset moves UP and DN together. The bench now draws the pump and the
-   replica once, and both copies instantiate that one mismatched subcircuit, while the detector (converters,
+   The bench times UP on one pump copy and DN on another, and each copy drew its own offsets, including its
+   own 4-fin reference diode and its own replica amplifier. In the IP both currents come from one diode and
+   one replica, so a diode offset moves UP and DN together. The bench now draws the pump and the replica
+   once, and both copies instantiate that one mismatched subcircuit, while the detector (converters,
    latches, AND, mux, reset amplifier and both pump drivers) keeps its own draw. The detector is drawn
-   first, so each of the seeds 1 to 40 keeps its detector offsets and only the pump's offsets change. The circuit
-   is the same in every run below (schematic, tt, VDD/2).
+   first, so each of the seeds 1 to 40 keeps its detector offsets and only the pump's offsets change. The
+   circuit is the same in every run below (schematic, tt, VDD/2).
 
    ================================================  ========  =========  ==========  =========  ==========
    Run                                               Misalign  Rise mean  Rise sigma  Fall mean  Fall sigma
@@ -380,11 +380,11 @@ The mismatch bench drew two pumps where the IP has one.
    one draw, doubled wires (build/mis-after-double)  4.256 ps  +0.546 ps  1.237 ps    -1.637 ps  0.871 ps
    ================================================  ========  =========  ==========  =========  ==========
 
-   Seed by seed, the single draw moved the rising skew by 0.27 ps rms and the falling skew by only
-   0.008 ps. The two copies' amplitude error thus reached the rising edges and not the falling ones, and
-   against the detector's own spread it does not show in either sigma. The nominal figure stays at
-   4.08 ps, set by the falling edges. With doubled wires the rising edges now set it at 4.256 ps, just above
-   the falling edges' 4.249 ps.
+   Seed by seed (the two runs' mismatch.csv), the single draw moved the rising skew by 0.27 ps rms and the
+   falling skew by only 0.008 ps. The pump's draw thus moves the rising edges and hardly the falling ones,
+   and against the detector's own spread the change does not show in either sigma. The nominal figure stays
+   at 4.08 ps, set by the falling edges. With doubled wires the rising edges now set it at 4.256 ps, just
+   above the falling edges' 4.249 ps.
 
 The pump drivers hold most of the rising and falling spread.
    Each of the 218 devices of the converters, latches, AND, mux, reset amplifier, pump drivers, pump and
@@ -420,7 +420,8 @@ The pump drivers hold most of the rising and falling spread.
    ====  ==========================  ====  =======  ========
 
    Changes are in ps. A path names the instance in the detector and the device in its leaf cell, and
-   ``xpump`` and ``xreplica`` stand for both copies. Summed over every device, and by block:
+   ``xpump`` and ``xreplica`` stand for both copies. The study sums them by block and over every device
+   (contributions.txt in the run folder):
 
    =================================================  ======  =======
    Devices                                            Rising  Falling
@@ -431,19 +432,21 @@ The pump drivers hold most of the rising and falling spread.
    converters (18)                                    0.389   0.010
    reset amplifier (16)                               0.000   0.237
    replica amplifier (21)                             0.172   0.002
+   mux (8)                                            0.004   0.072
    pump (73)                                          0.045   0.009
-   mux and AND (18)                                   0.022   0.075
+   AND (10)                                           0.021   0.021
    all 218, root sum of squares                       0.985   0.759
    sigma over seeds 1 to 40, one pump draw, same run  1.141   0.787
    =================================================  ======  =======
 
-   The study's 40 seeds reproduce build/mis-after to the last printed digit. The sums come to 0.86 and
-   0.96 of the 40-seed sigmas, within 20%. The rising sum falls 14% short, little more than the 11%
-   standard error of a 40-seed sigma, so the offsets add up nearly linearly.
-   The two drivers give 58% of the rising variance and 78% of the falling, mostly through their 1-fin
-   loads (Nla, Nlb), 4-fin input pairs and 5-fin inverters. The latches' 2-fin loads and 6-fin clock
-   pairs and the converters' 2-fin devices make up most of the rest of the rising spread. The study took
-   37.9 CPU minutes for 259 runs (nominal, 218 devices and the 40 seeds), about 20 minutes on two cores.
+   The study's 40 seeds reproduce build/mis-after to the last printed digit. The sums come to 0.86 and 0.96
+   of the 40-seed sigmas, within 20%. The rising sum falls 14% short, little more than the 11% standard
+   error of a 40-seed sigma, so the offsets add up nearly linearly. The two pump drivers give 58% of the
+   rising variance and 78% of the falling, mostly through the pre-amplifier's 1-fin loads (Nla, Nlb), its
+   4-fin input pair and the 5-fin first inverters. The latches' 2-fin loads and 6-fin clock pairs and the
+   converters' 2-fin devices make up most of the rest of the rising spread. The study runs 259 decks
+   (nominal, 218 devices and the 40 seeds). It took 37.9 and 43.2 CPU minutes in two runs with the same
+   results, about 20 minutes each on two cores.
 
 The detector bench printed one skew for both edges.
    ``skew_ps`` is the worst distance between an UP edge and its DN edge over both edges and the three vctrl
@@ -454,24 +457,25 @@ The detector bench printed one skew for both edges.
    of which is ``skew_ps``. A positive offset means that UP is late. At the nine points (schematic, run
    folders build/pfd-edges and build/pfd-edges-double), in ps:
 
-   =========  ===========  ==========  =========  ===========  ==========  =========  =============  =============
-   Point      Rise 0.15 V  Rise VDD/2  Rise high  Fall 0.15 V  Fall VDD/2  Fall high  Rise, doubled  Fall, doubled
-   =========  ===========  ==========  =========  ===========  ==========  =========  =============  =============
-   tt, -40 C  +1.31        +1.14       +0.46      -3.24        -2.67       -2.22      1.35           3.36
-   tt, 25 C   +0.47        +0.41       +0.29      -2.39        -1.86       -1.36      0.89           2.50
-   tt, 125 C  -0.35        -0.67       -0.37      -1.75        -1.05       -0.22      0.82           1.64
-   ss, -40 C  +2.02        +1.12       +0.23      -3.55        -3.07       -2.66      2.02           3.59
-   ss, 25 C   +1.40        +0.27       -0.24      -2.58        -2.01       -1.48      1.42           2.45
-   ss, 125 C  +0.41        -0.99       -0.90      -1.57        -0.88       -0.03      1.34           1.23
-   ff, -40 C  +0.26        +1.03       +0.91      -2.95        -2.32       -1.73      1.02           2.99
-   ff, 25 C   -1.09        +0.55       +0.85      -2.39        -1.71       -1.11      1.25           2.49
-   ff, 125 C  -3.50        -0.44       +0.25      -1.89        -0.95       -0.13      3.72           1.78
-   =========  ===========  ==========  =========  ===========  ==========  =========  =============  =============
+   =========  ========  ========  =========  ========  ========  =========  =============  =============
+   Point      Rise low  Rise mid  Rise high  Fall low  Fall mid  Fall high  Rise, doubled  Fall, doubled
+   =========  ========  ========  =========  ========  ========  =========  =============  =============
+   tt, -40 C  +1.31     +1.14     +0.46      -3.24     -2.67     -2.22      1.35           3.36
+   tt, 25 C   +0.47     +0.41     +0.29      -2.39     -1.86     -1.36      0.89           2.50
+   tt, 125 C  -0.35     -0.67     -0.37      -1.75     -1.05     -0.22      0.82           1.64
+   ss, -40 C  +2.02     +1.12     +0.23      -3.55     -3.07     -2.66      2.02           3.59
+   ss, 25 C   +1.40     +0.27     -0.24      -2.58     -2.01     -1.48      1.42           2.45
+   ss, 125 C  +0.41     -0.99     -0.90      -1.57     -0.88     -0.03      1.34           1.23
+   ff, -40 C  +0.26     +1.03     +0.91      -2.95     -2.32     -1.73      1.02           2.99
+   ff, 25 C   -1.09     +0.55     +0.85      -2.39     -1.71     -1.11      1.25           2.49
+   ff, 125 C  -3.50     -0.44     +0.25      -1.89     -0.95     -0.13      3.72           1.78
+   =========  ========  ========  =========  ========  ========  =========  =============  =============
 
-   "high" is VDD - 0.15 V. With nominal wires every falling offset is negative (UP turns off first), and
-   the falling edges set ``skew_ps`` at eight points. The rising edges set it at ff, 125 C, and with doubled
-   wires also at ss, 125 C (1.34 ps against 1.23 ps). The circuit is unchanged, and ``skew_ps`` reads as
-   before (3.55 ps at ss, -40 C with nominal wires, 3.72 ps at ff, 125 C doubled).
+   The levels are vctrl at 0.15 V (low), VDD/2 (mid) and VDD - 0.15 V (high), and the last two columns give
+   each edge's worst magnitude with doubled wires. With nominal wires every falling offset is negative (UP
+   turns off first), and the falling edges set ``skew_ps`` at eight points. The rising edges set it at ff,
+   125 C, and with doubled wires also at ss, 125 C (1.34 ps against 1.23 ps). The circuit is unchanged, and
+   ``skew_ps`` reads as before (3.55 ps at ss, -40 C with nominal wires, 3.72 ps at ff, 125 C doubled).
 
 Benches
 -------
