@@ -20,15 +20,20 @@ TRIMS = 8
 MARGIN = 0.15
 
 # Ring table. Every band is measured at both ends of the control range, and one band at all
-# LEVELS, which gives the shape of the others. A vctrl step takes up to 1 ns to settle within 0.1%,
-# so vctrl moves only in the shape band. The first segment starts from the operating point and
+# LEVELS, which gives the shape of the others. vctrl moves only in the shape band, because a vctrl
+# step settles far more slowly than a band step. The first segment starts from the operating point and
 # still reads 0.2% low after 1 ns, so it gets START.
 LEVELS = 9
 
 # The shape band is band 0, whose top segment also serves the divider check
 SHAPE_BAND = 0
 START = 2e-9
-LEVEL_SETTLE = 0.7e-9
+
+# The step onto the level where the V2I's NMOS half starts to conduct (0.29 to 0.31 V) settles
+# slowest, because the half's mirror diode starts from almost no current. After 0.7 ns it still
+# read 0.26% low at ff and 0.21% low at tt, which every band took from the shape band, and the
+# gain at the ff lock voltage came out 8.7% high. After 2 ns it is within about 0.02%.
+LEVEL_SETTLE = 2e-9
 
 # A band step settles within one period, which is its settling time. Each window holds
 # WINDOW_PERIODS periods, so at least 4 edges, of a ring that runs at SLOW_HZ in band 0 and slows by
