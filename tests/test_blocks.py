@@ -6,7 +6,7 @@ import pytest
 
 from pudix import spice
 from pudix.blocks import Blocks
-from pudix.bench import blocks
+from pudix.bench import blocks, ring_table
 from pudix.measure import MeasurementError
 
 PS = 1e-12
@@ -82,12 +82,22 @@ def test_levels_span_the_control_range():
     assert levels.size >= 5
 
 
-def synthetic_ring(frequencies, timed, vdd=0.7):
-    """outp as a sine at each segment's own frequency, phase continuous."""
+def synthetic_ring(frequencies, timed, vdd=0.7, tail=None):
+    """outp as a sine at each segment's own frequency, phase continuous.
+
+    A tail (share, tau) makes every vctrl step approach its frequency as the V2I does: a share of the
+    step is still missing at the step and decays with tau.
+    """
     time = np.arange(0, timed[-1][4], 1 * PS)
     rate = np.zeros_like(time)
     for (_, _, start, _, stop), f in zip(timed, frequencies):
         rate[(time >= start) & (time < stop)] = f
+    if tail is not None:
+        share, tau = tail
+        for before, after, f_before, f_after in zip(timed, timed[1:], frequencies, frequencies[1:]):
+            if after[1] != before[1]:
+                later = time >= after[2]
+                rate[later] *= 1 - share * (1 - f_before / f_after) * np.exp(-(time[later] - after[2]) / tau)
     phase = np.cumsum(rate) * PS
     return {"time": time, "v(outp)": vdd / 2 * (1 + np.sin(2 * np.pi * phase)),
             "v(outn)": vdd / 2 * (1 - np.sin(2 * np.pi * phase)),
@@ -111,6 +121,25 @@ def test_ring_points_and_table_of_a_synthetic_ring():
     assert freq == pytest.approx(expected, rel=1e-3)
 
 
+# The V2I's NMOS half turning on near 0.3 V left 40% of the vctrl step with a tail of about 0.5 ns
+# (ff, band 0, the step from 0.259 to 0.313 V), which 0.7 ns of settling read as 0.13 to 0.26% low.
+@pytest.mark.parametrize("settle, within", [(None, 3e-4), (0.7e-9, None)])
+def test_table_waits_out_the_v2i_tail(monkeypatch, settle, within):
+    if settle is not None:
+        monkeypatch.setattr(blocks, "LEVEL_SETTLE", settle)
+    levels = blocks.ring_levels(0.7)
+    segments = blocks.ring_schedule(levels)
+    timed = blocks.ring_timing(segments)
+    table = synthetic_ring([law(band, level) for band, level, _, _ in segments], timed, tail=(0.4, 0.5e-9))
+    freq = blocks.reconstruct(levels, blocks.ring_points(timed, blocks.ring_edges(table, 0.7)))
+    expected = np.array([[law(band, level) for level in levels] for band in range(16)])
+    error = np.max(np.abs(freq / expected - 1))
+    if within is None:
+        assert error > 1e-3
+    else:
+        assert error < within
+
+
 # Listed miss: with the V2I mirror filter and the new ring reference, the bands' curve shapes at ss part
 # from band 0's by up to 0.36%, so the reduced table misses the 0.3% aim there.
 @pytest.mark.parametrize("corner", [
@@ -123,6 +152,20 @@ def test_reduced_table_reproduces_a_full_transistor_table(corner):
     measured = {(band, float(level)): full[band, column] for band in range(16) for column, level in enumerate(levels)}
     freq = blocks.reconstruct(levels, measured)
     assert np.max(np.abs(freq / full - 1)) < 0.003
+
+
+def test_full_table_runs_every_band_up_from_a_long_start():
+    segments = ring_table.segments([3, 4], [0.15, 0.35, 0.55])
+    start, settle, window = ring_table.BAND_START, ring_table.SETTLE, ring_table.WINDOW
+    assert segments == [(3, 0.15, window, start), (3, 0.35, window, settle), (3, 0.55, window, settle),
+                        (4, 0.15, window, start), (4, 0.35, window, settle), (4, 0.55, window, settle)]
+    assert start > 2 * settle
+
+
+@pytest.mark.parametrize("bands, levels", [([], [0.15, 0.55]), ([3], [0.55, 0.15]), ([3], [0.35])])
+def test_full_table_refuses_a_garbled_schedule(bands, levels):
+    with pytest.raises(ValueError):
+        ring_table.segments(bands, levels)
 
 
 def test_ring_segment_without_edges_raises():

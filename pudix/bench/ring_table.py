@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pudix import measure, spice
+from pudix import spice
 from pudix.bench import ring
 
 LEVELS = 9
@@ -16,22 +16,31 @@ WINDOW = 1.5e-9
 SETTLE = 1.5e-9
 MAX_STEPS = [4e-12, 3e-12]
 
+# Every band runs up through the levels. Run downwards, the steps onto the lower levels, where the
+# V2I's NMOS half turns off, read about 0.1% high after 1.5 ns. The first segment of a band follows
+# the operating point or the step down from the top. After 0.8 ns the first read 0.13 to 0.58% low,
+# and 4 ns after the step down the ring is within about 0.015% (ff, band 0).
+BAND_START = 4e-9
+
+
+def segments(bands, levels):
+    """(band, vctrl, window, settle) of each band up through the levels, one band after another."""
+    levels = np.asarray(levels, dtype=float)
+    if not len(bands) or levels.size < 2 or np.any(np.diff(levels) <= 0):
+        raise ValueError("a ring table needs bands and levels that rise")
+    return [(band, float(level), WINDOW, BAND_START if index == 0 else SETTLE)
+            for band in bands for index, level in enumerate(levels)]
+
 
 def table(corner, bands):
     """Frequency of each band in bands at every level, in one transient."""
-    ring.SETTLE = SETTLE
     ring.MAX_STEPS = MAX_STEPS
     levels = np.round(np.linspace(0.15, corner.vdd - 0.15, LEVELS), 4)
-    segments = []
-    for index, band in enumerate(bands):
-        order = levels if index % 2 == 0 else levels[::-1]
-        segments += [(band, float(level), WINDOW) for level in order]
     name = f"ring_table_{bands[0]}_{bands[-1]}"
-    timed, result = ring.transient(corner, name, segments)
-    edges = result["edges"]
+    timed, result = ring.transient(corner, name, segments(bands, levels))
     found = {}
-    for band, level, _, begin, end in timed:
-        found[band, level] = measure.frequency(edges[(edges >= begin) & (edges <= end)])
+    for segment in timed:
+        found[segment[:2]] = ring.window_frequency(result["series"], segment)
     return levels, found
 
 
