@@ -335,6 +335,71 @@ Reduced ring table at ss.
    transistor benches correct the lock voltage by their own held runs, so the miss moves only the model's
    lock voltage.
 
+The oscillator gain at the ff lock voltage read 8.7% high.
+   At ff the controller locks band 15 at trim 0 (250 MHz). The model's PCHIP curve through the block table
+   gave 2.78 GHz/V at its lock voltage, while the step run fitted 2.55 GHz/V over its DIV periods. A ring
+   run of band 15 alone at nine control voltages 10 mV apart (1.5 ns to settle, 2 ns windows) gives
+   2.56 GHz/V where the band runs at 4 GHz (0.321 V), so the closed loop sees the static gain and the table
+   was wrong. The shape taken from band 0 was not the cause either, because a full sixteen-by-nine table at
+   ff, reduced to band 0's shape in the same way, gives 2.57 GHz/V.
+
+   Every band of the block table read 0.25 to 0.34% low at 0.313 V, the level where the V2I's NMOS half
+   starts to conduct. The step onto that level leaves about 40% of its frequency step to a tail of about
+   0.5 ns, because the half's mirror diode starts from almost no current, and the shape band was read
+   0.7 ns after each step. Band 0 read 0.26% low there (0.21% at tt at 0.30 V and 0.08% at ss), and every
+   band took the error from its shape. The shape band now waits 2 ns after each vctrl step. The table below
+   gives the lock voltage and the gain at 250 MHz against the band's own ring run.
+
+   ======  ====  ========================  ========================  ========================
+   Corner  Band  Ring run                  Block table, 0.7 ns       Block table, 2 ns
+   ======  ====  ========================  ========================  ========================
+   tt      8     0.3688 V, 1.871 GHz/V     0.3678 V, 1.851 (-1.1%)   0.3684 V, 1.867 (-0.2%)
+   ss      3     0.3570 V, 1.197 GHz/V     0.3559 V, 1.203 (+0.6%)   0.3558 V, 1.182 (-1.2%)
+   ff      15    0.3211 V, 2.559 GHz/V     0.3250 V, 2.782 (+8.7%)   0.3207 V, 2.578 (+0.8%)
+   ======  ====  ========================  ========================  ========================
+
+   Near the lock voltage the block table and the ring runs now agree within 0.035% at every corner.
+   Against the full table at ff, read again with the mended full-table bench (next note), the block table's
+   largest error fell from 0.32% to 0.07%, and the full table gives band 15 2.57 GHz/V at 0.3212 V.
+
+   The block bench's ring run grew from 20,213 to 22,813 time points at ff (13%). Run side by side at ff,
+   the whole bench took 2.44 and 2.95 CPU minutes and its ring run 1.71 and 2.09, but the unchanged pump and
+   charge runs also differed by 18 to 21% on the shared host, so the time points are the steadier figure.
+   The model, loop and step benches each pay it once.
+
+   The model bench at ff moved as follows (model). The codes, the lock times and the static phase offsets
+   did not change, and the settled times moved by at most 4 ns. Bands 14 and 12 lock near 0.37 V, where
+   the slope had also taken the low point at 0.313 V. The jitter estimate at 250 MHz rose from 3.09 to
+   3.27 ps with the lower bandwidth.
+
+   =========  ====  ====  ================  ================  ==================
+   REF (MHz)  Band  Trim  Lock voltage (V)  Bandwidth (MHz)   Phase margin (deg)
+   =========  ====  ====  ================  ================  ==================
+   250        15    0     0.3250 to 0.3207  9.620 to 8.964    66.07 to 65.50
+   262.5      14    1     0.3649 to 0.3647  11.697 to 11.050  67.20 to 67.00
+   275        12    1     0.3703 to 0.3702  11.884 to 11.464  67.42 to 67.28
+   =========  ====  ====  ================  ================  ==================
+
+   Runs (schematic unless named): ``signoff sim ... blocks`` in ``build/model-blocks-ff-before`` and
+   ``build/model-blocks-{tt,ss,ff}``, with the recorded case files (``build/cases-{tt,ss}``, the same
+   netlists) for tt and ss before, the side-by-side pair ``build/model-blocks-ff-pair-before`` and
+   ``build/model-blocks-ff-pair``, the model bench in ``build/model-model-ff-before`` and
+   ``build/model-model-ff`` (model), the ring runs in ``build/study/local-{tt,ss,ff}-*``, the settling
+   runs in ``build/study/step-{tt,ss,ff}-b0``, and the full tables in ``build/model-rt-ff`` and
+   ``build/model-rt-ff-fixed``. The runs named before ran from a checkout at commit 7e33dba.
+
+The full ring table read its first segments low and its odd bands high.
+   The full-table bench read each run's first segment 0.8 ns after the operating point, which left band 0
+   and band 8 at vlo 0.13 to 0.58% low against the block table. It also ran the odd bands down through the
+   levels, and the steps onto the lower levels, where the NMOS half turns off, read 0.05 to 0.09% high at
+   ff. Every band now runs up through the levels, and its first segment gets 4 ns after the operating
+   point or the step down from vhi (about 0.015% left at ff, band 0, ``build/study/down-ff-b0``). The
+   bench also averages the four edge series, as the block bench does. Band 0's shape now reproduces the
+   mended full table within 0.03% at ss (``build/model-rt-ss-fixed``) and within 0.07% at ff, so the
+   0.36% miss at ss in the note above came from the full table's own points. The test of the reduced
+   table still reads the full tables of the earlier bench, and the miss stays listed until they are
+   read again.
+
 Mismatch
 --------
 

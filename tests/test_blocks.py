@@ -140,8 +140,9 @@ def test_table_waits_out_the_v2i_tail(monkeypatch, settle, within):
         assert error < within
 
 
-# Listed miss: with the V2I mirror filter and the new ring reference, the bands' curve shapes at ss part
-# from band 0's by up to 0.36%, so the reduced table misses the 0.3% aim there.
+# Listed miss: against the recorded full table at ss the reduced table is 0.36% off, against the 0.3% aim.
+# That table's first segments (band 0 and band 8 at vlo) read up to 0.58% low, and band 0's shape matches
+# a full table of the mended bench within 0.03%, so the miss goes once the recorded tables are read again.
 @pytest.mark.parametrize("corner", [
     "tt",
     pytest.param("ss", marks=pytest.mark.xfail(strict=True, reason="reduced ring table 0.36% off at ss")),
