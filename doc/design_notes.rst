@@ -358,6 +358,10 @@ The oscillator gain at the ff lock voltage read 8.7% high.
    ff      15    0.3211 V, 2.559 GHz/V     0.3250 V, 2.782 (+8.7%)   0.3207 V, 2.578 (+0.8%)
    ======  ====  ========================  ========================  ========================
 
+   The error was largest where a lock voltage falls between the low level and the next. At tt and
+   262.5 MHz the controller locks band 6 near 0.339 V, and the old table gave 2.12 GHz/V against
+   1.879 GHz/V from the band's ring run (+13.1%). The new table gives 1.862 GHz/V (-0.9%).
+
    Near the lock voltage the block table and the ring runs now agree within 0.035% at every corner.
    Against the full table at ff, read again with the mended full-table bench (next note), the block table's
    largest error fell from 0.32% to 0.07%, and the full table gives band 15 2.57 GHz/V at 0.3212 V.
@@ -380,13 +384,29 @@ The oscillator gain at the ff lock voltage read 8.7% high.
    275        12    1     0.3703 to 0.3702  11.884 to 11.464  67.42 to 67.28
    =========  ====  ====  ================  ================  ==================
 
+   At tt and ss the model bench's bandwidths moved by up to 13% at the references whose lock voltage lies
+   near the low level. The codes and the lock times did not change, the phase margins moved by at most
+   0.6 degrees, and the jitter estimates stayed within 0.01 ps (2.49 ps at both corners).
+
+   ======  =========  =====  ================  ==================
+   Corner  REF (MHz)  Band   Lock voltage (V)  Bandwidth (MHz)
+   ======  =========  =====  ================  ==================
+   tt      250        8      0.3678 to 0.3684  10.270 to 10.369
+   tt      262.5      6      0.3393 to 0.3385  11.895 to 10.317
+   tt      275        5      0.3715 to 0.3722  11.165 to 11.347
+   ss      250        3      0.3559 to 0.3558  9.509 to 9.328
+   ss      262.5      1      0.2704 to 0.2675  8.496 to 8.477
+   ss      275        0      0.3053 to 0.3033  10.159 to 9.602
+   ======  =========  =====  ================  ==================
+
    Runs (schematic unless named): ``signoff sim ... blocks`` in ``build/model-blocks-ff-before`` and
    ``build/model-blocks-{tt,ss,ff}``, with the recorded case files (``build/cases-{tt,ss}``, the same
    netlists) for tt and ss before, the side-by-side pair ``build/model-blocks-ff-pair-before`` and
-   ``build/model-blocks-ff-pair``, the model bench in ``build/model-model-ff-before`` and
-   ``build/model-model-ff`` (model), the ring runs in ``build/study/local-{tt,ss,ff}-*``, the settling
-   runs in ``build/study/step-{tt,ss,ff}-b0``, and the full tables in ``build/model-rt-ff`` and
-   ``build/model-rt-ff-fixed``. The runs named before ran from a checkout at commit 7e33dba.
+   ``build/model-blocks-ff-pair``, the model bench in ``build/model-model-{tt,ss,ff}-before`` and
+   ``build/model-model-{tt,ss,ff}`` (model), the ring runs in ``build/study/local-{tt,ss,ff}-*``, the
+   settling runs in ``build/study/step-{tt,ss,ff}-b0``, and the full tables in ``build/model-rt-ff``,
+   ``build/model-rt-ff-fixed`` and ``build/model-rt-ss-fixed``. The runs named before ran from a checkout
+   at commit 7e33dba.
 
 The full ring table read its first segments low and its odd bands high.
    The full-table bench read each run's first segment 0.8 ns after the operating point, which left band 0
