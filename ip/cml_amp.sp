@@ -15,19 +15,23 @@ Nla a vss vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pj
 Nlb b vss vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 Rtail tail vss {2k*rscale}
 
-* Rail-to-rail outputs. The first inverter is 1 fin with a 40 nm NMOS, which sets the reset
-* pulse at the pump drivers near 48 ps at tt, within 36 ps (ff, -40 C) and 80 ps (ss, 125 C,
-* doubled wires).
-No1n a1 a vss vss nmos_lvt l=40n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
-No1p a1 a vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
-Nq1n b1 b vss vss nmos_lvt l=40n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
-Nq1p b1 b vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+* Rail-to-rail outputs. rstp rises through the a side, whose first inverter has a 2-fin 80 nm
+* NMOS. It sets the reset pulse at the pump currents near 46 ps at tt, within 33 ps (ff, -40 C)
+* and 77 ps (ss, 125 C, doubled wires).
+No1n a1 a vss vss nmos_lvt l=80n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+No1p a1 a vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 
-* 4 and 5 fins drive the reset gates of the four latches
-No2n op a1 vss vss nmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
-No2p op a1 vdd vdd pmos_lvt l=20n nfin=5 asej={5*ajunc} adej={5*ajunc} psej={5*pjunc} pdej={5*pjunc}
-Nq2n on b1 vss vss nmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
-Nq2p on b1 vdd vdd pmos_lvt l=20n nfin=5 asej={5*ajunc} adej={5*ajunc} psej={5*pjunc} pdej={5*pjunc}
+* rstn falls through the b side, whose 6-fin PMOS brings it in about 6 ps ahead of rstp at tt.
+* The latches then lift qn before qp falls, which turns the pump's DN current off earlier, and
+* centres the falling edges. The outputs are static while the flip-flops rise.
+Nq1n b1 b vss vss nmos_lvt l=40n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+Nq1p b1 b vdd vdd pmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
+
+* 8 and 10 fins drive the reset gates of the four latches
+No2n op a1 vss vss nmos_lvt l=20n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
+No2p op a1 vdd vdd pmos_lvt l=20n nfin=10 asej={10*ajunc} adej={10*ajunc} psej={10*pjunc} pdej={10*pjunc}
+Nq2n on b1 vss vss nmos_lvt l=20n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
+Nq2p on b1 vdd vdd pmos_lvt l=20n nfin=10 asej={10*ajunc} adej={10*ajunc} psej={10*pjunc} pdej={10*pjunc}
 
 Cw_cp1 cp1 vss {cwire_dp}
 Cw_cn1 cn1 vss {cwire_dp}
