@@ -138,6 +138,338 @@ Trim range too narrow for the slow corner.
    re-centred with them (R1 8.3 kohm, C1 14.8 pF, C2 0.49 pF) for 10 MHz at tt, 64 degrees, by a linear
    calculation with the sampling delay.
 
+Falling offset from the pump, centred by the reset order.
+   At turn-off the DN current crossed half of Icp 1.86 ps after UP (tt, 25 C, VDD/2). The DN pair is NMOS
+   and conducts only near the top of its gate swing, and the driver outputs fall fast and rise slowly, so
+   DN hands over after a gap while UP overlaps. The reset amplifier's outputs and the latches' reset
+   devices are static while the flip-flops rise, so the order in which the reset reaches qp and qn moves
+   the falling edges alone. Scratch decks at tt, 25 C and VDD/2 (schematic, first pulse, folder
+   ``build/study``) show that the DN current follows qn at turn-off by about 1.0 ps per ps and qp by 0.2,
+   while UP follows qp by 0.5 and qn by 0.3, because DN's edge is set by dnp, which comes from the qn
+   side of the driver. Letting qp lead made the offset worse. A 2-fin rstn pull-down gave -2.13 ps and a
+   1-fin rn device -2.57 ps. Letting qn lead works. A 3-fin PMOS on the b side of the reset amplifier's
+   first inverter brought rstn in 8 ps earlier and qn 1.8 ps ahead of qp, and the offset fell to -0.95 ps
+   while the rising edges stayed within 0.01 ps. The lead saturates near 1.5 to 2 ps, since qn can rise
+   only as fast as the rn device overcomes the latch current. The design keeps a 6-fin PMOS there, a 6-fin
+   SLVT rn device and an 80 nm NMOS on the rstp side, which delays qp and lengthens the pulse.
+
+Twice the devices that UP or DN owns alone.
+   The rising-edge spread came from the small devices that belong to UP or to DN only. A one-at-a-time
+   offset of each UP-side device by its 1 sigma (scratch, tt, 25 C) put 0.53 ps of the root sum of squares
+   in the pump driver (pre-amplifier pair and loads, first-inverter PMOS), 0.34 ps in the slave latch and
+   0.27 ps in the REF converter, 0.97 ps for both sides against the 1.11 ps over 40 seeds. The converters,
+   the four latches (reset devices included), and the drivers' pre-amplifier, loads, first inverters and
+   cross-coupled pair now have twice their fins with half the tail resistance, so density and swing are
+   unchanged. The reset amplifier's first inverter and output stage grew with the reset devices. With
+   nominal wires the detector draws 0.87 mW at tt, 25 C (0.50 mW before). The first nine-point run of this
+   sizing (run folders ``det-1-*``, schematic) read rising offsets of -3.50 to +1.55 ps and falling
+   offsets of -1.50 to +2.78 ps over both variants, worst 3.51 ps at ff, 125 C and vctrl 0.15 V, with
+   pulses of 30.9 to 72.5 ps. There the DN pair's vctrl-side device works
+   in triode with about 50 mV across it, so the DN current follows dnp all the way to the rail and rises
+   over 10 ps, while the UP current overshoots to 1.4 Icp.
+
+Rising spread narrowed by the driver's cross-coupled pair.
+   From the sizing of the first run, one size at a time was changed in the driver and the reset path,
+   and each was run at six points (scratch). The table gives the change of the rising offset at the two
+   ends of the spread and of the falling offset at tt.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Rising, ff, 125 C, 0.15 V (ps)
+        - Rising, ss, -40 C, 0.15 V (ps)
+        - Falling, tt, 25 C, VDD/2 (ps)
+      * - output pull-ups of op, 16 to 24 fins
+        - +0.58
+        - +0.05
+        - -1.21
+      * - output pull-ups of on, 16 to 24 fins
+        - +1.83
+        - +1.15
+        - -0.14
+      * - first-inverter PMOS of ab, 10 to 14 fins
+        - -0.92
+        - -0.42
+        - +1.03
+      * - pre-amplifier loads, 2 to 3 fins
+        - +6.10
+        - +3.76
+        - -5.31
+      * - cross-coupled pair, 2 to 4 fins
+        - +1.30
+        - +0.21
+        - -0.75
+      * - rstp first inverter, 40 to 60 nm
+        - 0.00
+        - 0.00
+        - +0.26
+
+   The op pull-up narrows the spread by 0.5 ps but moves the falling edge more than the reset order can
+   return, and the on pull-up and the loads mostly shift it. The cross-coupled pair at 4 fins narrows the
+   rising spread by 1.1 ps and the falling one by 1.8 ps. At 6 fins the rising offsets read -1.30 to
+   +1.86 ps at the six points, but the driver's two outputs then switch together. The reset-order change
+   that moves the falling edge by 0.11 to 0.66 ps at 4 fins (SLVT rn device and a 60 nm rstp inverter)
+   moves it by only 0.04 to 0.16 ps, and the falling offset stays near -1.1 ps at tt. The design keeps
+   4 fins.
+
+   With these sizes (run folders ``det-2-*``, schematic) the pfd bench reads as follows. Rising and falling
+   are the signed UP minus DN offsets of the worst level at each point, from the bench's current tables.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Wires
+        - Corner
+        - Skew (ps)
+        - Rising (ps)
+        - Falling (ps)
+        - Reset (ps)
+      * - nominal
+        - ss, -40 C
+        - 1.66
+        - +1.61
+        - -1.27
+        - 53.5 to 56.4
+      * - nominal
+        - ss, 25 C
+        - 1.41
+        - +1.38
+        - -0.58
+        - 59.6 to 61.6
+      * - nominal
+        - ss, 125 C
+        - 1.54
+        - +0.75
+        - +1.54
+        - 65.2 to 66.8
+      * - nominal
+        - tt, -40 C
+        - 1.04
+        - +0.96
+        - -1.04
+        - 41.4 to 43.4
+      * - nominal
+        - tt, 25 C
+        - 0.81
+        - +0.55
+        - -0.81
+        - 46.0 to 47.4
+      * - nominal
+        - tt, 125 C
+        - 1.35
+        - -0.71
+        - +1.34
+        - 50.7 to 51.8
+      * - nominal
+        - ff, -40 C
+        - 1.22
+        - +1.21
+        - -1.11
+        - 33.3 to 35.1
+      * - nominal
+        - ff, 25 C
+        - 1.32
+        - +1.30
+        - -0.91
+        - 36.7 to 37.8
+      * - nominal
+        - ff, 125 C
+        - 2.21
+        - -2.20
+        - +1.13
+        - 39.1 to 41.4
+      * - double
+        - ss, -40 C
+        - 1.71
+        - +1.70
+        - -1.08
+        - 61.7 to 64.5
+      * - double
+        - ss, 25 C
+        - 1.44
+        - +1.42
+        - +0.56
+        - 68.7 to 70.6
+      * - double
+        - ss, 125 C
+        - 1.97
+        - +0.69
+        - +1.93
+        - 74.7 to 76.9
+      * - double
+        - tt, -40 C
+        - 1.61
+        - +1.60
+        - -1.30
+        - 47.4 to 50.3
+      * - double
+        - tt, 25 C
+        - 0.72
+        - +0.62
+        - -0.72
+        - 52.5 to 53.9
+      * - double
+        - tt, 125 C
+        - 1.57
+        - -0.57
+        - +1.57
+        - 57.7 to 59.0
+      * - double
+        - ff, -40 C
+        - 1.46
+        - +0.87
+        - -1.46
+        - 37.6 to 39.4
+      * - double
+        - ff, 25 C
+        - 1.16
+        - +1.15
+        - -0.77
+        - 41.4 to 42.5
+      * - double
+        - ff, 125 C
+        - 2.26
+        - -2.25
+        - +1.26
+        - 44.1 to 46.6
+
+Reset pulse short at ff, -40 C.
+   The shortest pulse is 33.3 ps at ff, -40 C with nominal wires and the longest 76.9 ps at ss, 125 C with
+   doubled wires (32.5 ps and 79.9 ps before). A window of 36 to 80 ps needs the ratio of the two to stay
+   under 2.22, and the reset path gives 2.31. Scratch decks at the two points split it by stage: the
+   multiplexer grows 2.7 times from ff, -40 C to ss, 125 C, the latches' reset action 2.3 times and the
+   others 2.0 to 2.4 times, except the rstn inverter with its 6-fin PMOS at 1.45. An RVT NMOS in the rstp
+   inverter (20 or 40 nm), whose delay falls with temperature at this supply, gave ratios of 2.32 and
+   2.35, because the spread between ss and ff outweighs the one over temperature. The pulse therefore
+   stays 2.7 ps under 36 ps at ff, -40 C, and inside the 30 to 80 ps of the block budget.
+
+Planted detector fault.
+   The fault that halved the op output inverter's pull-down moved only the falling edges, and with those
+   centred it would have read under the 4 ps limit. The planted fault now gives the op inverter a 4-fin
+   pull-up in place of 16 fins, which delays DN's turn-on. A patched copy of the design (run folders
+   ``fault-1-*``, schematic) reads the following at the nine points. The skew row catches it with 0.5 ps
+   or more over the limit at ss, 25 C and 125 C with nominal wires (4.98 and 5.23 ps) and at every ss
+   temperature with doubled wires (4.90 to 5.81 ps).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Wires
+        - Corner
+        - Skew (ps)
+        - Rising (ps)
+        - Falling (ps)
+        - Reset (ps)
+      * - nominal
+        - ss, -40 C
+        - 4.45
+        - -4.42
+        - +1.52
+        - 47.2 to 53.1
+      * - nominal
+        - ss, 25 C
+        - 4.98
+        - -4.96
+        - +2.53
+        - 51.6 to 59.1
+      * - nominal
+        - ss, 125 C
+        - 5.23
+        - -5.21
+        - +4.17
+        - 55.8 to 65.6
+      * - nominal
+        - tt, -40 C
+        - 3.04
+        - -3.03
+        - +1.18
+        - 36.8 to 41.1
+      * - nominal
+        - tt, 25 C
+        - 3.40
+        - -3.38
+        - +2.07
+        - 39.9 to 45.6
+      * - nominal
+        - tt, 125 C
+        - 3.68
+        - -3.67
+        - +3.61
+        - 43.1 to 50.7
+      * - nominal
+        - ff, -40 C
+        - 2.06
+        - -2.04
+        - +1.24
+        - 29.7 to 33.1
+      * - nominal
+        - ff, 25 C
+        - 2.35
+        - -2.35
+        - +1.87
+        - 32.0 to 36.5
+      * - nominal
+        - ff, 125 C
+        - 3.60
+        - -2.49
+        - +3.60
+        - 34.3 to 40.5
+      * - double
+        - ss, -40 C
+        - 4.90
+        - -4.87
+        - +1.67
+        - 54.7 to 61.2
+      * - double
+        - ss, 25 C
+        - 5.51
+        - -5.48
+        - +2.65
+        - 59.9 to 68.2
+      * - double
+        - ss, 125 C
+        - 5.81
+        - -5.79
+        - +4.48
+        - 64.7 to 75.5
+      * - double
+        - tt, -40 C
+        - 3.41
+        - -3.40
+        - +1.28
+        - 42.2 to 47.0
+      * - double
+        - tt, 25 C
+        - 3.85
+        - -3.83
+        - +2.09
+        - 45.9 to 52.1
+      * - double
+        - tt, 125 C
+        - 4.03
+        - -4.02
+        - +3.68
+        - 49.8 to 58.0
+      * - double
+        - ff, -40 C
+        - 2.30
+        - -2.28
+        - +1.19
+        - 33.7 to 37.3
+      * - double
+        - ff, 25 C
+        - 2.53
+        - -2.53
+        - +2.16
+        - 36.4 to 41.1
+      * - double
+        - ff, 125 C
+        - 3.29
+        - -2.77
+        - +3.29
+        - 39.2 to 45.7
+
 Divider
 -------
 
@@ -362,6 +694,36 @@ An UP hold-down moved only the falling edge, and the rising edges then set the f
    before ``detector_skew`` fails with nominal wires, and 0.29 ps with doubled wires (3.72 ps there). All of these are schematic runs made while designing (signoff sim, run
    folders misalign-1 and misalign-1-double, 40 seeds), not sign-off runs, and with the hold-down in
    place the weak pull-down fault read 3.77 ps at ss, -40 C and would have escaped.
+
+Misalignment met with the private devices doubled and the reset order.
+   With the detector of the Detector notes (devices that UP or DN owns alone at twice their size, the
+   reset reaching qn before qp, and a 4-fin cross-coupled pair in the pump drivers), the mismatch bench
+   reads as below (schematic, tt, 40 seeds, run folders ``det-mis-2`` and ``det-mis-2-double``). The bench
+   still drew two independent pumps for these runs. The rising sigma fell by a factor of 1.6, a little
+   more than the square root of 2, probably because the cross-coupled pair grew fourfold and the fixed
+   wire loads weigh less on the larger devices.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Wires
+        - Misalignment (ps)
+        - Rising (ps)
+        - Falling (ps)
+        - Nominal rising (ps)
+        - Nominal falling (ps)
+      * - nominal
+        - 2.78
+        - +0.70 +- 0.70
+        - -0.15 +- 0.49
+        - +0.51
+        - -0.25
+      * - double
+        - 2.98
+        - +0.71 +- 0.76
+        - -0.02 +- 0.53
+        - +0.55
+        - -0.14
 
 Benches
 -------

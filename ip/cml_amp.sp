@@ -21,7 +21,7 @@ Rtail tail vss {2k*rscale}
 No1n a1 a vss vss nmos_lvt l=80n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 No1p a1 a vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 
-* rstn falls through the b side, whose 6-fin PMOS brings it in about 6 ps ahead of rstp at tt.
+* rstn falls through the b side, whose 6-fin PMOS brings it in about 10 ps ahead of rstp at tt.
 * The latches then lift qn before qp falls, which turns the pump's DN current off earlier, and
 * centres the falling edges. The outputs are static while the flip-flops rise.
 Nq1n b1 b vss vss nmos_lvt l=40n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
