@@ -1,31 +1,33 @@
 * CML buffer amplifier with rail-to-rail outputs, for the latch resets
 .subckt cml_amp ip in op on vdd vss
 
-* Input stage, 4 fins and 2-fin loads: isolates the mux from the pre-amplifier
-Nsp cn1 ip stail vss nmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
-Nsn cp1 in stail vss nmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
-Nsla cp1 vss vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
-Nslb cn1 vss vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
-Rstail stail vss {2k*rscale}
+* Input stage, 8 fins and 4-fin loads: isolates the mux from the pre-amplifier. This stage and
+* the pre-amplifier are twice their first size, which shortens the reset pulse more at ss than
+* at ff, so the 135 nm inverter below can lengthen it at ff within the 80 ps at ss.
+Nsp cn1 ip stail vss nmos_lvt l=20n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
+Nsn cp1 in stail vss nmos_lvt l=20n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
+Nsla cp1 vss vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
+Nslb cn1 vss vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
+Rstail stail vss {1k*rscale}
 
-* Pre-amplifier with 1-fin loads: its low level sits near 0.13 V, under the inverter threshold
-Npp b cp1 tail vss nmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
-Npn a cn1 tail vss nmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
-Nla a vss vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
-Nlb b vss vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
-Rtail tail vss {2k*rscale}
+* Pre-amplifier with 2-fin loads: its low level sits near 0.13 V, under the inverter threshold
+Npp b cp1 tail vss nmos_lvt l=20n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
+Npn a cn1 tail vss nmos_lvt l=20n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
+Nla a vss vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+Nlb b vss vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+Rtail tail vss {1k*rscale}
 
-* Rail-to-rail outputs. rstp rises through the a side, whose first inverter has a 2-fin 80 nm
-* NMOS. It sets the reset pulse at the pump currents near 46 ps at tt, within 33 ps (ff, -40 C)
-* and 77 ps (ss, 125 C, doubled wires).
-No1n a1 a vss vss nmos_lvt l=80n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+* Rail-to-rail outputs. rstp rises through the a side, whose first inverter has a 2-fin 135 nm
+* NMOS. It sets the reset pulse at the pump currents near 50 ps at tt, within 36 ps (ff, -40 C)
+* and 80 ps (ss, 125 C, doubled wires).
+No1n a1 a vss vss nmos_lvt l=135n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 No1p a1 a vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 
-* rstn falls through the b side, whose 6-fin PMOS brings it in about 10 ps ahead of rstp at tt.
+* rstn falls through the b side, whose 4-fin PMOS brings it in well ahead of rstp.
 * The latches then lift qn before qp falls, which turns the pump's DN current off earlier, and
 * centres the falling edges. The outputs are static while the flip-flops rise.
 Nq1n b1 b vss vss nmos_lvt l=40n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
-Nq1p b1 b vdd vdd pmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
+Nq1p b1 b vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
 
 * 8 and 10 fins drive the reset gates of the four latches
 No2n op a1 vss vss nmos_lvt l=20n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
