@@ -150,8 +150,9 @@ Falling offset from the pump, centred by the reset order.
    1-fin rn device -2.57 ps. Letting qn lead works. A 3-fin PMOS on the b side of the reset amplifier's
    first inverter brought rstn in 8 ps earlier and qn 1.8 ps ahead of qp, and the offset fell to -0.95 ps
    while the rising edges stayed within 0.01 ps. The lead saturates near 1.5 to 2 ps, since qn can rise
-   only as fast as the rn device overcomes the latch current. The design keeps a 6-fin PMOS there, a 6-fin
-   SLVT rn device and an 80 nm NMOS on the rstp side, which delays qp and lengthens the pulse.
+   only as fast as the rn device overcomes the latch current. The first full sizing kept a 6-fin PMOS
+   there, a 6-fin SLVT rn device and an 80 nm NMOS on the rstp side, which delays qp and lengthens the
+   pulse. The note on the reset pulse below ends at 4 fins and 135 nm.
 
 Twice the devices that UP or DN owns alone.
    The rising-edge spread came from the small devices that belong to UP or to DN only. A one-at-a-time
@@ -164,9 +165,9 @@ Twice the devices that UP or DN owns alone.
    nominal wires the detector draws 0.87 mW at tt, 25 C (0.50 mW before). The first nine-point run of this
    sizing (run folders ``det-1-*``, schematic) read rising offsets of -3.50 to +1.55 ps and falling
    offsets of -1.50 to +2.78 ps over both variants, worst 3.51 ps at ff, 125 C and vctrl 0.15 V, with
-   pulses of 30.9 to 72.5 ps. There the DN pair's vctrl-side device works
-   in triode with about 50 mV across it, so the DN current follows dnp all the way to the rail and rises
-   over 10 ps, while the UP current overshoots to 1.4 Icp.
+   pulses of 30.9 to 72.5 ps. There the DN pair's vctrl-side device works in triode with about 50 mV
+   across it, so the DN current follows dnp all the way to the rail and rises over 10 ps, while the UP
+   current overshoots to 1.4 Icp.
 
 Rising spread narrowed by the driver's cross-coupled pair.
    From the sizing of the first run, one size at a time was changed in the driver and the reset path,
@@ -213,8 +214,27 @@ Rising spread narrowed by the driver's cross-coupled pair.
    moves it by only 0.04 to 0.16 ps, and the falling offset stays near -1.1 ps at tt. The design keeps
    4 fins.
 
-   With these sizes (run folders ``det-2-*``, schematic) the pfd bench reads as follows. Rising and falling
-   are the signed UP minus DN offsets of the worst level at each point, from the bench's current tables.
+   With the 4-fin pair, the SLVT rn device and an 80 nm rstp inverter (run folders ``det-2-*``,
+   schematic) the pfd bench read rising offsets of -2.25 to +1.70 ps and falling offsets of -1.46 to
+   +1.93 ps over both variants, worst 2.26 ps at ff, 125 C with doubled wires, and the nominal falling
+   offset at tt, 25 C and VDD/2 was -0.25 ps.
+
+Reset pulse short at ff, -40 C.
+   With the sizes above the shortest pulse was 33.3 ps at ff, -40 C with nominal wires and the longest
+   76.9 ps at ss, 125 C with doubled wires (32.5 ps and 79.9 ps before). A window of 36 to 80 ps needs the
+   ratio of the two under 2.22, and the reset path gave 2.31. Scratch decks at the two points split it by
+   stage. The multiplexer grew 2.7 times from ff, -40 C to ss, 125 C, the latches' reset action 2.3 times
+   and the other stages 2.0 to 2.4 times, except the rstn inverter with its 6-fin PMOS at 1.45. An RVT
+   NMOS in the rstp inverter (20 or 40 nm), whose delay falls with temperature at this supply, gave ratios
+   of 2.32 and 2.35, because the spread between ss and ff outweighs the one over temperature. Twice the
+   fins in the multiplexer and in the reset amplifier's input stage and pre-amplifier, with half their tail
+   resistors, brought the ratio to 2.21 (scratch). A 130 nm NMOS in the rstp inverter and a 4-fin PMOS in
+   the rstn inverter, which keeps the reset order, then gave 35.9 to 78.9 ps (run folders ``det-3-*``), and
+   135 nm gives the figures below. These stages add 0.10 mW at tt, so the detector draws 0.97 mW there
+   (0.50 mW in the first design).
+
+   The pfd bench then reads as follows (run folders ``det-4-*``, schematic). Rising and falling are the
+   signed UP minus DN offsets of the worst level at each point, from the bench's current tables.
 
    .. list-table::
       :header-rows: 1
@@ -227,130 +247,120 @@ Rising spread narrowed by the driver's cross-coupled pair.
         - Reset (ps)
       * - nominal
         - ss, -40 C
-        - 1.66
-        - +1.61
-        - -1.27
-        - 53.5 to 56.4
+        - 1.67
+        - +1.62
+        - -0.95
+        - 57.1 to 59.7
       * - nominal
         - ss, 25 C
         - 1.41
         - +1.38
-        - -0.58
-        - 59.6 to 61.6
+        - +0.86
+        - 63.8 to 65.4
       * - nominal
         - ss, 125 C
-        - 1.54
-        - +0.75
-        - +1.54
-        - 65.2 to 66.8
+        - 2.33
+        - +0.74
+        - +2.33
+        - 69.4 to 71.7
       * - nominal
         - tt, -40 C
-        - 1.04
+        - 1.11
         - +0.96
-        - -1.04
-        - 41.4 to 43.4
+        - -1.11
+        - 44.7 to 46.8
       * - nominal
         - tt, 25 C
-        - 0.81
-        - +0.55
-        - -0.81
-        - 46.0 to 47.4
+        - 0.64
+        - +0.54
+        - +0.64
+        - 49.8 to 50.7
       * - nominal
         - tt, 125 C
-        - 1.35
-        - -0.71
-        - +1.34
-        - 50.7 to 51.8
+        - 1.86
+        - -0.72
+        - +1.86
+        - 54.7 to 56.3
       * - nominal
         - ff, -40 C
         - 1.22
         - +1.21
-        - -1.11
-        - 33.3 to 35.1
+        - -0.93
+        - 36.3 to 37.7
       * - nominal
         - ff, 25 C
         - 1.32
         - +1.30
-        - -0.91
-        - 36.7 to 37.8
+        - +0.68
+        - 39.9 to 40.9
       * - nominal
         - ff, 125 C
         - 2.21
-        - -2.20
-        - +1.13
-        - 39.1 to 41.4
+        - -2.21
+        - +1.89
+        - 42.6 to 45.5
       * - double
         - ss, -40 C
         - 1.71
-        - +1.70
-        - -1.08
-        - 61.7 to 64.5
+        - +1.69
+        - -0.79
+        - 63.6 to 66.1
       * - double
         - ss, 25 C
         - 1.44
         - +1.42
-        - +0.56
-        - 68.7 to 70.6
+        - +1.06
+        - 70.8 to 72.4
       * - double
         - ss, 125 C
-        - 1.97
+        - 2.51
         - +0.69
-        - +1.93
-        - 74.7 to 76.9
+        - +2.48
+        - 76.9 to 79.6
       * - double
         - tt, -40 C
-        - 1.61
+        - 1.60
         - +1.60
-        - -1.30
-        - 47.4 to 50.3
+        - -1.09
+        - 49.2 to 51.9
       * - double
         - tt, 25 C
-        - 0.72
+        - 0.77
         - +0.62
-        - -0.72
-        - 52.5 to 53.9
+        - +0.77
+        - 54.8 to 55.7
       * - double
         - tt, 125 C
-        - 1.57
+        - 2.21
         - -0.57
-        - +1.57
-        - 57.7 to 59.0
+        - +2.21
+        - 60.0 to 61.9
       * - double
         - ff, -40 C
-        - 1.46
+        - 1.03
         - +0.87
-        - -1.46
-        - 37.6 to 39.4
+        - -1.03
+        - 39.7 to 41.1
       * - double
         - ff, 25 C
-        - 1.16
-        - +1.15
-        - -0.77
-        - 41.4 to 42.5
+        - 1.17
+        - +1.16
+        - +0.92
+        - 43.7 to 44.6
       * - double
         - ff, 125 C
         - 2.26
-        - -2.25
-        - +1.26
-        - 44.1 to 46.6
-
-Reset pulse short at ff, -40 C.
-   The shortest pulse is 33.3 ps at ff, -40 C with nominal wires and the longest 76.9 ps at ss, 125 C with
-   doubled wires (32.5 ps and 79.9 ps before). A window of 36 to 80 ps needs the ratio of the two to stay
-   under 2.22, and the reset path gives 2.31. Scratch decks at the two points split it by stage: the
-   multiplexer grows 2.7 times from ff, -40 C to ss, 125 C, the latches' reset action 2.3 times and the
-   others 2.0 to 2.4 times, except the rstn inverter with its 6-fin PMOS at 1.45. An RVT NMOS in the rstp
-   inverter (20 or 40 nm), whose delay falls with temperature at this supply, gave ratios of 2.32 and
-   2.35, because the spread between ss and ff outweighs the one over temperature. The pulse therefore
-   stays 2.7 ps under 36 ps at ff, -40 C, and inside the 30 to 80 ps of the block budget.
+        - -2.26
+        - +2.05
+        - 46.5 to 49.6
 
 Planted detector fault.
    The fault that halved the op output inverter's pull-down moved only the falling edges, and with those
    centred it would have read under the 4 ps limit. The planted fault now gives the op inverter a 4-fin
-   pull-up in place of 16 fins, which delays DN's turn-on. A patched copy of the design (run folders
-   ``fault-1-*``, schematic) reads the following at the nine points. The skew row catches it with 0.5 ps
-   or more over the limit at ss, 25 C and 125 C with nominal wires (4.98 and 5.23 ps) and at every ss
-   temperature with doubled wires (4.90 to 5.81 ps).
+   pull-up in place of 16 fins, which delays DN's turn-on. A patched copy of the design as it stands (run
+   folders ``fault-2-*``, schematic) reads the following at the nine points. The skew row catches it with
+   0.5 ps or more over the limit at ss, 25 C and 125 C with nominal wires (4.97 and 5.23 ps) and at every
+   ss temperature with doubled wires (4.90 to 5.82 ps).
 
    .. list-table::
       :header-rows: 1
@@ -363,112 +373,112 @@ Planted detector fault.
         - Reset (ps)
       * - nominal
         - ss, -40 C
-        - 4.45
-        - -4.42
-        - +1.52
-        - 47.2 to 53.1
+        - 4.44
+        - -4.41
+        - +1.68
+        - 50.5 to 56.7
       * - nominal
         - ss, 25 C
-        - 4.98
-        - -4.96
-        - +2.53
-        - 51.6 to 59.1
+        - 4.97
+        - -4.95
+        - +3.00
+        - 55.3 to 63.4
       * - nominal
         - ss, 125 C
         - 5.23
         - -5.21
-        - +4.17
-        - 55.8 to 65.6
+        - +4.93
+        - 59.9 to 70.5
       * - nominal
         - tt, -40 C
-        - 3.04
+        - 3.05
         - -3.03
-        - +1.18
-        - 36.8 to 41.1
+        - +1.58
+        - 39.7 to 44.3
       * - nominal
         - tt, 25 C
         - 3.40
-        - -3.38
-        - +2.07
-        - 39.9 to 45.6
+        - -3.39
+        - +2.54
+        - 43.2 to 49.4
       * - nominal
         - tt, 125 C
-        - 3.68
+        - 4.34
         - -3.67
-        - +3.61
-        - 43.1 to 50.7
+        - +4.34
+        - 46.9 to 55.3
       * - nominal
         - ff, -40 C
-        - 2.06
+        - 2.05
         - -2.04
-        - +1.24
-        - 29.7 to 33.1
+        - +1.38
+        - 32.4 to 36.0
       * - nominal
         - ff, 25 C
-        - 2.35
+        - 2.45
         - -2.35
-        - +1.87
-        - 32.0 to 36.5
+        - +2.45
+        - 34.9 to 39.8
       * - nominal
         - ff, 125 C
-        - 3.60
+        - 4.06
         - -2.49
-        - +3.60
-        - 34.3 to 40.5
+        - +4.06
+        - 37.7 to 44.6
       * - double
         - ss, -40 C
         - 4.90
-        - -4.87
-        - +1.67
-        - 54.7 to 61.2
+        - -4.86
+        - +1.94
+        - 56.3 to 63.1
       * - double
         - ss, 25 C
-        - 5.51
+        - 5.49
         - -5.48
-        - +2.65
-        - 59.9 to 68.2
+        - +3.37
+        - 61.6 to 70.4
       * - double
         - ss, 125 C
-        - 5.81
+        - 5.82
         - -5.79
-        - +4.48
-        - 64.7 to 75.5
+        - +5.20
+        - 66.7 to 78.2
       * - double
         - tt, -40 C
         - 3.41
         - -3.40
-        - +1.28
-        - 42.2 to 47.0
+        - +1.86
+        - 43.8 to 48.9
       * - double
         - tt, 25 C
-        - 3.85
-        - -3.83
-        - +2.09
-        - 45.9 to 52.1
+        - 3.86
+        - -3.84
+        - +2.57
+        - 47.8 to 54.5
       * - double
         - tt, 125 C
-        - 4.03
+        - 4.59
         - -4.02
-        - +3.68
-        - 49.8 to 58.0
+        - +4.59
+        - 51.8 to 60.9
       * - double
         - ff, -40 C
-        - 2.30
+        - 2.29
         - -2.28
-        - +1.19
-        - 33.7 to 37.3
+        - +1.41
+        - 35.5 to 39.3
       * - double
         - ff, 25 C
         - 2.53
         - -2.53
-        - +2.16
-        - 36.4 to 41.1
+        - +2.39
+        - 38.3 to 43.5
       * - double
         - ff, 125 C
-        - 3.29
+        - 4.23
         - -2.77
-        - +3.29
-        - 39.2 to 45.7
+        - +4.23
+        - 41.3 to 48.7
 
 Divider
 -------
@@ -698,32 +708,46 @@ An UP hold-down moved only the falling edge, and the rising edges then set the f
 Misalignment met with the private devices doubled and the reset order.
    With the detector of the Detector notes (devices that UP or DN owns alone at twice their size, the
    reset reaching qn before qp, and a 4-fin cross-coupled pair in the pump drivers), the mismatch bench
-   reads as below (schematic, tt, 40 seeds, run folders ``det-mis-2`` and ``det-mis-2-double``). The bench
-   still drew two independent pumps for these runs. The rising sigma fell by a factor of 1.6, a little
-   more than the square root of 2, probably because the cross-coupled pair grew fourfold and the fixed
-   wire loads weigh less on the larger devices.
+   reads as below (schematic, tt, 40 seeds). The first rows are the sizing before the reset pulse was
+   lengthened (run folders ``det-mis-2`` and ``det-mis-2-double``), the last two the design as it stands
+   (``det-mis-4`` and ``det-mis-4-double``). The bench still drew two independent pumps for these runs.
+   The rising sigma fell by a factor of 1.6, a little more than the square root of 2, probably because
+   the cross-coupled pair grew fourfold and the fixed wire loads weigh less on the larger devices. The
+   135 nm rstp inverter delays qp and moves the falling mean by about +0.4 ps.
 
    .. list-table::
       :header-rows: 1
 
-      * - Wires
+      * - Run
         - Misalignment (ps)
         - Rising (ps)
         - Falling (ps)
         - Nominal rising (ps)
         - Nominal falling (ps)
-      * - nominal
+      * - det-mis-2, nominal wires
         - 2.78
         - +0.70 +- 0.70
         - -0.15 +- 0.49
         - +0.51
         - -0.25
-      * - double
+      * - det-mis-2, doubled wires
         - 2.98
         - +0.71 +- 0.76
         - -0.02 +- 0.53
         - +0.55
         - -0.14
+      * - det-mis-4, nominal wires
+        - 2.78
+        - +0.70 +- 0.69
+        - +0.27 +- 0.53
+        - +0.51
+        - +0.14
+      * - det-mis-4, doubled wires
+        - 2.98
+        - +0.71 +- 0.76
+        - +0.39 +- 0.59
+        - +0.56
+        - +0.26
 
 Benches
 -------
