@@ -681,8 +681,8 @@ Mismatch
 --------
 
 Misalignment just over the row.
-   With the LVT steering pairs the mismatch bench read 3.97 ps (|mean| + 3 sigma of the rising edges), but
-   those pairs missed ``detector_skew``. The RVT pairs meet ``detector_skew`` and leave a systematic -1.86 ps
+   With the LVT steering pairs the mismatch bench read 3.97 ps (the absolute mean plus 3 sigma of the
+   rising edges), but those pairs missed ``detector_skew``. The RVT pairs meet ``detector_skew`` and leave a systematic -1.86 ps
    on the falling edges at VDD/2 (UP current falls before DN), so the bench reads 4.08 ps (falling edges,
    mean -1.72 ps, sigma 0.79 ps) against 4 ps. A 24-fin DN pair halved that offset at tt but gave 6.84 ps of
    ``detector_skew`` at ss, 125 C, and was taken out. Sizing the steering pairs moves the rise edges along
