@@ -138,6 +138,348 @@ Trim range too narrow for the slow corner.
    re-centred with them (R1 8.3 kohm, C1 14.8 pF, C2 0.49 pF) for 10 MHz at tt, 64 degrees, by a linear
    calculation with the sampling delay.
 
+Falling offset from the pump, centred by the reset order.
+   At turn-off the DN current crossed half of Icp 1.86 ps after UP (tt, 25 C, VDD/2). The DN pair is NMOS
+   and conducts only near the top of its gate swing, and the driver outputs fall fast and rise slowly, so
+   DN hands over after a gap while UP overlaps. The reset amplifier's outputs and the latches' reset
+   devices are static while the flip-flops rise, so the order in which the reset reaches qp and qn moves
+   the falling edges alone. Scratch decks at tt, 25 C and VDD/2 (schematic, first pulse, folder
+   ``build/study``) show that the DN current follows qn at turn-off by about 1.0 ps per ps and qp by 0.2,
+   while UP follows qp by 0.5 and qn by 0.3, because DN's edge is set by dnp, which comes from the qn
+   side of the driver. Letting qp lead made the offset worse. A 2-fin rstn pull-down gave -2.13 ps and a
+   1-fin rn device -2.57 ps. Letting qn lead works. A 3-fin PMOS on the b side of the reset amplifier's
+   first inverter brought rstn in 8 ps earlier and qn 1.8 ps ahead of qp, and the offset fell to -0.95 ps
+   while the rising edges stayed within 0.01 ps. The lead saturates near 1.5 to 2 ps, since qn can rise
+   only as fast as the rn device overcomes the latch current. The first full sizing kept a 6-fin PMOS
+   there, a 6-fin SLVT rn device and an 80 nm NMOS on the rstp side, which delays qp and lengthens the
+   pulse. The note on the reset pulse below ends at 4 fins and 135 nm.
+
+Twice the devices that UP or DN owns alone.
+   The rising-edge spread came from the small devices that belong to UP or to DN only. A one-at-a-time
+   offset of each UP-side device by its 1 sigma (scratch, tt, 25 C) put 0.53 ps of the root sum of squares
+   in the pump driver (pre-amplifier pair and loads, first-inverter PMOS), 0.34 ps in the slave latch and
+   0.27 ps in the REF converter, 0.97 ps for both sides against the 1.11 ps over 40 seeds. The converters,
+   the four latches (reset devices included), and the drivers' pre-amplifier, loads, first inverters and
+   cross-coupled pair now have twice their fins with half the tail resistance, so density and swing are
+   unchanged. The reset amplifier's first inverter and output stage grew with the reset devices. With
+   nominal wires the detector draws 0.87 mW at tt, 25 C (0.50 mW before). The first nine-point run of this
+   sizing (run folders ``det-1-*``, schematic) read rising offsets of -3.50 to +1.55 ps and falling
+   offsets of -1.50 to +2.78 ps over both variants, worst 3.51 ps at ff, 125 C and vctrl 0.15 V, with
+   pulses of 30.9 to 72.5 ps. There the DN pair's vctrl-side device works in triode with about 50 mV
+   across it, so the DN current follows dnp all the way to the rail and rises over 10 ps, while the UP
+   current overshoots to 1.4 Icp.
+
+Rising spread narrowed by the driver's cross-coupled pair.
+   From the sizing of the first run, one size at a time was changed in the driver and the reset path,
+   and each was run at six points (scratch). The table gives the change of the rising offset at the two
+   ends of the spread and of the falling offset at tt.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Rising, ff, 125 C, 0.15 V (ps)
+        - Rising, ss, -40 C, 0.15 V (ps)
+        - Falling, tt, 25 C, VDD/2 (ps)
+      * - output pull-ups of op, 16 to 24 fins
+        - +0.58
+        - +0.05
+        - -1.21
+      * - output pull-ups of on, 16 to 24 fins
+        - +1.83
+        - +1.15
+        - -0.14
+      * - first-inverter PMOS of ab, 10 to 14 fins
+        - -0.92
+        - -0.42
+        - +1.03
+      * - pre-amplifier loads, 2 to 3 fins
+        - +6.10
+        - +3.76
+        - -5.31
+      * - cross-coupled pair, 2 to 4 fins
+        - +1.30
+        - +0.21
+        - -0.75
+      * - rstp first inverter, 40 to 60 nm
+        - 0.00
+        - 0.00
+        - +0.26
+
+   The op pull-up narrows the spread by 0.5 ps but moves the falling edge more than the reset order can
+   return, and the on pull-up and the loads mostly shift it. The cross-coupled pair at 4 fins narrows the
+   rising spread by 1.1 ps and the falling one by 1.8 ps. At 6 fins the rising offsets read -1.30 to
+   +1.86 ps at the six points, but the driver's two outputs then switch together. The reset-order change
+   that moves the falling edge by 0.11 to 0.66 ps at 4 fins (SLVT rn device and a 60 nm rstp inverter)
+   moves it by only 0.04 to 0.16 ps, and the falling offset stays near -1.1 ps at tt. The design keeps
+   4 fins.
+
+   With the 4-fin pair, the SLVT rn device and an 80 nm rstp inverter (run folders ``det-2-*``,
+   schematic) the pfd bench read rising offsets of -2.25 to +1.70 ps and falling offsets of -1.46 to
+   +1.93 ps over both variants, worst 2.26 ps at ff, 125 C with doubled wires, and the nominal falling
+   offset at tt, 25 C and VDD/2 was -0.25 ps.
+
+Reset pulse short at ff, -40 C.
+   With the sizes above the shortest pulse was 33.3 ps at ff, -40 C with nominal wires and the longest
+   76.9 ps at ss, 125 C with doubled wires (32.5 ps and 79.9 ps before). A window of 36 to 80 ps needs the
+   ratio of the two under 2.22, and the reset path gave 2.31. Scratch decks at the two points split it by
+   stage. The multiplexer grew 2.7 times from ff, -40 C to ss, 125 C, the latches' reset action 2.3 times
+   and the other stages 2.0 to 2.4 times, except the rstn inverter with its 6-fin PMOS at 1.45. An RVT
+   NMOS in the rstp inverter (20 or 40 nm), whose delay falls with temperature at this supply, gave ratios
+   of 2.32 and 2.35, because the spread between ss and ff outweighs the one over temperature. Twice the
+   fins in the multiplexer and in the reset amplifier's input stage and pre-amplifier, with half their tail
+   resistors, brought the ratio to 2.21 (scratch). A 130 nm NMOS in the rstp inverter and a 4-fin PMOS in
+   the rstn inverter, which keeps the reset order, then gave 35.9 to 78.9 ps (run folders ``det-3-*``), and
+   135 nm gives the figures below. These stages add 0.10 mW at tt, so the detector draws 0.97 mW there
+   (0.50 mW in the first design).
+
+   The pfd bench then reads as follows (run folders ``det-4-*``, schematic). Rising and falling are the
+   signed UP minus DN offsets of the worst level at each point, from the bench's current tables.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Wires
+        - Corner
+        - Skew (ps)
+        - Rising (ps)
+        - Falling (ps)
+        - Reset (ps)
+      * - nominal
+        - ss, -40 C
+        - 1.67
+        - +1.62
+        - -0.95
+        - 57.1 to 59.7
+      * - nominal
+        - ss, 25 C
+        - 1.41
+        - +1.38
+        - +0.86
+        - 63.8 to 65.4
+      * - nominal
+        - ss, 125 C
+        - 2.33
+        - +0.74
+        - +2.33
+        - 69.4 to 71.7
+      * - nominal
+        - tt, -40 C
+        - 1.11
+        - +0.96
+        - -1.11
+        - 44.7 to 46.8
+      * - nominal
+        - tt, 25 C
+        - 0.64
+        - +0.54
+        - +0.64
+        - 49.8 to 50.7
+      * - nominal
+        - tt, 125 C
+        - 1.86
+        - -0.72
+        - +1.86
+        - 54.7 to 56.3
+      * - nominal
+        - ff, -40 C
+        - 1.22
+        - +1.21
+        - -0.93
+        - 36.3 to 37.7
+      * - nominal
+        - ff, 25 C
+        - 1.32
+        - +1.30
+        - +0.68
+        - 39.9 to 40.9
+      * - nominal
+        - ff, 125 C
+        - 2.21
+        - -2.21
+        - +1.89
+        - 42.6 to 45.5
+      * - double
+        - ss, -40 C
+        - 1.71
+        - +1.69
+        - -0.79
+        - 63.6 to 66.1
+      * - double
+        - ss, 25 C
+        - 1.44
+        - +1.42
+        - +1.06
+        - 70.8 to 72.4
+      * - double
+        - ss, 125 C
+        - 2.51
+        - +0.69
+        - +2.48
+        - 76.9 to 79.6
+      * - double
+        - tt, -40 C
+        - 1.60
+        - +1.60
+        - -1.09
+        - 49.2 to 51.9
+      * - double
+        - tt, 25 C
+        - 0.77
+        - +0.62
+        - +0.77
+        - 54.8 to 55.7
+      * - double
+        - tt, 125 C
+        - 2.21
+        - -0.57
+        - +2.21
+        - 60.0 to 61.9
+      * - double
+        - ff, -40 C
+        - 1.03
+        - +0.87
+        - -1.03
+        - 39.7 to 41.1
+      * - double
+        - ff, 25 C
+        - 1.17
+        - +1.16
+        - +0.92
+        - 43.7 to 44.6
+      * - double
+        - ff, 125 C
+        - 2.26
+        - -2.26
+        - +2.05
+        - 46.5 to 49.6
+
+Planted detector fault.
+   The fault that halved the op output inverter's pull-down moved only the falling edges, and with those
+   centred it would have read under the 4 ps limit. The planted fault now gives the op inverter a 4-fin
+   pull-up in place of 16 fins, which delays DN's turn-on. A patched copy of the design as it stands (run
+   folders ``fault-2-*``, schematic) reads the following at the nine points. The skew row catches it with
+   0.5 ps or more over the limit at ss, 25 C and 125 C with nominal wires (4.97 and 5.23 ps) and at every
+   ss temperature with doubled wires (4.90 to 5.82 ps).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Wires
+        - Corner
+        - Skew (ps)
+        - Rising (ps)
+        - Falling (ps)
+        - Reset (ps)
+      * - nominal
+        - ss, -40 C
+        - 4.44
+        - -4.41
+        - +1.68
+        - 50.5 to 56.7
+      * - nominal
+        - ss, 25 C
+        - 4.97
+        - -4.95
+        - +3.00
+        - 55.3 to 63.4
+      * - nominal
+        - ss, 125 C
+        - 5.23
+        - -5.21
+        - +4.93
+        - 59.9 to 70.5
+      * - nominal
+        - tt, -40 C
+        - 3.05
+        - -3.03
+        - +1.58
+        - 39.7 to 44.3
+      * - nominal
+        - tt, 25 C
+        - 3.40
+        - -3.39
+        - +2.54
+        - 43.2 to 49.4
+      * - nominal
+        - tt, 125 C
+        - 4.34
+        - -3.67
+        - +4.34
+        - 46.9 to 55.3
+      * - nominal
+        - ff, -40 C
+        - 2.05
+        - -2.04
+        - +1.38
+        - 32.4 to 36.0
+      * - nominal
+        - ff, 25 C
+        - 2.45
+        - -2.35
+        - +2.45
+        - 34.9 to 39.8
+      * - nominal
+        - ff, 125 C
+        - 4.06
+        - -2.49
+        - +4.06
+        - 37.7 to 44.6
+      * - double
+        - ss, -40 C
+        - 4.90
+        - -4.86
+        - +1.94
+        - 56.3 to 63.1
+      * - double
+        - ss, 25 C
+        - 5.49
+        - -5.48
+        - +3.37
+        - 61.6 to 70.4
+      * - double
+        - ss, 125 C
+        - 5.82
+        - -5.79
+        - +5.20
+        - 66.7 to 78.2
+      * - double
+        - tt, -40 C
+        - 3.41
+        - -3.40
+        - +1.86
+        - 43.8 to 48.9
+      * - double
+        - tt, 25 C
+        - 3.86
+        - -3.84
+        - +2.57
+        - 47.8 to 54.5
+      * - double
+        - tt, 125 C
+        - 4.59
+        - -4.02
+        - +4.59
+        - 51.8 to 60.9
+      * - double
+        - ff, -40 C
+        - 2.29
+        - -2.28
+        - +1.41
+        - 35.5 to 39.3
+      * - double
+        - ff, 25 C
+        - 2.53
+        - -2.53
+        - +2.39
+        - 38.3 to 43.5
+      * - double
+        - ff, 125 C
+        - 4.23
+        - -2.77
+        - +4.23
+        - 41.3 to 48.7
+
 Divider
 -------
 
@@ -424,8 +766,8 @@ Mismatch
 --------
 
 Misalignment just over the row.
-   With the LVT steering pairs the mismatch bench read 3.97 ps (|mean| + 3 sigma of the rising edges), but
-   those pairs missed ``detector_skew``. The RVT pairs meet ``detector_skew`` and leave a systematic -1.86 ps
+   With the LVT steering pairs the mismatch bench read 3.97 ps (the absolute mean plus 3 sigma of the
+   rising edges), but those pairs missed ``detector_skew``. The RVT pairs meet ``detector_skew`` and leave a systematic -1.86 ps
    on the falling edges at VDD/2 (UP current falls before DN), so the bench reads 4.08 ps (falling edges,
    mean -1.72 ps, sigma 0.79 ps) against 4 ps. A 24-fin DN pair halved that offset at tt but gave 6.84 ps of
    ``detector_skew`` at ss, 125 C, and was taken out. Sizing the steering pairs moves the rise edges along
@@ -561,6 +903,50 @@ The detector bench printed one skew for both edges.
    turns off first), and the falling edges set ``skew_ps`` at eight points. The rising edges set it at ff,
    125 C, and with doubled wires also at ss, 125 C (1.34 ps against 1.23 ps). The circuit is unchanged, and
    ``skew_ps`` reads as before (3.55 ps at ss, -40 C with nominal wires, 3.72 ps at ff, 125 C doubled).
+
+Misalignment met with the private devices doubled and the reset order.
+   With the detector of the Detector notes (devices that UP or DN owns alone at twice their size, the
+   reset reaching qn before qp, and a 4-fin cross-coupled pair in the pump drivers), the mismatch bench
+   reads as below (schematic, tt, 40 seeds). The first rows are the sizing before the reset pulse was
+   lengthened (run folders ``det-mis-2`` and ``det-mis-2-double``), the last two the design as it stands
+   (``det-mis-4`` and ``det-mis-4-double``). The bench still drew two independent pumps for these runs.
+   The rising sigma fell by a factor of 1.6, a little more than the square root of 2, probably because
+   the cross-coupled pair grew fourfold and the fixed wire loads weigh less on the larger devices. The
+   135 nm rstp inverter delays qp and moves the falling mean by about +0.4 ps.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Misalignment (ps)
+        - Rising (ps)
+        - Falling (ps)
+        - Nominal rising (ps)
+        - Nominal falling (ps)
+      * - det-mis-2, nominal wires
+        - 2.78
+        - +0.70 +- 0.70
+        - -0.15 +- 0.49
+        - +0.51
+        - -0.25
+      * - det-mis-2, doubled wires
+        - 2.98
+        - +0.71 +- 0.76
+        - -0.02 +- 0.53
+        - +0.55
+        - -0.14
+      * - det-mis-4, nominal wires
+        - 2.78
+        - +0.70 +- 0.69
+        - +0.27 +- 0.53
+        - +0.51
+        - +0.14
+      * - det-mis-4, doubled wires
+        - 2.98
+        - +0.71 +- 0.76
+        - +0.39 +- 0.59
+        - +0.56
+        - +0.26
 
 Benches
 -------
