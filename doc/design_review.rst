@@ -5,9 +5,8 @@ The plan was reviewed before design started by three reviewers who had no part i
 specification, the plan, the locked limits and the tool notes, worked concrete cases by hand, and ran no
 simulation. A second reading of the plan added R12 and R13, the review of the first transistor loop added R14
 to R17, a review of the updated plan added R18 to R21, and the review of the first complete design and of
-the plan for its next release added R22 to R40. The table holds those of R22 to R40 that the present work
-covers. Each finding changed the plan, and no limit was
-eased. The last column says what covers the finding today. Where that work is not built, it says so.
+the plan for its next release added R22 to R40. Each finding changed the plan, and no limit was eased. The
+last column says what covers the finding today. Where that work is not built, it says so.
 
 .. list-table::
    :header-rows: 1
@@ -169,6 +168,34 @@ eased. The last column says what covers the finding today. Where that work is no
      - serious
      - The loop and step benches run side by side, each with the block benches and the calibration.
      - Both benches at every corner in ``signoff run``, with ``cpu_minutes`` in the bench notes.
+   * - R22
+     - The pump currents carried a systematic falling offset that the detector does not have: at tt and VDD/2
+       the DN current crossed half of Icp 1.87 ps after UP, because the NMOS DN pair hands over after a gap at
+       turn-off behind drivers that fall fast and rise slowly. misalignment read 4.08 ps, 4.25 ps with doubled
+       wires.
+     - fatal
+     - The reset reaches qn of the slave latches before qp: a stronger pull-down of rstn, a 135 nm inverter
+       that delays rstp, and a 6-fin SLVT qn reset device. DN's turn-off follows qn, so the falling edges
+       meet, and those devices are off while the outputs rise. The route through qp leading, which the finding
+       proposed, made the offset worse and is recorded in the design notes.
+     - The detector bench's rising and falling offsets at nine points in both variants (falling at tt, VDD/2
+       within 0.5 ps), and the mismatch bench's misalignment row in both variants.
+   * - R23
+     - The rising-edge spread of 1.11 to 1.22 ps came from the 1- and 2-fin devices that UP or DN owns alone.
+     - serious
+     - A one-at-a-time study of every detector, pump and replica device at its 1 sigma (make contributions)
+       ranked them, and the converters, latches, reset devices and the drivers' pre-amplifier, loads, first
+       inverters and cross-coupled pair now have twice their fins at the same density and swing.
+     - The contribution table in the design notes, whose root sum of squares is within 20% of the 40-seed
+       sigma, and the mismatch bench in both variants.
+   * - R24
+     - The mismatch bench drew two pumps where the IP has one, each with its own reference diode and replica
+       amplifier.
+     - serious
+     - One draw of offsets for the pump and its replica, applied to both copies, while the detector and its
+       drivers keep their own draw. The figure before and after the change is in the design notes.
+     - The unit test that both copies receive equal offsets on every pump and replica device and that the
+       detector's offsets do not repeat them.
    * - R25
      - At ff the mirror-gate filter resistor Rflt is the largest jitter source, and the notes named the loop
        filter's R1 instead. About 70% of the variance comes from the ring's current feed.
@@ -253,6 +280,22 @@ eased. The last column says what covers the finding today. Where that work is no
        over the 1 MHz sweep at both temperature ends.
      - Partly: the block figures now carry the digest of the netlists that made them (R33). The settling
        transient and the replay belong to the ring-feed redesign that follows the release.
+   * - R36
+     - The rising edge set detector_skew at ff, 125 C (3.50 ps, 3.72 ps doubled), and a falling-edge remedy
+       would leave it.
+     - serious
+     - A 4-fin cross-coupled pair in the pump drivers narrows the nine-point rising spread instead of shifting
+       it, and the reset amplifier grew with the reset devices so that the pulse stays within 36 to 80 ps.
+     - The detector bench, which prints the rising and falling offsets apart at every level, at nine points in
+       both variants.
+   * - R37
+     - The weak-pull-down fault of the pump driver moved only the falling edges, so it would escape once they
+       were centred.
+     - serious
+     - The detector fault is now a 4-fin pull-up on the driver's op output inverter in place of 16, chosen
+       from a detector run of the patched copy at all nine points, where it reads at least 0.5 ps over the
+       limit at ss. Its figures are in the design notes.
+     - The faults check of both sign-off runs.
    * - R38
      - The listed CPU cuts leave about 530 CPU minutes.
      - serious
