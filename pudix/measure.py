@@ -387,3 +387,58 @@ def _power(t, i, vdd, start, stop, name, magnitude):
         values = np.abs(values)
     energy = np.sum((values[1:] + values[:-1]) * np.diff(window)) / 2
     return float(vdd * energy / (stop - start))
+
+
+# Filter charge per reference cycle
+
+def filter_charges(t, vc1, vctrl, ref_edges, c1, c2):
+    """Charge into the loop filter, C1 dvc1 + C2 dvctrl, over each reference cycle.
+
+    Cycle k runs from half a period before REF edge k to half a period after it, because the DN pulse
+    of a cycle with DIV early starts before its REF edge. Edges whose cycle reaches outside the data
+    are left out, and the charges come with the REF edges that they belong to.
+    """
+    time = _times("t", t)
+    vc1 = _array("vc1", vc1)
+    vctrl = _array("vctrl", vctrl)
+    if vc1.size != time.size or vctrl.size != time.size:
+        raise MeasurementError("vc1 and vctrl do not match their time points")
+    edges = _times("ref_edges", ref_edges)
+    if edges.size < 2:
+        raise MeasurementError("a reference cycle needs two REF edges")
+    c1 = _number("c1", c1, positive=True)
+    c2 = _number("c2", c2, positive=True)
+    half = np.median(np.diff(edges)) / 2
+    kept = edges[(edges - half >= time[0]) & (edges + half <= time[-1])]
+    if kept.size == 0:
+        raise MeasurementError("no reference cycle lies within the data")
+    bounds = np.concatenate([kept - half, kept + half])
+    at1, at2 = np.interp(bounds, time, vc1), np.interp(bounds, time, vctrl)
+    count = kept.size
+    charges = c1 * (at1[count:] - at1[:count]) + c2 * (at2[count:] - at2[:count])
+    return kept, charges
+
+
+def charge_ratios(charges, errors, icp, offset=0.0, least=5e-12):
+    """Charge of each cycle over Icp times its phase error (DIV minus REF, less the static offset).
+
+    Only cycles with more than least of error count. Returns their indices and ratios.
+    """
+    charges = _array("charges", charges)
+    errors = _array("errors", errors)
+    if charges.size != errors.size:
+        raise MeasurementError(f"{charges.size} charges for {errors.size} phase errors")
+    icp = _number("icp", icp, positive=True)
+    offset = _number("offset", offset)
+    least = _number("least", least, positive=True)
+    error = errors - offset
+    counted = np.flatnonzero(np.abs(error) > least)
+    if counted.size == 0:
+        raise MeasurementError(f"no cycle has more than {least * 1e12:.3g} ps of phase error")
+    return counted, charges[counted] / (icp * error[counted])
+
+
+def worst_ratio_pct(ratios):
+    """Largest departure of a set of ratios from 1, in percent."""
+    ratios = _array("ratios", ratios)
+    return float(np.max(np.abs(ratios - 1)) * 100)

@@ -11,6 +11,7 @@ REFERENCE_HZ = 250e6
 PHASE_STEP = 100e-12
 CYCLES = 60
 FINAL_CYCLES = 20
+CHARGE_LEAST = 5e-12
 
 # One step limit for the held runs and the step run, the loop bench's. Twice that step moved the lock
 # error by 0.85 ps in a study at tt (band 8, trim 4, R1 8.3 kohm), against the 0.3 ps allowed:
@@ -47,7 +48,23 @@ def transistor_step(corner, calibration, fref=REFERENCE_HZ, step=STEP, log=print
     errors = measure.phase_errors(refs[refs < ref_edges[-1] - period / 2], divs, CYCLES)
     figures["initial_error_ps"] = errors[0] * 1e12
     figures["lock_error_ps"] = measure.peak_phase_error(errors[-FINAL_CYCLES:]) * 1e12
+    figures |= charge_figures(table, refs[refs < ref_edges[-1] - period / 2][-CYCLES:], errors, calibration)
     return figures, errors
+
+
+def charge_figures(table, refs, errors, calibration):
+    """The filter's charge per cycle against Icp times the phase error, over the cycles with more than
+    CHARGE_LEAST of error. The error is taken from the model's static offset, where the pump's net
+    charge is zero.
+    """
+    blocks = calibration.blocks
+    edges, charges = measure.filter_charges(table["time"], table["v(xdut.vc1)"], table["v(xdut.vctrl)"], refs,
+                                            blocks.c1, blocks.c2)
+    kept = np.isin(refs, edges)
+    _, ratios = measure.charge_ratios(charges, np.asarray(errors)[kept], blocks.icp[calibration.trim],
+                                      calibration.phase_offset_s, CHARGE_LEAST)
+    return {"charge_ratio_worst_pct": measure.worst_ratio_pct(ratios), "charge_ratio_min": float(np.min(ratios)),
+            "charge_ratio_max": float(np.max(ratios))}
 
 
 def deviation_pct(errors, model_errors, initial=PHASE_STEP):
