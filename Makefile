@@ -101,3 +101,8 @@ reference-sweep: setup
 recovery: setup
 	$(PYTHON) -m pudix.recovery --output-table doc/recovery.rst --output-folder build/recovery $(if $(RUN),--name "$(RUN)")
 	$(PYTHON) -m pudix.plots.recovery build/recovery doc/plots/recovery.png
+
+# UP charge per pulse over trains of 0 to 200 ps pulses, pump and replica amplifier alone, at tt, ss and ff
+.PHONY: pump-train
+pump-train: setup
+	$(PYTHON) -m pudix.bench.pump_train --corner tt,ss,ff --out build/pump-train
