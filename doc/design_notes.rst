@@ -94,6 +94,117 @@ Dump switch during disable.
    Shorting dump to vctrl while disabled would put 10 pF on vctrl behind R1 (95 ns). A separate UP and DN
    keeper pair runs into dump while the pump is disabled, so the amplifier keeps its working point.
 
+The UP current moved with the error history.
+   In the step run at tt (run pump-step-0) the filter's charge per cycle, C1 dvc1 + C2 dvctrl over each
+   reference cycle, was 0.996 of Icp times the phase error on the 101 ps first pulse, then 1.138, 0.781 and
+   0.640, and it rang between 0.78 and 0.86 on the next UP pulses and between 0.86 and 1.02 on the DN pulses
+   of the undershoot (36.0% at worst). The pulse-train bench shows the same on the pump alone: a train of
+   200 ps UP pulses gave 1.07, 1.21, 0.78, 0.61, 0.76 and 0.88 of Icp times the width at tt, and vbp moved
+   by 74 mV (run pump-train-1). Two things kick the replica loop.
+   Each UP pulse lifts vctrl by its charge over C2 (9.4 mV for 100 ps), and vctrl falls back over R1 C2 in
+   about 4 ns. The amplifier chases that jump with dump, which takes C_dump times the jump out of the UP
+   current. The same pulse also takes Idn times its width out of dump, because the DN sink draws from dump
+   while UP is steered to vctrl. With vctrl held by an ideal source only the second remains, and a 200 ps
+   train then moved the UP charge by 4.4% (run pump-train-0).
+
+A slow vctrl input was not enough.
+   Filtering the amplifier's vctrl input (400 kohm and 0.5 pF, then 1 Mohm and 1 pF) removed the ring, and
+   the trains moved by 4.5% at tt and 4.3% at ff with 200 ns, and by 3.8% at tt with 1 us (runs pump-train-2
+   and pump-train-3, with vc1 held by a source). What is left is the dump charge. In a long train of UP pulses
+   of width W the loop must return Idn W to dump every cycle, so the UP current settles T/(T - W) high,
+   5.3% at 200 ps, whatever the crossover. A separate replica leg with a follower on dump would take the
+   pulses out of the loop, but the UP current would then match the replica and not the pump's own DN sink.
+   With 8-fin replica devices in moderate inversion and 15 mV/sqrt(fins) of threshold mismatch, UP and DN
+   would part by about 10% (one sigma), where the present loop trims the pump's UP against its own DN.
+
+The replica amplifier now looks past the pulses.
+   A pulse of charge Q lowers dump by Q/C_dump and raises the filter's C1 node by Q/(C1 + C2). With
+   C_dump = C1 + C2 (15.29 pF) the mean of dump and vc1 does not move. The amplifier's vctrl side now takes
+   vslow, and its dump side takes vsum. vfil is a copy of vc1 (vctrl through R1 C1 scaled by 74, 614 kohm
+   and 0.2 pF), vslow is vfil over 250 ns, and vsum is the mean of dump and vfil above about 0.6 MHz (two
+   20 fF capacitors) and dump alone below (5.7 Mohm). So the amplifier sees no pulse, and dump drifts back
+   to vctrl over about 250 ns. A first version put dump and vfil on two 8-fin halves of each input device.
+   The trains then moved by 1.4% at tt (run pump-train-8), but the halved gain from dump doubled the
+   amplifier's offset as seen at dump (13.8 mV at tt, 125 C, 0.15 V, against 7.1 mV), and the detector bench
+   moved with it (detector_skew 2.66 ps at tt, 125 C, against 1.75 ps, and 3.71 ps at ff, 125 C, against
+   3.50 ps, run pump-pfd-1). With the capacitive sum dump sits 7.1, 3.9 and 0.5 mV above vctrl at 0.15,
+   0.35 and 0.55 V (tt, 125 C), as before. The copies need no current and load vctrl with about 0.25 pF,
+   and dump gains 5.3 pF. The loop gain above 0.6 MHz is about 0.3 of what it was, so the crossover is
+   near 7 to 40 MHz (estimated from the gains, not measured), and the trains show no ring. Note that Cdump,
+   Rfil and Cfil copy the loop filter's values, so they must change with it.
+
+   The pulse-train bench (``make pump-train``) drives the pump and its replica amplifier from 9 ps gate
+   steps, at the trim code that the loop calibrates and vctrl at VDD/2, behind R1, C1 and C2 with vc1 held
+   through 1 Mohm. Each train of six UP pulses (0, 25, 50, 100, 150 and 200 ps, then 200 ps followed by nine
+   of 25 ps) is followed by DN pulses of the same widths, so that vctrl returns as it does in the loop. The
+   bench prints each UP pulse's charge against the first pulse of the same width from rest
+   (``train_memory_worst_pct``, at most 5%) and against Icp times the width, with Icp from a held DN pulse
+   at the end. The 25 ps pulses carry 4 to 5% less than Icp times their width in either design, because
+   each edge loses about 0.025 fC to the steering pair's source node.
+
+   .. list-table:: Charge pump figures before and after the capacitive sum (schematic)
+      :header-rows: 1
+
+      * - Figure
+        - tt before
+        - tt after
+        - ss before
+        - ss after
+        - ff before
+        - ff after
+      * - train memory, pulse-train bench
+        - 45.3%
+        - 2.6%
+        - 60.7%
+        - 3.4%
+        - 53.2%
+        - 2.5%
+      * - charge ratio to Icp times width, pulse-train bench
+        - 0.53 to 1.17
+        - 0.94 to 0.99
+        - 0.55 to 1.59
+        - 0.92 to 0.98
+        - 0.49 to 1.05
+        - 0.94 to 0.98
+      * - step bench, charge ratio to Icp times error
+        - 0.640 to 1.138
+        - 0.931 to 1.038
+        - 0.21 to 1.51
+        - 0.928 to 0.988
+        - 0.61 to 1.02
+        - 0.872 to 1.189
+      * - ``step_deviation_pct``
+        - 7.84%
+        - 2.82%
+        - 8.69%
+        - 3.11%
+        - 19.68%
+        - 8.71%
+      * - ``lock_error_ps``
+        - 8.26
+        - 7.42
+        - 7.40
+        - 7.39
+        - 11.36
+        - 8.85
+
+   The runs are pump-train-11 (before) and pump-train-10 (after), pump-step-0 (tt before) and
+   pump-step-1-tt, -ss and -ff (after). The ss and ff step figures before are those of the project's
+   recorded step runs at those corners. The step bench now prints the charge ratio as
+   ``charge_ratio_worst_pct`` with its minimum and maximum, over the cycles with more than 5 ps of error
+   taken from the model's static offset. It reads 6.90% at tt, 7.17% at ss and 18.87% at ff, so the 5%
+   aim is still missed. At tt and ss the UP pulses read 0.95 to 0.99 and have no ring left, and the worst
+   cycles are DN pulses of 5 to 10 ps, where a 0.3 ps error in the offset is already 3 to 6%. At ff the UP
+   pulses read 0.93 to 0.96, but the DN pulses swing between 0.88 and 1.20 with a period of about 14 cycles.
+   That is the period of the phase wander that the loop bench already shows at ff, and its source is not
+   found yet.
+
+   The detector bench over its nine points reads as before within 0.01 ps of ``detector_skew`` (3.55 ps at
+   ss, -40 C) and within 0.8% on every trim current (run pump-pfd-2, against pump-pfd-0all). Its
+   ``pulse_level_pct`` reads 96.85% at ff, -40 C against 97.13%, set by a DN plateau, which moves by 1.5%
+   from pulse to pulse in either design. The loop bench at tt reads 1.42 mW of analog power as
+   before, with 0.081 mW in the replica amplifier (run pump-loop-1).
+
 Detector
 --------
 
