@@ -1,6 +1,6 @@
 * PUDIX pump pulse trains: UP pulses from gate steps, with vctrl held by a source behind the loop filter
 
-* Run values. The bench writes the UP gate waveforms and the DN hold at the end of the run.
+* Run values. The bench writes the gate waveforms.
 .param vctrl_level=0.35 trim=4
 
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
