@@ -123,3 +123,8 @@ contributions: setup
 	  'minutes = 240' > $(CONTRIBUTIONS).toml
 	signoff sim $(CONTRIBUTIONS).toml contributions --corner tt -D wires=$(WIRES) --out $(CONTRIBUTIONS)
 	@cat $(CONTRIBUTIONS)/spec/contributions/tt/contributions.txt
+
+# UP charge per pulse over trains of 0 to 200 ps pulses, pump and replica amplifier alone, at tt, ss and ff
+.PHONY: pump-train
+pump-train: setup
+	$(PYTHON) -m pudix.bench.pump_train --corner tt,ss,ff --out build/pump-train
