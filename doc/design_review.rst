@@ -311,3 +311,15 @@ last column says what covers the finding today. Where that work is not built, it
      - Robustness to the gain count rather than to a whole code, over the 1 MHz sweep, with the slope at the
        predicted lock voltage or a finer trim where centring alone cannot give 8 to 12 MHz.
      - Not built. It belongs to the bandwidth work that follows the release, with R27's test.
+   * - R40
+     - After a long UP pulse the UP current, set through vbp by the replica amplifier, overshot and rang for
+       about ten cycles (0.21 to 1.51 of its benched charge at ss), while DN held, and the model's ring table
+       read 8.7% high in gain at ff at the lock voltage. model_agreement read 19.7% at ff.
+     - serious
+     - The replica amplifier compares dump, whose capacitor now equals C1 + C2, with a copy of the filter's C1
+       node, so that a pulse moves the two alike and the amplifier does not see it. The blocks bench lets the
+       shape band settle 2 ns after each vctrl step, where the V2I's second half turns on.
+     - The pulse-train bench (make pump-train, train memory at most 5% at tt, ss and ff), the step bench's
+       model_agreement row and its charge_ratio_worst_pct figure, and the unit test of the block table against
+       a ring with a V2I-like settling tail. The charge ratio still misses its 5% aim (the design notes,
+       Charge pump), while model_agreement is within its 10% target at every corner.
