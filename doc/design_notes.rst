@@ -1059,6 +1059,17 @@ Misalignment met with the private devices doubled and the reset order.
         - +0.56
         - +0.26
 
+Contributions after the redesign.
+   The same study on the design with the detector and the replica amplifier as they now stand (make
+   contributions JOBS=6, schematic, tt, VDD/2, commit 5bbb5b4, 33.2 CPU minutes) puts the root sum of
+   squares at 0.68 ps rising and 0.51 ps falling, against 40-seed sigmas of 0.72 and 0.53 ps. The pump
+   drivers still lead (0.39 and 0.33 ps rising for UP and DN), then the latches (0.31 ps) and the
+   converters (0.27 ps). The largest single device is the UP driver's 8-fin pre-amplifier input (+0.24 ps
+   rising), and no device moves either edge by more than 0.24 ps. With the pump and its replica drawn once
+   the mismatch bench reads 2.86 ps with nominal wires (rising +0.70 +- 0.72 ps, falling +0.27 +- 0.53 ps)
+   and 3.09 ps with doubled wires (rising +0.71 +- 0.79 ps, falling +0.38 +- 0.59 ps), schematic, 40 seeds,
+   at commit 72c067b.
+
 Benches
 -------
 
