@@ -653,6 +653,27 @@ Bypass switch that did not conduct.
 Loop settling
 -------------
 
+The redesigned detector moved the static offset across REF, and two loop checks failed.
+   A CI run of the redesigned detector, the replica amplifier that compares dump with a copy of C1 and the
+   block table that waits 2 ns a level (fresh clone at commit 65ce30a, both wire variants, schematic and
+   model) met misalignment (2.86 ps nominal, 3.09 ps doubled), detector_skew and model_agreement (1.9 to
+   2.7% at tt and ss), but failed two rows. The loop bench at tt stopped on its drift check (-1.28 ps
+   nominal, -1.20 ps doubled, against 1 ps): the run starts at the model's static offset, -1.59 ps, and
+   settles to -2.79 ps. The logic bench failed its one-cycle slip case at tt ("lost within two windows",
+   never set). The block figures explain both. At zero error the charge curve now holds +0.079 fC where it
+   held -0.066 fC, so the model's static offset moved from about +1.1 ps to about -1.5 ps and the FB4 edge
+   now sits just before REF. Swapping the files showed that the slip case follows the detector and not the
+   pump: with the new detector and the old replica amplifier it still fails (blocks bench at tt, then
+   signoff sim of the logic bench, scratch folders v4), while with the old ip/ and the new block bench
+   it passes (v6). With the pump's charge taken from a least-squares zero of the step run at tt (-1.87 ps)
+   in place of the model's offset, the per-cycle charge ratio reads 0.91 to 1.015 instead of 0.81 to 1.05.
+   So the model's static offset is about 1.2 ps from the transistor loop's, and the lock detector's slip
+   detection depends on which side of REF the FB4 edge sits. Both must be mended before this detector can
+   land: the model's offset from a charge curve measured in the loop's steady state, and a slip detection
+   that does not depend on the sign of the offset. The jitter estimate also rose with the corrected table
+   (3.38 ps at ff, 2.61 ps at tt, 2.52 ps at ss), because the bandwidth at ff, 250 MHz fell to 8.6 MHz and
+   the ring-feed sources pass above it.
+
 Lock error of 23 ps after 20 settling cycles.
    From a 100 ps step the error crossed zero after seven cycles and undershot to -23 ps, then recovered at
    about 0.6 ps a cycle. The undershoot is the charge that C1 gathered during the step, which leaves with the
