@@ -54,7 +54,10 @@ Lock detector
 The detector keeps a running sum of (window count - 128) over 32-cycle windows. Before lock the sum and the
 window tally start again whenever the sum leaves -1 to 1, because the pull-in leaves a lasting offset of a
 few FB4 periods. Lock is asserted when the sum has held within -1 to 1 for four windows, and the sum then
-starts again from zero. From then on a sum of +-2, a REF stall or a silent FB4 at a window end sets ``lost``.
+starts again from zero. From then on the phase is checked at every REF cycle: the sum plus the count so far
+in the window, less four FB4 periods for each cycle of it, reaching +-2 sets ``lost``, as does a REF stall.
+A silent FB4 reaches it within a few cycles. A check at the window's end alone missed a reference-cycle slip
+that the loop won back within about ten cycles, unless the slip happened to fall just before a window end.
 With auto-recover the controller calibrates again, and without it the loop stays closed and the detector goes
 back to its pre-lock rule. A first acquisition that has not locked within 24 windows (3.07 us at 250 MHz)
 ends in ``cal_fail``, so a reference outside the range ends in lock or in ``cal_fail``.

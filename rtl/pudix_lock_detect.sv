@@ -2,8 +2,11 @@
 // periods since the sum last started. Before lock the sum and the window tally start again whenever the
 // sum leaves -1..1, because the pull-in leaves a lasting offset of a few periods. Lock is asserted once
 // the sum has held within -1..1 for LOCK_WINDOWS windows. The sum then starts again from zero, because
-// the tail of the pull-in can leave it at +-1 while the phase still creeps, and from then on a sum of +-2,
-// or a REF stall, is a loss of lock.
+// the tail of the pull-in can leave it at +-1 while the phase still creeps. From then on the phase is
+// checked at every REF cycle, not only at the window's end: the count so far in the window is held
+// against four FB4 periods a cycle, and a phase of +-2 periods, or a REF stall, is a loss of lock. A ring
+// that stops for a reference cycle loses four FB4 periods, and the loop wins them back within about ten
+// cycles, so a check at the window's end alone would see that slip only when it fell in those cycles.
 
 module pudix_lock_detect #(
   parameter int LOCK_WINDOWS = 4
@@ -12,8 +15,8 @@ module pudix_lock_detect #(
   input  logic               rst_n,
   input  logic               clear,
   input  logic               window_done,
-  input  logic        [11:0] count,
-  input  logic        [11:0] target,
+  input  logic        [11:0] count,        // FB4 periods counted so far in the window
+  input  logic        [11:0] target,       // four for each REF cycle so far in the window
   input  logic               ref_stalled,
   output logic               lock,
   output logic               lost,
@@ -39,21 +42,14 @@ module pudix_lock_detect #(
         lock <= 1'b0;
         sum  <= '0;
         good <= '0;
-      end else if (lock && ref_stalled) begin
+      end else if (lock && (ref_stalled || !in_range)) begin
         lock <= 1'b0;
         lost <= 1'b1;
         sum  <= '0;
         good <= '0;
       end else if (window_done) begin
         if (lock) begin
-          if (in_range) begin
-            sum <= next[12:0];
-          end else begin
-            lock <= 1'b0;
-            lost <= 1'b1;
-            sum  <= '0;
-            good <= '0;
-          end
+          sum <= next[12:0];
         end else if (in_range) begin
           sum  <= next[12:0];
           good <= good + 1'b1;

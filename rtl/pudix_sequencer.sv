@@ -94,7 +94,7 @@ module pudix_sequencer #(
 
   // Window lengths and targets
   logic [8:0]  search_cycles, gain_cycles, lock_cycles, window_cycles;
-  logic [11:0] search_target, gain_target, lock_target;
+  logic [11:0] search_target, gain_target;
   logic [4:0]  settle_end;
 
   assign search_cycles = 9'd1 << search_log2;
@@ -102,7 +102,6 @@ module pudix_sequencer #(
   assign lock_cycles   = 9'd1 << lock_log2;
   assign search_target = {1'b0, search_cycles, 2'b00};
   assign gain_target   = {1'b0, gain_cycles, 2'b00};
-  assign lock_target   = {1'b0, lock_cycles, 2'b00};
   assign window_cycles = state == SEARCH ? search_cycles : gain_cycles;
   assign settle_end    = {1'b0, settle_cycles} + 5'(LAG);
 
@@ -191,9 +190,12 @@ module pudix_sequencer #(
   logic        lock_lost;
   logic signed [12:0] sum;
 
-  assign closed       = state == TRACK || state == LOCKED;
-  assign window_done  = closed && timer >= lock_cycles - 9'd1;
-  assign window_count = fb4_alive ? raw : 12'd0;
+  logic [11:0] window_target;
+
+  assign closed        = state == TRACK || state == LOCKED;
+  assign window_done   = closed && timer >= lock_cycles - 9'd1;
+  assign window_count  = fb4_alive ? raw : 12'd0;
+  assign window_target = {1'b0, timer + 9'd1, 2'b00};
 
   pudix_lock_detect lock_detect (
     .clk        (clk),
@@ -201,7 +203,7 @@ module pudix_sequencer #(
     .clear      (!closed),
     .window_done(window_done),
     .count      (window_count),
-    .target     (lock_target),
+    .target     (window_target),
     .ref_stalled(ref_stalled),
     .lock       (lock_ref),
     .lost       (lock_lost),
@@ -270,7 +272,12 @@ module pudix_sequencer #(
         timeout_event <= count_missed;
       end
 
-      // Lock windows
+      // Lock windows. A loss of lock between window ends starts a new window, so that the tally
+      // towards lock counts from the cycle at which the sum started again.
+      if (lock_lost) begin
+        timer <= '0;
+        mark  <= fb4_count;
+      end
       if (window_done) begin
         timer         <= '0;
         mark          <= fb4_count;

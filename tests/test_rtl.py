@@ -567,6 +567,66 @@ def test_lock_after_pull_in_and_lost_on_slip(tmp_path, view):
         assert found == ["none"], text
 
 
+# A reference-cycle slip that the loop wins back between two window ends
+
+SLIP_TB = r"""
+`timescale 1ns / 1ps
+module slip_tb;
+  logic ref_clk = 0, rst_n = 1, fb4 = 0, psel = 0, penable = 0, pwrite = 0;
+  logic [3:0] paddr = 0;
+  logic [15:0] pwdata = 0;
+  logic [15:0] prdata;
+  logic pready, pslverr, cp_en, force_en, pon, lock;
+  logic [3:0] band;
+  logic [2:0] trim;
+  logic [1:0] vsel;
+  real half = 0.5;
+  logic run = 1;
+  logic lost_seen = 0;
+
+  pudix_ctrl dut (.*);
+
+  always #2 ref_clk = !ref_clk;
+  always #(half) if (run) fb4 = !fb4;
+
+  task automatic read_lost(output logic lost);
+    @(negedge ref_clk);
+    psel = 1; paddr = 4'd3;
+    @(negedge ref_clk);
+    penable = 1;
+    #0.1 lost = prdata[1];
+    @(negedge ref_clk);
+    psel = 0; penable = 0;
+  endtask
+
+  initial begin
+    #1 rst_n = 0;
+    #10 rst_n = 1;
+    wait (lock);
+    #300;
+
+    // FB4 stops for one REF cycle (four periods lost), then runs 10% fast for 36 ns and wins them back:
+    // 40 edges in 36 ns. The slip starts START cycles into a 32-cycle window and is over 10 cycles later.
+    wait (dut.sequencer.timer == 9'd`START);
+    @(posedge fb4);
+    run = 0;
+    #4 run = 1; half = 0.45;
+    #36 half = 0.5;
+    #400 read_lost(lost_seen);
+    $display("slip_test lost=%0d", lost_seen);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("start", [2, 12])
+def test_slip_won_back_within_a_window_is_lost(tmp_path, start):
+    text = run_result(tmp_path, "slip_tb", SLIP_TB.replace("`START", str(start)), "slip_tb")
+    lost = re.findall(r"^slip_test lost=(\d)$", text, re.MULTILINE)
+    assert lost == ["1"], text
+
+
 # Controller fault
 
 def test_fault_patch_applies_and_compiles(tmp_path):
