@@ -1,7 +1,7 @@
-* PUDIX charge curve: CML detector with the pump as its load, vctrl held by sources
+* PUDIX charge curve: CML detector, pump as its load, DIV from the divider's last stage, vctrl held
 
-* Run values. The bench replaces the DIV source with one whose edges carry the phase errors, and the
-* grid with fine windows around every pair of edges.
+* Run values. The bench replaces the DIV stage's clock with one whose edges carry the phase errors, and
+* the grid with fine windows around every pair of edges.
 .param vctrl_level=0.35 trim=4 ref_period=4n ref_first=1.5n release=0.5n
 
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
@@ -12,11 +12,20 @@ Vt0 t0 0 {vdd*bit(trim, 1)}
 Vt1 t1 0 {vdd*bit(trim, 2)}
 Vt2 t2 0 {vdd*bit(trim, 4)}
 
-* REF, DIV and pon through 200 ohm with 20 ps edges
+* REF and pon through 200 ohm with 20 ps edges, as in the loop
 Vref ref_source 0 PULSE(0 {vdd} {ref_first} 20p 20p {ref_period/2 - 20p} {ref_period})
 Rref ref_source ref 200
-Vdiv div_source 0 PULSE(0 {vdd} {ref_first} 20p 20p {ref_period/2 - 20p} {ref_period})
-Rdiv div_source div 200
+
+* DIV from a copy of the divider's last stage, because the detector's input converter answers to the
+* shape of that edge (a fast start and a slow top) and not only to its mid-level time: with a 20 ps
+* ramp in its place the charge curve put the static offset 1.3 ps from where the transistor loop
+* settles at tt. The stage toggles on each rising edge of its clock, which stands in for the third
+* stage's output, so the bench gives it two edges a cycle; qb starts high, so the first edge raises
+* DIV. The errors are read at the detector's pins.
+Vdivck divck_source 0 PULSE(0 {vdd} {ref_first} 20p 20p {ref_period/4 - 20p} {ref_period/2})
+Rdivck divck_source divck 200
+Xdivstage divck div div_qb vdd 0 tspc_div2
+.ic v(div_qb)={vdd}
 Vpon pon_source 0 PWL(0 0 {release} 0 {release + 20p} {vdd})
 Rpon pon_source pon 200
 Xdetector ref div pon upp upn dnp dnn vdd_det 0 pfd
@@ -56,6 +65,6 @@ set num_threads=1
 tran 0.5p 10n 0 40p
 set wr_singlescale
 set wr_vecnames
-wrdata blocks_charge.txt i(vctrl_up) i(vctrl_dn)
+wrdata blocks_charge.txt i(vctrl_up) i(vctrl_dn) v(ref) v(div)
 echo pudix bench deck done
 .endc

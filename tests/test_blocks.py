@@ -43,9 +43,20 @@ def test_ring_and_charge_decks_take_their_generated_sources():
     assert text.count(".control") == 1 and "tran 4e-12 1e-09" in text
     ref, div = blocks.charge_edges(blocks.ERRORS)
     text = blocks.charge_deck(corner, ref, div, ref[-1] + PERIOD, "blocks_charge", blocks.PUMP_STARTS[1])
-    assert "Vdiv div_source 0 PWL(" in text and "Vgrid grid 0 PWL(" in text
-    assert blocks.PUMP_STARTS[1] in text
+    assert "Vdivck divck_source 0 PWL(" in text and "Vgrid grid 0 PWL(" in text
+    assert f"{blocks.PUMP_STARTS[1]} {blocks.CHARGE_OPTIONS}" in text
     assert ".param vctrl_level=0.3500 trim=4" in text
+    assert "Xdivstage divck div div_qb vdd 0 tspc_div2" in text and ".ic v(div_qb)={vdd}" in text
+
+
+def test_stage_clock_rises_ahead_of_each_div_edge_and_half_a_period_later():
+    div = np.array([1.5e-9, 1.5e-9 + PERIOD + 10 * PS])
+    points = blocks.stage_clock_points(div, 0.7, PERIOD)
+    rises = [time for (time, value), (_, before) in zip(points[1:], points[:-1]) if value == 0.7 and before == 0.0]
+    starts = np.array(rises) - blocks.EDGE
+    expected = np.sort(np.concatenate([div, div + PERIOD / 2])) - blocks.DIV_DELAY
+    assert starts == pytest.approx(expected, abs=1e-15)
+    assert np.all(np.diff([time for time, _ in points]) >= 0)
 
 
 def test_every_pump_start_sets_the_shunt_that_the_leak_is_corrected_for():
@@ -260,9 +271,17 @@ def trapezoid(time, start, stop, ramp=10 * PS):
     return np.clip((time - start) / ramp + 0.5, 0, 1) * np.clip((stop - time) / ramp + 0.5, 0, 1)
 
 
-def pulse_train(errors, icp=50e-6, reset=40 * PS, leak=2e-9, skew=0.0, step=1 * PS):
-    """UP and DN source currents of the two bench pumps, each pump leaking `leak`."""
+def pin_clock(time, edges, vdd=0.7, ramp=20 * PS):
+    """A pin that crosses vdd/2 rising at each edge and falls half a period later."""
+    return vdd * np.clip(sum(trapezoid(time, edge, edge + PERIOD / 2, ramp) for edge in edges), 0, 1)
+
+
+def pulse_train(errors, icp=50e-6, reset=40 * PS, leak=2e-9, skew=0.0, pin_offset=0.0, step=1 * PS):
+    """UP and DN source currents of the two bench pumps, each pump leaking `leak`, and the pins.
+
+    The DIV pin crosses pin_offset after the error asked for, and the pulses follow the pins."""
     ref, div = blocks.charge_edges(errors)
+    div = div + pin_offset
     time = np.arange(0, ref[-1] + PERIOD, step)
     up = np.full_like(time, leak)
     dn = np.full_like(time, leak)
@@ -270,7 +289,8 @@ def pulse_train(errors, icp=50e-6, reset=40 * PS, leak=2e-9, skew=0.0, step=1 * 
         end = max(r, d + skew) + reset
         up += icp * trapezoid(time, r, end)
         dn -= icp * trapezoid(time, d + skew, end)
-    return ref, {"time": time, "i(vctrl_up)": up, "i(vctrl_dn)": dn}
+    return ref, {"time": time, "i(vctrl_up)": up, "i(vctrl_dn)": dn, "v(ref)": pin_clock(time, ref),
+                 "v(div)": pin_clock(time, div)}
 
 
 def test_window_charge_of_a_pulse():
@@ -286,30 +306,68 @@ def test_window_outside_the_waveform_raises():
 
 
 def test_charge_curve_of_a_pulse_train():
-    errors = np.array([-100, -10, 0, 10, 100]) * PS
+    errors = np.array([0, -10, 10, -100, 100]) * PS
     ref, table = pulse_train(errors, leak=2e-9)
-    result = blocks.evaluate_charge(table, ref, errors, 50e-6)
-    # Icp times the error, without the leakage, which the model adds; DIV late raises vctrl
-    expected = 50e-6 * errors
+    result = blocks.evaluate_charge(table, ref, errors, 50e-6, 0.35)
+    # Icp times the error in ascending order, without the leakage, which the model adds; DIV late
+    # raises vctrl
+    expected = 50e-6 * np.sort(errors)
+    assert result["charge_error"] == pytest.approx(np.sort(errors), abs=0.01 * PS)
     assert result["charge"] == pytest.approx(expected, abs=0.02e-15)
     assert result["charge"][-1] > 0 > result["charge"][0]
     assert result["reset"] == pytest.approx(40 * PS, abs=1 * PS)
 
 
+@pytest.mark.parametrize("offset", [4 * PS, -6 * PS])
+def test_charge_curve_takes_its_errors_at_the_pins(offset):
+    # The DIV pin crosses later (or earlier) than asked, and the pump follows the pin: the curve is
+    # Icp times the pin error, and its zero is where the pins align
+    errors = np.array([0, -20, 20, -100, 100]) * PS
+    ref, table = pulse_train(errors, pin_offset=offset)
+    result = blocks.evaluate_charge(table, ref, errors, 50e-6, 0.35)
+    assert result["charge_error"] == pytest.approx(np.sort(errors) + offset, abs=0.01 * PS)
+    assert result["charge"] == pytest.approx(50e-6 * (np.sort(errors) + offset), abs=0.02e-15)
+    assert result["lead_error"] == pytest.approx(np.full(blocks.LEAD_CYCLES, offset), abs=0.01 * PS)
+    assert result["skew"] == pytest.approx(0.0, abs=0.1 * PS)
+
+
+def test_pin_error_beyond_the_slack_raises():
+    errors = np.array([0, -100, 100]) * PS
+    ref, table = pulse_train(errors, pin_offset=blocks.PIN_SLACK + 2 * PS)
+    with pytest.raises(MeasurementError, match="at the pins"):
+        blocks.evaluate_charge(table, ref, errors, 50e-6, 0.35)
+
+
+def test_div_stage_in_the_wrong_state_raises():
+    # A stage that starts with DIV high rises half a period late in every cycle
+    errors = np.array([0, -100, 100]) * PS
+    ref, table = pulse_train(errors, pin_offset=PERIOD / 2)
+    with pytest.raises(MeasurementError, match="DIV rising edges"):
+        blocks.evaluate_charge(table, ref, errors, 50e-6, 0.35)
+
+
 @pytest.mark.parametrize("skew", [3 * PS, -3 * PS])
 def test_skew_is_dn_minus_up(skew):
-    errors = np.array([-100, 0, 100]) * PS
+    errors = np.array([0, -100, 100]) * PS
     ref, table = pulse_train(errors, skew=skew)
-    result = blocks.evaluate_charge(table, ref, errors, 50e-6)
+    result = blocks.evaluate_charge(table, ref, errors, 50e-6, 0.35)
     assert result["skew"] == pytest.approx(skew, abs=0.1 * PS)
 
 
 def test_zero_error_cycle_without_a_dn_pulse_raises():
-    errors = np.array([-100, 0, 100]) * PS
+    errors = np.array([0, -100, 100]) * PS
     ref, table = pulse_train(errors)
     table["i(vctrl_dn)"] = np.full_like(table["time"], 2e-9)
     with pytest.raises(MeasurementError):
-        blocks.evaluate_charge(table, ref, errors, 50e-6)
+        blocks.evaluate_charge(table, ref, errors, 50e-6, 0.35)
+
+
+def test_charge_table_without_its_pins_raises():
+    errors = np.array([0, -100, 100]) * PS
+    ref, table = pulse_train(errors)
+    del table["v(div)"]
+    with pytest.raises((MeasurementError, KeyError)):
+        blocks.evaluate_charge(table, ref, errors, 50e-6, 0.35)
 
 
 # Filter

@@ -78,15 +78,29 @@ IDLE_AT = 0.1e-9
 PUMP_STARTS = [".options rshunt=1e10 gminsteps=0 pivrel=1e-6", ".options rshunt=1e9 gminsteps=0 pivrel=1e-6",
                ".options rshunt=1e9"]
 
-# Charge curve at trim code 4 and vctrl at VDD/2. A zero-error lead cycle follows pon, then one
-# cycle for each phase error.
+# Charge curve at trim code 4 and vctrl at VDD/2. Zero-error lead cycles follow pon, so that the pump
+# and its replica amplifier reach the state of a loop in lock (the zero-error charge rises by about
+# 0.03 fC over the first three cycles at tt), then one cycle for each phase error. The small errors,
+# which set the static offset, come before the long pulses, because a long pulse moves the UP current
+# for a few cycles after it.
 CHARGE_TRIM = 4
 REFERENCE_HZ = 250e6
-ERRORS = np.array([-200, -100, -20, -10, 0, 10, 20, 100, 200]) * 1e-12
-LEAD_CYCLES = 1
+ERRORS = np.array([0, -10, 10, -20, 20, -100, 100, -200, 200]) * 1e-12
+LEAD_CYCLES = 4
 RELEASE = 0.5e-9
 FIRST_EDGE = 1.5e-9
 EDGE = 20e-12
+
+# DIV comes from a copy of the divider's last stage, whose clock edge is placed DIV_DELAY (the stage's
+# delay from its clock source to the DIV pin at tt, 27.5 ps) ahead of the DIV edge that it makes. The
+# errors are then read at the pins, so the delay only centres them: a pin error more than PIN_SLACK from
+# the one asked for raises, and so does a stage that starts in the wrong state.
+DIV_DELAY = 27.5e-12
+PIN_SLACK = 15e-12
+
+# The charge run takes a charge tolerance 100 times below ngspice's default: with the default the
+# stage's output edge stopped the run at tt on "timestep too small" at every operating-point setting.
+CHARGE_OPTIONS = "chgtol=1e-16"
 
 # Crossings of half Icp closer than this are one edge
 GLITCH = 10e-12
@@ -101,7 +115,7 @@ MAX_STEP = 100e-12
 FINE_STEP = 3e-12
 COARSE_STEP = 10e-12
 FINE_ERROR = 10e-12
-GRID_BEFORE = 10e-12
+GRID_BEFORE = 10e-12 + DIV_DELAY
 GRID_AFTER = 150e-12
 START_WINDOW = 100e-12
 
@@ -414,6 +428,12 @@ def clock_points(edges, vdd, period):
     return points
 
 
+def stage_clock_points(div, vdd, period):
+    """Clock of the DIV stage: a rising edge DIV_DELAY before each DIV edge and one half a period later."""
+    edges = np.sort(np.concatenate([div, div + period / 2])) - DIV_DELAY
+    return clock_points(edges, vdd, period / 2)
+
+
 def grid_points(ref, div):
     """Corners across each cycle's edges and after pon, for the breakpoints they set."""
     windows = [(RELEASE, RELEASE + START_WINDOW, FINE_STEP)]
@@ -431,11 +451,11 @@ def charge_deck(corner, ref, div, stop, name, options):
     period = 1 / REFERENCE_HZ
     values = {"vctrl_level": f"{corner.vdd / 2:.4f}", "trim": CHARGE_TRIM, "ref_period": f"{period:.6e}",
               "ref_first": f"{FIRST_EDGE:.6e}", "release": f"{RELEASE:.6e}"}
-    sources = {"Vdiv": pwl_lines("Vdiv", "div_source 0", clock_points(div, corner.vdd, period)),
+    sources = {"Vdivck": pwl_lines("Vdivck", "divck_source 0", stage_clock_points(div, corner.vdd, period)),
                "Vgrid": pwl_lines("Vgrid", "grid 0", grid_points(ref, div))}
     commands = spice.control(f"tran {TIME_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}", "set wr_singlescale",
-                             "set wr_vecnames", f"wrdata {name}.txt i(vctrl_up) i(vctrl_dn)")
-    return spice.complete(template("charge"), values, sources, options, commands)
+                             "set wr_vecnames", f"wrdata {name}.txt i(vctrl_up) i(vctrl_dn) v(ref) v(div)")
+    return spice.complete(template("charge"), values, sources, f"{options} {CHARGE_OPTIONS}", commands)
 
 
 def window_charge(time, current, begin, end):
@@ -474,13 +494,39 @@ def measure_charge(corner, icp):
     stop = ref[-1] + period
     decks = [(options, charge_deck(corner, ref, div, stop, "blocks_charge", options)) for options in PUMP_STARTS]
     run_first(corner, "blocks_charge", "PUDIX charge curve", decks, parents=["pfd"])
-    table = spice.read_table(corner.folder / "blocks_charge.txt", ["time", "i(vctrl_up)", "i(vctrl_dn)"])
-    return evaluate_charge(table, ref, ERRORS, icp)
+    table = spice.read_table(corner.folder / "blocks_charge.txt",
+                             ["time", "i(vctrl_up)", "i(vctrl_dn)", "v(ref)", "v(div)"])
+    return evaluate_charge(table, ref, ERRORS, icp, corner.vdd / 2)
 
 
-def evaluate_charge(table, ref, errors, icp):
+def pin_errors(time, ref_pin, div_pin, level, ref_edges, asked, period):
+    """DIV minus REF rising crossing at the detector's pins in each cycle, the lead-in cycles first.
+
+    Each cycle must hold one rising crossing of each pin within a quarter period of its REF source
+    edge, and its error must stand within PIN_SLACK of the one asked for, or MeasurementError is raised.
+    """
+    refs, divs = crossings(time, ref_pin, level), crossings(time, div_pin, level)
+    found = []
+    for index, (edge, want) in enumerate(zip(ref_edges, asked)):
+        near = lambda times: times[np.abs(times - edge) < period / 4]
+        ref_at, div_at = near(refs), near(divs)
+        if ref_at.size != 1 or div_at.size != 1:
+            raise MeasurementError(f"cycle {index} holds {ref_at.size} REF and {div_at.size} DIV rising edges "
+                                   "at the pins, 1 each expected")
+        error = float(div_at[0] - ref_at[0])
+        if abs(error - want) > PIN_SLACK:
+            raise MeasurementError(f"cycle {index} has DIV {error * 1e12:+.1f} ps from REF at the pins, "
+                                   f"asked {want * 1e12:+.1f} ps")
+        found.append(error)
+    return np.array(found)
+
+
+def evaluate_charge(table, ref, errors, icp, level):
+    """Charge curve over the errors read at the pins, in ascending order, with the reset and skew."""
     period = 1 / REFERENCE_HZ
     time, up, dn = table["time"], table["i(vctrl_up)"], table["i(vctrl_dn)"]
+    asked = np.concatenate([np.zeros(LEAD_CYCLES), errors])
+    at_pins = pin_errors(time, table["v(ref)"], table["v(div)"], level, ref, asked, period)
 
     # The model adds the leakage over the whole period itself, so the idle current of both bench
     # pumps (each an idle pump as a whole, which leaks about as much as leak) is taken off.
@@ -488,11 +534,14 @@ def evaluate_charge(table, ref, errors, icp):
     idle_up, idle_dn = np.median(up[quiet]), np.median(dn[quiet])
     charges = cycle_charges(time, up + dn - idle_up - idle_dn, ref, period)
 
+    # Reset and skew from the zero-error cycle, the skew less that cycle's own error at the pins
     zero = LEAD_CYCLES + int(np.flatnonzero(errors == 0)[0])
     begin, end = ref[zero] - period / 4, ref[zero] + 3 * period / 4
     reset, skew, skew_fall = zero_error_pulses(time, up - idle_up, idle_dn - dn, icp / 2, begin, end)
-    return {"charge_error": errors, "charge": charges[LEAD_CYCLES:], "lead_charge": charges[:LEAD_CYCLES],
-            "reset": reset, "skew": skew, "skew_fall": skew_fall, "idle": (idle_up + idle_dn) / 2}
+    order = np.argsort(at_pins[LEAD_CYCLES:])
+    return {"charge_error": at_pins[LEAD_CYCLES:][order], "charge": charges[LEAD_CYCLES:][order],
+            "lead_charge": charges[:LEAD_CYCLES], "lead_error": at_pins[:LEAD_CYCLES], "reset": reset,
+            "skew": skew - at_pins[zero], "skew_fall": skew_fall, "idle": (idle_up + idle_dn) / 2}
 
 
 # Filter and force levels

@@ -6,7 +6,12 @@ from pudix import measure, spice
 from pudix.bench import transistor
 
 REFERENCE_HZ = 250e6
-LEAD_IN = 3
+
+# The run starts at the model's static offset, and the loop then settles to its own with a time constant
+# of about seven cycles. The model's offset stands within 1.3 ps of the loop's at tt, ss and ff (scratch
+# runs of this bench), and after ten cycles of lead-in that leaves under 0.4 ps of drift over the 20
+# measured ones. Each cycle costs about 0.37 CPU minutes.
+LEAD_IN = 10
 CYCLES = 20
 DRIFT_PS = 1.0
 
