@@ -9,6 +9,14 @@ RUNS := build/signoff/pudix-$(WIRES)
 # the nominal run carries three faults that the doubled run does not, so the two no longer weigh the same.
 JOBS := $(shell nproc)
 
+# The release bars hold from the commit whose open-items list is empty, and the choice reads that list alone.
+# A line that is neither blank nor a comment is an open item.
+PENDING ?= signoff/pending
+ifeq ($(wildcard $(PENDING)),)
+$(error $(PENDING) is missing)
+endif
+RELEASE := $(if $(shell grep -v -e '^[[:space:]]*\#' -e '^[[:space:]]*$$' $(PENDING)),,--release)
+
 .PHONY: setup test signoff signoff-nominal signoff-double wire-margins bench-times datasheet pending ring pfd mismatch model loop step logic blocks filter cases plots \
         tuning-plot lock-plot phase-noise-plot reference-sweep recovery flow ctrl-layout contributions
 
@@ -24,7 +32,7 @@ test: setup
 signoff: signoff-nominal signoff-double
 
 signoff-nominal signoff-double:
-	signoff run $(CONFIG) -D wires=$(@:signoff-%=%) -j $(JOBS)
+	signoff run $(CONFIG) -D wires=$(@:signoff-%=%) -j $(JOBS) $(RELEASE)
 
 # Margin report from the two runs' folders. Name the runs: make wire-margins RUN="fresh clone at 1234abc"
 wire-margins:

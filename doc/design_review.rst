@@ -177,6 +177,23 @@ eased. The last column says what covers the finding today. Where that work is no
        later work.
      - The datasheet's jitter table by source at ff (model bench, model estimate). The 1.5 ps stretch row
        ``jitter_all_corners`` is printed at every corner and not met, and it stands on the open-items list.
+   * - R26
+     - The jitter estimator has no independent check: nothing compares it with a simulation that carries noise
+       in the time domain.
+     - serious
+     - A transient-noise run of the ring with its V2I and bias at tt, with seeded sources sized from the same
+       .noise densities, held against the estimator's free-running figure within 2 dB.
+     - Not built. It belongs to the ring-feed redesign for the 1.5 ps jitter target, which follows the
+       release.
+   * - R27
+     - The bandwidth sits high in its 7 to 13 MHz window (10.3 to 12.46 MHz at tt), so a gain count one off at
+       a trim-code boundary would break the row, and at ff from 250 to 260 MHz the trim already sits on code
+       0.
+     - serious
+     - After trim, 8 to 12 MHz at every point of a 1 MHz reference sweep at every corner, no corner on an end
+       code, and 7 to 13 MHz with the gain count forced one count high and one count low.
+     - Not built. The model bench prints the bandwidth one trim code either side, and the centring belongs to
+       the work on the bandwidth and the jitter that follows the release.
    * - R28
      - Benches limited runs by wall-clock time, and a CI run on a loaded machine failed on one.
      - serious
@@ -192,6 +209,22 @@ eased. The last column says what covers the finding today. Where that work is no
        about 7%.
      - ``doc/bench_times.rst`` from the CI run, with its wall time and the 2-core estimate, and the test that
        the doubled run plants exactly the faults that its wire loads reach.
+   * - R30
+     - The datasheet gives no reference requirements, pin loads, power-up sequence or programming sequences,
+       says nothing of OUT during calibration, and has no behavioural view. The README has no quick start, and
+       a mistyped CORNER empties the previous run's folder.
+     - serious
+     - Integration sections in the datasheet, a behavioural SystemVerilog view of the analog macro checked
+       against the model, two README commands, and the Makefile's arguments checked before signoff runs.
+     - Not built. It belongs to the integration work that follows the release.
+   * - R31
+     - With manual mode set, a write of BAND or TRIM while locked moves the loop at once and STATUS still
+       shows lock.
+     - serious
+     - A manual band or trim change while locked clears lock and restarts the lock detector, or is refused
+       until the loop is stopped.
+     - Not built. It belongs to the integration work that follows the release, with a logic bench case that
+       writes BAND while locked.
    * - R32
      - Spurs of -85 to -94 dBc are printed below the simulation's own floor.
      - moderate
@@ -204,6 +237,22 @@ eased. The last column says what covers the finding today. Where that work is no
      - moderate
      - Each block-figure file records the SHA-256 of the netlists that made it, comments left out.
      - A test that fails when ``ip/`` gives another digest, and its run on a copy with one fin changed.
+   * - R34
+     - The force buffer idles at 200 uA in lock while the ring core, the main noise source, gets about 0.26 mW
+       of 1.42 mW, and the controller's power is vectorless.
+     - moderate
+     - The force buffer's output stage follows force, its power goes to the ring, and the controller's power
+       is taken with the activity of a locked run.
+     - Not built. It belongs to the ring-feed redesign that follows the release.
+   * - R35
+     - A lower mirror-gate pole can leave the ring current settling after calibration, and the resized feed
+       sets the band drift over temperature that a calibrated loop must hold; no row would show either.
+     - serious
+     - The ring current's settling after pon is measured at every corner (under 0.1% at the start of the band
+       search), the cold start is recounted if the wait grows, and the controller's band choice is replayed
+       over the 1 MHz sweep at both temperature ends.
+     - Partly: the block figures now carry the digest of the netlists that made them (R33). The settling
+       transient and the replay belong to the ring-feed redesign that follows the release.
    * - R38
      - The listed CPU cuts leave about 530 CPU minutes.
      - serious
@@ -211,3 +260,11 @@ eased. The last column says what covers the finding today. Where that work is no
        re-total from the CI run.
      - ``doc/bench_times.rst``. KLU, a coarser step and one shared transient were each tried or weighed and
        not taken, for the reasons in the design notes (CI cost).
+   * - R39
+     - One trim code is about 1.2 in bandwidth, so one code either way cannot be held within 7 to 13 MHz with
+       1.21 steps, and the worst points (12.46 MHz at tt, 12.33 MHz at ss) lie at 270 MHz, outside a test at
+       250, 262.5 and 275 MHz.
+     - serious
+     - Robustness to the gain count rather than to a whole code, over the 1 MHz sweep, with the slope at the
+       predicted lock voltage or a finer trim where centring alone cannot give 8 to 12 MHz.
+     - Not built. It belongs to the bandwidth work that follows the release, with R27's test.
