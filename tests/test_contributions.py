@@ -54,7 +54,8 @@ def test_every_device_of_the_bench_is_listed_once_with_its_fins():
     paths = mismatch.devices(cells, instances, bench.SHARED)
     names = [path for path, _ in paths]
     assert len(names) == len(set(names)) == 124 + 73 + 21
-    assert ("xdetector.xupdrive.nla", 1) in paths and ("xdetector.xdndrive.nla", 1) in paths
+    fins = int(mismatch.FINS.findall(next(line for line in cells["cp_drive"].lines if line.startswith("Nla ")))[0])
+    assert ("xdetector.xupdrive.nla", fins) in paths and ("xdetector.xdndrive.nla", fins) in paths
     assert ("xpump.nref", 4) in paths and ("xreplica.nib", 4) in paths
     assert not any(name.startswith(("xpump_", "xreplica_", "xbias")) for name in names)
 
