@@ -339,29 +339,29 @@ Mismatch
 --------
 
 Misalignment just over the row.
-   With the LVT steering pairs the mismatch bench read 3.97 ps (|mean| + 3 sigma of the rising edges), but
-   those pairs missed ``detector_skew``. The RVT pairs meet ``detector_skew`` and leave a systematic -1.86 ps
-   on the falling edges at VDD/2 (UP current falls before DN), so the bench reads 4.08 ps (falling edges,
-   mean -1.72 ps, sigma 0.79 ps) against 4 ps. A 24-fin DN pair halved that offset at tt but gave 6.84 ps of
-   ``detector_skew`` at ss, 125 C, and was taken out. Sizing the steering pairs moves the rise edges along
-   with the fall edges, so the remedy probably lies in where the identical drivers' outputs cross. The row
-   is open.
+   With the LVT steering pairs the mismatch bench read 3.97 ps (the absolute mean plus 3 sigma of the rising
+   edges), but those pairs missed ``detector_skew``. The RVT pairs meet ``detector_skew`` and leave a
+   systematic -1.86 ps on the falling edges at VDD/2 (UP current falls before DN), so the bench reads 4.08 ps
+   (falling edges, mean -1.72 ps, sigma 0.79 ps) against 4 ps. A 24-fin DN pair halved that offset at tt but
+   gave 6.84 ps of ``detector_skew`` at ss, 125 C, and was taken out. Sizing the steering pairs moves the rise
+   edges along with the fall edges, so the remedy probably lies in where the identical drivers' outputs cross.
+   The row is open.
 
 An UP hold-down moved only the falling edge, and the rising edges then set the figure.
-   The UP and DN currents follow mainly their vctrl-side gates (upn and dnp) at both edges, while a load
-   on upn moves both UP edges alike and the output inverters' ratio moves the rising edge more than the
-   falling one. A 3-fin NMOS from upn to ground, gated by upp, was therefore tried in the pump. It fights
-   the UP driver's pull-up until upp falls, and it delayed the UP turn-off by 0.83 ps at tt while moving
-   the turn-on by -0.03 ps. With nominal wires the mismatch bench then read 3.98 ps, set by the rising
-   edges (mean +0.58 ps, sigma 1.13 ps), and the detector bench read at worst 3.46 ps (ff, 125 C). With
-   doubled wires the mismatch bench read 4.22 ps, again from the rising edges (mean +0.51 ps, sigma
-   1.24 ps), so the hold-down was taken out. The unchanged design with doubled wires reads 4.25 ps on its
-   falling edges and already 4.19 ps on its rising edges (mean +0.55 ps, sigma 1.22 ps), so no change to
-   the falling edges alone can meet the row. Over the detector bench's points the rising edges run from
-   -3.50 ps (ff, 125 C) to +2.01 ps (ss, -40 C), which leaves them about 0.5 ps of room toward negative
-   before ``detector_skew`` fails with nominal wires, and 0.29 ps with doubled wires (3.72 ps there). All of these are schematic runs made while designing (signoff sim, run
-   folders misalign-1 and misalign-1-double, 40 seeds), not sign-off runs, and with the hold-down in
-   place the weak pull-down fault read 3.77 ps at ss, -40 C and would have escaped.
+   The UP and DN currents follow mainly their vctrl-side gates (upn and dnp) at both edges, while a load on
+   upn moves both UP edges alike and the output inverters' ratio moves the rising edge more than the falling
+   one. A 3-fin NMOS from upn to ground, gated by upp, was therefore tried in the pump. It fights the UP
+   driver's pull-up until upp falls, and it delayed the UP turn-off by 0.83 ps at tt while moving the turn-on
+   by -0.03 ps. With nominal wires the mismatch bench then read 3.98 ps, set by the rising edges (mean +0.58
+   ps, sigma 1.13 ps), and the detector bench read at worst 3.46 ps (ff, 125 C). With doubled wires the
+   mismatch bench read 4.22 ps, again from the rising edges (mean +0.51 ps, sigma 1.24 ps), so the hold-down
+   was taken out. The unchanged design with doubled wires reads 4.25 ps on its falling edges and already 4.19
+   ps on its rising edges (mean +0.55 ps, sigma 1.22 ps), so no change to the falling edges alone can meet the
+   row. Over the detector bench's points the rising edges run from -3.50 ps (ff, 125 C) to +2.01 ps (ss, -40
+   C), which leaves them about 0.5 ps of room toward negative before ``detector_skew`` fails with nominal
+   wires, and 0.29 ps with doubled wires (3.72 ps there). All of these are schematic runs made while designing
+   (signoff sim, run folders misalign-1 and misalign-1-double, 40 seeds), not sign-off runs, and with the
+   hold-down in place the weak pull-down fault read 3.77 ps at ss, -40 C and would have escaped.
 
 The mismatch bench drew two pumps where the IP has one.
    The bench times UP on one pump copy and DN on another, and each copy drew its own offsets, including its

@@ -5,9 +5,8 @@ The plan was reviewed before design started by three reviewers who had no part i
 specification, the plan, the locked limits and the tool notes, worked concrete cases by hand, and ran no
 simulation. A second reading of the plan added R12 and R13, the review of the first transistor loop added R14
 to R17, a review of the updated plan added R18 to R21, and the review of the first complete design and of
-the plan for its next release added R22 to R40. The table holds those of R22 to R40 that the present work
-covers. Each finding changed the plan, and no limit was
-eased. The last column says what covers the finding today. Where that work is not built, it says so.
+the plan for its next release added R22 to R40. Each finding changed the plan, and no limit was eased. The
+last column says what covers the finding today. Where that work is not built, it says so.
 
 .. list-table::
    :header-rows: 1
@@ -169,6 +168,32 @@ eased. The last column says what covers the finding today. Where that work is no
      - serious
      - The loop and step benches run side by side, each with the block benches and the calibration.
      - Both benches at every corner in ``signoff run``, with ``cpu_minutes`` in the bench notes.
+   * - R22
+     - The pump currents carry a systematic falling offset that the detector does not have: at tt and VDD/2
+       the DN current crosses half of Icp 1.87 ps after UP, because the NMOS DN pair hands over after a gap at
+       turn-off behind drivers that fall fast and rise slowly. misalignment reads 4.08 ps, 4.25 ps with
+       doubled wires.
+     - fatal
+     - The falling edges must be centred by a change that acts on them alone, such as the order in which the
+       reset reaches the latch outputs.
+     - Not built. The detector bench now prints the falling offsets apart, and misalignment stays on the
+       open-items list.
+   * - R23
+     - The rising-edge spread of 1.11 to 1.22 ps comes from the 1- and 2-fin devices that UP or DN owns alone.
+     - serious
+     - A one-at-a-time study of every detector, pump and replica device at its 1 sigma ranks them, and the
+       dominant private devices are widened at the same density and swing.
+     - Partly: make contributions runs the study, and its table in the design notes (Mismatch) holds 0.99 ps
+       rising and 0.76 ps falling against 40-seed sigmas of 1.14 and 0.79 ps, with both pump drivers first.
+       The widening is not built.
+   * - R24
+     - The mismatch bench drew two pumps where the IP has one, each with its own reference diode and replica
+       amplifier.
+     - serious
+     - One draw of offsets for the pump and its replica, applied to both copies, while the detector and its
+       drivers keep their own draw. The figure before and after the change is in the design notes.
+     - The unit test that both copies receive equal offsets on every pump and replica device and that the
+       detector's offsets do not repeat them.
    * - R25
      - At ff the mirror-gate filter resistor Rflt is the largest jitter source, and the notes named the loop
        filter's R1 instead. About 70% of the variance comes from the ring's current feed.
@@ -253,6 +278,22 @@ eased. The last column says what covers the finding today. Where that work is no
        over the 1 MHz sweep at both temperature ends.
      - Partly: the block figures now carry the digest of the netlists that made them (R33). The settling
        transient and the replay belong to the ring-feed redesign that follows the release.
+   * - R36
+     - The rising edge sets detector_skew at ff, 125 C (3.50 ps, 3.72 ps doubled), and a falling-edge remedy
+       would leave it.
+     - serious
+     - A rising-edge remedy that narrows the nine-point spread, with the reset amplifier grown with any larger
+       reset devices.
+     - Partly: the detector bench prints the rising and falling offsets apart at every level. The remedy is
+       not built.
+   * - R37
+     - The weak-pull-down fault of the pump driver moves only the falling edges, so it would escape once they
+       are centred.
+     - serious
+     - Choose the detector fault after the falling-edge remedy, from a detector run of the patched copy at all
+       nine points.
+     - Not built, because the remedy is not. The present fault is caught by the faults check of both sign-off
+       runs.
    * - R38
      - The listed CPU cuts leave about 530 CPU minutes.
      - serious
@@ -268,3 +309,11 @@ eased. The last column says what covers the finding today. Where that work is no
      - Robustness to the gain count rather than to a whole code, over the 1 MHz sweep, with the slope at the
        predicted lock voltage or a finer trim where centring alone cannot give 8 to 12 MHz.
      - Not built. It belongs to the bandwidth work that follows the release, with R27's test.
+   * - R40
+     - After a long UP pulse the UP current, set through vbp by the replica amplifier, overshoots and rings
+       for about ten cycles (0.21 to 1.51 of its benched charge at ss), while DN holds. model_agreement reads
+       19.7% at ff.
+     - serious
+     - A replica bias that long pulses do not disturb, and the model's oscillator gain at the lock voltage
+       right within 3%.
+     - Not built.
