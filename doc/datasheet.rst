@@ -419,7 +419,7 @@ Sign-off status
 ---------------
 
 CI runs both sign-off runs (``make test``, ``-D wires=nominal`` and ``-D wires=double``) on every landing,
-without ``--release`` while an item is open. In the CI run at commit e33c42b (a fresh clone with an empty
+without ``--release`` while an item is open. In the CI run at commit 16140a8 (a fresh clone with an empty
 HOME, alone on eight cores) both ended ``SIGNOFF OPEN``: every check passed except the one open row, which
 stands on ``signoff/pending``. Their checks were these:
 
@@ -434,7 +434,7 @@ stands on ``signoff/pending``. Their checks were these:
      - pass, 2 of 2
    * - spec
      - open, 24 of 25 (``misalignment`` 4.08 ps)
-     - open, 24 of 25 (``misalignment`` 4.25 ps)
+     - open, 24 of 25 (``misalignment`` 4.26 ps)
    * - faults
      - pass, 5 of 5
      - pass, 2 of 2 (the detector and pump faults)
@@ -445,7 +445,7 @@ stands on ``signoff/pending``. Their checks were these:
 ``misalignment`` is the only row not met. It is open, with four attempts recorded in the design notes, and is
 not marked out of reach, so PUDIX is not signed off: a release run (``--release``) ends ``SIGNOFF FAIL``, as
 it did at commit 194dcd2. The stretch row ``jitter_all_corners`` (1.5 ps at every corner) is printed and
-missed at every corner, and gates nothing. The whole CI run took 64.2 minutes, and ``doc/bench_times.rst``
+missed at every corner, and gates nothing. The whole CI run took 60.7 minutes, and ``doc/bench_times.rst``
 gives its CPU minutes.
 
 CPU minutes

@@ -37,9 +37,10 @@ running sum of count errors. An APB3 register block gives manual band and trim, 
 Each figure below names its bench and says whether it comes from the schematic (ngspice on the transistor
 netlists) or from the model (the edge-by-edge loop model on block figures that the same bench measured on the
 schematic at that corner, with the RTL as the controller). They come from the two sign-off runs of the CI run
-(`.ci/run`, which runs `make test`) in a fresh clone at commit e33c42b, with nominal wire loads and with the
-detector and pump wire loads doubled (`-D wires=double`). Every row's figure equals that of the release runs
-at commit 194dcd2 to the digits printed here. The tt, ss and ff columns hold the nominal run, and the last
+(`.ci/run`, which runs `make test`) in a fresh clone at commit 16140a8, with nominal wire loads and with the
+detector and pump wire loads doubled (`-D wires=double`). Every row's figure equals that of the CI run at
+commit e33c42b to the digits printed here, except `misalignment` with doubled wires (4.26 ps against 4.25 ps),
+which moved because the mismatch bench now draws the pump and its replica once for both timed copies. The tt, ss and ff columns hold the nominal run, and the last
 column the doubled run's worst point. Rows that miss are open, and `signoff/pending` gives each with its
 figure and reason. `doc/datasheet.rst` gives every point of both runs, and `doc/wire_margins.rst` gives the
 margin of each point in both.
@@ -51,7 +52,7 @@ margin of each point in both.
 | least band overlap | at least 3% | 13.5 to 15.5% | 5.95 to 7.38% | 23.9 to 26.7% | 5.95% (ss, 125 °C) | ring, schematic, three temperatures |
 | divider slips at band 0, top of vctrl | 0 | 0 | 0 | 0 | 0 | ring, schematic, three temperatures |
 | UP/DN skew of the pump currents | at most 4 ps | 1.75 to 3.24 ps | 1.57 to 3.55 ps | 2.39 to 3.50 ps | 3.72 ps (ff, 125 °C) | pfd, schematic, three temperatures |
-| misalignment, mean + 3σ of 40 seeds | at most 4 ps | 4.08 ps, **missed** | | | 4.25 ps, **missed** | mismatch, schematic |
+| misalignment, mean + 3σ of 40 seeds | at most 4 ps | 4.08 ps, **missed** | | | 4.26 ps, **missed** | mismatch, schematic |
 | closed-loop bandwidth, after trim | 7 to 13 MHz | 10.3 to 11.9 MHz | 8.50 to 10.2 MHz | 9.62 to 11.9 MHz | 8.47 and 12.0 MHz (ss and ff) | model, at 250, 262.5 and 275 MHz |
 | phase margin | at least 55° | 68.2 to 68.7° | 68.0 to 68.7° | 66.1 to 67.4° | 66.1° (ff) | model, three references |
 | cold start to lock | at most 3 µs | 2.35 to 2.58 µs | 2.34 to 2.58 µs | 2.35 to 2.46 µs | 2.58 µs (tt and ss) | model with the RTL, three references |
@@ -74,7 +75,7 @@ times REF, where a locked loop carries no tone, and prints that as the run's flo
 floor, by 7.6 dB at ff and by more elsewhere, but one fit is not a safe floor: at ff the phase error still
 wanders by about 0.8 ps over the 20 cycles, and the same fit at 0.5 times REF reads -76.6 dBc, above the
 spur (a scratch `signoff sim` of the loop bench at ff, commit 38fe721, same figures as CI). The ff spur is
-therefore that wander, not a reference tone. ff is not the spur row's corner. The CI run took 64.2 minutes and 427 CPU minutes on eight cores
+therefore that wander, not a reference tone. ff is not the spur row's corner. The CI run took 60.7 minutes and 399 CPU minutes on eight cores
 (`doc/bench_times.rst`).
 
 The wire loads reach only the detector and pump, so the ring rows are the same in both runs. The detector's
