@@ -199,6 +199,18 @@ The replica amplifier now looks past the pulses.
    That is the period of the phase wander that the loop bench already shows at ff, and its source is not
    found yet.
 
+   With the model's offset taken from the charge curve that drives DIV from the divider's last stage (the
+   note in Loop settling), the step bench at tt reads 0.878 to 1.167 (16.7%, scratch run build/sim-step-tt,
+   schematic), with 2.96% of ``step_deviation_pct``. A least-squares line through the same cycles has its
+   zero at -1.84 ps and a slope 2.6% under Icp, and on that zero the ratios read 0.91 to 1.02. The loop bench
+   in lock settles at about -3.0 ps at the same corner and trim, so the pump's zero moves by about 1.2 ps
+   after the step's long pulses: about 2% of the UP current over the 50 ps reset overlap, which is the memory
+   that the pulse-train bench measures. The 5% aim over cycles with 5 to 15 ps of error needs the offset
+   within about 0.3 ps, so it stays missed. Three attempts are recorded: the replica amplifier that compares
+   dump with a copy of C1 (the table above), the charge curve read after the pump has settled with its small
+   errors first, and the charge curve with DIV from the divider's stage (Loop settling). The row that the
+   charge ratio serves, ``model_agreement``, is within its 10% aim at tt.
+
    The detector bench over its nine points reads as before within 0.01 ps of ``detector_skew`` (3.55 ps at
    ss, -40 C) and within 0.8% on every trim current (run pump-pfd-2, against pump-pfd-0all). Its
    ``pulse_level_pct`` reads 96.85% at ff, -40 C against 97.13%, set by a DN plateau, which moves by 1.5%
@@ -667,12 +679,87 @@ The redesigned detector moved the static offset across REF, and two loop checks 
    signoff sim of the logic bench, scratch folders v4), while with the old ip/ and the new block bench
    it passes (v6). With the pump's charge taken from a least-squares zero of the step run at tt (-1.87 ps)
    in place of the model's offset, the per-cycle charge ratio reads 0.91 to 1.015 instead of 0.81 to 1.05.
-   So the model's static offset is about 1.2 ps from the transistor loop's, and the lock detector's slip
-   detection depends on which side of REF the FB4 edge sits. Both must be mended before this detector can
-   land: the model's offset from a charge curve measured in the loop's steady state, and a slip detection
-   that does not depend on the sign of the offset. The jitter estimate also rose with the corrected table
-   (3.38 ps at ff, 2.61 ps at tt, 2.52 ps at ss), because the bandwidth at ff, 250 MHz fell to 8.6 MHz and
-   the ring-feed sources pass above it.
+   So the model's static offset was about 1.2 ps from the transistor loop's. The reading of the slip case
+   given at the time, that the slip detection depends on which side of REF the FB4 edge sits, was wrong:
+   the two notes below give the causes that were found and the fixes. The jitter estimate also rose with
+   the corrected table (3.38 ps at ff, 2.61 ps at tt, 2.52 ps at ss), because the bandwidth at ff, 250 MHz
+   fell to 8.6 MHz and the ring-feed sources pass above it.
+
+The model's static offset missed the loop's by 1.3 ps, because DIV came from a ramp.
+   The loop bench starts its run in lock at the model's static offset, the zero of the block bench's charge
+   curve, and at tt the transistor loop then settled from -1.58 ps to about -3.1 ps (CI run at 65ce30a).
+   Three causes were tried in scratch runs of the charge deck at tt, each against the zero-error charge of
+   0.079 fC that the bench gave (about -1.4 ps at 56 uA).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Charge deck
+        - Zero-error charge (fC)
+        - Kept
+      * - four more zero-error cycles first, the small errors before the long pulses
+        - 0.08 to 0.11, about -1.7 ps
+        - yes: the replica amplifier needs about three cycles to reach the state of a loop in lock
+      * - one pump and one replica amplifier for UP and DN, as in the loop, in place of two
+        - 0.063
+        - no: it moved the zero the other way at tt, and the skew and reset need UP and DN apart
+      * - DIV driven at its pin with the waveform that the divider gives it in the loop
+        - 0.145, about -2.75 ps
+        - yes, as below
+
+   The divider's last stage drives DIV with a fast start and a slow top (22 ps from 10 to 90% against 16 ps
+   for REF), and the input converter answers to that shape and not only to the mid-level time at which the
+   loop reads the error. The charge deck now drives DIV from a copy of that stage (tspc_div2) clocked ahead
+   of each edge, reads the errors at the detector's pins, and checks that each cycle holds one DIV edge near
+   its aim, so a stage that starts in the wrong state fails the run. The run needs a charge tolerance of
+   1e-16 C: with ngspice's default it stopped on "timestep too small" at every operating-point setting.
+
+   In scratch runs of the loop bench on the new block figures (build/sim-loop-tt, -ss and -ff, schematic,
+   nominal wires, lead-in of three cycles) the model's offset and the loop's were:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Model (ps)
+        - Loop, first and last cycle (ps)
+        - Drift over the 20 measured cycles (ps)
+      * - tt
+        - -2.72
+        - -2.89, -3.10
+        - -0.28
+      * - ss, 125 C
+        - -6.04
+        - -6.16, -4.67
+        - +1.25
+      * - ff, -40 C
+        - -1.06
+        - -1.24, -0.69
+        - +0.97
+
+   At ss the deck with one pump and one replica gives -4.85 ps, next to the loop, while at tt it gives
+   -2.05 ps against the loop's -3.0 ps, so neither deck holds the loop's offset within 1 ps at every corner,
+   and the trim code (3, 5 and 0 at tt, ss and ff) moves the zero by under 0.1 ps. At ff the loop does not
+   settle from its start but swings by about 1 ps with a period of about 16 cycles in both runs, whatever
+   the start (-0.68 ps in the CI run at 65ce30a, -1.24 ps here), with OUT moving by +-50 ppm. The loop
+   bench therefore gives the settling ten cycles of lead-in in place of three, at about 0.37 CPU minutes a
+   cycle. Rerun so (build/sim-loop-ss and -ff), the drift reads +0.62 ps at ss and -0.60 ps at ff, with
+   static phase errors of 4.80 and 0.39 ps, and the bench takes 17.0 and 19.6 CPU minutes against its
+   budget of 20. At ff the swing does not die out over the 31 cycles (-0.10 ps at cycles 15 and 30, -0.70 ps
+   at cycle 22), so the ff figure carries it.
+
+A reference-cycle slip escaped the lock detector.
+   The logic bench's slip case stops the ring for a reference cycle, because its actions fire at REF edges,
+   so DIV comes 3.6 ns late and the running sum should read -4. The loop wins those four FB4 periods back
+   within about ten cycles (the model's vctrl jumps from 338 to 609 mV at tt), and the detector read the
+   sum only at window ends, every 32 cycles, so it caught the slip only when a window end fell in those
+   cycles. The redesigned detector moved the lock time and with it the slip's place in the window, and the
+   case failed (logic bench at tt, never lost). Once locked, the detector now holds the sum plus the count so
+   far in the window against four FB4 periods a cycle at every REF cycle, and a loss of lock between window
+   ends starts a new window. Two Icarus cases stop FB4 for 4 ns and win the periods back at 10% over 36 ns,
+   2 and 12 cycles into a window: both missed lost before the change and set it after. The logic bench's
+   case now reads lost 25 ns after the slip, and FB4 stopped while locked reads lost after 17 ns (signoff sim
+   of the logic bench at tt, 67 cases, no failure).
 
 Lock error of 23 ps after 20 settling cycles.
    From a 100 ps step the error crossed zero after seven cycles and undershot to -23 ps, then recovered at

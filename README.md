@@ -92,8 +92,8 @@ The plots in `doc/plots/` are drawn from bench outputs: `tuning_tt.png` from the
 tt, 25 °C in the nominal run at commit 10eb657 (schematic), and `lock_tt.png` and `phase_noise_ss.png` from the
 step bench at tt (schematic and model) and the model bench at ss (model estimate) in the check run at commit
 79c891f. `reference_sweep.png` comes from the model bench's block figures and noise spectra in the nominal
-release run at 194dcd2 (model with the RTL, jitter an estimate), `recovery.png` from the logic bench's block
-figures at tt at commit 194dcd2 (model with the RTL), and `ctrl_layout.png` from the flow bench's routed
+release run at 194dcd2 (model with the RTL, jitter an estimate), `recovery.png` from the block
+figures of `tests/cases` at tt, ss and ff by `make recovery` at commit 25fb481 (model with the RTL), and `ctrl_layout.png` from the flow bench's routed
 layout in the nominal release run.
 
 ## Tools
