@@ -33,7 +33,9 @@ module pudix_apb (
   input  logic [11:0] last_count,
   input  logic [11:0] gain,
   input  logic        lost_event,
-  input  logic        timeout_event
+  input  logic        timeout_event,
+
+  output logic        irq
 );
 
   localparam logic [3:0] CTRL   = 4'd0;
@@ -65,8 +67,18 @@ module pudix_apb (
   assign pready  = rst_n;
   assign pslverr = access && !known;
 
+  logic irq_enable;
+  logic irq_enable_next;
   logic lost;
+  logic lost_next;
   logic timeout;
+
+  // Sticky flags, a new event wins over a clear
+  assign lost_next = lost_event || lost && !(write && paddr == STATUS && pwdata[1]);
+
+  // The interrupt is computed from the next flag and enable, so that it falls on the edge of the write
+  // that clears either of them
+  assign irq_enable_next = write && paddr == CTRL ? pwdata[3] : irq_enable;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -79,8 +91,10 @@ module pudix_apb (
       gain_log2     <= 4'd7;
       lock_log2     <= 4'd5;
       settle_cycles <= 4'd8;
+      irq_enable    <= 1'b0;
       lost          <= 1'b0;
       timeout       <= 1'b0;
+      irq           <= 1'b0;
     end else begin
       if (write)
         case (paddr)
@@ -100,23 +114,22 @@ module pudix_apb (
           default: ;
         endcase
 
-      // Sticky flags, a new event wins over a clear
-      if (lost_event)
-        lost <= 1'b1;
-      else if (write && paddr == STATUS && pwdata[1])
-        lost <= 1'b0;
+      irq_enable <= irq_enable_next;
+      lost       <= lost_next;
 
       if (timeout_event)
         timeout <= 1'b1;
       else if (write && paddr == STATUS && pwdata[3])
         timeout <= 1'b0;
+
+      irq <= irq_enable_next && (lost_next || cal_fail);
     end
 
   always_comb begin
     prdata = '0;
     if (psel)
       case (paddr)
-        CTRL:    prdata = {13'd0, manual, auto_recover, enable};
+        CTRL:    prdata = {12'd0, irq_enable, manual, auto_recover, enable};
         BAND:    prdata = {12'd0, band};
         TRIM:    prdata = {13'd0, trim};
         STATUS:  prdata = {1'b0, good, sum, state_code, timeout, cal_fail, lost | lost_event, lock};

@@ -25,7 +25,8 @@ module pudix_ctrl #(
   output logic        force_en,
   output logic [1:0]  vsel,
   output logic        pon,
-  output logic        lock
+  output logic        lock,
+  output logic        irq
 );
 
   logic rst_ref_n;
@@ -118,7 +119,8 @@ module pudix_ctrl #(
     .last_count   (last_count),
     .gain         (gain),
     .lost_event   (lost_event),
-    .timeout_event(timeout_event)
+    .timeout_event(timeout_event),
+    .irq          (irq)
   );
 
   // Sequencer

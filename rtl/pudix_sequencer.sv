@@ -214,11 +214,34 @@ module pudix_sequencer #(
   assign sum_view   = sum[3:0];
   assign lost_event = lock_lost;
 
+  // Output codes
+  logic [3:0] band_next;
+  logic [2:0] trim_next;
+  logic [1:0] vsel_next;
+
+  always_comb begin
+    if (manual)
+      band_next = band_manual;
+    else if (state == SEARCH || state == BIAS)
+      band_next = trial;
+    else
+      band_next = band_cal;
+    trim_next = manual ? trim_manual : trim_cal;
+
+    case (state)
+      GAIN_LOW:  vsel_next = VLO;
+      GAIN_HIGH: vsel_next = VHI;
+      default:   vsel_next = VMID;
+    endcase
+  end
+
   // Sequence
   logic search_start;
+  logic retune;
 
   assign search_start = !manual && (state == BIAS && timer == 9'(BIAS_CYCLES - 1) ||
                                     state == LOCKED && lock_lost && auto_recover);
+  assign retune       = closed && !search_start && (band_next != band || trim_next != trim);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -390,29 +413,18 @@ module pudix_sequencer #(
         timer <= '0;
       end
 
+      // A new band or trim on a closed loop (a manual write, or manual mode set or cleared) restarts
+      // the loop from the force, as after a calibration, so that lock falls while the loop pulls in
+      if (retune) begin
+        state <= RELEASE;
+        timer <= '0;
+      end
+
       if (!enable)
         state <= OFF;
     end
 
   // Outputs
-  logic [3:0] band_next;
-  logic [1:0] vsel_next;
-
-  always_comb begin
-    if (manual)
-      band_next = band_manual;
-    else if (state == SEARCH || state == BIAS)
-      band_next = trial;
-    else
-      band_next = band_cal;
-
-    case (state)
-      GAIN_LOW:  vsel_next = VLO;
-      GAIN_HIGH: vsel_next = VHI;
-      default:   vsel_next = VMID;
-    endcase
-  end
-
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       band     <= 4'd8;
@@ -423,7 +435,7 @@ module pudix_sequencer #(
       pon      <= 1'b0;
     end else begin
       band     <= band_next;
-      trim     <= manual ? trim_manual : trim_cal;
+      trim     <= trim_next;
       cp_en    <= closed;
       force_en <= !closed;
       vsel     <= vsel_next;

@@ -85,7 +85,7 @@ module apb_tb;
   logic [3:0] paddr = 0;
   logic [15:0] pwdata = 0;
   logic [15:0] prdata;
-  logic pready, pslverr, cp_en, force_en, pon, lock;
+  logic pready, pslverr, cp_en, force_en, pon, lock, irq;
   logic [3:0] band;
   logic [2:0] trim;
   logic [1:0] vsel;
@@ -216,7 +216,7 @@ module clocks_tb;
   logic [3:0] paddr = 0;
   logic [15:0] pwdata = 0;
   logic [15:0] prdata;
-  logic pready, pslverr, cp_en, force_en, pon, lock;
+  logic pready, pslverr, cp_en, force_en, pon, lock, irq;
   logic [3:0] band;
   logic [2:0] trim;
   logic [1:0] vsel;
@@ -352,6 +352,266 @@ def test_stopped_and_ideal_clocks(tmp_path, view):
     assert found == [("0", "20")], text
 
 
+# Interrupt
+
+IRQ_TB = r"""
+`timescale 1ns / 1ps
+module irq_tb;
+  logic ref_clk = 0, rst_n = 1, fb4 = 0, psel = 0, penable = 0, pwrite = 0;
+  logic [3:0] paddr = 0;
+  logic [15:0] pwdata = 0;
+  logic [15:0] prdata;
+  logic pready, pslverr, cp_en, force_en, pon, lock, irq;
+  logic [3:0] band;
+  logic [2:0] trim;
+  logic [1:0] vsel;
+  logic fb4_run = 0;
+  real half = 0.5;
+  int checks = 0, failures = 0;
+
+  pudix_ctrl dut (.*);
+
+  always #2 ref_clk = !ref_clk;
+  always #(half) if (fb4_run) fb4 = !fb4;
+
+  task automatic expect_true(input string what, input logic condition);
+    checks++;
+    if (condition !== 1'b1) begin
+      failures++;
+      $display("irq_test FAIL %s", what);
+    end
+  endtask
+
+  task automatic access(input logic write, input logic [3:0] address, input logic [15:0] data,
+                        output logic [15:0] read);
+    @(negedge ref_clk);
+    psel = 1; penable = 0; pwrite = write; paddr = address; pwdata = data;
+    @(negedge ref_clk);
+    penable = 1;
+    #0.1 read = prdata;
+    @(negedge ref_clk);
+    psel = 0; penable = 0;
+  endtask
+
+  // A slip of two FB4 periods, which a locked loop reads as lost
+  task automatic slip();
+    half = 0.49;
+    #100 half = 0.5;
+    #200;
+  endtask
+
+  // irq is a REF flop, so it may change only at a REF rising edge. The edge of each rise and of the
+  // lost event's rise is kept for the lag check.
+  realtime edge_at = 0, irq_rose = 0, lost_rose = 0;
+  int off_edge = 0, unknown = 0, rises = 0;
+
+  always @(posedge ref_clk) edge_at = $realtime;
+  always @(posedge dut.sequencer.lost_event) lost_rose = $realtime;
+  always @(irq) begin
+    if ($realtime > 12 && $realtime != edge_at) off_edge++;
+    if ($realtime > 1 && $isunknown(irq)) unknown++;
+    if (irq === 1'b1) begin
+      rises++;
+      irq_rose = $realtime;
+    end
+  end
+
+  logic [15:0] status, value;
+
+  initial begin
+    #1 rst_n = 0;
+    #5 expect_true("irq low in reset", irq === 1'b0);
+    #5 rst_n = 1;
+    access(0, 0, 0, value);
+    expect_true("CTRL reset value with irq_enable clear", value == 16'h0003);
+
+    // cal_fail with FB4 silent from reset, irq_enable clear
+    do access(0, 3, 0, status); while (!status[2] && $realtime < 4000);
+    expect_true("cal_fail with FB4 silent", status[2]);
+    #100;
+    expect_true("irq low with cal_fail and irq_enable clear", irq === 1'b0 && rises == 0);
+    access(1, 0, 16'h000b, value);
+    expect_true("irq on cal_fail once enabled", irq === 1'b1);
+    access(0, 0, 0, value);
+    expect_true("CTRL reads irq_enable", value == 16'h000b);
+    access(1, 3, 16'h000a, value);
+    #20;
+    expect_true("irq held by cal_fail after the W1C write", irq === 1'b1);
+    access(1, 0, 16'h000a, value);
+    #8;
+    access(0, 3, 0, status);
+    expect_true("cal_fail gone with enable clear", !status[2]);
+    expect_true("irq low once cal_fail is gone", irq === 1'b0);
+
+    // lost with irq_enable clear, then set
+    fb4_run = 1;
+    access(1, 0, 16'h0001, value);
+    while (!lock && $realtime < 12000) #1;
+    expect_true("lock with FB4 at the target", lock);
+    rises = 0;
+    #300 slip();
+    access(0, 3, 0, status);
+    expect_true("lost after the slip", status[1]);
+    expect_true("irq low with lost and irq_enable clear", irq === 1'b0 && rises == 0);
+    access(1, 0, 16'h0009, value);
+    expect_true("irq on lost once enabled", irq === 1'b1);
+    access(1, 0, 16'h0001, value);
+    expect_true("irq low once irq_enable is cleared", irq === 1'b0);
+    access(1, 0, 16'h0009, value);
+    expect_true("irq again with lost still set", irq === 1'b1);
+    access(1, 3, 16'h0000, value);
+    expect_true("irq held after writing 0 to STATUS", irq === 1'b1);
+    access(1, 3, 16'h0002, value);
+    expect_true("irq low after the W1C write", irq === 1'b0);
+    access(0, 3, 0, status);
+    expect_true("lost cleared", !status[1]);
+
+    // lost with irq_enable set, one REF cycle after the event as the sticky flag
+    while (!lock && $realtime < 20000) #1;
+    expect_true("lock again", lock);
+    rises = 0;
+    #300 slip();
+    $display("irq_test lag_ns=%0.3f", irq_rose - lost_rose);
+    expect_true("one irq rise on lost", rises == 1);
+    expect_true("irq one REF cycle after the lost event", irq_rose - lost_rose == 4.0);
+    access(1, 3, 16'h0002, value);
+    expect_true("irq low after the second W1C write", irq === 1'b0);
+
+    expect_true("irq changes only at REF rising edges", off_edge == 0);
+    expect_true("irq never unknown after reset", unknown == 0);
+    $display("irq_test failures=%0d checks=%0d", failures, checks);
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_irq_on_lost_and_cal_fail(tmp_path):
+    text = run_result(tmp_path, "irq_tb", IRQ_TB, "irq_tb")
+    assert re.findall(r"^irq_test lag_ns=(\S+)$", text, re.MULTILINE) == ["4.000"], text
+    found = re.findall(r"^irq_test failures=(\d+) checks=(\d+)$", text, re.MULTILINE)
+    assert found == [("0", "24")], text
+
+
+# Manual codes written while locked
+
+MANUAL_TB = r"""
+`timescale 1ns / 1ps
+module manual_tb;
+  logic ref_clk = 0, rst_n = 1, fb4 = 0, psel = 0, penable = 0, pwrite = 0;
+  logic [3:0] paddr = 0;
+  logic [15:0] pwdata = 0;
+  logic [15:0] prdata;
+  logic pready, pslverr, cp_en, force_en, pon, lock, irq;
+  logic [3:0] band;
+  logic [2:0] trim;
+  logic [1:0] vsel;
+  int checks = 0, failures = 0;
+
+  pudix_ctrl dut (.*);
+
+  // FB4 at exactly four times REF on every band, so the loop locks whatever the codes
+  always #2 ref_clk = !ref_clk;
+  always #0.5 fb4 = !fb4;
+
+  task automatic expect_true(input string what, input logic condition);
+    checks++;
+    if (condition !== 1'b1) begin
+      failures++;
+      $display("manual_test FAIL %s", what);
+    end
+  endtask
+
+  task automatic access(input logic write, input logic [3:0] address, input logic [15:0] data,
+                        output logic [15:0] read);
+    @(negedge ref_clk);
+    psel = 1; penable = 0; pwrite = write; paddr = address; pwdata = data;
+    @(negedge ref_clk);
+    penable = 1;
+    #0.1 read = prdata;
+    @(negedge ref_clk);
+    psel = 0; penable = 0;
+  endtask
+
+  int falls = 0, forced = 0;
+  realtime fell = 0;
+
+  always @(negedge lock) if ($realtime > 12) begin
+    falls++;
+    fell = $realtime;
+  end
+  always @(posedge force_en) if ($realtime > 12) forced++;
+
+  // A write, then the time from its end to lock falling and to lock returning
+  task automatic write_while_locked(input string what, input logic [3:0] address, input logic [15:0] data,
+                                    input logic [3:0] band_after, input logic [2:0] trim_after);
+    logic [15:0] value;
+    realtime written;
+    falls = 0;
+    forced = 0;
+    access(1, address, data, value);
+    written = $realtime;
+    #40;
+    expect_true({what, ": lock low"}, !lock && falls == 1 && fell - written < 12);
+    expect_true({what, ": filter forced again"}, forced == 1);
+    expect_true({what, ": codes on the outputs"}, band == band_after && trim == trim_after);
+    while (!lock && $realtime - written < 2000) #1;
+    $display("manual_test %s fall_ns=%0.1f relock_ns=%0.1f", what, fell - written, $realtime - written);
+    expect_true({what, ": lock again"}, lock && $realtime - written > 500 && $realtime - written < 1000);
+  endtask
+
+  logic [15:0] status, value;
+
+  initial begin
+    #1 rst_n = 0;
+    #10 rst_n = 1;
+
+    // Manual codes once the register block is out of reset, set during the bias wait
+    #20 access(1, 1, 16'h0005, value);
+    access(1, 2, 16'h0002, value);
+    access(1, 0, 16'h000d, value);
+    while (!lock && $realtime < 3000) #1;
+    expect_true("manual lock", lock && band == 4'd5 && trim == 3'd2);
+    #300;
+
+    // The value already held
+    falls = 0;
+    forced = 0;
+    access(1, 1, 16'h0005, value);
+    access(1, 2, 16'h0002, value);
+    #1000;
+    expect_true("same band and trim: lock held", lock && falls == 0 && forced == 0);
+
+    write_while_locked("band", 1, 16'h0006, 4'd6, 3'd2);
+    #300 write_while_locked("trim", 2, 16'h0003, 4'd6, 3'd3);
+
+    // Leaving manual mode puts the reset codes back, band 8 and trim 4
+    #300 write_while_locked("manual cleared", 0, 16'h0009, 4'd8, 3'd4);
+
+    access(0, 3, 0, status);
+    expect_true("locked, no lost, no cal_fail", status[3:0] == 4'h1 && status[7:4] == 4'd7);
+    expect_true("no irq", irq === 1'b0);
+    $display("manual_test failures=%0d checks=%0d", failures, checks);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("view", ["rtl", "netlist"])
+def test_manual_write_while_locked_restarts_lock(tmp_path, view):
+    sources = None
+    if view == "netlist":
+        rtl.synthesize(tmp_path / "synth")
+        sources = [tmp_path / "synth" / "netlist.v"]
+    text = run_result(tmp_path, "manual_tb", MANUAL_TB, "manual_tb", sources=sources)
+    writes = re.findall(r"^manual_test (.+) fall_ns=(\S+) relock_ns=\S+$", text, re.MULTILINE)
+    # Lock falls two REF edges after the write's edge: one to enter RELEASE, one to clear the detector
+    assert writes == [("band", "6.0"), ("trim", "6.0"), ("manual cleared", "6.0")], text
+    found = re.findall(r"^manual_test failures=(\d+) checks=(\d+)$", text, re.MULTILINE)
+    assert found == [("0", "16")], text
+
+
 # Trim table
 
 TRIM_TB = r"""
@@ -449,7 +709,7 @@ module search_tb;
   logic [3:0] paddr = 0;
   logic [15:0] pwdata = 0;
   logic [15:0] prdata;
-  logic pready, pslverr, cp_en, force_en, pon, lock;
+  logic pready, pslverr, cp_en, force_en, pon, lock, irq;
   logic [3:0] band;
   logic [2:0] trim;
   logic [1:0] vsel;
@@ -494,7 +754,7 @@ module lock_tb;
   logic [3:0] paddr = 0;
   logic [15:0] pwdata = 0;
   logic [15:0] prdata;
-  logic pready, pslverr, cp_en, force_en, pon, lock;
+  logic pready, pslverr, cp_en, force_en, pon, lock, irq;
   logic [3:0] band;
   logic [2:0] trim;
   logic [1:0] vsel;
@@ -576,7 +836,7 @@ module slip_tb;
   logic [3:0] paddr = 0;
   logic [15:0] pwdata = 0;
   logic [15:0] prdata;
-  logic pready, pslverr, cp_en, force_en, pon, lock;
+  logic pready, pslverr, cp_en, force_en, pon, lock, irq;
   logic [3:0] band;
   logic [2:0] trim;
   logic [1:0] vsel;
