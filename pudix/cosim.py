@@ -235,6 +235,7 @@ class Run:
     """One finished plan: the per-cycle trace, lock edges, APB transfers and status polls."""
 
     COLUMNS = ("t", "band", "trim", "cp_en", "force", "vsel", "pon", "lock", "vctrl", "vc1", "freq")
+    OPTIONAL_COLUMNS = ("irq",)
 
     def __init__(self, record):
         if not isinstance(record, dict):
@@ -246,6 +247,8 @@ class Run:
         try:
             cycles = record["cycles"]
             self.cycles = {name: np.asarray(cycles[name], dtype=float) for name in self.COLUMNS}
+            self.cycles.update({name: np.asarray(cycles[name], dtype=float) for name in self.OPTIONAL_COLUMNS
+                                if name in cycles})
             self.div_edges = np.asarray(record["div_edges"], dtype=float)
             self.lock_edges = [(float(time), int(level)) for time, level in record["lock_edges"]]
             self.transfers = list(record["apb"])
@@ -271,6 +274,18 @@ class Run:
 
     def phase_errors(self):
         return phase_errors(self.times, self.div_edges)
+
+    def irq(self):
+        """irq at every REF edge, read just after the edge like the other outputs."""
+        if "irq" not in self.cycles:
+            raise CosimError(f"{self.name}: the run recorded no irq")
+        return self.cycles["irq"]
+
+    def irq_edges(self):
+        """(time, level) at every REF edge where irq differs from the edge before, from 0 after reset."""
+        levels = self.irq()
+        before = np.concatenate(([0.0], levels[:-1]))
+        return [(float(self.times[index]), int(levels[index])) for index in np.flatnonzero(levels != before)]
 
     def lock_at(self, time):
         level = 0

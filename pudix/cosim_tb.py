@@ -16,6 +16,11 @@ from pudix.cosim import (FEMTOSECOND, PLANS, RESET_CYCLES, RESULTS, STATUS_ADDRE
 from pudix.model import Controls, Loop
 
 OUTPUTS = ("band", "trim", "cp_en", "force_en", "vsel", "pon", "lock")
+
+# Read when the top has it. The harness's own stand-in controller has no interrupt, and a check that
+# needs irq on such a run fails when it reads the trace.
+OPTIONAL_OUTPUTS = ("irq",)
+
 APB_WAIT = 16
 BLEND_STEPS = 32
 
@@ -116,7 +121,8 @@ class Bench:
 
     def __init__(self, dut, plan):
         self.dut = dut
-        self.pins = {name: getattr(dut, name) for name in OUTPUTS + ("ref_clk", "rst_n", "fb4")}
+        self.outputs = OUTPUTS + tuple(name for name in OPTIONAL_OUTPUTS if hasattr(dut, name))
+        self.pins = {name: getattr(dut, name) for name in self.outputs + ("ref_clk", "rst_n", "fb4")}
         self.plan = plan
         self.blocks = Blocks.from_json(plan["blocks"])
         self.loop = Loop(self.blocks, vctrl=self.blocks.vmid, vc1=self.blocks.vmid)
@@ -139,6 +145,7 @@ class Bench:
         self.forced_seen = False
         self.cycles = {name: [] for name in ("t", "band", "trim", "cp_en", "force", "vsel", "pon", "lock",
                                                "vctrl", "vc1", "freq")}
+        self.cycles.update({name: [] for name in self.outputs if name in OPTIONAL_OUTPUTS})
         self.div_edges = []
         self.lock_edges = []
         self.unknown = []
@@ -222,7 +229,7 @@ class Bench:
             self.fb4_until = None
 
     def read_outputs(self, t0):
-        values = {name: level(self.pins[name]) for name in OUTPUTS}
+        values = {name: level(self.pins[name]) for name in self.outputs}
         unknown = [name for name, value in values.items() if value is None]
         if unknown and t0 >= self.period:
             self.unknown.append((t0 - self.release, unknown))
@@ -289,6 +296,9 @@ class Bench:
                             ("vctrl", float(out.vctrl)), ("vc1", float(out.vc1)),
                             ("freq", float(out.frequency))):
             self.cycles[name].append(value)
+        for name in self.outputs:
+            if name in OPTIONAL_OUTPUTS:
+                self.cycles[name].append(outputs[name])
 
         if self.fb4_delay or self.fb4_pending:
             self.fb4_pending += [(time + self.fb4_delay, value) for time, value in pairs]

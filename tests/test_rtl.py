@@ -3,9 +3,10 @@ import re
 import shutil
 import subprocess
 
+import numpy as np
 import pytest
 
-from pudix import rtl
+from pudix import cosim, rtl
 
 FAULT = rtl.ROOT / "tests" / "faults" / "lock_sum_no_restart.patch"
 
@@ -493,6 +494,28 @@ def test_irq_on_lost_and_cal_fail(tmp_path):
     assert found == [("0", "24")], text
 
 
+def harness_record(**cycles):
+    times = (np.arange(8) * 4e-9).tolist()
+    columns = {name: [0] * 8 for name in cosim.Run.COLUMNS}
+    columns.update(t=times, **cycles)
+    return {"name": "irq", "fref_hz": 250e6, "stop_s": times[-1], "error": None, "cycles": columns,
+            "div_edges": [], "lock_edges": [], "apb": [], "status": [], "unknown": [], "fired": []}
+
+
+def test_harness_irq_edges():
+    run = cosim.Run(harness_record(irq=[0, 0, 1, 1, 1, 0, 0, 1]))
+    assert run.irq_edges() == [(pytest.approx(8e-9), 1), (pytest.approx(20e-9), 0), (pytest.approx(28e-9), 1)]
+    assert cosim.Run(harness_record(irq=[1, 1, 0, 0, 0, 0, 0, 0])).irq_edges() == [(0.0, 1), (pytest.approx(8e-9), 0)]
+
+
+def test_harness_without_irq_fails_a_check_on_it():
+    run = cosim.Run(harness_record())
+    with pytest.raises(cosim.CosimError, match="no irq"):
+        run.irq_edges()
+    with pytest.raises(cosim.CosimError):
+        cosim.Run(harness_record(irq=[0, 1]))
+
+
 # Manual codes written while locked
 
 MANUAL_TB = r"""
@@ -585,6 +608,18 @@ module manual_tb;
     write_while_locked("band", 1, 16'h0006, 4'd6, 3'd2);
     #300 write_while_locked("trim", 2, 16'h0003, 4'd6, 3'd3);
 
+    // The second write lands in the settling wait of the first, so the loop restarts once
+    #300;
+    falls = 0;
+    forced = 0;
+    access(1, 1, 16'h0005, value);
+    access(1, 2, 16'h0002, value);
+    #40;
+    expect_true("band and trim together: one restart", !lock && falls == 1 && forced == 1);
+    expect_true("band and trim together: codes on the outputs", band == 4'd5 && trim == 3'd2);
+    while (!lock && $realtime < 8000) #1;
+    expect_true("band and trim together: lock again", lock);
+
     // Leaving manual mode puts the reset codes back, band 8 and trim 4
     #300 write_while_locked("manual cleared", 0, 16'h0009, 4'd8, 3'd4);
 
@@ -609,7 +644,7 @@ def test_manual_write_while_locked_restarts_lock(tmp_path, view):
     # Lock falls two REF edges after the write's edge: one to enter RELEASE, one to clear the detector
     assert writes == [("band", "6.0"), ("trim", "6.0"), ("manual cleared", "6.0")], text
     found = re.findall(r"^manual_test failures=(\d+) checks=(\d+)$", text, re.MULTILINE)
-    assert found == [("0", "16")], text
+    assert found == [("0", "19")], text
 
 
 # Trim table

@@ -1,8 +1,10 @@
-"""Register block: reset values, unknown addresses, manual band and trim, the sticky lost flag, enable."""
+"""Register block: reset values, unknown addresses, manual band and trim, the sticky lost flag, enable, the
+interrupt, and manual codes written while locked."""
 
 import numpy as np
 
-from scenario import FIRST_ACCESS_US, LOCK_TIME_S, TARGET, Case, edges_text, fired, nearest_band, transfer_text
+from scenario import (FIRST_ACCESS_US, LOCK_TIME_S, TARGET, Case, edges_text, expect_in_range, expect_no_false_lock,
+                      fired, nearest_band, transfer_text)
 
 from pudix import cosim
 
@@ -21,7 +23,14 @@ MANUAL_TRIM = 3
 CTRL_MANUAL = 0x0005
 CTRL_ENABLE_ONLY = 0x0001
 CTRL_DISABLED = 0x0002
+CTRL_IRQ = 0x0008
 DISTURBANCE = 0.05
+
+# irq is a REF flop one edge behind the flag that STATUS shows, and a STATUS read takes two cycles
+IRQ_CYCLES = 3
+
+# The write's edge, one edge into RELEASE, one more to clear the detector, and the FB4 lock flops
+RESTART_CYCLES = 4
 
 
 
@@ -94,6 +103,111 @@ def check_enable(runs, expect):
            "no lock" if not rises else f"{(rises[0] - on['t']) * 1e6:.3f} us")
 
 
+# Interrupt
+
+def rise_after(run, time):
+    """The first REF edge at or after a time at which irq is read high, or None."""
+    return next((edge for edge, level in run.irq_edges() if level == 1 and edge >= time), None)
+
+
+def expect_irq_low(expect, name, run, start, stop):
+    inside = (run.times >= start) & (run.times < stop)
+    high = run.times[inside & (run.irq() == 1)]
+    expect(name, high.size == 0, f"irq high from {high[0] * 1e6:.3f} us" if high.size else "")
+
+
+def expect_irq_high(expect, name, run, start, stop):
+    inside = (run.times >= start) & (run.times < stop)
+    low = run.times[inside & (run.irq() == 0)]
+    expect(name, inside.any() and low.size == 0, f"irq low at {low[0] * 1e6:.3f} us" if low.size else "")
+
+
+def check_irq_lost(runs, expect):
+    run = runs[0]
+    if fired(expect, run, "frequency_override") is None:
+        return
+    period = 1 / run.fref_hz
+    lost = run.first_status(cosim.STATUS_LOST, after=0.0)
+    clear = run.transfer("clear lost")
+    if lost is None or not clear["done"] or clear["t"] < lost:
+        expect("lost read before the W1C write", False, f"lost {lost}; {transfer_text(clear)}")
+        return
+    expect_irq_low(expect, "irq low before lost", run, 0.0, lost - IRQ_CYCLES * period)
+    rise = rise_after(run, lost - IRQ_CYCLES * period)
+    expect("irq with lost", rise is not None and rise <= lost + IRQ_CYCLES * period,
+           "never" if rise is None else f"{(rise - lost) * 1e9:+.1f} ns from the first lost read")
+    expect_irq_high(expect, "irq held until the W1C write", run, lost + IRQ_CYCLES * period, clear["t"] - period)
+    expect_irq_low(expect, "irq low after the W1C write", run, clear["t"] + period, run.stop_s + period)
+    after = run.transfer("after clear")
+    expect("lost cleared", after["data"] is not None and not after["data"] >> cosim.STATUS_LOST & 1,
+           transfer_text(after))
+
+
+def check_irq_masked(runs, expect):
+    run = runs[0]
+    if fired(expect, run, "frequency_override") is None:
+        return
+    expect("lost set", run.first_status(cosim.STATUS_LOST, after=0.0) is not None, "")
+    expect_irq_low(expect, "irq low with irq_enable clear", run, 0.0, run.stop_s + 1)
+
+
+def check_irq_cal_fail(runs, expect):
+    run = runs[0]
+    period = 1 / run.fref_hz
+    failed = run.first_status(cosim.STATUS_CAL_FAIL, after=0.0)
+    clear, disable = run.transfer("clear flags"), run.transfer("disable")
+    if failed is None or not (clear["done"] and disable["done"]) or clear["t"] < failed:
+        expect("cal_fail read before the writes", False,
+               f"cal_fail {failed}; {transfer_text(clear)}; {transfer_text(disable)}")
+        return
+    expect_irq_low(expect, "irq low before cal_fail", run, 0.0, failed - IRQ_CYCLES * period)
+    rise = rise_after(run, failed - IRQ_CYCLES * period)
+    expect("irq with cal_fail", rise is not None and rise <= failed + IRQ_CYCLES * period,
+           "never" if rise is None else f"{(rise - failed) * 1e9:+.1f} ns from the first cal_fail read")
+    expect_irq_high(expect, "irq held by cal_fail after the W1C write", run, failed + IRQ_CYCLES * period,
+                    disable["t"] - period)
+    expect_irq_low(expect, "irq low once cal_fail is gone", run, disable["t"] + IRQ_CYCLES * period,
+                   run.stop_s + period)
+
+
+# Manual codes written while locked
+
+def expect_restart(expect, run, label, write, until):
+    """Lock falls right after a write that moves the codes, the filter is forced again, and lock returns."""
+    period = 1 / run.fref_hz
+    falls = [time for time in run.lock_falls() if write["t"] - period <= time < until]
+    expect(f"{label}: lock low", falls and falls[0] <= write["t"] + RESTART_CYCLES * period,
+           "stayed high" if not falls else f"{(falls[0] - write['t']) * 1e9:.1f} ns after the write")
+    after = (run.times > write["t"]) & (run.times < until)
+    expect(f"{label}: filter forced again", bool(np.any(run.cycles["force"][after] == 1)), "")
+    rises = [time for time in run.lock_rises() if write["t"] < time < until]
+    expect(f"{label}: lock again within 3 us", rises and rises[0] - write["t"] <= LOCK_TIME_S,
+           "no lock" if not rises else f"{(rises[0] - write['t']) * 1e6:.3f} us after the write")
+
+
+def check_write_while_locked(runs, expect, band, moved_band, vdd):
+    run = runs[0]
+    period = 1 / run.fref_hz
+    writes = {tag: run.transfer(tag) for tag in ("same band", "next band", "next trim")}
+    if not all(write["done"] for write in writes.values()):
+        expect("writes completed after the first lock", False,
+               "; ".join(transfer_text(write) for write in writes.values()))
+        return
+    same, moved, trim = writes["same band"], writes["next band"], writes["next trim"]
+    held = [time for time in run.lock_falls() if same["t"] - period <= time < moved["t"]]
+    expect("same band written: lock held", not held, edges_text(run))
+    expect_restart(expect, run, "next band", moved, trim["t"])
+    later = (run.times > moved["t"] + 2 * period) & (run.times < trim["t"])
+    expect("next band driven", bool(np.all(run.cycles["band"][later] == moved_band)),
+           f"bands {sorted(set(run.cycles['band'][later].astype(int).tolist()))}")
+    expect_restart(expect, run, "next trim", trim, run.stop_s + period)
+    expect("no lost", not run.status_bit(cosim.STATUS_LOST), "")
+    expect_irq_low(expect, "irq low", run, 0.0, run.stop_s + period)
+    expect("lock at the end", run.lock_at(run.stop_s) == 1, edges_text(run))
+    expect_no_false_lock(expect, run)
+    expect_in_range(expect, "lock voltage within the control range", [run.final("vctrl")], vdd)
+
+
 def cases(context):
     blocks = context.blocks("tt")
     found = []
@@ -132,4 +246,41 @@ def cases(context):
                  cosim.transfer("enable", CTRL, RESET_VALUES[CTRL], after_lock_us=0.8)]
     plan = cosim.plan(name, blocks, REFERENCE_HZ, stop_us=9.0, stop_after_lock_us=4.3, transfers=transfers)
     found.append(Case(name, [plan], check_enable))
+
+    name = "irq on lost"
+    transfers = [cosim.transfer("ctrl", CTRL, CTRL_ENABLE_ONLY | CTRL_IRQ, at_us=FIRST_ACCESS_US),
+                 cosim.transfer("clear lost", STATUS, 1 << cosim.STATUS_LOST, after_lock_us=1.5),
+                 cosim.transfer("after clear", STATUS)]
+    plan = cosim.plan(name, blocks, REFERENCE_HZ, stop_us=7.0, stop_after_lock_us=2.0, poll_cycles=1,
+                      actions=disturbance, transfers=transfers)
+    found.append(Case(name, [plan], check_irq_lost))
+
+    name = "irq masked on lost"
+    transfers = [cosim.transfer("ctrl", CTRL, CTRL_ENABLE_ONLY, at_us=FIRST_ACCESS_US)]
+    plan = cosim.plan(name, blocks, REFERENCE_HZ, stop_us=7.0, stop_after_lock_us=1.5, poll_cycles=1,
+                      actions=disturbance, transfers=transfers)
+    found.append(Case(name, [plan], check_irq_masked))
+
+    # FB4 silent from reset ends in cal_fail within 3 us, and only clearing enable leaves FAIL
+    name = "irq on cal_fail"
+    transfers = [cosim.transfer("ctrl", CTRL, RESET_VALUES[CTRL] | CTRL_IRQ, at_us=FIRST_ACCESS_US),
+                 cosim.transfer("clear flags", STATUS, 1 << cosim.STATUS_LOST | 1 << cosim.STATUS_TIMEOUT, at_us=3.3),
+                 cosim.transfer("disable", CTRL, CTRL_DISABLED | CTRL_IRQ, at_us=3.6)]
+    plan = cosim.plan(name, blocks, REFERENCE_HZ, stop_us=4.0, fb4_held=True, poll_cycles=1,
+                      transfers=transfers)
+    found.append(Case(name, [plan], check_irq_cal_fail))
+
+    # The next slower band still reaches the target, at about 0.40 V on vctrl against 0.34 V at tt
+    name = "manual band and trim written while locked"
+    moved_band = band + 1
+    transfers = [cosim.transfer("band", BAND, band, at_us=FIRST_ACCESS_US), cosim.transfer("trim", TRIM, MANUAL_TRIM),
+                 cosim.transfer("ctrl", CTRL, CTRL_MANUAL | CTRL_IRQ),
+                 cosim.transfer("same band", BAND, band, after_lock_us=0.3),
+                 cosim.transfer("next band", BAND, moved_band, after_lock_us=0.8),
+                 cosim.transfer("next trim", TRIM, MANUAL_TRIM + 1, after_lock_us=2.4)]
+    plan = cosim.plan(name, blocks, REFERENCE_HZ, stop_us=9.0, stop_after_lock_us=4.0, poll_cycles=1,
+                      transfers=transfers)
+    vdd = context.load("tt").vdd
+    found.append(Case(name, [plan], lambda runs, expect: check_write_while_locked(runs, expect, band, moved_band,
+                                                                                   vdd)))
     return found
