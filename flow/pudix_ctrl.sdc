@@ -37,6 +37,12 @@ set_output_delay {*}$ref_port -min 0 $apb_outputs
 set_output_delay {*}$ref_port -max 1818 $analog_outputs
 set_output_delay {*}$ref_port -min 0 $analog_outputs
 
+# Interrupt
+# irq is a level that holds until software clears its cause, so like the analog controls it needs no
+# tight budget. We keep the same half REF period for the wire to the interrupt controller.
+set_output_delay {*}$ref_port -max 1818 [get_ports irq]
+set_output_delay {*}$ref_port -min 0 [get_ports irq]
+
 # Lock output
 # lock leaves an FB4 flop and its receiver synchronises it, so we budget half an FB4 period outside.
 set fb4_port [at_mean_arrival fb4]
