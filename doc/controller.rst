@@ -9,6 +9,53 @@ between windows. In lock a window of W reference cycles holds 4W FB4 periods.
 
 After reset the controller runs a cold start by itself, so a bench needs to drive only reset, REF and FB4.
 
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Clock
+     - Function
+   * - ``ref_clk``
+     - in
+     - ref
+     - reference, also the APB clock
+   * - ``rst_n``
+     - in
+     -
+     - asynchronous reset, active low, released on each domain's own clock
+   * - ``fb4``
+     - in
+     - fb4
+     - divider tap at VCO/4
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr[3:0]``, ``pwdata[15:0]``
+     - in
+     - ref
+     - APB3 request
+   * - ``prdata[15:0]``, ``pready``, ``pslverr``
+     - out
+     - ref
+     - APB3 response
+   * - ``band[3:0]``, ``trim[2:0]``
+     - out
+     - ref
+     - ring band and pump trim codes
+   * - ``cp_en``, ``force_en``, ``vsel[1:0]``, ``pon``
+     - out
+     - ref
+     - pump enable, filter force, force level (vmid, vlo, vhi) and bias power-on
+   * - ``lock``
+     - out
+     - fb4
+     - lock indication, cleared at once when the REF-domain lock flag falls
+   * - ``irq``
+     - out
+     - ref
+     - level interrupt on ``lost`` or ``cal_fail`` while ``irq_enable`` is set
+
 Cold start
 ----------
 
@@ -65,6 +112,59 @@ ends in ``cal_fail``, so a reference outside the range ends in lock or in ``cal_
 A count whose FB4 echo has not returned 8 cycles after its window is taken as 0 and sets ``timeout``. The FB4
 watchdog clears ``lock`` when REF stops, and ``lock`` also falls whenever the REF-domain flag falls.
 
+Manual mode
+-----------
+
+With manual set the controller skips the band search and the gain counts. It drives the codes written to BAND
+and TRIM and closes the loop after the bias and settling waits, and the lock detector then runs as after a
+calibration. A first acquisition in manual mode has no limit of 24 windows, and a loss of lock with
+auto-recover forces the filter again and closes the loop on the same codes.
+
+BAND and TRIM reach the outputs on the REF edge after the write. A write that changes the band or trim while
+the loop is closed (TRACK or LOCKED) sends the sequencer back to RELEASE. The filter is forced to vmid for the
+settling wait, the lock detector starts again from zero, and ``lock`` falls two REF edges after the write. This
+fall is not a loss of lock, so ``lost`` is not set and no interrupt follows. Lock then returns after the
+settling wait and four lock windows. The same restart follows when manual is set or cleared on a closed loop
+and the codes change with it (clearing manual puts back the calibrated codes, or the reset codes 8 and 4 if
+the controller has not calibrated since reset). A write of the value already held changes no output, so lock
+is kept. A change that lands during the settling wait takes effect under the force and does not restart the
+wait, so BAND and TRIM written one after the other cost a single restart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Manual write at tt, 262.5 MHz, locked on band 6, trim 3
+     - Lock low after the write
+     - Lock again after the write
+   * - BAND 6 (the value held)
+     - never
+     -
+   * - BAND 7
+     - 5.7 ns
+     - 0.52 us
+   * - TRIM 4
+     - 5.7 ns
+     - 0.52 us
+
+The table comes from the RTL against the model's tt block figures, in the logic bench case "manual band and
+trim written while locked" (``signoff sim`` of the logic bench at tt in build/logic, 71 cases with no failure).
+Times count from the end of the APB write. Band 7 holds the target at 0.399 V on vctrl against 0.338 V on
+band 6, inside the 0.15 V headroom.
+
+Interrupt
+---------
+
+``irq`` is a level output from a REF-domain flop. It is high while ``irq_enable`` (CTRL bit 3) is set and
+either the sticky ``lost`` flag or ``cal_fail`` is set, and ``timeout`` does not raise it. It rises on the REF
+edge after the flag first reads set in STATUS. It falls on the REF edge of the write that clears its last
+cause: a write of 1 to STATUS bit 1 when ``cal_fail`` is low, or a CTRL write with bit 3 clear. The sequencer
+leaves FAIL only through OFF, so ``cal_fail`` goes once enable is cleared, and the interrupt falls two REF
+edges after that CTRL write. Setting enable again starts a new cold start.
+
+A handler reads STATUS first. For ``lost`` it writes 0x0002 to STATUS, and with auto-recover set the
+controller has already begun a new calibration. For ``cal_fail`` it writes CTRL with enable clear and
+``irq_enable`` kept (0x000A with auto-recover), then sets enable again (0x000B) to retry.
+
 Registers
 ---------
 
@@ -82,10 +182,10 @@ synchronised reset is still asserted the block answers with wait states.
      - Contents
    * - 0
      - CTRL
-     - 0, 1, 2
+     - 0, 1, 2, 3
      - RW
      - 0x0003
-     - enable, auto-recover, manual (band and trim from BAND and TRIM, no calibration)
+     - enable, auto-recover, manual (band and trim from BAND and TRIM, no calibration), irq_enable
    * - 1
      - BAND
      - 3:0
@@ -130,5 +230,5 @@ synchronised reset is still asserted the block answers with wait states.
      - log2 of the search, gain and lock windows (4 to 8), settling wait in cycles
 
 The sequencer states in STATUS are 0 OFF, 1 BIAS, 2 SEARCH, 3 GAIN_LOW, 4 GAIN_HIGH, 5 RELEASE, 6 TRACK,
-7 LOCKED and 8 FAIL. The plan put COUNT at addresses 4 and 5, but a 12-bit count fits one register, so 5 holds
-the gain difference that chose the trim.
+7 LOCKED and 8 FAIL. The 12-bit count fits one register, so address 5 holds the gain difference that chose
+the trim.

@@ -813,6 +813,18 @@ Early register writes dropped.
    block was still in its synchronised reset. The block now answers with wait states (pready low) until that
    reset ends.
 
+A manual band write while locked kept lock asserted.
+   In manual mode BAND and TRIM reach the outputs on the next REF edge, in LOCKED as well. A loop locked on
+   band 6 at tt, 262.5 MHz and moved to band 7 pulls in over about 0.37 us, with vctrl going from 0.338 to
+   0.399 V and DIV straying up to 511 ps from REF. That is under the two FB4 periods (952 ps each) that the
+   detector takes for a loss, so ``lost`` was never set and ``lock`` stayed high through the pull-in (a
+   scratch run of the logic bench case with the fix below taken out). A change of the driven band or trim
+   while the loop is closed now sends the sequencer back to RELEASE, as after a calibration. The filter is
+   forced for the settling wait, the lock detector starts from zero, and ``lock`` falls two REF edges after
+   the write, without ``lost``. A write of the value already held changes no output and keeps lock. In the
+   logic bench case (``signoff sim`` at tt, 71 cases, no failure) lock falls 5.7 ns after the band write ends
+   and returns 0.52 us after it.
+
 Controller flow
 ---------------
 
