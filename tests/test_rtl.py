@@ -49,9 +49,9 @@ def test_reset_test_counts_unknown_outputs(tmp_path):
         "module pudix_ctrl (input logic ref_clk, rst_n, fb4, psel, penable, pwrite,\n"
         "  input logic [3:0] paddr, input logic [15:0] pwdata, output logic [15:0] prdata,\n"
         "  output logic pready, pslverr, output logic [3:0] band, output logic [2:0] trim,\n"
-        "  output logic cp_en, force_en, output logic [1:0] vsel, output logic pon, lock);\n"
+        "  output logic cp_en, force_en, output logic [1:0] vsel, output logic pon, lock, irq);\n"
         "  assign prdata = '0; assign pready = 1'b1; assign pslverr = 1'b0; assign trim = '0;\n"
-        "  assign cp_en = 1'b0; assign force_en = 1'b1; assign vsel = '0; assign pon = 1'b0;\n"
+        "  assign cp_en = 1'b0; assign force_en = 1'b1; assign vsel = '0; assign pon = 1'b0; assign irq = 1'b0;\n"
         "endmodule\n")
     assert rtl.reset_test(tmp_path / "run", sources=[stand_in]) == 2
 
