@@ -1297,3 +1297,35 @@ One fit is not a safe spur floor.
    REF), or removing the wander before the fit, would show the ff spur as under its floor. The spur row is
    judged at ss, where the floor reads -134 dBc.
 
+
+Behavioural view
+----------------
+
+The view of the analog macro (``views/pudix_analog.sv``) runs the loop model's equations in Icarus on one
+corner's block figures, and ``views/pudix_pll.sv`` joins it to the controller as an SoC would. Its cold
+starts at tt, ss and ff and at 250, 262.5 and 275 MHz choose the model's band and trim at every point, and
+lock at the model's lock time to within 1 ns (view and model, each with the RTL as the controller, scratch
+runs of the nine points at commit f452c5e).
+
+The view's ring started before the first REF edge.
+   The wake-up process compares a scheduled tag with the latest one, and both start at 0, so the process
+   woke at time zero and ran the ring for one reference period before the first REF edge, where the model
+   starts it. At tt and 275 MHz every DIV edge then came 3.53 ns off the model's. Bands and trims still
+   agreed, but lock came one lock window away from the model's at three of the nine points: 2.233 against
+   2.350 µs at tt and 275 MHz, 2.456 against 2.584 µs at ss and 250 MHz, and 2.623 against 2.505 µs at ss and
+   275 MHz (scratch runs before the fix). These are within the test's 10%, so the test alone did not show
+   the fault. The wake-ups now wait for the first REF edge. DIV edges then agree with the model's within
+   0.002 ps through the band search. The steps to vlo and vhi add up to 5.1 ps (at ss), because the model
+   linearises the ring over 0.5 ns sub-steps and the view at every half cycle, and the closed loop takes
+   that out again, to within 0.24 ps from 0.3 µs after it closes. No count changes.
+
+The pins ``ref`` and ``force`` are SystemVerilog keywords.
+   The macro's pin names from the netlist can't be declared as they stand under ``-g2012``, so the view
+   declares them as escaped identifiers (``\ref`` and ``\force``, each ended by a space), and an instance
+   connects them as ``.\ref  (ref_clk)``.
+
+The controller's outputs change in the same time step as the REF edge.
+   The model applies the outputs that a REF edge clocks from that edge on, while a view that read REF in
+   the same time step would see the old ones. At the first cycle with ``pon`` high it would ignore the REF
+   edge, and the detector would then pair each DIV edge with the next REF edge instead of the last. The view
+   therefore takes every REF edge 1 fs late.
