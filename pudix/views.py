@@ -19,6 +19,7 @@ COMMAND = "python3 -m pudix.views"
 TESTBENCH = ROOT / "tests" / "logic" / "pll_tb.sv"
 SOURCES = [VIEWS / "pudix_analog.sv", VIEWS / "pudix_pll.sv"]
 TRACE = "pll_tb.txt"
+OUT_CYCLES = 64
 
 # STATUS register fields
 STATUS_LOCK = 0
@@ -131,10 +132,12 @@ class ViewStart:
     lock_asserted_s: float | None
     settled_s: float | None
     lock_time_s: float | None
+    out_per_ref: float | None
 
 
 def read_trace(path):
-    """The view's cold start from the testbench's trace, with lock time read as for the model's."""
+    """The view's cold start from the testbench's trace, with lock time read as for the model's, and OUT
+    cycles per REF cycle over the trace's last OUT_CYCLES cycles."""
     from pudix import cosim
 
     path = Path(path)
@@ -144,13 +147,14 @@ def read_trace(path):
         raise ViewError(f"{path} was not written") from None
     if not lines or lines[-1] != "end":
         raise ViewError(f"{path} stops short of its end line")
-    refs, closed, divs, locks, registers = [], [], [], [], {}
+    refs, closed, outs, divs, locks, registers = [], [], [], [], [], {}
     try:
         for line in lines[:-1]:
             kind, *words = line.split()
             if kind == "ref":
                 refs.append(float(words[0]))
                 closed.append(words[1] == "1" and words[2] == "0")
+                outs.append(int(words[5]))
             elif kind == "div":
                 divs.append(float(words[0]))
             elif kind == "lock":
@@ -169,9 +173,10 @@ def read_trace(path):
     settled = cosim.settled_time(np.array(refs), errors, closed)
     lock_time = None if asserted is None or settled is None else max(asserted, settled)
     status = registers["status"]
+    out_per_ref = (outs[-1] - outs[-1 - OUT_CYCLES]) / OUT_CYCLES if len(outs) > OUT_CYCLES else None
     return ViewStart(band=registers["band"], trim=registers["trim"], status=status,
                      cal_fail=bool(status >> STATUS_CAL_FAIL & 1), timeout=bool(status >> STATUS_TIMEOUT & 1),
-                     lock_asserted_s=asserted, settled_s=settled, lock_time_s=lock_time)
+                     lock_asserted_s=asserted, settled_s=settled, lock_time_s=lock_time, out_per_ref=out_per_ref)
 
 
 def cold_start(include, fref_hz, folder):

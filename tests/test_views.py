@@ -70,10 +70,12 @@ def test_generator_fails_on_a_file_that_is_not_json(tmp_path):
 
 # Trace reading
 
-def trace(tmp_path, errors, lock=((-1e-9, 0), (40 * PERIOD, 1)), closed_from=5, end=True, registers=True):
+def trace(tmp_path, errors, lock=((-1e-9, 0), (40 * PERIOD, 1)), closed_from=5, end=True, registers=True, outs=None):
     lines = []
+    outs = [16 * index for index in range(len(errors))] if outs is None else outs
     for index, error in enumerate(errors):
-        lines.append(f"ref {index * PERIOD:.15e} {int(index >= closed_from)} {int(index < closed_from)} 8 4")
+        closed = int(index >= closed_from)
+        lines.append(f"ref {index * PERIOD:.15e} {closed} {1 - closed} 8 4 {outs[index]}")
         lines.append(f"div {index * PERIOD + error:.15e}")
     lines += [f"lock {time:.15e} {level}" for time, level in lock]
     if registers:
@@ -86,13 +88,20 @@ def trace(tmp_path, errors, lock=((-1e-9, 0), (40 * PERIOD, 1)), closed_from=5, 
 
 
 def test_trace_gives_codes_and_lock_time(tmp_path):
-    errors = [300e-12] * 20 + [-25e-12, 5e-12] + [-2e-12] * 40
+    errors = [300e-12] * 20 + [-25e-12, 5e-12] + [-2e-12] * 48
     start = views.read_trace(trace(tmp_path, errors))
     assert (start.band, start.trim, start.status) == (9, 2, 113)
     assert not start.cal_fail and not start.timeout
     assert start.settled_s == pytest.approx(21 * PERIOD)
     assert start.lock_asserted_s == pytest.approx(40 * PERIOD)
     assert start.lock_time_s == pytest.approx(40 * PERIOD)
+    assert start.out_per_ref == 16
+
+
+def test_out_cycles_are_read_over_the_last_cycles(tmp_path):
+    outs = [16 * index for index in range(40)] + [16 * 40 + 15 * index for index in range(1, 81)]
+    assert views.read_trace(trace(tmp_path, [2e-12] * 120, outs=outs)).out_per_ref == 15
+    assert views.read_trace(trace(tmp_path, [2e-12] * 64)).out_per_ref is None
 
 
 def test_lock_time_is_the_later_of_lock_and_settling(tmp_path):
@@ -146,3 +155,4 @@ def test_view_cold_start_follows_the_model(tmp_path, corner, fref_hz):
     assert (view.band, view.trim) == (model.band, model.trim)
     assert view.lock_time_s is not None
     assert view.lock_time_s == pytest.approx(model.lock_time_s, rel=0.1)
+    assert view.out_per_ref == 16

@@ -40,6 +40,7 @@ module pll_tb;
   );
 
   integer file;
+  integer out_edges = 0;
   reg     tracing = 1'b1;
   real    first_lock = -1.0;
 
@@ -65,8 +66,8 @@ module pll_tb;
       if (tracing) begin
         if (lock === 1'b1 && first_lock < 0.0)
           first_lock = edge_ps - RELEASE_PS;
-        $fdisplay(file, "ref %.15e %0d %0d %0d %0d", since_release(edge_ps), pll.cp_en, pll.force_en,
-                  pll.band, pll.trim);
+        $fdisplay(file, "ref %.15e %0d %0d %0d %0d %0d", since_release(edge_ps), pll.cp_en, pll.force_en,
+                  pll.band, pll.trim, out_edges);
       end
 
       #(edge_ps + PERIOD_PS / 2 - $realtime);
@@ -76,6 +77,9 @@ module pll_tb;
       k = k + 1;
     end
   end
+
+  always @(posedge out)
+    out_edges = out_edges + 1;
 
   always @(posedge pll.div)
     if (tracing)
