@@ -39,6 +39,9 @@ module pudix_analog (
   localparam real PICOSECOND = 1e-12;
   localparam real MAX_STEP = 0.5e-9;
   localparam real NEVER = 1.0;
+
+  // Wake-ups land on the femtosecond grid, so a pulse edge within TIME_EPS counts as passed, and a half
+  // cycle within PHASE_EPS (about 25 fs) as reached
   localparam real TIME_EPS = 0.5e-15;
   localparam real PHASE_EPS = 1e-4;
   localparam int PULSES = 8;
