@@ -96,14 +96,36 @@ phase-noise-plot: setup
 	$(PYTHON) -m pudix.plots.phase_noise $(RUNS).sim.model/spec/model doc/plots/phase_noise_ss.png
 
 # Cold starts over the reference range at every corner, on the model bench's block figures and jitter
-# spectra. Name the runs if you like: make reference-sweep RUN="fresh clone at 1234abc"
+# spectra: 250 to 275 MHz in 1 MHz steps, then 5 MHz steps beyond each end until a corner fails. Name the
+# runs if you like: make reference-sweep RUN="fresh clone at 1234abc"
 SWEEP_RUNS := build/reference-sweep
 
 reference-sweep: setup
-	signoff sim $(CONFIG) model --corner tt,ss,ff -j 2 -D wires=$(WIRES) --out $(SWEEP_RUNS)-model
+	signoff sim $(CONFIG) model --corner tt,ss,ff -j 3 -D wires=$(WIRES) --out $(SWEEP_RUNS)-model
 	$(PYTHON) -m pudix.reference_sweep $(SWEEP_RUNS)-model --output-table doc/reference_sweep.rst \
 	  --output-csv $(SWEEP_RUNS) $(if $(RUN),--name "$(RUN)")
 	$(PYTHON) -m pudix.plots.reference_sweep $(SWEEP_RUNS) doc/plots/reference_sweep.png
+
+# Reference input, supply and OUT before lock. The detector with other REF inputs and the ring's supply
+# pushing run as bench entries written beside their run folders, at the lock states of the reference
+# sweep's model bench run, which is made first when it is missing. The loop bench at tt gives the power
+# by block and takes about 17 CPU minutes.
+.PHONY: integration-figures
+INTEGRATION := build/integration
+DETECTOR_CELLS := "cmos_to_cml", "cml_latch", "cml_and", "cml_mux", "cml_amp", "cp_drive", "cp", "cp_amp", "bias"
+RING_CELLS := "bias", "v2i", "ring", "tspc_div2", "clkbuf"
+
+integration-figures: setup
+	@test -f $(SWEEP_RUNS)/reference_sweep.csv || $(MAKE) --no-print-directory reference-sweep
+	@printf '%s\n' 'include = ["$(CONFIG)"]' '' '[[bench]]' 'name = "reference_input"' \
+	  'command = "$(PYTHON) -m pudix.integration reference-input"' 'cell = [$(DETECTOR_CELLS)]' 'minutes = 30' '' \
+	  '[[bench]]' 'name = "supply_push"' 'command = "$(PYTHON) -m pudix.integration supply-push $(SWEEP_RUNS)-model"' \
+	  'cell = [$(RING_CELLS)]' 'minutes = 30' > $(INTEGRATION).toml
+	signoff sim $(INTEGRATION).toml reference_input --corner tt -D wires=$(WIRES) --out $(INTEGRATION)-reference
+	signoff sim $(INTEGRATION).toml supply_push --corner tt,ss,ff -j 3 -D wires=$(WIRES) --out $(INTEGRATION)-push
+	signoff sim $(CONFIG) loop --corner tt -D wires=$(WIRES) --out $(INTEGRATION)-loop
+	$(PYTHON) -m pudix.integration tables --model $(SWEEP_RUNS)-model --reference $(INTEGRATION)-reference \
+	  --push $(INTEGRATION)-push --loop $(INTEGRATION)-loop --sweep $(SWEEP_RUNS) --output doc
 
 # Loss of lock after a reference step beyond the band's reach, with and without auto-recover
 recovery: setup

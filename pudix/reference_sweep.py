@@ -16,8 +16,15 @@ from pudix.bench import model as model_bench
 from pudix.blocks import Blocks, BlocksError
 from pudix.measure import MeasurementError
 from pudix.plots import phase_noise
+from pudix.spice import ROOT
 
-REFERENCES_MHZ = (250, 255, 260, 262.5, 265, 270, 275)
+# The specification's range in 1 MHz steps, then 5 MHz steps beyond each end until a corner fails. The
+# steps beyond are bounded by count, which reaches 100 and 425 MHz.
+SPEC_LOW_MHZ = 250
+SPEC_HIGH_MHZ = 275
+STEP_MHZ = 1
+BEYOND_MHZ = 5
+BEYOND_STEPS = 30
 CORNERS = ("tt", "ss", "ff")
 STOP_US = 6.0
 HOLD_US = 1.5
@@ -48,6 +55,8 @@ class Point:
     crossover_hz: float
     phase_margin_deg: float
     jitter_s: float
+    out_low_hz: float
+    out_high_hz: float
 
 
 # Cold start record
@@ -65,6 +74,18 @@ def locked_start(run):
     if start.false_lock:
         raise SweepError(f"{run.name}: lock asserted while DIV slips against REF")
     return start
+
+
+def output_span(run):
+    """Lowest and highest ring frequency of the REF cycles from the start of the run to the first lock."""
+    rises = run.lock_rises()
+    if not rises:
+        raise SweepError(f"{run.name}: lock never rose")
+    before = run.times < rises[0]
+    frequency = run.cycles["freq"][before]
+    if frequency.size < 2 or not np.all(np.isfinite(frequency)) or not np.all(frequency > 0):
+        raise SweepError(f"{run.name}: no usable ring frequency before lock")
+    return float(frequency.min()), float(frequency.max())
 
 
 # Source spectra of a model bench run
@@ -131,6 +152,8 @@ def estimate_header(sources):
 def read_transfer(path, fref_hz):
     """The closed-loop transfer that a model bench run measured at one reference."""
     rows = []
+    if not Path(path).is_file():
+        raise SweepError(f"{path} does not exist")
     with open(path, newline="") as handle:
         reader = csv.reader(handle)
         if next(reader, None) != ["fref_hz", "frequency_hz", "h_real", "h_imag"]:
@@ -181,40 +204,132 @@ def reshaped_jitter(spectra, transfer, fref_hz, kvco):
 
 # Sweep
 
-def plans(corner, blocks_path):
+def spec_references(spectra):
+    """Every whole MHz of the specification's range, with the reference of the corner's jitter estimate."""
+    references = set(range(SPEC_LOW_MHZ, SPEC_HIGH_MHZ + 1, STEP_MHZ)) | {spectra.fref_hz / 1e6}
+    return sorted(references)
+
+
+def beyond_references(step):
+    """The two references of step k beyond the ends of the range, below first."""
+    return SPEC_LOW_MHZ - BEYOND_MHZ * step, SPEC_HIGH_MHZ + BEYOND_MHZ * step
+
+
+def plans(corner, blocks_path, references):
     return [cosim.plan(f"{corner} {reference:g} MHz", blocks_path, reference * 1e6, stop_us=STOP_US,
-                       stop_after_lock_us=HOLD_US) for reference in REFERENCES_MHZ]
+                       stop_after_lock_us=HOLD_US) for reference in references]
 
 
-def measure(corner, blocks, run, spectra):
-    start = locked_start(run)
+def measure(start, blocks, run, spectra):
     lock = model_bench.locked(blocks, start, run.fref_hz)
     transfer, figures = model_bench.loop_figures(lock)
     kvco, _ = jitter._kvco(blocks, start.band, lock.loop.vctrl)
-    return Point(corner, run.fref_hz, start.band, start.trim, start.lock_voltage, start.lock_asserted_s,
+    low, high = output_span(run)
+    return Point(blocks.corner, run.fref_hz, start.band, start.trim, start.lock_voltage, start.lock_asserted_s,
                  start.settled_s, start.lock_time_s, figures.bandwidth_hz, figures.crossover_hz,
-                 figures.phase_margin_deg, reshaped_jitter(spectra, transfer, run.fref_hz, kvco))
+                 figures.phase_margin_deg, reshaped_jitter(spectra, transfer, run.fref_hz, kvco), low, high)
 
 
-def sweep_corner(folder, output):
-    """Every reference at the corner of one model bench folder. Returns the points and the failures."""
+@dataclass
+class Corner:
+    """One corner's model bench folder and what its cold starts gave."""
+
+    folder: Path
+    blocks: Blocks
+    spectra: Spectra
+    points: list
+    locked: dict
+    reasons: dict
+    failures: list
+
+
+def open_corner(folder):
     blocks = Blocks.from_json(folder / "blocks.json")
-    spectra = read_spectra(folder, blocks)
-    runs = cosim.run_plans(plans(blocks.corner, folder / "blocks.json"), output / f"cosim_{blocks.corner}",
+    return Corner(folder, blocks, read_spectra(folder, blocks), [], {}, {}, [])
+
+
+def run_references(corner, references, folder):
+    """Cold starts at the references, each recorded as locked or not. A locked start without figures
+    is a failure of the sweep."""
+    runs = cosim.run_plans(plans(corner.blocks.corner, corner.folder / "blocks.json", references), folder,
                            keep_errors=True)
-    points, failures = [], []
-    for reference, run in zip(REFERENCES_MHZ, runs):
+    for reference, run in zip(references, runs):
         try:
             if isinstance(run, Exception):
                 raise run
-            points.append(measure(blocks.corner, blocks, run, spectra))
+            start = locked_start(run)
+        except cosim.CosimError as error:
+            corner.locked[reference] = False
+            corner.reasons[reference] = str(error)
+            continue
+        corner.locked[reference] = True
+        try:
+            corner.points.append(measure(start, corner.blocks, run, corner.spectra))
         except (cosim.CosimError, model.ModelError, MeasurementError) as error:
-            failures.append(f"{blocks.corner} {reference:g} MHz: {error}")
-    try:
-        check_own_point(points, spectra)
-    except SweepError as error:
-        failures.append(f"{blocks.corner}: {error}")
-    return blocks, spectra, points, failures
+            corner.failures.append(f"{corner.blocks.corner} {reference:g} MHz: {error}")
+
+
+def sweep(corners, output):
+    """The specification's range at every corner, then the steps beyond each end until a corner fails."""
+    for corner in corners:
+        run_references(corner, spec_references(corner.spectra), output / f"cosim_{corner.blocks.corner}" / "range")
+    below, above = True, True
+    for step in range(1, BEYOND_STEPS + 1):
+        low, high = beyond_references(step)
+        references = [reference for reference, wanted in ((low, below), (high, above)) if wanted]
+        if not references:
+            break
+        for corner in corners:
+            run_references(corner, references, output / f"cosim_{corner.blocks.corner}" / f"beyond_{step}")
+        below = below and all(corner.locked[low] for corner in corners)
+        above = above and all(corner.locked[high] for corner in corners)
+    for corner in corners:
+        try:
+            check_own_point(corner.points, corner.spectra)
+        except SweepError as error:
+            corner.failures.append(f"{corner.blocks.corner}: {error}")
+
+
+@dataclass(frozen=True)
+class LockRange:
+    low_mhz: float
+    high_mhz: float
+    failed_below: tuple | None
+    failed_above: tuple | None
+
+
+def lock_range(locked):
+    """The references about the specification's range at which every corner locked, from corner to
+    {reference: locked}. Each end is the last reference before one at which a corner failed, and
+    failed_below and failed_above name that reference and its corners (None where the sweep stopped
+    at its bound)."""
+    if not locked:
+        raise SweepError("no corner to take a lock range from")
+    swept = sorted(set().union(*(set(outcome) for outcome in locked.values())))
+    missing = [f"{corner} {reference:g} MHz" for corner, outcome in locked.items() for reference in swept
+               if reference not in outcome]
+    if missing:
+        raise SweepError(f"no cold start at {', '.join(missing)}")
+    inside = [reference for reference in swept if SPEC_LOW_MHZ <= reference <= SPEC_HIGH_MHZ]
+    if not inside or inside[0] != SPEC_LOW_MHZ or inside[-1] != SPEC_HIGH_MHZ:
+        raise SweepError("the sweep does not cover the specification's range")
+    failing = lambda reference: tuple(corner for corner in locked if not locked[corner][reference])
+    bad = [f"{reference:g} MHz at {', '.join(failing(reference))}" for reference in inside if failing(reference)]
+    if bad:
+        raise SweepError(f"the specification's range does not lock at every corner: {'; '.join(bad)}")
+
+    ends = []
+    for direction in (reversed([reference for reference in swept if reference < SPEC_LOW_MHZ]),
+                      [reference for reference in swept if reference > SPEC_HIGH_MHZ]):
+        end, failed = None, None
+        for reference in direction:
+            if failing(reference):
+                failed = (reference, failing(reference))
+                break
+            end = reference
+        ends.append((end, failed))
+    (low, below), (high, above) = ends
+    return LockRange(SPEC_LOW_MHZ if low is None else low, SPEC_HIGH_MHZ if high is None else high, below, above)
 
 
 def check_own_point(points, spectra):
@@ -262,7 +377,7 @@ def read_csv(path):
     return points
 
 
-def table(points, failures, run_name, command, notes):
+def table(points, failures, run_name, command, notes, beyond=()):
     """The reST table file that the datasheet includes."""
     if not points:
         raise SweepError("no point to tabulate")
@@ -279,19 +394,42 @@ def table(points, failures, run_name, command, notes):
                  f"{point.lock_voltage:.3f}", f"{point.lock_time_s * 1e6:.2f}", f"{point.bandwidth_hz / 1e6:.2f}",
                  f"{point.phase_margin_deg:.1f}", f"{point.jitter_s * 1e12:.2f}"]
         lines += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
+    if beyond:
+        lines += ["", "The cold starts that ended the sweep beyond the lock range:", ""] + [f"* {line}" for line in beyond]
     if failures:
         lines += ["", "These points did not give figures:", ""] + [f"* {failure}" for failure in failures]
     return "\n".join(lines) + "\n"
 
 
-def notes_text(corners, spectra, runs):
+def range_text(found):
+    """The lock range as a sentence, with the references that bound it."""
+    def bound(failed, side):
+        if failed is None:
+            return f"the sweep stopped at its last step {side} without a failure"
+        reference, corners = failed
+        return f"{reference:g} MHz fails at {' and '.join(corners)}"
+
+    inside = found.low_mhz <= SPEC_LOW_MHZ and found.high_mhz >= SPEC_HIGH_MHZ
+    return (f"Every corner locks from {found.low_mhz:g} to {found.high_mhz:g} MHz, which is the IP's lock range "
+            f"and {'holds' if inside else 'does not hold'} the specification's {SPEC_LOW_MHZ} to {SPEC_HIGH_MHZ} MHz. "
+            f"Below it {bound(found.failed_below, 'below')}, and above it {bound(found.failed_above, 'above')}. "
+            f"Steps beyond the specification's range are {BEYOND_MHZ} MHz, so each end is known to within "
+            f"{BEYOND_MHZ} MHz.")
+
+
+def notes_text(corners, spectra, runs, found):
     estimates = ", ".join(f"{corner} at {spectra[corner].fref_hz / 1e6:g} MHz" for corner in corners)
     return [
         f"Each row is a cold start of the controller RTL in Icarus against the loop model, on the block figures "
-        f"that the model bench measured on the schematic at that corner, in {runs}. Band, trim and lock voltage "
-        f"are those of the cold start. The lock time is counted from reset release to the later of lock asserted "
-        f"and the phase error settled within +-{cosim.SETTLED_S * 1e12:g} ps. Bandwidth and phase margin come "
-        f"from the model's small-signal response at the lock state.",
+        f"that the model bench measured on the schematic at that corner, in {runs}. The references run in "
+        f"{STEP_MHZ} MHz steps from {SPEC_LOW_MHZ} to {SPEC_HIGH_MHZ} MHz, with the reference of each corner's "
+        f"jitter estimate, and then in {BEYOND_MHZ} MHz steps beyond each end until a corner ends in "
+        f"``cal_fail`` or does not lock. Band, trim and lock voltage are those of the cold start. The lock time "
+        f"is counted from reset release to the later of lock asserted and the phase error settled within "
+        f"+-{cosim.SETTLED_S * 1e12:g} ps. Bandwidth and phase margin come from the model's small-signal response "
+        f"at the lock state.",
+        "",
+        range_text(found),
         "",
         f"The random jitter is a model estimate from {jitter.LOW_HZ / 1e3:g} kHz to {jitter.HIGH_HZ / 1e6:g} MHz, "
         f"with the reference taken as noiseless. The model bench makes one estimate a corner from the ring's "
@@ -302,6 +440,26 @@ def notes_text(corners, spectra, runs):
     ]
 
 
+def repository_path(path):
+    """A path inside the repository, relative to its root. Anything outside it is refused, so that no
+    table names a scratch folder."""
+    resolved = Path(path).resolve()
+    try:
+        return resolved.relative_to(ROOT)
+    except ValueError:
+        raise SweepError(f"{path} lies outside the repository") from None
+
+
+def beyond_lines(corners):
+    lines = []
+    for corner in corners:
+        for reference in sorted(corner.reasons):
+            if SPEC_LOW_MHZ <= reference <= SPEC_HIGH_MHZ:
+                continue
+            lines.append(f"{corner.blocks.corner} {reference:g} MHz: {corner.reasons[reference]}")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="+", type=Path, help="model bench run folders")
@@ -309,39 +467,50 @@ def main(argv=None):
     parser.add_argument("--output-csv", type=Path, required=True, help="folder for the points and the cosim runs")
     parser.add_argument("--name", help="how the runs were made, for the table's first line")
     arguments = parser.parse_args(argv)
-    output = arguments.output_csv.resolve()
+    runs = [repository_path(run) for run in arguments.runs]
+    output = ROOT / repository_path(arguments.output_csv)
+    table_path = ROOT / repository_path(arguments.output_table)
     output.mkdir(parents=True, exist_ok=True)
 
-    folders = {}
-    for folder in [folder for run in arguments.runs for folder in model_folders(run)]:
+    corners = {}
+    for folder in [folder for run in runs for folder in model_folders(ROOT / run)]:
         try:
-            corner = Blocks.from_json(folder / "blocks.json").corner
-        except BlocksError as error:
-            raise SweepError(str(error)) from None
-        if corner in folders:
-            raise SweepError(f"two model bench folders at {corner}: {folders[corner]} and {folder}")
-        folders[corner] = folder
-
-    points, failures, spectra, sources = [], [], {}, []
-    for corner, folder in folders.items():
-        try:
-            blocks, spectra[corner], found, failed = sweep_corner(folder, output)
+            corner = open_corner(folder)
         except (BlocksError, MeasurementError, SystemExit) as error:
             raise SweepError(f"{folder}: {error}") from None
-        sources.append(blocks.generated_by)
-        points += found
-        failures += failed
+        name = corner.blocks.corner
+        if name in corners:
+            raise SweepError(f"two model bench folders at {name}: {corners[name].folder} and {folder}")
+        corners[name] = corner
+    ordered = [corners[name] for name in CORNERS if name in corners]
+    ordered += [corner for name, corner in corners.items() if name not in CORNERS]
 
+    sweep(ordered, output)
+    points = [point for corner in ordered for point in corner.points]
+    failures = [failure for corner in ordered for failure in corner.failures]
+    try:
+        found = lock_range({corner.blocks.corner: corner.locked for corner in ordered})
+    except SweepError as error:
+        failures.append(str(error))
+        found = None
+
+    beyond = beyond_lines(ordered)
     for failure in failures:
         print(f"reference sweep: {failure}", file=sys.stderr)
     write_csv(points, output / TABLE)
-    command = shlex.join(["python3", "-m", "pudix.reference_sweep"] + (sys.argv[1:] if argv is None else argv))
-    runs = "; ".join(([arguments.name] if arguments.name else []) + sources)
-    corners = [corner for corner in CORNERS if corner in spectra]
-    notes = notes_text(corners, spectra, arguments.name or "; ".join(sources))
-    arguments.output_table.write_text(table(points, failures, runs, command, notes))
+    command = ["python3", "-m", "pudix.reference_sweep", *map(str, runs), "--output-table",
+               str(repository_path(table_path)), "--output-csv", str(repository_path(output))]
+    command = shlex.join(command + (["--name", arguments.name] if arguments.name else []))
+    sources = [corner.blocks.generated_by for corner in ordered]
+    names = "; ".join(([arguments.name] if arguments.name else []) + sources)
+    spectra = {corner.blocks.corner: corner.spectra for corner in ordered}
+    notes = notes_text([name for name in CORNERS if name in spectra], spectra, arguments.name or "; ".join(sources),
+                       found) if found is not None else ["The lock range could not be taken from the sweep."]
+    table_path.write_text(table(points, failures, names, command, notes, beyond))
     print(f"{len(points)} points, {len(failures)} failed, {model_bench.cpu_minutes():.2f} CPU minutes")
-    return 1 if failures else 0
+    if found is not None:
+        print(range_text(found))
+    return 1 if failures or found is None or found.low_mhz > SPEC_LOW_MHZ or found.high_mhz < SPEC_HIGH_MHZ else 0
 
 
 if __name__ == "__main__":

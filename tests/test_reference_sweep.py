@@ -40,6 +40,100 @@ def test_a_start_that_did_not_lock_raises(changes):
         SWEEP.locked_start(cold_start(**changes))
 
 
+# Ring frequency before lock
+
+def test_output_span_is_taken_up_to_the_first_lock():
+    # 6 GHz before lock at cycle 100, 2 GHz after it: only the first counts
+    freq = [5e9] * 40 + [6e9] * 20 + [3e9] * 40 + [2e9] * 300
+    low, high = SWEEP.output_span(cold_start(cycles=with_cycles(freq=freq)))
+    assert (low, high) == (3e9, 6e9)
+
+    # The same values in the other order
+    low, high = SWEEP.output_span(cold_start(cycles=with_cycles(freq=freq[:100][::-1] + freq[100:])))
+    assert (low, high) == (3e9, 6e9)
+
+
+def test_output_span_without_lock_or_frequency_raises():
+    with pytest.raises(SWEEP.SweepError):
+        SWEEP.output_span(cold_start(lock_edges=()))
+    with pytest.raises(SWEEP.SweepError):
+        SWEEP.output_span(cold_start(cycles=with_cycles(freq=[float("nan")] * 400)))
+    with pytest.raises(SWEEP.SweepError):
+        SWEEP.output_span(cold_start(cycles=with_cycles(freq=[0.0] * 400)))
+
+
+def with_cycles(**columns):
+    cycles = {name: list(values) for name, values in cold_start().record["cycles"].items()}
+    cycles.update(columns)
+    return cycles
+
+
+# Lock range
+
+def outcomes(fails):
+    """Cold start outcomes at every corner over 235 to 290 MHz, with the failing (corner, reference) given."""
+    references = list(range(235, 250, 5)) + list(range(250, 276)) + list(range(280, 295, 5))
+    return {corner: {reference: (corner, reference) not in fails for reference in references}
+            for corner in ("tt", "ss", "ff")}
+
+
+def test_lock_range_ends_before_the_first_failing_step():
+    found = SWEEP.lock_range(outcomes({("ss", 240), ("tt", 285)}))
+    assert (found.low_mhz, found.high_mhz) == (245, 280)
+    assert found.failed_below == (240, ("ss",)) and found.failed_above == (285, ("tt",))
+
+    # Corners the other way round, and a later failure at another corner that the first one hides
+    found = SWEEP.lock_range(outcomes({("tt", 240), ("ss", 285), ("ff", 235)}))
+    assert (found.low_mhz, found.high_mhz) == (245, 280)
+    assert found.failed_below == (240, ("tt",)) and found.failed_above == (285, ("ss",))
+
+
+def test_lock_range_without_a_failure_reaches_the_last_step():
+    found = SWEEP.lock_range(outcomes(set()))
+    assert (found.low_mhz, found.high_mhz) == (235, 290)
+    assert found.failed_below is None and found.failed_above is None
+
+
+def test_lock_range_fails_inside_the_specification():
+    with pytest.raises(SWEEP.SweepError, match="263 MHz at ff"):
+        SWEEP.lock_range(outcomes({("ff", 263)}))
+
+
+def test_lock_range_needs_every_corner_at_every_reference():
+    found = outcomes(set())
+    del found["ss"][245]
+    with pytest.raises(SWEEP.SweepError, match="ss 245 MHz"):
+        SWEEP.lock_range(found)
+    with pytest.raises(SWEEP.SweepError):
+        SWEEP.lock_range({})
+    short = {corner: {reference: True for reference in range(250, 270)} for corner in ("tt", "ss")}
+    with pytest.raises(SWEEP.SweepError):
+        SWEEP.lock_range(short)
+
+
+def test_references_of_the_sweep():
+    own = SWEEP.Spectra(None, {}, frozenset(), None, 262.5e6, 4.2e9, 1.5e9, 2e-12)
+    references = SWEEP.spec_references(own)
+    assert references[0] == 250 and references[-1] == 275 and len(references) == 27 and 262.5 in references
+    assert SWEEP.beyond_references(1) == (245, 280)
+    assert SWEEP.beyond_references(3) == (235, 290)
+
+
+def test_range_text_names_the_bounds():
+    text = SWEEP.range_text(SWEEP.LockRange(245, 280, (240, ("ss",)), None))
+    assert "from 245 to 280 MHz" in text and "holds the specification" in text
+    assert "240 MHz fails at ss" in text and "without a failure" in text
+    assert "does not hold" in SWEEP.range_text(SWEEP.LockRange(255, 280, (250, ("tt",)), None))
+
+
+def test_paths_outside_the_repository_are_refused(tmp_path):
+    from pudix.spice import ROOT
+
+    assert str(SWEEP.repository_path(ROOT / "build" / "reference-sweep")) == "build/reference-sweep"
+    with pytest.raises(SWEEP.SweepError):
+        SWEEP.repository_path(tmp_path)
+
+
 # Model bench files, in the formats that the model bench writes
 
 def textbook(bandwidth):
@@ -197,13 +291,14 @@ def test_own_point_must_give_back_the_estimate():
 
 
 def point_with(fref, jitter_s):
-    return SWEEP.Point("tt", fref, 8, 3, 0.35, 2.1e-6, 2.3e-6, 2.3e-6, 10e6, 6.5e6, 68.0, jitter_s)
+    return SWEEP.Point("tt", fref, 8, 3, 0.35, 2.1e-6, 2.3e-6, 2.3e-6, 10e6, 6.5e6, 68.0, jitter_s, 3.1e9, 5.2e9)
 
 
 # Outputs
 
 def sweep_point(corner, fref, bandwidth=10.2e6):
-    return SWEEP.Point(corner, fref, 8, 3, 0.3497, 2.1e-6, 2.35e-6, 2.35e-6, bandwidth, 6.5e6, 68.25, 2.494e-12)
+    return SWEEP.Point(corner, fref, 8, 3, 0.3497, 2.1e-6, 2.35e-6, 2.35e-6, bandwidth, 6.5e6, 68.25, 2.494e-12,
+                       3.1e9, 5.2e9)
 
 
 def test_table_orders_corners_and_formats_figures():

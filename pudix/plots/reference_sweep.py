@@ -46,20 +46,22 @@ def draw(points, output, title):
     for corner in corners:
         own = [point for point in points if point.corner == corner]
         fref = [point.fref_hz / 1e6 for point in own]
-        codes.plot(fref, [point.band for point in own], "o-", color=COLOURS[corner], markersize=4)
-        codes.plot(fref, [point.trim for point in own], "s--", mfc="none", color=COLOURS[corner], markersize=4)
+        codes.plot(fref, [point.band for point in own], "o-", color=COLOURS[corner], markersize=3)
+        codes.plot(fref, [point.trim for point in own], "s--", mfc="none", color=COLOURS[corner], markersize=3)
     codes.set_ylabel("Band (filled), trim (open)")
 
     for panel, (label, name, scale, row) in zip(axes[1:], PANELS):
         for corner in corners:
             own = [point for point in points if point.corner == corner]
             panel.plot([point.fref_hz / 1e6 for point in own], [getattr(point, name) * scale for point in own],
-                       "o-", color=COLOURS[corner], label=corner, markersize=4)
+                       "o-", color=COLOURS[corner], label=corner, markersize=3)
         if row is not None:
             shade(panel, limits[row])
         panel.set_ylabel(label)
 
     for panel in axes:
+        for reference in (reference_sweep.SPEC_LOW_MHZ, reference_sweep.SPEC_HIGH_MHZ):
+            panel.axvline(reference, color="0.4", linestyle=":", linewidth=1)
         panel.grid(alpha=0.3)
         panel.tick_params(labelsize=8)
         panel.yaxis.label.set_size(8)
@@ -83,7 +85,7 @@ def main():
     parser.add_argument("output", type=Path, nargs="?", default=PLOT)
     parser.add_argument("--title", default="Cold starts over the reference range (model with the controller RTL, "
                                            "jitter an estimate)\nGrey: beyond the specification's limits "
-                                           "(the jitter limit holds at ss)")
+                                           "(the jitter limit holds at ss), dotted: the specification's reference range")
     arguments = parser.parse_args()
     path = arguments.run / reference_sweep.TABLE if arguments.run.is_dir() else arguments.run
     draw(reference_sweep.read_csv(path), arguments.output, arguments.title)

@@ -1,0 +1,721 @@
+"""Figures for integrating the IP: the reference input, the supply and OUT before lock."""
+
+import argparse
+import csv
+import json
+import math
+import re
+import shlex
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from pudix import jitter, measure, model, reference_sweep, spice
+from pudix.bench import pfd, ring
+from pudix.blocks import Blocks, BlocksError
+
+# The jitter that an outside source may add, as a fraction of the estimate
+ADDED = 0.10
+
+# Reference inputs: duty at the VDD/2 crossings, and the 0 to 100% edge time. The first is the pfd bench's own.
+REFERENCE_CASES = (("nominal", 0.5, pfd.EDGE), ("duty40", 0.4, 100e-12), ("duty60", 0.6, 100e-12))
+
+# Input capacitance at a low frequency, with the pin held low and high
+PIN_FREQUENCY = 100e6
+
+# Supply steps and the ring run. The ring is timed over whole periods after it has settled from its kick.
+SUPPLY_STEP = 10e-3
+PUSH_SETTLE = 3e-9
+PUSH_WINDOW = 6e-9
+PUSH_MAX_STEP = 2.5e-12
+
+# Loop bench blocks, in the order of the datasheet's block diagram
+BLOCKS = (("detector", "Detector (CML, with its input converters)"), ("pump", "Charge pump"),
+          ("replica", "Replica amplifier"), ("filter", "Loop filter"), ("bias", "Bias generator"),
+          ("v2i", "V2I, with the ring current"), ("ring", "Ring"), ("divider", "Divider"),
+          ("buffer", "Output buffer, 20 fF"))
+
+RESULTS = "integration.json"
+
+
+class IntegrationError(measure.MeasurementError):
+    """An input that is missing or garbled, or a figure that can't be taken from it."""
+
+
+# Noise that an outside source may add
+
+def allowed_variance(jitter_s, added=ADDED):
+    """The jitter variance (s^2) that raises an estimate of jitter_s by the fraction added."""
+    if not isinstance(jitter_s, (int, float)) or not math.isfinite(jitter_s) or jitter_s <= 0:
+        raise IntegrationError(f"jitter estimate {jitter_s!r} is not a positive number")
+    return ((1 + added) ** 2 - 1) * jitter_s ** 2
+
+
+def reference_limit_dbc(offsets, closed_squared, jitter_s, fref_hz, carrier_hz):
+    """Flat reference phase noise (dBc/Hz) that adds ADDED to the jitter.
+
+    Reference phase reaches OUT multiplied by the division ratio and shaped by |H|^2, so a flat single-sided
+    density S gives (carrier/fref)^2 S times the integral of |H|^2 in rad^2 at OUT.
+    """
+    ratio = carrier_hz / fref_hz
+    shaped = jitter.integrate(offsets, closed_squared) * ratio ** 2
+    if not shaped > 0:
+        raise IntegrationError("the closed-loop transfer passes nothing")
+    density = allowed_variance(jitter_s) * (2 * math.pi * carrier_hz) ** 2 / shaped
+    return float(jitter.dbc(density))
+
+
+def supply_limit(offsets, high_pass_squared, jitter_s, carrier_hz, push_hz_v):
+    """Flat supply noise (V/sqrt(Hz)) that adds ADDED to the jitter through the oscillator's pushing.
+
+    A supply density S moves the ring's frequency by push^2 S, which OUT sees as push^2 S / f^2 of phase,
+    high-passed by |1 - H|^2.
+    """
+    if not isinstance(push_hz_v, (int, float)) or not math.isfinite(push_hz_v) or push_hz_v == 0:
+        raise IntegrationError(f"supply pushing {push_hz_v!r} is not a number other than zero")
+    offsets = np.asarray(offsets, dtype=float)
+    shaped = push_hz_v ** 2 * jitter.integrate(offsets, np.asarray(high_pass_squared) / offsets ** 2)
+    if not shaped > 0:
+        raise IntegrationError("the loop passes no supply noise")
+    return math.sqrt(allowed_variance(jitter_s) * (2 * math.pi * carrier_hz) ** 2 / shaped)
+
+
+@dataclass(frozen=True)
+class Estimate:
+    """A corner's jitter estimate and the loop that shaped it, from a model bench folder."""
+
+    corner: str
+    folder: Path
+    fref_hz: float
+    band: int
+    trim: int
+    vctrl: float
+    jitter_s: float
+    carrier_hz: float
+    transfer: model.Transfer
+    generated_by: str
+
+
+def read_estimate(folder):
+    folder = Path(folder)
+    try:
+        blocks = Blocks.from_json(folder / "blocks.json")
+    except (BlocksError, OSError, ValueError) as error:
+        raise IntegrationError(f"{folder}: {error}") from None
+    results = reference_sweep._text(folder / "results.md")
+    fref, band, trim, vctrl = reference_sweep.estimate_point(results)
+    total, carrier, _ = reference_sweep.estimate_header(reference_sweep._text(folder / "jitter_sources.md"))
+    transfer = reference_sweep.read_transfer(folder / "transfer.csv", fref)
+    return Estimate(blocks.corner, folder, fref, band, trim, vctrl, total, carrier, transfer, blocks.generated_by)
+
+
+def estimates(run):
+    """Every corner's estimate in a model bench run, by corner."""
+    found = {}
+    for folder in reference_sweep.model_folders(run):
+        estimate = read_estimate(folder)
+        if estimate.corner in found:
+            raise IntegrationError(f"two model bench folders at {estimate.corner} in {run}")
+        found[estimate.corner] = estimate
+    return found
+
+
+def shaping(estimate):
+    """|H|^2 and |1 - H|^2 on the jitter estimate's offsets."""
+    offsets = jitter.offset_grid()
+    closed = jitter.transfer_on(estimate.transfer, offsets)
+    return offsets, np.abs(closed) ** 2, np.abs(1 - closed) ** 2
+
+
+# Reference input: detector runs
+
+def clock_points(vdd, start, cycles, duty, edge, period):
+    """A clock whose first ramp starts at start, with duty taken between its VDD/2 crossings."""
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles + 1):
+        rise = start + cycle * period
+        fall = rise + duty * period
+        points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
+    return points
+
+
+def reference_sources(vdd, duty, edge):
+    """REF at duty and edge, and DIV at 50% with the pfd bench's edge, their rising VDD/2 crossings aligned.
+
+    REF's ramp starts at the bench's first edge, inside its fine time grid, and DIV follows by half the
+    difference of the two edge times.
+    """
+    period = 1 / pfd.REFERENCE_HZ
+    reference = clock_points(vdd, pfd.FIRST_EDGE, pfd.CYCLES, duty, edge, period)
+    divider = clock_points(vdd, pfd.FIRST_EDGE + (edge - pfd.EDGE) / 2, pfd.CYCLES, 0.5, pfd.EDGE, period)
+    return {"Vref": f"Vref ref_source 0 PWL({spice.pwl(reference)})",
+            "Vdiv": f"Vdiv div_source 0 PWL({spice.pwl(divider)})", **pfd.fine_grid()}
+
+
+def reference_body(corner, name, duty, edge, solver):
+    vdd = corner.vdd
+    period = 1 / pfd.REFERENCE_HZ
+    stop = pfd.FIRST_EDGE + (pfd.CYCLES + 0.375) * period
+    values = {"vctrl_level": f"{vdd / 2:.4f}", "trim": pfd.TRIM, "ref_period": f"{period:.6e}",
+              "ref_first": f"{pfd.FIRST_EDGE:.6e}", "release": f"{pfd.PON_RISE:.6e}", "edge": f"{pfd.EDGE:.6e}"}
+    analysis = f"tran {pfd.TIME_STEP:.3e} {stop:.6e} 0 {pfd.MAX_STEP:.3e}"
+    commands = spice.control(analysis, "set wr_singlescale", "set wr_vecnames",
+                             f"wrdata {name}.txt i(vctrl_up) i(vctrl_dn)")
+    text = spice.complete(spice.template("pfd"), values, reference_sources(vdd, duty, edge), solver, commands)
+    return pfd.without_title(text)
+
+
+def pulse_figures(time, up, dn, icp, vctrl):
+    """Signed UP - DN offsets of the rising and falling edges (worst pulse of each) and the mean pulse width."""
+    up_rise, up_fall, _ = pfd.edges(time, up, icp, vctrl)
+    dn_rise, dn_fall, _ = pfd.edges(time, dn, icp, vctrl)
+    rising, falling = pfd.edge_offsets(up_rise, up_fall, dn_rise, dn_fall)
+    widths = np.concatenate([measure.pulse_widths(up_rise, up_fall), measure.pulse_widths(dn_rise, dn_fall)])
+    return {"rise_ps": rising * 1e12, "fall_ps": falling * 1e12, "reset_ps": float(np.mean(widths)) * 1e12}
+
+
+def run_reference_case(corner, name, duty, edge, icp):
+    pfd.run_clean(corner, f"reference_{name}", f"CML detector, REF at {duty * 100:g}% duty and "
+                  f"{edge * 1e12:g} ps edges", lambda solver: reference_body(corner, f"reference_{name}", duty,
+                                                                            edge, solver), parents=["pfd"])
+    table = spice.read_table(corner.folder / f"reference_{name}.txt", ["time", "i(vctrl_up)", "i(vctrl_dn)"])
+    time = table["time"]
+    quiet = time < pfd.PON_RISE
+    up = table["i(vctrl_up)"] - np.median(table["i(vctrl_up)"][quiet])
+    dn = np.median(table["i(vctrl_dn)"][quiet]) - table["i(vctrl_dn)"]
+    return pulse_figures(time, up, dn, icp, corner.vdd / 2)
+
+
+def capacitance(current, frequency, volts=1.0):
+    """Capacitance of a node from the imaginary part of the current that an AC source of volts drives into it.
+
+    ngspice gives a source's current flowing into its positive terminal, so a capacitive load reads negative.
+    """
+    farads = -float(current) / (2 * math.pi * frequency * volts)
+    if not math.isfinite(farads) or farads <= 0:
+        raise IntegrationError(f"the pin reads {farads * 1e15:.4g} fF, not a capacitive load")
+    return farads
+
+
+def pin_capacitance(corner):
+    """Input capacitance of one input converter at PIN_FREQUENCY, with the input held low and high."""
+    lines = [f"Vdd vdd 0 {corner.vdd}", "Vin in 0 DC 0 AC 1", "Xconverter in op on vdd 0 cmos_to_cml",
+             ".options rshunt=1e10", ".control", "set num_threads=1"]
+    for index, level in enumerate((0.0, corner.vdd)):
+        lines += [f"alter vin dc={level:.4f}", f"ac lin 1 {PIN_FREQUENCY:.6g} {PIN_FREQUENCY:.6g}",
+                  f"let current{index} = imag(i(vin))", f"print current{index}"]
+    lines += [f"echo {spice.DONE}", ".endc"]
+    output = spice.run(corner, "reference_pin", spice.deck(corner, "Input converter load", "\n".join(lines)))
+    found = spice.measures(output, ["current0", "current1"])
+    return [capacitance(found[name], PIN_FREQUENCY) for name in ("current0", "current1")]
+
+
+def reference_input_bench():
+    corner = spice.corner_from_environment()
+    static = pfd.run_clean(corner, "reference_static", "Pump current held on",
+                           lambda solver: pfd.static_body(corner, solver, codes=(pfd.TRIM,)))
+    icp = pfd.held_currents(static, pfd.control_levels(corner.vdd), (pfd.TRIM,))[0][1]
+    cases = {name: run_reference_case(corner, name, duty, edge, icp) for name, duty, edge in REFERENCE_CASES}
+    low, high = pin_capacitance(corner)
+    result = {"corner": corner.name, "icp_a": icp, "cases": cases,
+              "pin_low_f": low, "pin_high_f": high, "folder": str(folder_name(corner.folder))}
+    (corner.folder / RESULTS).write_text(json.dumps(result, indent=1) + "\n")
+    figures = {f"{name}_{key}": value for name, case in cases.items() for key, value in case.items()}
+    spice.figures({**figures, "pin_low_ff": low * 1e15, "pin_high_ff": high * 1e15,
+                   "cpu_minutes": spice_minutes()})
+
+
+# Reference input: the netlist
+
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
+
+
+def cells(texts):
+    """Subcircuits by name, as (ports, lines), from netlist texts with continuation lines joined."""
+    found = {}
+    for text in texts:
+        name = None
+        for line in jitter._logical_lines(text):
+            words = line.split()
+            if not words:
+                continue
+            header = SUBCKT.match(line)
+            if header:
+                name = header.group(1).lower()
+                found[name] = ([port.lower() for port in header.group(2).split() if "=" not in port], [])
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name is not None and not line.startswith("*"):
+                found[name][1].append(line)
+    return found
+
+
+def parameters(texts):
+    """Plain .param values: a name set to a SPICE number."""
+    values = {}
+    for text in texts:
+        for name, value in re.findall(r"^\.param\s+(\w+)\s*=\s*(\S+)", text, re.IGNORECASE | re.MULTILINE):
+            try:
+                values[name.lower()] = spice.number(value)
+            except spice.SimulationError:
+                continue
+    return values
+
+
+def value_of(word, values):
+    """A capacitor value: a SPICE number, or a {name} or {number*name} of plain parameters."""
+    word = word.strip()
+    if not word.startswith("{"):
+        return spice.number(word)
+    inner = word.strip("{}").lower()
+    product = 1.0
+    for factor in inner.split("*"):
+        factor = factor.strip()
+        if factor in values:
+            product *= values[factor]
+        else:
+            try:
+                product *= spice.number(factor)
+            except spice.SimulationError:
+                raise IntegrationError(f"capacitor value {word} is not a product of known parameters") from None
+    return product
+
+
+@dataclass(frozen=True)
+class Load:
+    """What a net drives inside a cell: gate fins and drain or source fins by device, and capacitors."""
+
+    gates: tuple
+    junctions: tuple
+    capacitors: tuple
+
+    @property
+    def gate_fins(self):
+        return sum(fins for _, fins in self.gates)
+
+    @property
+    def capacitance(self):
+        return sum(value for _, value in self.capacitors)
+
+
+def net_load(library, cell, net, values, path=""):
+    """Every device gate, drain or source and every capacitor on a net of a cell, through its instances."""
+    if cell not in library:
+        raise IntegrationError(f"no subcircuit {cell} in the netlist")
+    net = net.lower()
+    gates, junctions, capacitors = [], [], []
+    for line in library[cell][1]:
+        words = line.split()
+        name = words[0]
+        nodes = [word.lower() for word in words[1:] if "=" not in word]
+        where = f"{path}{name}"
+        if name[0].lower() == "n" and len(nodes) >= 5:
+            fins = re.search(r"\bnfin\s*=\s*(\d+)", line, re.IGNORECASE)
+            if fins is None:
+                raise IntegrationError(f"{where} has no fin count")
+            if nodes[1] == net:
+                gates.append((where, int(fins.group(1))))
+            if net in (nodes[0], nodes[2]):
+                junctions.append((where, int(fins.group(1))))
+        elif name[0].lower() == "c" and net in nodes[:2]:
+            capacitors.append((where, value_of(words[3], values)))
+        elif name[0].lower() == "x" and net in nodes[:-1]:
+            child = nodes[-1]
+            ports = library.get(child, ([], []))[0]
+            if len(ports) != len(nodes) - 1:
+                raise IntegrationError(f"{where} connects {len(nodes) - 1} nets to {child}'s {len(ports)} ports")
+            for port, node in zip(ports, nodes):
+                if node == net:
+                    inner = net_load(library, child, port, values, f"{where}.")
+                    gates += inner.gates
+                    junctions += inner.junctions
+                    capacitors += inner.capacitors
+    return Load(tuple(gates), tuple(junctions), tuple(capacitors))
+
+
+def pin_loads(root=spice.ROOT, wires="nominal"):
+    """The loads of the macro's REF pin and of the detector's DIV input, from the netlists in ip/."""
+    ip = Path(root) / "ip"
+    texts = [path.read_text() for path in sorted(ip.glob("*.sp"))]
+    values = parameters([(ip / "params.sp").read_text(), (ip / "wires" / f"{wires}.sp").read_text()])
+    library = cells(texts)
+    return {"REF": net_load(library, "pudix", "ref", values), "DIV": net_load(library, "pfd", "div", values)}
+
+
+# Supply pushing
+
+def push_sources(vdd, band):
+    """The ring bench's supplies and control levels moved to vdd."""
+    sources = {"Vdd": f"Vdd vdd 0 {vdd:.6g}", "Vosc": f"Vosc vdd_osc 0 {vdd:.6g}", "Vpon": f"Vpon pon 0 {vdd:.6g}"}
+    for bit in range(4):
+        sources[f"Vb{bit}"] = f"Vb{bit} b{bit} 0 {vdd * (band >> bit & 1):.6g}"
+    return sources
+
+
+def push_deck(corner, name, vdd, band, vctrl, start=ring.STARTS[0], stop=PUSH_SETTLE + PUSH_WINDOW):
+    options, kick = start
+    commands = spice.control(f"tran 1p {stop:.6g} 0 {PUSH_MAX_STEP:.3g}", "set wr_singlescale",
+                             "set wr_vecnames", f"wrdata {name}.txt v(outp) v(outn)")
+    values = {"vctrl_level": f"{vctrl:.5f}", "band": band, "kick": kick}
+    body = spice.complete(spice.template("ring"), values, push_sources(vdd, band), options, commands)
+    return spice.deck(corner, f"ring at {vdd * 1e3:.1f} mV supply", body.split("\n", 1)[1], parents=["div16"])
+
+
+def ring_frequency(time, outp, outn, vdd):
+    """Mean frequency of the four edge series of the ring's outputs after PUSH_SETTLE."""
+    frequencies = []
+    for wave in (outp, outn):
+        for rising in (True, False):
+            edges = measure.crossings(time, wave, vdd / 2, rising)
+            edges = edges[edges >= PUSH_SETTLE]
+            if edges.size < 4:
+                raise IntegrationError(f"{edges.size} ring edges after {PUSH_SETTLE * 1e9:g} ns")
+            frequencies.append(measure.frequency(edges))
+    return float(np.mean(frequencies))
+
+
+def pushing(frequencies, step=SUPPLY_STEP):
+    """Supply pushing (Hz/V) from the ring frequencies at VDD - step, VDD and VDD + step, in that order."""
+    try:
+        low, middle, high = (float(value) for value in frequencies)
+    except (TypeError, ValueError):
+        raise IntegrationError("pushing needs the frequencies at VDD - step, VDD and VDD + step") from None
+    if not all(math.isfinite(value) and value > 0 for value in (low, middle, high)):
+        raise IntegrationError("a ring frequency is not a positive number")
+    return (high - low) / (2 * step)
+
+
+def model_folder(run, corner):
+    found = [folder for folder in reference_sweep.model_folders(run) if read_estimate(folder).corner == corner]
+    if len(found) != 1:
+        raise IntegrationError(f"{run} holds {len(found)} model bench folders at {corner}")
+    return found[0]
+
+
+def supply_push_bench(arguments):
+    parser = argparse.ArgumentParser(prog="pudix.integration supply-push")
+    parser.add_argument("model", type=Path, help="model bench run whose lock state the ring is held at")
+    model_run = parser.parse_args(arguments).model
+    corner = spice.corner_from_environment()
+    estimate = read_estimate(model_folder(model_run, corner.name))
+    levels = [corner.vdd - SUPPLY_STEP, corner.vdd, corner.vdd + SUPPLY_STEP]
+
+    start = None
+    for candidate in ring.STARTS:
+        try:
+            spice.run(corner, "push_start", push_deck(corner, "push_start", levels[0], estimate.band,
+                                                      estimate.vctrl, candidate, stop=4e-12))
+            start = candidate
+            break
+        except spice.SimulationError:
+            continue
+    if start is None:
+        raise spice.SimulationError("no operating point start runs clean")
+
+    frequencies = []
+    for index, vdd in enumerate(levels):
+        name = f"push_{index}"
+        spice.run(corner, name, push_deck(corner, name, vdd, estimate.band, estimate.vctrl, start))
+        table = spice.read_table(corner.folder / f"{name}.txt", ["time", "v(outp)", "v(outn)"])
+        frequencies.append(ring_frequency(table["time"], table["v(outp)"], table["v(outn)"], vdd))
+    push = pushing(frequencies)
+    result = {"corner": corner.name, "band": estimate.band, "vctrl_v": estimate.vctrl, "supplies_v": levels,
+              "frequencies_hz": frequencies, "push_hz_v": push, "model": str(folder_name(estimate.folder)),
+              "folder": str(folder_name(corner.folder))}
+    (corner.folder / RESULTS).write_text(json.dumps(result, indent=1) + "\n")
+    spice.figures({"f_low_ghz": frequencies[0] / 1e9, "f_ghz": frequencies[1] / 1e9, "f_high_ghz": frequencies[2] / 1e9,
+                   "push_mhz_mv": push / 1e9, "cpu_minutes": spice_minutes()})
+
+
+# Supply current
+
+def loop_power(log):
+    """Power by block (W) and in all, from the figures of a loop bench log."""
+    found = dict(re.findall(r"^power_(\w+)_mw = ([-+0-9.eE]+)\s*$", log, re.MULTILINE))
+    total = re.search(r"^power_mw = ([-+0-9.eE]+)\s*$", log, re.MULTILINE)
+    missing = [name for name, _ in BLOCKS if name not in found]
+    if total is None or missing:
+        raise IntegrationError(f"the loop bench log lacks power figures ({', '.join(missing) or 'total'})")
+    power = {name: float(found[name]) * 1e-3 for name, _ in BLOCKS}
+    whole = float(total.group(1)) * 1e-3
+    if not math.isclose(sum(power.values()), whole, rel_tol=1e-3):
+        raise IntegrationError(f"the blocks add up to {sum(power.values()) * 1e3:.4f} mW, not {whole * 1e3:.4f} mW")
+    return power, whole
+
+
+# Output before lock
+
+def output_spans(points, low=reference_sweep.SPEC_LOW_MHZ, high=reference_sweep.SPEC_HIGH_MHZ):
+    """Per corner, the lowest and highest ring frequency before lock over the references from low to high
+    MHz, each with the reference at which it fell."""
+    spans = {}
+    for point in points:
+        if not low <= point.fref_hz / 1e6 <= high:
+            continue
+        span = spans.setdefault(point.corner, [(math.inf, None), (-math.inf, None)])
+        if point.out_low_hz < span[0][0]:
+            span[0] = (point.out_low_hz, point.fref_hz)
+        if point.out_high_hz > span[1][0]:
+            span[1] = (point.out_high_hz, point.fref_hz)
+    if not spans:
+        raise IntegrationError(f"no sweep point from {low} to {high} MHz")
+    return {corner: tuple(span) for corner, span in spans.items()}
+
+
+# Tables
+
+def folder_name(path):
+    """A run folder relative to the repository. A folder outside it is refused."""
+    try:
+        return reference_sweep.repository_path(path)
+    except reference_sweep.SweepError as error:
+        raise IntegrationError(str(error)) from None
+
+
+def spice_minutes():
+    import resource
+
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
+
+
+def read_result(folder):
+    path = Path(folder) / RESULTS
+    if not path.is_file():
+        raise IntegrationError(f"{path} does not exist")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise IntegrationError(f"{path} is not JSON ({error})") from None
+
+
+def bench_folders(run, bench):
+    """The corner folders of one bench in a signoff sim run, by corner."""
+    folders = {}
+    for path in sorted((Path(run) / "spec" / bench).glob(f"*/{RESULTS}")):
+        corner = read_result(path.parent).get("corner")
+        if not corner or corner in folders:
+            raise IntegrationError(f"{path} names no corner, or a corner twice")
+        folders[corner] = path.parent
+    if not folders:
+        raise IntegrationError(f"{run} holds no {bench} results")
+    return folders
+
+
+def list_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    lines.append("")
+    for row in [header] + rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    return lines
+
+
+def first_line(command, runs):
+    return f".. Generated by {command} from {'; '.join(runs)}. Do not edit by hand: rerun the command."
+
+
+def reference_input_text(command, result, folder, estimate, loads):
+    cases = result["cases"]
+    nominal = cases["nominal"]
+    rows = []
+    for name, duty, edge in REFERENCE_CASES:
+        case = cases[name]
+        change = lambda key: "" if name == "nominal" else f" ({case[key] - nominal[key]:+.2f})"
+        rows.append([f"{duty * 100:g}%", f"{edge * 1e12:g}", f"{case['rise_ps']:+.2f}{change('rise_ps')}",
+                     f"{case['fall_ps']:+.2f}{change('fall_ps')}", f"{case['reset_ps']:.1f}{change('reset_ps')}"])
+    offsets, closed, _ = shaping(estimate)
+    limit = reference_limit_dbc(offsets, closed, estimate.jitter_s, estimate.fref_hz, estimate.carrier_hz)
+    worst = max(abs(cases[name][key] - nominal[key]) for name in cases for key in ("rise_ps", "fall_ps"))
+    reset = max(abs(cases[name]["reset_ps"] - nominal["reset_ps"]) for name in cases)
+
+    gates = lambda load: ", ".join(f"{device} {fins}" for device, fins in load.gates)
+    lines = [
+        first_line(command, [f"signoff sim of the reference_input bench at {result['corner']} (schematic, run "
+                             f"folder {folder})", f"the model bench's jitter estimate at {estimate.corner} "
+                             f"({estimate.generated_by})", "the netlists in ip/"]),
+        "",
+        "REF is a single-ended CMOS clock that the macro converts to CML in its own input converter, and DIV "
+        "passes through an identical one. The detector acts on the rising edges alone, so the duty cycle of "
+        "REF matters only through the converter. The rows below are detector runs on the schematic at "
+        f"{result['corner']}, with vctrl held at VDD/2 and the pump at trim {pfd.TRIM}. REF has the duty and "
+        "edge time (0 to 100%) of each row, DIV keeps 50% and 20 ps edges, and the two cross VDD/2 together. "
+        "The offsets are UP minus DN at half the pump current, from the worst of three pulses, with the "
+        "change from the 50%, 20 ps row in parentheses.",
+        "",
+        *list_table(["REF duty", "REF edge (ps)", "Rising offset (ps)", "Falling offset (ps)", "Reset pulse (ps)"],
+                    rows),
+        "",
+        f"Over 40% to 60% duty and edges up to 100 ps the offsets move by {worst:.2f} ps at most and the reset "
+        f"pulse by {reset:.1f} ps, so the detector works over that range of REF.",
+        "",
+        "Each pin drives the gates of one input converter alone. The netlist gives these loads, and an AC run "
+        f"of one converter at {PIN_FREQUENCY / 1e6:g} MHz in the same folder gives its input capacitance "
+        "(schematic, outputs unloaded).",
+        "",
+        *list_table(["Pin", "Gates (fins)", "Gate fins", "Wire capacitance on the pin net", "Input capacitance, low and high (fF)"],
+                    [[pin, gates(load), str(load.gate_fins),
+                      f"{load.capacitance * 1e15:g} fF" if load.capacitors else "none in the netlist",
+                      f"{result['pin_low_f'] * 1e15:.3f}, {result['pin_high_f'] * 1e15:.3f}"]
+                     for pin, load in loads.items()]),
+        "",
+        "The converters' own wire loads (``Cw_inb``, ``Cw_tail``, ``Cw_op``, ``Cw_on``) sit on their inner nets, "
+        "behind the gates. The routing from the pad or the clock source to REF is the integrator's.",
+        "",
+        f"The jitter estimate takes REF as noiseless. Reference phase noise reaches OUT multiplied by "
+        f"{estimate.carrier_hz / estimate.fref_hz:.0f} and low-passed by the loop's closed-loop transfer H. With "
+        f"H from the model at {estimate.corner}, {estimate.fref_hz / 1e6:g} MHz (the point of the jitter "
+        f"estimate, {estimate.jitter_s * 1e12:.2f} ps rms from {jitter.LOW_HZ / 1e3:g} kHz to "
+        f"{jitter.HIGH_HZ / 1e6:g} MHz), a reference with a flat {limit:.1f} dBc/Hz over that band adds "
+        f"{ADDED * 100:g}% to the jitter. A reference quieter than that keeps the estimate within "
+        f"{ADDED * 100:g}%.",
+    ]
+    return "\n".join(lines) + "\n", limit
+
+
+def supply_text(command, loop_name, power, whole, vdd, pushes, estimates_by_corner):
+    rows = [[label, f"{power[name] / vdd * 1e3:.3f}", f"{power[name] * 1e3:.3f}"] for name, label in BLOCKS]
+    rows.append(["Total", f"{whole / vdd * 1e3:.3f}", f"{whole * 1e3:.3f}"])
+    push_rows, limits = [], {}
+    for corner in reference_sweep.CORNERS:
+        if corner not in pushes:
+            continue
+        result, folder = pushes[corner]
+        estimate = estimates_by_corner[corner]
+        offsets, _, high_pass = shaping(estimate)
+        limit = supply_limit(offsets, high_pass, estimate.jitter_s, estimate.carrier_hz, result["push_hz_v"])
+        limits[corner] = limit
+        push_rows.append([corner, str(result["band"]), f"{result['vctrl_v']:.3f}",
+                          f"{result['frequencies_hz'][1] / 1e9:.4f}", f"{result['push_hz_v'] / 1e9:+.3f}",
+                          f"{estimate.jitter_s * 1e12:.2f}", f"{limit * 1e6:.2f}"])
+    missing = [corner for corner in reference_sweep.CORNERS if corner not in pushes]
+    if missing:
+        raise IntegrationError(f"no pushing run at {', '.join(missing)}")
+    runs = [loop_name] + [f"signoff sim of the supply_push bench at {corner} (schematic, run folder "
+                          f"{pushes[corner][1]})" for corner in reference_sweep.CORNERS]
+    runs += [f"the model bench's jitter estimates ({'; '.join(estimates_by_corner[corner].generated_by for corner in reference_sweep.CORNERS)})"]
+    lines = [
+        first_line(command, runs),
+        "",
+        f"The macro has one supply pin, vdd. In lock at tt the blocks draw the currents below at {vdd:g} V, "
+        f"from the loop bench's power by block in {loop_name}. Every block runs from vdd, and the "
+        "controller's power is given with its layout.",
+        "",
+        *list_table(["Block", "Current (mA)", "Power (mW)"], rows),
+        "",
+        "The oscillator moves with the supply. The pushing below comes from the ring bench's deck (bias, V2I "
+        "and ring, with the divider and buffer as loads), with vctrl held at the lock voltage and band of the "
+        f"model bench's jitter estimate at each corner and every supply of the deck at VDD and VDD +-{SUPPLY_STEP * 1e3:g} mV "
+        "(schematic). The ring is timed over whole periods after "
+        f"{PUSH_SETTLE * 1e9:g} ns. The supply noise in the last column is a flat density within the loop band, "
+        f"which adds {ADDED * 100:g}% to that corner's jitter estimate through the pushing and the loop's "
+        f"1 - H, integrated from {jitter.LOW_HZ / 1e3:g} kHz to {jitter.HIGH_HZ / 1e6:g} MHz.",
+        "",
+        *list_table(["Corner", "Band", "vctrl (V)", "Ring at VDD (GHz)", "Pushing (MHz/mV)",
+                     "Jitter estimate (ps rms)", f"Supply noise for +{ADDED * 100:g}% jitter (uV/sqrt(Hz))"], push_rows),
+        "",
+        "Only the oscillator's pushing is counted. The pump, the detector and the bias generator also see the "
+        "supply, and supply noise is otherwise not modelled: every other run has an ideal supply.",
+    ]
+    return "\n".join(lines) + "\n", limits
+
+
+def output_text(command, sweep_folder, spans, sources):
+    rows = []
+    for corner in reference_sweep.CORNERS:
+        if corner not in spans:
+            raise IntegrationError(f"the sweep holds no point at {corner}")
+        (low, at_low), (high, at_high) = spans[corner]
+        rows.append([corner, f"{low / 1e9:.2f} (REF {at_low / 1e6:g} MHz)", f"{high / 1e9:.2f} (REF {at_high / 1e6:g} MHz)"])
+    lines = [
+        first_line(command, [f"the cold starts of the reference sweep in {sweep_folder} ({sources})"]),
+        "",
+        "OUT runs from reset on, and while the controller searches for the band and measures the gain the "
+        "ring moves well away from 16 times REF. The table gives the lowest and highest ring frequency "
+        "between reset and the first assertion of lock, over the cold starts from "
+        f"{reference_sweep.SPEC_LOW_MHZ} to {reference_sweep.SPEC_HIGH_MHZ} MHz in 1 MHz steps. They come from "
+        "the controller RTL against the loop model on the schematic block figures, with the ring frequency "
+        "sampled at every REF cycle. A receiver of OUT must tolerate this range until lock is asserted, or "
+        "ignore OUT until then.",
+        "",
+        *list_table(["Corner", "Lowest OUT (GHz)", "Highest OUT (GHz)"], rows),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def tables(arguments):
+    parser = argparse.ArgumentParser(prog="pudix.integration tables")
+    parser.add_argument("--model", type=Path, required=True, help="model bench run with the jitter estimates")
+    parser.add_argument("--reference", type=Path, required=True, help="reference_input bench run")
+    parser.add_argument("--push", type=Path, required=True, help="supply_push bench run")
+    parser.add_argument("--loop", type=Path, required=True, help="loop bench run at tt")
+    parser.add_argument("--loop-name", help="how the loop bench run was made")
+    parser.add_argument("--sweep", type=Path, required=True, help="the reference sweep's output folder")
+    parser.add_argument("--output", type=Path, default=spice.ROOT / "doc")
+    options = parser.parse_args(arguments)
+    names = {key: folder_name(getattr(options, key)) for key in ("model", "reference", "push", "loop", "sweep", "output")}
+    root = spice.ROOT
+    command = ["python3", "-m", "pudix.integration", "tables"]
+    for key in ("model", "reference", "push", "loop"):
+        command += [f"--{key}", str(names[key])]
+    if options.loop_name:
+        command += ["--loop-name", options.loop_name]
+    command = shlex.join(command + ["--sweep", str(names["sweep"]), "--output", str(names["output"])])
+    output = root / names["output"]
+
+    found = estimates(root / names["model"])
+    if "tt" not in found:
+        raise IntegrationError(f"{names['model']} holds no model bench folder at tt")
+
+    # Reference input
+    folder = bench_folders(root / names["reference"], "reference_input")
+    if "tt" not in folder:
+        raise IntegrationError(f"{names['reference']} holds no reference_input results at tt")
+    text, _ = reference_input_text(command, read_result(folder["tt"]), folder_name(folder["tt"]), found["tt"],
+                                   pin_loads(root))
+    (output / "reference_input.rst").write_text(text)
+
+    # Supply
+    loop_folders = sorted((root / names["loop"]).rglob("command.log"))
+    loop_folders = [path.parent for path in loop_folders if path.parent.name.split("_")[0] == "tt"]
+    if len(loop_folders) != 1:
+        raise IntegrationError(f"{names['loop']} holds {len(loop_folders)} loop bench folders at tt")
+    loop_folder = loop_folders[0]
+    power, whole = loop_power(reference_sweep._text(loop_folder / "command.log"))
+    try:
+        vdd = Blocks.from_json(loop_folder / "blocks.json").vdd
+    except (BlocksError, OSError, ValueError) as error:
+        raise IntegrationError(f"{loop_folder}: {error}") from None
+    loop_name = options.loop_name or f"signoff sim of the loop bench at tt (schematic, run folder {folder_name(loop_folder)})"
+    pushes = {corner: (read_result(path), folder_name(path))
+              for corner, path in bench_folders(root / names["push"], "supply_push").items()}
+    text, _ = supply_text(command, loop_name, power, whole, vdd, pushes, found)
+    (output / "supply.rst").write_text(text)
+
+    # Output before lock
+    sweep_csv = root / names["sweep"] / reference_sweep.TABLE
+    spans = output_spans(reference_sweep.read_csv(sweep_csv))
+    sources = "make reference-sweep, on the model bench run " + str(names["model"])
+    (output / "output_before_lock.rst").write_text(output_text(command, names["sweep"], spans, sources))
+    print(f"wrote {output / 'reference_input.rst'}, {output / 'supply.rst'} and {output / 'output_before_lock.rst'}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        raise SystemExit("usage: python3 -m pudix.integration reference-input | supply-push MODEL_RUN | tables ...")
+    command, rest = argv[0], argv[1:]
+    if command == "reference-input":
+        spice.bench(reference_input_bench, "reference_input")
+    elif command == "supply-push":
+        spice.bench(lambda: supply_push_bench(rest), "supply_push")
+    elif command == "tables":
+        tables(rest)
+    else:
+        raise SystemExit(f"unknown command {command}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,279 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pudix import integration, jitter, model, reference_sweep
+from pudix.bench import pfd
+
+INTEGRATION = integration
+OFFSETS = jitter.offset_grid()
+BAND = jitter.HIGH_HZ - jitter.LOW_HZ
+
+
+# Noise that an outside source may add
+
+def test_allowed_variance_adds_ten_percent():
+    assert INTEGRATION.allowed_variance(2e-12) == pytest.approx(0.21 * 4e-24)
+    assert math.sqrt(4e-24 + INTEGRATION.allowed_variance(2e-12)) == pytest.approx(2.2e-12)
+    for bad in (0.0, -1e-12, float("nan"), None):
+        with pytest.raises(INTEGRATION.IntegrationError):
+            INTEGRATION.allowed_variance(bad)
+
+
+def test_reference_limit_through_a_flat_transfer():
+    # |H| = 1 over the band: the reference's own phase noise times 16^2 gives the added jitter
+    density = 0.21 * (2e-12) ** 2 * (2 * math.pi * 4e9) ** 2 / (256 * BAND)
+    found = INTEGRATION.reference_limit_dbc(OFFSETS, np.ones(OFFSETS.size), 2e-12, 250e6, 4e9)
+    assert found == pytest.approx(10 * math.log10(density / 2), abs=1e-6)
+
+    # Twice the jitter allows 6 dB more, and the ratio must not be taken the wrong way round
+    assert INTEGRATION.reference_limit_dbc(OFFSETS, np.ones(OFFSETS.size), 4e-12, 250e6, 4e9) == \
+        pytest.approx(found + 20 * math.log10(2), abs=1e-6)
+    swapped = INTEGRATION.reference_limit_dbc(OFFSETS, np.ones(OFFSETS.size), 2e-12, 4e9, 250e6)
+    assert abs(swapped - found) > 20
+
+
+def test_reference_limit_through_the_loop_is_higher_than_through_a_flat_transfer():
+    closed = np.abs(jitter.transfer_on(jitter.textbook_transfer(10e6), OFFSETS)) ** 2
+    flat = INTEGRATION.reference_limit_dbc(OFFSETS, np.ones(OFFSETS.size), 2e-12, 250e6, 4e9)
+    assert INTEGRATION.reference_limit_dbc(OFFSETS, closed, 2e-12, 250e6, 4e9) > flat + 5
+    with pytest.raises(INTEGRATION.IntegrationError):
+        INTEGRATION.reference_limit_dbc(OFFSETS, np.zeros(OFFSETS.size), 2e-12, 250e6, 4e9)
+
+
+def test_supply_limit_with_no_loop_suppression():
+    # |1 - H| = 1: phase push^2 S / f^2, integrated exactly
+    push = 20e6 / 1e-3
+    integral = 1 / jitter.LOW_HZ - 1 / jitter.HIGH_HZ
+    density = 0.21 * (2e-12) ** 2 * (2 * math.pi * 4e9) ** 2 / (push ** 2 * integral)
+    found = INTEGRATION.supply_limit(OFFSETS, np.ones(OFFSETS.size), 2e-12, 4e9, push)
+    assert found == pytest.approx(math.sqrt(density), rel=1e-6)
+
+    # Twice the pushing halves it, and a falling frequency counts as much as a rising one
+    assert INTEGRATION.supply_limit(OFFSETS, np.ones(OFFSETS.size), 2e-12, 4e9, 2 * push) == pytest.approx(found / 2)
+    assert INTEGRATION.supply_limit(OFFSETS, np.ones(OFFSETS.size), 2e-12, 4e9, -push) == pytest.approx(found)
+    for bad in (0.0, float("nan"), None):
+        with pytest.raises(INTEGRATION.IntegrationError):
+            INTEGRATION.supply_limit(OFFSETS, np.ones(OFFSETS.size), 2e-12, 4e9, bad)
+
+
+def test_supply_limit_through_the_loop_is_higher():
+    high_pass = jitter.high_pass(jitter.textbook_transfer(10e6), OFFSETS)
+    flat = INTEGRATION.supply_limit(OFFSETS, np.ones(OFFSETS.size), 2e-12, 4e9, 2e10)
+    assert INTEGRATION.supply_limit(OFFSETS, high_pass, 2e-12, 4e9, 2e10) > 3 * flat
+
+
+# Supply pushing
+
+def test_pushing_takes_the_high_supply_less_the_low():
+    assert INTEGRATION.pushing([4.19e9, 4.2e9, 4.23e9]) == pytest.approx(0.04e9 / 0.02)
+    assert INTEGRATION.pushing([4.23e9, 4.2e9, 4.19e9]) == pytest.approx(-0.04e9 / 0.02)
+    for bad in ([4.2e9, 4.2e9], [4.2e9, float("nan"), 4.2e9], [4.2e9, 0.0, 4.2e9], None):
+        with pytest.raises(INTEGRATION.IntegrationError):
+            INTEGRATION.pushing(bad)
+
+
+def test_ring_frequency_of_a_known_wave():
+    time = np.arange(0, 9e-9, 1e-12)
+    outp = 0.35 + 0.3 * np.sin(2 * math.pi * 4.2e9 * time)
+    outn = 0.35 - 0.3 * np.sin(2 * math.pi * 4.2e9 * time)
+    assert INTEGRATION.ring_frequency(time, outp, outn, 0.7) == pytest.approx(4.2e9, rel=1e-5)
+    assert INTEGRATION.ring_frequency(time, outp, outn, 0.7) != pytest.approx(2.1e9, rel=0.1)
+    with pytest.raises(INTEGRATION.IntegrationError):
+        short = time < 3.5e-9
+        INTEGRATION.ring_frequency(time[short], outp[short], outn[short], 0.7)
+
+
+def test_push_sources_move_every_supply_and_band_bit():
+    sources = INTEGRATION.push_sources(0.71, 5)
+    assert sources["Vdd"] == "Vdd vdd 0 0.71" and sources["Vosc"] == "Vosc vdd_osc 0 0.71"
+    assert sources["Vpon"] == "Vpon pon 0 0.71"
+    assert [sources[f"Vb{bit}"].split()[-1] for bit in range(4)] == ["0.71", "0", "0.71", "0"]
+
+
+# Pins
+
+def test_capacitance_of_a_known_load():
+    assert INTEGRATION.capacitance(-2 * math.pi * 100e6 * 1.5e-15, 100e6) == pytest.approx(1.5e-15)
+    with pytest.raises(INTEGRATION.IntegrationError):
+        INTEGRATION.capacitance(2 * math.pi * 100e6 * 1.5e-15, 100e6)
+    with pytest.raises(INTEGRATION.IntegrationError):
+        INTEGRATION.capacitance(float("nan"), 100e6)
+
+
+def test_pin_loads_of_the_netlist():
+    loads = INTEGRATION.pin_loads()
+    assert loads["REF"].gate_fins == 18 and loads["DIV"].gate_fins == 18
+    assert [device for device, _ in loads["REF"].gates] == ["Xdetector.Xref.Ninv", "Xdetector.Xref.Nipv",
+                                                           "Xdetector.Xref.Np"]
+    assert loads["DIV"].gates[0][0] == "Xdiv.Ninv"
+
+
+NETLIST = """* made-up cells
+.subckt inner a b vdd vss
+Ngate b a vss vss nmos_lvt l=20n nfin=3
+Nside a vdd b vss nmos_lvt l=20n nfin=2
+Cw_a a vss {2*cwire}
+.ends inner
+.subckt outer pin vdd vss
+Xone pin x vdd vss inner
+Xtwo x pin vdd vss inner
+Cw_pin pin vss 0.4f
+.ends outer
+"""
+
+
+def test_net_load_follows_instances_and_wires():
+    library = INTEGRATION.cells([NETLIST])
+    load = INTEGRATION.net_load(library, "outer", "pin", {"cwire": 0.15e-15})
+    assert load.gates == (("Xone.Ngate", 3),)
+    assert load.junctions == (("Xone.Nside", 2), ("Xtwo.Ngate", 3), ("Xtwo.Nside", 2))
+    assert load.capacitance == pytest.approx(0.4e-15 + 0.3e-15)
+    with pytest.raises(INTEGRATION.IntegrationError):
+        INTEGRATION.net_load(library, "nokit", "pin", {})
+    with pytest.raises(INTEGRATION.IntegrationError):
+        INTEGRATION.net_load(library, "outer", "pin", {})
+    broken = INTEGRATION.cells([NETLIST.replace("Xtwo x pin vdd vss inner", "Xtwo x pin vdd inner")])
+    with pytest.raises(INTEGRATION.IntegrationError):
+        INTEGRATION.net_load(broken, "outer", "pin", {"cwire": 0.15e-15})
+
+
+# Detector runs
+
+def test_reference_clock_crosses_with_div():
+    vdd = 0.7
+    sources = INTEGRATION.reference_sources(vdd, 0.4, 100e-12)
+    words = lambda name: [float(word) for word in sources[name].split("PWL(")[1].rstrip(")").split()]
+    reference, divider = np.array(words("Vref")).reshape(-1, 2), np.array(words("Vdiv")).reshape(-1, 2)
+    ref_rise = np.interp(vdd / 2, reference[1:3, 1], reference[1:3, 0])
+    div_rise = np.interp(vdd / 2, divider[1:3, 1], divider[1:3, 0])
+    assert ref_rise == pytest.approx(div_rise, abs=1e-15)
+    assert ref_rise == pytest.approx(pfd.FIRST_EDGE + 50e-12, abs=1e-15)
+    ref_fall = np.interp(vdd / 2, reference[3:5, 1][::-1], reference[3:5, 0][::-1])
+    assert (ref_fall - ref_rise) * pfd.REFERENCE_HZ == pytest.approx(0.4)
+    assert reference[2, 0] - reference[1, 0] == pytest.approx(100e-12)
+    assert divider[2, 0] - divider[1, 0] == pytest.approx(pfd.EDGE)
+
+
+def pulses(up_shift=0.0, up_fall_shift=0.0, width=60e-12):
+    time = np.arange(0, pfd.FIRST_EDGE + 3 / pfd.REFERENCE_HZ, 0.5e-12)
+    icp = 40e-6
+
+    def train(shift, fall_shift):
+        current = np.zeros(time.size)
+        for cycle in range(pfd.CYCLES + 1):
+            start = pfd.FIRST_EDGE + cycle / pfd.REFERENCE_HZ + 20e-12 + shift
+            current[(time >= start) & (time < start + width + fall_shift - shift)] = icp
+        return current
+
+    return time, train(up_shift, up_fall_shift), train(0.0, 0.0), icp
+
+
+def test_pulse_figures_are_up_minus_down():
+    time, up, dn, icp = pulses(up_shift=-2e-12, up_fall_shift=3e-12)
+    found = INTEGRATION.pulse_figures(time, up, dn, icp, 0.35)
+    assert found["rise_ps"] == pytest.approx(-2, abs=0.3)
+    assert found["fall_ps"] == pytest.approx(3, abs=0.3)
+    assert found["reset_ps"] == pytest.approx(60 + 2.5, abs=0.5)
+
+    # UP and DN the other way round
+    swapped = INTEGRATION.pulse_figures(time, dn, up, icp, 0.35)
+    assert swapped["rise_ps"] == pytest.approx(2, abs=0.3) and swapped["fall_ps"] == pytest.approx(-3, abs=0.3)
+
+
+def test_pulse_figures_need_every_pulse():
+    time, up, dn, icp = pulses()
+    up[time > pfd.FIRST_EDGE + 1.5 / pfd.REFERENCE_HZ] = 0
+    with pytest.raises(integration.measure.MeasurementError):
+        INTEGRATION.pulse_figures(time, up, dn, icp, 0.35)
+
+
+# Loop power
+
+LOOP_LOG = """held run 1: vctrl 0.37222 V
+power_mw = 1.9
+power_detector_mw = 1.0
+power_pump_mw = 0.03
+power_replica_mw = 0.08
+power_filter_mw = 2e-06
+power_bias_mw = 0.2
+power_v2i_mw = 0.5
+power_ring_mw = 0.01
+power_divider_mw = 0.005
+power_buffer_mw = 0.074998
+power_sum_error_pct = 0
+"""
+
+
+def test_loop_power_by_block():
+    power, whole = INTEGRATION.loop_power(LOOP_LOG)
+    assert whole == pytest.approx(1.9e-3)
+    assert power["detector"] == pytest.approx(1.0e-3) and power["v2i"] == pytest.approx(0.5e-3)
+    assert list(power) == [name for name, _ in INTEGRATION.BLOCKS]
+
+
+@pytest.mark.parametrize("change", [("power_ring_mw = 0.01\n", ""), ("power_mw = 1.9", "power_mw = 3.8"),
+                                    ("power_mw = 1.9\n", "")])
+def test_loop_power_that_is_missing_or_does_not_add_up(change):
+    with pytest.raises(INTEGRATION.IntegrationError):
+        INTEGRATION.loop_power(LOOP_LOG.replace(*change))
+
+
+# Output before lock
+
+def point(corner, fref, low, high):
+    return reference_sweep.Point(corner, fref, 8, 3, 0.35, 2e-6, 2e-6, 2e-6, 10e6, 6e6, 68.0, 2e-12, low, high)
+
+
+def test_output_spans_take_the_extremes_of_the_range():
+    points = [point("tt", 250e6, 3.1e9, 5.0e9), point("tt", 260e6, 2.9e9, 5.6e9), point("tt", 275e6, 3.3e9, 5.2e9),
+              point("tt", 300e6, 2.0e9, 7.0e9), point("ss", 262.5e6, 2.5e9, 4.9e9)]
+    spans = INTEGRATION.output_spans(points)
+    assert spans["tt"] == ((2.9e9, 260e6), (5.6e9, 260e6))
+    assert spans["ss"] == ((2.5e9, 262.5e6), (4.9e9, 262.5e6))
+    assert INTEGRATION.output_spans(points[::-1])["tt"] == spans["tt"]
+    with pytest.raises(INTEGRATION.IntegrationError):
+        INTEGRATION.output_spans([point("tt", 300e6, 2.0e9, 7.0e9)])
+
+
+def test_output_text_needs_every_corner():
+    spans = {"tt": ((2.9e9, 260e6), (5.6e9, 260e6)), "ss": ((2.5e9, 262.5e6), (4.9e9, 262.5e6))}
+    with pytest.raises(INTEGRATION.IntegrationError):
+        INTEGRATION.output_text("command", "build/reference-sweep", spans, "sources")
+    spans["ff"] = ((3.5e9, 250e6), (6.5e9, 275e6))
+    text = INTEGRATION.output_text("command", "build/reference-sweep", spans, "sources")
+    assert text.startswith(".. Generated by command from the cold starts of the reference sweep in "
+                           "build/reference-sweep")
+    assert "     - 2.90 (REF 260 MHz)" in text and "     - 6.50 (REF 275 MHz)" in text
+
+
+# Run folders
+
+def test_results_and_folders(tmp_path):
+    with pytest.raises(INTEGRATION.IntegrationError):
+        INTEGRATION.read_result(tmp_path)
+    (tmp_path / INTEGRATION.RESULTS).write_text("{not json")
+    with pytest.raises(INTEGRATION.IntegrationError):
+        INTEGRATION.read_result(tmp_path)
+    with pytest.raises(INTEGRATION.IntegrationError):
+        INTEGRATION.bench_folders(tmp_path, "supply_push")
+    with pytest.raises(INTEGRATION.IntegrationError):
+        INTEGRATION.folder_name(tmp_path)
+    assert str(INTEGRATION.folder_name(integration.spice.ROOT / "build" / "x")) == "build/x"
+
+
+def test_estimate_from_a_model_bench_folder(tmp_path):
+    from test_reference_sweep import model_run
+    from pudix.blocks import Blocks
+
+    blocks = Blocks.from_json(Path(integration.spice.ROOT) / "tests" / "cases" / "blocks_tt.json")
+    result = model_run(tmp_path, blocks)
+    estimate = INTEGRATION.read_estimate(tmp_path)
+    assert (estimate.corner, estimate.fref_hz, estimate.band, estimate.trim) == ("tt", 262.5e6, 6, 3)
+    assert estimate.jitter_s == pytest.approx(result.jitter, rel=2e-3)
+    assert isinstance(estimate.transfer, model.Transfer)
+    (tmp_path / "transfer.csv").unlink()
+    with pytest.raises(reference_sweep.SweepError):
+        INTEGRATION.read_estimate(tmp_path)
