@@ -19,8 +19,11 @@ from pudix.blocks import Blocks, BlocksError
 # The jitter that an outside source may add, as a fraction of the estimate
 ADDED = 0.10
 
-# Reference inputs: duty at the VDD/2 crossings, and the 0 to 100% edge time. The first is the pfd bench's own.
-REFERENCE_CASES = (("nominal", 0.5, pfd.EDGE), ("duty40", 0.4, 100e-12), ("duty60", 0.6, 100e-12))
+# Reference inputs: duty at the VDD/2 crossings, and the 0 to 100% edge time. The first is the pfd bench's own,
+# and the others take duty and edge time apart as well as together.
+REFERENCE_CASES = (("nominal", 0.5, pfd.EDGE), ("duty40", 0.4, pfd.EDGE), ("duty60", 0.6, pfd.EDGE),
+                   ("edge50", 0.5, 50e-12), ("edge100", 0.5, 100e-12), ("duty40_edge100", 0.4, 100e-12),
+                   ("duty60_edge100", 0.6, 100e-12))
 
 # Input capacitance at a low frequency, with the pin held low and high
 PIN_FREQUENCY = 100e6
@@ -150,7 +153,13 @@ def reference_sources(vdd, duty, edge):
     period = 1 / pfd.REFERENCE_HZ
     reference = clock_points(vdd, pfd.FIRST_EDGE, pfd.CYCLES, duty, edge, period)
     divider = clock_points(vdd, pfd.FIRST_EDGE + (edge - pfd.EDGE) / 2, pfd.CYCLES, 0.5, pfd.EDGE, period)
-    return {"Vref": f"Vref ref_source 0 PWL({spice.pwl(reference)})",
+
+    # A 100 ps falling edge of REF stopped the transient on a step that was too small, so the falling
+    # edges get the fine grid that the bench gives the rising ones
+    window = [(index * pfd.FINE_STEP, index % 2) for index in range(int(round(pfd.FINE_AFTER / pfd.FINE_STEP)) + 1)]
+    falling = (f"Vfall fall 0 PWL({spice.pwl(window + [(period, 0)])}) td={pfd.FIRST_EDGE + duty * period:.6e} r=0\n"
+               "Rfall fall 0 1k")
+    return {"Vref": f"Vref ref_source 0 PWL({spice.pwl(reference)})\n{falling}",
             "Vdiv": f"Vdiv div_source 0 PWL({spice.pwl(divider)})", **pfd.fine_grid()}
 
 
@@ -185,7 +194,20 @@ def run_reference_case(corner, name, duty, edge, icp):
     quiet = time < pfd.PON_RISE
     up = table["i(vctrl_up)"] - np.median(table["i(vctrl_up)"][quiet])
     dn = np.median(table["i(vctrl_dn)"][quiet]) - table["i(vctrl_dn)"]
-    return pulse_figures(time, up, dn, icp, corner.vdd / 2)
+    return case_outcome(time, up, dn, icp, corner.vdd / 2)
+
+
+def case_outcome(time, up, dn, icp, vctrl):
+    """The pulse figures of a run, or why the detector gave none: a detector that fires an extra pulse
+    or drops one at an input is a result of the study and not a failed run."""
+    try:
+        return {"works": True, **pulse_figures(time, up, dn, icp, vctrl)}
+    except measure.MeasurementError as error:
+        up_rise, up_fall = measure.merged_pulses(time, up, icp / 2, pfd.GLITCH)
+        dn_rise, dn_fall = measure.merged_pulses(time, dn, icp / 2, pfd.GLITCH)
+        return {"works": False, "reason": str(error), "up_pulses": int(up_rise.size), "dn_pulses": int(dn_rise.size),
+                "up_widths_ps": [round(float(width) * 1e12, 1) for width in up_fall - up_rise],
+                "dn_widths_ps": [round(float(width) * 1e12, 1) for width in dn_fall - dn_rise]}
 
 
 def capacitance(current, frequency, volts=1.0):
@@ -218,11 +240,14 @@ def reference_input_bench():
                            lambda solver: pfd.static_body(corner, solver, codes=(pfd.TRIM,)))
     icp = pfd.held_currents(static, pfd.control_levels(corner.vdd), (pfd.TRIM,))[0][1]
     cases = {name: run_reference_case(corner, name, duty, edge, icp) for name, duty, edge in REFERENCE_CASES}
+    if not cases["nominal"]["works"]:
+        raise IntegrationError(f"the detector fails with the pfd bench's own inputs: {cases['nominal']['reason']}")
     low, high = pin_capacitance(corner)
     result = {"corner": corner.name, "icp_a": icp, "cases": cases,
               "pin_low_f": low, "pin_high_f": high, "folder": str(folder_name(corner.folder))}
     (corner.folder / RESULTS).write_text(json.dumps(result, indent=1) + "\n")
-    figures = {f"{name}_{key}": value for name, case in cases.items() for key, value in case.items()}
+    figures = {f"{name}_{key}": float(value) for name, case in cases.items() for key, value in case.items()
+               if key in ("works", "rise_ps", "fall_ps", "reset_ps", "up_pulses", "dn_pulses")}
     spice.figures({**figures, "pin_low_ff": low * 1e15, "pin_high_ff": high * 1e15,
                    "cpu_minutes": spice_minutes()})
 
@@ -519,17 +544,36 @@ def first_line(command, runs):
 
 def reference_input_text(command, result, folder, estimate, loads):
     cases = result["cases"]
+    missing = [name for name, _, _ in REFERENCE_CASES if name not in cases]
+    if missing:
+        raise IntegrationError(f"the reference_input results lack {', '.join(missing)}")
     nominal = cases["nominal"]
-    rows = []
+    if not nominal["works"]:
+        raise IntegrationError("the detector gives no pulse figures with the pfd bench's own inputs")
+    rows, working, failing = [], [], []
     for name, duty, edge in REFERENCE_CASES:
         case = cases[name]
+        label = f"{duty * 100:g}% duty and {edge * 1e12:g} ps edges"
+        if not case["works"]:
+            failing.append(label)
+            outcome = (f"fails: {case['up_pulses']} UP and {case['dn_pulses']} DN pulses for {pfd.CYCLES + 1} "
+                       f"REF edges")
+            rows.append([f"{duty * 100:g}%", f"{edge * 1e12:g}", outcome, "", ""])
+            continue
+        working.append(label)
         change = lambda key: "" if name == "nominal" else f" ({case[key] - nominal[key]:+.2f})"
         rows.append([f"{duty * 100:g}%", f"{edge * 1e12:g}", f"{case['rise_ps']:+.2f}{change('rise_ps')}",
                      f"{case['fall_ps']:+.2f}{change('fall_ps')}", f"{case['reset_ps']:.1f}{change('reset_ps')}"])
     offsets, closed, _ = shaping(estimate)
     limit = reference_limit_dbc(offsets, closed, estimate.jitter_s, estimate.fref_hz, estimate.carrier_hz)
-    worst = max(abs(cases[name][key] - nominal[key]) for name in cases for key in ("rise_ps", "fall_ps"))
-    reset = max(abs(cases[name]["reset_ps"] - nominal["reset_ps"]) for name in cases)
+    works = [name for name in cases if cases[name]["works"]]
+    worst = max(abs(cases[name][key] - nominal[key]) for name in works for key in ("rise_ps", "fall_ps"))
+    reset = max(abs(cases[name]["reset_ps"] - nominal["reset_ps"]) for name in works)
+    summary = (f"The detector works with {', '.join(working[1:]) or 'none of the other inputs'}, where the offsets "
+               f"move by {worst:.2f} ps at most and the reset pulse by {reset:.1f} ps against the 50%, 20 ps row.")
+    if failing:
+        summary += (f" It fails with {', '.join(failing)}: the pump pulses no longer pair one to one with the "
+                    f"REF edges, so REF must be driven with edges and duty inside the working rows.")
 
     gates = lambda load: ", ".join(f"{device} {fins}" for device, fins in load.gates)
     lines = [
@@ -548,8 +592,7 @@ def reference_input_text(command, result, folder, estimate, loads):
         *list_table(["REF duty", "REF edge (ps)", "Rising offset (ps)", "Falling offset (ps)", "Reset pulse (ps)"],
                     rows),
         "",
-        f"Over 40% to 60% duty and edges up to 100 ps the offsets move by {worst:.2f} ps at most and the reset "
-        f"pulse by {reset:.1f} ps, so the detector works over that range of REF.",
+        summary,
         "",
         "Each pin drives the gates of one input converter alone. The netlist gives these loads, and an AC run "
         f"of one converter at {PIN_FREQUENCY / 1e6:g} MHz in the same folder gives its input capacitance "

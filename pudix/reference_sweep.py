@@ -205,8 +205,8 @@ def reshaped_jitter(spectra, transfer, fref_hz, kvco):
 # Sweep
 
 def spec_references(spectra):
-    """Every whole MHz of the specification's range, with the reference of the corner's jitter estimate."""
-    references = set(range(SPEC_LOW_MHZ, SPEC_HIGH_MHZ + 1, STEP_MHZ)) | {spectra.fref_hz / 1e6}
+    """Every whole MHz of the specification's range, with the reference of every corner's jitter estimate."""
+    references = set(range(SPEC_LOW_MHZ, SPEC_HIGH_MHZ + 1, STEP_MHZ)) | {own.fref_hz / 1e6 for own in spectra}
     return sorted(references)
 
 
@@ -271,8 +271,9 @@ def run_references(corner, references, folder):
 
 def sweep(corners, output):
     """The specification's range at every corner, then the steps beyond each end until a corner fails."""
+    references = spec_references([corner.spectra for corner in corners])
     for corner in corners:
-        run_references(corner, spec_references(corner.spectra), output / f"cosim_{corner.blocks.corner}" / "range")
+        run_references(corner, references, output / f"cosim_{corner.blocks.corner}" / "range")
     below, above = True, True
     for step in range(1, BEYOND_STEPS + 1):
         low, high = beyond_references(step)
@@ -456,7 +457,7 @@ def beyond_lines(corners):
         for reference in sorted(corner.reasons):
             if SPEC_LOW_MHZ <= reference <= SPEC_HIGH_MHZ:
                 continue
-            lines.append(f"{corner.blocks.corner} {reference:g} MHz: {corner.reasons[reference]}")
+            lines.append(corner.reasons[reference])
     return lines
 
 

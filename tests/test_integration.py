@@ -145,7 +145,7 @@ def test_net_load_follows_instances_and_wires():
 def test_reference_clock_crosses_with_div():
     vdd = 0.7
     sources = INTEGRATION.reference_sources(vdd, 0.4, 100e-12)
-    words = lambda name: [float(word) for word in sources[name].split("PWL(")[1].rstrip(")").split()]
+    words = lambda name: [float(word) for word in sources[name].split("\n")[0].split("PWL(")[1].rstrip(")").split()]
     reference, divider = np.array(words("Vref")).reshape(-1, 2), np.array(words("Vdiv")).reshape(-1, 2)
     ref_rise = np.interp(vdd / 2, reference[1:3, 1], reference[1:3, 0])
     div_rise = np.interp(vdd / 2, divider[1:3, 1], divider[1:3, 0])

@@ -113,8 +113,10 @@ def test_lock_range_needs_every_corner_at_every_reference():
 
 def test_references_of_the_sweep():
     own = SWEEP.Spectra(None, {}, frozenset(), None, 262.5e6, 4.2e9, 1.5e9, 2e-12)
-    references = SWEEP.spec_references(own)
+    other = SWEEP.Spectra(None, {}, frozenset(), None, 250e6, 4.0e9, 1.5e9, 2e-12)
+    references = SWEEP.spec_references([own, other])
     assert references[0] == 250 and references[-1] == 275 and len(references) == 27 and 262.5 in references
+    assert SWEEP.spec_references([other]) == list(range(250, 276))
     assert SWEEP.beyond_references(1) == (245, 280)
     assert SWEEP.beyond_references(3) == (235, 290)
 
@@ -230,6 +232,8 @@ def test_read_transfer_needs_samples_at_the_reference(tmp_path, blocks):
     assert abs(transfer(0.25e6)) == pytest.approx(1, abs=0.05)
     with pytest.raises(SWEEP.SweepError):
         SWEEP.read_transfer(tmp_path / "transfer.csv", 260e6)
+    with pytest.raises(SWEEP.SweepError):
+        SWEEP.read_transfer(tmp_path / "missing.csv", 250e6)
     (tmp_path / "bad.csv").write_text("fref_hz,frequency_hz,h_real,h_imag\n250e6,1e6,x,0\n")
     with pytest.raises(SWEEP.SweepError):
         SWEEP.read_transfer(tmp_path / "bad.csv", 250e6)
@@ -311,6 +315,9 @@ def test_table_orders_corners_and_formats_figures():
     assert first.split("\n")[:8] == ["     - 250", "     - 8", "     - 3", "     - 0.350", "     - 2.35",
                                      "     - 9.88", "     - 68.2", "     - 2.49"]
     assert "* ss 250 MHz: no lock" in text
+    assert "beyond the lock range" not in text
+    beyond = SWEEP.table(points, [], "run X", "command", ["Note."], ["tt 240 MHz: cal_fail"])
+    assert "beyond the lock range:\n\n* tt 240 MHz: cal_fail" in beyond and "did not give figures" not in beyond
     with pytest.raises(SWEEP.SweepError):
         SWEEP.table([], [], "run X", "command", [])
 
