@@ -22,7 +22,7 @@ ADDED = 0.10
 # Reference inputs: duty at the VDD/2 crossings, and the 0 to 100% edge time. The first is the pfd bench's own,
 # and the others take duty and edge time apart as well as together.
 REFERENCE_CASES = (("nominal", 0.5, pfd.EDGE), ("duty40", 0.4, pfd.EDGE), ("duty60", 0.6, pfd.EDGE),
-                   ("edge50", 0.5, 50e-12), ("edge100", 0.5, 100e-12), ("duty40_edge100", 0.4, 100e-12),
+                   ("edge50", 0.5, 50e-12), ("edge75", 0.5, 75e-12), ("edge100", 0.5, 100e-12), ("duty40_edge100", 0.4, 100e-12),
                    ("duty60_edge100", 0.6, 100e-12))
 
 # Input capacitance at a low frequency, with the pin held low and high

@@ -38,8 +38,9 @@ def shade(axes, limit):
 
 def draw(points, output, title):
     limits = {limit.name: limit for limit in wire_margins.limits()}
+    points = sorted(points, key=lambda point: point.fref_hz)
     corners = [corner for corner in reference_sweep.CORNERS if any(point.corner == corner for point in points)]
-    figure, grid = plt.subplots(2, 3, figsize=(9, 5.4), dpi=80, sharex=True)
+    figure, grid = plt.subplots(2, 3, figsize=(9, 5.4), dpi=100, sharex=True)
     axes = grid.flatten()
 
     codes = axes[0]
@@ -67,7 +68,7 @@ def draw(points, output, title):
         panel.yaxis.label.set_size(8)
     for panel in grid[-1]:
         panel.set_xlabel("Reference (MHz)", fontsize=8)
-    axes[1].legend(fontsize=7)
+    axes[1].legend(fontsize=8)
     save(figure, output, title)
 
 
