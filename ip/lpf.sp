@@ -3,9 +3,9 @@
 
 * Sized from the measured gain: Icp*R1*Kvco = 6.6e8 Hz (47.4 uA at 1.68 GHz/V, trim code 3.1 at
 * tt) gives a 6.4 MHz crossover, 10 MHz closed-loop bandwidth and 64 deg with the sampling delay
-* and a 500 MHz V2I pole. At the codes the trim then picks, the linear loop gives 9.8 MHz and
-* 64 deg at tt (code 3), 10.6 MHz and 64 deg at ss with 0.87 GHz/V (code 7), and 9.8 MHz and
-* 61 deg at ff with 2.7 GHz/V (code 0). Zero at 1.3 MHz, C1/C2 = 30.
+* and a 500 MHz V2I pole. Over 250 to 275 MHz the controller's cold starts on the model pick
+* code 3 at tt, 5 or 6 at ss and 0 or 1 at ff, where the loop gives 9.9 to 11.6, 8.2 to 12.4
+* and 9.1 to 11.7 MHz with at least 65 deg (reference sweep). Zero at 1.3 MHz, C1/C2 = 30.
 R1 vctrl vc1 {8.3k*rscale}
 C1 vc1 vss {14.8p*cscale}
 C2 vctrl vss {0.49p*cscale}

@@ -25,6 +25,9 @@ REFERENCE_CASES = (("nominal", 0.5, pfd.EDGE), ("duty40", 0.4, pfd.EDGE), ("duty
                    ("edge50", 0.5, 50e-12), ("edge75", 0.5, 75e-12), ("edge100", 0.5, 100e-12), ("duty40_edge100", 0.4, 100e-12),
                    ("duty60_edge100", 0.6, 100e-12))
 
+# A pump pulse that rises this soon after REF starts to fall was set by the falling edge
+FALLING_REACH = 250e-12
+
 # Input capacitance at a low frequency, with the pin held low and high
 PIN_FREQUENCY = 100e6
 
@@ -194,18 +197,28 @@ def run_reference_case(corner, name, duty, edge, icp):
     quiet = time < pfd.PON_RISE
     up = table["i(vctrl_up)"] - np.median(table["i(vctrl_up)"][quiet])
     dn = np.median(table["i(vctrl_dn)"][quiet]) - table["i(vctrl_dn)"]
-    return case_outcome(time, up, dn, icp, corner.vdd / 2)
+    falls = pfd.FIRST_EDGE + (np.arange(pfd.CYCLES + 1) + duty) / pfd.REFERENCE_HZ
+    return case_outcome(time, up, dn, icp, corner.vdd / 2, falls)
 
 
-def case_outcome(time, up, dn, icp, vctrl):
+def on_edges(rises, edges, reach=FALLING_REACH):
+    """How many of the edges are followed within reach by a pulse rising."""
+    rises = np.asarray(rises, dtype=float)
+    return int(sum(np.any((rises >= edge) & (rises <= edge + reach)) for edge in np.asarray(edges, dtype=float)))
+
+
+def case_outcome(time, up, dn, icp, vctrl, falls):
     """The pulse figures of a run, or why the detector gave none: a detector that fires an extra pulse
-    or drops one at an input is a result of the study and not a failed run."""
+    or drops one at an input is a result of the study and not a failed run. Falls are the starts of
+    REF's falling ramps."""
     try:
         return {"works": True, **pulse_figures(time, up, dn, icp, vctrl)}
     except measure.MeasurementError as error:
         up_rise, up_fall = measure.merged_pulses(time, up, icp / 2, pfd.GLITCH)
         dn_rise, dn_fall = measure.merged_pulses(time, dn, icp / 2, pfd.GLITCH)
         return {"works": False, "reason": str(error), "up_pulses": int(up_rise.size), "dn_pulses": int(dn_rise.size),
+                "up_on_falling": on_edges(up_rise, falls), "dn_on_falling": on_edges(dn_rise, falls),
+                "falling_edges": int(len(falls)),
                 "up_widths_ps": [round(float(width) * 1e12, 1) for width in up_fall - up_rise],
                 "dn_widths_ps": [round(float(width) * 1e12, 1) for width in dn_fall - dn_rise]}
 
@@ -247,7 +260,7 @@ def reference_input_bench():
               "pin_low_f": low, "pin_high_f": high, "folder": str(folder_name(corner.folder))}
     (corner.folder / RESULTS).write_text(json.dumps(result, indent=1) + "\n")
     figures = {f"{name}_{key}": float(value) for name, case in cases.items() for key, value in case.items()
-               if key in ("works", "rise_ps", "fall_ps", "reset_ps", "up_pulses", "dn_pulses")}
+               if key in ("works", "rise_ps", "fall_ps", "reset_ps", "up_pulses", "dn_pulses", "up_on_falling")}
     spice.figures({**figures, "pin_low_ff": low * 1e15, "pin_high_ff": high * 1e15,
                    "cpu_minutes": spice_minutes()})
 
@@ -556,8 +569,9 @@ def reference_input_text(command, result, folder, estimate, loads):
         label = f"{duty * 100:g}% duty and {edge * 1e12:g} ps edges"
         if not case["works"]:
             failing.append(label)
-            outcome = (f"fails: {case['up_pulses']} UP and {case['dn_pulses']} DN pulses for {pfd.CYCLES + 1} "
-                       f"REF edges")
+            outcome = (f"fails: UP rises at {case['up_on_falling']} of {case['falling_edges']} REF falling edges"
+                       if case["up_on_falling"] else f"fails: {case['up_pulses']} UP and {case['dn_pulses']} DN "
+                       f"pulses for {pfd.CYCLES + 1} REF edges")
             rows.append([f"{duty * 100:g}%", f"{edge * 1e12:g}", outcome, "", ""])
             continue
         working.append(label)
