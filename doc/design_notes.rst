@@ -1297,3 +1297,23 @@ One fit is not a safe spur floor.
    REF), or removing the wander before the fit, would show the ff spur as under its floor. The spur row is
    judged at ss, where the floor reads -134 dBc.
 
+
+Integration
+-----------
+
+A slow REF edge clocks the detector on its falling edge as well.
+   The reference-input runs of the detector at tt (schematic, ``make integration-figures``, run folder
+   ``build/integration-reference``) give the same offsets and reset pulse at 40%, 50% and 60% duty with
+   20 ps edges, and with 50 ps edges the rising offset grows from +0.51 to +3.85 ps. With 75 ps and with
+   100 ps edges, at every duty tried, UP rises again about 90 ps after REF starts to fall and stays on until
+   the next rising edge resets it (2.04 ns at 50% duty and 75 ps), so the pump adds a long UP pulse every
+   cycle. The converter and latch nodes were not saved, so the cause inside the detector is not isolated,
+   and the detector is unchanged. Until it is, REF must have edges of at most 50 ps (0 to 100%), which the
+   reference-input table states.
+
+The ring's supply pushing leaves little room for supply noise.
+   With vctrl held at the model's lock voltage, the ring (with its V2I and bias) falls by 7.2 MHz for every
+   millivolt of supply at tt, 3.9 MHz at ss and 10.2 MHz at ff (run folder ``build/integration-push``). The
+   loop suppresses this only below its bandwidth, so a flat supply noise of about 8 nV/sqrt(Hz) at tt
+   already adds 10% to the jitter estimate. Which of the bias generator, V2I and ring sets the pushing was
+   not taken apart, and nothing is changed yet. The supply table gives the figures at every corner.

@@ -38,10 +38,9 @@ PUSH_WINDOW = 6e-9
 PUSH_MAX_STEP = 2.5e-12
 
 # Loop bench blocks, in the order of the datasheet's block diagram
-BLOCKS = (("detector", "Detector (CML, with its input converters)"), ("pump", "Charge pump"),
+BLOCKS = (("detector", "Detector (converters, latches, reset path, pump drivers)"), ("pump", "Charge pump"),
           ("replica", "Replica amplifier"), ("filter", "Loop filter"), ("bias", "Bias generator"),
-          ("v2i", "V2I, with the ring current"), ("ring", "Ring"), ("divider", "Divider"),
-          ("buffer", "Output buffer, 20 fF"))
+          ("v2i", "V2I"), ("ring", "Ring"), ("divider", "Divider"), ("buffer", "Output buffer, into 20 fF"))
 
 RESULTS = "integration.json"
 
@@ -198,7 +197,7 @@ def run_reference_case(corner, name, duty, edge, icp):
     up = table["i(vctrl_up)"] - np.median(table["i(vctrl_up)"][quiet])
     dn = np.median(table["i(vctrl_dn)"][quiet]) - table["i(vctrl_dn)"]
     falls = pfd.FIRST_EDGE + (np.arange(pfd.CYCLES + 1) + duty) / pfd.REFERENCE_HZ
-    return case_outcome(time, up, dn, icp, corner.vdd / 2, falls)
+    return case_outcome(time, up, dn, icp, corner.vdd / 2, falls[falls + FALLING_REACH <= time[-1]])
 
 
 def on_edges(rises, edges, reach=FALLING_REACH):
@@ -656,9 +655,9 @@ def supply_text(command, loop_name, power, whole, vdd, pushes, estimates_by_corn
     lines = [
         first_line(command, runs),
         "",
-        f"The macro has one supply pin, vdd. In lock at tt the blocks draw the currents below at {vdd:g} V, "
-        f"from the loop bench's power by block in {loop_name}. Every block runs from vdd, and the "
-        "controller's power is given with its layout.",
+        f"The macro has one supply pin, vdd. In lock at tt its blocks draw the currents below at {vdd:g} V. "
+        f"Each is the power that the loop bench reads at the block's own vdd pin over its cycles in lock "
+        f"(in {loop_name}), divided by VDD. The controller's supply is not part of these figures.",
         "",
         *list_table(["Block", "Current (mA)", "Power (mW)"], rows),
         "",
@@ -694,8 +693,13 @@ def output_text(command, sweep_folder, spans, sources):
         "between reset and the first assertion of lock, over the cold starts from "
         f"{reference_sweep.SPEC_LOW_MHZ} to {reference_sweep.SPEC_HIGH_MHZ} MHz in 1 MHz steps. They come from "
         "the controller RTL against the loop model on the schematic block figures, with the ring frequency "
-        "sampled at every REF cycle. A receiver of OUT must tolerate this range until lock is asserted, or "
-        "ignore OUT until then.",
+        "sampled at every REF cycle. The binary search visits only a few of the 16 bands, and the extremes "
+        "fall in its first steps, in the gain counts at vlo and vhi, or just after the loop is released from "
+        "the force level. A receiver of OUT must "
+        "tolerate this range until lock is asserted, or ignore OUT until then.",
+        "",
+        "The model takes the bias generator as settled from reset on, and ``pon`` only holds its detector in "
+        "reset, so the ring's start while the bias settles after power-up is not in these figures.",
         "",
         *list_table(["Corner", "Lowest OUT (GHz)", "Highest OUT (GHz)"], rows),
     ]
