@@ -582,11 +582,19 @@ def reference_input_text(command, result, folder, estimate, loads):
     works = [name for name in cases if cases[name]["works"]]
     worst = max(abs(cases[name][key] - nominal[key]) for name in works for key in ("rise_ps", "fall_ps"))
     reset = max(abs(cases[name]["reset_ps"] - nominal["reset_ps"]) for name in works)
-    summary = (f"The detector works with {', '.join(working[1:]) or 'none of the other inputs'}, where the offsets "
-               f"move by {worst:.2f} ps at most and the reset pulse by {reset:.1f} ps against the 50%, 20 ps row.")
+    settings = [(duty, edge, cases[name]["works"]) for name, duty, edge in REFERENCE_CASES]
+    slowest = max((edge for _, edge, _ in settings
+                   if all(works for _, other, works in settings if other <= edge)), default=None)
+    duties = [duty for duty, edge, works in settings if edge == pfd.EDGE and works]
+    summary = (f"With {pfd.EDGE * 1e12:g} ps edges the duty makes no difference from {min(duties) * 100:g}% to "
+               f"{max(duties) * 100:g}%. Over the rows with figures the offsets move by {worst:.2f} ps at most and "
+               f"the reset pulse by {reset:.1f} ps against the 50%, 20 ps row.")
     if failing:
-        summary += (f" It fails with {', '.join(failing)}: the pump pulses no longer pair one to one with the "
-                    f"REF edges, so REF must be driven with edges and duty inside the working rows.")
+        summary += (" In the rows that fail, UP also rises on REF's falling edge, so the pump pulses no longer pair "
+                    "one to one with REF's rising edges.")
+    if slowest is not None:
+        summary += (f" REF must therefore have edges of at most {slowest * 1e12:g} ps (0 to 100%), the slowest "
+                    f"edge at which every row works.")
 
     gates = lambda load: ", ".join(f"{device} {fins}" for device, fins in load.gates)
     lines = [
@@ -595,8 +603,8 @@ def reference_input_text(command, result, folder, estimate, loads):
                              f"({estimate.generated_by})", "the netlists in ip/"]),
         "",
         "REF is a single-ended CMOS clock that the macro converts to CML in its own input converter, and DIV "
-        "passes through an identical one. The detector acts on the rising edges alone, so the duty cycle of "
-        "REF matters only through the converter. The rows below are detector runs on the schematic at "
+        "passes through an identical one. The detector is meant to act on rising edges alone, so the duty "
+        "cycle and edge time of REF should matter only through the converter. The rows below are detector runs on the schematic at "
         f"{result['corner']}, with vctrl held at VDD/2 and the pump at trim {pfd.TRIM}. REF has the duty and "
         "edge time (0 to 100%) of each row, DIV keeps 50% and 20 ps edges, and the two cross VDD/2 together. "
         "The offsets are UP minus DN at half the pump current, from the worst of three pulses, with the "
@@ -607,7 +615,8 @@ def reference_input_text(command, result, folder, estimate, loads):
         "",
         summary,
         "",
-        "Each pin drives the gates of one input converter alone. The netlist gives these loads, and an AC run "
+        "REF drives the gates of its input converter alone, and DIV from the divider drives an identical one. "
+        "The netlist gives these loads, and an AC run "
         f"of one converter at {PIN_FREQUENCY / 1e6:g} MHz in the same folder gives its input capacitance "
         "(schematic, outputs unloaded).",
         "",
@@ -632,7 +641,8 @@ def reference_input_text(command, result, folder, estimate, loads):
 
 
 def supply_text(command, loop_name, power, whole, vdd, pushes, estimates_by_corner):
-    rows = [[label, f"{power[name] / vdd * 1e3:.3f}", f"{power[name] * 1e3:.3f}"] for name, label in BLOCKS]
+    shown = lambda value: f"{value:.3f}" if value >= 0.0005 else "under 0.001"
+    rows = [[label, shown(power[name] / vdd * 1e3), shown(power[name] * 1e3)] for name, label in BLOCKS]
     rows.append(["Total", f"{whole / vdd * 1e3:.3f}", f"{whole * 1e3:.3f}"])
     push_rows, limits = [], {}
     for corner in reference_sweep.CORNERS:
@@ -645,7 +655,7 @@ def supply_text(command, loop_name, power, whole, vdd, pushes, estimates_by_corn
         limits[corner] = limit
         push_rows.append([corner, str(result["band"]), f"{result['vctrl_v']:.3f}",
                           f"{result['frequencies_hz'][1] / 1e9:.4f}", f"{result['push_hz_v'] / 1e9:+.3f}",
-                          f"{estimate.jitter_s * 1e12:.2f}", f"{limit * 1e6:.2f}"])
+                          f"{estimate.jitter_s * 1e12:.2f}", f"{limit * 1e6:.4f}"])
     missing = [corner for corner in reference_sweep.CORNERS if corner not in pushes]
     if missing:
         raise IntegrationError(f"no pushing run at {', '.join(missing)}")
@@ -656,8 +666,9 @@ def supply_text(command, loop_name, power, whole, vdd, pushes, estimates_by_corn
         first_line(command, runs),
         "",
         f"The macro has one supply pin, vdd. In lock at tt its blocks draw the currents below at {vdd:g} V. "
-        f"Each is the power that the loop bench reads at the block's own vdd pin over its cycles in lock "
-        f"(in {loop_name}), divided by VDD. The controller's supply is not part of these figures.",
+        f"Each is the power that the loop bench reads at the block's own vdd pin over its cycles in lock, "
+        f"divided by VDD, on the schematic in {loop_name}. The controller's supply is not part of these "
+        "figures.",
         "",
         *list_table(["Block", "Current (mA)", "Power (mW)"], rows),
         "",
@@ -673,7 +684,7 @@ def supply_text(command, loop_name, power, whole, vdd, pushes, estimates_by_corn
                      "Jitter estimate (ps rms)", f"Supply noise for +{ADDED * 100:g}% jitter (uV/sqrt(Hz))"], push_rows),
         "",
         "Only the oscillator's pushing is counted. The pump, the detector and the bias generator also see the "
-        "supply, and supply noise is otherwise not modelled: every other run has an ideal supply.",
+        "supply. Supply noise is otherwise not modelled, and every other run has an ideal supply.",
     ]
     return "\n".join(lines) + "\n", limits
 
@@ -749,7 +760,7 @@ def tables(arguments):
         vdd = Blocks.from_json(loop_folder / "blocks.json").vdd
     except (BlocksError, OSError, ValueError) as error:
         raise IntegrationError(f"{loop_folder}: {error}") from None
-    loop_name = options.loop_name or f"signoff sim of the loop bench at tt (schematic, run folder {folder_name(loop_folder)})"
+    loop_name = options.loop_name or Blocks.from_json(loop_folder / "blocks.json").generated_by
     pushes = {corner: (read_result(path), folder_name(path))
               for corner, path in bench_folders(root / names["push"], "supply_push").items()}
     text, _ = supply_text(command, loop_name, power, whole, vdd, pushes, found)

@@ -307,8 +307,15 @@ def test_reference_input_text_names_the_failing_inputs():
     assert "     - +3.90 (+3.40)" in text
     assert "fails: UP rises at 2 of 3 REF falling edges" in text
     assert "fails: 4 UP and 3 DN pulses for 3 REF edges" in text
-    assert "It fails with 50% duty and 75 ps edges, 50% duty and 100 ps edges" in text
-    assert "moves" not in text and "move by 3.40 ps at most" in text
+    assert "the duty makes no difference from 40% to 60%" in text
+    assert "move by 3.40 ps at most" in text
+    assert "edges of at most 50 ps" in text
+
+    # A slower edge that works does not count while a faster one fails
+    works = {"works": True, "rise_ps": 0.6, "fall_ps": 0.1, "reset_ps": 50.3}
+    text, _ = INTEGRATION.reference_input_text("command", reference_result(edge100=works), "folder",
+                                               flat_estimate(), INTEGRATION.pin_loads())
+    assert "edges of at most 50 ps" in text
     assert -160 < limit < -100 and f"{limit:.1f} dBc/Hz" in text
 
 
