@@ -1,10 +1,10 @@
 """Figures for integrating the IP: the reference input, the supply and OUT before lock."""
 
 import argparse
-import csv
 import json
 import math
 import re
+import resource
 import shlex
 import sys
 from dataclasses import dataclass
@@ -22,8 +22,8 @@ ADDED = 0.10
 # Reference inputs: duty at the VDD/2 crossings, and the 0 to 100% edge time. The first is the pfd bench's own,
 # and the others take duty and edge time apart as well as together.
 REFERENCE_CASES = (("nominal", 0.5, pfd.EDGE), ("duty40", 0.4, pfd.EDGE), ("duty60", 0.6, pfd.EDGE),
-                   ("edge50", 0.5, 50e-12), ("edge75", 0.5, 75e-12), ("edge100", 0.5, 100e-12), ("duty40_edge100", 0.4, 100e-12),
-                   ("duty60_edge100", 0.6, 100e-12))
+                   ("edge50", 0.5, 50e-12), ("edge75", 0.5, 75e-12), ("edge100", 0.5, 100e-12),
+                   ("duty40_edge100", 0.4, 100e-12), ("duty60_edge100", 0.6, 100e-12))
 
 # A pump pulse that rises this soon after REF starts to fall was set by the falling edge
 FALLING_REACH = 250e-12
@@ -512,8 +512,6 @@ def folder_name(path):
 
 
 def spice_minutes():
-    import resource
-
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
 
 
@@ -604,7 +602,8 @@ def reference_input_text(command, result, folder, estimate, loads):
         "",
         "REF is a single-ended CMOS clock that the macro converts to CML in its own input converter, and DIV "
         "passes through an identical one. The detector is meant to act on rising edges alone, so the duty "
-        "cycle and edge time of REF should matter only through the converter. The rows below are detector runs on the schematic at "
+        "cycle and edge time of REF should matter only through the converter. The rows below are detector "
+        "runs on the schematic at "
         f"{result['corner']}, with vctrl held at VDD/2 and the pump at trim {pfd.TRIM}. REF has the duty and "
         "edge time (0 to 100%) of each row, DIV keeps 50% and 20 ps edges, and the two cross VDD/2 together. "
         "The offsets are UP minus DN at half the pump current, from the worst of three pulses, with the "
@@ -620,7 +619,8 @@ def reference_input_text(command, result, folder, estimate, loads):
         f"of one converter at {PIN_FREQUENCY / 1e6:g} MHz in the same folder gives its input capacitance "
         "(schematic, outputs unloaded).",
         "",
-        *list_table(["Pin", "Gates (fins)", "Gate fins", "Wire capacitance on the pin net", "Input capacitance, low and high (fF)"],
+        *list_table(["Pin", "Gates (fins)", "Gate fins", "Wire capacitance on the pin net",
+                     "Input capacitance, low and high (fF)"],
                     [[pin, gates(load), str(load.gate_fins),
                       f"{load.capacitance * 1e15:g} fF" if load.capacitors else "none in the netlist",
                       f"{result['pin_low_f'] * 1e15:.3f}, {result['pin_high_f'] * 1e15:.3f}"]
@@ -661,7 +661,8 @@ def supply_text(command, loop_name, power, whole, vdd, pushes, estimates_by_corn
         raise IntegrationError(f"no pushing run at {', '.join(missing)}")
     runs = [loop_name] + [f"signoff sim of the supply_push bench at {corner} (schematic, run folder "
                           f"{pushes[corner][1]})" for corner in reference_sweep.CORNERS]
-    runs += [f"the model bench's jitter estimates ({'; '.join(estimates_by_corner[corner].generated_by for corner in reference_sweep.CORNERS)})"]
+    models = "; ".join(estimates_by_corner[corner].generated_by for corner in reference_sweep.CORNERS)
+    runs += [f"the model bench's jitter estimates ({models})"]
     lines = [
         first_line(command, runs),
         "",
@@ -674,14 +675,16 @@ def supply_text(command, loop_name, power, whole, vdd, pushes, estimates_by_corn
         "",
         "The oscillator moves with the supply. The pushing below comes from the ring bench's deck (bias, V2I "
         "and ring, with the divider and buffer as loads), with vctrl held at the lock voltage and band of the "
-        f"model bench's jitter estimate at each corner and every supply of the deck at VDD and VDD +-{SUPPLY_STEP * 1e3:g} mV "
+        f"model bench's jitter estimate at each corner and every supply of the deck at VDD and "
+        f"VDD +-{SUPPLY_STEP * 1e3:g} mV "
         "(schematic). The ring is timed over whole periods after "
         f"{PUSH_SETTLE * 1e9:g} ns. The supply noise in the last column is a flat density within the loop band, "
         f"which adds {ADDED * 100:g}% to that corner's jitter estimate through the pushing and the loop's "
         f"1 - H, integrated from {jitter.LOW_HZ / 1e3:g} kHz to {jitter.HIGH_HZ / 1e6:g} MHz.",
         "",
         *list_table(["Corner", "Band", "vctrl (V)", "Ring at VDD (GHz)", "Pushing (MHz/mV)",
-                     "Jitter estimate (ps rms)", f"Supply noise for +{ADDED * 100:g}% jitter (uV/sqrt(Hz))"], push_rows),
+                     "Jitter estimate (ps rms)", f"Supply noise for +{ADDED * 100:g}% jitter (uV/sqrt(Hz))"],
+                    push_rows),
         "",
         "Only the oscillator's pushing is counted. The pump, the detector and the bias generator also see the "
         "supply. Supply noise is otherwise not modelled, and every other run has an ideal supply.",
@@ -695,7 +698,8 @@ def output_text(command, sweep_folder, spans, sources):
         if corner not in spans:
             raise IntegrationError(f"the sweep holds no point at {corner}")
         (low, at_low), (high, at_high) = spans[corner]
-        rows.append([corner, f"{low / 1e9:.2f} (REF {at_low / 1e6:g} MHz)", f"{high / 1e9:.2f} (REF {at_high / 1e6:g} MHz)"])
+        rows.append([corner, f"{low / 1e9:.2f} (REF {at_low / 1e6:g} MHz)",
+                     f"{high / 1e9:.2f} (REF {at_high / 1e6:g} MHz)"])
     lines = [
         first_line(command, [f"the cold starts of the reference sweep in {sweep_folder} ({sources})"]),
         "",
@@ -727,7 +731,8 @@ def tables(arguments):
     parser.add_argument("--sweep", type=Path, required=True, help="the reference sweep's output folder")
     parser.add_argument("--output", type=Path, default=spice.ROOT / "doc")
     options = parser.parse_args(arguments)
-    names = {key: folder_name(getattr(options, key)) for key in ("model", "reference", "push", "loop", "sweep", "output")}
+    keys = ("model", "reference", "push", "loop", "sweep", "output")
+    names = {key: folder_name(getattr(options, key)) for key in keys}
     root = spice.ROOT
     command = ["python3", "-m", "pudix.integration", "tables"]
     for key in ("model", "reference", "push", "loop"):

@@ -396,7 +396,8 @@ def table(points, failures, run_name, command, notes, beyond=()):
                  f"{point.phase_margin_deg:.1f}", f"{point.jitter_s * 1e12:.2f}"]
         lines += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
     if beyond:
-        lines += ["", "The cold starts that ended the sweep beyond the lock range:", ""] + [f"* {line}" for line in beyond]
+        lines += ["", "The cold starts that ended the sweep beyond the lock range:", ""]
+        lines += [f"* {line}" for line in beyond]
     if failures:
         lines += ["", "These points did not give figures:", ""] + [f"* {failure}" for failure in failures]
     return "\n".join(lines) + "\n"
