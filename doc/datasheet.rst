@@ -295,6 +295,8 @@ bias wait, with no calibration. Clearing enable returns the controller to OFF wi
 Electrical characteristics
 --------------------------
 
+The sign-off status of these figures and the CPU time of each bench are in PUDIX verification.
+
 .. include:: datasheet_figures.rst
    :start-after: .. begin runs
    :end-before: .. end runs
@@ -415,46 +417,6 @@ not at the IP's 0.665 V and 125 °C, so the slow-corner slack below is that of t
 .. include:: datasheet_figures.rst
    :start-after: .. begin controller
    :end-before: .. end controller
-
-Sign-off status
----------------
-
-CI runs both sign-off runs (``make test``, ``-D wires=nominal`` and ``-D wires=double``) on every landing,
-without ``--release`` while an item is open. In the CI run at commit 16140a8 (a fresh clone with an empty
-HOME, alone on eight cores) both ended ``SIGNOFF OPEN``: every check passed except the one open row, which
-stands on ``signoff/pending``. Their checks were these:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Check
-     - Nominal wires
-     - Doubled wires
-   * - lock (the locked limits are the project's copy)
-     - pass, 2 of 2
-     - pass, 2 of 2
-   * - spec
-     - open, 24 of 25 (``misalignment`` 4.08 ps)
-     - open, 24 of 25 (``misalignment`` 4.26 ps)
-   * - faults
-     - pass, 5 of 5
-     - pass, 2 of 2 (the detector and pump faults)
-   * - logic, reference, arcs, liberty, rebuilt, goals
-     - not applicable
-     - not applicable
-
-``misalignment`` is the only row not met. It is open, with four attempts recorded in the design notes, and is
-not marked out of reach, so PUDIX is not signed off: a release run (``--release``) ends ``SIGNOFF FAIL``, as
-it did at commit 194dcd2. The stretch row ``jitter_all_corners`` (1.5 ps at every corner) is printed and
-missed at every corner, and gates nothing. The whole CI run took 60.7 minutes, and ``doc/bench_times.rst``
-gives its CPU minutes.
-
-CPU minutes
------------
-
-.. include:: datasheet_figures.rst
-   :start-after: .. begin times
-   :end-before: .. end times
 
 What is not modelled
 --------------------
