@@ -26,7 +26,7 @@ controller's frequency counter, and DIV (VCO/16) closes the loop at the detector
           │                          │ FB4     bias: pump reference, ring current, force levels
      ─ ─ ─│─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ │─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─ ─
           │                          ▼          ▲ b0..b3, t0..t2, cp_en, force, vsel0, vsel1, pon
-          └──► ref_clk         pudix_ctrl: sequencer, band search, trim, lock detector ──► lock
+          └──► ref_clk         pudix_ctrl: sequencer, band search, trim, lock detector ──► lock, irq
                      APB3 ◄──► register block (APB3 slave, pclk is REF)
 
 Features and operating conditions
@@ -59,6 +59,8 @@ Features and operating conditions
      - running sum of FB4 count errors over 32-cycle windows, with loss-of-lock and clock-stall detection
    * - Register interface
      - APB3, 16-bit data, 4-bit address, clocked by REF
+   * - Interrupt
+     - level output ``irq`` on a loss of lock or ``cal_fail``, enabled by CTRL bit 3
 
 Ports
 -----
@@ -144,12 +146,136 @@ sets between calibration steps.
    * - lock
      - out
      - high in lock. It leaves a flop clocked by FB4, so a receiver in another domain must synchronise it.
+   * - irq
+     - out
+     - interrupt, high while ``lost`` or ``cal_fail`` is set and CTRL bit 3 (``irq_enable``) is set. It
+       comes from REF-domain flags.
+
+Pin loads and drive
+-------------------
+
+Every input of the macro ends on the gates of static CMOS devices, all of them 20 nm long. The table gives
+the gate fins that each control input drives, with the devices named as in the netlists of ``ip/`` (the
+instance inside ``pudix``, then the device). The transistor benches drive each of them from an ideal level
+through 200 Ω.
+
+.. list-table:: Control inputs of ``pudix``
+   :header-rows: 1
+   :widths: 12 64 24
+
+   * - Pin
+     - Receiving devices
+     - Gate fins
+   * - b0
+     - ``Xring``: band switches Ns0_p1, Ns0_n1, Ns0_p2, Ns0_n2, Ns0_p3 and Ns0_n3, 2 fins each
+     - 12 NMOS LVT
+   * - b1
+     - ``Xring``: band switches Ns1_p1 to Ns1_n3, six of 4 fins
+     - 24 NMOS LVT
+   * - b2
+     - ``Xring``: band switches Ns2_p1 to Ns2_n3, six of 8 fins
+     - 48 NMOS LVT
+   * - b3
+     - ``Xring``: band switches Ns3_p1 to Ns3_n3, six of 16 fins
+     - 96 NMOS LVT
+   * - t0
+     - ``Xpump``: inverter Nin0 and Nip0, trim switches Ntn0n, Ntp0n, Ntp0h, Ntn01n, Ntp01n, Ntp01h,
+       Ntn02n, Ntp02n and Ntp02h, 1 fin each
+     - 7 NMOS, 4 PMOS, LVT
+   * - t1
+     - ``Xpump``: inverter Nin1 and Nip1, trim switches Ntn1n, Ntp1n, Ntp1h, Ntn12n, Ntp12n and Ntp12h,
+       1 fin each
+     - 5 NMOS, 3 PMOS, LVT
+   * - t2
+     - ``Xpump``: inverter Nin2 and Nip2, trim switches Ntn2n, Ntp2n and Ntp2h, 1 fin each
+     - 3 NMOS, 2 PMOS, LVT
+   * - cp_en
+     - ``Xpump``: inverter Ninen and Nipen, disable switches Nenn, Nepn and Neph (1 fin each), keeper
+       switch Nkus (24 fins)
+     - 3 NMOS, 26 PMOS, LVT
+   * - force
+     - ``Xfilter``: force switches Nfn (72 fins) and Nfn2 (8 fins), inverter Nin and Nip (8 fins each)
+     - 88 NMOS, 8 PMOS, LVT
+   * - vsel0
+     - ``Xbias``: inverter Ninv0n and Ninv0p, level select Nhi_n2 and Nhi_p2, 1 fin each
+     - 2 NMOS, 2 PMOS, LVT
+   * - vsel1
+     - ``Xbias``: inverter Ninv1n and Ninv1p, level select Nlo_n2 and Nlo_p2, 1 fin each
+     - 2 NMOS, 2 PMOS, LVT
+   * - pon
+     - ``Xdetector.Xpon``: converter Ninv (4 fins), Nipv (6 fins) and Np (8 fins). ``Xv2i``: inverter
+       Nponb_n and Nponb_p (2 fins each), bypass switch Nbyp_p (24 fins)
+     - 14 NMOS LVT, 8 PMOS LVT, 24 PMOS SLVT
+
+b3 and force are the heaviest inputs, with 96 fins each. REF and DIV each drive a CMOS-to-CML converter
+of their own, ``Xdetector.Xref`` and ``Xdetector.Xdiv``, whose Ninv (4 fins), Nipv (6 fins) and Np (8 fins)
+make 12 NMOS and 6 PMOS LVT fins. Reference input gives the capacitance of both pins.
+
+The three outputs are driven by inverters inside the macro, and each expects the load in the table.
+
+.. list-table:: Outputs of ``pudix``
+   :header-rows: 1
+   :widths: 10 50 40
+
+   * - Pin
+     - Driven by
+     - Load
+   * - out
+     - ``Xbuffer``, the last of four tapered inverters: Nn4 (32 NMOS LVT fins) and Np4 (44 PMOS LVT fins)
+     - 20 fF, the converter's clock input. Output clock gives the edges and duty cycle into it.
+   * - fb4
+     - ``Xdivider.Xs2``, the output inverter Np5 and Nn6 (2 RVT fins each). The same net clocks the third
+       divider stage, ``Xdivider.Xs3``, inside the macro.
+     - 1 fF, the controller's FB4 input, as in every bench
+   * - div
+     - ``Xdivider.Xs4``, the output inverter Np5 and Nn6 (2 RVT fins each). The same net is the detector's
+       feedback input inside the macro.
+     - none. The benches leave it unconnected.
+
+A load on FB4 beyond the benches' 1 fF slows the edges that clock both the controller's counter and the
+divider's third stage. The controller's fb4 port is the root of its FB4 clock tree, so the controller is
+placed beside the macro, with the wire and the first buffer of that tree near 1 fF. DIV is for
+observation only, because a load on it slows the detector's feedback edge and moves OUT against REF.
+
+Supply
+------
+
+The macro has one supply pin, vdd, and one ground, vss, for every block inside it: the detector, the pump
+and its replica amplifier, the filter switches, the bias generator, the V2I, the ring, the divider and the
+output buffer. There is no separate analog supply and no power-down. The bias generator runs whenever vdd
+is up, and the ring oscillates even while ``pon`` is low. The control inputs swing between vss and vdd, so
+the controller runs from the same 0.7 V as the macro, or its outputs pass level shifters.
+
+The table gives the supply current of each block, the supply pushing in MHz/mV at tt, ss and ff, and the
+supply-noise density that adds 10% to the random jitter. Supply noise is not modelled otherwise, and every
+other figure in this datasheet comes from a run with an ideal supply. Power gives the same blocks in mW.
+
+.. include:: supply.rst
+
+Reference input
+---------------
+
+REF is a single-ended CMOS clock from 250 to 275 MHz. It has two loads: the macro's ref pin, where a
+CMOS-to-CML converter of its own (``Xdetector.Xref``) makes the detector's differential clock, and the
+controller's ref_clk, which clocks the sequencer and the APB registers. Both are fed from one source, so
+that the controller counts the same reference that the loop locks to.
+
+The table gives the duty cycle and the edge rates that REF must keep, the capacitance of the REF and DIV
+pins from the netlist, and what the noiseless reference of every run means in numbers. The random jitter
+in this datasheet is that of the IP alone, and the phase noise of the reference adds to it.
+
+.. include:: reference_input.rst
+
+The controller has no time base other than REF, so it cannot tell a wrong reference from a right one, and
+it locks to any REF that some band reaches at 16 times. The logic bench's cold starts at 240 and 290 MHz at
+tt, ss and ff end in lock or in ``cal_fail`` and never in a false lock (RTL against the model, CI run at
+commit 16140a8).
 
 Register map
 ------------
 
 Every register is 16 bits wide. An access to addresses 7 to 15 answers PSLVERR, reads 0 and changes nothing.
-``doc/controller.rst`` describes the controller in more depth.
+The Controller document describes the sequencer, the lock detector and the registers in more depth.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +305,12 @@ Every register is 16 bits wide. An access to addresses 7 to 15 answers PSLVERR, 
      - RW
      - 0
      - manual: drive BAND and TRIM as written, with no calibration
+   * - 0
+     - CTRL
+     - 3
+     - RW
+     - 0
+     - irq_enable: drive ``irq`` while ``lost`` or ``cal_fail`` is set
    * - 1
      - BAND
      - 3:0
@@ -292,6 +424,331 @@ lock or in ``cal_fail``.
 In manual mode the controller drives the band and trim written to BAND and TRIM and closes the loop after the
 bias wait, with no calibration. Clearing enable returns the controller to OFF with ``pon`` low.
 
+Power-up and reset
+------------------
+
+The macro has no enable of its own, and the controller holds it in a safe state while ``rst_n`` is low.
+The IP is brought up in this order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - Step
+     - Condition
+     - Why
+   * - 1
+     - vdd within 0.665 to 0.735 V, with ``rst_n`` low
+     - The bias generator and the ring start with the supply, and the reset holds the pump off with the C1
+       node forced to vmid.
+   * - 2
+     - REF running within 250 to 275 MHz
+     - REF clocks the controller and is the loop's reference.
+   * - 3
+     - ``rst_n`` high, after at least two REF cycles low
+     - The cold start begins by itself with the reset values of the registers.
+
+While ``rst_n`` is low the controller drives band 8, trim 4, ``cp_en`` low, ``force`` high with vsel at
+vmid, and ``pon`` low. The ring then runs open loop at band 8 with the C1 node at VDD/2, the detector is
+held in reset, and ``lock`` is low.
+
+``rst_n`` is asynchronous, and its fall clears every flop at once without a clock. Each clock domain has a
+two-flop reset synchroniser that releases on the second edge of its own clock after ``rst_n`` rises (REF
+for the sequencer and the registers, FB4 for the counter). The shortest ``rst_n`` pulse is two REF cycles
+(8 ns at 250 MHz), the depth of the REF synchroniser. Until the second REF edge after the release the
+register block answers with wait states (``pready`` low), so an early access is held, not dropped.
+
+The cold start then runs as in Operation. In the CI run at commit 16140a8 (model with the RTL, nominal
+wires) lock was asserted, with the phase error within 20 ps, 2.34 to 2.58 µs after the release at tt, ss and
+ff and at 250, 262.5 and 275 MHz. The ``lock_time`` row allows 3 µs.
+
+A missing or wrong clock ends in a known state. The REF-cycle counts below follow from the RTL with the
+reset value of WINDOW, and are counted from the release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 52 24
+
+   * - Condition
+     - What the controller does
+     - STATUS
+   * - REF absent at the release
+     - The REF synchroniser does not release, so the controller stays in reset and OUT runs open loop at
+       band 8. The APB does not answer, since its clock is REF. The cold start begins at the second REF
+       edge once REF starts.
+     - not readable
+   * - REF outside 250 to 275 MHz
+     - The search ends at band 0 or 15, and the gain counts at vlo and vhi do not bracket the target. When
+       a band does reach 16 times REF, the loop locks there instead.
+     - ``cal_fail`` within about 520 REF cycles (2.1 µs at 250 MHz), or lock
+   * - REF in range, no lock
+     - A first acquisition that has not locked within 24 lock windows gives up, with the loop open.
+     - ``cal_fail`` within about 1300 REF cycles (5.2 µs at 250 MHz)
+   * - FB4 silent from the release
+     - Each count whose FB4 echo does not return within 8 cycles reads 0 and sets ``timeout``, so the gain
+       counts cannot bracket the target. The logic bench's case with FB4 held low from reset reaches
+       ``cal_fail`` within 3 µs and never asserts lock.
+     - ``timeout`` and ``cal_fail``
+   * - REF stopping after lock
+     - The FB4 watchdog drops ``lock``. Once REF runs again the REF domain sees the stall and sets ``lost``,
+       and with auto-recover the controller calibrates again. The logic bench's case with REF stopped for
+       1 µs drops ``lock`` within 100 ns and locks again within 3 µs of the restart.
+     - ``lost``
+
+Output before lock
+------------------
+
+OUT runs whenever vdd is up, and it is a clock for the converter only while ``lock`` is high. Before lock it
+follows the calibration. It runs at band 8 with the C1 node at vmid during reset and the bias wait, at each
+trial band of the search at vmid, at the chosen band with C1 at vlo and then at vhi for the gain counts,
+and then through the pull-in of the closed loop. After a loss of lock with auto-recover it goes through the
+same search again. The table gives the range that OUT sweeps during the band search at every corner.
+
+.. include:: output_before_lock.rst
+
+The tuning curves at tt show where each band lies against the output range.
+
+.. figure:: plots/tuning_tt.png
+
+   Ring frequency against vctrl for each of the 16 bands at tt, 25 °C, with the 4.0 to 4.4 GHz output
+   range shaded. Ring bench tuning table in the nominal run at commit 10eb657 (schematic).
+
+The SoC passes OUT to the converter through a glitch-free clock gate of its own, such as an integrated
+clock-gating cell, whose enable is ``lock`` synchronised to the gated clock. ``lock`` leaves a flop clocked
+by FB4 inside the controller, so it is asynchronous to the SoC's OUT tree and needs two flops on the gate's
+side. When ``lock`` falls the gate closes two OUT cycles later, after the synchroniser. By then OUT may already
+be off frequency, because a slip is seen only once the phase has moved by two FB4 periods (Loss-of-lock
+recovery gives how soon ``lock`` falls).
+
+::
+
+        pudix (analog macro)                      SoC
+       ┌────────────────────┐ out           ┌─────────────────────┐
+       │                    ├────────┬─────►│ CK              GCK ├──► converter clock
+       └────────────────────┘        │      │  glitch-free gate   │
+                                     │  ┌──►│ EN                  │
+                                     │  │   └─────────────────────┘
+                                    ┌▼──┴────────────┐
+       ┌────────────────────┐       │ two flops      │
+       │ pudix_ctrl         ├─lock─►│ clocked by out │
+       └────────────────────┘       └────────────────┘
+
+Programming
+-----------
+
+Software runs PUDIX through the APB registers. Each sequence below lists its accesses in order, with values
+in hexadecimal, and a read names the bits that it waits for. Every sequence keeps WINDOW at its reset value.
+
+Cold start
+~~~~~~~~~~
+
+The cold start needs no access at all, since it begins by itself at the release of ``rst_n``. Software
+only enables the interrupt and waits for the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 22 56
+
+   * - Access
+     - Register
+     - Value
+     - Why
+   * - write
+     - CTRL
+     - 0x000B
+     - keeps enable and auto-recover and sets ``irq_enable``. The calibration that is running goes on.
+   * - read
+     - STATUS
+     - until bit 0 (lock) or bit 2 (``cal_fail``)
+     - lock comes within 3 µs, and ``cal_fail`` within about 1300 REF cycles
+   * - read
+     - BAND, TRIM, GAIN
+     -
+     - the band and trim that the calibration chose, and the gain count that chose the trim
+
+Manual band and trim
+~~~~~~~~~~~~~~~~~~~~
+
+Manual mode drives the band and trim written to BAND and TRIM and closes the loop with no calibration. A
+read of BAND or TRIM returns the code driven now, so it shows a written code only once manual is set.
+Manual mode is entered from a stopped loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 22 56
+
+   * - Access
+     - Register
+     - Value
+     - Why
+   * - write
+     - CTRL
+     - 0x0000
+     - stops the loop. The sequencer goes to OFF, ``pon`` falls and the C1 node is forced to vmid.
+   * - write
+     - BAND
+     - band, 0 to 15
+     - stored, and driven once manual is set
+   * - write
+     - TRIM
+     - trim, 0 to 7
+     - stored, and driven once manual is set
+   * - write
+     - CTRL
+     - 0x0005
+     - enable and manual. After the bias wait the C1 node is held at vmid for the settling wait, and the
+       loop then closes at the written codes.
+   * - read
+     - STATUS
+     - until bit 0 (lock)
+     - Manual mode has no acquisition limit and never sets ``cal_fail``, so software bounds the wait. The
+       24 lock windows of the automatic mode (3.07 µs at 250 MHz) are a good bound.
+
+A manual band or trim change while the loop is locked is driven at once. It clears ``lock`` and restarts the
+lock detector, as after a calibration, and ``lock`` returns when the loop has pulled in at the new code. A
+step of one band moves OUT by 2 to 4% (the band ranges under Temperature drift), which the loop pulls in.
+A band that does not reach 16 times REF never locks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 22 56
+
+   * - Access
+     - Register
+     - Value
+     - Why
+   * - write
+     - BAND or TRIM
+     - new code
+     - driven at once. ``lock`` falls and the lock detector starts over.
+   * - read
+     - STATUS
+     - until bit 0 (lock)
+     - ``lock`` returns once the loop has pulled in
+
+Recovery from cal_fail
+~~~~~~~~~~~~~~~~~~~~~~
+
+After ``cal_fail`` the sequencer stays in FAIL with the loop open, at the band that the search found and
+with the C1 node at vmid. It leaves FAIL only when enable is cleared or on a reset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 22 56
+
+   * - Access
+     - Register
+     - Value
+     - Why
+   * - read
+     - STATUS, BAND
+     - bit 2 (``cal_fail``), bits 7:4 at 8 (FAIL)
+     - A band of 0 or 15 points to a reference outside the ring's reach, and ``timeout`` (bit 3) to an
+       FB4 that did not run.
+   * - write
+     - CTRL
+     - 0x0000
+     - back to OFF, which clears ``cal_fail``
+   * - write
+     - STATUS
+     - 0x000A
+     - clears ``lost`` and ``timeout``
+   * - write
+     - CTRL
+     - 0x000B
+     - a new cold start, once REF is in range
+   * - read
+     - STATUS
+     - until bit 0 (lock) or bit 2 (``cal_fail``)
+     - as for the cold start
+
+A pulse on ``rst_n`` does the same, with every register back at its reset value.
+
+Loss of lock
+~~~~~~~~~~~~
+
+With auto-recover (CTRL bit 1, the reset value) the controller calibrates again by itself after a loss of
+lock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 22 56
+
+   * - Access
+     - Register
+     - Value
+     - Why
+   * - read
+     - STATUS
+     - bit 1 (``lost``), on ``irq`` or by polling
+     - ``lock`` has fallen, and the controller is calibrating again
+   * - read
+     - STATUS
+     - until bit 0 (lock)
+     - In the Loss-of-lock recovery table lock is asserted again 1.86 to 2.24 µs after the reference step.
+   * - write
+     - STATUS
+     - 0x0002
+     - clears ``lost``, and ``irq`` falls
+
+Without auto-recover (CTRL at 0x0001 or 0x0009) the loop stays closed at the same band and trim, and the
+lock detector starts over. Lock returns when the band still reaches 16 times REF. Otherwise software starts
+a new cold start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 22 56
+
+   * - Access
+     - Register
+     - Value
+     - Why
+   * - read
+     - STATUS
+     - bit 1 (``lost``), on ``irq`` or by polling
+     - ``lock`` has fallen, and the loop is tracking at the same codes
+   * - read
+     - STATUS
+     - bit 0 (lock), for up to 24 lock windows
+     - lock returns if the band still holds the loop
+   * - write
+     - CTRL
+     - 0x0000, then 0x0009
+     - a new cold start when lock has not returned. In the Loss-of-lock recovery table the loop without
+       auto-recover stays in TRACK with vctrl at a rail.
+   * - write
+     - STATUS
+     - 0x0002
+     - clears ``lost``, and ``irq`` falls
+
+A new loss of lock in the same cycle as a clear of ``lost`` wins, so the flag stays set.
+
+Interrupt
+---------
+
+The controller has one interrupt output, ``irq``. It is a level, high while the sticky ``lost`` flag or
+``cal_fail`` is set and CTRL bit 3 (``irq_enable``) is set. ``irq_enable`` resets to 0, so ``irq`` stays
+low until software sets it. ``irq`` falls when ``lost`` has been cleared and ``cal_fail`` is gone, or when
+``irq_enable`` is cleared. It is made from REF-domain flags, so an interrupt controller on another clock
+synchronises it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Cause
+     - Set by
+     - Cleared by
+   * - ``lost`` (STATUS bit 1)
+     - a loss of lock after ``lock`` was asserted: a phase of two FB4 periods, a stopped REF or a silent FB4
+     - a write of 1 to STATUS bit 1
+   * - ``cal_fail`` (STATUS bit 2)
+     - gain counts that do not bracket the target, or no lock within 24 windows of a first acquisition
+     - a write of 0 to CTRL bit 0 (enable), or ``rst_n``
+
+``timeout`` (STATUS bit 3) does not drive ``irq``. A silent FB4 during calibration ends in ``cal_fail``,
+which does.
+
 Electrical characteristics
 --------------------------
 
@@ -304,6 +761,14 @@ The sign-off status of these figures and the CPU time of each bench are in PUDIX
 .. include:: datasheet_figures.rst
    :start-after: .. begin rows
    :end-before: .. end rows
+
+The lock transient shows the loop on transistors and the model pulling in a 100 ps phase step.
+
+.. figure:: plots/lock_tt.png
+
+   Phase error after a 100 ps phase step at tt with a 250 MHz reference, transistors against the model,
+   and vctrl of the transistor run. Step bench at tt in the check run at commit 79c891f (schematic and
+   model).
 
 Power
 -----
@@ -320,7 +785,11 @@ loop that results at each point.
 
 .. include:: reference_sweep.rst
 
-.. image:: plots/reference_sweep.png
+.. figure:: plots/reference_sweep.png
+
+   Cold starts over the reference range at tt, ss and ff: band and trim, lock voltage, lock time,
+   bandwidth, phase margin and random jitter. Model bench's block figures and noise spectra in the nominal
+   release run at commit 194dcd2 (model with the RTL, jitter an estimate).
 
 Loss-of-lock recovery
 ---------------------
@@ -330,7 +799,11 @@ loop locks again with auto-recover.
 
 .. include:: recovery.rst
 
-.. image:: plots/recovery.png
+.. figure:: plots/recovery.png
+
+   Reference step from 250 to 300 MHz at tt, with and without auto-recover: vctrl, band and trim, lock and
+   ``lost``. Block figures of the logic bench at tt, by ``make recovery`` at commit 25fb481 (model with the
+   RTL).
 
 Temperature drift
 -----------------
@@ -390,6 +863,13 @@ R1. The table gives the model bench at ff, 250 MHz, with nominal wires, in the C
      - 0.15
      - 0.2%
 
+The phase noise by source at ss gives the same sources against offset frequency.
+
+.. figure:: plots/phase_noise_ss.png
+
+   Locked phase noise at ss, 125 °C, by source. Model bench at ss in the check run at commit 79c891f
+   (model estimate from the ISF and ``.noise``, reference noiseless).
+
 Reference spur
 --------------
 
@@ -412,17 +892,54 @@ constraints in ``flow/``. The constraints time REF at 275 MHz and FB4 at 2 GHz, 
 the ring well above its lock frequency. Note that the kit's slow Liberty is characterised at 0.63 V and 100 °C,
 not at the IP's 0.665 V and 125 °C, so the slow-corner slack below is that of the kit's corner.
 
-.. image:: plots/ctrl_layout.png
+.. figure:: plots/ctrl_layout.png
+
+   Routed controller on the kit's ASAP7 cells. Flow bench in the nominal release run at commit 194dcd2
+   (RTL placed and routed by OpenROAD), before the lock detector's check at every REF cycle.
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin controller
    :end-before: .. end controller
 
+Views
+-----
+
+An SoC team gets these views of PUDIX.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 44
+
+   * - View
+     - Where
+     - Contents
+   * - transistor netlists
+     - ``ip/``
+     - hand-written SPICE of every block, one subcircuit a file, with ``pudix`` in ``ip/pudix.sp`` and
+       the wire estimates in ``ip/wires/``, for ngspice with the kit's BSIM-CMG models
+   * - controller RTL
+     - ``rtl/``
+     - SystemVerilog, with ``pudix_ctrl`` as the top level
+   * - behavioural model of the analog macro
+     - ``views/pudix_analog.sv``
+     - SystemVerilog model of ``pudix`` for top-level simulation, with ``views/pudix_pll.sv`` as the top
+       level
+   * - routed controller
+     - the flow bench's run folder (``make flow``)
+     - the layout on the kit's ASAP7 cells (``6_final.gds`` and ``6_final.odb``) and its extracted
+       parasitics (``6_final.spef``), built from ``rtl/`` and ``flow/``
+
+PUDIX is pre-layout, so some views do not exist yet. There is no GDS of the analog macro, no netlist
+extracted from a layout of it, and no Liberty model of the macro. The SoC's timing and floorplan take the
+macro's pins from Pin loads and drive.
+
 What is not modelled
 --------------------
 
 * Reference noise. The reference is taken as noiseless, so the jitter estimate holds only the IP's own noise.
-* Supply noise. Every run has an ideal supply, and no supply rejection is given.
+  Reference input gives the assumption in numbers.
+* Supply noise. Every sign-off run has an ideal supply. Supply gives the pushing and the noise density that
+  adds 10% to the jitter, and supply noise is not modelled beyond that.
 * Extraction. Every figure is on the schematic with the estimated wire loads of ``ip/wires/`` (doubled on the
   detector and pump in the second run), and no layout of the analog macro is drawn or extracted.
 * Random noise in transient. ngspice's devices are silent in transient, so random jitter is a model estimate
