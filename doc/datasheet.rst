@@ -154,10 +154,9 @@ sets between calibration steps.
 Pin loads and drive
 -------------------
 
-Every input of the macro ends on the gates of static CMOS devices, all of them 20 nm long. The table gives
-the gate fins that each control input drives, with the devices named as in the netlists of ``ip/`` (the
-instance inside ``pudix``, then the device). The transistor benches drive each of them from an ideal level
-through 200 Ω.
+Every input of the macro ends on transistor gates, all of them 20 nm long. The table gives the gate fins
+that each control input drives, with the devices named as in the netlists of ``ip/`` (the instance inside
+``pudix``, then the device). The transistor benches drive each of them from an ideal level through 200 Ω.
 
 .. list-table:: Control inputs of ``pudix``
    :header-rows: 1
@@ -207,7 +206,7 @@ through 200 Ω.
        Nponb_n and Nponb_p (2 fins each), bypass switch Nbyp_p (24 fins)
      - 14 NMOS LVT, 8 PMOS LVT, 24 PMOS SLVT
 
-b3 and force are the heaviest inputs, with 96 fins each. REF and DIV each drive a CMOS-to-CML converter
+b3 and force are the heaviest inputs, with 96 fins each. REF and DIV each end on a CMOS-to-CML converter
 of their own, ``Xdetector.Xref`` and ``Xdetector.Xdiv``, whose Ninv (4 fins), Nipv (6 fins) and Np (8 fins)
 make 12 NMOS and 6 PMOS LVT fins. Reference input gives the capacitance of both pins.
 
