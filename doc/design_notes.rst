@@ -854,10 +854,10 @@ early, 1.05 late) on cells and nets. The same derate is in the SDC, so the flow 
      - ref
      - 1454 ps
      - the APB master sits on the same REF tree, so each side gets 40% of the period
-   * - band, trim, cp_en, force_en, vsel, pon
+   * - band, trim, cp_en, force_en, vsel, pon, irq
      - ref
      - 1818 ps
-     - static levels to the analog blocks, with half a REF period for the wire
+     - static levels to the analog blocks and the SoC, with half a REF period for the wire
    * - lock
      - fb4
      - 250 ps

@@ -258,8 +258,10 @@ def test_every_part_that_the_datasheet_includes_is_generated(tmp_path):
     output = tmp_path / "figures.rst"
     assert generate(CASES, output) == 0
     text = output.read_text()
-    hand = (Path(__file__).parents[1] / "doc" / "datasheet.rst").read_text()
-    markers = [line.split(":", 2)[2].strip() for line in hand.split("\n")
-               if line.strip().startswith((":start-after:", ":end-before:"))]
+    # The datasheet and the verification document between them include every part once or more
+    doc = Path(__file__).parents[1] / "doc"
+    hand = (doc / "datasheet.rst").read_text() + (doc / "verification.rst").read_text()
+    markers = sorted({line.split(":", 2)[2].strip() for line in hand.split("\n")
+                      if line.strip().startswith((":start-after:", ":end-before:"))})
     assert len(markers) == 16
     assert all(f"\n{marker}\n" in text for marker in markers)

@@ -16,7 +16,8 @@ module pudix_pll (
   output logic        pslverr,
 
   output wire         out,
-  output logic        lock
+  output logic        lock,
+  output logic        irq
 );
 
   supply1 vdd;
@@ -49,7 +50,8 @@ module pudix_pll (
     .force_en(force_en),
     .vsel    (vsel),
     .pon     (pon),
-    .lock    (lock)
+    .lock    (lock),
+    .irq     (irq)
   );
 
   pudix_analog analog (

@@ -23,6 +23,7 @@ module pll_tb;
   logic        pslverr;
   wire         out;
   logic        lock;
+  logic        irq;
 
   pudix_pll pll (
     .ref_clk(ref_clk),
@@ -36,7 +37,8 @@ module pll_tb;
     .pready (pready),
     .pslverr(pslverr),
     .out    (out),
-    .lock   (lock)
+    .lock   (lock),
+    .irq    (irq)
   );
 
   integer file;

@@ -4,7 +4,7 @@
 
 module reset_tb;
 
-  localparam int OUTPUTS = 10;
+  localparam int OUTPUTS = 11;
 
   logic        ref_clk = 1'b0;
   logic        rst_n   = 1'b1;
@@ -25,6 +25,7 @@ module reset_tb;
   logic [1:0]  vsel;
   logic        pon;
   logic        lock;
+  logic        irq;
 
   pudix_ctrl dut (
     .ref_clk (ref_clk),
@@ -44,7 +45,8 @@ module reset_tb;
     .force_en(force_en),
     .vsel    (vsel),
     .pon     (pon),
-    .lock    (lock)
+    .lock    (lock),
+    .irq     (irq)
   );
 
   // 250 MHz reference
@@ -56,9 +58,9 @@ module reset_tb;
     logic [OUTPUTS-1:0] now;
     now = {$isunknown(prdata), $isunknown(pready), $isunknown(pslverr), $isunknown(band),
            $isunknown(trim), $isunknown(cp_en), $isunknown(force_en), $isunknown(vsel),
-           $isunknown(pon), $isunknown(lock)};
+           $isunknown(pon), $isunknown(lock), $isunknown(irq)};
     if (now != '0)
-      $display("reset_test %s: unknown %b (prdata pready pslverr band trim cp_en force_en vsel pon lock)",
+      $display("reset_test %s: unknown %b (prdata pready pslverr band trim cp_en force_en vsel pon lock irq)",
                when, now);
     unknown = unknown | now;
   endtask
