@@ -4,6 +4,7 @@ CONFIG := signoff/pudix.toml
 CORNER ?= tt
 WIRES ?= nominal
 RUNS := build/signoff/pudix-$(WIRES)
+PLOTS ?= build/plots
 
 # Both wire variants run side by side on one pool of cores. Each may start a bench on every core, because
 # the nominal run carries three faults that the doubled run does not, so the two no longer weigh the same.
@@ -18,7 +19,51 @@ endif
 RELEASE := $(if $(shell grep -v -e '^[[:space:]]*\#' -e '^[[:space:]]*$$' $(PENDING)),,--release)
 
 .PHONY: setup test signoff signoff-nominal signoff-double wire-margins bench-times datasheet pending ring pfd mismatch model loop step logic blocks filter cases plots \
-        tuning-plot lock-plot phase-noise-plot reference-sweep recovery flow ctrl-layout contributions
+        tuning-plot lock-plot phase-noise-plot reference-sweep recovery flow ctrl-layout contributions check-args
+
+# CORNER and WIRES are checked before signoff starts, because signoff empties a bench's run folder before it
+# reads the corner. CORNER may list several corners (tt,ss). The corners are those of the configuration and
+# of every file that it includes, and a wire variant is a file in ip/wires.
+WIRE_FOLDER := ip/wires
+
+define ARGUMENT_CHECK
+import glob, string, sys, tomllib
+from pathlib import Path
+
+config, asked, wires, folder = sys.argv[1:]
+variants = sorted(Path(path).stem for path in glob.glob(f"{folder}/*.sp"))
+if not variants:
+    sys.exit(f"WIRES cannot be checked: {folder} holds no wire file")
+if wires not in variants:
+    sys.exit(f"WIRES={wires}: there is no {folder}/{wires}.sp. The wire variants are {', '.join(variants)}.")
+
+corners, seen = [], set()
+
+def read(path, values):
+    if path in seen:
+        return
+    seen.add(path)
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        sys.exit(f"CORNER cannot be checked: {error}")
+    values = table.get("vars", {}) | values
+    included = table.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        name = string.Template(name).safe_substitute(values)
+        for found in sorted(glob.glob(name)) or [name]:
+            read(found, values)
+    corners.extend(corner["name"] for corner in table.get("corner", []) if corner["name"] not in corners)
+
+read(config, {"wires": wires})
+if not corners:
+    sys.exit(f"CORNER cannot be checked: {config} and its includes define no corner")
+wrong = [name for name in asked.split(",") if name not in corners]
+if wrong:
+    sys.exit(f"CORNER={asked}: {config} has no corner {' or '.join(repr(name) for name in wrong)}. "
+             f"Its corners are {', '.join(corners)}.")
+endef
+export ARGUMENT_CHECK
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -53,8 +98,11 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+check-args:
+	@$(PYTHON) -c "$$ARGUMENT_CHECK" $(CONFIG) '$(CORNER)' '$(WIRES)' $(WIRE_FOLDER)
+
 # One bench at one corner, with the temperatures of its rows
-ring pfd mismatch model loop step blocks filter: setup
+ring pfd mismatch model loop step blocks filter: check-args setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -D wires=$(WIRES)
 
 logic: setup
@@ -67,7 +115,8 @@ flow: setup
 	signoff sim $(CONFIG) flow
 
 ctrl-layout:
-	$(PYTHON_EXE) flow/plot_layout.py $$(find $(FLOW_RUN) -name 6_final.gds | head -1) doc/plots/ctrl_layout.png
+	@mkdir -p $(PLOTS)
+	$(PYTHON_EXE) flow/plot_layout.py $$(find $(FLOW_RUN) -name 6_final.gds | head -1) $(PLOTS)/ctrl_layout.png
 
 # Block figures that the logic bench reads, regenerated from the block benches. Each file's
 # generated_by names its run.
@@ -81,19 +130,23 @@ cases: setup
 	  cp build/cases-$$name/spec/blocks/$$point/blocks.json tests/cases/blocks_$$name.json; \
 	done
 
+# Plots go to build/plots, and PLOTS=doc/plots updates those that the documents include
 plots: tuning-plot lock-plot phase-noise-plot
 
-tuning-plot: setup
-	signoff sim $(CONFIG) ring --corner tt
-	$(PYTHON) -m pudix.plots.tuning $(RUNS).sim.ring/spec/ring/tt_temp_25/tuning.csv --output doc/plots/tuning_tt.png
+tuning-plot: check-args setup
+	signoff sim $(CONFIG) ring --corner tt -D wires=$(WIRES)
+	@mkdir -p $(PLOTS)
+	$(PYTHON) -m pudix.plots.tuning $(RUNS).sim.ring/spec/ring/tt_temp_25/tuning.csv --output $(PLOTS)/tuning_tt.png
 
-lock-plot: setup
-	signoff sim $(CONFIG) step --corner tt
-	$(PYTHON) -m pudix.plots.lock $(RUNS).sim.step/spec/step doc/plots/lock_tt.png
+lock-plot: check-args setup
+	signoff sim $(CONFIG) step --corner tt -D wires=$(WIRES)
+	@mkdir -p $(PLOTS)
+	$(PYTHON) -m pudix.plots.lock $(RUNS).sim.step/spec/step $(PLOTS)/lock_tt.png
 
-phase-noise-plot: setup
-	signoff sim $(CONFIG) model --corner ss
-	$(PYTHON) -m pudix.plots.phase_noise $(RUNS).sim.model/spec/model doc/plots/phase_noise_ss.png
+phase-noise-plot: check-args setup
+	signoff sim $(CONFIG) model --corner ss -D wires=$(WIRES)
+	@mkdir -p $(PLOTS)
+	$(PYTHON) -m pudix.plots.phase_noise $(RUNS).sim.model/spec/model $(PLOTS)/phase_noise_ss.png
 
 # Cold starts over the reference range at every corner, on the model bench's block figures and jitter
 # spectra. Name the runs if you like: make reference-sweep RUN="fresh clone at 1234abc"
@@ -106,9 +159,12 @@ reference-sweep: setup
 	$(PYTHON) -m pudix.plots.reference_sweep $(SWEEP_RUNS) doc/plots/reference_sweep.png
 
 # Loss of lock after a reference step beyond the band's reach, with and without auto-recover
+RECOVERY_TABLE = $(if $(filter doc/plots,$(PLOTS:%/=%)),doc/recovery.rst,$(PLOTS)/recovery.rst)
+
 recovery: setup
-	$(PYTHON) -m pudix.recovery --output-table doc/recovery.rst --output-folder build/recovery $(if $(RUN),--name "$(RUN)")
-	$(PYTHON) -m pudix.plots.recovery build/recovery doc/plots/recovery.png
+	@mkdir -p $(PLOTS)
+	$(PYTHON) -m pudix.recovery --output-table $(RECOVERY_TABLE) --output-folder build/recovery $(if $(RUN),--name "$(RUN)")
+	$(PYTHON) -m pudix.plots.recovery build/recovery $(PLOTS)/recovery.png
 
 # Each detector, pump and replica device at +1 sigma alone, against the mismatch bench's 40 seeds, at tt
 # and VDD/2. signoff supplies the corner through a bench entry written beside the run folder, because the
@@ -116,7 +172,7 @@ recovery: setup
 CONTRIBUTIONS := build/contributions-$(WIRES)
 CONTRIBUTION_CELLS := "cmos_to_cml", "cml_latch", "cml_and", "cml_mux", "cml_amp", "cp_drive", "cp", "cp_amp", "bias"
 
-contributions: setup
+contributions: check-args setup
 	@mkdir -p build
 	@printf '%s\n' 'include = ["$(CONFIG)"]' '' '[[bench]]' 'name = "contributions"' \
 	  'command = "$(PYTHON) -m pudix.contributions --jobs $(JOBS)"' 'cell = [$(CONTRIBUTION_CELLS)]' \
