@@ -150,8 +150,11 @@ def main(arguments=None):
     tasks += [(f"seed-{seed:02d}", f"Detector and pump, mismatch seed {seed}", bench.seeded_body(corner, cells, seed))
               for seed in bench.SEEDS]
 
+    numbers = {task[0]: number for number, task in enumerate(tasks, 1)}
+
     def work(task):
         name, title, body = task
+        spice.progress(f"run {numbers[name]} of {len(tasks)}: {title}")
         local = dataclasses.replace(corner, folder=corner.folder / name)
         pfd.run_clean(local, "run", title, body)
         return bench.skews(local, "pfd_mid", icp)

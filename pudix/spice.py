@@ -250,6 +250,11 @@ def bench(main, name):
         sys.exit(1)
 
 
+def progress(line):
+    """One line on a long bench's progress, flushed at once so that it shows while the bench runs."""
+    print(line, flush=True)
+
+
 def figures(values):
     """Print figures as signoff reads them, one 'name = number' a line."""
     for name, value in values.items():

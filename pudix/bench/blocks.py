@@ -678,6 +678,7 @@ def measure_all(corner):
     spent = {}
 
     def timed(name, function, *arguments):
+        spice.progress(f"block bench {name} at {corner.name}")
         before = cpu_minutes()
         result = function(*arguments)
         spent[name] = cpu_minutes() - before

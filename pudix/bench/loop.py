@@ -31,7 +31,7 @@ STEP = transistor.STEP
 FLOOR_RATIO = 1.5
 
 
-def steady_state(corner, calibration, fref=REFERENCE_HZ, step=STEP, log=print):
+def steady_state(corner, calibration, fref=REFERENCE_HZ, step=STEP, log=spice.progress):
     """Held runs to the lock voltage, then 20 measured cycles that start in lock. Returns the figures.
 
     A held run that drifts, a preset outside 30 ppm or a phase error that drifts over the 20 cycles
@@ -44,6 +44,7 @@ def steady_state(corner, calibration, fref=REFERENCE_HZ, step=STEP, log=print):
     first = transistor.first_edge(last.div_edges, calibration.phase_offset_s)
     ref_edges = first + period * np.arange(LEAD_IN + CYCLES + 1)
     stop = ref_edges[-1] + period / 4
+    log(f"locked run at {corner.name}: {LEAD_IN} lead-in and {CYCLES} measured REF cycles")
     table, _, lock_minutes = transistor.run_whole(corner, last.setting, 1, step, stop, period, first, "loop_lock",
                                                   start=last.start, probes=True)
     figures["lock_cpu_minutes"] = lock_minutes

@@ -93,10 +93,12 @@ def pump_current(corner):
 
 def main():
     corner = spice.corner_from_environment()
+    spice.progress(f"pump current at VDD/2, {corner.name}")
     icp = pump_current(corner)
     cells = cells_of(corner)
 
     # Seed 0 is the nominal netlist
+    spice.progress("seed 0, no mismatch")
     pfd.run_clean(corner, "mismatch_nominal", "Detector and pump, no mismatch",
                   lambda solver: timed_body(corner, solver), parents=["pfd"])
     (corner.folder / "mismatch_nominal_pfd.txt").write_bytes((corner.folder / "pfd_mid.txt").read_bytes())
@@ -104,6 +106,7 @@ def main():
 
     rising, falling, rows = [], [], ["seed,rise_skew_ps,fall_skew_ps"]
     for seed in SEEDS:
+        spice.progress(f"seed {seed} of {len(SEEDS)}")
         pfd.run_clean(corner, "mismatch_seed", f"Detector and pump, mismatch seed {seed}",
                       seeded_body(corner, cells, seed))
         rise, fall = skews(corner, "pfd_mid", icp)

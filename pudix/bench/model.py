@@ -71,6 +71,7 @@ def calibrate(corner, fref_hz=250e6):
     """Block benches, then the controller's cold start on the model: the codes and the lock state."""
     try:
         blocks = measure_blocks(corner)
+        spice.progress(f"cold start on the model at {fref_hz / 1e6:g} MHz")
         start = cold_start(corner, blocks, fref_hz)
         lock = locked(blocks, start, fref_hz)
     except (model.ModelError, BlocksError) as error:
@@ -157,6 +158,7 @@ def main():
     # Every reference is tried, so that one that fails still leaves the others in the table
     points, failures = [], []
     for fref in REFERENCES_HZ:
+        spice.progress(f"cold start and loop figures at {fref / 1e6:g} MHz")
         try:
             points.append(measure_point(corner, blocks, fref))
         except (spice.SimulationError, MeasurementError, model.ModelError) as error:
@@ -167,6 +169,7 @@ def main():
 
     # Jitter where the loop suppresses the ring's own noise least
     worst = min(points, key=lambda point: point.figures.bandwidth_hz)
+    spice.progress(f"jitter estimate at {worst.fref_hz / 1e6:g} MHz")
     try:
         estimate = jitter.estimate(corner, blocks, worst.start.band, worst.start.trim, worst.lock.loop.vctrl,
                                    worst.transfer)

@@ -29,7 +29,7 @@ CHARGE_LEAST = 5e-12
 STEP = transistor.STEP
 
 
-def transistor_step(corner, calibration, fref=REFERENCE_HZ, step=STEP, log=print):
+def transistor_step(corner, calibration, fref=REFERENCE_HZ, step=STEP, log=spice.progress):
     """Held runs to the lock voltage, then CYCLES reference cycles from DIV late by PHASE_STEP on the static offset.
 
     Returns the figures so far and the phase error at each of the CYCLES REF edges.
@@ -39,6 +39,7 @@ def transistor_step(corner, calibration, fref=REFERENCE_HZ, step=STEP, log=print
 
     first = transistor.first_edge(last.div_edges, calibration.phase_offset_s + PHASE_STEP)
     ref_edges = first + period * np.arange(CYCLES + 1)
+    log(f"step run at {corner.name}: {CYCLES} REF cycles after a {PHASE_STEP * 1e12:g} ps step")
     table, _, step_minutes = transistor.run_whole(corner, last.setting, 1, step, ref_edges[-1], period, first, "step",
                                                   start=last.start)
     figures["step_cpu_minutes"] = step_minutes

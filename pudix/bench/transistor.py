@@ -304,7 +304,7 @@ def slope_at(blocks, band, vctrl):
     return float(np.interp(vctrl, (voltages[1:] + voltages[:-1]) / 2, gains))
 
 
-def preset(corner, calibration, fref, step, prefix, log=print):
+def preset(corner, calibration, fref, step, prefix, log=spice.progress):
     """Held runs from the calibrated lock voltage, corrected until OUT is within 30 ppm of 16 times REF.
 
     Returns every held run and the CPU minutes of each.
@@ -337,7 +337,7 @@ def preset(corner, calibration, fref, step, prefix, log=print):
     return runs, minutes
 
 
-def settle_preset(corner, calibration, fref, step, prefix, log=print):
+def settle_preset(corner, calibration, fref, step, prefix, log=spice.progress):
     """The held runs of a bench, checked. Returns the last held run and the figures so far."""
     runs, minutes = preset(corner, calibration, fref, step, prefix, log)
     last = runs[-1]
