@@ -113,24 +113,76 @@ The project needs these on the machine. Only `make setup` installs anything (the
 
 ## Use
 
+On a fresh machine with the tools above, two commands do everything, the Python packages included (the
+bench and plot targets run `make setup` first):
+
+    make lock-plot    # the loop at tt on transistors after a 100 ps phase step, and its plot
     make test         # unit tests, the open items, then signoff run with nominal and with doubled wire loads
 
-`make test` runs the two sign-off runs side by side on one pool of cores (`signoff run signoff/pudix.toml
--D wires=nominal` and `-D wires=double`, each with `-j` of every core), and fails when either fails. The
-nominal run plants all five faults, and the doubled run only the detector and pump faults, since the others
-cannot reach the doubled wire loads. No bench sets a time limit: every transient is bounded by its count of
-time points, and detailed routing by its passes. `make ring`, `make pfd`, `make mismatch`,
-`make model`, `make loop`, `make step`, `make blocks` and `make filter` run one bench at one corner (`CORNER=ss`,
-`WIRES=double`, say) through `signoff sim`, and `make logic` runs the controller's bench. After both sign-off
-runs, `make wire-margins RUN="..."` writes `doc/wire_margins.rst` and `make bench-times RUN="..."` writes
-`doc/bench_times.rst` from their folders, naming the runs. `make cases` regenerates the block figures in
-`tests/cases/` that the logic bench reads. `make tuning-plot`, `make lock-plot` and `make phase-noise-plot` redraw
-the plots in `doc/plots/`. `make flow` runs the controller's flow bench alone (9 to 14 CPU minutes on one
-core in the scratch runs of the design notes, CI cost), and `make ctrl-layout` draws `doc/plots/ctrl_layout.png` from the layout that it leaves. `make
-reference-sweep` and `make recovery` run the controller against the model across the reference range and
-after a reference step, and write the tables and plots that the datasheet includes. `make datasheet
-RUN="..."` writes `doc/datasheet_figures.rst` from the two sign-off runs' folders. CI runs `.ci/run`, which
-installs the Python packages and runs `make test`.
+`make lock-plot` is the main job. It runs the step bench at tt (`signoff sim signoff/pudix.toml step
+--corner tt`): the block benches and the controller's cold start on the model give the band, trim and lock
+voltage, held runs set vctrl, and the whole IP then runs 60 reference cycles on transistors after a
+100 ps phase step. `pudix.plots.lock` draws the transistor and model responses and vctrl into
+`build/plots/lock_tt.png`, from the run folder `build/signoff/pudix-nominal.sim.step`. It took 31.4
+CPU minutes and 32.2 minutes of wall time on one core here, in this clone at commit 5a0ec28, while a CI run
+shared the eight-core host (the step bench itself 31.2, its step run 24.4).
+
+`make test` took 60.7 minutes of wall time and 399 CPU minutes on eight cores in the CI run at commit
+16140a8 (Bench times, `doc/bench_times.rst`). It runs the two sign-off runs side by side on one pool of
+cores (`signoff run signoff/pudix.toml -D wires=nominal` and `-D wires=double`, each with `-j` of every
+core), and fails when either fails. The nominal run plants all five faults, and the doubled run only the
+detector and pump faults, since the others cannot reach the doubled wire loads. No bench sets a time limit:
+every transient is bounded by its count of time points, and detailed routing by its passes. On 2 cores the
+same work needs at least 200 minutes. CI runs `.ci/run`, which installs the Python packages and runs
+`make test`.
+
+The bench targets run one bench at one corner through `signoff sim`, with the temperatures of its rows, and
+leave it in `build/signoff/pudix-WIRES.sim.BENCH`. They take `CORNER` (`tt` by default, or a list such as
+`CORNER=tt,ss`) and `WIRES` (`nominal` by default, or `double`). Both are checked before signoff starts,
+because signoff empties the bench's run folder before it reads the corner. The corners are read from
+`signoff/pudix.toml` and the files it includes, and the wire variants are the files in `ip/wires`. A wrong
+name stops make at once with the valid names and leaves the last run's folder as it was:
+
+    $ make pfd CORNER=nokit
+    CORNER=nokit: signoff/pudix.toml has no corner 'nokit'. Its corners are tt, ss, ff.
+
+The plot targets draw into `build/plots`. `PLOTS=doc/plots` redraws the plots that the documents include
+(`make lock-plot PLOTS=doc/plots`), and `make recovery PLOTS=doc/plots` also rewrites `doc/recovery.rst`.
+
+The times below are CPU minutes unless a wall time is given, from the CI run at commit 16140a8 (Bench
+times) unless the last column names another source. A bench target runs the points of one corner, one ngspice process a point.
+
+| Target | Runs | Time | Source of the time |
+|---|---|---|---|
+| `make setup` | `pip install -r requirements.txt` | 4 s of wall time with the packages installed | measured here |
+| `make signoff-nominal` | `signoff run` with nominal wire loads and all five planted faults | 213, and 60 minutes of wall time | CI run, beside the doubled run |
+| `make signoff-double` | `signoff run -D wires=double`, with the detector and pump faults | 186, and 50 minutes of wall time | CI run, beside the nominal run |
+| `make signoff` | both sign-off runs | 399 | CI run |
+| `make pending` | prints the open items of `signoff/pending` | none | |
+| `make check-args` | checks `CORNER` and `WIRES` alone | 0.5 s of wall time | measured here |
+| `make ring` | oscillator bench: every band at both ends of vctrl, divider slips | 1 to 1.21 a point, 3 points | |
+| `make pfd` | detector bench: UP and DN pump current pulses and their skew | 0.72 to 1.22 a point, 3 points | |
+| `make mismatch` | 40 mismatch seeds of the detector and pump at VDD/2 | 6.07 at tt | |
+| `make model` | block benches, cold starts at three references, loop figures, jitter | 3.6 to 4.4 | |
+| `make loop` | the IP on transistors started in lock: static phase error, spur, power | 12.9 to 13.9 | |
+| `make step` | the IP on transistors after a 100 ps step, against the model | 23.2 to 25 | |
+| `make blocks` | the block figures that the model reads | 2.44 and 2.95 at ff | design notes, Model, two runs side by side |
+| `make filter` | force levels on the loop filter | 1.3 at tt, and 86 s of wall time | measured here, commit 5a0ec28 |
+| `make logic` | the controller's cocotb scenarios on the model, and the Icarus reset test | 1.11 | |
+| `make flow` | the controller's OpenROAD flow and OpenSTA at the slow and fast Liberty | 14.4 | |
+| `make ctrl-layout` | draws the routed controller that `make flow` leaves | none | |
+| `make cases` | the block bench at the seven points of `tests/cases`, one after another | seven `make blocks` | |
+| `make tuning-plot` | `make ring` at tt, then `tuning_tt.png` | as `make ring` | |
+| `make lock-plot` | `make step` at tt, then `lock_tt.png` | 31.4, and 32.2 minutes of wall time | measured here, commit 5a0ec28 |
+| `make phase-noise-plot` | `make model` at ss, then `phase_noise_ss.png` | as `make model` | |
+| `make plots` | the three plots above | the sum of the three | |
+| `make reference-sweep` | cold starts over the reference range at every corner, on the model bench's figures | the model bench at three corners, then the sweep | the sweep is not timed |
+| `make recovery` | loss of lock after a reference step out of the band's reach, with and without auto-recover | 0.4, and 26 s of wall time | measured here, commit 5a0ec28 |
+| `make contributions` | each detector, pump and replica device at +1 sigma alone, against the 40 seeds | 33.2 with `JOBS=6` | design notes, Mismatch, commit 5bbb5b4 |
+| `make pump-train` | UP charge per pulse over pulse trains, pump and replica amplifier alone, at tt, ss and ff | not timed | |
+| `make wire-margins RUN="..."` | `doc/wire_margins.rst` from both sign-off run folders | none | |
+| `make bench-times RUN="..."` | `doc/bench_times.rst` from both sign-off run folders | none | |
+| `make datasheet RUN="..."` | `doc/datasheet_figures.rst` from both sign-off run folders | none | |
 
 ## Files
 
