@@ -146,6 +146,10 @@ name stops make at once with the valid names and leaves the last run's folder as
     $ make pfd CORNER=nokit
     CORNER=nokit: signoff/pudix.toml has no corner 'nokit'. Its corners are tt, ss, ff.
 
+signoff prints a bench's figures when the bench ends. While it runs, the long benches write a line as each
+run starts to the point's `command.log`, which can be followed with, for example,
+`tail -f build/signoff/pudix-nominal.sim.step/spec/step/tt/command.log`.
+
 The plot targets draw into `build/plots`. `PLOTS=doc/plots` redraws the plots that the documents include
 (`make lock-plot PLOTS=doc/plots`), and `make recovery PLOTS=doc/plots` also rewrites `doc/recovery.rst`.
 
