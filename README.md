@@ -170,7 +170,7 @@ times) unless the last column names another source. A bench target runs the poin
 | `make model` | block benches, cold starts at three references, loop figures, jitter | 3.6 to 4.4 | |
 | `make loop` | the IP on transistors started in lock: static phase error, spur, power | 12.9 to 13.9 | |
 | `make step` | the IP on transistors after a 100 ps step, against the model | 23.2 to 25 | |
-| `make blocks` | the block figures that the model reads | 2.44 and 2.95 at ff | design notes, Model, two runs side by side |
+| `make blocks` | the block figures that the model reads | 3.25 at tt | measured here, commit e68c8d3 |
 | `make filter` | force levels on the loop filter | 1.3 at tt, and 86 s of wall time | measured here, commit 5a0ec28 |
 | `make logic` | the controller's cocotb scenarios on the model, and the Icarus reset test | 1.11 | |
 | `make flow` | the controller's OpenROAD flow and OpenSTA at the slow and fast Liberty | 14.4 | |
