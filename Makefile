@@ -153,11 +153,14 @@ phase-noise-plot: check-args setup
 # runs if you like: make reference-sweep RUN="fresh clone at 1234abc"
 SWEEP_RUNS := build/reference-sweep
 
-reference-sweep: setup
+SWEEP_TABLE = $(if $(filter doc/plots,$(PLOTS:%/=%)),doc/reference_sweep.rst,$(PLOTS)/reference_sweep.rst)
+
+reference-sweep: check-args setup
+	@mkdir -p $(PLOTS)
 	signoff sim $(CONFIG) model --corner tt,ss,ff -j 3 -D wires=$(WIRES) --out $(SWEEP_RUNS)-model
-	$(PYTHON) -m pudix.reference_sweep $(SWEEP_RUNS)-model --output-table doc/reference_sweep.rst \
+	$(PYTHON) -m pudix.reference_sweep $(SWEEP_RUNS)-model --output-table $(SWEEP_TABLE) \
 	  --output-csv $(SWEEP_RUNS) $(if $(RUN),--name "$(RUN)")
-	$(PYTHON) -m pudix.plots.reference_sweep $(SWEEP_RUNS) doc/plots/reference_sweep.png
+	$(PYTHON) -m pudix.plots.reference_sweep $(SWEEP_RUNS) $(PLOTS)/reference_sweep.png
 
 # Reference input, supply and OUT before lock. The detector with other REF inputs and the ring's supply
 # pushing run as bench entries written beside their run folders, at the lock states of the reference
@@ -168,7 +171,7 @@ INTEGRATION := build/integration
 DETECTOR_CELLS := "cmos_to_cml", "cml_latch", "cml_and", "cml_mux", "cml_amp", "cp_drive", "cp", "cp_amp", "bias"
 RING_CELLS := "bias", "v2i", "ring", "tspc_div2", "clkbuf"
 
-integration-figures: setup
+integration-figures: check-args setup
 	@test -f $(SWEEP_RUNS)/reference_sweep.csv || $(MAKE) --no-print-directory reference-sweep
 	@printf '%s\n' 'include = ["$(CONFIG)"]' '' '[[bench]]' 'name = "reference_input"' \
 	  'command = "$(PYTHON) -m pudix.integration reference-input"' 'cell = [$(DETECTOR_CELLS)]' 'minutes = 30' '' \
