@@ -603,8 +603,11 @@ Manual mode is entered from a stopped loop.
      - Manual mode has no acquisition limit and never sets ``cal_fail``, so software bounds the wait. The
        24 lock windows of the automatic mode (3.07 µs at 250 MHz) are a good bound.
 
-A manual band or trim change while the loop is locked is driven at once. It clears ``lock`` and restarts the
-lock detector, as after a calibration, and ``lock`` returns when the loop has pulled in at the new code. A
+A manual band or trim change while the loop is locked is driven at once. It clears ``lock``, forces the C1
+node again for the settling wait and restarts the lock detector, as after a calibration, and ``lock`` returns
+when the loop has pulled in at the new code (0.52 µs after a one-band step at tt, 262.5 MHz, in the logic
+bench, model with the RTL). It does not set ``lost``, so ``irq`` stays low. Writing the code already driven
+changes nothing. A
 step of one band moves OUT by 2 to 4% (the band ranges under Temperature drift), which the loop pulls in.
 A band that does not reach 16 times REF never locks.
 
