@@ -40,8 +40,9 @@ last column says what covers the finding today. Where that work is not built, it
      - One more count on the next slower band, keeping the band whose count is nearer 128. The controller takes
        that count from the search itself, whose last rejected trial is always the next slower band.
      - The logic bench's two-band case at 262.5 MHz (bands at 4.45 and 4.178 GHz), its cold starts at 250,
-       262.5 and 275 MHz at every corner and its sweep of 12 references from 255 to 270 MHz. The sweep in
-       1 MHz steps at every corner is not run.
+       262.5 and 275 MHz at every corner and its sweep of 12 references from 255 to 270 MHz, and ``make
+       reference-sweep``: every MHz from 250 to 275 at tt, ss and ff, then 5 MHz steps beyond until a corner
+       fails (every corner locks from 230 to 285 MHz, model with the RTL, recorded in the datasheet).
    * - R4
      - Forcing vctrl leaves C1 charging through R1 when the count starts, so the gain reads 17 to 30% low.
      - serious
@@ -243,15 +244,21 @@ last column says what covers the finding today. Where that work is not built, it
      - serious
      - Integration sections in the datasheet, a behavioural SystemVerilog view of the analog macro checked
        against the model, two README commands, and the Makefile's arguments checked before signoff runs.
-     - Not built. It belongs to the integration work that follows the release.
+     - Partly. The datasheet's integration sections (reference input, supply, pins, power-up and reset, OUT
+       before lock, programming, interrupt, plots with their runs, views), the behavioural view and its
+       Icarus cold starts against the model at nine points in pytest, the two README commands and the
+       argument check (tests/test_make_args.py with ``nokit``). The main job takes 31 CPU minutes, not a few.
+       The detector fails with REF edges of 75 ps or more, so the datasheet limits REF edges to 50 ps.
    * - R31
      - With manual mode set, a write of BAND or TRIM while locked moves the loop at once and STATUS still
        shows lock.
      - serious
      - A manual band or trim change while locked clears lock and restarts the lock detector, or is refused
        until the loop is stopped.
-     - Not built. It belongs to the integration work that follows the release, with a logic bench case that
-       writes BAND while locked.
+     - A change of the driven band or trim on a closed loop sends the sequencer back to its release state:
+       the C1 node is forced again, lock falls and the detector restarts. The logic bench's case writes the
+       held band (lock kept), the next band and a new trim while locked, and expects lock to fall and return
+       each time. Icarus unit tests cover the RTL and the synthesised netlist.
    * - R32
      - Spurs of -85 to -94 dBc are printed below the simulation's own floor.
      - moderate
