@@ -6,13 +6,14 @@ charge-pump PLL on the ASAP7 predictive FinFET kit, at 0.7 V ±5% from -40 to 12
 design: every figure here comes from the schematic or from the loop model.
 
 Its detector is a fully differential current-mode-logic phase-frequency detector. UP and DN pass through
-identical gates and reach the pump through identical drivers, so the detector's flip-flop outputs agree within
-0.01 ps, and its reset pulses are short and concurrent. The pump is not symmetric in the same way: its UP pair
-is PMOS and its DN pair NMOS, and at the falling edges the DN current hands over later than UP, so the pump
-currents carry a systematic offset of -1.86 ps at tt and VDD/2 (schematic, the scratch pfd runs of the
-design notes, Mismatch). That offset is why `misalignment` is still open. A start-up multiplexer in the reset
-path holds the detector in reset until `pon` rises. At 0.7 V the latches are tailless: a resistor tail feeds a two-level stack
-of clock and data pairs under PMOS loads.
+identical gates and reach the pump through identical drivers, and its reset pulses are short and concurrent.
+The pump is not symmetric in the same way: its UP pair is PMOS and its DN pair NMOS, and the DN current
+used to hand over later than UP at the falling edges. The reset now reaches each slave latch's qn output
+before its qp output, which centres the falling edges (+0.14 ps at tt and VDD/2, schematic, the detector
+notes in the design notes), and the devices that UP or DN owns alone are twice as wide at the same current
+density, which narrows the mismatch. A start-up multiplexer in the reset path holds the detector in reset
+until `pon` rises. At 0.7 V the latches are tailless: a resistor tail feeds a two-level stack of clock and
+data pairs under PMOS loads.
 
 ```
  REF ─► cmos_to_cml ─┐                                    ┌──► clkbuf ─► OUT (20 fF)
@@ -30,7 +31,10 @@ of clock and data pairs under PMOS loads.
 The controller `rtl/pudix_ctrl.sv` runs the cold start by itself after reset: 25 reference cycles with `pon`
 low for the bias, a binary band search by FB4 count with the C1 node forced to VDD/2, a gain count at VDD/4 and
 3VDD/4 that picks the pump trim (codes in steps of 1.21), then it closes the loop and watches lock with a
-running sum of count errors. An APB3 register block gives manual band and trim, auto-recover and the status.
+running sum of count errors, checked at every reference cycle once locked. An APB3 register block gives
+manual band and trim, auto-recover, the status and a level interrupt (`irq`) on `lost` or `cal_fail`.
+`views/pudix_analog.sv` is a behavioural SystemVerilog view of the analog macro for top-level simulation,
+and `doc/datasheet.rst` is written for the engineer who integrates the IP.
 
 ## Results
 
