@@ -825,6 +825,14 @@ A manual band write while locked kept lock asserted.
    logic bench case (``signoff sim`` at tt, 71 cases, no failure) lock falls 5.7 ns after the band write ends
    and returns 0.52 us after it.
 
+The controller fault read no value once the manual-write case was added.
+   In the CI run at commit c8f9dbf the planted controller fault (the sum kept its value before lock) was not
+   caught: lock never came, so the case that writes BAND while locked made none of its writes, its check
+   raised on the missing transfers, and the logic bench stopped without a figure, which the faults check
+   does not count as a miss. The check now records a failed expectation when the writes were not made.
+   With the fault patched in a copy the logic bench reads 63 failures in 71 cases, and without it none
+   (signoff sim of the logic bench at tt, folders build/logic-fault and build/logic-ok).
+
 Controller flow
 ---------------
 

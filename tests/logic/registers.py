@@ -188,7 +188,14 @@ def expect_restart(expect, run, label, write, until):
 def check_write_while_locked(runs, expect, band, moved_band, vdd):
     run = runs[0]
     period = 1 / run.fref_hz
-    writes = {tag: run.transfer(tag) for tag in ("same band", "next band", "next trim")}
+    tags = ("same band", "next band", "next trim")
+
+    # The writes start after the first lock, so a loop that never locks makes none of them
+    made = [transfer["tag"] for transfer in run.transfers if transfer["tag"] in tags]
+    if sorted(made) != sorted(tags):
+        expect("writes made after the first lock", False, f"{len(made)} of {len(tags)} made; lock edges {edges_text(run)}")
+        return
+    writes = {tag: run.transfer(tag) for tag in tags}
     if not all(write["done"] for write in writes.values()):
         expect("writes completed after the first lock", False,
                "; ".join(transfer_text(write) for write in writes.values()))
