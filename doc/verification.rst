@@ -11,9 +11,8 @@ Sign-off status
 ---------------
 
 CI runs both sign-off runs (``make test``, ``-D wires=nominal`` and ``-D wires=double``) on every landing,
-without ``--release`` while an item is open. In the CI run at commit 16140a8 (a fresh clone with an empty
-HOME, alone on eight cores) both ended ``SIGNOFF OPEN``: every check passed except the one open row, which
-stands on ``signoff/pending``. Their checks were these:
+without ``--release`` while an item is open. The figures of the datasheet come from the CI run at commit
+c8f9dbf (a fresh clone with an empty HOME, alone on eight cores). Their checks were these:
 
 .. list-table::
    :header-rows: 1
@@ -25,20 +24,26 @@ stands on ``signoff/pending``. Their checks were these:
      - pass, 2 of 2
      - pass, 2 of 2
    * - spec
-     - open, 24 of 25 (``misalignment`` 4.08 ps)
-     - open, 24 of 25 (``misalignment`` 4.26 ps)
+     - pass, 25 of 25
+     - pass, 25 of 25
    * - faults
-     - pass, 5 of 5
+     - fail, 4 of 5 (the controller fault gave no figure)
      - pass, 2 of 2 (the detector and pump faults)
    * - logic, reference, arcs, liberty, rebuilt, goals
      - not applicable
      - not applicable
+   * - verdict
+     - ``SIGNOFF FAIL``
+     - ``SIGNOFF PASS``
 
-``misalignment`` is the only row not met. It is open, with four attempts recorded in the design notes, and is
-not marked out of reach, so PUDIX is not signed off: a release run (``--release``) ends ``SIGNOFF FAIL``, as
-it did at commit 194dcd2. The stretch row ``jitter_all_corners`` (1.5 ps at every corner) is printed and
-missed at every corner, and gates nothing. The whole CI run took 60.7 minutes, and Bench times gives
-its CPU minutes with the signoff minutes of each bench.
+With the controller fault planted, lock never came, and the logic case that writes BAND while locked raised
+on its missing writes instead of failing, so the logic bench gave no figure. The commit after that run mends
+the case: the logic bench with the fault planted then reads 63 failures in 71 cases, and 0 without it
+(signoff sim of the logic bench at tt). The whole CI run was not repeated on that commit. Every spec row is
+met in both variants. PUDIX is not released: ``signoff/pending`` still holds the ring-feed work, because the
+stretch row ``jitter_all_corners`` (1.5 ps at every corner) is missed at every corner (2.48 ps at tt,
+2.50 ps at ss and 3.27 ps at ff, model estimate), so ``make test`` does not pass ``--release``. The whole CI
+run took about 76 minutes, and Bench times gives its CPU minutes with the signoff minutes of each bench.
 
 CPU minutes
 -----------

@@ -41,13 +41,10 @@ and `doc/datasheet.rst` is written for the engineer who integrates the IP.
 Each figure below names its bench and says whether it comes from the schematic (ngspice on the transistor
 netlists) or from the model (the edge-by-edge loop model on block figures that the same bench measured on the
 schematic at that corner, with the RTL as the controller). They come from the two sign-off runs of the CI run
-(`.ci/run`, which runs `make test`) in a fresh clone at commit 16140a8, with nominal wire loads and with the
-detector and pump wire loads doubled (`-D wires=double`). Every row's figure equals that of the CI run at
-commit e33c42b to the digits printed here, except `misalignment` with doubled wires (4.26 ps against 4.25 ps),
-which moved because the mismatch bench now draws the pump and its replica once for both timed copies. The tt, ss and ff columns hold the nominal run, and the last
-column the doubled run's worst point. Rows that miss are open, and `signoff/pending` gives each with its
-figure and reason. `doc/datasheet.rst` gives every point of both runs, and `doc/wire_margins.rst` gives the
-margin of each point in both.
+(`.ci/run`, which runs `make test`) in a fresh clone at commit c8f9dbf, with nominal wire loads and with the
+detector and pump wire loads doubled (`-D wires=double`). The tt, ss and ff columns hold the nominal run, and
+the last column the doubled run's worst point. `doc/datasheet.rst` gives every point of both runs, and
+`doc/wire_margins.rst` gives the margin of each point in both.
 
 | Row | Limit | tt | ss | ff | Doubled wires, worst | Bench, source |
 |---|---|---|---|---|---|---|
@@ -55,50 +52,53 @@ margin of each point in both.
 | highest reachable output | at least 4.4 GHz | 5.53 to 5.61 GHz | 4.67 to 4.68 GHz | 6.55 to 6.80 GHz | 4.67 GHz (ss, 125 °C) | ring, schematic, three temperatures |
 | least band overlap | at least 3% | 13.5 to 15.5% | 5.95 to 7.38% | 23.9 to 26.7% | 5.95% (ss, 125 °C) | ring, schematic, three temperatures |
 | divider slips at band 0, top of vctrl | 0 | 0 | 0 | 0 | 0 | ring, schematic, three temperatures |
-| UP/DN skew of the pump currents | at most 4 ps | 1.75 to 3.24 ps | 1.57 to 3.55 ps | 2.39 to 3.50 ps | 3.72 ps (ff, 125 °C) | pfd, schematic, three temperatures |
-| misalignment, mean + 3σ of 40 seeds | at most 4 ps | 4.08 ps, **missed** | | | 4.26 ps, **missed** | mismatch, schematic |
-| closed-loop bandwidth, after trim | 7 to 13 MHz | 10.3 to 11.9 MHz | 8.50 to 10.2 MHz | 9.62 to 11.9 MHz | 8.47 and 12.0 MHz (ss and ff) | model, at 250, 262.5 and 275 MHz |
-| phase margin | at least 55° | 68.2 to 68.7° | 68.0 to 68.7° | 66.1 to 67.4° | 66.1° (ff) | model, three references |
-| cold start to lock | at most 3 µs | 2.35 to 2.58 µs | 2.34 to 2.58 µs | 2.35 to 2.46 µs | 2.58 µs (tt and ss) | model with the RTL, three references |
-| random jitter, 10 kHz to 100 MHz | at most 5 ps at ss (stretch 4 ps, and 1.5 ps at every corner) | 2.49 ps (stretch missed) | 2.48 ps | 3.09 ps (stretch missed) | 2.49 ps (ss) | model estimate from the ISF and `.noise` |
-| lock after a 100 ps step, last 20 of 60 cycles | at most 20 ps | 8.26 ps | 7.40 ps | 11.4 ps | 11.0 ps (ff) | step, schematic |
-| static phase error, run started in lock | at most 10 ps | 0.82 ps | 0.76 ps | 1.06 ps | 1.25 ps (ff) | loop, schematic |
-| reference spur, with the run's floor | at most -35 dBc (stretch -40) | -94.0 dBc, floor -107 (not a row) | -85.4 dBc, floor -134 | -78.0 dBc, floor -85.6 (not a row) | -86.0 dBc, floor -108 (ss) | loop, schematic, noiseless run |
-| power of the analog blocks in lock | at most 12 mW | 1.42 mW | 1.14 mW (not a row) | 1.87 mW (not a row) | 1.42 mW (tt) | loop, schematic |
-| step response, model against transistors | at most 20% | 7.84% | 8.69% | 19.7% | 18.4% (ff) | step, schematic and model |
-| logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 67, 0 | | | 0, 67, 0 | logic, RTL against the model on every corner's block figures |
+| UP/DN skew of the pump currents | at most 4 ps | 0.64 to 1.86 ps | 1.40 to 2.33 ps | 1.22 to 2.22 ps | 2.51 ps (ss) | pfd, schematic, three temperatures |
+| misalignment, mean + 3σ of 40 seeds | at most 4 ps | 2.86 ps | | | 3.09 ps | mismatch, schematic |
+| closed-loop bandwidth, after trim | 7 to 13 MHz | 10.6 to 11.6 MHz | 8.60 to 9.75 MHz | 9.06 to 11.6 MHz | 9.02 and 11.8 MHz (ff and tt) | model, at 250, 262.5 and 275 MHz |
+| phase margin | at least 55° | 68.6 to 68.7° | 68.2 to 68.7° | 65.5 to 67.4° | 65.5° (ff) | model, three references |
+| cold start to lock | at most 3 µs | 2.35 to 2.59 µs | 2.34 to 2.58 µs | 2.35 to 2.46 µs | 2.59 µs (tt) | model with the RTL, three references |
+| random jitter, 10 kHz to 100 MHz | at most 5 ps at ss (stretch 4 ps, and 1.5 ps at every corner) | 2.48 ps (stretch missed) | 2.50 ps | 3.27 ps (stretch missed) | 2.44 ps at ss, 3.29 ps at ff | model estimate from the ISF and `.noise` |
+| lock after a 100 ps step, last 20 of 60 cycles | at most 20 ps | 10.7 ps | 12.8 ps | 10.3 ps | 13.3 ps (ss) | step, schematic |
+| static phase error, run started in lock | at most 10 ps | 3.03 ps | 4.80 ps | 0.39 ps | 5.23 ps (ss) | loop, schematic |
+| reference spur, with the run's floor | at most -35 dBc (stretch -40) | -81.3 dBc, floor -110 (not a row) | -93.1 dBc, floor -103 | -77.4 dBc, floor -81.4 (not a row) | -90.3 dBc, floor -103 (ss) | loop, schematic, noiseless run |
+| power of the analog blocks in lock | at most 12 mW | 1.89 mW | 1.44 mW (not a row) | 2.61 mW (not a row) | 1.89 mW (tt) | loop, schematic |
+| step response, model against transistors | at most 20% | 2.96% | 3.36% | 3.51% | 3.99% (ff) | step, schematic and model |
+| logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 71, 0 | | | 0, 71, 0 | logic, RTL against the model on every corner's block figures |
 | controller flow: routing violations, derate | 0, at least 5% | 0, 5% | | | 0, 5% | flow, OpenROAD on the RTL |
-| controller setup and hold slack, slow and fast Liberty | at least 0 | 0.024 and 0.043 ns slow, 0.178 and 0.020 ns fast | | | the same | flow, OpenSTA on the routed layout with its extracted parasitics |
+| controller setup and hold slack, slow and fast Liberty | at least 0 | 0.033 and 0.043 ns slow, 0.181 and 0.021 ns fast | | | the same | flow, OpenSTA on the routed layout with its extracted parasitics |
 
-Both runs end `SIGNOFF OPEN`, so PUDIX is not signed off: only `SIGNOFF PASS` is. In each, 24 of the 25 spec
-items pass and the lock check passes. The nominal run catches all five planted faults, and the doubled run its
-two detector and pump faults. The one miss is `misalignment`, which is open and is not marked out of reach,
-so a release run (`--release`) ends `SIGNOFF FAIL`, as it did at commit 194dcd2. The stretch row
-`jitter_all_corners` is missed at every corner and gates nothing. The loop bench also fits its spur at 1.5
-times REF, where a locked loop carries no tone, and prints that as the run's floor. Every spur stands above its
-floor, by 7.6 dB at ff and by more elsewhere, but one fit is not a safe floor: at ff the phase error still
-wanders by about 0.8 ps over the 20 cycles, and the same fit at 0.5 times REF reads -76.6 dBc, above the
-spur (a scratch `signoff sim` of the loop bench at ff, commit 38fe721, same figures as CI). The ff spur is
-therefore that wander, not a reference tone. ff is not the spur row's corner. The CI run took 60.7 minutes and 399 CPU minutes on eight cores
-(`doc/bench_times.rst`).
+Every spec row is met in both runs, 25 of 25, and the lock check passes. The doubled run ended `SIGNOFF PASS`
+with its two detector and pump faults caught. The nominal run caught four of its five planted faults and
+ended `SIGNOFF FAIL`: with the controller fault planted, the logic case that writes BAND while locked raised
+on its missing writes, so the logic bench gave no figure. The commit after that run mends the case, and the
+logic bench with the fault planted then reads 63 failures (design notes, Controller); the whole CI run was
+not repeated on it. Both runs are made without `--release`, because `signoff/pending` still holds the
+ring-feed work: the stretch row `jitter_all_corners` is missed at every corner, so PUDIX is not released.
+At ff the loop's phase error swings by about 1 ps with a period of about 16 cycles (design notes, Loop
+settling), and its spur fit stands 3.9 dB above its floor there, so the ff spur is that swing, not a
+reference tone. ff is not the spur row's corner. The CI run took about 76 minutes and 496 CPU minutes on
+eight cores (`doc/bench_times.rst`).
 
 The wire loads reach only the detector and pump, so the ring rows are the same in both runs. The detector's
-reset pulse, which is not a row, grows most, from 67.6 ps to 79.9 ps at ss, 125 °C, against the 80 ps that the
-plan allows it.
+reset pulse, which is not a row, spans 36.3 ps (ff, -40 °C, nominal) to 79.5 ps (ss, 125 °C, doubled wires)
+against the 36 to 80 ps that the plan allows it.
 
 The model's block figures come from short block benches that the model bench runs on the schematic at the same
 corner. The controller chose band 8, 6 and 5 at tt for 250, 262.5 and 275 MHz, all at trim code 3, and the
 transistor benches take their codes from the same calibration at 250 MHz. The loop bench's run starts within
-8 ppm of 16 times REF and drifts by at most 0.82 ps over its 20 measured cycles at every corner in both runs. The jitter and
-the spur are estimates of a noiseless design: the reference, the supply and the layout are not modelled.
+18 ppm of 16 times REF and, after ten cycles of lead-in, drifts by at most 0.64 ps over its 20 measured
+cycles at every corner in both runs. The jitter and the spur are estimates of a noiseless design: the
+reference, the supply and the layout are not modelled (the datasheet gives the reference and supply noise
+that would add 10% to the jitter).
 
 The plots in `doc/plots/` are drawn from bench outputs: `tuning_tt.png` from the ring bench's tuning table at
 tt, 25 °C in the nominal run at commit 10eb657 (schematic), and `lock_tt.png` and `phase_noise_ss.png` from the
 step bench at tt (schematic and model) and the model bench at ss (model estimate) in the check run at commit
-79c891f. `reference_sweep.png` comes from the model bench's block figures and noise spectra in the nominal
-release run at 194dcd2 (model with the RTL, jitter an estimate), `recovery.png` from the block
-figures of `tests/cases` at tt, ss and ff by `make recovery` at commit 25fb481 (model with the RTL), and `ctrl_layout.png` from the flow bench's routed
-layout in the nominal release run.
+79c891f, both before the detector's redesign. `reference_sweep.png` comes from `make reference-sweep` at commit
+21f2c0c (model with the RTL, on the model bench's block figures), `recovery.png` from the block figures of
+`tests/cases` at tt, ss and ff by `make recovery` at commit 25fb481 (model with the RTL), and
+`ctrl_layout.png` from the flow bench's routed layout in the nominal release run at 194dcd2, before the
+interrupt and the per-cycle lock check.
 
 ## Tools
 
