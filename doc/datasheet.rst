@@ -769,8 +769,8 @@ The lock transient shows the loop on transistors and the model pulling in a 100 
 .. figure:: plots/lock_tt.png
 
    Phase error after a 100 ps phase step at tt with a 250 MHz reference, transistors against the model,
-   and vctrl of the transistor run. Step bench at tt in the check run at commit 79c891f (schematic and
-   model).
+   and vctrl of the transistor run. Step bench at tt in the nominal sign-off run of the CI run at commit
+   c8f9dbf (schematic and model).
 
 Power
 -----
@@ -869,8 +869,8 @@ The phase noise by source at ss gives the same sources against offset frequency.
 
 .. figure:: plots/phase_noise_ss.png
 
-   Locked phase noise at ss, 125 °C, by source. Model bench at ss in the check run at commit 79c891f
-   (model estimate from the ISF and ``.noise``, reference noiseless).
+   Locked phase noise at ss, 125 °C, by source. Model bench at ss in the nominal sign-off run of the CI run
+   at commit c8f9dbf (model estimate from the ISF and ``.noise``, reference noiseless).
 
 Reference spur
 --------------
@@ -896,8 +896,8 @@ not at the IP's 0.665 V and 125 °C, so the slow-corner slack below is that of t
 
 .. figure:: plots/ctrl_layout.png
 
-   Routed controller on the kit's ASAP7 cells. Flow bench in the nominal release run at commit 194dcd2
-   (RTL placed and routed by OpenROAD), before the lock detector's check at every REF cycle.
+   Routed controller on the kit's ASAP7 cells. Flow bench in the nominal sign-off run of the CI run at
+   commit c8f9dbf (RTL placed and routed by OpenROAD, drawn by ``flow/plot_layout.py``).
 
 .. include:: datasheet_figures.rst
    :start-after: .. begin controller

@@ -93,12 +93,12 @@ that would add 10% to the jitter).
 
 The plots in `doc/plots/` are drawn from bench outputs: `tuning_tt.png` from the ring bench's tuning table at
 tt, 25 °C in the nominal run at commit 10eb657 (schematic), and `lock_tt.png` and `phase_noise_ss.png` from the
-step bench at tt (schematic and model) and the model bench at ss (model estimate) in the check run at commit
-79c891f, both before the detector's redesign. `reference_sweep.png` comes from `make reference-sweep` at commit
+step bench at tt (schematic and model) and the model bench at ss (model estimate) in the nominal sign-off run
+of the CI run at commit c8f9dbf (`python3 -m pudix.plots.lock` and `pudix.plots.phase_noise` on its folders). `reference_sweep.png` comes from `make reference-sweep` at commit
 21f2c0c (model with the RTL, on the model bench's block figures), `recovery.png` from the block figures of
 `tests/cases` at tt, ss and ff by `make recovery` at commit 25fb481 (model with the RTL), and
-`ctrl_layout.png` from the flow bench's routed layout in the nominal release run at 194dcd2, before the
-interrupt and the per-cycle lock check.
+`ctrl_layout.png` from the flow bench's routed layout in the nominal sign-off run of the CI run at
+c8f9dbf.
 
 ## Tools
 
