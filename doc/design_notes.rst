@@ -272,7 +272,7 @@ Falling offset from the pump, centred by the reset order.
    side of the driver. Letting qp lead made the offset worse. A 2-fin rstn pull-down gave -2.13 ps and a
    1-fin rn device -2.57 ps. Letting qn lead works. A 3-fin PMOS on the b side of the reset amplifier's
    first inverter brought rstn in 8 ps earlier and qn 1.8 ps ahead of qp, and the offset fell to -0.95 ps
-   while the rising edges stayed within 0.01 ps. The lead saturates near 1.5 to 2 ps, since qn can rise
+   while the rising edges stayed within 0.01 ps. The head start saturates near 1.5 to 2 ps, since qn can rise
    only as fast as the rn device overcomes the latch current. The first full sizing kept a 6-fin PMOS
    there, a 6-fin SLVT rn device and an 80 nm NMOS on the rstp side, which delays qp and lengthens the
    pulse. The note on the reset pulse below ends at 4 fins and 135 nm.

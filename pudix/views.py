@@ -10,6 +10,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from pudix.blocks import BANDS, TRIMS, Blocks, BlocksError
+from pudix.cosim import STATUS_CAL_FAIL, STATUS_TIMEOUT
 
 ROOT = Path(__file__).resolve().parents[1]
 VIEWS = ROOT / "views"
@@ -20,11 +21,6 @@ TESTBENCH = ROOT / "tests" / "logic" / "pll_tb.sv"
 SOURCES = [VIEWS / "pudix_analog.sv", VIEWS / "pudix_pll.sv"]
 TRACE = "pll_tb.txt"
 OUT_CYCLES = 64
-
-# STATUS register fields
-STATUS_LOCK = 0
-STATUS_CAL_FAIL = 2
-STATUS_TIMEOUT = 3
 
 
 class ViewError(RuntimeError):

@@ -500,7 +500,7 @@ def measure_charge(corner, icp):
 
 
 def pin_errors(time, ref_pin, div_pin, level, ref_edges, asked, period):
-    """DIV minus REF rising crossing at the detector's pins in each cycle, the lead-in cycles first.
+    """DIV minus REF rising crossing at the detector's pins in each cycle, the opening zero-error cycles first.
 
     Each cycle must hold one rising crossing of each pin within a quarter period of its REF source
     edge, and its error must stand within PIN_SLACK of the one asked for, or MeasurementError is raised.
