@@ -439,8 +439,9 @@ def output_text(nominal, double, corner_names):
             rows.append([f"{words} ({unit})", corner, *(f"{value:.4g}" for value in values)])
     out = [f"The loop bench measures OUT, loaded with 20 fF, over the {loop.CYCLES} cycles of its run started in lock",
            f"at each corner (schematic). Rise and fall times run from {loop.EDGE_LOW:.0%} to {loop.EDGE_HIGH:.0%} of",
-           "VDD, and the duty cycle is the time above VDD/2 over whole periods. PUDIX architecture (Blocks) budgets the output",
-           "buffer at a duty cycle of 45 to 55% with 20 ps edges, which are not rows of the specification.", ""]
+           "VDD, and the duty cycle is the time above VDD/2 over whole periods. The output buffer is designed for a duty",
+           "cycle of 45 to 55% at every corner and for edges of 20 ps at tt, and of at most 25 ps at ss, into 20 fF.",
+           "These are the IP's own design targets, not rows of the specification.", ""]
     return out + list_table(f"Output clock in runs {nominal.signoff.name} and {double.signoff.name}",
                             ["Figure", "Corner", "Nominal wires", "Doubled wires"], rows)
 

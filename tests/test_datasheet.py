@@ -1,4 +1,5 @@
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -265,3 +266,12 @@ def test_every_part_that_the_datasheet_includes_is_generated(tmp_path):
                       if line.strip().startswith((":start-after:", ":end-before:"))})
     assert len(markers) == 16
     assert all(f"\n{marker}\n" in text for marker in markers)
+
+
+def test_generated_text_cites_no_document_outside_the_repository(tmp_path):
+    output = tmp_path / "figures.rst"
+    assert generate(CASES, output) == 0
+    text = output.read_text().lower()
+    for outside in (r"\barchitecture\b", r"\bthe plan\b", r"design-review", r"specification\.md"):
+        assert not re.search(outside, text), outside
+    assert "the ip's own design targets" in text.split(".. begin output")[1]
