@@ -177,11 +177,23 @@ integration-figures: check-args setup
 	  'command = "$(PYTHON) -m pudix.integration reference-input"' 'cell = [$(DETECTOR_CELLS)]' 'minutes = 30' '' \
 	  '[[bench]]' 'name = "supply_push"' 'command = "$(PYTHON) -m pudix.integration supply-push $(SWEEP_RUNS)-model"' \
 	  'cell = [$(RING_CELLS)]' 'minutes = 30' > $(INTEGRATION).toml
-	signoff sim $(INTEGRATION).toml reference_input --corner tt -D wires=$(WIRES) --out $(INTEGRATION)-reference
+	signoff sim $(INTEGRATION).toml reference_input --corner tt,ss,ff -j 3 -D wires=$(WIRES) --out $(INTEGRATION)-reference
 	signoff sim $(INTEGRATION).toml supply_push --corner tt,ss,ff -j 3 -D wires=$(WIRES) --out $(INTEGRATION)-push
 	signoff sim $(CONFIG) loop --corner tt -D wires=$(WIRES) --out $(INTEGRATION)-loop
 	$(PYTHON) -m pudix.integration tables --model $(SWEEP_RUNS)-model --reference $(INTEGRATION)-reference \
 	  --push $(INTEGRATION)-push --loop $(INTEGRATION)-loop --sweep $(SWEEP_RUNS) --output doc
+
+# The mismatch bench at tt and the loop bench at ss with a 200 ps REF edge (0 to 100%), each in its own folder.
+# Both benches read REF's edge from PUDIX_REF_EDGE, and a figure that a run does not print fails the target.
+.PHONY: ref-edge-runs
+REF_EDGE := 200e-12
+REF_EDGE_RUNS := build/ref-edge
+
+ref-edge-runs: check-args setup
+	PUDIX_REF_EDGE=$(REF_EDGE) signoff sim $(CONFIG) mismatch --corner tt -D wires=$(WIRES) --out $(REF_EDGE_RUNS)-mismatch
+	PUDIX_REF_EDGE=$(REF_EDGE) signoff sim $(CONFIG) loop --corner ss -D wires=$(WIRES) --out $(REF_EDGE_RUNS)-loop
+	$(PYTHON) -m pudix.integration figures $(REF_EDGE_RUNS)-mismatch mismatch misalign_3sigma_ps
+	$(PYTHON) -m pudix.integration figures $(REF_EDGE_RUNS)-loop loop static_phase_error_ps
 
 # Loss of lock after a reference step beyond the band's reach, with and without auto-recover
 RECOVERY_TABLE = $(if $(filter doc/plots,$(PLOTS:%/=%)),doc/recovery.rst,$(PLOTS)/recovery.rst)

@@ -12,21 +12,20 @@ from pathlib import Path
 
 import numpy as np
 
-from pudix import jitter, measure, model, reference_sweep, spice
+from pudix import datasheet, jitter, measure, model, reference_sweep, spice
 from pudix.bench import pfd, ring
 from pudix.blocks import Blocks, BlocksError
 
 # The jitter that an outside source may add, as a fraction of the estimate
 ADDED = 0.10
 
-# Reference inputs: duty at the VDD/2 crossings, and the 0 to 100% edge time. The first is the pfd bench's own,
-# and the others take duty and edge time apart as well as together.
-REFERENCE_CASES = (("nominal", 0.5, pfd.EDGE), ("duty40", 0.4, pfd.EDGE), ("duty60", 0.6, pfd.EDGE),
-                   ("edge50", 0.5, 50e-12), ("edge75", 0.5, 75e-12), ("edge100", 0.5, 100e-12),
-                   ("duty40_edge100", 0.4, 100e-12), ("duty60_edge100", 0.6, 100e-12))
-
-# A pump pulse that rises this soon after REF starts to fall was set by the falling edge
-FALLING_REACH = 250e-12
+# Reference inputs: REF's duty at its VDD/2 crossings and its 0 to 100% edge time, every duty at every edge.
+# The first is the pfd bench's own input.
+REFERENCE_EDGES = (pfd.EDGE, 100e-12, 200e-12, 400e-12)
+REFERENCE_DUTIES = (0.5, 0.4, 0.6)
+REFERENCE_CASES = tuple((f"duty{duty * 100:.0f}_edge{edge * 1e12:.0f}", duty, edge)
+                        for edge in REFERENCE_EDGES for duty in REFERENCE_DUTIES)
+NOMINAL = REFERENCE_CASES[0][0]
 
 # Input capacitance at a low frequency, with the pin held low and high
 PIN_FREQUENCY = 100e6
@@ -136,92 +135,6 @@ def shaping(estimate):
 
 # Reference input: detector runs
 
-def clock_points(vdd, start, cycles, duty, edge, period):
-    """A clock whose first ramp starts at start, with duty taken between its VDD/2 crossings."""
-    points = [(0.0, 0.0)]
-    for cycle in range(cycles + 1):
-        rise = start + cycle * period
-        fall = rise + duty * period
-        points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
-    return points
-
-
-def reference_sources(vdd, duty, edge):
-    """REF at duty and edge, and DIV at 50% with the pfd bench's edge, their rising VDD/2 crossings aligned.
-
-    REF's ramp starts at the bench's first edge, inside its fine time grid, and DIV follows by half the
-    difference of the two edge times.
-    """
-    period = 1 / pfd.REFERENCE_HZ
-    reference = clock_points(vdd, pfd.FIRST_EDGE, pfd.CYCLES, duty, edge, period)
-    divider = clock_points(vdd, pfd.FIRST_EDGE + (edge - pfd.EDGE) / 2, pfd.CYCLES, 0.5, pfd.EDGE, period)
-
-    # A 100 ps falling edge of REF stopped the transient on a step that was too small, so the falling
-    # edges get the fine grid that the bench gives the rising ones
-    window = [(index * pfd.FINE_STEP, index % 2) for index in range(int(round(pfd.FINE_AFTER / pfd.FINE_STEP)) + 1)]
-    falling = (f"Vfall fall 0 PWL({spice.pwl(window + [(period, 0)])}) td={pfd.FIRST_EDGE + duty * period:.6e} r=0\n"
-               "Rfall fall 0 1k")
-    return {"Vref": f"Vref ref_source 0 PWL({spice.pwl(reference)})\n{falling}",
-            "Vdiv": f"Vdiv div_source 0 PWL({spice.pwl(divider)})", **pfd.fine_grid()}
-
-
-def reference_body(corner, name, duty, edge, solver):
-    vdd = corner.vdd
-    period = 1 / pfd.REFERENCE_HZ
-    stop = pfd.FIRST_EDGE + (pfd.CYCLES + 0.375) * period
-    values = {"vctrl_level": f"{vdd / 2:.4f}", "trim": pfd.TRIM, "ref_period": f"{period:.6e}",
-              "ref_first": f"{pfd.FIRST_EDGE:.6e}", "release": f"{pfd.PON_RISE:.6e}", "edge": f"{pfd.EDGE:.6e}"}
-    analysis = f"tran {pfd.TIME_STEP:.3e} {stop:.6e} 0 {pfd.MAX_STEP:.3e}"
-    commands = spice.control(analysis, "set wr_singlescale", "set wr_vecnames",
-                             f"wrdata {name}.txt i(vctrl_up) i(vctrl_dn)")
-    text = spice.complete(spice.template("pfd"), values, reference_sources(vdd, duty, edge), solver, commands)
-    return pfd.without_title(text)
-
-
-def pulse_figures(time, up, dn, icp, vctrl):
-    """Signed UP - DN offsets of the rising and falling edges (worst pulse of each) and the mean pulse width."""
-    up_rise, up_fall, _ = pfd.edges(time, up, icp, vctrl)
-    dn_rise, dn_fall, _ = pfd.edges(time, dn, icp, vctrl)
-    rising, falling = pfd.edge_offsets(up_rise, up_fall, dn_rise, dn_fall)
-    widths = np.concatenate([measure.pulse_widths(up_rise, up_fall), measure.pulse_widths(dn_rise, dn_fall)])
-    return {"rise_ps": rising * 1e12, "fall_ps": falling * 1e12, "reset_ps": float(np.mean(widths)) * 1e12}
-
-
-def run_reference_case(corner, name, duty, edge, icp):
-    pfd.run_clean(corner, f"reference_{name}", f"CML detector, REF at {duty * 100:g}% duty and "
-                  f"{edge * 1e12:g} ps edges", lambda solver: reference_body(corner, f"reference_{name}", duty,
-                                                                            edge, solver), parents=["pfd"])
-    table = spice.read_table(corner.folder / f"reference_{name}.txt", ["time", "i(vctrl_up)", "i(vctrl_dn)"])
-    time = table["time"]
-    quiet = time < pfd.PON_RISE
-    up = table["i(vctrl_up)"] - np.median(table["i(vctrl_up)"][quiet])
-    dn = np.median(table["i(vctrl_dn)"][quiet]) - table["i(vctrl_dn)"]
-    falls = pfd.FIRST_EDGE + (np.arange(pfd.CYCLES + 1) + duty) / pfd.REFERENCE_HZ
-    return case_outcome(time, up, dn, icp, corner.vdd / 2, falls[falls + FALLING_REACH <= time[-1]])
-
-
-def on_edges(rises, edges, reach=FALLING_REACH):
-    """How many of the edges are followed within reach by a pulse rising."""
-    rises = np.asarray(rises, dtype=float)
-    return int(sum(np.any((rises >= edge) & (rises <= edge + reach)) for edge in np.asarray(edges, dtype=float)))
-
-
-def case_outcome(time, up, dn, icp, vctrl, falls):
-    """The pulse figures of a run, or why the detector gave none: a detector that fires an extra pulse
-    or drops one at an input is a result of the study and not a failed run. Falls are the starts of
-    REF's falling ramps."""
-    try:
-        return {"works": True, **pulse_figures(time, up, dn, icp, vctrl)}
-    except measure.MeasurementError as error:
-        up_rise, up_fall = measure.merged_pulses(time, up, icp / 2, pfd.GLITCH)
-        dn_rise, dn_fall = measure.merged_pulses(time, dn, icp / 2, pfd.GLITCH)
-        return {"works": False, "reason": str(error), "up_pulses": int(up_rise.size), "dn_pulses": int(dn_rise.size),
-                "up_on_falling": on_edges(up_rise, falls), "dn_on_falling": on_edges(dn_rise, falls),
-                "falling_edges": int(len(falls)),
-                "up_widths_ps": [round(float(width) * 1e12, 1) for width in up_fall - up_rise],
-                "dn_widths_ps": [round(float(width) * 1e12, 1) for width in dn_fall - dn_rise]}
-
-
 def capacitance(current, frequency, volts=1.0):
     """Capacitance of a node from the imaginary part of the current that an AC source of volts drives into it.
 
@@ -251,15 +164,18 @@ def reference_input_bench():
     static = pfd.run_clean(corner, "reference_static", "Pump current held on",
                            lambda solver: pfd.static_body(corner, solver, codes=(pfd.TRIM,)))
     icp = pfd.held_currents(static, pfd.control_levels(corner.vdd), (pfd.TRIM,))[0][1]
-    cases = {name: run_reference_case(corner, name, duty, edge, icp) for name, duty, edge in REFERENCE_CASES}
-    if not cases["nominal"]["works"]:
-        raise IntegrationError(f"the detector fails with the pfd bench's own inputs: {cases['nominal']['reason']}")
+    cases = {}
+    for name, duty, edge in REFERENCE_CASES:
+        spice.progress(f"REF at {duty * 100:g}% duty and {edge * 1e12:g} ps edges, {corner.name}")
+        cases[name] = pfd.reference_run(corner, name, duty, edge, icp)
+    if not cases[NOMINAL]["paired"]:
+        raise IntegrationError(f"the detector's pulses do not pair with the pfd bench's own inputs: {cases[NOMINAL]}")
     low, high = pin_capacitance(corner)
     result = {"corner": corner.name, "icp_a": icp, "cases": cases,
               "pin_low_f": low, "pin_high_f": high, "folder": str(folder_name(corner.folder))}
     (corner.folder / RESULTS).write_text(json.dumps(result, indent=1) + "\n")
     figures = {f"{name}_{key}": float(value) for name, case in cases.items() for key, value in case.items()
-               if key in ("works", "rise_ps", "fall_ps", "reset_ps", "up_pulses", "dn_pulses", "up_on_falling")}
+               if key in ("paired", "unpaired_up", "missing_up", "up_on_falling", "rise_ps", "fall_ps", "reset_ps")}
     spice.figures({**figures, "pin_low_ff": low * 1e15, "pin_high_ff": high * 1e15,
                    "cpu_minutes": spice_minutes()})
 
@@ -538,8 +454,8 @@ def bench_folders(run, bench):
     return folders
 
 
-def list_table(header, rows, widths=None):
-    lines = [".. list-table::", "   :header-rows: 1"]
+def list_table(header, rows, widths=None, title=None):
+    lines = [f".. list-table:: {title}" if title else ".. list-table::", "   :header-rows: 1"]
     if widths:
         lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
     lines.append("")
@@ -552,79 +468,107 @@ def first_line(command, runs):
     return f".. Generated by {command} from {'; '.join(runs)}. Do not edit by hand: rerun the command."
 
 
-def reference_input_text(command, result, folder, estimate, loads):
-    cases = result["cases"]
-    missing = [name for name, _, _ in REFERENCE_CASES if name not in cases]
-    if missing:
-        raise IntegrationError(f"the reference_input results lack {', '.join(missing)}")
-    nominal = cases["nominal"]
-    if not nominal["works"]:
-        raise IntegrationError("the detector gives no pulse figures with the pfd bench's own inputs")
-    rows, working, failing = [], [], []
+def reference_rows(cases, nominal):
+    """Table rows of one corner's cases, with the offsets' change from the nominal case."""
+    rows = []
     for name, duty, edge in REFERENCE_CASES:
         case = cases[name]
-        label = f"{duty * 100:g}% duty and {edge * 1e12:g} ps edges"
-        if not case["works"]:
-            failing.append(label)
-            outcome = (f"fails: UP rises at {case['up_on_falling']} of {case['falling_edges']} REF falling edges"
-                       if case["up_on_falling"] else f"fails: {case['up_pulses']} UP and {case['dn_pulses']} DN "
-                       f"pulses for {pfd.CYCLES + 1} REF edges")
-            rows.append([f"{duty * 100:g}%", f"{edge * 1e12:g}", outcome, "", ""])
-            continue
-        working.append(label)
-        change = lambda key: "" if name == "nominal" else f" ({case[key] - nominal[key]:+.2f})"
-        rows.append([f"{duty * 100:g}%", f"{edge * 1e12:g}", f"{case['rise_ps']:+.2f}{change('rise_ps')}",
-                     f"{case['fall_ps']:+.2f}{change('fall_ps')}", f"{case['reset_ps']:.1f}{change('reset_ps')}"])
+        change = lambda key: "" if name == NOMINAL else f" ({case[key] - nominal[key]:+.2f})"
+        timed = "" if case["paired"] else f", {case['timed']} of {case['rising_edges']} cycles"
+        unpaired = str(case["unpaired_up"])
+        if case["up_on_falling"]:
+            unpaired += f" (on {case['up_on_falling']} of {case['falling_edges']} falling edges)"
+        offsets = ([f"{case['rise_ps']:+.2f}{change('rise_ps')}{timed}", f"{case['fall_ps']:+.2f}{change('fall_ps')}",
+                    f"{case['reset_ps']:.1f}{change('reset_ps')}"] if case["timed"] else ["", "", ""])
+        rows.append([f"{duty * 100:g}%", f"{edge * 1e12:g}", "yes" if case["paired"] else "no", unpaired,
+                     str(case["missing_up"]), *offsets])
+    return rows
+
+
+def reference_summary(by_corner):
+    """What the cases of every corner show together."""
+    corners = ", ".join(by_corner)
+    paired = {edge: all(cases[name]["paired"] for cases in by_corner.values()
+                        for name, _, other in REFERENCE_CASES if other == edge) for edge in REFERENCE_EDGES}
+    slowest = max((edge for edge in REFERENCE_EDGES if all(paired[other] for other in REFERENCE_EDGES
+                                                           if other <= edge)), default=None)
+    works = [(cases[name], cases[NOMINAL]) for cases in by_corner.values() for name, _, _ in REFERENCE_CASES
+             if cases[name]["paired"]]
+    worst = max(abs(case[key] - nominal[key]) for case, nominal in works for key in ("rise_ps", "fall_ps"))
+    text = f"At {corners} every pulse pairs at 40, 50 and 60% duty "
+    text += (f"with REF edges up to {slowest * 1e12:g} ps" if slowest is not None else "with none of the edges")
+    text += f", and over the rows in which every pulse pairs the offsets move by {worst:.2f} ps at most."
+    failing = [case for cases in by_corner.values() for case in cases.values() if not case["paired"]]
+    if failing:
+        falling = sum(case["up_on_falling"] > 0 for case in failing)
+        text += (f" In {len(failing)} rows the pulses do not pair one to one with REF's rising edges, and in "
+                 f"{falling} of them UP also rises on REF's falling edge.")
+    if "tt" in by_corner:
+        slow = [(duty, by_corner["tt"][name]) for name, duty, edge in REFERENCE_CASES if edge == max(REFERENCE_EDGES)]
+        counts = ", ".join(f"{case['unpaired_up']} at {duty * 100:g}%" for duty, case in slow)
+        text += f" With {max(REFERENCE_EDGES) * 1e12:g} ps edges at tt the unpaired UP pulses number {counts}."
+    return text
+
+
+def reference_input_text(command, results, estimate, loads):
+    """The reference-input table from the reference_input results of every corner, as {corner: (result, folder)}."""
+    missing = [corner for corner in reference_sweep.CORNERS if corner not in results]
+    if missing:
+        raise IntegrationError(f"no reference_input results at {', '.join(missing)}")
+    by_corner = {}
+    for corner in reference_sweep.CORNERS:
+        cases = results[corner][0]["cases"]
+        absent = [name for name, _, _ in REFERENCE_CASES if name not in cases]
+        if absent:
+            raise IntegrationError(f"the reference_input results at {corner} lack {', '.join(absent)}")
+        if not cases[NOMINAL]["paired"]:
+            raise IntegrationError(f"the detector's pulses do not pair with the pfd bench's own inputs at {corner}")
+        by_corner[corner] = cases
     offsets, closed, _ = shaping(estimate)
     limit = reference_limit_dbc(offsets, closed, estimate.jitter_s, estimate.fref_hz, estimate.carrier_hz)
-    works = [name for name in cases if cases[name]["works"]]
-    worst = max(abs(cases[name][key] - nominal[key]) for name in works for key in ("rise_ps", "fall_ps"))
-    reset = max(abs(cases[name]["reset_ps"] - nominal["reset_ps"]) for name in works)
-    settings = [(duty, edge, cases[name]["works"]) for name, duty, edge in REFERENCE_CASES]
-    slowest = max((edge for _, edge, _ in settings
-                   if all(works for _, other, works in settings if other <= edge)), default=None)
-    duties = [duty for duty, edge, works in settings if edge == pfd.EDGE and works]
-    summary = (f"With {pfd.EDGE * 1e12:g} ps edges the duty makes no difference from {min(duties) * 100:g}% to "
-               f"{max(duties) * 100:g}%. Over the rows with figures the offsets move by {worst:.2f} ps at most and "
-               f"the reset pulse by {reset:.1f} ps against the 50%, 20 ps row.")
-    if failing:
-        summary += (" In the rows that fail, UP also rises on REF's falling edge, so the pump pulses no longer pair "
-                    "one to one with REF's rising edges.")
-    if slowest is not None:
-        summary += (f" REF must therefore have edges of at most {slowest * 1e12:g} ps (0 to 100%), the slowest "
-                    f"edge at which every row works.")
+    header = ["REF duty", "REF edge (ps)", "Every pulse paired", "Unpaired UP pulses", "REF edges without UP",
+              "Rising offset (ps)", "Falling offset (ps)", "Reset pulse (ps)"]
+    tables = []
+    for corner, cases in by_corner.items():
+        tables += ["", *list_table(header, reference_rows(cases, cases[NOMINAL]), title=corner)]
+    pin = results["tt"][0]
+    runs = ", ".join(f"{corner} in {results[corner][1]}" for corner in reference_sweep.CORNERS)
 
     gates = lambda load: ", ".join(f"{device} {fins}" for device, fins in load.gates)
     lines = [
-        first_line(command, [f"signoff sim of the reference_input bench at {result['corner']} (schematic, run "
-                             f"folder {folder})", f"the model bench's jitter estimate at {estimate.corner} "
-                             f"({estimate.generated_by})", "the netlists in ip/"]),
+        first_line(command, [f"signoff sim of the reference_input bench (schematic, run folders {runs})",
+                             f"the model bench's jitter estimate at {estimate.corner} ({estimate.generated_by})",
+                             "the netlists in ip/"]),
         "",
         "REF is a single-ended CMOS clock that the macro converts to CML in its own input converter, and DIV "
         "passes through an identical one. The detector is meant to act on rising edges alone, so the duty "
         "cycle and edge time of REF should matter only through the converter. The rows below are detector "
-        "runs on the schematic at "
-        f"{result['corner']}, with vctrl held at VDD/2 and the pump at trim {pfd.TRIM}. REF has the duty and "
-        "edge time (0 to 100%) of each row, DIV keeps 50% and 20 ps edges, and the two cross VDD/2 together. "
-        "The offsets are UP minus DN at half the pump current, from the worst of three pulses, with the "
-        "change from the 50%, 20 ps row in parentheses.",
+        f"runs on the schematic at tt, ss and ff, with vctrl held at VDD/2 and the pump at trim {pfd.TRIM}. REF "
+        f"has the duty and edge time (0 to 100%) of each row, DIV keeps 50% and {pfd.EDGE * 1e12:g} ps edges, and "
+        "the two cross VDD/2 together.",
         "",
-        *list_table(["REF duty", "REF edge (ps)", "Rising offset (ps)", "Falling offset (ps)", "Reset pulse (ps)"],
-                    rows),
+        "A pump pulse pairs with a clock edge when it rises within the edge's ramp or "
+        f"{pfd.REACH * 1e12:g} ps after it, one pulse to an edge, UP with REF and DN with DIV. A row's pulses "
+        "pair when every pulse has its edge and every rising edge its pulse. The unpaired UP pulses include "
+        "those that rise on REF's falling edges. The offsets are UP minus DN at half the pump current, from "
+        "the worst of the cycles in which both UP and DN pair (three in a row that pairs, otherwise the count "
+        "is given), with the change from the 50%, "
+        f"{pfd.EDGE * 1e12:g} ps row of the same corner in parentheses.",
+        *tables,
         "",
-        summary,
+        reference_summary(by_corner),
         "",
         "REF drives the gates of its input converter alone, and DIV from the divider drives an identical one. "
         "The netlist gives these loads, and an AC run "
-        f"of one converter at {PIN_FREQUENCY / 1e6:g} MHz in the same folder gives its input capacitance "
+        f"of one converter at {PIN_FREQUENCY / 1e6:g} MHz in the tt run folder gives its input capacitance "
         "(schematic, outputs unloaded).",
         "",
         *list_table(["Pin", "Gates (fins)", "Gate fins", "Wire capacitance on the pin net",
-                     "Input capacitance, low and high (fF)"],
-                    [[pin, gates(load), str(load.gate_fins),
+                     "Input capacitance at tt, low and high (fF)"],
+                    [[pin_name, gates(load), str(load.gate_fins),
                       f"{load.capacitance * 1e15:g} fF" if load.capacitors else "none in the netlist",
-                      f"{result['pin_low_f'] * 1e15:.3f}, {result['pin_high_f'] * 1e15:.3f}"]
-                     for pin, load in loads.items()]),
+                      f"{pin['pin_low_f'] * 1e15:.3f}, {pin['pin_high_f'] * 1e15:.3f}"]
+                     for pin_name, load in loads.items()]),
         "",
         "The converters' own wire loads (``Cw_inb``, ``Cw_tail``, ``Cw_op``, ``Cw_on``) sit on their inner nets, "
         "behind the gates. The routing from the pad or the clock source to REF is the integrator's.",
@@ -638,6 +582,12 @@ def reference_input_text(command, result, folder, estimate, loads):
         f"{ADDED * 100:g}%.",
     ]
     return "\n".join(lines) + "\n", limit
+
+
+def reference_results(run):
+    """The reference_input results of every corner in a signoff sim run, as {corner: (result, folder)}."""
+    return {corner: (read_result(path), folder_name(path))
+            for corner, path in bench_folders(run, "reference_input").items()}
 
 
 def supply_text(command, loop_name, power, whole, vdd, pushes, estimates_by_corner):
@@ -747,12 +697,7 @@ def tables(arguments):
         raise IntegrationError(f"{names['model']} holds no model bench folder at tt")
 
     # Reference input
-    folder = bench_folders(root / names["reference"], "reference_input")
-    if "tt" not in folder:
-        raise IntegrationError(f"{names['reference']} holds no reference_input results at tt")
-    text, _ = reference_input_text(command, read_result(folder["tt"]), folder_name(folder["tt"]), found["tt"],
-                                   pin_loads(root))
-    (output / "reference_input.rst").write_text(text)
+    write_reference(command, root / names["reference"], found["tt"], output)
 
     # Supply
     loop_folders = sorted((root / names["loop"]).rglob("command.log"))
@@ -779,10 +724,52 @@ def tables(arguments):
     print(f"wrote {output / 'reference_input.rst'}, {output / 'supply.rst'} and {output / 'output_before_lock.rst'}")
 
 
+def write_reference(command, run, estimate, output):
+    text, _ = reference_input_text(command, reference_results(run), estimate, pin_loads(spice.ROOT))
+    (output / "reference_input.rst").write_text(text)
+
+
+def reference_table(arguments):
+    """The reference-input table alone, from a reference_input run and the model bench run at tt."""
+    parser = argparse.ArgumentParser(prog="pudix.integration reference-table")
+    parser.add_argument("--model", type=Path, required=True, help="model bench run with the jitter estimate at tt")
+    parser.add_argument("--reference", type=Path, required=True, help="reference_input bench run")
+    parser.add_argument("--output", type=Path, default=spice.ROOT / "doc")
+    options = parser.parse_args(arguments)
+    names = {key: folder_name(getattr(options, key)) for key in ("model", "reference", "output")}
+    command = shlex.join(["python3", "-m", "pudix.integration", "reference-table"] +
+                         [word for key in names for word in (f"--{key}", str(names[key]))])
+    estimate = read_estimate(model_folder(spice.ROOT / names["model"], "tt"))
+    write_reference(command, spice.ROOT / names["reference"], estimate, spice.ROOT / names["output"])
+    print(f"wrote {spice.ROOT / names['output'] / 'reference_input.rst'}")
+
+
+def printed_figures(run, bench, names):
+    """The named figures that one bench printed at each point of a signoff sim run, by point folder."""
+    folders = sorted(path for path in (Path(run) / "spec" / bench).glob("*") if path.is_dir())
+    if not folders:
+        raise IntegrationError(f"{run} holds no {bench} point")
+    try:
+        return {folder.name: datasheet.printed(folder / "command.log", names) for folder in folders}
+    except datasheet.DatasheetError as error:
+        raise IntegrationError(str(error)) from None
+
+
+def show_figures(arguments):
+    parser = argparse.ArgumentParser(prog="pudix.integration figures")
+    parser.add_argument("run", type=Path, help="signoff sim run folder")
+    parser.add_argument("bench")
+    parser.add_argument("names", nargs="+", help="figures that every point must print")
+    options = parser.parse_args(arguments)
+    for point, found in printed_figures(options.run, options.bench, options.names).items():
+        print(f"{options.bench} {point}: " + ", ".join(f"{name} = {value:.6g}" for name, value in found.items()))
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if not argv:
-        raise SystemExit("usage: python3 -m pudix.integration reference-input | supply-push MODEL_RUN | tables ...")
+        raise SystemExit("usage: python3 -m pudix.integration reference-input | supply-push MODEL_RUN | tables ... | "
+                         "reference-table ... | figures RUN BENCH NAME...")
     command, rest = argv[0], argv[1:]
     if command == "reference-input":
         spice.bench(reference_input_bench, "reference_input")
@@ -790,6 +777,13 @@ def main(argv=None):
         spice.bench(lambda: supply_push_bench(rest), "supply_push")
     elif command == "tables":
         tables(rest)
+    elif command == "reference-table":
+        reference_table(rest)
+    elif command == "figures":
+        try:
+            show_figures(rest)
+        except IntegrationError as error:
+            raise SystemExit(f"figures: {error}") from None
     else:
         raise SystemExit(f"unknown command {command}")
 

@@ -140,56 +140,6 @@ def test_net_load_follows_instances_and_wires():
         INTEGRATION.net_load(broken, "outer", "pin", {"cwire": 0.15e-15})
 
 
-# Detector runs
-
-def test_reference_clock_crosses_with_div():
-    vdd = 0.7
-    sources = INTEGRATION.reference_sources(vdd, 0.4, 100e-12)
-    words = lambda name: [float(word) for word in sources[name].split("\n")[0].split("PWL(")[1].rstrip(")").split()]
-    reference, divider = np.array(words("Vref")).reshape(-1, 2), np.array(words("Vdiv")).reshape(-1, 2)
-    ref_rise = np.interp(vdd / 2, reference[1:3, 1], reference[1:3, 0])
-    div_rise = np.interp(vdd / 2, divider[1:3, 1], divider[1:3, 0])
-    assert ref_rise == pytest.approx(div_rise, abs=1e-15)
-    assert ref_rise == pytest.approx(pfd.FIRST_EDGE + 50e-12, abs=1e-15)
-    ref_fall = np.interp(vdd / 2, reference[3:5, 1][::-1], reference[3:5, 0][::-1])
-    assert (ref_fall - ref_rise) * pfd.REFERENCE_HZ == pytest.approx(0.4)
-    assert reference[2, 0] - reference[1, 0] == pytest.approx(100e-12)
-    assert divider[2, 0] - divider[1, 0] == pytest.approx(pfd.EDGE)
-
-
-def pulses(up_shift=0.0, up_fall_shift=0.0, width=60e-12):
-    time = np.arange(0, pfd.FIRST_EDGE + 3 / pfd.REFERENCE_HZ, 0.5e-12)
-    icp = 40e-6
-
-    def train(shift, fall_shift):
-        current = np.zeros(time.size)
-        for cycle in range(pfd.CYCLES + 1):
-            start = pfd.FIRST_EDGE + cycle / pfd.REFERENCE_HZ + 20e-12 + shift
-            current[(time >= start) & (time < start + width + fall_shift - shift)] = icp
-        return current
-
-    return time, train(up_shift, up_fall_shift), train(0.0, 0.0), icp
-
-
-def test_pulse_figures_are_up_minus_down():
-    time, up, dn, icp = pulses(up_shift=-2e-12, up_fall_shift=3e-12)
-    found = INTEGRATION.pulse_figures(time, up, dn, icp, 0.35)
-    assert found["rise_ps"] == pytest.approx(-2, abs=0.3)
-    assert found["fall_ps"] == pytest.approx(3, abs=0.3)
-    assert found["reset_ps"] == pytest.approx(60 + 2.5, abs=0.5)
-
-    # UP and DN the other way round
-    swapped = INTEGRATION.pulse_figures(time, dn, up, icp, 0.35)
-    assert swapped["rise_ps"] == pytest.approx(2, abs=0.3) and swapped["fall_ps"] == pytest.approx(-3, abs=0.3)
-
-
-def test_pulse_figures_need_every_pulse():
-    time, up, dn, icp = pulses()
-    up[time > pfd.FIRST_EDGE + 1.5 / pfd.REFERENCE_HZ] = 0
-    with pytest.raises(integration.measure.MeasurementError):
-        INTEGRATION.pulse_figures(time, up, dn, icp, 0.35)
-
-
 # Loop power
 
 LOOP_LOG = """held run 1: vctrl 0.37222 V
@@ -281,16 +231,36 @@ def test_estimate_from_a_model_bench_folder(tmp_path):
 
 # Reference input table
 
-def reference_result(**changes):
-    case = {"works": True, "rise_ps": 0.5, "fall_ps": 0.1, "reset_ps": 50.3}
-    cases = {name: dict(case) for name, _, _ in INTEGRATION.REFERENCE_CASES}
-    cases["edge50"] = {"works": True, "rise_ps": 3.9, "fall_ps": 0.1, "reset_ps": 50.8}
-    cases["edge100"] = {"works": False, "reason": "overlap", "up_pulses": 3, "dn_pulses": 3, "up_on_falling": 2,
-                        "falling_edges": 3}
-    cases["edge75"] = {"works": False, "reason": "overlap", "up_pulses": 4, "dn_pulses": 3, "up_on_falling": 0,
-                       "falling_edges": 3}
+def paired_case(rise=0.5, fall=0.1, reset=50.3):
+    return {"paired": True, "up_pulses": 3, "dn_pulses": 3, "rising_edges": 3, "unpaired_up": 0, "missing_up": 0,
+            "unpaired_dn": 0, "missing_dn": 0, "up_on_falling": 0, "falling_edges": 2, "timed": 3,
+            "rise_ps": rise, "fall_ps": fall, "reset_ps": reset}
+
+
+def double_clocked(rise=9.7):
+    return paired_case(rise=rise) | {"paired": False, "unpaired_up": 2, "missing_up": 2, "up_on_falling": 2,
+                                     "timed": 1}
+
+
+def reference_result(corner="tt", **changes):
+    cases = {name: paired_case() for name, _, _ in INTEGRATION.REFERENCE_CASES}
+    cases["duty50_edge100"] = paired_case(rise=3.9, fall=0.2, reset=50.8)
+    for name, _, edge in INTEGRATION.REFERENCE_CASES:
+        if edge >= 200e-12:
+            cases[name] = double_clocked()
+    cases["duty60_edge400"] = double_clocked(rise=11.0) | {"unpaired_up": 3, "up_on_falling": 1}
+    cases["duty40_edge200"] = paired_case(rise=4.1) | {"timed": 0, "paired": False, "missing_dn": 3}
+    del cases["duty40_edge200"]["rise_ps"], cases["duty40_edge200"]["fall_ps"], cases["duty40_edge200"]["reset_ps"]
     cases.update(changes)
-    return {"corner": "tt", "cases": cases, "pin_low_f": 0.67e-15, "pin_high_f": 0.93e-15}
+    return {"corner": corner, "cases": cases, "pin_low_f": 0.67e-15, "pin_high_f": 0.93e-15}
+
+
+def corner_results(**by_corner):
+    results = {corner: (reference_result(corner), f"build/r/spec/reference_input/{corner}")
+               for corner in ("tt", "ss", "ff")}
+    for corner, cases in by_corner.items():
+        results[corner][0]["cases"].update(cases)
+    return results
 
 
 def flat_estimate():
@@ -300,34 +270,82 @@ def flat_estimate():
                                 model.Transfer(freqs, np.array([transfer(f) for f in freqs])), "model run")
 
 
-def test_reference_input_text_names_the_failing_inputs():
-    text, limit = INTEGRATION.reference_input_text("command", reference_result(), "build/r/spec/tt", flat_estimate(),
-                                                   INTEGRATION.pin_loads())
-    assert text.startswith(".. Generated by command from signoff sim of the reference_input bench at tt")
-    assert "     - +3.90 (+3.40)" in text
-    assert "fails: UP rises at 2 of 3 REF falling edges" in text
-    assert "fails: 4 UP and 3 DN pulses for 3 REF edges" in text
-    assert "the duty makes no difference from 40% to 60%" in text
-    assert "move by 3.40 ps at most" in text
-    assert "edges of at most 50 ps" in text
+def test_every_duty_at_every_edge_with_the_bench_input_first():
+    cases = INTEGRATION.REFERENCE_CASES
+    assert cases[0] == (INTEGRATION.NOMINAL, 0.5, pfd.EDGE) and INTEGRATION.NOMINAL == "duty50_edge20"
+    assert len({name for name, _, _ in cases}) == 12
+    assert {(duty, edge) for _, duty, edge in cases} == {(duty, edge) for duty in (0.4, 0.5, 0.6)
+                                                          for edge in (20e-12, 100e-12, 200e-12, 400e-12)}
 
-    # A slower edge that works does not count while a faster one fails
-    works = {"works": True, "rise_ps": 0.6, "fall_ps": 0.1, "reset_ps": 50.3}
-    text, _ = INTEGRATION.reference_input_text("command", reference_result(edge100=works), "folder",
-                                               flat_estimate(), INTEGRATION.pin_loads())
-    assert "edges of at most 50 ps" in text
+
+def test_reference_input_text_gives_every_corner_and_its_failures():
+    text, limit = INTEGRATION.reference_input_text("command", corner_results(), flat_estimate(),
+                                                   INTEGRATION.pin_loads())
+    assert text.startswith(".. Generated by command from signoff sim of the reference_input bench (schematic, "
+                           "run folders tt in build/r/spec/reference_input/tt, ss in")
+    for corner in ("tt", "ss", "ff"):
+        assert f".. list-table:: {corner}\n" in text
+    rows = text.split(".. list-table:: tt\n")[1].split(".. list-table:: ss")[0]
+    assert "     - +3.90 (+3.40)\n     - +0.20 (+0.10)\n     - 50.8 (+0.50)" in rows
+    assert "     - no\n     - 2 (on 2 of 2 falling edges)\n     - 2\n     - +9.70 (+9.20), 1 of 3 cycles" in rows
+    assert "     - 3 (on 1 of 2 falling edges)" in rows
+    assert "     - no\n     - 0\n     - 0\n     - \n     - \n     - \n" in rows
+    assert "every pulse pairs at 40, 50 and 60% duty with REF edges up to 100 ps" in text
+    assert "offsets move by 3.40 ps at most" in text
+    assert "With 400 ps edges at tt the unpaired UP pulses number 2 at 50%, 2 at 40%, 3 at 60%." in text
     assert -160 < limit < -100 and f"{limit:.1f} dBc/Hz" in text
 
 
-def test_reference_input_text_needs_every_case_and_a_working_nominal():
-    result = reference_result()
-    del result["cases"]["duty40"]
+@pytest.mark.parametrize("order", [("tt", "ff"), ("ff", "tt")])
+def test_the_summary_takes_the_largest_move_and_the_slowest_edge_of_every_corner(order):
+    moved = {order[0]: {"duty60_edge20": paired_case(rise=-1.5), "duty50_edge100": paired_case(rise=1.0)},
+             order[1]: {"duty50_edge100": double_clocked()}, "ss": {"duty50_edge100": paired_case(rise=0.4)}}
+    text, _ = INTEGRATION.reference_input_text("command", corner_results(**moved), flat_estimate(),
+                                               INTEGRATION.pin_loads())
+    assert "up to 20 ps" in text
+    assert "offsets move by 2.00 ps at most" in text
+
+
+def test_reference_input_text_needs_every_corner_and_case_and_a_paired_nominal():
+    results = corner_results()
+    del results["ff"]
+    with pytest.raises(INTEGRATION.IntegrationError, match="ff"):
+        INTEGRATION.reference_input_text("command", results, flat_estimate(), INTEGRATION.pin_loads())
+    results = corner_results()
+    del results["ss"][0]["cases"]["duty40_edge400"]
+    with pytest.raises(INTEGRATION.IntegrationError, match="duty40_edge400"):
+        INTEGRATION.reference_input_text("command", results, flat_estimate(), INTEGRATION.pin_loads())
+    results = corner_results(ss={"duty50_edge20": double_clocked()})
+    with pytest.raises(INTEGRATION.IntegrationError, match="ss"):
+        INTEGRATION.reference_input_text("command", results, flat_estimate(), INTEGRATION.pin_loads())
+
+
+# Figures printed by a run
+
+def point_log(run, bench, point, text):
+    folder = run / "spec" / bench / point
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_printed_figures_of_every_point(tmp_path, capsys):
+    point_log(tmp_path, "loop", "ss_temp_125", "held run\nstatic_phase_error_ps = 4.8\npower_mw = 1.44\n")
+    point_log(tmp_path, "loop", "ss_temp_-40", "static_phase_error_ps = 2.5\n")
+    found = INTEGRATION.printed_figures(tmp_path, "loop", ["static_phase_error_ps"])
+    assert found == {"ss_temp_-40": {"static_phase_error_ps": 2.5}, "ss_temp_125": {"static_phase_error_ps": 4.8}}
+    INTEGRATION.show_figures([str(tmp_path), "loop", "static_phase_error_ps"])
+    assert "loop ss_temp_125: static_phase_error_ps = 4.8" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("log", ["misalign_3sigma_ps = abc\n", "seeds = 40\n", "misalign_3sigma_ps = nan\n",
+                                 "misalign_3sigma_ps = 2.9\nmisalign_3sigma_ps = 3.1\n", None])
+def test_a_missing_or_garbled_figure_fails(tmp_path, log):
+    if log is not None:
+        point_log(tmp_path, "mismatch", "tt", log)
     with pytest.raises(INTEGRATION.IntegrationError):
-        INTEGRATION.reference_input_text("command", result, "folder", flat_estimate(), INTEGRATION.pin_loads())
-    broken = reference_result(nominal={"works": False, "reason": "overlap", "up_pulses": 4, "dn_pulses": 3,
-                                       "up_on_falling": 0, "falling_edges": 3})
-    with pytest.raises(INTEGRATION.IntegrationError):
-        INTEGRATION.reference_input_text("command", broken, "folder", flat_estimate(), INTEGRATION.pin_loads())
+        INTEGRATION.printed_figures(tmp_path, "mismatch", ["misalign_3sigma_ps"])
+    with pytest.raises(SystemExit):
+        INTEGRATION.main(["figures", str(tmp_path), "mismatch", "misalign_3sigma_ps"])
 
 
 def test_supply_text_needs_every_corner():
@@ -342,21 +360,3 @@ def test_supply_text_needs_every_corner():
     assert "     - 1.429" in text and "     - -7.000" in text
     assert limits["tt"] == pytest.approx(INTEGRATION.supply_limit(
         OFFSETS, jitter.high_pass(estimates["tt"].transfer, OFFSETS), 2.5e-12, 4.2e9, -7e9))
-
-
-def test_pulses_after_falling_edges_are_counted():
-    falls = np.array([3.5e-9, 7.5e-9, 11.5e-9])
-    assert INTEGRATION.on_edges([1.55e-9, 3.6e-9, 7.6e-9], falls) == 2
-    assert INTEGRATION.on_edges([1.55e-9, 3.4e-9, 7.9e-9], falls) == 0
-    assert INTEGRATION.on_edges([], falls) == 0
-
-
-def test_a_detector_that_fires_on_the_falling_edge_is_a_result():
-    time, up, dn, icp = pulses()
-    period = 1 / pfd.REFERENCE_HZ
-    falls = pfd.FIRST_EDGE + (np.arange(pfd.CYCLES + 1) + 0.5) * period
-    late = (time >= falls[0] + 90e-12) & (time < pfd.FIRST_EDGE + period + 60e-12)
-    up[late] = icp
-    found = INTEGRATION.case_outcome(time, up, dn, icp, 0.35, falls)
-    assert found["works"] is False and found["up_on_falling"] == 1
-    assert INTEGRATION.case_outcome(*pulses(), 0.35, falls)["works"] is True

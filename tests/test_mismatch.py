@@ -204,3 +204,82 @@ def test_a_group_takes_one_copy_and_a_bad_group_fails():
     with pytest.raises(mismatch.NetlistError, match="group"):
         mismatch.mismatched(mismatch.library(CELLS), ["Xa a b vdd 0 inv", "Xb a b vdd 0 pair"], 1,
                             shared={"xa": "x", "xb": "x"})
+
+
+# REF's edge
+
+TT = spice.Corner("tt", "tt", 0.7, 25, 1.0, 1.0, None, Path("header.spice"), Path("cells.spice"))
+
+
+def line_of(text, name):
+    lines = [line for line in text.split("\n") if line.split()[:1] == [name]]
+    assert len(lines) == 1, name
+    return lines[0]
+
+
+def ramp(line):
+    words = [float(word) for word in line.split("PWL(")[1].split(")")[0].split()]
+    points = np.array(words).reshape(-1, 2)
+    return points[1, 0], points[2, 0] - points[1, 0]
+
+
+def test_the_bench_edge_keeps_the_bench_deck():
+    assert bench.timed_body(TT, pfd.SOLVER) == bench.timed_body(TT, pfd.SOLVER, pfd.EDGE)
+    text = bench.timed_body(TT, pfd.SOLVER)
+    assert "Vfall" not in text and line_of(text, "Vref").replace("Vref ref_source", "") == \
+        line_of(text, "Vdiv").replace("Vdiv div_source", "")
+
+
+def test_a_slow_edge_reaches_ref_alone():
+    text = bench.timed_body(TT, pfd.SOLVER, 200e-12)
+    ref_start, ref_ramp = ramp(line_of(text, "Vref"))
+    div_start, div_ramp = ramp(line_of(text, "Vdiv"))
+    assert ref_ramp == pytest.approx(200e-12) and div_ramp == pytest.approx(pfd.EDGE)
+    assert ref_start + ref_ramp / 2 == pytest.approx(div_start + div_ramp / 2, abs=1e-15)
+    assert line_of(text, "Vfall")
+    kept, instances = bench.split(text)
+    assert len(instances) == len(bench.MISMATCHED)
+
+
+def double_clocked(tmp_path, falling=True):
+    """A run at 200 ps edges: UP rises on REF's first falling edge and stays on until the next reset."""
+    time = np.arange(0, bench.stop_time(), 0.5e-12) + 0.125e-12
+    up, dn = np.zeros(time.size), np.zeros(time.size)
+    period = 1 / pfd.REFERENCE_HZ
+    for cycle in range(bench.PULSES):
+        crossing = pfd.FIRST_EDGE + cycle * period + 100e-12
+        up[(time >= crossing + 30e-12) & (time < crossing + 80e-12)] = 50e-6
+        dn[(time >= crossing + 30e-12) & (time < crossing + 80e-12)] = 50e-6
+    if falling:
+        up[(time >= pfd.FIRST_EDGE + period / 2 + 90e-12) & (time < pfd.FIRST_EDGE + period + 180e-12)] = 50e-6
+    rows = ["time i(vctrl_up) i(vctrl_dn)"] + [f"{t:.6e} {u:.6e} {-d:.6e}" for t, u, d in zip(time, up, dn)]
+    (tmp_path / "pfd_mid.txt").write_text("\n".join(rows) + "\n")
+    return spice.Corner("tt", "tt", 0.7, 25, 1.0, 1.0, tmp_path, Path("header.spice"), Path("cells.spice"))
+
+
+def test_skews_at_a_slow_edge(monkeypatch, tmp_path):
+    monkeypatch.setenv("PUDIX_REF_EDGE", "200e-12")
+    rise, fall = bench.skews(double_clocked(tmp_path, falling=False), "pfd_mid", 50e-6)
+    assert rise == pytest.approx(0.0, abs=0.01 * PS) and fall == pytest.approx(0.0, abs=0.01 * PS)
+
+
+def test_a_double_clocked_run_fails_with_its_counts(monkeypatch, tmp_path):
+    monkeypatch.setenv("PUDIX_REF_EDGE", "200e-12")
+    corner = double_clocked(tmp_path)
+    message = "1 UP pulses unpaired, 1 of 1 REF falling edges with an UP pulse, 1 of 2 REF rising edges without"
+    with pytest.raises(MeasurementError, match=message):
+        bench.skews(corner, "pfd_mid", 50e-6)
+    with pytest.raises(MeasurementError, match="1 UP pulses unpaired"):
+        bench.skews(corner, "pfd_mid", 50e-6, edge=200e-12)
+
+
+@pytest.mark.parametrize("text", ["fast", "0", "-1e-10"])
+def test_a_bad_edge_fails_the_bench_before_any_run(monkeypatch, text):
+    runs = []
+    monkeypatch.setenv("PUDIX_REF_EDGE", text)
+    monkeypatch.setattr(spice, "corner_from_environment", lambda: TT)
+    monkeypatch.setattr(bench, "pump_current", lambda corner: runs.append("icp") or 50e-6)
+    monkeypatch.setattr(pfd, "run_clean", lambda *arguments, **options: runs.append("run"))
+    with pytest.raises(MeasurementError, match="PUDIX_REF_EDGE"):
+        bench.main()
+    assert runs == []

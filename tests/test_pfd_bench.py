@@ -225,3 +225,199 @@ def test_edge_figures_without_levels_fail():
 def test_edge_offsets_of_unpaired_pulses_fail():
     with pytest.raises(MeasurementError):
         pfd.edge_offsets(np.array([10, 110]) * PS, np.array([60, 160]) * PS, np.array([8]) * PS, np.array([63]) * PS)
+
+
+# REF's edge from the environment
+
+@pytest.mark.parametrize("environ, edge", [({}, pfd.EDGE), ({"PUDIX_REF_EDGE": "200e-12"}, 200e-12),
+                                           ({"PUDIX_REF_EDGE": " 4e-10 "}, 400e-12)])
+def test_reference_edge_from_the_environment(environ, edge):
+    assert pfd.reference_edge(environ) == pytest.approx(edge, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "200ps", "abc", "0", "-2e-10", "nan", "inf", "1e-9"])
+def test_garbled_or_non_positive_reference_edge_fails(text):
+    with pytest.raises(MeasurementError, match="PUDIX_REF_EDGE"):
+        pfd.reference_edge({"PUDIX_REF_EDGE": text})
+
+
+# Slow REF inputs
+
+def pwl_of(sources, name):
+    return np.array(pwl_points(sources[name].split("\n")[0])).reshape(-1, 2)
+
+
+def test_reference_clock_crosses_with_div():
+    vdd = 0.7
+    sources = pfd.reference_sources(vdd, 0.4, 100e-12)
+    reference, divider = pwl_of(sources, "Vref"), pwl_of(sources, "Vdiv")
+    ref_rise = np.interp(vdd / 2, reference[1:3, 1], reference[1:3, 0])
+    div_rise = np.interp(vdd / 2, divider[1:3, 1], divider[1:3, 0])
+    assert ref_rise == pytest.approx(div_rise, abs=1e-15)
+    assert ref_rise == pytest.approx(pfd.FIRST_EDGE + 50e-12, abs=1e-15)
+    ref_fall = np.interp(vdd / 2, reference[3:5, 1][::-1], reference[3:5, 0][::-1])
+    assert (ref_fall - ref_rise) * pfd.REFERENCE_HZ == pytest.approx(0.4)
+    assert reference[2, 0] - reference[1, 0] == pytest.approx(100e-12)
+    assert divider[2, 0] - divider[1, 0] == pytest.approx(pfd.EDGE)
+
+
+def test_slow_ramps_get_later_and_longer_windows_on_both_edges():
+    sources = pfd.reference_sources(0.7, 0.6, 420e-12)
+    rising = source(sources["Vgrid"], "Vgrid")
+    falling = source(sources["Vref"], "Vfall")
+    assert rising.endswith(f"td={pfd.FIRST_EDGE + 100e-12:.6e} r=0")
+    assert falling.endswith(f"td={pfd.FIRST_EDGE + 0.6 / pfd.REFERENCE_HZ + 100e-12:.6e} r=0")
+    for line in (rising, falling):
+        points = np.array(pwl_points(line))
+        assert points[-2, 0] == pytest.approx(pfd.FINE_AFTER + 100e-12, abs=pfd.FINE_STEP)
+        assert points[-1, 0] == pytest.approx(1 / pfd.REFERENCE_HZ)
+    assert "Rfall fall 0 1k" in sources["Vref"]
+
+
+def test_reference_sources_at_the_bench_edge_keep_the_bench_windows():
+    sources = pfd.reference_sources(0.7, 0.5, pfd.EDGE)
+    assert sources["Vgrid"] == pfd.fine_grid()["Vgrid"] and sources["Vstart"] == pfd.fine_grid()["Vstart"]
+    assert pwl_of(sources, "Vref").tolist() == pwl_of(sources, "Vdiv").tolist()
+
+
+def test_transient_deck_takes_other_clocks():
+    sources = pfd.reference_sources(0.665, 0.4, 400e-12)
+    text = pfd.transient_body(CORNER, STOP, [("slow", 0.3325)], pfd.SOLVER, sources)
+    assert source(text, "Vref") == sources["Vref"].split("\n")[0]
+    assert source(text, "Vfall") and source(text, "Vdiv") == sources["Vdiv"]
+    assert source(text, "Vgrid") == sources["Vgrid"]
+    assert "wrdata pfd_slow.txt" in text and "alter" not in text
+
+
+# Pairing of pump pulses with clock edges
+
+PERIOD = 1 / pfd.REFERENCE_HZ
+ICP = 50e-6
+
+
+def pulse_run(edge=400e-12, duty=0.4, up_shifts=(0.0, 0.0, 0.0), extra=(), drop=(), dn_delay=0.0):
+    """UP and DN currents of a detector on aligned REF and DIV: each pulse rises 30 ps after the clocks cross
+    VDD/2 (UP later by its shift) and falls 50 ps later. Extra UP pulses are (rise, fall) pairs, and drop
+    names the cycles without an UP pulse. The samples sit a quarter step off every edge."""
+    time = np.arange(0, STOP, 0.5e-12) + 0.125e-12
+    up, dn = np.zeros(time.size), np.zeros(time.size)
+    for cycle in range(pfd.CYCLES + 1):
+        crossing = pfd.FIRST_EDGE + cycle * PERIOD + edge / 2
+        if cycle not in drop:
+            up[(time >= crossing + 30e-12 + up_shifts[cycle]) & (time < crossing + 80e-12)] = ICP
+        dn[(time >= crossing + 30e-12 + dn_delay) & (time < crossing + 80e-12 + dn_delay)] = ICP
+    for start, stop in extra:
+        up[(time >= start) & (time < stop)] = ICP
+    return time, up, dn
+
+
+def test_a_pulse_train_that_pairs():
+    time, up, dn = pulse_run(up_shifts=(1e-12, 2e-12, 1.5e-12))
+    found = pfd.case_outcome(time, up, dn, ICP, 0.4, 400e-12)
+    assert found["paired"] is True
+    assert (found["unpaired_up"], found["missing_up"], found["up_on_falling"], found["timed"]) == (0, 0, 0, 3)
+    assert (found["up_pulses"], found["dn_pulses"], found["rising_edges"], found["falling_edges"]) == (3, 3, 3, 2)
+    assert found["rise_ps"] == pytest.approx(2.0, abs=0.3)
+    assert found["fall_ps"] == pytest.approx(0.0, abs=0.3)
+    assert found["reset_ps"] == pytest.approx(50 - 4.5 / 6, abs=0.5)
+
+
+def test_an_extra_pulse_on_a_falling_edge_is_unpaired():
+    # UP rises 150 ps into REF's first falling ramp and stays on until the next reset
+    fall = pfd.FIRST_EDGE + 0.4 * PERIOD
+    time, up, dn = pulse_run(extra=[(fall + 150e-12, pfd.FIRST_EDGE + PERIOD + 200e-12 + 80e-12)])
+    found = pfd.case_outcome(time, up, dn, ICP, 0.4, 400e-12)
+    assert found["paired"] is False
+    assert (found["unpaired_up"], found["missing_up"], found["up_on_falling"], found["timed"]) == (1, 1, 1, 2)
+    assert found["rise_ps"] == pytest.approx(0.0, abs=0.3)
+
+
+def test_a_missing_pulse_is_counted():
+    time, up, dn = pulse_run(drop=(1,))
+    found = pfd.case_outcome(time, up, dn, ICP, 0.4, 400e-12)
+    assert found["paired"] is False
+    assert (found["up_pulses"], found["unpaired_up"], found["missing_up"], found["timed"]) == (2, 0, 1, 2)
+
+
+def test_a_pulse_that_the_reset_does_not_end_is_unpaired():
+    # After the second reset UP rises again while REF still ramps, and stays on until the third DIV edge
+    crossing = pfd.FIRST_EDGE + PERIOD + 200e-12
+    time, up, dn = pulse_run(drop=(2,), extra=[(crossing + 120e-12, crossing + PERIOD + 80e-12)])
+    found = pfd.case_outcome(time, up, dn, ICP, 0.4, 400e-12)
+    assert (found["up_pulses"], found["unpaired_up"], found["missing_up"], found["up_on_falling"]) == (3, 1, 1, 0)
+
+
+def test_a_stray_pulse_away_from_every_edge_is_unpaired():
+    time, up, dn = pulse_run(edge=pfd.EDGE, duty=0.5, extra=[(1.0e-9, 1.05e-9)])
+    found = pfd.case_outcome(time, up, dn, ICP, 0.5, pfd.EDGE)
+    assert (found["unpaired_up"], found["missing_up"], found["up_on_falling"], found["paired"]) == (1, 0, 0, False)
+
+
+@pytest.mark.parametrize("shifts, worst", [((1e-12, -3e-12, 2e-12), -3.0), ((-3e-12, 2e-12, 1e-12), -3.0),
+                                           ((3e-12, -1e-12, -2e-12), 3.0), ((-2e-12, -1e-12, 3e-12), 3.0)])
+def test_the_worst_rising_offset_of_the_pairs_in_either_order(shifts, worst):
+    time, up, dn = pulse_run(up_shifts=shifts)
+    found = pfd.case_outcome(time, up, dn, ICP, 0.4, 400e-12)
+    assert found["rise_ps"] == pytest.approx(worst, abs=0.3)
+
+
+def test_a_run_in_which_nothing_pairs_has_no_offsets():
+    time, up, dn = pulse_run(dn_delay=600e-12)
+    found = pfd.case_outcome(time, up, dn, ICP, 0.4, 400e-12)
+    assert found["timed"] == 0 and found["missing_dn"] == 3 and "rise_ps" not in found
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "flat"])
+def test_a_garbled_run_fails(garble):
+    time, up, dn = pulse_run()
+    if garble == "nan":
+        up[100] = np.nan
+    elif garble == "short":
+        up = up[:-10]
+    else:
+        dn = np.zeros(time.size)
+    with pytest.raises(MeasurementError):
+        pfd.case_outcome(time, up, dn, ICP, 0.4, 400e-12)
+
+
+def test_pairing_is_one_to_one():
+    rises, falls = np.array([10, 20, 300]) * PS, np.array([15, 25, 310]) * PS
+    assert pfd.pairing(rises, falls, np.array([0, 290]) * PS, 100 * PS).tolist() == [0, 2]
+    assert pfd.pairing(rises, falls, np.array([0, 5]) * PS, 100 * PS).tolist() == [0, 1]
+    assert pfd.pairing(rises, falls, np.array([500]) * PS, 100 * PS).tolist() == [-1]
+    assert pfd.on_edges(rises, np.array([0, 5, 500]) * PS, 100 * PS) == 2
+
+
+def test_ramps_that_the_run_can_answer():
+    rising, falling, divider = pfd.ramp_starts(0.6, 400e-12, STOP)
+    np.testing.assert_allclose(rising, pfd.FIRST_EDGE + np.arange(3) * PERIOD)
+    np.testing.assert_allclose(divider, rising + 190e-12)
+    np.testing.assert_allclose(falling, pfd.FIRST_EDGE + (np.arange(2) + 0.6) * PERIOD)
+
+
+def test_slow_figures(capsys):
+    time, up, dn = pulse_run(up_shifts=(9e-12, 0.0, 0.0), drop=(2,))
+    found = pfd.slow_figures(pfd.case_outcome(time, up, dn, ICP, 0.4, 400e-12), 0.5e-12)
+    assert found["unpaired_up_400ps"] == 0
+    assert found["offset_400ps_ps"] == pytest.approx(8.5, abs=0.3)
+    time, up, dn = pulse_run(dn_delay=600e-12)
+    assert pfd.slow_figures(pfd.case_outcome(time, up, dn, ICP, 0.4, 400e-12), 0.5e-12) == {"unpaired_up_400ps": 0}
+    assert "offset_400ps_ps is not given" in capsys.readouterr().out
+
+
+def test_reference_run_reads_its_own_table(monkeypatch, tmp_path):
+    corner = spice.Corner("tt", "tt", 0.7, 25, 1.0, 1.0, tmp_path, Path("header.spice"), Path("cells.spice"))
+    decks = []
+
+    def run_clean(corner, name, title, body, parents=()):
+        decks.append((name, body(pfd.SOLVER)))
+        time, up, dn = pulse_run(up_shifts=(2e-12, 2e-12, 2e-12))
+        rows = ["time i(vctrl_up) i(vctrl_dn) i(vdet)"]
+        rows += [f"{t:.6e} {u + 1e-9:.6e} {-d - 2e-9:.6e} 1e-4" for t, u, d in zip(time, up, dn)]
+        (tmp_path / "pfd_slow.txt").write_text("\n".join(rows) + "\n")
+
+    monkeypatch.setattr(pfd, "run_clean", run_clean)
+    found = pfd.reference_run(corner, "slow", 0.4, 400e-12, ICP)
+    assert found["paired"] is True and found["rise_ps"] == pytest.approx(2.0, abs=0.3)
+    name, text = decks[0]
+    assert name == "pfd_slow" and "wrdata pfd_slow.txt" in text and source(text, "Vfall")

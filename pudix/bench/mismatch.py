@@ -33,18 +33,27 @@ def split(body):
     return kept, instances
 
 
-def skews(corner, name, icp):
-    """Mean signed UP minus DN skew of the rising and of the falling current edges in one run."""
+def skews(corner, name, icp, edge=None):
+    """Mean signed UP minus DN skew of the rising and of the falling current edges in one run.
+
+    When the pulses don't pair, the error says how they fall against the REF and DIV edges, REF's
+    edge being the bench's (PUDIX_REF_EDGE) unless edge is given.
+    """
     table = spice.read_table(corner.folder / f"{name}.txt", ["time", "i(vctrl_up)", "i(vctrl_dn)"])
     time = table["time"]
-    quiet = time < pfd.PON_RISE
-    up = table["i(vctrl_up)"] - np.median(table["i(vctrl_up)"][quiet])
-    dn = np.median(table["i(vctrl_dn)"][quiet]) - table["i(vctrl_dn)"]
+    up, dn = pfd.pump_currents(table)
     up_edges = measure.merged_pulses(time, up, icp / 2, pfd.GLITCH)
     dn_edges = measure.merged_pulses(time, dn, icp / 2, pfd.GLITCH)
-    if up_edges[0].size != PULSES:
-        raise measure.MeasurementError(f"{name}: {up_edges[0].size} UP pulses, {PULSES} expected")
-    rising, falling = measure.signed_skews(*up_edges, *dn_edges)
+    try:
+        if up_edges[0].size != PULSES:
+            raise measure.MeasurementError(f"{up_edges[0].size} UP pulses, {PULSES} expected")
+        rising, falling = measure.signed_skews(*up_edges, *dn_edges)
+    except measure.MeasurementError as error:
+        outcome = pfd.case_outcome(time, up, dn, icp, 0.5, pfd.reference_edge() if edge is None else edge)
+        raise measure.MeasurementError(
+            f"{name}: {error} ({outcome['unpaired_up']} UP pulses unpaired, {outcome['up_on_falling']} of "
+            f"{outcome['falling_edges']} REF falling edges with an UP pulse, {outcome['missing_up']} of "
+            f"{outcome['rising_edges']} REF rising edges without)") from None
     return float(np.mean(rising)), float(np.mean(falling))
 
 
@@ -58,9 +67,10 @@ def stop_time():
     return pfd.FIRST_EDGE + (PULSES - 1) * period + period / 4
 
 
-def timed_body(corner, solver):
-    """The detector deck at VDD/2 alone, with the bench's pulses."""
-    return pfd.transient_body(corner, stop_time(), levels=[("mid", corner.vdd / 2)], solver=solver)
+def timed_body(corner, solver, edge=pfd.EDGE):
+    """The detector deck at VDD/2 alone, with the bench's pulses and REF at edge."""
+    sources = None if edge == pfd.EDGE else pfd.reference_sources(corner.vdd, 0.5, edge)
+    return pfd.transient_body(corner, stop_time(), levels=[("mid", corner.vdd / 2)], solver=solver, sources=sources)
 
 
 def cells_of(corner):
@@ -68,17 +78,17 @@ def cells_of(corner):
     return mismatch.library(Path(corner.netlist).read_text(), (spice.ROOT / "ip" / "pfd.sp").read_text())
 
 
-def offset_body(corner, expand):
+def offset_body(corner, expand, edge=pfd.EDGE):
     """A deck body whose mismatched instances expand(instances) rewrites, for pfd.run_clean."""
     def body(solver):
-        kept, instances = split(timed_body(corner, solver))
+        kept, instances = split(timed_body(corner, solver, edge))
         definitions, renamed = expand(instances)
         return definitions + "\n".join(renamed + kept)
     return body
 
 
-def seeded_body(corner, cells, seed):
-    return offset_body(corner, lambda instances: mismatch.mismatched(cells, instances, seed, shared=SHARED))
+def seeded_body(corner, cells, seed, edge=pfd.EDGE):
+    return offset_body(corner, lambda instances: mismatch.mismatched(cells, instances, seed, shared=SHARED), edge)
 
 
 def pump_current(corner):
@@ -93,6 +103,7 @@ def pump_current(corner):
 
 def main():
     corner = spice.corner_from_environment()
+    edge = pfd.reference_edge()
     spice.progress(f"pump current at VDD/2, {corner.name}")
     icp = pump_current(corner)
     cells = cells_of(corner)
@@ -100,7 +111,7 @@ def main():
     # Seed 0 is the nominal netlist
     spice.progress("seed 0, no mismatch")
     pfd.run_clean(corner, "mismatch_nominal", "Detector and pump, no mismatch",
-                  lambda solver: timed_body(corner, solver), parents=["pfd"])
+                  lambda solver: timed_body(corner, solver, edge), parents=["pfd"])
     (corner.folder / "mismatch_nominal_pfd.txt").write_bytes((corner.folder / "pfd_mid.txt").read_bytes())
     nominal = skews(corner, "mismatch_nominal_pfd", icp)
 
@@ -108,7 +119,7 @@ def main():
     for seed in SEEDS:
         spice.progress(f"seed {seed} of {len(SEEDS)}")
         pfd.run_clean(corner, "mismatch_seed", f"Detector and pump, mismatch seed {seed}",
-                      seeded_body(corner, cells, seed))
+                      seeded_body(corner, cells, seed, edge))
         rise, fall = skews(corner, "pfd_mid", icp)
         rising.append(rise)
         falling.append(fall)
@@ -124,6 +135,7 @@ def main():
         "nominal_rise_ps": nominal[0] * 1e12,
         "nominal_fall_ps": nominal[1] * 1e12,
         "seeds": len(rising),
+        "ref_edge_ps": edge * 1e12,
         "cpu_minutes": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60,
     })
 

@@ -1,5 +1,7 @@
 """Detector bench: UP and DN pump current pulses of the CML detector with aligned REF and DIV."""
 
+import math
+import os
 import resource
 
 import numpy as np
@@ -35,6 +37,14 @@ START_WINDOW = 100e-12
 # Edge crossings of half Icp closer than this are one edge
 GLITCH = 10e-12
 
+# A pump pulse pairs with a clock edge when it rises within the edge's ramp or this soon after it
+REACH = 250e-12
+
+# Slow REF run at every point, with DIV at the bench's edge. Its duty is the one that the reference-input
+# study at tt shows to be worst.
+SLOW_EDGE = 400e-12
+SLOW_DUTY = 0.4
+
 # Operating-point aids. With the bias generator, pump and replica amplifier together the
 # operating point at ff, -40 C fails in gmin stepping and then in source stepping. A 10 Gohm
 # shunt on every node (under 0.1 nA) and going straight to source stepping let it converge,
@@ -62,26 +72,65 @@ def control_levels(vdd):
     return [("low", 0.15), ("mid", vdd / 2), ("high", vdd - 0.15)]
 
 
-def clock_points(vdd, first, cycles):
+def clock_points(vdd, first, cycles, duty=0.5, edge=EDGE):
+    """A clock whose first ramp starts at first, with duty taken between its VDD/2 crossings."""
     period = 1 / REFERENCE_HZ
     points = [(0.0, 0.0)]
     for cycle in range(cycles + 1):
         rise = first + cycle * period
-        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + period / 2, vdd), (rise + period / 2 + EDGE, 0.0)]
+        fall = rise + duty * period
+        points += [(rise, 0.0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0.0)]
     return points
 
 
-def fine_grid():
-    """Dummy sources whose corners are breakpoints, one window after pon and one every clock edge."""
+def fine_window(length):
+    return [(index * FINE_STEP, index % 2) for index in range(int(round(length / FINE_STEP)) + 1)]
+
+
+def fine_grid(length=FINE_AFTER, delay=0.0):
+    """Dummy sources whose corners are breakpoints, one window after pon and one every rising clock edge.
+
+    Each clock window starts delay after the clock's ramp starts.
+    """
     period = 1 / REFERENCE_HZ
-
-    def window(length):
-        return [(index * FINE_STEP, index % 2) for index in range(int(round(length / FINE_STEP)) + 1)]
-
     return {
-        "Vgrid": f"Vgrid grid 0 PWL({spice.pwl(window(FINE_AFTER) + [(period, 0)])}) td={FIRST_EDGE:.6e} r=0",
-        "Vstart": f"Vstart start 0 PWL({spice.pwl(window(START_WINDOW))}) td={PON_RISE:.6e}",
+        "Vgrid": f"Vgrid grid 0 PWL({spice.pwl(fine_window(length) + [(period, 0)])}) td={FIRST_EDGE + delay:.6e} r=0",
+        "Vstart": f"Vstart start 0 PWL({spice.pwl(fine_window(START_WINDOW))}) td={PON_RISE:.6e}",
     }
+
+
+def reference_edge(environ=None):
+    """REF's edge (0 to 100%) from PUDIX_REF_EDGE in seconds, or the bench's own edge when it is unset."""
+    environ = os.environ if environ is None else environ
+    text = environ.get("PUDIX_REF_EDGE")
+    if text is None:
+        return EDGE
+    try:
+        edge = float(text)
+    except ValueError:
+        raise measure.MeasurementError(f"PUDIX_REF_EDGE={text!r} is not a time in seconds") from None
+    if not math.isfinite(edge) or edge <= 0 or edge >= 0.25 / REFERENCE_HZ:
+        raise measure.MeasurementError(f"PUDIX_REF_EDGE={text!r} is not a time between 0 and a quarter period")
+    return edge
+
+
+def reference_sources(vdd, duty, edge):
+    """REF at duty and edge, and DIV at 50% with the bench's edge, their rising VDD/2 crossings aligned.
+
+    REF's ramp starts at the bench's first edge, and DIV follows by half the difference of the two
+    edge times. Every ramp of REF gets a fine window, since a 100 ps falling edge without one stopped the
+    transient on a step that was too small. On a slow ramp the window starts a quarter of the extra ramp
+    time late, where the converter begins to switch, and ends as long after the crossing as the bench's.
+    """
+    period = 1 / REFERENCE_HZ
+    delay = max(edge - EDGE, 0.0) / 4
+    length = FINE_AFTER + delay
+    reference = clock_points(vdd, FIRST_EDGE, CYCLES, duty, edge)
+    divider = clock_points(vdd, FIRST_EDGE + (edge - EDGE) / 2, CYCLES)
+    falling = (f"Vfall fall 0 PWL({spice.pwl(fine_window(length) + [(period, 0)])}) "
+               f"td={FIRST_EDGE + duty * period + delay:.6e} r=0\nRfall fall 0 1k")
+    return {"Vref": f"Vref ref_source 0 PWL({spice.pwl(reference)})\n{falling}",
+            "Vdiv": f"Vdiv div_source 0 PWL({spice.pwl(divider)})", **fine_grid(length, delay)}
 
 
 def without_title(text):
@@ -93,14 +142,18 @@ def trim_bits(code):
     return [code >> bit & 1 for bit in range(3)]
 
 
-def transient_body(corner, stop, levels=None, solver=SOLVER):
-    """Detector, converters and the two pumps, one transient for each held vctrl level."""
+def transient_body(corner, stop, levels=None, solver=SOLVER, sources=None):
+    """Detector, converters and the two pumps, one transient for each held vctrl level.
+
+    REF and DIV are the bench's aligned clocks unless sources gives others.
+    """
     vdd = corner.vdd
     levels = levels or control_levels(vdd)
     clocks = spice.pwl(clock_points(vdd, FIRST_EDGE, CYCLES))
     values = {"vctrl_level": f"{levels[0][1]:.4f}", "trim": TRIM, "ref_period": f"{1 / REFERENCE_HZ:.6e}",
               "ref_first": f"{FIRST_EDGE:.6e}", "release": f"{PON_RISE:.6e}", "edge": f"{EDGE:.6e}"}
-    sources = {"Vref": f"Vref ref_source 0 PWL({clocks})", "Vdiv": f"Vdiv div_source 0 PWL({clocks})", **fine_grid()}
+    sources = sources or {"Vref": f"Vref ref_source 0 PWL({clocks})", "Vdiv": f"Vdiv div_source 0 PWL({clocks})",
+                          **fine_grid()}
 
     analysis = f"tran {TIME_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}"
     columns = "i(vctrl_up) i(vctrl_dn) i(vdet)"
@@ -211,6 +264,104 @@ def edge_figures(offsets):
     return figures
 
 
+def pump_currents(table):
+    """UP and DN currents into vctrl, less the leakage of the idle pump before pon."""
+    quiet = table["time"] < PON_RISE
+    up = table["i(vctrl_up)"] - np.median(table["i(vctrl_up)"][quiet])
+    dn = np.median(table["i(vctrl_dn)"][quiet]) - table["i(vctrl_dn)"]
+    return up, dn
+
+
+def ramp_starts(duty, edge, stop):
+    """Starts of REF's rising and falling ramps and of DIV's rising ramps that a run to stop can answer.
+
+    A ramp counts when a pulse that it sets could rise before the run ends.
+    """
+    period = 1 / REFERENCE_HZ
+    rising = FIRST_EDGE + np.arange(CYCLES + 1) * period
+    divider = rising + (edge - EDGE) / 2
+    falling = rising + duty * period
+    answered = lambda starts, ramp: starts[starts + ramp + REACH <= stop]
+    return answered(rising, edge), answered(falling, edge), answered(divider, EDGE)
+
+
+def within(rises, starts, span):
+    """For each start, the indices of the rises from it to span after it."""
+    rises = np.asarray(rises, dtype=float)
+    return [np.flatnonzero((rises >= start) & (rises <= start + span)) for start in np.asarray(starts, dtype=float)]
+
+
+def pairing(rises, falls, starts, span):
+    """The pulse that each clock ramp sets, one to one: for each start, the index of the first pulse that
+    rises and falls again within span of it, or -1. Every other pulse is unpaired.
+
+    A pulse that the reset does not end within the span is not the edge's pulse: at 400 ps edges a
+    pulse can rise again after the reset, while REF is still ramping, and stay on until the next DIV edge.
+    """
+    falls = np.asarray(falls, dtype=float)
+    taken, pairs = set(), []
+    for start, hits in zip(np.asarray(starts, dtype=float), within(rises, starts, span)):
+        free = [index for index in hits if index not in taken and falls[index] <= start + span]
+        pairs.append(int(free[0]) if free else -1)
+        taken.update(free[:1])
+    return np.array(pairs, dtype=int)
+
+
+def on_edges(rises, starts, span):
+    """How many of the ramps are followed within span by a pulse rising."""
+    return int(sum(hits.size > 0 for hits in within(rises, starts, span)))
+
+
+def case_outcome(time, up, dn, icp, duty, edge):
+    """How the pump pulses of a run pair with REF's and DIV's rising edges, with the offsets of the pairs.
+
+    A detector that fires an extra pulse or drops one is a result and not a failed run: the counts
+    say so, and the offsets come from the cycles in which both UP and DN pair.
+    """
+    up_rise, up_fall = measure.merged_pulses(time, up, icp / 2, GLITCH)
+    dn_rise, dn_fall = measure.merged_pulses(time, dn, icp / 2, GLITCH)
+    rising, falling, divider = ramp_starts(duty, edge, time[-1])
+    up_pairs = pairing(up_rise, up_fall, rising, edge + REACH)
+    dn_pairs = pairing(dn_rise, dn_fall, divider, EDGE + REACH)
+    outcome = {"up_pulses": int(up_rise.size), "dn_pulses": int(dn_rise.size), "rising_edges": int(rising.size),
+               "unpaired_up": int(up_rise.size - np.sum(up_pairs >= 0)), "missing_up": int(np.sum(up_pairs < 0)),
+               "unpaired_dn": int(dn_rise.size - np.sum(dn_pairs >= 0)), "missing_dn": int(np.sum(dn_pairs < 0)),
+               "up_on_falling": on_edges(up_rise, falling, edge + REACH), "falling_edges": int(falling.size)}
+    outcome["paired"] = not any(outcome[key] for key in ("unpaired_up", "missing_up", "unpaired_dn", "missing_dn"))
+
+    both = (up_pairs >= 0) & (dn_pairs >= 0)
+    outcome["timed"] = int(np.sum(both))
+    if outcome["timed"]:
+        up_index, dn_index = up_pairs[both], dn_pairs[both]
+        widths = np.concatenate([up_fall[up_index] - up_rise[up_index], dn_fall[dn_index] - dn_rise[dn_index]])
+        outcome |= {"rise_ps": worst_signed(up_rise[up_index] - dn_rise[dn_index]) * 1e12,
+                    "fall_ps": worst_signed(up_fall[up_index] - dn_fall[dn_index]) * 1e12,
+                    "reset_ps": float(np.mean(widths)) * 1e12}
+    return outcome
+
+
+def reference_run(corner, name, duty, edge, icp):
+    """One transient at VDD/2 with REF at duty and edge, and how its pulses pair."""
+    period = 1 / REFERENCE_HZ
+    stop = FIRST_EDGE + (CYCLES + 0.375) * period
+    sources = reference_sources(corner.vdd, duty, edge)
+    run_clean(corner, f"pfd_{name}", f"CML detector, REF at {duty * 100:g}% duty and {edge * 1e12:g} ps edges",
+              lambda solver: transient_body(corner, stop, [(name, corner.vdd / 2)], solver, sources),
+              parents=["pfd"])
+    table = spice.read_table(corner.folder / f"pfd_{name}.txt", ["time", "i(vctrl_up)", "i(vctrl_dn)"])
+    return case_outcome(table["time"], *pump_currents(table), icp, duty, edge)
+
+
+def slow_figures(outcome, own_rise):
+    """Figures of the slow REF run: its unpaired UP pulses, and its rising offset less own_rise (s)."""
+    figures = {"unpaired_up_400ps": outcome["unpaired_up"]}
+    if "rise_ps" in outcome:
+        figures["offset_400ps_ps"] = outcome["rise_ps"] - own_rise * 1e12
+    else:
+        spice.progress("offset_400ps_ps is not given: no cycle of the slow REF run pairs both UP and DN")
+    return figures
+
+
 def main():
     corner = spice.corner_from_environment()
     period = 1 / REFERENCE_HZ
@@ -228,11 +379,7 @@ def main():
     for index, (name, level) in enumerate(levels):
         table = spice.read_table(corner.folder / f"pfd_{name}.txt", ["time", "i(vctrl_up)", "i(vctrl_dn)", "i(vdet)"])
         time = table["time"]
-
-        # Currents into vctrl, less the leakage of the idle pump before pon
-        quiet = time < PON_RISE
-        up = table["i(vctrl_up)"] - np.median(table["i(vctrl_up)"][quiet])
-        dn = np.median(table["i(vctrl_dn)"][quiet]) - table["i(vctrl_dn)"]
+        up, dn = pump_currents(table)
         if icp[index] <= 0:
             raise measure.MeasurementError(f"no pump current at vctrl {level:.3f} V")
 
@@ -246,6 +393,9 @@ def main():
         window = (FIRST_EDGE + period / 4, FIRST_EDGE + (POWER_CYCLES + 0.25) * period)
         powers.append(measure.average_power(time, table["i(vdet)"], corner.vdd, *window))
 
+    mid = [name for name, _ in levels].index("mid")
+    slow = reference_run(corner, "slow", SLOW_DUTY, SLOW_EDGE, icp[mid])
+
     spice.figures({
         "skew_ps": max(skews) * 1e12,
         **edge_figures(offsets),
@@ -256,6 +406,7 @@ def main():
         "icp_ua": float(np.mean(icp)) * 1e6,
         **{f"icp_code{code}_ua": value * 1e6 for code, value in zip(CODES, icp_codes)},
         "detector_power_mw": float(np.mean(powers)) * 1e3,
+        **slow_figures(slow, offsets["mid"][0]),
         "cpu_minutes": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60,
     })
 
