@@ -487,17 +487,19 @@ def reference_rows(cases, nominal):
 
 def reference_summary(by_corner):
     """What the cases of every corner show together."""
-    corners = ", ".join(by_corner)
-    paired = {edge: all(cases[name]["paired"] for cases in by_corner.values()
-                        for name, _, other in REFERENCE_CASES if other == edge) for edge in REFERENCE_EDGES}
-    slowest = max((edge for edge in REFERENCE_EDGES if all(paired[other] for other in REFERENCE_EDGES
-                                                           if other <= edge)), default=None)
+    slowest = {}
+    for corner, cases in by_corner.items():
+        paired = {edge: all(cases[name]["paired"] for name, _, other in REFERENCE_CASES if other == edge)
+                  for edge in REFERENCE_EDGES}
+        slowest[corner] = max(edge for edge in REFERENCE_EDGES if all(paired[other] for other in REFERENCE_EDGES
+                                                                      if other <= edge))
     works = [(cases[name], cases[NOMINAL]) for cases in by_corner.values() for name, _, _ in REFERENCE_CASES
              if cases[name]["paired"]]
     worst = max(abs(case[key] - nominal[key]) for case, nominal in works for key in ("rise_ps", "fall_ps"))
-    text = f"At {corners} every pulse pairs at 40, 50 and 60% duty "
-    text += (f"with REF edges up to {slowest * 1e12:g} ps" if slowest is not None else "with none of the edges")
-    text += f", and over the rows in which every pulse pairs the offsets move by {worst:.2f} ps at most."
+    reach = [f"{edge * 1e12:g} ps at {corner}" for corner, edge in slowest.items()]
+    reach = " and ".join([", ".join(reach[:-1]), reach[-1]] if len(reach) > 1 else reach)
+    text = (f"Every pulse pairs at 40, 50 and 60% duty with REF edges up to {reach}, and over the rows in which "
+            f"every pulse pairs the offsets move by {worst:.2f} ps at most.")
     failing = [case for cases in by_corner.values() for case in cases.values() if not case["paired"]]
     if failing:
         falling = sum(case["up_on_falling"] > 0 for case in failing)
@@ -547,13 +549,13 @@ def reference_input_text(command, results, estimate, loads):
         f"has the duty and edge time (0 to 100%) of each row, DIV keeps 50% and {pfd.EDGE * 1e12:g} ps edges, and "
         "the two cross VDD/2 together.",
         "",
-        "A pump pulse pairs with a clock edge when it rises within the edge's ramp or "
+        "A pump pulse pairs with a clock edge when it rises and falls again within the edge's ramp and the "
         f"{pfd.REACH * 1e12:g} ps after it, one pulse to an edge, UP with REF and DN with DIV. A row's pulses "
         "pair when every pulse has its edge and every rising edge its pulse. The unpaired UP pulses include "
         "those that rise on REF's falling edges. The offsets are UP minus DN at half the pump current, from "
-        "the worst of the cycles in which both UP and DN pair (three in a row that pairs, otherwise the count "
-        "is given), with the change from the 50%, "
-        f"{pfd.EDGE * 1e12:g} ps row of the same corner in parentheses.",
+        "the worst of the cycles in which both UP and DN pair, with the change from the 50%, "
+        f"{pfd.EDGE * 1e12:g} ps row of the same corner in parentheses. Each run times {pfd.REFERENCE_PULSES} "
+        "cycles, and a row that does not pair says how many of them its offsets come from.",
         *tables,
         "",
         reference_summary(by_corner),

@@ -421,3 +421,19 @@ def test_reference_run_reads_its_own_table(monkeypatch, tmp_path):
     assert found["paired"] is True and found["rise_ps"] == pytest.approx(2.0, abs=0.3)
     name, text = decks[0]
     assert name == "pfd_slow" and "wrdata pfd_slow.txt" in text and source(text, "Vfall")
+    assert f"tran 5.000e-13 {pfd.FIRST_EDGE + 1.25 / pfd.REFERENCE_HZ:.6e} 0 4.000e-11" in text
+
+
+def test_a_pulse_still_on_when_the_run_ends_is_unpaired():
+    # After the last reset UP rises again while REF still ramps, and the run ends before a DIV edge resets it
+    crossing = pfd.FIRST_EDGE + 2 * PERIOD + 200e-12
+    time, up, dn = pulse_run(extra=[(crossing + 120e-12, STOP + 1e-9)])
+    found = pfd.case_outcome(time, up, dn, ICP, 0.4, 400e-12)
+    assert (found["up_pulses"], found["unpaired_up"], found["missing_up"], found["paired"]) == (4, 1, 0, False)
+    rise, fall = pfd.pulses_to_end(time, up, ICP / 2)
+    assert rise[-1] == pytest.approx(crossing + 120e-12, abs=1e-12) and fall[-1] == time[-1]
+
+    # A pulse that drops for a glitch and stays on to the end is one pulse
+    time, up, dn = pulse_run(extra=[(crossing + 85e-12, STOP + 1e-9)])
+    rise, fall = pfd.pulses_to_end(time, up, ICP / 2)
+    assert rise.size == 3 and fall[-1] == time[-1]

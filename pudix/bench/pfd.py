@@ -37,11 +37,15 @@ START_WINDOW = 100e-12
 # Edge crossings of half Icp closer than this are one edge
 GLITCH = 10e-12
 
-# A pump pulse pairs with a clock edge when it rises within the edge's ramp or this soon after it
+# A pump pulse pairs with a clock edge when it rises and falls again within the edge's ramp and this long after it
 REACH = 250e-12
 
-# Slow REF run at every point, with DIV at the bench's edge. Its duty is the one that the reference-input
-# study at tt shows to be worst.
+# The slow REF run and the reference-input runs time two pulses, which is enough to show a pulse on REF's
+# falling edge and the rising edge that it leaves without one
+REFERENCE_PULSES = 2
+
+# Slow REF run at every point, with DIV at the bench's edge. The reference-input study at tt gives the same
+# pulses and offsets at 40, 50 and 60% duty with 400 ps edges, so the run takes 40%.
 SLOW_EDGE = 400e-12
 SLOW_DUTY = 0.4
 
@@ -312,14 +316,26 @@ def on_edges(rises, starts, span):
     return int(sum(hits.size > 0 for hits in within(rises, starts, span)))
 
 
+def pulses_to_end(time, current, level):
+    """Pulses as merged_pulses gives them, with a pulse that is still on when the run ends ending there."""
+    rise, fall = measure.merged_pulses(time, current, level, GLITCH)
+    if current[-1] > level:
+        last = measure.crossings(time, current, level, rising=True)[-1]
+        if last - fall[-1] > GLITCH:
+            return np.append(rise, last), np.append(fall, time[-1])
+        fall = np.append(fall[:-1], time[-1])
+    return rise, fall
+
+
 def case_outcome(time, up, dn, icp, duty, edge):
     """How the pump pulses of a run pair with REF's and DIV's rising edges, with the offsets of the pairs.
 
     A detector that fires an extra pulse or drops one is a result and not a failed run: the counts
-    say so, and the offsets come from the cycles in which both UP and DN pair.
+    say so, and the offsets come from the cycles in which both UP and DN pair. A pulse still on when
+    the run ends counts as a pulse that pairs with nothing.
     """
-    up_rise, up_fall = measure.merged_pulses(time, up, icp / 2, GLITCH)
-    dn_rise, dn_fall = measure.merged_pulses(time, dn, icp / 2, GLITCH)
+    up_rise, up_fall = pulses_to_end(time, up, icp / 2)
+    dn_rise, dn_fall = pulses_to_end(time, dn, icp / 2)
     rising, falling, divider = ramp_starts(duty, edge, time[-1])
     up_pairs = pairing(up_rise, up_fall, rising, edge + REACH)
     dn_pairs = pairing(dn_rise, dn_fall, divider, EDGE + REACH)
@@ -342,8 +358,7 @@ def case_outcome(time, up, dn, icp, duty, edge):
 
 def reference_run(corner, name, duty, edge, icp):
     """One transient at VDD/2 with REF at duty and edge, and how its pulses pair."""
-    period = 1 / REFERENCE_HZ
-    stop = FIRST_EDGE + (CYCLES + 0.375) * period
+    stop = FIRST_EDGE + (REFERENCE_PULSES - 0.75) / REFERENCE_HZ
     sources = reference_sources(corner.vdd, duty, edge)
     run_clean(corner, f"pfd_{name}", f"CML detector, REF at {duty * 100:g}% duty and {edge * 1e12:g} ps edges",
               lambda solver: transient_body(corner, stop, [(name, corner.vdd / 2)], solver, sources),
