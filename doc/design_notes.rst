@@ -1369,3 +1369,41 @@ The ring's supply pushing leaves little room for supply noise.
    loop suppresses this only below its bandwidth, so a flat supply noise of about 8 nV/sqrt(Hz) at tt
    already adds 10% to the jitter estimate. Which of the bias generator, V2I and ring sets the pushing was
    not taken apart, and nothing is changed yet. The supply table gives the figures at every corner.
+
+A pulse that rose in a rising edge's window was taken as that edge's pulse.
+   In the detector bench's 400 ps REF run at tt, -40 °C (scratch run of this branch, schematic), UP rises
+   on REF's first falling edge and stays on until the next DIV edge resets it. That reset ends while REF
+   is still ramping, and UP rises again 117 ps after DN and stays on until the following DIV edge. A
+   pairing by rise time alone took that pulse for the edge's own and read a rising offset of +116 ps. A
+   pulse now pairs with an edge only when it rises and falls again within the edge's ramp and the 250 ps
+   after it, and a pulse still on when the run ends counts as unpaired, so that point reads 2 unpaired UP
+   pulses. The same re-firing during the ramp is the whole failure at ff with 400 ps edges, where UP rises
+   again 52 ps after the first reset and no pulse starts on a falling edge. The detector is unchanged, and
+   the input squaring stage is the fix for the double clocking itself.
+
+Fine windows over the whole slow ramp doubled the detector bench's cost.
+   The first 400 ps REF run held the 3 ps breakpoints from the start of each REF ramp, rising and falling,
+   for the ramp and 200 ps more, over three cycles. It took 4711 time points against 1359 for one of the
+   bench's held vctrl transients. The converter begins to switch only near the crossing, so each window now
+   starts a quarter of the extra ramp time late and ends as long after the crossing as the bench's own, and
+   the run times two cycles, which still show a pulse on the falling edge and the rising edge that it
+   leaves without one. In a split run at tt, 25 °C (scratch run of this branch), the slow run took 0.27 CPU
+   minutes against 0.22 for one held vctrl transient, 0.76 for the bench's three and 0.27 for its held
+   pump-current runs. The reference-input runs use the same windows and two cycles, 2.9 to 4.3 CPU minutes
+   a corner for the twelve cases.
+
+At 200 ps REF edges the mismatch bench stops at its nominal run.
+   With ``PUDIX_REF_EDGE=200e-12`` at tt (scratch run of this branch, schematic, run folder
+   ``build/ref-edge-mismatch``), UP rises on REF's falling edge and stays on until the next DIV edge, so
+   the second UP pulse does not overlap its DN pulse and the bench fails before the first seed, with one
+   unpaired UP pulse on one of one falling edges. This is the double clocking of the reference-input table,
+   and the bench gives no misalignment at 200 ps until the input squaring stage is in.
+
+A slow REF edge moves the rising offset of the pulses that still pair.
+   The reference-input runs on this branch give the first pulse's rising offset +5.68, +7.64 and +9.26 ps
+   from its 20 ps value at 100, 200 and 400 ps edges at tt, +7.69 ps at 100 ps at ss (where every pulse
+   pairs) and +16.1 ps at 400 ps, and +3.3 to +4.0 ps at ff, all without mismatch. The detector bench's 400
+   ps run reads +7.66 to +9.73 ps at tt, +14.8 to +16.2 ps at ss and +3.3 to +5.7 ps at ff. The converter's
+   delay follows its input slope, and DIV keeps its 20 ps edge, so the offset is REF's alone. The same
+   squaring stage on REF and on DIV must take it out, beside the trip-point offset that the design review's
+   R46 estimates.

@@ -498,8 +498,9 @@ def reference_summary(by_corner):
     worst = max(abs(case[key] - nominal[key]) for case, nominal in works for key in ("rise_ps", "fall_ps"))
     reach = [f"{edge * 1e12:g} ps at {corner}" for corner, edge in slowest.items()]
     reach = " and ".join([", ".join(reach[:-1]), reach[-1]] if len(reach) > 1 else reach)
-    text = (f"Every pulse pairs at 40, 50 and 60% duty with REF edges up to {reach}, and over the rows in which "
-            f"every pulse pairs the offsets move by {worst:.2f} ps at most.")
+    text = (f"Every pulse pairs at 40, 50 and 60% duty with REF edges up to {reach}, so {min(slowest.values()) * 1e12:g} "
+            "ps (0 to 100%) is the slowest edge of the table at which every row pairs at every corner. Over the rows "
+            f"in which every pulse pairs the offsets move by {worst:.2f} ps at most.")
     failing = [case for cases in by_corner.values() for case in cases.values() if not case["paired"]]
     if failing:
         falling = sum(case["up_on_falling"] > 0 for case in failing)

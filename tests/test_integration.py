@@ -291,7 +291,7 @@ def test_reference_input_text_gives_every_corner_and_its_failures():
     assert "     - 3 (on 1 of 2 falling edges)" in rows
     assert "     - no\n     - 0\n     - 0\n     - \n     - \n     - \n" in rows
     assert "Every pulse pairs at 40, 50 and 60% duty with REF edges up to 100 ps at tt, 100 ps at ss and " \
-        "100 ps at ff," in text
+        "100 ps at ff, so 100 ps (0 to 100%) is the slowest edge" in text
     assert "offsets move by 3.40 ps at most" in text
     assert "With 400 ps edges at tt the unpaired UP pulses number 2 at 50%, 2 at 40%, 3 at 60%." in text
     assert -160 < limit < -100 and f"{limit:.1f} dBc/Hz" in text
@@ -304,6 +304,7 @@ def test_the_summary_takes_the_largest_move_and_the_slowest_edge_of_every_corner
     text, _ = INTEGRATION.reference_input_text("command", corner_results(**moved), flat_estimate(),
                                                INTEGRATION.pin_loads())
     assert f"20 ps at {order[1]}" in text and f"100 ps at {order[0]}" in text and "100 ps at ss" in text
+    assert "so 20 ps (0 to 100%) is the slowest edge" in text
     assert "offsets move by 2.00 ps at most" in text
 
 
