@@ -1,15 +1,15 @@
-* PUDIX on transistors: REF, codes and pon through 200 ohm with 20 ps edges, OUT into 20 fF
+* PUDIX on transistors: REF, codes and pon through 200 ohm, OUT into 20 fF
 
 * Run values. The loop and step benches set each of them, and the defaults are a tt lock at 250 MHz.
 .param band=8 trim=4 cp_en=1
-.param ref_period=4n ref_first=8.2n release=6.2n
+.param ref_period=4n ref_first=8.2n release=6.2n ref_edge=20p
 
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 
 Vdd vdd 0 {vdd}
 
-* REF starts at ref_first, and pon releases the detector at release
-Vref ref_source 0 PULSE(0 {vdd} {ref_first} 20p 20p {ref_period/2 - 20p} {ref_period})
+* REF ramps from ref_first over ref_edge, and pon releases the detector at release with a 20 ps edge
+Vref ref_source 0 PULSE(0 {vdd} {ref_first} {ref_edge} {ref_edge} {ref_period/2 - ref_edge} {ref_period})
 Rref ref_source ref 200
 Vpon pon_source 0 PULSE(0 {vdd} {release} 20p 20p 1 2)
 Rpon pon_source pon 200

@@ -67,6 +67,16 @@ def _waveform(t, v, name="v"):
     return time, values
 
 
+def _window(time, start, stop):
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if stop <= start:
+        raise MeasurementError("the window stops before it starts")
+    if start < time[0] or stop > time[-1]:
+        raise MeasurementError("the window reaches outside the data")
+    return start, stop
+
+
 def _pulse_pairs(rise, fall, name):
     rise = _times(f"{name} rise", rise)
     fall = _times(f"{name} fall", fall)
@@ -182,6 +192,42 @@ def static_phase_error(errors):
 
 def peak_phase_error(errors):
     return float(np.max(np.abs(_array("errors", errors))))
+
+
+# Swing and ripple
+
+def swing(values):
+    """Peak-to-peak of a series."""
+    values = _array("values", values)
+    return float(np.max(values) - np.min(values))
+
+
+def detrended_swing(values):
+    """Peak-to-peak of a series about its least-squares line, so a steady drift drops out."""
+    values = _array("values", values)
+    if values.size < 3:
+        raise MeasurementError("a swing about a line needs at least 3 values")
+    index = np.arange(values.size, dtype=float)
+    slope, intercept = np.polyfit(index, values, 1)
+    return swing(values - (slope * index + intercept))
+
+
+def ripple(t, v, start, stop, name="v"):
+    """Peak-to-peak of a waveform from start to stop, with its values at both ends interpolated."""
+    time, values = _waveform(t, v, name)
+    start, stop = _window(time, start, stop)
+    inside = values[(time > start) & (time < stop)]
+    window = np.concatenate([np.interp([start, stop], time, values), inside])
+    return float(np.max(window) - np.min(window))
+
+
+def largest(figures):
+    """Name and value of the largest of a set of named figures."""
+    if not isinstance(figures, dict) or not figures:
+        raise MeasurementError("no figures to pick the largest from")
+    values = {name: _number(name, value) for name, value in figures.items()}
+    name = max(values, key=values.get)
+    return name, values[name]
 
 
 # Reference spur
@@ -372,12 +418,7 @@ def drawn_power(t, i_drawn, vdd, start, stop):
 def _power(t, i, vdd, start, stop, name, magnitude):
     time, current = _waveform(t, i, name)
     vdd = _number("vdd", vdd, positive=True)
-    start = _number("start", start)
-    stop = _number("stop", stop)
-    if stop <= start:
-        raise MeasurementError("the window stops before it starts")
-    if start < time[0] or stop > time[-1]:
-        raise MeasurementError("the window reaches outside the data")
+    start, stop = _window(time, start, stop)
 
     inside = (time > start) & (time < stop)
     window = np.concatenate([[start], time[inside], [stop]])

@@ -98,7 +98,7 @@ def test_a_parameter_missing_or_repeated_fails(text):
 
 def test_the_bench_decks_take_every_value():
     spice.complete(spice.template("loop"), {"band": 1, "trim": 2, "cp_en": 0, "ref_period": 4e-9,
-                                                      "ref_first": 1e-9, "release": 1e-9})
+                                                      "ref_first": 1e-9, "release": 1e-9, "ref_edge": 200e-12})
     spice.complete(spice.template("loop_start"), {"band": 1, "trim": 2, "cp_en": 0, "vctrl_hold": 0.3})
 
 
@@ -127,8 +127,46 @@ def test_a_cut_rawfile_fails(tmp_path):
 def test_reference_is_placed_against_the_first_divider_edge_after_pon():
     edges = np.array([0.2e-9, transistor.RELEASE + 0.5e-9, transistor.RELEASE + 2e-9, transistor.RELEASE + 6e-9])
     first = transistor.first_edge(edges, 2e-12)
-    assert first == pytest.approx(transistor.RELEASE + 2e-9 - 2e-12 - transistor.REF_CROSSING)
+    assert first == pytest.approx(transistor.RELEASE + 2e-9 - 2e-12 - 10e-12)
     assert transistor.first_edge(edges, -3e-12) - first == pytest.approx(5e-12)
+
+
+def test_a_slow_reference_ramp_starts_half_its_edge_earlier():
+    edges = np.array([transistor.RELEASE + 2e-9, transistor.RELEASE + 6e-9])
+    fast = transistor.first_edge(edges, 2e-12)
+    assert transistor.first_edge(edges, 2e-12, 200e-12) == pytest.approx(fast - 90e-12)
+
+
+def test_a_ramp_placed_so_crosses_half_way_at_its_aim():
+    edge, aim = 200e-12, 9e-9
+    start = aim - transistor.ref_crossing(edge)
+    time = np.linspace(8e-9, 10e-9, 4001)
+    ramp = np.clip((time - start) / edge, 0, 1) * 0.7
+    assert measure.crossings(time, ramp, 0.35)[0] == pytest.approx(aim, abs=1e-15)
+
+
+# REF edge from the environment
+
+@pytest.mark.parametrize("text, edge", [("200e-12", 200e-12), ("5e-11", 50e-12), (" 1.5e-10 ", 150e-12)])
+def test_reference_edge_from_the_environment(text, edge):
+    assert transistor.ref_edge_from_environment({"PUDIX_REF_EDGE": text}) == pytest.approx(edge)
+
+
+def test_reference_edge_defaults_to_the_bench_edge():
+    assert transistor.ref_edge_from_environment({}) == 20e-12
+
+
+@pytest.mark.parametrize("text", ["200p", "", "fast", "0", "-20e-12", "nan", "inf"])
+def test_a_garbled_or_non_positive_reference_edge_fails(text):
+    with pytest.raises(spice.SimulationError):
+        transistor.ref_edge_from_environment({"PUDIX_REF_EDGE": text})
+
+
+@pytest.mark.parametrize("edge", [1.5e-9, 0.0])
+def test_a_reference_edge_that_does_not_fit_the_period_fails(edge):
+    setting = transistor.Setting(8, 3, 0.34, 0.34)
+    with pytest.raises(spice.SimulationError):
+        transistor.whole_deck(None, setting, 1, {}, 2.2e-12, 1e-9, 4e-9, 1e-9, "x", ref_edge=edge)
 
 
 def test_alignment_needs_a_divider_edge_after_pon():
@@ -177,17 +215,33 @@ def clock(time, rises, vdd, edge=20e-12):
     return np.interp(time, times, values)
 
 
-def locked_table(offset, ramp, beta=0.02, tone=1.0):
+# Bias ripple of each net in the synthetic run, peak to peak in volts, and its frequency
+RIPPLES = {"vref": 0.474, "iref": 2.6e-3, "iamp": 3.4e-3, "ioff": 2.6e-3, "pb": 1.1e-3}
+TONE_HZ = 5.49e9
+
+# The swing is a cosine about the middle of the measured cycles, so a fitted line leaves it whole
+CENTRE = loop.LEAD_IN + (loop.CYCLES - 1) / 2
+
+
+def cosine_swing(swing, cycles):
+    """Peak-to-peak of the synthetic swing over the measured cycles."""
+    return abs(swing) / 2 * np.ptp(np.cos(2 * np.pi * (np.arange(loop.CYCLES) - (loop.CYCLES - 1) / 2) / cycles))
+
+
+def locked_table(offset, ramp, beta=0.02, tone=1.0, swing=0.0, swing_cycles=15):
     fref, vdd = 250e6, 0.7
     ref_edges = 1e-9 + np.arange(loop.LEAD_IN + loop.CYCLES + 1) / fref
     time = np.arange(0, ref_edges[-1] + 1e-9, 0.5e-12)
-    errors = offset + ramp * np.arange(ref_edges.size) / (loop.CYCLES - 1)
+    cycle = np.arange(ref_edges.size)
+    errors = offset + ramp * cycle / (loop.CYCLES - 1) + swing / 2 * np.cos(2 * np.pi * (cycle - CENTRE) / swing_cycles)
     cycles = np.arange(int(16 * (time[-1] - 0.2e-9) * fref))
     outs = 0.1e-9 + cycles / (16 * fref) + beta / (2 * np.pi * 16 * fref) * np.sin(2 * np.pi * tone * cycles / 16)
     table = {"time": time, "v(ref)": clock(time, ref_edges, vdd), "v(div)": clock(time, ref_edges + errors, vdd),
              "v(out)": clock(time, outs, vdd), "i(vdd)": np.full_like(time, -2e-3)}
     for share, vector in zip(SHARES, transistor.PROBES.values()):
         table[vector] = np.full_like(time, 2e-3 * share)
+    for net, vector in transistor.BIAS_NETS.items():
+        table[vector] = 0.3 + RIPPLES[net] / 2 * np.cos(2 * np.pi * TONE_HZ * time)
     return table, vdd, ref_edges, fref
 
 
@@ -258,8 +312,52 @@ def test_codes_are_least_significant_first():
     assert [deck_bit(1, 1 << bit) for bit in range(3)] == [1, 0, 0]
 
 
-def test_reference_rises_at_ref_first_with_20_ps_edges():
+def test_reference_rises_at_ref_first_over_its_edge():
     text = spice.template("loop")
-    assert "Vref ref_source 0 PULSE(0 {vdd} {ref_first} 20p 20p {ref_period/2 - 20p} {ref_period})" in text
+    assert "Vref ref_source 0 PULSE(0 {vdd} {ref_first} {ref_edge} {ref_edge} {ref_period/2 - ref_edge} " \
+           "{ref_period})" in text
+    assert re.search(r"^\.param .*\bref_edge=20p\b", text, re.M)
+    assert transistor.REF_EDGE == 20e-12
     assert "Rref ref_source ref 200" in text
     assert "Cout out 0 20f" in text
+
+
+# Phase swing and bias ripple of the run in lock
+
+@pytest.mark.parametrize("swing", [0.65e-12, -0.2e-12])
+def test_lock_figures_read_the_phase_swing(swing):
+    figures = loop.lock_figures(*locked_table(-1e-12, 0.0, swing=swing))
+    expected = cosine_swing(swing, 15) * 1e12
+    assert expected == pytest.approx(abs(swing) * 1e12, rel=0.02)
+    assert figures["phase_pp_ps"] == pytest.approx(expected, abs=0.005)
+    assert figures["phase_pp_detrended_ps"] == pytest.approx(expected, abs=0.005)
+
+
+@pytest.mark.parametrize("ramp", [0.6e-12, -0.6e-12])
+def test_lock_figures_keep_the_drift_in_the_raw_swing(ramp):
+    figures = loop.lock_figures(*locked_table(-1e-12, ramp, swing=0.1e-12, swing_cycles=5))
+    raw = np.ptp(ramp * np.arange(loop.CYCLES) / (loop.CYCLES - 1)
+                 + 0.05e-12 * np.cos(2 * np.pi * (np.arange(loop.CYCLES) - (loop.CYCLES - 1) / 2) / 5))
+    assert figures["phase_pp_ps"] == pytest.approx(raw * 1e12, abs=0.005)
+    assert figures["phase_pp_detrended_ps"] == pytest.approx(cosine_swing(0.1e-12, 5) * 1e12, abs=0.005)
+
+
+def test_lock_figures_read_the_bias_ripple():
+    figures = loop.lock_figures(*locked_table(0.0, 0.0))
+    for net, ripple in RIPPLES.items():
+        assert figures[f"{net}_pp_uv"] == pytest.approx(ripple * 1e6, rel=0.002)
+    assert figures["bias_pp_uv"] == pytest.approx(RIPPLES["vref"] * 1e6, rel=0.002)
+
+
+@pytest.mark.parametrize("net", ["vref", "pb"])
+def test_a_bias_net_left_unsaved_fails(net):
+    table, vdd, ref_edges, fref = locked_table(0.0, 0.0)
+    del table[transistor.BIAS_NETS[net]]
+    with pytest.raises(measure.MeasurementError):
+        loop.lock_figures(table, vdd, ref_edges, fref)
+
+
+def test_the_bias_nets_are_saved_by_their_names_in_the_ip():
+    assert transistor.BIAS_NETS == {"vref": "v(xdut.vref)", "iref": "v(xdut.iref)", "iamp": "v(xdut.iamp)",
+                                    "ioff": "v(xdut.ioff)", "pb": "v(xdut.xbias.pb)"}
+    assert set(transistor.BIAS_NETS.values()) <= set(transistor.LOCKED_SAVED)

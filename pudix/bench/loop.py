@@ -31,25 +31,28 @@ STEP = transistor.STEP
 FLOOR_RATIO = 1.5
 
 
-def steady_state(corner, calibration, fref=REFERENCE_HZ, step=STEP, log=spice.progress):
+def steady_state(corner, calibration, fref=REFERENCE_HZ, step=STEP, log=spice.progress,
+                 ref_edge=transistor.REF_EDGE):
     """Held runs to the lock voltage, then 20 measured cycles that start in lock. Returns the figures.
 
     A held run that drifts, a preset outside 30 ppm or a phase error that drifts over the 20 cycles
     voids the run: the figures found so far are printed, and SimulationError is raised.
     """
     period = 1 / fref
-    last, figures = transistor.settle_preset(corner, calibration, fref, step, "loop", log)
+    last, figures = transistor.settle_preset(corner, calibration, fref, step, "loop", log, ref_edge)
+    figures["ref_edge_ps"] = ref_edge * 1e12
 
     # In lock from the first REF edge, at the model's static phase offset
-    first = transistor.first_edge(last.div_edges, calibration.phase_offset_s)
+    first = transistor.first_edge(last.div_edges, calibration.phase_offset_s, ref_edge)
     ref_edges = first + period * np.arange(LEAD_IN + CYCLES + 1)
     stop = ref_edges[-1] + period / 4
-    log(f"locked run at {corner.name}: {LEAD_IN} lead-in and {CYCLES} measured REF cycles")
+    log(f"locked run at {corner.name}: {LEAD_IN} lead-in and {CYCLES} measured REF cycles, "
+        f"REF edge {ref_edge * 1e12:g} ps")
     table, _, lock_minutes = transistor.run_whole(corner, last.setting, 1, step, stop, period, first, "loop_lock",
-                                                  start=last.start, probes=True)
+                                                  start=last.start, probes=True, ref_edge=ref_edge)
     figures["lock_cpu_minutes"] = lock_minutes
     figures["model_offset_ps"] = calibration.phase_offset_s * 1e12
-    figures.update(lock_figures(table, corner.vdd, ref_edges, fref))
+    figures.update(lock_figures(table, corner.vdd, ref_edges, fref, log))
     if abs(figures["power_sum_error_pct"]) > POWER_SUM_PCT:
         transistor.void(figures, f"the blocks' power is {figures['power_sum_error_pct']:+.3f}% off the supply power")
     if abs(figures["drift_ps"]) > DRIFT_PS:
@@ -57,15 +60,19 @@ def steady_state(corner, calibration, fref=REFERENCE_HZ, step=STEP, log=spice.pr
     return figures
 
 
-def lock_figures(table, vdd, ref_edges, fref):
-    """Phase error at the detector's inputs, spur and edges at OUT, and supply power over the measured cycles."""
+def lock_figures(table, vdd, ref_edges, fref, log=spice.progress):
+    """Phase error at the detector's inputs, spur and edges at OUT, bias ripple and supply power over the
+    measured cycles.
+    """
     t = table["time"]
     level = vdd / 2
     window = (ref_edges[LEAD_IN], ref_edges[LEAD_IN + CYCLES])
     refs = measure.crossings(t, table["v(ref)"], level)
     refs = refs[refs < window[1]]
     divs = measure.crossings(t, table["v(div)"], level)
-    errors = measure.phase_errors(refs, divs, CYCLES)
+    every = measure.phase_errors(refs, divs, LEAD_IN + CYCLES)
+    log("phase error by cycle, lead-in first (ps): " + " ".join(f"{error * 1e12:.3f}" for error in every))
+    errors = every[-CYCLES:]
     outs = measure.crossings(t, table["v(out)"], level)
     outs = outs[(outs >= window[0]) & (outs < window[1])]
     figures = {
@@ -73,6 +80,8 @@ def lock_figures(table, vdd, ref_edges, fref):
         "phase_offset_ps": measure.static_phase_error(errors) * 1e12,
         "initial_error_ps": measure.pair_edges(refs, divs)[0] * 1e12,
         "drift_ps": transistor.phase_drift(errors) * 1e12,
+        "phase_pp_ps": measure.swing(errors) * 1e12,
+        "phase_pp_detrended_ps": measure.detrended_swing(errors) * 1e12,
         "spur_dbc": measure.spur_dbc(outs, fref),
         "spur_floor_dbc": measure.spur_dbc(outs, FLOOR_RATIO * fref),
         "power_mw": measure.average_power(t, table["i(vdd)"], vdd, *window) * 1e3,
@@ -83,6 +92,16 @@ def lock_figures(table, vdd, ref_edges, fref):
         figures[f"power_{block}_mw"] = measure.drawn_power(t, table[vector], vdd, *window) * 1e3
     total = sum(figures[f"power_{block}_mw"] for block in transistor.BLOCKS)
     figures["power_sum_error_pct"] = (total / figures["power_mw"] - 1) * 100
+
+    # Bias ripple
+    ripples = {}
+    for net, vector in transistor.BIAS_NETS.items():
+        if vector not in table:
+            raise measure.MeasurementError(f"the run in lock saved no {vector}")
+        ripples[net] = measure.ripple(t, table[vector], *window, name=vector) * 1e6
+        figures[f"{net}_pp_uv"] = ripples[net]
+    worst, figures["bias_pp_uv"] = measure.largest(ripples)
+    log(f"largest bias ripple on {worst}: {figures['bias_pp_uv']:.1f} uV peak to peak")
 
     # Output clock
     inside = (t >= window[0]) & (t <= window[1])
@@ -97,8 +116,9 @@ def lock_figures(table, vdd, ref_edges, fref):
 
 def main():
     corner = spice.corner_from_environment()
+    ref_edge = transistor.ref_edge_from_environment()
     calibration = transistor.calibrated(corner, REFERENCE_HZ)
-    figures = steady_state(corner, calibration)
+    figures = steady_state(corner, calibration, ref_edge=ref_edge)
     spice.figures(figures | {"cpu_minutes": transistor.cpu_minutes()})
 
 

@@ -1,5 +1,6 @@
 """The whole IP on transistors: its deck, its start from an operating point, and held runs that set vctrl."""
 
+import os
 import re
 import resource
 from dataclasses import dataclass, replace
@@ -54,8 +55,10 @@ PRESET_PPM = 30
 HELD_DRIFT_PCT = 0.05
 MARGIN = 0.15
 
-# The REF source ramps over 20 ps, so its pin crosses VDD/2 about 10 ps after the ramp starts.
-REF_CROSSING = 10e-12
+# REF's source ramps over 20 ps unless PUDIX_REF_EDGE sets another edge. Its pin crosses VDD/2 half an
+# edge after the ramp starts, so every run places the ramp half an edge ahead of the aimed crossing.
+REF_EDGE = 20e-12
+REF_EDGE_VARIABLE = "PUDIX_REF_EDGE"
 
 # Ports of pudix that the bench drives, and those that the IP drives. The pump inputs are held at the
 # rails in the start deck and are left to the detector in the whole deck, because a node held exactly at
@@ -64,6 +67,11 @@ DRIVEN = {"ref", "b0", "b1", "b2", "b3", "t0", "t1", "t2", "cp_en", "force", "vs
           "upp", "upn", "dnp", "dnn"}
 OUTPUTS = {"out", "fb4", "div"}
 PUMP_NETS = {"xdut.dump", "xdut.vbp", "xdut.iref", "xdut.iamp"}
+
+# Bias generator nets saved in the run in lock: its outputs and the shared tail bias inside it
+BIAS_NETS = {"vref": "v(xdut.vref)", "iref": "v(xdut.iref)", "iamp": "v(xdut.iamp)", "ioff": "v(xdut.ioff)",
+             "pb": "v(xdut.xbias.pb)"}
+LOCKED_SAVED = list(PROBES.values()) + list(BIAS_NETS.values())
 
 # Operating-point settings tried after the deck's own, as in the ring bench
 STARTS = ["", ".option rshunt=1e9", ".option rshunt=1e8"]
@@ -91,6 +99,26 @@ def cpu_minutes():
     """CPU time of the bench and every simulator it has run."""
     usages = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     return sum(usage.ru_utime + usage.ru_stime for usage in usages) / 60
+
+
+def ref_edge_from_environment(environ=None):
+    """REF's edge from PUDIX_REF_EDGE in seconds, or the bench's own edge when it is unset."""
+    environ = os.environ if environ is None else environ
+    text = environ.get(REF_EDGE_VARIABLE)
+    if text is None:
+        return REF_EDGE
+    try:
+        edge = float(text)
+    except ValueError:
+        raise spice.SimulationError(f"{REF_EDGE_VARIABLE}={text!r} is not a number of seconds") from None
+    if not np.isfinite(edge) or edge <= 0:
+        raise spice.SimulationError(f"{REF_EDGE_VARIABLE}={text!r} is not a positive edge")
+    return edge
+
+
+def ref_crossing(ref_edge):
+    """Delay from the start of REF's ramp to its VDD/2 crossing."""
+    return ref_edge / 2
 
 
 def calibrated(corner, fref):
@@ -195,15 +223,19 @@ def probed_pudix():
     return "\n".join(lines)
 
 
-def whole_deck(corner, setting, cp_en, start, step, stop, ref_period, ref_first, name, probes=False):
+def whole_deck(corner, setting, cp_en, start, step, stop, ref_period, ref_first, name, probes=False,
+               ref_edge=REF_EDGE):
+    if not 0 < ref_edge < ref_period / 4:
+        raise spice.SimulationError(f"a REF edge of {ref_edge * 1e12:g} ps does not fit a quarter of the REF period")
     body = spice.complete(spice.template("loop"), {"band": setting.band, "trim": setting.trim, "cp_en": cp_en,
-                                       "ref_period": ref_period, "ref_first": ref_first, "release": RELEASE})
-    saved = SAVED + list(PROBES.values()) if probes else SAVED
+                                       "ref_period": ref_period, "ref_first": ref_first, "release": RELEASE,
+                                       "ref_edge": ref_edge})
+    saved = SAVED + LOCKED_SAVED if probes else SAVED
     control = spice.control(f"tran {step:.4g} {stop:.6e} 0 {step:.4g}", "set wr_singlescale", "set wr_vecnames",
                             f"wrdata {name}.txt {' '.join(saved)}")
     parents = PARENTS
     if probes:
-        body = "\n".join([probed_pudix(), body, f".save {' '.join(PROBES.values())}"])
+        body = "\n".join([probed_pudix(), body, f".save {' '.join(LOCKED_SAVED)}"])
         parents = [parent for parent in PARENTS if parent != "pudix"]
     return spice.deck(corner, "PUDIX on transistors", "\n".join([body, initial_conditions(start), control]), parents)
 
@@ -214,7 +246,8 @@ def pump_free(start):
             if not node.startswith(("xdut.xpump.", "xdut.xreplica.")) and node not in PUMP_NETS}
 
 
-def run_whole(corner, setting, cp_en, step, stop, ref_period, ref_first, name, start=None, probes=False):
+def run_whole(corner, setting, cp_en, step, stop, ref_period, ref_first, name, start=None, probes=False,
+              ref_edge=REF_EDGE):
     """One transient of the whole IP at one step limit. Returns its table, its start point and its CPU minutes.
 
     Without a start point given, the run solves its own. The mirror gate behind the V2I filter holds
@@ -224,9 +257,9 @@ def run_whole(corner, setting, cp_en, step, stop, ref_period, ref_first, name, s
     """
     before = cpu_minutes()
     start = start_point(corner, setting, cp_en, f"{name}_start") if start is None else start
-    text = whole_deck(corner, setting, cp_en, start, step, stop, ref_period, ref_first, name, probes)
+    text = whole_deck(corner, setting, cp_en, start, step, stop, ref_period, ref_first, name, probes, ref_edge)
     spice.run(corner, name, text)
-    table = spice.read_table(corner.folder / f"{name}.txt", ["time"] + SAVED + (list(PROBES.values()) if probes else []))
+    table = spice.read_table(corner.folder / f"{name}.txt", ["time"] + SAVED + (LOCKED_SAVED if probes else []))
     steps = np.diff(table["time"])
     if steps.max() > step * 1.001:
         raise spice.SimulationError(f"{name} ran at steps up to {steps.max() * 1e12:.2f} ps, above {step * 1e12:.2f} ps")
@@ -282,9 +315,10 @@ def phase_drift(errors):
 
 # Held runs
 
-def held(corner, setting, fref, ref_first, step, name):
+def held(corner, setting, fref, ref_first, step, name, ref_edge=REF_EDGE):
     """The IP with the pump disabled: OUT frequency after pon, its drift, the DIV edges, and the start point."""
-    table, start, minutes = run_whole(corner, setting, 0, step, HELD_STOP, 1 / fref, ref_first, name)
+    table, start, minutes = run_whole(corner, setting, 0, step, HELD_STOP, 1 / fref, ref_first, name,
+                                      ref_edge=ref_edge)
     level = corner.vdd / 2
     outs = measure.crossings(table["time"], table["v(out)"], level)
     divs = measure.crossings(table["time"], table["v(div)"], level)
@@ -304,7 +338,7 @@ def slope_at(blocks, band, vctrl):
     return float(np.interp(vctrl, (voltages[1:] + voltages[:-1]) / 2, gains))
 
 
-def preset(corner, calibration, fref, step, prefix, log=spice.progress):
+def preset(corner, calibration, fref, step, prefix, log=spice.progress, ref_edge=REF_EDGE):
     """Held runs from the calibrated lock voltage, corrected until OUT is within 30 ppm of 16 times REF.
 
     Returns every held run and the CPU minutes of each.
@@ -312,9 +346,9 @@ def preset(corner, calibration, fref, step, prefix, log=spice.progress):
     target = RATIO * fref
     setting = Setting(calibration.band, calibration.trim, calibration.vctrl, calibration.vc1)
     runs, minutes = [], []
-    ref_first = FIRST_DIV - calibration.phase_offset_s - REF_CROSSING
+    ref_first = FIRST_DIV - calibration.phase_offset_s - ref_crossing(ref_edge)
     for index in range(HELD_RUNS):
-        result, cpu = held(corner, setting, fref, ref_first, step, f"{prefix}_held{index}")
+        result, cpu = held(corner, setting, fref, ref_first, step, f"{prefix}_held{index}", ref_edge)
         result = replace(result, error_ppm=frequency_error_ppm(result.frequency, target))
         runs.append(result)
         minutes.append(cpu)
@@ -333,13 +367,13 @@ def preset(corner, calibration, fref, step, prefix, log=spice.progress):
             raise spice.SimulationError(f"band {setting.band} reaches {target / 1e9:.4f} GHz only at vctrl "
                                         f"{setting.vctrl + move:.3f} V")
         setting = replace(setting, vctrl=setting.vctrl + move, vc1=setting.vc1 + move)
-        ref_first = first_edge(result.div_edges, calibration.phase_offset_s)
+        ref_first = first_edge(result.div_edges, calibration.phase_offset_s, ref_edge)
     return runs, minutes
 
 
-def settle_preset(corner, calibration, fref, step, prefix, log=spice.progress):
+def settle_preset(corner, calibration, fref, step, prefix, log=spice.progress, ref_edge=REF_EDGE):
     """The held runs of a bench, checked. Returns the last held run and the figures so far."""
-    runs, minutes = preset(corner, calibration, fref, step, prefix, log)
+    runs, minutes = preset(corner, calibration, fref, step, prefix, log, ref_edge)
     last = runs[-1]
     worst = max(runs, key=lambda run: abs(run.drift_pct))
     figures = {
@@ -363,9 +397,9 @@ def void(figures, reason):
     raise spice.SimulationError(reason)
 
 
-def first_edge(div_edges, offset):
+def first_edge(div_edges, offset, ref_edge=REF_EDGE):
     """Start of the REF ramp that crosses offset before the first held DIV edge after pon."""
     after = np.asarray(div_edges)[np.asarray(div_edges) > RELEASE + 1e-9]
     if after.size < 1:
         raise spice.SimulationError("the held run gave no DIV edge 1 ns after pon")
-    return float(after[0] - offset - REF_CROSSING)
+    return float(after[0] - offset - ref_crossing(ref_edge))
