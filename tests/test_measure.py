@@ -3,9 +3,10 @@
 import numpy as np
 import pytest
 
-from pudix.measure import (MeasurementError, average_power, band_coverage, crossings, divider_slips,
-                           drawn_power, duty_cycle, frequency, pair_edges, peak_phase_error, phase_errors,
-                           pulse_skew, pulse_widths, pulses, spur_dbc, static_phase_error, transition_times)
+from pudix.measure import (MeasurementError, average_power, band_coverage, crossings, detrended_swing,
+                           divider_slips, drawn_power, duty_cycle, frequency, largest, pair_edges,
+                           peak_phase_error, phase_errors, pulse_skew, pulse_widths, pulses, ripple, spur_dbc,
+                           static_phase_error, swing, transition_times)
 
 PS = 1e-12
 NS = 1e-9
@@ -114,6 +115,111 @@ def test_peak_phase_error_is_largest_magnitude(errors, peak):
 
 def test_static_phase_error_is_signed_mean():
     assert static_phase_error([3 * PS, -5 * PS, 1 * PS]) == pytest.approx(-1 * PS / 3, abs=1e-18)
+
+
+# Swing of the phase error
+
+def sampled_swing(peak_to_peak, cycles=20, period=16, offset=-2 * PS):
+    """A phase error sampled once a cycle whose samples reach both peaks of its sinusoid."""
+    return offset + peak_to_peak / 2 * np.sin(2 * np.pi * np.arange(cycles) / period)
+
+
+@pytest.mark.parametrize("peak_to_peak", [0.65 * PS, 0.2 * PS])
+def test_swing_of_a_sampled_sinusoid(peak_to_peak):
+    assert swing(sampled_swing(peak_to_peak)) == pytest.approx(peak_to_peak, rel=1e-9)
+
+
+def test_swing_keeps_its_sign_when_the_error_does_not():
+    errors = sampled_swing(0.65 * PS)
+    assert swing(-errors) == pytest.approx(swing(errors), rel=1e-12)
+    assert swing(-errors) > 0
+
+
+def test_swing_of_a_steady_error_is_zero():
+    assert swing(np.full(20, -3 * PS)) == 0.0
+
+
+@pytest.mark.parametrize("drift", [0.6 * PS, -0.6 * PS])
+def test_a_drift_is_in_the_swing_and_out_of_the_detrended_swing(drift):
+    # a cosine even about the middle sample has no share in the fitted line
+    index = np.arange(20)
+    tone = 0.1 * PS * np.cos(2 * np.pi * (index - 9.5) / 5)
+    errors = -2 * PS + drift * index / 19 + tone
+    assert swing(errors) == pytest.approx(np.ptp(drift * index / 19 + tone), rel=1e-9)
+    assert swing(errors) > 0.6 * PS
+    assert detrended_swing(errors) == pytest.approx(np.ptp(tone), rel=1e-6)
+
+
+def test_detrended_swing_of_a_ramp_is_zero():
+    assert detrended_swing(-3 * PS + 0.05 * PS * np.arange(20)) == pytest.approx(0.0, abs=1e-24)
+
+
+@pytest.mark.parametrize("errors", [[], [1 * PS, np.nan, 2 * PS], "errors", [[1 * PS, 2 * PS]]])
+def test_swing_refuses_bad_errors(errors):
+    with pytest.raises(MeasurementError):
+        swing(errors)
+    with pytest.raises(MeasurementError):
+        detrended_swing(errors)
+
+
+def test_detrended_swing_needs_three_cycles():
+    with pytest.raises(MeasurementError):
+        detrended_swing([1 * PS, 2 * PS])
+
+
+# Ripple on a bias line
+
+@pytest.mark.parametrize("peak_to_peak, tone", [(0.474, 5.49e9), (2.6e-3, 4.18e9), (20e-6, 17e6)])
+def test_ripple_of_a_sinusoid(peak_to_peak, tone):
+    t = np.arange(0.0, 100 * NS, 2.2 * PS)
+    v = 0.3 + peak_to_peak / 2 * np.sin(2 * np.pi * tone * t + 0.3)
+    assert ripple(t, v, 20 * NS, 99 * NS) == pytest.approx(peak_to_peak, rel=2e-3)
+
+
+def test_ripple_reads_only_its_window():
+    t = np.arange(0.0, 10 * NS, 2 * PS)
+    v = np.where(t < 3 * NS, 0.4, 0.3) + 1e-5 * np.sin(2 * np.pi * 1e9 * t)
+    assert ripple(t, v, 4 * NS, 9 * NS) == pytest.approx(2e-5, rel=1e-3)
+    assert ripple(t, v, 2 * NS, 9 * NS) == pytest.approx(0.1, rel=1e-3)
+
+
+def test_ripple_interpolates_the_window_ends():
+    t = np.array([0.0, 1 * NS, 2 * NS])
+    v = np.array([0.0, 1.0, 0.0])
+    assert ripple(t, v, 0.25 * NS, 0.75 * NS) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("start, stop", [(-1 * NS, 5 * NS), (2 * NS, 11 * NS), (5 * NS, 5 * NS), (6 * NS, 4 * NS)])
+def test_ripple_refuses_a_window_outside_the_data(start, stop):
+    t = np.arange(0.0, 10 * NS, 2 * PS)
+    with pytest.raises(MeasurementError):
+        ripple(t, np.zeros_like(t), start, stop)
+
+
+@pytest.mark.parametrize("values", [np.full(5000, np.nan), np.zeros(4999), "v"])
+def test_ripple_refuses_a_garbled_waveform(values):
+    t = np.arange(0.0, 10 * NS, 2 * PS)
+    with pytest.raises(MeasurementError):
+        ripple(t, values, 1 * NS, 9 * NS)
+
+
+# Largest of named figures
+
+@pytest.mark.parametrize("figures", [{"vref": 474000.0, "iref": 2600.0, "pb": 900.0},
+                                     {"pb": 900.0, "iref": 2600.0, "vref": 474000.0}])
+def test_largest_names_the_worst_in_any_order(figures):
+    assert largest(figures) == ("vref", 474000.0)
+
+
+@pytest.mark.parametrize("figures", [{"iamp": 3.4, "ioff": 2.6}, {"ioff": 2.6, "iamp": 3.4}])
+def test_largest_of_two_close_figures(figures):
+    assert largest(figures) == ("iamp", 3.4)
+
+
+@pytest.mark.parametrize("figures", [{}, {"vref": float("nan")}, {"vref": "high"}, [("vref", 1.0)], None])
+def test_largest_refuses_bad_figures(figures):
+    with pytest.raises(MeasurementError):
+        largest(figures)
 
 
 # Reference spur
