@@ -797,6 +797,96 @@ Step limit of the transistor runs.
    bench at 4.4 ps moved the lock error by 0.85 ps against 2.2 ps, so it may not use the coarser step. The
    study is recorded beside the step constants in the bench code.
 
+The loop bench did not show the force buffer's oscillation.
+   At ff the phase error swings with a period of about 15 REF cycles, because the force buffer in the bias
+   generator oscillates in lock while ``force`` is low and its tone reaches the pump through the generator's
+   outputs. The bench printed only the static phase error, the drift and the spur, so neither the swing nor
+   its source had a figure. It now prints the peak to peak of the phase error over the 20 measured cycles
+   (``phase_pp_ps``). The figure keeps any drift, because a loop that is still settling moves OUT as much as
+   one that rings, and the bench still voids a run that drifts by more than 1 ps. The same swing about a
+   least-squares line is printed as ``phase_pp_detrended_ps``, which is only a guide, because the loop
+   settles on an exponential and not on a line. The run in lock also saves the generator's outputs
+   ``vref``, ``iref``, ``iamp`` and ``ioff`` and its shared tail bias ``pb`` by their hierarchical names
+   (``v(xdut.vref)``, ``v(xdut.xbias.pb)``), because ``.probe`` does not reach into nested instances. The
+   bench prints the peak to peak of each over the measured cycles in microvolts (``vref_pp_uv`` and so on)
+   and the largest as ``bias_pp_uv``, whose net the bench log names. A name that ngspice does not know stops
+   the run on "no such vector", and a net missing from the table fails the bench. The table written by the
+   run in lock grows from 16 to 21 columns. Scratch runs of this branch at commit 80661b8 (loop bench,
+   schematic, nominal wires, ten cycles of lead-in) read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss, 125 C
+        - ff, -40 C
+      * - ``phase_pp_ps``
+        - 0.19
+        - 0.62
+        - 0.60
+      * - ``phase_pp_detrended_ps``
+        - 0.12
+        - 0.18
+        - 0.62
+      * - ``drift_ps``
+        - -0.19
+        - +0.62
+        - -0.60
+      * - ``vref_pp_uv``
+        - 299 000 (4.05 GHz)
+        - 1.1
+        - 474 000 (5.48 GHz)
+      * - ``iref_pp_uv``
+        - 1 421
+        - 1 133
+        - 2 751
+      * - ``iamp_pp_uv``
+        - 1 376
+        - 9.0
+        - 3 424
+      * - ``ioff_pp_uv``
+        - 1 856
+        - 0.96
+        - 2 638
+      * - ``pb_pp_uv``
+        - 2 220
+        - 0.91
+        - 3 365
+      * - bench, CPU minutes (run in lock)
+        - 22.3 (15.5)
+        - 21.2 (14.2)
+        - 23.6 (13.5)
+
+   The static phase error, spur and power read as in the CI run at c8f9dbf (3.03, 4.80 and 0.39 ps, -81.3,
+   -93.1 and -77.5 dBc, 1.89, 1.44 and 2.61 mW). At ff the swing runs from -0.10 ps at cycle 15 (counted
+   from the run's first REF edge) to -0.70 ps at cycle 22, and ``vref`` swings by the same 474 mV in every
+   measured cycle. At tt the tone has grown from 47 mV in the first cycle to 299 mV by the measured ones and
+   then holds, but it lies far from a REF harmonic, so the phase error moves by under 0.2 ps.
+
+   Two figures will stay above their aims once the buffer is powered down. At ss, where the buffer is quiet,
+   ``iref`` carries a 1.13 mV pulse that peaks 196 ps after each REF edge and repeats within 1 uV from cycle
+   to cycle, so it is the pump's own kick on its reference line and not a tone. ``bias_pp_uv`` at ss
+   therefore reads over a millivolt whatever the buffer does, and a 20 uV aim on ``iref`` needs either that
+   line decoupled from the pump or the part that repeats every REF cycle left out of the figure. Also at ss,
+   the phase error is still settling from the model's offset. Fitted over cycles 5 to 29, it moves as
+   -4.50 ps - 2.09 ps exp(-n/9.2), so the measured cycles after ten of lead-in hold 0.62 ps of drift, and
+   ``phase_pp_ps`` cannot reach 0.2 ps at ss with this lead-in. 20 cycles of lead-in leave about 0.21 ps of
+   drift and 27 leave 0.1 ps, at 0.47 CPU minutes a cycle at ss (4.7 and 8.0 CPU minutes more a run).
+
+REF's edge was fixed at 20 ps.
+   At slow REF edges the detector clocks on REF's falling edge as well (Integration), and the loop bench could
+   not show what that does to the loop. The held runs and the run in lock now take REF's edge (0 to 100%) from
+   ``PUDIX_REF_EDGE`` in seconds, and keep 20 ps when it is unset. A value that is not a positive number fails
+   the bench, and so does an edge beyond a quarter of the REF period. The phase error is read where REF's pin
+   crosses VDD/2, half an edge after the source starts its ramp, so every run starts the ramp half an edge
+   ahead of the crossing that it aims at. With 200 ps edges at ss the first cycle read -6.21 ps against the
+   model's -6.04 ps, as the 20 ps run did (-6.16 ps), so the start still holds. The loop then left lock at
+   once. ``vctrl`` ran from 0.359 V to 0.60 V within 18 ns, DIV gained about 270 ps a cycle on REF, and the
+   bench stopped on its drift check (3470 ps) after printing its figures. Its static phase error (254 ps) and
+   spur (-40.9 dBc) belong to a loop out of lock and mean nothing (scratch run of this branch at 80661b8, ss,
+   nominal wires, 19.4 CPU minutes). No lead-in helps there, because the loop never settles.
+
 Controller
 ----------
 
