@@ -7,10 +7,10 @@ from pudix.bench import transistor
 
 REFERENCE_HZ = 250e6
 
-# The run starts at the model's static offset, and the loop then settles to its own with a time constant
-# of about seven cycles. The model's offset stands within 1.3 ps of the loop's at tt, ss and ff (scratch
-# runs of this bench), and after ten cycles of lead-in that leaves under 0.4 ps of drift over the 20
-# measured ones. Each cycle costs about 0.37 CPU minutes.
+# The run starts at the model's static offset, and the loop then settles to its own. At ss the model's
+# offset stands 1.5 ps from the loop's and the loop settles with a time constant of about nine cycles, so
+# after ten cycles of lead-in the 20 measured ones still drift by 0.62 ps (scratch runs of this bench).
+# Each cycle costs about 0.37 to 0.52 CPU minutes.
 LEAD_IN = 10
 CYCLES = 20
 DRIFT_PS = 1.0
