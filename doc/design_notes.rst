@@ -862,7 +862,10 @@ The loop bench did not show the force buffer's oscillation.
    -93.1 and -77.5 dBc, 1.89, 1.44 and 2.61 mW). At ff the swing runs from -0.10 ps at cycle 15 (counted
    from the run's first REF edge) to -0.70 ps at cycle 22, and ``vref`` swings by the same 474 mV in every
    measured cycle. At tt the tone has grown from 47 mV in the first cycle to 299 mV by the measured ones and
-   then holds, but it lies far from a REF harmonic, so the phase error moves by under 0.2 ps.
+   then holds, but it lies far from a REF harmonic, so the phase error moves by under 0.2 ps. With the
+   detector and pump wire loads doubled (same commit) ``phase_pp_ps`` reads 0.17 ps at tt and 0.63 ps at ff,
+   and the bias figures stay within 4% of those above (``iref`` at tt reads 1 376 uV). The bench took 24.7
+   and 27.0 CPU minutes there.
 
    Two figures will stay above their aims once the buffer is powered down. At ss, where the buffer is quiet,
    ``iref`` carries a 1.13 mV pulse that peaks 196 ps after each REF edge and repeats within 1 uV from cycle
