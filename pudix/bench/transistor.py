@@ -8,6 +8,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from pudix import measure, spice
+from pudix.bench import pfd
 from pudix.bench.model import calibrate
 from pudix.blocks import BlocksError
 from pudix.model import ModelError
@@ -57,8 +58,7 @@ MARGIN = 0.15
 
 # REF's source ramps over 20 ps unless PUDIX_REF_EDGE sets another edge. Its pin crosses VDD/2 half an
 # edge after the ramp starts, so every run places the ramp half an edge ahead of the aimed crossing.
-REF_EDGE = 20e-12
-REF_EDGE_VARIABLE = "PUDIX_REF_EDGE"
+REF_EDGE = pfd.EDGE
 
 # Ports of pudix that the bench drives, and those that the IP drives. The pump inputs are held at the
 # rails in the start deck and are left to the detector in the whole deck, because a node held exactly at
@@ -103,17 +103,10 @@ def cpu_minutes():
 
 def ref_edge_from_environment(environ=None):
     """REF's edge from PUDIX_REF_EDGE in seconds, or the bench's own edge when it is unset."""
-    environ = os.environ if environ is None else environ
-    text = environ.get(REF_EDGE_VARIABLE)
-    if text is None:
-        return REF_EDGE
     try:
-        edge = float(text)
-    except ValueError:
-        raise spice.SimulationError(f"{REF_EDGE_VARIABLE}={text!r} is not a number of seconds") from None
-    if not np.isfinite(edge) or edge <= 0:
-        raise spice.SimulationError(f"{REF_EDGE_VARIABLE}={text!r} is not a positive edge")
-    return edge
+        return pfd.reference_edge(environ)
+    except measure.MeasurementError as error:
+        raise spice.SimulationError(str(error)) from None
 
 
 def ref_crossing(ref_edge):
