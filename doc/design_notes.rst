@@ -603,6 +603,121 @@ Planted detector fault.
         - +4.23
         - 41.3 to 48.7
 
+Slow REF edges double-clocked the detector.
+   In the reference-input runs at tt, REF edges of 75 and 100 ps (0 to 100%) made UP rise again about 90 ps
+   after REF began to fall, at every duty from 40 to 60%. The converter drove its pair from REF and from one
+   inverter's complement, so a slow edge held the latches' differential clock near zero for tens of
+   picoseconds, both latches of the UP flip-flop conducted and the tied-high D raced through. Each converter
+   now squares its own input with two inverters ahead of the pair and its complement inverter, so REF, DIV
+   and pon all reach the pair with the stage's edge. The polarity is unchanged.
+
+   Only the first inverter sees the source's slope, and its trip point sets the timing there. It is SLVT
+   with 36 NMOS and 48 PMOS fins. The 3:4 ratio keeps the trip point within 5 mV of VDD/2 at every process
+   corner and temperature, where LVT at its best ratio (also 3:4) reaches -7.6 mV at ff, -40 C. The trip
+   points below come from a DC run of the first inverter alone with its input tied to its output (scratch
+   run of this branch, schematic), in mV from VDD/2.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Process
+        - -40 C
+        - 25 C
+        - 125 C
+      * - tt (0.70 V)
+        - -4.8
+        - -1.7
+        - +2.6
+      * - ss (0.665 V)
+        - -3.8
+        - -0.3
+        - +3.6
+      * - ff (0.735 V)
+        - -4.7
+        - -1.4
+        - +4.0
+
+   The trip point moves by -0.46 mV per mV of NMOS threshold and by +0.48 mV per mV of PMOS threshold (tt,
+   25 C), so with 15 mV/sqrt(fins) on each device it spreads by 1.55 mV (1 sigma), and by 1.54 and 1.55 mV
+   at ss and ff. Scratch transients with a 10 mV offset on each device in turn (tt, 25 C, 1 ps maximum step)
+   give 0.48 ps of REF timing on the rising edge and 0.47 ps on the falling edge at a 200 ps edge (0.51 and
+   0.49 ps at ss, 125 C), and 0.95 and 0.94 ps at a 400 ps edge. The second inverter (4 and 6 LVT fins) and
+   the complement inverter see the first inverter's edge, so at a 400 ps input the pair's differential clock
+   still swings from -0.2 to +0.2 V in 7.0 ps rising and 9.7 ps falling, where the old converter took 6.9
+   and 11.2 ps from a 20 ps source (tt, 25 C, scratch).
+
+   The reference-input cases at tt (the reference-input bench's runs, extended to 400 ps with a 600 ps fine
+   time grid after each edge, scratch run ``refin-all`` of this branch at commit ad847c5, schematic) pair
+   every UP pulse with a REF rising edge at 20, 100, 200 and 400 ps and at 40, 50 and 60% duty, and no UP
+   pulse rises within 600 ps after a REF falling edge. The duty makes no difference within 0.01 ps at any
+   edge, so no duty is worst at 400 ps. DIV keeps 20 ps edges, and the two cross VDD/2 together.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - REF edge (ps)
+        - Rising offset (ps)
+        - Falling offset (ps)
+        - Reset pulse (ps)
+      * - 20
+        - +0.53
+        - +0.15
+        - 50.1
+      * - 100
+        - +4.42 (+3.89)
+        - +0.14 (-0.01)
+        - 50.7
+      * - 200
+        - +7.06 (+6.53)
+        - +0.08 (-0.06)
+        - 51.6
+      * - 400
+        - +9.88 (+9.36)
+        - +0.10 (-0.05)
+        - 53.1
+
+   The rising offset grows with REF's edge because the stage's delay does, not because of its trip point.
+   From 20 to 400 ps the first inverter's delay grows from 4.6 to 9.2 ps and the second's from 4.0 to 7.8 ps
+   (tt, 25 C, scratch), since the first inverter's own output edge slows with its input. LVT in the first
+   inverter, 72 and 96 SLVT fins there, and a 2 and 3 fin second inverter each made it worse by 0.7 to 3.5
+   ps at 400 ps, and SLVT in the second inverter gained only 0.3 to 0.8 ps (scratch transients with a 5 ps
+   maximum step, good to about 1 ps). The locked loop takes this delay up as a static phase error at the
+   pins, so the datasheet must give it against REF's edge.
+
+   The mismatch bench gives the private devices of the stage their offsets along with the rest (tt, 40
+   seeds, schematic, commit ad847c5). With the bench's 20 ps edges it reads 2.86 ps with nominal wires
+   (rising +0.78 +- 0.69 ps, falling -0.03 +- 0.52 ps) and 2.97 ps with doubled wires (rising +0.80 +- 0.72
+   ps, falling +0.04 +- 0.58 ps). A scratch copy of the bench with 200 ps REF edges, DIV at 20 ps and their
+   VDD/2 crossings aligned reads 10.04 ps, from rising edges of +7.29 +- 0.92 ps, and its nominal netlist
+   gives +7.05 ps. The stage's delay therefore takes 6.5 ps of that mean, and without it the same seeds give
+   0.76 + 3 x 0.92 = 3.51 ps. With doubled wires the copy reads 10.27 ps (rising +7.47 +- 0.93 ps, nominal
+   +7.18 ps), and 3.68 ps without the stage's 6.6 ps. The rising sigma grew from 0.69 to 0.92 ps, about 0.6
+   ps in quadrature, against the 0.48 ps that the first inverter's offsets give alone.
+
+   The detector bench reads ``skew_ps`` of 0.71 to 1.91 ps at tt, 1.26 to 2.29 ps at ss and 0.97 to 2.39 ps
+   at ff with nominal wires, and 0.77 to 1.96 ps at tt and 1.40 to 2.59 ps at ss with doubled wires (three
+   temperatures each, commit ad847c5). The reset pulse spans 36.2 ps (ff, -40 C) to 79.6 ps (ss, 125 C,
+   doubled wires). The input of each converter is now the first inverter's 84 fins, and an AC run at 100 MHz
+   gives 4.07 fF with the input low and 3.52 fF with it high (0.67 and 0.93 fF before). The pin net itself
+   has no wire load in the netlist.
+
+Slow DIV edge from the larger converter input.
+   The charge curve of the block benches stopped at ss with DIV 44.3 ps late at the pins against the 15 ps
+   that the bench allows, so the loop bench at ss gave no figure on this branch. The divider's last stage
+   drives DIV through its 2-fin output inverter, which gave 22.3 ps (10 to 90%, tt) into the old 18-fin
+   input and gives 77.6 ps into the 84 fins (110 ps at ss, 59.0 ps at ff), and its delay to the DIV pin
+   grows by 27.7 ps at tt. The fix is a buffer after the divider's last stage, in the divider and in the
+   charge bench's copy of that stage, with the bench's stage delay moved by the buffer's delay. A scratch
+   copy of this branch at commit ad847c5 with two RVT inverters of 3 and 9 fins in both places and a stage
+   delay of 46.4 ps (27.5 ps before, plus the 18.9 ps that the buffer adds at tt) gives DIV 20.3 ps rising
+   and 17.2 ps falling at tt (28.9 and 23.1 ps at ss, where REF reaches its pin in 16.4 ps), and its loop
+   bench at ss reads a static phase error of 3.51 ps (4.80 ps before), a spur of -95.7 dBc and 1.44 mW
+   (schematic, run folder ``loop-ss-divbuf``). With 4 and 16 fins in the buffer, whose delay differs by 0.5
+   ps, DIV takes 20.5 and 17.5 ps at ss, and the loop bench at ss reads 2.36 ps, a spur of -95.2 dBc and
+   1.44 mW (``loop-ss-divbuf16``), so the static phase error follows how closely DIV's edge matches REF's at
+   the pins even behind the squaring stage. Neither copy is on this branch, and the model, loop and step
+   benches here stop at the charge curve until the divider has its buffer.
+
 Divider
 -------
 

@@ -2,7 +2,7 @@
 .subckt cmos_to_cml in op on vdd vss
 
 * First squaring inverter, SLVT, 36 and 48 fins. It alone sees the source's slope, so its trip point
-* sets the timing: 1.55 mV sigma of trip point, 0.44 ps at a 200 ps edge (0 to 100%). The 3:4 fin
+* sets the timing: 1.55 mV sigma of trip point, 0.48 ps at a 200 ps edge (0 to 100%). The 3:4 fin
 * ratio holds the trip point within 5 mV of VDD/2 from -40 to 125 C at tt, ss and ff.
 Nsqn sq1 in vss vss nmos_slvt l=20n nfin=36 asej={36*ajunc} adej={36*ajunc} psej={36*pjunc} pdej={36*pjunc}
 Nsqp sq1 in vdd vdd pmos_slvt l=20n nfin=48 asej={48*ajunc} adej={48*ajunc} psej={48*pjunc} pdej={48*pjunc}
