@@ -16,7 +16,7 @@ Vt2 t2 0 {vdd*bit(trim, 4)}
 Vref ref_source 0 PULSE(0 {vdd} {ref_first} 20p 20p {ref_period/2 - 20p} {ref_period})
 Rref ref_source ref 200
 
-* DIV from a copy of the divider's last stage, because the detector's input converter answers to the
+* DIV from a copy of the divider's last stage and its buffer, because the detector's input converter answers to the
 * shape of that edge (a fast start and a slow top) and not only to its mid-level time: with a 20 ps
 * ramp in its place the charge curve put the static offset 1.3 ps from where the transistor loop
 * settles at tt. The stage toggles on each rising edge of its clock, which stands in for the third
@@ -24,7 +24,8 @@ Rref ref_source ref 200
 * DIV. The errors are read at the detector's pins.
 Vdivck divck_source 0 PULSE(0 {vdd} {ref_first} 20p 20p {ref_period/4 - 20p} {ref_period/2})
 Rdivck divck_source divck 200
-Xdivstage divck div div_qb vdd 0 tspc_div2
+Xdivstage divck div_q div_qb vdd 0 tspc_div2
+Xdivbuf div_q div vdd 0 clkbuf
 .ic v(div_qb)={vdd}
 Vpon pon_source 0 PWL(0 0 {release} 0 {release + 20p} {vdd})
 Rpon pon_source pon 200

@@ -105,10 +105,9 @@ def test_capacitance_of_a_known_load():
 
 def test_pin_loads_of_the_netlist():
     loads = INTEGRATION.pin_loads()
-    assert loads["REF"].gate_fins == 18 and loads["DIV"].gate_fins == 18
-    assert [device for device, _ in loads["REF"].gates] == ["Xdetector.Xref.Ninv", "Xdetector.Xref.Nipv",
-                                                           "Xdetector.Xref.Np"]
-    assert loads["DIV"].gates[0][0] == "Xdiv.Ninv"
+    assert loads["REF"].gate_fins == 84 and loads["DIV"].gate_fins == 84
+    assert [device for device, _ in loads["REF"].gates] == ["Xdetector.Xref.Nsqn", "Xdetector.Xref.Nsqp"]
+    assert loads["DIV"].gates[0][0] == "Xdiv.Nsqn"
 
 
 NETLIST = """* made-up cells

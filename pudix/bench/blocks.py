@@ -91,11 +91,11 @@ RELEASE = 0.5e-9
 FIRST_EDGE = 1.5e-9
 EDGE = 20e-12
 
-# DIV comes from a copy of the divider's last stage, whose clock edge is placed DIV_DELAY (the stage's
-# delay from its clock source to the DIV pin at tt, 27.5 ps) ahead of the DIV edge that it makes. The
+# DIV comes from a copy of the divider's last stage and its buffer, whose clock edge is placed DIV_DELAY
+# (the delay from the stage's clock source to the DIV pin at tt, 47.6 ps) ahead of the DIV edge that it makes. The
 # errors are then read at the pins, so the delay only centres them: a pin error more than PIN_SLACK from
 # the one asked for raises, and so does a stage that starts in the wrong state.
-DIV_DELAY = 27.5e-12
+DIV_DELAY = 47.6e-12
 PIN_SLACK = 15e-12
 
 # The charge run takes a charge tolerance 100 times below ngspice's default: with the default the
