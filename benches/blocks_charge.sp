@@ -36,7 +36,7 @@ Rgrid grid 0 1k
 
 * Bias generator, powered and at vsel 00. Each bias output feeds exactly one diode, so the DN pump
 * gets copies of the two reference currents from controlled sources.
-Xbias vdd 0 0 iref iamp ioff vref vdd 0 bias
+Xbias vdd 0 0 0 iref iamp ioff vref vdd 0 bias
 * 32 fins stand in for the V2I diode on ioff
 Nload_ioff ioff_load ioff_load vdd vdd pmos_lvt l=40n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
 Vm_ioff ioff_load ioff 0

@@ -6,8 +6,9 @@ Vdd vdd 0 {vdd}
 Vsel0 vsel0 0 0
 Vsel1 vsel1 0 0
 
-* Bias generator with stand-ins for the diodes that it feeds, sized as in cp, cp_amp and v2i
-Xbias vdd vsel0 vsel1 iref iamp ioff vref vdd 0 bias
+* Bias generator with stand-ins for the diodes that it feeds, sized as in cp, cp_amp and v2i.
+* Its force buffer is on for the levels, while the filter's own switches stay open for the admittance.
+Xbias vdd vdd vsel0 vsel1 iref iamp ioff vref vdd 0 bias
 Nload_iref iref iref 0 0 nmos_rvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
 Nload_iamp iamp iamp 0 0 nmos_lvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
 Nload_ioff ioff ioff vdd vdd pmos_lvt l=40n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}

@@ -18,7 +18,7 @@ Vdnp dnp 0 PWL(0 0 {hold_start} 0 {hold_start + edge} {vdd})
 Vdnn dnn 0 PWL(0 {vdd} {hold_start} {vdd} {hold_start + edge} 0)
 
 * Bias generator, powered and at vsel 00, with its pump and replica references
-Xbias vdd 0 0 iref iamp ioff vref vdd 0 bias
+Xbias vdd 0 0 0 iref iamp ioff vref vdd 0 bias
 * 32 fins stand in for the V2I diode on ioff
 Nload_ioff ioff_load ioff_load vdd vdd pmos_lvt l=40n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
 Vm_ioff ioff_load ioff 0

@@ -19,7 +19,7 @@ Vb2 b2 0 {vdd*bit(band, 4)}
 Vb3 b3 0 {vdd*bit(band, 8)}
 
 * Bias generator, with diodes standing in for the pump and replica amplifier inputs
-Xbias pon vsel0 vsel1 iref iamp ioff vref vdd 0 bias
+Xbias pon 0 vsel0 vsel1 iref iamp ioff vref vdd 0 bias
 Nref iref iref 0 0 nmos_lvt l=40n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 Namp iamp iamp 0 0 nmos_lvt l=40n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 Cvref vref 0 1f

@@ -10,7 +10,7 @@ Vsel0 vsel0 0 0
 Vsel1 vsel1 0 0
 Vctrl vctrl 0 DC {vctrl_level} AC 1
 
-Xbias pon vsel0 vsel1 iref iamp ioff vref vdd 0 bias
+Xbias pon 0 vsel0 vsel1 iref iamp ioff vref vdd 0 bias
 Nref iref iref 0 0 nmos_lvt l=40n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 Namp iamp iamp 0 0 nmos_lvt l=40n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 Cvref vref 0 1f

@@ -19,7 +19,7 @@ Vsel1 vsel1_source 0 PWL(0 0 {first_step+step} 0 {first_step+step+edge} {vdd} {f
 + {first_step+2*step+edge} 0)
 Rsel1 vsel1_source vsel1 {source_ohms}
 
-Xbias pon vsel0 vsel1 iref iamp ioff vref vdd_bias 0 bias
+Xbias pon force vsel0 vsel1 iref iamp ioff vref vdd_bias 0 bias
 Xlpf vctrl vc1 vref force vdd 0 lpf
 
 * Stand-ins for the diodes that the bias feeds, sized as in cp, cp_amp and v2i

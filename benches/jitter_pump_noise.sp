@@ -19,7 +19,7 @@ Vupn upn 0 {vdd}
 Vdnp dnp 0 0
 Vdnn dnn 0 {vdd}
 
-Xbias pon vsel0 vsel1 iref iamp ioff vref vdd 0 bias
+Xbias pon 0 vsel0 vsel1 iref iamp ioff vref vdd 0 bias
 * 32 fins, as the V2I's diode on ioff, keep the bias output sink in saturation
 Nioff ioff ioff vdd vdd pmos_lvt l=40n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
 Cvref vref 0 1f

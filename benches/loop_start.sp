@@ -30,7 +30,7 @@ Vdnn dnn 0 {vdd}
 Xpump upp upn dnp dnn vctrl dump vbp cp_en t0 t1 t2 iref vdd 0 cp
 Xreplica vctrl dump vbp iamp vdd 0 cp_amp
 Xfilter vctrl vc1 vref force vdd 0 lpf
-Xbias vdd vsel0 vsel1 iref iamp ioff vref vdd 0 bias
+Xbias vdd force vsel0 vsel1 iref iamp ioff vref vdd 0 bias
 Xv2i vctrl iring ioff pon vdd 0 v2i
 Xring iring b0 b1 b2 b3 outp outn vdd 0 ring
 Xdivider outp fb4 div vdd 0 div16

@@ -27,7 +27,7 @@ Xdetector ref div pon upp upn dnp dnn vdd_det 0 pfd
 
 * Bias generator, powered and at vsel 00. Each bias output feeds exactly one diode, so the DN pump
 * gets copies of the two reference currents from controlled sources.
-Xbias vdd 0 0 iref iamp ioff vref vdd 0 bias
+Xbias vdd 0 0 0 iref iamp ioff vref vdd 0 bias
 Vsense_iref iref iref_sense 0
 Vsense_iamp iamp iamp_sense 0
 

@@ -14,7 +14,7 @@ Vdnp dnp 0 PWL(0 0 {hold_start} 0 {hold_start + edge} {vdd})
 Vdnn dnn 0 PWL(0 {vdd} {hold_start} {vdd} {hold_start + edge} 0)
 
 * Bias generator, powered and at vsel 00, with its pump and replica references
-Xbias vdd 0 0 iref iamp ioff vref vdd 0 bias
+Xbias vdd 0 0 0 iref iamp ioff vref vdd 0 bias
 Vsense_iref iref iref_sense 0
 Vsense_iamp iamp iamp_sense 0
 

@@ -1,15 +1,25 @@
 * Bias generator: pump and ring current references, buffered force levels
-.subckt bias pon vsel0 vsel1 iref iamp ioff vref vdd vss
+.subckt bias pon force vsel0 vsel1 iref iamp ioff vref vdd vss
 
 * Power-down control
 * 1 fin: drives only switch gates
 Nponn ponb pon vss vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 Nponp ponb pon vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 
-* Ladder, taps at VDD/8, VDD/4 and 3VDD/8
+* Force buffer enable, pon and force
+Nfen_n1 fenb pon fen_m vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Nfen_n2 fen_m force vss vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Nfen_p1 fenb pon vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Nfen_p2 fenb force vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+* 4 fins: fen drives the 40-fin divider switch
+Nfeni_n fen fenb vss vss nmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
+Nfeni_p fen fenb vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
+
+* Ladder, taps at VDD/8, VDD/4, 3VDD/8 and VDD/2
 * 48 fins: the top switch stays under 0.02% of the 800 kohm ladder
 Nladder ltop ponb vdd vdd pmos_lvt l=20n nfin=48 asej={48*ajunc} adej={48*ajunc} psej={48*pjunc} pdej={48*pjunc}
-Rl5 ltop tap3 {500k*rscale}
+Rl5 ltop tap4 {400k*rscale}
+Rl4 tap4 tap3 {100k*rscale}
 Rl3 tap3 tap2 {100k*rscale}
 Rl2 tap2 tap1 {100k*rscale}
 Rl1 tap1 vss {100k*rscale}
@@ -108,13 +118,17 @@ Nsw_hi tap3 selhi vin vss nmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} ps
 
 * Force buffer input stage, in a gain of two
 * 5 fins of tail (10 uA), slvt pair for headroom at a 3VDD/8 input
-Nf_tail fs pb vdd vdd pmos_lvt l=40n nfin=5 asej={5*ajunc} adej={5*ajunc} psej={5*pjunc} pdej={5*pjunc}
+Nf_tail fs fpb vdd vdd pmos_lvt l=40n nfin=5 asej={5*ajunc} adej={5*ajunc} psej={5*pjunc} pdej={5*pjunc}
+* The tail is switched at its gate, because a switch in its source would take the headroom it needs at ss
+Nfpb_on_n fpb fen pb vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Nfpb_on_p fpb fenb pb vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Nfpb_off fpb fen vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 Nf_a fm vin fs vdd pmos_slvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
 Nf_b fa fb fs vdd pmos_slvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
 * 6 fins hold fm near 0.2 V, so the pair stays saturated at a VDD/8 input
 Nf_ma fm fm vss vss nmos_slvt l=40n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
 Nf_mb fa fm vss vss nmos_slvt l=40n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
-Nfa_off fa ponb vss vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Nfa_off fa fenb vss vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 
 * Force buffer second stage
 * The load copies the mirror current four times, so fa rests at fm whatever the tail current does
@@ -122,24 +136,36 @@ Nf_copy fp fm vss vss nmos_slvt l=40n nfin=6 asej={6*ajunc} adej={6*ajunc} psej=
 Nf_pd fp fp vdd vdd pmos_lvt l=40n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 Nf_load n1 fp vdd vdd pmos_lvt l=40n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
 Nf_gain n1 fa vss vss nmos_slvt l=40n nfin=24 asej={24*ajunc} adej={24*ajunc} psej={24*pjunc} pdej={24*pjunc}
-Cf fa n1 20f
-Nfp_off fp pon vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+* Miller capacitor with a series resistor: its zero near 300 MHz sets the margin into the C1 load
+Cf fa fz {20f*cscale}
+Rz fz n1 {30k*rscale}
+Nfp_off fp fen vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 
 * Output inverter, gates split for power down
 * 40 fins each: about 1.2 mA into the force switch at tt, 200 uA at rest
 Nout_n vref n1 vss vss nmos_lvt l=20n nfin=40 asej={40*ajunc} adej={40*ajunc} psej={40*pjunc} pdej={40*pjunc}
 Nout_p vref n1p vdd vdd pmos_lvt l=20n nfin=40 asej={40*ajunc} adej={40*ajunc} psej={40*pjunc} pdej={40*pjunc}
-Ngate_n n1 pon n1p vss nmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
-Ngate_p n1 ponb n1p vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
-Nn1_off n1 ponb vss vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
-Nn1p_off n1p pon vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Ngate_n n1 fen n1p vss nmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+Ngate_p n1 fenb n1p vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
+Nn1_off n1 fenb vss vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Nn1p_off n1p fen vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 
-* Feedback divider
+* Feedback divider, opened at its foot while the buffer is off so that it does not load the hold
+* 40 fins: about 0.2 kohm at ss, 125 C, which lowers the levels by 0.2%
 Rf1 vref fb {40k*rscale}
-Rf2 fb vss {40k*rscale}
+Rf2 fb fbot {40k*rscale}
+Nf_foot fbot fen vss vss nmos_lvt l=20n nfin=40 asej={40*ajunc} adej={40*ajunc} psej={40*pjunc} pdej={40*pjunc}
+
+* Hold at VDD/2 while the buffer is off, so that the open force switch sees almost no drain-source voltage in lock
+Nhold_n vref fenb tap4 vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Nhold_p vref fen tap4 vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 
 Cw_ponb ponb vss {cwire}
+Cw_fenb fenb vss {cwire}
+Cw_fen_m fen_m vss {cwire}
+Cw_fen fen vss {cwire}
 Cw_ltop ltop vss {cwire}
+Cw_tap4 tap4 vss {cwire}
 Cw_tap3 tap3 vss {cwire}
 Cw_tap2 tap2 vss {cwire}
 Cw_tap1 tap1 vss {cwire}
@@ -169,12 +195,15 @@ Cw_hi_m hi_m vss {cwire}
 Cw_selmid selmid vss {cwire}
 Cw_mid_m mid_m vss {cwire}
 Cw_vin vin vss {cwire}
+Cw_fpb fpb vss {cwire}
 Cw_fs fs vss {cwire}
 Cw_fm fm vss {cwire}
 Cw_fa fa vss {cwire}
 Cw_fb fb vss {cwire}
+Cw_fbot fbot vss {cwire}
 Cw_fp fp vss {cwire}
 Cw_n1 n1 vss {cwire}
+Cw_fz fz vss {cwire}
 Cw_vref vref vss {cwire}
 Cw_n1p n1p vss {cwire}
 

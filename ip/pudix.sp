@@ -11,8 +11,9 @@ Xfilter vctrl vc1 vref force vdd vss lpf
 
 * Bias
 * The generator runs whenever the supply is up, so its enable is tied high. The IP's pon
-* only holds the detector in reset until the currents and the ring have settled.
-Xbias vdd vsel0 vsel1 iref iamp ioff vref vdd vss bias
+* only holds the detector in reset until the currents and the ring have settled. The force
+* buffer follows force, because it has no load and nothing to do while the switch is open.
+Xbias vdd force vsel0 vsel1 iref iamp ioff vref vdd vss bias
 
 * Oscillator
 Xv2i vctrl iring ioff pon vdd vss v2i
