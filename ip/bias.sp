@@ -6,23 +6,28 @@
 Nponn ponb pon vss vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 Nponp ponb pon vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 
-* Force buffer enable, pon and force
-Nfen_n1 fenb pon fen_m vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
-Nfen_n2 fen_m force vss vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+* Force buffer enable, pon and force. force is the upper device, so that its stack node sits at vss in lock.
+Nfen_n1 fenb force fen_m vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Nfen_n2 fen_m pon vss vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 Nfen_p1 fenb pon vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 Nfen_p2 fenb force vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 * 4 fins: fen drives the 40-fin divider switch
 Nfeni_n fen fenb vss vss nmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
 Nfeni_p fen fenb vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
 
-* Ladder, taps at VDD/8, VDD/4, 3VDD/8 and VDD/2
-* 48 fins: the top switch stays under 0.02% of the 800 kohm ladder
+* Ladder, taps at VDD/8, VDD/4 and 3VDD/8
+* 48 fins: the top switch stays under 0.04% of the ladder and the hold string, 400 kohm together
 Nladder ltop ponb vdd vdd pmos_lvt l=20n nfin=48 asej={48*ajunc} adej={48*ajunc} psej={48*pjunc} pdej={48*pjunc}
-Rl5 ltop tap4 {400k*rscale}
-Rl4 tap4 tap3 {100k*rscale}
+Rl5 ltop tap3 {500k*rscale}
 Rl3 tap3 tap2 {100k*rscale}
 Rl2 tap2 tap1 {100k*rscale}
 Rl1 tap1 vss {100k*rscale}
+
+* Hold level for vref, VDD/2 from a string of its own. Tens of nanoamps leak into the hold from the idle
+* output stage and divider at 125 C. Taken from a ladder tap, they moved the ioff and iref gates by 7.6
+* and 1.9 mV between force high and force low at ss, 125 C.
+Rh1 ltop hold {400k*rscale}
+Rh2 hold vss {400k*rscale}
 
 * Amplifier bias
 * 1 fin at 40 nm: a 2 uA unit for the tails and loads below
@@ -129,6 +134,9 @@ Nf_b fa fb fs vdd pmos_slvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*p
 Nf_ma fm fm vss vss nmos_slvt l=40n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
 Nf_mb fa fm vss vss nmos_slvt l=40n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
 Nfa_off fa fenb vss vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+* The tail and mirror nodes are held at vss while off, because left floating they drift by millivolts for microseconds
+Nfs_off fs fenb vss vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Nfm_off fm fenb vss vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 
 * Force buffer second stage
 * The load copies the mirror current four times, so fa rests at fm whatever the tail current does
@@ -157,18 +165,18 @@ Rf2 fb fbot {40k*rscale}
 Nf_foot fbot fen vss vss nmos_lvt l=20n nfin=40 asej={40*ajunc} adej={40*ajunc} psej={40*pjunc} pdej={40*pjunc}
 
 * Hold at VDD/2 while the buffer is off, so that the open force switch sees almost no drain-source voltage in lock
-Nhold_n vref fenb tap4 vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
-Nhold_p vref fen tap4 vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Nhold_n vref fenb hold vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
+Nhold_p vref fen hold vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 
 Cw_ponb ponb vss {cwire}
 Cw_fenb fenb vss {cwire}
 Cw_fen_m fen_m vss {cwire}
 Cw_fen fen vss {cwire}
 Cw_ltop ltop vss {cwire}
-Cw_tap4 tap4 vss {cwire}
 Cw_tap3 tap3 vss {cwire}
 Cw_tap2 tap2 vss {cwire}
 Cw_tap1 tap1 vss {cwire}
+Cw_hold hold vss {cwire}
 Cw_pb pb vss {cwire}
 Cw_bb bb vss {cwire}
 Cw_rs rs vss {cwire}
