@@ -18,7 +18,7 @@ $(error $(PENDING) is missing)
 endif
 RELEASE := $(if $(shell grep -v -e '^[[:space:]]*\#' -e '^[[:space:]]*$$' $(PENDING)),,--release)
 
-.PHONY: setup test signoff signoff-nominal signoff-double wire-margins bench-times datasheet pending ring pfd mismatch model loop step logic blocks filter cases plots \
+.PHONY: setup test signoff signoff-nominal signoff-double wire-margins bench-times datasheet pending ring pfd mismatch model loop step logic blocks filter generator cases plots \
         tuning-plot lock-plot phase-noise-plot reference-sweep recovery flow ctrl-layout contributions check-args
 
 # CORNER and WIRES are checked before signoff starts, because signoff empties a bench's run folder before it
@@ -102,7 +102,7 @@ check-args:
 	@$(PYTHON) -c "$$ARGUMENT_CHECK" $(CONFIG) '$(CORNER)' '$(WIRES)' $(WIRE_FOLDER)
 
 # One bench at one corner, with the temperatures of its rows
-ring pfd mismatch model loop step blocks filter: check-args setup
+ring pfd mismatch model loop step blocks filter generator: check-args setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -D wires=$(WIRES)
 
 logic: setup
