@@ -68,6 +68,214 @@ No operating point at tt, -40 C.
    A 2-fin reference device left the saturation region at Vds = VDD/4, which flips the sign of its loop.
    Three fins at 50 nm converge at all nine points.
 
+Force buffer oscillated in lock.
+   In the whole IP in lock, ``vref`` swung by 474 mV peak to peak at 5.49 GHz at ff and by 180 mV at
+   4.18 GHz at tt, and the outputs carried the tone through the shared tail bias ``pb`` (``iref`` 2.6 mV,
+   ``iamp`` 3.4 mV and ``ioff`` 2.6 mV peak to peak at ff). The generator alone with the loop filter as its
+   load and ``force`` low did the same, and was quiet at ss (design review, R42). The buffer ran whenever
+   the supply was up. It is a two-stage amplifier with 20 fF of Miller compensation ahead of a 40-fin
+   inverter, and it was compensated into the C1 node. With the force switch open the inverter drives
+   almost nothing, and the loop oscillates. The buffer also draws 0.17 mW at tt, 25 C, which bought
+   nothing in lock.
+
+   The buffer is now enabled by ``pon`` and ``force`` together, from a NAND in the generator, so it runs
+   only while the switch is closed. When it is off, its tail gate is switched from ``pb`` to vdd (a switch
+   in the tail's source would take the headroom that the pair needs at ss), the first stage's output, tail
+   and mirror nodes are pulled to vss, the second stage's load gate goes to vdd, and both output gates are
+   turned off. The feedback divider is opened at its foot by a 40-fin switch, so that it does not load
+   ``vref``, and a 1-fin transmission gate holds ``vref`` at VDD/2. The open force switch therefore sees
+   almost no drain-source voltage in lock (``vc1`` sits near VDD/2), so its leakage does not grow. The hold
+   level comes from a 2 x 400 kohm string of its own under the ladder's power-down switch. A first version
+   took it from a new VDD/2 tap on the ladder, and the tens of nanoamps that leak into the hold at 125 C
+   then moved the ``ioff`` and ``iref`` gates by 7.6 and 1.9 mV between ``force`` high and low at ss, so
+   the ring current in lock was not the one calibrated (generator bench, ss, 125 C). With the string the
+   taps move by about 1 uV. The
+   held ``vref`` sits 10.7 mV above the buffer's level at ss, 125 C and 3.5 mV below it at ff, 125 C
+   (operating points, scratch run of this branch), because the idle output stage leaks into the hold.
+
+   While ``force`` is high the buffer drives C1 through the 72-fin switch, and above about 50 MHz the
+   switch resistance makes that load resistive. A 30 kohm resistor in series with the Miller capacitor
+   (a zero near 300 MHz) puts the crossover there. The generator bench opens the loop at the gate of the
+   feedback input with 1 MH and injects through 1 F, with the filter's switches closed, and gives the
+   margins below (phase margin in degrees with the crossover in MHz, the least gain margin of the three
+   levels, and the least phase margin at any frequency where the loop gain is above unity). The runs are
+   ``signoff sim signoff/pudix.toml generator`` at tt, ss and ff, scratch runs of this branch at commit
+   9fee451 (schematic).
+
+   .. list-table:: Force buffer loop margins with ``force`` high (schematic)
+      :header-rows: 1
+
+      * - Corner
+        - VDD/4
+        - VDD/2
+        - 3VDD/4
+        - Gain margin (dB)
+        - Least phase (deg)
+      * - tt, -40 C
+        - 99.5 (237)
+        - 124.4 (388)
+        - 124.7 (380)
+        - 13.4
+        - 20.2
+      * - tt, 25 C
+        - 90.6 (186)
+        - 109.3 (259)
+        - 115.2 (276)
+        - 15.5
+        - 22.9
+      * - tt, 125 C
+        - 78.6 (134)
+        - 93.1 (177)
+        - 101.2 (183)
+        - 18.8
+        - 29.5
+      * - ss, -40 C
+        - 86.0 (119)
+        - 121.6 (216)
+        - 111.9 (173)
+        - 13.9
+        - 19.1
+      * - ss, 25 C
+        - 81.4 (101)
+        - 107.5 (153)
+        - 108.5 (150)
+        - 16.2
+        - 22.1
+      * - ss, 125 C
+        - 73.2 (78)
+        - 91.8 (108)
+        - 99.3 (113)
+        - 19.4
+        - 29.3
+      * - ff, -40 C
+        - 112.2 (513)
+        - 125.4 (723)
+        - 132.8 (886)
+        - 12.7
+        - 21.6
+      * - ff, 25 C
+        - 99.1 (360)
+        - 110.5 (460)
+        - 118.5 (513)
+        - 14.9
+        - 24.0
+      * - ff, 125 C
+        - 83.5 (239)
+        - 94.4 (306)
+        - 101.3 (309)
+        - 18.3
+        - 30.1
+
+   The least phase lies between 7 and 47 MHz, where the loop gain is still 22 to 43 dB. There the Miller
+   pole and the output pole into C1 take the phase to within 19 to 30 degrees of -180, before the switch
+   zero lifts it again. The loop never crosses -180 degrees above unity gain, but a large step overshoots.
+   From VDD/4 to VDD/2, ``vc1`` overshoots by 5.2 to 23.3 mV (19.0 mV at ss, 125 C, where it is within
+   0.5 mV after 25.4 ns).
+
+   The force levels are 0.15 to 0.20% lower than before at the nine points (operating points, scratch run
+   of this branch), because the divider's foot switch adds 0.1 to 0.2 kohm to Rf2. The blocks bench at tt
+   gives 0.17462, 0.34922 and 0.52383 V against 0.17494, 0.34986 and 0.52478 V in
+   ``tests/cases/blocks_tt.json``. The filter bench at tt therefore reads a force error of 1.10 mV against
+   0.146 mV before, since it compares ``vc1`` 8 cycles after each step with the exact fraction of VDD. Its
+   other figures hardly move: ``iref`` 9.933 against 9.935 uA, ``ioff`` 86.31 against 86.28 uA, settling
+   9.40 against 9.34 ns and a standby current of 27.5 against 26.7 nA (filter bench at tt, before at
+   commit a6c999e and after at 9fee451, scratch runs).
+
+   The same bench runs the generator from power-up twice at each temperature, once with ``force`` high and
+   once with it low, with the loop filter on ``vref``, C1 starting at VDD/4, and the stand-ins of the filter
+   bench on the outputs. ``force`` then toggles at 150 ns, and the run ends 80 ns later. Each 20 ns window
+   before the toggle and at the end gives the peak to peak of every output and of every net inside
+   ``bias``, and the settling time is the time after ``pon`` or the toggle at which ``iref``, ``iamp``,
+   ``ioff``, ``vref`` and, with the switch closed, ``vc1`` stay within 0.5 mV of their window's mean.
+   After ``force`` rises, C1 is driven from VDD/4 to VDD/2, a larger step than a calibration from lock
+   takes, because ``vc1`` sits near VDD/2 there. It settles within the controller's 8-cycle wait (29 ns
+   at 275 MHz) at every point. The
+   power is the generator's supply alone, with ``force`` high and low at VDD/2.
+
+   .. list-table:: Generator alone, the same runs (schematic)
+      :header-rows: 1
+
+      * - Corner
+        - Settling from pon, force high / low (ns)
+        - Settling after force rises / falls (ns)
+        - Largest output peak to peak (uV)
+        - Largest peak to peak inside bias (uV)
+        - Power, force high / low (uW)
+        - Returned in lock (uW)
+      * - tt, -40 C
+        - 12.1 / 19.8
+        - 11.2 / 7.3
+        - 0.005
+        - 0.219
+        - 185 / 46
+        - 139
+      * - tt, 25 C
+        - 14.3 / 19.7
+        - 13.2 / 9.7
+        - 0.009
+        - 0.017
+        - 213 / 47
+        - 167
+      * - tt, 125 C
+        - 21.0 / 20.8
+        - 15.8 / 7.9
+        - 0.028
+        - 0.030
+        - 258 / 48
+        - 210
+      * - ss, -40 C
+        - 17.8 / 23.4
+        - 17.4 / 11.4
+        - 0.008
+        - 0.017
+        - 110 / 35
+        - 75
+      * - ss, 25 C
+        - 20.8 / 23.3
+        - 20.4 / 4.1
+        - 0.005
+        - 0.011
+        - 132 / 36
+        - 96
+      * - ss, 125 C
+        - 29.5 / 29.4
+        - 25.4 / 10.1
+        - 0.049
+        - 0.216
+        - 167 / 38
+        - 129
+      * - ff, -40 C
+        - 9.8 / 16.1
+        - 6.7 / 9.8
+        - 0.005
+        - 0.014
+        - 306 / 62
+        - 244
+      * - ff, 25 C
+        - 12.6 / 16.0
+        - 8.0 / 10.2
+        - 0.007
+        - 0.013
+        - 340 / 63
+        - 277
+      * - ff, 125 C
+        - 21.0 / 20.9
+        - 9.4 / 8.9
+        - 0.030
+        - 0.031
+        - 394 / 65
+        - 329
+
+   Every output holds within 0.05 uV and every net inside ``bias`` within 0.22 uV peak to peak in every
+   window, so no case oscillates. When the switch opens, ``vc1`` moves by at most 0.06 mV and ``vref``
+   by up to 115 mV behind the open switch while the buffer powers down. ``iref``, ``iamp`` and ``ioff``
+   take a kick of 1.6 to 8.1 mV through ``pb`` as the buffer's tail turns off, and are back within 0.5 mV
+   after at most 11.4 ns. The kick falls where the loop closes, so the first pump pulses after a
+   calibration see it. In lock the generator now draws 47 uW at tt instead of 213 uW, so it returns
+   167 uW at tt, 25 C (75 to 329 uW over the nine points). The loop, step, model and mismatch benches,
+   which hold the generator in lock or through a calibration, were not rerun with this change, nor the
+   check of R42 that the loop's phase error swings by at most 0.2 ps.
+
 Loop filter
 -----------
 

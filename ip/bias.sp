@@ -144,7 +144,7 @@ Nf_copy fp fm vss vss nmos_slvt l=40n nfin=6 asej={6*ajunc} adej={6*ajunc} psej=
 Nf_pd fp fp vdd vdd pmos_lvt l=40n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 Nf_load n1 fp vdd vdd pmos_lvt l=40n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
 Nf_gain n1 fa vss vss nmos_slvt l=40n nfin=24 asej={24*ajunc} adej={24*ajunc} psej={24*pjunc} pdej={24*pjunc}
-* Miller capacitor with a series resistor: its zero near 300 MHz sets the margin into the C1 load
+* Miller capacitor with a series resistor, whose zero near 300 MHz gives the margin into the C1 load
 Cf fa fz {20f*cscale}
 Rz fz n1 {30k*rscale}
 Nfp_off fp fen vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}

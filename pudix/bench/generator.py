@@ -6,7 +6,6 @@ import re
 import numpy as np
 
 from pudix import spice
-# The filter bench's control edges, sources and time step
 from pudix.bench.filter import EDGE, PON_RISE, SOURCE_OHMS, STEPS, TIME_STEP
 from pudix.measure import MeasurementError
 
@@ -17,7 +16,7 @@ TOGGLE = 150e-9
 STOP = 230e-9
 WINDOW = 20e-9
 
-# C1 starts a quarter of the supply below the level, a far end of the band's control range
+# C1 starts a quarter of the supply below VDD/2, a larger step than a calibration from lock takes
 START_FRACTION = 0.25
 
 # An output has settled once it stays within this band of its mean over the window that follows
@@ -190,7 +189,7 @@ def margins(frequency, gain):
 
 def evaluate_run(time, table, run, vdd):
     """Settling, swings and supply power of the two windows of one run."""
-    name, _, first, second = run
+    _, _, first, second = run
     windows = [(first, PON_RISE, TOGGLE - WINDOW, TOGGLE), (second, TOGGLE, STOP - WINDOW, STOP)]
     cases = {}
     for (case, force_high), start, window_start, window_stop in windows:
@@ -234,7 +233,7 @@ def transient_deck(corner, run, inner):
 
 
 def loop_deck(corner, loop_copy, vsel0, vsel1, file_name):
-    commands = spice.control("op", f"ac dec 40 1k 100g",
+    commands = spice.control("op", "ac dec 40 1k 100g",
                              "let gain_re = real(-v(xbias.fb)/v(fbgate))", "let gain_im = imag(-v(xbias.fb)/v(fbgate))",
                              "set wr_singlescale", "set wr_vecnames", f"wrdata {file_name} gain_re gain_im")
     body = spice.complete(spice.template("generator_loop"), {"level0": vsel0, "level1": vsel1}, commands=commands)
