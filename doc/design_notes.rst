@@ -272,9 +272,20 @@ Force buffer oscillated in lock.
    take a kick of 1.6 to 8.1 mV through ``pb`` as the buffer's tail turns off, and are back within 0.5 mV
    after at most 11.4 ns. The kick falls where the loop closes, so the first pump pulses after a
    calibration see it. In lock the generator now draws 47 uW at tt instead of 213 uW, so it returns
-   167 uW at tt, 25 C (75 to 329 uW over the nine points). The loop, step, model and mismatch benches,
-   which hold the generator in lock or through a calibration, were not rerun with this change, nor the
-   check of R42 that the loop's phase error swings by at most 0.2 ps.
+   167 uW at tt, 25 C (75 to 329 uW over the nine points).
+
+   In the whole IP at ff (loop bench, scratch run of this branch at commit 0c1244e, schematic), the
+   generator draws 0.062 mW in lock, the analog power is 2.37 mW against 2.61 mW, and the spur reads
+   -86.6 dBc over a floor of -119 dBc, where the ff run at c8f9dbf read -77.4 dBc over -81.4 dBc. The
+   phase error drifts by -0.10 ps over the measured cycles and the static phase error is 0.70 ps (0.39 ps
+   at c8f9dbf). The model bench at tt now gives a bandwidth of 9.89 to 10.79 MHz after trim against
+   10.58 to 11.60 MHz at commit a6c999e, with the same bands (8, 6, 5) and trim code (3). The block
+   figures behind it moved by at most 0.07% in frequency and 0.02% in pump current, but the slope of the
+   charge curve between its -10 ps and 0 ps points, where the loop's static offset of -2.6 ps sits, fell by
+   5.5%. Before this change the charge deck ran the force buffer with nothing on ``vref``, the condition
+   in which it oscillates, and that deck was not run with the internal nodes saved. The step and mismatch benches, the model bench at ss and ff and the loop
+   bench at ss were not rerun, nor the check of R42 that the loop's phase error swings by at most 0.2 ps,
+   which the loop bench does not print.
 
 Loop filter
 -----------
