@@ -46,7 +46,8 @@ def test_ring_and_charge_decks_take_their_generated_sources():
     assert "Vdivck divck_source 0 PWL(" in text and "Vgrid grid 0 PWL(" in text
     assert f"{blocks.PUMP_STARTS[1]} {blocks.CHARGE_OPTIONS}" in text
     assert ".param vctrl_level=0.3500 trim=4" in text
-    assert "Xdivstage divck div div_qb vdd 0 tspc_div2" in text and ".ic v(div_qb)={vdd}" in text
+    assert "Xdivstage divck div_q div_qb vdd 0 tspc_div2" in text and ".ic v(div_qb)={vdd}" in text
+    assert "Xdivbuf div_q div vdd 0 clkbuf" in text
 
 
 def test_stage_clock_rises_ahead_of_each_div_edge_and_half_a_period_later():
@@ -57,6 +58,28 @@ def test_stage_clock_rises_ahead_of_each_div_edge_and_half_a_period_later():
     expected = np.sort(np.concatenate([div, div + PERIOD / 2])) - blocks.DIV_DELAY
     assert starts == pytest.approx(expected, abs=1e-15)
     assert np.all(np.diff([time for time, _ in points]) >= 0)
+
+
+def test_a_longer_stage_delay_moves_the_stage_clock_and_its_grid_earlier():
+    div = np.array([1.5e-9, 1.5e-9 + PERIOD])
+    rises = lambda points: [time for (time, value), (_, before) in zip(points[1:], points[:-1])
+                            if value == 0.7 and before == 0.0]
+    short = rises(blocks.stage_clock_points(div, 0.7, PERIOD, 40 * PS))
+    long = rises(blocks.stage_clock_points(div, 0.7, PERIOD, 60 * PS))
+    assert np.array(short) - np.array(long) == pytest.approx(np.full(len(short), 20 * PS), abs=1e-15)
+    first = lambda delay: min(time for time, _ in blocks.grid_points(div, div, delay)[1:]
+                              if time > blocks.RELEASE + blocks.START_WINDOW)
+    assert first(40 * PS) - first(60 * PS) == pytest.approx(20 * PS, abs=1e-15)
+
+
+def test_pin_errors_take_a_wider_slack_for_the_delay_run():
+    time = np.linspace(0, 4e-9, 40001)
+    ref = np.clip((time - 1.5e-9) / (20 * PS), 0, 1) * 0.7
+    div = np.clip((time - 1.5e-9 - 20 * PS) / (20 * PS), 0, 1) * 0.7
+    with pytest.raises(MeasurementError):
+        blocks.pin_errors(time, ref, div, 0.35, [1.5e-9], [0.0], PERIOD)
+    errors = blocks.pin_errors(time, ref, div, 0.35, [1.5e-9], [0.0], PERIOD, slack=PERIOD / 4)
+    assert errors[0] == pytest.approx(20 * PS, abs=0.01 * PS)
 
 
 def test_every_pump_start_sets_the_shunt_that_the_leak_is_corrected_for():

@@ -91,10 +91,12 @@ RELEASE = 0.5e-9
 FIRST_EDGE = 1.5e-9
 EDGE = 20e-12
 
-# DIV comes from a copy of the divider's last stage and its buffer, whose clock edge is placed DIV_DELAY
-# (the delay from the stage's clock source to the DIV pin at tt, 47.6 ps) ahead of the DIV edge that it makes. The
-# errors are then read at the pins, so the delay only centres them: a pin error more than PIN_SLACK from
-# the one asked for raises, and so does a stage that starts in the wrong state.
+# DIV comes from a copy of the divider's last stage and its buffer, whose clock edge is placed the stage's
+# delay ahead of the DIV edge that it makes. The delay runs from 48 ps at tt to 63 ps at ss, 125 C, so a
+# short run of the first zero-error cycle measures it at the corner, starting from DIV_DELAY (tt, 25 C),
+# and the charge run uses the measured one. The errors are read at the pins, so the delay only centres
+# them: a pin error more than PIN_SLACK from the one asked for raises, and so does a stage that starts in
+# the wrong state.
 DIV_DELAY = 47.6e-12
 PIN_SLACK = 15e-12
 
@@ -115,7 +117,7 @@ MAX_STEP = 100e-12
 FINE_STEP = 3e-12
 COARSE_STEP = 10e-12
 FINE_ERROR = 10e-12
-GRID_BEFORE = 10e-12 + DIV_DELAY
+GRID_BEFORE = 10e-12
 GRID_AFTER = 150e-12
 START_WINDOW = 100e-12
 
@@ -428,18 +430,18 @@ def clock_points(edges, vdd, period):
     return points
 
 
-def stage_clock_points(div, vdd, period):
-    """Clock of the DIV stage: a rising edge DIV_DELAY before each DIV edge and one half a period later."""
-    edges = np.sort(np.concatenate([div, div + period / 2])) - DIV_DELAY
+def stage_clock_points(div, vdd, period, delay=DIV_DELAY):
+    """Clock of the DIV stage: a rising edge delay before each DIV edge and one half a period later."""
+    edges = np.sort(np.concatenate([div, div + period / 2])) - delay
     return clock_points(edges, vdd, period / 2)
 
 
-def grid_points(ref, div):
-    """Corners across each cycle's edges and after pon, for the breakpoints they set."""
+def grid_points(ref, div, delay=DIV_DELAY):
+    """Corners across each cycle's edges, from the DIV stage's clock edge on, and after pon."""
     windows = [(RELEASE, RELEASE + START_WINDOW, FINE_STEP)]
     for r, d in zip(ref, div):
         step = FINE_STEP if abs(d - r) <= FINE_ERROR * (1 + 1e-6) else COARSE_STEP
-        windows.append((min(r, d) - GRID_BEFORE, max(r, d) + GRID_AFTER, step))
+        windows.append((min(r, d - delay) - GRID_BEFORE, max(r, d) + GRID_AFTER, step))
     points = [(0.0, 0)]
     for begin, end, step in windows:
         count = int(round((end - begin) / step))
@@ -447,12 +449,12 @@ def grid_points(ref, div):
     return points
 
 
-def charge_deck(corner, ref, div, stop, name, options):
+def charge_deck(corner, ref, div, stop, name, options, delay=DIV_DELAY):
     period = 1 / REFERENCE_HZ
     values = {"vctrl_level": f"{corner.vdd / 2:.4f}", "trim": CHARGE_TRIM, "ref_period": f"{period:.6e}",
               "ref_first": f"{FIRST_EDGE:.6e}", "release": f"{RELEASE:.6e}"}
-    sources = {"Vdivck": pwl_lines("Vdivck", "divck_source 0", stage_clock_points(div, corner.vdd, period)),
-               "Vgrid": pwl_lines("Vgrid", "grid 0", grid_points(ref, div))}
+    sources = {"Vdivck": pwl_lines("Vdivck", "divck_source 0", stage_clock_points(div, corner.vdd, period, delay)),
+               "Vgrid": pwl_lines("Vgrid", "grid 0", grid_points(ref, div, delay))}
     commands = spice.control(f"tran {TIME_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}", "set wr_singlescale",
                              "set wr_vecnames", f"wrdata {name}.txt i(vctrl_up) i(vctrl_dn) v(ref) v(div)")
     return spice.complete(template("charge"), values, sources, f"{options} {CHARGE_OPTIONS}", commands)
@@ -488,22 +490,38 @@ def zero_error_pulses(time, up, dn, level, begin, end):
     return float(np.mean(widths)), float(-rising[0]), float(-falling[0])
 
 
+def stage_delay(corner, ref, div):
+    """Delay from the DIV stage's clock source to the DIV pin, from a run of the first zero-error cycle."""
+    period = 1 / REFERENCE_HZ
+    stop = ref[0] + period / 4
+    decks = [(options, charge_deck(corner, ref, div, stop, "blocks_div_delay", options)) for options in PUMP_STARTS]
+    run_first(corner, "blocks_div_delay", "PUDIX DIV stage delay", decks, parents=["pfd"])
+    table = spice.read_table(corner.folder / "blocks_div_delay.txt",
+                             ["time", "i(vctrl_up)", "i(vctrl_dn)", "v(ref)", "v(div)"])
+    error = pin_errors(table["time"], table["v(ref)"], table["v(div)"], corner.vdd / 2, ref[:1], [0.0], period,
+                       slack=period / 4)
+    return DIV_DELAY + float(error[0])
+
+
 def measure_charge(corner, icp):
     period = 1 / REFERENCE_HZ
     ref, div = charge_edges(ERRORS)
     stop = ref[-1] + period
-    decks = [(options, charge_deck(corner, ref, div, stop, "blocks_charge", options)) for options in PUMP_STARTS]
+    delay = stage_delay(corner, ref, div)
+    spice.progress(f"DIV stage delay at {corner.name}: {delay * 1e12:.1f} ps")
+    decks = [(options, charge_deck(corner, ref, div, stop, "blocks_charge", options, delay))
+             for options in PUMP_STARTS]
     run_first(corner, "blocks_charge", "PUDIX charge curve", decks, parents=["pfd"])
     table = spice.read_table(corner.folder / "blocks_charge.txt",
                              ["time", "i(vctrl_up)", "i(vctrl_dn)", "v(ref)", "v(div)"])
     return evaluate_charge(table, ref, ERRORS, icp, corner.vdd / 2)
 
 
-def pin_errors(time, ref_pin, div_pin, level, ref_edges, asked, period):
+def pin_errors(time, ref_pin, div_pin, level, ref_edges, asked, period, slack=PIN_SLACK):
     """DIV minus REF rising crossing at the detector's pins in each cycle, the opening zero-error cycles first.
 
     Each cycle must hold one rising crossing of each pin within a quarter period of its REF source
-    edge, and its error must stand within PIN_SLACK of the one asked for, or MeasurementError is raised.
+    edge, and its error must stand within slack of the one asked for, or MeasurementError is raised.
     """
     refs, divs = crossings(time, ref_pin, level), crossings(time, div_pin, level)
     found = []
@@ -514,7 +532,7 @@ def pin_errors(time, ref_pin, div_pin, level, ref_edges, asked, period):
             raise MeasurementError(f"cycle {index} holds {ref_at.size} REF and {div_at.size} DIV rising edges "
                                    "at the pins, 1 each expected")
         error = float(div_at[0] - ref_at[0])
-        if abs(error - want) > PIN_SLACK:
+        if abs(error - want) > slack:
             raise MeasurementError(f"cycle {index} has DIV {error * 1e12:+.1f} ps from REF at the pins, "
                                    f"asked {want * 1e12:+.1f} ps")
         found.append(error)
