@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design started by three reviewers who had no part in it. They read the
 specification, the plan, the locked limits and the tool notes, worked concrete cases by hand, and ran no
 simulation. A second reading of the plan added R12 and R13, the review of the first transistor loop added R14
-to R17, a review of the updated plan added R18 to R21, and the review of the first complete design and of
-the plan for its next release added R22 to R40. Each finding changed the plan, and no limit was eased. The
-last column says what covers the finding today. Where that work is not built, it says so.
+to R17, a review of the updated plan added R18 to R21, the review of the first complete design and of the
+plan for its next release added R22 to R40, and the review of the release design and of the plan for the
+inputs, the ring feed and the modes added R41 to R50. Each finding changed the plan, and no limit was eased.
+The last column says what covers the finding today. Where that work is not built, it says so.
 
 .. list-table::
    :header-rows: 1
@@ -277,7 +278,8 @@ last column says what covers the finding today. Where that work is not built, it
      - moderate
      - The force buffer's output stage follows force, its power goes to the ring, and the controller's power
        is taken with the activity of a locked run.
-     - Not built. It belongs to the ring-feed redesign that follows the release.
+     - Partly: the whole force buffer is off while ``force`` is low (R42), which returns 0.17 mW at tt. Its
+       power in the ring and the controller's power with a locked run's activity belong to the ring-feed work.
    * - R35
      - A lower mirror-gate pole can leave the ring current settling after calibration, and the resized feed
        sets the band drift over temperature that a calibrated loop must hold; no row would show either.
@@ -330,3 +332,71 @@ last column says what covers the finding today. Where that work is not built, it
        model_agreement row and its charge_ratio_worst_pct figure, and the unit test of the block table against
        a ring with a V2I-like settling tail. The charge ratio still misses its 5% aim (the design notes,
        Charge pump), while model_agreement is within its 10% target at every corner.
+   * - R41
+     - A REF edge of 75 ps or more (0 to 100%) double-clocks the detector: UP rises again on REF's falling
+       edge, because the converter's pair sees REF and one inverter's complement, both latches of a flip-flop
+       conduct, and the tied-high D races through.
+     - serious
+     - Each converter squares its own input with two inverters ahead of its pair, the same cell on REF, DIV
+       and pon, so that the pair sees the stage's edge whatever the source's.
+     - The detector bench's 400 ps REF run at nine points, which prints the UP pulses that do not pair with a
+       REF rising edge, and the reference-input table at tt, ss and ff with 20 to 400 ps edges at 40 to 60%
+       duty. ``misalignment`` and ``detector_skew`` in both variants.
+   * - R42
+     - The force buffer oscillates in lock at 4 to 5.5 GHz with the force switch open, its tone reaches the
+       pump references through the shared tail bias, and the locked loop swings by 0.65 ps at ff.
+     - fatal
+     - The buffer is enabled by ``force``: its tail, second stage and output stage are off while ``force`` is
+       low, the feedback divider is opened, and ``vref`` is held at VDD/2 from the ladder, so the open switch
+       keeps its small drain-source voltage. A resistor in series with the Miller capacitor gives the margin
+       into the C1 load when it is on.
+     - The generator bench (power-up with ``force`` high and low, every internal node), the buffer's loop
+       margin in the design notes, and the loop bench's ``phase_pp_ps`` and bias ripple figures at every
+       corner in both variants.
+   * - R43
+     - The supply pushes the ring by 4 to 10 MHz/mV at DC, mostly through the bias generator.
+     - serious
+     - The fixed ring current referred to a voltage that does not follow vdd, and the V2I and ring term brought
+       under 1 MHz/mV.
+     - Not built. It belongs to the ring-feed work.
+   * - R44
+     - The static phase error follows DIV's edge shape from the divider's last stage against REF's source edge.
+     - moderate
+     - The squaring stages of R41 give both converters' pairs the same edge.
+     - The loop bench's static phase error at every corner in both variants, and its rerun at ss with 200 ps
+       REF edges (``make ref-edge-runs``).
+   * - R45
+     - The datasheet cited a document outside the repository, and the status documents reported a run of a
+       commit that a later one had mended.
+     - moderate
+     - The datasheet states its own output-clock targets, and the README and the verification document give
+       the whole CI run of the commit that they describe.
+     - A datasheet test that the generated text cites no outside document.
+   * - R46
+     - At a slow REF edge the first squaring inverter's trip-point offset becomes a static offset: 4 and 6 fins
+       would give about 2.8 ps sigma at a 400 ps edge.
+     - serious
+     - The first inverter is 36 and 48 SLVT fins, sized from the slope, with its trip point within 10 mV of
+       VDD/2 at every corner.
+     - The mismatch bench at tt and the loop bench's static phase error at ss with 200 ps REF edges
+       (``make ref-edge-runs``), with the figures in the design notes.
+   * - R47
+     - The ×32 mode reads 13 to 14 MHz with the ×16 trim target.
+     - serious
+     - The ×32 mode gets its own trim target.
+     - Not built. It belongs to the modes.
+   * - R48
+     - The ×32 cold start keeps its waits in REF cycles.
+     - serious
+     - Every settling wait scales with the ratio.
+     - Not built. It belongs to the modes.
+   * - R49
+     - The fixed ring current follows vdd by design.
+     - serious
+     - The fixed current referred to a voltage that does not follow vdd.
+     - Not built. It belongs to the ring-feed work.
+   * - R50
+     - The modes' CPU budget did not cover their runs.
+     - serious
+     - The ×32 figures come from the ×16 benches of the same corner, and one ×32 transient at tt.
+     - Not built. It belongs to the modes.

@@ -177,6 +177,7 @@ times) unless the last column names another source. A bench target runs the poin
 | `make step` | the IP on transistors after a 100 ps step, against the model | 23.2 to 25 | |
 | `make blocks` | the block figures that the model reads | 3.25 at tt | measured here, commit e68c8d3 |
 | `make filter` | force levels on the loop filter | 1.3 at tt, and 86 s of wall time | measured here, commit 5a0ec28 |
+| `make generator` | the bias generator alone from power-up with `force` high and low at three temperatures, every internal node, and the force buffer's loop margin at each level | not timed | |
 | `make logic` | the controller's cocotb scenarios on the model, and the Icarus reset test | 1.11 | |
 | `make flow` | the controller's OpenROAD flow and OpenSTA at the slow and fast Liberty | 14.4 | |
 | `make ctrl-layout` | draws the routed controller that `make flow` leaves | none | |
@@ -186,7 +187,8 @@ times) unless the last column names another source. A bench target runs the poin
 | `make phase-noise-plot` | `make model` at ss, then `phase_noise_ss.png` | as `make model` | |
 | `make plots` | the three plots above | the sum of the three | |
 | `make reference-sweep` | cold starts over the reference range at every corner, on the model bench's figures | the model bench at three corners, then the sweep | the sweep is not timed |
-| `make integration-figures` | the datasheet's reference-input, supply and OUT-before-lock tables: the detector with other REF inputs, the ring's supply pushing at three corners, and `make loop` at tt | about 17 for the loop bench, and the sweep first if it is missing | loop bench, Bench times |
+| `make integration-figures` | the datasheet's reference-input, supply and OUT-before-lock tables: the detector with REF edges of 20 to 400 ps at 40 to 60% duty at tt, ss and ff, the ring's supply pushing at three corners, and `make loop` at tt | 2.9 to 4.3 a corner for the reference inputs, about 17 for the loop bench, and the sweep first if it is missing | reference inputs measured on the branch that added them, loop bench from Bench times |
+| `make ref-edge-runs` | the mismatch bench at tt and the loop bench at ss with 200 ps REF edges (`PUDIX_REF_EDGE=200e-12`), in `build/ref-edge-mismatch` and `build/ref-edge-loop`, then their `misalign_3sigma_ps` and `static_phase_error_ps`; a figure that a run does not print fails the target | as `make mismatch` and `make loop` | |
 | `make recovery` | loss of lock after a reference step out of the band's reach, with and without auto-recover | 0.4, and 26 s of wall time | measured here, commit 5a0ec28 |
 | `make contributions` | each detector, pump and replica device at +1 sigma alone, against the 40 seeds | 33.2 with `JOBS=6` | design notes, Mismatch, commit 5bbb5b4 |
 | `make pump-train` | UP charge per pulse over pulse trains, pump and replica amplifier alone, at tt, ss and ff | not timed | |
