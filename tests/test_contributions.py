@@ -53,7 +53,7 @@ def test_every_device_of_the_bench_is_listed_once_with_its_fins():
     cells, instances = bench_parts()
     paths = mismatch.devices(cells, instances, bench.SHARED)
     names = [path for path, _ in paths]
-    assert len(names) == len(set(names)) == 124 + 73 + 21
+    assert len(names) == len(set(names)) == 136 + 73 + 21
     fins = int(mismatch.FINS.findall(next(line for line in cells["cp_drive"].lines if line.startswith("Nla ")))[0])
     assert ("xdetector.xupdrive.nla", fins) in paths and ("xdetector.xdndrive.nla", fins) in paths
     assert ("xpump.nref", 4) in paths and ("xreplica.nib", 4) in paths

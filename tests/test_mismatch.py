@@ -181,7 +181,7 @@ def test_the_detector_draws_its_own():
     devices = bench_netlist(seed=5)
     detector = devices["xdetector"]
     pump = set(devices["xpump_up"].values()) | set(devices["xreplica_up"].values())
-    assert len(detector) == 124 and len(set(detector.values())) == len(detector)
+    assert len(detector) == 136 and len(set(detector.values())) == len(detector)
     assert not pump & set(detector.values())
     drivers = [[value for path, value in detector.items() if path.startswith(f"{name}.")]
                for name in ("xupdrive", "xdndrive")]
