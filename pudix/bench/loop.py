@@ -7,11 +7,13 @@ from pudix.bench import transistor
 
 REFERENCE_HZ = 250e6
 
-# The run starts at the model's static offset, and the loop then settles to its own. At ss the model's
-# offset stands 1.5 ps from the loop's and the loop settles with a time constant of about nine cycles, so
-# after ten cycles of lead-in the 20 measured ones still drift by 0.62 ps (scratch runs of this bench).
-# Each cycle costs about 0.37 to 0.52 CPU minutes.
-LEAD_IN = 10
+# The run starts at the model's static offset, and the loop then settles to its own, with a time constant
+# of about six cycles and a slower tail from the filter's zero. With the squaring stages the model's offset
+# stands 2.0 ps from the loop's at ss and under 0.8 ps at tt and ff, and after ten cycles of lead-in the
+# phase error still moved by 0.59 ps over the 20 measured cycles at ss. Twenty cycles of lead-in leave an
+# estimated 0.1 to 0.15 ps at every corner, from the per-cycle errors of those runs. Each cycle costs
+# about 0.4 to 0.57 CPU minutes.
+LEAD_IN = 20
 CYCLES = 20
 DRIFT_PS = 1.0
 
