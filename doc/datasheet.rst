@@ -193,8 +193,9 @@ that each control input drives, with the devices named as in the netlists of ``i
        switch Nkus (24 fins)
      - 3 NMOS, 26 PMOS, LVT
    * - force
-     - ``Xfilter``: force switches Nfn (72 fins) and Nfn2 (8 fins), inverter Nin and Nip (8 fins each)
-     - 88 NMOS, 8 PMOS, LVT
+     - ``Xfilter``: force switches Nfn (72 fins) and Nfn2 (8 fins), inverter Nin and Nip (8 fins each).
+       ``Xbias``: force buffer enable Nfen_n1 and Nfen_p2 (1 fin each)
+     - 89 NMOS, 9 PMOS, LVT
    * - vsel0
      - ``Xbias``: inverter Ninv0n and Ninv0p, level select Nhi_n2 and Nhi_p2, 1 fin each
      - 2 NMOS, 2 PMOS, LVT
@@ -202,13 +203,14 @@ that each control input drives, with the devices named as in the netlists of ``i
      - ``Xbias``: inverter Ninv1n and Ninv1p, level select Nlo_n2 and Nlo_p2, 1 fin each
      - 2 NMOS, 2 PMOS, LVT
    * - pon
-     - ``Xdetector.Xpon``: converter Ninv (4 fins), Nipv (6 fins) and Np (8 fins). ``Xv2i``: inverter
+     - ``Xdetector.Xpon``: squaring inverter Nsqn (36 fins) and Nsqp (48 fins). ``Xv2i``: inverter
        Nponb_n and Nponb_p (2 fins each), bypass switch Nbyp_p (24 fins)
-     - 14 NMOS LVT, 8 PMOS LVT, 24 PMOS SLVT
+     - 2 NMOS LVT, 2 PMOS LVT, 36 NMOS SLVT, 72 PMOS SLVT
 
-b3 and force are the heaviest inputs, with 96 fins each. REF and DIV each end on a CMOS-to-CML converter
-of their own, ``Xdetector.Xref`` and ``Xdetector.Xdiv``, whose Ninv (4 fins), Nipv (6 fins) and Np (8 fins)
-make 12 NMOS and 6 PMOS LVT fins. Reference input gives the capacitance of both pins.
+pon, force and b3 are the heaviest inputs, with 112, 98 and 96 fins. REF and DIV each end on a CMOS-to-CML
+converter of their own, ``Xdetector.Xref`` and ``Xdetector.Xdiv``, which squares its input first in an
+inverter of 36 NMOS and 48 PMOS SLVT fins, sized so that its trip-point mismatch stays small at slow REF
+edges. Reference input gives the capacitance of both pins.
 
 The three outputs are driven by inverters inside the macro, and each expects the load in the table.
 
@@ -227,8 +229,9 @@ The three outputs are driven by inverters inside the macro, and each expects the
        divider stage, ``Xdivider.Xs3``, inside the macro.
      - 1 fF, the controller's FB4 input, as in every bench
    * - div
-     - ``Xdivider.Xs4``, the output inverter Np5 and Nn6 (2 RVT fins each). The same net is the detector's
-       feedback input inside the macro.
+     - ``Xdivider.Xdivbuf``, the last of four tapered inverters after the divider's last stage: Nn4 (32
+       NMOS LVT fins) and Np4 (44 PMOS LVT fins). The same net is the detector's feedback input inside the
+       macro.
      - none. The benches leave it unconnected.
 
 A load on FB4 beyond the benches' 1 fF slows the edges that clock both the controller's counter and the

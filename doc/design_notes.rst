@@ -284,8 +284,20 @@ Force buffer oscillated in lock.
    charge curve between its -10 ps and 0 ps points, where the loop's static offset of -2.6 ps sits, fell by
    5.5%. Before this change the charge deck ran the force buffer with nothing on ``vref``, the condition
    in which it oscillates, and that deck was not run with the internal nodes saved. The step and mismatch benches, the model bench at ss and ff and the loop
-   bench at ss were not rerun, nor the check of R42 that the loop's phase error swings by at most 0.2 ps,
-   which the loop bench does not print.
+   bench at ss were not rerun on that commit.
+
+   With the squaring stages and the DIV buffer as well (loop bench at tt, ss and ff, commit 17bc4c1,
+   nominal wires, schematic), ``vref`` holds within 1.2 uV, ``iamp`` within 8.8 uV, ``ioff`` within 0.08 uV
+   and ``pb`` within 1.1 uV peak to peak over the measured cycles at every corner. A copy of that bench at
+   tt which saves all 46 nets of ``bias`` finds no oscillation inside it: after ``iref`` the largest swings
+   are 11.9 uV on ``x``, 9.8 uV on ``pg`` and 9.6 uV on ``ra``, all in the pump reference and all repeating
+   each REF cycle. ``iref`` itself swings by 475, 1123 and 199 uV at tt, ss and ff, against the 20 uV aim.
+   That is the pump's own switching, which kicks the line of its reference diode once a REF cycle in the
+   same way every cycle: it peaks about 200 ps after each REF edge, and the generator alone, without the
+   pump, holds ``iref`` within 0.05 uV. It is part of every benched charge and of the static phase error
+   and spur rows, and it stays an open item. By estimate, a decoupling capacitor that took it to 20 uV would need about
+   55 times the line's capacitance and would slow the line's settling after a trim step to several
+   nanoseconds, so none was added.
 
 Loop filter
 -----------
@@ -934,8 +946,17 @@ Slow DIV edge from the larger converter input.
    (schematic, run folder ``loop-ss-divbuf``). With 4 and 16 fins in the buffer, whose delay differs by 0.5
    ps, DIV takes 20.5 and 17.5 ps at ss, and the loop bench at ss reads 2.36 ps, a spur of -95.2 dBc and
    1.44 mW (``loop-ss-divbuf16``), so the static phase error follows how closely DIV's edge matches REF's at
-   the pins even behind the squaring stage. Neither copy is on this branch, and the model, loop and step
-   benches here stop at the charge curve until the divider has its buffer.
+   the pins even behind the squaring stage.
+
+   The divider now drives DIV through the output clock's own buffer (four inverters tapered from 2 to 76
+   fins), which gives DIV an edge as fast as REF's at the pin, and the charge bench's copy of the last stage
+   has the same buffer. Its delay from the stage's clock to the DIV pin runs from 37.0 ps at ff, -40 C to
+   62.7 ps at ss, 125 C, so a fixed stage delay left the charge curve's zero-error cycle 15.1 ps off at ss,
+   just past the bench's 15 ps. The blocks bench therefore measures the delay at the corner from a short
+   run of the first zero-error cycle and places the stage's clock with it. The loop bench then reads a
+   static phase error of 0.57, 0.27 and 0.18 ps at tt, ss and ff (3.03, 4.80 and 0.39 ps at commit c8f9dbf),
+   a spur of -82.4, -88.3 and -92.3 dBc and 1.73, 1.31 and 2.38 mW, with nominal wires and ten cycles of
+   lead-in (scratch runs of the bench at commit 17bc4c1, schematic).
 
 Divider
 -------
@@ -1223,6 +1244,19 @@ REF's edge was fixed at 20 ps.
    bench stopped on its drift check (3470 ps) after printing its figures. Its static phase error (254 ps) and
    spur (-40.9 dBc) belong to a loop out of lock and mean nothing (scratch run of this branch at 80661b8, ss,
    nominal wires, 19.4 CPU minutes). No lead-in helps there, because the loop never settles.
+
+The locked run was still settling at ss after the squaring stages.
+   With the squaring stages, the DIV buffer and the force buffer powered down (loop bench at commit
+   17bc4c1, nominal wires, schematic, ten cycles of lead-in), the tone is gone: ``phase_pp_ps`` reads 0.05
+   ps at tt and 0.14 ps at ff (0.19 and 0.60 ps before), and the phase error no longer beats at ff. At ss it
+   reads 0.59 ps, and all of it is the settling from the model's offset. The model puts the loop at -2.23
+   ps and the loop settles near -0.2 ps, so the gap between them grew from 1.5 to 2.0 ps, while at tt and
+   ff it is 0.21 and 0.23 ps. The per-cycle errors at ss run -3.20 ps in the first cycle, -0.74 ps after ten
+   and -0.14 ps from the 23rd to the 25th, and then drift slowly by about 0.01 ps a cycle with the filter's
+   zero. The lead-in is therefore 20 cycles, which by the same errors leaves about 0.1 to 0.15 ps over the
+   measured cycles at every corner and costs about 4 to 5.7 CPU minutes more a run. That estimate comes
+   from the ten-cycle runs, and the CI run of the change gives the measured figures. Bringing the model's
+   offset within 0.5 ps of the loop's at ss, which would save those cycles, was not tried again here.
 
 Controller
 ----------
