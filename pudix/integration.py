@@ -543,9 +543,10 @@ def reference_input_text(command, results, estimate, loads):
                              f"the model bench's jitter estimate at {estimate.corner} ({estimate.generated_by})",
                              "the netlists in ip/"]),
         "",
-        "REF is a single-ended CMOS clock that the macro converts to CML in its own input converter, and DIV "
-        "passes through an identical one. The detector is meant to act on rising edges alone, so the duty "
-        "cycle and edge time of REF should matter only through the converter. The rows below are detector "
+        "REF is a single-ended CMOS clock that the macro squares and converts to CML in its own input "
+        "converter, and DIV passes through an identical one. The detector acts on rising edges alone, so the "
+        "duty cycle should not matter, while a slower REF edge delays REF in its converter against DIV's "
+        "fast one, which the loop takes up as a static offset between the two pins. The rows below are detector "
         f"runs on the schematic at tt, ss and ff, with vctrl held at VDD/2 and the pump at trim {pfd.TRIM}. REF "
         f"has the duty and edge time (0 to 100%) of each row, DIV keeps 50% and {pfd.EDGE * 1e12:g} ps edges, and "
         "the two cross VDD/2 together.",
@@ -573,7 +574,7 @@ def reference_input_text(command, results, estimate, loads):
                       f"{pin['pin_low_f'] * 1e15:.3f}, {pin['pin_high_f'] * 1e15:.3f}"]
                      for pin_name, load in loads.items()]),
         "",
-        "The converters' own wire loads (``Cw_inb``, ``Cw_tail``, ``Cw_op``, ``Cw_on``) sit on their inner nets, "
+        "The converters' own wire loads (``Cw_sq1``, ``Cw_sq2``, ``Cw_inb``, ``Cw_tail``, ``Cw_op``, ``Cw_on``) sit on their inner nets, "
         "behind the gates. The routing from the pad or the clock source to REF is the integrator's.",
         "",
         f"The jitter estimate takes REF as noiseless. Reference phase noise reaches OUT multiplied by "

@@ -15,12 +15,20 @@ density, which narrows the mismatch. A start-up multiplexer in the reset path ho
 until `pon` rises. At 0.7 V the latches are tailless: a resistor tail feeds a two-level stack of clock and
 data pairs under PMOS loads.
 
+Each input converter squares its own input with two inverters ahead of its differential pair, the same
+cell on REF and on DIV, so a REF edge of up to 400 ps (0 to 100%) no longer clocks the detector on its
+falling edge. The first inverter (36 and 48 SLVT fins) is sized so that its trip-point mismatch stays
+small at a slow edge, and the divider drives DIV through a copy of the output buffer, so that REF and DIV
+reach their converters with like edges. The bias generator's force buffer runs only while `force` is high,
+and `vref` is held at VDD/2 while it is off, because with the force switch open the buffer used to
+oscillate at 4 to 5.5 GHz and its tone reached the pump currents.
+
 ```
  REF ─► cmos_to_cml ─┐                                    ┌──► clkbuf ─► OUT (20 fF)
                      ├► CML PFD ═UP/DN═► cp ─► lpf ─► v2i ─► ring (3-stage, 4-bit band bank)
  DIV ─► cmos_to_cml ─┘   (mux, amps)        ▲              │
   ▲                                          │              ▼
-  └──────────── div16 (4 × tspc_div2) ◄──────┼───────────── ring outputs
+  └──── div16 (4 × tspc_div2, DIV buffer) ◄──┼───────────── ring outputs
                     │ FB4 (VCO/4)            │
                     ▼                        │
               pudix_ctrl (SystemVerilog, REF clock): band, trim, cp_en, force, vsel, pon, lock
