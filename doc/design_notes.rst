@@ -299,6 +299,17 @@ Force buffer oscillated in lock.
    55 times the line's capacitance and would slow the line's settling after a trim step to several
    nanoseconds, so none was added.
 
+   Every transistor bench held the generator, so each ran with the tone until this change. The CI run at
+   commit a5f770f (schematic, both wire variants) reruns them with the squaring stages and the DIV buffer as
+   well, so each move below is the sum of the three changes. Against the CI run at c8f9dbf the detector
+   bench's ``skew_ps`` moved from 0.64 to 2.33 ps to 0.71 to 2.39 ps (nominal, nine points) and from 2.51 to
+   2.59 ps at its doubled worst. ``misalign_3sigma_ps`` moved from 2.86 to 2.86 ps nominal and from 3.09 to
+   2.96 ps doubled. The loop bench's static phase error fell from 3.03, 4.80 and 0.39 ps to 0.56, 0.20 and
+   0.10 ps at tt, ss and ff, the spur at ss moved from -93.1 to -84.4 dBc, with its floor from -103 to -109
+   dBc, and the analog power at tt fell from 1.89 to 1.73 mW. The step bench's ``lock_error_ps`` moved from
+   10.3 to 13.3 ps to 8.33 to 10.1 ps and its model agreement from 2.96 to 3.99% to 2.10 to 6.05%, the
+   largest at ss. The model bench's bandwidth after trim at tt moved from 10.6 to 11.6 MHz to 10.1 to 11.1 MHz.
+
 Loop filter
 -----------
 
@@ -1258,6 +1269,13 @@ The locked run was still settling at ss after the squaring stages.
    from the ten-cycle runs, and the CI run of the change gives the measured figures. Bringing the model's
    offset within 0.5 ps of the loop's at ss, which would save those cycles, was not tried again here.
 
+   The CI run at commit a5f770f gives ``phase_pp_ps`` of 0.08, 0.15 and 0.15 ps at tt, ss and ff with
+   nominal wires and 0.11 and 0.15 ps at tt and ss with doubled wires, as estimated. At ff with doubled wires
+   it reads 0.67 ps: the first cycle's error is -1.21 ps where the model puts the loop at +0.21 ps, and the
+   loop rings from there to +0.51 ps at cycle 16 and through zero to -0.23 ps at cycle 39, a loop settling
+   with about 0.13 ps left about a fitted line, not a tone. The run in lock takes 20.7 to 22.4 CPU minutes
+   and the bench 29 to 33, on a host that the two variants and other simulations shared.
+
 Controller
 ----------
 
@@ -1868,3 +1886,12 @@ A slow REF edge moves the rising offset of the pulses that still pair.
    delay follows its input slope, and DIV keeps its 20 ps edge, so the offset is REF's alone. The same
    squaring stage on REF and on DIV must take it out, beside the trip-point offset that the design review's
    R46 estimates.
+
+REF edges of 200 ps on the squaring stages.
+   ``make ref-edge-runs`` at commit a5f770f (schematic, nominal wires, on a host shared with the CI run)
+   gives ``misalign_3sigma_ps`` of 10.03 ps at tt with 200 ps REF edges, against the 4 ps of the row and
+   2.86 ps with 20 ps edges, and a static phase error of 8.95 ps at ss, within the 10 ps of the row but above
+   the 3 ps aim (0.20 ps with 20 ps edges), with a spur of -79.5 dBc and 0.33 ps of phase-error peak to peak.
+   Every pulse pairs, and the mean offset is the squaring stage's delay, which grows with REF's edge (Detector).
+   The 200 ps figures stay an open item.
+

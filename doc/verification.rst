@@ -12,7 +12,8 @@ Sign-off status
 
 CI runs both sign-off runs (``make test``, ``-D wires=nominal`` and ``-D wires=double``) on every landing,
 without ``--release`` while an item is open. The figures of the datasheet come from the CI run at commit
-c8f9dbf (a fresh clone with an empty HOME, alone on eight cores). Their checks were these:
+a5f770f (``.ci/run`` in a fresh clone with an empty HOME, on eight cores that it shared with other
+simulations of the same design for part of its run). Its checks were these:
 
 .. list-table::
    :header-rows: 1
@@ -27,23 +28,16 @@ c8f9dbf (a fresh clone with an empty HOME, alone on eight cores). Their checks w
      - pass, 25 of 25
      - pass, 25 of 25
    * - faults
-     - fail, 4 of 5 (the controller fault gave no figure)
+     - pass, 5 of 5
      - pass, 2 of 2 (the detector and pump faults)
    * - logic, reference, arcs, liberty, rebuilt, goals
      - not applicable
      - not applicable
    * - verdict
-     - ``SIGNOFF FAIL``
+     - ``SIGNOFF PASS``
      - ``SIGNOFF PASS``
 
-With the controller fault planted, lock never came, and the logic case that writes BAND while locked raised
-on its missing writes instead of failing, so the logic bench gave no figure. The commit after that run mends
-the case: the logic bench with the fault planted then reads 63 failures in 71 cases, and 0 without it
-(signoff sim of the logic bench at tt). The whole CI run was not repeated on that commit. Every spec row is
-met in both variants. PUDIX is not released: ``signoff/pending`` still holds the ring-feed work, because the
-stretch row ``jitter_all_corners`` (1.5 ps at every corner) is missed at every corner (2.48 ps at tt,
-2.50 ps at ss and 3.27 ps at ff, model estimate), so ``make test`` does not pass ``--release``. The whole CI
-run took about 76 minutes, and Bench times gives its CPU minutes with the signoff minutes of each bench.
+Every spec row is met in both variants. PUDIX is not released: ``signoff/pending`` holds the ring-feed work, because the stretch row ``jitter_all_corners`` (1.5 ps at every corner) is missed at every corner (2.51 ps at tt, 2.56 ps at ss and 3.31 ps at ff, model estimate), and three aims of the input and bias work: misalignment and static phase error with 200 ps REF edges, the pump's kick on ``iref`` in lock, and the locked run's settling at ff with doubled wires. So ``make test`` does not pass ``--release``. The whole CI run took about 123 minutes, and Bench times gives its CPU minutes with the signoff minutes of each bench.
 
 CPU minutes
 -----------

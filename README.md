@@ -48,53 +48,64 @@ and `doc/datasheet.rst` is written for the engineer who integrates the IP.
 
 Each figure below names its bench and says whether it comes from the schematic (ngspice on the transistor
 netlists) or from the model (the edge-by-edge loop model on block figures that the same bench measured on the
-schematic at that corner, with the RTL as the controller). They come from the two sign-off runs of the CI run
-(`.ci/run`, which runs `make test`) in a fresh clone at commit c8f9dbf, with nominal wire loads and with the
-detector and pump wire loads doubled (`-D wires=double`). The tt, ss and ff columns hold the nominal run, and
-the last column the doubled run's worst point. `doc/datasheet.rst` gives every point of both runs, and
-`doc/wire_margins.rst` gives the margin of each point in both.
+schematic at that corner, with the RTL as the controller). They come from the two sign-off runs of a CI run
+(`.ci/run`, which runs `make test`) in a fresh clone at commit a5f770f with an empty HOME, with nominal wire
+loads and with the detector and pump wire loads doubled (`-D wires=double`). The tt, ss and ff columns hold
+the nominal run, and the last column the doubled run's worst point. `doc/datasheet.rst` gives every point of
+both runs, and `doc/wire_margins.rst` gives the margin of each point in both.
 
 | Row | Limit | tt | ss | ff | Doubled wires, worst | Bench, source |
 |---|---|---|---|---|---|---|
-| lowest reachable output | at most 4.0 GHz | 2.99 to 3.07 GHz | 2.52 to 2.61 GHz | 3.57 to 3.62 GHz | 3.62 GHz (ff, 25 °C) | ring, schematic, at -40, 25 and 125 °C |
-| highest reachable output | at least 4.4 GHz | 5.53 to 5.61 GHz | 4.67 to 4.68 GHz | 6.55 to 6.80 GHz | 4.67 GHz (ss, 125 °C) | ring, schematic, three temperatures |
-| least band overlap | at least 3% | 13.5 to 15.5% | 5.95 to 7.38% | 23.9 to 26.7% | 5.95% (ss, 125 °C) | ring, schematic, three temperatures |
+| lowest reachable output | at most 4.0 GHz | 2.99 to 3.07 GHz | 2.52 to 2.61 GHz | 3.58 to 3.62 GHz | 3.62 GHz (ff, 25 °C) | ring, schematic, at -40, 25 and 125 °C |
+| highest reachable output | at least 4.4 GHz | 5.54 to 5.61 GHz | 4.67 to 4.69 GHz | 6.55 to 6.81 GHz | 4.67 GHz (ss, 125 °C) | ring, schematic, three temperatures |
+| least band overlap | at least 3% | 13.5 to 15.6% | 5.95 to 7.37% | 23.9 to 26.7% | 5.95% (ss, 125 °C) | ring, schematic, three temperatures |
 | divider slips at band 0, top of vctrl | 0 | 0 | 0 | 0 | 0 | ring, schematic, three temperatures |
-| UP/DN skew of the pump currents | at most 4 ps | 0.64 to 1.86 ps | 1.40 to 2.33 ps | 1.22 to 2.22 ps | 2.51 ps (ss) | pfd, schematic, three temperatures |
-| misalignment, mean + 3σ of 40 seeds | at most 4 ps | 2.86 ps | | | 3.09 ps | mismatch, schematic |
-| closed-loop bandwidth, after trim | 7 to 13 MHz | 10.6 to 11.6 MHz | 8.60 to 9.75 MHz | 9.06 to 11.6 MHz | 9.02 and 11.8 MHz (ff and tt) | model, at 250, 262.5 and 275 MHz |
-| phase margin | at least 55° | 68.6 to 68.7° | 68.2 to 68.7° | 65.5 to 67.4° | 65.5° (ff) | model, three references |
-| cold start to lock | at most 3 µs | 2.35 to 2.59 µs | 2.34 to 2.58 µs | 2.35 to 2.46 µs | 2.59 µs (tt) | model with the RTL, three references |
-| random jitter, 10 kHz to 100 MHz | at most 5 ps at ss (stretch 4 ps, and 1.5 ps at every corner) | 2.48 ps (stretch missed) | 2.50 ps | 3.27 ps (stretch missed) | 2.44 ps at ss, 3.29 ps at ff | model estimate from the ISF and `.noise` |
-| lock after a 100 ps step, last 20 of 60 cycles | at most 20 ps | 10.7 ps | 12.8 ps | 10.3 ps | 13.3 ps (ss) | step, schematic |
-| static phase error, run started in lock | at most 10 ps | 3.03 ps | 4.80 ps | 0.39 ps | 5.23 ps (ss) | loop, schematic |
-| reference spur, with the run's floor | at most -35 dBc (stretch -40) | -81.3 dBc, floor -110 (not a row) | -93.1 dBc, floor -103 | -77.4 dBc, floor -81.4 (not a row) | -90.3 dBc, floor -103 (ss) | loop, schematic, noiseless run |
-| power of the analog blocks in lock | at most 12 mW | 1.89 mW | 1.44 mW (not a row) | 2.61 mW (not a row) | 1.89 mW (tt) | loop, schematic |
-| step response, model against transistors | at most 20% | 2.96% | 3.36% | 3.51% | 3.99% (ff) | step, schematic and model |
+| UP/DN skew of the pump currents | at most 4 ps | 0.71 to 1.91 ps | 1.26 to 2.29 ps | 0.98 to 2.39 ps | 2.59 ps (ss, 125 °C) | pfd, schematic, three temperatures |
+| misalignment, mean + 3σ of 40 seeds | at most 4 ps | 2.86 ps | | | 2.96 ps | mismatch, schematic |
+| closed-loop bandwidth, after trim | 7 to 13 MHz | 10.1 to 11.1 MHz | 8.24 to 9.45 MHz | 8.87 to 11.3 MHz | 8.18 and 11.2 MHz (ss and ff) | model, at 250, 262.5 and 275 MHz |
+| phase margin | at least 55° | 68.6 to 68.7° | 68.3 to 68.8° | 65.3 to 67.3° | 65.2° (ff) | model, three references |
+| cold start to lock | at most 3 µs | 2.35 to 2.58 µs | 2.34 to 2.58 µs | 2.35 to 2.46 µs | 2.58 µs (tt and ss) | model with the RTL, three references |
+| random jitter, 10 kHz to 100 MHz | at most 5 ps at ss (stretch 4 ps, and 1.5 ps at every corner) | 2.51 ps (stretch missed) | 2.56 ps | 3.31 ps (stretch missed) | 2.57 ps at ss, 3.36 ps at ff | model estimate from the ISF and `.noise` |
+| lock after a 100 ps step, last 20 of 60 cycles | at most 20 ps | 8.33 ps | 8.54 ps | 8.94 ps | 10.1 ps (ff) | step, schematic |
+| static phase error, run started in lock | at most 10 ps | 0.56 ps | 0.20 ps | 0.10 ps | 0.59 ps (tt) | loop, schematic |
+| reference spur, with the run's floor | at most -35 dBc (stretch -40) | -82.8 dBc, floor -121 (not a row) | -84.4 dBc, floor -109 | -88.6 dBc, floor -128 (not a row) | -84.2 dBc, floor -109 (ss) | loop, schematic, noiseless run |
+| power of the analog blocks in lock | at most 12 mW | 1.73 mW | 1.31 mW (not a row) | 2.38 mW (not a row) | 1.73 mW (tt) | loop, schematic |
+| step response, model against transistors | at most 20% | 2.33% | 5.58% | 2.50% | 6.05% (ss) | step, schematic and model |
 | logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 71, 0 | | | 0, 71, 0 | logic, RTL against the model on every corner's block figures |
-| controller flow: routing violations, derate | 0, at least 5% | 0, 5% | | | 0, 5% | flow, OpenROAD on the RTL |
+| controller flow: routing violations, derate | 0, at least 5% | 0, 5% | | | the same | flow, OpenROAD on the RTL |
 | controller setup and hold slack, slow and fast Liberty | at least 0 | 0.033 and 0.043 ns slow, 0.181 and 0.021 ns fast | | | the same | flow, OpenSTA on the routed layout with its extracted parasitics |
 
-Every spec row is met in both runs, 25 of 25, and the lock check passes. The doubled run ended `SIGNOFF PASS`
-with its two detector and pump faults caught. The nominal run caught four of its five planted faults and
-ended `SIGNOFF FAIL`: with the controller fault planted, the logic case that writes BAND while locked raised
-on its missing writes, so the logic bench gave no figure. The commit after that run mends the case, and the
-logic bench with the fault planted then reads 63 failures (design notes, Controller); the whole CI run was
-not repeated on it. Both runs are made without `--release`, because `signoff/pending` still holds the
-ring-feed work: the stretch row `jitter_all_corners` is missed at every corner, so PUDIX is not released.
-At ff the loop's phase error swings by about 1 ps with a period of about 16 cycles (design notes, Loop
-settling), and its spur fit stands 3.9 dB above its floor there, so the ff spur is that swing, not a
-reference tone. ff is not the spur row's corner. The CI run took about 76 minutes and 496 CPU minutes on
-eight cores (`doc/bench_times.rst`).
+Every spec row is met in both runs, 25 of 25, and the lock check passes. The doubled run ended `SIGNOFF PASS` with its two detector and pump faults caught, and the nominal run ended `SIGNOFF PASS` with 5 of its five planted faults caught. Both runs are made without `--release`, because `signoff/pending`
+still lists open items: the stretch row `jitter_all_corners` is missed at every corner, which is the ring-feed
+work, and three aims of the input and bias work stay open (below), so PUDIX is not released. The CI run took
+about 123 minutes on eight cores, which it shared with other simulations of the same design for part of its
+run, and `doc/bench_times.rst` gives its CPU minutes.
 
 The wire loads reach only the detector and pump, so the ring rows are the same in both runs. The detector's
-reset pulse, which is not a row, spans 36.3 ps (ff, -40 °C, nominal) to 79.5 ps (ss, 125 °C, doubled wires)
-against the 36 to 80 ps that the plan allows it.
+reset pulse, which is not a row, spans 37.0 ps (ff, -40 °C, nominal) to 78.5 ps (ss, 125 °C, doubled wires)
+against the 36 to 80 ps of its design target. With the squaring stages the static phase error fell from
+3.03, 4.80 and 0.39 ps (CI run at c8f9dbf) to 0.56, 0.20 and 0.10 ps at tt, ss and ff, and the phase error
+no longer swings at ff, where the force buffer's tone used to beat with REF's harmonics.
+
+The pfd bench's run with 400 ps REF edges (0 to 100%, 40% duty) pairs every UP pulse with a REF rising edge
+at all nine points in both runs. The squaring stage's delay grows with REF's edge, so a slow REF edge moves
+REF against DIV: the rising UP-minus-DN offset moves by +6.3 to +14.2 ps at 400 ps (pfd bench,
+`offset_400ps_ps`) and by about +6.5 ps at 200 ps at tt. The locked loop takes that up as a static offset
+between the REF and DIV pins: with 200 ps REF edges the mismatch bench reads 10.03 ps at tt against the
+4 ps of the misalignment row, and the loop bench's static phase error is 8.95 ps at ss (`make ref-edge-runs`,
+design notes, Integration). The item stays open.
+
+In lock `vref` and the generator's outputs `iamp`, `ioff` and its tail bias hold within 9 µV peak to peak at
+every corner, but the pump's own switching kicks `iref`, the line of its reference diode, by 0.20 to 1.12 mV
+once a REF cycle (loop bench). The phase error's peak to peak over the measured cycles is 0.08 to 0.15 ps at
+every corner in both runs, except 0.67 ps at ff with doubled wires, where the loop rings from its start
+(-1.21 ps in the first cycle against the model's +0.21 ps) through zero over about 40 cycles and is still
+settling. Both stay open items.
 
 The model's block figures come from short block benches that the model bench runs on the schematic at the same
 corner. The controller chose band 8, 6 and 5 at tt for 250, 262.5 and 275 MHz, all at trim code 3, and the
 transistor benches take their codes from the same calibration at 250 MHz. The loop bench's run starts within
-18 ppm of 16 times REF and, after ten cycles of lead-in, drifts by at most 0.64 ps over its 20 measured
+30 ppm of 16 times REF and, after twenty cycles of lead-in, drifts by at most 0.67 ps over its 20 measured
 cycles at every corner in both runs. The jitter and the spur are estimates of a noiseless design: the
 reference, the supply and the layout are not modelled (the datasheet gives the reference and supply noise
 that would add 10% to the jitter).
