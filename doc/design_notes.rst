@@ -967,7 +967,7 @@ Slow DIV edge from the larger converter input.
    run of the first zero-error cycle and places the stage's clock with it. The loop bench then reads a
    static phase error of 0.57, 0.27 and 0.18 ps at tt, ss and ff (3.03, 4.80 and 0.39 ps at commit c8f9dbf),
    a spur of -82.4, -88.3 and -92.3 dBc and 1.73, 1.31 and 2.38 mW, with nominal wires and ten cycles of
-   lead-in (scratch runs of the bench at commit 17bc4c1, schematic).
+   settling cycles (scratch runs of the bench at commit 17bc4c1, schematic).
 
 Divider
 -------
@@ -1178,7 +1178,7 @@ The loop bench did not show the force buffer's oscillation.
    and the largest as ``bias_pp_uv``, whose net the bench log names. A name that ngspice does not know stops
    the run on "no such vector", and a net missing from the table fails the bench. The table written by the
    run in lock grows from 16 to 21 columns. Scratch runs of this branch at commit 80661b8 (loop bench,
-   schematic, nominal wires, ten cycles of lead-in) read:
+   schematic, nominal wires, ten settling cycles) read:
 
    .. list-table::
       :header-rows: 1
@@ -1239,8 +1239,8 @@ The loop bench did not show the force buffer's oscillation.
    therefore reads over a millivolt whatever the buffer does, and a 20 uV aim on ``iref`` needs either that
    line decoupled from the pump or the part that repeats every REF cycle left out of the figure. Also at ss,
    the phase error is still settling from the model's offset. Fitted over cycles 5 to 29, it moves as
-   -4.50 ps - 2.09 ps exp(-n/9.2), so the measured cycles after ten of lead-in hold 0.62 ps of drift, and
-   ``phase_pp_ps`` cannot reach 0.2 ps at ss with this lead-in. 20 cycles of lead-in leave about 0.21 ps of
+   -4.50 ps - 2.09 ps exp(-n/9.2), so the measured cycles after ten settling ones hold 0.62 ps of drift, and
+   ``phase_pp_ps`` cannot reach 0.2 ps at ss with these. 20 settling cycles leave about 0.21 ps of
    drift and 27 leave 0.1 ps, at 0.47 CPU minutes a cycle at ss (4.7 and 8.0 CPU minutes more a run).
 
 REF's edge was fixed at 20 ps.
@@ -1254,17 +1254,17 @@ REF's edge was fixed at 20 ps.
    once. ``vctrl`` ran from 0.359 V to 0.60 V within 18 ns, DIV gained about 270 ps a cycle on REF, and the
    bench stopped on its drift check (3470 ps) after printing its figures. Its static phase error (254 ps) and
    spur (-40.9 dBc) belong to a loop out of lock and mean nothing (scratch run of this branch at 80661b8, ss,
-   nominal wires, 19.4 CPU minutes). No lead-in helps there, because the loop never settles.
+   nominal wires, 19.4 CPU minutes). No number of settling cycles helps there, because the loop never settles.
 
 The locked run was still settling at ss after the squaring stages.
    With the squaring stages, the DIV buffer and the force buffer powered down (loop bench at commit
-   17bc4c1, nominal wires, schematic, ten cycles of lead-in), the tone is gone: ``phase_pp_ps`` reads 0.05
+   17bc4c1, nominal wires, schematic, ten settling cycles), the tone is gone: ``phase_pp_ps`` reads 0.05
    ps at tt and 0.14 ps at ff (0.19 and 0.60 ps before), and the phase error no longer beats at ff. At ss it
    reads 0.59 ps, and all of it is the settling from the model's offset. The model puts the loop at -2.23
    ps and the loop settles near -0.2 ps, so the gap between them grew from 1.5 to 2.0 ps, while at tt and
    ff it is 0.21 and 0.23 ps. The per-cycle errors at ss run -3.20 ps in the first cycle, -0.74 ps after ten
    and -0.14 ps from the 23rd to the 25th, and then drift slowly by about 0.01 ps a cycle with the filter's
-   zero. The lead-in is therefore 20 cycles, which by the same errors leaves about 0.1 to 0.15 ps over the
+   zero. The run therefore settles for 20 cycles before the measured ones, which by the same errors leaves about 0.1 to 0.15 ps over the
    measured cycles at every corner and costs about 4 to 5.7 CPU minutes more a run. That estimate comes
    from the ten-cycle runs, and the CI run of the change gives the measured figures. Bringing the model's
    offset within 0.5 ps of the loop's at ss, which would save those cycles, was not tried again here.

@@ -48,18 +48,6 @@ def test_late_settling_fails():
         bench.settle_time(TIME, {"vref": slow}, bench.PON_RISE, bench.TOGGLE - bench.WINDOW, bench.TOGGLE)
 
 
-def test_peak_to_peak_of_a_sine():
-    wave = 0.35 + 30e-6 * np.sin(2 * np.pi * 1e9 * TIME)
-    assert bench.peak_to_peak(TIME, wave, 100e-9, 120e-9) == pytest.approx(60e-6, rel=1e-3)
-
-
-def test_peak_to_peak_needs_its_window():
-    with pytest.raises(MeasurementError):
-        bench.peak_to_peak(TIME, np.zeros_like(TIME), 300e-9, 320e-9)
-    with pytest.raises(MeasurementError):
-        bench.peak_to_peak(TIME, np.full_like(TIME, np.nan), 100e-9, 120e-9)
-
-
 def test_run_gives_both_windows_and_their_power():
     run = bench.RUNS[0]
     cases = bench.evaluate_run(TIME, run_table(ripple=5e-6), run, 0.7)

@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from pudix import spice
+from pudix import measure, spice
 from pudix.bench.filter import EDGE, PON_RISE, SOURCE_OHMS, STEPS, TIME_STEP
 from pudix.measure import MeasurementError
 
@@ -110,13 +110,6 @@ def window(time, start, stop):
     return inside
 
 
-def peak_to_peak(time, values, start, stop):
-    chosen = values[window(time, start, stop)]
-    if not np.all(np.isfinite(chosen)):
-        raise MeasurementError("a waveform holds a value that is not finite")
-    return float(chosen.max() - chosen.min())
-
-
 def settle_time(time, waves, start, window_start, window_stop, band=SETTLE_BAND):
     """Time from start until every waveform stays within band of its mean over the window.
 
@@ -198,7 +191,8 @@ def evaluate_run(time, table, run, vdd):
             waves["vc1"] = table["v(vc1)"]
         figures = {"settle_ns": 1e9 * settle_time(time, waves, start, window_start, window_stop)}
         for output in OUTPUTS:
-            figures[f"{output}_pp_uv"] = 1e6 * peak_to_peak(time, table[f"v({output})"], window_start, window_stop)
+            figures[f"{output}_pp_uv"] = 1e6 * measure.ripple(time, table[f"v({output})"], window_start,
+                                                                  window_stop, name=f"v({output})")
         current = table["i(vbias)"][window(time, window_start, window_stop)]
         figures["power_uw"] = -1e6 * vdd * float(current.mean())
         cases[case] = figures

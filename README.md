@@ -105,7 +105,7 @@ settling. Both stay open items.
 The model's block figures come from short block benches that the model bench runs on the schematic at the same
 corner. The controller chose band 8, 6 and 5 at tt for 250, 262.5 and 275 MHz, all at trim code 3, and the
 transistor benches take their codes from the same calibration at 250 MHz. The loop bench's run starts within
-30 ppm of 16 times REF and, after twenty cycles of lead-in, drifts by at most 0.67 ps over its 20 measured
+30 ppm of 16 times REF and, after twenty settling cycles, drifts by at most 0.67 ps over its 20 measured
 cycles at every corner in both runs. The jitter and the spur are estimates of a noiseless design: the
 reference, the supply and the layout are not modelled (the datasheet gives the reference and supply noise
 that would add 10% to the jitter).
