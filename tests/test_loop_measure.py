@@ -169,6 +169,43 @@ def test_a_reference_edge_that_does_not_fit_the_period_fails(edge):
         transistor.whole_deck(None, setting, 1, {}, 2.2e-12, 1e-9, 4e-9, 1e-9, "x", ref_edge=edge)
 
 
+def test_the_pin_lag_moves_the_ramp_earlier_by_the_lag():
+    edges = np.array([transistor.RELEASE + 2e-9, transistor.RELEASE + 6e-9])
+    plain = transistor.first_edge(edges, 2e-12, 200e-12)
+    assert transistor.first_edge(edges, 2e-12, 200e-12, 1.2e-12) == pytest.approx(plain - 1.2e-12, abs=1e-18)
+    assert transistor.first_edge(edges, 2e-12, 200e-12, -0.4e-12) == pytest.approx(plain + 0.4e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("lag", [1.2e-12, -0.5e-12])
+def test_pin_lag_of_crossings_a_whole_number_of_periods_from_the_aim(lag):
+    aim, period = 8.21e-9, 4e-9
+    crossings = aim + lag + period * np.array([0, 1, 2])
+    assert transistor.pin_lag(crossings, aim, period) == pytest.approx(lag, abs=1e-16)
+
+
+def test_pin_lag_of_a_ramp_through_a_source_resistance_is_its_time_constant():
+    tau, edge, start, vdd = 0.8e-12, 20e-12, 8.2e-9, 0.7
+    time = np.arange(8.1e-9, 8.3e-9, 0.01e-12)
+    source = np.clip((time - start) / edge, 0, 1) * vdd
+    pin = np.zeros_like(source)
+    for index in range(1, time.size):
+        step = time[index] - time[index - 1]
+        pin[index] = pin[index - 1] + (source[index] - pin[index - 1]) * step / tau
+    crossings = measure.crossings(time, pin, vdd / 2)
+    assert transistor.pin_lag(crossings, start + transistor.ref_crossing(edge), 4e-9) == pytest.approx(tau, rel=0.02)
+
+
+@pytest.mark.parametrize("crossings", [[], [8.2e-9, np.nan], [8.2e-9 + 1.2e-12, 12.2e-9 + 1.5e-12], [9.4e-9]])
+def test_a_missing_moving_or_stray_reference_crossing_fails(crossings):
+    with pytest.raises(measure.MeasurementError):
+        transistor.pin_lag(np.array(crossings), 8.2e-9, 4e-9)
+
+
+def test_pin_lag_needs_a_positive_period():
+    with pytest.raises(measure.MeasurementError):
+        transistor.pin_lag(np.array([8.2e-9]), 8.2e-9, 0.0)
+
+
 def test_alignment_needs_a_divider_edge_after_pon():
     with pytest.raises(spice.SimulationError):
         transistor.first_edge(np.array([0.2e-9, transistor.RELEASE + 0.5e-9]), 0.0)

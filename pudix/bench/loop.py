@@ -45,7 +45,7 @@ def steady_state(corner, calibration, fref=REFERENCE_HZ, step=STEP, log=spice.pr
     figures["ref_edge_ps"] = ref_edge * 1e12
 
     # In lock from the first REF edge, at the model's static phase offset
-    first = transistor.first_edge(last.div_edges, calibration.phase_offset_s, ref_edge)
+    first = transistor.first_edge(last.div_edges, calibration.phase_offset_s, ref_edge, last.ref_lag)
     ref_edges = first + period * np.arange(LEAD_IN + CYCLES + 1)
     stop = ref_edges[-1] + period / 4
     log(f"locked run at {corner.name}: {LEAD_IN} lead-in and {CYCLES} measured REF cycles, "

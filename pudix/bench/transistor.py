@@ -57,8 +57,11 @@ HELD_DRIFT_PCT = 0.05
 MARGIN = 0.15
 
 # REF's source ramps over 20 ps unless PUDIX_REF_EDGE sets another edge. Its pin crosses VDD/2 half an
-# edge after the ramp starts, so every run places the ramp half an edge ahead of the aimed crossing.
+# edge after the ramp starts, and later by the lag of the 200 ohm source into the squaring stage's input
+# (about 1 to 1.4 ps). Every held run measures that lag, and the run after it places the ramp half an edge
+# and one lag ahead of the aimed crossing.
 REF_EDGE = pfd.EDGE
+PIN_LAG_SPREAD = 0.1e-12
 
 # Ports of pudix that the bench drives, and those that the IP drives. The pump inputs are held at the
 # rails in the start deck and are left to the detector in the whole deck, because a node held exactly at
@@ -93,6 +96,7 @@ class Held:
     drift_pct: float
     div_edges: np.ndarray
     start: dict
+    ref_lag: float = 0.0
 
 
 def cpu_minutes():
@@ -320,7 +324,23 @@ def held(corner, setting, fref, ref_first, step, name, ref_edge=REF_EDGE):
         raise spice.SimulationError(f"the held run {name} gave {divs.size} DIV edges after {HELD_SETTLE * 1e9:g} ns")
     frequency = RATIO * measure.frequency(divs)
     drift = frequency_drift_pct(outs[outs > HELD_SETTLE])
-    return Held(setting, frequency, 0.0, drift, divs, pump_free(start)), minutes
+    refs = measure.crossings(table["time"], table["v(ref)"], level)
+    lag = pin_lag(refs[refs > RELEASE], ref_first + ref_crossing(ref_edge), 1 / fref)
+    return Held(setting, frequency, 0.0, drift, divs, pump_free(start), lag), minutes
+
+
+def pin_lag(crossings, aim, period):
+    """Delay of REF's pin crossings after the aimed ones (aim plus whole periods), the same at every edge."""
+    crossings = _series("REF crossings", crossings, 1)
+    aim, period = _series("aim and period", [aim, period], 2)
+    if not period > 0:
+        raise measure.MeasurementError("the REF period must be positive")
+    lags = crossings - aim - period * np.round((crossings - aim) / period)
+    if np.any(np.abs(lags) > period / 4):
+        raise measure.MeasurementError(f"a REF crossing lies {np.max(np.abs(lags)) * 1e12:.1f} ps from its aim")
+    if np.ptp(lags) > PIN_LAG_SPREAD:
+        raise measure.MeasurementError(f"REF's pin lag moves by {np.ptp(lags) * 1e12:.3f} ps from edge to edge")
+    return float(np.mean(lags))
 
 
 def slope_at(blocks, band, vctrl):
@@ -360,7 +380,7 @@ def preset(corner, calibration, fref, step, prefix, log=spice.progress, ref_edge
             raise spice.SimulationError(f"band {setting.band} reaches {target / 1e9:.4f} GHz only at vctrl "
                                         f"{setting.vctrl + move:.3f} V")
         setting = replace(setting, vctrl=setting.vctrl + move, vc1=setting.vc1 + move)
-        ref_first = first_edge(result.div_edges, calibration.phase_offset_s, ref_edge)
+        ref_first = first_edge(result.div_edges, calibration.phase_offset_s, ref_edge, result.ref_lag)
     return runs, minutes
 
 
@@ -390,9 +410,9 @@ def void(figures, reason):
     raise spice.SimulationError(reason)
 
 
-def first_edge(div_edges, offset, ref_edge=REF_EDGE):
-    """Start of the REF ramp that crosses offset before the first held DIV edge after pon."""
+def first_edge(div_edges, offset, ref_edge=REF_EDGE, ref_lag=0.0):
+    """Start of the REF ramp whose pin crosses offset before the first held DIV edge after pon."""
     after = np.asarray(div_edges)[np.asarray(div_edges) > RELEASE + 1e-9]
     if after.size < 1:
         raise spice.SimulationError("the held run gave no DIV edge 1 ns after pon")
-    return float(after[0] - offset - ref_crossing(ref_edge))
+    return float(after[0] - offset - ref_crossing(ref_edge) - ref_lag)
