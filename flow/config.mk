@@ -30,7 +30,9 @@ export PUDIX_SDC              = $(SDC_FILE)
 export SETUP_SLACK_MARGIN = 20
 export HOLD_SLACK_MARGIN  = 20
 
-# A fixed thread count, so the flow takes the same path and CPU on any machine. Detailed routing is
-# bounded by its passes rather than by time; it needs four today.
-export NUM_CORES = 1
+# A fixed thread count, so the flow takes the same path and CPU on any machine. Four threads give the
+# same routed slacks as one, and the flow took 13 minutes of wall time in a scratch run against about 45
+# with one thread in the CI run at a5f770f, most of it in detailed routing. CI's fault run otherwise waits
+# for the flow fault alone. Detailed routing is bounded by its passes rather than by time.
+export NUM_CORES = 4
 export DETAILED_ROUTE_END_ITERATION = 20
