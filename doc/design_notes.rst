@@ -1796,6 +1796,15 @@ One fit is not a safe spur floor.
    REF), or removing the wander before the fit, would show the ff spur as under its floor. The spur row is
    judged at ss, where the floor reads -134 dBc.
 
+CI's fault run waited on the flow fault alone.
+   The CI run at a5f770f took 120 minutes in the nominal variant, of which the fault run took 31, and the
+   doubled variant's fault run ended after 12 of them. From there the nominal run had only its five faults
+   left, and the flow fault, one single-threaded flow of about 27 CPU minutes (18 of them in detailed
+   routing), set its end while most cores stood idle. The flow now runs on four threads. A scratch run of
+   the flow bench gave the same routed slacks to the picosecond as the CI run on one thread (setup 0.033
+   and 0.181 ns, hold 0.043 and 0.021 ns, slow and fast), 26.3 CPU minutes, and 13 minutes of wall time
+   against about 45 in that CI run, where the host was shared with both variants.
+
 
 Behavioural view
 ----------------
