@@ -169,6 +169,33 @@ def test_a_reference_edge_that_does_not_fit_the_period_fails(edge):
         transistor.whole_deck(None, setting, 1, {}, 2.2e-12, 1e-9, 4e-9, 1e-9, "x", ref_edge=edge)
 
 
+def held_run(vctrl, frequency):
+    setting = transistor.Setting(8, 3, vctrl, vctrl - 0.01)
+    start = {"xdut.vctrl": vctrl, "xdut.vc1": vctrl - 0.01, "xdut.xring.gate": 0.31}
+    return transistor.Held(setting, frequency, 0.0, 0.0, np.array([8.2e-9]), start, 1.1e-12)
+
+
+@pytest.mark.parametrize("error", [+16e-6, -13.5e-6])
+def test_the_run_in_lock_takes_out_the_last_held_error_by_the_secant(error):
+    target, gain = 4e9, 2.5e9
+    runs = [held_run(0.32, target * (1 + error) - gain * 0.005), held_run(0.325, target * (1 + error))]
+    locked = transistor.lock_start(runs, None, target, 0.735)
+    move = -target * error / gain
+    assert locked.setting.vctrl == pytest.approx(0.325 + move, abs=1e-12)
+    assert locked.setting.vc1 == pytest.approx(0.315 + move, abs=1e-12)
+    assert locked.start["xdut.vctrl"] == locked.setting.vctrl
+    assert locked.start["xdut.vc1"] == locked.setting.vc1
+    assert locked.start["xdut.xring.gate"] == 0.31
+    assert locked.div_edges is runs[-1].div_edges and locked.ref_lag == runs[-1].ref_lag
+    assert runs[-1].start["xdut.vctrl"] == 0.325
+
+
+def test_the_run_in_lock_fails_on_a_falling_secant():
+    runs = [held_run(0.32, 4.001e9), held_run(0.325, 4.0001e9)]
+    with pytest.raises(spice.SimulationError):
+        transistor.lock_start(runs, None, 4e9, 0.7)
+
+
 def test_the_pin_lag_moves_the_ramp_earlier_by_the_lag():
     edges = np.array([transistor.RELEASE + 2e-9, transistor.RELEASE + 6e-9])
     plain = transistor.first_edge(edges, 2e-12, 200e-12)

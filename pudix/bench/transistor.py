@@ -369,19 +369,42 @@ def preset(corner, calibration, fref, step, prefix, log=spice.progress, ref_edge
             f"{result.error_ppm:+.1f} ppm, drift {result.drift_pct:+.4f}%, {cpu:.2f} CPU minutes")
         if abs(result.drift_pct) > HELD_DRIFT_PCT or abs(result.error_ppm) <= PRESET_PPM:
             break
-        if len(runs) > 1:
-            gain = (runs[-1].frequency - runs[-2].frequency) / (runs[-1].setting.vctrl - runs[-2].setting.vctrl)
-        else:
-            gain = slope_at(calibration.blocks, setting.band, setting.vctrl)
-        if not gain > 0:
-            raise spice.SimulationError(f"the held runs give an oscillator gain of {gain:.3g} Hz/V")
-        move = (target - result.frequency) / gain
-        if not MARGIN <= setting.vctrl + move <= corner.vdd - MARGIN:
-            raise spice.SimulationError(f"band {setting.band} reaches {target / 1e9:.4f} GHz only at vctrl "
-                                        f"{setting.vctrl + move:.3f} V")
-        setting = replace(setting, vctrl=setting.vctrl + move, vc1=setting.vc1 + move)
+        setting = corrected(runs, calibration, target, corner.vdd)
         ref_first = first_edge(result.div_edges, calibration.phase_offset_s, ref_edge, result.ref_lag)
     return runs, minutes
+
+
+def corrected(runs, calibration, target, vdd):
+    """The last held run's setting moved towards the target frequency, by the secant of the last two held
+    runs or, after one run, by the ring table's slope.
+    """
+    last = runs[-1]
+    setting = last.setting
+    if len(runs) > 1:
+        gain = (last.frequency - runs[-2].frequency) / (setting.vctrl - runs[-2].setting.vctrl)
+    else:
+        gain = slope_at(calibration.blocks, setting.band, setting.vctrl)
+    if not gain > 0:
+        raise spice.SimulationError(f"the held runs give an oscillator gain of {gain:.3g} Hz/V")
+    move = (target - last.frequency) / gain
+    if not MARGIN <= setting.vctrl + move <= vdd - MARGIN:
+        raise spice.SimulationError(f"band {setting.band} reaches {target / 1e9:.4f} GHz only at vctrl "
+                                    f"{setting.vctrl + move:.3f} V")
+    return replace(setting, vctrl=setting.vctrl + move, vc1=setting.vc1 + move)
+
+
+def lock_start(runs, calibration, target, vdd):
+    """The run in lock: the last held run with its error taken out by one more correction of vctrl and vc1.
+
+    The held run within 30 ppm still leaves up to 30 ppm, which a run in lock turns into a phase ramp of
+    0.12 ps a cycle and a swing of several tenths of a picosecond while the loop takes it up. The run in
+    lock keeps the held run's start point, so the ring's mirror gate holds the same value, and moves only
+    the filter nodes.
+    """
+    last = runs[-1]
+    setting = corrected(runs, calibration, target, vdd)
+    start = last.start | {"xdut.vctrl": setting.vctrl, "xdut.vc1": setting.vc1}
+    return replace(last, setting=setting, start=start)
 
 
 def settle_preset(corner, calibration, fref, step, prefix, log=spice.progress, ref_edge=REF_EDGE):
@@ -401,7 +424,11 @@ def settle_preset(corner, calibration, fref, step, prefix, log=spice.progress, r
         void(figures, f"OUT drifts by {worst.drift_pct:+.3f}% over a held run")
     if abs(last.error_ppm) > PRESET_PPM:
         void(figures, f"OUT is {last.error_ppm:+.1f} ppm from {RATIO} times REF after {len(runs)} held runs")
-    return last, figures
+    locked = lock_start(runs, calibration, RATIO * fref, corner.vdd)
+    figures["lock_vctrl_v"] = locked.setting.vctrl
+    log(f"run in lock from vctrl {locked.setting.vctrl:.6f} V, "
+        f"{(locked.setting.vctrl - last.setting.vctrl) * 1e6:+.1f} uV from the last held run")
+    return locked, figures
 
 
 def void(figures, reason):
