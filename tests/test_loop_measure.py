@@ -186,7 +186,8 @@ def test_the_run_in_lock_takes_out_the_last_held_error_by_the_secant(error):
     assert locked.start["xdut.vctrl"] == locked.setting.vctrl
     assert locked.start["xdut.vc1"] == locked.setting.vc1
     assert locked.start["xdut.xring.gate"] == 0.31
-    assert locked.div_edges is runs[-1].div_edges and locked.ref_lag == runs[-1].ref_lag
+    assert locked.div_edges[0] == pytest.approx(8.2e-9 * (1 + error), rel=1e-9)
+    assert locked.ref_lag == runs[-1].ref_lag and runs[-1].div_edges[0] == 8.2e-9
     assert runs[-1].start["xdut.vctrl"] == 0.325
 
 

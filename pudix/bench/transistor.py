@@ -399,12 +399,14 @@ def lock_start(runs, calibration, target, vdd):
     The held run within 30 ppm still leaves up to 30 ppm, which a run in lock turns into a phase ramp of
     0.12 ps a cycle and a swing of several tenths of a picosecond while the loop takes it up. The run in
     lock keeps the held run's start point, so the ring's mirror gate holds the same value, and moves only
-    the filter nodes.
+    the filter nodes. Its ring then runs at the target from the start, so its DIV edges come earlier than
+    the held run's in the ratio of the two frequencies (0.13 ps at 8.2 ns for 16 ppm).
     """
     last = runs[-1]
     setting = corrected(runs, calibration, target, vdd)
     start = last.start | {"xdut.vctrl": setting.vctrl, "xdut.vc1": setting.vc1}
-    return replace(last, setting=setting, start=start)
+    edges = np.asarray(last.div_edges) * (last.frequency / target)
+    return replace(last, setting=setting, start=start, div_edges=edges)
 
 
 def settle_preset(corner, calibration, fref, step, prefix, log=spice.progress, ref_edge=REF_EDGE):
