@@ -5,6 +5,11 @@
 * inversion, which keeps 80% of its current at 0.1 V across it.
 Nref iref iref vss vss nmos_rvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
 
+* Bypass on the reference line. Every DN edge kicks the mirror gates through the segments' gate-drain
+* capacitance, and the enable switches pass about 6 aC of it onto iref, 1.1 mV on the line's few fF at ss.
+* 500 fF holds that to 14 uV at code 7, and the diode's pole stays above 30 MHz (5 ns at ss).
+Cbyp iref vss {500f*cscale}
+
 * Enable and trim inverters, 1 fin for static loads
 Ninen cp_enb cp_en vss vss nmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
 Nipen cp_enb cp_en vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={1*pjunc} pdej={1*pjunc}
