@@ -459,6 +459,108 @@ The replica amplifier now looks past the pulses.
    from pulse to pulse in either design. The loop bench at tt reads 1.42 mW of analog power as
    before, with 0.081 mW in the replica amplifier (run pump-loop-1).
 
+The pump kicked its own reference line.
+   In lock, ``iref`` carried a pulse once every REF cycle that peaked about 200 ps after the REF edge and
+   repeated within 1 uV from cycle to cycle, while every output of the bias generator must hold within 20 uV
+   peak to peak. The loop bench at ss read ``iref_pp_uv`` of 1 118 (scratch run of this branch at a2f9d13,
+   schematic, nominal wires), and the CI run at a5f770f gives 0.20 to 1.12 mV over the corners and both wire
+   variants. ``iamp``, ``ioff``, ``vref`` and ``pb`` read 8.8 uV or less in the same run, so ``bias_pp_uv``
+   was set by ``iref`` alone.
+
+   We found the path in a scratch deck of the detector, one pump with both pairs, its replica amplifier and
+   the bias generator, with vctrl held at 0.35 V, 0 V sources in every branch of the reference line and
+   six REF cycles (schematic, nominal wires). It gives the same pulse, 1.10 mV at ss at code 5 (the code
+   that the loop calibrates there), 1.31 mV at code 7, 0.45 mV at tt (code 3) and 0.23 mV at ff (code 1).
+   Each DN edge moves the sink node ``sn`` by 85 mV at ss (47 mV at tt, 27 mV at ff), and the gate-drain
+   capacitance of the DN segments couples that into their gates, about 0.6 aC a fin: 7.4 aC from
+   ``Ndnbase``, 6.8 aC from ``Ndn2``, 2.3 aC from ``Ndn02`` and 1.4 aC from ``Ndn0`` at code 5. Behind their
+   1-fin trim switches the gate lines kick by 7.6 mV (``bnen``), 6.9 mV (``bn0``) and 10.1 mV (``bn2``). The
+   segments that are off return their share to ground through the trim pull-downs, and 5.6 aC reaches
+   ``iref`` through ``Nenn`` and ``Nenp``. The line itself holds only a few femtofarads (the gates of the
+   diode and of the keeper's 48-fin ``Nkdn``, and its wire), so it moves by about a millivolt. ``Nkdn``
+   carries none of the kick, because its drain moves by only 0.16 mV while the pump is enabled, and the
+   UP gate lines hang on ``vbp``, whose 80 fF hold it within 29 uV.
+
+   The fix is a 500 fF bypass on ``iref`` inside the pump (``Cbyp``, scaled by ``cscale``). It also
+   filters the diode's own noise, with a pole near 30 MHz at ss and 60 MHz at tt (estimated from the
+   diode's transconductance in the same runs). We tried two ways in the scratch deck at ss:
+
+   * A bypass on ``iref``. The kick falls as the capacitance rises, 51 uV with 100 fF, 17.4 uV with 300 fF,
+     10.5 uV with 500 fF and 5.3 uV with 1 pF. With 500 fF the line recovers from the enable with a time
+     constant of about 5 ns at ss, and with the detector and pump wire loads doubled it reads 13.1 uV at
+     code 7.
+   * An RC between the diode and the mirror gates (50 kohm and 100 fF, with the enable switches and
+     ``Nkdn`` behind the resistor). ``iref`` moved by 5.8 uV, but 12.6 nA of leakage from the gate lines'
+     switches at 125 C flows through the resistor and lowers the mirror gates by a further 0.76 mV. That
+     takes 1.2% from the DN current at code 5, and after ``cp_en`` rises the DN current needs 26 ns to
+     come within 1%.
+
+   A cascode on the DN segments or smaller switches, which would take the kick at its source, was not tried,
+   because the bypass meets the aim with room to spare.
+
+   .. list-table:: Reference line and pump figures, scratch deck, schematic, nominal wires
+      :header-rows: 1
+
+      * - Figure
+        - before
+        - bypass, 500 fF
+        - RC, 50 kohm and 100 fF
+      * - ``iref`` peak to peak, ss, code 5
+        - 1 096 uV
+        - 10.5 uV
+        - 5.8 uV
+      * - ``iref`` peak to peak, ss, code 7
+        - 1 315 uV
+        - 13.7 uV
+        -
+      * - ``iref`` peak to peak, tt, code 3
+        - 452 uV
+        - 5.6 uV
+        -
+      * - ``iref`` peak to peak, ff, code 1
+        - 227 uV
+        - 3.9 uV
+        -
+      * - DN gate line against the diode, ss
+        - 0.16 mV below
+        - 0.16 mV below
+        - 0.92 mV below
+      * - DN current after ``cp_en`` rises, ss, within 1% and 0.1%
+        - 5.8 and 5.8 ns
+        - 9.8 and 17.8 ns
+        - 25.8 and 45.8 ns
+      * - UP current after ``cp_en`` rises, ss, within 1% and 0.1%
+        - 17.8 and 29.8 ns
+        - 17.8 and 25.8 ns
+        - 33.8 and 45.8 ns
+      * - DN current after code 5 to 4 with the pump enabled, ss, within 0.1%
+        - 5.8 ns
+        - 5.8 ns
+        -
+      * - DN current after code 4 to 7 with the pump enabled, ss, within 1% and 0.1%
+        - 5.8 and 5.8 ns
+        - 5.8 and 17.8 ns
+        -
+
+   The currents are sampled 2 ns after each REF edge, so 5.8 ns is the first sample that follows a whole
+   cycle. The controller changes the code one REF cycle before it lowers ``cp_en`` (``retune``), and raises
+   ``cp_en`` again only after the ``settle_cycles`` of the release state (8 cycles, 32 ns, unless
+   written lower). The DN current then settles within the 26 ns that the UP current already takes through
+   the replica amplifier, so the bypass adds no wait.
+
+   With the bypass the loop bench at ss reads ``iref_pp_uv`` of 10.7 and ``bias_pp_uv`` of 10.7 (scratch run
+   of this branch at e685570, schematic, nominal wires), against 1 118 and 1 118 before. ``iamp`` falls
+   from 8.8 to 0.3 uV, so most of its ripple had come from ``iref`` through the generator. The static phase
+   error reads 0.05 ps against 0.20 ps, ``phase_pp_ps`` 0.156 ps against 0.154 ps, the spur -84.2 dBc
+   against -84.4 dBc and the analog power 1.313 mW as before. The detector bench at tt reads as before
+   within 0.004 ps of ``detector_skew`` at every temperature (0.71 to 1.91 ps), within 0.001 ps of
+   ``reset_ps`` (45.6 to 55.3 ps), within 0.01% on every trim current, and with no unpaired UP pulse at
+   400 ps edges. Its ``pulse_level_pct`` rises by 0.05 to 0.15 points (99.04% to 99.18% at 125 C), because
+   the DN pulses no longer carry the line's kick. The mismatch bench at tt
+   reads ``misalign_3sigma_ps`` of 2.86 ps, as in the CI run at a5f770f (runs of this branch at e685570
+   and, for the detector bench before, at a2f9d13). The loop bench was not rerun at tt or ff, nor with
+   doubled wires.
+
 Detector
 --------
 
