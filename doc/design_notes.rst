@@ -469,7 +469,7 @@ The pump kicked its own reference line.
 
    We found the path in a scratch deck of the detector, one pump with both pairs, its replica amplifier and
    the bias generator, with vctrl held at 0.35 V, 0 V sources in every branch of the reference line and
-   six REF cycles (schematic, nominal wires). It gives the same pulse, 1.10 mV at ss at code 5 (the code
+   six REF cycles (scratch runs of this branch, schematic, nominal wires). It gives the same pulse, 1.10 mV at ss at code 5 (the code
    that the loop calibrates there), 1.31 mV at code 7, 0.45 mV at tt (code 3) and 0.23 mV at ff (code 1).
    Each DN edge moves the sink node ``sn`` by 85 mV at ss (47 mV at tt, 27 mV at ff), and the gate-drain
    capacitance of the DN segments couples that into their gates, about 0.6 aC a fin: 7.4 aC from
@@ -488,7 +488,7 @@ The pump kicked its own reference line.
    * A bypass on ``iref``. The kick falls as the capacitance rises, 51 uV with 100 fF, 17.4 uV with 300 fF,
      10.5 uV with 500 fF and 5.3 uV with 1 pF. With 500 fF the line recovers from the enable with a time
      constant of about 5 ns at ss, and with the detector and pump wire loads doubled it reads 13.1 uV at
-     code 7.
+     code 7 (1 242 uV before).
    * An RC between the diode and the mirror gates (50 kohm and 100 fF, with the enable switches and
      ``Nkdn`` behind the resistor). ``iref`` moved by 5.8 uV, but 12.6 nA of leakage from the gate lines'
      switches at 125 C flows through the resistor and lowers the mirror gates by a further 0.76 mV. That
@@ -541,25 +541,30 @@ The pump kicked its own reference line.
         - 5.8 and 5.8 ns
         - 5.8 and 17.8 ns
         -
+      * - ``iref`` after the generator's ``pon`` with the pump disabled, ss, within 20 uV
+        - 52 ns
+        - 67 ns
+        -
 
    The currents are sampled 2 ns after each REF edge, so 5.8 ns is the first sample that follows a whole
    cycle. The controller changes the code one REF cycle before it lowers ``cp_en`` (``retune``), and raises
    ``cp_en`` again only after the ``settle_cycles`` of the release state (8 cycles, 32 ns, unless
    written lower). The DN current then settles within the 26 ns that the UP current already takes through
-   the replica amplifier, so the bypass adds no wait.
+   the replica amplifier, so the bypass adds no wait. At power-up the generator starts with the supply, and
+   the sequencer spends 25 REF cycles (100 ns) in its bias state after it is enabled and keeps the pump
+   disabled through the band search, so the 67 ns that the line now takes at ss also fit.
 
    With the bypass the loop bench at ss reads ``iref_pp_uv`` of 10.7 and ``bias_pp_uv`` of 10.7 (scratch run
    of this branch at e685570, schematic, nominal wires), against 1 118 and 1 118 before. ``iamp`` falls
    from 8.8 to 0.3 uV, so most of its ripple had come from ``iref`` through the generator. The static phase
    error reads 0.05 ps against 0.20 ps, ``phase_pp_ps`` 0.156 ps against 0.154 ps, the spur -84.2 dBc
-   against -84.4 dBc and the analog power 1.313 mW as before. The detector bench at tt reads as before
-   within 0.004 ps of ``detector_skew`` at every temperature (0.71 to 1.91 ps), within 0.001 ps of
-   ``reset_ps`` (45.6 to 55.3 ps), within 0.01% on every trim current, and with no unpaired UP pulse at
-   400 ps edges. Its ``pulse_level_pct`` rises by 0.05 to 0.15 points (99.04% to 99.18% at 125 C), because
-   the DN pulses no longer carry the line's kick. The mismatch bench at tt
-   reads ``misalign_3sigma_ps`` of 2.86 ps, as in the CI run at a5f770f (runs of this branch at e685570
-   and, for the detector bench before, at a2f9d13). The loop bench was not rerun at tt or ff, nor with
-   doubled wires.
+   against -84.4 dBc and the analog power 1.313 mW as before. The detector bench at its nine points reads
+   as before within 0.004 ps of ``detector_skew`` (0.71 to 1.91 ps at tt, 2.39 ps at worst at ff, 125 C),
+   within 0.001 ps of ``reset_ps``, within 0.03% on every trim current, and with no unpaired UP pulse at
+   400 ps edges. Its ``pulse_level_pct`` rises by 0.04 to 0.19 points. The mismatch bench at tt reads
+   ``misalign_3sigma_ps`` of 2.86 ps, as in the CI run at a5f770f. These are runs of this branch at
+   e685570, and at a2f9d13 for the detector bench before. The loop bench was not rerun at tt or ff, nor
+   with doubled wires.
 
 Detector
 --------
