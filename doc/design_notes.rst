@@ -1383,6 +1383,57 @@ The locked run was still settling at ss after the squaring stages.
    with about 0.13 ps left about a fitted line, not a tone. The run in lock takes 20.7 to 22.4 CPU minutes
    and the bench 29 to 33, on a host that the two variants and other simulations shared.
 
+The run in lock started 1.0 to 1.4 ps from the model's offset, and up to 30 ppm off in frequency.
+   The first cycle's error read -1.19, -0.97 and -1.32 ps from the aim at tt, ss and ff in the ten-cycle
+   runs above. REF's pin crosses VDD/2 later than half an edge after its source starts to ramp, because the
+   200 ohm source drives the squaring stage's 84 gate fins: the held runs read that lag as 1.14, 0.96 and
+   1.40 ps at tt, ss and ff, the same to 0.001 ps at every edge and in the run in lock, which accounts for
+   the whole start error. Each held run now measures the lag of its own REF crossings, and the next run
+   places REF's ramp that much earlier. A lag that moves by more than 0.1 ps from edge to edge, or a
+   crossing more than a quarter period from its aim, fails the bench. The last held run also leaves up to
+   30 ppm of frequency error (16 ppm at ff with doubled wires, 13.5 ppm at ss), which the run in lock turns
+   into a phase ramp of up to 0.12 ps a cycle, and the loop swings by a few tenths of a picosecond while it
+   takes it up. The run in lock now starts from one more correction of vctrl and vc1 past the last held
+   run (25 to 45 uV, by the secant of the last two held runs), keeps that run's start point otherwise, and
+   scales its DIV edges by the frequency ratio (0.13 ps at 8.2 ns for 16 ppm). Both changes reach the step
+   bench too, whose first error now reads 99.99 ps for its 100 ps step at ff (98.5 ps in the CI run at
+   a5f770f).
+
+   The attempts at the 0.2 ps aim for ``phase_pp_ps`` read (loop bench, schematic, 20 measured cycles):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - ss, nominal wires
+        - ff, doubled wires
+        - Run
+      * - ten, then twenty settling cycles from the model's offset
+        - 0.59 ps (ten), 0.15 ps (twenty)
+        - 0.67 ps (twenty)
+        - scratch run at 17bc4c1, CI run at a5f770f
+      * - REF placed by the measured pin lag
+        - 0.134 ps
+        - 0.445 ps
+        - scratch runs at 929ea88
+      * - and the last held run's frequency error taken out
+        - 0.062 ps
+        - 0.184 ps
+        - scratch runs at 539a9b5
+      * - and the DIV edges scaled by the correction
+        -
+        - 0.178 ps
+        - scratch run at 9fa5d77
+
+   What is left is the gap between the model's offset and the loop's own, which no start can remove: at ss
+   the model puts the loop at -2.23 ps and the run settles near -0.50 ps, and at ff with doubled wires the
+   model gives +0.21 ps and the run passes -0.29 ps at its 40th cycle, still moving by 0.005 ps a cycle with
+   the filter's zero. With the start mended, the error falls at ss from -2.31 ps in the first cycle to
+   -0.50 ps by the 25th and then moves by under 0.07 ps over the measured cycles, and its detrended swing
+   stays at 0.03 to 0.05 ps at both points, so no tone remains. With the DIV edges scaled the first error
+   at ff with doubled wires reads +0.15 ps against the model's +0.21 ps. The run in lock took 18.3 CPU
+   minutes at ss and 20.5 at ff, and the held runs 2.4 and 4.2.
+
 Controller
 ----------
 
