@@ -122,13 +122,15 @@ ctrl-layout:
 # generated_by names its run.
 CASES := tt:tt ss:ss ff:ff tt_temp_-40.0:tt_-40c tt_temp_125.0:tt_125c ss_temp_-40.0:ss_-40c ff_temp_125.0:ff_125c
 
+# The points run side by side, each in its own folder, and a point that fails fails the target
 cases: setup
-	@set -e; for case in $(CASES); do \
+	@mkdir -p build; pids=""; for case in $(CASES); do \
 	  point=$${case%%:*}; name=$${case##*:}; corner=$${point%%_*}; \
 	  case $$point in *_temp_*) at="--at temp=$${point##*_temp_}";; *) at="";; esac; \
-	  signoff sim $(CONFIG) blocks --corner $$corner $$at --out build/cases-$$name; \
-	  cp build/cases-$$name/spec/blocks/$$point/blocks.json tests/cases/blocks_$$name.json; \
-	done
+	  ( signoff sim $(CONFIG) blocks --corner $$corner $$at --out build/cases-$$name > build/cases-$$name.log 2>&1 && \
+	    cp build/cases-$$name/spec/blocks/$$point/blocks.json tests/cases/blocks_$$name.json ) & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	if [ $$status -ne 0 ]; then echo "a blocks point failed: see build/cases-*.log"; fi; exit $$status
 
 # Plots go to build/plots, and PLOTS=doc/plots updates those that the documents include
 plots: tuning-plot lock-plot phase-noise-plot

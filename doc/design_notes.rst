@@ -467,7 +467,7 @@ The pump kicked its own reference line.
    variants. ``iamp``, ``ioff``, ``vref`` and ``pb`` read 8.8 uV or less in the same run, so ``bias_pp_uv``
    was set by ``iref`` alone.
 
-   We found the path in a scratch deck of the detector, one pump with both pairs, its replica amplifier and
+   The path shows in a scratch deck of the detector, one pump with both pairs, its replica amplifier and
    the bias generator, with vctrl held at 0.35 V, 0 V sources in every branch of the reference line and
    six REF cycles (scratch runs of this branch, schematic, nominal wires). It gives the same pulse, 1.10 mV at ss at code 5 (the code
    that the loop calibrates there), 1.31 mV at code 7, 0.45 mV at tt (code 3) and 0.23 mV at ff (code 1).
@@ -483,7 +483,7 @@ The pump kicked its own reference line.
 
    The fix is a 500 fF bypass on ``iref`` inside the pump (``Cbyp``, scaled by ``cscale``). It also
    filters the diode's own noise, with a pole near 30 MHz at ss and 60 MHz at tt (estimated from the
-   diode's transconductance in the same runs). We tried two ways in the scratch deck at ss:
+   diode's transconductance in the same runs). Two ways were tried in the scratch deck at ss:
 
    * A bypass on ``iref``. The kick falls as the capacitance rises, 51 uV with 100 fF, 17.4 uV with 300 fF,
      10.5 uV with 500 fF and 5.3 uV with 1 pF. With 500 fF the line recovers from the enable with a time
