@@ -1076,6 +1076,146 @@ Slow DIV edge from the larger converter input.
    a spur of -82.4, -88.3 and -92.3 dBc and 1.73, 1.31 and 2.38 mW, with nominal wires and ten cycles of
    settling cycles (scratch runs of the bench at commit 17bc4c1, schematic).
 
+The squaring stage's delay grew with REF's edge.
+   ``make ref-edge-runs`` at commit a5f770f gave ``misalign_3sigma_ps`` of 10.03 ps at tt with 200 ps REF
+   edges and a static phase error of 8.95 ps at ss (see Integration), because the converter's rising delay
+   grew with REF's edge while DIV's edge stays fast. A transient of the converter alone shows where the
+   growth comes from. Its load is the UP flip-flop's master and slave clock pairs (reset held off), its
+   source a ramp through 200 ohm, and each delay is timed from the source's VDD/2 crossing to a node's
+   VDD/2 crossing, or to the zero crossing of op minus on (scratch runs of this branch, schematic, 0.2 ps
+   maximum step, tt at 25 C, ss at 125 C, ff at -40 C). Each stage's own delay grows from a 20 to a 200 ps
+   edge, rising, by (ps):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - 200 ohm and pin
+        - First inverter
+        - Second inverter
+        - Complement inverter
+        - Pair
+        - Whole stage
+      * - tt
+        - +0.65
+        - +3.01
+        - +2.45
+        - +0.33
+        - +0.07
+        - +6.51
+      * - ss
+        - +0.47
+        - +5.02
+        - +2.77
+        - +0.52
+        - +0.10
+        - +8.88
+      * - ff
+        - +0.90
+        - +1.44
+        - +2.11
+        - +0.23
+        - +0.06
+        - +4.74
+
+   The first inverter was not overdriven. Its own 84 fins load it more than the second inverter does, its
+   gain at VDD/2 is 17 at tt, and on a 200 ps edge sq1 falls in 17 ps (20 to 80%) against 3.6 ps on a 20
+   ps edge. A fast edge switches it at full gate drive, while a slow one holds it near VDD/2, where it lags
+   its input by its own time constant. Halved to 18 and 24 fins, it kept a share of 3.3 ps, so the share
+   belongs to the inverter and not to its load. The second inverter sees sq1's slower edge and adds most of
+   the rest. The complement inverter and the pair add only 0.4 ps, so more gain ahead of the pair could
+   take out no more than that, and it was not tried.
+
+   Three changes were tried, each as a few sizings in the same transient at tt with 20 and 200 ps edges,
+   rising.
+
+   #. A second inverter that trips above VDD/2, so that the slowly falling sq1 reaches it early. 1 LVT and
+      12 LVT fins gave +5.67 ps, 1 RVT and 12 SLVT fins +4.16 ps, and with a complement inverter that trips
+      low as well +3.75 ps. Its trip cannot go much higher, because its pull-down is then too weak.
+   #. The pair's complement taken from sq1 instead of from the complement inverter, with the skewed second
+      inverter: +2.77 ps at tt, +3.38 ps at ss and +1.75 ps at ff. A 0.5 or 1 fF capacitor from the pin to
+      the second inverter's output made it worse (+3.14 and +3.50 ps).
+   #. Two equal resistors from sq1 to the rails, which cut the first inverter's gain without moving its
+      trip point, so that sq1 falls more slowly and the skewed second inverter's early trip cancels what
+      the first inverter still adds. On the old cell alone, 4k each took the first inverter's share from
+      3.0 to 1.3 ps, but the second inverter's grew and the stage gave +5.87 ps.
+
+   With the complement from sq1 and 4.3k resistors, the transient read +0.40, +0.23 and -0.14 ps at tt, ss
+   and ff, but the detector did not follow it. The mismatch bench with 200 ps edges read
+   ``misalign_3sigma_ps`` of 5.97 ps with a nominal rising offset of -2.74 ps (+0.68 ps with 20 ps edges,
+   3.11 ps of misalignment there), and the detector bench at tt read ``offset_400ps_ps`` of -10.5 to -11.5
+   ps (scratch runs ``mm-200``, ``mm-20`` and ``pfd-tt`` of this branch at commit 67440f9, schematic). The
+   REF converter's op minus on still crossed zero within 0.3 ps of DIV's in the detector, but it rose from
+   -0.2 to +0.2 V in 12.4 ps against DIV's 6.4 ps, because sq1's slope follows REF's, and the latches
+   switch earlier on a slower clock. Both pair inputs must keep one edge shape, so the complement inverter
+   after sq2 is back. The offsets below come from the mismatch bench's nominal detector deck with each
+   cell in turn (scratch runs of this branch, tt, ss and ff as above), which also reproduces the old
+   cell's +0.52 and +7.05 ps.
+
+   .. list-table:: Growth of the detector's nominal rising offset from a 20 ps REF edge (ps)
+      :header-rows: 1
+
+      * - Cell
+        - tt, 100 ps
+        - tt, 200 ps
+        - tt, 400 ps
+        - ss, 200 ps
+        - ff, 200 ps
+      * - before (a5f770f)
+        -
+        - +6.52
+        -
+        -
+        -
+      * - complement from sq1, 4.3k (67440f9)
+        - -0.73
+        - -3.43
+        - -10.53
+        -
+        -
+      * - complement inverter, 5k, 18 and 24 fins first
+        - +1.47
+        - +0.99
+        - -1.79
+        -
+        -
+      * - complement inverter, 3.3k, 27 and 36 fins first
+        - +1.26
+        - +0.66
+        -
+        - -0.29
+        - +0.14
+
+   The last form has a first inverter of 27 and 36 SLVT fins with 3.3k to each rail (gain 5.7 at VDD/2 at
+   tt against 17), a second inverter of 2 LVT and 18 SLVT fins that trips 113 mV above VDD/2 (101 mV at
+   ff, 137 mV at ss), and the complement inverter and pair as before. The 1 ps aim
+   holds at 200 ps at the three corners, but not at 100 ps at tt, where the offset grows by 1.26 ps. The
+   early trip grows with the edge faster than the first inverter's lag does, so the growth peaks near 100
+   ps and turns negative beyond 200 ps. A weaker trip and stronger resistors flatten it only at more
+   supply current.
+
+   The first inverter's trip point is that of the 3:4 ratio above (-4.8 to +4.0 mV over the nine points),
+   and the resistors leave the input at which sq1 crosses VDD/2 unchanged at all nine points (DC runs,
+   scratch). Offsets of 10 mV on each device in turn give the first inverter 0.55 ps sigma at a 200 ps
+   edge at 15 mV/sqrt(fins) (tt, 25 C, with the same first inverter and resistors, complement from sq1).
+   The mismatch bench with 20 ps edges reads 2.92 ps at tt (rising +0.78 +- 0.71 ps,
+   falling -0.03 +- 0.52 ps, scratch run ``mm-20b`` of this branch at commit 2d9035d, schematic, nominal
+   wires). With 200 ps edges it reads 4.39 ps (rising +1.46 +- 0.98 ps, nominal
+   +1.28 ps, run ``mm-200b``), down from 10.03 ps but still above the row's 4 ps, so the 200 ps figures
+   stay an open item. The REF pin reads 3.10 fF low and 2.66 fF high at 100 MHz (4.07 and
+   3.52 fF before), and the cell takes 332 uA at tt (132 uA before), of which the resistors take 212 uA
+   while sq1 rests near a rail, about 0.42 mW more for the three converters. The detector bench, the
+   reference-input runs and the loop bench were not rerun on this form.
+
+   The converter therefore keeps its earlier form (36 and 48 SLVT fins, then 4 and 6 LVT fins, no
+   resistors). The last form still misses the 4 ps row at 200 ps, spends about a quarter of the analog
+   power in resistors that also load the pon converter, which needs no slope-insensitive timing, and
+   relies on a second inverter whose trip sits 101 to 137 mV off VDD/2 over the corners, so that its
+   falling edge is slow by design and the double clocking that the squaring stage removed would have to be
+   shown absent again at every point. By the table above most of the growth is the first inverter's own
+   lag near VDD/2 on a slow edge and the second inverter's answer to sq1's slower edge, and the resistors
+   trade that lag only against supply current.
+
 Divider
 -------
 
