@@ -1574,6 +1574,10 @@ The run in lock started 1.0 to 1.4 ps from the model's offset, and up to 30 ppm 
    at ff with doubled wires reads +0.15 ps against the model's +0.21 ps. The run in lock took 18.3 CPU
    minutes at ss and 20.5 at ff, and the held runs 2.4 and 4.2.
 
+   The CI run at 156d932, with these starts and the pump's reference-line bypass, gives ``phase_pp_ps`` of
+   0.046, 0.064 and 0.111 ps at tt, ss and ff with nominal wires and 0.059, 0.057 and 0.185 ps with doubled
+   wires, each first error within 0.07 ps of the model's offset, and ``iref_pp_uv`` of 3.1 to 10.7 uV.
+
 Controller
 ----------
 

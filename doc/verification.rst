@@ -12,8 +12,7 @@ Sign-off status
 
 CI runs both sign-off runs (``make test``, ``-D wires=nominal`` and ``-D wires=double``) on every landing,
 without ``--release`` while an item is open. The figures of the datasheet come from the CI run at commit
-a5f770f (``.ci/run`` in a fresh clone with an empty HOME, on eight cores that it shared with other
-simulations of the same design for part of its run). Its checks were these:
+156d932 (``.ci/run`` in a fresh clone with an empty HOME, on eight cores). Its checks were these:
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +36,7 @@ simulations of the same design for part of its run). Its checks were these:
      - ``SIGNOFF PASS``
      - ``SIGNOFF PASS``
 
-Every spec row is met in both variants. PUDIX is not released: ``signoff/pending`` holds the ring-feed work, because the stretch row ``jitter_all_corners`` (1.5 ps at every corner) is missed at every corner (2.51 ps at tt, 2.56 ps at ss and 3.31 ps at ff, model estimate), and three aims of the input and bias work: misalignment and static phase error with 200 ps REF edges, the pump's kick on ``iref`` in lock, and the locked run's settling at ff with doubled wires. So ``make test`` does not pass ``--release``. The whole CI run took about 123 minutes, and Bench times gives its CPU minutes with the signoff minutes of each bench.
+Every spec row is met in both variants. PUDIX is not released: ``signoff/pending`` holds the ring-feed work, because the stretch row ``jitter_all_corners`` (1.5 ps at every corner) is missed at every corner (2.50 ps at tt, 2.54 ps at ss and 3.28 ps at ff, model estimate), and one aim of the input work: misalignment and static phase error with 200 ps REF edges. So ``make test`` does not pass ``--release``. The whole CI run took 108 minutes, and Bench times gives its CPU minutes with the signoff minutes of each bench.
 
 CPU minutes
 -----------

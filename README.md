@@ -21,7 +21,9 @@ falling edge. The first inverter (36 and 48 SLVT fins) is sized so that its trip
 small at a slow edge, and the divider drives DIV through a copy of the output buffer, so that REF and DIV
 reach their converters with like edges. The bias generator's force buffer runs only while `force` is high,
 and `vref` is held at VDD/2 while it is off, because with the force switch open the buffer used to
-oscillate at 4 to 5.5 GHz and its tone reached the pump currents.
+oscillate at 4 to 5.5 GHz and its tone reached the pump currents. A 500 fF bypass on the pump's reference
+line takes up the charge that the DN edges couple into their mirror gates, so that line holds within 11 µV
+in lock.
 
 ```
  REF ─► cmos_to_cml ─┐                                    ┌──► clkbuf ─► OUT (20 fF)
@@ -49,7 +51,7 @@ and `doc/datasheet.rst` is written for the engineer who integrates the IP.
 Each figure below names its bench and says whether it comes from the schematic (ngspice on the transistor
 netlists) or from the model (the edge-by-edge loop model on block figures that the same bench measured on the
 schematic at that corner, with the RTL as the controller). They come from the two sign-off runs of a CI run
-(`.ci/run`, which runs `make test`) in a fresh clone at commit a5f770f with an empty HOME, with nominal wire
+(`.ci/run`, which runs `make test`) in a fresh clone at commit 156d932 with an empty HOME, with nominal wire
 loads and with the detector and pump wire loads doubled (`-D wires=double`). The tt, ss and ff columns hold
 the nominal run, and the last column the doubled run's worst point. `doc/datasheet.rst` gives every point of
 both runs, and `doc/wire_margins.rst` gives the margin of each point in both.
@@ -62,50 +64,54 @@ both runs, and `doc/wire_margins.rst` gives the margin of each point in both.
 | divider slips at band 0, top of vctrl | 0 | 0 | 0 | 0 | 0 | ring, schematic, three temperatures |
 | UP/DN skew of the pump currents | at most 4 ps | 0.71 to 1.91 ps | 1.26 to 2.29 ps | 0.98 to 2.39 ps | 2.59 ps (ss, 125 °C) | pfd, schematic, three temperatures |
 | misalignment, mean + 3σ of 40 seeds | at most 4 ps | 2.86 ps | | | 2.96 ps | mismatch, schematic |
-| closed-loop bandwidth, after trim | 7 to 13 MHz | 10.1 to 11.1 MHz | 8.24 to 9.45 MHz | 8.87 to 11.3 MHz | 8.18 and 11.2 MHz (ss and ff) | model, at 250, 262.5 and 275 MHz |
+| closed-loop bandwidth, after trim | 7 to 13 MHz | 10.2 to 11.1 MHz | 8.25 to 9.46 MHz | 8.88 to 11.3 MHz | 8.19 and 11.2 MHz (ss and ff) | model, at 250, 262.5 and 275 MHz |
 | phase margin | at least 55° | 68.6 to 68.7° | 68.3 to 68.8° | 65.3 to 67.3° | 65.2° (ff) | model, three references |
 | cold start to lock | at most 3 µs | 2.35 to 2.58 µs | 2.34 to 2.58 µs | 2.35 to 2.46 µs | 2.58 µs (tt and ss) | model with the RTL, three references |
-| random jitter, 10 kHz to 100 MHz | at most 5 ps at ss (stretch 4 ps, and 1.5 ps at every corner) | 2.51 ps (stretch missed) | 2.56 ps | 3.31 ps (stretch missed) | 2.57 ps at ss, 3.36 ps at ff | model estimate from the ISF and `.noise` |
-| lock after a 100 ps step, last 20 of 60 cycles | at most 20 ps | 8.33 ps | 8.54 ps | 8.94 ps | 10.1 ps (ff) | step, schematic |
-| static phase error, run started in lock | at most 10 ps | 0.56 ps | 0.20 ps | 0.10 ps | 0.59 ps (tt) | loop, schematic |
-| reference spur, with the run's floor | at most -35 dBc (stretch -40) | -82.8 dBc, floor -121 (not a row) | -84.4 dBc, floor -109 | -88.6 dBc, floor -128 (not a row) | -84.2 dBc, floor -109 (ss) | loop, schematic, noiseless run |
+| random jitter, 10 kHz to 100 MHz | at most 5 ps at ss (stretch 4 ps, and 1.5 ps at every corner) | 2.50 ps (stretch missed) | 2.54 ps | 3.28 ps (stretch missed) | 2.55 ps at ss, 3.32 ps at ff | model estimate from the ISF and `.noise` |
+| lock after a 100 ps step, last 20 of 60 cycles | at most 20 ps | 8.23 ps | 8.65 ps | 8.98 ps | 10.3 ps (ff) | step, schematic |
+| static phase error, run started in lock | at most 10 ps | 0.45 ps | 0.38 ps | 0.06 ps | 0.71 ps (ss) | loop, schematic |
+| reference spur, with the run's floor | at most -35 dBc (stretch -40) | -83.8 dBc, floor -116 (not a row) | -86.6 dBc, floor -112 | -86.6 dBc, floor -118 (not a row) | -86.7 dBc, floor -111 (ss) | loop, schematic, noiseless run |
 | power of the analog blocks in lock | at most 12 mW | 1.73 mW | 1.31 mW (not a row) | 2.38 mW (not a row) | 1.73 mW (tt) | loop, schematic |
-| step response, model against transistors | at most 20% | 2.33% | 5.58% | 2.50% | 6.05% (ss) | step, schematic and model |
+| step response, model against transistors | at most 20% | 2.78% | 5.49% | 2.97% | 5.93% (ss) | step, schematic and model |
 | logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 71, 0 | | | 0, 71, 0 | logic, RTL against the model on every corner's block figures |
 | controller flow: routing violations, derate | 0, at least 5% | 0, 5% | | | the same | flow, OpenROAD on the RTL |
 | controller setup and hold slack, slow and fast Liberty | at least 0 | 0.033 and 0.043 ns slow, 0.181 and 0.021 ns fast | | | the same | flow, OpenSTA on the routed layout with its extracted parasitics |
 
 Every spec row is met in both runs, 25 of 25, and the lock check passes. The doubled run ended `SIGNOFF PASS` with its two detector and pump faults caught, and the nominal run ended `SIGNOFF PASS` with 5 of its five planted faults caught. Both runs are made without `--release`, because `signoff/pending`
 still lists open items: the stretch row `jitter_all_corners` is missed at every corner, which is the ring-feed
-work, and three aims of the input and bias work stay open (below), so PUDIX is not released. The CI run took
-about 123 minutes on eight cores, which it shared with other simulations of the same design for part of its
-run, and `doc/bench_times.rst` gives its CPU minutes.
+work, and misalignment and static phase error with 200 ps REF edges stay open (below), so PUDIX is not
+released. The CI run took 108 minutes on eight cores, and `doc/bench_times.rst` gives its CPU minutes.
 
 The wire loads reach only the detector and pump, so the ring rows are the same in both runs. The detector's
 reset pulse, which is not a row, spans 37.0 ps (ff, -40 °C, nominal) to 78.5 ps (ss, 125 °C, doubled wires)
 against the 36 to 80 ps of its design target. With the squaring stages the static phase error fell from
-3.03, 4.80 and 0.39 ps (CI run at c8f9dbf) to 0.56, 0.20 and 0.10 ps at tt, ss and ff, and the phase error
+3.03, 4.80 and 0.39 ps (CI run at c8f9dbf) to 0.45, 0.38 and 0.06 ps at tt, ss and ff, and the phase error
 no longer swings at ff, where the force buffer's tone used to beat with REF's harmonics.
 
 The pfd bench's run with 400 ps REF edges (0 to 100%, 40% duty) pairs every UP pulse with a REF rising edge
 at all nine points in both runs. The squaring stage's delay grows with REF's edge, so a slow REF edge moves
-REF against DIV: the rising UP-minus-DN offset moves by +6.3 to +14.2 ps at 400 ps (pfd bench,
+REF against DIV: the rising UP-minus-DN offset moves by +6.3 to +14.1 ps at 400 ps (pfd bench,
 `offset_400ps_ps`) and by about +6.5 ps at 200 ps at tt. The locked loop takes that up as a static offset
 between the REF and DIV pins: with 200 ps REF edges the mismatch bench reads 10.03 ps at tt against the
-4 ps of the misalignment row, and the loop bench's static phase error is 8.95 ps at ss (`make ref-edge-runs`,
-design notes, Integration). The item stays open.
+4 ps of the misalignment row, and the loop bench's static phase error is 8.95 ps at ss (`make ref-edge-runs`
+at a5f770f, design notes, Integration). Most of that growth is the first inverter's own lag near VDD/2 on a
+slow edge and the second inverter's answer to the first one's slower output. Three changes to the converter
+were tried in scratch runs (design notes, Detector). The best gave 4.39 ps of misalignment with 200 ps edges,
+still above the row, at 0.42 mW more supply current, so the converter keeps its form and the item stays open.
 
-In lock `vref` and the generator's outputs `iamp`, `ioff` and its tail bias hold within 9 µV peak to peak at
-every corner, but the pump's own switching kicks `iref`, the line of its reference diode, by 0.20 to 1.12 mV
-once a REF cycle (loop bench). The phase error's peak to peak over the measured cycles is 0.08 to 0.15 ps at
-every corner in both runs, except 0.67 ps at ff with doubled wires, where the loop rings from its start
-(-1.21 ps in the first cycle against the model's +0.21 ps) through zero over about 40 cycles and is still
-settling. Both stay open items.
+In lock every output of the bias generator holds within 20 µV peak to peak at every corner in both runs:
+the largest, `iref`, reads 3.1 to 10.7 µV (0.20 to 1.12 mV in the CI run at a5f770f, before the pump's
+reference line had its bypass). The phase error's peak to peak over the measured cycles is 0.05 to 0.11 ps
+in the nominal run and at most 0.185 ps (ff) with doubled wires, against 0.2 ps. The loop bench now places
+REF by the lag of its pin that each held run measures (about 1 to 1.4 ps behind its source) and takes out
+the last held run's frequency error before the run in lock, so that run starts within 0.07 ps of the
+model's offset. What the figure still holds is the loop settling from the model's offset to its own, which
+differ by up to 1.8 ps at ss (design notes, Loop settling).
 
 The model's block figures come from short block benches that the model bench runs on the schematic at the same
 corner. The controller chose band 8, 6 and 5 at tt for 250, 262.5 and 275 MHz, all at trim code 3, and the
 transistor benches take their codes from the same calibration at 250 MHz. The loop bench's run starts within
-30 ppm of 16 times REF and, after twenty settling cycles, drifts by at most 0.67 ps over its 20 measured
+30 ppm of 16 times REF and, after twenty settling cycles, drifts by at most 0.185 ps over its 20 measured
 cycles at every corner in both runs. The jitter and the spur are estimates of a noiseless design: the
 reference, the supply and the layout are not modelled (the datasheet gives the reference and supply noise
 that would add 10% to the jitter).
