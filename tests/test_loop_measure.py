@@ -126,15 +126,15 @@ def test_a_cut_rawfile_fails(tmp_path):
 
 def test_reference_is_placed_against_the_first_divider_edge_after_pon():
     edges = np.array([0.2e-9, transistor.RELEASE + 0.5e-9, transistor.RELEASE + 2e-9, transistor.RELEASE + 6e-9])
-    first = transistor.first_edge(edges, 2e-12)
+    first = transistor.first_edge(edges, 2e-12, 20e-12, 0.0)
     assert first == pytest.approx(transistor.RELEASE + 2e-9 - 2e-12 - 10e-12)
-    assert transistor.first_edge(edges, -3e-12) - first == pytest.approx(5e-12)
+    assert transistor.first_edge(edges, -3e-12, 20e-12, 0.0) - first == pytest.approx(5e-12)
 
 
 def test_a_slow_reference_ramp_starts_half_its_edge_earlier():
     edges = np.array([transistor.RELEASE + 2e-9, transistor.RELEASE + 6e-9])
-    fast = transistor.first_edge(edges, 2e-12)
-    assert transistor.first_edge(edges, 2e-12, 200e-12) == pytest.approx(fast - 90e-12)
+    fast = transistor.first_edge(edges, 2e-12, 20e-12, 0.0)
+    assert transistor.first_edge(edges, 2e-12, 200e-12, 0.0) == pytest.approx(fast - 90e-12)
 
 
 def test_a_ramp_placed_so_crosses_half_way_at_its_aim():
@@ -199,7 +199,7 @@ def test_the_run_in_lock_fails_on_a_falling_secant():
 
 def test_the_pin_lag_moves_the_ramp_earlier_by_the_lag():
     edges = np.array([transistor.RELEASE + 2e-9, transistor.RELEASE + 6e-9])
-    plain = transistor.first_edge(edges, 2e-12, 200e-12)
+    plain = transistor.first_edge(edges, 2e-12, 200e-12, 0.0)
     assert transistor.first_edge(edges, 2e-12, 200e-12, 1.2e-12) == pytest.approx(plain - 1.2e-12, abs=1e-18)
     assert transistor.first_edge(edges, 2e-12, 200e-12, -0.4e-12) == pytest.approx(plain + 0.4e-12, abs=1e-18)
 
@@ -236,7 +236,7 @@ def test_pin_lag_needs_a_positive_period():
 
 def test_alignment_needs_a_divider_edge_after_pon():
     with pytest.raises(spice.SimulationError):
-        transistor.first_edge(np.array([0.2e-9, transistor.RELEASE + 0.5e-9]), 0.0)
+        transistor.first_edge(np.array([0.2e-9, transistor.RELEASE + 0.5e-9]), 0.0, 20e-12, 0.0)
 
 
 # Model agreement of the step bench

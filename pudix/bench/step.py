@@ -37,7 +37,8 @@ def transistor_step(corner, calibration, fref=REFERENCE_HZ, step=STEP, log=spice
     period = 1 / fref
     last, figures = transistor.settle_preset(corner, calibration, fref, step, "step", log)
 
-    first = transistor.first_edge(last.div_edges, calibration.phase_offset_s + PHASE_STEP, ref_lag=last.ref_lag)
+    first = transistor.first_edge(last.div_edges, calibration.phase_offset_s + PHASE_STEP, transistor.REF_EDGE,
+                                 last.ref_lag)
     ref_edges = first + period * np.arange(CYCLES + 1)
     log(f"step run at {corner.name}: {CYCLES} REF cycles after a {PHASE_STEP * 1e12:g} ps step")
     table, _, step_minutes = transistor.run_whole(corner, last.setting, 1, step, ref_edges[-1], period, first, "step",

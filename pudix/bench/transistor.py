@@ -96,7 +96,7 @@ class Held:
     drift_pct: float
     div_edges: np.ndarray
     start: dict
-    ref_lag: float = 0.0
+    ref_lag: float
 
 
 def cpu_minutes():
@@ -399,8 +399,8 @@ def lock_start(runs, calibration, target, vdd):
     The held run within 30 ppm still leaves up to 30 ppm, which a run in lock turns into a phase ramp of
     0.12 ps a cycle and a swing of several tenths of a picosecond while the loop takes it up. The run in
     lock keeps the held run's start point, so the ring's mirror gate holds the same value, and moves only
-    the filter nodes. Its ring then runs at the target from the start, so its DIV edges come earlier than
-    the held run's in the ratio of the two frequencies (0.13 ps at 8.2 ns for 16 ppm).
+    the filter nodes. Its ring then runs at the target from the start, so its DIV edges move from the held
+    run's in the ratio of the two frequencies (0.13 ps at 8.2 ns for 16 ppm).
     """
     last = runs[-1]
     setting = corrected(runs, calibration, target, vdd)
@@ -439,8 +439,10 @@ def void(figures, reason):
     raise spice.SimulationError(reason)
 
 
-def first_edge(div_edges, offset, ref_edge=REF_EDGE, ref_lag=0.0):
-    """Start of the REF ramp whose pin crosses offset before the first held DIV edge after pon."""
+def first_edge(div_edges, offset, ref_edge, ref_lag):
+    """Start of the REF ramp whose pin crosses offset before the first held DIV edge after pon, given the
+    pin's lag behind the ramp that the held run measured.
+    """
     after = np.asarray(div_edges)[np.asarray(div_edges) > RELEASE + 1e-9]
     if after.size < 1:
         raise spice.SimulationError("the held run gave no DIV edge 1 ns after pon")
