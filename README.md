@@ -23,7 +23,7 @@ reach their converters with like edges. The bias generator's force buffer runs o
 and `vref` is held at VDD/2 while it is off, because with the force switch open the buffer used to
 oscillate at 4 to 5.5 GHz and its tone reached the pump currents. A 500 fF bypass on the pump's reference
 line takes up the charge that the DN edges couple into their mirror gates, so that line holds within 11 µV
-in lock.
+in lock (loop bench, schematic, CI run at 156d932).
 
 ```
  REF ─► cmos_to_cml ─┐                                    ┌──► clkbuf ─► OUT (20 fF)
