@@ -7,7 +7,7 @@ RUNS := build/signoff/pudix-$(WIRES)
 PLOTS ?= build/plots
 
 # Both wire variants run side by side on one pool of cores. Each may start a bench on every core, because
-# the nominal run carries three faults that the doubled run does not, so the two no longer weigh the same.
+# they plant different faults, so the two do not weigh the same. signoff shares a run's jobs among its faults.
 JOBS := $(shell nproc)
 
 # The release bars hold from the commit whose open-items list is empty, and the choice reads that list alone.
@@ -18,7 +18,7 @@ $(error $(PENDING) is missing)
 endif
 RELEASE := $(if $(shell grep -v -e '^[[:space:]]*\#' -e '^[[:space:]]*$$' $(PENDING)),,--release)
 
-.PHONY: setup test signoff signoff-nominal signoff-double wire-margins bench-times datasheet pending ring pfd mismatch model loop step logic blocks filter generator cases plots \
+.PHONY: setup test unit signoff signoff-nominal signoff-double wire-margins bench-times datasheet pending ring pfd mismatch model loop step logic blocks filter generator cases plots \
         tuning-plot lock-plot phase-noise-plot reference-sweep recovery flow ctrl-layout contributions check-args
 
 # CORNER and WIRES are checked before signoff starts, because signoff empties a bench's run folder before it
@@ -68,11 +68,15 @@ export ARGUMENT_CHECK
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# Unit tests, the open items, then the whole sign-off with nominal and with doubled wire loads
+# The open items, then the unit tests beside the whole sign-off with nominal and with doubled wire loads. The
+# tests use no file of the sign-off runs, so they run on the cores that the runs leave while they start.
+# Each of the three prints when it ends, and make fails if any fails.
 test: setup
-	$(PYTHON) -m pytest -q tests
 	@$(MAKE) --no-print-directory pending
-	@$(MAKE) --no-print-directory -j2 --output-sync=target signoff
+	@$(MAKE) --no-print-directory -j3 --output-sync=target unit signoff-nominal signoff-double
+
+unit:
+	$(PYTHON) -m pytest -q tests
 
 signoff: signoff-nominal signoff-double
 

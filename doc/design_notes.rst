@@ -2065,6 +2065,19 @@ The step bench could use 2.5 ps, but it would buy little.
    stays at 2.2 ps until the pump's UP current after a long pulse is mended (scratch runs with the step
    edited in a copy of the project; ss read 7.37 ps and 8.63% at 2.5 ps).
 
+Coarser steps break the step bench's held runs.
+   With the step bench's own step at 3.3 or 4.4 ps (held runs and step run alike), the held runs no longer
+   converge on 16 times REF, because the simulated ring's frequency then moves with vctrl by more than the
+   30 ppm aim in a way that is not monotonic. At tt and 3.3 ps four held runs read -2313, +691, -535 and
+   -264 ppm, and at ff -3362, +57, -97 and -64 ppm, so both runs failed on their preset. At ff and 4.4 ps
+   the second and third runs read -47.7 and -92.5 ppm for 0.08 mV more vctrl, a negative oscillator gain, and
+   the bench failed. tt and ss at 4.4 ps reached -10.1 and -6.1 ppm in three and two runs. At the same vctrl
+   the ring read 290 ppm (3.3 ps) and 740 ppm (4.4 ps) slower than at 2.2 ps at tt. A held run took 1.2 to 1.7
+   CPU minutes at the coarser steps against 1.5 to 1.8 at 2.2 ps, beside other runs, so the held runs would
+   buy little even where they converge. The step bench stays at 2.2 ps (scratch runs of ``signoff sim`` with
+   the step edited in copies of the project at commit da6e181; the step runs at tt and ss at 4.4 ps were
+   stopped unfinished once ff had failed).
+
 The flow bench kept its configuration.
    The unchanged layout needs four detailed-route passes (615, 63, 10 and then no violations), and the bench
    took 8.8 to 13.5 CPU minutes with the host's load. A one-site cell pad with signals up to M5 at a
@@ -2106,6 +2119,29 @@ CI's fault run waited on the flow fault alone.
    the flow bench gave the same routed slacks to the picosecond as the CI run on one thread (setup 0.033
    and 0.181 ns, hold 0.043 and 0.021 ns, slow and fast), 26.3 CPU minutes, and 13 minutes of wall time
    against about 45 in that CI run, where the host was shared with both variants.
+
+
+CI's run at 156d932 overran on the project's CI machine.
+   Here that run took 108 minutes. Its spec check took 81 of them and was bound by CPU: 628 CPU minutes for
+   both variants on eight cores. The nominal fault check took 24, set by the pump fault alone. signoff gives
+   each of a run's faults an equal share of its jobs, which is one job each for five faults on eight cores,
+   and the pump fault's row reruns the model bench at its three corners one after another, about 8 minutes
+   each. On CI's machine the run reached its 120-minute limit in that fault check. Three changes shorten the
+   wall time and leave every deck and figure as it was:
+
+   - The faults that cannot reach the wire loads are split between the runs: the ring fault stays in the
+     nominal run, and the controller and flow faults move to the doubled run. Three and four faults get
+     two jobs each, so the pump fault's model benches run two corners at a time.
+   - Within a bench point, runs that share no input run side by side, one ngspice process each: the block
+     benches' pump and charge chain, filter, ring table and V2I; the model bench's three cold starts; and
+     the detector bench's transient beside its held currents and slow REF run. The figures are the same to
+     the last printed digit: scratch runs of the model bench at tt and of the detector bench at tt at its
+     three temperatures, against the CI run at 156d932. Beside six other runs, the model bench at tt took
+     7.7 minutes of wall time, against 17 in that CI run, and a detector point took 68 s.
+   - The unit tests run beside the sign-off runs instead of before them.
+
+   The spec check's CPU does not change, and no coarser step is open to the benches that spend most of it
+   (above).
 
 
 Behavioural view

@@ -233,11 +233,12 @@ The last column says what covers the finding today. Where that work is not built
    * - R29
      - CI did not fit its aim, and a 2-core machine could not run it.
      - serious
-     - The controller, ring and flow faults are planted in the nominal run alone, and both variants share
-       the cores. The transistor benches keep 2.2 ps, because the coarser steps studied either failed or saved
-       about 7%.
-     - ``doc/bench_times.rst`` from the CI run, with its wall time and the 2-core estimate, and the test that
-       the doubled run plants exactly the faults that its wire loads reach.
+     - The controller, ring and flow faults are each planted in one run (the ring fault in the nominal run, the
+       controller and flow faults in the doubled run), so that every fault gets two of signoff's jobs on eight
+       cores, and both variants share the cores. Runs of a bench point that share no input run side by side.
+       The transistor benches keep 2.2 ps, because the coarser steps studied either failed or saved about 7%.
+     - ``doc/bench_times.rst`` from the CI run, with its wall time and the 2-core estimate, and the tests that
+       both runs plant the faults that the wire loads reach and that every other fault is planted once.
    * - R30
      - The datasheet gives no reference requirements, pin loads, power-up sequence or programming sequences,
        says nothing of OUT during calibration, and has no behavioural view. The README has no quick start, and

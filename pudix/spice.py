@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -250,9 +251,14 @@ def bench(main, name):
         sys.exit(1)
 
 
+_PRINTING = threading.Lock()
+
+
 def progress(line):
-    """One line on a long bench's progress, flushed at once so that it shows while the bench runs."""
-    print(line, flush=True)
+    """One line on a long bench's progress, flushed at once so that it shows while the bench runs. Runs that
+    go side by side print whole lines."""
+    with _PRINTING:
+        print(line, flush=True)
 
 
 def figures(values):

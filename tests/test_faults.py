@@ -26,15 +26,26 @@ def test_the_configuration_takes_the_fault_list_of_its_variant():
     assert sorted(path.stem for path in (ROOT / "ip" / "wires").glob("*.sp")) == ["double", "nominal"]
 
 
-def test_every_patch_is_planted_once_in_the_nominal_run():
-    assert sorted(planted()) == [str(path.relative_to(ROOT)) for path in PATCHES]
-
-
-def test_the_doubled_run_keeps_every_fault_that_its_wire_loads_reach():
+def reaching():
     wired = {f"ip/{path.name}" for path in (ROOT / "ip").glob("*.sp") if "cwire_dp" in path.read_text()}
-    reached = {str(path.relative_to(ROOT)) for path in PATCHES if touched(path) & wired}
+    return {str(path.relative_to(ROOT)) for path in PATCHES if touched(path) & wired}
+
+
+def test_every_patch_is_planted_and_fails_the_same_row_in_either_run():
+    nominal, double = planted(), planted("double")
+    assert sorted(nominal.keys() | double.keys()) == [str(path.relative_to(ROOT)) for path in PATCHES]
+    assert all(nominal[patch] == double[patch] for patch in nominal.keys() & double.keys())
+
+
+def test_both_runs_plant_every_fault_that_the_wire_loads_reach():
+    reached = reaching()
     assert reached, "no fault reaches the detector and pump"
-    assert planted("double") == {patch: fails for patch, fails in planted().items() if patch in reached}
+    assert reached <= planted().keys() and reached <= planted("double").keys()
+
+
+def test_a_fault_that_the_wire_loads_cannot_reach_is_planted_in_one_run():
+    for patch in {str(path.relative_to(ROOT)) for path in PATCHES} - reaching():
+        assert (patch in planted()) != (patch in planted("double")), patch
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=lambda path: path.stem)

@@ -2,6 +2,7 @@
 
 import io
 import re
+import time
 from types import SimpleNamespace
 
 import pytest
@@ -38,13 +39,14 @@ class Stop(Exception):
     pass
 
 
-def test_the_block_bench_names_each_run_before_it_starts(monkeypatch, capsys):
+def test_the_block_bench_names_each_run_before_it_starts(monkeypatch):
     corner = SimpleNamespace(name="tt")
-    seen = []
+    printed, seen = [], []
+    monkeypatch.setattr(spice, "progress", printed.append)
 
     def fake(name, result):
         def run(*arguments):
-            seen.append((name, capsys.readouterr().out))
+            seen.append((name, f"block bench {name} at tt" in printed))
             if name == "v2i":
                 raise Stop
             return result
@@ -57,9 +59,34 @@ def test_the_block_bench_names_each_run_before_it_starts(monkeypatch, capsys):
     monkeypatch.setattr(blocks, "measure_v2i", fake("v2i", {}))
     with pytest.raises(Stop):
         blocks.measure_all(corner)
-    assert [name for name, _ in seen] == ["pump", "charge", "filter", "ring", "v2i"]
-    for name, printed in seen:
-        assert printed == f"block bench {name} at tt\n"
+    # The blocks run side by side, so only the charge curve, which takes the pump's current, has an order
+    names = [name for name, _ in seen]
+    assert sorted(names) == ["charge", "filter", "pump", "ring", "v2i"]
+    assert names.index("pump") < names.index("charge")
+    assert all(named for _, named in seen)
+    assert sorted(printed) == sorted(f"block bench {name} at tt" for name in names)
+
+
+def test_a_failed_block_is_raised_after_every_other_block_has_ended(monkeypatch):
+    corner = SimpleNamespace(name="tt")
+    monkeypatch.setattr(spice, "progress", lambda line: None)
+    ended = []
+
+    def slow_ring(corner):
+        time.sleep(0.2)
+        ended.append("ring")
+        return {}
+
+    def failing_pump(corner):
+        raise Stop
+
+    monkeypatch.setattr(blocks, "measure_pump", failing_pump)
+    monkeypatch.setattr(blocks, "measure_filter", lambda corner: ended.append("filter") or {})
+    monkeypatch.setattr(blocks, "measure_ring", slow_ring)
+    monkeypatch.setattr(blocks, "measure_v2i", lambda corner: ended.append("v2i") or {})
+    with pytest.raises(Stop):
+        blocks.measure_all(corner)
+    assert sorted(ended) == ["filter", "ring", "v2i"]
 
 
 def test_the_mismatch_bench_names_each_seed_before_its_run(monkeypatch, capsys, tmp_path):

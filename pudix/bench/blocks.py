@@ -5,6 +5,7 @@ import json
 import re
 import resource
 import subprocess
+from concurrent.futures import ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -126,6 +127,9 @@ START_WINDOW = 100e-12
 FIT_LOW = 300e3
 FIT_HIGH = 3e9
 FIT_TOLERANCE = 0.01
+
+# Block benches run at once: the pump and charge chain, the filter, the ring table and the V2I
+BLOCK_WORKERS = 4
 
 # Force level codes {vsel1, vsel0}
 FORCE_CODES = {"vlo": (0, 1), "vmid": (0, 0), "vhi": (1, 0)}
@@ -692,21 +696,27 @@ def measure(corner):
 
 
 def measure_all(corner):
-    """The block figures and the by-products that the bench prints."""
-    spent = {}
+    """The block figures and the by-products that the bench prints.
 
-    def timed(name, function, *arguments):
+    The pump and its charge curve, the filter, the ring table and the V2I share no deck or file, so they
+    run side by side, one ngspice process each: the ring table, the longest, then sets the wall time.
+    """
+    def measured(name, function, *arguments):
         spice.progress(f"block bench {name} at {corner.name}")
-        before = cpu_minutes()
-        result = function(*arguments)
-        spent[name] = cpu_minutes() - before
-        return result
+        return function(*arguments)
 
-    pump = timed("pump", measure_pump, corner)
-    charge = timed("charge", measure_charge, corner, pump["icp"][CHARGE_TRIM])
-    filtered = timed("filter", measure_filter, corner)
-    oscillator = timed("ring", measure_ring, corner)
-    v2i = timed("v2i", measure_v2i, corner)
+    def pump_and_charge():
+        pump = measured("pump", measure_pump, corner)
+        return pump, measured("charge", measure_charge, corner, pump["icp"][CHARGE_TRIM])
+
+    with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+        started = {"pump": pool.submit(pump_and_charge),
+                   "filter": pool.submit(measured, "filter", measure_filter, corner),
+                   "ring": pool.submit(measured, "ring", measure_ring, corner),
+                   "v2i": pool.submit(measured, "v2i", measure_v2i, corner)}
+        wait(started.values())
+    # Every failure is raised, the first by the order above, after all have ended
+    (pump, charge), filtered, oscillator, v2i = [future.result() for future in started.values()]
     return {
         "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
         "vctrl": oscillator["vctrl"], "freq": oscillator["freq"],
@@ -722,7 +732,7 @@ def measure_all(corner):
         "v2i_levels": v2i["levels"], "v2i_poles": v2i["poles"],
         "pump_idle": pump["idle"], "pump_options": pump["pump_options"], "charge_idle": charge["idle"],
         "lead_charge": charge["lead_charge"], "skew_fall": charge["skew_fall"],
-        "fit_error": filtered["fit_error"], "cpu_split_minutes": spent,
+        "fit_error": filtered["fit_error"],
     }
 
 

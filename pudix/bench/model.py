@@ -1,6 +1,7 @@
 """Model bench: block figures at the corner, the controller's cold starts on the model, loop figures and jitter."""
 
 import resource
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 from pudix import loopgain, model, spice
@@ -155,14 +156,19 @@ def main():
     except BlocksError as error:
         raise spice.SimulationError(f"block figures: {error}") from None
 
-    # Every reference is tried, so that one that fails still leaves the others in the table
-    points, failures = [], []
-    for fref in REFERENCES_HZ:
+    # Every reference is tried, so that one that fails still leaves the others in the table. The cold
+    # starts run side by side, each in its own folder.
+    def attempt(fref):
         spice.progress(f"cold start and loop figures at {fref / 1e6:g} MHz")
         try:
-            points.append(measure_point(corner, blocks, fref))
+            return measure_point(corner, blocks, fref), None
         except (spice.SimulationError, MeasurementError, model.ModelError) as error:
-            failures.append(f"{fref / 1e6:g} MHz: {error}")
+            return None, f"{fref / 1e6:g} MHz: {error}"
+
+    with ThreadPoolExecutor(max_workers=len(REFERENCES_HZ)) as pool:
+        results = list(pool.map(attempt, REFERENCES_HZ))
+    points = [point for point, _ in results if point is not None]
+    failures = [failure for _, failure in results if failure is not None]
     if failures:
         (corner.folder / "results.md").write_text(results_table(corner, blocks, points, failures))
         raise spice.SimulationError("; ".join(failures))

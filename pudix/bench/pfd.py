@@ -3,6 +3,7 @@
 import math
 import os
 import resource
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -383,12 +384,17 @@ def main():
     stop = FIRST_EDGE + (CYCLES + 0.375) * period
     levels = control_levels(corner.vdd)
 
-    static = run_clean(corner, "pfd_static", "Pump current held on",
-                       lambda solver: static_body(corner, solver, codes=CODES))
-    icp, icp_codes = held_currents(static, levels, CODES)
-
-    run_clean(corner, "pfd", "CML detector with the pump as its load",
-              lambda solver: transient_body(corner, stop, solver=solver), parents=["pfd"])
+    # The detector's transient needs nothing from the held currents, so it runs beside them and beside the
+    # slow REF run, which takes the pump current at VDD/2. Both have ended before any figure is read.
+    mid = [name for name, _ in levels].index("mid")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        detector = pool.submit(run_clean, corner, "pfd", "CML detector with the pump as its load",
+                               lambda solver: transient_body(corner, stop, solver=solver), parents=["pfd"])
+        static = run_clean(corner, "pfd_static", "Pump current held on",
+                           lambda solver: static_body(corner, solver, codes=CODES))
+        icp, icp_codes = held_currents(static, levels, CODES)
+        slow = reference_run(corner, "slow", SLOW_DUTY, SLOW_EDGE, icp[mid])
+        detector.result()
 
     skews, offsets, widths, plateaus, powers = [], {}, [], [], []
     for index, (name, level) in enumerate(levels):
@@ -408,8 +414,6 @@ def main():
         window = (FIRST_EDGE + period / 4, FIRST_EDGE + (POWER_CYCLES + 0.25) * period)
         powers.append(measure.average_power(time, table["i(vdet)"], corner.vdd, *window))
 
-    mid = [name for name, _ in levels].index("mid")
-    slow = reference_run(corner, "slow", SLOW_DUTY, SLOW_EDGE, icp[mid])
 
     spice.figures({
         "skew_ps": max(skews) * 1e12,

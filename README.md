@@ -146,7 +146,7 @@ On a fresh machine with the tools above, two commands do everything, the Python 
 bench and plot targets run `make setup` first):
 
     make lock-plot    # the loop at tt on transistors after a 100 ps phase step, and its plot
-    make test         # unit tests, the open items, then signoff run with nominal and with doubled wire loads
+    make test         # the open items, then the unit tests beside signoff run with nominal and with doubled wire loads
 
 `make lock-plot` is the main job. It runs the step bench at tt (`signoff sim signoff/pudix.toml step
 --corner tt`): the block benches and the controller's cold start on the model give the band, trim and lock
@@ -159,8 +159,10 @@ shared the eight-core host (the step bench itself 31.2, its step run 24.4).
 `make test` took 60.7 minutes of wall time and 399 CPU minutes on eight cores in the CI run at commit
 16140a8 (Bench times, `doc/bench_times.rst`). It runs the two sign-off runs side by side on one pool of
 cores (`signoff run signoff/pudix.toml -D wires=nominal` and `-D wires=double`, each with `-j` of every
-core), and fails when either fails. The nominal run plants all five faults, and the doubled run only the
-detector and pump faults, since the others cannot reach the doubled wire loads. No bench sets a time limit:
+core), and fails when either fails, with the unit tests beside them. Both runs plant the detector and pump
+faults. The ring, controller and flow faults cannot reach the wire loads, so each is planted in one run: the
+ring fault in the nominal run, the controller and flow faults in the doubled run, which gives every fault two
+of signoff's jobs on eight cores. No bench sets a time limit:
 every transient is bounded by its count of time points, and detailed routing by its passes. On 2 cores the
 same work needs at least 200 minutes. CI runs `.ci/run`, which installs the Python packages and runs
 `make test`.
