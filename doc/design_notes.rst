@@ -2140,6 +2140,13 @@ CI's run at 156d932 overran on the project's CI machine.
      7.7 minutes of wall time, against 17 in that CI run, and a detector point took 68 s.
    - The unit tests run beside the sign-off runs instead of before them.
 
+   A first CI run of this arrangement ran four block benches at once. While the model, loop and step
+   benches ran their block benches, about 30 processes shared the eight cores, and the mismatch bench, one
+   process of about 10 CPU minutes, read one seed a minute, on course for about 37 minutes against its 30.
+   That run was stopped after 18 minutes. The ring table takes about as long as the other block benches
+   one after another, so two processes give the same wall time as four, and the blocks now run in two. The
+   mismatch and loop benches, one process each, got signoff minutes of 45 and 120, four times their CPU.
+
    The spec check's CPU does not change, and no coarser step is open to the benches that spend most of it
    (above).
 

@@ -128,8 +128,9 @@ FIT_LOW = 300e3
 FIT_HIGH = 3e9
 FIT_TOLERANCE = 0.01
 
-# Block benches run at once: the pump and charge chain, the filter, the ring table and the V2I
-BLOCK_WORKERS = 4
+# Block benches at once. The ring table takes about as long as the pump, charge, filter and V2I runs
+# one after another, so a second process halves the wall time and a third would only crowd the host.
+BLOCK_WORKERS = 2
 
 # Force level codes {vsel1, vsel0}
 FORCE_CODES = {"vlo": (0, 1), "vmid": (0, 0), "vhi": (1, 0)}
@@ -698,8 +699,8 @@ def measure(corner):
 def measure_all(corner):
     """The block figures and the by-products that the bench prints.
 
-    The pump and its charge curve, the filter, the ring table and the V2I share no deck or file, so they
-    run side by side, one ngspice process each: the ring table, the longest, then sets the wall time.
+    The ring table, the pump and its charge curve, the filter and the V2I share no deck or file, so they
+    run side by side in two ngspice processes: the ring table in one, the others in turn in the other.
     """
     def measured(name, function, *arguments):
         spice.progress(f"block bench {name} at {corner.name}")
@@ -710,13 +711,13 @@ def measure_all(corner):
         return pump, measured("charge", measure_charge, corner, pump["icp"][CHARGE_TRIM])
 
     with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
-        started = {"pump": pool.submit(pump_and_charge),
+        started = {"ring": pool.submit(measured, "ring", measure_ring, corner),
+                   "pump": pool.submit(pump_and_charge),
                    "filter": pool.submit(measured, "filter", measure_filter, corner),
-                   "ring": pool.submit(measured, "ring", measure_ring, corner),
                    "v2i": pool.submit(measured, "v2i", measure_v2i, corner)}
         wait(started.values())
     # Every failure is raised, the first by the order above, after all have ended
-    (pump, charge), filtered, oscillator, v2i = [future.result() for future in started.values()]
+    oscillator, (pump, charge), filtered, v2i = [future.result() for future in started.values()]
     return {
         "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
         "vctrl": oscillator["vctrl"], "freq": oscillator["freq"],
