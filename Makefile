@@ -124,14 +124,19 @@ ctrl-layout:
 
 # Block figures that the logic bench reads, regenerated from the block benches. Each file's
 # generated_by names its run.
-CASES := tt:tt ss:ss ff:ff tt_temp_-40.0:tt_-40c tt_temp_125.0:tt_125c ss_temp_-40.0:ss_-40c ff_temp_125.0:ff_125c
+# Each case is POINT:NAME, or POINT:NAME:WIRES for a wire load other than nominal. The loop and step benches
+# take their block figures from the cases at tt, ss and ff when the digest fits, so both wire loads are here.
+CASES := tt:tt ss:ss ff:ff tt_temp_-40.0:tt_-40c tt_temp_125.0:tt_125c ss_temp_-40.0:ss_-40c ff_temp_125.0:ff_125c \
+         tt:tt_double:double ss:ss_double:double ff:ff_double:double
 
 # The points run side by side, each in its own folder, and a point that fails fails the target
 cases: setup
 	@mkdir -p build; pids=""; for case in $(CASES); do \
-	  point=$${case%%:*}; name=$${case##*:}; corner=$${point%%_*}; \
+	  point=$${case%%:*}; rest=$${case#*:}; name=$${rest%%:*}; wires=nominal; \
+	  case $$rest in *:*) wires=$${rest#*:};; esac; corner=$${point%%_*}; \
 	  case $$point in *_temp_*) at="--at temp=$${point##*_temp_}";; *) at="";; esac; \
-	  ( signoff sim $(CONFIG) blocks --corner $$corner $$at --out build/cases-$$name > build/cases-$$name.log 2>&1 && \
+	  ( signoff sim $(CONFIG) blocks --corner $$corner $$at -D wires=$$wires --out build/cases-$$name \
+	      > build/cases-$$name.log 2>&1 && \
 	    cp build/cases-$$name/spec/blocks/$$point/blocks.json tests/cases/blocks_$$name.json ) & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	if [ $$status -ne 0 ]; then echo "a blocks point failed: see build/cases-*.log"; fi; exit $$status

@@ -2139,6 +2139,14 @@ CI's run at 156d932 overran on the project's CI machine.
      three temperatures, against the CI run at 156d932. Beside six other runs, the model bench at tt took
      7.7 minutes of wall time, against 17 in that CI run, and a detector point took 68 s.
    - The unit tests run beside the sign-off runs instead of before them.
+   - The loop and step benches take their block figures from ``tests/cases`` when this run's netlists give
+     the digest that the case file records, and run the block benches themselves otherwise, as in a copy
+     with a planted fault. ``make cases`` now also writes the doubled-wire cases at tt, ss and ff. The block
+     benches took about 5.6 CPU minutes a point in the CI run at 156d932, so the twelve points of the two
+     benches save about 67 of the spec check's 628 CPU minutes. The calibration is the same: the held runs
+     at tt start from the same vctrl and read the same -2022.0 ppm as in that CI run (scratch run of the
+     loop bench at tt). The model bench still runs its own block benches, because its rows are the model's
+     figures on them.
 
    A first CI run of this arrangement ran four block benches at once. While the model, loop and step
    benches ran their block benches, about 30 processes shared the eight cores, and the mismatch bench, one

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from pudix.bench.blocks import DECK_PARENTS
 from pudix.blocks import Blocks, BlocksError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,7 +18,8 @@ FIGURES = sorted(path for path in CASES.glob("blocks_*.json") if not path.name.s
 
 
 def made_by_make_cases():
-    found = re.search(r"^CASES\s*:=(.*)$", (ROOT / "Makefile").read_text(), re.MULTILINE)
+    text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    found = re.search(r"^CASES\s*:=(.*)$", text, re.MULTILINE)
     assert found, "the Makefile has no CASES list"
     return sorted(f"blocks_{case.split(':')[1]}.json" for case in found.group(1).split())
 
@@ -27,7 +29,7 @@ def bench_files(wires):
     config = tomllib.loads((ROOT / "signoff" / "pudix.toml").read_text())
     bench = next(bench for bench in config["bench"] if bench["name"] == "blocks")
     includes = [name.replace("$wires", wires) for name in config["spice"]["include"]]
-    return sorted(includes + [f"ip/{cell}.sp" for cell in bench["cell"]] + ["ip/div16.sp", "ip/pfd.sp"])
+    return sorted(includes + [f"ip/{cell}.sp" for cell in bench["cell"]] + list(DECK_PARENTS))
 
 
 def check(path, root):

@@ -685,6 +685,43 @@ def netlists(corner):
     return {"files": files, "sha256": netlist_digest(header + [corner.netlist] + parents)}
 
 
+# Figure files that make cases writes, one for each corner, temperature and wire load it lists, and the
+# parents that the block decks include beside the cell netlist
+CASES = spice.ROOT / "tests" / "cases"
+DECK_PARENTS = ("ip/div16.sp", "ip/pfd.sp")
+
+
+def committed(corner, cases=CASES):
+    """The block figures that make cases wrote at this corner, temperature and wire load, if this run's
+    netlists give the digest that they record. Returns (Blocks, path), or (None, why none fits).
+
+    The digest is taken as the block benches themselves would take it in this run folder: the project files
+    of the corner's header, the cell netlist that signoff wrote, then the decks' parents. Any case file that
+    cannot be read raises BlocksError.
+    """
+    root = spice.ROOT.resolve()
+    header = [path for path in included(corner.header) if path.is_relative_to(root)]
+    cells = re.findall(r"^\.subckt\s+(\S+)", corner.netlist.read_text(), re.IGNORECASE | re.MULTILINE)
+    listed = [path.relative_to(root).as_posix() for path in header] + [f"ip/{cell}.sp" for cell in cells]
+    point = (corner.name, corner.process, corner.vdd, corner.temp)
+    paths = [path for path in sorted(Path(cases).glob("blocks_*.json"))
+             if not path.name.startswith("blocks_ring_reference_")]
+    others = []
+    for path, figures in [(path, Blocks.from_json(path)) for path in paths]:
+        if (figures.corner, figures.process, figures.vdd, figures.temp) != point:
+            continue
+        files = [] if figures.netlists is None else figures.netlists["files"]
+        if files != listed + list(DECK_PARENTS):
+            others.append(f"{path.name} is for other netlists or wire loads")
+            continue
+        parents = [root / name for name in DECK_PARENTS]
+        if netlist_digest(header + [corner.netlist] + parents) != figures.netlists["sha256"]:
+            others.append(f"{path.name} is stale")
+            continue
+        return figures, path
+    return None, "; ".join(others) or f"no case file at {corner.name}, {corner.temp:g} C"
+
+
 BLOCK_FIELDS = ["corner", "process", "vdd", "temp", "vctrl", "freq", "divider_max_hz", "v2i_pole_hz", "icp",
                 "charge_error", "charge", "charge_trim", "leak", "reset", "skew", "r1", "c1", "c2",
                 "vlo", "vmid", "vhi", "generated_by", "netlists"]

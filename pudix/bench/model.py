@@ -68,10 +68,14 @@ def locked(blocks, start, fref_hz):
                         cycles=1500)
 
 
-def calibrate(corner, fref_hz=250e6):
-    """Block benches, then the controller's cold start on the model: the codes and the lock state."""
+def calibrate(corner, fref_hz=250e6, blocks=None):
+    """Block benches, unless their figures are given, then the controller's cold start on the model: the
+    codes and the lock state."""
     try:
-        blocks = measure_blocks(corner)
+        if blocks is None:
+            blocks = measure_blocks(corner)
+        else:
+            blocks.to_json(corner.folder / "blocks.json")
         spice.progress(f"cold start on the model at {fref_hz / 1e6:g} MHz")
         start = cold_start(corner, blocks, fref_hz)
         lock = locked(blocks, start, fref_hz)

@@ -118,10 +118,22 @@ def ref_crossing(ref_edge):
     return ref_edge / 2
 
 
-def calibrated(corner, fref):
-    """The controller's codes and the model's lock state at the corner, with model errors as failed runs."""
+def calibrated(corner, fref, cases=None):
+    """The controller's codes and the model's lock state at the corner, with model errors as failed runs.
+
+    The block figures come from tests/cases when this run's netlists give the digest that the case file
+    records, because the block benches would give the same figures. Otherwise the block benches run here,
+    as in a copy of the project with a planted fault.
+    """
+    from pudix.bench import blocks
+
     try:
-        return calibrate(corner, fref_hz=fref)
+        figures, source = blocks.committed(corner, blocks.CASES if cases is None else cases)
+        if figures is None:
+            spice.progress(f"block benches at {corner.name}: {source}")
+        else:
+            spice.progress(f"block figures at {corner.name} from {source.name}, which this run's netlists give")
+        return calibrate(corner, fref_hz=fref, blocks=figures)
     except (ModelError, BlocksError) as error:
         raise spice.SimulationError(f"calibration: {error}") from None
 

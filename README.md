@@ -149,9 +149,9 @@ bench and plot targets run `make setup` first):
     make test         # the open items, then the unit tests beside signoff run with nominal and with doubled wire loads
 
 `make lock-plot` is the main job. It runs the step bench at tt (`signoff sim signoff/pudix.toml step
---corner tt`): the block benches and the controller's cold start on the model give the band, trim and lock
-voltage, held runs set vctrl, and the whole IP then runs 60 reference cycles on transistors after a
-100 ps phase step. `pudix.plots.lock` draws the transistor and model responses and vctrl into
+--corner tt`): the block figures of `tests/cases` (or the block benches, when the netlists no longer give
+their digest) and the controller's cold start on the model give the band, trim and lock voltage, held runs
+set vctrl, and the whole IP then runs 60 reference cycles on transistors after a 100 ps phase step. `pudix.plots.lock` draws the transistor and model responses and vctrl into
 `build/plots/lock_tt.png`, from the run folder `build/signoff/pudix-nominal.sim.step`. It took 31.4
 CPU minutes and 32.2 minutes of wall time on one core here, in this clone at commit 5a0ec28, while a CI run
 shared the eight-core host (the step bench itself 31.2, its step run 24.4).
@@ -208,7 +208,7 @@ times) unless the last column names another source. A bench target runs the poin
 | `make logic` | the controller's cocotb scenarios on the model, and the Icarus reset test | 1.11 | |
 | `make flow` | the controller's OpenROAD flow and OpenSTA at the slow and fast Liberty | 14.4 | |
 | `make ctrl-layout` | draws the routed controller that `make flow` leaves | none | |
-| `make cases` | the block bench at the seven points of `tests/cases`, one after another | seven `make blocks` | |
+| `make cases` | the block bench at the ten points of `tests/cases` (seven with nominal wires, tt, ss and ff with doubled wires), side by side | ten `make blocks` | |
 | `make tuning-plot` | `make ring` at tt, then `tuning_tt.png` | as `make ring` | |
 | `make lock-plot` | `make step` at tt, then `lock_tt.png` | 31.4, and 32.2 minutes of wall time | measured here, commit 5a0ec28 |
 | `make phase-noise-plot` | `make model` at ss, then `phase_noise_ss.png` | as `make model` | |
