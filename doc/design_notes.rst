@@ -2155,8 +2155,13 @@ CI's run at 156d932 overran on the project's CI machine.
    one after another, so two processes give the same wall time as four, and the blocks now run in two. The
    mismatch and loop benches, one process each, got signoff minutes of 45 and 120, four times their CPU.
 
-   The spec check's CPU does not change, and no coarser step is open to the benches that spend most of it
-   (above).
+   The CI run at a1d84f3 took 97 minutes, with the same figures as at 156d932 to the last printed digit.
+   Its spec checks took 79 and 76 minutes for 522 CPU minutes of both variants, against 628, and its fault
+   checks 18 and 20, still set by the pump fault's model benches, two corners at a time and then the third.
+   The spec check no longer waits on the CPU alone: it ends with the six step benches on a half-idle host.
+   They start after the ring and detector points, about ten minutes into the run, and take 65 to 69 minutes
+   of wall time for 30 to 34 CPU minutes, so the step bench's own CPU is now what sets CI's time. No coarser
+   step is open to it (above).
 
 
 Behavioural view

@@ -12,7 +12,8 @@ Sign-off status
 
 CI runs both sign-off runs (``make test``, ``-D wires=nominal`` and ``-D wires=double``) on every landing,
 without ``--release`` while an item is open. The figures of the datasheet come from the CI run at commit
-156d932 (``.ci/run`` in a fresh clone with an empty HOME, on eight cores). Its checks were these:
+a1d84f3 (``.ci/run`` in a fresh clone with an empty HOME, on eight cores), whose figures are those of the
+CI run at 156d932 to the last printed digit. Its checks were these:
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +28,8 @@ without ``--release`` while an item is open. The figures of the datasheet come f
      - pass, 25 of 25
      - pass, 25 of 25
    * - faults
-     - pass, 5 of 5
-     - pass, 2 of 2 (the detector and pump faults)
+     - pass, 3 of 3 (the detector, pump and ring faults)
+     - pass, 4 of 4 (the detector, pump, controller and flow faults)
    * - logic, reference, arcs, liberty, rebuilt, goals
      - not applicable
      - not applicable
@@ -36,7 +37,7 @@ without ``--release`` while an item is open. The figures of the datasheet come f
      - ``SIGNOFF PASS``
      - ``SIGNOFF PASS``
 
-Every spec row is met in both variants. PUDIX is not released: ``signoff/pending`` holds the ring-feed work, because the stretch row ``jitter_all_corners`` (1.5 ps at every corner) is missed at every corner (2.50 ps at tt, 2.54 ps at ss and 3.28 ps at ff, model estimate), and one aim of the input work: misalignment and static phase error with 200 ps REF edges. So ``make test`` does not pass ``--release``. The whole CI run took 108 minutes, and Bench times gives its CPU minutes with the signoff minutes of each bench.
+Every spec row is met in both variants. PUDIX is not released: ``signoff/pending`` holds the ring-feed work, because the stretch row ``jitter_all_corners`` (1.5 ps at every corner) is missed at every corner (2.50 ps at tt, 2.54 ps at ss and 3.28 ps at ff, model estimate), and one aim of the input work: misalignment and static phase error with 200 ps REF edges. So ``make test`` does not pass ``--release``. The whole CI run took 97 minutes, and Bench times gives its CPU minutes with the signoff minutes of each bench.
 
 CPU minutes
 -----------

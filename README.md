@@ -51,7 +51,7 @@ and `doc/datasheet.rst` is written for the engineer who integrates the IP.
 Each figure below names its bench and says whether it comes from the schematic (ngspice on the transistor
 netlists) or from the model (the edge-by-edge loop model on block figures that the same bench measured on the
 schematic at that corner, with the RTL as the controller). They come from the two sign-off runs of a CI run
-(`.ci/run`, which runs `make test`) in a fresh clone at commit 156d932 with an empty HOME, with nominal wire
+(`.ci/run`, which runs `make test`) in a fresh clone at commit a1d84f3 with an empty HOME, with nominal wire
 loads and with the detector and pump wire loads doubled (`-D wires=double`). The tt, ss and ff columns hold
 the nominal run, and the last column the doubled run's worst point. `doc/datasheet.rst` gives every point of
 both runs, and `doc/wire_margins.rst` gives the margin of each point in both.
@@ -156,15 +156,14 @@ set vctrl, and the whole IP then runs 60 reference cycles on transistors after a
 CPU minutes and 32.2 minutes of wall time on one core here, in this clone at commit 5a0ec28, while a CI run
 shared the eight-core host (the step bench itself 31.2, its step run 24.4).
 
-`make test` took 60.7 minutes of wall time and 399 CPU minutes on eight cores in the CI run at commit
-16140a8 (Bench times, `doc/bench_times.rst`). It runs the two sign-off runs side by side on one pool of
+`make test` took 97 minutes of wall time and 650 CPU minutes on eight cores in the CI run at commit
+a1d84f3 (Bench times, `doc/bench_times.rst`). It runs the two sign-off runs side by side on one pool of
 cores (`signoff run signoff/pudix.toml -D wires=nominal` and `-D wires=double`, each with `-j` of every
 core), and fails when either fails, with the unit tests beside them. Both runs plant the detector and pump
 faults. The ring, controller and flow faults cannot reach the wire loads, so each is planted in one run: the
 ring fault in the nominal run, the controller and flow faults in the doubled run, which gives every fault two
-of signoff's jobs on eight cores. No bench sets a time limit:
-every transient is bounded by its count of time points, and detailed routing by its passes. On 2 cores the
-same work needs at least 200 minutes. CI runs `.ci/run`, which installs the Python packages and runs
+of signoff's jobs on eight cores. No bench sets a time limit: every transient is bounded by its count of time
+points, and detailed routing by its passes. On 2 cores the same work needs at least 325 minutes. CI runs `.ci/run`, which installs the Python packages and runs
 `make test`.
 
 The bench targets run one bench at one corner through `signoff sim`, with the temperatures of its rows, and
