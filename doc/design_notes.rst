@@ -1275,6 +1275,142 @@ Bypass switch that did not conduct.
    At pon's rise the filter's charge injection steps the ring current by at most 354 ppm (ff, 125 C), which
    decays with the 1.6 us filter constant.
 
+The feed set most of the jitter.
+   The model bench's estimate for the release design was 2.50 ps at tt (CI run at 156d932), and its sources
+   at tt put most of it in the current that feeds the ring: Rflt 1.03 ps, the NMOS half 0.98 ps, the bias
+   generator 0.97 ps, Npm 0.81 ps and the PMOS half 0.72 ps, against 1.32 ps from the ring's own devices. The halves' one-fin
+   inputs with 18 kohm were mirrored 16.5 times, and at the lock voltage both halves sit in their
+   subthreshold tails, so their diodes' shot noise, times the ratio, led. Each half now runs four times the
+   input current at the same density in every device (4 input fins, 4.5 kohm, 32 and 8 diode fins) into a
+   mirror of 4.125, so the transfer is unchanged and the halves' noise power falls by four. The mirror gate
+   filter went from 160 kohm and 10 pF to 200 kohm and 20 pF (40 kHz), which halves the bias generator's and
+   Rflt's noise above the pole. The bypass has 36 NMOS and 24 PMOS fins, which nearly cancel their charge at
+   pon's rise. Npm is unchanged, and it is now the largest feed source (see the next notes).
+
+   .. list-table:: Noise current into iring by group in pA/rtHz at 100 kHz, 1 MHz and 10 MHz, before and after
+      (scratch run of this branch, schematic, ``.noise`` as the jitter estimate groups it, vctrl 0.35 V, iring
+      held at the running ring's mean voltage of 0.433, 0.456 and 0.416 V at tt, ss and ff)
+      :header-rows: 1
+
+      * - Group
+        - tt before
+        - tt after
+        - ss before
+        - ss after
+        - ff before
+        - ff after
+      * - bias generator
+        - 331, 37.9, 3.71
+        - 173, 15.2, 1.49
+        - 368, 36.1, 3.43
+        - 172, 14.5, 1.37
+        - 342, 52.4, 5.20
+        - 214, 21.2, 2.08
+      * - Rflt
+        - 290, 40.6, 4.08
+        - 170, 18.2, 1.83
+        - 187, 22.6, 2.27
+        - 98.0, 10.2, 1.02
+        - 390, 70.9, 7.18
+        - 274, 32.1, 3.22
+      * - Npm
+        - 19.5, 10.7, 9.51
+        - 19.0, 10.7, 9.51
+        - 20.8, 11.1, 9.80
+        - 20.3, 11.1, 9.80
+        - 18.1, 10.8, 9.85
+        - 17.8, 10.8, 9.85
+      * - NMOS half
+        - 11.3, 10.4, 10.3
+        - 5.89, 5.46, 5.42
+        - 12.8, 11.5, 11.3
+        - 6.67, 6.02, 5.95
+        - 10.7, 10.1, 10.0
+        - 5.58, 5.30, 5.27
+      * - PMOS half
+        - 11.2, 9.87, 9.72
+        - 5.87, 5.16, 5.08
+        - 11.7, 10.1, 9.89
+        - 6.13, 5.26, 5.17
+        - 12.7, 11.2, 11.0
+        - 6.66, 5.87, 5.78
+      * - ioff diode Npd
+        - 33.3, 2.61, 0.23
+        - 17.4, 1.05, 0.09
+        - 25.0, 1.56, 0.13
+        - 11.7, 0.63, 0.05
+        - 38.5, 4.30, 0.40
+        - 24.1, 1.74, 0.16
+      * - all
+        - 442, 58.4, 17.9
+        - 244, 27.1, 12.3
+        - 414, 46.6, 18.4
+        - 200, 22.4, 12.7
+        - 521, 90.2, 20.0
+        - 349, 40.8, 13.1
+
+   Weighted by a second-order loop high-pass near 10 MHz, these densities give the jitter of each group in
+   the ratios 0.41 (bias generator), 0.46 (Rflt), 0.53 (each half) and 1.00 (Npm) at every corner. Applied to
+   the model bench's tt figures, that is about 1.2 ps for the feed and 1.9 ps in all, against 0.8 ps and
+   1.5 ps. This is a scratch estimate, and the model bench gives the figure. The transfer is unchanged:
+   iring moves by at most 0.012% from vctrl 0.15 V to VDD - 0.15 V at tt, ss and ff, and the gain and its
+   spread over vlo to vhi (23.7%, 31.6% and 22.4%) stay as they were. The V2I's own pole rises from 1.1 to
+   1.6 GHz to 4.5 to 5.0 GHz, because the halves' diodes carry four times the current.
+
+The 25-cycle wait was too short for the ring current.
+   The bias generator starts with the supply and the diode then charges Cflt through the bypass, first at
+   the ioff current and then with a time constant of Cflt times the diode's 1/gm plus the switch resistance
+   (17 ns at ss with 10 pF). With the 91 ns of 25 reference cycles at 275 MHz, the ring current at pon's rise
+   was 1.2% low at tt and 8.0% low at ss, and the 1.6 us filter then holds that error through the band search.
+   The error also has to hold the step that the bypass leaves at pon's rise, which is the switches' charge
+   and Npm's gate leakage (0.3 nA at 125 C) through Rflt. The wait from the bias generator's start until
+   the ring current stays within 0.1% of its final value once pon rises, with both steps counted, is:
+
+   .. list-table:: Wait after power-up for 0.1% of ring current (scratch run of this branch, schematic, the
+      bias generator from ``pon`` low, iring held at the corner's running voltage, vctrl 0.35 V)
+      :header-rows: 1
+
+      * - Corner
+        - before, 160 kohm and 10 pF
+        - after, 200 kohm and 20 pF
+        - steps at pon's rise after (gate leakage, charge)
+      * - tt
+        - 119 ns
+        - 227 ns
+        - +21 ppm, +22 ppm
+      * - ss
+        - 161 ns
+        - 293 ns
+        - +405 ppm, +18 ppm
+      * - ff
+        - 78 ns
+        - 139 ns
+        - -230 ppm, -38 ppm
+
+   At -40 and 125 C the waits are 193 and 238 ns at tt, 255 ns at ss, -40 C and 181 ns at ff, 125 C. With a
+   320 ns wait (88 cycles at 275 MHz) the ring current 91 ns after pon's rise is within +36, -178 and -258 ppm
+   at tt, ss and ff. The controller's wait of 25 cycles is not changed here. Leakage bounds Rflt, because
+   200 kohm already gives 405 ppm at ss, and a longer Npm would leak more. The fixed current over temperature moves by
+   under 112 ppm against the old filter, so the band drift stays as it was.
+
+The 240-fin mirror runs in triode at ss.
+   At ss the running ring holds iring at 0.456 V, so Npm has 0.209 V across it against a saturation voltage
+   of 0.240 V. Its output conductance there is 1.39 of its current per volt (0.51 at tt, 0.31 at ff), and it
+   sets the V2I's supply pushing: +0.12% of ring current per mV at ss against +0.021% at tt and -0.014% at ff
+   (vctrl 0.35 V, an ideal sink at the ioff current and iring held at its running voltage), which is 4.2,
+   0.74 and -0.50 MHz/mV at 4.2 GHz. The triode mirror also gives the ss ring current its lower ratio (6.69 against
+   7.24 at tt and 7.41 at ff), which the transfer, the band tables and the drift all hold. A mirror that
+   leaves triode at ss raises the ss ring current: 60 nm devices by 2.3% at vctrl 0.15 V, 80 nm by 3.5%, and
+   twice the fins by 10.5%, and even the last still reads +0.076% per mV at ss. A cascode has no room. The
+   mirror therefore stays at 40 nm and 240 fins. The ss pushing needs iring near 0.40 V at ss, with the ring
+   current at ss set anew.
+
+   The PMOS half's Rp still returns to vdd. The current that the half takes from the ring grows with vdd,
+   which cancels part of Npm's rise. With Rp returned to a fixed source the V2I's pushing reads +0.053, +0.143 and +0.033% per mV
+   at tt, ss and ff, against +0.021, +0.120 and -0.014% with it on vdd. With the bias generator on a supply
+   of its own the diode still moves ioff with the V2I supply, and the output conductance of the bias
+   generator's ioff sink adds +0.034% per mV at tt (+0.055% at tt, +0.175% at ss and +0.013% at ff in all).
+
 Loop settling
 -------------
 
