@@ -1387,11 +1387,12 @@ The 25-cycle wait was too short for the ring current.
         - 139 ns
         - -230 ppm, -38 ppm
 
-   At -40 and 125 C the waits are 193 and 238 ns at tt, 255 ns at ss, -40 C and 181 ns at ff, 125 C. With a
-   320 ns wait (88 cycles at 275 MHz) the ring current 91 ns after pon's rise is within +36, -178 and -258 ppm
-   at tt, ss and ff. The controller's wait of 25 cycles is not changed here. Leakage bounds Rflt, because
-   200 kohm already gives 405 ppm at ss, and a longer Npm would leak more. The fixed current over temperature moves by
-   under 112 ppm against the old filter, so the band drift stays as it was.
+   At -40 and 125 C the waits are 193 and 238 ns at tt, 255 ns at ss, -40 C and 181 ns at ff, 125 C, where the
+   switches' charge is largest (-129 ppm against -443 ppm before). With a 320 ns wait (88 cycles at 275 MHz)
+   the ring current 91 ns after pon's rise is within +36, -178 and -258 ppm at tt, ss and ff. The controller's
+   wait of 25 cycles is not changed here. Leakage bounds Rflt, because 200 kohm already gives 405 ppm at ss,
+   and a longer Npm would leak more. The fixed current over temperature moves by under 112 ppm against the old
+   filter, so the band drift stays as it was.
 
 The 240-fin mirror runs in triode at ss.
    At ss the running ring holds iring at 0.456 V, so Npm has 0.209 V across it against a saturation voltage

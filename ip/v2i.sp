@@ -21,8 +21,8 @@ Cflt ig vdd {20p*cscale}
 
 * Bypass while pon is low, so that the gate follows ioff at start-up. SLVT, because an LVT pair hardly
 * conducts at the 0.3 V of ioff at 0.665 V and -40 C. The open switch has no voltage across it, so only
-* its junction leakage reaches Rflt. 36 NMOS against 24 PMOS fins cancel the charge that the two leave
-* on Cflt at pon's rise to within 40 ppm of the ring current.
+* its junction leakage reaches Rflt. 36 NMOS against 24 PMOS fins cancel most of the charge that the two
+* leave on Cflt at pon's rise, which moves the ring current by at most 130 ppm (ff, 125 C).
 Nbyp_n ioff ponb ig vss nmos_slvt l=20n nfin=36 asej={36*ajunc} adej={36*ajunc} psej={36*pjunc} pdej={36*pjunc}
 Nbyp_p ioff pon ig vdd pmos_slvt l=20n nfin=24 asej={24*ajunc} adej={24*ajunc} psej={24*pjunc} pdej={24*pjunc}
 Nponb_n ponb pon vss vss nmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
