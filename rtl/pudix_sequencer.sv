@@ -5,7 +5,9 @@
 // and the vlo and vhi counts of that band must bracket the target and give the trim from their difference.
 
 module pudix_sequencer #(
-  parameter int BIAS_CYCLES     = 25,
+  // 320 ns at 275 MHz, which the V2I's mirror gate filter needs at ss to bring the ring current within
+  // 0.1% through its bypass before pon rises
+  parameter int BIAS_CYCLES     = 88,
   parameter int TRIM_TARGET     = 130,
   parameter int ACQUIRE_WINDOWS = 24
 ) (
