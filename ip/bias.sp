@@ -84,8 +84,8 @@ Nog_off og pon vdd vdd pmos_lvt l=20n nfin=1 asej={1*ajunc} adej={1*ajunc} psej=
 * resize No_ref, Roff and No_out together.
 Roff g y {25.95k*rscale}
 No_ref y g vss vss nmos_rvt l=100n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
-* 18 fins: 83 uA into the 32-fin V2I diode at tt
-No_out ioff g vss vss nmos_rvt l=100n nfin=18 asej={18*ajunc} adej={18*ajunc} psej={18*pjunc} pdej={18*pjunc}
+* 54 fins: 250 uA into the 96-fin V2I diode at tt
+No_out ioff g vss vss nmos_rvt l=100n nfin=54 asej={54*ajunc} adej={54*ajunc} psej={54*pjunc} pdej={54*pjunc}
 * 8 fins at 40 nm: 10 uA with 0.1 V of Vsd at ss, 125 C
 No_feed g og vdd vdd pmos_lvt l=40n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
 * 2 uA into g: the loop has a stable zero-current state without it

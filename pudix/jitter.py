@@ -18,7 +18,7 @@ LOW_HZ = 10e3
 HIGH_HZ = 100e6
 POINTS_PER_DECADE = 10
 
-# Kicks, each 2% of the charge of a 40 fF stage node swung over VDD. Successive kicks step by a
+# Kicks, each 2% of the charge of a 120 fF stage node swung over VDD. Successive kicks step by a
 # golden-ratio fraction of a cycle, so the kick phases cover the cycle evenly even when the ring runs
 # a little off the ring table's frequency.
 BEGIN = 2e-9
@@ -26,7 +26,7 @@ KICKS = 32
 KICK_CYCLES = 5
 GOLDEN = 0.6180339887
 KICK_FRACTION = 0.02
-NODE_CHARGE = 40e-15
+NODE_CHARGE = 120e-15
 KICK_SIGMA = 2e-12
 SETTLE_CYCLES = 2
 START_CYCLES = 5

@@ -1,3 +1,4 @@
+import math
 import json
 from pathlib import Path
 
@@ -285,6 +286,28 @@ def test_pole_of_a_garbled_or_inverted_gain_raises():
         blocks.pole_from_phase(hertz, gain)
     with pytest.raises(MeasurementError):
         blocks.pole_from_phase(hertz[60:], one_pole(hertz[60:], 1e9))
+
+
+def test_a_small_lead_from_the_source_zero_gives_no_pole():
+    hertz = np.logspace(6, 11, 101)
+    # A zero at 15 GHz leads by 0.38 deg at 100 MHz, and one at 5 GHz by 1.15 deg, which is no V2I
+    assert blocks.pole_from_phase(hertz, 3e-4 * (1 + 1j * hertz / 15e9)) == math.inf
+    with pytest.raises(MeasurementError):
+        blocks.pole_from_phase(hertz, 3e-4 * (1 + 1j * hertz / 5e9))
+    # A lag that the zero only trims still gives its pole
+    gain = one_pole(hertz, 2e9) * (1 + 1j * hertz / 15e9)
+    assert blocks.pole_from_phase(hertz, gain) == pytest.approx(1 / (1 / 2e9 - 1 / 15e9), rel=1e-2)
+
+
+@pytest.mark.parametrize("poles", [[math.inf, 2e9, 1.2e9], [1.2e9, 2e9, math.inf]])
+def test_lowest_pole_skips_levels_without_lag_in_either_order(poles):
+    assert blocks.lowest_pole(poles) == pytest.approx(1.2e9)
+
+
+@pytest.mark.parametrize("poles", [[], [math.inf, math.inf], [1e9, math.nan]])
+def test_no_lagging_level_or_a_garbled_pole_fails(poles):
+    with pytest.raises(MeasurementError):
+        blocks.lowest_pole(poles)
 
 
 # Charge

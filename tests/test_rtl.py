@@ -321,7 +321,8 @@ module clocks_tb;
     access(1, 1, 16'h0005, value);
     access(1, 2, 16'h0002, value);
     access(1, 0, 16'h0003, value);
-    #300;
+    // Past the 88-cycle bias wait (352 ns) and inside the band search
+    #450;
     access(0, 3, 0, status);
     expect_true("band search running", status[7:4] == 4'd2);
     start = $realtime;

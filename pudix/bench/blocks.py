@@ -2,6 +2,7 @@
 
 import hashlib
 import json
+import math
 import re
 import resource
 import subprocess
@@ -59,6 +60,11 @@ DIVIDER_WINDOW = (DIVIDER_PERIODS + 1.2) * RATIO / SLOW_TOP_HZ
 POLE_LEVELS = 5
 POLE_FIT_HZ = 100e6
 POLE_SWEEP = (1e6, 100e9)
+
+# A degenerated half has a zero at 1/(R Cs), near 15 GHz, from its source capacitance. Where that half
+# carries the whole tuning current, its mirror's pole lies higher still and the gain leads by about 0.5 deg
+# at 100 MHz. Such a level adds no lag in the loop's band and gives no pole. A larger lead is no V2I.
+LEAD_LIMIT_DEG = 1.0
 
 # Operating-point settings of the V2I deck, tried in turn. At ss the ring's metastable point is not
 # found by source stepping alone at every control voltage.
@@ -342,7 +348,8 @@ def pole_from_phase(hertz, gain):
     """Pole of the one-pole response whose phase matches the gain's at the low frequencies.
 
     The phase lag of the V2I in the loop's band is all that the loop sees of it, so the pole is
-    taken from tan(-phase) = w tau up to POLE_FIT_HZ, which is exact for one pole.
+    taken from tan(-phase) = w tau up to POLE_FIT_HZ, which is exact for one pole. A gain that leads by
+    at most LEAD_LIMIT_DEG there has no pole in the band (inf).
     """
     hertz = np.asarray(hertz, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -357,7 +364,10 @@ def pole_from_phase(hertz, gain):
     omega = 2 * np.pi * hertz[low]
     delay = np.sum(np.tan(-phase) * omega) / np.sum(omega ** 2)
     if delay <= 0:
-        raise MeasurementError("the V2I gain shows no phase lag")
+        if np.max(np.degrees(phase)) > LEAD_LIMIT_DEG:
+            raise MeasurementError(f"the V2I gain leads by more than {LEAD_LIMIT_DEG:g} deg below "
+                                   f"{POLE_FIT_HZ:g} Hz")
+        return math.inf
     return float(1 / (2 * np.pi * delay))
 
 
@@ -384,6 +394,14 @@ def measure_v2i(corner):
         table = spice.read_table(corner.folder / f"blocks_v2i_{index}.txt", ["frequency", "gain_re", "gain_im"])
         poles.append(pole_from_phase(table["frequency"], table["gain_re"] + 1j * table["gain_im"]))
     return {"levels": levels, "poles": np.array(poles)}
+
+
+def lowest_pole(poles):
+    """The V2I pole that the loop sees: the lowest over the control voltages, of which one at least must lag."""
+    poles = np.asarray(poles, dtype=float)
+    if poles.size == 0 or np.any(np.isnan(poles)) or np.all(np.isinf(poles)):
+        raise MeasurementError("the V2I gain lags at no control voltage")
+    return float(np.min(poles))
 
 
 # Pump current and leakage
@@ -758,7 +776,7 @@ def measure_all(corner):
     return {
         "corner": corner.name, "process": corner.process, "vdd": corner.vdd, "temp": corner.temp,
         "vctrl": oscillator["vctrl"], "freq": oscillator["freq"],
-        "divider_max_hz": oscillator["divider_max_hz"], "v2i_pole_hz": float(np.min(v2i["poles"])),
+        "divider_max_hz": oscillator["divider_max_hz"], "v2i_pole_hz": lowest_pole(v2i["poles"]),
         "icp": pump["icp"], "charge_error": charge["charge_error"], "charge": charge["charge"],
         "charge_trim": CHARGE_TRIM, "leak": pump["leak"], "reset": charge["reset"], "skew": charge["skew"],
         "r1": filtered["r1"], "c1": filtered["c1"], "c2": filtered["c2"],
@@ -767,7 +785,7 @@ def measure_all(corner):
 
         # by-products, written to blocks_extra.json
         "ring_points": oscillator["measured"], "ring_step": oscillator["ring_step"],
-        "v2i_levels": v2i["levels"], "v2i_poles": v2i["poles"],
+        "v2i_levels": v2i["levels"], "v2i_poles": [None if math.isinf(pole) else pole for pole in v2i["poles"]],
         "pump_idle": pump["idle"], "pump_options": pump["pump_options"], "charge_idle": charge["idle"],
         "lead_charge": charge["lead_charge"], "skew_fall": charge["skew_fall"],
         "fit_error": filtered["fit_error"],

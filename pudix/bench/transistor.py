@@ -44,7 +44,7 @@ HELD_SETTLE = 7.2e-9
 HELD_STOP = 13e-9
 
 # pon rises between the DIV edges near 4.2 and 8.2 ns, at any ring frequency within 5% of 4 GHz. The V2I
-# filter's bypass opens there and moves the ring current by up to 350 ppm, so the held runs release pon
+# filter's bypass opens there and moves the ring current by up to 130 ppm, so the held runs release pon
 # too and read OUT after it. They run REF as well, with the pump disabled: without REF the first DIV edge
 # leaves DN on, and its steering switch puts 0.5 mV on vctrl, which is 250 ppm at OUT.
 RELEASE = 6.2e-9
