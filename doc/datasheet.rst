@@ -408,7 +408,7 @@ Operation
 ---------
 
 After ``rst_n`` is released the controller runs a cold start by itself, with REF running and the reset
-values in the registers. It holds ``pon`` low for 25 reference cycles while the bias generator settles. It then
+values in the registers. It holds ``pon`` low for 88 reference cycles while the bias generator and the V2I filter settle. It then
 opens the loop (``cp_en`` low), forces the C1 node to vmid and finds the band by a binary search on 32-cycle
 counts of FB4, most significant bit first. It keeps whichever of the last two bands counts nearer 128, the
 count of a ring at 16 times REF. Two 128-cycle counts at vlo and vhi then give the oscillator gain, and the controller picks the trim code
@@ -827,46 +827,9 @@ Output clock
 Random jitter by source
 -----------------------
 
-The jitter is a model estimate: ngspice has no periodic noise analysis, so the model bench takes the ring's
-impulse sensitivity from charge kicks in one transient and each device's noise from ``.noise``, and shapes
-each source by its own transfer to OUT. At ff most of the variance comes from the current that feeds the
-ring, and the largest single source is the V2I's mirror-gate filter resistor (Rflt), not the loop filter's
-R1. The table gives the model bench at ff, 250 MHz, with nominal wires, in the CI run at commit e33c42b
-(model estimate on schematic blocks), which reads 3.09 ps in all.
-
-.. list-table:: Jitter by source at ff, 250 MHz, 10 kHz to 100 MHz (model estimate)
-   :header-rows: 1
-
-   * - Source
-     - Jitter (ps rms)
-     - Share of the variance
-   * - mirror-gate filter resistor Rflt, into the ring current
-     - 1.70
-     - 30%
-   * - ring devices, white noise
-     - 1.34
-     - 19%
-   * - bias generator, ioff output
-     - 1.25
-     - 16%
-   * - V2I PMOS half and its mirror
-     - 1.20
-     - 15%
-   * - ring mirror (240 fins)
-     - 0.92
-     - 9%
-   * - V2I NMOS half and its mirror
-     - 0.69
-     - 5%
-   * - pump, gated by its on-time
-     - 0.54
-     - 3%
-   * - loop filter R1
-     - 0.46
-     - 2%
-   * - ring flicker, ioff diode and bypass switch
-     - 0.15
-     - 0.2%
+.. include:: datasheet_figures.rst
+   :start-after: .. begin jitter
+   :end-before: .. end jitter
 
 The phase noise by source at ss gives the same sources against offset frequency.
 

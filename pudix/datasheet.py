@@ -51,6 +51,13 @@ TUNING_HEADER = ["band", "f_low_hz", "f_high_hz", "vctrl_low_v", "vctrl_high_v"]
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
 
+# Jitter by source from the model bench's table at each of its corners. The sources' variances must add up to
+# the total's within this fraction, which the table's rounding to 1 fs stays far inside.
+MODEL_CORNERS = ("tt", "ss", "ff")
+JITTER_TOTAL = re.compile(r"^Random jitter ([0-9.]+) ps rms, 10 kHz to 100 MHz at ([0-9.]+) GHz")
+VARIANCE_SUM = 0.01
+NOISELESS = "noiseless"
+
 
 class DatasheetError(RuntimeError):
     """A run folder, a figure or the open-items list that is missing or can't be read."""
@@ -288,6 +295,101 @@ def block_power(run):
 
 def controller_figures(run):
     return printed(point_folder(run, "flow", "tt") / "command.log", list(CONTROLLER))
+
+
+# Jitter by source
+
+@dataclass(frozen=True)
+class Jitter:
+    total_ps: float
+    carrier_hz: float
+    sources: dict
+
+
+def jitter_sources(path):
+    """Total and {source: ps rms} of the model bench's jitter table. A source that is noiseless maps to None."""
+    lines = existing(path).read_text().split("\n")
+    found = JITTER_TOTAL.match(lines[0])
+    if found is None:
+        raise DatasheetError(f"{path} opens with no total jitter line")
+    total, carrier = float(found[1]), float(found[2]) * 1e9
+    sources = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.startswith("|") or set(line) <= set("|-") or line.startswith("| Source |"):
+            if line.strip() and not line.startswith("|"):
+                raise DatasheetError(f"{path} line {number} is not a table row: {line!r}")
+            continue
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 4 or not cells[0] or cells[0] in sources:
+            raise DatasheetError(f"{path} line {number} is not a row of a new source: {line!r}")
+        if NOISELESS in cells[2]:
+            sources[cells[0]] = None
+            continue
+        try:
+            value = float(cells[2])
+        except ValueError:
+            raise DatasheetError(f"{path} line {number} gives no jitter: {cells[2]!r}") from None
+        if not math.isfinite(value) or value < 0:
+            raise DatasheetError(f"{path} line {number} gives a jitter of {value}")
+        sources[cells[0]] = value
+    variance = sum(value ** 2 for value in sources.values() if value is not None)
+    if not sources or not total > 0 or abs(variance / total ** 2 - 1) > VARIANCE_SUM:
+        raise DatasheetError(f"{path}: the sources give {math.sqrt(variance):.4g} ps in all, and the table "
+                             f"{total:.4g} ps")
+    return Jitter(total, carrier, sources)
+
+
+def model_jitter(run, corner):
+    """The jitter table of the model bench at one corner, which must give the bench's printed figure."""
+    folder = point_folder(run, "model", corner)
+    table = jitter_sources(folder / "jitter_sources.md")
+    printed_ps = printed(folder / "command.log", ["jitter_ps"])["jitter_ps"]
+    if abs(printed_ps - table.total_ps) > 0.0015:
+        raise DatasheetError(f"run {run.signoff.name} at {corner}: the model bench prints jitter_ps = {printed_ps} "
+                             f"and its table {table.total_ps} ps")
+    return table
+
+
+def figure_of_merit(jitter_s, power_mw):
+    """Jitter-power figure of merit in dB: 10 log10((sigma / 1 s)^2 (P / 1 mW))."""
+    if not jitter_s > 0 or not power_mw > 0:
+        raise DatasheetError(f"a figure of merit needs a positive jitter and power, not {jitter_s} s and {power_mw} mW")
+    return 10 * math.log10(jitter_s ** 2 * power_mw)
+
+
+def jitter_text(nominal, double):
+    tables = {(run.signoff.name, corner): model_jitter(run, corner) for run in (nominal, double)
+              for corner in MODEL_CORNERS}
+    names = list(tables[nominal.signoff.name, "tt"].sources)
+    for (name, corner), table in tables.items():
+        if list(table.sources) != names:
+            raise DatasheetError(f"run {name} at {corner} lists other jitter sources than {nominal.signoff.name} at tt")
+
+    def cell(value):
+        return "noiseless" if value is None else f"{value:.3f}"
+
+    rows = [[source, *(cell(tables[nominal.signoff.name, corner].sources[source]) for corner in MODEL_CORNERS)]
+            for source in names]
+    rows += [[f"all, {VARIANTS[run_variant]} run {run.signoff.name}",
+              *(f"{tables[run.signoff.name, corner].total_ps:.3f}" for corner in MODEL_CORNERS)]
+             for run_variant, run in (("nominal", nominal), ("double", double))]
+    analog = block_power(nominal)["power_mw"]
+    controller = controller_figures(nominal)["ctrl_power_uw"] / 1e3
+    jitter_s = tables[nominal.signoff.name, "tt"].total_ps * 1e-12
+    out = ["The model bench estimates the random jitter from 10 kHz to 100 MHz at its lowest reference at each",
+           "corner. The ring's own devices come from their impulse sensitivity, taken from charge kicks in one",
+           "transient, and their ``.noise`` at the stage nodes. Every other source comes from ``.noise`` of its block",
+           "at the lock voltage, shaped by its own transfer to OUT. The reference is taken as noiseless. The table",
+           f"gives the sources in the {VARIANTS['nominal']} run and the totals of both runs (model estimate on",
+           "schematic blocks).", ""]
+    out += list_table(f"Random jitter by source in run {nominal.signoff.name} (ps rms, model estimate)",
+                      ["Source", *MODEL_CORNERS], rows, [52, 12, 12, 12])
+    out += [f"The jitter-power figure of merit, 10 log10((sigma / 1 s)^2 (P / 1 mW)), at tt in run "
+            f"{nominal.signoff.name} is {figure_of_merit(jitter_s, analog):.1f} dB with the analog power of the",
+            f"``power`` row ({analog:.4g} mW) and {figure_of_merit(jitter_s, analog + controller):.1f} dB with the "
+            f"controller's {controller * 1e3:.4g} µW added. The definition is that of Gao, Klumperink, Geraedts and",
+            "Nauta, \"Jitter Analysis and a Benchmarking Figure-of-Merit for Phase-Locked Loops\".", ""]
+    return out
 
 
 # Temperature drift
@@ -542,7 +644,7 @@ def document(nominal, double, spec_rows, corner_names, entries, command):
             f"{double.signoff.name} ({double.name}). Rerun the command rather than edit this file.", ""]
     parts = [("runs", runs_text(nominal, double)), ("rows", rows_text(spec_rows, nominal, double, entries)),
              ("power", power_text(nominal, double)), ("output", output_text(nominal, double, corner_names)),
-             ("spur", spur_text(nominal, double, corner_names)),
+             ("spur", spur_text(nominal, double, corner_names)), ("jitter", jitter_text(nominal, double)),
              ("drift", drift_text(nominal, spec_rows, corner_names)),
              ("controller", controller_text(nominal, double, spec_rows)),
              ("times", times_text(nominal, double))]

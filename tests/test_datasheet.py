@@ -1,3 +1,4 @@
+import math
 import json
 import re
 import shutil
@@ -264,7 +265,7 @@ def test_every_part_that_the_datasheet_includes_is_generated(tmp_path):
     hand = (doc / "datasheet.rst").read_text() + (doc / "verification.rst").read_text()
     markers = sorted({line.split(":", 2)[2].strip() for line in hand.split("\n")
                       if line.strip().startswith((":start-after:", ":end-before:"))})
-    assert len(markers) == 16
+    assert len(markers) == 18
     assert all(f"\n{marker}\n" in text for marker in markers)
 
 
@@ -275,3 +276,63 @@ def test_generated_text_cites_no_document_outside_the_repository(tmp_path):
     for outside in (r"\barchitecture\b", r"\bthe plan\b", r"design-review", r"specification\.md"):
         assert not re.search(outside, text), outside
     assert "the ip's own design targets" in text.split(".. begin output")[1]
+
+
+# Jitter by source
+def test_jitter_table_gives_each_source_at_each_corner():
+    nominal, double = runs()
+    table = datasheet.model_jitter(nominal, "ff")
+    assert table.total_ps == pytest.approx(2.007)
+    assert table.carrier_hz == pytest.approx(3.9909e9)
+    assert table.sources["mirror gate filter resistor (v2i Rflt) into iring"] == pytest.approx(1.3)
+    assert table.sources["reference"] is None
+    assert datasheet.model_jitter(double, "ss").sources["R1 thermal noise"] == pytest.approx(0.5)
+
+
+def test_figure_of_merit_follows_its_definition():
+    # 1 ps at 1 mW is -240 dB, and ten times the power adds 10 dB
+    assert datasheet.figure_of_merit(1e-12, 1.0) == pytest.approx(-240.0)
+    assert datasheet.figure_of_merit(1e-12, 10.0) == pytest.approx(-230.0)
+    assert datasheet.figure_of_merit(2e-12, 1.0) == pytest.approx(-240 + 20 * 0.30103, abs=1e-4)
+    with pytest.raises(DatasheetError):
+        datasheet.figure_of_merit(1e-12, 0.0)
+
+
+def test_jitter_part_names_both_totals_and_the_figure_of_merit():
+    nominal, double = runs()
+    text = "\n".join(datasheet.jitter_text(nominal, double))
+    assert "     - 1.552\n     - 1.396\n     - 2.007" in text
+    assert "     - 1.560\n     - 1.407\n     - 2.012" in text
+    # tt in the nominal case: 1.552 ps with 1.4 mW, and with the controller's 86.2 uW
+    assert f"is {10 * math.log10(1.552e-12 ** 2 * 1.4):.1f} dB" in text
+    assert f"and {10 * math.log10(1.552e-12 ** 2 * 1.4862):.1f} dB" in text
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("| 1.300 |", "| 2.600 |"),
+    lambda text: text.replace("| 1.300 |", "| lots |"),
+    lambda text: text.replace("Random jitter", "Jitter"),
+    lambda text: text.replace("| R1 thermal noise | filter, Kvco / f, 1 - H | 0.300 | 2.2% |\n", ""),
+    lambda text: text + "| R1 thermal noise | filter, Kvco / f, 1 - H | 0.300 | 2.2% |\n",
+    lambda text: text + "a line that is no row\n",
+    lambda text: "",
+])
+def test_a_missing_or_garbled_jitter_table_fails(tmp_path, change):
+    path = copy(tmp_path) / "nominal" / "spec" / "model" / "ff" / "jitter_sources.md"
+    path.write_text(change(path.read_text()))
+    with pytest.raises(DatasheetError):
+        datasheet.model_jitter(runs(tmp_path)[0], "ff")
+
+
+def test_a_table_that_differs_from_the_printed_figure_fails(tmp_path):
+    log = copy(tmp_path) / "double" / "spec" / "model" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("jitter_ps = 1.56", "jitter_ps = 1.66"))
+    with pytest.raises(DatasheetError):
+        datasheet.model_jitter(runs(tmp_path)[1], "tt")
+
+
+def test_runs_that_list_other_sources_fail(tmp_path):
+    path = copy(tmp_path) / "double" / "spec" / "model" / "ss" / "jitter_sources.md"
+    path.write_text(path.read_text().replace("R1 thermal noise", "R2 thermal noise"))
+    with pytest.raises(DatasheetError):
+        datasheet.jitter_text(*runs(tmp_path))
