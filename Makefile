@@ -232,3 +232,8 @@ contributions: check-args setup
 .PHONY: pump-train
 pump-train: setup
 	$(PYTHON) -m pudix.bench.pump_train --corner tt,ss,ff --out build/pump-train
+
+# The ring current from power-up through the bias generator and the V2I, over the band search's first count window
+.PHONY: startup
+startup: check-args setup
+	signoff sim $(CONFIG) $@ --corner $(CORNER) -D wires=$(WIRES)
