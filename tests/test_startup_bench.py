@@ -133,6 +133,13 @@ def test_unusable_final_current_fails(final):
         bench.evaluate(table(settling()), final, 0.7, WHEN)
 
 
+def test_settled_error_and_its_sign():
+    assert bench.relative_ppm(FINAL * (1 - 400e-6), FINAL) == pytest.approx(-400)
+    assert bench.relative_ppm(FINAL * (1 + 400e-6), FINAL) == pytest.approx(400)
+    with pytest.raises(MeasurementError, match="final"):
+        bench.relative_ppm(FINAL, 0.0)
+
+
 def test_garbled_current_fails():
     current = settling()
     current[1000] = np.nan

@@ -99,9 +99,13 @@ def errors_ppm(time, current, final):
         raise MeasurementError("the ring current needs matching time and current columns of at least 2 points")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))) or np.any(np.diff(time) <= 0):
         raise MeasurementError("the ring current holds values that are not finite or times that do not rise")
+    return relative_ppm(current, final)
+
+
+def relative_ppm(current, final):
     if not (np.isfinite(final) and final != 0):
         raise MeasurementError(f"the final ring current {final!r} is not a usable reference")
-    return 1e6 * (current / final - 1)
+    return 1e6 * (np.asarray(current, dtype=float) / final - 1)
 
 
 def value_at(time, values, when):
@@ -163,24 +167,33 @@ def transient_deck(corner, when, file_name):
     return spice.deck(corner, "Bias generator and V2I from power-up", body.split("\n", 1)[1])
 
 
-def operating_deck(corner, when):
-    """The same circuit with pon high and every source at its final level."""
-    sources = {"Vdd": "Vdd vdd 0 {vdd}", "Vpon": "Vpon pon_source 0 {vdd}",
+def operating_deck(corner, when, pon_high=True):
+    """The same circuit settled, with every source at its final level and pon high or low."""
+    sources = {"Vdd": "Vdd vdd 0 {vdd}", "Vpon": f"Vpon pon_source 0 {'{vdd}' if pon_high else 0}",
                "Vring": "Vring ring_hold 0 {ring_level}", "Vctrl": "Vctrl vctrl 0 {vctrl_level}"}
     commands = spice.control("op", "print i(viring)")
     body = spice.complete(spice.template("startup"), values(corner, when), sources=sources, commands=commands)
-    return spice.deck(corner, "Bias generator and V2I settled, pon high", body.split("\n", 1)[1])
+    title = f"Bias generator and V2I settled, pon {'high' if pon_high else 'low'}"
+    return spice.deck(corner, title, body.split("\n", 1)[1])
 
 
 # Bench
 
+def settled(corner, when, name, pon_high):
+    output = spice.run(corner, name, operating_deck(corner, when, pon_high))
+    return spice.measures(output, ["i(viring)"])["i(viring)"]
+
+
 def point(corner, when):
     name = f"startup_{tag(corner.temp)}"
-    output = spice.run(corner, f"{name}_op", operating_deck(corner, when))
-    final = spice.measures(output, ["i(viring)"])["i(viring)"]
+    final = settled(corner, when, f"{name}_op", True)
+    bypassed = settled(corner, when, f"{name}_op_low", False)
     spice.run(corner, name, transient_deck(corner, when, f"{name}.txt"))
     table = spice.read_table(corner.folder / f"{name}.txt", ["time", *COLUMNS])
-    return evaluate(table, final, corner.vdd, when)
+    figures = evaluate(table, final, corner.vdd, when)
+    # What an endless wait would leave at pon's rise: the gate leakage through Rflt once the bypass opens
+    figures["bypass_error_ppm"] = float(relative_ppm(bypassed, final))
+    return figures
 
 
 def main():
