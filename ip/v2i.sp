@@ -11,12 +11,12 @@ Npd ioff ioff vdd vdd pmos_lvt l=40n nfin=96 asej={96*ajunc} adej={96*ajunc} pse
 Npm iring ig vdd vdd pmos_lvt l=40n nfin=720 asej={720*ajunc} adej={720*ajunc} psej={720*pjunc} pdej={720*pjunc}
 
 * Mirror gate filter
-* The pole sits near 40 kHz. Above it, Rflt's noise at the gate falls as 1/(R*C^2) in power, and the bias
+* The pole sits near 27 kHz. Above it, Rflt's noise at the gate falls as 1/(R*C^2) in power, and the bias
 * and diode noise falls with the pole, so a larger R or C both lower the jitter. R is bounded by the gate
-* leakage of Npm (0.9 nA at 125 C), which lifts the gate by R times that current once pon rises. 66.7 kohm
-* moves the ring current by about 400 ppm at ss. C is bounded by start-up, because the diode charges Cflt
-* through the bypass while pon is low, and 60 pF takes 300 ns at ss to come within 0.1%.
-Rflt ioff ig {66.7k*rscale}
+* leakage of Npm (0.9 nA at 125 C), which lifts the gate by R times that current once pon rises. 100 kohm
+* moves the ring current by up to 0.09% at ss, 125 C. C is bounded by start-up, because the diode charges
+* Cflt through the bypass while pon is low, and 60 pF takes 300 ns at ss to come within 0.1%.
+Rflt ioff ig {100k*rscale}
 Cflt ig vdd {60p*cscale}
 
 * Bypass while pon is low, so that the gate follows ioff at start-up. SLVT, because an LVT pair hardly
