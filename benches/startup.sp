@@ -30,6 +30,9 @@ Vring ring_hold 0 PWL(0 0 {ramp} {ring_level})
 Viring iring ring_hold 0
 Vctrl vctrl 0 PWL(0 0 {ramp} {vctrl_level})
 
+* ngspice's own gmin. The bench replaces this line in the settled runs when the first one fails.
+.options gmin=1e-12
+
 .control
 set num_threads=1
 tran 10p 470n

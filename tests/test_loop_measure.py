@@ -281,7 +281,7 @@ def clock(time, rises, vdd, edge=20e-12):
 
 
 # Bias ripple of each net in the synthetic run, peak to peak in volts, and its frequency
-RIPPLES = {"vref": 0.474, "iref": 2.6e-3, "iamp": 3.4e-3, "ioff": 2.6e-3, "pb": 1.1e-3}
+RIPPLES = {"vref": 0.474, "iref": 2.6e-3, "iamp": 3.4e-3, "ioff": 2.6e-3, "pb": 1.1e-3, "ig": 1.9e-3}
 TONE_HZ = 5.49e9
 
 # The swing is a cosine about the middle of the measured cycles, so a fitted line leaves it whole
@@ -424,5 +424,5 @@ def test_a_bias_net_left_unsaved_fails(net):
 
 def test_the_bias_nets_are_saved_by_their_names_in_the_ip():
     assert transistor.BIAS_NETS == {"vref": "v(xdut.vref)", "iref": "v(xdut.iref)", "iamp": "v(xdut.iamp)",
-                                    "ioff": "v(xdut.ioff)", "pb": "v(xdut.xbias.pb)"}
+                                    "ioff": "v(xdut.ioff)", "pb": "v(xdut.xbias.pb)", "ig": "v(xdut.xv2i.ig)"}
     assert set(transistor.BIAS_NETS.values()) <= set(transistor.LOCKED_SAVED)

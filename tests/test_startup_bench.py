@@ -169,3 +169,29 @@ def test_unknown_process_fails():
     corner = type("Corner", (), {"process": "sf"})()
     with pytest.raises(SimulationError, match="sf"):
         bench.values(corner, WHEN)
+
+
+def test_settled_run_tries_the_next_options_and_fails_when_none_is_clean(monkeypatch):
+    tried = []
+
+    def run(corner, name, text, clean_from):
+        tried.append(next(line for line in text.split("\n") if line.startswith(".options")))
+        if len(tried) < clean_from:
+            raise SimulationError("singular matrix")
+        return "i(viring) = 1.875000e-03\n"
+
+    monkeypatch.setattr(bench, "operating_deck",
+                        lambda corner, when, pon_high, options: f"* deck\n{options}\n.end")
+    monkeypatch.setattr(bench.spice, "run", lambda corner, name, text: run(corner, name, text, 2))
+    assert bench.settled(None, WHEN, "op", False) == pytest.approx(1.875e-3)
+    assert tried == bench.OP_STARTS[:2]
+    tried.clear()
+    monkeypatch.setattr(bench.spice, "run", lambda corner, name, text: run(corner, name, text, 99))
+    with pytest.raises(SimulationError):
+        bench.settled(None, WHEN, "op", False)
+    assert tried == bench.OP_STARTS
+
+
+def test_the_deck_has_one_option_line_for_the_settled_runs():
+    text = bench.spice.template("startup")
+    assert sum(line.startswith(".options") for line in text.split("\n")) == 1

@@ -25,6 +25,11 @@ TAIL = 1e-9
 
 COLUMNS = ["i(viring)", "v(ioff)", "v(xv2i.ig)", "v(pon)"]
 
+# Option lines of the settled runs, tried in turn. At ff, 25 C the run with pon low meets a singular
+# matrix on the V2I's NMOS mirror, whose half is off. 1e12 ohm to ground takes under 1 pA from a node,
+# against the nA of Npm's gate leakage that the run measures.
+OP_STARTS = [".options gmin=1e-12", ".options rshunt=1e12", ".options rshunt=1e12 gminsteps=0"]
+
 
 @dataclass(frozen=True)
 class Timing:
@@ -167,12 +172,13 @@ def transient_deck(corner, when, file_name):
     return spice.deck(corner, "Bias generator and V2I from power-up", body.split("\n", 1)[1])
 
 
-def operating_deck(corner, when, pon_high=True):
+def operating_deck(corner, when, pon_high=True, options=OP_STARTS[0]):
     """The same circuit settled, with every source at its final level and pon high or low."""
     sources = {"Vdd": "Vdd vdd 0 {vdd}", "Vpon": f"Vpon pon_source 0 {'{vdd}' if pon_high else 0}",
                "Vring": "Vring ring_hold 0 {ring_level}", "Vctrl": "Vctrl vctrl 0 {vctrl_level}"}
     commands = spice.control("op", "print i(viring)")
-    body = spice.complete(spice.template("startup"), values(corner, when), sources=sources, commands=commands)
+    body = spice.complete(spice.template("startup"), values(corner, when), sources=sources, options=options,
+                          commands=commands)
     title = f"Bias generator and V2I settled, pon {'high' if pon_high else 'low'}"
     return spice.deck(corner, title, body.split("\n", 1)[1])
 
@@ -180,8 +186,15 @@ def operating_deck(corner, when, pon_high=True):
 # Bench
 
 def settled(corner, when, name, pon_high):
-    output = spice.run(corner, name, operating_deck(corner, when, pon_high))
-    return spice.measures(output, ["i(viring)"])["i(viring)"]
+    """The settled ring current, from the first of OP_STARTS whose run is clean."""
+    for attempt, options in enumerate(OP_STARTS):
+        try:
+            output = spice.run(corner, name, operating_deck(corner, when, pon_high, options))
+        except spice.SimulationError:
+            if attempt == len(OP_STARTS) - 1:
+                raise
+            continue
+        return spice.measures(output, ["i(viring)"])["i(viring)"]
 
 
 def point(corner, when):

@@ -71,9 +71,10 @@ DRIVEN = {"ref", "b0", "b1", "b2", "b3", "t0", "t1", "t2", "cp_en", "force", "vs
 OUTPUTS = {"out", "fb4", "div"}
 PUMP_NETS = {"xdut.dump", "xdut.vbp", "xdut.iref", "xdut.iamp"}
 
-# Bias generator nets saved in the run in lock: its outputs and the shared tail bias inside it
+# Bias nets saved in the run in lock: the bias generator's outputs, the shared tail bias inside it, and the
+# V2I's filtered mirror gate
 BIAS_NETS = {"vref": "v(xdut.vref)", "iref": "v(xdut.iref)", "iamp": "v(xdut.iamp)", "ioff": "v(xdut.ioff)",
-             "pb": "v(xdut.xbias.pb)"}
+             "pb": "v(xdut.xbias.pb)", "ig": "v(xdut.xv2i.ig)"}
 LOCKED_SAVED = list(PROBES.values()) + list(BIAS_NETS.values())
 
 # Operating-point settings tried after the deck's own, as in the ring bench
