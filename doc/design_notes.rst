@@ -310,6 +310,34 @@ Force buffer oscillated in lock.
    10.3 to 13.3 ps to 8.33 to 10.1 ps and its model agreement from 2.96 to 3.99% to 2.10 to 6.05%, the
    largest at ss. The model bench's bandwidth after trim at tt moved from 10.6 to 11.6 MHz to 10.1 to 11.1 MHz.
 
+The ring current follows the generator's supply (open; first recorded attempt).
+   The ring reference holds its reference device's drain at 3VDD/8 through Roff, so Ioff is
+   (Vgs - 3VDD/8)/Roff and falls by about 0.33% for each millivolt of the generator's supply (-3270 ppm/mV
+   at tt, 25 C, -3690 at ss, 125 C and -3540 at ff, -40 C, scratch block decks of the generator alone into
+   the V2I diode, schematic). That is most of the ring's DC supply pushing of -7.43 MHz/mV at tt (a split
+   run of the ring bench's deck at band 6 and vctrl 0.338 V on the ring before its current was tripled,
+   schematic, one supply moved by 10 mV at a time: -8.64 from the generator's supply, +1.34 from the V2I
+   and ring supply), and it is not fixed in this design.
+
+   The first attempt, built and measured but not taken, made Ioff 2.5 times Vgs/Roff of a 14-fin SLVT diode
+   at 400 nm: a one-stage NMOS-input amplifier held Roff's node at the diode's gate, and two 96-fin SLVT
+   feeds from one gate fed the diode and Roff, so nothing in the loop was referred to vdd. With the V2I
+   diode as the only load, scratch block decks on the schematic gave Ioff within about 15 ppm/mV of flat at
+   all nine points (against -2564 to -5342 ppm/mV), a noise density into the diode of 0.27 to 0.34 times the
+   old from 10 kHz to 100 MHz, the same 6% rise over -40 to 125 C at tt, and an amplifier loop with at
+   least 79.8 degrees of phase margin. The generator's supply current grew from 66.7 to 121 uA at tt.
+
+   It failed on the corner spread. Roff is 20% larger at ss and 20% smaller at ff, and only the diode's Vgs
+   shift offsets that, while the old reference also had the corner's supply in 3VDD/8, amplified by its
+   small gm*Roff. Ioff was 12 to 19% below the old value at ss and 16 to 24% above it at ff. With its
+   output at three times the fins for the present ring (105 fins), the ring bench (scratch runs at ss and
+   ff with the ring and V2I of commit 936db7f, schematic) reads a top of 4.32 to 4.41 GHz at ss against the 4.4 GHz of
+   ``range_high`` (missed at 25 and 125 C), and a bottom of 4.06 to 4.20 GHz at ff against the 4.0 GHz of
+   ``range_low`` (missed at all three temperatures). A supply-independent reference therefore needs a
+   corner term of its own: a second Vgs of another flavour subtracted from the first (sized from the nine
+   points, not yet measured), or a trim of Roff, or bands with more reach. Two more attempts are owed
+   before this is judged out of reach.
+
 Loop filter
 -----------
 
@@ -551,7 +579,7 @@ The pump kicked its own reference line.
    ``cp_en`` again only after the ``settle_cycles`` of the release state (8 cycles, 32 ns, unless
    written lower). The DN current then settles within the 26 ns that the UP current already takes through
    the replica amplifier, so the bypass adds no wait. At power-up the generator starts with the supply, and
-   the sequencer spends 25 REF cycles (100 ns) in its bias state after it is enabled and keeps the pump
+   the sequencer spends 25 REF cycles (100 ns, 88 cycles since the larger V2I filter) in its bias state after it is enabled and keeps the pump
    disabled through the band search, so the 67 ns that the line now takes at ss also fit.
 
    With the bypass the loop bench at ss reads ``iref_pp_uv`` of 10.7 and ``bias_pp_uv`` of 10.7 (scratch run
@@ -1389,8 +1417,8 @@ The 25-cycle wait was too short for the ring current.
 
    At -40 and 125 C the waits are 193 and 238 ns at tt, 255 ns at ss, -40 C and 181 ns at ff, 125 C, where the
    switches' charge is largest (-129 ppm against -443 ppm before). With a 320 ns wait (88 cycles at 275 MHz)
-   the ring current 91 ns after pon's rise is within +36, -178 and -258 ppm at tt, ss and ff. The controller's
-   wait of 25 cycles is not changed here. Leakage bounds Rflt, because 200 kohm already gives 405 ppm at ss,
+   the ring current 91 ns after pon's rise is within +36, -178 and -258 ppm at tt, ss and ff, so the
+   controller's bias wait went from 25 to 88 cycles. That adds 252 ns to every cold start at 250 MHz. Leakage bounds Rflt, because 200 kohm already gives 405 ppm at ss,
    and a longer Npm would leak more. The fixed current over temperature moves by under 112 ppm against the old
    filter, so the band drift stays as it was.
 
@@ -1411,6 +1439,95 @@ The 240-fin mirror runs in triode at ss.
    at tt, ss and ff, against +0.021, +0.120 and -0.014% with it on vdd. With the bias generator on a supply
    of its own the diode still moves ioff with the V2I supply, and the output conductance of the bias
    generator's ioff sink adds +0.034% per mV at tt (+0.055% at tt, +0.175% at ss and +0.013% at ff in all).
+
+The ring's own devices set 1.3 ps.
+   With the V2I halves at a mirror of 4.125 and the 40 kHz filter, the ring's own white noise (1.32 ps at tt
+   in the CI run at 156d932) was the largest single source, and at a fixed figure of merit a ring's jitter
+   falls as one over the square root of its power. Every device of the ring, of the V2I and of the ring
+   reference's output is now three times as wide (ring stages 192/264 fins, cross-coupled pairs 72/96, band
+   switches 6 to 48, Npd 96, Npm 720, the halves 12 input fins at 1.5 kohm), the ring's loads and band
+   capacitors are three times larger (Cf 46.5 fF, bands 5.1 to 40.8 fF), Cdec 600 fF, and the mirror gate
+   filter is at first 66.7 kohm and 60 pF, the same 4 us with a third of the resistor's noise voltage. Every
+   current density and node voltage stays as it was, so the transfer, the band steps and the drift over
+   temperature stay too. The fixed loads of the divider input and of the wires are now relatively smaller,
+   and the block bench's frequencies rose by 0.2 to 1.2% (tt band 0 at the top 5.656 GHz, band 15 at the
+   bottom 3.044 GHz; ss 4.717 and 2.617; ff 6.896 and 3.589). The restoring inverters are unchanged. The
+   jitter estimate's stage charge (the ISF kick) is 120 fF, three times the old 40 fF, to match.
+
+   The model bench's estimate (scratch runs of commit 936db7f at tt, ss and ff, schematic blocks) went
+   from 2.50, 2.54 and 3.28 ps (CI run at a1d84f3) to 1.254, 1.189 and 1.483 ps with nominal wires and
+   1.268, 1.206 and 1.506 ps with doubled wires, so ``jitter_all_corners`` still missed at ff with doubled
+   wires. At tt the ring's white noise gave 0.774 ps, Npm 0.476, the pump 0.442, the bias generator 0.415,
+   R1 0.397, Rflt 0.281 and the halves 0.270 and 0.250; at ff the bias generator gave 0.582 and Rflt 0.507.
+   The pump and R1 did not change, and they are now a quarter of the variance at tt.
+
+   Rflt then went from 66.7 to 100 kohm, a pole near 27 kHz: above the pole Rflt's share falls as
+   1/sqrt(R) and the bias generator's with the pole. The estimate fell to 1.204, 1.148 and 1.389 ps at tt,
+   ss and ff with nominal wires and to 1.219, 1.166 and 1.410 ps with doubled wires (scratch model-bench
+   runs of commit e4eeaf3 at tt and ss, and of the same design before it was committed at ff), under the
+   1.5 ps of ``jitter_all_corners`` at every corner in both variants. The larger resistor lifts the gate by more of
+   Npm's leakage once pon rises, which the start-up bench counts (next note). The model's cold start at
+   ff, 250 MHz now declares lock one 64-cycle window later, at 2.964 us against the 3 us row (2.708 us
+   before): the band and trim codes are the same, and one lock window's count error fell just outside its
+   bound. The CI run gives the figures of record.
+
+   The ring bench at tt (scratch run of commit e4eeaf3) gives 3.00 to 3.08 GHz at the bottom and 5.60 to
+   5.68 GHz at the top, at least 13.66% of band overlap, no divider slip, band steps of 2.40 to 3.88%, a
+   fine range of at least 16.87%, a gain of 1.70 to 1.94 GHz/V and 1.48 to 1.62 mW for the ring with its
+   feed, from 0.52 mW. The loop bench at tt (scratch run of commit e4eeaf3, schematic) gives 2.75 mW of
+   analog power in lock, 1.53 mW of it in the V2I, which carries the ring's current, a static phase error
+   of 0.35 ps and a spur of -85.3 dBc. It now saves the V2I's mirror gate with the bias nets: in lock it
+   moves by 0.85 uV peak to peak, and the bias generator's nets by at most 5.8 uV (iref).
+
+The V2I bench read a phase lead as an error.
+   With the V2I halves at four times their current, the V2I-only cases failed at ss, -40 C: "no phase
+   lag" at the lowest control level, which led by +0.54 deg at 100 MHz. There the NMOS half is off and the
+   PMOS half carries the tuning current. Its source capacitance gives the degenerated half a zero near
+   1/(R Cs), around 15 GHz, and its diode's pole is higher still, so in the loop's band the gain leads.
+   A lead adds no lag in the loop and gives no pole, so a lead of at most 1 deg below the fit's top
+   frequency now reads as no pole in the bench's reach (inf), a larger lead is an error, and the V2I pole
+   handed to the model is the lowest finite one over the levels. Tests with a known lead, a known lag and
+   levels in both orders cover it.
+
+The start-up wait had only scratch figures.
+   The 88-cycle bias wait came from scratch decks. The start-up bench (``make startup CORNER=...``, no
+   locked row) now runs the bias generator, the V2I and the loop filter from a supply ramp with the ring's
+   place held at its running voltage and vctrl at 0.35 V. It reads pon's rise and the band search's first
+   count window from the controller's RTL (BIAS_CYCLES and the reset values of ``settle_cycles`` and
+   ``search_log2``) at 275 MHz, the shortest wait, and gives the ring current's largest error against its
+   settled value over that window, at three temperatures. A settled run with pon low gives the error that
+   an endless wait would leave at pon's rise. With the 100 kohm filter resistor (scratch runs of commit
+   e4eeaf3, schematic):
+
+   .. list-table:: Ring current against its settled value (ppm), window error / at pon's rise / with an
+      endless wait, start-up bench
+      :header-rows: 1
+
+      * - Corner
+        - -40 C
+        - 25 C
+        - 125 C
+      * - tt
+        - 341 / 263 / 264
+        - 462 / 426 / 429
+        - 205 / -183 / -164
+      * - ss
+        - 318 / 258 / 357
+        - 404 / 369 / 559
+        - 543 / 531 / 875
+      * - ff
+        - 182 / 135 / 135
+        - 241 / 255 / 254
+        - 327 / 415 / 415
+
+   Every window error is within the 0.1% (1000 ppm) that the band search needs, so the wait stays at 88
+   cycles. What is left at pon's rise is the step that the open bypass leaves (Npm's gate leakage through
+   Rflt and the switches' charge), not unfinished settling, which the endless-wait column shows; it decays
+   with the 6 us filter constant. At ss, 125 C that step is 875 ppm, so a larger Rflt would need a leakage
+   cancel or a wait that does not help. With the 66.7 kohm resistor the settled run with pon low at ff, 25 C
+   met a singular matrix on the V2I's NMOS mirror, whose half is off, so the bench retries a settled run
+   with a 1e12 ohm shunt on every node; with 100 kohm every settled run converged at the first try.
+   Each point takes about 1.1 CPU minutes.
 
 Loop settling
 -------------

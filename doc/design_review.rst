@@ -105,8 +105,9 @@ The last column says what covers the finding today. Where that work is not built
      - About 85% of the ring current is mirrored from ioff with no filter, so the bias chain adds several ps of
        jitter that the planned estimate left out.
      - fatal
-     - The V2I mirror gate sits behind 160 kohm and 10 pF (near 100 kHz), bypassed while pon is low, and the
-       jitter estimate takes every source that feeds the ring from ``.noise``.
+     - The V2I mirror gate sits behind a filter near 27 kHz (100 kohm and 60 pF, at first 160 kohm and 10 pF),
+       bypassed while pon is low, and the jitter estimate takes every source that feeds the ring from
+       ``.noise``.
      - The model bench's jitter row at ss with its table of sources (bias generator, ioff diode, mirror,
        filter resistor, V2I halves, ring, R1, pump) and ``doc/plots/phase_noise_ss.png``.
    * - R13
@@ -204,8 +205,10 @@ The last column says what covers the finding today. Where that work is not built
      - serious
      - The datasheet and the comment beside Rflt name it, with the figures by source. The feed redesign is
        later work.
-     - The datasheet's jitter table by source at ff (model bench, model estimate). The 1.5 ps stretch row
-       ``jitter_all_corners`` is printed at every corner and not met, and it stands on the open-items list.
+     - The datasheet's jitter table by source at tt, ss and ff, from the model bench of the CI run, with the
+       totals of both wire variants (model estimate). The V2I halves at a mirror of 4.125, the ring and its
+       feed at three times the current and a mirror gate filter of 100 kohm and 60 pF bring the estimate
+       under the 1.5 ps of the stretch row ``jitter_all_corners`` (design notes, Oscillator).
    * - R26
      - The jitter estimator has no independent check: nothing compares it with a simulation that carries noise
        in the time domain.
@@ -279,8 +282,9 @@ The last column says what covers the finding today. Where that work is not built
      - moderate
      - The force buffer's output stage follows force, its power goes to the ring, and the controller's power
        is taken with the activity of a locked run.
-     - Partly: the whole force buffer is off while ``force`` is low (R42), which returns 0.17 mW at tt. Its
-       power in the ring and the controller's power with a locked run's activity belong to the ring-feed work.
+     - Partly: the whole force buffer is off while ``force`` is low (R42), which returns 0.17 mW at tt. The
+       ring and its feed now draw 1.48 to 1.62 mW at tt (ring bench), three times their old current, within
+       the 3 mW of analog power at tt. The controller's power with a locked run's activity is not built.
    * - R35
      - A lower mirror-gate pole can leave the ring current settling after calibration, and the resized feed
        sets the band drift over temperature that a calibrated loop must hold; no row would show either.
@@ -288,8 +292,11 @@ The last column says what covers the finding today. Where that work is not built
      - The ring current's settling after pon is measured at every corner (under 0.1% at the start of the band
        search), the cold start is recounted if the wait grows, and the controller's band choice is replayed
        over the 1 MHz sweep at both temperature ends.
-     - Partly: the block figures now carry the digest of the netlists that made them (R33). The settling
-       transient and the replay belong to the ring-feed redesign that follows the release.
+     - Partly: the block figures carry the digest of the netlists that made them (R33), and the start-up
+       bench (``make startup``, no locked row) gives the ring current within 0.1% of its settled value over
+       the band search's first count window at tt, ss and ff and three temperatures, with the 88-cycle wait
+       (design notes, Oscillator). The replay of a calibrated loop over temperature and supply drift is not
+       built.
    * - R36
      - The rising edge set detector_skew at ff, 125 C (3.50 ps, 3.72 ps doubled), and a falling-edge remedy
        would leave it.
@@ -362,7 +369,10 @@ The last column says what covers the finding today. Where that work is not built
      - serious
      - The fixed ring current referred to a voltage that does not follow vdd, and the V2I and ring term brought
        under 1 MHz/mV.
-     - Not built. It belongs to the ring-feed work.
+     - Not met. One attempt, a reference of Vgs over Roff held by an amplifier, is recorded with its figures
+       in the design notes (Bias generator): flat within about 15 ppm/mV, but its corner spread misses the
+       range rows at ss and ff. The pushing is not printed by the ring bench yet, and the item stands on the
+       open-items list.
    * - R44
      - The static phase error follows DIV's edge shape from the divider's last stage against REF's source edge.
      - moderate
@@ -401,7 +411,7 @@ The last column says what covers the finding today. Where that work is not built
      - The fixed ring current follows vdd by design.
      - serious
      - The fixed current referred to a voltage that does not follow vdd.
-     - Not built. It belongs to the ring-feed work.
+     - Not met: the same recorded attempt as R43, which stands on the open-items list.
    * - R50
      - The modes' CPU budget did not cover their runs.
      - serious

@@ -38,7 +38,7 @@ in lock (loop bench, schematic, CI run at 156d932).
                                 bias: pump reference, ring current, buffered force levels
 ```
 
-The controller `rtl/pudix_ctrl.sv` runs the cold start by itself after reset: 25 reference cycles with `pon`
+The controller `rtl/pudix_ctrl.sv` runs the cold start by itself after reset: 88 reference cycles with `pon`
 low for the bias, a binary band search by FB4 count with the C1 node forced to VDD/2, a gain count at VDD/4 and
 3VDD/4 that picks the pump trim (codes in steps of 1.21), then it closes the loop and watches lock with a
 running sum of count errors, checked at every reference cycle once locked. An APB3 register block gives
@@ -218,6 +218,7 @@ times) unless the last column names another source. A bench target runs the poin
 | `make recovery` | loss of lock after a reference step out of the band's reach, with and without auto-recover | 0.4, and 26 s of wall time | measured here, commit 5a0ec28 |
 | `make contributions` | each detector, pump and replica device at +1 sigma alone, against the 40 seeds | 33.2 with `JOBS=6` | design notes, Mismatch, commit 5bbb5b4 |
 | `make pump-train` | UP charge per pulse over pulse trains, pump and replica amplifier alone, at tt, ss and ff | not timed | |
+| `make startup` | the bias generator, V2I and loop filter from a supply ramp at three temperatures: the ring current's largest error over the band search's first count window, at the controller's wait | 3.4 to 3.5 at tt, ss and ff | measured here, commit e4eeaf3 |
 | `make wire-margins RUN="..."` | `doc/wire_margins.rst` from both sign-off run folders | none | |
 | `make bench-times RUN="..."` | `doc/bench_times.rst` from both sign-off run folders | none | |
 | `make datasheet RUN="..."` | `doc/datasheet_figures.rst` from both sign-off run folders | none | |
