@@ -57,6 +57,9 @@ MODEL_CORNERS = ("tt", "ss", "ff")
 JITTER_TOTAL = re.compile(r"^Random jitter ([0-9.]+) ps rms, 10 kHz to 100 MHz at ([0-9.]+) GHz")
 VARIANCE_SUM = 0.01
 NOISELESS = "noiseless"
+# The pump's row names its on-time, which differs by corner
+PUMP_SOURCE = re.compile(r"^pump, gated by ([0-9.]+)% on-time$")
+PUMP_LABEL = "pump, gated by its on-time"
 
 
 class DatasheetError(RuntimeError):
@@ -304,6 +307,7 @@ class Jitter:
     total_ps: float
     carrier_hz: float
     sources: dict
+    pump_on_pct: float | None = None
 
 
 def jitter_sources(path):
@@ -313,13 +317,16 @@ def jitter_sources(path):
     if found is None:
         raise DatasheetError(f"{path} opens with no total jitter line")
     total, carrier = float(found[1]), float(found[2]) * 1e9
-    sources = {}
+    sources, pump_on = {}, None
     for number, line in enumerate(lines[1:], start=2):
         if not line.startswith("|") or set(line) <= set("|-") or line.startswith("| Source |"):
             if line.strip() and not line.startswith("|"):
                 raise DatasheetError(f"{path} line {number} is not a table row: {line!r}")
             continue
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        gated = PUMP_SOURCE.match(cells[0]) if cells else None
+        if gated:
+            cells[0], pump_on = PUMP_LABEL, float(gated[1])
         if len(cells) != 4 or not cells[0] or cells[0] in sources:
             raise DatasheetError(f"{path} line {number} is not a row of a new source: {line!r}")
         if NOISELESS in cells[2]:
@@ -336,7 +343,7 @@ def jitter_sources(path):
     if not sources or not total > 0 or abs(variance / total ** 2 - 1) > VARIANCE_SUM:
         raise DatasheetError(f"{path}: the sources give {math.sqrt(variance):.4g} ps in all, and the table "
                              f"{total:.4g} ps")
-    return Jitter(total, carrier, sources)
+    return Jitter(total, carrier, sources, pump_on)
 
 
 def model_jitter(run, corner):
@@ -362,7 +369,8 @@ def jitter_text(nominal, double):
               for corner in MODEL_CORNERS}
     names = list(tables[nominal.signoff.name, "tt"].sources)
     for (name, corner), table in tables.items():
-        if list(table.sources) != names:
+        # Each table is sorted by its own corner's shares, so only the set of sources must agree
+        if set(table.sources) != set(names):
             raise DatasheetError(f"run {name} at {corner} lists other jitter sources than {nominal.signoff.name} at tt")
 
     def cell(value):
@@ -389,6 +397,13 @@ def jitter_text(nominal, double):
             f"``power`` row ({analog:.4g} mW) and {figure_of_merit(jitter_s, analog + controller):.1f} dB with the "
             f"controller's {controller * 1e3:.4g} µW added. The definition is that of Gao, Klumperink, Geraedts and",
             "Nauta, \"Jitter Analysis and a Benchmarking Figure-of-Merit for Phase-Locked Loops\".", ""]
+    on_times = [tables[nominal.signoff.name, corner].pump_on_pct for corner in MODEL_CORNERS]
+    if PUMP_LABEL in names:
+        if None in on_times:
+            raise DatasheetError(f"run {nominal.signoff.name} gives no pump on-time at every corner")
+        out[-1:-1] = ["", f"The pump's noise is gated by its on-time, {', '.join(f'{value:g}%' for value in on_times[:-1])} "
+                      f"and {on_times[-1]:g}% of the reference cycle at {', '.join(MODEL_CORNERS[:-1])} and "
+                      f"{MODEL_CORNERS[-1]} in run {nominal.signoff.name}."]
     return out
 
 

@@ -336,3 +336,32 @@ def test_runs_that_list_other_sources_fail(tmp_path):
     path.write_text(path.read_text().replace("R1 thermal noise", "R2 thermal noise"))
     with pytest.raises(DatasheetError):
         datasheet.jitter_text(*runs(tmp_path))
+
+
+def test_the_pump_row_is_one_source_whatever_its_on_time():
+    nominal, double = runs()
+    assert datasheet.model_jitter(nominal, "ss").pump_on_pct == pytest.approx(1.95)
+    assert datasheet.model_jitter(double, "ff").pump_on_pct == pytest.approx(0.95)
+    assert datasheet.model_jitter(nominal, "tt").sources[datasheet.PUMP_LABEL] == pytest.approx(0.1)
+    text = "\n".join(datasheet.jitter_text(nominal, double))
+    assert "1.25%, 1.95% and 0.92% of the reference cycle at tt, ss and ff" in text
+
+
+def test_a_pump_row_without_its_on_time_fails(tmp_path):
+    path = copy(tmp_path) / "nominal" / "spec" / "model" / "ss" / "jitter_sources.md"
+    path.write_text(path.read_text().replace("pump, gated by 1.95% on-time", "pump, gated by its on-time"))
+    with pytest.raises(DatasheetError):
+        datasheet.jitter_text(*runs(tmp_path))
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff"])
+def test_sources_in_another_order_are_the_same_sources(tmp_path, corner):
+    path = copy(tmp_path) / "nominal" / "spec" / "model" / corner / "jitter_sources.md"
+    lines = path.read_text().split("\n")
+    rows = [index for index, line in enumerate(lines) if line.startswith("| ") and "Source" not in line]
+    lines[rows[0]], lines[rows[1]] = lines[rows[1]], lines[rows[0]]
+    path.write_text("\n".join(lines))
+    nominal, double = runs(tmp_path)
+    text = "\n".join(datasheet.jitter_text(nominal, double))
+    first = text.index("ring devices, white")
+    assert (text.index("mirror gate filter resistor") > first) == (corner == "ff")

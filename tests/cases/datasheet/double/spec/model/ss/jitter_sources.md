@@ -5,4 +5,5 @@ Random jitter 1.407 ps rms, 10 kHz to 100 MHz at 3.9909 GHz (test case written b
 | ring devices, white (ISF, 6 stage nodes) | 1 - H | 1.100 | 61.2% |
 | mirror gate filter resistor (v2i Rflt) into iring | Kring / f, 1 - H | 0.720 | 26.2% |
 | R1 thermal noise | filter, Kvco / f, 1 - H | 0.500 | 12.6% |
+| pump, gated by 2% on-time | filter, Kvco / f, 1 - H | 0.100 | 0.5% |
 | reference | none | 0 (noiseless, not estimated) | |

@@ -5,4 +5,5 @@ Random jitter 2.007 ps rms, 10 kHz to 100 MHz at 3.9909 GHz (test case written b
 | ring devices, white (ISF, 6 stage nodes) | 1 - H | 1.500 | 55.8% |
 | mirror gate filter resistor (v2i Rflt) into iring | Kring / f, 1 - H | 1.300 | 41.9% |
 | R1 thermal noise | filter, Kvco / f, 1 - H | 0.300 | 2.2% |
+| pump, gated by 0.92% on-time | filter, Kvco / f, 1 - H | 0.100 | 0.5% |
 | reference | none | 0 (noiseless, not estimated) | |
