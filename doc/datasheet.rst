@@ -251,6 +251,13 @@ the controller runs from the same 0.7 V as the macro, or its outputs pass level 
 The table gives the supply current of each block, the supply pushing in MHz/mV at tt, ss and ff, and the
 supply-noise density that adds 10% to the random jitter. Supply noise is not modelled otherwise, and every
 other figure in this datasheet comes from a run with an ideal supply. Power gives the same blocks in mW.
+The pushing in the table is the DC figure at each corner's lock state. At tt most of it comes through the bias
+generator, and the V2I's mirror gate filter (a pole near 27 kHz) keeps that part out of the loop's band, so
+the tolerated density that the table derives from the DC figure is on the safe side at tt (an argument from the
+filter, not a run: the part through the V2I and ring supply, +1.43 MHz/mV at tt in a split run of the ring
+bench's deck at band 6, is not filtered, and it was not split at ss and ff). The pushing with supply
+tones, the supply drift that a calibrated loop holds and the tolerated density at each frequency are open
+items.
 
 .. include:: supply.rst
 
@@ -690,7 +697,7 @@ lock.
    * - read
      - STATUS
      - until bit 0 (lock)
-     - In the Loss-of-lock recovery table lock is asserted again 1.86 to 2.24 µs after the reference step.
+     - In the Loss-of-lock recovery table lock is asserted again 1.86 to 2.35 µs after the reference step.
    * - write
      - STATUS
      - 0x0002
@@ -793,8 +800,8 @@ loop that results at each point.
 .. figure:: plots/reference_sweep.png
 
    Cold starts over the reference range at tt, ss and ff: band and trim, lock voltage, lock time,
-   bandwidth, phase margin and random jitter. Model bench's block figures and noise spectra in the nominal
-   release run at commit 194dcd2 (model with the RTL, jitter an estimate).
+   bandwidth, phase margin and random jitter. Model bench's block figures and noise spectra in make
+   reference-sweep at commit e4eeaf3, nominal wires (model with the RTL, jitter an estimate).
 
 Loss-of-lock recovery
 ---------------------
@@ -806,8 +813,8 @@ loop locks again with auto-recover.
 
 .. figure:: plots/recovery.png
 
-   Reference step from 250 to 300 MHz at tt, with and without auto-recover: vctrl, band and trim, lock and
-   ``lost``. Block figures of the logic bench at tt, by ``make recovery`` at commit 25fb481 (model with the
+   Reference step from 250 to 310 MHz at tt, with and without auto-recover: vctrl, band and trim, lock and
+   ``lost``. Block figures of the logic bench at tt, by ``make recovery`` at commit d1295e4 (model with the
    RTL).
 
 Temperature drift
@@ -831,12 +838,15 @@ Random jitter by source
    :start-after: .. begin jitter
    :end-before: .. end jitter
 
-The phase noise by source at ss gives the same sources against offset frequency.
+The phase noise by source at ff, the corner with the most jitter, gives the same sources against offset
+frequency. Below about 1 MHz the bias generator, Rflt and the pump set it; around the loop's bandwidth the
+ring's own devices and its mirror do.
 
-.. figure:: plots/phase_noise_ss.png
+.. figure:: plots/phase_noise_ff.png
 
-   Locked phase noise at ss, 125 °C, by source. Model bench at ss in the nominal sign-off run of the CI run
-   at commit c8f9dbf (model estimate from the ISF and ``.noise``, reference noiseless).
+   Locked phase noise at ff, -40 °C, by source. Model bench at ff in the nominal sign-off run of the CI run
+   at commit b9ba946 (model estimate from the ISF and ``.noise``, reference noiseless). The same plot at ss
+   is ``plots/phase_noise_ss.png``, from the same run.
 
 Reference spur
 --------------

@@ -335,8 +335,227 @@ The ring current follows the generator's supply (open; first recorded attempt).
    ``range_high`` (missed at 25 and 125 C), and a bottom of 4.06 to 4.20 GHz at ff against the 4.0 GHz of
    ``range_low`` (missed at all three temperatures). A supply-independent reference therefore needs a
    corner term of its own: a second Vgs of another flavour subtracted from the first (sized from the nine
-   points, not yet measured), or a trim of Roff, or bands with more reach. Two more attempts are owed
-   before this is judged out of reach.
+   points, not yet measured), or a trim of Roff, or bands with more reach. The second attempt, in the next
+   note, takes the first of these.
+
+Second attempt at a supply-independent ring reference.
+   The reference keeps the first attempt's loop, in which one amplifier holds Roff's node at the gate of the
+   SLVT diode No_ref and both feeds see the same drain voltage, and adds a corner term of its own. The foot of
+   Roff is no longer vss but a node s at Vgs(No_sram) less Vgs(No_follow), an SRAM-flavour diode voltage less
+   an SLVT one. That difference does not follow vdd, and like 3VDD/8 it falls at ss and rises at ff, so it
+   takes back most of the spread that Roff's +-20% leaves. No_sink takes twice the reference current from s,
+   so No_follow carries half of it and Roff one and a half times, and Ioff is 7.5 times the reference current,
+   or 5 (Vgs(No_ref) - Vs)/Roff. The devices are listed below.
+
+   .. list-table:: Ring reference devices
+      :header-rows: 1
+
+      * - Device
+        - Size
+        - Role
+      * - No_ref
+        - SLVT, 400 nm, 14 fins
+        - reference diode on g, 2.5 uA a fin
+      * - No_out
+        - SLVT, 400 nm, 105 fins
+        - Ioff into the 96-fin V2I diode
+      * - No_sink
+        - SLVT, 400 nm, 28 fins
+        - twice the reference current out of s
+      * - No_follow
+        - SLVT, 200 nm, 58 fins
+        - source follower from c to s, drain on g
+      * - No_sram
+        - SRAM, 400 nm, 58 fins
+        - diode on c, 0.3 uA a fin
+      * - Roff
+        - 3.62 kohm
+        - from y to s
+      * - No_fa, No_fb, No_fc
+        - PMOS SLVT, 200 nm, 288, 288 and 96 fins
+        - feeds of g, y and c from og
+      * - No_tail, No_a and No_b, No_ma and No_mb
+        - SLVT 400 nm 2 fins, LVT 100 nm 8 fins, PMOS SLVT 100 nm 4 fins
+        - one-stage NMOS-input amplifier, tail on g
+      * - Co
+        - 50 fF
+        - dominant pole on og
+      * - No_start, No_sense, No_pull
+        - LVT 40 nm 1 fin, SLVT 400 nm 2 fins, PMOS LVT 100 nm 1 fin
+        - start switch on og, released once g passes about 0.35 V
+
+   The figures below are scratch runs of commit e1a46f4 on the schematic. The block decks hold the generator
+   alone with the V2I's 96-fin PMOS diode as the only load on ``ioff``, move the generator's own supply by 10
+   mV each way at its operating point while the diode's supply stays at nominal, and take ``.noise`` of the
+   current into the diode. The old columns are the same decks on the 3VDD/8 reference of commit b9ba946, with
+   No_out at 54 fins. No_out at 105 fins gives the old Ioff at tt, 25 C within 0.02%.
+
+   .. list-table:: Ioff into the 96-fin V2I diode (uA), and its change for 1 mV of the generator's supply (schematic)
+      :header-rows: 1
+
+      * - Corner
+        - Old
+        - New
+        - Change
+        - Old (ppm/mV)
+        - New (ppm/mV)
+      * - tt, -40 C
+        - 249.57
+        - 244.80
+        - -1.9%
+        - -2964
+        - -58
+      * - tt, 25 C
+        - 258.94
+        - 258.89
+        - 0.0%
+        - -3274
+        - -60
+      * - tt, 125 C
+        - 264.73
+        - 261.67
+        - -1.2%
+        - -4175
+        - -57
+      * - ss, -40 C
+        - 245.39
+        - 235.37
+        - -4.1%
+        - -2564
+        - -90
+      * - ss, 25 C
+        - 260.66
+        - 256.68
+        - -1.5%
+        - -2862
+        - -94
+      * - ss, 125 C
+        - 280.98
+        - 270.14
+        - -3.9%
+        - -3694
+        - +101
+      * - ff, -40 C
+        - 263.24
+        - 272.39
+        - +3.5%
+        - -3531
+        - -25
+      * - ff, 25 C
+        - 268.19
+        - 282.33
+        - +5.3%
+        - -3970
+        - -36
+      * - ff, 125 C
+        - 262.35
+        - 275.61
+        - +5.1%
+        - -5342
+        - -44
+
+   The corner spread stays within 4.1% of the old one, against 12 to 24% for the first attempt. From -40 to
+   125 C Ioff rises by 6.89% at tt (6.07% before), 14.78% at ss (14.50%) and 1.18% at ff (-0.34%). Moving the
+   V2I diode's own supply moves Ioff by 227 to 755 ppm/mV through No_out's drain (254 to 640 before).
+
+   .. list-table:: Noise current into the V2I diode (pA/rtHz), old / new (schematic)
+      :header-rows: 1
+
+      * - Corner
+        - 10 kHz
+        - 100 kHz
+        - 1 MHz
+        - 10 MHz
+      * - tt, 25 C
+        - 419 / 169
+        - 203 / 123
+        - 166 / 117
+        - 162 / 115
+      * - ss, 125 C
+        - 693 / 238
+        - 329 / 161
+        - 267 / 151
+        - 254 / 140
+      * - ff, -40 C
+        - 329 / 129
+        - 167 / 100
+        - 142 / 97
+        - 139 / 96
+      * - ff, 125 C
+        - 571 / 351
+        - 324 / 293
+        - 288 / 287
+        - 283 / 261
+
+   The new density is at most 0.83 times the old at eight of the nine points and equal to it at ff, 125 C and
+   1 MHz, the closest point. The generator's supply current at tt, 25 C in lock grows from 66.7 to 168.9 uA.
+   The amplifier's loop, broken at the gates of No_a and No_b, has 31.5 to 60.7 dB of gain, a crossover of 27
+   to 112 MHz, at least 95.5 degrees of phase margin and at least 24.3 dB of gain margin at the nine points.
+   With the first attempt's 200 fF on og and the three times larger feeds, the crossover fell to 15 MHz at 125
+   C and Ioff took 91 ns from ``pon`` to settle within 0.1% at ss, 125 C, so Co is now 50 fF. From ``pon``
+   into the 96-fin diode Ioff now settles within 0.1% in 7.7 to 39.5 ns at the nine points, the longest at ss,
+   125 C and ff, 125 C (11.7 to 34.9 ns for the old reference at tt, 25 C, ss, -40 C, ss, 125 C and ff, -40
+   C).
+
+   The ring bench (``signoff sim signoff/pudix.toml ring``, scratch runs of commit e1a46f4 and of b9ba946 for
+   the old reference, schematic) gives the range rows below at -40, 25 and 125 C.
+
+   .. list-table:: Ring bench range rows (GHz) at -40 / 25 / 125 C, old and new reference (schematic)
+      :header-rows: 1
+
+      * - Row
+        - Limit
+        - Old
+        - New
+      * - ``range_high`` at ss
+        - at least 4.4
+        - 4.743 / 4.722 / 4.718
+        - 4.631 / 4.682 / 4.639
+      * - ``range_low`` at ff
+        - at most 4.0
+        - 3.591 / 3.634 / 3.605
+        - 3.689 / 3.779 / 3.733
+      * - ``range_high`` at tt
+        - at least 4.4
+        - 5.685 / 5.655 / 5.597
+        - 5.617 / 5.651 / 5.565
+      * - ``range_low`` at tt
+        - at most 4.0
+        - 3.001 / 3.045 / 3.081
+        - 2.949 / 3.041 / 3.054
+      * - ``range_high`` at ff
+        - at least 4.4
+        - 6.895 / 6.809 / 6.628
+        - 7.011 / 6.975 / 6.768
+      * - ``range_low`` at ss
+        - at most 4.0
+        - 2.526 / 2.558 / 2.617
+        - 2.449 / 2.531 / 2.558
+
+   Every row is met with at least 5.2% of margin at ss and 5.5% at ff. The bands drift a little more over
+   temperature than before, mostly at the cold end. Ioff rises by 5.8% from -40 to 25 C at tt and by only 1.1%
+   from 25 to 125 C (3.8% and 2.2% before), so five of the six rows at -40 C sit 0.6 to 3.2% below their
+   values at 25 C (from 1.4% below to 1.3% above before). The widest span over the three temperatures grows
+   from 3.6 to 4.3% (``range_low`` at ss), and it grows in four of the six rows.
+
+   A split run of the ring bench's deck at tt, 25 C, band 6 and vctrl 0.338 V, with one supply moved by 10 mV
+   each way, gives a DC pushing of -0.14 MHz/mV from the generator, divider and buffer supply and +1.21 MHz/mV
+   from the V2I and ring supply, +1.07 MHz/mV in all (-8.59, +1.43 and -7.16 MHz/mV with the old reference,
+   scratch runs of both commits, schematic). The generator bench at ss (scratch run of commit e1a46f4,
+   schematic) settles from ``pon`` in 18.0 / 23.4 ns, 20.8 / 23.3 ns and 30.3 / 30.1 ns with force high / low
+   at -40, 25 and 125 C, no output swings by more than 0.048 uV peak to peak, and the largest swing inside
+   ``bias`` is 0.222 uV on n1 of the force buffer. The power is 175 / 99, 202 / 106 and 241 / 112 uW.
+
+   The reference meets the corner spread, the noise and the start-up, and the range rows pass at every point.
+   It is not part of this design, which keeps the 3VDD/8 reference, because the band drift over temperature
+   must not grow and the benches that follow the ring current were not rerun on it. The band drift at -40 C
+   is up to 2 points larger, and a smaller rise of Ioff from -40 to 25 C would recover it. No_sram or No_follow at 40 or 80 fins
+   in place of 58 moved Ioff at tt, 25 C by -29 to +25% (scratch block decks, schematic), so that change needs
+   Roff and the three densities refitted together, and it was not made. The ring's pushing of +1.07 MHz/mV at
+   tt is now set by the V2I and ring supply, and it still misses the 1 MHz/mV aim by a little. The loop, step,
+   start-up, model, jitter and mismatch benches were not run on this reference, nor were the block cases.
+   Mismatch needs a look, because Ioff now comes from a difference of three Vgs of about 0.18 V, so 1 mV of
+   offset moves it by about 0.55%.
 
 Loop filter
 -----------
@@ -1469,7 +1688,7 @@ The ring's own devices set 1.3 ps.
    Npm's leakage once pon rises, which the start-up bench counts (next note). The model's cold start at
    ff, 250 MHz now declares lock one 64-cycle window later, at 2.964 us against the 3 us row (2.708 us
    before): the band and trim codes are the same, and one lock window's count error fell just outside its
-   bound. The CI run gives the figures of record.
+   bound. The CI run at b9ba946 gives the same jitter and lock-time figures in both variants (datasheet).
 
    The ring bench at tt (scratch run of commit e4eeaf3) gives 3.00 to 3.08 GHz at the bottom and 5.60 to
    5.68 GHz at the top, at least 13.66% of band overlap, no divider slip, band steps of 2.40 to 3.88%, a

@@ -369,10 +369,11 @@ The last column says what covers the finding today. Where that work is not built
      - serious
      - The fixed ring current referred to a voltage that does not follow vdd, and the V2I and ring term brought
        under 1 MHz/mV.
-     - Not met. One attempt, a reference of Vgs over Roff held by an amplifier, is recorded with its figures
-       in the design notes (Bias generator): flat within about 15 ppm/mV, but its corner spread misses the
-       range rows at ss and ff. The pushing is not printed by the ring bench yet, and the item stands on the
-       open-items list.
+     - Not met. Two attempts at a reference that does not follow vdd are recorded with their figures in the
+       design notes (Bias generator). The first misses the range rows at ss and ff. The second meets them and
+       brings the pushing at tt to +1.07 MHz/mV in all, now set by the V2I and ring supply, but its bands
+       drift more at -40 C and it is not in the design. The pushing is not printed by the ring bench yet, and
+       the item stands on the open-items list.
    * - R44
      - The static phase error follows DIV's edge shape from the divider's last stage against REF's source edge.
      - moderate
@@ -411,7 +412,7 @@ The last column says what covers the finding today. Where that work is not built
      - The fixed ring current follows vdd by design.
      - serious
      - The fixed current referred to a voltage that does not follow vdd.
-     - Not met: the same recorded attempt as R43, which stands on the open-items list.
+     - Not met: the same two recorded attempts as R43, and the item stands on the open-items list.
    * - R50
      - The modes' CPU budget did not cover their runs.
      - serious
