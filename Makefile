@@ -18,7 +18,7 @@ $(error $(PENDING) is missing)
 endif
 RELEASE := $(if $(shell grep -v -e '^[[:space:]]*\#' -e '^[[:space:]]*$$' $(PENDING)),,--release)
 
-.PHONY: setup test unit signoff signoff-nominal signoff-double wire-margins bench-times datasheet pending ring pfd mismatch model loop step logic blocks filter generator cases plots \
+.PHONY: setup test unit reference-deck crowding signoff signoff-nominal signoff-double wire-margins bench-times datasheet pending ring pfd mismatch model loop step logic blocks filter generator cases plots \
         tuning-plot lock-plot phase-noise-plot reference-sweep recovery flow ctrl-layout contributions check-args
 
 # CORNER and WIRES are checked before signoff starts, because signoff empties a bench's run folder before it
@@ -73,10 +73,35 @@ setup:
 # Each of the three prints when it ends, and make fails if any fails.
 test: setup
 	@$(MAKE) --no-print-directory pending
+	@$(MAKE) --no-print-directory reference-deck
 	@$(MAKE) --no-print-directory -j3 --output-sync=target unit signoff-nominal signoff-double
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# The fixed reference deck, alone on the host before the sign-off runs start, for the bench-time table's
+# reference-deck units
+REFERENCE_RUN := build/reference-deck
+
+reference-deck:
+	signoff sim $(CONFIG) reference_deck --corner tt --out $(REFERENCE_RUN)
+
+# What crowding costs: the reference deck alone, then as many copies at once as the host has cores and twice
+# that, each in its own folder, with the mean CPU seconds of a deck at each count
+CROWDING := build/crowding
+
+crowding: setup
+	@for copies in 1 $(JOBS) $$(( 2 * $(JOBS) )); do \
+	  pids=""; for index in $$(seq $$copies); do \
+	    signoff sim $(CONFIG) reference_deck --corner tt --out $(CROWDING)-$$copies-$$index > /dev/null 2>&1 & \
+	    pids="$$pids $$!"; \
+	  done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	  if [ $$status -ne 0 ]; then echo "a reference deck failed: see $(CROWDING)-$$copies-*"; exit 1; fi; \
+	  printf '%s at once: ' $$copies; \
+	  cat $(CROWDING)-$$copies-*/spec/reference_deck/tt/command.log | sed -n 's/^reference_cpu_s = //p' | \
+	    awk -v copies=$$copies '{sum += $$1; n++} END {if (n != copies) exit 1; printf "%.2f CPU seconds a deck\n", sum / n}' \
+	    || { echo "a reference deck printed no reference_cpu_s"; exit 1; }; \
+	done
 
 signoff: signoff-nominal signoff-double
 
@@ -90,7 +115,8 @@ wire-margins:
 
 bench-times:
 	@test -n "$(RUN)" || { echo 'Name the runs: make bench-times RUN="..."'; exit 1; }
-	$(PYTHON) -m pudix.bench_times build/signoff/pudix-nominal build/signoff/pudix-double --name "$(RUN)"
+	$(PYTHON) -m pudix.bench_times build/signoff/pudix-nominal build/signoff/pudix-double --reference $(REFERENCE_RUN) \
+	  --name "$(RUN)"
 
 # Figures that doc/datasheet.rst includes, from the two runs' folders: make datasheet RUN="release run at 1234abc"
 datasheet:
@@ -237,3 +263,24 @@ pump-train: setup
 .PHONY: startup
 startup: check-args setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -D wires=$(WIRES)
+
+# The loop and step benches at other step limits, and the loop bench at lead-ins of 5 to 20 cycles, at the
+# corners of CORNER. Each step runs in its own process and folder, STUDY_JOBS of them at a corner, and the
+# held runs go on until OUT is within PRESET_PPM. The table goes to build/step_study.rst:
+# make step-study CORNER=tt,ss,ff LOOP_STEPS=1.1,2.2 STEP_STEPS=2.2,4.4 RUN="fresh clone at 1234abc"
+.PHONY: step-study
+LOOP_STEPS ?= 1.1,1.375,1.65,2.2,2.75,3.3,4.4
+STEP_STEPS ?= 1.1,1.65,2.2,3.3,4.4
+STUDY_JOBS ?= 3
+PRESET_PPM ?= 30
+STUDY := build/step-study-$(WIRES)
+ALL_CELLS := "cmos_to_cml", "cml_latch", "cml_and", "cml_mux", "cml_amp", "cp_drive", "cp", "cp_amp", "lpf", "v2i", \
+             "ring", "tspc_div2", "bias", "clkbuf"
+
+step-study: check-args setup
+	@mkdir -p build
+	@printf '%s\n' 'include = ["$(CONFIG)"]' '' '[[bench]]' 'name = "step_study"' \
+	  'command = "$(PYTHON) -m pudix.step_study run --loop-steps $(LOOP_STEPS) --step-steps $(STEP_STEPS) --jobs $(STUDY_JOBS) --preset-ppm $(PRESET_PPM)"' \
+	  'cell = [$(ALL_CELLS)]' 'minutes = 600' > $(STUDY).toml
+	signoff sim $(STUDY).toml step_study --corner $(CORNER) -j 3 -D wires=$(WIRES) --out $(STUDY)
+	$(PYTHON) -m pudix.step_study table "$(WIRES) wires=$(STUDY)" --name "$(RUN)" --output build/step_study.rst

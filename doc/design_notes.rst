@@ -2637,6 +2637,81 @@ CI's run at 156d932 overran on the project's CI machine.
    step is open to it (above).
 
 
+Two DIV edges read a held run's ring to within 120 ppm at 4.4 ps.
+   The held runs read the ring from the two DIV edges of one DIV period, and at coarse steps those edges
+   carry the numerical timing noise of the simulated divider. Eight held runs at tt, 0.5 mV of vctrl apart
+   (scratch runs of the loop bench's held deck), scatter about their fitted line by 7.2, 18.8 and 59.4 ppm
+   rms at 2.2, 3.3 and 4.4 ps, up to 123 ppm, and at 4.4 ps one pair of neighbours gives a gain of
+   -17 ppm/mV against the line's 441. That is why the held runs of the earlier study at 3.3 and 4.4 ps did
+   not converge, or stopped on a negative gain. A held run now reads the mean frequency over every run of 16
+   OUT periods after 7.2 ns (``measure.span_frequency``). Each run spans a whole DIV period, so the
+   divider's 100 ppm pattern drops out, and the seven runs of a held run average the edge noise: the same
+   eight runs scatter by 0.8, 3.6 and 6.7 ppm rms, and the least gain between neighbours is 459, 451 and
+   422 ppm/mV. The held runs of every point in the study below reached 30 ppm in two or three runs.
+
+The step limits come from a convergence study.
+   ``make step-study`` runs, at tt, ss and ff, the loop bench's held runs, its run in lock with 20 cycles of
+   lead-in, and the step bench's step run from the same held runs, at each step limit in its own process.
+   The loop run is read again over the 20 cycles after lead-ins of 5, 10 and 15 cycles, which the same run
+   holds. The bounds are those that the step must keep against half of it: 0.3 ps of static phase error,
+   0.5 dB of spur, 0.5 ps of lock error and 1 point of model agreement. The runs at 1.1 to 4.4 ps with
+   nominal wires, the loop runs with doubled wires at the steps chosen, and a check at ff with the held runs
+   taken to 3 ppm are in the tables below (schematic, scratch runs of this work at commit ec40ca7 with the
+   held runs read as above). What they show, corner by corner:
+
+   - tt: 2.2 ps is within every bound against 1.1 ps for the loop bench (static phase error +0.02 ps, spur
+     -0.04 dB). 2.75 ps moves the static phase error by 0.39 ps, 3.3 ps the spur by 0.68 dB, and 4.4 ps the
+     static phase error by 0.52 ps. The step bench at 4.4 ps moves its lock error by 0.05 ps and the
+     agreement by 0.06 points against 2.2 ps.
+   - ss: 3.3 ps is within the bounds for both benches against 1.65 ps (static phase error +0.05 ps, spur
+     +0.09 dB, lock error -0.10 ps). With doubled wires the loop bench moves by +0.14 ps and -0.47 dB. At
+     4.4 ps the spur moves by 0.87 dB and the lock error by 0.56 ps.
+   - ff: no studied step meets every bound against half of it. 2.2 ps moves the loop bench's static phase
+     error by 0.41 ps and its spur by 3.9 dB against 1.1 ps, and the step bench's lock error by 0.62 ps.
+     At 3.3 and 4.4 ps OUT carries a tone of -82.6 and -80.3 dBc at REF, where 1.65 and 2.2 ps read -104.6
+     and -105.0 dBc, and 4.4 ps reads a lock error of 13.1 ps against 8.9 ps.
+
+   The benches therefore take their step by corner: the loop bench 2.2, 3.3 and 2.2 ps and the step bench
+   4.4, 3.3 and 2.2 ps at tt, ss and ff. At ff both stay at the step that they had, and the misses against
+   1.1 ps stand on the open-items list. Most of the loop bench's miss at ff is the start of its run in
+   lock (below), while the step bench's is the step's own: with the held runs taken to 3 ppm its lock error
+   at 1.65 ps reads 9.515 ps against 9.524 ps from 30 ppm, where 2.2 ps reads 8.882 ps either way.
+
+The run in lock at ff carries its start into the static phase error.
+   The loop bench's held runs stop within 30 ppm, and the run in lock then takes out what is left with one
+   more move of vctrl and vc1. At ff the runs that stopped 27 to 29 ppm off read static phase errors of
+   0.32 to 0.70 ps at steps of 1.1 to 1.65 ps, while the one that stopped 0.2 ppm off read 0.29 ps at
+   2.2 ps, and at 1.1 ps the error still climbs by 0.25 ps over the 40 cycles. With the held runs taken to
+   3 ppm at ff, 1.65 and 2.2 ps read 0.328 and 0.285 ps. Read from OUT over its first DIV periods, the ring
+   in the run in lock starts -2 to +10 ppm off 16 times REF at ff, +9.8 ppm even after the held run that
+   stopped 0.2 ppm off, so the run starts on a slow tail whose size follows the held runs' last error. At
+   tt every step from 1.1 to 2.2 ps reads within 0.04 ps, from held runs 2 or 28 ppm off alike. Held runs
+   taken to a few ppm would cost a third held run at most points. The start is left to the work on the
+   ring bench's load, which aims to put the first held run within 300 ppm.
+
+The lead-in follows the gap between the model's offset and the loop's.
+   The run in lock starts at the model's static offset and settles to the loop's own. The gap is about
+   1.7 ps at ss and under 0.3 ps at tt and ff, so a lead-in cut to the same length everywhere is set by ss.
+   ``phase_swing`` must keep half of its margin at the chosen lead-in against 20 cycles. At ss and 3.3 ps,
+   10 cycles leave a detrended swing of 0.131 ps with nominal wires and 0.141 ps with doubled wires, against
+   0.112 and 0.108 ps allowed, and 15 cycles leave 0.057 and 0.046 ps. At tt and ff, 5 cycles leave at most
+   0.067 ps against at least 0.101 ps allowed, in both variants. The loop bench's lead-in is therefore 15
+   cycles at ss and 5 at tt and ff. Its drift check holds too: the largest drift over the measured cycles
+   at those lead-ins is 0.32 ps.
+
+Crowding costs a third of a point's CPU at two processes a core.
+   ``make crowding`` runs the reference deck, a 3 ns held run of the whole IP at tt, alone and as 8 and 16
+   copies at once on the eight cores here. A deck took 11.36, 12.03 and 14.74 CPU seconds. Up to one
+   process a core the crowding costs 6%, and at two it costs 30%. CI runs both variants with ``-j`` set to
+   the cores, so the load goes to about two processes a core while the spec checks run, and every bench
+   point takes about 30% more CPU than alone. No point waits for a slot inside itself, so signoff's
+   minutes still hold the point's own time.
+
+The step study's runs, with the time points and CPU minutes of each step's held runs and long runs:
+
+.. include:: step_study.rst
+
+
 Behavioural view
 ----------------
 

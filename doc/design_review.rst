@@ -6,7 +6,9 @@ specification, the plan, the locked limits and the tool notes, worked concrete c
 simulation. A second reading of the plan added R12 and R13, the review of the first transistor loop added R14
 to R17, a review of the updated plan added R18 to R21, the review of the first complete design and of the
 plan for its next release added R22 to R40, and the review of the release design and of the plan for the
-inputs, the ring feed and the modes added R41 to R50. Each finding changed the plan, and no limit was eased.
+inputs, the ring feed and the modes added R41 to R50, and the review of the design with the tripled ring
+and its feed, and of the plan that followed, added R51 to R63. Each finding changed the plan, and no limit
+was eased.
 The last column says what covers the finding today. Where that work is not built, it says so.
 
 .. list-table::
@@ -418,3 +420,83 @@ The last column says what covers the finding today. Where that work is not built
      - serious
      - The ×32 figures come from the ×16 benches of the same corner, and one ×32 transient at tt.
      - Not built. It belongs to the modes.
+   * - R51
+     - CI took 107 to 119 of its 120 minutes on its own host, which runs up to 2.7 times slower than the
+       fastest host seen. The loop and step benches' whole-IP time points set most of the work.
+     - serious
+     - Fewer whole-IP time points: a step limit by corner from a recorded convergence study, a shorter
+       lead-in, and held runs read from OUT's whole runs of 16 periods. A fixed reference deck, run alone
+       before the sign-off runs, times the host.
+     - ``make step-study`` and its table in the design notes (Step limits), ``doc/bench_times.rst`` from one
+       CI run with the time points of every loop and step point and the reference deck's CPU. Not met: the
+       time points fall by less than the 30% aimed at here (design notes, CI cost), and the item stands on
+       the open-items list.
+   * - R52
+     - The cold start leaves 36 ns of the 3 us row at ff and 250 MHz.
+     - serious
+     - One lock window of room, taken from the fixed sequence.
+     - Not built.
+   * - R53
+     - The ring feed adds 0.92 ps at ff against its 0.8 ps budget and R1 0.48 ps against 0.4 ps, while the
+       detector's and divider's timing noise is not yet counted.
+     - moderate
+     - The ff feed and R1 within their budgets, and the detector and divider terms bounded.
+     - Not met: both misses stand on the open-items list with their figures and run, beside the detector and
+       divider term.
+   * - R54
+     - Eight bench decks load ``ioff`` and ``iref`` with stand-ins from before the tripling.
+     - serious
+     - The decks instantiate the IP's own cells as loads.
+     - Not built.
+   * - R55
+     - The pin table and the controller's output loads predate the tripling.
+     - serious
+     - Per-pin loads from the netlists in the pin table and the SDC.
+     - Not built.
+   * - R56
+     - The ring bench's table runs 0.07 to 0.22% fast against the whole IP, so the loop and step benches
+       need extra held runs.
+     - moderate
+     - The ring bench given the load that the IP puts on the ring.
+     - Not built.
+   * - R57
+     - The open-items list quoted a design not in use and missed budget misses.
+     - moderate
+     - The supply-pushing row gives the built design's +1.43 MHz/mV, and the ff jitter budget by source and
+       the V2I and ring power budget have rows of their own.
+     - A reading of ``signoff/pending`` against the datasheet's figures of the CI run at b9ba946.
+   * - R58
+     - The plan asked for misalignment at slow REF edges, where the offset is a static one.
+     - plan error
+     - The REF-pin offset against REF's edge, with its spread and supply sensitivity, in the datasheet.
+     - Not built. The open item on 200 ps edges stands until then.
+   * - R59
+     - The model's inputs would move while the cold start has 36 ns of room.
+     - serious
+     - The bench loads and the ring load come in the same work as the start-up room.
+     - Not built. No block netlist or bench deck that feeds the model changed with the CI work.
+   * - R60
+     - A lead-in cut that the drift check allows breaks ``phase_swing``.
+     - serious
+     - The lead-in is cut only as far as ``phase_swing`` keeps half its margin at every corner in both
+       variants.
+     - The step study's loop runs at lead-ins of 5, 10, 15 and 20 cycles in both variants, and the lead-in of
+       15 cycles that it allows.
+   * - R61
+     - A pool of slots would make bench points wait inside signoff's minutes.
+     - serious
+     - No point waits for a slot. What starts is set by signoff's jobs and by each bench's fixed runs side by
+       side, and the cost of crowding is measured.
+     - ``make crowding``: the reference deck alone and with as many copies as cores and twice that, with
+       the figures in the design notes (CI cost).
+   * - R62
+     - The CPU target rested on a ratio that crowding does not give.
+     - serious
+     - The target is counted in whole-IP time points, and CPU minutes compare across hosts in reference-deck
+       units.
+     - ``doc/bench_times.rst``, which gives both, from one CI run.
+   * - R63
+     - The transistor cold start would read its phase error on a settling tail, from ideal drivers.
+     - serious
+     - The run goes on until the error settles, with each controller output driven through a kit cell.
+     - Not built.

@@ -1,7 +1,9 @@
-"""CPU minutes of every bench point, and of the planted faults, in the two wire variants' sign-off runs."""
+"""CPU time of every bench point and planted fault, and the time points of the loop and step points, in the two
+wire variants' sign-off runs."""
 
 import argparse
 import json
+import math
 import re
 import sys
 import tomllib
@@ -22,25 +24,62 @@ BUDGET = {"ring": 2, "pfd": 1.2, "mismatch": 10, "model": 10, "loop": 20, "step"
 DEFAULT_MINUTES = 30
 HEADROOM = 2
 
-FIGURE = re.compile(r"^cpu_minutes\s*=\s*(\S+)\s*$", re.MULTILINE)
+# Reference deck's CPU seconds on the fastest host seen, and how many times slower the slowest host seen is
+FASTEST_HOST_DECK_S = 12.0
+SLOWEST_HOST_FACTOR = 2.7
+
+DECK_LOG = Path("spec") / "reference_deck" / "tt" / "command.log"
+
+# figure of the long run after the held runs, by bench
+LONG_RUN = {"loop": "lock_points", "step": "step_points"}
 
 
 class TimesError(RuntimeError):
     """A run folder whose bench logs or report can't be read."""
 
 
-def minutes(log):
-    """The cpu_minutes figure that a bench printed in its command log."""
-    found = FIGURE.findall(Path(log).read_text())
+def figure(log, name):
+    """A positive figure that a bench printed exactly once in its command log."""
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", Path(log).read_text(), re.MULTILINE)
     if len(found) != 1:
-        raise TimesError(f"{log} prints cpu_minutes {len(found)} times, not once")
+        raise TimesError(f"{log} prints {name} {len(found)} times, not once")
     try:
         value = float(found[0])
     except ValueError:
-        raise TimesError(f"{log} prints cpu_minutes = {found[0]}") from None
-    if not value > 0:
-        raise TimesError(f"{log} prints cpu_minutes = {found[0]}")
+        raise TimesError(f"{log} prints {name} = {found[0]}") from None
+    if not (math.isfinite(value) and value > 0):
+        raise TimesError(f"{log} prints {name} = {found[0]}")
     return value
+
+
+def minutes(log):
+    """The cpu_minutes figure that a bench printed in its command log."""
+    return figure(log, "cpu_minutes")
+
+
+def deck_seconds(folder):
+    """The reference deck's CPU seconds, from the run folder of make reference-deck."""
+    log = Path(folder) / DECK_LOG
+    if not log.is_file():
+        raise TimesError(f"{log} is missing")
+    return figure(log, "reference_cpu_s")
+
+
+def units(minutes, deck):
+    """CPU minutes in reference-deck units, for a deck of the given CPU seconds."""
+    return minutes * 60 / deck
+
+
+def slowest_host_minutes(wall, deck):
+    """Wall minutes of a run whose deck took the given CPU seconds, scaled to the slowest host seen."""
+    return wall * SLOWEST_HOST_FACTOR * FASTEST_HOST_DECK_S / deck
+
+
+def _count(log, name):
+    value = figure(log, name)
+    if value != int(value):
+        raise TimesError(f"{log} prints {name} = {value:g}, not a whole number")
+    return int(value)
 
 
 def _points(spec):
@@ -74,6 +113,31 @@ def collect_faults(run):
         found[folder.name] = sum(value for points in times.values() for value in points.values())
     if not found:
         raise TimesError(f"{faults} holds no fault")
+    return found
+
+
+def time_points(log, bench):
+    """{"held", "long", "total"}: whole-IP time points of one loop or step point."""
+    counts = {"held": _count(log, "held_points"), "long": _count(log, LONG_RUN[bench]),
+              "total": _count(log, "time_points")}
+
+    # The benches print six significant digits, so a total over a million points can be off their sum by rounding.
+    if not math.isclose(counts["total"], counts["held"] + counts["long"], rel_tol=1e-5):
+        raise TimesError(f"{log} prints time_points = {counts['total']}, not held_points plus {LONG_RUN[bench]}")
+    return counts
+
+
+def collect_points(run):
+    """{bench: {point: time points}} of the loop and step benches in the spec folder of one signoff run."""
+    spec = Path(run) / "spec"
+    if not spec.is_dir():
+        raise TimesError(f"{spec} is missing")
+    found = {}
+    for bench in LONG_RUN:
+        logs = sorted((spec / bench).glob("*/command.log"))
+        if not logs:
+            raise TimesError(f"{spec / bench} holds no bench log")
+        found[bench] = {log.parent.name: time_points(log, bench) for log in logs}
     return found
 
 
@@ -114,9 +178,13 @@ def short_limits(times, allowed):
     return sorted(set(short))
 
 
-def span(values):
-    low, high = min(values), max(values)
-    return f"{low:.3g}" if f"{low:.3g}" == f"{high:.3g}" else f"{low:.3g} to {high:.3g}"
+def span(values, text=lambda value: f"{value:.3g}"):
+    low, high = text(min(values)), text(max(values))
+    return low if low == high else f"{low} to {high}"
+
+
+def _decks(value):
+    return f"{value:.0f}" if value >= 1000 else f"{value:.3g}"
 
 
 def _rows(head, rows):
@@ -131,8 +199,7 @@ def table(nominal, double, allowed=None):
     if allowed is not None:
         head.append("signoff minutes")
     rows, totals = [], [0.0, 0.0]
-    order = lambda name: (list(BUDGET).index(name) if name in BUDGET else 99, name)
-    for bench in sorted(set(nominal) | set(double), key=order):
+    for bench in sorted(set(nominal) | set(double), key=_bench_order):
         cells = [bench, str(max(len(nominal.get(bench, {})), len(double.get(bench, {}))))]
         for index, run in enumerate((nominal, double)):
             values = list(run.get(bench, {}).values())
@@ -146,6 +213,52 @@ def table(nominal, double, allowed=None):
     return _rows(head, rows)
 
 
+def _bench_order(name):
+    return (list(BUDGET).index(name) if name in BUDGET else 99, name)
+
+
+def units_table(nominal, double, deck, faults=None):
+    rows, totals = [], [0.0, 0.0]
+    for bench in sorted(set(nominal) | set(double), key=_bench_order):
+        cells = [bench]
+        for index, run in enumerate((nominal, double)):
+            values = [units(value, deck) for value in run.get(bench, {}).values()]
+            cells += [span(values, _decks), _decks(sum(values))] if values else ["not run", ""]
+            totals[index] += sum(values)
+        rows.append(cells)
+    rows.append(["all benches", "", _decks(totals[0]), "", _decks(totals[1])])
+    if faults is not None:
+        planted = [units(sum(run.values()), deck) for run in faults]
+        rows.append(["all faults", "", _decks(planted[0]), "", _decks(planted[1])])
+        rows.append(["all with faults", "", _decks(totals[0] + planted[0]), "", _decks(totals[1] + planted[1])])
+    head = ["Bench", "Nominal, a point", "Nominal, total", "Doubled, a point", "Doubled, total"]
+    return _rows(head, rows)
+
+
+def grand_units(nominal, double, deck, faults):
+    """Reference-deck units of both variants' benches and faults together."""
+    cpu = sum(value for run in (nominal, double) for points in run.values() for value in points.values())
+    return units(cpu + sum(sum(run.values()) for run in faults), deck)
+
+
+def points_table(nominal, double):
+    rows = []
+    for bench in LONG_RUN:
+        for point in sorted(set(nominal.get(bench, {})) | set(double.get(bench, {}))):
+            cells = [bench, point]
+            for run in (nominal, double):
+                counts = run.get(bench, {}).get(point)
+                cells += [str(counts[part]) for part in ("held", "long", "total")] if counts else ["not run", "", ""]
+            rows.append(cells)
+    head = ["Bench", "Point", "Nominal, held runs", "Nominal, long run", "Nominal, total",
+            "Doubled, held runs", "Doubled, long run", "Doubled, total"]
+    return _rows(head, rows)
+
+
+def all_time_points(nominal, double):
+    return sum(counts["total"] for run in (nominal, double) for points in run.values() for counts in points.values())
+
+
 def faults_table(nominal, double):
     rows = [[fault, *(f"{run[fault]:.3g}" if fault in run else "not planted" for run in (nominal, double))]
             for fault in sorted(set(nominal) | set(double))]
@@ -153,22 +266,26 @@ def faults_table(nominal, double):
     return _rows(["Fault", "Nominal, CPU minutes", "Doubled, CPU minutes"], rows)
 
 
-def summary(spec, faults, walls, cores=2):
-    """Totals and wall times of both variants, with the least wall time on a machine of the given cores."""
+def summary(spec, faults, walls, cores=2, deck=None):
+    """Totals and wall times of both variants, with the least wall time on a machine of the given cores and,
+    given the reference deck's CPU seconds, the wall time on the slowest host seen."""
     cpu = [sum(value for points in run.values() for value in points.values()) + sum(fault.values())
            for run, fault in zip(spec, faults)]
     longest = max(value for run in spec for points in run.values() for value in points.values())
     total = sum(cpu)
     wall = max(sum(run.values()) for run in walls)
-    return {"cpu": total, "nominal": cpu[0], "double": cpu[1], "wall": wall,
-            "spec_wall": [run["spec"] for run in walls], "faults_wall": [run["faults"] for run in walls],
-            "least": max(total / cores, longest), "cores": cores}
+    figures = {"cpu": total, "nominal": cpu[0], "double": cpu[1], "wall": wall,
+               "spec_wall": [run["spec"] for run in walls], "faults_wall": [run["faults"] for run in walls],
+               "least": max(total / cores, longest), "cores": cores}
+    if deck is not None:
+        figures |= {"deck": deck, "slowest": slowest_host_minutes(wall, deck)}
+    return figures
 
 
 def summary_text(figures):
     nominal_spec, double_spec = figures["spec_wall"]
     nominal_faults, double_faults = figures["faults_wall"]
-    return [
+    text = [
         f"Both variants with their faults took {figures['cpu']:.0f} CPU minutes ({figures['nominal']:.0f} nominal and "
         f"{figures['double']:.0f} doubled).",
         f"The spec check took {nominal_spec:.0f} and {double_spec:.0f} minutes of wall time and the faults check "
@@ -177,9 +294,22 @@ def summary_text(figures):
         f"work needs at least {figures['least']:.0f} minutes,",
         "the CPU minutes over the cores, since no bench point can run faster than its own CPU.",
     ]
+    if "deck" in figures:
+        slowest = SLOWEST_HOST_FACTOR * FASTEST_HOST_DECK_S
+        text += [
+            "",
+            f"The reference deck took {figures['deck']:.3g} CPU seconds in this run, against {FASTEST_HOST_DECK_S:g} "
+            f"on the fastest host seen",
+            f"and {slowest:.3g} on the slowest, which is {SLOWEST_HOST_FACTOR:g} times slower. Scaling this run's "
+            "wall time by the deck's CPU,",
+            f"we estimate that the longer variant's sign-off would take {figures['slowest']:.0f} minutes on the "
+            "slowest host. This is",
+            "an estimate only, because the benches need not slow down as much as the deck does.",
+        ]
+    return text
 
 
-def document(nominal, double, name, kept, faults=None, walls=None, allowed=None):
+def document(nominal, double, name, kept, faults=None, walls=None, allowed=None, deck=None, points=None):
     title = "Bench times"
     text = [
         title, "=" * len(title), "",
@@ -191,8 +321,28 @@ def document(nominal, double, name, kept, faults=None, walls=None, allowed=None)
     if faults is not None:
         text += ["", "Each planted fault reruns its row's bench at every corner on a patched copy.", ""]
         text += faults_table(*faults)
+    if deck is not None:
+        text += [
+            "", "In reference-deck units, a point's CPU seconds are divided by the CPU seconds of the reference deck",
+            f"(a 3 ns held run of the whole IP at tt, run alone before the sign-off runs), {deck:.3g} seconds in this "
+            "run. Runs on",
+            "different hosts compare in these units.", "",
+        ]
+        text += units_table(nominal, double, deck, faults)
+        if faults is not None:
+            grand = grand_units(nominal, double, deck, faults)
+            text += ["", f"Both variants with their faults come to {_decks(grand)} reference decks."]
+    if points is not None:
+        text += [
+            "", "Each loop and step point runs the whole IP in held runs and then in one long run (the locked run of "
+            "the loop",
+            "bench, the phase-step run of the step bench). The table gives the time points of each.", "",
+        ]
+        text += points_table(*points)
+        text += ["", f"The loop and step points of both variants' spec checks took {all_time_points(*points)} "
+                 "time points of the whole IP."]
     if walls is not None:
-        text += [""] + summary_text(summary((nominal, double), faults, walls))
+        text += [""] + summary_text(summary((nominal, double), faults, walls, deck=deck))
     if allowed is not None:
         short = short_limits((nominal, double), allowed)
         text += ["", f"signoff's minutes for a bench must be at least {HEADROOM} times its worst point's CPU."]
@@ -205,6 +355,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pudix.bench_times", description=__doc__)
     parser.add_argument("nominal", help="signoff output folder of the nominal-wire run")
     parser.add_argument("double", help="signoff output folder of the doubled-wire run")
+    parser.add_argument("--reference", required=True, help="run folder of make reference-deck in the same CI run")
     parser.add_argument("--name", required=True, help="what made the runs (commit, command)")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--output", default=OUTPUT)
@@ -213,9 +364,11 @@ def main(argv=None):
         nominal, double = collect(args.nominal), collect(args.double)
         faults = collect_faults(args.nominal), collect_faults(args.double)
         walls = wall_minutes(args.nominal), wall_minutes(args.double)
+        points = collect_points(args.nominal), collect_points(args.double)
+        deck = deck_seconds(args.reference)
         allowed = limits(args.config)
         output = Path(args.output)
-        text = document(nominal, double, args.name, kept_text(output, END), faults, walls, allowed)
+        text = document(nominal, double, args.name, kept_text(output, END), faults, walls, allowed, deck, points)
     except TimesError as error:
         print(f"bench times: {error}", file=sys.stderr)
         return 1

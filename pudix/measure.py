@@ -158,6 +158,20 @@ def frequency(edges):
     return _frequency("edges", edges)
 
 
+def span_frequency(edges, span):
+    """Mean frequency over every run of span periods in the edges.
+
+    A clock whose period moves in a pattern that repeats every span periods (a ring under its divider's
+    load) reads its mean frequency from any one run. Averaging every run also averages the timing noise
+    of the single edges, which two end edges alone would carry whole.
+    """
+    edges = _times("edges", edges)
+    span = _count("span", span)
+    if edges.size <= span:
+        raise MeasurementError(f"{edges.size} edges hold no run of {span} periods")
+    return float(span / np.mean(edges[span:] - edges[:-span]))
+
+
 def _pair(reference, feedback, period):
     index = np.searchsorted(feedback, reference)
     before = feedback[np.clip(index - 1, 0, feedback.size - 1)] - reference

@@ -172,7 +172,7 @@ def test_a_reference_edge_that_does_not_fit_the_period_fails(edge):
 def held_run(vctrl, frequency):
     setting = transistor.Setting(8, 3, vctrl, vctrl - 0.01)
     start = {"xdut.vctrl": vctrl, "xdut.vc1": vctrl - 0.01, "xdut.xring.gate": 0.31}
-    return transistor.Held(setting, frequency, 0.0, 0.0, np.array([8.2e-9]), start, 1.1e-12)
+    return transistor.Held(setting, frequency, 0.0, 0.0, np.array([8.2e-9]), start, 1.1e-12, 5941)
 
 
 @pytest.mark.parametrize("error", [+16e-6, -13.5e-6])
@@ -285,7 +285,8 @@ RIPPLES = {"vref": 0.474, "iref": 2.6e-3, "iamp": 3.4e-3, "ioff": 2.6e-3, "pb": 
 TONE_HZ = 5.49e9
 
 # The swing is a cosine about the middle of the measured cycles, so a fitted line leaves it whole
-CENTRE = loop.LEAD_IN + (loop.CYCLES - 1) / 2
+LEAD_IN = 15
+CENTRE = LEAD_IN + (loop.CYCLES - 1) / 2
 
 
 def cosine_swing(swing, cycles):
@@ -295,7 +296,7 @@ def cosine_swing(swing, cycles):
 
 def locked_table(offset, ramp, beta=0.02, tone=1.0, swing=0.0, swing_cycles=15):
     fref, vdd = 250e6, 0.7
-    ref_edges = 1e-9 + np.arange(loop.LEAD_IN + loop.CYCLES + 1) / fref
+    ref_edges = 1e-9 + np.arange(LEAD_IN + loop.CYCLES + 1) / fref
     time = np.arange(0, ref_edges[-1] + 1e-9, 0.5e-12)
     cycle = np.arange(ref_edges.size)
     errors = offset + ramp * cycle / (loop.CYCLES - 1) + swing / 2 * np.cos(2 * np.pi * (cycle - CENTRE) / swing_cycles)
@@ -307,7 +308,7 @@ def locked_table(offset, ramp, beta=0.02, tone=1.0, swing=0.0, swing_cycles=15):
         table[vector] = np.full_like(time, 2e-3 * share)
     for net, vector in transistor.BIAS_NETS.items():
         table[vector] = 0.3 + RIPPLES[net] / 2 * np.cos(2 * np.pi * TONE_HZ * time)
-    return table, vdd, ref_edges, fref
+    return table, vdd, ref_edges, fref, LEAD_IN
 
 
 SHARES = np.arange(1, len(transistor.BLOCKS) + 1) / np.sum(np.arange(1, len(transistor.BLOCKS) + 1))
@@ -315,9 +316,9 @@ SHARES = np.arange(1, len(transistor.BLOCKS) + 1) / np.sum(np.arange(1, len(tran
 
 @pytest.mark.parametrize("offset, ramp", [(-4e-12, 0.5e-12), (6e-12, -2e-12)])
 def test_lock_figures_read_the_measured_cycles(offset, ramp):
-    table, vdd, ref_edges, fref = locked_table(offset, ramp)
-    figures = loop.lock_figures(table, vdd, ref_edges, fref)
-    start = loop.LEAD_IN / (loop.CYCLES - 1)
+    table, vdd, ref_edges, fref, _ = locked_table(offset, ramp)
+    figures = loop.lock_figures(table, vdd, ref_edges, fref, LEAD_IN)
+    start = LEAD_IN / (loop.CYCLES - 1)
     mean = offset + ramp * (start + 0.5)
     assert figures["phase_offset_ps"] == pytest.approx(mean * 1e12, abs=0.01)
     assert figures["static_phase_error_ps"] == pytest.approx(abs(mean) * 1e12, abs=0.01)
@@ -333,6 +334,17 @@ def test_lock_figures_read_the_measured_cycles(offset, ramp):
     assert figures["out_fall_ps"] == pytest.approx(16.0, abs=0.01)
 
 
+@pytest.mark.parametrize("lead_in", [5, 10])
+def test_a_shorter_lead_in_reads_earlier_cycles(lead_in):
+    # the ramp runs on through the table, so the mean of cycles lead_in to lead_in + 19 tells the window
+    offset, ramp = -4e-12, 0.5e-12
+    table, vdd, ref_edges, fref, _ = locked_table(offset, ramp)
+    figures = loop.lock_figures(table, vdd, ref_edges, fref, lead_in)
+    mean = offset + ramp * (lead_in + (loop.CYCLES - 1) / 2) / (loop.CYCLES - 1)
+    assert figures["phase_offset_ps"] == pytest.approx(mean * 1e12, abs=0.01)
+    assert figures["drift_ps"] == pytest.approx(ramp * 1e12, abs=0.01)
+
+
 def test_the_spur_floor_reads_no_tone_at_the_reference():
     figures = loop.lock_figures(*locked_table(0.0, 0.0))
     assert figures["spur_dbc"] == pytest.approx(-40.0, abs=0.2)
@@ -346,17 +358,17 @@ def test_the_spur_floor_reads_a_tone_between_the_harmonics():
 
 
 def test_lock_figures_show_a_block_left_out_of_the_sum():
-    table, vdd, ref_edges, fref = locked_table(0.0, 0.0)
+    table, vdd, ref_edges, fref, _ = locked_table(0.0, 0.0)
     table[transistor.PROBES["ring"]] = np.zeros_like(table["time"])
-    figures = loop.lock_figures(table, vdd, ref_edges, fref)
+    figures = loop.lock_figures(table, vdd, ref_edges, fref, LEAD_IN)
     assert figures["power_sum_error_pct"] == pytest.approx(-SHARES[transistor.BLOCKS.index("ring")] * 100, rel=1e-6)
 
 
 def test_lock_figures_need_the_whole_window():
-    table, vdd, ref_edges, fref = locked_table(0.0, 0.0)
-    cut = table["time"] < ref_edges[loop.LEAD_IN + 5]
+    table, vdd, ref_edges, fref, _ = locked_table(0.0, 0.0)
+    cut = table["time"] < ref_edges[LEAD_IN + 5]
     with pytest.raises(measure.MeasurementError):
-        loop.lock_figures({name: values[cut] for name, values in table.items()}, vdd, ref_edges, fref)
+        loop.lock_figures({name: values[cut] for name, values in table.items()}, vdd, ref_edges, fref, LEAD_IN)
 
 
 # Stimulus in the bench deck
@@ -416,13 +428,48 @@ def test_lock_figures_read_the_bias_ripple():
 
 @pytest.mark.parametrize("net", ["vref", "pb"])
 def test_a_bias_net_left_unsaved_fails(net):
-    table, vdd, ref_edges, fref = locked_table(0.0, 0.0)
+    table, vdd, ref_edges, fref, _ = locked_table(0.0, 0.0)
     del table[transistor.BIAS_NETS[net]]
     with pytest.raises(measure.MeasurementError):
-        loop.lock_figures(table, vdd, ref_edges, fref)
+        loop.lock_figures(table, vdd, ref_edges, fref, LEAD_IN)
 
 
 def test_the_bias_nets_are_saved_by_their_names_in_the_ip():
     assert transistor.BIAS_NETS == {"vref": "v(xdut.vref)", "iref": "v(xdut.iref)", "iamp": "v(xdut.iamp)",
                                     "ioff": "v(xdut.ioff)", "pb": "v(xdut.xbias.pb)", "ig": "v(xdut.xv2i.ig)"}
     assert set(transistor.BIAS_NETS.values()) <= set(transistor.LOCKED_SAVED)
+
+
+# Step limits
+
+def corner_named(name):
+    return spice.Corner(name, name[:2], 0.7, 25, 1.0, 1.0, None, None, None)
+
+
+def test_every_corner_has_its_own_lead_in():
+    assert set(loop.LEAD_INS) == {"tt", "ss", "ff"}
+    assert transistor.per_corner(loop.LEAD_INS, corner_named("ss"), "lead-in") == 15
+    assert transistor.per_corner(loop.LEAD_INS, corner_named("tt"), "lead-in") == 5
+    with pytest.raises(spice.SimulationError):
+        transistor.per_corner(loop.LEAD_INS, corner_named("nokit"), "lead-in")
+
+
+@pytest.mark.parametrize("steps", [loop.STEPS, step.STEPS])
+def test_every_bench_corner_has_its_own_step_limit(steps):
+    assert set(steps) == {"tt", "ss", "ff"}
+    for name, limit in steps.items():
+        assert transistor.per_corner(steps, corner_named(name)) == limit
+        assert 1e-12 <= limit <= 4.4e-12
+
+
+def test_the_step_limits_differ_by_corner_as_the_study_found():
+    assert transistor.per_corner(step.STEPS, corner_named("tt")) == 4.4e-12
+    assert transistor.per_corner(step.STEPS, corner_named("ff")) == 2.2e-12
+    assert transistor.per_corner(loop.STEPS, corner_named("ss")) == 3.3e-12
+    assert transistor.per_corner(loop.STEPS, corner_named("tt")) == 2.2e-12
+
+
+@pytest.mark.parametrize("name", ["nokit", "tt_temp_25", ""])
+def test_a_corner_without_a_step_limit_fails(name):
+    with pytest.raises(spice.SimulationError):
+        transistor.per_corner(loop.STEPS, corner_named(name))

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from pudix.measure import (MeasurementError, average_power, band_coverage, crossings, detrended_swing,
+from pudix.measure import (MeasurementError, average_power, band_coverage, crossings, detrended_swing, span_frequency,
                            divider_slips, drawn_power, duty_cycle, frequency, largest, pair_edges,
                            peak_phase_error, phase_errors, pulse_skew, pulse_widths, pulses, ripple, spur_dbc,
                            static_phase_error, swing, transition_times)
@@ -66,6 +66,40 @@ def test_frequency_of_square_wave():
     t, v = clock(250 * PS, 10 * NS, 1 * PS, delay=3.3 * PS)
     assert frequency(crossings(t, v, 0.35)) == pytest.approx(4.0e9, rel=1e-9)
     assert frequency(crossings(t, v, 0.35, rising=False)) == pytest.approx(4.0e9, rel=1e-9)
+
+
+def patterned_edges(span=16, runs=3, period=250 * PS, depth=100e-6, noise=0.0, seed=1):
+    """Edges whose period moves by depth in a pattern that repeats every span periods, mean exactly period."""
+    pattern = depth * np.sin(2 * np.pi * np.arange(span) / span + 0.4)
+    periods = period * (1 + np.tile(pattern - pattern.mean(), runs))
+    edges = np.concatenate([[3.3 * PS], 3.3 * PS + np.cumsum(periods)])
+    return edges + noise * np.random.default_rng(seed).standard_normal(edges.size)
+
+
+def test_span_frequency_reads_the_mean_of_a_patterned_clock():
+    edges = patterned_edges(depth=1e-3)
+    assert span_frequency(edges, 16) == pytest.approx(4.0e9, rel=1e-12)
+    # a part of a run left over at the end still reads the mean, where the fitted period does not
+    assert span_frequency(edges[:40], 16) == pytest.approx(4.0e9, rel=1e-12)
+    fitted = 1 / np.polyfit(np.arange(40), edges[:40], 1)[0]
+    assert abs(fitted / 4.0e9 - 1) > 1e-6
+    assert span_frequency(edges[::2], 8) == pytest.approx(2.0e9, rel=1e-12)
+
+
+def test_span_frequency_averages_edge_noise():
+    # 0.3 ps of edge noise gives up to about 75 ppm from two end edges 16 periods apart
+    edges = patterned_edges(runs=2, noise=0.3 * PS, seed=4)
+    ends = 16 / (edges[16] - edges[0])
+    assert abs(span_frequency(edges, 16) / 4.0e9 - 1) < abs(ends / 4.0e9 - 1)
+    assert span_frequency(edges, 16) == pytest.approx(4.0e9, rel=40e-6)
+
+
+@pytest.mark.parametrize("edges, span", [(4 * NS * np.arange(16), 16), ([0.0, 1 * NS, np.nan], 1),
+                                          ([0.0, 2 * NS, 1 * NS], 1), ("edges", 1), (4 * NS * np.arange(5), 0),
+                                          (4 * NS * np.arange(5), 1.5)])
+def test_span_frequency_refuses_bad_input(edges, span):
+    with pytest.raises(MeasurementError):
+        span_frequency(edges, span)
 
 
 # Phase error

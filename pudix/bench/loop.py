@@ -7,13 +7,12 @@ from pudix.bench import transistor
 
 REFERENCE_HZ = 250e6
 
-# The run starts at the model's static offset, and the loop then settles to its own, with a time constant
-# of about six cycles and a slower tail from the filter's zero. With the squaring stages the model's offset
-# stands 2.0 ps from the loop's at ss and under 0.8 ps at tt and ff, and after ten cycles of lead-in the
-# phase error still moved by 0.59 ps over the 20 measured cycles at ss. Twenty cycles of lead-in leave an
-# estimated 0.1 to 0.15 ps at every corner, from the per-cycle errors of those runs. Each cycle costs
-# about 0.4 to 0.57 CPU minutes.
-LEAD_IN = 20
+# Lead-in by corner. The run starts at the model's static offset, and the loop then settles to its own, with
+# a time constant of about six cycles and a slower tail from the filter's zero. At ss the model's offset
+# stands about 1.7 ps from the loop's, and after a lead-in of 10 cycles the detrended swing of the measured
+# cycles is 0.13 to 0.14 ps, more than half of phase_swing's margin allows. At tt and ff the gap is under
+# 0.3 ps, and 5 cycles leave at most 0.07 ps in both wire variants (design notes, CI cost).
+LEAD_INS = {"tt": 5, "ss": 15, "ff": 5}
 CYCLES = 20
 DRIFT_PS = 1.0
 
@@ -25,7 +24,10 @@ POWER_SUM_PCT = 0.1
 EDGE_LOW = 0.1
 EDGE_HIGH = 0.9
 
-STEP = transistor.STEP
+# Step limit by corner: the coarsest studied step that moves the static phase error by under 0.3 ps and
+# the spur by under 0.5 dB against half that step (design notes, CI cost). At ff no studied step meets it,
+# and 2.2 ps is kept, because most of its move against 1.1 ps follows the held runs' last error.
+STEPS = {"tt": 2.2e-12, "ss": 3.3e-12, "ff": 2.2e-12}
 
 # The spur fit repeated at 1.5 times REF, where a locked loop carries no tone: every periodic disturbance
 # of an integer-N loop repeats each REF period. What it reads there is the run's own floor (step and
@@ -33,28 +35,22 @@ STEP = transistor.STEP
 FLOOR_RATIO = 1.5
 
 
-def steady_state(corner, calibration, fref=REFERENCE_HZ, step=STEP, log=spice.progress,
+def steady_state(corner, calibration, fref=REFERENCE_HZ, step=None, log=spice.progress,
                  ref_edge=transistor.REF_EDGE):
     """Held runs to the lock voltage, then 20 measured cycles that start in lock. Returns the figures.
 
     A held run that drifts, a preset outside 30 ppm or a phase error that drifts over the 20 cycles
     voids the run: the figures found so far are printed, and SimulationError is raised.
     """
-    period = 1 / fref
+    step = transistor.per_corner(STEPS, corner) if step is None else step
+    lead_in = transistor.per_corner(LEAD_INS, corner, "lead-in")
     last, figures = transistor.settle_preset(corner, calibration, fref, step, "loop", log, ref_edge)
     figures["ref_edge_ps"] = ref_edge * 1e12
-
-    # In lock from the first REF edge, at the model's static phase offset
-    first = transistor.first_edge(last.div_edges, calibration.phase_offset_s, ref_edge, last.ref_lag)
-    ref_edges = first + period * np.arange(LEAD_IN + CYCLES + 1)
-    stop = ref_edges[-1] + period / 4
-    log(f"locked run at {corner.name}: {LEAD_IN} lead-in and {CYCLES} measured REF cycles, "
-        f"REF edge {ref_edge * 1e12:g} ps")
-    table, _, lock_minutes = transistor.run_whole(corner, last.setting, 1, step, stop, period, first, "loop_lock",
-                                                  start=last.start, probes=True, ref_edge=ref_edge)
-    figures["lock_cpu_minutes"] = lock_minutes
-    figures["model_offset_ps"] = calibration.phase_offset_s * 1e12
-    figures.update(lock_figures(table, corner.vdd, ref_edges, fref, log))
+    figures["step_limit_ps"] = step * 1e12
+    figures["lead_in_cycles"] = lead_in
+    _, _, locked = locked_run(corner, calibration, last, fref, step, lead_in, log, ref_edge)
+    figures.update(locked)
+    figures["time_points"] = figures["held_points"] + figures["lock_points"]
     if abs(figures["power_sum_error_pct"]) > POWER_SUM_PCT:
         transistor.void(figures, f"the blocks' power is {figures['power_sum_error_pct']:+.3f}% off the supply power")
     if abs(figures["drift_ps"]) > DRIFT_PS:
@@ -62,17 +58,35 @@ def steady_state(corner, calibration, fref=REFERENCE_HZ, step=STEP, log=spice.pr
     return figures
 
 
-def lock_figures(table, vdd, ref_edges, fref, log=spice.progress):
+def locked_run(corner, calibration, last, fref, step, lead_in, log=spice.progress, ref_edge=transistor.REF_EDGE):
+    """The run that starts in lock from the last held run, at the model's static phase offset, with its
+    lead-in and measured cycles. Returns its table, its REF edges and its figures.
+    """
+    period = 1 / fref
+    first = transistor.first_edge(last.div_edges, calibration.phase_offset_s, ref_edge, last.ref_lag)
+    ref_edges = first + period * np.arange(lead_in + CYCLES + 1)
+    stop = ref_edges[-1] + period / 4
+    log(f"locked run at {corner.name}: {lead_in} lead-in and {CYCLES} measured REF cycles, "
+        f"REF edge {ref_edge * 1e12:g} ps")
+    table, _, lock_minutes = transistor.run_whole(corner, last.setting, 1, step, stop, period, first, "loop_lock",
+                                                  start=last.start, probes=True, ref_edge=ref_edge)
+    figures = {"lock_cpu_minutes": lock_minutes, "lock_points": int(table["time"].size),
+               "model_offset_ps": calibration.phase_offset_s * 1e12}
+    figures.update(lock_figures(table, corner.vdd, ref_edges, fref, lead_in, log))
+    return table, ref_edges, figures
+
+
+def lock_figures(table, vdd, ref_edges, fref, lead_in, log=spice.progress):
     """Phase error at the detector's inputs, spur and edges at OUT, bias ripple and supply power over the
-    measured cycles.
+    CYCLES measured cycles after the lead-in.
     """
     t = table["time"]
     level = vdd / 2
-    window = (ref_edges[LEAD_IN], ref_edges[LEAD_IN + CYCLES])
+    window = (ref_edges[lead_in], ref_edges[lead_in + CYCLES])
     refs = measure.crossings(t, table["v(ref)"], level)
     refs = refs[refs < window[1]]
     divs = measure.crossings(t, table["v(div)"], level)
-    every = measure.phase_errors(refs, divs, LEAD_IN + CYCLES)
+    every = measure.phase_errors(refs, divs, lead_in + CYCLES)
     log("phase error by cycle, lead-in first (ps): " + " ".join(f"{error * 1e12:.3f}" for error in every))
     errors = every[-CYCLES:]
     outs = measure.crossings(t, table["v(out)"], level)

@@ -15,18 +15,18 @@ from pudix.model import ModelError
 
 RATIO = 16
 
-# One step limit for every run of both benches, held and locked, because the simulated ring runs about
-# 0.1% faster at 1.1 ps than at 4.8 ps, and 170 ppm faster at 1.1 ps than at 2.2 ps. We use 2.2 ps
-# from a study at tt (band 8, trim 4, the first filter, and REF 7 ps off the static offset, so the error
-# still moved):
-#
-#   step     static phase error   spur        power      drift      locked run, CPU
-#   2.2 ps   6.947 ps             -64.18 dBc  1.3849 mW  -5.72 ps   about 11.5 minutes
-#   1.1 ps   6.843 ps             -64.23 dBc  1.3847 mW  -5.60 ps   about 19 minutes
-#
-# and the per-cycle errors of the two runs agree within 0.17 ps. At 3.3 ps against 1.65 ps the static phase
-# error moved by 0.41 ps and the spur by 5.7 dB at tt, and the ff run drifted by 1.26 ps, so 2.2 ps stands.
-STEP = 2.2e-12
+# Each bench sets one step limit a corner for every run of a point, held and long alike, because the
+# simulated ring's frequency moves with the step by more than the 30 ppm preset: about 80 ppm faster at
+# 1.1 ps and 200 ppm slower at 3.3 ps than at 2.2 ps at tt.
+
+
+def per_corner(values, corner, what="step limit"):
+    """A bench setting at the corner, from its table by corner name."""
+    try:
+        return values[corner.name]
+    except (KeyError, TypeError):
+        raise spice.SimulationError(f"the bench has no {what} for corner {corner.name}") from None
+
 
 PARENTS = ["pfd", "div16", "pudix"]
 SAVED = ["v(ref)", "v(div)", "v(out)", "i(vdd)", "v(xdut.vctrl)", "v(xdut.vc1)"]
@@ -37,9 +37,11 @@ BLOCKS = ["detector", "pump", "replica", "filter", "bias", "v2i", "ring", "divid
 PROBES = {block: f"i(v.xdut.vprobe_{block})" for block in BLOCKS}
 
 # Held runs. OUT settles as the restoring inverters of the ring find their bias, within about 3 ns at tt
-# and with a tail of about 0.05% from 3.5 to 9 ns at ss, so every run waits for the third DIV edge, near
-# 8.2 ns. The divider's load moves the ring frequency by about 100 ppm over each DIV period, so the
-# frequency is read over a whole DIV period, from the DIV edge near 8.2 ns to the next.
+# and with a tail of about 0.05% from 3.5 to 9 ns at ss, so every run reads OUT from 7.2 ns on. The
+# divider's load moves the ring frequency by about 100 ppm over each DIV period, so the frequency is the
+# mean over every run of 16 OUT periods after that. Two DIV edges alone carry the numerical timing noise of
+# the simulated edges whole, which at a 4.4 ps step put up to 100 ppm on one held run and gave the secant a
+# negative oscillator gain.
 HELD_SETTLE = 7.2e-9
 HELD_STOP = 13e-9
 
@@ -98,6 +100,7 @@ class Held:
     div_edges: np.ndarray
     start: dict
     ref_lag: float
+    points: int
 
 
 def cpu_minutes():
@@ -335,11 +338,11 @@ def held(corner, setting, fref, ref_first, step, name, ref_edge=REF_EDGE):
     divs = divs[divs > HELD_SETTLE]
     if divs.size < 2:
         raise spice.SimulationError(f"the held run {name} gave {divs.size} DIV edges after {HELD_SETTLE * 1e9:g} ns")
-    frequency = RATIO * measure.frequency(divs)
+    frequency = measure.span_frequency(outs[outs > HELD_SETTLE], RATIO)
     drift = frequency_drift_pct(outs[outs > HELD_SETTLE])
     refs = measure.crossings(table["time"], table["v(ref)"], level)
     lag = pin_lag(refs[refs > RELEASE], ref_first + ref_crossing(ref_edge), 1 / fref)
-    return Held(setting, frequency, 0.0, drift, divs, pump_free(start), lag), minutes
+    return Held(setting, frequency, 0.0, drift, divs, pump_free(start), lag, int(table["time"].size)), minutes
 
 
 def pin_lag(crossings, aim, period):
@@ -434,6 +437,7 @@ def settle_preset(corner, calibration, fref, step, prefix, log=spice.progress, r
         "preset_vctrl_v": last.setting.vctrl,
         "model_vctrl_v": calibration.vctrl,
         "held_cpu_minutes": sum(minutes),
+        "held_points": sum(run.points for run in runs),
     }
     if abs(worst.drift_pct) > HELD_DRIFT_PCT:
         void(figures, f"OUT drifts by {worst.drift_pct:+.3f}% over a held run")
