@@ -2649,6 +2649,16 @@ Two DIV edges read a held run's ring to within 120 ppm at 4.4 ps.
    eight runs scatter by 0.8, 3.6 and 6.7 ppm rms, and the least gain between neighbours is 459, 451 and
    422 ppm/mV. The held runs of every point in the study below reached 30 ppm in two or three runs.
 
+The held runs' first move of vctrl came from the table's gradient between levels.
+   The first held run reads OUT 740 to 2190 ppm off 16 times REF, and its move towards the target took the
+   ring table's gradient between the two levels around the lock voltage, which belongs to their midpoint.
+   In the CI run at commit adde173 the second held run then landed at +31.2 ppm at tt and -35.4 ppm at ff,
+   just outside the 30 ppm preset, so five of the twelve loop and step points took a third held run, about
+   59,000 time points in both variants. The slope now comes from a cubic spline through the table, which
+   reads band 8 at tt 1.0% steeper and band 15 at ff 0.45% flatter than the gradient, both towards the held
+   runs' own secant. The second held run then lands at +17.5 ppm at tt and -26.7 ppm at ff (scratch runs of
+   the loop bench, schematic).
+
 The step limits come from a convergence study.
    ``make step-study`` runs, at tt, ss and ff, the loop bench's held runs, its run in lock with 20 cycles of
    lead-in, and the step bench's step run from the same held runs, at each step limit in its own process.

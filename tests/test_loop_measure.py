@@ -473,3 +473,52 @@ def test_the_step_limits_differ_by_corner_as_the_study_found():
 def test_a_corner_without_a_step_limit_fails(name):
     with pytest.raises(spice.SimulationError):
         transistor.per_corner(loop.STEPS, corner_named(name))
+
+
+# First correction of the held runs
+
+class RingTable:
+    def __init__(self, vctrl, freq):
+        self.vctrl, self.freq = vctrl, freq
+
+
+LEVELS = [0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55]
+
+
+@pytest.mark.parametrize("vctrl", [0.325, 0.3506, 0.17])
+def test_slope_of_a_curved_band_is_its_derivative(vctrl):
+    # f = 4 GHz + 2 GHz/V (v - 0.35) - 3 GHz/V^2 (v - 0.35)^2, a V2I that flattens as vctrl rises
+    levels = np.array(LEVELS)
+    band = 4e9 + 2e9 * (levels - 0.35) - 3e9 * (levels - 0.35) ** 2
+    table = RingTable(levels, [band * 0.95, band])
+    exact = 2e9 - 6e9 * (vctrl - 0.35)
+    assert transistor.slope_at(table, 1, vctrl) == pytest.approx(exact, rel=1e-9)
+    assert transistor.slope_at(table, 0, vctrl) == pytest.approx(0.95 * exact, rel=1e-9)
+
+
+def test_a_cubic_band_reads_its_slope_where_the_midpoint_gradients_do_not():
+    # the gradients between levels read 2.1 GHz/V either side of 0.35 V, where the slope is 2 GHz/V
+    levels = np.array(LEVELS)
+    band = 4e9 + 2e9 * (levels - 0.35) + 40e9 * (levels - 0.35) ** 3
+    gradients = np.diff(band) / np.diff(levels)
+    assert gradients[3] == pytest.approx(2.1e9, rel=1e-9) and gradients[4] == pytest.approx(2.1e9, rel=1e-9)
+    assert transistor.slope_at(RingTable(levels, [band]), 0, 0.35) == pytest.approx(2.0e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("vctrl, freq", [
+    (LEVELS, [[4e9] * 8]),
+    (LEVELS[::-1], [np.linspace(3.8e9, 4.4e9, 9)]),
+    (LEVELS[:3], [[3.9e9, 4e9, 4.1e9]]),
+    (LEVELS, [[np.nan] + [4e9] * 8]),
+    (LEVELS, "freq"),
+])
+def test_a_garbled_ring_table_fails(vctrl, freq):
+    with pytest.raises(spice.SimulationError):
+        transistor.slope_at(RingTable(vctrl, freq), 0, 0.35)
+
+
+@pytest.mark.parametrize("vctrl", [0.1, 0.6])
+def test_a_slope_outside_the_table_fails(vctrl):
+    table = RingTable(LEVELS, [np.linspace(3.8e9, 4.4e9, 9)])
+    with pytest.raises(spice.SimulationError):
+        transistor.slope_at(table, 0, vctrl)

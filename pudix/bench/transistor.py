@@ -6,6 +6,7 @@ import resource
 from dataclasses import dataclass, replace
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from pudix import measure, spice
 from pudix.bench import pfd
@@ -360,11 +361,25 @@ def pin_lag(crossings, aim, period):
 
 
 def slope_at(blocks, band, vctrl):
-    """Oscillator gain of a band at vctrl, from the block figures' ring table."""
-    voltages = np.asarray(blocks.vctrl, dtype=float)
-    frequencies = np.asarray(blocks.freq, dtype=float)[band]
-    gains = np.diff(frequencies) / np.diff(voltages)
-    return float(np.interp(vctrl, (voltages[1:] + voltages[:-1]) / 2, gains))
+    """Oscillator gain of a band at vctrl, from a cubic spline through the block figures' ring table.
+
+    The gradient between two of the table's levels, 50 mV apart, belongs to their midpoint, and the V2I's
+    curvature moves the slope by about 1% between there and the lock voltage (tt, band 8). With the
+    gradients the second held run landed at +31 ppm at tt and -35 ppm at ff, just outside the preset, and
+    those points took a third.
+    """
+    try:
+        voltages = np.asarray(blocks.vctrl, dtype=float)
+        frequencies = np.asarray(blocks.freq, dtype=float)[band]
+    except (TypeError, ValueError, IndexError):
+        raise spice.SimulationError(f"the ring table holds no band {band}") from None
+    if voltages.ndim != 1 or voltages.size < 4 or frequencies.shape != voltages.shape:
+        raise spice.SimulationError("the ring table needs one frequency at each of at least four levels")
+    if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(frequencies)) and np.all(np.diff(voltages) > 0)):
+        raise spice.SimulationError("the ring table's levels do not rise, or a value is not finite")
+    if not voltages[0] <= vctrl <= voltages[-1]:
+        raise spice.SimulationError(f"vctrl {vctrl:.4f} V lies outside the ring table")
+    return float(CubicSpline(voltages, frequencies)(vctrl, 1))
 
 
 def preset(corner, calibration, fref, step, prefix, log=spice.progress, ref_edge=REF_EDGE):
