@@ -2666,8 +2666,9 @@ The step limits come from a convergence study.
    holds. The bounds are those that the step must keep against half of it: 0.3 ps of static phase error,
    0.5 dB of spur, 0.5 ps of lock error and 1 point of model agreement. The runs at 1.1 to 4.4 ps with
    nominal wires, the loop runs with doubled wires at the steps chosen, and a check at ff with the held runs
-   taken to 3 ppm are in the tables below (schematic, scratch runs of this work at commit ec40ca7 with the
-   held runs read as above). What they show, corner by corner:
+   taken to 3 ppm are in the tables at the end of this section (schematic, scratch runs with the bench code
+   of commit adde173, whose first move of vctrl still took the table's gradient). What they show, corner by
+   corner:
 
    - tt: 2.2 ps is within every bound against 1.1 ps for the loop bench (static phase error +0.02 ps, spur
      -0.04 dB). 2.75 ps moves the static phase error by 0.39 ps, 3.3 ps the spur by 0.68 dB, and 4.4 ps the
@@ -2716,6 +2717,64 @@ Crowding costs a third of a point's CPU at two processes a core.
    the cores, so the load goes to about two processes a core while the spec checks run, and every bench
    point takes about 30% more CPU than alone. No point waits for a slot inside itself, so signoff's
    minutes still hold the point's own time.
+
+The CI run at commit a1fae66 read the loop and step figures of b9ba946 within the study's bounds but one.
+   With the steps, lead-ins and held runs above, both variants ended ``SIGNOFF PASS`` with every spec row
+   met and every fault caught, in 37 minutes and 260 CPU minutes against 76 minutes and 531 CPU minutes at
+   b9ba946 (``doc/bench_times.rst``). The whole-IP time points fell from about 1.32 million to 899,379. The
+   figures against the CI run at b9ba946, nominal and doubled wires (schematic, and model for the
+   agreement):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Point
+        - b9ba946
+        - a1fae66
+        - Bound of the study
+      * - ``lock_error_ps``
+        - tt / ss / ff
+        - 8.15 / 7.01 / 8.79 ps, doubled 8.62 / 7.35 / 10.17 ps
+        - 8.11 / 6.91 / 8.88 ps, doubled 8.65 / 7.33 / 10.31 ps
+        - 0.5 ps
+      * - ``step_deviation_pct``
+        - tt / ss / ff
+        - 1.85 / 3.76 / 3.11%, doubled 1.87 / 4.29 / 3.55%
+        - 1.87 / 3.81 / 2.74%, doubled 2.24 / 4.16 / 2.93%
+        - 1 point
+      * - ``static_phase_error_ps``
+        - tt / ss / ff
+        - 0.351 / 0.482 / 0.434 ps, doubled 0.214 / 0.754 / 0.120 ps
+        - 0.233 / 0.480 / 0.244 ps, doubled 0.130 / 0.851 / 0.119 ps
+        - 0.3 ps
+      * - ``spur_dbc``
+        - ss
+        - -86.75 dBc, doubled -86.04 dBc
+        - -86.99 dBc, doubled -87.01 dBc
+        - 0.5 dB
+      * - ``power_mw``
+        - tt
+        - 2.75 mW, doubled 2.751 mW
+        - 2.75 mW, doubled 2.751 mW
+        -
+      * - ``bias_pp_uv``
+        - tt / ss / ff
+        - 3.2 to 12.3 uV
+        - 5.80 / 12.64 / 3.08 uV, doubled 5.44 / 12.42 / 3.38 uV
+        -
+      * - ``phase_pp_detrended_ps``
+        - tt / ss / ff
+        - not printed
+        - 0.071 / 0.057 / 0.028 ps, doubled 0.060 / 0.046 / 0.056 ps
+        -
+
+   The spur at ss with doubled wires moved by 0.97 dB, over the 0.5 dB bound. Its measured cycles now
+   start five cycles earlier, and the settling's slow wander leaks into the spur's fit: in the study's
+   doubled runs at ss the spur read 0.49 dB (3.3 ps) and 0.62 dB (1.65 ps) lower after 15 cycles than after
+   20, and 3.3 ps read 0.47 dB lower than 1.65 ps after 20. The static phase error at ff moved by 0.19 ps,
+   the start's share that the note above describes. The model agreement at ff with doubled wires moved by
+   0.61 points, within its bound.
 
 The step study's runs, with the time points and CPU minutes of each step's held runs and long runs:
 

@@ -424,13 +424,14 @@ The last column says what covers the finding today. Where that work is not built
      - CI took 107 to 119 of its 120 minutes on its own host, which runs up to 2.7 times slower than the
        fastest host seen. The loop and step benches' whole-IP time points set most of the work.
      - serious
-     - Fewer whole-IP time points: a step limit by corner from a recorded convergence study, a shorter
-       lead-in, and held runs read from OUT's whole runs of 16 periods. A fixed reference deck, run alone
-       before the sign-off runs, times the host.
-     - ``make step-study`` and its table in the design notes (Step limits), ``doc/bench_times.rst`` from one
-       CI run with the time points of every loop and step point and the reference deck's CPU. Not met: the
-       time points fall by less than the 30% aimed at here (design notes, CI cost), and the item stands on
-       the open-items list.
+     - Fewer whole-IP time points: a step limit by corner from a recorded convergence study, a lead-in by
+       corner, held runs read from OUT's runs of 16 periods, and a first move of vctrl from a spline
+       through the ring table. A fixed reference deck, run alone before the sign-off runs, times the host.
+     - ``make step-study`` and its tables in the design notes (CI cost), and ``doc/bench_times.rst`` from the
+       CI run at a1fae66, with the time points of every loop and step point and the reference deck's CPU:
+       899,379 whole-IP time points against about 1.32 million, and 37 minutes against 76 at b9ba946. Not
+       met: 270 CPU minutes on a host whose reference deck takes 12.0 s, against the 200 aimed at, which
+       stands on the open-items list.
    * - R52
      - The cold start leaves 36 ns of the 3 us row at ff and 250 MHz.
      - serious
@@ -480,8 +481,8 @@ The last column says what covers the finding today. Where that work is not built
      - serious
      - The lead-in is cut only as far as ``phase_swing`` keeps half its margin at every corner in both
        variants.
-     - The step study's loop runs at lead-ins of 5, 10, 15 and 20 cycles in both variants, and the lead-in of
-       15 cycles that it allows.
+     - The step study's loop runs at lead-ins of 5, 10, 15 and 20 cycles in both variants, and the lead-ins
+       of 5, 15 and 5 cycles at tt, ss and ff that it allows.
    * - R61
      - A pool of slots would make bench points wait inside signoff's minutes.
      - serious

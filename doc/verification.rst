@@ -12,8 +12,7 @@ Sign-off status
 
 CI runs both sign-off runs (``make test``, ``-D wires=nominal`` and ``-D wires=double``) on every landing,
 without ``--release`` while an item is open. The figures of the datasheet come from the CI run at commit
-a1d84f3 (``.ci/run`` in a fresh clone with an empty HOME, on eight cores), whose figures are those of the
-CI run at 156d932 to the last printed digit. Its checks were these:
+a1fae66 (``.ci/run`` in a fresh clone with an empty HOME, on eight cores). Its checks were these:
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +24,8 @@ CI run at 156d932 to the last printed digit. Its checks were these:
      - pass, 2 of 2
      - pass, 2 of 2
    * - spec
-     - pass, 25 of 25
-     - pass, 25 of 25
+     - pass, 29 of 29
+     - pass, 29 of 29
    * - faults
      - pass, 3 of 3 (the detector, pump and ring faults)
      - pass, 4 of 4 (the detector, pump, controller and flow faults)
@@ -37,7 +36,7 @@ CI run at 156d932 to the last printed digit. Its checks were these:
      - ``SIGNOFF PASS``
      - ``SIGNOFF PASS``
 
-Every spec row is met in both variants. PUDIX is not released: ``signoff/pending`` holds the ring-feed work, because the stretch row ``jitter_all_corners`` (1.5 ps at every corner) is missed at every corner (2.50 ps at tt, 2.54 ps at ss and 3.28 ps at ff, model estimate), and one aim of the input work: misalignment and static phase error with 200 ps REF edges. So ``make test`` does not pass ``--release``. The whole CI run took 97 minutes, and Bench times gives its CPU minutes with the signoff minutes of each bench.
+Every spec row is met in both variants. PUDIX is not released: ``signoff/pending`` holds the ring feed's supply pushing and the room of a calibrated loop, the detector's and divider's timing noise in the jitter estimate, misalignment and static phase error with 200 ps REF edges, the stretch row ``jitter_next`` (1.0 ps at every corner, missed at 1.15 to 1.41 ps, model estimate), the ring feed's and R1's jitter budgets at ff, the V2I and ring power budget, and the step limit at ff. So ``make test`` does not pass ``--release``. The whole CI run took 37 minutes, and Bench times gives its CPU minutes and time points with the signoff minutes of each bench.
 
 CPU minutes
 -----------

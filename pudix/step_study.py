@@ -61,7 +61,7 @@ def one_step(corner, calibration, limit, with_loop, with_step):
     try:
         last, held = transistor.settle_preset(corner, calibration, fref, limit, "study", log)
     except (spice.SimulationError, measure.MeasurementError) as error:
-        return result | {"failed": f"held runs: {error}", "cpu_minutes": transistor.cpu_minutes()}
+        return result | {"failed": f"held runs: {error}"}
     result["held"] = {name: held[name] for name in ("held_runs", "preset_error_ppm", "held_points",
                                                     "held_cpu_minutes")}
     if with_loop:
@@ -74,7 +74,6 @@ def one_step(corner, calibration, limit, with_loop, with_step):
             result["step"] = step_part(corner, calibration, last, fref, limit, log)
         except (spice.SimulationError, measure.MeasurementError) as error:
             result["step"] = {"failed": str(error)}
-    result["cpu_minutes"] = transistor.cpu_minutes()
     return result
 
 

@@ -63,3 +63,13 @@ def test_the_plot_reads_the_run_of_its_wires(target, bench):
     assert f"signoff sim signoff/pudix.toml {bench} " in plan
     assert "-D wires=double" in plan
     assert f"build/signoff/pudix-double.sim.{bench}/" in plan
+
+
+def test_the_lock_plot_refuses_a_folder_of_several_points(tmp_path):
+    from pudix.plots import lock
+    for corner in ("ff", "tt"):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "step_errors.csv").write_text("cycle,time_s,transistor_s,model_s\n")
+    with pytest.raises(SystemExit):
+        lock.find_run(tmp_path)
+    assert lock.find_run(tmp_path / "tt") == tmp_path / "tt"

@@ -16,6 +16,8 @@ def find_run(folder):
     found = sorted(Path(folder).rglob("step_errors.csv"))
     if not found:
         raise SystemExit(f"no step_errors.csv under {folder}: run the step bench first")
+    if len(found) > 1:
+        raise SystemExit(f"{folder} holds {len(found)} step bench points: name the tt point's folder")
     return found[0].parent
 
 

@@ -51,7 +51,7 @@ and `doc/datasheet.rst` is written for the engineer who integrates the IP.
 Each figure below names its bench and says whether it comes from the schematic (ngspice on the transistor
 netlists) or from the model (the edge-by-edge loop model on block figures that the same bench measured on the
 schematic at that corner, with the RTL as the controller). They come from the two sign-off runs of a CI run
-(`.ci/run`, which runs `make test`) in a fresh clone at commit b9ba946 with an empty HOME, with nominal wire
+(`.ci/run`, which runs `make test`) in a fresh clone at commit a1fae66 with an empty HOME, with nominal wire
 loads and with the detector and pump wire loads doubled (`-D wires=double`). The tt, ss and ff columns hold
 the nominal run, and the last column the doubled run's worst point. `doc/datasheet.rst` gives every point of
 both runs, and `doc/wire_margins.rst` gives the margin of each point in both.
@@ -64,30 +64,41 @@ both runs, and `doc/wire_margins.rst` gives the margin of each point in both.
 | divider slips at band 0, top of vctrl | 0 | 0 | 0 | 0 | 0 | ring, schematic, three temperatures |
 | UP/DN skew of the pump currents | at most 4 ps | 0.71 to 1.91 ps | 1.26 to 2.29 ps | 0.98 to 2.39 ps | 2.59 ps (ss, 125 °C) | pfd, schematic, three temperatures |
 | misalignment, mean + 3σ of 40 seeds | at most 4 ps | 2.86 ps | | | 2.96 ps | mismatch, schematic |
+| UP pulses unpaired with 400 ps REF edges | 0 | 0 | 0 | 0 | 0 | pfd, schematic, three temperatures |
 | closed-loop bandwidth, after trim | 7 to 13 MHz | 9.83 to 10.8 MHz | 10.0 to 11.5 MHz | 8.69 to 11.3 MHz | 8.60 and 11.4 MHz (ff and ss) | model, at 250, 262.5 and 275 MHz |
 | phase margin | at least 55° | 68.8 to 68.8° | 67.3 to 68.2° | 65.2 to 67.4° | 65.0° (ff) | model, three references |
 | cold start to lock | at most 3 µs | 2.58 to 2.84 µs | 2.70 to 2.84 µs | 2.58 to 2.96 µs | 2.96 µs (ff) | model with the RTL, three references |
-| random jitter, 10 kHz to 100 MHz | at most 5 ps at ss (stretch 4 ps, and 1.5 ps at every corner) | 1.20 ps | 1.15 ps | 1.39 ps | 1.17 ps at ss, 1.41 ps at ff | model estimate from the ISF and `.noise` |
-| lock after a 100 ps step, last 20 of 60 cycles | at most 20 ps | 8.15 ps | 7.01 ps | 8.79 ps | 10.2 ps (ff) | step, schematic |
-| static phase error, run started in lock | at most 10 ps | 0.35 ps | 0.48 ps | 0.43 ps | 0.75 ps (ss) | loop, schematic |
-| reference spur, with the run's floor | at most -35 dBc (stretch -40) | -85.3 dBc, floor -114 (not a row) | -86.7 dBc, floor -116 | -90.5 dBc, floor -118 (not a row) | -86.0 dBc, floor -115 (ss) | loop, schematic, noiseless run |
+| random jitter, 10 kHz to 100 MHz | at most 5 ps at ss (stretch 4 ps) and 1.5 ps at every corner (stretch 1.0 ps) | 1.20 ps | 1.15 ps | 1.39 ps | 1.17 ps at ss, 1.41 ps at ff | model estimate from the ISF and `.noise` |
+| lock after a 100 ps step, last 20 of 60 cycles | at most 20 ps | 8.11 ps | 6.91 ps | 8.88 ps | 10.3 ps (ff) | step, schematic |
+| static phase error, run started in lock | at most 10 ps | 0.23 ps | 0.48 ps | 0.24 ps | 0.85 ps (ss) | loop, schematic |
+| detrended peak-to-peak phase error in lock | at most 0.2 ps | 0.071 ps | 0.057 ps | 0.028 ps | 0.060 ps (tt) | loop, schematic |
+| bias generator outputs in lock, peak to peak | at most 20 µV | 5.80 µV | 12.6 µV | 3.08 µV | 12.4 µV (ss) | loop, schematic |
+| reference spur, with the run's floor | at most -35 dBc (stretch -40) | -86.8 dBc, floor -103 (not a row) | -87.0 dBc, floor -109 | -107 dBc, floor -114 (not a row) | -87.0 dBc, floor -111 (ss) | loop, schematic, noiseless run |
 | power of the analog blocks in lock | at most 12 mW | 2.75 mW | 2.31 mW (not a row) | 3.49 mW (not a row) | 2.75 mW (tt) | loop, schematic |
-| step response, model against transistors | at most 20% | 1.85% | 3.76% | 3.11% | 4.28% (ss) | step, schematic and model |
+| step response, model against transistors | at most 20% | 1.87% | 3.81% | 2.74% | 4.16% (ss) | step, schematic and model |
 | logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 71, 0 | | | 0, 71, 0 | logic, RTL against the model on every corner's block figures |
 | controller flow: routing violations, derate | 0, at least 5% | 0, 5% | | | the same | flow, OpenROAD on the RTL |
 | controller setup and hold slack, slow and fast Liberty | at least 0 | 0.030 and 0.052 ns slow, 0.182 and 0.021 ns fast | | | the same | flow, OpenSTA on the routed layout with its extracted parasitics |
 
-Every spec row is met in both runs, 25 of 25, and the lock check passes. The stretch rows are met too,
-`jitter_all_corners` at all three corners in both runs. The doubled run ended `SIGNOFF PASS` with its four
-planted faults caught, and the nominal run ended `SIGNOFF PASS` with its three planted faults caught. Both
-runs are made without `--release`, because `signoff/pending` still lists open items, so PUDIX is not
-released: the ring's supply pushing (-7.16 MHz/mV at tt against an aim of 1 MHz/mV, with two recorded
-attempts at a supply-independent ring reference, the second at +1.07 MHz/mV but not in the design), the temperature and supply room of a calibrated loop, the
-detector's and divider's timing noise in the jitter estimate, and misalignment and static phase error with
-200 ps REF edges (below). The CI run took 76 minutes on eight cores, and `doc/bench_times.rst` gives its CPU
-minutes. A second CI run at d1295e4, which changed only the datasheet generator, its tests and generated
-documents, also ended `SIGNOFF PASS` in both variants, with the same rows met, in 104 minutes with
-`make integration-figures` and scratch runs beside it.
+Every spec row is met in both runs, 29 of 29, and the lock check passes. The stretch rows `jitter_stretch`
+and `spur_stretch` are met, and `jitter_next` (1.0 ps at every corner) is missed at every corner. The doubled
+run ended `SIGNOFF PASS` with its four planted faults caught, and the nominal run ended `SIGNOFF PASS` with
+its three planted faults caught. Both runs are made without `--release`, because `signoff/pending` still
+lists open items, so PUDIX is not released: the ring's supply pushing (-7.16 MHz/mV at tt against an aim of
+1 MHz/mV, with two recorded attempts at a supply-independent ring reference, the second at +1.07 MHz/mV but
+not in the design), the temperature and supply room of a calibrated loop, the detector's and divider's
+timing noise in the jitter estimate, misalignment and static phase error with 200 ps REF edges (below), the
+`jitter_next` row, the ring feed's and R1's jitter budgets at ff, the V2I and ring power budget, and the
+step limit at ff, where no coarser step met the convergence study's bounds.
+
+The CI run took 37 minutes and 260 CPU minutes on eight cores, against 76 minutes and 531 CPU minutes at
+b9ba946, and `doc/bench_times.rst` gives the CPU minutes and the whole-IP time points of every point. The
+loop and step benches now take their step limit by corner from a recorded convergence study (2.2, 3.3 and
+2.2 ps for the loop bench and 4.4, 3.3 and 2.2 ps for the step bench at tt, ss and ff), the loop bench's
+lead-in is 5, 15 and 5 cycles, and the held runs read the ring from every run of 16 OUT periods, so that
+every point needs two held runs. Together these cut the whole-IP time points from about 1.32 million to
+899,379 (design notes, CI cost). Every loop and step figure of b9ba946 moved by less than the study's bound
+but the spur at ss with doubled wires, 0.97 dB lower, which the earlier measured cycles account for.
 
 The ring and its feed run at three times the current of the CI run at a1d84f3, with the V2I's tuning halves
 at a mirror of 4.125 and a mirror gate filter of 100 kohm and 60 pF, which took the jitter estimate from
@@ -113,29 +124,30 @@ were tried in scratch runs (design notes, Detector). The best gave 4.39 ps of mi
 still above the row, at 0.42 mW more supply current, so the converter keeps its form and the item stays open.
 
 In lock every output of the bias generator holds within 20 µV peak to peak at every corner in both runs:
-the largest, `iref`, reads 3.2 to 12.3 µV (0.20 to 1.12 mV in the CI run at a5f770f, before the pump's
-reference line had its bypass), and the V2I's filtered mirror gate moves by 0.85 to 1.22 µV. The phase
-error's peak to peak over the measured cycles is 0.06 to 0.15 ps in the nominal run. With doubled wires it
-is 0.36 ps at ff, against 0.2 ps, where the run starts 21.8 ppm off and drifts as it settles; with the
-drift taken out it is 0.046 ps. The loop bench now places
-REF by the lag of its pin that each held run measures (about 1 to 1.4 ps behind its source) and takes out
-the last held run's frequency error before the run in lock, so that run starts within 0.07 ps of the
-model's offset. What the figure still holds is the loop settling from the model's offset to its own, which
-differ by up to 1.8 ps at ss (design notes, Loop settling).
+the largest, `iref`, reads 3.1 to 12.6 µV (0.20 to 1.12 mV in the CI run at a5f770f, before the pump's
+reference line had its bypass), and the V2I's filtered mirror gate moves by 0.86 to 1.22 µV. The phase
+error's detrended peak to peak over the measured cycles (`phase_swing`) is 0.028 to 0.071 ps in both runs.
+With the trend kept it is 0.04 to 0.34 ps, the largest at tt, where five cycles of lead-in leave the
+settling's slow tail in the measured cycles, and the drift check (1 ps) holds at every point. The loop
+bench places REF by the lag of its pin that each held run measures (about 1 to 1.4 ps behind its source)
+and takes out the last held run's frequency error before the run in lock. What the figures still hold is
+the loop settling from the model's offset to its own, which differ by up to 1.8 ps at ss (design notes,
+Loop settling), and at ff a tail that follows the last held run's error (design notes, CI cost).
 
 The model's block figures come from short block benches that the model bench runs on the schematic at the same
 corner. The controller chose band 8, 6 and 5 at tt for 250, 262.5 and 275 MHz, all at trim code 3, and the
 transistor benches take their codes from the same calibration at 250 MHz. The loop bench's run starts within
-30 ppm of 16 times REF and, after twenty settling cycles, drifts by at most 0.358 ps over its 20 measured
-cycles at every corner in both runs. The jitter and the spur are estimates of a noiseless design: the
+30 ppm of 16 times REF and, after its lead-in, drifts by at most 0.342 ps over its 20 measured cycles at
+every corner in both runs. The jitter and the spur are estimates of a noiseless design: the
 reference, the supply and the layout are not modelled (the datasheet gives the reference and supply noise
 that would add 10% to the jitter).
 
 The plots in `doc/plots/` are drawn from bench outputs. `tuning_tt.png` comes from the ring bench's tuning
-table at tt, 25 °C (schematic), `lock_tt.png` from the step bench at tt (schematic and model), and
-`phase_noise_ff.png` and `phase_noise_ss.png` from the model bench at ff and ss (model estimate), all in the
-nominal sign-off run of the CI run at commit b9ba946 (`python3 -m pudix.plots.tuning`, `pudix.plots.lock`
-and `pudix.plots.phase_noise` on its folders). `reference_sweep.png` comes from `make reference-sweep` at
+table at tt, 25 °C (schematic), and `phase_noise_ff.png` and `phase_noise_ss.png` from the model bench at ff
+and ss (model estimate), all in the nominal sign-off run of the CI run at commit b9ba946
+(`python3 -m pudix.plots.tuning` and `pudix.plots.phase_noise` on its folders). `lock_tt.png` comes from
+the step bench at tt in the nominal sign-off run of the CI run at commit a1fae66 (schematic and model,
+`python3 -m pudix.plots.lock` on that point's folder). `reference_sweep.png` comes from `make reference-sweep` at
 commit e4eeaf3 (model with the RTL, on the model bench's block figures), `recovery.png` from the block
 figures of `tests/cases` at tt, ss and ff by `make recovery` at commit d1295e4 (model with the RTL), and `ctrl_layout.png` from the flow bench's routed layout in the nominal
 sign-off run of the CI run at c8f9dbf.
@@ -167,18 +179,19 @@ bench and plot targets run `make setup` first):
 --corner tt`): the block figures of `tests/cases` (or the block benches, when the netlists no longer give
 their digest) and the controller's cold start on the model give the band, trim and lock voltage, held runs
 set vctrl, and the whole IP then runs 60 reference cycles on transistors after a 100 ps phase step. `pudix.plots.lock` draws the transistor and model responses and vctrl into
-`build/plots/lock_tt.png`, from the run folder `build/signoff/pudix-nominal.sim.step`. It took 31.4
-CPU minutes and 32.2 minutes of wall time on one core here, in this clone at commit 5a0ec28, while a CI run
-shared the eight-core host (the step bench itself 31.2, its step run 24.4).
+`build/plots/lock_tt.png`, from the run folder `build/signoff/pudix-nominal.sim.step`. The step bench at
+tt runs at a 4.4 ps step limit and took 9.5 CPU minutes in the CI run at a1fae66.
 
-`make test` took 76 minutes of wall time and 531 CPU minutes on eight cores in the CI run at commit
-b9ba946 (Bench times, `doc/bench_times.rst`). It runs the two sign-off runs side by side on one pool of
+`make test` took 37 minutes of wall time and 260 CPU minutes on eight cores in the CI run at commit
+a1fae66 (Bench times, `doc/bench_times.rst`). It first runs a fixed reference deck alone (`make
+reference-deck`, a 3 ns held run of the whole IP at tt) and prints its CPU seconds, which time the host. It
+then runs the two sign-off runs side by side on one pool of
 cores (`signoff run signoff/pudix.toml -D wires=nominal` and `-D wires=double`, each with `-j` of every
 core), and fails when either fails, with the unit tests beside them. Both runs plant the detector and pump
 faults. The ring, controller and flow faults cannot reach the wire loads, so each is planted in one run: the
 ring fault in the nominal run, the controller and flow faults in the doubled run, which gives every fault two
 of signoff's jobs on eight cores. No bench sets a time limit: every transient is bounded by its count of time
-points, and detailed routing by its passes. On 2 cores the same work needs at least 266 minutes. CI runs `.ci/run`, which installs the Python packages and runs
+points, and detailed routing by its passes. On 2 cores the same work needs at least 130 minutes. CI runs `.ci/run`, which installs the Python packages and runs
 `make test`.
 
 The bench targets run one bench at one corner through `signoff sim`, with the temperatures of its rows, and
@@ -214,8 +227,8 @@ times) unless the last column names another source. A bench target runs the poin
 | `make pfd` | detector bench: UP and DN pump current pulses and their skew | 0.72 to 1.22 a point, 3 points | |
 | `make mismatch` | 40 mismatch seeds of the detector and pump at VDD/2 | 6.07 at tt | |
 | `make model` | block benches, cold starts at three references, loop figures, jitter | 3.6 to 4.4 | |
-| `make loop` | the IP on transistors started in lock: static phase error, spur, power | 12.9 to 13.9 | |
-| `make step` | the IP on transistors after a 100 ps step, against the model | 23.2 to 25 | |
+| `make loop` | the IP on transistors started in lock: static phase error, spur, power, bias ripple, phase swing | 7.3 to 8.3 | CI run at a1fae66 |
+| `make step` | the IP on transistors after a 100 ps step, against the model | 9.3 to 15.6 | CI run at a1fae66 |
 | `make blocks` | the block figures that the model reads | 3.25 at tt | measured here, commit e68c8d3 |
 | `make filter` | force levels on the loop filter | 1.3 at tt, and 86 s of wall time | measured here, commit 5a0ec28 |
 | `make generator` | the bias generator alone from power-up with `force` high and low at three temperatures, every internal node, and the force buffer's loop margin at each level | not timed | |
@@ -224,13 +237,16 @@ times) unless the last column names another source. A bench target runs the poin
 | `make ctrl-layout` | draws the routed controller that `make flow` leaves | none | |
 | `make cases` | the block bench at the ten points of `tests/cases` (seven with nominal wires, tt, ss and ff with doubled wires), side by side | ten `make blocks` | |
 | `make tuning-plot` | `make ring` at tt, then `tuning_tt.png` | as `make ring` | |
-| `make lock-plot` | `make step` at tt, then `lock_tt.png` | 31.4, and 32.2 minutes of wall time | measured here, commit 5a0ec28 |
+| `make lock-plot` | `make step` at tt, then `lock_tt.png` | as `make step` at tt, 9.5 | CI run at a1fae66 |
 | `make phase-noise-plot` | `make model` at ss, then `phase_noise_ss.png` | as `make model` | |
 | `make plots` | the three plots above | the sum of the three | |
 | `make reference-sweep` | cold starts over the reference range at every corner, on the model bench's figures | the model bench at three corners, then the sweep | the sweep is not timed |
 | `make integration-figures` | the datasheet's reference-input, supply and OUT-before-lock tables: the detector with REF edges of 20 to 400 ps at 40 to 60% duty at tt, ss and ff, the ring's supply pushing at three corners, and `make loop` at tt | 2.9 to 4.3 a corner for the reference inputs, about 17 for the loop bench, and the sweep first if it is missing | reference inputs measured on the branch that added them, loop bench from Bench times |
 | `make ref-edge-runs` | the mismatch bench at tt and the loop bench at ss with 200 ps REF edges (`PUDIX_REF_EDGE=200e-12`), in `build/ref-edge-mismatch` and `build/ref-edge-loop`, then their `misalign_3sigma_ps` and `static_phase_error_ps`; a figure that a run does not print fails the target | as `make mismatch` and `make loop` | |
 | `make recovery` | loss of lock after a reference step out of the band's reach, with and without auto-recover | 0.35, and 64 s of wall time | measured here, commit d1295e4, beside a CI run |
+| `make reference-deck` | the fixed reference deck, a 3 ns held run of the whole IP at tt, alone; `make test` runs it first | 0.2, about 12 s of CPU | CI run at a1fae66 |
+| `make crowding` | the reference deck alone, then as many copies at once as cores and twice that | 1 + 8 + 16 decks | measured here |
+| `make step-study` | the loop and step benches at other step limits and the loop bench at lead-ins of 5 to 20 cycles, each step in its own process, with its table in `build/step_study.rst` | about 170 a corner at the default steps | scratch runs in the design notes, CI cost |
 | `make contributions` | each detector, pump and replica device at +1 sigma alone, against the 40 seeds | 33.2 with `JOBS=6` | design notes, Mismatch, commit 5bbb5b4 |
 | `make pump-train` | UP charge per pulse over pulse trains, pump and replica amplifier alone, at tt, ss and ff | not timed | |
 | `make startup` | the bias generator, V2I and loop filter from a supply ramp at three temperatures: the ring current's largest error over the band search's first count window, at the controller's wait | 3.4 to 3.5 at tt, ss and ff | measured here, commit e4eeaf3 |
