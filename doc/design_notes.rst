@@ -2653,8 +2653,8 @@ The held runs' first move of vctrl came from the table's gradient between levels
    The first held run reads OUT 740 to 2190 ppm off 16 times REF, and its move towards the target took the
    ring table's gradient between the two levels around the lock voltage, which belongs to their midpoint.
    In the CI run at commit adde173 the second held run then landed at +31.2 ppm at tt and -35.4 ppm at ff,
-   just outside the 30 ppm preset, so five of the twelve loop and step points took a third held run, about
-   59,000 time points in both variants. The slope now comes from a cubic spline through the table, which
+   just outside the 30 ppm preset, so six of the twelve loop and step points (the loop bench at tt and ff
+   and the step bench at ff, in both variants) took a third held run, 35,643 time points in all. The slope now comes from a cubic spline through the table, which
    reads band 8 at tt 1.0% steeper and band 15 at ff 0.45% flatter than the gradient, both towards the held
    runs' own secant. The second held run then lands at +17.5 ppm at tt and -26.7 ppm at ff (scratch runs of
    the loop bench, schematic).

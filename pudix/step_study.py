@@ -79,12 +79,7 @@ def one_step(corner, calibration, limit, with_loop, with_step):
 
 def loop_part(corner, calibration, last, fref, limit, log):
     table, ref_edges, figures = loop.locked_run(corner, calibration, last, fref, limit, LEAD_INS[-1], log)
-    level = corner.vdd / 2
-    refs = measure.crossings(table["time"], table["v(ref)"], level)
-    divs = measure.crossings(table["time"], table["v(div)"], level)
-    errors = measure.phase_errors(refs[refs < ref_edges[-1]], divs, LEAD_INS[-1] + loop.CYCLES)
-    part = {"points": figures["lock_points"], "cpu_minutes": figures["lock_cpu_minutes"], "lead_in": {},
-            "errors_ps": [error * 1e12 for error in errors]}
+    part = {"points": figures["lock_points"], "cpu_minutes": figures["lock_cpu_minutes"], "lead_in": {}}
     for lead_in in LEAD_INS:
         measured = loop.lock_figures(table, corner.vdd, ref_edges, fref, lead_in, log)
         part["lead_in"][str(lead_in)] = {name: measured[name] for name in FIGURES}

@@ -41,7 +41,7 @@ PROBES = {block: f"i(v.xdut.vprobe_{block})" for block in BLOCKS}
 # and with a tail of about 0.05% from 3.5 to 9 ns at ss, so every run reads OUT from 7.2 ns on. The
 # divider's load moves the ring frequency by about 100 ppm over each DIV period, so the frequency is the
 # mean over every run of 16 OUT periods after that. Two DIV edges alone carry the numerical timing noise of
-# the simulated edges whole, which at a 4.4 ps step put up to 100 ppm on one held run and gave the secant a
+# the simulated edges whole, which at a 4.4 ps step put up to 120 ppm on one held run and gave the secant a
 # negative oscillator gain.
 HELD_SETTLE = 7.2e-9
 HELD_STOP = 13e-9

@@ -245,8 +245,8 @@ times) unless the last column names another source. A bench target runs the poin
 | `make ref-edge-runs` | the mismatch bench at tt and the loop bench at ss with 200 ps REF edges (`PUDIX_REF_EDGE=200e-12`), in `build/ref-edge-mismatch` and `build/ref-edge-loop`, then their `misalign_3sigma_ps` and `static_phase_error_ps`; a figure that a run does not print fails the target | as `make mismatch` and `make loop` | |
 | `make recovery` | loss of lock after a reference step out of the band's reach, with and without auto-recover | 0.35, and 64 s of wall time | measured here, commit d1295e4, beside a CI run |
 | `make reference-deck` | the fixed reference deck, a 3 ns held run of the whole IP at tt, alone; `make test` runs it first | 0.2, about 12 s of CPU | CI run at a1fae66 |
-| `make crowding` | the reference deck alone, then as many copies at once as cores and twice that | 1 + 8 + 16 decks | measured here |
-| `make step-study` | the loop and step benches at other step limits and the loop bench at lead-ins of 5 to 20 cycles, each step in its own process, with its table in `build/step_study.rst` | about 170 a corner at the default steps | scratch runs in the design notes, CI cost |
+| `make crowding` | the reference deck alone, then as many copies at once as cores and twice that | 1 + 8 + 16 decks | measured here, with the deck of commit adde173 |
+| `make step-study` | the loop and step benches at other step limits and the loop bench at lead-ins of 5 to 20 cycles, each step in its own process, with its table in `build/step_study.rst` | 150 to 160 a corner at the default steps, on a host shared by nine processes | scratch runs in the design notes, CI cost |
 | `make contributions` | each detector, pump and replica device at +1 sigma alone, against the 40 seeds | 33.2 with `JOBS=6` | design notes, Mismatch, commit 5bbb5b4 |
 | `make pump-train` | UP charge per pulse over pulse trains, pump and replica amplifier alone, at tt, ss and ff | not timed | |
 | `make startup` | the bias generator, V2I and loop filter from a supply ramp at three temperatures: the ring current's largest error over the band search's first count window, at the controller's wait | 3.4 to 3.5 at tt, ss and ff | measured here, commit e4eeaf3 |
