@@ -66,8 +66,8 @@ Cold start
      - Reference cycles
      - Time at 250 MHz
    * - bias settling, ``pon`` low
-     - 25
-     - 0.10 us
+     - 88
+     - 0.35 us
    * - band search, 4 x (11 + 32)
      - 172
      - 0.69 us
@@ -77,9 +77,12 @@ Cold start
    * - C1 node back to vmid
      - 9
      - 0.04 us
-   * - settling and four lock windows
-     - about 225
-     - about 0.9 us
+   * - three lock windows, once the sum holds within -1 to 1
+     - 96
+     - 0.38 us
+
+The fixed part is 643 cycles, 2.57 us at 250 MHz. Each window in which the pull-in still moves the sum out of
+-1 to 1 adds 32 cycles (128 ns), and the slowest cold starts of the model take two such windows.
 
 Each calibration count waits the settling time (8 cycles) plus three cycles for the output register and the
 Gray synchroniser, so the window seen at FB4 starts exactly 8 cycles after the outputs change. The band search
@@ -100,7 +103,7 @@ Lock detector
 
 The detector keeps a running sum of (window count - 128) over 32-cycle windows. Before lock the sum and the
 window tally start again whenever the sum leaves -1 to 1, because the pull-in leaves a lasting offset of a
-few FB4 periods. Lock is asserted when the sum has held within -1 to 1 for four windows, and the sum then
+few FB4 periods. Lock is asserted when the sum has held within -1 to 1 for three windows, and the sum then
 starts again from zero. From then on the phase is checked at every REF cycle: the sum plus the count so far
 in the window, less four FB4 periods for each cycle of it, reaching +-2 sets ``lost``, as does a REF stall.
 A silent FB4 reaches it within a few cycles. A check at the window's end alone missed a reference-cycle slip
@@ -124,7 +127,7 @@ BAND and TRIM reach the outputs on the REF edge after the write. A write that ch
 the loop is closed (TRACK or LOCKED) sends the sequencer back to RELEASE. The filter is forced to vmid for the
 settling wait, the lock detector starts again from zero, and ``lock`` falls two REF edges after the write. This
 fall is not a loss of lock, so ``lost`` is not set and no interrupt follows. Lock then returns after the
-settling wait and four lock windows. The same restart follows when manual is set or cleared on a closed loop
+settling wait and three lock windows. The same restart follows when manual is set or cleared on a closed loop
 and the codes change with it (clearing manual puts back the calibrated codes, or the reset codes 8 and 4 if
 the controller has not calibrated since reset). A write of the value already held changes no output, so lock
 is kept. A change that lands during the settling wait takes effect under the force and does not restart the

@@ -423,7 +423,7 @@ whose pump current brings the loop gain nearest its design value. Calibration fa
 counts do not bracket the target.
 
 The controller then releases the force switch, enables the pump and watches a running sum of (window count -
-128) over 32-cycle windows. Lock is asserted once the sum has stayed within ±1 for four windows. After lock the
+128) over 32-cycle windows. Lock is asserted once the sum has stayed within ±1 for three windows. After lock the
 phase is checked at every reference cycle, and a phase of ±2 FB4 periods (the sum plus the count so far in the
 window), a stopped REF or a silent FB4 sets ``lost``, and ``lock`` falls. With auto-recover set the controller
 then calibrates again, and without it the loop stays closed and the lock detector starts over. A first

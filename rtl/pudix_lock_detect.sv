@@ -9,7 +9,9 @@
 // cycles, so a check at the window's end alone would see that slip only when it fell in those cycles.
 
 module pudix_lock_detect #(
-  parameter int LOCK_WINDOWS = 4
+  // Three windows of 32 cycles hold the frequency within 1 FB4 period in 384 (0.26%). A fourth cost the
+  // cold start 128 ns at 250 MHz, which the 3 us lock time could not spare.
+  parameter int LOCK_WINDOWS = 3
 ) (
   input  logic               clk,
   input  logic               rst_n,

@@ -312,8 +312,14 @@ def test_table_orders_corners_and_formats_figures():
     rows = [line for line in text.split("\n") if line.startswith("   * - ") and "Corner" not in line]
     assert rows == ["   * - tt", "   * - tt", "   * - ff"]
     first = text.split("   * - tt\n")[1].split("   * -")[0]
-    assert first.split("\n")[:8] == ["     - 250", "     - 8", "     - 3", "     - 0.350", "     - 2.35",
-                                     "     - 9.88", "     - 68.2", "     - 2.49"]
+    assert first.split("\n")[:9] == ["     - 250", "     - 8", "     - 3", "     - 0.350", "     - 2.350",
+                                     "     - 650", "     - 9.88", "     - 68.2", "     - 2.49"]
+    assert "     - Room to 3 us (ns)" in text
+    shorter = SWEEP.table(points, [], "run X", "command", ["Note."], limit_s=2.5e-6)
+    assert "Room to 2.5 us (ns)" in shorter and "     - 2.350\n     - 150\n" in shorter
+    late = SWEEP.table([SWEEP.Point(**(vars(points[0]) | {"lock_time_s": 3.1e-6}))], [], "run X", "command",
+                       ["Note."])
+    assert "     - 3.100\n     - -100\n" in late
     assert "* ss 250 MHz: no lock" in text
     assert "beyond the lock range" not in text
     beyond = SWEEP.table(points, [], "run X", "command", ["Note."], ["tt 240 MHz: cal_fail"])
@@ -344,3 +350,28 @@ def test_csv_with_a_bad_value_raises(tmp_path):
     (tmp_path / "points.csv").write_text(text)
     with pytest.raises(SWEEP.SweepError):
         SWEEP.read_csv(tmp_path / "points.csv")
+
+
+def test_lock_limit_comes_from_the_locked_row(tmp_path):
+    assert SWEEP.lock_limit_s() == pytest.approx(3e-6)
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "lock_time"\nmax = 2500\nunit = "ns"\n')
+    assert SWEEP.lock_limit_s(path) == pytest.approx(2.5e-6)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    '[[spec]]\nname = "jitter"\nmax = 5\nunit = "ps"\n',
+    '[[spec]]\nname = "lock_time"\nmax = 3\nunit = "us"\n[[spec]]\nname = "lock_time"\nmax = 3\nunit = "us"\n',
+    '[[spec]]\nname = "lock_time"\nmax = 3\nunit = "minutes"\n',
+    '[[spec]]\nname = "lock_time"\nmin = 3\nunit = "us"\n',
+    '[[spec]]\nname = "lock_time"\nmax = -3\nunit = "us"\n',
+    '[[spec]\nname = "lock_time"\n',
+])
+def test_lock_limit_missing_or_garbled_raises(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(SWEEP.SweepError):
+        SWEEP.lock_limit_s(path)
+    with pytest.raises(SWEEP.SweepError):
+        SWEEP.lock_limit_s(tmp_path / "absent.toml")

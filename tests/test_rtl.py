@@ -581,7 +581,7 @@ module manual_tb;
     expect_true({what, ": codes on the outputs"}, band == band_after && trim == trim_after);
     while (!lock && $realtime - written < 2000) #1;
     $display("manual_test %s fall_ns=%0.1f relock_ns=%0.1f", what, fell - written, $realtime - written);
-    expect_true({what, ": lock again"}, lock && $realtime - written > 500 && $realtime - written < 1000);
+    expect_true({what, ": lock again"}, lock && $realtime - written > 400 && $realtime - written < 1000);
   endtask
 
   logic [15:0] status, value;
@@ -856,8 +856,8 @@ def test_lock_after_pull_in_and_lost_on_slip(tmp_path, view):
     lost = re.findall(r"^lock_test lost=(\d)$", text, re.MULTILINE)
     assert len(found) == 1 and len(lost) == 1, text
     if view == "rtl":
-        # The sum restarts after the pull-in, then four windows of 128 ns
-        assert found[0] != "none" and 512 < float(found[0]) < 1000, text
+        # The sum restarts after the pull-in, then three windows of 128 ns
+        assert found[0] != "none" and 384 < float(found[0]) < 1000, text
         assert lost == ["1"], text
     else:
         assert found == ["none"], text
