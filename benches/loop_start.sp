@@ -19,7 +19,11 @@ Vcp_en cp_en 0 {vdd*cp_en}
 Vforce force 0 0
 Vvsel0 vsel0 0 0
 Vvsel1 vsel1 0 0
-Vpon pon 0 0
+
+* pon high, as in a long lock. The V2I's mirror gate then sits at ioff plus Npm's gate leakage through
+* Rflt, and its filter holds that for microseconds. Solved with pon low, the gate would start at ioff,
+* and the ring would run 140 ppm fast at tt and 340 ppm fast at ss, 125 C against the locked IP.
+Vpon pon 0 {vdd}
 
 * The detector is held in reset, so both pump pairs steer into dump
 Vupp upp 0 0

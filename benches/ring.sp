@@ -1,4 +1,4 @@
-* PUDIX ring bench: bias, V2I and ring with the divider and output buffer as loads
+* PUDIX ring: bias, V2I and ring with the divider and output buffer as loads
 
 * Run values. The bench replaces the control and band sources with stepped ones and sets the rest.
 .param vctrl_level=0.35 band=0 kick=0.05
@@ -43,7 +43,10 @@ Cout out 0 20f
 * are held for the operating point, and every node gets a shunt to ground.
 .ic v(outp)=0 v(outn)={vdd}
 .ic v(xdivider.qb1)={vdd} v(xdivider.qb2)={vdd} v(xdivider.qb3)={vdd} v(xdivider.qb4)={vdd}
-.options rshunt=1e9 gminsteps=0
+
+* 10 Gohm, as in the whole IP's decks. The shunts on the bias generator's nodes and on the V2I's mirror
+* gate move the ring current, and 1 Gohm ran the ring about 1850 ppm faster at tt than 10 Gohm.
+.options rshunt=1e10 gminsteps=0
 
 .control
 set num_threads=1

@@ -1748,6 +1748,78 @@ The start-up wait had only scratch figures.
    with a 1e12 ohm shunt on every node; with 100 kohm every settled run converged at the first try.
    Each point takes about 1.1 CPU minutes.
 
+The ring decks ran the ring 0.1 to 0.2% faster than the whole IP.
+   The loop and step benches start their held runs at the model's lock voltage, and in the CI run at 0cbcaf3
+   the first held run read OUT 1347, 1053 and 2193 ppm below 16 times REF at tt, ss and ff. The loop therefore
+   locked 2.6 to 3.5 mV above the model's voltage. The gap was not a load that the IP adds to the ring.
+   ngspice's ``rshunt`` puts its resistor on every node, the devices' internal nodes too, and the ring bench
+   and the ring table used 1 Gohm where the whole IP's decks use 10 Gohm. At tt the extra shunts in the bias
+   generator and its devices lowered ioff by 130 uV, and those on the mirror gate and the bypass switches drew
+   about 0.9 nA through Rflt, so the gate sat 220 uV low and the ring ran 1850 ppm fast. The start deck of the
+   held runs also solved its operating point with pon low, which leaves the gate at ioff. A locked IP holds
+   pon high, and its gate sits at ioff plus Npm's gate leakage through Rflt, 23 uV higher at tt and 98 uV
+   higher at ss, 125 C.
+
+   Each candidate was run on its own at the band and model voltage of that CI run (scratch decks of the ring
+   bench and of the held run, schematic). A positive figure is a faster ring.
+
+   .. list-table:: Effect on the ring at the model's lock voltage (ppm)
+      :header-rows: 1
+
+      * - Candidate
+        - tt
+        - ss
+        - ff
+      * - 1 Gohm against 10 Gohm shunts, ring deck at the loop bench's step
+        - +1855
+        - +1467
+        - +2214
+      * - start solved with pon low against pon high, held run
+        - +144
+        - +344
+        - -10
+      * - ring deck at the table's 4 ps against the loop bench's step (2.2, 3.3 and 2.2 ps)
+        - -535
+        - -264
+        - -520
+      * - the pump's reference line, the replica amplifier and the filter on the bias outputs, DIV into the
+          detector with REF running, and one supply, all in the ring deck
+        - -1
+        - +5
+        - -1
+      * - held run started with pon high against the ring deck with the same shunts and step
+        - +67
+        - +133
+        - +22
+      * - ring table against the ring deck held at the lock voltage, both at 4 ps and 10 Gohm
+        - +62
+        - +142
+        - +601
+
+   The loads move the ring by less than a single run scatters (each load alone read up to 35 ppm at ff). What
+   the held run keeps against the ring deck comes from the 6.2 ns of closed bypass before pon's release, which
+   pull the gate towards ioff by 2 to 19 uV, and at ss also from vctrl, which sits 0.18 mV above its start
+   over the window with the pump disabled. The table's own error at the lock point comes from its windows of
+   3.8 periods and from reconstructing each band from band 0 (about +290 ppm of the +601 at ff).
+
+   The ring bench and the ring table now run one deck, ``benches/ring.sp``, with the whole IP's 10 Gohm
+   shunts, and every fallback start of it and of the held runs' start deck keeps them (scaled from the 1 Gohm
+   figure, the old 100 Mohm fallback would have read the ring about 2% fast). The start deck holds pon high.
+   The V2I's inverted pon is left to the whole deck's own operating point, because taken from the start deck
+   it rose at the first step and closed the bypass with a kick of charge that left the gate 15 to 25 uV high.
+   Loads gave no reason for more cells in the ring deck, and its CPU is unchanged (0.64 to 0.71 CPU minutes a
+   ring bench point). The table keeps its 4 ps step, because its own error at ff is as large as the step's
+   effect. Scratch table runs at the loop bench's steps put the first held run near -110 ppm at tt but near
+   -410 ppm at ff and -810 ppm in the step bench at tt, for 0.7 CPU minutes more a block bench run.
+
+   With the mended decks (scratch runs of the working tree at 0cbcaf3, block figures from the mended decks in
+   place of the case files, schematic), the first held run reads +558, +204 and -100 ppm at tt, ss and ff in
+   the loop bench and -118 ppm in the step bench at tt, and the second lands within 2.3 ppm in the loop bench
+   and at -14.6 ppm in the step bench. At tt the step's +535 ppm is what keeps the first run outside 300 ppm.
+   The loop now locks 1.2 mV below the model's voltage at tt, and at 0.3539 V, 0.3 mV above the CI run's lock,
+   because the gate now carries its leakage step from the start. At ss the model's trim code moved from 6 to
+   5, and the static phase error from 0.48 to 0.36 ps.
+
 Loop settling
 -------------
 

@@ -31,7 +31,7 @@ def test_complete_refuses_a_name_the_deck_lacks(values, sources):
         spice.complete("* t\n.param a=1\nVx x 0 1\n", values, sources)
 
 
-@pytest.mark.parametrize("name", ["ring", "v2i", "pump", "charge", "filter"])
+@pytest.mark.parametrize("name", ["v2i", "pump", "charge", "filter"])
 def test_every_deck_runs_to_the_marker(name):
     assert spice.DONE in blocks.template(name)
 
@@ -49,6 +49,17 @@ def test_ring_and_charge_decks_take_their_generated_sources():
     assert ".param vctrl_level=0.3500 trim=4" in text
     assert "Xdivstage divck div_q div_qb vdd 0 tspc_div2" in text and ".ic v(div_qb)={vdd}" in text
     assert "Xdivbuf div_q div vdd 0 clkbuf" in text
+
+
+def test_ring_table_runs_the_ring_bench_deck():
+    with pytest.raises(spice.SimulationError):
+        blocks.template("ring")
+    corner = spice.Corner("tt", "tt", 0.7, 25, 1.0, 1.0, None, Path("header.spice"), Path("cells.spice"))
+    timed = blocks.ring_timing(blocks.ring_schedule(blocks.ring_levels(0.7)))
+    text = blocks.ring_deck(corner, timed, blocks.ring.STARTS[0], 1e-9, "blocks_ring", 4e-12)
+    elements = [line for line in spice.template("ring").split("\n") if line[:1] in ("X", "N", "C", ".")
+                and not line.startswith((".control", ".endc", ".options", ".param"))]
+    assert len(elements) > 10 and all(line in text.split("\n") for line in elements)
 
 
 def test_stage_clock_rises_ahead_of_each_div_edge_and_half_a_period_later():

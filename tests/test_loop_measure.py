@@ -108,6 +108,20 @@ def test_start_nodes_map_into_the_ip():
     assert transistor.node_map(voltages) == {"xdut.ioff": 0.34, "xdut.xring.p1": 0.05, "out": 0.7}
 
 
+def test_start_holds_pon_high_and_leaves_the_inverted_pon_to_the_whole_deck():
+    text = spice.template("loop_start")
+    assert re.findall(r"^Vpon pon 0 (\S+)$", text, re.MULTILINE) == ["{vdd}"]
+    voltages = {"v(xv2i.ig)": 0.3432, "v(xv2i.ponb)": 0.0, "v(pon)": 0.7, "v(ioff)": 0.3431}
+    assert transistor.node_map(voltages) == {"xdut.xv2i.ig": 0.3432, "xdut.ioff": 0.3431}
+
+
+def test_start_fallbacks_keep_the_shunts_of_the_whole_deck():
+    shunt = lambda text: re.findall(r"rshunt=(\S+)", text)
+    assert shunt(spice.template("loop_start")) == shunt(spice.template("loop")) == ["1e10"]
+    assert transistor.STARTS[0] == ""
+    assert all(not shunt(options) for options in transistor.STARTS)
+
+
 def test_first_point_of_a_rawfile(tmp_path):
     path = tmp_path / "start.raw"
     path.write_text("Title: t\nNo. Variables: 3\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n"

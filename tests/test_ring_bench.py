@@ -29,6 +29,14 @@ def test_deck_holds_one_control_block_that_ends_at_the_marker():
     assert len(re.findall(r"^\.options?\s", text, re.MULTILINE)) == 1
 
 
+def test_every_start_keeps_the_shunts_of_the_whole_ip_decks():
+    shunt = lambda text: re.findall(r"rshunt=(\S+)", text)
+    ip = shunt(spice.template("loop")) + shunt(spice.template("loop_start"))
+    assert ip == ["1e10", "1e10"]
+    assert shunt(spice.template("ring")) == ip[:1]
+    assert [shunt(options) for options, _ in ring.STARTS] == [ip[:1]] * len(ring.STARTS)
+
+
 def test_completed_deck_takes_every_value():
     timed = ring.schedule(ring.band_segments(0.7))
     options, kick = ring.STARTS[3]

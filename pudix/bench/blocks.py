@@ -44,6 +44,11 @@ LEVEL_SETTLE = 2e-9
 WINDOW_PERIODS = 3.8
 SLOW_HZ = 3.7e9
 BAND_SLOWING = 0.047
+
+# The table keeps 4 ps, although the loop bench runs at 2.2 ps at tt and ff, where the finer step reads the
+# ring about 530 ppm faster. The table's own error at the lock point, from its short windows and from
+# reconstructing each band from band 0, is as large (+600 ppm at ff), and 2.2 ps would put the first held
+# run at ff near -400 ppm and the step bench's at tt near -800 ppm, for 0.7 CPU minutes more a run.
 STEPS = [4e-12, 3e-12]
 MIN_EDGES = 4
 
@@ -241,7 +246,7 @@ def ring_deck(corner, timed, start, stop, name, step):
     options, kick = start
     commands = spice.control(f"tran {step:.3g} {stop:.6g}", "set wr_singlescale", "set wr_vecnames",
                              f"wrdata {name}.txt v(outp) v(outn) v(div)")
-    text = spice.complete(template("ring"), {"kick": f"{kick:g}"}, sources, options, commands)
+    text = spice.complete(spice.template("ring"), {"kick": f"{kick:g}"}, sources, options, commands)
     return spice.deck(corner, "PUDIX ring table", body(text), parents=["div16"])
 
 

@@ -42,12 +42,13 @@ DIVIDER_PERIODS = 3
 
 # Operating-point settings, tried in turn. Each corner finds the operating point with one of them
 # but not always with the first: gmin and source stepping now and then report a singular matrix
-# on the kit's internal nodes, and a run with that warning in its log is void.
+# on the kit's internal nodes, and a run with that warning in its log is void. Every setting keeps the
+# deck's 10 Gohm shunts, because the ring current follows the shunts (1 Gohm reads 0.2% fast).
 STARTS = [
-    (".option rshunt=1e9 gminsteps=0", 0.05),
-    (".option rshunt=1e9", 0.05),
-    (".option rshunt=1e9 gminsteps=0", 0.1),
-    (".option rshunt=1e8", 0.1),
+    (".option rshunt=1e10 gminsteps=0", 0.05),
+    (".option rshunt=1e10", 0.05),
+    (".option rshunt=1e10 gminsteps=0", 0.1),
+    (".option rshunt=1e10", 0.1),
 ]
 
 SAVED = ["v(outp)", "v(outn)", "v(div)", "i(vosc)"]

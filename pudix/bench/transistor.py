@@ -74,14 +74,20 @@ DRIVEN = {"ref", "b0", "b1", "b2", "b3", "t0", "t1", "t2", "cp_en", "force", "vs
 OUTPUTS = {"out", "fb4", "div"}
 PUMP_NETS = {"xdut.dump", "xdut.vbp", "xdut.iref", "xdut.iamp"}
 
+# The start deck holds pon high and the whole deck holds it low until the release, so the V2I's inverted
+# pon is left to the whole deck's own operating point. Taken from the start deck, it rose at the first
+# step and closed the bypass with a kick of its charge, which left the mirror gate 15 to 25 uV high.
+PON_NETS = {"xv2i.ponb"}
+
 # Bias nets saved in the run in lock: the bias generator's outputs, the shared tail bias inside it, and the
 # V2I's filtered mirror gate
 BIAS_NETS = {"vref": "v(xdut.vref)", "iref": "v(xdut.iref)", "iamp": "v(xdut.iamp)", "ioff": "v(xdut.ioff)",
              "pb": "v(xdut.xbias.pb)", "ig": "v(xdut.xv2i.ig)"}
 LOCKED_SAVED = list(PROBES.values()) + list(BIAS_NETS.values())
 
-# Operating-point settings tried after the deck's own, as in the ring bench
-STARTS = ["", ".option rshunt=1e9", ".option rshunt=1e8"]
+# Operating-point settings tried after the deck's own. They step gmin rather than lower the deck's 10 Gohm
+# shunts, because the mirror gate follows the shunts: 1 Gohm moves it by about 220 uV, 1850 ppm at OUT (tt).
+STARTS = ["", ".option gminsteps=1", ".option gminsteps=1 noopiter"]
 
 
 @dataclass(frozen=True)
@@ -174,7 +180,7 @@ def node_map(voltages):
     mapped = {}
     for name, value in voltages.items():
         node = name[2:-1] if name.startswith("v(") else name
-        if "#" in node or node in DRIVEN:
+        if "#" in node or node in DRIVEN or node in PON_NETS:
             continue
         mapped[node if node in OUTPUTS else f"xdut.{node}"] = value
     return mapped
@@ -187,7 +193,8 @@ def start_point(corner, setting, cp_en, name):
     from zero at ss. These voltages go to the whole deck as .ic, which holds them while ngspice solves
     the detector and the devices' internal nodes. With uic instead, those internal nodes start at zero
     and kick the V2I mirror gates, and OUT then moves by about 2% over 3 ns. The filter nodes are taken from
-    the setting, because vc1 is not vctrl in lock.
+    the setting, because vc1 is not vctrl in lock. The V2I's mirror gate comes from pon high, as in a long
+    lock, and the 6.2 ns of closed bypass before the release pull it towards ioff by 2 to 19 uV.
     """
     body = spice.complete(spice.template("loop_start"), {"band": setting.band, "trim": setting.trim, "cp_en": cp_en,
                                              "vctrl_hold": setting.vctrl})
