@@ -2,7 +2,7 @@
 
 * Run values. The bench replaces the DIV stage's clock with one whose edges carry the phase errors, and
 * the grid with fine windows around every pair of edges.
-.param vctrl_level=0.35 trim=4 ref_period=4n ref_first=1.5n release=0.5n
+.param vctrl_level=0.35 trim=4 ref_period=4n ref_first=1.5n release=0.5n ring_level=0.4331
 
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 
@@ -38,9 +38,12 @@ Rgrid grid 0 1k
 * Bias generator, powered and at vsel 00. Each bias output feeds exactly one diode, so the DN pump
 * gets copies of the two reference currents from controlled sources.
 Xbias vdd 0 0 0 iref iamp ioff vref vdd 0 bias
-* 32 fins stand in for the V2I diode on ioff
-Nload_ioff ioff_load ioff_load vdd vdd pmos_lvt l=40n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
+* The V2I on ioff, in lock, with its vctrl on a source of its own so that the pump sources carry the
+* pump currents alone, and the ring's place held at its running voltage
 Vm_ioff ioff_load ioff 0
+Vlevel vlevel 0 {vctrl_level}
+Xv2i vlevel iring ioff_load vdd vdd 0 v2i
+Vring iring 0 {ring_level}
 Vsense_iref iref iref_sense 0
 Vsense_iamp iamp iamp_sense 0
 

@@ -1,17 +1,22 @@
 * PUDIX loop filter admittance at vctrl, and the force levels of the bias generator
 
-.param vctrl_level=0.35
+.param vctrl_level=0.35 ring_level=0.4331
 
 Vdd vdd 0 {vdd}
 Vsel0 vsel0 0 0
 Vsel1 vsel1 0 0
 
-* Bias generator with stand-ins for the diodes that it feeds, sized as in cp, cp_amp and v2i.
-* Its force buffer is on for the levels, while the filter's own switches stay open for the admittance.
+* Bias generator with the cells that it feeds. Its force buffer is on for the levels, while the filter's
+* own switches stay open for the admittance.
 Xbias vdd vdd vsel0 vsel1 iref iamp ioff vref vdd 0 bias
-Nload_iref iref iref 0 0 nmos_rvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
-Nload_iamp iamp iamp 0 0 nmos_lvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
-Nload_ioff ioff ioff vdd vdd pmos_lvt l=40n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
+
+* The cells take their vctrl from a source of their own, so that they add nothing to the admittance. The
+* pump steers both pairs into dump at code 4 with cp_en high, as in lock.
+Vlevel vlevel 0 {vctrl_level}
+Xpump 0 vdd 0 vdd vlevel dump vbp vdd 0 0 vdd iref vdd 0 cp
+Xreplica vlevel dump vbp iamp vdd 0 cp_amp
+Xv2i vlevel iring ioff vdd vdd 0 v2i
+Vring iring 0 {ring_level}
 
 * Filter with the force switches off, driven at vctrl
 Vforce force 0 0

@@ -1,7 +1,7 @@
 * PUDIX pump current held on, with vctrl held by a source
 
 * Run values. The DN pair switches on at hold_start, and the pump current is read at the end of the run.
-.param vctrl_level=0.35 trim=4 enable=1 hold_start=0.2n edge=20p
+.param vctrl_level=0.35 trim=4 enable=1 hold_start=0.2n edge=20p ring_level=0.4331
 
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 
@@ -19,9 +19,11 @@ Vdnn dnn 0 PWL(0 {vdd} {hold_start} {vdd} {hold_start + edge} 0)
 
 * Bias generator, powered and at vsel 00, with its pump and replica references
 Xbias vdd 0 0 0 iref iamp ioff vref vdd 0 bias
-* 32 fins stand in for the V2I diode on ioff
-Nload_ioff ioff_load ioff_load vdd vdd pmos_lvt l=40n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
+* The V2I on ioff, as in the charge deck
 Vm_ioff ioff_load ioff 0
+Vlevel vlevel 0 {vctrl_level}
+Xv2i vlevel iring ioff_load vdd vdd 0 v2i
+Vring iring 0 {ring_level}
 
 * Pump with its replica amplifier, UP pair idle
 Vctrl vctrl 0 {vctrl_level}

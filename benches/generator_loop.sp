@@ -1,6 +1,6 @@
 * PUDIX force buffer loop gain into the loop filter, opened at the gate of its feedback input
 
-.param level0=0 level1=0
+.param level0=0 level1=0 ring_level=0.4331
 
 Vdd vdd 0 {vdd}
 Vsel0 vsel0 0 {level0*vdd}
@@ -8,9 +8,13 @@ Vsel1 vsel1 0 {level1*vdd}
 
 * bias_loop is the bias subcircuit with its feedback input's gate brought out as the last port
 Xbias vdd vdd vsel0 vsel1 iref iamp ioff vref vdd 0 fbgate bias_loop
-Nload_iref iref iref 0 0 nmos_rvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
-Nload_iamp iamp iamp 0 0 nmos_lvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
-Nload_ioff ioff ioff vdd vdd pmos_lvt l=40n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
+
+* Its loads as in the transient deck
+Vlevel vlevel 0 {vdd/2}
+Xpump 0 vdd 0 vdd vlevel dump vbp vdd 0 0 vdd iref vdd 0 cp
+Xreplica vlevel dump vbp iamp vdd 0 cp_amp
+Xv2i vlevel iring ioff vdd vdd 0 v2i
+Vring iring 0 {ring_level}
 
 * The filter with its switches closed: the buffer's load while force is high
 Xlpf vctrl vc1 vref vdd vdd 0 lpf
@@ -20,7 +24,9 @@ Lbreak xbias.fb fbgate 1e6
 Cinject fbgate inject 1
 Vinject inject 0 DC 0 AC 1
 
-.options rshunt=1e10
+* A small pivot threshold, as in the pump decks. Without it the sweep at tt, 25 C and vmid came out as noise
+* above 150 kHz once the pump was on iref.
+.options rshunt=1e10 pivrel=1e-6
 
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 * Net pump noise current at the lock voltage, read in the dump capacitor with UP and DN steered to dump
 
 * Run values, which the jitter script sets after these defaults
-.param trim=4 vctrl_lock=0.35
+.param trim=4 vctrl_lock=0.35 ring_level=0.4331
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 
 Vdd vdd 0 {vdd} ac 1
@@ -20,8 +20,9 @@ Vdnp dnp 0 0
 Vdnn dnn 0 {vdd}
 
 Xbias pon 0 vsel0 vsel1 iref iamp ioff vref vdd 0 bias
-* 32 fins, as the V2I's diode on ioff, keep the bias output sink in saturation
-Nioff ioff ioff vdd vdd pmos_lvt l=40n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
+* The V2I on ioff, in lock, with the ring's place held at its running voltage
+Xv2i vctrl iring ioff pon vdd 0 v2i
+Vring iring 0 {ring_level}
 Cvref vref 0 1f
 Xcp upp upn dnp dnn vctrl dump vbp cp_en t0 t1 t2 iref vdd 0 cp
 Vctrl vctrl 0 {vctrl_lock}

@@ -1,7 +1,7 @@
 * PUDIX pump pulse trains: UP pulses from gate steps, with vctrl held by a source behind the loop filter
 
 * Run values. The bench writes the gate waveforms.
-.param vctrl_level=0.35 trim=4
+.param vctrl_level=0.35 trim=4 ring_level=0.4331
 
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 
@@ -20,9 +20,12 @@ Vdnn dnn 0 {vdd}
 
 * Bias generator, powered and at vsel 00, with its pump and replica references
 Xbias vdd 0 0 0 iref iamp ioff vref vdd 0 bias
-* 32 fins stand in for the V2I diode on ioff
-Nload_ioff ioff_load ioff_load vdd vdd pmos_lvt l=40n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
+* The V2I on ioff, in lock, with its vctrl on a source of its own and the ring's place held at its
+* running voltage
 Vm_ioff ioff_load ioff 0
+Vlevel vlevel 0 {vctrl_level}
+Xv2i vlevel iring ioff_load vdd vdd 0 v2i
+Vring iring 0 {ring_level}
 
 * The loop filter, with its C1 node held at the run's level through 1 Mohm (15 us), so that vctrl and
 * vc1 move with each pulse as they do in the loop. Vsense reads the pump current.

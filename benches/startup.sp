@@ -21,9 +21,10 @@ Xv2i vctrl iring ioff pon vdd 0 v2i
 * V2I takes vctrl from the held source.
 Xlpf vfilter vc1 vref force vdd 0 lpf
 
-* Stand-ins for the pump diodes, sized as in cp and cp_amp
-Nload_iref iref iref 0 0 nmos_rvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
-Nload_iamp iamp iamp 0 0 nmos_lvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
+* The pump and its replica amplifier on iref and iamp. Both pairs steer into dump at code 4 with cp_en low,
+* as the controller holds them until the loop closes.
+Xpump 0 vdd 0 vdd vctrl dump vbp 0 0 0 vdd iref vdd 0 cp
+Xreplica vctrl dump vbp iamp vdd 0 cp_amp
 
 * The ring's place and vctrl come up with the supply
 Vring ring_hold 0 PWL(0 0 {ramp} {ring_level})

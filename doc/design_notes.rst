@@ -99,8 +99,8 @@ Force buffer oscillated in lock.
    feedback input with 1 MH and injects through 1 F, with the filter's switches closed, and gives the
    margins below (phase margin in degrees with the crossover in MHz, the least gain margin of the three
    levels, and the least phase margin at any frequency where the loop gain is above unity). The runs are
-   ``signoff sim signoff/pudix.toml generator`` at tt, ss and ff, scratch runs of this branch at commit
-   9fee451 (schematic).
+   ``signoff sim signoff/pudix.toml generator`` at tt, ss and ff, scratch runs of the working tree at
+   0cbcaf3 with the IP's own cells as the generator's loads (schematic).
 
    .. list-table:: Force buffer loop margins with ``force`` high (schematic)
       :header-rows: 1
@@ -148,9 +148,9 @@ Force buffer oscillated in lock.
         - 19.4
         - 29.3
       * - ff, -40 C
-        - 112.2 (513)
-        - 125.4 (723)
-        - 132.8 (886)
+        - 112.2 (512)
+        - 125.5 (723)
+        - 133.0 (893)
         - 12.7
         - 21.6
       * - ff, 25 C
@@ -182,15 +182,16 @@ Force buffer oscillated in lock.
    commit a6c999e and after at 9fee451, scratch runs).
 
    The same bench runs the generator from power-up twice at each temperature, once with ``force`` high and
-   once with it low, with the loop filter on ``vref``, C1 starting at VDD/4, and the stand-ins of the filter
-   bench on the outputs. ``force`` then toggles at 150 ns, and the run ends 80 ns later. Each 20 ns window
+   once with it low, with the loop filter on ``vref``, C1 starting at VDD/4, and the pump, its replica
+   amplifier and the V2I on the outputs as in lock. ``force`` then toggles at 150 ns, and the run ends 80 ns
+   later. Each 20 ns window
    before the toggle and at the end gives the peak to peak of every output and of every net inside
    ``bias``, and the settling time is the time after ``pon`` or the toggle at which ``iref``, ``iamp``,
    ``ioff``, ``vref`` and, with the switch closed, ``vc1`` stay within 0.5 mV of their window's mean.
    After ``force`` rises, C1 is driven from VDD/4 to VDD/2, a larger step than a calibration from lock
    takes, because ``vc1`` sits near VDD/2 there. It settles within the controller's 8-cycle wait (29 ns
-   at 275 MHz) at every point. The
-   power is the generator's supply alone, with ``force`` high and low at VDD/2.
+   at 275 MHz) at every point. The settling from ``pon`` is set by ``iref``, whose line carries the pump's
+   500 fF bypass. The power is the generator's supply alone, with ``force`` high and low at VDD/2.
 
    .. list-table:: Generator alone, the same runs (schematic)
       :header-rows: 1
@@ -203,76 +204,81 @@ Force buffer oscillated in lock.
         - Power, force high / low (uW)
         - Returned in lock (uW)
       * - tt, -40 C
-        - 12.1 / 19.8
+        - 37.4 / 37.4
         - 11.2 / 7.3
-        - 0.005
-        - 0.219
+        - 2.149
+        - 2.148
         - 185 / 46
         - 139
       * - tt, 25 C
-        - 14.3 / 19.7
+        - 38.1 / 38.1
         - 13.2 / 9.7
-        - 0.009
-        - 0.017
+        - 1.697
+        - 1.696
         - 213 / 47
         - 167
       * - tt, 125 C
-        - 21.0 / 20.8
+        - 38.5 / 38.4
         - 15.8 / 7.9
-        - 0.028
-        - 0.030
+        - 1.054
+        - 1.054
         - 258 / 48
         - 210
       * - ss, -40 C
-        - 17.8 / 23.4
+        - 55.7 / 55.6
         - 17.4 / 11.4
-        - 0.008
-        - 0.017
+        - 0.809
+        - 0.809
         - 110 / 35
         - 75
       * - ss, 25 C
-        - 20.8 / 23.3
+        - 56.5 / 56.4
         - 20.4 / 4.1
-        - 0.005
-        - 0.011
+        - 0.626
+        - 0.626
         - 132 / 36
         - 96
       * - ss, 125 C
-        - 29.5 / 29.4
+        - 56.5 / 56.4
         - 25.4 / 10.1
-        - 0.049
-        - 0.216
+        - 0.577
+        - 0.577
         - 167 / 38
         - 129
       * - ff, -40 C
-        - 9.8 / 16.1
+        - 23.9 / 23.9
         - 6.7 / 9.8
-        - 0.005
-        - 0.014
+        - 2.604
+        - 2.603
         - 306 / 62
         - 244
       * - ff, 25 C
-        - 12.6 / 16.0
+        - 24.4 / 24.4
         - 8.0 / 10.2
-        - 0.007
-        - 0.013
+        - 2.239
+        - 2.239
         - 340 / 63
         - 277
       * - ff, 125 C
-        - 21.0 / 20.9
+        - 24.8 / 24.8
         - 9.4 / 8.9
-        - 0.030
-        - 0.031
+        - 1.600
+        - 1.599
         - 394 / 65
         - 329
 
-   Every output holds within 0.05 uV and every net inside ``bias`` within 0.22 uV peak to peak in every
-   window, so no case oscillates. When the switch opens, ``vc1`` moves by at most 0.06 mV and ``vref``
-   by up to 115 mV behind the open switch while the buffer powers down. ``iref``, ``iamp`` and ``ioff``
-   take a kick of 1.6 to 8.1 mV through ``pb`` as the buffer's tail turns off, and are back within 0.5 mV
-   after at most 11.4 ns. The kick falls where the loop closes, so the first pump pulses after a
-   calibration see it. In lock the generator now draws 47 uW at tt instead of 213 uW, so it returns
-   167 uW at tt, 25 C (75 to 329 uW over the nine points).
+   No case oscillates. The largest swings are on ``iref``, a drift of 0.01 to 0.12 uV/ns with at most one
+   turn in a window (up to 2.6 uV, at ff, -40 C). The pump and its replica amplifier start from zero with the
+   generator and are still bringing ``dump`` to vctrl when the runs end (2.4 mV/ns at ss, -40 C, 220 ns in),
+   and the reference line follows through the sink segments' gate-drain capacitance. The same settling moves
+   ``iamp`` by up to 0.66 uV before the toggle. Every other net inside ``bias`` holds within 0.23 uV, apart
+   from ``hi_m`` and ``lo_m``, stack nodes of the level select that swing by up to 0.82 uV at tt, -40 C
+   (0.68 uV with the stand-ins). When the switch opens, ``vc1`` moves by at most 0.06 mV and ``vref`` by up
+   to 115 mV behind the open switch while the buffer powers down. ``iamp`` and ``ioff`` take a kick of 1.3 to
+   8.0 mV through ``pb`` as the buffer's tail turns off, and ``iref`` one of 0.3 to 0.8 mV behind its bypass.
+   All three are back within 0.5 mV after at most 5.1 ns. The kick falls where the loop closes, so the first
+   pump pulses after a calibration see it. In lock the generator now draws 47 uW at tt instead of 213 uW, so
+   it returns 167 uW at tt, 25 C (75 to 329 uW over the nine points).
 
    In the whole IP at ff (loop bench, scratch run of this branch at commit 0c1244e, schematic), the
    generator draws 0.062 mW in lock, the analog power is 2.37 mW against 2.61 mW, and the spur reads
@@ -309,6 +315,77 @@ Force buffer oscillated in lock.
    dBc, and the analog power at tt fell from 1.89 to 1.73 mW. The step bench's ``lock_error_ps`` moved from
    10.3 to 13.3 ps to 8.33 to 10.1 ps and its model agreement from 2.96 to 3.99% to 2.10 to 6.05%, the
    largest at ss. The model bench's bandwidth after trim at tt moved from 10.6 to 11.6 MHz to 10.1 to 11.1 MHz.
+
+The benches loaded the generator with stand-ins.
+   The generator, filter, block, pump-train and pump noise decks loaded ``ioff`` with a 32-fin diode, sized
+   before the ring current was tripled, and ``iref`` and ``iamp`` with bare 4-fin diodes. The V2I's Npd has
+   96 fins, and the pump's reference line has a 500 fF bypass and its mirror gates. At ss, 125 C with
+   ``force`` low, ``ioff`` sat at 0.180 V on the stand-in, where No_out leaves saturation, against 0.306 V on
+   the V2I, and No_out sank 16.7% less. These decks, and the start-up deck on ``iref`` and ``iamp``, now
+   place the IP's own ``v2i``, ``cp`` and ``cp_amp`` on the outputs, so that a resize of a cell reaches them.
+   The V2I's vctrl is held at VDD/2 or at the deck's own control level, and its ``iring`` pin at the ring's
+   running voltage by corner, as in the start-up bench. A deck that reads the current of a pump's vctrl
+   source gives the V2I a source of its own. The pump steers both pairs into dump at code 4 with ``cp_en``
+   high, as in lock, except in the start-up deck, where the controller holds ``cp_en`` low.
+
+   .. list-table:: Stand-ins against the cells as loads, before / after, at each corner's own temperature
+      (schematic)
+      :header-rows: 1
+
+      * - Figure
+        - tt, 25 C
+        - ss, 125 C
+        - ff, -40 C
+      * - ``ioff`` current, filter bench (uA)
+        - 246.4 / 259.0
+        - 234.4 / 281.3
+        - 256.8 / 263.3
+      * - ``ioff`` with ``force`` low, generator bench (V)
+        - 0.243 / 0.343
+        - 0.180 / 0.306
+        - 0.299 / 0.375
+      * - ``iref`` within 1% after ``pon``, filter bench (ns)
+        - 9.4 / 26.3
+        - 16.3 / 37.6
+        - 6.9 / 17.0
+      * - Settling from ``pon`` with ``force`` high, generator bench (ns)
+        - 14.4 / 38.1
+        - 29.2 / 56.5
+        - 11.1 / 23.9
+      * - Largest output peak to peak, generator bench (uV)
+        - 0.007 / 1.697
+        - 0.048 / 0.577
+        - 0.006 / 2.604
+      * - ``iref`` kick as ``force`` falls, generator bench (mV)
+        - 5.0 / 0.5
+        - 2.8 / 0.3
+        - 8.1 / 0.8
+
+   The runs are the generator, filter, blocks and start-up benches at tt, ss and ff and ``make pump-train``,
+   scratch runs of a clean tree at 0cbcaf3 (before) and of the working tree at 0cbcaf3 with the cells
+   (after), schematic. The block figures that the loop model reads did not move: the pump's current at every
+   code within 0.5 ppm, the charge curve within 0.05 aC, the leakage within 5 fA, the reset and skew within
+   0.01 fs, and the force levels and the filter fit within 0.3 ppm. Nor did the pump-train figures, the
+   force buffer's margins (crossovers within 0.1%), the generator's power, the filter bench's force errors
+   (within 0.2 uV) and standby current (within 0.15 nA), or the pump's noise density at tt (within 1 ppm,
+   scratch run of the jitter estimate's pump deck). The pump's reference has an amplifier and mirror of its
+   own, which see nothing of ``ioff``. The force-rise case at ss, 125 C still settles in 25.4 ns against the
+   29.1 ns of the 8-cycle wait at 275 MHz (15.8 ns at tt and 9.4 ns at ff, each at 125 C, the worst of its
+   three temperatures), and vctrl comes within 0.5 mV after 23.9, 14.8 and 8.8 ns (a copy of the deck that
+   also writes vctrl).
+
+   Three deck changes came with the cells. The generator deck starts the V2I's mirror gate at its level in
+   lock, which the loop deck's operating point gives. From the powered-down ``ioff``, Cflt fed about 1% of
+   ``ioff`` through Rflt for the whole run, and ``ioff`` drifted by about 20 uV in each window. The filter
+   deck leaves the gate there, which moves the currents that it reads by at most 0.11%. With the pump
+   on ``iref``, the loop deck's sweep at tt, 25 C and VDD/2 left the sound one above 150 kHz and came out as
+   noise, and the bench read a phase margin of -1756 degrees. That deck now takes the pump decks' small
+   pivot threshold, and the bench refuses a sweep whose phase turns by more than 45 degrees between
+   neighbouring points. The operating points with the generator off need the same threshold at ff, -40 C,
+   and the generator deck a 100 Gohm shunt on every node at ss, -40 C. The filter bench adds that shunt only
+   where its first run fails, because it moves the standby current by 0.5 nA. The generator bench now takes
+   about 7.7 CPU minutes a corner against 3.7, the filter bench 1.4 against 0.7 and the start-up bench 3.8
+   against 2.1.
 
 The ring current follows the generator's supply (open; first recorded attempt).
    The ring reference holds its reference device's drain at 3VDD/8 through Roff, so Ioff is
@@ -1710,13 +1787,13 @@ The V2I bench read a phase lead as an error.
 
 The start-up wait had only scratch figures.
    The 88-cycle bias wait came from scratch decks. The start-up bench (``make startup CORNER=...``, no
-   locked row) now runs the bias generator, the V2I and the loop filter from a supply ramp with the ring's
-   place held at its running voltage and vctrl at 0.35 V. It reads pon's rise and the band search's first
-   count window from the controller's RTL (BIAS_CYCLES and the reset values of ``settle_cycles`` and
-   ``search_log2``) at 275 MHz, the shortest wait, and gives the ring current's largest error against its
-   settled value over that window, at three temperatures. A settled run with pon low gives the error that
-   an endless wait would leave at pon's rise. With the 100 kohm filter resistor (scratch runs of commit
-   e4eeaf3, schematic):
+   locked row) now runs the bias generator, the V2I, the pump with its replica amplifier and the loop filter
+   from a supply ramp with the ring's place held at its running voltage and vctrl at 0.35 V. It reads pon's
+   rise and the band search's first count window from the controller's RTL (BIAS_CYCLES and the reset
+   values of ``settle_cycles`` and ``search_log2``) at 275 MHz, the shortest wait, and gives the ring
+   current's largest error against its settled value over that window, at three temperatures. A settled
+   run with pon low gives the error that an endless wait would leave at pon's rise. With the 100 kohm filter
+   resistor (scratch runs of the working tree at 0cbcaf3, schematic):
 
    .. list-table:: Ring current against its settled value (ppm), window error / at pon's rise / with an
       endless wait, start-up bench
@@ -1728,8 +1805,8 @@ The start-up wait had only scratch figures.
         - 125 C
       * - tt
         - 341 / 263 / 264
-        - 462 / 426 / 429
-        - 205 / -183 / -164
+        - 462 / 425 / 429
+        - 658 / 668 / 687
       * - ss
         - 318 / 258 / 357
         - 404 / 369 / 559
@@ -1746,7 +1823,10 @@ The start-up wait had only scratch figures.
    cancel or a wait that does not help. With the 66.7 kohm resistor the settled run with pon low at ff, 25 C
    met a singular matrix on the V2I's NMOS mirror, whose half is off, so the bench retries a settled run
    with a 1e12 ohm shunt on every node; with 100 kohm every settled run converged at the first try.
-   Each point takes about 1.1 CPU minutes.
+   The settled run with pon high is the reference of every figure, and ngspice's default tolerance leaves
+   it loose. At tt, 125 C a run on the stand-in pump diodes stopped it 850 ppm high and read 205 / -183 /
+   -164, while with a tolerance of 1e-6 both that deck and the one above settle within 0.2 ppm of the
+   figures in the table. Each point takes about 1.3 CPU minutes.
 
 Loop settling
 -------------

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from pudix import measure, spice
+from pudix.bench.loads import ring_level
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -594,7 +595,8 @@ def run_pump_noise(corner, netlist, trim, vctrl, offsets):
     control = spice.control(f"noise v(out) vdd dec {POINTS_PER_DECADE} {offsets[0]:.6g} {PUMP_TOP_HZ:.6g} 1",
                             "set wr_singlescale", "set wr_vecnames", "setplot previous",
                             "wrdata jitter_pump_noise.txt onoise_spectrum " + " ".join(vectors))
-    run_deck(corner, "jitter_pump_noise", {"trim": int(trim), "vctrl_lock": vctrl}, control, probe,
+    parameters = {"trim": int(trim), "vctrl_lock": vctrl, "ring_level": ring_level(corner.process)}
+    run_deck(corner, "jitter_pump_noise", parameters, control, probe,
              starts=[".options rshunt=1e10 gminsteps=0"] + STARTS)
     table = _noise_table(corner, "jitter_pump_noise.txt", ["onoise_spectrum"] + vectors)
     frequency = table["frequency"]

@@ -86,3 +86,24 @@ def test_the_deck_steps_vsel_in_the_order_of_the_bench_table():
     text = spice.template("filter")
     assert "Vsel0 vsel0_source 0 PWL(0 0 {first_step} 0 {first_step+edge} {vdd}" in text
     assert "Vsel1 vsel1_source 0 PWL(0 0 {first_step+step} 0 {first_step+step+edge} {vdd}" in text
+
+
+@pytest.mark.parametrize("clean, used", [(1, 1), (2, 2), (3, None)])
+def test_the_shunt_is_taken_only_where_the_plain_start_fails(monkeypatch, clean, used):
+    corner = spice.Corner("ss", "ss", 0.665, -40, 1.2, 1.2, None, "header.spice", "cells.spice")
+    tried = []
+
+    def run(corner, name, text):
+        tried.append([line for line in text.split("\n") if line.startswith(".options")])
+        if len(tried) < clean:
+            raise spice.SimulationError("singular matrix")
+        return "done"
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    if used is None:
+        with pytest.raises(spice.SimulationError):
+            bench.simulate(corner, 250e-9)
+    else:
+        assert bench.simulate(corner, 250e-9) == "done"
+    assert tried == [[line] for line in bench.STARTS[:used or len(bench.STARTS)]]
+    assert "rshunt" not in tried[0][0] and "rshunt=1e11" in bench.STARTS[1]

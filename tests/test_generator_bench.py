@@ -130,6 +130,14 @@ def test_garbled_loop_gain_fails(garble):
         bench.margins(frequency, gain)
 
 
+def test_loop_gain_whose_phase_jumps_fails():
+    # One point flipped in sign, far above the crossover and the -180 degree point, where no margin sees it
+    frequency, gain = one_pole_two_pole()
+    gain[300] = -gain[300]
+    with pytest.raises(MeasurementError, match="phase jumps"):
+        bench.margins(frequency, gain)
+
+
 NETLIST = """* cells
 .subckt other a b
 R1 a b 1k

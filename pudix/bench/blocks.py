@@ -16,6 +16,7 @@ from pudix.blocks import Blocks, BlocksError, netlist_digest
 from pudix.measure import (MeasurementError, crossings, divider_slips, frequency, merged_pulses,
                            signed_skews)
 from pudix.bench import ring
+from pudix.bench.loads import ring_level
 
 BANDS = 16
 TRIMS = 8
@@ -419,7 +420,8 @@ def pump_commands(vdd):
 
 
 def measure_pump(corner):
-    values = {"vctrl_level": f"{corner.vdd / 2:.4f}", "hold_start": f"{HOLD_START:.4e}"}
+    values = {"vctrl_level": f"{corner.vdd / 2:.4f}", "hold_start": f"{HOLD_START:.4e}",
+              "ring_level": ring_level(corner.process)}
     commands = spice.control(*pump_commands(corner.vdd))
     decks = [(options, spice.complete(template("pump"), values, options=options, commands=commands))
              for options in PUMP_STARTS]
@@ -475,7 +477,7 @@ def grid_points(ref, div, delay=DIV_DELAY):
 def charge_deck(corner, ref, div, stop, name, options, delay=DIV_DELAY):
     period = 1 / REFERENCE_HZ
     values = {"vctrl_level": f"{corner.vdd / 2:.4f}", "trim": CHARGE_TRIM, "ref_period": f"{period:.6e}",
-              "ref_first": f"{FIRST_EDGE:.6e}", "release": f"{RELEASE:.6e}"}
+              "ref_first": f"{FIRST_EDGE:.6e}", "release": f"{RELEASE:.6e}", "ring_level": ring_level(corner.process)}
     sources = {"Vdivck": pwl_lines("Vdivck", "divck_source 0", stage_clock_points(div, corner.vdd, period, delay)),
                "Vgrid": pwl_lines("Vgrid", "grid 0", grid_points(ref, div, delay))}
     commands = spice.control(f"tran {TIME_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}", "set wr_singlescale",
@@ -638,7 +640,8 @@ def filter_commands(vdd):
 
 def measure_filter(corner):
     commands = filter_commands(corner.vdd)
-    text = spice.complete(template("filter"), {"vctrl_level": f"{corner.vdd / 2:.4f}"},
+    values = {"vctrl_level": f"{corner.vdd / 2:.4f}", "ring_level": ring_level(corner.process)}
+    text = spice.complete(template("filter"), values,
                     commands=spice.control(*commands))
     output = spice.run(corner, "blocks_filter", spice.deck(corner, "PUDIX loop filter and force levels", body(text)))
     levels = spice.measures(output, list(FORCE_CODES))

@@ -3,6 +3,7 @@
 import numpy as np
 
 from pudix import spice
+from pudix.bench.loads import ring_level
 
 REFERENCE_HZ = 275e6
 SETTLE_CYCLES = 8
@@ -20,13 +21,18 @@ STEPS = [("vlo", 1, 0, 0.25), ("vhi", 0, 1, 0.75), ("vmid", 0, 0, 0.5)]
 
 COLUMNS = ["v(vc1)", "v(vctrl)", "v(vref)", "i(vm_iref)", "i(vm_iamp)", "i(vm_ioff)", "i(vbias)"]
 
+# Option lines, tried in turn. The shunt that the operating point needs at ss, -40 C raises the standby
+# current by about 0.5 nA and the force error by about 7 uV, so it is taken only where the first line fails.
+STARTS = [".options pivrel=1e-6", ".options rshunt=1e11 pivrel=1e-6"]
 
-def deck(corner, stop):
-    """The filter deck with the bench's times and its own stop."""
-    values = {"pon_rise": PON_RISE, "first_step": FIRST_STEP, "step": STEP, "edge": EDGE, "source_ohms": SOURCE_OHMS}
+
+def deck(corner, stop, options=STARTS[0]):
+    """The filter deck with the bench's times, its own stop and an option line."""
+    values = {"pon_rise": PON_RISE, "first_step": FIRST_STEP, "step": STEP, "edge": EDGE, "source_ohms": SOURCE_OHMS,
+              "ring_level": ring_level(corner.process)}
     commands = spice.control(f"tran {TIME_STEP:.3e} {stop:.6e}", "set wr_singlescale", "set wr_vecnames",
                              f"wrdata filter.txt {' '.join(COLUMNS)}")
-    body = spice.complete(spice.template("filter"), values, commands=commands)
+    body = spice.complete(spice.template("filter"), values, options=options, commands=commands)
     return spice.deck(corner, "Bias force levels on the loop filter", body.split("\n", 1)[1])
 
 
@@ -86,10 +92,20 @@ def evaluate(corner, table):
     }
 
 
+def simulate(corner, stop):
+    """Run the deck with the first of STARTS whose run is clean."""
+    for attempt, options in enumerate(STARTS):
+        try:
+            return spice.run(corner, "filter", deck(corner, stop, options))
+        except spice.SimulationError:
+            if attempt == len(STARTS) - 1:
+                raise
+
+
 def main():
     corner = spice.corner_from_environment()
     stop = FIRST_STEP + len(STEPS) * STEP
-    spice.run(corner, "filter", deck(corner, stop))
+    simulate(corner, stop)
     table = spice.read_table(corner.folder / "filter.txt", ["time", *COLUMNS])
     spice.figures(evaluate(corner, table))
 

@@ -7,6 +7,7 @@ import numpy as np
 
 from pudix import measure, spice
 from pudix.bench.filter import EDGE, PON_RISE, SOURCE_OHMS, STEPS, TIME_STEP
+from pudix.bench.loads import ring_level
 from pudix.measure import MeasurementError
 
 # The bench has no temperature rows, so it runs each temperature itself
@@ -22,6 +23,10 @@ START_FRACTION = 0.25
 # An output has settled once it stays within this band of its mean over the window that follows
 SETTLE_BAND = 0.5e-3
 
+# A sound loop gain sweep at 40 points a decade turns by at most about 7 degrees from one point to the next.
+# One that the solver garbled jumps by about 180 degrees, and its margins mean nothing.
+PHASE_STEP_DEG = 45
+
 OUTPUTS = ["iref", "iamp", "ioff", "vref"]
 COLUMNS = [f"v({name})" for name in OUTPUTS] + ["v(vc1)", "i(vbias)"]
 
@@ -30,6 +35,9 @@ RUNS = [("high", 1, ("high", True), ("fall", False)), ("low", 0, ("low", False),
 
 # Ports of bias that the bench drives, and the rails, which are not swings of the generator
 DRIVEN = {"pon", "force", "vsel0", "vsel1", "vdd", "vss"}
+
+# The V2I's mirror gate, which the loop decks' operating point gives in lock and the transients start from
+GATE = "v(xv2i.ig)"
 
 
 def tag(temperature):
@@ -152,6 +160,9 @@ def margins(frequency, gain):
         raise MeasurementError("the loop gain is under unity at its lowest frequency")
     if abs(phase[0]) > 45:
         raise MeasurementError(f"the loop gain starts at {phase[0]:.0f} deg, so the feedback is not negative")
+    jump = np.max(np.abs(np.diff(phase)))
+    if jump > PHASE_STEP_DEG:
+        raise MeasurementError(f"the loop gain's phase jumps by {jump:.0f} deg between neighbouring points")
     down = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
     if len(down) == 0:
         raise MeasurementError("the loop gain does not fall through unity in the sweep")
@@ -213,10 +224,11 @@ def inner_swing(output, run, window_names, inner):
 
 # Decks
 
-def transient_deck(corner, run, inner):
+def transient_deck(corner, run, inner, gate):
     name, force_start, first, second = run
     values = {"pon_rise": PON_RISE, "toggle": TOGGLE, "edge": EDGE, "source_ohms": SOURCE_OHMS,
-              "force_start": force_start, "vc1_start": (0.5 - START_FRACTION) * corner.vdd}
+              "force_start": force_start, "vc1_start": (0.5 - START_FRACTION) * corner.vdd,
+              "ring_level": ring_level(corner.process), "gate_start": gate}
     windows = [(first[0], TOGGLE - WINDOW, TOGGLE), (second[0], STOP - WINDOW, STOP)]
     swings = [f"meas tran pp_{name}_{case}_{node} pp {vector} from={start:.6e} to={stop:.6e}"
               for case, start, stop in windows for node, vector in inner.items()]
@@ -227,32 +239,36 @@ def transient_deck(corner, run, inner):
 
 
 def loop_deck(corner, loop_copy, vsel0, vsel1, file_name):
-    commands = spice.control("op", "ac dec 40 1k 100g",
+    commands = spice.control("op", f"print {GATE}", "ac dec 40 1k 100g",
                              "let gain_re = real(-v(xbias.fb)/v(fbgate))", "let gain_im = imag(-v(xbias.fb)/v(fbgate))",
                              "set wr_singlescale", "set wr_vecnames", f"wrdata {file_name} gain_re gain_im")
-    body = spice.complete(spice.template("generator_loop"), {"level0": vsel0, "level1": vsel1}, commands=commands)
+    values = {"level0": vsel0, "level1": vsel1, "ring_level": ring_level(corner.process)}
+    body = spice.complete(spice.template("generator_loop"), values, commands=commands)
     return spice.deck(corner, "Force buffer loop gain", loop_copy + "\n\n" + body.split("\n", 1)[1])
 
 
 # Bench
 
 def loop_margins(corner, loop_copy):
+    """The margins at each force level, and the V2I's mirror gate at vmid."""
     figures = {}
     for level, vsel0, vsel1, _ in STEPS:
         run = f"generator_loop_{level}_{tag(corner.temp)}"
-        spice.run(corner, run, loop_deck(corner, loop_copy, vsel0, vsel1, f"{run}.txt"))
+        output = spice.run(corner, run, loop_deck(corner, loop_copy, vsel0, vsel1, f"{run}.txt"))
+        if level == "vmid":
+            gate = spice.measures(output, [GATE])[GATE]
         table = spice.read_table(corner.folder / f"{run}.txt", ["frequency", "gain_re", "gain_im"])
         found = margins(table["frequency"], table["gain_re"] + 1j * table["gain_im"])
         figures |= {f"{name.rsplit('_', 1)[0]}_{level}_{tag(corner.temp)}_{name.rsplit('_', 1)[1]}": value
                     for name, value in found.items()}
-    return figures
+    return figures, gate
 
 
-def transients(corner, inner):
+def transients(corner, inner, gate):
     figures, notes = {}, []
     for run in RUNS:
         name = run[0]
-        output = spice.run(corner, f"generator_{name}_{tag(corner.temp)}", transient_deck(corner, run, inner))
+        output = spice.run(corner, f"generator_{name}_{tag(corner.temp)}", transient_deck(corner, run, inner, gate))
         table = spice.read_table(corner.folder / f"generator_{name}_{tag(corner.temp)}.txt", ["time", *COLUMNS])
         cases = evaluate_run(table["time"], table, run, corner.vdd)
         swings = inner_swing(output, name, list(cases), inner)
@@ -289,9 +305,9 @@ def main():
     for temperature in TEMPERATURES:
         point = at_temperature(corner, temperature)
         spice.progress(f"generator at {temperature:g} C")
-        figures |= loop_margins(point, loop_copy)
-        found, lines = transients(point, inner)
-        figures |= found
+        margins_found, gate = loop_margins(point, loop_copy)
+        found, lines = transients(point, inner, gate)
+        figures |= margins_found | found
         notes += lines
     for line in notes:
         print(line)

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from pudix import measure, spice
+from pudix.bench.loads import ring_level
 
 REFERENCE_HZ = 250e6
 EDGE = 9e-12
@@ -42,7 +43,7 @@ TRIMS = {"tt": 3, "ss": 5, "ff": 0}
 LIMIT_PCT = 5.0
 ROOT = spice.ROOT
 LIMITS = ROOT / "signoff" / "pudix.limits.toml"
-CELLS = ["bias", "cp", "cp_amp"]
+CELLS = ["bias", "cp", "cp_amp", "v2i"]
 MODELS = Path("/opt/pdk/asap7/models")
 
 
@@ -206,7 +207,8 @@ def train_deck(corner, trim, vctrl, rows, returns, hold):
     stop = hold + HOLD
     vdd = corner.vdd
     text = spice.complete(
-        spice.template("pump_train"), {"vctrl_level": f"{vctrl:.4f}", "trim": trim},
+        spice.template("pump_train"), {"vctrl_level": f"{vctrl:.4f}", "trim": trim,
+                                       "ring_level": ring_level(corner.process)},
         sources={"Vupn": f"Vupn upn 0 PWL({gate_pwl(rows, vdd, stop=stop)})",
                  "Vupp": f"Vupp upp 0 PWL({gate_pwl(rows, vdd, stop=stop, inverted=True)})",
                  "Vdnp": f"Vdnp dnp 0 PWL({gate_pwl(returns, vdd, stop=stop, inverted=True, hold=hold)})",

@@ -8,14 +8,14 @@ import numpy as np
 from pudix import measure, spice
 from pudix.bench.filter import EDGE, REFERENCE_HZ, SOURCE_OHMS
 from pudix.bench.generator import TEMPERATURES, at_temperature, tag
+from pudix.bench.loads import ring_level
 from pudix.bench.transistor import cpu_minutes
 from pudix.measure import MeasurementError
 
 SEQUENCER = spice.ROOT / "rtl" / "pudix_sequencer.sv"
 REGISTERS = spice.ROOT / "rtl" / "pudix_apb.sv"
 
-# The running ring's mean voltage on iring at 25 C, held at every temperature, and vctrl near the lock voltage
-RING_VOLTS = {"tt": 0.4331, "ss": 0.4559, "ff": 0.4156}
+# vctrl near the lock voltage
 VCTRL = 0.35
 
 SUPPLY_RAMP = 500e-12
@@ -158,10 +158,8 @@ def summary(figures):
 # Decks
 
 def values(corner, when):
-    if corner.process not in RING_VOLTS:
-        raise spice.SimulationError(f"no running ring voltage for process {corner.process}")
     return {"ramp": SUPPLY_RAMP, "pon_rise": when.pon_rise, "edge": EDGE, "source_ohms": SOURCE_OHMS,
-            "ring_level": RING_VOLTS[corner.process], "vctrl_level": VCTRL}
+            "ring_level": ring_level(corner.process), "vctrl_level": VCTRL}
 
 
 def transient_deck(corner, when, file_name):

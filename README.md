@@ -230,8 +230,8 @@ times) unless the last column names another source. A bench target runs the poin
 | `make loop` | the IP on transistors started in lock: static phase error, spur, power, bias ripple, phase swing | 7.3 to 8.3 | CI run at a1fae66 |
 | `make step` | the IP on transistors after a 100 ps step, against the model | 9.3 to 15.6 | CI run at a1fae66 |
 | `make blocks` | the block figures that the model reads | 3.25 at tt | measured here, commit e68c8d3 |
-| `make filter` | force levels on the loop filter | 1.3 at tt, and 86 s of wall time | measured here, commit 5a0ec28 |
-| `make generator` | the bias generator alone from power-up with `force` high and low at three temperatures, every internal node, and the force buffer's loop margin at each level | not timed | |
+| `make filter` | force levels on the loop filter | 1.4 at tt, ss and ff, and 84 s of wall time | measured here, working tree at 0cbcaf3 with the cells as loads |
+| `make generator` | the bias generator from power-up, with the pump, replica amplifier and V2I as its loads, with `force` high and low at three temperatures, every internal node, and the force buffer's loop margin at each level | 7.6 to 7.8 at tt, ss and ff | measured here, working tree at 0cbcaf3 |
 | `make logic` | the controller's cocotb scenarios on the model, and the Icarus reset test | 1.11 | |
 | `make flow` | the controller's OpenROAD flow and OpenSTA at the slow and fast Liberty | 14.4 | |
 | `make ctrl-layout` | draws the routed controller that `make flow` leaves | none | |
@@ -248,8 +248,8 @@ times) unless the last column names another source. A bench target runs the poin
 | `make crowding` | the reference deck alone, then as many copies at once as cores and twice that | 1 + 8 + 16 decks | measured here, with the deck of commit adde173 |
 | `make step-study` | the loop and step benches at other step limits and the loop bench at lead-ins of 5 to 20 cycles, each step in its own process, with its table in `build/step_study.rst` | 150 to 160 a corner at the default steps, on a host shared by nine processes | scratch runs in the design notes, CI cost |
 | `make contributions` | each detector, pump and replica device at +1 sigma alone, against the 40 seeds | 33.2 with `JOBS=6` | design notes, Mismatch, commit 5bbb5b4 |
-| `make pump-train` | UP charge per pulse over pulse trains, pump and replica amplifier alone, at tt, ss and ff | not timed | |
-| `make startup` | the bias generator, V2I and loop filter from a supply ramp at three temperatures: the ring current's largest error over the band search's first count window, at the controller's wait | 3.4 to 3.5 at tt, ss and ff | measured here, commit e4eeaf3 |
+| `make pump-train` | UP charge per pulse over pulse trains, pump and replica amplifier alone, at tt, ss and ff | 5.6 for the three corners | measured here, working tree at 0cbcaf3 |
+| `make startup` | the bias generator, V2I, pump, replica amplifier and loop filter from a supply ramp at three temperatures: the ring current's largest error over the band search's first count window, at the controller's wait | 3.8 at tt, ss and ff | measured here, working tree at 0cbcaf3 |
 | `make wire-margins RUN="..."` | `doc/wire_margins.rst` from both sign-off run folders | none | |
 | `make bench-times RUN="..."` | `doc/bench_times.rst` from both sign-off run folders | none | |
 | `make datasheet RUN="..."` | `doc/datasheet_figures.rst` from both sign-off run folders | none | |
