@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from pudix.bench.blocks import DECK_PARENTS
+from pudix.bench.blocks import DECK_PARENTS, DECKS
 from pudix.blocks import Blocks, BlocksError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,11 +25,11 @@ def made_by_make_cases():
 
 
 def bench_files(wires):
-    """The ip/ files that the blocks bench includes with one wire variant."""
+    """The ip/ files that the blocks bench includes with one wire variant, and the decks that it completes."""
     config = tomllib.loads((ROOT / "signoff" / "pudix.toml").read_text())
     bench = next(bench for bench in config["bench"] if bench["name"] == "blocks")
     includes = [name.replace("$wires", wires) for name in config["spice"]["include"]]
-    return sorted(includes + [f"ip/{cell}.sp" for cell in bench["cell"]] + list(DECK_PARENTS))
+    return sorted(includes + [f"ip/{cell}.sp" for cell in bench["cell"]] + list(DECK_PARENTS) + list(DECKS))
 
 
 def check(path, root):
@@ -68,3 +68,24 @@ def test_one_changed_device_fails_the_check(tmp_path):
     ring.write_text(text[:start] + str(int(device.group(1)) + 1) + text[end:])
     with pytest.raises(BlocksError, match="stale"):
         check(CASES / "blocks_tt.json", tmp_path)
+
+
+def test_one_changed_deck_element_fails_the_check(tmp_path):
+    shutil.copytree(ROOT / "ip", tmp_path / "ip")
+    shutil.copytree(ROOT / "benches", tmp_path / "benches")
+    deck = tmp_path / "benches" / "ring.sp"
+    text = deck.read_text()
+    deck.write_text("* Extra comment line\n" + text)
+    check(CASES / "blocks_tt.json", tmp_path)
+
+    deck.write_text(text.replace("Cout out 0 20f", "Cout out 0 40f"))
+    assert deck.read_text() != text
+    with pytest.raises(BlocksError, match="stale"):
+        check(CASES / "blocks_tt.json", tmp_path)
+
+
+def test_every_deck_that_the_block_benches_complete_is_hashed():
+    source = (ROOT / "pudix" / "bench" / "blocks.py").read_text()
+    used = {f"benches/blocks_{name}.sp" for name in re.findall(r"(?<![.\w])template\(\"(\w+)\"\)", source)}
+    used |= {f"benches/{name}.sp" for name in re.findall(r"spice\.template\(\"(\w+)\"\)", source)}
+    assert used and used == set(DECKS)

@@ -19,7 +19,7 @@ POINTS = {"tt": (0.7, 25.0), "ss": (0.665, 125.0), "ff": (0.735, -40.0)}
 
 def cells_of(case):
     files = json.loads((CASES / case).read_text())["netlists"]["files"]
-    return [Path(name).stem for name in files[2:] if name not in ("ip/div16.sp", "ip/pfd.sp")]
+    return [Path(name).stem for name in files[2:] if name not in blocks.DECK_PARENTS + blocks.DECKS]
 
 
 def run_folder(tmp_path, name, wires="nominal", temp=None, cells=None, edit=None):
@@ -63,7 +63,7 @@ def test_a_comment_keeps_the_case(tmp_path):
 def test_other_cells_or_an_unlisted_temperature_find_no_case(tmp_path):
     fewer = cells_of("blocks_tt.json")[:-1]
     figures, why = blocks.committed(run_folder(tmp_path, "tt", cells=fewer))
-    assert figures is None and "other netlists or wire loads" in why
+    assert figures is None and "other netlists, wire loads or decks" in why
     figures, why = blocks.committed(run_folder(tmp_path, "ff", temp=25.0))
     assert figures is None and why == "no case file at ff, 25 C"
 

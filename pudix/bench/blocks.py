@@ -708,13 +708,23 @@ def netlists(corner):
     files = [path.relative_to(root).as_posix() for path in header]
     files += [f"ip/{cell}.sp" for cell in cells]
     files += [path.relative_to(root).as_posix() for path in parents]
-    return {"files": files, "sha256": netlist_digest(header + [corner.netlist] + parents)}
+    files += list(DECKS)
+    return {"files": files, "sha256": netlist_digest(header + [corner.netlist] + parents + deck_paths())}
 
 
 # Figure files that make cases writes, one for each corner, temperature and wire load it lists, and the
 # parents that the block decks include beside the cell netlist
 CASES = spice.ROOT / "tests" / "cases"
 DECK_PARENTS = ("ip/div16.sp", "ip/pfd.sp")
+
+# The bench decks that the block benches complete. Their elements are hashed with the netlists, because a
+# load or an option changed in a deck moves the figures as surely as a device does.
+DECKS = ("benches/ring.sp", "benches/blocks_v2i.sp", "benches/blocks_pump.sp", "benches/blocks_charge.sp",
+         "benches/blocks_filter.sp")
+
+
+def deck_paths():
+    return [spice.ROOT.resolve() / name for name in DECKS]
 
 
 def committed(corner, cases=CASES):
@@ -737,11 +747,11 @@ def committed(corner, cases=CASES):
         if (figures.corner, figures.process, figures.vdd, figures.temp) != point:
             continue
         files = [] if figures.netlists is None else figures.netlists["files"]
-        if files != listed + list(DECK_PARENTS):
-            others.append(f"{path.name} is for other netlists or wire loads")
+        if files != listed + list(DECK_PARENTS) + list(DECKS):
+            others.append(f"{path.name} is for other netlists, wire loads or decks")
             continue
         parents = [root / name for name in DECK_PARENTS]
-        if netlist_digest(header + [corner.netlist] + parents) != figures.netlists["sha256"]:
+        if netlist_digest(header + [corner.netlist] + parents + deck_paths()) != figures.netlists["sha256"]:
             others.append(f"{path.name} is stale")
             continue
         return figures, path
