@@ -801,7 +801,7 @@ loop that results at each point.
 
    Cold starts over the reference range at tt, ss and ff: band and trim, lock voltage, lock time,
    bandwidth, phase margin and random jitter. Model bench's block figures and noise spectra in make
-   reference-sweep at commit e4eeaf3, nominal wires (model with the RTL, jitter an estimate).
+   reference-sweep at commit 25778cc, nominal wires (model with the RTL, jitter an estimate).
 
 Loss-of-lock recovery
 ---------------------

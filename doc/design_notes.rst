@@ -1900,6 +1900,15 @@ The ring decks ran the ring 0.1 to 0.2% faster than the whole IP.
    because the gate now carries its leakage step from the start. At ss the model's trim code moved from 6 to
    5, and the static phase error from 0.48 to 0.36 ps.
 
+   The ring bench's worst figures over three temperatures moved little (scratch runs of the same tree against
+   the CI run at 0cbcaf3): the lowest f_low from 3.0808 to 3.0738 GHz at tt, 2.6167 to 2.6119 GHz at ss and
+   3.6337 to 3.6243 GHz at ff, the highest f_high from 5.5968 to 5.5903, 4.7177 to 4.7115 and 6.6284 to
+   6.6189 GHz, and the least overlap from 5.635 to 5.755% at ss. Over the 1 MHz reference sweep from 250 to
+   275 MHz (``make reference-sweep`` at commit 25778cc against commit e4eeaf3, nominal wires, model with the
+   RTL) the controller now picks another trim at 12 of the 26 references at ss, ten of them one code lower
+   and three with the next faster band, and another band at five references at ff and at one at tt. The bandwidth after trim over that sweep
+   spans 7.77 to 11.97 MHz against 7.96 to 12.03 MHz before, the lowest at ss, 254 MHz (band 2, code 5).
+
 Loop settling
 -------------
 
@@ -2238,6 +2247,29 @@ The controller fault read no value once the manual-write case was added.
    does not count as a miss. The check now records a failed expectation when the writes were not made.
    With the fault patched in a copy the logic bench reads 63 failures in 71 cases, and without it none
    (signoff sim of the logic bench at tt, folders build/logic-fault and build/logic-ok).
+
+The cold start left 36 ns of the 3 us row.
+   In the CI run at 0cbcaf3 the model with the RTL locked at ff, 250 MHz in 2.964 us in both variants. The
+   fixed part of a cold start was about 677 REF cycles, 2.71 us at 250 MHz, and there the pull-in moved the
+   running sum out of -1 to 1 in two windows, each of which cost 32 cycles. Lock can only be declared at a
+   window's end, so one more window would have broken the row. The bias wait cannot give the time back
+   without a faster bypass. With 64 cycles instead of 88 the start-up bench's window error reached 4432 ppm
+   at ss, 125 C and 3149 ppm at ss, -40 C, against the 1000 ppm that the band search allows (scratch runs of
+   commit 0cbcaf3 with the wait edited, schematic), because the diode needs about 300 ns there to bring
+   Cflt within 0.1%. A 64-cycle gain count would halve the trim's resolution.
+
+   Lock is now asserted after three windows within -1 to 1 instead of four. Before lock the sum and the tally
+   still start again whenever the sum leaves -1 to 1, so a pull-in cannot be taken for lock, and the frequency
+   is held within one FB4 period in 384 (0.26%) instead of 512. That takes 32 cycles, 128 ns at 250 MHz, out of
+   every cold start and out of every relock after a retune (421 ns after a band write with REF at 250 MHz in
+   the RTL test of manual writes). In ``make reference-sweep`` at commit 25778cc (model with the RTL on the
+   block figures of the mended decks, 1 MHz steps from 250 to 275 MHz) the slowest cold start takes 2.708,
+   2.766 and 2.697 us at tt, ss and ff with nominal wires and 2.708, 2.762 and 2.697 us with doubled wires, so
+   at least 234 ns of the row are left. At ss the slowest point is at 271 MHz and is set by the phase error's
+   settling within 20 ps, not by the tally. The ff point at 250 MHz, which had set the old figure, now locks in
+   2.580 us, because on the new block figures its pull-in no longer restarts the tally. The logic bench (71
+   cases, no failure, signoff sim at tt of the same tree) passes its cold starts over eight DIV phases, its
+   false-lock checks and its one-cycle slip case.
 
 Controller flow
 ---------------

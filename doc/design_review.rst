@@ -436,7 +436,10 @@ The last column says what covers the finding today. Where that work is not built
      - The cold start leaves 36 ns of the 3 us row at ff and 250 MHz.
      - serious
      - One lock window of room, taken from the fixed sequence.
-     - Not built.
+     - Lock after three lock windows instead of four, which keeps the restart of the tally before lock. The
+       reference sweep's table gives each cold start's room to the row: at least 234 ns at tt, ss and ff
+       over 250 to 275 MHz in 1 MHz steps in both variants (``make reference-sweep`` at commit 25778cc,
+       model with the RTL). A 64-cycle bias wait was tried and breaks the start-up bench's 0.1% at ss.
    * - R53
      - The ring feed adds 0.92 ps at ff against its 0.8 ps budget and R1 0.48 ps against 0.4 ps, while the
        detector's and divider's timing noise is not yet counted.
@@ -448,7 +451,10 @@ The last column says what covers the finding today. Where that work is not built
      - Eight bench decks load ``ioff`` and ``iref`` with stand-ins from before the tripling.
      - serious
      - The decks instantiate the IP's own cells as loads.
-     - Not built.
+     - The generator, filter, block, pump-train, pump-noise and start-up decks place ``v2i``, ``cp`` and
+       ``cp_amp`` on the generator's outputs, and ``tests/test_loads.py`` checks every output's cell. The
+       generator tables are rerun in the design notes (Bias generator), and the block figures that the model
+       reads did not move.
    * - R55
      - The pin table and the controller's output loads predate the tripling.
      - serious
@@ -459,7 +465,12 @@ The last column says what covers the finding today. Where that work is not built
        need extra held runs.
      - moderate
      - The ring bench given the load that the IP puts on the ring.
-     - Not built.
+     - It was not a load: the ring decks' 1 Gohm shunts ran the ring about 1850 ppm fast at tt, and the held
+       runs started with the bypass closed. One ring deck now serves the ring bench and the table at the
+       whole IP's 10 Gohm, and the start is solved with ``pon`` high. The first held run reads +558, +204 and
+       -100 ppm at tt, ss and ff in the loop bench and -118 ppm in the step bench at tt, and the second
+       lands within 15 ppm everywhere (design notes, Oscillator). At tt the table's 4 ps step against the
+       loop bench's 2.2 ps keeps the first run outside 300 ppm.
    * - R57
      - The open-items list quoted a design not in use and missed budget misses.
      - moderate
@@ -475,7 +486,9 @@ The last column says what covers the finding today. Where that work is not built
      - The model's inputs would move while the cold start has 36 ns of room.
      - serious
      - The bench loads and the ring load come in the same work as the start-up room.
-     - Not built. No block netlist or bench deck that feeds the model changed with the CI work.
+     - The start-up room of R52 is read on the block figures of the mended decks. The block case files now
+       hash the decks that the block benches complete with the netlists, so a deck change makes them stale
+       (``tests/test_cases_netlist.py``).
    * - R60
      - A lead-in cut that the drift check allows breaks ``phase_swing``.
      - serious
