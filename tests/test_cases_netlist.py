@@ -55,6 +55,7 @@ def test_case_figures_come_from_todays_netlists(path):
 
 def test_one_changed_device_fails_the_check(tmp_path):
     shutil.copytree(ROOT / "ip", tmp_path / "ip")
+    shutil.copytree(ROOT / "benches", tmp_path / "benches")
     ring = tmp_path / "ip" / "ring.sp"
     text = ring.read_text()
     check(CASES / "blocks_tt.json", tmp_path)
