@@ -96,6 +96,16 @@ def derate_pct(sdc_text):
     return 100 * min(margins.values())
 
 
+def half_unit(printed):
+    """Half a unit in the last printed digit of a number such as 3.76e-04 or 0.125."""
+    found = re.fullmatch(r"[-+]?(?:\d+(?:\.(\d*))?|\.(\d+))(?:[eE]([-+]?\d+))?", printed)
+    if not found:
+        raise ReportError(f"{printed!r} is not a number")
+    decimals = len(found.group(1) or found.group(2) or "")
+    exponent = int(found.group(3) or 0)
+    return 0.5 * 10.0 ** (exponent - decimals)
+
+
 def total_power_uw(text):
     """Total power of a report_power table, in uW."""
     unit = re.search(r"Power \((\w+)\)", text)
@@ -107,7 +117,10 @@ def total_power_uw(text):
     except ValueError:
         raise ReportError(f"report_power total can't be read: {total.group(0)!r}") from None
     internal, switching, leakage, summed = values
-    if abs(internal + switching + leakage - summed) > 1e-3 * abs(summed) + 1e-12:
+    # Each figure is printed to three digits, so the parts and the total may disagree by the rounding of
+    # all four, 0.2% of a total whose parts are alike.
+    rounding = sum(half_unit(value) for value in total.groups())
+    if abs(internal + switching + leakage - summed) > rounding * (1 + 1e-9):
         raise ReportError("report_power total is not the sum of its parts")
     scale = POWER_UNITS_UW["W" if unit.group(1) == "Watts" else unit.group(1)]
     return summed * scale

@@ -91,6 +91,32 @@ def test_power_total_in_microwatts():
         reports.total_power_uw("")
 
 
+ROUNDED = """Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Total                  3.76e-04   3.31e-04   2.70e-07   {total} 100.0%
+"""
+
+
+def test_power_total_within_the_rounding_of_its_printed_parts():
+    # The parts sum to 7.0727e-04, and each of the four figures may be off by 0.005e-04 in print
+    assert reports.total_power_uw(ROUNDED.format(total="7.08e-04")) == pytest.approx(708.0)
+    assert reports.total_power_uw(ROUNDED.format(total="7.06e-04")) == pytest.approx(706.0)
+    for total in ("7.10e-04", "7.04e-04", "1.42e-03", "3.54e-04"):
+        with pytest.raises(reports.ReportError, match="sum of its parts"):
+            reports.total_power_uw(ROUNDED.format(total=total))
+
+
+def test_half_unit_of_printed_numbers():
+    assert reports.half_unit("3.76e-04") == pytest.approx(0.5e-6)
+    assert reports.half_unit("0.125") == pytest.approx(0.5e-3)
+    assert reports.half_unit("12") == pytest.approx(0.5)
+    assert reports.half_unit("2.7E+02") == pytest.approx(5.0)
+    for garbled in ("", "3.7.6", "e-04", "abc"):
+        with pytest.raises(reports.ReportError):
+            reports.half_unit(garbled)
+
+
 def test_metrics_must_be_numbers(tmp_path):
     path = CASES / "6_report.json"
     assert reports.metric(path, "finish__design__instance__count__stdcell") == 2715
