@@ -780,7 +780,7 @@ The lock transient shows the loop on transistors and the model pulling in a 100 
 
    Phase error after a 100 ps phase step at tt with a 250 MHz reference, transistors against the model,
    and vctrl of the transistor run. Step bench at tt in the nominal sign-off run of the CI run at commit
-   a1fae66 (schematic and model).
+   6895ecf (schematic and model).
 
 Power
 -----

@@ -2343,6 +2343,17 @@ The flow bench takes more than its budget.
    to 15.5 in the CI runs at commits 6b55e5c and e33c42b, against the plan's 10. Two lighter placements
    saved too little to be taken (CI cost, below).
 
+The flow bench failed on the power table's print rounding.
+   In a CI run at fdb0a40, with the lock tally at three windows, the routed controller's power table read
+   3.76e-04, 3.31e-04 and 2.70e-07 W of internal, switching and leakage power and a total of 7.08e-04 W.
+   The parts sum to 7.073e-04 W, 0.10% below the total, and the bench required 0.1%, so it stopped without a
+   figure in both variants, and the flow fault of the doubled run counted as not caught. OpenSTA prints each
+   figure to three digits, so the four may disagree by the sum of their half units in the last digit, about
+   0.2% here. The check now takes that sum as its bound, read from the printed digits, and still refuses a
+   total that differs from its parts by more (tests with a total at twice and half its parts). Timing and
+   routing were clean in that run (setup and hold slack 0.029 and 0.048 ns slow, 0.181 and 0.021 ns fast, no
+   routing violation).
+
 Model
 -----
 

@@ -12,7 +12,7 @@ Sign-off status
 
 CI runs both sign-off runs (``make test``, ``-D wires=nominal`` and ``-D wires=double``) on every landing,
 without ``--release`` while an item is open. The figures of the datasheet come from the CI run at commit
-a1fae66 (``.ci/run`` in a fresh clone with an empty HOME, on eight cores). Its checks were these:
+6895ecf (``.ci/run`` in a fresh clone with an empty HOME, on eight cores). Its checks were these:
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,8 @@ a1fae66 (``.ci/run`` in a fresh clone with an empty HOME, on eight cores). Its c
      - ``SIGNOFF PASS``
      - ``SIGNOFF PASS``
 
-Every spec row is met in both variants. PUDIX is not released: ``signoff/pending`` holds the ring feed's supply pushing and the room of a calibrated loop, the detector's and divider's timing noise in the jitter estimate, misalignment and static phase error with 200 ps REF edges, the stretch row ``jitter_next`` (1.0 ps at every corner, missed at 1.15 to 1.41 ps, model estimate), the ring feed's and R1's jitter budgets at ff, the V2I and ring power budget, and the step limit at ff. So ``make test`` does not pass ``--release``. The whole CI run took 37 minutes, and Bench times gives its CPU minutes and time points with the signoff minutes of each bench.
+Every spec row is met in both variants. PUDIX is not released: ``signoff/pending`` holds the ring feed's supply pushing and the room of a calibrated loop, the detector's and divider's timing noise in the jitter estimate, misalignment and static phase error with 200 ps REF edges, the stretch row ``jitter_next`` (1.0 ps at every corner, missed at 1.20 to 1.40 ps, model estimate), the ring feed's and R1's jitter budgets at ff, the V2I and ring power budget, and the step limit at ff. So ``make test`` does not pass ``--release``. The whole CI run took 50 minutes, with other work niced beside
+it for its first 40, and Bench times gives its CPU minutes and time points with the signoff minutes of each bench.
 
 CPU minutes
 -----------

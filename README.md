@@ -51,34 +51,34 @@ and `doc/datasheet.rst` is written for the engineer who integrates the IP.
 Each figure below names its bench and says whether it comes from the schematic (ngspice on the transistor
 netlists) or from the model (the edge-by-edge loop model on block figures that the same bench measured on the
 schematic at that corner, with the RTL as the controller). They come from the two sign-off runs of a CI run
-(`.ci/run`, which runs `make test`) in a fresh clone at commit a1fae66 with an empty HOME, with nominal wire
+(`.ci/run`, which runs `make test`) in a fresh clone at commit 6895ecf with an empty HOME, with nominal wire
 loads and with the detector and pump wire loads doubled (`-D wires=double`). The tt, ss and ff columns hold
 the nominal run, and the last column the doubled run's worst point. `doc/datasheet.rst` gives every point of
 both runs, and `doc/wire_margins.rst` gives the margin of each point in both.
 
 | Row | Limit | tt | ss | ff | Doubled wires, worst | Bench, source |
 |---|---|---|---|---|---|---|
-| lowest reachable output | at most 4.0 GHz | 3.00 to 3.08 GHz | 2.53 to 2.62 GHz | 3.59 to 3.63 GHz | 3.63 GHz (ff, 25 °C) | ring, schematic, at -40, 25 and 125 °C |
-| highest reachable output | at least 4.4 GHz | 5.60 to 5.69 GHz | 4.72 to 4.74 GHz | 6.63 to 6.90 GHz | 4.72 GHz (ss, 125 °C) | ring, schematic, three temperatures |
-| least band overlap | at least 3% | 13.7 to 15.6% | 5.64 to 7.20% | 24.3 to 27.0% | 5.64% (ss, 125 °C) | ring, schematic, three temperatures |
+| lowest reachable output | at most 4.0 GHz | 2.99 to 3.07 GHz | 2.52 to 2.61 GHz | 3.58 to 3.62 GHz | 3.62 GHz (ff, 25 °C) | ring, schematic, at -40, 25 and 125 °C |
+| highest reachable output | at least 4.4 GHz | 5.59 to 5.67 GHz | 4.71 to 4.73 GHz | 6.62 to 6.88 GHz | 4.71 GHz (ss, 125 °C) | ring, schematic, three temperatures |
+| least band overlap | at least 3% | 13.7 to 15.7% | 5.75 to 7.20% | 24.4 to 27.2% | 5.75% (ss, 125 °C) | ring, schematic, three temperatures |
 | divider slips at band 0, top of vctrl | 0 | 0 | 0 | 0 | 0 | ring, schematic, three temperatures |
 | UP/DN skew of the pump currents | at most 4 ps | 0.71 to 1.91 ps | 1.26 to 2.29 ps | 0.98 to 2.39 ps | 2.59 ps (ss, 125 °C) | pfd, schematic, three temperatures |
 | misalignment, mean + 3σ of 40 seeds | at most 4 ps | 2.86 ps | | | 2.96 ps | mismatch, schematic |
 | UP pulses unpaired with 400 ps REF edges | 0 | 0 | 0 | 0 | 0 | pfd, schematic, three temperatures |
-| closed-loop bandwidth, after trim | 7 to 13 MHz | 9.83 to 10.8 MHz | 10.0 to 11.5 MHz | 8.69 to 11.3 MHz | 8.60 and 11.4 MHz (ff and ss) | model, at 250, 262.5 and 275 MHz |
-| phase margin | at least 55° | 68.8 to 68.8° | 67.3 to 68.2° | 65.2 to 67.4° | 65.0° (ff) | model, three references |
-| cold start to lock | at most 3 µs | 2.58 to 2.84 µs | 2.70 to 2.84 µs | 2.58 to 2.96 µs | 2.96 µs (ff) | model with the RTL, three references |
-| random jitter, 10 kHz to 100 MHz | at most 5 ps at ss (stretch 4 ps) and 1.5 ps at every corner (stretch 1.0 ps) | 1.20 ps | 1.15 ps | 1.39 ps | 1.17 ps at ss, 1.41 ps at ff | model estimate from the ISF and `.noise` |
-| lock after a 100 ps step, last 20 of 60 cycles | at most 20 ps | 8.11 ps | 6.91 ps | 8.88 ps | 10.3 ps (ff) | step, schematic |
-| static phase error, run started in lock | at most 10 ps | 0.23 ps | 0.48 ps | 0.24 ps | 0.85 ps (ss) | loop, schematic |
-| detrended peak-to-peak phase error in lock | at most 0.2 ps | 0.071 ps | 0.057 ps | 0.028 ps | 0.060 ps (tt) | loop, schematic |
-| bias generator outputs in lock, peak to peak | at most 20 µV | 5.80 µV | 12.6 µV | 3.08 µV | 12.4 µV (ss) | loop, schematic |
-| reference spur, with the run's floor | at most -35 dBc (stretch -40) | -86.8 dBc, floor -103 (not a row) | -87.0 dBc, floor -109 | -107 dBc, floor -114 (not a row) | -87.0 dBc, floor -111 (ss) | loop, schematic, noiseless run |
-| power of the analog blocks in lock | at most 12 mW | 2.75 mW | 2.31 mW (not a row) | 3.49 mW (not a row) | 2.75 mW (tt) | loop, schematic |
-| step response, model against transistors | at most 20% | 1.87% | 3.81% | 2.74% | 4.16% (ss) | step, schematic and model |
+| closed-loop bandwidth, after trim | 7 to 13 MHz | 9.96 to 11.0 MHz | 8.33 to 11.5 MHz | 8.76 to 11.3 MHz | 8.27 and 11.4 MHz (ss) | model, at 250, 262.5 and 275 MHz |
+| phase margin | at least 55° | 68.8 to 68.8° | 67.3 to 69.0° | 65.3 to 67.4° | 65.1° (ff) | model, three references |
+| cold start to lock | at most 3 µs | 2.46 to 2.71 µs | 2.62 to 2.75 µs | 2.46 to 2.58 µs | 2.75 µs (ss) | model with the RTL, three references |
+| random jitter, 10 kHz to 100 MHz | at most 5 ps at ss (stretch 4 ps) and 1.5 ps at every corner (stretch 1.0 ps) | 1.20 ps | 1.23 ps | 1.38 ps | 1.25 ps at ss, 1.40 ps at ff | model estimate from the ISF and `.noise` |
+| lock after a 100 ps step, last 20 of 60 cycles | at most 20 ps | 8.13 ps | 8.87 ps | 8.87 ps | 10.3 ps (ff) | step, schematic |
+| static phase error, run started in lock | at most 10 ps | 0.26 ps | 0.36 ps | 0.25 ps | 0.73 ps (ss) | loop, schematic |
+| detrended peak-to-peak phase error in lock | at most 0.2 ps | 0.071 ps | 0.091 ps | 0.008 ps | 0.080 ps (ss) | loop, schematic |
+| bias generator outputs in lock, peak to peak | at most 20 µV | 5.80 µV | 10.4 µV | 3.09 µV | 10.2 µV (ss) | loop, schematic |
+| reference spur, with the run's floor | at most -35 dBc (stretch -40) | -86.3 dBc, floor -103 (not a row) | -88.1 dBc, floor -106 | -108 dBc, floor -120 (not a row) | -87.4 dBc, floor -107 (ss) | loop, schematic, noiseless run |
+| power of the analog blocks in lock | at most 12 mW | 2.75 mW | 2.30 mW (not a row) | 3.49 mW (not a row) | 2.75 mW (tt) | loop, schematic |
+| step response, model against transistors | at most 20% | 2.58% | 4.46% | 3.20% | 4.88% (ss) | step, schematic and model |
 | logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 71, 0 | | | 0, 71, 0 | logic, RTL against the model on every corner's block figures |
 | controller flow: routing violations, derate | 0, at least 5% | 0, 5% | | | the same | flow, OpenROAD on the RTL |
-| controller setup and hold slack, slow and fast Liberty | at least 0 | 0.030 and 0.052 ns slow, 0.182 and 0.021 ns fast | | | the same | flow, OpenSTA on the routed layout with its extracted parasitics |
+| controller setup and hold slack, slow and fast Liberty | at least 0 | 0.029 and 0.048 ns slow, 0.181 and 0.021 ns fast | | | the same | flow, OpenSTA on the routed layout with its extracted parasitics |
 
 Every spec row is met in both runs, 29 of 29, and the lock check passes. The stretch rows `jitter_stretch`
 and `spur_stretch` are met, and `jitter_next` (1.0 ps at every corner) is missed at every corner. The doubled
@@ -91,20 +91,25 @@ timing noise in the jitter estimate, misalignment and static phase error with 20
 `jitter_next` row, the ring feed's and R1's jitter budgets at ff, the V2I and ring power budget, and the
 step limit at ff, where no coarser step met the convergence study's bounds.
 
-The CI run took 37 minutes and 260 CPU minutes on eight cores, against 76 minutes and 531 CPU minutes at
-b9ba946, and `doc/bench_times.rst` gives the CPU minutes and the whole-IP time points of every point. The
-loop and step benches now take their step limit by corner from a recorded convergence study (2.2, 3.3 and
+The CI run took 50 minutes and 265 CPU minutes on eight cores, with other work niced beside it for its first
+40 minutes, against 37 minutes and 260 CPU minutes at a1fae66 on the host alone and 76 minutes and 531 CPU
+minutes at b9ba946. `doc/bench_times.rst` gives the CPU minutes and the whole-IP time points of every point.
+The loop and step benches take their step limit by corner from a recorded convergence study (2.2, 3.3 and
 2.2 ps for the loop bench and 4.4, 3.3 and 2.2 ps for the step bench at tt, ss and ff), the loop bench's
 lead-in is 5, 15 and 5 cycles, and the held runs read the ring from every run of 16 OUT periods, so that
 every point needs two held runs. Together these cut the whole-IP time points from about 1.32 million to
-899,379 (design notes, CI cost). Every loop and step figure of b9ba946 moved by less than the study's bound
-but the spur at ss with doubled wires, 0.97 dB lower, which the earlier measured cycles account for.
+899,379 (design notes, CI cost). The ring decks now run at the whole IP's 10 Gohm shunts and the held runs
+start with `pon` high, so the first held run reads +558, +204 and -100 ppm at tt, ss and ff in the loop
+bench, against -1347 to -2193 ppm before, and the second within 16 ppm everywhere (design notes,
+Oscillator).
 
 The ring and its feed run at three times the current of the CI run at a1d84f3, with the V2I's tuning halves
 at a mirror of 4.125 and a mirror gate filter of 100 kohm and 60 pF, which took the jitter estimate from
 2.50, 2.54 and 3.28 ps to 1.20, 1.15 and 1.39 ps at tt, ss and ff and the analog power at tt from 1.73 to
 2.75 mW (design notes, Oscillator). The controller's bias wait grew from 25 to 88 reference cycles for the
-larger filter, so the cold start now takes up to 2.96 µs (ff, 250 MHz) against the 3 µs row.
+larger filter, and lock is now asserted after three lock windows instead of four, so the slowest cold start
+over 250 to 275 MHz in 1 MHz steps takes 2.766 µs (ss, 271 MHz), at least 234 ns inside the 3 µs row in
+both variants (`make reference-sweep` at commit 25778cc, model with the RTL; design notes, Controller).
 
 The wire loads reach only the detector and pump, so the ring rows are the same in both runs. The detector's
 reset pulse, which is not a row, spans 37.0 ps (ff, -40 °C, nominal) to 78.5 ps (ss, 125 °C, doubled wires)
@@ -146,9 +151,9 @@ The plots in `doc/plots/` are drawn from bench outputs. `tuning_tt.png` comes fr
 table at tt, 25 °C (schematic), and `phase_noise_ff.png` and `phase_noise_ss.png` from the model bench at ff
 and ss (model estimate), all in the nominal sign-off run of the CI run at commit b9ba946
 (`python3 -m pudix.plots.tuning` and `pudix.plots.phase_noise` on its folders). `lock_tt.png` comes from
-the step bench at tt in the nominal sign-off run of the CI run at commit a1fae66 (schematic and model,
+the step bench at tt in the nominal sign-off run of the CI run at commit 6895ecf (schematic and model,
 `python3 -m pudix.plots.lock` on that point's folder). `reference_sweep.png` comes from `make reference-sweep` at
-commit e4eeaf3 (model with the RTL, on the model bench's block figures), `recovery.png` from the block
+commit 25778cc (model with the RTL, on the model bench's block figures), `recovery.png` from the block
 figures of `tests/cases` at tt, ss and ff by `make recovery` at commit d1295e4 (model with the RTL), and `ctrl_layout.png` from the flow bench's routed layout in the nominal
 sign-off run of the CI run at c8f9dbf.
 
@@ -180,10 +185,11 @@ bench and plot targets run `make setup` first):
 their digest) and the controller's cold start on the model give the band, trim and lock voltage, held runs
 set vctrl, and the whole IP then runs 60 reference cycles on transistors after a 100 ps phase step. `pudix.plots.lock` draws the transistor and model responses and vctrl into
 `build/plots/lock_tt.png`, from the run folder `build/signoff/pudix-nominal.sim.step`. The step bench at
-tt runs at a 4.4 ps step limit and took 9.5 CPU minutes in the CI run at a1fae66.
+tt runs at a 4.4 ps step limit and took 9.6 CPU minutes in the CI run at 6895ecf.
 
 `make test` took 37 minutes of wall time and 260 CPU minutes on eight cores in the CI run at commit
-a1fae66 (Bench times, `doc/bench_times.rst`). It first runs a fixed reference deck alone (`make
+a1fae66 with the host to itself, and 265 CPU minutes in the CI run at 6895ecf (Bench times,
+`doc/bench_times.rst`). It first runs a fixed reference deck alone (`make
 reference-deck`, a 3 ns held run of the whole IP at tt) and prints its CPU seconds, which time the host. It
 then runs the two sign-off runs side by side on one pool of
 cores (`signoff run signoff/pudix.toml -D wires=nominal` and `-D wires=double`, each with `-j` of every
@@ -227,8 +233,8 @@ times) unless the last column names another source. A bench target runs the poin
 | `make pfd` | detector bench: UP and DN pump current pulses and their skew | 0.72 to 1.22 a point, 3 points | |
 | `make mismatch` | 40 mismatch seeds of the detector and pump at VDD/2 | 6.07 at tt | |
 | `make model` | block benches, cold starts at three references, loop figures, jitter | 3.6 to 4.4 | |
-| `make loop` | the IP on transistors started in lock: static phase error, spur, power, bias ripple, phase swing | 7.3 to 8.3 | CI run at a1fae66 |
-| `make step` | the IP on transistors after a 100 ps step, against the model | 9.3 to 15.6 | CI run at a1fae66 |
+| `make loop` | the IP on transistors started in lock: static phase error, spur, power, bias ripple, phase swing | 7.6 to 8.4 | CI run at 6895ecf |
+| `make step` | the IP on transistors after a 100 ps step, against the model | 9.6 to 15.8 | CI run at 6895ecf |
 | `make blocks` | the block figures that the model reads | 3.25 at tt | measured here, commit e68c8d3 |
 | `make filter` | force levels on the loop filter | 1.4 at tt, ss and ff, and 84 s of wall time | measured here, working tree at 0cbcaf3 with the cells as loads |
 | `make generator` | the bias generator from power-up, with the pump, replica amplifier and V2I as its loads, with `force` high and low at three temperatures, every internal node, and the force buffer's loop margin at each level | 7.6 to 7.8 at tt, ss and ff | measured here, working tree at 0cbcaf3 |
@@ -237,7 +243,7 @@ times) unless the last column names another source. A bench target runs the poin
 | `make ctrl-layout` | draws the routed controller that `make flow` leaves | none | |
 | `make cases` | the block bench at the ten points of `tests/cases` (seven with nominal wires, tt, ss and ff with doubled wires), side by side | ten `make blocks` | |
 | `make tuning-plot` | `make ring` at tt, then `tuning_tt.png` | as `make ring` | |
-| `make lock-plot` | `make step` at tt, then `lock_tt.png` | as `make step` at tt, 9.5 | CI run at a1fae66 |
+| `make lock-plot` | `make step` at tt, then `lock_tt.png` | as `make step` at tt, 9.6 | CI run at 6895ecf |
 | `make phase-noise-plot` | `make model` at ss, then `phase_noise_ss.png` | as `make model` | |
 | `make plots` | the three plots above | the sum of the three | |
 | `make reference-sweep` | cold starts over the reference range at every corner, on the model bench's figures | the model bench at three corners, then the sweep | the sweep is not timed |
