@@ -19,7 +19,8 @@ endif
 RELEASE := $(if $(shell grep -v -e '^[[:space:]]*\#' -e '^[[:space:]]*$$' $(PENDING)),,--release)
 
 .PHONY: setup test unit reference-deck crowding signoff signoff-nominal signoff-double wire-margins bench-times datasheet pending ring pfd mismatch model loop step logic blocks filter generator cases plots \
-        tuning-plot lock-plot phase-noise-plot reference-sweep recovery flow ctrl-layout contributions check-args
+        tuning-plot lock-plot phase-noise-plot reference-sweep recovery flow ctrl-layout contributions check-args \
+        gate-capacitance pin-table
 
 # CORNER and WIRES are checked before signoff starts, because signoff empties a bench's run folder before it
 # reads the corner. CORNER may list several corners (tt,ss). The corners are those of the configuration and
@@ -147,6 +148,23 @@ flow: setup
 ctrl-layout:
 	@mkdir -p $(PLOTS)
 	$(PYTHON_EXE) flow/plot_layout.py $$(find $(FLOW_RUN) -name 6_final.gds | head -1) $(PLOTS)/ctrl_layout.png
+
+# Gate capacitance per fin of each device type on the kit's cards at tt, kept in flow/gate_capacitance.json
+# for the pin table. signoff supplies the corner through a bench entry written beside the run folder, because
+# the deck is no sign-off bench. Name the run: make gate-capacitance RUN="scratch run at 1234abc"
+GATE_RUN := build/gate-capacitance
+
+gate-capacitance: setup
+	@test -n "$(RUN)" || { echo 'Name the run: make gate-capacitance RUN="..."'; exit 1; }
+	@mkdir -p build
+	@printf '%s\n' 'include = ["$(CONFIG)"]' '' '[[bench]]' 'name = "gate_capacitance"' \
+	  'command = "$(PYTHON) -m pudix.pin_loads measure"' 'minutes = 5' > $(GATE_RUN).toml
+	signoff sim $(GATE_RUN).toml gate_capacitance --corner tt --out $(GATE_RUN)
+	$(PYTHON) -m pudix.pin_loads keep $(GATE_RUN) --name "$(RUN), tt, the kit's BSIM-CMG cards"
+
+# The datasheet's pin table and the controller's per-pin loads, from the netlists in ip/ and the gate capacitance
+pin-table:
+	$(PYTHON) -m pudix.pin_loads table
 
 # Block figures that the logic bench reads, regenerated from the block benches. Each file's
 # generated_by names its run.

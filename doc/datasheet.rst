@@ -155,59 +155,16 @@ Pin loads and drive
 -------------------
 
 Every input of the macro ends on transistor gates, all of them 20 nm long. The table gives the gate fins
-that each control input drives, with the devices named as in the netlists of ``ip/`` (the instance inside
-``pudix``, then the device). The transistor benches drive each of them from an ideal level through 200 Ω.
+that each pin between the macro and the controller reaches, with the devices named as in the netlists of
+``ip/`` (the instance inside ``pudix``, then the device), and the load at which the controller's flow
+times each of its outputs. It is generated from the netlists. The transistor benches drive each input
+from an ideal level through 200 Ω.
 
-.. list-table:: Control inputs of ``pudix``
-   :header-rows: 1
-   :widths: 12 64 24
+.. include:: pin_loads.rst
 
-   * - Pin
-     - Receiving devices
-     - Gate fins
-   * - b0
-     - ``Xring``: band switches Ns0_p1, Ns0_n1, Ns0_p2, Ns0_n2, Ns0_p3 and Ns0_n3, 2 fins each
-     - 12 NMOS LVT
-   * - b1
-     - ``Xring``: band switches Ns1_p1 to Ns1_n3, six of 4 fins
-     - 24 NMOS LVT
-   * - b2
-     - ``Xring``: band switches Ns2_p1 to Ns2_n3, six of 8 fins
-     - 48 NMOS LVT
-   * - b3
-     - ``Xring``: band switches Ns3_p1 to Ns3_n3, six of 16 fins
-     - 96 NMOS LVT
-   * - t0
-     - ``Xpump``: inverter Nin0 and Nip0, trim switches Ntn0n, Ntp0n, Ntp0h, Ntn01n, Ntp01n, Ntp01h,
-       Ntn02n, Ntp02n and Ntp02h, 1 fin each
-     - 7 NMOS, 4 PMOS, LVT
-   * - t1
-     - ``Xpump``: inverter Nin1 and Nip1, trim switches Ntn1n, Ntp1n, Ntp1h, Ntn12n, Ntp12n and Ntp12h,
-       1 fin each
-     - 5 NMOS, 3 PMOS, LVT
-   * - t2
-     - ``Xpump``: inverter Nin2 and Nip2, trim switches Ntn2n, Ntp2n and Ntp2h, 1 fin each
-     - 3 NMOS, 2 PMOS, LVT
-   * - cp_en
-     - ``Xpump``: inverter Ninen and Nipen, disable switches Nenn, Nepn and Neph (1 fin each), keeper
-       switch Nkus (24 fins)
-     - 3 NMOS, 26 PMOS, LVT
-   * - force
-     - ``Xfilter``: force switches Nfn (72 fins) and Nfn2 (8 fins), inverter Nin and Nip (8 fins each).
-       ``Xbias``: force buffer enable Nfen_n1 and Nfen_p2 (1 fin each)
-     - 89 NMOS, 9 PMOS, LVT
-   * - vsel0
-     - ``Xbias``: inverter Ninv0n and Ninv0p, level select Nhi_n2 and Nhi_p2, 1 fin each
-     - 2 NMOS, 2 PMOS, LVT
-   * - vsel1
-     - ``Xbias``: inverter Ninv1n and Ninv1p, level select Nlo_n2 and Nlo_p2, 1 fin each
-     - 2 NMOS, 2 PMOS, LVT
-   * - pon
-     - ``Xdetector.Xpon``: squaring inverter Nsqn (36 fins) and Nsqp (48 fins). ``Xv2i``: inverter
-       Nponb_n and Nponb_p (2 fins each), bypass switch Nbyp_p (24 fins)
-     - 2 NMOS LVT, 2 PMOS LVT, 36 NMOS SLVT, 72 PMOS SLVT
-
-pon, force and b3 are the heaviest inputs, with 112, 98 and 96 fins. REF and DIV each end on a CMOS-to-CML
+b3, pon and b2 are the heaviest outputs, with 288, 168 and 144 fins, and the route is most of every other
+load. The gate figure holds drain and source still, so an inverter's input (the squaring inverters on pon
+and REF) sees somewhat more while its output swings against it. REF and DIV each end on a CMOS-to-CML
 converter of their own, ``Xdetector.Xref`` and ``Xdetector.Xdiv``, which squares its input first in an
 inverter of 36 NMOS and 48 PMOS SLVT fins, sized so that its trip-point mismatch stays small at slow REF
 edges. Reference input gives the capacitance of both pins.

@@ -2343,6 +2343,61 @@ The flow bench takes more than its budget.
    to 15.5 in the CI runs at commits 6b55e5c and e33c42b, against the plan's 10. Two lighter placements
    saved too little to be taken (CI cost, below).
 
+The analog controls were timed at a fraction of their load.
+   The SDC set 4 fF on every output, and the datasheet's pin table still gave the band switches and pon's
+   devices from before the ring and its feed were tripled: 2, 4, 8 and 16 fins a band switch where the
+   netlists hold 6, 12, 24 and 48, and 112 fins on pon where it reaches 168. b3 alone reaches 288 fins across
+   the ring's six nodes. The pin table is now generated from the netlists (``make pin-table``), and the SDC
+   reads each analog output's load from it: the gate fins at the kit's gate capacitance per fin, plus 100 µm
+   of route at the kit flow's 0.173 fF/µm. The gate capacitance comes from one charge deck on the BSIM-CMG
+   cards at tt (``make gate-capacitance``), and is 42 to 52 aF a fin at 20 nm. The loads run from 17.5 fF on
+   vsel to 25.9 fF on pon and 30.6 fF on b3, where the route is 17.3 fF of each. The bus outputs, lock and
+   irq keep 4 fF.
+
+   At these loads the flow's repair found nothing to mend. Every analog output already leaves through the
+   BUFx2 output buffer that the flow places on each port, which drives b3 with a 238.5 ps edge at the slow
+   Liberty against its 320 ps limit, and pon with 201.6 ps. The flow bench now counts the maximum-slew and
+   maximum-capacitance violations at both libraries, 0 of each, and lists every analog output's driver.
+   The other figures barely moved:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - 4 fF on every output
+        - Loads of the pin table
+      * - Route violations
+        - 0
+        - 0
+      * - Derate
+        - 5%
+        - 5%
+      * - Setup slack, slow / fast
+        - 29.1 / 181.0 ps
+        - 38.1 / 178.1 ps
+      * - Hold slack, slow / fast
+        - 47.5 / 20.6 ps
+        - 44.7 / 20.5 ps
+      * - Slew and capacitance violations, slow / fast
+        - not counted
+        - 0 / 0
+      * - b3 and pon edge, slow / fast
+        - not timed at their load
+        - 238.5 / 102.0 ps and 201.6 / 86.7 ps
+      * - Cells, area, power
+        - 2975, 340.5 µm², 708 µW
+        - 2975, 340.8 µm², 717 µW
+      * - CPU
+        - 11.8 minutes
+        - 12.6 and 11.2 minutes
+
+   Both columns are scratch runs of the flow bench on the working tree at commit 6895ecf, before and after
+   the change, on a host loaded by another run. The run after the change was repeated and gave the same
+   figures and drivers, so the difference in CPU is the host's load. The layout made at 4 fF also shows no
+   slew or capacitance violation when it is timed at the new loads. The flow fault still applies to the
+   changed SDC and is still caught, with a setup slack of -150 ps at the slow corner in a scratch run of a
+   patched copy.
+
 Model
 -----
 

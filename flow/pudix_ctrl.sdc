@@ -20,7 +20,13 @@ set apb_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set apb_outputs [get_ports {prdata[*] pready pslverr}]
 set analog_outputs [get_ports {band[*] trim[*] cp_en force_en vsel[*] pon}]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [concat $apb_inputs [get_ports rst_n]]
-set_load 4 [all_outputs]
+set_load 4 [concat $apb_outputs [get_ports {lock irq}]]
+
+# The analog controls carry the loads of the datasheet's pin table (Pin loads and drive): the gate fins
+# that each one reaches inside the macro, and its route there. A generated file beside this one holds them.
+# The flow reads a copy of this file from its results folder, so the path comes from PUDIX_SDC, which the
+# flow's configuration and the flow bench both set.
+source [file join [file dirname $::env(PUDIX_SDC)] pin_loads.sdc]
 
 # APB, clocked by REF
 # The bus master sits in the REF domain on the same tree, so each side gets 40% of the period.

@@ -36,5 +36,20 @@ puts "pudix begin hold"
 report_checks -path_delay min -format end -group_path_count 5
 puts "pudix end hold"
 
+# Drive checks against the Liberty's limits, and what drives each analog control
+puts "pudix begin checks"
+report_check_types -max_slew -max_capacitance -violators
+puts "max_slew_violations [sta::max_slew_violation_count]"
+puts "max_cap_violations [sta::max_capacitance_violation_count]"
+puts "pudix end checks"
+puts "pudix begin drivers"
+foreach port $analog_outputs {
+  foreach pin [get_pins -of_objects [get_nets [get_full_name $port]] -filter "direction == output"] {
+    set cell [get_cells -of_objects $pin]
+    puts "driver [get_full_name $port] [get_full_name $cell] [get_property $cell ref_name] [get_property $pin slew_max]"
+  }
+}
+puts "pudix end drivers"
+
 report_checks -path_delay max -group_path_count 1 -fields {slew cap fanout}
 report_checks -path_delay min -group_path_count 1 -fields {slew cap fanout}

@@ -18,6 +18,13 @@ TABLE_LINES = re.compile(r"^\s*(Required\s+Actual|Endpoint\s+Delay\s+Delay\s+Sla
 NOTICE = re.compile(r"^\[(WARNING|INFO) [A-Z]+-\d+\] ")
 DERATE = re.compile(r"^set_timing_derate\s+(.*?)\s+(-?\d+(?:\.\d+)?)\s*$")
 
+# report_check_types -violators, and the counts that the STA script prints after it
+CHECKS = {"max slew": "max_slew", "max capacitance": "max_cap"}
+CHECK_HEAD = re.compile(r"^Pin\s+Limit\s+(Slew|Cap)\s+Slack$")
+CHECK_ROW = re.compile(r"^(\S+)\s+(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?) \(VIOLATED\)$")
+COUNT = re.compile(r"^(max_slew|max_cap)_violations (\d+)$")
+DRIVER = re.compile(r"^driver (\S+) (\S+) (\S+) (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
+
 
 def read(path):
     path = Path(path)
@@ -135,3 +142,63 @@ def metric(path, key):
     if key not in values or not isinstance(values[key], (int, float)) or isinstance(values[key], bool):
         raise ReportError(f"{path} has no figure {key}")
     return values[key]
+
+
+def drive_violations(text):
+    """Max slew and max capacitance violations by check, from the counts after a report_check_types
+    -violators listing. Each count must match the rows listed under its check, because OpenSTA lists
+    nothing at all when nothing violates."""
+    counts = {}
+    rows = {name: 0 for name in CHECKS.values()}
+    check = None
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or NOTICE.match(line) or CHECK_HEAD.match(stripped) or set(stripped) == {"-"}:
+            continue
+        if stripped in CHECKS:
+            check = CHECKS[stripped]
+            continue
+        count = COUNT.match(stripped)
+        if count:
+            if count.group(1) in counts:
+                raise ReportError(f"line {number}: a second {count.group(1)} count")
+            counts[count.group(1)] = int(count.group(2))
+            check = None
+            continue
+        row = CHECK_ROW.match(stripped)
+        if not row or check is None:
+            raise ReportError(f"line {number} of the drive checks can't be read: {line!r}")
+        limit, actual, slack = (float(row.group(index)) for index in (2, 3, 4))
+        if abs(limit - actual - slack) > 0.02 or slack >= 0:
+            raise ReportError(f"line {number}: slack {slack} does not follow from its limit and value")
+        rows[check] += 1
+    missing = [f"{name}_violations" for name in rows if name not in counts]
+    if missing:
+        raise ReportError(f"the drive checks give no {', '.join(missing)}")
+    for name, listed in rows.items():
+        if listed != counts[name]:
+            raise ReportError(f"{listed} {name} rows listed against a count of {counts[name]}")
+    return counts
+
+
+def drivers(text, ports):
+    """The instance, cell and output slew that drive each of ports, from 'driver PORT INSTANCE CELL SLEW'
+    lines. A port needs exactly one driver."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip() or NOTICE.match(line):
+            continue
+        match = DRIVER.match(line.strip())
+        if not match:
+            raise ReportError(f"line {number} of the driver list can't be read: {line!r}")
+        port, instance, cell, slew = match.groups()
+        if port in found:
+            raise ReportError(f"{port} has more than one driver")
+        found[port] = (instance, cell, float(slew))
+    missing = [port for port in ports if port not in found]
+    if missing:
+        raise ReportError(f"no driver of {', '.join(missing)}")
+    extra = [port for port in found if port not in ports]
+    if extra:
+        raise ReportError(f"drivers of ports that the pin table does not name: {', '.join(extra)}")
+    return {port: found[port] for port in ports}

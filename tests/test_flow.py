@@ -155,3 +155,67 @@ def test_run_passes_its_environment(tmp_path):
     text = flow.run([sys.executable, "-c", "import os; print(os.environ['PUDIX_PROBE'])"], tmp_path / "env.log",
                     tmp_path, env)
     assert text == "fb4\n"
+
+
+def test_drive_checks_count_each_listed_violation():
+    counts, drivers = flow.drive(slow_log())
+    assert counts == {"max_slew": 2, "max_cap": 1}
+    assert drivers["band[3]"] == ("output280", "BUFx2_ASAP7_75t_R", pytest.approx(368.04))
+    assert drivers["pon"][1] == "BUFx4_ASAP7_75t_R"
+    assert list(drivers) == flow.ANALOG_OUTPUTS
+
+
+def test_drive_checks_with_nothing_listed_read_zero():
+    assert reports.drive_violations("max_slew_violations 0\nmax_cap_violations 0\n") == {"max_slew": 0, "max_cap": 0}
+
+
+GARBLED_CHECKS = [
+    ("max_slew_violations 2", "max_slew_violations 3"),
+    ("max_cap_violations 1", "max_cap_violations 0"),
+    ("max_cap_violations 1\n", ""),
+    ("max_slew_violations 2", "max slew violation count 2"),
+    ("-51.52 (VIOLATED)", "-5.15 (VIOLATED)"),
+    ("-8.42 (VIOLATED)", "8.42 (MET)"),
+    ("max capacitance\n", "max capacity\n"),
+    ("max_cap_violations 1", "max_cap_violations 1\nmax_cap_violations 1"),
+]
+
+
+def test_garbled_drive_checks_fail():
+    text = reports.section(slow_log(), "checks")
+    for old, new in GARBLED_CHECKS:
+        assert old in text
+        with pytest.raises(reports.ReportError):
+            reports.drive_violations(text.replace(old, new))
+
+
+def test_missing_drive_sections_fail():
+    with pytest.raises(reports.ReportError):
+        flow.drive(slow_log().replace("pudix end checks", ""))
+    with pytest.raises(reports.ReportError):
+        flow.drive(slow_log().replace("pudix begin drivers", ""))
+    with pytest.raises(reports.ReportError):
+        reports.drive_violations("")
+
+
+@pytest.mark.parametrize("garble", [
+    ("driver pon output285 BUFx4_ASAP7_75t_R 139.90\n", ""),
+    ("driver pon output285 BUFx4_ASAP7_75t_R 139.90", "driver pon output285 BUFx4_ASAP7_75t_R 139.90\n"
+                                                     "driver pon output290 BUFx2_ASAP7_75t_R 139.90"),
+    ("driver pon output285 BUFx4_ASAP7_75t_R 139.90", "driver pon output285 BUFx4_ASAP7_75t_R"),
+    ("driver pon output285", "driver lock output285"),
+])
+def test_garbled_driver_list_fails(garble):
+    text = reports.section(slow_log(), "drivers").replace(*garble)
+    with pytest.raises(reports.ReportError):
+        reports.drivers(text, flow.ANALOG_OUTPUTS)
+
+
+def test_driver_lines_need_the_same_cells_at_both_corners():
+    _, slow = flow.drive(slow_log())
+    fast = {port: (instance, cell, slew / 2) for port, (instance, cell, slew) in slow.items()}
+    lines = flow.driver_lines({"slow": slow, "fast": fast})
+    assert lines[3] == "analog output band[3]: BUFx2_ASAP7_75t_R (output280), slew 368.0 ps at slow, 184.0 ps at fast"
+    fast["pon"] = ("output285", "BUFx2_ASAP7_75t_R", 70.0)
+    with pytest.raises(reports.ReportError):
+        flow.driver_lines({"slow": slow, "fast": fast})

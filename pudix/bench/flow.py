@@ -1,5 +1,6 @@
 """Flow bench: the stock ORFS flow on the controller, then OpenSTA on the routed layout at the slow and
-the fast corner (one per session, 5% derate), and the controller's area, cells and power."""
+the fast corner (one per session, 5% derate), the drive checks and the analog controls' drivers, and the
+controller's area, cells and power."""
 
 import os
 import subprocess
@@ -8,6 +9,7 @@ from pathlib import Path
 
 from pudix import flow_reports as reports
 from pudix.bench.logic import cpu_minutes
+from pudix.pin_loads import PINS
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 PLATFORM_PATH = Path("asap7") / "pudix_ctrl" / "base"
@@ -16,6 +18,8 @@ FB4_LOCK_PS = 1e6 / 1100
 
 # Timing at both ends of the kit, and power at its typical library (0.70 V, 25 C)
 SESSIONS = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES", "power": "TC_NLDM_LIB_FILES"}
+
+ANALOG_OUTPUTS = [port for _, port, direction in PINS if direction == "out"]
 
 
 class FlowError(RuntimeError):
@@ -89,6 +93,26 @@ def timing(text, sdc):
     return setup, hold, reports.derate_pct(reports.read(sdc))
 
 
+def drive(text):
+    """Max slew and max capacitance violations of one corner's session, and the analog controls' drivers."""
+    counts = reports.drive_violations(reports.section(text, "checks"))
+    return counts, reports.drivers(reports.section(text, "drivers"), ANALOG_OUTPUTS)
+
+
+def driver_lines(by_corner):
+    """One line for each analog control: its driving cell in the routed netlist and its slew at each corner."""
+    first = next(iter(by_corner.values()))
+    for corner, found in by_corner.items():
+        cells = {port: found[port][:2] for port in found}
+        if cells != {port: first[port][:2] for port in first}:
+            raise reports.ReportError(f"the {corner} session reads other drivers from the same layout")
+    lines = []
+    for port, (instance, cell, _) in first.items():
+        slews = ", ".join(f"{found[port][2]:.1f} ps at {corner}" for corner, found in by_corner.items())
+        lines.append(f"analog output {port}: {cell} ({instance}), slew {slews}")
+    return lines
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -107,12 +131,16 @@ def main():
     # OpenSTA, one corner a session
     figures = {}
     derates = []
+    drivers = {}
     for corner in ("slow", "fast"):
         text = session(corner, lists[SESSIONS[corner]], results, root, folder)
         setup, hold, derate = timing(text, folder / f"sta_{corner}.sdc")
         figures[f"setup_slack_{corner}_ns"] = setup
         figures[f"hold_slack_{corner}_ns"] = hold
         derates.append(derate)
+        counts, drivers[corner] = drive(text)
+        figures[f"max_slew_violations_{corner}"] = counts["max_slew"]
+        figures[f"max_cap_violations_{corner}"] = counts["max_cap"]
     power = session("power", lists[SESSIONS["power"]], results, root, folder)
 
     figures = {
@@ -124,6 +152,8 @@ def main():
         "ctrl_power_uw": reports.total_power_uw(reports.section(power, "power")),
         "cpu_minutes": cpu_minutes(),
     }
+    for line in driver_lines(drivers):
+        print(line)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
