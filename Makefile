@@ -232,6 +232,39 @@ ref-edge-runs: check-args setup
 	$(PYTHON) -m pudix.integration figures $(REF_EDGE_RUNS)-mismatch mismatch misalign_3sigma_ps
 	$(PYTHON) -m pudix.integration figures $(REF_EDGE_RUNS)-loop loop static_phase_error_ps
 
+# REF's converter alone against REF's edge at tt, ss and ff (about 6 CPU minutes a corner), the loop bench at ss
+# with 200 ps REF edges and the same loop started at the converter's offset (about 7 CPU minutes each), and the
+# table that the datasheet's reference section includes. The converter bench and the started loop run as bench
+# entries written beside their run folders, one ngspice a point, and the converter runs REF_EDGE_JOBS corners
+# at once.
+.PHONY: ref-edge-converter ref-edge-loop ref-edge-start ref-edge-table
+REF_EDGE_TABLE := build/refedge
+REF_EDGE_JOBS ?= 3
+REF_EDGE_NAME = $(if $(RUN),$(RUN),make ref-edge-table)
+CONVERTER_CELLS := "cmos_to_cml", "cml_latch"
+WHOLE_CELLS := "cmos_to_cml", "cml_latch", "cml_and", "cml_mux", "cml_amp", "cp_drive", "cp", "cp_amp", \
+  "lpf", "v2i", "ring", "tspc_div2", "bias", "clkbuf"
+
+ref-edge-converter: check-args setup
+	@printf '%s\n' 'include = ["$(CONFIG)"]' '' '[[bench]]' 'name = "ref_edge"' \
+	  'command = "$(PYTHON) -m pudix.ref_edge bench"' 'cell = [$(CONVERTER_CELLS)]' 'minutes = 30' > $(REF_EDGE_TABLE).toml
+	signoff sim $(REF_EDGE_TABLE).toml ref_edge --corner tt,ss,ff -j $(REF_EDGE_JOBS) -D wires=$(WIRES) --out $(REF_EDGE_TABLE)-converter
+
+ref-edge-loop: check-args setup
+	PUDIX_REF_EDGE=$(REF_EDGE) signoff sim $(CONFIG) loop --corner ss -D wires=$(WIRES) --out $(REF_EDGE_TABLE)-loop
+
+# The same loop at ss, started at the converter's offset at 200 ps instead of the model's for 20 ps edges
+ref-edge-start: check-args setup
+	@test -f $(REF_EDGE_TABLE)-converter/spec/ref_edge/ss/ref_edge.json || $(MAKE) --no-print-directory ref-edge-converter
+	@printf '%s\n' 'include = ["$(CONFIG)"]' '' '[[bench]]' 'name = "ref_edge_loop"' \
+	  'command = "$(PYTHON) -m pudix.ref_edge loop $(REF_EDGE_TABLE)-converter"' 'cell = [$(WHOLE_CELLS)]' \
+	  'minutes = 60' > $(REF_EDGE_TABLE)-start.toml
+	signoff sim $(REF_EDGE_TABLE)-start.toml ref_edge_loop --corner ss -D wires=$(WIRES) --out $(REF_EDGE_TABLE)-start
+
+ref-edge-table: ref-edge-converter ref-edge-loop ref-edge-start
+	$(PYTHON) -m pudix.ref_edge table --converter $(REF_EDGE_TABLE)-converter --loop $(REF_EDGE_TABLE)-loop \
+	  --start $(REF_EDGE_TABLE)-start --output doc/ref_edge.rst --name "$(REF_EDGE_NAME), $(WIRES) wires"
+
 # Loss of lock after a reference step beyond the band's reach, with and without auto-recover
 RECOVERY_TABLE = $(if $(filter doc/plots,$(PLOTS:%/=%)),doc/recovery.rst,$(PLOTS)/recovery.rst)
 

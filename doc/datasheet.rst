@@ -275,6 +275,16 @@ in this datasheet is that of the IP alone, and the phase noise of the reference 
 
 .. include:: reference_input.rst
 
+The benches judge the IP with 20 ps REF edges, and the tables below give what a slower edge costs. The first inverter of REF's converter stays near its trip point for longer on a slow edge, so the
+converter's delay grows with the edge while DIV's converter keeps its fast edge. The loop lines up the two
+converters' outputs, so REF's pin then leads DIV and OUT by that growth. The offset is the same in every
+part, and the locked loop holds it with no net pump charge, so it moves REF against OUT but leaves the UP and
+DN pulses aligned and the spur where it was. What does vary from part to part is the first inverter's trip
+point, whose offset becomes a timing offset in proportion to the edge time. The trip point also follows vdd,
+so a slow edge turns supply noise into jitter, while the 20 ps edge of DIV's converter gives almost none.
+
+.. include:: ref_edge.rst
+
 The controller has no time base other than REF, so it cannot tell a wrong reference from a right one, and
 it locks to any REF that some band reaches at 16 times. The logic bench's cold starts at 240 and 290 MHz at
 tt, ss and ff end in lock or in ``cal_fail`` and never in a false lock (RTL against the model, CI run at

@@ -1540,6 +1540,35 @@ The squaring stage's delay grew with REF's edge.
    lag near VDD/2 on a slow edge and the second inverter's answer to sq1's slower edge, and the resistors
    trade that lag only against supply current.
 
+The loop bench's run at 200 ps REF edges settled through its measured cycles.
+   ``make ref-edge-table`` times REF's converter alone, loaded by the UP flip-flop's master and slave
+   clock pairs, over six edges from 20 to 400 ps at 40, 50 and 60% duty, 40 seeds of first-inverter
+   offsets and a 10 mV supply step each way at tt, ss and ff, and then runs the loop at ss with 200 ps
+   edges (scratch runs of the working tree at 6895ecf, schematic, nominal wires, run folders
+   ``build/refedge-converter``, ``build/refedge-loop`` and ``build/refedge-start``). From 20 to 200 ps the
+   converter's delay grows by 5.86, 8.42 and 3.85 ps at tt, ss and ff, and duty moves it by under 0.01 ps,
+   because the converter settles within a nanosecond of each edge. That is 0.4 to 1.0 ps less than the
+   growth of the detector's rising offset in the datasheet's reference-input table (+6.52, +8.79 and
+   +4.80 ps), which also holds the latches' answer to the slower differential edge.
+
+   The loop bench with ``PUDIX_REF_EDGE=200e-12`` starts at the model's static offset for 20 ps edges,
+   -2.10 ps, while the loop settles near +7.85 ps. Its phase error rose from -2.07 ps through the 15
+   lead-in cycles, overshot to 8.74 ps inside the measured cycles and was still falling at their end, so
+   it read a static phase error of 8.61 ps, a detrended swing of 0.46 ps (above ``phase_swing``'s
+   0.2 ps) and a spur of -83.5 dBc on a floor of -91.3 dBc. These figures are the start's and not the
+   loop's. The same loop started at the model's offset moved by the converter's +8.42 ps (bench
+   ``ref_edge_loop``) reads 7.84 ps, a swing of 0.11 ps and a spur of -89.3 dBc on a floor of -105.3 dBc,
+   against 0.48 ps and -87.0 dBc with 20 ps edges (CI run at a1fae66, nominal wires). The slow edge
+   therefore moves REF against OUT by about the converter's growth and leaves the spur as it was. The
+   table in the datasheet's reference section gives both runs, and the loop bench itself is unchanged.
+
+   The first inverter's offsets spread the delay at 200 ps by 0.51, 0.52 and 0.51 ps sigma at tt, ss and
+   ff. Its trip point follows vdd, and the delay moves by 0.133, 0.121 and 0.147 ps/mV, against an
+   estimate of 0.14 ps/mV from half a millivolt of trip per millivolt of supply on a 3.5 mV/ps ramp. With
+   a 20 ps edge the same converter moves by under 0.01 ps/mV. The converter part took 5.6 to 5.7 CPU
+   minutes a corner and the two loop runs 6.1 and 6.8, 29.8 CPU minutes in all, on a host shared with a
+   CI run.
+
 Divider
 -------
 

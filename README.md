@@ -243,6 +243,7 @@ times) unless the last column names another source. A bench target runs the poin
 | `make reference-sweep` | cold starts over the reference range at every corner, on the model bench's figures | the model bench at three corners, then the sweep | the sweep is not timed |
 | `make integration-figures` | the datasheet's reference-input, supply and OUT-before-lock tables: the detector with REF edges of 20 to 400 ps at 40 to 60% duty at tt, ss and ff, the ring's supply pushing at three corners, and `make loop` at tt | 2.9 to 4.3 a corner for the reference inputs, about 17 for the loop bench, and the sweep first if it is missing | reference inputs measured on the branch that added them, loop bench from Bench times |
 | `make ref-edge-runs` | the mismatch bench at tt and the loop bench at ss with 200 ps REF edges (`PUDIX_REF_EDGE=200e-12`), in `build/ref-edge-mismatch` and `build/ref-edge-loop`, then their `misalign_3sigma_ps` and `static_phase_error_ps`; a figure that a run does not print fails the target | as `make mismatch` and `make loop` | |
+| `make ref-edge-table` | REF's converter alone at six REF edges and three duties, 40 first-inverter seeds and a 10 mV supply step each way at tt, ss and ff (`make ref-edge-converter`), the loop bench at ss with 200 ps REF edges (`make ref-edge-loop`) and the same loop started at the converter's offset (`make ref-edge-start`), then `doc/ref_edge.rst` | 5.6 to 5.7 a corner for the converter, 6.1 and 6.8 for the two loop runs | scratch runs of the working tree at 6895ecf, beside a CI run |
 | `make recovery` | loss of lock after a reference step out of the band's reach, with and without auto-recover | 0.35, and 64 s of wall time | measured here, commit d1295e4, beside a CI run |
 | `make reference-deck` | the fixed reference deck, a 3 ns held run of the whole IP at tt, alone; `make test` runs it first | 0.2, about 12 s of CPU | CI run at a1fae66 |
 | `make crowding` | the reference deck alone, then as many copies at once as cores and twice that | 1 + 8 + 16 decks | measured here, with the deck of commit adde173 |
