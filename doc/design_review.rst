@@ -459,7 +459,10 @@ The last column says what covers the finding today. Where that work is not built
      - The pin table and the controller's output loads predate the tripling.
      - serious
      - Per-pin loads from the netlists in the pin table and the SDC.
-     - Not built.
+     - ``make pin-table`` generates the datasheet's pin table and ``flow/pin_loads.sdc`` from the netlists and
+       the kit's gate capacitance per fin (``make gate-capacitance``), and the flow bench prints its slew and
+       capacitance violations at the slow and fast Liberty, 0 and 0 at 17.5 to 30.6 fF a pin (design notes,
+       Controller flow). No locked row reads those two counts yet.
    * - R56
      - The ring bench's table runs 0.07 to 0.22% fast against the whole IP, so the loop and step benches
        need extra held runs.
@@ -481,7 +484,9 @@ The last column says what covers the finding today. Where that work is not built
      - The plan asked for misalignment at slow REF edges, where the offset is a static one.
      - plan error
      - The REF-pin offset against REF's edge, with its spread and supply sensitivity, in the datasheet.
-     - Not built. The open item on 200 ps edges stands until then.
+     - ``make ref-edge-table`` and the datasheet's REF-edge table at tt, ss and ff, with the loop at ss with
+       200 ps edges started at the converter's offset (design notes, Detector). A planted fault that
+       bypasses the squaring stage is caught by ``slow_ref_pairing`` in both runs.
    * - R59
      - The model's inputs would move while the cold start has 36 ns of room.
      - serious

@@ -14,7 +14,7 @@ from pudix import integration, mismatch, spice
 from pudix.bench.transistor import cpu_minutes
 
 ROOT = spice.ROOT
-DECK = ROOT / "flow" / "gate_capacitance.sp"
+DECK = ROOT / "benches" / "gate_capacitance.sp"
 GATE_FIGURES = ROOT / "flow" / "gate_capacitance.json"
 TABLE = ROOT / "doc" / "pin_loads.rst"
 LOADS = ROOT / "flow" / "pin_loads.sdc"

@@ -114,14 +114,13 @@ no longer swings at ff, where the force buffer's tone used to beat with REF's ha
 
 The pfd bench's run with 400 ps REF edges (0 to 100%, 40% duty) pairs every UP pulse with a REF rising edge
 at all nine points in both runs. The squaring stage's delay grows with REF's edge, so a slow REF edge moves
-REF against DIV: the rising UP-minus-DN offset moves by +6.3 to +14.1 ps at 400 ps (pfd bench,
-`offset_400ps_ps`) and by about +6.5 ps at 200 ps at tt. The locked loop takes that up as a static offset
-between the REF and DIV pins: with 200 ps REF edges the mismatch bench reads 10.03 ps at tt against the
-4 ps of the misalignment row, and the loop bench's static phase error is 8.95 ps at ss (`make ref-edge-runs`
-at a5f770f, design notes, Integration). Most of that growth is the first inverter's own lag near VDD/2 on a
-slow edge and the second inverter's answer to the first one's slower output. Three changes to the converter
-were tried in scratch runs (design notes, Detector). The best gave 4.39 ps of misalignment with 200 ps edges,
-still above the row, at 0.42 mW more supply current, so the converter keeps its form and the item stays open.
+REF against DIV at the pins. That offset is the same for every part, and the locked loop takes it up with no
+net pump charge, so `misalignment` and the static phase error are judged at the benches' 20 ps edge. The
+datasheet's REF-edge table (`make ref-edge-table`, scratch runs of the working tree at 6895ecf, schematic)
+gives what a slow edge costs: a REF-pin offset of +5.86, +8.42 and +3.85 ps at 200 ps against 20 ps at tt,
+ss and ff, with a spread of 0.51 to 0.52 ps sigma over 40 seeds of the first inverter, a supply sensitivity
+of 0.12 to 0.15 ps/mV, and at ss a spur of -89.3 dBc with a static phase error of 7.84 ps that is the
+converter's offset, once the loop starts at it.
 
 In lock every output of the bias generator holds within 20 µV peak to peak at every corner in both runs:
 the largest, `iref`, reads 3.1 to 12.6 µV (0.20 to 1.12 mV in the CI run at a5f770f, before the pump's
@@ -243,6 +242,8 @@ times) unless the last column names another source. A bench target runs the poin
 | `make reference-sweep` | cold starts over the reference range at every corner, on the model bench's figures | the model bench at three corners, then the sweep | the sweep is not timed |
 | `make integration-figures` | the datasheet's reference-input, supply and OUT-before-lock tables: the detector with REF edges of 20 to 400 ps at 40 to 60% duty at tt, ss and ff, the ring's supply pushing at three corners, and `make loop` at tt | 2.9 to 4.3 a corner for the reference inputs, about 17 for the loop bench, and the sweep first if it is missing | reference inputs measured on the branch that added them, loop bench from Bench times |
 | `make ref-edge-runs` | the mismatch bench at tt and the loop bench at ss with 200 ps REF edges (`PUDIX_REF_EDGE=200e-12`), in `build/ref-edge-mismatch` and `build/ref-edge-loop`, then their `misalign_3sigma_ps` and `static_phase_error_ps`; a figure that a run does not print fails the target | as `make mismatch` and `make loop` | |
+| `make gate-capacitance RUN="..."` | the gate capacitance per fin of each device type on the kit's cards at tt, into `flow/gate_capacitance.json` | 0.02 | scratch run of the working tree at 6895ecf |
+| `make pin-table` | the datasheet's pin table (`doc/pin_loads.rst`) and the controller's per-pin loads (`flow/pin_loads.sdc`), from the netlists in `ip/` and the gate capacitance | none | |
 | `make ref-edge-table` | REF's converter alone at six REF edges and three duties, 40 first-inverter seeds and a 10 mV supply step each way at tt, ss and ff (`make ref-edge-converter`), the loop bench at ss with 200 ps REF edges (`make ref-edge-loop`) and the same loop started at the converter's offset (`make ref-edge-start`), then `doc/ref_edge.rst` | 5.6 to 5.7 a corner for the converter, 6.1 and 6.8 for the two loop runs | scratch runs of the working tree at 6895ecf, beside a CI run |
 | `make recovery` | loss of lock after a reference step out of the band's reach, with and without auto-recover | 0.35, and 64 s of wall time | measured here, commit d1295e4, beside a CI run |
 | `make reference-deck` | the fixed reference deck, a 3 ns held run of the whole IP at tt, alone; `make test` runs it first | 0.2, about 12 s of CPU | CI run at a1fae66 |
