@@ -747,7 +747,7 @@ The lock transient shows the loop on transistors and the model pulling in a 100 
 
    Phase error after a 100 ps phase step at tt with a 250 MHz reference, transistors against the model,
    and vctrl of the transistor run. Step bench at tt in the nominal sign-off run of the CI run at commit
-   6895ecf (schematic and model).
+   e19634e (schematic and model).
 
 Power
 -----
@@ -822,12 +822,14 @@ Reference spur
    :start-after: .. begin spur
    :end-before: .. end spur
 
-A floor read at one frequency can be too low. At ff the phase error of the run in lock still wanders by
-about 0.8 ps over its 20 cycles (1.41 ps at most, 0.61 ps at least), at roughly a fifteenth of REF, and that
-wander leaks into every fit: at 0.5, 1.0, 1.5 and 2.0 times REF it reads -76.6, -78.0, -85.6 and -87.9 dBc
-(a scratch ``signoff sim`` of the loop bench at ff, commit 38fe721, schematic, whose figures equal the CI
-run's). The ff spur of -78 dBc is therefore the settling wander and not a reference tone. The spur row is
-judged at ss, where the floor reads -134 dBc.
+A floor read at one frequency can be too low. In a scratch ``signoff sim`` of the loop bench at ff at commit
+38fe721 (schematic), the phase error of the run in lock still wandered by about 0.8 ps over its 20 cycles
+(1.41 ps at most, 0.61 ps at least), at roughly a fifteenth of REF, and that wander leaked into every fit:
+at 0.5, 1.0, 1.5 and 2.0 times REF it read -76.6, -78.0, -85.6 and -87.9 dBc, so the ff spur of -78 dBc
+was the settling wander and not a reference tone. In the CI run at e19634e the phase error at ff drifts by
+0.05 ps over the 20 cycles with nominal wires and 0.07 ps with doubled wires, and the spur reads -108.2 and
+-105.1 dBc over floors of -120.3 and -106.5 dBc. The spur row is judged at ss, where the floor reads -106.4
+and -107.0 dBc, 18 and 20 dB under the spur.
 
 Controller implementation
 -------------------------

@@ -2858,10 +2858,10 @@ One fit is not a safe spur floor.
    error of the run in lock still swings between 0.61 and 1.41 ps over its 20 cycles, at roughly a
    fifteenth of REF, and that slow wander leaks into the fit at any frequency. The same fit at 0.5 times
    REF reads -76.6 dBc, above the spur, so the ff spur is the wander and not a tone (a scratch ``signoff sim``
-   of the loop bench at ff at commit 38fe721, whose figures equal the CI run's). The floor is not mended
+   of the loop bench at ff at commit 38fe721). The floor is not mended
    yet. Taking it as the largest fit over several frequencies between the harmonics (0.5, 1.5 and 2.5 times
    REF), or removing the wander before the fit, would show the ff spur as under its floor. The spur row is
-   judged at ss, where the floor reads -134 dBc.
+   judged at ss.
 
 CI's fault run waited on the flow fault alone.
    The CI run at a5f770f took 120 minutes in the nominal variant, of which the fault run took 31, and the

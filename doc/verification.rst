@@ -12,7 +12,7 @@ Sign-off status
 
 CI runs both sign-off runs (``make test``, ``-D wires=nominal`` and ``-D wires=double``) on every landing,
 without ``--release`` while an item is open. The figures of the datasheet come from the CI run at commit
-6895ecf (``.ci/run`` in a fresh clone with an empty HOME, on eight cores). Its checks were these:
+e19634e (``.ci/run`` in a fresh clone with an empty HOME, on eight cores). Its checks were these:
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +27,8 @@ without ``--release`` while an item is open. The figures of the datasheet come f
      - pass, 29 of 29
      - pass, 29 of 29
    * - faults
-     - pass, 3 of 3 (the detector, pump and ring faults)
-     - pass, 4 of 4 (the detector, pump, controller and flow faults)
+     - pass, 4 of 4 (the detector, pump, ring and input squaring faults)
+     - pass, 5 of 5 (the detector, pump, input squaring, controller and flow faults)
    * - logic, reference, arcs, liberty, rebuilt, goals
      - not applicable
      - not applicable
@@ -36,8 +36,8 @@ without ``--release`` while an item is open. The figures of the datasheet come f
      - ``SIGNOFF PASS``
      - ``SIGNOFF PASS``
 
-Every spec row is met in both variants. PUDIX is not released: ``signoff/pending`` holds the ring feed's supply pushing and the room of a calibrated loop, the detector's and divider's timing noise in the jitter estimate, the stretch row ``jitter_next`` (1.0 ps at every corner, missed at 1.20 to 1.40 ps, model estimate), the ring feed's and R1's jitter budgets at ff, the V2I and ring power budget, and the step limit at ff. So ``make test`` does not pass ``--release``. The whole CI run took 50 minutes, with other work niced beside
-it for its first 40, and Bench times gives its CPU minutes and time points with the signoff minutes of each bench.
+Every spec row is met in both variants. PUDIX is not released: ``signoff/pending`` holds the ring feed's supply pushing and the room of a calibrated loop, the detector's and divider's timing noise in the jitter estimate, the stretch row ``jitter_next`` (1.0 ps at every corner, missed at 1.20 to 1.40 ps, model estimate), the ring feed's and R1's jitter budgets at ff, the V2I and ring power budget, the step limit at ff, the CPU budgets of the step bench at ff and of the flow bench, and the CI run's CPU against its aim. So ``make test`` does not pass ``--release``. The whole CI run took 43 minutes with the host to itself,
+and Bench times gives its CPU minutes and time points with the signoff minutes of each bench.
 
 CPU minutes
 -----------

@@ -51,7 +51,7 @@ and `doc/datasheet.rst` is written for the engineer who integrates the IP.
 Each figure below names its bench and says whether it comes from the schematic (ngspice on the transistor
 netlists) or from the model (the edge-by-edge loop model on block figures that the same bench measured on the
 schematic at that corner, with the RTL as the controller). They come from the two sign-off runs of a CI run
-(`.ci/run`, which runs `make test`) in a fresh clone at commit 6895ecf with an empty HOME, with nominal wire
+(`.ci/run`, which runs `make test`) in a fresh clone at commit e19634e with an empty HOME, with nominal wire
 loads and with the detector and pump wire loads doubled (`-D wires=double`). The tt, ss and ff columns hold
 the nominal run, and the last column the doubled run's worst point. `doc/datasheet.rst` gives every point of
 both runs, and `doc/wire_margins.rst` gives the margin of each point in both.
@@ -78,22 +78,24 @@ both runs, and `doc/wire_margins.rst` gives the margin of each point in both.
 | step response, model against transistors | at most 20% | 2.58% | 4.46% | 3.20% | 4.88% (ss) | step, schematic and model |
 | logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 71, 0 | | | 0, 71, 0 | logic, RTL against the model on every corner's block figures |
 | controller flow: routing violations, derate | 0, at least 5% | 0, 5% | | | the same | flow, OpenROAD on the RTL |
-| controller setup and hold slack, slow and fast Liberty | at least 0 | 0.029 and 0.048 ns slow, 0.181 and 0.021 ns fast | | | the same | flow, OpenSTA on the routed layout with its extracted parasitics |
+| controller setup and hold slack, slow and fast Liberty | at least 0 | 0.038 and 0.045 ns slow, 0.178 and 0.020 ns fast | | | the same | flow, OpenSTA on the routed layout with its extracted parasitics |
 
-Every spec row is met in both runs, 29 of 29, and the lock check passes. The stretch rows `jitter_stretch`
-and `spur_stretch` are met, and `jitter_next` (1.0 ps at every corner) is missed at every corner. The doubled
-run ended `SIGNOFF PASS` with its four planted faults caught, and the nominal run ended `SIGNOFF PASS` with
-its three planted faults caught. Both runs are made without `--release`, because `signoff/pending` still
-lists open items, so PUDIX is not released: the ring's supply pushing (-7.16 MHz/mV at tt against an aim of
-1 MHz/mV, with two recorded attempts at a supply-independent ring reference, the second at +1.07 MHz/mV but
-not in the design), the temperature and supply room of a calibrated loop, the detector's and divider's
-timing noise in the jitter estimate, the
-`jitter_next` row, the ring feed's and R1's jitter budgets at ff, the V2I and ring power budget, and the
-step limit at ff, where no coarser step met the convergence study's bounds.
+Every spec row is met in both runs, 29 of 29, and the lock check passes. The stretch rows `jitter_stretch` and
+`spur_stretch` are met, and `jitter_next` (1.0 ps at every corner) is missed at every corner. The doubled run
+ended `SIGNOFF PASS` with its five planted faults caught (detector, pump, input squaring, controller and
+flow), and the nominal run ended `SIGNOFF PASS` with its four caught (detector, pump, ring and input
+squaring). Both runs are made without `--release`, because `signoff/pending` still lists open items, so PUDIX
+is not released: the ring's supply pushing (-7.16 MHz/mV at tt against an aim of 1 MHz/mV, with two recorded
+attempts at a supply-independent ring reference, the second at +1.07 MHz/mV but not in the design), the
+temperature and supply room of a calibrated loop, the detector's and divider's timing noise in the jitter
+estimate, the `jitter_next` row, the ring feed's and R1's jitter budgets at ff, the V2I and ring power budget,
+the step limit at ff, where no coarser step met the convergence study's bounds, the CPU budgets of the step
+bench at ff and of the flow bench, and the CI run's CPU against its aim.
 
-The CI run took 50 minutes and 265 CPU minutes on eight cores, with other work niced beside it for its first
-40 minutes, against 37 minutes and 260 CPU minutes at a1fae66 on the host alone and 76 minutes and 531 CPU
-minutes at b9ba946. `doc/bench_times.rst` gives the CPU minutes and the whole-IP time points of every point.
+The CI run took 43 minutes and 285 CPU minutes on eight cores with the host to itself, against 37 minutes
+and 260 CPU minutes at a1fae66 and 76 minutes and 531 CPU minutes at b9ba946. Most of the 25 CPU minutes
+more than at a1fae66 are the faults check's, and the input squaring fault, planted in both runs, takes 15.5
+of them. `doc/bench_times.rst` gives the CPU minutes and the whole-IP time points of every point.
 The loop and step benches take their step limit by corner from a recorded convergence study (2.2, 3.3 and
 2.2 ps for the loop bench and 4.4, 3.3 and 2.2 ps for the step bench at tt, ss and ff), the loop bench's
 lead-in is 5, 15 and 5 cycles, and the held runs read the ring from every run of 16 OUT periods, so that
@@ -103,19 +105,20 @@ start with `pon` high, so the first held run reads +558, +204 and -100 ppm at tt
 bench, against -1347 to -2193 ppm before, and the second within 16 ppm everywhere (design notes,
 Oscillator).
 
-The ring and its feed run at three times the current of the CI run at a1d84f3, with the V2I's tuning halves
-at a mirror of 4.125 and a mirror gate filter of 100 kohm and 60 pF, which took the jitter estimate from
-2.50, 2.54 and 3.28 ps to 1.20, 1.15 and 1.39 ps at tt, ss and ff and the analog power at tt from 1.73 to
-2.75 mW (design notes, Oscillator). The controller's bias wait grew from 25 to 88 reference cycles for the
-larger filter, and lock is now asserted after three lock windows instead of four, so the slowest cold start
-over 250 to 275 MHz in 1 MHz steps takes 2.766 µs (ss, 271 MHz), at least 234 ns inside the 3 µs row in
-both variants (`make reference-sweep` at commit 25778cc, model with the RTL; design notes, Controller).
+The ring and its feed run at three times the current of the CI run at a1d84f3, with the V2I's tuning halves at
+a mirror of 4.125 and a mirror gate filter of 100 kohm and 60 pF, which took the jitter estimate from 2.50,
+2.54 and 3.28 ps to 1.20, 1.15 and 1.39 ps at tt, ss and ff (CI run at a1fae66; 1.20, 1.23 and 1.38 ps in this
+run) and the analog power at tt from 1.73 to 2.75 mW (design notes, Oscillator). The controller's bias wait
+grew from 25 to 88 reference cycles for the larger filter, and lock is now asserted after three lock windows
+instead of four, so the slowest cold start over 250 to 275 MHz in 1 MHz steps takes 2.766 µs (ss, 271 MHz), at
+least 234 ns inside the 3 µs row in both variants (`make reference-sweep` at commit 25778cc, model with the
+RTL; design notes, Controller).
 
 The wire loads reach only the detector and pump, so the ring rows are the same in both runs. The detector's
 reset pulse, which is not a row, spans 37.0 ps (ff, -40 °C, nominal) to 78.5 ps (ss, 125 °C, doubled wires)
-against the 36 to 80 ps of its design target. With the squaring stages the static phase error fell from
-3.03, 4.80 and 0.39 ps (CI run at c8f9dbf) to 0.45, 0.38 and 0.06 ps at tt, ss and ff, and the phase error
-no longer swings at ff, where the force buffer's tone used to beat with REF's harmonics.
+against the 36 to 80 ps of its design target. The static phase error, 3.03, 4.80 and 0.39 ps at tt, ss and
+ff in the CI run at c8f9dbf before the squaring stages, is 0.26, 0.36 and 0.25 ps in this run, and the phase
+error no longer swings at ff, where the force buffer's tone used to beat with REF's harmonics.
 
 The pfd bench's run with 400 ps REF edges (0 to 100%, 40% duty) pairs every UP pulse with a REF rising edge
 at all nine points in both runs. The squaring stage's delay grows with REF's edge, so a slow REF edge moves
@@ -128,10 +131,10 @@ of 0.12 to 0.15 ps/mV, and at ss a spur of -89.3 dBc with a static phase error o
 converter's offset, once the loop starts at it.
 
 In lock every output of the bias generator holds within 20 µV peak to peak at every corner in both runs:
-the largest, `iref`, reads 3.1 to 12.6 µV (0.20 to 1.12 mV in the CI run at a5f770f, before the pump's
-reference line had its bypass), and the V2I's filtered mirror gate moves by 0.86 to 1.22 µV. The phase
-error's detrended peak to peak over the measured cycles (`phase_swing`) is 0.028 to 0.071 ps in both runs.
-With the trend kept it is 0.04 to 0.34 ps, the largest at tt, where five cycles of lead-in leave the
+the largest, `iref`, reads 3.1 to 10.4 µV (0.20 to 1.12 mV in the CI run at a5f770f, before the pump's
+reference line had its bypass), and the V2I's filtered mirror gate moves by 0.48 to 0.99 µV. The phase
+error's detrended peak to peak over the measured cycles (`phase_swing`) is 0.008 to 0.091 ps in both runs.
+With the trend kept it is 0.05 to 0.36 ps, the largest at tt, where five cycles of lead-in leave the
 settling's slow tail in the measured cycles, and the drift check (1 ps) holds at every point. The loop
 bench places REF by the lag of its pin that each held run measures (about 1 to 1.4 ps behind its source)
 and takes out the last held run's frequency error before the run in lock. What the figures still hold is
@@ -141,7 +144,7 @@ Loop settling), and at ff a tail that follows the last held run's error (design 
 The model's block figures come from short block benches that the model bench runs on the schematic at the same
 corner. The controller chose band 8, 6 and 5 at tt for 250, 262.5 and 275 MHz, all at trim code 3, and the
 transistor benches take their codes from the same calibration at 250 MHz. The loop bench's run starts within
-30 ppm of 16 times REF and, after its lead-in, drifts by at most 0.342 ps over its 20 measured cycles at
+30 ppm of 16 times REF and, after its lead-in, drifts by at most 0.36 ps over its 20 measured cycles at
 every corner in both runs. The jitter and the spur are estimates of a noiseless design: the
 reference, the supply and the layout are not modelled (the datasheet gives the reference and supply noise
 that would add 10% to the jitter).
@@ -150,7 +153,7 @@ The plots in `doc/plots/` are drawn from bench outputs. `tuning_tt.png` comes fr
 table at tt, 25 °C (schematic), and `phase_noise_ff.png` and `phase_noise_ss.png` from the model bench at ff
 and ss (model estimate), all in the nominal sign-off run of the CI run at commit b9ba946
 (`python3 -m pudix.plots.tuning` and `pudix.plots.phase_noise` on its folders). `lock_tt.png` comes from
-the step bench at tt in the nominal sign-off run of the CI run at commit 6895ecf (schematic and model,
+the step bench at tt in the nominal sign-off run of the CI run at commit e19634e (schematic and model,
 `python3 -m pudix.plots.lock` on that point's folder). `reference_sweep.png` comes from `make reference-sweep` at
 commit 25778cc (model with the RTL, on the model bench's block figures), `recovery.png` from the block
 figures of `tests/cases` at tt, ss and ff by `make recovery` at commit d1295e4 (model with the RTL), and `ctrl_layout.png` from the flow bench's routed layout in the nominal
@@ -184,11 +187,10 @@ bench and plot targets run `make setup` first):
 their digest) and the controller's cold start on the model give the band, trim and lock voltage, held runs
 set vctrl, and the whole IP then runs 60 reference cycles on transistors after a 100 ps phase step. `pudix.plots.lock` draws the transistor and model responses and vctrl into
 `build/plots/lock_tt.png`, from the run folder `build/signoff/pudix-nominal.sim.step`. The step bench at
-tt runs at a 4.4 ps step limit and took 9.6 CPU minutes in the CI run at 6895ecf.
+tt runs at a 4.4 ps step limit and took 9.2 CPU minutes in the CI run at e19634e.
 
-`make test` took 37 minutes of wall time and 260 CPU minutes on eight cores in the CI run at commit
-a1fae66 with the host to itself, and 265 CPU minutes in the CI run at 6895ecf (Bench times,
-`doc/bench_times.rst`). It first runs a fixed reference deck alone (`make
+`make test` took 43 minutes of wall time and 285 CPU minutes on eight cores in the CI run at commit
+e19634e with the host to itself (Bench times, `doc/bench_times.rst`). It first runs a fixed reference deck alone (`make
 reference-deck`, a 3 ns held run of the whole IP at tt) and prints its CPU seconds, which time the host. It
 then runs the two sign-off runs side by side on one pool of
 cores (`signoff run signoff/pudix.toml -D wires=nominal` and `-D wires=double`, each with `-j` of every
@@ -196,7 +198,7 @@ core), and fails when either fails, with the unit tests beside them. Both runs p
 input squaring faults, since those blocks carry the doubled wire loads. The ring, controller and flow faults cannot reach the wire loads, so each is planted in one run: the
 ring fault in the nominal run, the controller and flow faults in the doubled run, which gives every fault two
 of signoff's jobs on eight cores. No bench sets a time limit: every transient is bounded by its count of time
-points, and detailed routing by its passes. On 2 cores the same work needs at least 130 minutes. CI runs `.ci/run`, which installs the Python packages and runs
+points, and detailed routing by its passes. On 2 cores the same work needs at least 143 minutes. CI runs `.ci/run`, which installs the Python packages and runs
 `make test`.
 
 The bench targets run one bench at one corner through `signoff sim`, with the temperatures of its rows, and
@@ -223,17 +225,17 @@ times) unless the last column names another source. A bench target runs the poin
 | Target | Runs | Time | Source of the time |
 |---|---|---|---|
 | `make setup` | `pip install -r requirements.txt` | 4 s of wall time with the packages installed | measured here |
-| `make signoff-nominal` | `signoff run` with nominal wire loads and all five planted faults | 213, and 60 minutes of wall time | CI run, beside the doubled run |
-| `make signoff-double` | `signoff run -D wires=double`, with the detector and pump faults | 186, and 50 minutes of wall time | CI run, beside the nominal run |
-| `make signoff` | both sign-off runs | 399 | CI run |
+| `make signoff-nominal` | `signoff run` with nominal wire loads and the detector, pump, input squaring and ring faults | 140, and 40 minutes of wall time | CI run at e19634e, beside the doubled run |
+| `make signoff-double` | `signoff run -D wires=double`, with the detector, pump, input squaring, controller and flow faults | 145, and 43 minutes of wall time | CI run at e19634e, beside the nominal run |
+| `make signoff` | both sign-off runs | 285 | CI run at e19634e |
 | `make pending` | prints the open items of `signoff/pending` | none | |
 | `make check-args` | checks `CORNER` and `WIRES` alone | 0.5 s of wall time | measured here |
 | `make ring` | oscillator bench: every band at both ends of vctrl, divider slips | 1 to 1.21 a point, 3 points | |
 | `make pfd` | detector bench: UP and DN pump current pulses and their skew | 0.72 to 1.22 a point, 3 points | |
 | `make mismatch` | 40 mismatch seeds of the detector and pump at VDD/2 | 6.07 at tt | |
 | `make model` | block benches, cold starts at three references, loop figures, jitter | 3.6 to 4.4 | |
-| `make loop` | the IP on transistors started in lock: static phase error, spur, power, bias ripple, phase swing | 7.6 to 8.4 | CI run at 6895ecf |
-| `make step` | the IP on transistors after a 100 ps step, against the model | 9.6 to 15.8 | CI run at 6895ecf |
+| `make loop` | the IP on transistors started in lock: static phase error, spur, power, bias ripple, phase swing | 7.2 to 8.2 | CI run at e19634e |
+| `make step` | the IP on transistors after a 100 ps step, against the model | 9.0 to 16.7 | CI run at e19634e |
 | `make blocks` | the block figures that the model reads | 3.25 at tt | measured here, commit e68c8d3 |
 | `make filter` | force levels on the loop filter | 1.4 at tt, ss and ff, and 84 s of wall time | measured here, working tree at 0cbcaf3 with the cells as loads |
 | `make generator` | the bias generator from power-up, with the pump, replica amplifier and V2I as its loads, with `force` high and low at three temperatures, every internal node, and the force buffer's loop margin at each level | 7.6 to 7.8 at tt, ss and ff | measured here, working tree at 0cbcaf3 |
@@ -242,7 +244,7 @@ times) unless the last column names another source. A bench target runs the poin
 | `make ctrl-layout` | draws the routed controller that `make flow` leaves | none | |
 | `make cases` | the block bench at the ten points of `tests/cases` (seven with nominal wires, tt, ss and ff with doubled wires), side by side | ten `make blocks` | |
 | `make tuning-plot` | `make ring` at tt, then `tuning_tt.png` | as `make ring` | |
-| `make lock-plot` | `make step` at tt, then `lock_tt.png` | as `make step` at tt, 9.6 | CI run at 6895ecf |
+| `make lock-plot` | `make step` at tt, then `lock_tt.png` | as `make step` at tt, 9.2 | CI run at e19634e |
 | `make phase-noise-plot` | `make model` at ss, then `phase_noise_ss.png` | as `make model` | |
 | `make plots` | the three plots above | the sum of the three | |
 | `make reference-sweep` | cold starts over the reference range at every corner, on the model bench's figures | the model bench at three corners, then the sweep | the sweep is not timed |
