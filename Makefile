@@ -291,6 +291,35 @@ recovery: setup
 	$(PYTHON) -m pudix.recovery --output-table $(RECOVERY_TABLE) --output-folder build/recovery $(if $(RUN),--name "$(RUN)")
 	$(PYTHON) -m pudix.plots.recovery build/recovery $(PLOTS)/recovery.png
 
+# The cold start on transistors: the whole IP at tt from power-up with the controller's RTL in d_cosim, REF at
+# 262.5 MHz, until the phase error has held within 20 ps and 1 ps of drift for 20 cycles after lock, or 4 us
+# (about 2 to 3 CPU hours on one core), beside the loop bench's run in lock at the same reference (about 8 CPU
+# minutes). Both run as bench entries written beside their run folders, and the report compares them with
+# the model's cold start and writes doc/cold_start.rst and the plot. Name the run:
+# make cold-start RUN="scratch run at 1234abc"
+.PHONY: cold-start cold-start-runs cold-start-report
+COLD_START := build/cold-start
+COLD_START_PLOT = $(if $(filter doc/plots,$(PLOTS:%/=%)),doc/plots,$(PLOTS))/cold_start_tt.png
+COLD_START_TABLE = $(if $(filter doc/plots,$(PLOTS:%/=%)),doc/cold_start.rst,$(PLOTS)/cold_start.rst)
+cold-start-runs: setup
+	@mkdir -p build
+	@printf '%s\n' 'include = ["$(CONFIG)"]' '' '[[bench]]' 'name = "cold_start"' \
+	  'command = "$(PYTHON) -m pudix.cold_start bench"' 'cell = [$(WHOLE_CELLS)]' 'minutes = 480' '' \
+	  '[[bench]]' 'name = "cold_start_loop"' 'command = "$(PYTHON) -m pudix.cold_start loop"' \
+	  'cell = [$(WHOLE_CELLS)]' 'minutes = 60' > $(COLD_START).toml
+	signoff sim $(COLD_START).toml cold_start_loop --corner tt -D wires=$(WIRES) --out $(COLD_START)-loop & loop=$$!; \
+	  signoff sim $(COLD_START).toml cold_start --corner tt -D wires=$(WIRES) --out $(COLD_START); status=$$?; \
+	  wait $$loop || status=1; exit $$status
+cold-start-report:
+	@test -n "$(RUN)" || { echo 'Name the run: make cold-start RUN="..."'; exit 1; }
+	@mkdir -p $(PLOTS)
+	$(PYTHON) -m pudix.cold_start report $(COLD_START) $(COLD_START)-loop --output $(COLD_START_TABLE) \
+	  --plot $(COLD_START_PLOT) --name "$(RUN), $(WIRES) wires"
+cold-start:
+	@test -n "$(RUN)" || { echo 'Name the run: make cold-start RUN="..."'; exit 1; }
+	@$(MAKE) --no-print-directory cold-start-runs
+	@$(MAKE) --no-print-directory cold-start-report
+
 # Each detector, pump and replica device at +1 sigma alone, against the mismatch bench's 40 seeds, at tt
 # and VDD/2. signoff supplies the corner through a bench entry written beside the run folder, because the
 # study is no sign-off bench. make contributions JOBS=2 caps the ngspice runs at once.
