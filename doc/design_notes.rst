@@ -2764,6 +2764,26 @@ Trim codes stepped in one deck lost their operating point.
    at ff, -40 C, solved from the state that code 7 left. A ``reset`` before each code solves it afresh and
    gives the same currents as separate decks.
 
+The cold start on transistors stopped at 44 ns.
+   The first run of the cold-start deck, with each bridge output straight onto the gate of its buffer,
+   stopped with "timestep too small" on a bridge's branch at 44.4 ns, the REF fall before the release of
+   ``rst_n``, while the controller's outputs held still. Its control block then resumed the aborted
+   transient again and again, so the run never ended. Each bridge output now reaches its buffer
+   through 100 ohm, and the same deck runs through the release (scratch runs of the deck to 46 ns,
+   schematic). The 100 ohm and the buffer's 2-fin gate make a pole far above any edge that the bridge or the
+   buffer gives. The control block now ends when a chunk ends where the one before it ended.
+
+The cold start's stop check would have deleted the point bound.
+   The cold-start deck runs its transient in chunks of 20 REF cycles, each ended by a ``stop when`` that the
+   control block deletes before it sets the next. ngspice numbers its breakpoints as they are set, and the
+   first chunk's stop is set ahead of the point bound that the benches place right before the tran line,
+   so the stop is breakpoint 1 and the bound 2. Deleting from 2 on would have removed the bound and kept
+   the first stop for good, so that from 1.5 us every time step ended a chunk. A unit test on the control
+   block found it 5 minutes into the first full run, before the run reached 1.5 us. That run was stopped
+   and started again with the numbering taken from the order of the lines. The benches' log check also read
+   every chunk's pause ("doAnalyses: pause requested") as a failed run. It now takes out a pause that
+   follows a deck's own ``stop when`` and nothing else, so an aborted transient still fails.
+
 CI cost
 -------
 

@@ -532,6 +532,34 @@ def around(time, values, at, before=20e-9, after=200e-9):
             "end": float(values[behind][-1])}
 
 
+# Controller pins
+
+PINS = [("b0", "v(b0)"), ("b3", "v(b3)"), ("force", "v(force)"), ("pon", "v(pon)")]
+EDGE_LOW, EDGE_HIGH = 0.1, 0.9
+
+
+def vector_of(vectors, name):
+    if name not in vectors:
+        raise ColdStartError(f"the run saved no {name}")
+    return vectors[name]
+
+
+def pin_edges(time, values, vdd, after):
+    """Mean 10 to 90% rise and fall of a pin after the release, in seconds, or None where it made none."""
+    time = np.asarray(time, dtype=float)
+    inside = time >= after
+    edges = {}
+    for name, rising in (("rise_s", True), ("fall_s", False)):
+        try:
+            found = measure.transition_times(time[inside], np.asarray(values, dtype=float)[inside],
+                                             EDGE_LOW * vdd, EDGE_HIGH * vdd, rising=rising)
+            edges[name] = float(np.mean(found))
+            edges[name.replace("_s", "_count")] = int(found.size)
+        except measure.MeasurementError:
+            edges[name], edges[name.replace("_s", "_count")] = None, 0
+    return edges
+
+
 # Report
 
 STATE_NAMES = {STATE_SEARCH: "band search", STATE_GAIN_LOW: "gain at vlo", STATE_GAIN_HIGH: "gain at vhi"}
@@ -578,7 +606,7 @@ def summary(run, loop_folder):
     force = {}
     if start.force_fall_s is not None:
         at = start.force_fall_s + start.release_s
-        force = {name: around(vectors["time"], vectors[vector], at) for name, vector, _, _ in FORCE_NODES}
+        force = {name: around(vectors["time"], vector_of(vectors, vector), at) for name, vector, _, _ in FORCE_NODES}
     result = {
         "fref_hz": fref, "step_s": settings["step_s"], "bound_s": settings["bound_s"],
         "cpu_minutes": settings["cpu_minutes"], "time_points": int(vectors["time"].size),
@@ -593,6 +621,8 @@ def summary(run, loop_folder):
         "loop": {key: loop_figures.get(key) for key in ("phase_offset_ps", "static_phase_error_ps", "drift_ps",
                                                         "vctrl_v", "band", "trim", "fref_hz")},
         "counts": counts, "force": force,
+        "pins": {pin: pin_edges(vectors["time"], vector_of(vectors, vector), blocks.vdd, settings["release_s"])
+                 for pin, vector in PINS},
     }
     return result, start, vectors, records, model
 
@@ -643,6 +673,16 @@ def comparison_text(result, name):
             ("band and trim", f"{result['band']}, {result['trim']}", f"{loop_figures.get('band')}, {loop_figures.get('trim')}")]:
         lines += [f"   * - {figure}", f"     - {ours}", f"     - {theirs}"]
     lines.append("")
+
+    if result["pins"]:
+        lines += [".. list-table:: Controller outputs at their pins after the release (10 to 90%, each through "
+                  "the routed controller's buffer and 17.3 fF of route)", "   :header-rows: 1", "",
+                  "   * - Pin", "     - Rise (ps)", "     - Fall (ps)", "     - Edges"]
+        for pin, edges in result["pins"].items():
+            lines += [f"   * - ``{pin}``", f"     - {number(edges['rise_s'] and edges['rise_s'] * 1e12, '.1f')}",
+                      f"     - {number(edges['fall_s'] and edges['fall_s'] * 1e12, '.1f')}",
+                      f"     - {edges['rise_count']} rising, {edges['fall_count']} falling"]
+        lines.append("")
 
     if result["force"]:
         lines += [f".. list-table:: Nodes around the fall of force, {result['force_fall_s'] * 1e6:.3f} us after "

@@ -189,12 +189,25 @@ def _without_recovered_steps(output):
     return STEPPING.sub(lambda match: STEPPING_WARNING.sub("", match.group(0)), output)
 
 
+# A deck's own 'stop when' breakpoint pauses the transient with these lines, and its control block
+# resumes it. Only that pause is taken out: any other doAnalyses line still voids the run.
+CHUNK_STOP = re.compile(
+    r"^\s*\d+\s*:\s*condition met: stop\s+when\s[^\n]*\n^doAnalyses: pause requested[ \t]*\n(?:[ \t]*\n)*"
+    r"^(?:tran )?simulation interrupted[ \t]*$",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+def _without_chunk_stops(output):
+    return CHUNK_STOP.sub("", output)
+
+
 def check(output, name="deck", returncode=0):
     """Raise SimulationError unless the log shows a whole, clean run."""
     hit = BOUND_HIT.search(output)
     if hit:
         raise SimulationError(f"{name}: a transient ran past its bound of {hit.group(1)} time points")
-    fatal = FATAL.search(_without_recovered_steps(output))
+    fatal = FATAL.search(_without_chunk_stops(_without_recovered_steps(output)))
     if fatal:
         raise SimulationError(f"{name}: {fatal.group(0).strip()}")
     if returncode != 0:

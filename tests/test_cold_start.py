@@ -308,9 +308,12 @@ def synthetic_folders(tmp_path):
     loop_point.mkdir(parents=True)
     shutil.copy(cold_start.spice.ROOT / "tests" / "cases" / "blocks_tt.json", run / "blocks.json")
     vectors, records = synthetic_run(5e-12)
-    names = ["time", "v(ref)", "v(div)", "v(xdut.vctrl)", "v(xdut.vc1)", "v(xdut.iref)", "v(xdut.ioff)"]
+    names = ["time", "v(ref)", "v(div)", "v(xdut.vctrl)", "v(xdut.vc1)", "v(xdut.iref)", "v(xdut.ioff)",
+             "v(b0)", "v(b3)", "v(force)", "v(pon)"]
     columns = [vectors["time"], vectors["v(ref)"], vectors["v(div)"], vectors["v(xdut.vctrl)"]]
-    columns += [np.full(vectors["time"].size, value) for value in (0.33, 0.40, 0.30)]
+    columns += [np.full(vectors["time"].size, value) for value in (0.33, 0.40, 0.30, 0.0, 0.0)]
+    time = vectors["time"]
+    columns += [0.7 * np.clip(1 - (time - 150e-9) / 100e-12, 0, 1), 0.7 * np.clip((time - 60e-9) / 200e-12, 0, 1)]
     write_raw(run / cold_start.RAW, names, np.column_stack(columns))
     lines = ["0 change 0 8 4 0 1 0 0 0 0", "60000 count 2 6 4 0 1 0 1 0 128",
              "80000 count 3 6 4 0 1 1 1 0 480", "90000 count 4 6 4 0 1 2 1 0 560",
@@ -337,6 +340,8 @@ def test_report_compares_the_run_with_the_model_and_the_loop_bench(tmp_path):
     assert "   * - lock time (us)\n     - 0.350\n     - 0.360" in text
     assert "     - +5.00\n     - +4.80" in text
     assert "band search" in text and "gain at vhi" in text
+    assert "   * - ``force``\n     - none\n     - 80.0\n     - 0 rising, 1 falling" in text
+    assert "   * - ``pon``\n     - 160.0\n     - none" in text
     assert plot.stat().st_size > 10000
     assert (point / cold_start.REPORT).is_file()
 
@@ -345,5 +350,28 @@ def test_report_without_the_loop_record_fails(tmp_path):
     run, loop_folder, _ = synthetic_folders(tmp_path)
     (loop_folder / "spec" / "cold_start_loop" / "tt" / cold_start.LOOP_RECORD).unlink()
     with pytest.raises(ColdStartError, match="no loop bench record"):
+        cold_start.report([str(run), str(loop_folder), "--output", str(tmp_path / "t.rst"), "--plot",
+                           str(tmp_path / "t.png"), "--name", "synthetic run"])
+
+
+def test_pin_edges_time_the_swing_after_the_release():
+    time = np.arange(0, 100e-9, 1e-12)
+    values = np.clip((time - 10e-9) / 8e-9, 0, 1) * 0.7
+    values = np.where(time > 50e-9, np.clip(1 - (time - 60e-9) / 100e-12, 0, 1) * 0.7, values)
+    values = np.where(time > 70e-9, np.clip((time - 80e-9) / 200e-12, 0, 1) * 0.7, values)
+    edges = cold_start.pin_edges(time, values, 0.7, after=20e-9)
+    assert edges["rise_s"] == pytest.approx(160e-12, abs=2e-12)
+    assert edges["fall_s"] == pytest.approx(80e-12, abs=2e-12)
+    assert (edges["rise_count"], edges["fall_count"]) == (1, 1)
+    still = cold_start.pin_edges(time, np.full(time.size, 0.7), 0.7, after=20e-9)
+    assert still["rise_s"] is None and still["fall_count"] == 0
+
+
+def test_report_of_a_run_that_saved_no_pin_fails(tmp_path):
+    run, loop_folder, point = synthetic_folders(tmp_path)
+    vectors = cold_start.read_raw(point / cold_start.RAW)
+    names = [name for name in vectors if name != "v(pon)"]
+    write_raw(point / cold_start.RAW, names, np.column_stack([vectors[name] for name in names]))
+    with pytest.raises(ColdStartError, match="saved no v\\(pon\\)"):
         cold_start.report([str(run), str(loop_folder), "--output", str(tmp_path / "t.rst"), "--plot",
                            str(tmp_path / "t.png"), "--name", "synthetic run"])

@@ -47,6 +47,26 @@ def test_singular_matrix_outside_a_completed_stepping_fails(log):
         spice.check(log)
 
 
+CHUNK_STOPS = ("1 : condition met: stop  when time > 1.5e-06\ndoAnalyses: pause requested\n\n"
+               "tran simulation interrupted\n"
+               "3 : condition met: stop  when time > 1.57619e-06\ndoAnalyses: pause requested\n"
+               "simulation interrupted\n")
+
+
+def test_a_decks_own_chunk_stops_pass():
+    spice.check(CHUNK_STOPS + CLEAN)
+
+
+@pytest.mark.parametrize("log", [
+    CHUNK_STOPS.replace("stop  when time", "stop  after 100"),
+    "doAnalyses: pause requested\ntran simulation interrupted\n",
+    CHUNK_STOPS + "doAnalyses: TRAN:  Timestep too small; time = 2e-06\n",
+])
+def test_a_pause_of_another_kind_fails(log):
+    with pytest.raises(spice.SimulationError):
+        spice.check(log + CLEAN)
+
+
 def test_log_without_end_fails():
     with pytest.raises(spice.SimulationError):
         spice.check("No. of Data Rows : 10\n")
