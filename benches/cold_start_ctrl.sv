@@ -1,6 +1,6 @@
 // The controller inside ngspice's d_cosim for the cold start on transistors. d_cosim takes one input and
 // one output vector, listed most significant bit first on the instance line, so the pins are packed here.
-// Each count window, code change and state change is written to cold_start_ctrl.log with its time in ps.
+// Each count window, code change and state change is written to cold_start_ctrl.log with its time in fs.
 
 `timescale 1ps/1fs
 
@@ -47,8 +47,9 @@ module pudix_cold_start_ctrl (
   integer log;
 
   initial begin
+    $timeformat(-15, 0, "", 0);
     log = $fopen("cold_start_ctrl.log", "w");
-    $fdisplay(log, "# time_ps kind state band trim cp_en force vsel pon lock count");
+    $fdisplay(log, "# time_fs kind state band trim cp_en force vsel pon lock count");
   end
 
   task automatic note(input string kind, input logic [11:0] count);

@@ -130,16 +130,17 @@ def compile_controller(folder):
 
 # Deck
 
-def control_script(period, bound=BOUND_S, step=STEP, first_check=FIRST_CHECK, level=0.35):
+def control_script(period, bound=BOUND_S, step=STEP, first_check=FIRST_CHECK, level=0.35, saves=len(SAVED)):
     """The run's control block: the transient in chunks of CHECK_CYCLES REF cycles, each followed by the
     stop check, to the bound at the latest.
 
-    ngspice numbers breakpoints in the order they are set. The first chunk's stop is set ahead of the tran
-    line, and spice.bounded puts the point bound straight ahead of it, so the first stop is breakpoint 1,
-    the bound 2, and each later stop takes the next number. Each stop is deleted before the next is set, and
-    the bound stays. A chunk that ends where the one before it
-    ended is an aborted transient, and ends the loop, because resume would start it again for ever. An
-    edge that meas can't find leaves an error of at least one second, so that check can't pass.
+    ngspice numbers its breakpoints in one count with the deck's saved vectors, one number a vector, in the
+    order they are set. The first chunk's stop is set ahead of the tran line, and spice.bounded puts the
+    point bound straight ahead of it, so after the deck's saves the first stop takes the next number, the
+    bound the one after, and each later stop the next again. Each stop is deleted before the next is set,
+    and the bound stays. A chunk that ends where the one before it ended is an aborted transient, and ends
+    the loop, because resume would start it again for ever. An edge that meas can't find leaves an error of
+    at least one second, so that check can't pass.
     """
     cycles = loop.CYCLES
     return "\n".join([
@@ -148,8 +149,8 @@ def control_script(period, bound=BOUND_S, step=STEP, first_check=FIRST_CHECK, le
         f"let period = {period:.9e}",
         f"let bound = {bound:.9e}",
         f"let next = {first_check:.9e}",
-        "let mark = 1",
-        "let following = 3",
+        f"let mark = {saves + 1}",
+        f"let following = {saves + 3}",
         "let going = 1",
         "let settled = 0",
         "let before = -1",
@@ -329,6 +330,9 @@ class Record:
 
 FIELDS = ("state", "band", "trim", "cp_en", "force", "vsel", "pon", "lock", "count")
 
+# The wrapper sets $timeformat to print times in fs
+LOG_HEADER = "time_fs kind"
+
 
 def read_controller_log(path):
     """The controller's record. A value that is not yet known after power-up reads None, and a count window
@@ -336,15 +340,18 @@ def read_controller_log(path):
     path = Path(path)
     if not path.is_file():
         raise ColdStartError(f"the controller wrote no {path.name}")
+    lines = path.read_text().split("\n")
+    if not lines[0].startswith(f"# {LOG_HEADER}"):
+        raise ColdStartError(f"{path.name} does not begin with the header '# {LOG_HEADER} ...'")
     records = []
-    for number, line in enumerate(path.read_text().split("\n"), 1):
+    for number, line in enumerate(lines, 1):
         if not line.strip() or line.startswith("#"):
             continue
         words = line.split()
         if len(words) != 2 + len(FIELDS) or words[1] not in ("count", "change"):
             raise ColdStartError(f"{path.name} line {number} can't be read: {line!r}")
         try:
-            time = float(words[0]) * 1e-12
+            time = float(words[0]) * 1e-15
             values = [None if re.fullmatch(r"[xz]+", word, re.IGNORECASE) else int(word) for word in words[2:]]
         except ValueError:
             raise ColdStartError(f"{path.name} line {number} can't be read: {line!r}") from None
@@ -705,6 +712,7 @@ def draw(result, start, vectors, records, model, output):
 
     release = start.release_s
     time = vectors["time"]
+    stop = time[-1] - release
     every = max(1, time.size // 20000)
     shown = slice(None, None, every)
     figure, panels = plt.subplots(4, 1, figsize=(6.4, 6.4), dpi=100, sharex=True,
@@ -730,12 +738,13 @@ def draw(result, start, vectors, records, model, output):
     if model.get("times"):
         errors = np.array([np.nan if value is None else value for value in model["phase_error"]], dtype=float)
         times = np.asarray(model["times"], dtype=float)
-        after = times >= (start.force_fall_s if start.force_fall_s is not None else 0.0) - 0.1e-6
+        after = (times >= (start.force_fall_s if start.force_fall_s is not None else 0.0)) & (times <= stop)
         panels[3].plot(times[after] * 1e6, errors[after] * 1e12, linewidth=0.7, alpha=0.8, label="model")
     panels[3].axhspan(-SETTLED_PS, SETTLED_PS, color="tab:green", alpha=0.15, label="+-20 ps")
     panels[3].set_yscale("symlog", linthresh=SETTLED_PS)
     panels[3].set_ylabel("DIV - REF (ps)")
     panels[3].set_xlabel("time after the release of rst_n (us)")
+    panels[3].set_xlim((time[0] - release) * 1e6, stop * 1e6)
     panels[3].legend(loc="lower left", fontsize=7)
     for panel in panels:
         panel.grid(alpha=0.3)

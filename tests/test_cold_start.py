@@ -94,14 +94,14 @@ def test_raw_of_complex_or_ascii_data_fails(tmp_path):
 
 # Controller record
 
-LOG = """# time_ps kind state band trim cp_en force vsel pon lock count
+LOG = """# time_fs kind state band trim cp_en force vsel pon lock count
 0 change 0 8 4 0 1 0 0 x 0
 0 change 0 8 4 0 1 0 0 0 0
-1000000 change 2 8 4 0 1 0 1 0 0
-2000000 count 2 8 4 0 1 0 1 0 130
-2000000 change 2 12 4 0 1 0 1 0 0
-3000000 change 6 12 3 1 0 0 1 0 0
-4000000 change 7 12 3 1 0 0 1 1 0
+1000000000 change 2 8 4 0 1 0 1 0 0
+2000000000 count 2 8 4 0 1 0 1 0 130
+2000000000 change 2 12 4 0 1 0 1 0 0
+3000000000 change 6 12 3 1 0 0 1 0 0
+4000000000 change 7 12 3 1 0 0 1 1 0
 """
 
 
@@ -134,11 +134,13 @@ def test_controller_log_with_an_unknown_count_fails(tmp_path):
 
 def test_controller_log_out_of_order_or_missing_fails(tmp_path):
     with pytest.raises(ColdStartError, match="back in time"):
-        cold_start.read_controller_log(write_log(tmp_path, LOG.replace("4000000 change", "1500000 change")))
+        cold_start.read_controller_log(write_log(tmp_path, LOG.replace("4000000000 change", "1500000000 change")))
     with pytest.raises(ColdStartError, match="wrote no"):
         cold_start.read_controller_log(tmp_path / "absent.log")
     with pytest.raises(ColdStartError, match="no output"):
-        cold_start.read_controller_log(write_log(tmp_path, "# header only\n"))
+        cold_start.read_controller_log(write_log(tmp_path, "# time_fs kind state\n"))
+    with pytest.raises(ColdStartError, match="header"):
+        cold_start.read_controller_log(write_log(tmp_path, LOG.replace("time_fs", "time_ps")))
 
 
 def test_levels_and_edges_follow_the_changes(tmp_path):
@@ -152,7 +154,7 @@ def test_levels_and_edges_follow_the_changes(tmp_path):
 
 
 def test_lock_that_falls_again_is_not_asserted(tmp_path):
-    text = LOG + "5000000 change 6 12 3 1 0 0 1 0 0\n"
+    text = LOG + "5000000000 change 6 12 3 1 0 0 1 0 0\n"
     assert cold_start.lock_asserted(cold_start.read_controller_log(write_log(tmp_path, text))) is None
 
 
@@ -286,12 +288,20 @@ def test_control_script_runs_in_chunks_to_the_bound():
     assert text.rstrip().endswith(".endc")
 
 
+def test_deck_saves_only_the_vectors_that_the_numbering_counts():
+    text = (cold_start.spice.ROOT / "benches" / "cold_start.sp").read_text()
+    assert ".save" not in text.lower()
+    assert len(set(cold_start.SAVED)) == len(cold_start.SAVED)
+
+
 def test_control_script_never_deletes_the_point_bound():
-    # Breakpoints are numbered as they are set: the first chunk's stop, the bound, then each later stop
+    # Breakpoints are numbered as they are set, after one number for each saved vector: the first chunk's
+    # stop, the bound, then each later stop
     lines = cold_start.spice.bounded(cold_start.control_script(1 / 262.5e6, level=0.35)).split("\n")
     order = [line.split()[1] for line in lines if line.strip().startswith("stop ")]
     assert order == ["when", "after", "when"]
-    assert "let mark = 1" in lines and "let following = 3" in lines
+    assert f"let mark = {len(cold_start.SAVED) + 1}" in lines
+    assert f"let following = {len(cold_start.SAVED) + 3}" in lines
     deleted = lines.index("      delete $&mark")
     assert lines[deleted + 1:deleted + 3] == ["      let mark = following", "      let following = following + 1"]
 
@@ -315,9 +325,10 @@ def synthetic_folders(tmp_path):
     time = vectors["time"]
     columns += [0.7 * np.clip(1 - (time - 150e-9) / 100e-12, 0, 1), 0.7 * np.clip((time - 60e-9) / 200e-12, 0, 1)]
     write_raw(run / cold_start.RAW, names, np.column_stack(columns))
-    lines = ["0 change 0 8 4 0 1 0 0 0 0", "60000 count 2 6 4 0 1 0 1 0 128",
-             "80000 count 3 6 4 0 1 1 1 0 480", "90000 count 4 6 4 0 1 2 1 0 560",
-             "100000 change 6 6 3 1 0 0 1 0 0", "400000 change 7 6 3 1 0 0 1 1 0"]
+    lines = ["# time_fs kind state band trim cp_en force vsel pon lock count", "0 change 0 8 4 0 1 0 0 0 0",
+             "60000000 count 2 6 4 0 1 0 1 0 128", "80000000 count 3 6 4 0 1 1 1 0 480",
+             "90000000 count 4 6 4 0 1 2 1 0 560", "100000000 change 6 6 3 1 0 0 1 0 0",
+             "400000000 change 7 6 3 1 0 0 1 1 0"]
     (run / cold_start.CONTROLLER_LOG).write_text("\n".join(lines) + "\n")
     (run / "cold_start_run.json").write_text(json.dumps({"fref_hz": 262.5e6, "bound_s": 4e-6, "release_s": 50e-9,
                                                           "step_s": 2.2e-12, "cpu_minutes": 1.0}))
