@@ -438,6 +438,24 @@ The cold start then runs as in Operation. In the CI run at commit 16140a8 (model
 wires) lock was asserted, with the phase error within 20 ps, 2.34 to 2.58 µs after the release at tt, ss and
 ff and at 250, 262.5 and 275 MHz. The ``lock_time`` row allows 3 µs.
 
+The same cold start has been run once on transistors. The whole IP at tt starts from power-up, with the
+supply ramped from zero over 10 ns and REF at 262.5 MHz. The controller's own RTL runs in ngspice's
+``d_cosim`` under Icarus, clocked by REF and counting FB4 through input bridges of 20 ps, and each of its
+outputs reaches its pin through the routed controller's buffer (BUFx2) and 17.3 fF of route. The run goes
+on after ``lock`` rises until the phase error has stayed within 20 ps and moved by at most 1 ps over 20
+REF cycles. It chose the model's band and trim, asserted lock 2.580 µs after the release against the
+model's 2.579 µs, and read every count within one FB4 edge of the model's. The tables compare it with the
+model's cold start with the RTL at the same corner and reference, and its last 20 cycles with the loop
+bench's run in lock at the same reference.
+
+.. include:: cold_start.rst
+
+.. figure:: plots/cold_start_tt.png
+
+   Cold start at tt with a 262.5 MHz reference: vctrl, the band code, force and lock, and the phase error
+   once the loop is closed, on transistors against the model. make cold-start, scratch run of the working
+   tree at 4001875, nominal wires (schematic with the RTL, and the model with the RTL).
+
 A missing or wrong clock ends in a known state. The REF-cycle counts below follow from the RTL with the
 reset value of WINDOW, and are counted from the release.
 

@@ -2300,6 +2300,39 @@ The cold start left 36 ns of the 3 us row.
    cases, no failure, signoff sim at tt of the same tree) passes its cold starts over eight DIV phases, its
    false-lock checks and its one-cycle slip case.
 
+The cold start on transistors agrees with the model's.
+   The whole IP ran once at tt from power-up, with the controller's own RTL in ngspice's ``d_cosim`` under
+   Icarus and REF at 262.5 MHz (``make cold-start``: a scratch run of the working tree at 4001875, whose
+   files are those of commit 8b41c71 but for the record's header below, schematic). The supply ramps from
+   zero over 10 ns, ``rst_n`` rises 44.4 ns in, the controller counts FB4 through input bridges of 20 ps,
+   and each output reaches its pin through the routed controller's BUFx2 and 17.3 fF of route. The run
+   stopped 2.827 us after the release, once 20 cycles after lock held within 20 ps and 1 ps of drift, and
+   took 177.5 CPU minutes on one core for 1,314,839 time points at 2.2 ps, 3.7 CPU seconds a simulated
+   nanosecond against the loop bench's 3.4 (it ran beside two CI runs for about 100 of its 178 minutes,
+   with those niced).
+
+   It chose band 6 and trim 3, as the model's cold start with the RTL at the same corner and reference did
+   on the committed block figures at tt. Lock was asserted 2.580 us after the release against the model's
+   2.579 us, and the phase error was within 20 ps from 2.467 us against 2.440 us, so the lock time is the
+   same to 0.04%. Each of the six count windows read within one count of the model's count for the same
+   band and force level, from -0.48% (band 4) to +0.35% (band 8), so the ring's bands and gain under the
+   force buffer are those of the ring bench's table. Over the last 20 cycles the phase error averaged
+   -0.11 ps and moved by 0.17 ps, with vctrl at 0.3258 V. The loop bench's run in lock at the same
+   reference reads -0.40 ps, 0.57 ps of drift and 0.3261 V. The V2I's filtered mirror gate sits 10.8 uV
+   lower in the cold start than in the loop bench, because 2.2 us after ``pon`` rose it is still on the
+   filter's tail, while the loop bench solves it with ``pon`` high. At the 1850 ppm for 220 uV of the
+   Oscillator notes that is about 90 ppm at OUT, and vctrl takes it up: 0.29 mV on the ring table's 1.85 GHz/V is about
+   130 ppm. The 0.3 ps of offset is within the loop bench's own drift.
+
+   When ``force`` fell, ``iref`` moved by -2.3 mV and ``ioff`` by -4.5 mV 1.9 ns later, and both were back
+   within 0.01 mV 200 ns later. vctrl fell by up to 265 mV 11.5 ns after the release, and vc1 moved by 60 mV
+   at most. That is the pull-in, not a kick of the switch: over the first five closed cycles the phase error
+   grew from +0.42 to +1.79 ns, then DIV slipped one REF period, and the model's cold start slips in the
+   same place (the plot). At the pins the 10 to 90% edges after the release read 105 ps
+   (b3 falling), 115 ps (``pon`` rising) and 74 ps (``force`` falling), between the flow's fast and slow
+   figures for the same buffers (102 to 239, 87 to 202 and 74 to 171 ps). The tables and the plot are in
+   the datasheet's power-up section.
+
 Controller flow
 ---------------
 
@@ -2773,16 +2806,32 @@ The cold start on transistors stopped at 44 ns.
    schematic). The 100 ohm and the buffer's 2-fin gate make a pole far above any edge that the bridge or the
    buffer gives. The control block now ends when a chunk ends where the one before it ended.
 
-The cold start's stop check would have deleted the point bound.
+The cold start's stop check deleted the wrong breakpoints.
    The cold-start deck runs its transient in chunks of 20 REF cycles, each ended by a ``stop when`` that the
-   control block deletes before it sets the next. ngspice numbers its breakpoints as they are set, and the
-   first chunk's stop is set ahead of the point bound that the benches place right before the tran line,
-   so the stop is breakpoint 1 and the bound 2. Deleting from 2 on would have removed the bound and kept
-   the first stop for good, so that from 1.5 us every time step ended a chunk. A unit test on the control
-   block found it 5 minutes into the first full run, before the run reached 1.5 us. That run was stopped
-   and started again with the numbering taken from the order of the lines. The benches' log check also read
-   every chunk's pause ("doAnalyses: pause requested") as a failed run. It now takes out a pause that
-   follows a deck's own ``stop when`` and nothing else, so an aborted transient still fails.
+   control block deletes before it sets the next. ngspice numbers its breakpoints in one count with the
+   deck's saved vectors, one number a vector, and the first chunk's stop is set ahead of the point bound
+   that the benches place right before the tran line. The first version deleted from 2 on, which a unit
+   test showed to be the bound, so the first full run was stopped 5 minutes in and started again with the
+   deletions from 1 on. With the deck's 15 saved vectors the first stop was 16 and the bound 17, so
+   in the run below the first 15 deletions took out saves, which no longer mattered once the run had
+   started, the 17th took out the point bound at about 1.58 us, and each chunk's end was met about four
+   times by stops set in earlier chunks. The transient itself went on through every pause, and after the
+   bound was gone it was still bounded by its 4 us stop. The control block now counts the saves (a small
+   deck with three saves puts its first stop at 4 and its bound at 5, and deletes 4 before it sets 6).
+
+   The benches' log check also read every chunk's pause ("doAnalyses: pause requested") as a failed run. It
+   now takes out a pause that follows a deck's own ``stop when`` and nothing else, so an aborted transient
+   still fails. That mend came after the run below had started, so its bench ended on the old check once
+   ngspice had written the rawfile. The mended check passes its log, and the run's settings file, which
+   the bench writes after ngspice ends, was written from the deck's settings with the CPU time of the
+   ngspice process read every 5 s while it ran.
+
+The controller's record gave its times in fs under a ps label.
+   Icarus prints ``%t`` in the simulation's precision, 1 fs, unless ``$timeformat`` is set, and the
+   wrapper's header named ps. The report read every time a thousand times too late and found no fall of
+   ``force`` inside the run. The wrapper now sets ``$timeformat`` to fs and names it, the report requires
+   that header, and the header of the run below was corrected to fs, which its REF period of 3809524 units
+   confirms.
 
 CI cost
 -------

@@ -518,4 +518,8 @@ The last column says what covers the finding today. Where that work is not built
      - The transistor cold start would read its phase error on a settling tail, from ideal drivers.
      - serious
      - The run goes on until the error settles, with each controller output driven through a kit cell.
-     - Not built.
+     - ``make cold-start``: the whole IP on transistors at tt and 262.5 MHz from power-up, with the RTL in
+       ``d_cosim`` and each output through the routed controller's BUFx2, run until 20 cycles after lock
+       held within 20 ps and 1 ps of drift. It matched the model's band, trim and lock time (2.580 against
+       2.579 us) and its counts within one edge, and its last 20 cycles the loop bench's run in lock at the
+       same reference (design notes, Controller; datasheet, Power-up and reset).

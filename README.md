@@ -130,6 +130,14 @@ ss and ff, with a spread of 0.51 to 0.52 ps sigma over 40 seeds of the first inv
 of 0.12 to 0.15 ps/mV, and at ss a spur of -89.3 dBc with a static phase error of 7.84 ps that is the
 converter's offset, once the loop starts at it.
 
+The controller's calibration has also been run once on transistors (`make cold-start`, a scratch run of the
+working tree at 4001875, schematic with the RTL in ngspice's `d_cosim`): the whole IP at tt from power-up
+with REF at 262.5 MHz and each controller output through the routed controller's buffer. It chose band 6
+and trim 3 as the model did, asserted lock 2.580 µs after the release of `rst_n` against the model's
+2.579 µs, read each of its six counts within one FB4 edge of the model's count for the same code, and over
+its last 20 cycles held the phase error at -0.11 ps with 0.17 ps of drift (the loop bench's run in lock
+at the same reference: -0.40 ps). It took 178 CPU minutes on one core.
+
 In lock every output of the bias generator holds within 20 µV peak to peak at every corner in both runs:
 the largest, `iref`, reads 3.1 to 10.4 µV (0.20 to 1.12 mV in the CI run at a5f770f, before the pump's
 reference line had its bypass), and the V2I's filtered mirror gate moves by 0.48 to 0.99 µV. The phase
@@ -253,7 +261,7 @@ times) unless the last column names another source. A bench target runs the poin
 | `make gate-capacitance RUN="..."` | the gate capacitance per fin of each device type on the kit's cards at tt, into `flow/gate_capacitance.json` | 0.02 | scratch run of the working tree at 6895ecf |
 | `make pin-table` | the datasheet's pin table (`doc/pin_loads.rst`) and the controller's per-pin loads (`flow/pin_loads.sdc`), from the netlists in `ip/` and the gate capacitance | none | |
 | `make ref-edge-table` | REF's converter alone at six REF edges and three duties, 40 first-inverter seeds and a 10 mV supply step each way at tt, ss and ff (`make ref-edge-converter`), the loop bench at ss with 200 ps REF edges (`make ref-edge-loop`) and the same loop started at the converter's offset (`make ref-edge-start`), then `doc/ref_edge.rst` | 5.6 to 5.7 a corner for the converter, 6.1 and 6.8 for the two loop runs | scratch runs of the working tree at 6895ecf, beside a CI run |
-| `make cold-start RUN="..."` | the whole IP on transistors at tt from power-up with the controller's RTL in ngspice's `d_cosim` (Icarus), REF at 262.5 MHz, to 20 settled cycles after lock or 4 µs, beside the loop bench's run in lock at the same reference (`make cold-start-runs`), then `doc/cold_start.rst` and `cold_start_tt.png` against the model's cold start (`make cold-start-report`, with `PLOTS=doc/plots` for the committed ones) | about 4 CPU seconds a simulated nanosecond for the cold start on one core, 7.4 for the loop run | scratch run of the working tree at 4001875 |
+| `make cold-start RUN="..."` | the whole IP on transistors at tt from power-up with the controller's RTL in ngspice's `d_cosim` (Icarus), REF at 262.5 MHz, to 20 settled cycles after lock or 4 µs, beside the loop bench's run in lock at the same reference (`make cold-start-runs`), then `doc/cold_start.rst` and `cold_start_tt.png` against the model's cold start (`make cold-start-report`, with `PLOTS=doc/plots` for the committed ones) | 178 for the cold start on one core (3.7 CPU seconds a simulated nanosecond), 7.4 for the loop run | scratch run of the working tree at 4001875 |
 | `make recovery` | loss of lock after a reference step out of the band's reach, with and without auto-recover | 0.35, and 64 s of wall time | measured here, commit d1295e4, beside a CI run |
 | `make reference-deck` | the fixed reference deck, a 3 ns held run of the whole IP at tt, alone; `make test` runs it first | 0.2, about 12 s of CPU | CI run at a1fae66 |
 | `make crowding` | the reference deck alone, then as many copies at once as cores and twice that | 1 + 8 + 16 decks | measured here, with the deck of commit adde173 |
