@@ -11,6 +11,7 @@ import numpy as np
 
 BANDS = 16
 TRIMS = 8
+OPTIONAL = ("netlists", "pushing_hz_per_v")
 
 
 class BlocksError(ValueError):
@@ -116,6 +117,9 @@ class Blocks:
     # Figures that no bench made have none.
     netlists: dict | None = None
 
+    # The ring's DC supply pushing (Hz/V) at the lock voltage, where a bench has measured it
+    pushing_hz_per_v: float | None = None
+
     def __post_init__(self):
         set_field = lambda name, value: object.__setattr__(self, name, value)
         for name in ("corner", "process", "generated_by"):
@@ -163,6 +167,8 @@ class Blocks:
             raise BlocksError("force levels are not 0 < vlo < vmid < vhi < VDD")
 
         set_field("netlists", _netlists(self.netlists))
+        if self.pushing_hz_per_v is not None:
+            set_field("pushing_hz_per_v", _number("pushing_hz_per_v", self.pushing_hz_per_v))
 
     def check_netlists(self, root):
         """Raise BlocksError unless the recorded netlists under root still give the recorded digest."""
@@ -177,6 +183,8 @@ class Blocks:
         record = {}
         for field in fields(self):
             value = getattr(self, field.name)
+            if field.name == "pushing_hz_per_v" and value is None:
+                continue
             record[field.name] = value.tolist() if isinstance(value, np.ndarray) else value
         Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
@@ -192,7 +200,7 @@ class Blocks:
         if not isinstance(record, dict):
             raise BlocksError(f"{path} does not hold one record")
         names = [field.name for field in fields(cls)]
-        missing = [name for name in names if name not in record and name != "netlists"]
+        missing = [name for name in names if name not in record and name not in OPTIONAL]
         unknown = [name for name in record if name not in names]
         if missing or unknown:
             raise BlocksError(f"{path}: missing {missing}, unknown {unknown}")
@@ -215,11 +223,13 @@ class Blocks:
         numbers = {name: mix(getattr(a, name), getattr(b, name))
                    for name in ("vdd", "temp", "divider_max_hz", "v2i_pole_hz", "leak", "reset", "skew",
                                 "r1", "c1", "c2", "vlo", "vmid", "vhi")}
+        pushing = None if None in (a.pushing_hz_per_v, b.pushing_hz_per_v) else \
+            mix(a.pushing_hz_per_v, b.pushing_hz_per_v)
         return Blocks(
             corner=a.corner, process=a.process, vctrl=a.vctrl, freq=mix(a.freq, freq_b),
             icp=mix(a.icp, b.icp), charge_error=a.charge_error, charge=mix(a.charge, charge_b),
             charge_trim=a.charge_trim, generated_by=f"blend {x:.3g} from {a.temp:g} C to {b.temp:g} C",
-            netlists=a.netlists if a.netlists == b.netlists else None, **numbers,
+            netlists=a.netlists if a.netlists == b.netlists else None, pushing_hz_per_v=pushing, **numbers,
         )
 
 

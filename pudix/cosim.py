@@ -86,6 +86,45 @@ class Reference:
         self.origin = time - (self.index - 1) * self.period
 
 
+# Supply drift
+
+@dataclass(frozen=True)
+class Drift:
+    """A ring frequency shift that ramps linearly from begin_hz to end_hz over duration_s from start_s."""
+    start_s: float
+    duration_s: float
+    begin_hz: float
+    end_hz: float
+
+    def shift(self, time):
+        """The shift at a time, and whether the ramp has ended."""
+        fraction = min(max((time - self.start_s) / self.duration_s, 0.0), 1.0)
+        return self.begin_hz + fraction * (self.end_hz - self.begin_hz), fraction >= 1.0
+
+
+def _finite(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)) \
+            or not math.isfinite(value):
+        raise CosimError(f"{name} {value!r} is not a finite number")
+    return float(value)
+
+
+def supply_drift(action, blocks, start_s, shift_hz=0.0):
+    """The ring's shift for a supply action that moves the supply by volts over duration_s, from the shift
+    it has now. The pushing (Hz/V) is the action's pushing_hz_per_v, or the block figures' own without one."""
+    volts = _finite("supply drift", action.get("volts"))
+    duration = _finite("supply drift time", action.get("duration_s"))
+    if not duration > 0:
+        raise CosimError(f"supply drift time {duration!r} s is not positive")
+    pushing = action.get("pushing_hz_per_v")
+    if pushing is None:
+        pushing = blocks.pushing_hz_per_v
+    if pushing is None:
+        raise CosimError("a supply drift needs a pushing figure, and neither the action nor the block figures hold one")
+    pushing = _finite("pushing", pushing)
+    return Drift(float(start_s), duration, float(shift_hz), float(shift_hz) + pushing * volts)
+
+
 # FB4 pin events
 
 def schedule(t0, t1, events):

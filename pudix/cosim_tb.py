@@ -12,7 +12,7 @@ from cocotb.simtime import get_sim_time
 
 from pudix.blocks import Blocks
 from pudix.cosim import (FEMTOSECOND, PLANS, RESET_CYCLES, RESULTS, STATUS_ADDRESS, CosimError, Reference,
-                         Straddle, femtoseconds, schedule, toggles)
+                         Straddle, femtoseconds, schedule, supply_drift, toggles)
 from pudix.model import Controls, Loop
 
 OUTPUTS = ("band", "trim", "cp_en", "force_en", "vsel", "pon", "lock")
@@ -140,6 +140,7 @@ class Bench:
         self.fb4_pending = []
         self.straddle = None
         self.blend = None
+        self.drift = None
         self.first_lock = None
         self.div_phase = plan["div_phase"]
         self.forced_seen = False
@@ -198,6 +199,8 @@ class Bench:
                 self.loop.blocks = Blocks.from_json(action["path"])
             elif kind == "blend":
                 self.blend = (self.loop.blocks, Blocks.from_json(action["path"]), t0, action["duration_s"], 0.0)
+            elif kind == "supply":
+                self.drift = supply_drift(action, self.loop.blocks, t0, self.loop.frequency_shift)
             elif kind == "stop_fb4":
                 self.fb4_driven = False
                 duration = action.get("duration_s")
@@ -224,6 +227,10 @@ class Bench:
                 self.blend = (start_blocks, end_blocks, start, duration, fraction)
             if fraction >= 1.0:
                 self.blend = None
+        if self.drift is not None:
+            self.loop.frequency_shift, done = self.drift.shift(t0)
+            if done:
+                self.drift = None
         if self.fb4_until is not None and t0 >= self.fb4_until:
             self.fb4_driven = True
             self.fb4_until = None

@@ -71,6 +71,7 @@ class Loop:
         self.vring = self.vctrl
         self.time = None
         self.frequency_scale = 1.0
+        self.frequency_shift = 0.0
         self.frequency_override = None
 
         # Divider: FB4 toggles at every second ring cycle, DIV rises at every eighth toggle
@@ -122,12 +123,12 @@ class Loop:
                 slope[index] + weight * (slope[index + 1] - slope[index]))
 
     def frequency(self, band=None, vring=None):
-        """Present ring frequency, with the scale and override knobs."""
+        """Present ring frequency, with the scale, shift and override knobs."""
         if self.frequency_override is not None:
             return float(self.frequency_override)
         band = self.controls.band if band is None else band
         vring = self.vring if vring is None else vring
-        return self.frequency_scale * self.ring(band, vring)[0]
+        return self.frequency_scale * self.ring(band, vring)[0] + self.frequency_shift
 
     def charge(self, error, trim):
         """Net pump charge of one detector event at a phase error, at a trim code."""
@@ -258,7 +259,7 @@ class Loop:
                 start, slope = float(self.frequency_override), 0.0
             else:
                 start, slope = self.ring(controls.band, self.vring)
-                start, slope = start * self.frequency_scale, slope * self.frequency_scale
+                start, slope = start * self.frequency_scale + self.frequency_shift, slope * self.frequency_scale
             args = (self.vring, linear, settle, self.vctrl)
             gained = self._phase_within(step, start, slope, *args)
 
@@ -441,6 +442,37 @@ def lock_voltage(blocks, band, fref_hz):
         middle = (low + high) / 2
         low, high = (middle, high) if curve(middle) < target else (low, middle)
     return (low + high) / 2
+
+
+@dataclass(frozen=True)
+class Room:
+    percent: float
+    target_hz: float
+    low_hz: float
+    high_hz: float
+
+
+def band_room(blocks, band, fref_hz, low, high, shift_hz=0.0):
+    """Room of a band locked at RATIO times the reference: the distance to the nearer end of the band's reach
+    with vctrl from low to high, in % of the output frequency, negative outside it. shift_hz moves the ring as
+    a supply drift does, on the model's own ring table."""
+    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < len(blocks.freq):
+        raise ModelError(f"band {band!r} is not a band of the block figures")
+    numbers = {"reference": fref_hz, "low": low, "high": high, "shift": shift_hz}
+    for name, value in numbers.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)) \
+                or not math.isfinite(value):
+            raise ModelError(f"{name} {value!r} is not a finite number")
+    if not fref_hz > 0:
+        raise ModelError(f"reference {fref_hz!r} Hz is not positive")
+    if not 0 <= low < high <= blocks.vdd:
+        raise ModelError(f"control range {low!r} to {high!r} V does not lie within 0 to {blocks.vdd:g} V")
+
+    loop = Loop(blocks, band=int(band))
+    loop.frequency_shift = float(shift_hz)
+    target = RATIO * float(fref_hz)
+    bottom, top = loop.frequency(int(band), float(low)), loop.frequency(int(band), float(high))
+    return Room(min(target - bottom, top - target) / target * 100, target, bottom, top)
 
 
 def static_phase_offset(blocks, trim, fref_hz):

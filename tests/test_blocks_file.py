@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pudix.blocks import Blocks, BlocksError, blend, netlist_digest
+from pudix.blocks import OPTIONAL, Blocks, BlocksError, blend, netlist_digest
 
 INVERTER = """* Inverter
 .subckt inv a y vdd vss
@@ -55,7 +55,7 @@ def test_force_levels_by_code():
     assert [blocks.level(code) for code in (0b01, 0b00, 0b10)] == [0.175, 0.35, 0.525]
 
 
-@pytest.mark.parametrize("name", [field.name for field in fields(Blocks) if field.name != "netlists"])
+@pytest.mark.parametrize("name", [field.name for field in fields(Blocks) if field.name not in OPTIONAL])
 def test_missing_field_raises(tmp_path, name):
     values = record()
     del values[name]
@@ -89,10 +89,29 @@ def test_missing_field_raises(tmp_path, name):
     {"netlists": {"files": [], "sha256": INVERTER_SHA256}},
     {"netlists": {"files": ["ip/inv.sp"], "sha256": INVERTER_SHA256[:40]}},
     {"netlists": {"files": ["ip/inv.sp"], "sha256": INVERTER_SHA256, "wires": "nominal"}},
+    {"pushing_hz_per_v": "1e9"},
+    {"pushing_hz_per_v": float("inf")},
 ])
 def test_garbled_field_raises(tmp_path, changes):
     with pytest.raises(BlocksError):
         Blocks.from_json(write(tmp_path / "blocks.json", record(**changes)))
+
+
+def test_pushing_is_optional_and_kept(tmp_path):
+    plain = Blocks.from_json(write(tmp_path / "plain.json", record()))
+    assert plain.pushing_hz_per_v is None
+    plain.to_json(tmp_path / "again.json")
+    assert "pushing_hz_per_v" not in json.loads((tmp_path / "again.json").read_text())
+
+    pushed = Blocks.from_json(write(tmp_path / "pushed.json", record(pushing_hz_per_v=-4.02e9)))
+    pushed.to_json(tmp_path / "pushed_again.json")
+    assert Blocks.from_json(tmp_path / "pushed_again.json").pushing_hz_per_v == -4.02e9
+
+
+def test_blend_mixes_pushing_only_when_both_hold_it():
+    cold, hot = Blocks(**record(pushing_hz_per_v=-4e9)), Blocks(**record(temp=125.0, pushing_hz_per_v=-8e9))
+    assert blend(cold, hot, 0.25).pushing_hz_per_v == pytest.approx(-5e9)
+    assert blend(cold, Blocks(**record(temp=125.0)), 0.25).pushing_hz_per_v is None
 
 
 def test_unknown_field_raises(tmp_path):

@@ -212,6 +212,39 @@ def test_action_needs_one_trigger():
     assert cosim.action("stop_fb4", after_lock_us=0.5) == {"kind": "stop_fb4", "after_lock_s": 0.5e-6}
 
 
+# Supply drift
+
+class Figures:
+    def __init__(self, pushing_hz_per_v=None):
+        self.pushing_hz_per_v = pushing_hz_per_v
+
+
+def test_supply_drift_ramps_by_pushing_times_volts():
+    action = cosim.action("supply", at_us=1.0, volts=-0.02, duration_s=1e-6, pushing_hz_per_v=1e9)
+    drift = cosim.supply_drift(action, Figures(), 2e-6, shift_hz=5e6)
+    assert drift.shift(1.5e-6) == (pytest.approx(5e6), False)
+    assert drift.shift(2.25e-6) == (pytest.approx(0.0, abs=1.0), False)
+    assert drift.shift(3e-6) == (pytest.approx(5e6 - 20e6), True)
+    assert drift.shift(9e-6) == (pytest.approx(-15e6), True)
+
+
+def test_supply_drift_takes_the_block_figures_pushing_without_its_own():
+    action = cosim.action("supply", at_us=1.0, volts=0.02, duration_s=1e-6)
+    assert cosim.supply_drift(action, Figures(-4e9), 0.0).end_hz == pytest.approx(-80e6)
+    own = dict(action, pushing_hz_per_v=1e9)
+    assert cosim.supply_drift(own, Figures(-4e9), 0.0).end_hz == pytest.approx(20e6)
+
+
+@pytest.mark.parametrize("values", [{"volts": 0.02, "duration_s": 1e-6},
+                                    {"volts": None, "duration_s": 1e-6, "pushing_hz_per_v": 1e9},
+                                    {"volts": "20 mV", "duration_s": 1e-6, "pushing_hz_per_v": 1e9},
+                                    {"volts": 0.02, "duration_s": 0.0, "pushing_hz_per_v": 1e9},
+                                    {"volts": 0.02, "duration_s": 1e-6, "pushing_hz_per_v": math.nan}])
+def test_garbled_supply_drift_raises(values):
+    with pytest.raises(cosim.CosimError):
+        cosim.supply_drift(cosim.action("supply", at_us=1.0, **values), Figures(), 0.0)
+
+
 # Whole path through Icarus, on a stand-in controller that logs its pin edges
 
 def hand_blocks():
@@ -250,3 +283,20 @@ def test_pin_edges_land_on_the_femtosecond(tmp_path):
     div = np.round((run.div_edges + release) * 1e15)
     assert len(div) > 40
     assert np.all(np.min(np.abs(times[None, :] - div[:, None]), axis=1) <= 1)
+
+
+def test_supply_drift_moves_the_locked_vctrl(tmp_path):
+    # Band 2 of the hand figures has a gain of 0.24 times its frequency a volt, so a ring pushed up by
+    # 20 MHz settles about 19.5 mV lower
+    reference = 262.5e6
+    blocks = tmp_path / "blocks.json"
+    hand_blocks().to_json(blocks)
+    probe = cosim.ROOT / "tests" / "logic" / "edge_probe.sv"
+    drift = cosim.action("supply", at_us=1.0, volts=0.02, duration_s=0.2e-6, pushing_hz_per_v=1e9)
+    plans = [cosim.plan("still", blocks, reference, stop_us=3.0),
+             cosim.plan("drifted", blocks, reference, stop_us=3.0, actions=[drift])]
+    still, drifted = cosim.run_plans(plans, tmp_path, sources=[probe], top="edge_probe")
+    gain = 0.24 * 4.65e9 / 1.042 ** 2
+    assert [name for name, _ in drifted.record["fired"]] == ["supply"]
+    assert drifted.final("vctrl") - still.final("vctrl") == pytest.approx(-20e6 / gain, rel=0.05)
+    assert drifted.final("freq") == pytest.approx(16 * reference, rel=1e-4)

@@ -352,3 +352,54 @@ def test_bench_keeps_the_references_that_ran(monkeypatch, tmp_path):
         bench.main()
     table = (tmp_path / "results.md").read_text()
     assert "| 250 | 2 | 4 |" in table and "did not lock" in table
+
+
+# Frequency shift and band room
+
+LINEAR = first_loop(freq=np.outer(4.65e9 / 1.042 ** np.arange(16), 1 + 0.24 * (np.linspace(0.1, 0.6, 11) - 0.35)))
+LINEAR_F = 4.65e9 / 1.042 ** BAND
+
+
+def test_frequency_shift_adds_to_the_ring():
+    loop = Loop(BLOCKS, band=BAND, vctrl=0.3)
+    plain = loop.frequency()
+    loop.frequency_shift = -20e6
+    assert loop.frequency() == pytest.approx(plain - 20e6, rel=1e-12)
+
+
+def test_frequency_shift_moves_the_lock_voltage(lock):
+    # A ring pushed up by 20 MHz settles lower by 20 MHz over its gain
+    loop = lock.loop.copy()
+    gain = loop.ring(BAND, loop.vctrl)[1]
+    loop.frequency_shift = 20e6
+    run(loop, 600, lock.controls, start=lock.time)
+    assert loop.vctrl - lock.loop.vctrl == pytest.approx(-20e6 / gain, rel=0.02)
+
+
+@pytest.mark.parametrize("vctrl, nearer", [(0.30, 0.15), (0.40, 0.55)])
+def test_band_room_takes_the_nearer_end(vctrl, nearer):
+    target = LINEAR_F * (1 + 0.24 * (vctrl - 0.35))
+    room = model.band_room(LINEAR, BAND, target / 16, 0.15, 0.55)
+    assert room.percent == pytest.approx(0.24 * abs(vctrl - nearer) * LINEAR_F / target * 100, rel=1e-6)
+    assert (room.low_hz, room.high_hz) == pytest.approx((LINEAR_F * 0.952, LINEAR_F * 1.048), rel=1e-9)
+
+
+def test_band_room_with_a_shift_and_outside_the_reach():
+    target = LINEAR_F * (1 + 0.24 * (0.30 - 0.35))
+    plain = model.band_room(LINEAR, BAND, target / 16, 0.15, 0.55).percent
+    assert model.band_room(LINEAR, BAND, target / 16, 0.15, 0.55, shift_hz=20e6).percent == \
+        pytest.approx(plain - 20e6 / target * 100, rel=1e-6)
+    assert model.band_room(LINEAR, BAND, target / 16, 0.15, 0.55, shift_hz=-20e6).percent == \
+        pytest.approx(plain + 20e6 / target * 100, rel=1e-6)
+    below = model.band_room(LINEAR, BAND, LINEAR_F * 0.9 / 16, 0.15, 0.55).percent
+    assert below == pytest.approx(-(0.952 - 0.9) / 0.9 * 100, rel=1e-6)
+
+
+@pytest.mark.parametrize("arguments", [
+    dict(band=16), dict(band=True), dict(band=2.0), dict(fref_hz=math.nan), dict(fref_hz=-250e6),
+    dict(fref_hz="250 MHz"), dict(low=0.55, high=0.15), dict(high=0.8), dict(shift_hz=None),
+])
+def test_band_room_garbled_raises(arguments):
+    values = dict(band=BAND, fref_hz=250e6, low=0.15, high=0.55, shift_hz=0.0) | arguments
+    with pytest.raises(ModelError):
+        model.band_room(LINEAR, **values)

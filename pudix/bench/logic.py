@@ -1,6 +1,7 @@
 """Logic bench: the controller's cocotb scenarios around the loop model, and the Icarus reset test."""
 
 import importlib
+import math
 import os
 import resource
 import sys
@@ -39,8 +40,31 @@ def scenarios(context, log):
     return found, complete
 
 
+def checked_figures(name, values):
+    """A case's figures as {name: float}, raising CosimError on anything else."""
+    if not isinstance(values, dict) or not values:
+        raise cosim.CosimError(f"{name}: the case measured no figures")
+    found = {}
+    for figure, value in values.items():
+        if not isinstance(figure, str) or not figure:
+            raise cosim.CosimError(f"{name}: figure name {figure!r} is not a text")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise cosim.CosimError(f"{name}: figure {figure} is {value!r}, not a finite number")
+        found[figure] = float(value)
+    return found
+
+
+def least_figures(measured):
+    """Each figure's least value over the cases' figure records."""
+    least = {}
+    for values in measured:
+        for name, value in values.items():
+            least[name] = min(least.get(name, math.inf), value)
+    return least
+
+
 def judge(case, runs, log):
-    """The case's checks as (name, passed, detail), or None when the case could not be judged."""
+    """The case's checks as (name, passed, detail) and its figures, or None when the case could not be judged."""
     from scenario import Checks
 
     checks = Checks(case.name)
@@ -56,7 +80,16 @@ def judge(case, runs, log):
     except Exception:
         log.append(f"NOT RUN {case.name}: check raised\n{traceback.format_exc(limit=4)}")
         return None
-    return checks.results
+
+    # A case whose figures can't be had is not judged, so the bench fails
+    values = {}
+    if case.measure is not None:
+        try:
+            values = checked_figures(case.name, case.measure(runs))
+        except Exception:
+            log.append(f"NOT RUN {case.name}: figures can't be measured\n{traceback.format_exc(limit=4)}")
+            return None
+    return checks.results, values
 
 
 def main():
@@ -78,19 +111,24 @@ def main():
 
     failures = judged = 0
     position = 0
+    measured = []
     for case in cases:
         own = runs[position:position + len(case.plans)]
         position += len(case.plans)
-        results = judge(case, own, log)
-        if results is None:
+        judged_case = judge(case, own, log)
+        if judged_case is None:
             incomplete = True
             continue
+        results, values = judged_case
+        measured.append(values)
         judged += 1
         failed = [(name, detail) for name, passed, detail in results if not passed]
         seconds = sum(run.record.get("cpu_s", 0.0) for run in own)
         log.append(f"{'FAIL' if failed else 'pass'} {case.name}: {len(results)} checks, {seconds:.1f} CPU s")
         for name, passed, detail in results:
             log.append(f"  {'pass' if passed else 'FAIL'} {name}" + (f" ({detail})" if detail else ""))
+        for name, value in values.items():
+            log.append(f"  figure {name} = {value:.6g}")
         for name, detail in failed:
             print(f"logic check failed: {name} ({detail})", file=sys.stderr)
         failures += len(failed)
@@ -114,6 +152,7 @@ def main():
     figures = {"failures": failures, "cases": judged + (unknown is not None)}
     if unknown is not None:
         figures["unknown_outputs"] = unknown
+    figures.update(least_figures(measured))
     figures["cpu_minutes"] = cpu_minutes()
     spice.figures(figures)
     if incomplete:

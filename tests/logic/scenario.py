@@ -29,6 +29,9 @@ class Case:
     plans: list
     check: Callable
 
+    # Figures of the case's runs ({name: value}), which the bench prints at their least over the cases
+    measure: Callable | None = None
+
 
 class Checks:
     """Results of one case's checks, by name."""
