@@ -20,7 +20,7 @@ RELEASE := $(if $(shell grep -v -e '^[[:space:]]*\#' -e '^[[:space:]]*$$' $(PEND
 
 .PHONY: setup test unit reference-deck crowding signoff signoff-nominal signoff-double wire-margins bench-times datasheet pending ring pfd mismatch model loop step logic blocks filter generator cases plots \
         tuning-plot lock-plot phase-noise-plot reference-sweep recovery flow ctrl-layout contributions check-args \
-        gate-capacitance pin-table
+        gate-capacitance pin-table temperature-sweep
 
 # CORNER and WIRES are checked before signoff starts, because signoff empties a bench's run folder before it
 # reads the corner. CORNER may list several corners (tt,ss). The corners are those of the configuration and
@@ -290,6 +290,15 @@ recovery: setup
 	@mkdir -p $(PLOTS)
 	$(PYTHON) -m pudix.recovery --output-table $(RECOVERY_TABLE) --output-folder build/recovery $(if $(RUN),--name "$(RUN)")
 	$(PYTHON) -m pudix.plots.recovery build/recovery $(PLOTS)/recovery.png
+
+# The logic bench's temperature scenario over 250 to 275 MHz in 1 MHz steps at ss, tt and ff, calibrated at
+# either end, moved to the other and drifted by 20 mV either way, in JOBS Icarus sessions at once, and its
+# room table: make temperature-sweep JOBS=2 RUN="scratch run"
+TEMPERATURE_SWEEP := build/temperature-sweep
+
+temperature-sweep: setup
+	$(PYTHON) -m pudix.temperature_sweep --jobs $(JOBS) --output-table doc/temperature_room.rst \
+	  --output-folder $(TEMPERATURE_SWEEP) $(if $(RUN),--name "$(RUN)")
 
 # The cold start on transistors: the whole IP at tt from power-up with the controller's RTL in d_cosim, REF at
 # 262.5 MHz, until the phase error has held within 20 ps and 1 ps of drift for 20 cycles after lock, or 4 us

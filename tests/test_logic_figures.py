@@ -7,6 +7,7 @@ from pudix import cosim
 from pudix.bench import logic
 
 sys.path.insert(0, str(logic.SCENARIOS))
+import temperature  # noqa: E402
 from scenario import Case  # noqa: E402
 
 
@@ -43,3 +44,53 @@ def test_a_figure_that_cannot_be_measured_leaves_the_case_unjudged(measure):
     log = []
     assert logic.judge(case(measure), [Passing()], log) is None
     assert log[0].startswith("NOT RUN case: figures can't be measured")
+
+
+def test_a_check_that_judges_nothing_leaves_the_case_unjudged():
+    log = []
+    assert logic.judge(Case("case", [], lambda runs, expect: None), [Passing()], log) is None
+    assert log == ["NOT RUN case: its check judged nothing"]
+
+
+def test_a_scenario_module_that_cannot_build_its_cases_is_not_run(monkeypatch):
+    def broken(context):
+        raise ValueError("garbled block figures")
+
+    monkeypatch.setattr(logic, "MODULES", ("temperature",))
+    monkeypatch.setattr(temperature, "cases", broken)
+    log = []
+    assert logic.scenarios(None, log) == ([], False)
+    assert log == ["NOT RUN scenario module temperature: ValueError: garbled block figures"]
+
+
+# Temperature scenario
+
+def run_record(fired):
+    cycles = 100
+    times = [index * 4e-9 for index in range(cycles)]
+    columns = {name: [0] * cycles for name in cosim.Run.COLUMNS}
+    columns.update(t=times, band=[7] * 40 + [5] * 60)
+    return cosim.Run({"name": "move", "fref_hz": 250e6, "stop_s": times[-1], "error": None, "cycles": columns,
+                      "div_edges": times, "lock_edges": [], "apb": [], "status": [], "unknown": [],
+                      "fired": fired})
+
+
+def test_the_chosen_band_is_read_when_the_move_starts():
+    assert temperature.chosen_band(run_record([["blend", 30 * 4e-9], ["supply", 60 * 4e-9]])) == 7
+    assert temperature.chosen_band(run_record([["blend", 50 * 4e-9]])) == 5
+    with pytest.raises(cosim.CosimError):
+        temperature.chosen_band(run_record([["supply", 30 * 4e-9]]))
+
+
+def test_a_falling_supply_lowers_the_control_range_and_a_rising_one_does_not_widen_it():
+    assert temperature.drifted_vdd(0.665, -20) == pytest.approx(0.645)
+    assert temperature.drifted_vdd(0.665, 20) == pytest.approx(0.665)
+
+
+def test_the_drift_takes_the_target_pushing_without_a_measured_one():
+    class Figures:
+        pushing_hz_per_v = None
+
+    assert temperature.pushing(Figures()) == 1e9
+    Figures.pushing_hz_per_v = -4.02e9
+    assert temperature.pushing(Figures()) == -4.02e9

@@ -31,8 +31,8 @@ def scenarios(context, log):
     for name in MODULES:
         try:
             found += importlib.import_module(name).cases(context)
-        except cosim.CosimError as error:
-            log.append(f"NOT RUN scenario module {name}: {error}")
+        except Exception as error:
+            log.append(f"NOT RUN scenario module {name}: {type(error).__name__}: {error}")
             complete = False
     names = [case.name for case in found]
     if len(set(names)) != len(names):
@@ -79,6 +79,9 @@ def judge(case, runs, log):
             case.check(runs, checks.expect)
     except Exception:
         log.append(f"NOT RUN {case.name}: check raised\n{traceback.format_exc(limit=4)}")
+        return None
+    if not unknown and len(checks.results) < 2:
+        log.append(f"NOT RUN {case.name}: its check judged nothing")
         return None
 
     # A case whose figures can't be had is not judged, so the bench fails
