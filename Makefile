@@ -293,11 +293,13 @@ recovery: setup
 
 # The logic bench's temperature scenario over 250 to 275 MHz in 1 MHz steps at ss, tt and ff, calibrated at
 # either end, moved to the other and drifted by 20 mV either way, in JOBS Icarus sessions at once, and its
-# room table: make temperature-sweep JOBS=2 RUN="scratch run"
+# room table, which PLOTS=doc/plots writes to doc/temperature_room.rst: make temperature-sweep JOBS=2
 TEMPERATURE_SWEEP := build/temperature-sweep
+TEMPERATURE_TABLE = $(if $(filter doc/plots,$(PLOTS:%/=%)),doc/temperature_room.rst,$(PLOTS)/temperature_room.rst)
 
 temperature-sweep: setup
-	$(PYTHON) -m pudix.temperature_sweep --jobs $(JOBS) --output-table doc/temperature_room.rst \
+	@mkdir -p $(PLOTS)
+	$(PYTHON) -m pudix.temperature_sweep --jobs $(JOBS) --output-table $(TEMPERATURE_TABLE) \
 	  --output-folder $(TEMPERATURE_SWEEP) $(if $(RUN),--name "$(RUN)")
 
 # The cold start on transistors: the whole IP at tt from power-up with the controller's RTL in d_cosim, REF at

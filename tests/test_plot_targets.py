@@ -8,9 +8,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Each target's plot, and the recovery study's table beside it
+# Each target's plot, the recovery study's table beside it, and the temperature sweep's table
 OUTPUTS = {"tuning-plot": ["tuning_tt.png"], "lock-plot": ["lock_tt.png"], "phase-noise-plot": ["phase_noise_ss.png"],
-           "recovery": ["recovery.png", "recovery.rst"], "ctrl-layout": ["ctrl_layout.png"]}
+           "recovery": ["recovery.png", "recovery.rst"], "ctrl-layout": ["ctrl_layout.png"],
+           "temperature-sweep": ["temperature_room.rst"]}
 
 
 def planned(target, *arguments):
