@@ -19,7 +19,7 @@ def test_least_figures_takes_the_least_in_either_order():
 
 
 @pytest.mark.parametrize("values", [None, {}, {"room_pct": math.nan}, {"room_pct": "2.5"}, {"room_pct": True},
-                                    {"": 2.5}, [("room_pct", 2.5)]])
+                                    {"": 2.5}, {"failures": 0}, [("room_pct", 2.5)]])
 def test_garbled_figures_raise(values):
     with pytest.raises(cosim.CosimError):
         logic.checked_figures("case", values)

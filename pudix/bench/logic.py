@@ -13,6 +13,7 @@ from pudix import cosim, spice
 SCENARIOS = spice.ROOT / "tests" / "logic"
 MODULES = ("cold_start", "calibration", "clocks", "lock_detector", "temperature", "registers")
 LOG = "logic.log"
+OWN_FIGURES = ("failures", "cases", "unknown_outputs", "cpu_minutes")
 
 
 def cpu_minutes():
@@ -46,8 +47,8 @@ def checked_figures(name, values):
         raise cosim.CosimError(f"{name}: the case measured no figures")
     found = {}
     for figure, value in values.items():
-        if not isinstance(figure, str) or not figure:
-            raise cosim.CosimError(f"{name}: figure name {figure!r} is not a text")
+        if not isinstance(figure, str) or not figure or figure in OWN_FIGURES:
+            raise cosim.CosimError(f"{name}: figure name {figure!r} is not a text of the case's own")
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise cosim.CosimError(f"{name}: figure {figure} is {value!r}, not a finite number")
         found[figure] = float(value)
@@ -75,12 +76,13 @@ def judge(case, runs, log):
     try:
         unknown = [run.record["unknown"][0] for run in runs if run.record["unknown"]]
         checks.expect("outputs known after reset", not unknown, f"first unknown {unknown[0]}" if unknown else "")
+        before = len(checks.results)
         if not unknown:
             case.check(runs, checks.expect)
     except Exception:
         log.append(f"NOT RUN {case.name}: check raised\n{traceback.format_exc(limit=4)}")
         return None
-    if not unknown and len(checks.results) < 2:
+    if not unknown and len(checks.results) == before:
         log.append(f"NOT RUN {case.name}: its check judged nothing")
         return None
 
