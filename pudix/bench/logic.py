@@ -1,6 +1,7 @@
 """Logic bench: the controller's cocotb scenarios around the loop model, and the Icarus reset test."""
 
 import importlib
+import math
 import os
 import resource
 import sys
@@ -12,6 +13,7 @@ from pudix import cosim, spice
 SCENARIOS = spice.ROOT / "tests" / "logic"
 MODULES = ("cold_start", "calibration", "clocks", "lock_detector", "temperature", "registers")
 LOG = "logic.log"
+OWN_FIGURES = ("failures", "cases", "unknown_outputs", "cpu_minutes")
 
 
 def cpu_minutes():
@@ -30,8 +32,8 @@ def scenarios(context, log):
     for name in MODULES:
         try:
             found += importlib.import_module(name).cases(context)
-        except cosim.CosimError as error:
-            log.append(f"NOT RUN scenario module {name}: {error}")
+        except Exception as error:
+            log.append(f"NOT RUN scenario module {name}: {type(error).__name__}: {error}")
             complete = False
     names = [case.name for case in found]
     if len(set(names)) != len(names):
@@ -39,8 +41,31 @@ def scenarios(context, log):
     return found, complete
 
 
+def checked_figures(name, values):
+    """A case's figures as {name: float}, raising CosimError on anything else."""
+    if not isinstance(values, dict) or not values:
+        raise cosim.CosimError(f"{name}: the case measured no figures")
+    found = {}
+    for figure, value in values.items():
+        if not isinstance(figure, str) or not figure or figure in OWN_FIGURES:
+            raise cosim.CosimError(f"{name}: figure name {figure!r} is not a text of the case's own")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise cosim.CosimError(f"{name}: figure {figure} is {value!r}, not a finite number")
+        found[figure] = float(value)
+    return found
+
+
+def least_figures(measured):
+    """Each figure's least value over the cases' figure records."""
+    least = {}
+    for values in measured:
+        for name, value in values.items():
+            least[name] = min(least.get(name, math.inf), value)
+    return least
+
+
 def judge(case, runs, log):
-    """The case's checks as (name, passed, detail), or None when the case could not be judged."""
+    """The case's checks as (name, passed, detail) and its figures, or None when the case could not be judged."""
     from scenario import Checks
 
     checks = Checks(case.name)
@@ -51,12 +76,25 @@ def judge(case, runs, log):
     try:
         unknown = [run.record["unknown"][0] for run in runs if run.record["unknown"]]
         checks.expect("outputs known after reset", not unknown, f"first unknown {unknown[0]}" if unknown else "")
+        before = len(checks.results)
         if not unknown:
             case.check(runs, checks.expect)
     except Exception:
         log.append(f"NOT RUN {case.name}: check raised\n{traceback.format_exc(limit=4)}")
         return None
-    return checks.results
+    if not unknown and len(checks.results) == before:
+        log.append(f"NOT RUN {case.name}: its check judged nothing")
+        return None
+
+    # A case whose figures can't be had is not judged, so the bench fails
+    values = {}
+    if case.measure is not None:
+        try:
+            values = checked_figures(case.name, case.measure(runs))
+        except Exception:
+            log.append(f"NOT RUN {case.name}: figures can't be measured\n{traceback.format_exc(limit=4)}")
+            return None
+    return checks.results, values
 
 
 def main():
@@ -78,19 +116,24 @@ def main():
 
     failures = judged = 0
     position = 0
+    measured = []
     for case in cases:
         own = runs[position:position + len(case.plans)]
         position += len(case.plans)
-        results = judge(case, own, log)
-        if results is None:
+        judged_case = judge(case, own, log)
+        if judged_case is None:
             incomplete = True
             continue
+        results, values = judged_case
+        measured.append(values)
         judged += 1
         failed = [(name, detail) for name, passed, detail in results if not passed]
         seconds = sum(run.record.get("cpu_s", 0.0) for run in own)
         log.append(f"{'FAIL' if failed else 'pass'} {case.name}: {len(results)} checks, {seconds:.1f} CPU s")
         for name, passed, detail in results:
             log.append(f"  {'pass' if passed else 'FAIL'} {name}" + (f" ({detail})" if detail else ""))
+        for name, value in values.items():
+            log.append(f"  figure {name} = {value:.6g}")
         for name, detail in failed:
             print(f"logic check failed: {name} ({detail})", file=sys.stderr)
         failures += len(failed)
@@ -114,6 +157,7 @@ def main():
     figures = {"failures": failures, "cases": judged + (unknown is not None)}
     if unknown is not None:
         figures["unknown_outputs"] = unknown
+    figures.update(least_figures(measured))
     figures["cpu_minutes"] = cpu_minutes()
     spice.figures(figures)
     if incomplete:
