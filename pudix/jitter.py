@@ -385,7 +385,7 @@ def noise_vector(instance, device):
     return f"onoise_{device[0]}.{instance}.{device}"
 
 
-def bench_deck(corner, deck, parameters, control, extra=""):
+def bench_deck(corner, deck, parameters, control, extra="", parents=()):
     """A bench deck of benches/ with the extra lines before it, its run values after it, and the control block."""
     path = spice.ROOT / "benches" / f"{deck}.sp"
     if not path.is_file():
@@ -393,15 +393,16 @@ def bench_deck(corner, deck, parameters, control, extra=""):
     text = path.read_text()
     title, body = text.split("\n", 1)
     values = "\n".join(f".param {name}={value:.9g}" for name, value in parameters.items())
-    return spice.deck(corner, title.lstrip("* ").strip(), "\n".join([extra, body, values, control]))
+    return spice.deck(corner, title.lstrip("* ").strip(), "\n".join([extra, body, values, control]), parents)
 
 
-def run_deck(corner, deck, parameters, control, extra="", starts=None):
+def run_deck(corner, deck, parameters, control, extra="", starts=None, parents=()):
     """Run a bench deck, trying each operating-point setting in turn. Returns the log."""
     last = None
     for option in starts or STARTS:
         try:
-            return spice.run(corner, deck, bench_deck(corner, deck, parameters, control, extra + "\n" + option))
+            return spice.run(corner, deck, bench_deck(corner, deck, parameters, control, extra + "\n" + option,
+                                                      parents))
         except spice.SimulationError as error:
             last = error
     raise last
@@ -628,6 +629,307 @@ def gated(frequency, density, offsets, duty, reference):
     return duty ** 2 * logarithm(offsets) + folded
 
 
+# Edge timing noise of the detector and the divider
+
+# A stage's noise moves the edge that it passes on, so it enters the loop like reference noise. The
+# noise current i into the output node over the edge's window W adds a charge, and the crossing moves by
+# that charge over the edge's current I = C slope, that is by the noise voltage over the slope. W is the
+# swing over the slope at the crossing, the time a ramp at that slope takes over the whole swing. It is
+# exact for an output that starts as a parabola (a ramped input into a square-law or linear device) and
+# twice the ramp's own time for an output driven by a switched constant current. It overstates a CML
+# node, whose load forgets sooner. The edges come once a reference period, so the white noise of each
+# edge folds flat into the band: W S_w / (I^2 fref) a side. Flicker below 1 / W adds (W / I)^2 S_f(f).
+EDGE_SWEEP = "dec 10 1k 1t"
+
+# Cells whose stages are timed: the held deck's prefix and the internal nodes that it brings out
+HELD_CELLS = {
+    "cmos_to_cml": ("cv", ["sq1", "sq2", "inb"]),
+    "cml_latch": ("la", []),
+    "cp_drive": ("dr", ["a", "b", "ab", "bb"]),
+    "tspc_div2": ("dv", ["a", "b"]),
+    "clkbuf": ("bf", ["x1", "x2", "x3"]),
+}
+
+# Top-level instances of the edge deck, with the nodes on their ports
+EDGE_TOP = {
+    "xdetector": ("pfd", ["ref", "div", "pon", "upp", "upn", "dnp", "dnn", "vdd", "0"]),
+    "xdivider": ("div16", ["ck", "fb4", "div", "vdd", "0"]),
+}
+
+DETECTOR = "detector"
+DIVIDER = "divider"
+
+
+@dataclass(frozen=True)
+class Stage:
+    name: str
+    group: str
+    instance: str
+    output: tuple
+    cause: str = ""
+
+
+def _detector_side(side):
+    converter = f"xdetector.x{side.lower()}"
+    pump, latch, driver = {"REF": ("UP", "xdetector.xups", "xdetector.xupdrive"),
+                           "DIV": ("DN", "xdetector.xdns", "xdetector.xdndrive")}[side]
+    names = [f"{side} squaring inverter 1", f"{side} squaring inverter 2", f"{side} complement inverter",
+             f"{side} converter pair", f"{pump} slave latch, clock to output", f"{pump} driver pre-amplifier",
+             f"{pump} driver first inverters", f"{pump} driver output"]
+    outputs = [(converter, ("sq1",)), (converter, ("sq2",)), (converter, ("inb",)), (converter, ("op", "on")),
+               (latch, ("qp", "qn")), (driver, ("a", "b")), (driver, ("ab", "bb")), (driver, ("op", "on"))]
+
+    # The pair follows sq2 against its complement, and its crossing can come before inb's own. Both
+    # inverters are counted whole, which overstates the pair's input by up to a factor of 2.
+    causes = ["", names[0], names[1], names[1], names[3], names[4], names[5], names[6]]
+    return [Stage(name, DETECTOR, instance, output, cause)
+            for name, (instance, output), cause in zip(names, outputs, causes)]
+
+
+def _divider_stages():
+    stages = []
+    for number in range(1, 5):
+        stages += [Stage(f"divider stage {number}, {node}", DIVIDER, f"xdivider.xs{number}", (node,))
+                   for node in ("qb", "q")]
+    stages += [Stage(f"DIV buffer, inverter {number}", DIVIDER, "xdivider.xdivbuf", (node,))
+               for number, node in enumerate(["x1", "x2", "x3", "out"], start=1)]
+    return stages
+
+
+# Stages in the order of their edges. The divider's are found backward from DIV, each as the last
+# crossing before the next stage's.
+REF_STAGES = _detector_side("REF")
+DIVIDER_STAGES = _divider_stages()
+DIV_STAGES = _detector_side("DIV")
+EDGE_STAGES = REF_STAGES + DIVIDER_STAGES + DIV_STAGES
+
+# The reset moves UP's and DN's falling edges together, so the pump turns its edge noise into charge only
+# through its UP to DN current difference. The reset path (AND, mux, amplifier and the latches' reset
+# gates) is taken as twice the REF side's variance and the current difference as at most 10%.
+RESET_MISMATCH = 0.1
+RESET_STAGES = 2.0
+
+
+def _instance_line(text, parent, name):
+    lines = [line.split() for line in subcircuit(text, parent)[1:-1]]
+    found = [words for words in lines if words and words[0].lower() == name.lower()]
+    if len(found) != 1:
+        raise JitterError(f"{parent} holds {len(found)} instances {name}")
+    return found[0][1:-1], found[0][-1].lower()
+
+
+def stage_nodes(parents, instance):
+    """The cell of an edge-deck instance path, and the flat node name of each of its held nodes."""
+    top, _, child = instance.lower().partition(".")
+    if top not in EDGE_TOP or not child or "." in child:
+        raise JitterError(f"{instance} is not a cell of the edge deck")
+    parent, outer = EDGE_TOP[top]
+    ports = [word.lower() for word in subcircuit(parents, parent)[0].split()[2:]]
+    nodes, cell = _instance_line(parents, parent, child)
+    if cell not in HELD_CELLS:
+        raise JitterError(f"{instance} is a {cell}, which has no held copy")
+    cell_ports = [word.lower() for word in subcircuit(parents, cell)[0].split()[2:]]
+    if len(cell_ports) != len(nodes):
+        raise JitterError(f"{instance} has {len(nodes)} nodes for the {len(cell_ports)} ports of {cell}")
+    flat = lambda node: outer[ports.index(node)] if node in ports else f"{top}.{node}"
+    held = {port: flat(node.lower()) for port, node in zip(cell_ports, nodes) if port not in ("vdd", "vss")}
+    held.update({node: f"{top}.{child}.{node}" for node in HELD_CELLS[cell][1]})
+    return cell, held
+
+
+def _signal(table, held, output):
+    values = table[f"v({held[output[0]]})"]
+    return values - table[f"v({held[output[1]]})"] if len(output) == 2 else values
+
+
+def _crossing(time, values, level, after=None, before=None, rising=None):
+    """The first crossing of level after a time, or the last before one, with its slope."""
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if rising is not None:
+        index = index[above[index + 1] == rising]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    keep = np.ones(times.size, dtype=bool)
+    if after is not None:
+        keep &= times > after
+    if before is not None:
+        keep &= times < before
+    if not np.any(keep):
+        raise JitterError(f"no crossing of {level:.3g} V between {after} and {before}")
+    pick = np.nonzero(keep)[0][-1 if before is not None else 0]
+    slope = (values[index[pick] + 1] - values[index[pick]]) / (time[index[pick] + 1] - time[index[pick]])
+    return float(times[pick]), float(slope)
+
+
+@dataclass(frozen=True)
+class Edge:
+    stage: Stage
+    time: float
+    slope: float
+    swing: float
+    held: dict
+
+    @property
+    def window(self):
+        return self.swing / abs(self.slope)
+
+
+def stage_edges(table, parents, start, ref_time, div_time):
+    """Every timed stage's crossing on one REF and one DIV edge, with its slope, swing and held voltages.
+
+    A stage's level is the middle of its output's swing after start. The detector's stages are found
+    forward from REF's and DIV's edges, the divider's backward from DIV's.
+    """
+    time = measure._times("time", table["time"])
+    window = time > start
+    found = {}
+
+    def measure_stage(stage, after=None, before=None):
+        _, held = stage_nodes(parents, stage.instance)
+        values = _signal(table, held, stage.output)
+        low, high = float(np.min(values[window])), float(np.max(values[window]))
+        if not high - low > 0.05:
+            raise JitterError(f"{stage.name} swings {high - low:.3g} V")
+        try:
+            crossing, slope = _crossing(time, values, 0.5 * (low + high), after, before)
+        except JitterError as error:
+            raise JitterError(f"{stage.name}: {error}") from None
+        voltages = {node: float(np.interp(crossing, time, table[f"v({flat})"])) for node, flat in held.items()
+                    if flat != "0"}
+        voltages.update({node: 0.0 for node, flat in held.items() if flat == "0"})
+        found[stage.name] = Edge(stage, crossing, slope, high - low, voltages)
+        return crossing
+
+    for stages, trigger in ((REF_STAGES, ref_time), (DIV_STAGES, div_time)):
+        for stage in stages:
+            cause = found[stage.cause].time if stage.cause in found else trigger
+            measure_stage(stage, after=cause)
+    later = div_time + 5e-12
+    for stage in reversed(DIVIDER_STAGES):
+        later = measure_stage(stage, before=later)
+
+    edges = [found[stage.name] for stage in EDGE_STAGES]
+    for edge in edges:
+        if not 0 < edge.window < 200e-12:
+            raise JitterError(f"{edge.stage.name}: an edge window of {edge.window * 1e12:.3g} ps")
+    for first, second in zip(DIVIDER_STAGES, DIVIDER_STAGES[1:]):
+        delay = found[second.name].time - found[first.name].time
+        if not 0 < delay < 100e-12:
+            raise JitterError(f"{first.name} to {second.name} in {delay * 1e12:.3g} ps")
+    return edges
+
+
+def edge_timing(offsets, frequency, density, current, window, reference):
+    """Timing noise density of one edge in s^2/Hz on the offsets, white and flicker.
+
+    density is the short-circuit noise current into the output node at the crossing (A^2/Hz over
+    frequency), current the edge's current there and window its W. The white floor is the least density
+    of the sweep, which must reach 1 / W.
+    """
+    offsets = measure._times("offsets", offsets)
+    frequency = measure._times("frequency", frequency)
+    density = np.asarray(density, dtype=float)
+    if density.shape != frequency.shape or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise JitterError("the edge noise density does not match its frequencies, or is negative")
+    for name, value in (("current", current), ("window", window), ("reference", reference)):
+        if not math.isfinite(value) or value <= 0:
+            raise JitterError(f"the edge's {name} must be positive")
+    if offsets[0] < frequency[0] or offsets[-1] > frequency[-1] or frequency[-1] < 1 / window:
+        raise JitterError("the edge noise sweep does not cover the offsets and the edge's window")
+    floor = float(np.min(density))
+    on_offsets = np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+    white = np.full(offsets.size, window * floor / (current ** 2 * reference))
+    flicker = (window / current) ** 2 * np.maximum(on_offsets - floor, 0)
+    return white, flicker
+
+
+def reference_phase_noise(offsets, timing, transfer, carrier):
+    """Output phase noise (rad^2/Hz) of an edge timing noise (s^2/Hz) that enters as reference noise.
+
+    Phase at the reference is 2 pi fref t, and N times that at the output, so the timing density goes
+    through |H|^2 in time units and (2 pi carrier)^2 converts it.
+    """
+    timing = measure._array("timing", timing)
+    if timing.shape != np.shape(offsets) or np.any(timing < 0):
+        raise JitterError("the timing density does not match the offsets, or is negative")
+    return (2 * math.pi * carrier) ** 2 * timing * np.abs(transfer_on(transfer, offsets)) ** 2
+
+
+def run_edges(corner, netlist, trim, vctrl, frequency):
+    """The edge deck at the lock frequency. Returns the table and the REF and DIV edges that it times."""
+    # DIV's phase is set by the divider's start, so the run is one DIV period longer than its settling
+    period = 1 / frequency
+    ref_first = 6 * period
+    stop = 22 * period
+    parents = "\n".join([netlist] + [(spice.ROOT / "ip" / f"{name}.sp").read_text() for name in ("pfd", "div16")])
+    columns = sorted({flat for stage in EDGE_STAGES for flat in stage_nodes(parents, stage.instance)[1].values()
+                      if flat != "0"} | {"ref", "div"})
+    saved = " ".join(f"v({name})" for name in columns)
+    control = spice.control(f"tran 0.5p {stop:.6g} 0 1p", "set wr_singlescale", "set wr_vecnames",
+                            f"wrdata jitter_edge.txt {saved}")
+    parameters = {"ring_period": period, "ref_first": ref_first, "edge": 20e-12, "trim": int(trim),
+                  "vctrl_lock": vctrl, "ring_level": ring_level(corner.process)}
+    run_deck(corner, "jitter_edge", parameters, control, parents=["pfd", "div16"])
+    table = spice.read_table(corner.folder / "jitter_edge.txt", ["time"] + [f"v({name})" for name in columns])
+    half = 0.5 * corner.vdd
+    ref_time, _ = _crossing(table["time"], table["v(ref)"], half, after=ref_first, rising=True)
+    div_time, _ = _crossing(table["time"], table["v(div)"], half, after=4 * period, before=stop - 2 * period,
+                            rising=True)
+    return parents, table, 2 * period, ref_time, div_time
+
+
+def run_edge_noise(corner, netlist, parents, edges):
+    """.noise of every timed stage held at its crossing. Returns each edge's current and its noise table."""
+    extra = [probe_copy(netlist, cell, nodes, f"{cell}_held") for cell, (_, nodes) in HELD_CELLS.items() if nodes]
+    commands = ["set wr_singlescale", "set wr_vecnames"]
+    for number, edge in enumerate(edges):
+        cell, _ = stage_nodes(parents, edge.stage.instance)
+        prefix = HELD_CELLS[cell][0]
+        commands += [f"alter v{prefix}_{node} dc = {value:.6g}" for node, value in edge.held.items()]
+        sources = [f"i(v{prefix}_{node})" for node in edge.stage.output]
+        outputs = [f"i_{prefix}_{node}" for node in edge.stage.output]
+        commands += ["op", f"let current_{number:02d} = {' - '.join(sources)}", f"print current_{number:02d}",
+                     f"noise v({', '.join(outputs)}) vdd {EDGE_SWEEP} 1", "setplot previous",
+                     f"wrdata jitter_edge_noise_{number:02d}.txt onoise_spectrum", "destroy all"]
+    output = run_deck(corner, "jitter_edge_noise", {}, spice.control(commands[0], *commands[1:]), "\n".join(extra))
+    currents = spice.measures(output, [f"current_{number:02d}" for number in range(len(edges))])
+    return [(currents[f"current_{number:02d}"], f"jitter_edge_noise_{number:02d}.txt") for number in range(len(edges))]
+
+
+def edge_densities(folder, edges, noise, offsets, reference):
+    """Timing noise density (s^2/Hz) by group on the offsets, and each stage's white and flicker densities."""
+    if len(noise) != len(edges):
+        raise JitterError(f"{len(noise)} noise tables for {len(edges)} timed stages")
+    groups, stages = {}, []
+    for edge, (current, name) in zip(edges, noise):
+        table = spice.read_table(Path(folder) / name, ["frequency", "onoise_spectrum"])
+        white, flicker = edge_timing(offsets, table["frequency"], table["onoise_spectrum"] ** 2, abs(current),
+                                     edge.window, reference)
+        groups[edge.stage.group] = groups.get(edge.stage.group, 0.0) + white + flicker
+        stages.append((edge, abs(current), float(np.min(table["onoise_spectrum"])), white, flicker))
+    if set(groups) != {DETECTOR, DIVIDER}:
+        raise JitterError("the timed stages lack the detector's or the divider's")
+    return groups, stages
+
+
+def edge_table(stages, offsets, transfer, carrier, reference):
+    """Markdown table of the timed stages, each with its edge and its jitter at the output."""
+    lines = [f"Edge timing noise by stage at a {reference / 1e6:.2f} MHz reference, each stage held at its "
+             f"output's crossing ({NOTE}).", "",
+             "| Stage | Edge | Slope (mV/ps) | Swing (V) | Window (ps) | Current (uA) | White floor (pA/rtHz) "
+             "| One edge, white (fs rms) | At the output, white (fs) | At the output, flicker (fs) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for edge, current, floor, white, flicker in stages:
+        one = math.sqrt(edge.window * floor ** 2 / (2 * current ** 2))
+        output = [rms_jitter(offsets, reference_phase_noise(offsets, part, transfer, carrier), carrier)
+                  for part in (white, flicker)]
+        lines.append(f"| {edge.stage.name} | {'rising' if edge.slope > 0 else 'falling'} | {edge.slope * 1e-9:.1f} "
+                     f"| {edge.swing:.3f} | {edge.window * 1e12:.2f} | {current * 1e6:.1f} | {floor * 1e12:.2f} "
+                     f"| {one * 1e15:.1f} | {output[0] * 1e15:.1f} | {output[1] * 1e15:.1f} |")
+    return "\n".join(lines) + "\n"
+
+
 # Estimate
 
 def check_carrier(carrier, table_frequency):
@@ -705,6 +1007,14 @@ def estimate(corner, blocks, band, trim, vctrl, transfer):
     duty = blocks.reset * reference
     pump = gated(pump_frequency, pump_density, offsets, duty, reference)
 
+    # Detector and divider edges at the lock frequency, each stage held at its crossing
+    parents, edge_run, settle, ref_time, div_time = run_edges(corner, netlist, trim, vctrl, carrier)
+    edges = stage_edges(edge_run, parents, settle, ref_time, div_time)
+    edge_noise = run_edge_noise(corner, netlist, parents, edges)
+    timing, stages = edge_densities(corner.folder, edges, edge_noise, offsets, reference)
+    ref_side = sum(white + flicker for edge, _, _, white, flicker in stages if edge.stage in REF_STAGES)
+    timing["reset"] = RESET_STAGES * RESET_MISMATCH ** 2 * ref_side
+
     # Vctrl sources: open-loop vctrl voltage, then the oscillator gain and the loop's high-pass
     s = 2j * math.pi * offsets
     capacitor_1 = 1 / (s * blocks.c1)
@@ -727,6 +1037,15 @@ def estimate(corner, blocks, band, trim, vctrl, transfer):
         sources.append(source(f"{name} into iring", "Kring / f, 1 - H", phase))
     sources.append(source("R1 thermal noise", "filter, Kvco / f, 1 - H", resistor))
     sources.append(source(f"pump, gated by {duty * 100:.2f}% on-time", "filter, Kvco / f, 1 - H", pump_phase))
+    edge_phase = lambda group: reference_phase_noise(offsets, timing[group], transfer, carrier)
+    sources += [
+        source("detector's converters, slave latches and pump drivers, REF and DIV edges "
+               "(from .noise at the switching point)", "edge timing, H", edge_phase(DETECTOR)),
+        source("divider's four stages and DIV buffer, DIV edge (from .noise at the switching point)",
+               "edge timing, H", edge_phase(DIVIDER)),
+        source(f"detector reset path (bounded by hand: twice the REF side's edges through a "
+               f"{RESET_MISMATCH * 100:g}% UP to DN current difference)", "edge timing, H", edge_phase("reset")),
+    ]
     total = sum(item.phase_noise for item in sources)
     jitter = rms_jitter(offsets, total, carrier)
 
@@ -748,6 +1067,7 @@ def estimate(corner, blocks, band, trim, vctrl, transfer):
     csv.write_text("\n".join(rows) + "\n")
     isf_rows = ["phase_rad,isf_rad_per_c"] + [f"{phase:.6f},{value:.6e}" for phase, value in zip(phases, gamma)]
     (Path(corner.folder) / "isf.csv").write_text("\n".join(isf_rows) + "\n")
+    (Path(corner.folder) / "edge_noise.md").write_text(edge_table(stages, offsets, transfer, carrier, reference))
     result = Estimate(jitter, carrier, offsets, sources, figures, csv)
     (Path(corner.folder) / "jitter_sources.md").write_text(result.table())
     return result

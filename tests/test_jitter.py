@@ -305,3 +305,113 @@ def test_estimate_with_a_garbled_transfer_raises(tmp_path):
     with pytest.raises(JitterError):
         jitter.estimate(corner(tmp_path, Path(spice.ROOT / "ip" / "ring.sp")), FakeBlocks(), 8, 4, 0.35,
                         lambda f: float("nan"))
+
+
+# Detector and divider edges
+
+def test_white_edge_timing_through_the_closed_loop():
+    corner = 1e6
+    transfer = lambda f: 1 / (1 + 1j * f / corner)
+    offsets = np.logspace(4, 8, 401)
+    timing = np.full(offsets.size, 1e-30)
+    phase = jitter.reference_phase_noise(offsets, timing, transfer, CARRIER)
+    expected = math.sqrt(1e-30 * corner * (math.atan(1e8 / corner) - math.atan(1e4 / corner)))
+    assert jitter.rms_jitter(offsets, phase, CARRIER) == close(expected, rel=1e-3)
+
+    # N^2 times the reference's own phase noise, in band
+    reference = CARRIER / 16
+    assert phase[0] == close(16 ** 2 * (2 * math.pi * reference) ** 2 * 1e-30, rel=1e-3)
+
+
+def test_edge_timing_from_noise_voltage_and_slope():
+    # A 2 fF node rising at 50 mV/ps carries 100 uA. Over a 14 ps window its white noise current
+    # gathers S_v = S_i W^2 / C^2, and one edge sees it over a noise bandwidth of 1 / (2 W).
+    capacitance, slope, window, reference = 2e-15, 50e9, 14e-12, 250e6
+    white_current, flicker_current = 1e-24, 1e-19
+    frequency = np.logspace(3, 12, 91)
+    density = white_current + flicker_current / frequency
+    offsets = jitter.offset_grid()
+    white, flicker = jitter.edge_timing(offsets, frequency, density, capacitance * slope, window, reference)
+
+    voltage = white_current * window ** 2 / capacitance ** 2
+    one_edge = voltage / (2 * window) / slope ** 2
+    assert white == close(np.full(offsets.size, 2 * one_edge / reference), rel=1e-6)
+    assert white[0] == close(window * density[-1] / ((capacitance * slope) ** 2 * reference), rel=1e-9)
+    # The floor is read at the top of the sweep, which still holds a trace of the flicker noise
+    above_floor = flicker_current / offsets - flicker_current / frequency[-1]
+    assert flicker == close((window / (capacitance * slope)) ** 2 * above_floor, rel=1e-6)
+
+
+@pytest.mark.parametrize("density, current, window", [
+    (np.full(91, -1e-24), 1e-4, 14e-12),
+    (np.full(91, float("nan")), 1e-4, 14e-12),
+    (np.full(90, 1e-24), 1e-4, 14e-12),
+    (np.full(91, 1e-24), 0.0, 14e-12),
+    (np.full(91, 1e-24), 1e-4, -1e-12),
+    (np.full(91, 1e-24), 1e-4, 0.5e-12),
+])
+def test_garbled_edge_noise_raises(density, current, window):
+    with pytest.raises(JitterError):
+        jitter.edge_timing(jitter.offset_grid(), np.logspace(3, 12, 91), density, current, window, 250e6)
+
+
+def fake_edges(count):
+    stage = jitter.Stage("stage", jitter.DETECTOR, "xdetector.xref", ("sq1",))
+    return [jitter.Edge(stage, 1e-9, 50e9, 0.7, {}) for _ in range(count)]
+
+
+def test_missing_or_garbled_edge_noise_table_raises(tmp_path):
+    offsets = jitter.offset_grid()
+    with pytest.raises(spice.SimulationError):
+        jitter.edge_densities(tmp_path, fake_edges(1), [(1e-4, "missing.txt")], offsets, 250e6)
+    (tmp_path / "garbled.txt").write_text("frequency onoise_spectrum\n1e3 one\n1e4 two\n")
+    with pytest.raises(spice.SimulationError):
+        jitter.edge_densities(tmp_path, fake_edges(1), [(1e-4, "garbled.txt")], offsets, 250e6)
+    with pytest.raises(JitterError):
+        jitter.edge_densities(tmp_path, fake_edges(2), [(1e-4, "garbled.txt")], offsets, 250e6)
+
+    # A sweep that stops below 1 / W, and a record without the divider
+    rows = "\n".join(f"{f:.6e} 1e-12" for f in np.logspace(3, 10, 71))
+    (tmp_path / "short.txt").write_text("frequency onoise_spectrum\n" + rows + "\n")
+    with pytest.raises(JitterError):
+        jitter.edge_densities(tmp_path, fake_edges(1), [(1e-4, "short.txt")], offsets, 250e6)
+    rows = "\n".join(f"{f:.6e} 1e-12" for f in np.logspace(3, 12, 91))
+    (tmp_path / "whole.txt").write_text("frequency onoise_spectrum\n" + rows + "\n")
+    with pytest.raises(JitterError):
+        jitter.edge_densities(tmp_path, fake_edges(1), [(1e-4, "whole.txt")], offsets, 250e6)
+
+
+def ip_hierarchy():
+    names = ["cmos_to_cml", "cml_latch", "cp_drive", "tspc_div2", "clkbuf", "pfd", "div16"]
+    return "\n".join((spice.ROOT / "ip" / f"{name}.sp").read_text() for name in names)
+
+
+def test_stage_nodes_follow_the_hierarchy():
+    cell, held = jitter.stage_nodes(ip_hierarchy(), "xdetector.xref")
+    assert cell == "cmos_to_cml"
+    assert held == {"in": "ref", "op": "xdetector.refp", "on": "xdetector.refn", "sq1": "xdetector.xref.sq1",
+                    "sq2": "xdetector.xref.sq2", "inb": "xdetector.xref.inb"}
+    cell, held = jitter.stage_nodes(ip_hierarchy(), "xdivider.xs2")
+    assert cell == "tspc_div2"
+    assert held == {"ck": "xdivider.ck2", "q": "fb4", "qb": "xdivider.qb2", "a": "xdivider.xs2.a",
+                    "b": "xdivider.xs2.b"}
+    assert jitter.stage_nodes(ip_hierarchy(), "xdivider.xdivbuf")[1]["out"] == "div"
+    with pytest.raises(JitterError):
+        jitter.stage_nodes(ip_hierarchy(), "xdetector.xand")
+    with pytest.raises(JitterError):
+        jitter.stage_nodes(ip_hierarchy(), "xring.xs1")
+
+
+def test_crossing_picks_its_edge_and_slope():
+    time = np.linspace(0, 1e-9, 100001)
+    tau = 10e-12
+    values = 0.35 * (1 + np.tanh((time - 300e-12) / tau)) - 0.35 * (1 + np.tanh((time - 700e-12) / tau))
+    rising = jitter._crossing(time, values, 0.35, after=100e-12)
+    assert rising[0] == close(300e-12, rel=1e-6) and rising[1] == close(0.35 / tau, rel=1e-3)
+    falling = jitter._crossing(time, values, 0.35, before=900e-12)
+    assert falling[0] == close(700e-12, rel=1e-6) and falling[1] == close(-0.35 / tau, rel=1e-3)
+    assert jitter._crossing(time, values, 0.35, after=0, rising=False)[0] == close(700e-12, rel=1e-6)
+    with pytest.raises(JitterError):
+        jitter._crossing(time, values, 0.35, after=800e-12)
+    edge = jitter.Edge(jitter.DIVIDER_STAGES[0], 1e-9, -35e9, 0.7, {})
+    assert edge.window == close(20e-12)
