@@ -1,7 +1,7 @@
 * Edges of the detector and the divider at the lock frequency, which time the held noise of their stages
 
 * Run values, which the jitter script sets after these defaults
-.param ring_period=250p ref_first=4.8n edge=20p trim=4 vctrl_lock=0.35 ring_level=0.4331
+.param ring_period=250p ref_first=1.5n edge=20p trim=4 vctrl_lock=0.35 ring_level=0.4331
 .func bit(code, weight) {floor(code/weight) - 2*floor(code/(2*weight))}
 
 Vdd vdd 0 {vdd}
@@ -17,9 +17,9 @@ Vt2 t2 0 {vdd*bit(trim, 4)}
 Vref ref_source 0 PULSE(0 {vdd} {ref_first} {edge} {edge} {8*ring_period - edge} {16*ring_period})
 Rref ref_source ref 200
 
-* The ring's output stands in as a clock through 200 ohm. Only the divider's first stage sees its edge,
-* and the ring's own jitter is counted elsewhere.
-Vck ck_source 0 PULSE(0 {vdd} {ring_period/4} {edge} {edge} {ring_period/2 - edge} {ring_period})
+* The ring's output stands in as a clock with 20 ps edges through 200 ohm. Only the divider's first
+* stage sees its edge, and the ring's own jitter is counted elsewhere.
+Vck ck_source 0 PULSE(0 {vdd} {ring_period/4} 20p 20p {ring_period/2 - 20p} {ring_period})
 Rck ck_source ck 200
 
 Xdivider ck fb4 div vdd 0 div16

@@ -856,8 +856,12 @@ def reference_phase_noise(offsets, timing, transfer, carrier):
     return (2 * math.pi * carrier) ** 2 * timing * np.abs(transfer_on(transfer, offsets)) ** 2
 
 
-def run_edges(corner, netlist, trim, vctrl, frequency):
-    """The edge deck at the lock frequency. Returns the table and the REF and DIV edges that it times."""
+def run_edges(corner, netlist, trim, vctrl, frequency, ref_edge=20e-12):
+    """The edge deck at the lock frequency, REF with the detector bench's edge (0 to 100%) unless given.
+
+    Returns the cells and parents that it holds, its table, the start of its settled part, and the REF and DIV
+    edges that it times.
+    """
     # DIV's phase is set by the divider's start, so the run is one DIV period longer than its settling
     period = 1 / frequency
     ref_first = 6 * period
@@ -868,7 +872,7 @@ def run_edges(corner, netlist, trim, vctrl, frequency):
     saved = " ".join(f"v({name})" for name in columns)
     control = spice.control(f"tran 0.5p {stop:.6g} 0 1p", "set wr_singlescale", "set wr_vecnames",
                             f"wrdata jitter_edge.txt {saved}")
-    parameters = {"ring_period": period, "ref_first": ref_first, "edge": 20e-12, "trim": int(trim),
+    parameters = {"ring_period": period, "ref_first": ref_first, "edge": ref_edge, "trim": int(trim),
                   "vctrl_lock": vctrl, "ring_level": ring_level(corner.process)}
     run_deck(corner, "jitter_edge", parameters, control, parents=["pfd", "div16"])
     table = spice.read_table(corner.folder / "jitter_edge.txt", ["time"] + [f"v({name})" for name in columns])
