@@ -658,6 +658,7 @@ EDGE_TOP = {
 
 DETECTOR = "detector"
 DIVIDER = "divider"
+EDGE_SHAPING = "edge timing, H"
 
 
 @dataclass(frozen=True)
@@ -1044,11 +1045,11 @@ def estimate(corner, blocks, band, trim, vctrl, transfer):
     edge_phase = lambda group: reference_phase_noise(offsets, timing[group], transfer, carrier)
     sources += [
         source("detector's converters, slave latches and pump drivers, REF and DIV edges "
-               "(from .noise at the switching point)", "edge timing, H", edge_phase(DETECTOR)),
+               "(from .noise at the switching point)", EDGE_SHAPING, edge_phase(DETECTOR)),
         source("divider's four stages and DIV buffer, DIV edge (from .noise at the switching point)",
-               "edge timing, H", edge_phase(DIVIDER)),
+               EDGE_SHAPING, edge_phase(DIVIDER)),
         source(f"detector reset path (bounded by hand: twice the REF side's edges through a "
-               f"{RESET_MISMATCH * 100:g}% UP to DN current difference)", "edge timing, H", edge_phase("reset")),
+               f"{RESET_MISMATCH * 100:g}% UP to DN current difference)", EDGE_SHAPING, edge_phase("reset")),
     ]
     total = sum(item.phase_noise for item in sources)
     jitter = rms_jitter(offsets, total, carrier)

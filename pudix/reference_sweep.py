@@ -106,6 +106,7 @@ class Spectra:
     carrier_hz: float
     kvco_hz_v: float
     jitter_s: float
+    edge_shaped: frozenset = frozenset()
 
 
 def model_folders(run):
@@ -153,6 +154,16 @@ def estimate_header(sources):
     return float(found.group(1)) * 1e-12, float(found.group(2)) * 1e9, frozenset(shaped)
 
 
+def edge_sources(sources):
+    """The sources of jitter_sources.md that enter as edge timing noise through H."""
+    found = set()
+    for line in sources.split("\n"):
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 4 and cells[1] == jitter.EDGE_SHAPING:
+            found.add(cells[0])
+    return frozenset(found)
+
+
 def read_transfer(path, fref_hz):
     """The closed-loop transfer that a model bench run measured at one reference."""
     rows = []
@@ -178,15 +189,17 @@ def read_transfer(path, fref_hz):
 def read_spectra(folder, blocks):
     folder = Path(folder)
     fref, band, _, vctrl = estimate_point(_text(folder / "results.md"))
-    total, carrier, shaped = estimate_header(_text(folder / "jitter_sources.md"))
+    sources = _text(folder / "jitter_sources.md")
+    total, carrier, shaped = estimate_header(sources)
+    edges = edge_sources(sources)
     offsets, levels = phase_noise.read(folder / "phase_noise.csv")
     densities = {name: 2 * 10 ** (np.asarray(level) / 10) for name, level in levels.items() if name != "total"}
-    missing = shaped - set(densities)
+    missing = (shaped | edges) - set(densities)
     if not densities or missing:
         raise SweepError(f"{folder}: the spectra lack {', '.join(sorted(missing)) or 'every source'}")
     kvco, _ = jitter._kvco(blocks, band, vctrl)
     return Spectra(np.asarray(offsets), densities, shaped, read_transfer(folder / "transfer.csv", fref), fref,
-                   carrier, kvco, total)
+                   carrier, kvco, total, edges)
 
 
 def reshaped_jitter(spectra, transfer, fref_hz, kvco):
@@ -194,15 +207,18 @@ def reshaped_jitter(spectra, transfer, fref_hz, kvco):
 
     Each source keeps its free-running spectrum and is shaped again by the new point's 1 - H. The ring and
     ring-current sources keep their timing jitter as the carrier moves, and those that reach the ring through
-    vctrl scale with Kvco squared.
+    vctrl scale with Kvco squared. The detector's and divider's edges are shaped again by H and keep their
+    timing noise density. Their white part would grow as one over the reference, by up to 10% over the
+    specification's range, which is left out.
     """
     offsets = spectra.offsets
     loop = jitter.high_pass(transfer, offsets) / jitter.high_pass(spectra.transfer, offsets)
+    closed = np.abs(jitter.transfer_on(transfer, offsets) / jitter.transfer_on(spectra.transfer, offsets)) ** 2
     ratio = fref_hz / spectra.fref_hz
     total = np.zeros(offsets.size)
     for name, density in spectra.densities.items():
         scale = (kvco / spectra.kvco_hz_v) ** 2 if name in spectra.kvco_shaped else ratio ** 2
-        total += density * loop * scale
+        total += density * (closed if name in spectra.edge_shaped else loop) * scale
     return jitter.rms_jitter(offsets, total, spectra.carrier_hz * ratio)
 
 

@@ -285,6 +285,29 @@ def test_reshaping_to_another_carrier():
     assert SWEEP.reshaped_jitter(spectra(True), same, 500e6, 1.5e9) == pytest.approx(base / 2)
 
 
+def test_edge_sources_are_reshaped_through_h():
+    offsets = jitter.offset_grid()
+    old, wider = sampled(8e6), sampled(16e6)
+    timing = np.full(offsets.size, 1e-31)
+    density = jitter.reference_phase_noise(offsets, timing, old, 4.0e9)
+    edges = SWEEP.Spectra(offsets, {"edges": density}, frozenset(), old, 250e6, 4.0e9, 1.5e9, 0.0,
+                          frozenset({"edges"}))
+    expected = jitter.rms_jitter(offsets, jitter.reference_phase_noise(offsets, timing, wider, 4.0e9), 4.0e9)
+    assert SWEEP.reshaped_jitter(edges, wider, 250e6, 1.5e9) == pytest.approx(expected, rel=1e-6)
+    assert SWEEP.reshaped_jitter(edges, wider, 500e6, 3.0e9) == pytest.approx(expected, rel=1e-6)
+
+    # Through 1 - H instead, the same wider loop would pass less of it
+    ring = SWEEP.Spectra(offsets, {"edges": density}, frozenset(), old, 250e6, 4.0e9, 1.5e9, 0.0)
+    assert SWEEP.reshaped_jitter(ring, wider, 250e6, 1.5e9) < 0.9 * expected
+
+
+def test_edge_sources_are_found_by_their_shaping():
+    table = ("| Source | Shaping | Jitter (ps rms) | Share of the variance |\n|---|---|---|---|\n"
+             "| ring devices, white | 1 - H | 0.769 | 40% |\n"
+             f"| divider's stages | {jitter.EDGE_SHAPING} | 0.158 | 1.7% |\n")
+    assert SWEEP.edge_sources(table) == {"divider's stages"}
+
+
 def test_own_point_must_give_back_the_estimate():
     own = spectra(False)
     own = SWEEP.Spectra(own.offsets, own.densities, own.kvco_shaped, own.transfer, 250e6, 4.0e9, 1.5e9, 2.0e-12)
