@@ -1569,6 +1569,114 @@ The loop bench's run at 200 ps REF edges settled through its measured cycles.
    minutes a corner and the two loop runs 6.1 and 6.8, 29.8 CPU minutes in all, on a host shared with a
    CI run.
 
+The jitter estimate took the detector's and the divider's edges as noiseless.
+   The model bench's estimate counted the ring, the current that feeds it, R1 and the pump. The device
+   noise of every stage that passes an edge on to the detector's comparison moves that edge, so it enters
+   the loop like reference noise. In time units the edge's timing noise density goes through the closed
+   loop's ``|H|^2``, which at the output is N^2 times the edge's phase noise. The estimate now counts it. An
+   edge deck (``benches/jitter_edge.sp``) runs the detector with the pump as its load and the divider from
+   a 20 ps clock through 200 ohm at the lock frequency, with REF at the detector bench's 20 ps edge. Each
+   timed stage is then held at its output's crossing with every gate and output of its cell at the
+   transient's voltages (``benches/jitter_edge_noise.sp``), as the ring's noise deck holds its bias
+   points. The source on the output reads the short-circuit noise current S_i and the edge's current I.
+   An edge gathers noise charge over a window W, its swing over its slope at the crossing, and moves by
+   that charge over I, which is the noise voltage over the slope. The edges come once a reference period,
+   so the white noise of one edge folds flat into the band as W S_w / (I^2 fref), and flicker adds
+   (W / I)^2 S_f(f).
+
+   The timed stages are both converters (the two squaring inverters, the complement and the pair), the UP
+   and DN slave latches from clock to output, the pump drivers' three stages, the divider's four TSPC
+   stages (qb and q of each) and the DIV buffer's four inverters. The divider's clock carries the ring's
+   own jitter, which the estimate already holds. The reset moves UP's and DN's falling edges together and
+   reaches the charge only through the pump's UP to DN current difference, so it is bounded by hand at
+   twice the REF side's variance through a 10% difference. The estimate's table names each source's
+   method, and ``edge_noise.md`` in the bench folder gives every stage.
+
+   .. list-table:: Edge timing noise by group of stages, one edge's white noise and the jitter at the
+      output in fs rms (scratch model-bench runs of commit 670e898, schematic, nominal wires, folders
+      ``build/model-tt-final``, ``build/model-ss-final`` and ``build/model-ff-final``, at references of
+      250, 275 and 250 MHz, where the loop's bandwidth is lowest)
+      :header-rows: 1
+
+      * - Stages
+        - tt, one edge
+        - tt, output
+        - ss, one edge
+        - ss, output
+        - ff, one edge
+        - ff, output
+      * - REF converter (4)
+        - 100
+        - 33
+        - 157
+        - 45
+        - 66
+        - 22
+      * - UP slave latch and driver (4)
+        - 155
+        - 52
+        - 254
+        - 73
+        - 104
+        - 34
+      * - divider stages 1 to 4 (8)
+        - 460
+        - 154
+        - 782
+        - 223
+        - 284
+        - 94
+      * - DIV buffer (4)
+        - 104
+        - 35
+        - 175
+        - 50
+        - 66
+        - 22
+      * - DIV converter (4)
+        - 101
+        - 34
+        - 154
+        - 44
+        - 62
+        - 20
+      * - DN slave latch and driver (4)
+        - 156
+        - 52
+        - 250
+        - 71
+        - 103
+        - 34
+      * - reset path, bounded by hand
+        -
+        - 9
+        -
+        - 12
+        -
+        - 6
+
+   The divider sets most of it. Its TSPC devices have one fin, and each qb falls with 18 uA at its
+   crossing (tt) and gathers 1.1 pA/rtHz over 21 ps, about 0.2 ps an edge, so the DIV edge carries
+   0.46 ps from the ripple chain (0.78 ps at ss). Flicker noise adds about 1% of the variance. The loop
+   passes white timing noise at the reference rate by about sqrt(2 Bn / fref), with Bn the noise bandwidth
+   of ``|H|^2``, which is a third at these bandwidths, so the edges give 0.18, 0.26 and 0.11 ps at tt, ss
+   and ff. The model bench's estimate went from 1.1968, 1.2295 and 1.3767 ps (runs of commit b1368b0 before
+   the change, ``build/model-CORNER-before``) to 1.2104, 1.2565 and 1.3812 ps, and the edges hold
+   2.2, 4.2 and 0.7% of the variance. The bench took 4.13, 3.70 and 4.16 CPU minutes against
+   3.80, 3.41 and 4.02, of which the edge deck's transient is about 45 s and the held noise under a
+   second.
+
+   W is exact for an output that starts as a parabola and twice too long for one driven by a switched
+   constant current. A seeded white current of known density into the DIV buffer's first node moved its
+   falling crossing by 214 fs rms over 198 edges, against 250 fs from W S / (2 I^2), and four times the
+   density gave the same ratio of 0.85 (scratch runs in ``build/window-check``, tt, commit 1e25362). For a
+   static inverter the estimate is therefore high by about 15%. A CML node forgets sooner through its
+   load, so its figure is high by more. A slow REF edge raises the first squaring inverter's share. At
+   200 ps (0 to 100%) its edge goes from 26 to 224 fs at tt, and the detector's source from about 0.09 to
+   0.12 ps (scratch run in ``build/edge-tt-200e-12``, commit 1e25362). The ring's restoring inverter that
+   drives the divider is in neither the ring's six stage nodes nor these stages. Retiming DIV on the
+   ring's clock would leave one flip-flop's noise in place of the ripple chain's, and it is not done here.
+
 Divider
 -------
 
