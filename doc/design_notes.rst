@@ -1662,9 +1662,10 @@ The jitter estimate took the detector's and the divider's edges as noiseless.
    of ``|H|^2``, which is a third at these bandwidths, so the edges give 0.18, 0.26 and 0.11 ps at tt, ss
    and ff. The model bench's estimate went from 1.1968, 1.2295 and 1.3767 ps (runs of commit b1368b0 before
    the change, ``build/model-CORNER-before``) to 1.2104, 1.2565 and 1.3812 ps, and the edges hold
-   2.2, 4.2 and 0.7% of the variance. The bench took 4.13, 3.70 and 4.16 CPU minutes against
-   3.80, 3.41 and 4.02, of which the edge deck's transient is about 45 s and the held noise under a
-   second.
+   2.2, 4.2 and 0.7% of the variance. With doubled wires it reads 1.2729 ps at ss and 1.4026 ps at ff,
+   with the edges at 4.1 and 0.6% (``build/model-ss-double`` and ``build/model-ff-double``, same commit).
+   The bench took 4.13, 3.70 and 4.16 CPU minutes against 3.80, 3.41 and 4.02, of which the edge deck's
+   transient is about 45 s and the held noise under a second.
 
    W is exact for an output that starts as a parabola and twice too long for one driven by a switched
    constant current. A seeded white current of known density into the DIV buffer's first node moved its
