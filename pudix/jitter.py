@@ -875,7 +875,8 @@ def run_edges(corner, netlist, trim, vctrl, frequency, ref_edge=20e-12):
                             f"wrdata jitter_edge.txt {saved}")
     parameters = {"ring_period": period, "ref_first": ref_first, "edge": ref_edge, "trim": int(trim),
                   "vctrl_lock": vctrl, "ring_level": ring_level(corner.process)}
-    run_deck(corner, "jitter_edge", parameters, control, parents=["pfd", "div16"])
+    # The divider's dynamic nodes have no operating point, so the deck starts with the shunt
+    run_deck(corner, "jitter_edge", parameters, control, starts=STARTS[1:], parents=["pfd", "div16"])
     table = spice.read_table(corner.folder / "jitter_edge.txt", ["time"] + [f"v({name})" for name in columns])
     half = 0.5 * corner.vdd
     ref_time, _ = _crossing(table["time"], table["v(ref)"], half, after=ref_first, rising=True)
