@@ -1665,7 +1665,9 @@ The jitter estimate took the detector's and the divider's edges as noiseless.
    2.2, 4.2 and 0.7% of the variance. With doubled wires it reads 1.2729 ps at ss and 1.4026 ps at ff,
    with the edges at 4.1 and 0.6% (``build/model-ss-double`` and ``build/model-ff-double``, same commit).
    The bench took 4.13, 3.70 and 4.16 CPU minutes against 3.80, 3.41 and 4.02, of which the edge deck's
-   transient is about 45 s and the held noise under a second.
+   transient is about 45 s and the held noise under a second. The deck now starts with the divider's
+   shunt, which saves a refused first try of 7.9 s, and tt then took 3.65 CPU minutes with the same
+   figures (``build/model-tt-last``, commit f14c860). The host's load moves these times by a few tenths.
 
    W is exact for an output that starts as a parabola and twice too long for one driven by a switched
    constant current. A seeded white current of known density into the DIV buffer's first node moved its
