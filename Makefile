@@ -238,6 +238,22 @@ integration-figures: check-args setup
 	$(PYTHON) -m pudix.integration tables --model $(SWEEP_RUNS)-model --reference $(INTEGRATION)-reference \
 	  --push $(INTEGRATION)-push --loop $(INTEGRATION)-loop --sweep $(SWEEP_RUNS) --output doc
 
+# Supply tones of 1 and 10 MHz (5 and 2 mV) on every supply and level of the ring bench's deck together, 2 us
+# from the operating point at one corner, at the band and vctrl of the ring bench's pushing, against the
+# pushing that the bench composes there (about 35 CPU minutes at tt). It runs as a bench entry written beside
+# its run folder, and its table goes to build/supply_tone_CORNER.txt.
+.PHONY: supply-tone
+SUPPLY_TONE := build/supply-tone
+
+supply-tone: check-args setup
+	@case "$(CORNER)" in *,*) echo "CORNER=$(CORNER): supply-tone runs at one corner"; exit 1;; esac
+	@mkdir -p build
+	@printf '%s\n' 'include = ["$(CONFIG)"]' '' '[[bench]]' 'name = "supply_tone"' \
+	  'command = "$(PYTHON) -m pudix.bench.supply_tone"' 'cell = [$(RING_CELLS)]' 'minutes = 120' > $(SUPPLY_TONE).toml
+	signoff sim $(SUPPLY_TONE).toml supply_tone --corner $(CORNER) -D wires=$(WIRES) --out $(SUPPLY_TONE)-$(CORNER)
+	cp $(SUPPLY_TONE)-$(CORNER)/spec/supply_tone/*/supply_tone.txt build/supply_tone_$(CORNER).txt
+	@cat build/supply_tone_$(CORNER).txt
+
 # The mismatch bench at tt and the loop bench at ss with a 200 ps REF edge (0 to 100%), each in its own folder.
 # Both benches read REF's edge from PUDIX_REF_EDGE, and a figure that a run does not print fails the target.
 .PHONY: ref-edge-runs

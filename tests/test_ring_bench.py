@@ -168,3 +168,70 @@ def test_band_fault_applies_and_changes_only_the_b1_capacitors(tmp_path):
     assert len(clean) == len(patched) and len(changed) == 6
     for before, after in changed:
         assert re.match(r"Cb1_[pn][123] ", before) and after == before.replace("{10.2f*", "{20.4f*")
+
+
+# Supply pushing decks
+
+def test_step_expression_moves_by_the_step_at_its_time():
+    source = "B x 0 V = " + ring.step_expression(0.7, 10e-3, 4e-9)
+    assert evaluate(source, 0.0) == pytest.approx(0.7, abs=1e-9)
+    assert evaluate(source, 4e-9 + 4 * ring.EDGE) == pytest.approx(0.705)
+    assert evaluate(source, 4.2e-9) == pytest.approx(0.71, abs=1e-6)
+    assert evaluate("B x 0 V = " + ring.step_expression(0.7, -10e-3, 4e-9), 5e-9) == pytest.approx(0.69)
+
+
+def test_tone_expression_starts_at_the_level_and_carries_each_tone():
+    expression = ring.tone_expression(0.7, (1e6, 10e6), (5e-3, 2e-3))
+    value = lambda time: eval(expression, {"sin": math.sin, "time": time})
+    assert value(0.0) == pytest.approx(0.7)
+    assert value(0.25e-6) == pytest.approx(0.705 + 2e-3 * math.sin(2 * math.pi * 2.5))
+    assert value(0.025e-6) == pytest.approx(0.7 + 5e-3 * math.sin(math.pi / 20) + 2e-3)
+
+
+def test_supply_sources_move_every_supply_and_only_the_set_bits():
+    sources = ring.supply_sources(0.7, 6, 0.33, {"osc": "0.71"})
+    assert sources["Vdd"] == "Bdd vdd 0 V = 0.7"
+    assert sources["Vosc"] == "Bosc vdd_osc 0 V = 0.71"
+    assert sources["Vpon"] == "Bpon pon 0 V = 0.7"
+    assert sources["Vctrl"] == "Vctrl vctrl 0 0.33"
+    assert [sources[f"Vb{bit}"] for bit in range(4)] == ["Vb0 b0 0 0", "Bb1 b1 0 V = 0.7", "Bb2 b2 0 V = 0.7",
+                                                         "Vb3 b3 0 0"]
+    levels = ring.supply_sources(0.7, 9, 0.33, {"levels": "0.69"})
+    assert levels["Vpon"].endswith("= 0.69") and levels["Vb0"].endswith("= 0.69") and levels["Vb3"].endswith("= 0.69")
+    assert levels["Vdd"].endswith("= 0.7") and levels["Vb1"] == "Vb1 b1 0 0"
+    with pytest.raises(spice.SimulationError):
+        ring.supply_sources(0.7, 6, 0.33, {"vss": "0"})
+
+
+def test_push_deck_saves_iring_and_replaces_every_source():
+    expressions = {group: ring.step_expression(0.7, ring.PUSH_STEP, ring.PUSH_AT) for group in ring.GROUPS}
+    text = ring.push_text(CORNER, "ring_push_step", 6, 0.33, expressions, ring.STARTS[1], 4.5e-12, 12e-9)
+    assert f".include {spice.ROOT / 'ip' / 'div16.sp'}" in text
+    assert not re.search(r"^V(dd|osc|pon|ctrl) .*\{vdd\}", text, re.MULTILINE)
+    assert text.count("tanh") == 5
+    assert "\ntran 4.5e-12 1.2e-08\n" in text
+    assert "wrdata ring_push_step.txt v(outp) v(outn) v(iring)" in text
+    assert re.findall(r"^\.options?\s.*$", text, re.MULTILINE) == [ring.STARTS[1][0]]
+
+
+def test_feed_deck_holds_iring_and_drives_only_the_groups_asked_for():
+    text = ring.feed_text(CORNER, "ring_push_feed", 0.33, 0.43, ["osc"])
+    assert "\nVhold iring 0 DC 0.43\n" in text
+    assert "\nVosc vdd_osc 0 DC 0.7 AC 1\n" in text and "\nVdd vdd 0 DC 0.7\n" in text
+    assert "\nVpon pon 0 DC 0.7\n" in text
+    assert not re.search(r"^X(ring|divider|buffer) ", text, re.MULTILINE)
+    assert not re.search(r"^\.ic\s", text, re.MULTILINE)
+    assert "div16.sp" not in text
+    low, high, points = ring.FEED_SWEEP
+    assert f"\nac dec {points} {low:.6g} {high:.6g}\n" in text
+    every = ring.feed_text(CORNER, "ring_push_feed", 0.33, 0.43, ring.GROUPS)
+    assert every.count(" AC 1") == 3
+    for groups in ([], ["vss"]):
+        with pytest.raises(spice.SimulationError):
+            ring.feed_text(CORNER, "ring_push_feed", 0.33, 0.43, groups)
+
+
+def test_feed_sweep_brackets_the_gate_pole_by_the_pole_reads_margins():
+    # the gate filter's pole is near 27 kHz at tt and moves by about 1.5 times with R and C over the corners
+    low, high, _ = ring.FEED_SWEEP
+    assert low * 10 < 27e3 / 1.5 and high > 100 * 27e3 * 1.6

@@ -1,10 +1,12 @@
 """Oscillator bench: bias, V2I, ring, divider and output buffer, all 16 bands at both ends of the control range."""
 
+import json
+import re
 import resource
 
 import numpy as np
 
-from pudix import measure, spice
+from pudix import measure, pushing, spice
 
 BANDS = 16
 MARGIN = 0.15
@@ -53,6 +55,24 @@ STARTS = [
 
 SAVED = ["v(outp)", "v(outn)", "v(div)", "i(vosc)"]
 
+# Supply pushing, at the band nearest 4.2 GHz and the vctrl at which it runs there. Every supply and level
+# moves: vdd (generator, divider and buffer), vdd_osc (V2I and ring), and pon with the band bits' high level.
+# The step run reads the fast part over 2 to 8 ns after its step, before the mirror gate's filter moves,
+# against the window before it. Each DC run starts at its own operating point and is read over the
+# same window as the step run's before it.
+PUSH_HZ = 4.2e9
+PUSH_STEP = 10e-3
+PUSH_AT = 4e-9
+PUSH_BEFORE = (1.5e-9, 4e-9)
+PUSH_AFTER = (PUSH_AT + 2e-9, PUSH_AT + 8e-9)
+PUSH_SAVED = ["v(outp)", "v(outn)", "v(iring)"]
+GROUPS = ("vdd", "osc", "levels")
+TONES = (1e6, 10e6)
+
+# The slow path's AC sweep. It ends on the fast plateau, far above the mirror gate's pole and far below
+# the V2I's own poles with iring held.
+FEED_SWEEP = (1.0, 100e6, 20)
+
 
 # Sources and deck
 
@@ -77,6 +97,64 @@ def text(corner, name, timed, start, step, stop):
                              f"wrdata {name}.txt {' '.join(SAVED)}")
     body = spice.complete(spice.template("ring"), {"kick": kick}, sources, options, commands)
     return spice.deck(corner, f"ring bench: {name}", body.split("\n", 1)[1], parents=["div16"])
+
+
+# Supply sources
+
+def step_expression(level, step, at):
+    """A level that moves by step at time at, over a tanh of EDGE time constant."""
+    return f"{level:.6g} + {step / 2:.6g}*(1+tanh((time-{at + 4 * EDGE:.9g})/{EDGE:.3g}))"
+
+
+def tone_expression(level, tones, amplitudes):
+    """A level with a sine of each amplitude and frequency on it, each starting at zero."""
+    return " + ".join([f"{level:.6g}"] + [f"{amplitude:.6g}*sin({2 * np.pi * tone:.9g}*time)"
+                                          for tone, amplitude in zip(tones, amplitudes)])
+
+
+def supply_sources(vdd, band, vctrl, expressions):
+    """The deck's supplies, pon and band bits, each group at its expression in time (VDD when absent)."""
+    unknown = set(expressions) - set(GROUPS)
+    if unknown:
+        raise spice.SimulationError(f"no supply group {', '.join(sorted(unknown))}")
+    level = lambda group: expressions.get(group, f"{vdd:.6g}")
+    sources = {"Vdd": f"Bdd vdd 0 V = {level('vdd')}", "Vosc": f"Bosc vdd_osc 0 V = {level('osc')}",
+               "Vpon": f"Bpon pon 0 V = {level('levels')}", "Vctrl": f"Vctrl vctrl 0 {vctrl:.6g}"}
+    for bit in range(4):
+        sources[f"Vb{bit}"] = (f"Bb{bit} b{bit} 0 V = {level('levels')}" if band >> bit & 1 else f"Vb{bit} b{bit} 0 0")
+    return sources
+
+
+def push_text(corner, name, band, vctrl, expressions, start, step, stop, saved=PUSH_SAVED):
+    options, kick = start
+    commands = spice.control(f"tran {step:.3g} {stop:.6g}", "set wr_singlescale", "set wr_vecnames",
+                             f"wrdata {name}.txt {' '.join(saved)}")
+    sources = supply_sources(corner.vdd, band, vctrl, expressions)
+    body = spice.complete(spice.template("ring"), {"kick": kick}, sources, options, commands)
+    return spice.deck(corner, f"ring bench: {name}", body.split("\n", 1)[1], parents=["div16"])
+
+
+def feed_text(corner, name, vctrl, hold, groups):
+    """The bias generator and V2I with iring held at hold, and an AC volt on the supplies of groups.
+
+    The ring and its loads are left out, with the initial conditions that hold their nodes.
+    """
+    unknown = set(groups) - set(GROUPS)
+    if unknown or not groups:
+        raise spice.SimulationError(f"the AC run needs supply groups, not {sorted(groups)}")
+    ac = lambda group: f" AC 1" if group in groups else ""
+    sources = {"Vdd": f"Vdd vdd 0 DC {corner.vdd:.6g}{ac('vdd')}",
+               "Vosc": f"Vosc vdd_osc 0 DC {corner.vdd:.6g}{ac('osc')}",
+               "Vpon": f"Vpon pon 0 DC {corner.vdd:.6g}{ac('levels')}", "Vctrl": f"Vctrl vctrl 0 {vctrl:.6g}",
+               "Xring": f"Vhold iring 0 DC {hold:.6g}", "Xdivider": "* divider left out",
+               "Xbuffer": "* buffer left out"}
+    low, high, points = FEED_SWEEP
+    commands = spice.control(f"ac dec {points} {low:.6g} {high:.6g}", "let hold_re = real(i(vhold))",
+                             "let hold_im = imag(i(vhold))", "set wr_singlescale", "set wr_vecnames",
+                             f"wrdata {name}.txt hold_re hold_im")
+    body = spice.complete(spice.template("ring"), None, sources, STARTS[0][0], commands)
+    body = re.sub(r"^\.ic\s.*$", "", body, flags=re.MULTILINE | re.IGNORECASE)
+    return spice.deck(corner, f"ring feed: {name}", body.split("\n", 1)[1])
 
 
 # Schedule
@@ -130,13 +208,36 @@ def schedule(segments):
 
 def operating_start(corner, name, timed):
     """The first of STARTS whose operating point is clean, from a few picoseconds of the run."""
-    for attempt, start in enumerate(STARTS):
+    return clean_start(corner, name, lambda start, step, stop: text(corner, name, timed, start, step, stop))
+
+
+def clean_start(corner, name, deck, first=None):
+    """The first start, first before STARTS, whose operating point is clean in deck(start, step, stop)."""
+    starts = [first] + [start for start in STARTS if start != first] if first else STARTS
+    for attempt, start in enumerate(starts):
         try:
-            spice.run(corner, f"{name}_start", text(corner, name, timed, start, MAX_STEPS[0], 4e-12))
+            spice.run(corner, f"{name}_start", deck(start, MAX_STEPS[0], 4e-12))
             return start
         except spice.SimulationError:
-            if attempt == len(STARTS) - 1:
+            if attempt == len(starts) - 1:
                 raise
+
+
+def stepped_run(corner, name, deck, start, stop):
+    """deck(start, step, stop) run at the first of MAX_STEPS that does not stall."""
+    # ngspice on this kit can stall (timestep too small) at a fast edge of the ring,
+    # so a stalled run is repeated with a shorter maximum step.
+    for attempt, step in enumerate(MAX_STEPS):
+        try:
+            return spice.run(corner, name, deck(start, step, stop))
+        except spice.SimulationError as error:
+            if "doanalyses" not in str(error).lower() or attempt == len(MAX_STEPS) - 1:
+                raise
+
+
+def edge_series(table, vdd):
+    return [measure.crossings(table["time"], table[output], vdd / 2, rising)
+            for output in ("v(outp)", "v(outn)") for rising in (True, False)]
 
 
 def transient(corner, name, segments, start=None):
@@ -149,18 +250,10 @@ def transient(corner, name, segments, start=None):
     if start is None:
         start = operating_start(corner, name, timed)
 
-    # ngspice on this kit can stall (timestep too small) at a fast edge of the ring,
-    # so a stalled run is repeated with a shorter maximum step.
-    for attempt, step in enumerate(MAX_STEPS):
-        try:
-            spice.run(corner, name, text(corner, name, timed, start, step, timed[-1][4]))
-            break
-        except spice.SimulationError as error:
-            if "doanalyses" not in str(error).lower() or attempt == len(MAX_STEPS) - 1:
-                raise
+    stepped_run(corner, name, lambda start, step, stop: text(corner, name, timed, start, step, stop), start,
+                timed[-1][4])
     table = spice.read_table(corner.folder / f"{name}.txt", ["time"] + SAVED)
-    table["series"] = [measure.crossings(table["time"], table[output], corner.vdd / 2, rising)
-                       for output in ("v(outp)", "v(outn)") for rising in (True, False)]
+    table["series"] = edge_series(table, corner.vdd)
     table["edges"] = table["series"][0]
     return timed, table
 
@@ -182,6 +275,50 @@ def window_frequency(series, segment):
     return float(np.mean([measure.frequency(window_edges(edges, segment)) for edges in series]))
 
 
+# Supply pushing
+
+def push_run(corner, name, band, vctrl, expressions, start, stop, saved=PUSH_SAVED):
+    """One ring run with the supplies at expressions, from an operating point of its own. Returns the
+    table with the edge series, and the start that ran clean."""
+    deck = lambda start, step, stop: push_text(corner, name, band, vctrl, expressions, start, step, stop, saved)
+    start = clean_start(corner, name, deck, start)
+    stepped_run(corner, name, deck, start, stop)
+    table = spice.read_table(corner.folder / f"{name}.txt", ["time"] + saved)
+    table["series"] = edge_series(table, corner.vdd)
+    return table, start
+
+
+def feed_pole(corner, name, vctrl, hold, groups):
+    """The slow path's pole from the AC current into iring held at hold, with the groups' supplies moved."""
+    spice.run(corner, name, feed_text(corner, name, vctrl, hold, groups))
+    table = spice.read_table(corner.folder / f"{name}.txt", ["frequency", "hold_re", "hold_im"])
+    return pushing.pole(table["frequency"], table["hold_re"] + 1j * table["hold_im"])
+
+
+def supply_push(corner, name, band, vctrl, groups=GROUPS, start=None):
+    """DC and fast pushing (Hz/V), the slow path's pole and K at TONES, with the groups' supplies moved."""
+    vdd = corner.vdd
+    moved = lambda expression: {group: expression for group in groups}
+    step, start = push_run(corner, f"{name}_step", band, vctrl, moved(step_expression(vdd, PUSH_STEP, PUSH_AT)),
+                           start, PUSH_AFTER[1])
+    before = pushing.window_frequency(step["series"], *PUSH_BEFORE)
+    after = pushing.window_frequency(step["series"], *PUSH_AFTER)
+    inside = (step["time"] >= PUSH_BEFORE[0]) & (step["time"] <= PUSH_BEFORE[1])
+    hold = float(np.mean(step["v(iring)"][inside]))
+    levels = []
+    for sign, label in ((-1, "low"), (1, "high")):
+        table, _ = push_run(corner, f"{name}_{label}", band, vctrl, moved(f"{vdd + sign * PUSH_STEP:.6g}"),
+                            start, PUSH_BEFORE[1])
+        levels.append(pushing.window_frequency(table["series"], *PUSH_BEFORE))
+    dc = pushing.dc(*levels, PUSH_STEP)
+    fast = pushing.fast(before, after, PUSH_STEP)
+    pole = feed_pole(corner, f"{name}_feed", vctrl, hold, groups)
+    tones = pushing.compose(fast, dc - fast, pole, TONES)
+    return {"band": band, "vctrl_v": vctrl, "groups": list(groups), "frequency_hz": before,
+            "after_step_hz": after, "dc_hz": levels, "iring_v": hold, "dc_hz_v": dc, "fast_hz_v": fast,
+            "pole_hz": pole, "tones_hz": list(TONES), "tone_hz_v": [[value.real, value.imag] for value in tones]}
+
+
 # Figures
 
 def gain_curve(levels, frequencies):
@@ -191,8 +328,8 @@ def gain_curve(levels, frequencies):
     return chord, float(np.max(np.abs(steps / chord - 1)) * 100)
 
 
-def main():
-    corner = spice.corner_from_environment()
+def point(corner):
+    """Every figure of the bench at the corner's point, and the pushing's record."""
     top = corner.vdd - MARGIN
 
     segments = band_segments(corner.vdd)
@@ -227,10 +364,16 @@ def main():
     mid_edges = window_edges(table["edges"], gains[2])
     power = measure.average_power(table["time"], table["i(vosc)"], corner.vdd, mid_edges[0], mid_edges[-1])
 
+    # Pushing at the band nearest 4.2 GHz and the vctrl where it runs there
+    push_vctrl = pushing.level_at(levels, gain, PUSH_HZ, MARGIN, top)
+    push = supply_push(corner, "ring_push", nearest, push_vctrl, start=start)
+    (corner.folder / "pushing.json").write_text(json.dumps(push, indent=1) + "\n")
+    tones = [abs(complex(*value)) for value in push["tone_hz_v"]]
+
     _, _, overlap = measure.band_coverage(f_low, f_high)
     steps = (f_low[:-1] - f_low[1:]) / f_low[1:] * 100
     fine = (f_high / f_low - 1) * 100
-    spice.figures({
+    return {
         "f_low_ghz": f_low[-1] / 1e9,
         "f_high_ghz": f_high[0] / 1e9,
         "overlap_pct": overlap,
@@ -243,8 +386,20 @@ def main():
         "kvco_vlo_vhi_ghz_v": chord / 1e9,
         "kvco_curvature_pct": curvature,
         "power_mw": power * 1e3,
-        "cpu_minutes": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60,
-    })
+        "push_band": nearest,
+        "push_vctrl_v": push_vctrl,
+        "push_f_ghz": push["frequency_hz"] / 1e9,
+        "push_dc_mhz_mv": push["dc_hz_v"] / 1e9,
+        "push_fast_mhz_mv": push["fast_hz_v"] / 1e9,
+        "push_pole_khz": push["pole_hz"] / 1e3,
+        "push_1mhz_mhz_mv": tones[0] / 1e9,
+        "push_10mhz_mhz_mv": tones[1] / 1e9,
+    }, push
+
+
+def main():
+    figures, _ = point(spice.corner_from_environment())
+    spice.figures({**figures, "cpu_minutes": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60})
 
 
 if __name__ == "__main__":
