@@ -246,7 +246,7 @@ integration-figures: check-args setup
 SUPPLY_TONE := build/supply-tone
 
 supply-tone: check-args setup
-	@case "$(CORNER)" in *,*) echo "CORNER=$(CORNER): supply-tone runs at one corner"; exit 1;; esac
+	@case "$(CORNER)" in *,*) echo "CORNER=$(CORNER): supply-tone runs at one corner" >&2; exit 1;; esac
 	@mkdir -p build
 	@printf '%s\n' 'include = ["$(CONFIG)"]' '' '[[bench]]' 'name = "supply_tone"' \
 	  'command = "$(PYTHON) -m pudix.bench.supply_tone"' 'cell = [$(RING_CELLS)]' 'minutes = 120' > $(SUPPLY_TONE).toml

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pudix import datasheet, jitter, measure, model, reference_sweep, spice
+from pudix import datasheet, jitter, measure, model, pushing, reference_sweep, spice
 from pudix.bench import pfd, ring
 from pudix.blocks import Blocks, BlocksError
 
@@ -30,11 +30,12 @@ NOMINAL = REFERENCE_CASES[0][0]
 # Input capacitance at a low frequency, with the pin held low and high
 PIN_FREQUENCY = 100e6
 
-# Supply steps and the ring run. The ring is timed over whole periods after it has settled from its kick.
-SUPPLY_STEP = 10e-3
-PUSH_SETTLE = 3e-9
-PUSH_WINDOW = 6e-9
-PUSH_MAX_STEP = 2.5e-12
+# Supplies of the ring bench's deck by block, each moved alone
+PUSH_BLOCKS = (("vdd", "generator, divider and buffer supply (vdd)"), ("osc", "V2I and ring supply (vdd_osc)"),
+               ("levels", "pon and band-bit levels"))
+
+# Supply drift after calibration
+DRIFT = 20e-3
 
 # Loop bench blocks, in the order of the datasheet's block diagram
 BLOCKS = (("detector", "Detector (converters, latches, reset path, pump drivers)"), ("pump", "Charge pump"),
@@ -74,13 +75,19 @@ def reference_limit_dbc(offsets, closed_squared, jitter_s, fref_hz, carrier_hz):
 def supply_limit(offsets, high_pass_squared, jitter_s, carrier_hz, push_hz_v):
     """Flat supply noise (V/sqrt(Hz)) that adds ADDED to the jitter through the oscillator's pushing.
 
-    A supply density S moves the ring's frequency by push^2 S, which OUT sees as push^2 S / f^2 of phase,
-    high-passed by |1 - H|^2.
+    A supply density S moves the ring's frequency by |K(f)|^2 S, which OUT sees as |K(f)|^2 S / f^2 of phase,
+    high-passed by |1 - H|^2. The pushing K is one figure for every offset, or one (complex) for each.
     """
-    if not isinstance(push_hz_v, (int, float)) or not math.isfinite(push_hz_v) or push_hz_v == 0:
-        raise IntegrationError(f"supply pushing {push_hz_v!r} is not a number other than zero")
     offsets = np.asarray(offsets, dtype=float)
-    shaped = push_hz_v ** 2 * jitter.integrate(offsets, np.asarray(high_pass_squared) / offsets ** 2)
+    try:
+        push = np.abs(np.asarray(push_hz_v, dtype=complex))
+    except (TypeError, ValueError):
+        raise IntegrationError(f"supply pushing {push_hz_v!r} is not a number or a series of numbers") from None
+    if push.ndim == 0:
+        push = np.full(offsets.shape, float(push))
+    if push.shape != offsets.shape or not np.all(np.isfinite(push)) or not np.any(push > 0):
+        raise IntegrationError("the supply pushing is not one figure other than zero, nor one for each offset")
+    shaped = jitter.integrate(offsets, push ** 2 * np.asarray(high_pass_squared) / offsets ** 2)
     if not shaped > 0:
         raise IntegrationError("the loop passes no supply noise")
     return math.sqrt(allowed_variance(jitter_s) * (2 * math.pi * carrier_hz) ** 2 / shaped)
@@ -299,45 +306,12 @@ def pin_loads(root=spice.ROOT, wires="nominal"):
 
 # Supply pushing
 
-def push_sources(vdd, band):
-    """The ring bench's supplies and control levels moved to vdd."""
-    sources = {"Vdd": f"Vdd vdd 0 {vdd:.6g}", "Vosc": f"Vosc vdd_osc 0 {vdd:.6g}", "Vpon": f"Vpon pon 0 {vdd:.6g}"}
-    for bit in range(4):
-        sources[f"Vb{bit}"] = f"Vb{bit} b{bit} 0 {vdd * (band >> bit & 1):.6g}"
-    return sources
-
-
-def push_deck(corner, name, vdd, band, vctrl, start=ring.STARTS[0], stop=PUSH_SETTLE + PUSH_WINDOW):
-    options, kick = start
-    commands = spice.control(f"tran 1p {stop:.6g} 0 {PUSH_MAX_STEP:.3g}", "set wr_singlescale",
-                             "set wr_vecnames", f"wrdata {name}.txt v(outp) v(outn)")
-    values = {"vctrl_level": f"{vctrl:.5f}", "band": band, "kick": kick}
-    body = spice.complete(spice.template("ring"), values, push_sources(vdd, band), options, commands)
-    return spice.deck(corner, f"ring at {vdd * 1e3:.1f} mV supply", body.split("\n", 1)[1], parents=["div16"])
-
-
-def ring_frequency(time, outp, outn, vdd):
-    """Mean frequency of the four edge series of the ring's outputs after PUSH_SETTLE."""
-    frequencies = []
-    for wave in (outp, outn):
-        for rising in (True, False):
-            edges = measure.crossings(time, wave, vdd / 2, rising)
-            edges = edges[edges >= PUSH_SETTLE]
-            if edges.size < 4:
-                raise IntegrationError(f"{edges.size} ring edges after {PUSH_SETTLE * 1e9:g} ns")
-            frequencies.append(measure.frequency(edges))
-    return float(np.mean(frequencies))
-
-
-def pushing(frequencies, step=SUPPLY_STEP):
-    """Supply pushing (Hz/V) from the ring frequencies at VDD - step, VDD and VDD + step, in that order."""
+def composed(push, frequencies):
+    """K(f) (Hz/V, complex) of one pushing record of the ring bench's runs at frequencies."""
     try:
-        low, middle, high = (float(value) for value in frequencies)
-    except (TypeError, ValueError):
-        raise IntegrationError("pushing needs the frequencies at VDD - step, VDD and VDD + step") from None
-    if not all(math.isfinite(value) and value > 0 for value in (low, middle, high)):
-        raise IntegrationError("a ring frequency is not a positive number")
-    return (high - low) / (2 * step)
+        return pushing.compose(push["fast_hz_v"], push["dc_hz_v"] - push["fast_hz_v"], push["pole_hz"], frequencies)
+    except (KeyError, TypeError) as error:
+        raise IntegrationError(f"a pushing record lacks its DC, fast or pole figure ({error})") from None
 
 
 def model_folder(run, corner):
@@ -353,33 +327,23 @@ def supply_push_bench(arguments):
     model_run = parser.parse_args(arguments).model
     corner = spice.corner_from_environment()
     estimate = read_estimate(model_folder(model_run, corner.name))
-    levels = [corner.vdd - SUPPLY_STEP, corner.vdd, corner.vdd + SUPPLY_STEP]
 
-    start = None
-    for candidate in ring.STARTS:
-        try:
-            spice.run(corner, "push_start", push_deck(corner, "push_start", levels[0], estimate.band,
-                                                      estimate.vctrl, candidate, stop=4e-12))
-            start = candidate
-            break
-        except spice.SimulationError:
-            continue
-    if start is None:
-        raise spice.SimulationError("no operating point start runs clean")
-
-    frequencies = []
-    for index, vdd in enumerate(levels):
-        name = f"push_{index}"
-        spice.run(corner, name, push_deck(corner, name, vdd, estimate.band, estimate.vctrl, start))
-        table = spice.read_table(corner.folder / f"{name}.txt", ["time", "v(outp)", "v(outn)"])
-        frequencies.append(ring_frequency(table["time"], table["v(outp)"], table["v(outn)"], vdd))
-    push = pushing(frequencies)
-    result = {"corner": corner.name, "band": estimate.band, "vctrl_v": estimate.vctrl, "supplies_v": levels,
-              "frequencies_hz": frequencies, "push_hz_v": push, "model": str(folder_name(estimate.folder)),
-              "folder": str(folder_name(corner.folder))}
+    blocks, start = {}, None
+    for group, label in PUSH_BLOCKS:
+        spice.progress(f"pushing of {label} at {corner.name}")
+        blocks[group] = ring.supply_push(corner, f"push_{group}", estimate.band, estimate.vctrl, (group,), start)
+    whole = ring.supply_push(corner, "push_all", estimate.band, estimate.vctrl, ring.GROUPS, start)
+    result = {"corner": corner.name, "band": estimate.band, "vctrl_v": estimate.vctrl, "blocks": blocks,
+              "all": whole, "model": str(folder_name(estimate.folder)), "folder": str(folder_name(corner.folder))}
     (corner.folder / RESULTS).write_text(json.dumps(result, indent=1) + "\n")
-    spice.figures({"f_low_ghz": frequencies[0] / 1e9, "f_ghz": frequencies[1] / 1e9, "f_high_ghz": frequencies[2] / 1e9,
-                   "push_mhz_mv": push / 1e9, "cpu_minutes": spice_minutes()})
+
+    figures = {"f_ghz": whole["frequency_hz"] / 1e9}
+    for group, push in [*blocks.items(), ("all", whole)]:
+        tones = np.abs(composed(push, ring.TONES))
+        figures |= {f"push_{group}_dc_mhz_mv": push["dc_hz_v"] / 1e9, f"push_{group}_fast_mhz_mv": push["fast_hz_v"] / 1e9,
+                    f"push_{group}_pole_khz": push["pole_hz"] / 1e3, f"push_{group}_1mhz_mhz_mv": tones[0] / 1e9,
+                    f"push_{group}_10mhz_mhz_mv": tones[1] / 1e9}
+    spice.figures({**figures, "cpu_minutes": spice_minutes()})
 
 
 # Supply current
@@ -594,29 +558,42 @@ def reference_results(run):
             for corner, path in bench_folders(run, "reference_input").items()}
 
 
+def push_row(corner, label, push):
+    tones = np.abs(composed(push, ring.TONES))
+    return [corner, label, f"{push['dc_hz_v'] / 1e9:+.3f}", f"{push['fast_hz_v'] / 1e9:+.3f}",
+            f"{push['pole_hz'] / 1e3:.1f}", f"{tones[0] / 1e9:.3f}", f"{tones[1] / 1e9:.3f}"]
+
+
 def supply_text(command, loop_name, power, whole, vdd, pushes, estimates_by_corner):
     shown = lambda value: f"{value:.3f}" if value >= 0.0005 else "under 0.001"
     rows = [[label, shown(power[name] / vdd * 1e3), shown(power[name] * 1e3)] for name, label in BLOCKS]
     rows.append(["Total", f"{whole / vdd * 1e3:.3f}", f"{whole * 1e3:.3f}"])
-    push_rows, limits = [], {}
-    for corner in reference_sweep.CORNERS:
-        if corner not in pushes:
-            continue
-        result, folder = pushes[corner]
-        estimate = estimates_by_corner[corner]
-        offsets, _, high_pass = shaping(estimate)
-        limit = supply_limit(offsets, high_pass, estimate.jitter_s, estimate.carrier_hz, result["push_hz_v"])
-        limits[corner] = limit
-        push_rows.append([corner, str(result["band"]), f"{result['vctrl_v']:.3f}",
-                          f"{result['frequencies_hz'][1] / 1e9:.4f}", f"{result['push_hz_v'] / 1e9:+.3f}",
-                          f"{estimate.jitter_s * 1e12:.2f}", f"{limit * 1e6:.4f}"])
     missing = [corner for corner in reference_sweep.CORNERS if corner not in pushes]
     if missing:
         raise IntegrationError(f"no pushing run at {', '.join(missing)}")
+    block_rows, corner_rows, limits, parts = [], [], {}, []
+    for corner in reference_sweep.CORNERS:
+        result, folder = pushes[corner]
+        try:
+            every, blocks = result["all"], [result["blocks"][group] for group, _ in PUSH_BLOCKS]
+        except (KeyError, TypeError):
+            raise IntegrationError(f"the pushing run at {corner} ({folder}) lacks a block") from None
+        block_rows += [push_row(corner, label, push) for (_, label), push in zip(PUSH_BLOCKS, blocks)]
+        block_rows.append(push_row(corner, "every supply together", every))
+        parts.append(abs(sum(push["dc_hz_v"] for push in blocks) - every["dc_hz_v"]))
+        estimate = estimates_by_corner[corner]
+        offsets, _, high_pass = shaping(estimate)
+        limit = supply_limit(offsets, high_pass, estimate.jitter_s, estimate.carrier_hz, composed(every, offsets))
+        limits[corner] = limit
+        drift = pushing.drift_pct(every["dc_hz_v"], DRIFT, every["frequency_hz"])
+        corner_rows.append([corner, str(result["band"]), f"{result['vctrl_v']:.3f}",
+                            f"{every['frequency_hz'] / 1e9:.4f}", f"{estimate.jitter_s * 1e12:.2f}",
+                            f"{limit * 1e9:.1f}", f"{drift:+.2f}"])
     runs = [loop_name] + [f"signoff sim of the supply_push bench at {corner} (schematic, run folder "
                           f"{pushes[corner][1]})" for corner in reference_sweep.CORNERS]
     models = "; ".join(estimates_by_corner[corner].generated_by for corner in reference_sweep.CORNERS)
     runs += [f"the model bench's jitter estimates ({models})"]
+    tones = " and ".join(f"{tone / 1e6:g} MHz" for tone in ring.TONES)
     lines = [
         first_line(command, runs),
         "",
@@ -627,18 +604,37 @@ def supply_text(command, loop_name, power, whole, vdd, pushes, estimates_by_corn
         "",
         *list_table(["Block", "Current (mA)", "Power (mW)"], rows),
         "",
-        "The oscillator moves with the supply. The pushing below comes from the ring bench's deck (bias, V2I "
-        "and ring, with the divider and buffer as loads), with vctrl held at the lock voltage and band of the "
-        f"model bench's jitter estimate at each corner and every supply of the deck at VDD and "
-        f"VDD +-{SUPPLY_STEP * 1e3:g} mV "
-        "(schematic). The ring is timed over whole periods after "
-        f"{PUSH_SETTLE * 1e9:g} ns. The supply noise in the last column is a flat density within the loop band, "
-        f"which adds {ADDED * 100:g}% to that corner's jitter estimate through the pushing and the loop's "
-        f"1 - H, integrated from {jitter.LOW_HZ / 1e3:g} kHz to {jitter.HIGH_HZ / 1e6:g} MHz.",
+        "The oscillator moves with the supply along two paths. The V2I and the ring follow a supply step within "
+        "a few nanoseconds, while the change of the bias generator's ring current, and of the V2I's own copy of "
+        "it, reaches the ring through the V2I's mirror-gate filter, whose pole keeps it out of the loop's band. "
+        "We therefore give the pushing at a supply frequency f as K(f) = K_fast + K_slow / (1 + jf/fp). K_fast "
+        f"is the ring's move from before a {ring.PUSH_STEP * 1e3:g} mV supply step to "
+        f"{(ring.PUSH_AFTER[0] - ring.PUSH_AT) * 1e9:g} to {(ring.PUSH_AFTER[1] - ring.PUSH_AT) * 1e9:g} ns after "
+        f"it, K_slow is the DC pushing less K_fast, with the supplies at VDD +-{ring.PUSH_STEP * 1e3:g} mV each "
+        "at its own operating point, and fp is the -3 dB point of the slow part of the current into iring in an "
+        "AC run of the bias generator and V2I with iring held at its operating voltage. Every run uses the ring "
+        "bench's deck (bias, V2I and ring, with the divider and buffer as loads) at the band and vctrl of the "
+        "model bench's jitter estimate at each corner, on the schematic. Each block's supplies move alone, and "
+        "the pon and band-bit row moves pon and the high level of the band bits.",
         "",
-        *list_table(["Corner", "Band", "vctrl (V)", "Ring at VDD (GHz)", "Pushing (MHz/mV)",
-                     "Jitter estimate (ps rms)", f"Supply noise for +{ADDED * 100:g}% jitter (uV/sqrt(Hz))"],
-                    push_rows),
+        *list_table(["Corner", "Supplies moved", "DC (MHz/mV)", "Fast (MHz/mV)", "Pole (kHz)",
+                     f"|K| at {ring.TONES[0] / 1e6:g} MHz (MHz/mV)", f"|K| at {ring.TONES[1] / 1e6:g} MHz (MHz/mV)"],
+                    block_rows),
+        "",
+        f"The blocks' DC pushing adds up to that of every supply together within {max(parts) / 1e9:.2f} MHz/mV. "
+        f"The composition at {tones} is checked at one corner against a run with supply tones on the same deck "
+        "(``make supply-tone``).",
+        "",
+        f"The supply noise below is the flat density that adds {ADDED * 100:g}% to each corner's jitter estimate "
+        f"through |K(f)| of every supply together and the loop's 1 - H, integrated from {jitter.LOW_HZ / 1e3:g} kHz "
+        f"to {jitter.HIGH_HZ / 1e6:g} MHz. The drift column is how far a supply drift of {DRIFT * 1e3:g} mV after "
+        "calibration moves the ring at the DC pushing, in % of its frequency at the lock state. The calibrated "
+        "band and trim must hold that move within the fine range left at the far temperature, and at 1 MHz/mV "
+        "it is about 0.5%.",
+        "",
+        *list_table(["Corner", "Band", "vctrl (V)", "Ring at VDD (GHz)", "Jitter estimate (ps rms)",
+                     f"Supply noise for +{ADDED * 100:g}% jitter (nV/sqrt(Hz))",
+                     f"Move at {DRIFT * 1e3:g} mV of drift (%)"], corner_rows),
         "",
         "Only the oscillator's pushing is counted. The pump, the detector and the bias generator also see the "
         "supply. Supply noise is otherwise not modelled, and every other run has an ideal supply.",

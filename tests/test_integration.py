@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from pudix import integration, jitter, model, reference_sweep
-from pudix.bench import pfd
+from pudix.bench import pfd, ring
 
 INTEGRATION = integration
 OFFSETS = jitter.offset_grid()
@@ -65,32 +65,45 @@ def test_supply_limit_through_the_loop_is_higher():
     assert INTEGRATION.supply_limit(OFFSETS, high_pass, 2e-12, 4e9, 2e10) > 3 * flat
 
 
+def test_supply_limit_of_a_frequency_dependent_pushing():
+    # K(f) = K0 / (1 + j f / fp) with |1 - H| = 1: the integral of |K|^2 / f^2 is
+    # K0^2 ((1/a - 1/b) - (atan(b/fp) - atan(a/fp)) / fp) from a to b, here 0.446 of the flat one at fp = 20 kHz
+    push, pole_at = 20e6 / 1e-3, 20e3
+    low, high = OFFSETS[0], OFFSETS[-1]
+    integral = (1 / low - 1 / high) - (math.atan(high / pole_at) - math.atan(low / pole_at)) / pole_at
+    density = math.sqrt(0.21 * (2e-12) ** 2 * (2 * math.pi * 4e9) ** 2 / (push ** 2 * integral))
+    slow = push / (1 + 1j * OFFSETS / pole_at)
+    found = INTEGRATION.supply_limit(OFFSETS, np.ones(OFFSETS.size), 2e-12, 4e9, slow)
+    assert found == pytest.approx(density, rel=2e-3)
+    flat = INTEGRATION.supply_limit(OFFSETS, np.ones(OFFSETS.size), 2e-12, 4e9, push)
+    assert found / flat == pytest.approx(math.sqrt((1 / low - 1 / high) / integral), rel=2e-3)
+    assert found / flat == pytest.approx(1.497, rel=2e-3)
+
+    # a fast part of either sign counts by its magnitude, and the series must match the offsets
+    assert INTEGRATION.supply_limit(OFFSETS, np.ones(OFFSETS.size), 2e-12, 4e9, -slow) == pytest.approx(found)
+    for bad in (slow[:-1], np.zeros(OFFSETS.size), np.full(OFFSETS.size, np.nan), ["a"] * OFFSETS.size):
+        with pytest.raises(INTEGRATION.IntegrationError):
+            INTEGRATION.supply_limit(OFFSETS, np.ones(OFFSETS.size), 2e-12, 4e9, bad)
+
+
 # Supply pushing
 
-def test_pushing_takes_the_high_supply_less_the_low():
-    assert INTEGRATION.pushing([4.19e9, 4.2e9, 4.23e9]) == pytest.approx(0.04e9 / 0.02)
-    assert INTEGRATION.pushing([4.23e9, 4.2e9, 4.19e9]) == pytest.approx(-0.04e9 / 0.02)
-    for bad in ([4.2e9, 4.2e9], [4.2e9, float("nan"), 4.2e9], [4.2e9, 0.0, 4.2e9], None):
+def push_record(dc, fast, pole_at=27e3, frequency=4.2e9):
+    return {"dc_hz_v": dc, "fast_hz_v": fast, "pole_hz": pole_at, "frequency_hz": frequency}
+
+
+def test_composed_pushing_of_a_record():
+    found = INTEGRATION.composed(push_record(-7e9, 0.5e9), [0.0, 27e3, 1e6])
+    assert found[0] == pytest.approx(-7e9)
+    assert found[1] == pytest.approx(0.5e9 - 7.5e9 * (1 - 1j) / 2)
+    assert abs(found[2]) == pytest.approx(abs(0.5e9 - 7.5e9 / (1 + 1j * 1e6 / 27e3)))
+    for broken in ({"dc_hz_v": -7e9, "fast_hz_v": 0.5e9}, {**push_record(-7e9, 0.5e9), "fast_hz_v": None}):
         with pytest.raises(INTEGRATION.IntegrationError):
-            INTEGRATION.pushing(bad)
+            INTEGRATION.composed(broken, [1e6])
 
 
-def test_ring_frequency_of_a_known_wave():
-    time = np.arange(0, 9e-9, 1e-12)
-    outp = 0.35 + 0.3 * np.sin(2 * math.pi * 4.2e9 * time)
-    outn = 0.35 - 0.3 * np.sin(2 * math.pi * 4.2e9 * time)
-    assert INTEGRATION.ring_frequency(time, outp, outn, 0.7) == pytest.approx(4.2e9, rel=1e-5)
-    assert INTEGRATION.ring_frequency(time, outp, outn, 0.7) != pytest.approx(2.1e9, rel=0.1)
-    with pytest.raises(INTEGRATION.IntegrationError):
-        short = time < 3.5e-9
-        INTEGRATION.ring_frequency(time[short], outp[short], outn[short], 0.7)
-
-
-def test_push_sources_move_every_supply_and_band_bit():
-    sources = INTEGRATION.push_sources(0.71, 5)
-    assert sources["Vdd"] == "Vdd vdd 0 0.71" and sources["Vosc"] == "Vosc vdd_osc 0 0.71"
-    assert sources["Vpon"] == "Vpon pon 0 0.71"
-    assert [sources[f"Vb{bit}"].split()[-1] for bit in range(4)] == ["0.71", "0", "0.71", "0"]
+def test_push_blocks_are_the_ring_bench_groups():
+    assert [group for group, _ in INTEGRATION.PUSH_BLOCKS] == list(ring.GROUPS)
 
 
 # Pins
@@ -349,15 +362,33 @@ def test_a_missing_or_garbled_figure_fails(tmp_path, log):
         INTEGRATION.main(["figures", str(tmp_path), "mismatch", "misalign_3sigma_ps"])
 
 
+def push_result(blocks, every):
+    return {"band": 6, "vctrl_v": 0.37, "blocks": dict(zip(ring.GROUPS, blocks)), "all": every}
+
+
 def test_supply_text_needs_every_corner():
     power, whole = INTEGRATION.loop_power(LOOP_LOG)
-    push = {"band": 6, "vctrl_v": 0.37, "frequencies_hz": [4.27e9, 4.2e9, 4.13e9], "push_hz_v": -7e9}
+    blocks = [push_record(-8.6e9, 0.02e9), push_record(1.4e9, 0.5e9, 30e3), push_record(-0.02e9, -0.01e9, 1e6)]
+    every = push_record(-7.2e9, 0.5e9, 27e3, 4.2e9)
     estimates = {corner: flat_estimate() for corner in ("tt", "ss", "ff")}
-    pushes = {corner: (push, f"build/p/{corner}") for corner in ("tt", "ss")}
+    pushes = {corner: (push_result(blocks, every), f"build/p/{corner}") for corner in ("tt", "ss")}
     with pytest.raises(INTEGRATION.IntegrationError):
         INTEGRATION.supply_text("command", "loop run", power, whole, 0.7, pushes, estimates)
-    pushes["ff"] = (push, "build/p/ff")
+    pushes["ff"] = (push_result(blocks[:2], every), "build/p/ff")
+    with pytest.raises(INTEGRATION.IntegrationError):
+        INTEGRATION.supply_text("command", "loop run", power, whole, 0.7, pushes, estimates)
+    pushes["ff"] = (push_result(blocks, every), "build/p/ff")
     text, limits = INTEGRATION.supply_text("command", "loop run", power, whole, 0.7, pushes, estimates)
-    assert "     - 1.429" in text and "     - -7.000" in text
+    assert "     - 1.429" in text and "     - -7.200" in text and "     - +0.500" in text
+    offsets = jitter.offset_grid()
+    composed = 0.5e9 - 7.7e9 / (1 + 1j * offsets / 27e3)
     assert limits["tt"] == pytest.approx(INTEGRATION.supply_limit(
-        OFFSETS, jitter.high_pass(estimates["tt"].transfer, OFFSETS), 2.5e-12, 4.2e9, -7e9))
+        OFFSETS, jitter.high_pass(estimates["tt"].transfer, OFFSETS), 2.5e-12, 4.2e9, composed))
+
+    # the composed pushing tolerates more than the DC figure, and 20 mV at -7.2 MHz/mV moves 4.2 GHz by 3.43%
+    assert limits["tt"] > 1.5 * INTEGRATION.supply_limit(
+        OFFSETS, jitter.high_pass(estimates["tt"].transfer, OFFSETS), 2.5e-12, 4.2e9, -7.2e9)
+    assert "     - -3.43" in text
+    # the blocks add up to -7.22 against -7.2 MHz/mV together
+    assert "within 0.02 MHz/mV" in text
+    assert f"     - {limits['ff'] * 1e9:.1f}" in text

@@ -55,12 +55,24 @@ def test_a_wrong_name_stops_before_signoff(project, argument, names):
 
 
 @pytest.mark.parametrize("target", ["ring", "mismatch", "model", "loop", "step", "blocks", "filter",
-                                    "tuning-plot", "lock-plot", "phase-noise-plot", "contributions"])
+                                    "tuning-plot", "lock-plot", "phase-noise-plot", "contributions", "supply-tone"])
 def test_every_bench_target_checks_first(project, target):
     run = make(project, target, "CORNER=nokit")
     assert run.returncode != 0
     assert "tt, ss, ff" in run.stderr
     assert not (project / "started").exists()
+
+
+def test_supply_tone_runs_at_one_corner(project):
+    (project / "requirements.txt").write_text("")
+    run = make(project, "supply-tone", "CORNER=tt,ss")
+    assert run.returncode != 0
+    assert "one corner" in run.stderr
+    assert not (project / "started").exists()
+    run = make(project, "supply-tone", "CORNER=ss")
+    started = (project / "started").read_text()
+    assert "supply_tone --corner ss -D wires=nominal --out build/supply-tone-ss" in started
+    assert run.returncode != 0 and "supply_tone.txt" in run.stderr
 
 
 def test_one_wrong_name_in_a_list_stops_make(project):

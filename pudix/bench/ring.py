@@ -281,8 +281,16 @@ def push_run(corner, name, band, vctrl, expressions, start, stop, saved=PUSH_SAV
     """One ring run with the supplies at expressions, from an operating point of its own. Returns the
     table with the edge series, and the start that ran clean."""
     deck = lambda start, step, stop: push_text(corner, name, band, vctrl, expressions, start, step, stop, saved)
-    start = clean_start(corner, name, deck, start)
-    stepped_run(corner, name, deck, start, stop)
+
+    # A start that ran clean at a nearby operating point is tried on the whole run first, since a start
+    # check costs an operating point of its own. A void run is then repeated from the first clean start.
+    try:
+        if start is None:
+            raise spice.SimulationError("no start given")
+        stepped_run(corner, name, deck, start, stop)
+    except spice.SimulationError:
+        start = clean_start(corner, name, deck, start)
+        stepped_run(corner, name, deck, start, stop)
     table = spice.read_table(corner.folder / f"{name}.txt", ["time"] + saved)
     table["series"] = edge_series(table, corner.vdd)
     return table, start
@@ -304,7 +312,8 @@ def supply_push(corner, name, band, vctrl, groups=GROUPS, start=None):
     before = pushing.window_frequency(step["series"], *PUSH_BEFORE)
     after = pushing.window_frequency(step["series"], *PUSH_AFTER)
     inside = (step["time"] >= PUSH_BEFORE[0]) & (step["time"] <= PUSH_BEFORE[1])
-    hold = float(np.mean(step["v(iring)"][inside]))
+    time = step["time"][inside]
+    hold = float(np.trapezoid(step["v(iring)"][inside], time) / (time[-1] - time[0]))
     levels = []
     for sign, label in ((-1, "low"), (1, "high")):
         table, _ = push_run(corner, f"{name}_{label}", band, vctrl, moved(f"{vdd + sign * PUSH_STEP:.6g}"),
