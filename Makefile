@@ -251,7 +251,7 @@ supply-tone: check-args setup
 	@printf '%s\n' 'include = ["$(CONFIG)"]' '' '[[bench]]' 'name = "supply_tone"' \
 	  'command = "$(PYTHON) -m pudix.bench.supply_tone"' 'cell = [$(RING_CELLS)]' 'minutes = 120' > $(SUPPLY_TONE).toml
 	signoff sim $(SUPPLY_TONE).toml supply_tone --corner $(CORNER) -D wires=$(WIRES) --out $(SUPPLY_TONE)-$(CORNER)
-	cp $(SUPPLY_TONE)-$(CORNER)/spec/supply_tone/*/supply_tone.txt build/supply_tone_$(CORNER).txt
+	cp $(SUPPLY_TONE)-$(CORNER)/spec/supply_tone/*/supply_tone_table.txt build/supply_tone_$(CORNER).txt
 	@cat build/supply_tone_$(CORNER).txt
 
 # The mismatch bench at tt and the loop bench at ss with a 200 ps REF edge (0 to 100%), each in its own folder.

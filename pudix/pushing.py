@@ -38,7 +38,7 @@ def _frequencies(name, values, count):
 # Figures from ring frequencies
 
 def dc(low_hz, high_hz, step_v):
-    """Pushing (Hz/V) from the ring at the supply less step_v and plus step_v, each at its own operating point."""
+    """Pushing (Hz/V) from the ring with the supply step_v below and step_v above its level."""
     low, high = _frequencies("the DC frequencies", (low_hz, high_hz), 2)
     return (high - low) / (2 * _finite("the supply step", step_v, positive=True))
 

@@ -72,7 +72,7 @@ def test_supply_tone_runs_at_one_corner(project):
     run = make(project, "supply-tone", "CORNER=ss")
     started = (project / "started").read_text()
     assert "supply_tone --corner ss -D wires=nominal --out build/supply-tone-ss" in started
-    assert run.returncode != 0 and "supply_tone.txt" in run.stderr
+    assert run.returncode != 0 and "supply_tone_table.txt" in run.stderr
 
 
 def test_one_wrong_name_in_a_list_stops_make(project):

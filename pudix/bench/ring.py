@@ -57,9 +57,11 @@ SAVED = ["v(outp)", "v(outn)", "v(div)", "i(vosc)"]
 
 # Supply pushing, at the band nearest 4.2 GHz and the vctrl at which it runs there. Every supply and level
 # moves: vdd (generator, divider and buffer), vdd_osc (V2I and ring), and pon with the band bits' high level.
-# The step run reads the fast part over 2 to 8 ns after its step, before the mirror gate's filter moves,
-# against the window before it. Each DC run starts at its own operating point and is read over the
-# same window as the step run's before it.
+# The fast part is read over 2 to 8 ns after a step, before the mirror gate's filter moves. A step up alone
+# reads 0.25 to 0.30 MHz/mV at tt, 25 C, and a step down 0.51 to 0.53, at 2 mV as at 10 mV, while a 2 us
+# tone run reads 0.41 at 10 MHz. The part that does not follow the step's sign gives no tone, so the fast
+# part is taken from a step up and a step down together. Each DC run starts at its own operating point and
+# is read over the same window as the steps' before them.
 PUSH_HZ = 4.2e9
 PUSH_STEP = 10e-3
 PUSH_AT = 4e-9
@@ -307,25 +309,35 @@ def supply_push(corner, name, band, vctrl, groups=GROUPS, start=None):
     """DC and fast pushing (Hz/V), the slow path's pole and K at TONES, with the groups' supplies moved."""
     vdd = corner.vdd
     moved = lambda expression: {group: expression for group in groups}
-    step, start = push_run(corner, f"{name}_step", band, vctrl, moved(step_expression(vdd, PUSH_STEP, PUSH_AT)),
-                           start, PUSH_AFTER[1])
-    before = pushing.window_frequency(step["series"], *PUSH_BEFORE)
-    after = pushing.window_frequency(step["series"], *PUSH_AFTER)
-    inside = (step["time"] >= PUSH_BEFORE[0]) & (step["time"] <= PUSH_BEFORE[1])
-    time = step["time"][inside]
-    hold = float(np.trapezoid(step["v(iring)"][inside], time) / (time[-1] - time[0]))
+
+    # Fast part: a step up and a step down from the same operating point
+    after = {}
+    for sign, label in ((1, "up"), (-1, "down")):
+        table, start = push_run(corner, f"{name}_{label}", band, vctrl,
+                                moved(step_expression(vdd, sign * PUSH_STEP, PUSH_AT)), start, PUSH_AFTER[1])
+        after[label] = pushing.window_frequency(table["series"], *PUSH_AFTER)
+        if sign > 0:
+            before = pushing.window_frequency(table["series"], *PUSH_BEFORE)
+            inside = (table["time"] >= PUSH_BEFORE[0]) & (table["time"] <= PUSH_BEFORE[1])
+            time = table["time"][inside]
+            hold = float(np.trapezoid(table["v(iring)"][inside], time) / (time[-1] - time[0]))
+
+    # DC: each level from its own operating point
     levels = []
     for sign, label in ((-1, "low"), (1, "high")):
         table, _ = push_run(corner, f"{name}_{label}", band, vctrl, moved(f"{vdd + sign * PUSH_STEP:.6g}"),
                             start, PUSH_BEFORE[1])
         levels.append(pushing.window_frequency(table["series"], *PUSH_BEFORE))
+
     dc = pushing.dc(*levels, PUSH_STEP)
-    fast = pushing.fast(before, after, PUSH_STEP)
+    fast = pushing.dc(after["down"], after["up"], PUSH_STEP)
     pole = feed_pole(corner, f"{name}_feed", vctrl, hold, groups)
     tones = pushing.compose(fast, dc - fast, pole, TONES)
     return {"band": band, "vctrl_v": vctrl, "groups": list(groups), "frequency_hz": before,
-            "after_step_hz": after, "dc_hz": levels, "iring_v": hold, "dc_hz_v": dc, "fast_hz_v": fast,
-            "pole_hz": pole, "tones_hz": list(TONES), "tone_hz_v": [[value.real, value.imag] for value in tones]}
+            "after_up_hz": after["up"], "after_down_hz": after["down"], "dc_hz": levels, "iring_v": hold,
+            "dc_hz_v": dc, "fast_hz_v": fast, "fast_up_hz_v": pushing.fast(before, after["up"], PUSH_STEP),
+            "fast_down_hz_v": pushing.fast(before, after["down"], -PUSH_STEP), "pole_hz": pole,
+            "tones_hz": list(TONES), "tone_hz_v": [[value.real, value.imag] for value in tones]}
 
 
 # Figures

@@ -15,7 +15,7 @@ AMPLITUDES = (5e-3, 2e-3)
 STOP = 2e-6
 WINDOW = (1e-6, 2e-6)
 SAVED = ["v(outp)", "v(outn)"]
-TABLE = "supply_tone.txt"
+TABLE = "supply_tone_table.txt"
 
 
 def table_text(corner, push, readings, minutes):
