@@ -235,3 +235,35 @@ def test_feed_sweep_brackets_the_gate_pole_by_the_pole_reads_margins():
     # the gate filter's pole is near 27 kHz at tt and moves by about 1.5 times with R and C over the corners
     low, high, _ = ring.FEED_SWEEP
     assert low * 10 < 27e3 / 1.5 and high > 100 * 27e3 * 1.6
+
+
+def test_supply_push_takes_the_fast_part_from_both_steps(monkeypatch):
+    # The ring runs at 4.2 GHz before the steps, 3 MHz up after a step up and 5 MHz down after a step down,
+    # which is 0.4 MHz/mV with a 1 MHz move that does not follow the step's sign, and at 4.27 and 4.13 GHz
+    # at the DC levels
+    after = {"up": 4.203e9, "down": 4.195e9}
+    steady = {"low": 4.27e9, "high": 4.13e9}
+    names = []
+
+    def run(corner, name, band, vctrl, expressions, start, stop, saved=ring.PUSH_SAVED):
+        names.append(name)
+        label = name.rsplit("_", 1)[1]
+        edges = np.arange(0, ring.PUSH_AT, 1 / steady.get(label, 4.2e9))
+        if label in after:
+            edges = np.concatenate([edges, edges[-1] + np.arange(1, 2000) / after[label]])
+            edges = edges[edges < stop]
+        time = np.linspace(0, stop, 1001)
+        return {"time": time, "v(iring)": np.full(time.size, 0.43), "series": [edges] * 4}, ring.STARTS[0]
+
+    monkeypatch.setattr(ring, "push_run", run)
+    monkeypatch.setattr(ring, "feed_pole", lambda corner, name, vctrl, hold, groups: 26e3)
+    push = ring.supply_push(CORNER, "ring_push", 6, 0.33)
+    assert names == ["ring_push_up", "ring_push_down", "ring_push_low", "ring_push_high"]
+    assert push["frequency_hz"] == pytest.approx(4.2e9, rel=1e-9)
+    assert push["fast_hz_v"] == pytest.approx(0.4e9, rel=1e-6)
+    assert push["fast_up_hz_v"] == pytest.approx(0.3e9, rel=1e-6)
+    assert push["fast_down_hz_v"] == pytest.approx(0.5e9, rel=1e-6)
+    assert push["dc_hz_v"] == pytest.approx(-7e9, rel=1e-6)
+    assert push["iring_v"] == pytest.approx(0.43)
+    slow = -7.4e9 / (1 + 1j * np.array(ring.TONES) / 26e3)
+    assert [complex(*value) for value in push["tone_hz_v"]] == pytest.approx(list(0.4e9 + slow), rel=1e-6)
