@@ -2833,6 +2833,23 @@ The controller's record gave its times in fs under a ps label.
    that header, and the header of the run below was corrected to fs, which its REF period of 3809524 units
    confirms.
 
+A supply step up read the ring's fast pushing low.
+   The ring bench's first pushing runs took the fast part from a 10 mV step up of every supply at 4 ns, with
+   the ring timed over 2 to 8 ns after the step against 1.5 to 4 ns before it. At tt, 25 C (band 6, vctrl
+   0.3267 V, schematic, commit 620e489) that read +0.301 MHz/mV, and the composed pushing 0.355 MHz/mV at
+   1 MHz and 0.301 at 10 MHz, while ``make supply-tone`` read 0.451 and 0.409 MHz/mV from 5 and 2 mV tones on
+   every supply, 27 and 36% more. Scratch step runs from the same operating point read +0.25 and +0.30
+   MHz/mV for steps up of 2 and 10 mV and +0.53 and +0.51 for steps down, and a 60 ns run after the step up
+   read +0.29 to +0.31 over 4 ns windows from 6 to 20 ns, so the window missed no slower fast part. Whichever
+   way it goes, a step lowers the ring by about 1 MHz at 10 mV and 0.28 MHz at 2 mV, and a tone does not
+   show that part. The bench now steps up and down from the same operating point and takes half the
+   difference, which reads +0.404 MHz/mV at that point (schematic, commit 11b0057) and a composed 0.446 and
+   0.404 MHz/mV at 1 and 10 MHz. ``make supply-tone`` at the same commit reads 0.451 and 0.409 MHz/mV, within
+   1.1% of the composition, at 27.3 and 6.4 degrees against 26.6 and 2.8 (26.9 CPU minutes, of which the
+   ring bench's point takes about 1.2). The pushing's four ring runs and its AC run add 0.25 to 0.55 CPU minutes a
+   point, and the bench takes 1.05 to 1.27 CPU minutes a point against 0.66 to 0.85 before (all nine
+   points, commits 11b0057 and b1368b0).
+
 CI cost
 -------
 
@@ -3180,6 +3197,18 @@ The ring's supply pushing leaves little room for supply noise.
    loop suppresses this only below its bandwidth, so a flat supply noise of about 8 nV/sqrt(Hz) at tt
    already adds 10% to the jitter estimate. Which of the bias generator, V2I and ring sets the pushing was
    not taken apart, and nothing is changed yet. The supply table gives the figures at every corner.
+
+The supply table took the DC pushing for the pushing in the loop's band.
+   The tolerated supply noise of 4.0, 6.8 and 2.8 nV/sqrt(Hz) at tt, ss and ff came from the DC pushing of
+   -6.60, -4.02 and -10.23 MHz/mV, but most of that is the bias generator's ring current, which reaches the
+   ring through the V2I's mirror-gate filter and stays below the loop's band. The supply_push bench now
+   takes the pushing apart by block and composes it at each frequency from the DC runs, the steps up and
+   down and the pole of an AC run of the generator and V2I with iring held (supply_push runs at commit
+   c8e015f, schematic, at the model bench's lock states). The generator's supply gives -8.10, -7.73 and
+   -10.23 MHz/mV at DC but at most 0.003 MHz/mV within 8 ns of a step, and the gate's pole sits at 25.9,
+   18.0 and 40.5 kHz. Every supply together gives a fast part of +0.60, +2.37 and -0.81 MHz/mV, and the V2I
+   and ring supply sets all of it. Through K(f) the jitter estimate grows by 10% at 44.2, 11.5 and 35.5
+   nV/sqrt(Hz), and a 20 mV drift after calibration moves the ring by -3.30, -1.83 and -5.12%.
 
 A pulse that rose in a rising edge's window was taken as that edge's pulse.
    In the detector bench's 400 ps REF run at tt, -40 °C (scratch run of this branch, schematic), UP rises

@@ -267,3 +267,16 @@ def test_supply_push_takes_the_fast_part_from_both_steps(monkeypatch):
     assert push["iring_v"] == pytest.approx(0.43)
     slow = -7.4e9 / (1 + 1j * np.array(ring.TONES) / 26e3)
     assert [complex(*value) for value in push["tone_hz_v"]] == pytest.approx(list(0.4e9 + slow), rel=1e-6)
+
+
+def test_tone_table_gives_each_reading_against_the_composition():
+    from pudix.bench import supply_tone
+
+    push = {"band": 6, "vctrl_v": 0.3267, "frequency_hz": 4.1974e9, "dc_hz_v": -7.308e9, "fast_hz_v": 0.404e9,
+            "pole_hz": 25.88e3, "tone_hz_v": [[0.4e9, 0.2e9], [-0.4e9, 0.0]]}
+    readings = [complex(0.44e9, 0.22e9), complex(-0.2e9, 0.0)]
+    text = supply_tone.table_text(CORNER, push, readings, 26.9)
+    rows = [line.split() for line in text.split("\n")[5:7]]
+    assert rows[0] == ["1", "5", "0.4919", "26.6", "0.4472", "26.6", "1.100"]
+    assert rows[1] == ["10", "2", "0.2000", "180.0", "0.4000", "180.0", "0.500"]
+    assert "26.9 CPU minutes" in text and "fast +0.404 MHz/mV" in text

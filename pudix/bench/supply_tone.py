@@ -20,8 +20,10 @@ TABLE = "supply_tone_table.txt"
 
 def table_text(corner, push, readings, minutes):
     composed = [complex(*value) for value in push["tone_hz_v"]]
+    folder = corner.folder.resolve()
+    folder = folder.relative_to(spice.ROOT) if folder.is_relative_to(spice.ROOT) else folder
     lines = [f"Supply tones at {corner.name}, {corner.temp:g} C, band {push['band']}, vctrl {push['vctrl_v']:.4f} V, "
-             f"ring at {push['frequency_hz'] / 1e9:.4f} GHz (schematic, run folder {corner.folder})",
+             f"ring at {push['frequency_hz'] / 1e9:.4f} GHz (schematic, run folder {folder})",
              f"Composed from the ring bench's runs: DC {push['dc_hz_v'] / 1e9:+.3f} MHz/mV, fast "
              f"{push['fast_hz_v'] / 1e9:+.3f} MHz/mV, pole {push['pole_hz'] / 1e3:.2f} kHz",
              f"Tone run: {STOP * 1e6:g} us from the operating point, lock-in over {WINDOW[0] * 1e6:g} to "
