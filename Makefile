@@ -240,7 +240,7 @@ integration-figures: check-args setup
 
 # Supply tones of 1 and 10 MHz (5 and 2 mV) on every supply and level of the ring bench's deck together, 2 us
 # from the operating point at one corner, at the band and vctrl of the ring bench's pushing, against the
-# pushing that the bench composes there (about 35 CPU minutes at tt). It runs as a bench entry written beside
+# pushing that the bench composes there (about 27 CPU minutes at tt). It runs as a bench entry written beside
 # its run folder, and its table goes to build/supply_tone_CORNER.txt.
 .PHONY: supply-tone
 SUPPLY_TONE := build/supply-tone
