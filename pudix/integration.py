@@ -558,9 +558,13 @@ def reference_results(run):
             for corner, path in bench_folders(run, "reference_input").items()}
 
 
+def signed(value):
+    return f"{value:+.3f}" if round(value, 3) != 0 else "0.000"
+
+
 def push_row(corner, label, push):
     tones = np.abs(composed(push, ring.TONES))
-    return [corner, label, f"{push['dc_hz_v'] / 1e9:+.3f}", f"{push['fast_hz_v'] / 1e9:+.3f}",
+    return [corner, label, signed(push["dc_hz_v"] / 1e9), signed(push["fast_hz_v"] / 1e9),
             f"{push['pole_hz'] / 1e3:.1f}", f"{tones[0] / 1e9:.3f}", f"{tones[1] / 1e9:.3f}"]
 
 
@@ -620,15 +624,17 @@ def supply_text(command, loop_name, power, whole, vdd, pushes, estimates_by_corn
         "the pon and band-bit row moves pon and the high level of the band bits.",
         "",
         *list_table(["Corner", "Supplies moved", "DC (MHz/mV)", "Fast (MHz/mV)", "Pole (kHz)",
-                     f"|K| at {ring.TONES[0] / 1e6:g} MHz (MHz/mV)", f"|K| at {ring.TONES[1] / 1e6:g} MHz (MHz/mV)"],
+                     f"At {ring.TONES[0] / 1e6:g} MHz (MHz/mV)", f"At {ring.TONES[1] / 1e6:g} MHz (MHz/mV)"],
                     block_rows),
         "",
-        f"The blocks' DC pushing adds up to that of every supply together within {max(parts) / 1e9:.2f} MHz/mV. "
+        f"The last two columns give the magnitude of K at each tone. The blocks' DC pushing adds up to that of "
+        f"every supply together within {max(parts) / 1e9:.2f} MHz/mV. "
         f"The composition at {tones} is checked at one corner against a run with supply tones on the same deck "
         "(``make supply-tone``).",
         "",
         f"The supply noise below is the flat density that adds {ADDED * 100:g}% to each corner's jitter estimate "
-        f"through |K(f)| of every supply together and the loop's 1 - H, integrated from {jitter.LOW_HZ / 1e3:g} kHz "
+        f"through the magnitude of K(f) of every supply together and the loop's 1 - H, integrated from "
+        f"{jitter.LOW_HZ / 1e3:g} kHz "
         f"to {jitter.HIGH_HZ / 1e6:g} MHz. The drift column is how far a supply drift of {DRIFT * 1e3:g} mV after "
         "calibration moves the ring at the DC pushing, in % of its frequency at the lock state. The calibrated "
         "band and trim must hold that move within the fine range left at the far temperature, and at 1 MHz/mV "
