@@ -634,6 +634,340 @@ Second attempt at a supply-independent ring reference.
    Mismatch needs a look, because Ioff now comes from a difference of three Vgs of about 0.18 V, so 1 mV of
    offset moves it by about 0.55%.
 
+Third attempt at a supply-independent ring reference (not taken).
+   The third attempt rebuilt the second attempt's loop on the kit and fitted its sizes on the nine points, and
+   it meets the range rows, the supply change at eight of the nine points and the noise at all but one, but
+   not the band drift. The cause lies in the kit, so it is given first. At one current density every NMOS
+   flavour moves alike over the corners and temperature: the shift of Vgs at ss and its change from -40 to 25
+   C at tt follow one curve set by the inversion level, whatever the flavour and length (diode-connected
+   single-fin devices, scratch decks of the working tree at b1368b0, schematic).
+
+   .. list-table:: Vgs of a diode at tt, 25 C, its shift at ss, and its change from -40 to 25 C at tt
+      :header-rows: 1
+
+      * - Device
+        - Density (uA a fin)
+        - Vgs (V)
+        - ss - tt (mV)
+        - -40 to 25 C at tt (mV)
+      * - SLVT, 20 nm
+        - 0.05
+        - 0.109
+        - +13.5
+        - -37.1
+      * - LVT, 20 nm
+        - 1
+        - 0.258
+        - +16.3
+        - -20.7
+      * - LVT, 400 nm
+        - 0.1
+        - 0.273
+        - +16.0
+        - -18.7
+      * - SLVT, 400 nm
+        - 0.5
+        - 0.286
+        - +21.9
+        - -8.1
+      * - RVT, 400 nm
+        - 0.5
+        - 0.421
+        - +23.6
+        - -6.8
+      * - SRAM, 400 nm
+        - 0.5
+        - 0.498
+        - +23.6
+        - -6.8
+      * - SLVT, 400 nm
+        - 1
+        - 0.334
+        - +27.3
+        - -1.9
+      * - SLVT, 400 nm
+        - 2
+        - 0.399
+        - +36.5
+        - +6.3
+      * - SLVT, 400 nm
+        - 3
+        - 0.450
+        - +45.7
+        - +12.7
+
+   The old reference takes its corner term from the supply: 3VDD/8 is 13 mV lower at ss and 13 mV higher at
+   ff, and it does not move with temperature. A difference of two Vgs that falls by 13 mV at ss must pair a
+   device at a higher density with one at a lower, and the table then gives it a temperature slope as well.
+   The least costly pair (SLVT at 400 nm, 1 and about 2.4 uA a fin) falls by about 11 mV from -40 to 25 C, and
+   Ioff moves by 0.87% for each millivolt of its reference level (-3270 ppm/mV of VDD through 3VDD/8), so no
+   Vgs difference stands in for 3VDD/8. A reference that does not follow the supply gets no corner term from
+   the corner's supply either, because the corner supply is only another DC value of it. The corner term must
+   then come from the devices, and with it comes a temperature slope that the old reference did not have. The
+   second attempt's cold-end rise is that slope.
+
+   The sizes were fitted on the real V2I diode at the nine points, first on the table with the loop solved for
+   its own current and then on the circuit. The loop is the second attempt's (``y`` held at ``g``, the foot
+   ``s`` of Roff at Vgs(No_sram) - Vgs(No_follow)), with No_sink at 1.5 times No_ref, so that the follower
+   carries a quarter of the reference current and Roff 1.25 times. Ioff is 7.5 times the reference current, or
+   6 (Vgs(No_ref) - Vs)/Roff. Three things differ from the second attempt.
+
+   * The feeds of ``g`` and ``y`` are in weak inversion with 0.19 V across them at ss, 125 C, which is
+     5.5 kT/q, and their current grows by 0.012% for each millivolt of it. A copy into ``c`` from the same
+     gate has twice that voltage, so the ratio of the copies followed the supply and Ioff moved by
+     +232 ppm/mV there. A copy through an NMOS mirror from ``g`` moves the other way (-118 to -536 ppm/mV),
+     through the output conductance of its sink. ``c`` takes three quarters of its current from the feed
+     gate and a quarter through the mirror.
+   * The amplifier's loads run at the feeds' density, so that ``om`` sits at ``og`` at every point and the
+     amplifier's systematic offset stays under 0.12 mV. With the loads at 400 nm the offset reached 2.0 to
+     2.3 mV at 125 C and lifted Ioff there by about 4%, and the first fit had leaned on it.
+   * Smaller reference densities than the one below give the loop a second state at an eighth to a half
+     of the current, and a fit step that moves No_ref or No_follow by about 30% falls
+     into it at 125 C. The loop's gain on an error in N, 1/(1 - d ln N/d ln I), is about 2, as in the old
+     reference (from its tap sensitivity), so every error in N is doubled in Ioff.
+
+   .. list-table:: Third attempt, ring reference devices
+      :header-rows: 1
+
+      * - Device
+        - Size
+        - Role
+      * - No_ref, No_out, No_sink
+        - SLVT, 800 nm, 28, 210 and 42 fins
+        - reference diode on ``g`` at 1.2 uA a fin, Ioff, and 1.5 times the reference current out of ``s``
+      * - No_follow
+        - SLVT, 100 nm, 327 fins
+        - follower from ``c`` to ``s``, drain on ``g``
+      * - No_sram
+        - SRAM, 100 nm, 387 fins
+        - diode on ``c``, 0.044 uA a fin
+      * - Roff
+        - 4.674 kohm
+        - from ``y`` to ``s``
+      * - No_fa, No_fb, No_fc
+        - PMOS SLVT, 200 nm, 288, 288 and 86 fins
+        - feeds of ``g``, ``y`` and ``c`` from ``og``
+      * - No_csink, No_cd, No_fm
+        - SLVT 800 nm 4 fins, PMOS SLVT 800 nm 48 and 42 fins
+        - the quarter of ``c``'s current through a mirror from ``g``
+      * - No_tail, No_a and No_b, No_ma and No_mb
+        - SLVT 800 nm 4 fins, LVT 400 nm 32 fins, PMOS SLVT 200 nm 16 fins
+        - one-stage amplifier, tail on ``g``
+      * - Co
+        - 50 fF
+        - from ``og`` to vdd
+      * - No_pull and No_sense, No_start and No_start_on
+        - PMOS LVT 100 nm 1 fin and SLVT 40 nm 2 fins, LVT 40 nm 1 fin each
+        - inverter on ``g`` driving the start switch on ``og``, with a ``pon`` switch in its stack
+
+   The figures below are scratch block decks of the generator alone into the V2I's 96-fin diode, with the iref
+   and iamp outputs into 2-fin diodes, the generator's own supply moved by 10 mV each way while the diode's
+   stays at nominal, and ``.noise`` of the current into the diode (schematic). The old columns are the same
+   decks on ip/bias.sp at b1368b0 and repeat the second attempt's old columns within 0.05%.
+
+   .. list-table:: Ioff into the 96-fin V2I diode (uA), its change for 1 mV of the generator's supply, and the generator's supply current (schematic)
+      :header-rows: 1
+
+      * - Corner
+        - Old
+        - New
+        - Change
+        - Old (ppm/mV)
+        - New (ppm/mV)
+        - Old / new supply (uA)
+      * - tt, -40 C
+        - 249.61
+        - 242.23
+        - -3.0%
+        - -2964
+        - -25
+        - 65.2 / 149.7
+      * - tt, 25 C
+        - 258.99
+        - 255.85
+        - -1.2%
+        - -3273
+        - -20
+        - 66.6 / 155.6
+      * - tt, 125 C
+        - 264.79
+        - 245.69
+        - -7.2%
+        - -4174
+        - +6
+        - 69.1 / 152.0
+      * - ss, -40 C
+        - 245.43
+        - 234.33
+        - -4.5%
+        - -2570
+        - -12
+        - 52.4 / 136.8
+      * - ss, 25 C
+        - 260.71
+        - 254.64
+        - -2.3%
+        - -2862
+        - +17
+        - 53.9 / 145.8
+      * - ss, 125 C
+        - 281.05
+        - 256.90
+        - -8.6%
+        - -3693
+        - +138
+        - 56.5 / 147.7
+      * - ff, -40 C
+        - 263.30
+        - 267.48
+        - +1.6%
+        - -3530
+        - -31
+        - 84.4 / 175.2
+      * - ff, 25 C
+        - 268.24
+        - 276.76
+        - +3.2%
+        - -3969
+        - -35
+        - 85.9 / 179.7
+      * - ff, 125 C
+        - 262.42
+        - 253.63
+        - -3.3%
+        - -5340
+        - -36
+        - 88.5 / 171.6
+
+   From -40 to 25 C and from 25 to 125 C, Ioff rises by 5.62% and -3.97% at tt (3.76% and 2.24% before), 8.67%
+   and 0.89% at ss (6.22% and 7.80%) and 3.47% and -8.36% at ff (1.88% and -2.17%). The cold end rises 1.6 to
+   2.5 points more than before, as in the second attempt, and the hot end now falls by 6.2 to 6.9 points more.
+   The old output device at 100 nm added part of the old rise through its drain, which follows the V2I diode
+   up with temperature, and at 800 nm that share is smaller (not measured on its own). The supply change is
+   within 36 ppm/mV at eight points and +138 ppm/mV at ss, 125 C, where the feeds' weak-inversion tail is
+   steepest.
+
+   .. list-table:: Noise current into the V2I diode (pA/rtHz), old / new (schematic)
+      :header-rows: 1
+
+      * - Corner
+        - 10 kHz
+        - 100 kHz
+        - 1 MHz
+        - 10 MHz
+      * - tt, 25 C
+        - 419 / 130
+        - 203 / 119
+        - 166 / 118
+        - 162 / 115
+      * - tt, 125 C
+        - 592 / 232
+        - 303 / 218
+        - 256 / 217
+        - 251 / 192
+      * - ss, 125 C
+        - 693 / 177
+        - 330 / 159
+        - 267 / 157
+        - 254 / 143
+      * - ff, -40 C
+        - 329 / 103
+        - 167 / 97
+        - 141 / 96
+        - 139 / 95
+      * - ff, 125 C
+        - 571 / 313
+        - 324 / 302
+        - 288 / 301
+        - 283 / 248
+
+   At the nine points (four are left out of the table) the density is lower than the old at every frequency
+   except ff, 125 C at 1 MHz, where it is 4.5% higher. The generator's supply current at tt, 25 C grows from
+   66.6 to 155.6 uA, which would bring the analog total to about 2.81 mW at tt.
+
+   The ring bench (``signoff sim signoff/pudix.toml ring`` at tt, ss and ff, scratch runs of the working tree
+   at b1368b0 with ip/bias.sp as it is and with the third attempt in its place, schematic) gives the rows
+   below at -40 / 25 / 125 C, and the least room of the datasheet's temperature table (its least_room on the
+   same runs' tuning tables).
+
+   .. list-table:: Ring bench at -40 / 25 / 125 C, old and third attempt (schematic)
+      :header-rows: 1
+
+      * - Corner
+        - Row
+        - Old
+        - New
+      * - tt
+        - ``range_low`` (GHz, at most 4.0)
+        - 2.994 / 3.039 / 3.074
+        - 2.924 / 3.011 / 2.924
+      * - tt
+        - ``range_high`` (GHz, at least 4.4)
+        - 5.674 / 5.649 / 5.590
+        - 5.577 / 5.614 / 5.405
+      * - tt
+        - ``band_overlap`` (%, at least 3)
+        - 15.68 / 14.63 / 13.66
+        - 16.35 / 14.84 / 14.90
+      * - tt
+        - least room (%)
+        - 6.62
+        - 5.50
+      * - ss
+        - ``range_low``
+        - 2.521 / 2.554 / 2.612
+        - 2.439 / 2.517 / 2.484
+      * - ss
+        - ``range_high``
+        - 4.735 / 4.716 / 4.712
+        - 4.612 / 4.660 / 4.544
+      * - ss
+        - ``band_overlap``
+        - 7.20 / 6.48 / 5.75
+        - 7.97 / 6.90 / 6.89
+      * - ss
+        - least room (%)
+        - 2.78
+        - 2.09
+      * - ff
+        - ``range_low``
+        - 3.580 / 3.624 / 3.595
+        - 3.628 / 3.715 / 3.506
+      * - ff
+        - ``range_high``
+        - 6.883 / 6.801 / 6.619
+        - 6.938 / 6.903 / 6.520
+      * - ff
+        - ``band_overlap``
+        - 27.15 / 25.12 / 24.37
+        - 26.59 / 24.58 / 25.50
+      * - ff
+        - least room (%)
+        - 9.39
+        - 7.12
+
+   Every range row is met, ``range_high`` at ss with 3.3% of margin, but the least room falls by 1.1, 0.7 and
+   2.3 points at tt, ss and ff, so the reference is not taken. An earlier fit of the same loop with its
+   reference devices at 1600 nm (scratch ring runs of the working tree) rose by 9.9% from 25 to 125 C at tt,
+   and the least room fell to 2.06, 0.49 and -1.11%, with ``range_low`` at ff, 125 C missed at 4.044 GHz. So
+   the least room follows Ioff's temperature shape closely.
+
+   Device offsets set another bound. With every device of bias offset by a draw of 15 mV/sqrt(fins) (40 fixed
+   seeds at tt, 25 C, scratch decks), Ioff spreads by 35% (one sigma, 28 to 531 uA) with the old reference,
+   and a one-sigma offset of each device in turn gives 28.8% in root sum square, mostly from the 2-fin No_ref
+   (-17.3%) and the 1-fin and 2-fin devices of its amplifier's first stage (9 to 13% each). The third attempt
+   spreads by 10.2% (39 of the 40 seeds found an operating point) and by 11.8% in root sum square. The largest
+   shares are the feeds of ``g`` and ``y`` (5.1% and 4.5%), where weak inversion and the loop's gain of 2 turn
+   0.9 mV into 5%, then No_ref, the amplifier's loads and its pair (3.7 to 4.9% each). The 1.5% aim needs
+   about 50 times the area in these devices, or feeds in strong inversion, which the 0.19 V across them at ss,
+   125 C does not allow.
+
+   What is left open is a corner term without a temperature slope. Neither the corner's supply nor a Vgs
+   difference gives one, so the candidates are a corner trim of Roff, a temperature term that bends the hot
+   end up (a weak-inversion device at 1 to 2% of Ioff adds most of it above 25 C, but by the table its own
+   corner spread is about a factor of two, not simulated), or bands with more reach. The generator, start-up
+   and loop-margin benches were not run on this attempt.
+
 Loop filter
 -----------
 
