@@ -965,8 +965,11 @@ Third attempt at a supply-independent ring reference (not taken).
    What is left open is a corner term without a temperature slope. Neither the corner's supply nor a Vgs
    difference gives one, so the candidates are a corner trim of Roff, a temperature term that bends the hot
    end up (a weak-inversion device at 1 to 2% of Ioff adds most of it above 25 C, but by the table its own
-   corner spread is about a factor of two, not simulated), or bands with more reach. The generator, start-up
-   and loop-margin benches were not run on this attempt.
+   corner spread is about a factor of two, not simulated), or bands with more reach. A PTAT term, the
+   difference of two weak-inversion Vgs at a density ratio, moves by only a few millivolts at the corners and
+   could take out the slope, but by the table the sum then stays under about 0.15 V against the 0.26 V of
+   3VDD/8, so it needs gain in the loop (estimated, not simulated). The generator, start-up and loop-margin
+   benches were not run on this attempt.
 
 Loop filter
 -----------
