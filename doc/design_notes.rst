@@ -637,7 +637,9 @@ Second attempt at a supply-independent ring reference.
 Third attempt at a supply-independent ring reference (not taken).
    The third attempt rebuilt the second attempt's loop on the kit and fitted its sizes on the nine points, and
    it meets the range rows, the supply change at eight of the nine points and the noise at all but one, but
-   not the band drift. The cause lies in the kit, so it is given first. At one current density every NMOS
+   not the band drift. With the supply drift after calibration counted as well, it still leaves less room
+   than the old reference at ss, and the start-up and generator benches fail on it (the last part of this
+   note). The cause of the band drift lies in the kit, so it is given first. At one current density every NMOS
    flavour moves alike over the corners and temperature: the shift of Vgs at ss and its change from -40 to 25
    C at tt follow one curve set by the inversion level, whatever the flavour and length (diode-connected
    single-fin devices, scratch decks of the working tree at b1368b0, schematic).
@@ -968,8 +970,79 @@ Third attempt at a supply-independent ring reference (not taken).
    corner spread is about a factor of two, not simulated), or bands with more reach. A PTAT term, the
    difference of two weak-inversion Vgs at a density ratio, moves by only a few millivolts at the corners and
    could take out the slope, but by the table the sum then stays under about 0.15 V against the 0.26 V of
-   3VDD/8, so it needs gain in the loop (estimated, not simulated). The generator, start-up and loop-margin
-   benches were not run on this attempt.
+   3VDD/8, so it needs gain in the loop (estimated, not simulated).
+
+   The least room leaves out the supply. The loop is calibrated at either end of -40 to 125 C and must stay
+   locked over the whole range while the supply drifts by 20 mV after calibration, so 20 mV times the ring's
+   DC pushing comes out of that room. The third attempt was written into ip/bias.sp as a
+   product netlist (wire loads on its new nets, Roff and Co scaled, the rest of the cell unchanged), and the
+   ring bench (``signoff sim signoff/pudix.toml ring`` at tt, ss and ff, scratch runs of the working tree at
+   4a3937a with that netlist, schematic) repeats the rows of the table above within 0.002 GHz and 0.06
+   points, and its least room within 0.01 points. The pushing comes from the ring bench's deck at the lock
+   state (band 8 and vctrl 0.351 V at tt, 25 C, band 0 and 0.260 V at ss, 125 C, band 15 and 0.314 V at ff,
+   -40 C), each supply level run from its own operating point, with every supply moved by 10 mV each way, and
+   then with only ``Vdd`` and ``pon`` moved, which feed the generator, divider and buffer (scratch decks on
+   the netlists of the same ring runs and of the old reference's runs, schematic). The room after the drift
+   is the least room less 20 mV times the pushing over the ring frequency at the lock state.
+
+   .. list-table:: Least room, DC pushing and the room after a 20 mV supply drift, old / third attempt (schematic)
+      :header-rows: 1
+
+      * - Corner
+        - Least room (%)
+        - Pushing, every supply (MHz/mV)
+        - Pushing, generator supply alone (MHz/mV)
+        - Ring at the lock state (GHz)
+        - Room after 20 mV (%)
+      * - tt
+        - 6.62 / 5.50
+        - -6.70 / +0.93
+        - -8.13 / -0.05
+        - 3.994 / 3.964
+        - 3.27 / 5.03
+      * - ss
+        - 2.78 / 2.09
+        - -4.07 / +3.33
+        - -7.75 / +0.29
+        - 4.396 / 4.206
+        - 0.93 / 0.51
+      * - ff
+        - 9.39 / 7.12
+        - -10.31 / -0.31
+        - -10.27 / -0.09
+        - 3.992 / 4.038
+        - 4.23 / 6.96
+
+   The drift decides at tt and ff for the third attempt and at ss against it. Once the generator no longer
+   follows the supply, the V2I and ring supply sets the pushing, +3.0 MHz/mV at ss (+3.7 with the old
+   reference, from the difference of the two columns), and the old reference's -7.75 MHz/mV had cancelled
+   most of it there. At the vctrl that gives the new reference the old lock frequency in the same bands
+   (0.368, 0.404 and 0.296 V, estimated from the tuning tables), the pushing is +1.07, +3.97 and -0.50
+   MHz/mV, and the room after the drift at ss falls to 0.29%. A supply-independent ring reference therefore
+   needs the V2I's own supply pushing at ss taken out first.
+
+   The benches that follow the ring current were run on the same netlist (scratch runs of the working tree at
+   4a3937a, schematic). The amplifier's loop, broken at the gates of No_a and No_b through 1 GH and 1 F so
+   that the operating point stays closed, with a differential test signal, has 32.4 to 52.2 dB of gain, a
+   crossover of 80 to 366 MHz, at least 96.2 degrees of phase margin and at least 16.2 dB of gain margin at
+   the nine points (scratch decks of the generator alone into the V2I diode). The filter bench gives the old
+   force errors within 0.002 mV (1.10, 2.91 and 1.06 mV at tt, ss and ff), but the standby current with
+   ``pon`` low grows from 27.5, 731 and 1.27 nA to 105, 2473 and 4.16 nA (not split by device). The generator
+   bench at tt and ss settles from ``pon`` within 38.4 and 56.5 ns (force high or low, the slowest of the
+   three temperatures), and the largest swing on a net of the cell, outputs included, is 2.15 uV peak to peak,
+   on ``iref`` at tt, -40 C. At ff the bench stops at -40 C, where the operating point of the force buffer's
+   loop deck does not converge with the bench's option line (it converges with a 1 Gohm shunt in place of 10
+   Gohm). The start-up bench at ss reads a ring current error of 1631 ppm in the band search's first count
+   window at 125 C, against the 0.1% aim and 543 ppm with the old reference, whose worst over the nine points
+   is 658 ppm (tt, 125 C). Ioff also settles later in the filter bench, 36.3 ns from ``pon`` at ss against
+   26.6 ns. At tt and ff the bench stops at -40 C, where none of its three option lines gives an operating
+   point, while the old reference runs at all nine points. The ring bench's check run at ff, 125 C found no
+   operating point either with one order of the netlist's wire loads, because it reuses the start that the
+   band run found. The loop's operating point is fragile at both ends of the temperature range.
+
+   The third attempt is not taken: its room after the supply drift is 0.42 points smaller than the old
+   reference's at ss, its start-up misses the 0.1% at ss, 125 C, and it has no reliable operating point at
+   -40 C. The netlist stays out of the design.
 
 Loop filter
 -----------
