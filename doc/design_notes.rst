@@ -634,6 +634,416 @@ Second attempt at a supply-independent ring reference.
    Mismatch needs a look, because Ioff now comes from a difference of three Vgs of about 0.18 V, so 1 mV of
    offset moves it by about 0.55%.
 
+Third attempt at a supply-independent ring reference (not taken).
+   The third attempt rebuilt the second attempt's loop on the kit and fitted its sizes on the nine points, and
+   it meets the range rows, the supply change at eight of the nine points and the noise at all but one, but
+   not the band drift. With the supply drift after calibration counted as well, it still leaves less room
+   than the old reference at ss, and the start-up and generator benches fail on it (the last part of this
+   note). The cause of the band drift lies in the kit, so it is given first. At one current density every NMOS
+   flavour moves alike over the corners and temperature: the shift of Vgs at ss and its change from -40 to 25
+   C at tt follow one curve set by the inversion level, whatever the flavour and length (diode-connected
+   single-fin devices, scratch decks of the working tree at b1368b0, schematic).
+
+   .. list-table:: Vgs of a diode at tt, 25 C, its shift at ss, and its change from -40 to 25 C at tt
+      :header-rows: 1
+
+      * - Device
+        - Density (uA a fin)
+        - Vgs (V)
+        - ss - tt (mV)
+        - -40 to 25 C at tt (mV)
+      * - SLVT, 20 nm
+        - 0.05
+        - 0.109
+        - +13.5
+        - -37.1
+      * - LVT, 20 nm
+        - 1
+        - 0.258
+        - +16.3
+        - -20.7
+      * - LVT, 400 nm
+        - 0.1
+        - 0.273
+        - +16.0
+        - -18.7
+      * - SLVT, 400 nm
+        - 0.5
+        - 0.286
+        - +21.9
+        - -8.1
+      * - RVT, 400 nm
+        - 0.5
+        - 0.421
+        - +23.6
+        - -6.8
+      * - SRAM, 400 nm
+        - 0.5
+        - 0.498
+        - +23.6
+        - -6.8
+      * - SLVT, 400 nm
+        - 1
+        - 0.334
+        - +27.3
+        - -1.9
+      * - SLVT, 400 nm
+        - 2
+        - 0.399
+        - +36.5
+        - +6.3
+      * - SLVT, 400 nm
+        - 3
+        - 0.450
+        - +45.7
+        - +12.7
+
+   The old reference takes its corner term from the supply: 3VDD/8 is 13 mV lower at ss and 13 mV higher at
+   ff, and it does not move with temperature. A difference of two Vgs that falls by 13 mV at ss must pair a
+   device at a higher density with one at a lower, and the table then gives it a temperature slope as well.
+   The least costly pair (SLVT at 400 nm, 1 and about 2.4 uA a fin) falls by about 11 mV from -40 to 25 C, and
+   Ioff moves by 0.87% for each millivolt of its reference level (-3270 ppm/mV of VDD through 3VDD/8), so no
+   Vgs difference stands in for 3VDD/8. A reference that does not follow the supply gets no corner term from
+   the corner's supply either, because the corner supply is only another DC value of it. The corner term must
+   then come from the devices, and with it comes a temperature slope that the old reference did not have. The
+   second attempt's cold-end rise is that slope.
+
+   The sizes were fitted on the real V2I diode at the nine points, first on the table with the loop solved for
+   its own current and then on the circuit. The loop is the second attempt's (``y`` held at ``g``, the foot
+   ``s`` of Roff at Vgs(No_sram) - Vgs(No_follow)), with No_sink at 1.5 times No_ref, so that the follower
+   carries a quarter of the reference current and Roff 1.25 times. Ioff is 7.5 times the reference current, or
+   6 (Vgs(No_ref) - Vs)/Roff. Three things differ from the second attempt.
+
+   * The feeds of ``g`` and ``y`` are in weak inversion with 0.19 V across them at ss, 125 C, which is
+     5.5 kT/q, and their current grows by 0.012% for each millivolt of it. A copy into ``c`` from the same
+     gate has twice that voltage, so the ratio of the copies followed the supply and Ioff moved by
+     +232 ppm/mV there. A copy through an NMOS mirror from ``g`` moves the other way (-118 to -536 ppm/mV),
+     through the output conductance of its sink. ``c`` takes three quarters of its current from the feed
+     gate and a quarter through the mirror.
+   * The amplifier's loads run at the feeds' density, so that ``om`` sits at ``og`` at every point and the
+     amplifier's systematic offset stays under 0.12 mV. With the loads at 400 nm the offset reached 2.0 to
+     2.3 mV at 125 C and lifted Ioff there by about 4%, and the first fit had leaned on it.
+   * Smaller reference densities than the one below give the loop a second state at an eighth to a half
+     of the current, and a fit step that moves No_ref or No_follow by about 30% falls
+     into it at 125 C. The loop's gain on an error in N, 1/(1 - d ln N/d ln I), is about 2, as in the old
+     reference (from its tap sensitivity), so every error in N is doubled in Ioff.
+
+   .. list-table:: Third attempt, ring reference devices
+      :header-rows: 1
+
+      * - Device
+        - Size
+        - Role
+      * - No_ref, No_out, No_sink
+        - SLVT, 800 nm, 28, 210 and 42 fins
+        - reference diode on ``g`` at 1.2 uA a fin, Ioff, and 1.5 times the reference current out of ``s``
+      * - No_follow
+        - SLVT, 100 nm, 327 fins
+        - follower from ``c`` to ``s``, drain on ``g``
+      * - No_sram
+        - SRAM, 100 nm, 387 fins
+        - diode on ``c``, 0.044 uA a fin
+      * - Roff
+        - 4.674 kohm
+        - from ``y`` to ``s``
+      * - No_fa, No_fb, No_fc
+        - PMOS SLVT, 200 nm, 288, 288 and 86 fins
+        - feeds of ``g``, ``y`` and ``c`` from ``og``
+      * - No_csink, No_cd, No_fm
+        - SLVT 800 nm 4 fins, PMOS SLVT 800 nm 48 and 42 fins
+        - the quarter of ``c``'s current through a mirror from ``g``
+      * - No_tail, No_a and No_b, No_ma and No_mb
+        - SLVT 800 nm 4 fins, LVT 400 nm 32 fins, PMOS SLVT 200 nm 16 fins
+        - one-stage amplifier, tail on ``g``
+      * - Co
+        - 50 fF
+        - from ``og`` to vdd
+      * - No_pull and No_sense, No_start and No_start_on
+        - PMOS LVT 100 nm 1 fin and SLVT 40 nm 2 fins, LVT 40 nm 1 fin each
+        - inverter on ``g`` driving the start switch on ``og``, with a ``pon`` switch in its stack
+
+   The figures below are scratch block decks of the generator alone into the V2I's 96-fin diode, with the iref
+   and iamp outputs into 2-fin diodes, the generator's own supply moved by 10 mV each way while the diode's
+   stays at nominal, and ``.noise`` of the current into the diode (schematic). The old columns are the same
+   decks on ip/bias.sp at b1368b0 and repeat the second attempt's old columns within 0.05%.
+
+   .. list-table:: Ioff into the 96-fin V2I diode (uA), its change for 1 mV of the generator's supply, and the generator's supply current (schematic)
+      :header-rows: 1
+
+      * - Corner
+        - Old
+        - New
+        - Change
+        - Old (ppm/mV)
+        - New (ppm/mV)
+        - Old / new supply (uA)
+      * - tt, -40 C
+        - 249.61
+        - 242.23
+        - -3.0%
+        - -2964
+        - -25
+        - 65.2 / 149.7
+      * - tt, 25 C
+        - 258.99
+        - 255.85
+        - -1.2%
+        - -3273
+        - -20
+        - 66.6 / 155.6
+      * - tt, 125 C
+        - 264.79
+        - 245.69
+        - -7.2%
+        - -4174
+        - +6
+        - 69.1 / 152.0
+      * - ss, -40 C
+        - 245.43
+        - 234.33
+        - -4.5%
+        - -2570
+        - -12
+        - 52.4 / 136.8
+      * - ss, 25 C
+        - 260.71
+        - 254.64
+        - -2.3%
+        - -2862
+        - +17
+        - 53.9 / 145.8
+      * - ss, 125 C
+        - 281.05
+        - 256.90
+        - -8.6%
+        - -3693
+        - +138
+        - 56.5 / 147.7
+      * - ff, -40 C
+        - 263.30
+        - 267.48
+        - +1.6%
+        - -3530
+        - -31
+        - 84.4 / 175.2
+      * - ff, 25 C
+        - 268.24
+        - 276.76
+        - +3.2%
+        - -3969
+        - -35
+        - 85.9 / 179.7
+      * - ff, 125 C
+        - 262.42
+        - 253.63
+        - -3.3%
+        - -5340
+        - -36
+        - 88.5 / 171.6
+
+   From -40 to 25 C and from 25 to 125 C, Ioff rises by 5.62% and -3.97% at tt (3.76% and 2.24% before), 8.67%
+   and 0.89% at ss (6.22% and 7.80%) and 3.47% and -8.36% at ff (1.88% and -2.17%). The cold end rises 1.6 to
+   2.5 points more than before, as in the second attempt, and the hot end now falls by 6.2 to 6.9 points more.
+   The old output device at 100 nm added part of the old rise through its drain, which follows the V2I diode
+   up with temperature, and at 800 nm that share is smaller (not measured on its own). The supply change is
+   within 36 ppm/mV at eight points and +138 ppm/mV at ss, 125 C, where the feeds' weak-inversion tail is
+   steepest.
+
+   .. list-table:: Noise current into the V2I diode (pA/rtHz), old / new (schematic)
+      :header-rows: 1
+
+      * - Corner
+        - 10 kHz
+        - 100 kHz
+        - 1 MHz
+        - 10 MHz
+      * - tt, 25 C
+        - 419 / 130
+        - 203 / 119
+        - 166 / 118
+        - 162 / 115
+      * - tt, 125 C
+        - 592 / 232
+        - 303 / 218
+        - 256 / 217
+        - 251 / 192
+      * - ss, 125 C
+        - 693 / 177
+        - 330 / 159
+        - 267 / 157
+        - 254 / 143
+      * - ff, -40 C
+        - 329 / 103
+        - 167 / 97
+        - 141 / 96
+        - 139 / 95
+      * - ff, 125 C
+        - 571 / 313
+        - 324 / 302
+        - 288 / 301
+        - 283 / 248
+
+   At the nine points (four are left out of the table) the density is lower than the old at every frequency
+   except ff, 125 C at 1 MHz, where it is 4.5% higher. The generator's supply current at tt, 25 C grows from
+   66.6 to 155.6 uA, which would bring the analog total to about 2.81 mW at tt.
+
+   The ring bench (``signoff sim signoff/pudix.toml ring`` at tt, ss and ff, scratch runs of the working tree
+   at b1368b0 with ip/bias.sp as it is and with the third attempt in its place, schematic) gives the rows
+   below at -40 / 25 / 125 C, and the least room of the datasheet's temperature table (its least_room on the
+   same runs' tuning tables).
+
+   .. list-table:: Ring bench at -40 / 25 / 125 C, old and third attempt (schematic)
+      :header-rows: 1
+
+      * - Corner
+        - Row
+        - Old
+        - New
+      * - tt
+        - ``range_low`` (GHz, at most 4.0)
+        - 2.994 / 3.039 / 3.074
+        - 2.924 / 3.011 / 2.924
+      * - tt
+        - ``range_high`` (GHz, at least 4.4)
+        - 5.674 / 5.649 / 5.590
+        - 5.577 / 5.614 / 5.405
+      * - tt
+        - ``band_overlap`` (%, at least 3)
+        - 15.68 / 14.63 / 13.66
+        - 16.35 / 14.84 / 14.90
+      * - tt
+        - least room (%)
+        - 6.62
+        - 5.50
+      * - ss
+        - ``range_low``
+        - 2.521 / 2.554 / 2.612
+        - 2.439 / 2.517 / 2.484
+      * - ss
+        - ``range_high``
+        - 4.735 / 4.716 / 4.712
+        - 4.612 / 4.660 / 4.544
+      * - ss
+        - ``band_overlap``
+        - 7.20 / 6.48 / 5.75
+        - 7.97 / 6.90 / 6.89
+      * - ss
+        - least room (%)
+        - 2.78
+        - 2.09
+      * - ff
+        - ``range_low``
+        - 3.580 / 3.624 / 3.595
+        - 3.628 / 3.715 / 3.506
+      * - ff
+        - ``range_high``
+        - 6.883 / 6.801 / 6.619
+        - 6.938 / 6.903 / 6.520
+      * - ff
+        - ``band_overlap``
+        - 27.15 / 25.12 / 24.37
+        - 26.59 / 24.58 / 25.50
+      * - ff
+        - least room (%)
+        - 9.39
+        - 7.12
+
+   Every range row is met, ``range_high`` at ss with 3.3% of margin, but the least room falls by 1.1, 0.7 and
+   2.3 points at tt, ss and ff, so the reference is not taken. An earlier fit of the same loop with its
+   reference devices at 1600 nm (scratch ring runs of the working tree) rose by 9.9% from 25 to 125 C at tt,
+   and the least room fell to 2.06, 0.49 and -1.11%, with ``range_low`` at ff, 125 C missed at 4.044 GHz. So
+   the least room follows Ioff's temperature shape closely.
+
+   Device offsets set another bound. With every device of bias offset by a draw of 15 mV/sqrt(fins) (40 fixed
+   seeds at tt, 25 C, scratch decks), Ioff spreads by 35% (one sigma, 28 to 531 uA) with the old reference,
+   and a one-sigma offset of each device in turn gives 28.8% in root sum square, mostly from the 2-fin No_ref
+   (-17.3%) and the 1-fin and 2-fin devices of its amplifier's first stage (9 to 13% each). The third attempt
+   spreads by 10.2% (39 of the 40 seeds found an operating point) and by 11.8% in root sum square. The largest
+   shares are the feeds of ``g`` and ``y`` (5.1% and 4.5%), where weak inversion and the loop's gain of 2 turn
+   0.9 mV into 5%, then No_ref, the amplifier's loads and its pair (3.7 to 4.9% each). The 1.5% aim needs
+   about 50 times the area in these devices, or feeds in strong inversion, which the 0.19 V across them at ss,
+   125 C does not allow.
+
+   What is left open is a corner term without a temperature slope. Neither the corner's supply nor a Vgs
+   difference gives one, so the candidates are a corner trim of Roff, a temperature term that bends the hot
+   end up (a weak-inversion device at 1 to 2% of Ioff adds most of it above 25 C, but by the table its own
+   corner spread is about a factor of two, not simulated), or bands with more reach. A PTAT term, the
+   difference of two weak-inversion Vgs at a density ratio, moves by only a few millivolts at the corners and
+   could take out the slope, but by the table the sum then stays under about 0.15 V against the 0.26 V of
+   3VDD/8, so it needs gain in the loop (estimated, not simulated).
+
+   The least room leaves out the supply. The loop is calibrated at either end of -40 to 125 C and must stay
+   locked over the whole range while the supply drifts by 20 mV after calibration, so 20 mV times the ring's
+   DC pushing comes out of that room. The third attempt was written into ip/bias.sp as a
+   product netlist (wire loads on its new nets, Roff and Co scaled, the rest of the cell unchanged), and the
+   ring bench (``signoff sim signoff/pudix.toml ring`` at tt, ss and ff, scratch runs of the working tree at
+   4a3937a with that netlist, schematic) repeats the rows of the table above within 0.002 GHz and 0.06
+   points, and its least room within 0.01 points. The pushing comes from the ring bench's deck at the lock
+   state (band 8 and vctrl 0.351 V at tt, 25 C, band 0 and 0.260 V at ss, 125 C, band 15 and 0.314 V at ff,
+   -40 C), each supply level run from its own operating point, with every supply moved by 10 mV each way, and
+   then with only ``Vdd`` and ``pon`` moved, which feed the generator, divider and buffer (scratch decks on
+   the netlists of the same ring runs and of the old reference's runs, schematic). The room after the drift
+   is the least room less 20 mV times the pushing over the ring frequency at the lock state.
+
+   .. list-table:: Least room, DC pushing and the room after a 20 mV supply drift, old / third attempt (schematic)
+      :header-rows: 1
+
+      * - Corner
+        - Least room (%)
+        - Pushing, every supply (MHz/mV)
+        - Pushing, generator supply alone (MHz/mV)
+        - Ring at the lock state (GHz)
+        - Room after 20 mV (%)
+      * - tt
+        - 6.62 / 5.50
+        - -6.70 / +0.93
+        - -8.13 / -0.05
+        - 3.994 / 3.964
+        - 3.27 / 5.03
+      * - ss
+        - 2.78 / 2.09
+        - -4.07 / +3.33
+        - -7.75 / +0.29
+        - 4.396 / 4.206
+        - 0.93 / 0.51
+      * - ff
+        - 9.39 / 7.12
+        - -10.31 / -0.31
+        - -10.27 / -0.09
+        - 3.992 / 4.038
+        - 4.23 / 6.96
+
+   The drift decides at tt and ff for the third attempt and at ss against it. Once the generator no longer
+   follows the supply, the V2I and ring supply sets the pushing, +3.0 MHz/mV at ss (+3.7 with the old
+   reference, from the difference of the two columns), and the old reference's -7.75 MHz/mV had cancelled
+   most of it there. At the vctrl that gives the new reference the old lock frequency in the same bands
+   (0.368, 0.404 and 0.296 V, estimated from the tuning tables), the pushing is +1.07, +3.97 and -0.50
+   MHz/mV, and the room after the drift at ss falls to 0.29%. A supply-independent ring reference therefore
+   needs the V2I's own supply pushing at ss taken out first.
+
+   The benches that follow the ring current were run on the same netlist (scratch runs of the working tree at
+   4a3937a, schematic). The amplifier's loop, broken at the gates of No_a and No_b through 1 GH and 1 F so
+   that the operating point stays closed, with a differential test signal, has 32.4 to 52.2 dB of gain, a
+   crossover of 80 to 366 MHz, at least 96.2 degrees of phase margin and at least 16.2 dB of gain margin at
+   the nine points (scratch decks of the generator alone into the V2I diode). The filter bench gives the old
+   force errors within 0.002 mV (1.10, 2.91 and 1.06 mV at tt, ss and ff), but the standby current with
+   ``pon`` low grows from 27.5, 731 and 1.27 nA to 105, 2473 and 4.16 nA (not split by device). The generator
+   bench at tt and ss settles from ``pon`` within 38.4 and 56.5 ns (force high or low, the slowest of the
+   three temperatures), and the largest swing on a net of the cell, outputs included, is 2.15 uV peak to peak,
+   on ``iref`` at tt, -40 C. At ff the bench stops at -40 C, where the operating point of the force buffer's
+   loop deck does not converge with the bench's option line (it converges with a 1 Gohm shunt in place of 10
+   Gohm). The start-up bench at ss reads a ring current error of 1631 ppm in the band search's first count
+   window at 125 C, against the 0.1% aim and 543 ppm with the old reference, whose worst over the nine points
+   is 658 ppm (tt, 125 C). Ioff also settles later in the filter bench, 36.3 ns from ``pon`` at ss against
+   26.6 ns. At tt and ff the bench stops at -40 C, where none of its three option lines gives an operating
+   point, while the old reference runs at all nine points. The ring bench's check run at ff, 125 C found no
+   operating point either with one order of the netlist's wire loads, because it reuses the start that the
+   band run found. The loop's operating point is fragile at both ends of the temperature range.
+
+   The third attempt is not taken: its room after the supply drift is 0.42 points smaller than the old
+   reference's at ss, its start-up misses the 0.1% at ss, 125 C, and it has no reliable operating point at
+   -40 C. The netlist stays out of the design.
+
 Loop filter
 -----------
 
