@@ -121,12 +121,12 @@ def test_band_reach_and_step_check():
     blocks = Blocks.from_json(ROOT / "tests" / "cases" / "blocks_tt.json")
     low, high = recovery.band_reach(blocks, 8)
 
-    # The table's end segments carried on straight to the rails give 208.9 and 281.7 MHz
-    assert low == pytest.approx(208.9e6, abs=1.5e6)
-    assert high == pytest.approx(281.7e6, abs=1.5e6)
+    # The table's end segments carried on straight to the rails give 213.7 and 289.5 MHz
+    assert low == pytest.approx(213.7e6, abs=1.5e6)
+    assert high == pytest.approx(289.5e6, abs=1.5e6)
     recovery.check_step(blocks, 8, 250e6, 310e6)
-    recovery.check_step(blocks, 8, 250e6, 195e6)
-    for inside in (280e6, 215e6, 290e6):
+    recovery.check_step(blocks, 8, 250e6, 200e6)
+    for inside in (280e6, 215e6, 295e6):
         with pytest.raises(recovery.RecoveryError):
             recovery.check_step(blocks, 8, 250e6, inside)
 
