@@ -62,7 +62,7 @@ STARTS = ["", ".option rshunt=1e9 gminsteps=0", ".option rshunt=1e9", ".option r
 # not named here is reported on its own line, so a device added to the V2I is never left out.
 FEED_GROUPS = {
     "ioff diode (v2i Npd)": ["npd"],
-    "ring mirror, 1440 fins (v2i Npm)": ["npm"],
+    "ring mirror, 720 fins (v2i Npm)": ["npm"],
     "V2I NMOS half and its mirror": ["ntn", "rn", "npdn", "npmn"],
     "V2I PMOS half and its mirror": ["ntp", "rp", "nndp", "nnmp"],
     "mirror gate filter resistor (v2i Rflt)": ["rflt"],

@@ -256,7 +256,7 @@ def test_feed_groups_name_every_device():
     groups = jitter.feed_groups(densities)
     assert "mirror gate filter resistor (v2i Rflt)" not in groups
     assert groups["V2I NMOS half and its mirror"] == close(2 * flat)
-    assert groups["ring mirror, 1440 fins (v2i Npm)"] == close(2 * flat)
+    assert groups["ring mirror, 720 fins (v2i Npm)"] == close(2 * flat)
     assert groups["V2I rfilter"] == close(flat)
     assert groups["mirror gate bypass switch and its inverter"] == close(4 * flat)
     del densities[("xv2i", "npd")]
