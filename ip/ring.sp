@@ -2,97 +2,93 @@
 .subckt ring iring b0 b1 b2 b3 outp outn vdd vss
 
 * Stage inverters, sourced from iring, at twice the minimum length for flicker noise.
-* SLVT, because iring then sits near 0.37 V at 1.7 mA (0.39 V at ss) against 0.43 V with LVT, and the
-* V2I mirror needs that headroom at 0.665 V. The kit's SLVT and LVT devices share their noise model.
-* 192 and 264 fins are three times the first ring's, for three times the current and a third of the
-* jitter power.
-Nnp1 p1 p3 vss vss nmos_slvt l=40n nfin=192 asej={192*ajunc} adej={192*ajunc} psej={192*pjunc} pdej={192*pjunc}
-Npp1 p1 p3 iring vdd pmos_slvt l=40n nfin=264 asej={264*ajunc} adej={264*ajunc} psej={264*pjunc} pdej={264*pjunc}
-Nnn1 n1 n3 vss vss nmos_slvt l=40n nfin=192 asej={192*ajunc} adej={192*ajunc} psej={192*pjunc} pdej={192*pjunc}
-Npn1 n1 n3 iring vdd pmos_slvt l=40n nfin=264 asej={264*ajunc} adej={264*ajunc} psej={264*pjunc} pdej={264*pjunc}
-Nnp2 p2 p1 vss vss nmos_slvt l=40n nfin=192 asej={192*ajunc} adej={192*ajunc} psej={192*pjunc} pdej={192*pjunc}
-Npp2 p2 p1 iring vdd pmos_slvt l=40n nfin=264 asej={264*ajunc} adej={264*ajunc} psej={264*pjunc} pdej={264*pjunc}
-Nnn2 n2 n1 vss vss nmos_slvt l=40n nfin=192 asej={192*ajunc} adej={192*ajunc} psej={192*pjunc} pdej={192*pjunc}
-Npn2 n2 n1 iring vdd pmos_slvt l=40n nfin=264 asej={264*ajunc} adej={264*ajunc} psej={264*pjunc} pdej={264*pjunc}
-Nnp3 p3 p2 vss vss nmos_slvt l=40n nfin=192 asej={192*ajunc} adej={192*ajunc} psej={192*pjunc} pdej={192*pjunc}
-Npp3 p3 p2 iring vdd pmos_slvt l=40n nfin=264 asej={264*ajunc} adej={264*ajunc} psej={264*pjunc} pdej={264*pjunc}
-Nnn3 n3 n2 vss vss nmos_slvt l=40n nfin=192 asej={192*ajunc} adej={192*ajunc} psej={192*pjunc} pdej={192*pjunc}
-Npn3 n3 n2 iring vdd pmos_slvt l=40n nfin=264 asej={264*ajunc} adej={264*ajunc} psej={264*pjunc} pdej={264*pjunc}
+* 192 and 264 fins hold iring near 0.42 V at 1.7 mA, so the V2I mirrors keep their headroom at 0.665 V.
+* Every device and capacitor of the stages and bands is three times that of the first ring, which gives
+* the same frequencies at three times the current and a third of the jitter power.
+Nnp1 p1 p3 vss vss nmos_lvt l=40n nfin=192 asej={192*ajunc} adej={192*ajunc} psej={192*pjunc} pdej={192*pjunc}
+Npp1 p1 p3 iring vdd pmos_lvt l=40n nfin=264 asej={264*ajunc} adej={264*ajunc} psej={264*pjunc} pdej={264*pjunc}
+Nnn1 n1 n3 vss vss nmos_lvt l=40n nfin=192 asej={192*ajunc} adej={192*ajunc} psej={192*pjunc} pdej={192*pjunc}
+Npn1 n1 n3 iring vdd pmos_lvt l=40n nfin=264 asej={264*ajunc} adej={264*ajunc} psej={264*pjunc} pdej={264*pjunc}
+Nnp2 p2 p1 vss vss nmos_lvt l=40n nfin=192 asej={192*ajunc} adej={192*ajunc} psej={192*pjunc} pdej={192*pjunc}
+Npp2 p2 p1 iring vdd pmos_lvt l=40n nfin=264 asej={264*ajunc} adej={264*ajunc} psej={264*pjunc} pdej={264*pjunc}
+Nnn2 n2 n1 vss vss nmos_lvt l=40n nfin=192 asej={192*ajunc} adej={192*ajunc} psej={192*pjunc} pdej={192*pjunc}
+Npn2 n2 n1 iring vdd pmos_lvt l=40n nfin=264 asej={264*ajunc} adej={264*ajunc} psej={264*pjunc} pdej={264*pjunc}
+Nnp3 p3 p2 vss vss nmos_lvt l=40n nfin=192 asej={192*ajunc} adej={192*ajunc} psej={192*pjunc} pdej={192*pjunc}
+Npp3 p3 p2 iring vdd pmos_lvt l=40n nfin=264 asej={264*ajunc} adej={264*ajunc} psej={264*pjunc} pdej={264*pjunc}
+Nnn3 n3 n2 vss vss nmos_lvt l=40n nfin=192 asej={192*ajunc} adej={192*ajunc} psej={192*pjunc} pdej={192*pjunc}
+Npn3 n3 n2 iring vdd pmos_lvt l=40n nfin=264 asej={264*ajunc} adej={264*ajunc} psej={264*pjunc} pdej={264*pjunc}
 
-* Cross-coupled inverters at 38% of the stage drive hold the two halves in antiphase, SLVT as the stages
-Nxnp1 n1 p1 vss vss nmos_slvt l=40n nfin=72 asej={72*ajunc} adej={72*ajunc} psej={72*pjunc} pdej={72*pjunc}
-Nxpp1 n1 p1 iring vdd pmos_slvt l=40n nfin=96 asej={96*ajunc} adej={96*ajunc} psej={96*pjunc} pdej={96*pjunc}
-Nxnn1 p1 n1 vss vss nmos_slvt l=40n nfin=72 asej={72*ajunc} adej={72*ajunc} psej={72*pjunc} pdej={72*pjunc}
-Nxpn1 p1 n1 iring vdd pmos_slvt l=40n nfin=96 asej={96*ajunc} adej={96*ajunc} psej={96*pjunc} pdej={96*pjunc}
-Nxnp2 n2 p2 vss vss nmos_slvt l=40n nfin=72 asej={72*ajunc} adej={72*ajunc} psej={72*pjunc} pdej={72*pjunc}
-Nxpp2 n2 p2 iring vdd pmos_slvt l=40n nfin=96 asej={96*ajunc} adej={96*ajunc} psej={96*pjunc} pdej={96*pjunc}
-Nxnn2 p2 n2 vss vss nmos_slvt l=40n nfin=72 asej={72*ajunc} adej={72*ajunc} psej={72*pjunc} pdej={72*pjunc}
-Nxpn2 p2 n2 iring vdd pmos_slvt l=40n nfin=96 asej={96*ajunc} adej={96*ajunc} psej={96*pjunc} pdej={96*pjunc}
-Nxnp3 n3 p3 vss vss nmos_slvt l=40n nfin=72 asej={72*ajunc} adej={72*ajunc} psej={72*pjunc} pdej={72*pjunc}
-Nxpp3 n3 p3 iring vdd pmos_slvt l=40n nfin=96 asej={96*ajunc} adej={96*ajunc} psej={96*pjunc} pdej={96*pjunc}
-Nxnn3 p3 n3 vss vss nmos_slvt l=40n nfin=72 asej={72*ajunc} adej={72*ajunc} psej={72*pjunc} pdej={72*pjunc}
-Nxpn3 p3 n3 iring vdd pmos_slvt l=40n nfin=96 asej={96*ajunc} adej={96*ajunc} psej={96*pjunc} pdej={96*pjunc}
+* Cross-coupled inverters at 38% of the stage drive hold the two halves in antiphase
+Nxnp1 n1 p1 vss vss nmos_lvt l=40n nfin=72 asej={72*ajunc} adej={72*ajunc} psej={72*pjunc} pdej={72*pjunc}
+Nxpp1 n1 p1 iring vdd pmos_lvt l=40n nfin=96 asej={96*ajunc} adej={96*ajunc} psej={96*pjunc} pdej={96*pjunc}
+Nxnn1 p1 n1 vss vss nmos_lvt l=40n nfin=72 asej={72*ajunc} adej={72*ajunc} psej={72*pjunc} pdej={72*pjunc}
+Nxpn1 p1 n1 iring vdd pmos_lvt l=40n nfin=96 asej={96*ajunc} adej={96*ajunc} psej={96*pjunc} pdej={96*pjunc}
+Nxnp2 n2 p2 vss vss nmos_lvt l=40n nfin=72 asej={72*ajunc} adej={72*ajunc} psej={72*pjunc} pdej={72*pjunc}
+Nxpp2 n2 p2 iring vdd pmos_lvt l=40n nfin=96 asej={96*ajunc} adej={96*ajunc} psej={96*pjunc} pdej={96*pjunc}
+Nxnn2 p2 n2 vss vss nmos_lvt l=40n nfin=72 asej={72*ajunc} adej={72*ajunc} psej={72*pjunc} pdej={72*pjunc}
+Nxpn2 p2 n2 iring vdd pmos_lvt l=40n nfin=96 asej={96*ajunc} adej={96*ajunc} psej={96*pjunc} pdej={96*pjunc}
+Nxnp3 n3 p3 vss vss nmos_lvt l=40n nfin=72 asej={72*ajunc} adej={72*ajunc} psej={72*pjunc} pdej={72*pjunc}
+Nxpp3 n3 p3 iring vdd pmos_lvt l=40n nfin=96 asej={96*ajunc} adej={96*ajunc} psej={96*pjunc} pdej={96*pjunc}
+Nxnn3 p3 n3 vss vss nmos_lvt l=40n nfin=72 asej={72*ajunc} adej={72*ajunc} psej={72*pjunc} pdej={72*pjunc}
+Nxpn3 p3 n3 iring vdd pmos_lvt l=40n nfin=96 asej={96*ajunc} adej={96*ajunc} psej={96*pjunc} pdej={96*pjunc}
 
-* Fixed load, 64.5 fF a node, centres the bands between the slow and fast corners. It is 39% above the
-* LVT ring's 46.5 fF, because the lower swing at iring runs the ring faster at the same current.
-Cf_p1 p1 vss {64.5f*cscale}
-Cf_n1 n1 vss {64.5f*cscale}
-Cf_p2 p2 vss {64.5f*cscale}
-Cf_n2 n2 vss {64.5f*cscale}
-Cf_p3 p3 vss {64.5f*cscale}
-Cf_n3 n3 vss {64.5f*cscale}
+* Fixed load, 46.5 fF a node, centres the bands between the slow and fast corners
+Cf_p1 p1 vss {46.5f*cscale}
+Cf_n1 n1 vss {46.5f*cscale}
+Cf_p2 p2 vss {46.5f*cscale}
+Cf_n2 n2 vss {46.5f*cscale}
+Cf_p3 p3 vss {46.5f*cscale}
+Cf_n3 n3 vss {46.5f*cscale}
 
-* Band bank, 6.2 fF times 1, 2, 4 and 8 on every node, with 6 switch fins for each 6.2 fF.
-* The unit is sized from the slow corner, where the capacitors grow by 20% and the fine range is narrowest,
-* and is 22% above the LVT ring's 5.1 fF for the same band steps at the lower swing. The switches keep
-* the LVT ring's fins, so the band pins load the controller as before.
-Cb0_p1 p1 s0_p1 {6.2f*cscale}
+* Band bank, 5.1 fF times 1, 2, 4 and 8 on every node, with 6 switch fins for each 5.1 fF.
+* The unit is sized from the slow corner, where the capacitors grow by 20% and the fine range is narrowest.
+Cb0_p1 p1 s0_p1 {5.1f*cscale}
 Ns0_p1 s0_p1 b0 vss vss nmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
-Cb1_p1 p1 s1_p1 {12.4f*cscale}
+Cb1_p1 p1 s1_p1 {10.2f*cscale}
 Ns1_p1 s1_p1 b1 vss vss nmos_lvt l=20n nfin=12 asej={12*ajunc} adej={12*ajunc} psej={12*pjunc} pdej={12*pjunc}
-Cb2_p1 p1 s2_p1 {24.8f*cscale}
+Cb2_p1 p1 s2_p1 {20.4f*cscale}
 Ns2_p1 s2_p1 b2 vss vss nmos_lvt l=20n nfin=24 asej={24*ajunc} adej={24*ajunc} psej={24*pjunc} pdej={24*pjunc}
-Cb3_p1 p1 s3_p1 {49.6f*cscale}
+Cb3_p1 p1 s3_p1 {40.8f*cscale}
 Ns3_p1 s3_p1 b3 vss vss nmos_lvt l=20n nfin=48 asej={48*ajunc} adej={48*ajunc} psej={48*pjunc} pdej={48*pjunc}
-Cb0_n1 n1 s0_n1 {6.2f*cscale}
+Cb0_n1 n1 s0_n1 {5.1f*cscale}
 Ns0_n1 s0_n1 b0 vss vss nmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
-Cb1_n1 n1 s1_n1 {12.4f*cscale}
+Cb1_n1 n1 s1_n1 {10.2f*cscale}
 Ns1_n1 s1_n1 b1 vss vss nmos_lvt l=20n nfin=12 asej={12*ajunc} adej={12*ajunc} psej={12*pjunc} pdej={12*pjunc}
-Cb2_n1 n1 s2_n1 {24.8f*cscale}
+Cb2_n1 n1 s2_n1 {20.4f*cscale}
 Ns2_n1 s2_n1 b2 vss vss nmos_lvt l=20n nfin=24 asej={24*ajunc} adej={24*ajunc} psej={24*pjunc} pdej={24*pjunc}
-Cb3_n1 n1 s3_n1 {49.6f*cscale}
+Cb3_n1 n1 s3_n1 {40.8f*cscale}
 Ns3_n1 s3_n1 b3 vss vss nmos_lvt l=20n nfin=48 asej={48*ajunc} adej={48*ajunc} psej={48*pjunc} pdej={48*pjunc}
-Cb0_p2 p2 s0_p2 {6.2f*cscale}
+Cb0_p2 p2 s0_p2 {5.1f*cscale}
 Ns0_p2 s0_p2 b0 vss vss nmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
-Cb1_p2 p2 s1_p2 {12.4f*cscale}
+Cb1_p2 p2 s1_p2 {10.2f*cscale}
 Ns1_p2 s1_p2 b1 vss vss nmos_lvt l=20n nfin=12 asej={12*ajunc} adej={12*ajunc} psej={12*pjunc} pdej={12*pjunc}
-Cb2_p2 p2 s2_p2 {24.8f*cscale}
+Cb2_p2 p2 s2_p2 {20.4f*cscale}
 Ns2_p2 s2_p2 b2 vss vss nmos_lvt l=20n nfin=24 asej={24*ajunc} adej={24*ajunc} psej={24*pjunc} pdej={24*pjunc}
-Cb3_p2 p2 s3_p2 {49.6f*cscale}
+Cb3_p2 p2 s3_p2 {40.8f*cscale}
 Ns3_p2 s3_p2 b3 vss vss nmos_lvt l=20n nfin=48 asej={48*ajunc} adej={48*ajunc} psej={48*pjunc} pdej={48*pjunc}
-Cb0_n2 n2 s0_n2 {6.2f*cscale}
+Cb0_n2 n2 s0_n2 {5.1f*cscale}
 Ns0_n2 s0_n2 b0 vss vss nmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
-Cb1_n2 n2 s1_n2 {12.4f*cscale}
+Cb1_n2 n2 s1_n2 {10.2f*cscale}
 Ns1_n2 s1_n2 b1 vss vss nmos_lvt l=20n nfin=12 asej={12*ajunc} adej={12*ajunc} psej={12*pjunc} pdej={12*pjunc}
-Cb2_n2 n2 s2_n2 {24.8f*cscale}
+Cb2_n2 n2 s2_n2 {20.4f*cscale}
 Ns2_n2 s2_n2 b2 vss vss nmos_lvt l=20n nfin=24 asej={24*ajunc} adej={24*ajunc} psej={24*pjunc} pdej={24*pjunc}
-Cb3_n2 n2 s3_n2 {49.6f*cscale}
+Cb3_n2 n2 s3_n2 {40.8f*cscale}
 Ns3_n2 s3_n2 b3 vss vss nmos_lvt l=20n nfin=48 asej={48*ajunc} adej={48*ajunc} psej={48*pjunc} pdej={48*pjunc}
-Cb0_p3 p3 s0_p3 {6.2f*cscale}
+Cb0_p3 p3 s0_p3 {5.1f*cscale}
 Ns0_p3 s0_p3 b0 vss vss nmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
-Cb1_p3 p3 s1_p3 {12.4f*cscale}
+Cb1_p3 p3 s1_p3 {10.2f*cscale}
 Ns1_p3 s1_p3 b1 vss vss nmos_lvt l=20n nfin=12 asej={12*ajunc} adej={12*ajunc} psej={12*pjunc} pdej={12*pjunc}
-Cb2_p3 p3 s2_p3 {24.8f*cscale}
+Cb2_p3 p3 s2_p3 {20.4f*cscale}
 Ns2_p3 s2_p3 b2 vss vss nmos_lvt l=20n nfin=24 asej={24*ajunc} adej={24*ajunc} psej={24*pjunc} pdej={24*pjunc}
-Cb3_p3 p3 s3_p3 {49.6f*cscale}
+Cb3_p3 p3 s3_p3 {40.8f*cscale}
 Ns3_p3 s3_p3 b3 vss vss nmos_lvt l=20n nfin=48 asej={48*ajunc} adej={48*ajunc} psej={48*pjunc} pdej={48*pjunc}
-Cb0_n3 n3 s0_n3 {6.2f*cscale}
+Cb0_n3 n3 s0_n3 {5.1f*cscale}
 Ns0_n3 s0_n3 b0 vss vss nmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
-Cb1_n3 n3 s1_n3 {12.4f*cscale}
+Cb1_n3 n3 s1_n3 {10.2f*cscale}
 Ns1_n3 s1_n3 b1 vss vss nmos_lvt l=20n nfin=12 asej={12*ajunc} adej={12*ajunc} psej={12*pjunc} pdej={12*pjunc}
-Cb2_n3 n3 s2_n3 {24.8f*cscale}
+Cb2_n3 n3 s2_n3 {20.4f*cscale}
 Ns2_n3 s2_n3 b2 vss vss nmos_lvt l=20n nfin=24 asej={24*ajunc} adej={24*ajunc} psej={24*pjunc} pdej={24*pjunc}
-Cb3_n3 n3 s3_n3 {49.6f*cscale}
+Cb3_n3 n3 s3_n3 {40.8f*cscale}
 Ns3_n3 s3_n3 b3 vss vss nmos_lvt l=20n nfin=48 asej={48*ajunc} adej={48*ajunc} psej={48*pjunc} pdej={48*pjunc}
 
 * Supply bypass, with the ring's 57 ohm it puts the pole at iring near 4 GHz

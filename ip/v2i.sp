@@ -1,26 +1,21 @@
 * V2I converter: fixed ring current from ioff plus a complementary degenerated tuning current
 .subckt v2i vctrl iring ioff pon vdd vss
 
-* Fixed ring current from the current that bias sinks from ioff, 6.92 times in fins. The old 720-fin
-* mirror of 7.5 lost 3.5% of its ratio at tt to the drop across it, and this one carries the same current.
-* 208 fins at 30 nm hold ioff near 0.39 V at 0.665 V, 125 C, which keeps the bias output sink in
-* saturation and gives the diode the gm that charges Cflt quickly while pon is low.
-Npd ioff ioff vdd vdd pmos_lvt l=30n nfin=208 asej={208*ajunc} adej={208*ajunc} psej={208*pjunc} pdej={208*pjunc}
-* At ss the ring holds iring near 0.39 V, so the mirror has 0.27 V. Twice the fins of the 720-fin mirror
-* halve its current density, which takes most of its triode conductance out at ss. The 30 nm channel
-* leaks less at the gate than the old 40 nm mirror (0.64 against 0.97 nA at ss, 125 C), and its output
-* conductance in saturation at tt and ff offsets the PMOS half's pull from vdd. A 60 or 80 nm mirror
-* pushes more at ss, where the drop across it and not its length sets its conductance, and at ff.
-Npm iring ig vdd vdd pmos_lvt l=30n nfin=1440 asej={1440*ajunc} adej={1440*ajunc} psej={1440*pjunc} pdej={1440*pjunc}
+* Fixed ring current, 7.5 times the current that bias sinks from ioff.
+* 96 fins keep ioff near 0.3 V at 0.665 V, which leaves the bias output sink in saturation, and
+* give the diode the gm that charges Cflt quickly while pon is low.
+Npd ioff ioff vdd vdd pmos_lvt l=40n nfin=96 asej={96*ajunc} adej={96*ajunc} psej={96*pjunc} pdej={96*pjunc}
+* At ss the ring holds iring near 0.46 V, so the mirror has 0.21 V against a saturation voltage of 0.24 V
+* and runs in triode there. A longer or wider mirror leaves triode only by raising the ss ring current by
+* 2 to 10%, which moves the transfer and the bands, and its larger gate leaks more through Rflt.
+Npm iring ig vdd vdd pmos_lvt l=40n nfin=720 asej={720*ajunc} adej={720*ajunc} psej={720*pjunc} pdej={720*pjunc}
 
 * Mirror gate filter
 * The pole sits near 27 kHz. Above it, Rflt's noise at the gate falls as 1/(R*C^2) in power, and the bias
 * and diode noise falls with the pole, so a larger R or C both lower the jitter. R is bounded by the gate
-* leakage of Npm (0.64 nA at ss, 125 C), which lifts the gate by R times that current once pon rises.
-* The wide mirror turns that lift into more ring current than the old one, so 100 kohm now moves the ring
-* current by up to 0.1% at ss, 125 C. C is bounded by start-up, because the diode charges Cflt through
-* the bypass while pon is low. 90 pF with 80 kohm left the ring current 0.1% short of settled at ss when
-* pon rose, and 60 pF settles within the wait.
+* leakage of Npm (0.9 nA at 125 C), which lifts the gate by R times that current once pon rises. 100 kohm
+* moves the ring current by up to 0.09% at ss, 125 C. C is bounded by start-up, because the diode charges
+* Cflt through the bypass while pon is low, and 60 pF takes 300 ns at ss to come within 0.1%.
 Rflt ioff ig {100k*rscale}
 Cflt ig vdd {60p*cscale}
 
@@ -49,8 +44,8 @@ Npmn iring dn vdd vdd pmos_lvt l=40n nfin=396 asej={396*ajunc} adej={396*ajunc} 
 * PMOS half, taken from the ring current as vctrl falls
 Ntp dp vctrl sp vdd pmos_rvt l=40n nfin=12 asej={12*ajunc} adej={12*ajunc} psej={12*pjunc} pdej={12*pjunc}
 * Rp returns to vdd on purpose. The current that this half takes from the ring grows with vdd and
-* offsets the rise from the output conductance of Npm. Returned to a fixed source, the V2I's fast
-* pushing would be 3 to 7 times larger at ss and tt, and of the other sign at ff.
+* offsets part of the rise from the output conductance of Npm, so a return that did not follow vdd
+* would more than double the V2I's supply pushing at tt.
 Rp vdd sp {1.5k*rscale}
 * Mirror of 4.125 out of the ring
 Nndp dp dp vss vss nmos_lvt l=40n nfin=24 asej={24*ajunc} adej={24*ajunc} psej={24*pjunc} pdej={24*pjunc}

@@ -100,7 +100,7 @@ def test_the_cells_leave_the_measured_sources_alone(name):
 
 
 def test_ring_level_by_process():
-    assert loads.ring_level("ss") == pytest.approx(0.3918)
+    assert loads.ring_level("ss") == pytest.approx(0.4559)
     assert loads.ring_level("ff") < loads.ring_level("tt") < loads.ring_level("ss")
     with pytest.raises(spice.SimulationError, match="sf"):
         loads.ring_level("sf")

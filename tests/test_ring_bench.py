@@ -167,7 +167,7 @@ def test_band_fault_applies_and_changes_only_the_b1_capacitors(tmp_path):
     changed = [(before, after) for before, after in zip(clean, patched) if before != after]
     assert len(clean) == len(patched) and len(changed) == 6
     for before, after in changed:
-        assert re.match(r"Cb1_[pn][123] ", before) and after == before.replace("{12.4f*", "{24.8f*")
+        assert re.match(r"Cb1_[pn][123] ", before) and after == before.replace("{10.2f*", "{20.4f*")
 
 
 # Supply pushing decks

@@ -3,7 +3,7 @@
 from pudix import spice
 
 # The running ring's mean voltage on iring at 25 C, held at every temperature
-RING_VOLTS = {"tt": 0.3663, "ss": 0.3918, "ff": 0.3414}
+RING_VOLTS = {"tt": 0.4331, "ss": 0.4559, "ff": 0.4156}
 
 
 def ring_level(process):
