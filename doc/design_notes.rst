@@ -2459,6 +2459,266 @@ The ring decks ran the ring 0.1 to 0.2% faster than the whole IP.
    and three with the next faster band, and another band at five references at ff and at one at tt. The bandwidth after trim over that sweep
    spans 7.77 to 11.97 MHz against 7.96 to 12.03 MHz before, the lowest at ss, 254 MHz (band 2, code 5).
 
+The oscillator's own supply pushed the ring by up to 2.2 MHz/mV within nanoseconds (open; the remedy broke the temperature room).
+   The IP's target for the ring's supply pushing is at most 1 MHz/mV at DC and at 1 and 10 MHz supply tones,
+   at every corner. Of that, the V2I and the ring on ``vdd_osc`` may give about 0.6 MHz/mV at DC and
+   0.8 MHz/mV within nanoseconds of a step, which is what the tones see, and the bias generator's own share
+   must come near zero. We measure both on the ring bench's deck held at the model bench's lock state (the band
+   and lock voltage of its jitter point), with the generator's supply fixed. The DC split moves
+   ``vdd_osc`` by 10 mV either way, each level at its own operating point. The fast figure steps ``vdd_osc``
+   by 10 mV at 4 ns and compares the ring's frequency from 2 to 8 ns after the step with an unstepped run
+   over the same window. The gate filter holds the mirror's Vsg over that time, so only the output
+   conductance of the mirrors and the tuning halves act.
+
+   Before the change the fast figure was +0.51, +2.22 and -0.89 MHz/mV at tt, ss and ff. At ss the ring
+   held iring at 0.45 V, and the 720-fin mirror ran in triode with 0.21 V across it. The PMOS half pulls
+   against it, because its Rp returns to vdd, and at ff, where that half is strongest at the lock voltage,
+   it won. The DC split adds the output conductance of the bias generator's ioff sink, whose drain follows
+   ``vdd_osc`` through the diode. An ideal sink at the same current takes out +0.86, +1.32 and +0.81
+   MHz/mV at tt, ss and ff before the change, and +0.72, +0.77 and +0.65 MHz/mV after it.
+
+   Three things were changed on a branch, and the change is not in the design. The ring's stage and
+   cross-coupled devices were SLVT, which lowers iring by 62 mV
+   at the same current (0.36, 0.39 and 0.35 V at tt, ss and ff), and the fixed load and band capacitors grew
+   by 39% and 22% (64.5 fF, and 6.2 to 49.6 fF) to hold the frequencies. The band switches keep their 6 to
+   48 fins, so the band pins load the controller as before. The kit's SLVT and LVT devices differ in work
+   function and mobility, not in their noise parameters. The mirror was 1440 fins at 30 nm against a 208-fin
+   diode, which halves its density and takes most of the triode conductance out at ss, while its output
+   conductance in saturation at tt and ff balances the PMOS half there. The ratio is 6.92 in fins,
+   because the old mirror lost 3.5% of its 7.5 at tt to the drop across it and the ring current at tt must
+   not grow. The running ring voltages that the bias, pump and start-up benches hold iring at became
+   0.3663, 0.3918 and 0.3414 V (25 C).
+
+   .. list-table:: The V2I and ring on ``vdd_osc``, before and after (schematic, scratch runs of the ring
+      bench's deck at commits b1368b0 and 2e7480a, run folders ``build/scratch/runs/base``, ``base_ideal``,
+      ``DJ``, ``DJ_ideal``, ``D250`` and ``D275``)
+      :header-rows: 1
+
+      * - Figure
+        - tt before / after
+        - ss before / after
+        - ff before / after
+      * - lock state of the jitter point (band, V)
+        - 8, 0.351 / 5, 0.3058
+        - 0, 0.260 / 3, 0.3210
+        - 15, 0.314 / 15, 0.3564
+      * - fast, 2 to 8 ns after a step (MHz/mV)
+        - +0.51 / -0.11
+        - +2.22 / +0.65
+        - -0.89 / -0.05
+      * - fast, after, at the other two references' lock states (MHz/mV)
+        - +0.12 (250 MHz), +0.12 (275 MHz)
+        - +0.83 (262.5 MHz), +0.97 (275 MHz)
+        - +0.03 (262.5 MHz), -0.02 (275 MHz)
+      * - DC, today's bias (MHz/mV)
+        - +1.45 / +0.64
+        - +3.67 / +1.46
+        - -0.03 / +0.65
+      * - DC, ideal ioff sink (MHz/mV)
+        - +0.59 / -0.08
+        - +2.35 / +0.69
+        - -0.84 / +0.00
+      * - DC, every supply together, today's bias (MHz/mV)
+        - -6.70 / -8.22
+        - -4.07 / -7.07
+        - -10.31 / -8.82
+      * - V2I and ring power in lock (mW)
+        - 1.544 / 1.520
+        - 1.476 / 1.588
+        - 1.669 / 1.657
+
+   At the jitter point's lock state the fast figure now meets 0.8 MHz/mV at every corner. At ss it still
+   rises with the lock voltage, because the PMOS half pulls less there, and the ss ring now locks higher
+   (band 3 at 0.321 V at 250 MHz, band 1 at 0.387 V at 275 MHz), so at 262.5 and 275 MHz it misses with
+   0.83 and 0.97 MHz/mV. With an ideal sink the DC split meets 0.6 MHz/mV at tt and ff and misses at ss with
+   0.69 MHz/mV. With today's bias it misses at every corner by the ioff sink's output conductance, which
+   the bias generator's redesign must take out (a cascoded sink, for example), because the V2I has no
+   headroom at ss to hide the pin from ``vdd_osc``. All supplies together are still ruled by the bias
+   generator's own share. Held at the running iring voltage, the V2I alone moves the ring current by
+   -0.032 to +0.033, +0.011 to +0.043 and -0.062 to +0.037% per mV at tt, ss and ff over vctrl 0.15 to
+   0.45 V, against -0.019 to +0.043, +0.088 to +0.113 and -0.075 to +0.026% before (scratch runs,
+   ``build/scratch/screen``). The ring's frequency moves by roughly 0.6 to 0.9 of that.
+
+   The ring bench (``signoff sim ... ring``, run folders ``build/base-ring-*`` and ``build/D-ring-*``, worst
+   over -40, 25 and 125 C, schematic) and the model bench (``build/base-model-*`` and ``build/D-model-*``,
+   model on schematic blocks) give:
+
+   .. list-table:: Ring and model bench figures, before / after
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+      * - ``f_low_ghz``, highest (at most 4.0)
+        - 3.074 / 3.015
+        - 2.612 / 2.612
+        - 3.624 / 3.577
+      * - ``f_high_ghz``, lowest (at least 4.4)
+        - 5.590 / 5.526
+        - 4.712 / 4.579
+        - 6.619 / 6.629
+      * - ``overlap_pct``, lowest (at least 3)
+        - 13.66 / 13.02
+        - 5.75 / 5.33
+        - 24.37 / 22.88
+      * - ``divider_slips``
+        - 0 / 0
+        - 0 / 0
+        - 0 / 0
+      * - ``fine_range_min_pct``, lowest
+        - 17.00 / 16.27
+        - 9.94 / 9.53
+        - 26.53 / 25.06
+      * - ``kvco_ghz_v``
+        - 1.70 to 1.93 / 1.67 to 1.93
+        - 1.11 to 1.30 / 1.10 to 1.29
+        - 2.38 to 2.63 / 2.30 to 2.58
+      * - ``kvco_curvature_pct``
+        - 10.6 to 16.3 / 12.3 to 18.1
+        - 12.7 to 23.5 / 13.8 to 26.1
+        - 5.1 to 13.2 / 6.3 to 13.8
+      * - ``power_mw`` at 25 C
+        - 1.544 / 1.536
+        - 1.386 / 1.422
+        - 1.759 / 1.740
+      * - ``jitter_ps``
+        - 1.197 / 1.275
+        - 1.230 / 1.193
+        - 1.377 / 1.294
+      * - ``bandwidth_mhz``
+        - 9.96 to 10.98 / 9.63 to 10.56
+        - 8.33 to 11.50 / 10.54 to 11.97
+        - 8.76 to 11.27 / 10.36 to 11.19
+      * - ``phase_margin_deg``
+        - 68.8 to 68.8 / 68.8 to 68.9
+        - 67.3 to 69.0 / 67.0 to 67.9
+        - 65.3 to 67.4 / 66.7 to 67.3
+      * - ``lock_time_us``
+        - 2.46 to 2.71 / 2.35 to 2.71
+        - 2.62 to 2.75 / 2.60 to 2.71
+        - 2.46 to 2.58 / 2.35 to 2.71
+
+   .. list-table:: Jitter estimate by source in ps rms, before / after (model bench, same runs, each at its
+      lowest-bandwidth reference: 250, 275 and 250 MHz before, 262.5, 250 and 250 MHz after)
+      :header-rows: 1
+
+      * - Source
+        - tt
+        - ss
+        - ff
+      * - ring devices, white
+        - 0.769 / 0.819
+        - 0.853 / 0.805
+        - 0.816 / 0.756
+      * - ring mirror (Npm)
+        - 0.472 / 0.540
+        - 0.444 / 0.436
+        - 0.562 / 0.549
+      * - pump
+        - 0.439 / 0.425
+        - 0.492 / 0.510
+        - 0.406 / 0.410
+      * - R1
+        - 0.395 / 0.372
+        - 0.306 / 0.302
+        - 0.476 / 0.435
+      * - mirror gate filter resistor (Rflt)
+        - 0.228 / 0.341
+        - 0.150 / 0.197
+        - 0.412 / 0.443
+      * - bias generator
+        - 0.275 / 0.293
+        - 0.316 / 0.307
+        - 0.387 / 0.298
+      * - NMOS half
+        - 0.277 / 0.178
+        - 0.140 / 0.200
+        - 0.193 / 0.283
+      * - PMOS half
+        - 0.241 / 0.318
+        - 0.314 / 0.228
+        - 0.397 / 0.267
+      * - ring devices, flicker
+        - 0.073 / 0.075
+        - 0.099 / 0.088
+        - 0.066 / 0.057
+      * - all
+        - 1.197 / 1.275
+        - 1.230 / 1.193
+        - 1.377 / 1.294
+
+   The jitter stays within 1.5 ps, and falls at ss and ff, but at tt the mirror and Rflt are noisier. The
+   wide mirror has more gm at the same current, which raises its own channel noise and turns Rflt's noise
+   voltage into more current. The halves' shares move with the lock voltage, because the new lock states
+   sit elsewhere on their curves. The least fine range at ss moved from 9.94 to 9.53%.
+
+   The start-up bench (``build/B-startup-*``, which holds iring and has no ring in it) gives window errors
+   of 220, 345 and 545 ppm at tt, 437, 627 and 940 ppm at ss and 80, 37 and 18 ppm at ff (-40, 25 and
+   125 C), within 0.1% at every point, against 341 to 658 ppm at tt, 318 to 543 ppm at ss and 182 to
+   327 ppm at ff before (the start-up note above). The step that the open bypass leaves at ss, 125 C grew
+   from 875 to 998 ppm, because the wide mirror turns the gate's leakage lift into more current, so the
+   margin at ss, 125 C is now 6%.
+
+   The candidates tried before, each a scratch run on the working tree at b1368b0 (schematic). The push
+   figures of the first two are at the lock states from before the change:
+
+   .. list-table:: Recorded attempts
+      :header-rows: 1
+
+      * - Candidate
+        - Figures
+        - Why not taken
+      * - SLVT ring alone, V2I unchanged (``runs/A0``, lock states before the change)
+        - fast +0.15, +0.98, -0.95 MHz/mV; DC +1.04, +2.43, -0.12 MHz/mV; 1.580 mW at tt
+        - misses 0.8 MHz/mV fast at ss and ff, and adds 2.3% power
+      * - SLVT ring, 1440-fin 40 nm mirror at 7.5 (``runs/A1``)
+        - fast +0.04, +0.64, -0.90 MHz/mV; 1.620 mW at tt
+        - misses at ff, adds 5% power, and its gate leaks 1.7 times more (-1371 against -811 ppm at ss,
+          125 C, pon low against high)
+      * - 80 nm mirror of 1440 fins, and 60 nm of 2160 fins (V2I alone, iring 62 mV low)
+        - fast +0.025 and +0.012% per mV at ss, -0.045 and -0.043% per mV at ff
+        - at ss a longer channel reads as 40 nm of the same fins, because the drop sets the conductance, and
+          it pushes ff further negative with more gate area
+      * - 2880-fin 40 nm mirror (V2I alone, iring 62 mV low)
+        - fast +0.009% per mV at ss, -0.029% per mV at ff
+        - four times the gate area, and 2160 fins at 40 nm already move the ring current by 1873 ppm at ss,
+          125 C, pon low against high
+      * - Rp returned to a fixed source, with the chosen mirror (V2I alone, iring 62 mV low)
+        - fast +0.040, +0.053 and +0.046% per mV at tt, ss and ff, against +0.006, +0.018 and -0.021%
+        - the PMOS half's pull is what balances the mirror, and without it every corner misses
+      * - 96-fin NMOS dummy on the mirror gate to cancel Npm's gate leakage
+        - -1346 against -1371 ppm at ss, 125 C
+        - an NMOS gate at 0.3 V hardly leaks
+      * - the chosen design with band switches of 7 to 56 fins, scaled with the capacitors (``runs/Block``,
+          ``build/B-ring-*``, ``build/B-model-*``)
+        - fast +0.17, +0.54 and -0.03 MHz/mV at its lock states (band 0 at 0.266 V at ss); jitter 1.265,
+          1.195 and 1.291 ps
+        - b0 to b3 load the controller with 42 to 336 fins against 36 to 288, which the pin-load table and
+          its tests hold
+      * - the chosen design with Rflt 80 kohm and Cflt 90 pF (``build/C-model-*``, ``build/C-startup-*``)
+        - jitter 1.236, 1.185 and 1.250 ps (Rflt 0.247 ps at tt); start-up window error 1050 ppm at ss,
+          125 C
+        - Cflt has not settled through the bypass when pon rises at ss (-1032 ppm)
+
+   The figures for the V2I alone hold iring at a fixed voltage with the bias generator as its sink, and
+   give the ring current's change per mV of ``vdd_osc``.
+
+   The change is not taken, because it spends the room that a calibrated loop needs over temperature. The
+   SLVT ring's bands drift further from -40 to 125 C. The least room of the datasheet's temperature table
+   (the best band's room at every temperature, on the ring bench's tuning tables) fell from 6.62, 2.78 and
+   9.39% to 5.55, 0.70 and 10.38% at tt, ss and ff (ring bench runs of the working tree at c203d10 with the
+   built bias generator, schematic). With the block figures of tests/cases regenerated on it (``make cases``
+   at f392ad1), the logic bench's temperature cases, which calibrate at one end, move the blocks to the other
+   and then drift the supply by 20 mV at the 1 MHz/mV pushing bound, failed six of their 24 cases at ss: vctrl
+   left the control range by up to 22 mV at 250 and 275 MHz in both directions, and the least room at ss
+   was -1.49% (logic bench of a CI run at f392ad1, model on those figures, stopped after the sign-off benches
+   printed their figures). The same cases pass on the built design with 2.25% of room at ss. The
+   generator's pushing no longer had the V2I term's offset at ss either: every supply together pushed the
+   ring by -7.00 MHz/mV there against -4.07 before. The fast pushing of the built design therefore stays an
+   open item, and a remedy must keep the ring's temperature drift, which the LVT ring's stages set, or win
+   the room back with more fine range.
+
 Loop settling
 -------------
 
