@@ -1044,6 +1044,177 @@ Third attempt at a supply-independent ring reference (not taken).
    reference's at ss, its start-up misses the 0.1% at ss, 125 C, and it has no reliable operating point at
    -40 C. The netlist stays out of the design.
 
+Fourth attempt, the third reference on the SLVT ring and the 208-fin V2I diode (not taken).
+   Once the V2I and ring changed (see the Oscillator note on the oscillator's own supply), the V2I and ring
+   supply no longer pushed the ring by +3.0 MHz/mV at ss, so the third attempt was run again in place of the
+   old reference, with one addition. Its ring bench at tt and ff, -40 C stopped in the pushing's AC deck,
+   where neither Newton nor source stepping found an operating point (ngspice found one only with gmin
+   stepping, which that deck turns off). The loop's zero-current state is then a solution as well, so the
+   path from zero supply folds. A 3 Mohm resistor from ``pon`` into ``g`` (Rstart, 0.1 uA at tt, nothing
+   while ``pon`` is low) removes that state, and with it both decks converge by source stepping. With an
+   ideal 0.1 uA the ring current at tt, -40 C rose by 0.45% (scratch decks of the ring bench's AC deck,
+   schematic). The figures below are from this netlist (the third attempt with Rstart) and from ip/bias.sp
+   as committed, both on the working tree at c203d10 (schematic).
+
+   The ring bench (``signoff sim signoff/pudix.toml ring``, run folders ``build/ring-r4-*`` and
+   ``build/ring-old-*``) gives the rows below at -40 / 25 / 125 C. Every row is met at the nine points, but
+   ``f_high_ghz`` at ss, -40 C has only 0.85% of margin (4.4376 GHz) against 4.06% with the old reference.
+
+   .. list-table:: Ring bench at -40 / 25 / 125 C, old and fourth attempt (schematic)
+      :header-rows: 1
+
+      * - Corner
+        - Row
+        - Old
+        - New
+      * - tt
+        - ``f_low_ghz`` (at most 4.0)
+        - 2.869 / 2.949 / 3.015
+        - 2.799 / 2.917 / 2.868
+      * - tt
+        - ``f_high_ghz`` (at least 4.4)
+        - 5.526 / 5.555 / 5.537
+        - 5.436 / 5.509 / 5.352
+      * - tt
+        - ``overlap_pct`` (at least 3)
+        - 15.32 / 14.07 / 13.02
+        - 15.78 / 14.31 / 14.04
+      * - ss
+        - ``f_low_ghz``
+        - 2.409 / 2.495 / 2.612
+        - 2.313 / 2.440 / 2.459
+      * - ss
+        - ``f_high_ghz``
+        - 4.579 / 4.646 / 4.738
+        - 4.438 / 4.568 / 4.527
+      * - ss
+        - ``overlap_pct``
+        - 7.06 / 6.24 / 5.33
+        - 8.05 / 6.73 / 6.56
+      * - ff
+        - ``f_low_ghz``
+        - 3.504 / 3.577 / 3.573
+        - 3.560 / 3.677 / 3.523
+      * - ff
+        - ``f_high_ghz``
+        - 6.850 / 6.801 / 6.629
+        - 6.918 / 6.918 / 6.577
+      * - ff
+        - ``overlap_pct``
+        - 26.39 / 24.11 / 22.88
+        - 25.68 / 23.38 / 23.51
+
+   ``divider_slips`` is 0 at every point. The bench's pushing at the band nearest 4.2 GHz, with every supply
+   moved, is given below (MHz/mV at -40 / 25 / 125 C).
+
+   .. list-table:: Ring bench pushing at the band nearest 4.2 GHz, old and fourth attempt (MHz/mV, schematic)
+      :header-rows: 1
+
+      * - Corner
+        - DC
+        - Fast
+        - 1 MHz
+        - 10 MHz
+      * - tt, old
+        - -7.16 / -7.20 / -9.18
+        - +0.32 / +0.47 / +0.16
+        - 0.37 / 0.50 / 0.29
+        - 0.32 / 0.47 / 0.16
+      * - tt, new
+        - +1.31 / +0.46 / +0.64
+        - +0.85 / +0.04 / +0.20
+        - 0.86 / 0.05 / 0.20
+        - 0.85 / 0.04 / 0.20
+      * - ss, old
+        - -4.79 / -5.95 / -6.96
+        - +1.12 / +0.54 / +0.83
+        - 1.13 / 0.55 / 0.84
+        - 1.12 / 0.54 / 0.83
+      * - ss, new
+        - +1.39 / +1.41 / +1.65
+        - +0.96 / +0.92 / +0.86
+        - 0.96 / 0.93 / 0.86
+        - 0.96 / 0.92 / 0.86
+      * - ff, old
+        - -9.10 / -9.51 / -12.65
+        - +0.09 / +0.09 / -0.27
+        - 0.38 / 0.39 / 0.58
+        - 0.09 / 0.10 / 0.27
+      * - ff, new
+        - +0.83 / +0.53 / +0.21
+        - +0.35 / +0.12 / -0.18
+        - 0.35 / 0.13 / 0.18
+        - 0.35 / 0.12 / 0.18
+
+   The DC pushing falls by a factor of 3.4 to 60, but it misses 1 MHz/mV at ss at every temperature and at
+   tt, -40 C, where the V2I and ring supply now set most of it. The fast figure rises at tt, -40 C (+0.85
+   against +0.32 MHz/mV) and is otherwise within 0.45 MHz/mV of the old. At the model bench's lock states
+   (band 5 at 0.3058 V at tt, 25 C, band 3 at 0.321 V at ss, 125 C, band 15 at 0.3564 V at ff, -40 C), each
+   supply level run from its own operating point with every supply moved by 10 mV and then with ``Vdd``
+   alone (the ring bench's supply_push on the same runs' netlists, scratch runs ``build/push``), and with the
+   least room of the datasheet's temperature table (its least_room on the same runs' tuning tables), the room
+   after a 20 mV drift is as follows.
+
+   .. list-table:: Least room, DC pushing and the room after a 20 mV supply drift, old / fourth attempt (schematic)
+      :header-rows: 1
+
+      * - Corner
+        - Least room (%)
+        - Pushing, every supply (MHz/mV)
+        - Pushing, ``Vdd`` alone (MHz/mV)
+        - Ring at the lock state (GHz)
+        - Room after 20 mV (%)
+      * - tt
+        - 5.55 / 5.71
+        - -8.21 / +0.31
+        - -8.84 / -0.06
+        - 4.200 / 4.159
+        - 1.64 / 5.57
+      * - ss
+        - 0.70 / 0.86
+        - -7.00 / +1.22
+        - -8.41 / +0.32
+        - 3.999 / 3.793
+        - -2.80 / 0.21
+      * - ff
+        - 10.38 / 8.08
+        - -8.80 / +0.51
+        - -9.43 / -0.09
+        - 3.997 / 4.049
+        - 5.97 / 7.83
+
+   With this V2I the old reference leaves no room at ss once the supply drifts, and the new one leaves more
+   than the old at every corner. The generator's own share is now within 0.09 MHz/mV at tt and ff and
+   +0.32 MHz/mV at ss, 125 C, from the feeds' weak-inversion tail. The fast figures at the lock state are
+   -0.11, +0.46 and +0.03 MHz/mV at tt, ss and ff (old -0.10, +0.64 and +0.00), and the 1 and 10 MHz tones
+   0.11 / 0.11, 0.46 / 0.46 and 0.05 / 0.03 MHz/mV (old 0.23 / 0.10, 0.65 / 0.64 and 0.35 / 0.04).
+
+   The start-up bench (``build/startup-r4-*``) now settles within the aim at ss and ff. At ss the worst window
+   error is 650 ppm (125 C), with 409 and 590 ppm at -40 and 25 C, against 1631 ppm for the third attempt on
+   the old V2I. At ff it is 76 ppm (-40 C). At tt, -40 C the settled run with the V2I's ``pon`` low still
+   finds no operating point with any of the bench's three option lines (its values are NaN from the first
+   iteration), while the same deck with the old reference converges by gmin stepping. Rstart at 1 Mohm and 300
+   kohm does not change that (scratch decks). The generator bench (``build/generator-r4-*``) runs at every
+   temperature at tt and ff, and the largest peak to peak inside the cell in its held states is 2.15 and 2.61
+   uV (on ``iref`` at -40 C), with at least 78.6 and 83.5 degrees and 13.4 and 12.8 dB of loop margin. At ss,
+   -40 C its run with force low from power-up finds no operating point while ``pon`` is low, where ``y``,
+   ``s`` and ``ot`` are held only by leakage. A 1-fin pull-up from ``y`` to vdd gated by ``pon`` let a scratch
+   copy of that deck converge, but the bench's own run with it failed again (``build/generator-r4y-ss``), its
+   start differing from the copy's in the eighth digit, so that point is fragile rather than short of one
+   node's drive. The filter bench (``build/filter-r4-*``) gives force errors of 1.10, 2.91 and 1.06 mV at tt,
+   ss and ff, Ioff settled 36.2 ns after ``pon`` at ss, and a standby current with ``pon`` low of 105, 2474
+   and 4.17 nA, as in the third attempt. The pull-up leaves the standby current at ss where it was (2478 nA).
+   The old reference was not rerun on these benches with this V2I.
+
+   The fourth attempt is not taken. Its room after the drift is larger than the old reference's at every
+   corner and its ring bench rows are met at the nine points, but the start-up bench has no operating point
+   at tt, -40 C and the generator bench none at ss, -40 C, and the DC pushing still misses 1 MHz/mV at ss
+   (+1.22 MHz/mV at the lock state, +1.39 to +1.65 near 4.2 GHz). Rstart took out the zero-current state
+   that stopped the ring bench, but the remaining failures come from the loop's fragile solution at -40 C
+   (NaN from the first iteration at tt, and a start that differs in the eighth digit deciding it at ss), so
+   what is left is a loop whose operating point is found from any start, then the V2I's own supply pushing
+   at ss.
+
 Loop filter
 -----------
 
