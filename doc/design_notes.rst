@@ -1204,7 +1204,10 @@ Fourth attempt, the third reference on the SLVT ring and the 208-fin V2I diode (
    node's drive. The filter bench (``build/filter-r4-*``) gives force errors of 1.10, 2.91 and 1.06 mV at tt,
    ss and ff, Ioff settled 36.2 ns after ``pon`` at ss, and a standby current with ``pon`` low of 105, 2474
    and 4.17 nA, as in the third attempt. The pull-up leaves the standby current at ss where it was (2478 nA).
-   The old reference was not rerun on these benches with this V2I.
+   The old reference was not rerun on these benches with this V2I. Tying ``y`` and the amplifier's tail
+   ``ot`` to vss through 1-fin switches while ``pon`` is low, so that no node of the loop is held by leakage
+   alone, did not help: the start-up bench at tt, -40 C still found no operating point, with ngspice
+   reporting trouble at the generator's ``force`` input (scratch run of the working tree at 5c5dcbb).
 
    The fourth attempt is not taken. Its room after the drift is larger than the old reference's at every
    corner and its ring bench rows are met at the nine points, but the start-up bench has no operating point
