@@ -205,16 +205,26 @@ output buffer. There is no separate analog supply and no power-down. The bias ge
 is up, and the ring oscillates even while ``pon`` is low. The control inputs swing between vss and vdd, so
 the controller runs from the same 0.7 V as the macro, or its outputs pass level shifters.
 
-The table gives the supply current of each block, the supply pushing in MHz/mV at tt, ss and ff, and the
+The tables give the supply current of each block, the ring's supply pushing by block, and the flat
 supply-noise density that adds 10% to the random jitter. Supply noise is not modelled otherwise, and every
 other figure in this datasheet comes from a run with an ideal supply. Power gives the same blocks in mW.
-The pushing in the table is the DC figure at each corner's lock state. At tt most of it comes through the bias
-generator, and the V2I's mirror gate filter (a pole near 27 kHz) keeps that part out of the loop's band, so
-the tolerated density that the table derives from the DC figure is on the safe side at tt (an argument from the
-filter, not a run: the part through the V2I and ring supply, +1.43 MHz/mV at tt in a split run of the ring
-bench's deck at band 6, is not filtered, and it was not split at ss and ff). The pushing with supply
-tones, the supply drift that a calibrated loop holds and the tolerated density at each frequency are open
-items.
+
+The ring follows the supply along two paths. The V2I and the ring follow it within a few nanoseconds, and
+that part is not filtered. The bias generator's ring current, which falls with vdd by design, reaches the
+ring through the V2I's mirror gate filter, whose pole near 18 to 41 kHz keeps it out of the loop's band. The
+pushing at a supply frequency is therefore the fast part plus the slow part through that pole, and the
+tolerated density is taken through it. At ss the fast part (+2.4 MHz/mV) sets it, and about 11.7 nV/rtHz of
+flat noise from 10 kHz to 100 MHz adds 10% to the jitter there. vdd must therefore come from a filtered or
+regulated supply of its own, which an SoC's shared digital rail does not give.
+
+The DC pushing matters for a calibrated loop. The controller calibrates once, and the loop must then hold
+its band over the temperature range while the supply drifts. The least room of the band that the controller
+chooses, before any drift, is about 1.8% at ss, 5.4% at tt and 9.2% at ff (the temperature room table below,
+at the 1 MHz/mV bound, with that bound's 0.48% added back), and the DC pushing of -4.02, -6.60 and -10.23
+MHz/mV moves the ring by 0.091, 0.165 and 0.256% for each millivolt. A calibrated loop therefore holds about
+20 mV of drift after calibration at ss, 33 mV at tt and 36 mV at ff over the whole temperature range. A
+larger drift needs a new calibration (a write of CTRL, or auto-recover after ``lost``). The target of at most
+1 MHz/mV at DC and at the tones is not met in this release.
 
 .. include:: supply.rst
 
@@ -808,6 +818,15 @@ Temperature drift
 .. include:: datasheet_figures.rst
    :start-after: .. begin drift
    :end-before: .. end drift
+
+The table above takes the band with the most room at each output frequency. The controller's own choice
+can hold less, so the logic bench replays it: the RTL calibrates at one end of the temperature range, the
+model's blocks move to the other end while the loop is locked, and the supply then drifts by 20 mV either
+way at the 1 MHz/mV pushing target. The table below gives the least room of the band that the controller
+chose over 250 to 275 MHz in 1 MHz steps. The measured DC pushing is larger than that bound, and Supply
+gives the drift that a calibrated loop holds with it.
+
+.. include:: temperature_room.rst
 
 Output clock
 ------------

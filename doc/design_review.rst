@@ -6,8 +6,9 @@ specification, the plan, the locked limits and the tool notes, worked concrete c
 simulation. A second reading of the plan added R12 and R13, the review of the first transistor loop added R14
 to R17, a review of the updated plan added R18 to R21, the review of the first complete design and of the
 plan for its next release added R22 to R40, and the review of the release design and of the plan for the
-inputs, the ring feed and the modes added R41 to R50, and the review of the design with the tripled ring
-and its feed, and of the plan that followed, added R51 to R63. Each finding changed the plan, and no limit
+inputs, the ring feed and the modes added R41 to R50, the review of the design with the tripled ring
+and its feed, and of the plan that followed, added R51 to R63, and the review of the plan for CI, the
+start-up and the transistor cold start added R64 to R72. Each finding changed the plan, and no limit
 was eased.
 The last column says what covers the finding today. Where that work is not built, it says so.
 
@@ -297,8 +298,11 @@ The last column says what covers the finding today. Where that work is not built
      - Partly: the block figures carry the digest of the netlists that made them (R33), and the start-up
        bench (``make startup``, no locked row) gives the ring current within 0.1% of its settled value over
        the band search's first count window at tt, ss and ff and three temperatures, with the 88-cycle wait
-       (design notes, Oscillator). The replay of a calibrated loop over temperature and supply drift is not
-       built.
+       (design notes, Oscillator). The logic bench's temperature cases calibrate at either end, move the
+       blocks to the other end and drift the supply by 20 mV either way at the 1 MHz/mV pushing target, and
+       print the least room of the band the controller chose at each process; ``make temperature-sweep``
+       runs them over the 1 MHz sweep (least room 1.36% at ss, model). The measured DC pushing exceeds that
+       bound, so the room at the measured pushing stays open with R43.
    * - R36
      - The rising edge set detector_skew at ff, 125 C (3.50 ps, 3.72 ps doubled), and a falling-edge remedy
        would leave it.
@@ -371,11 +375,14 @@ The last column says what covers the finding today. Where that work is not built
      - serious
      - The fixed ring current referred to a voltage that does not follow vdd, and the V2I and ring term brought
        under 1 MHz/mV.
-     - Not met. Two attempts at a reference that does not follow vdd are recorded with their figures in the
-       design notes (Bias generator). The first misses the range rows at ss and ff. The second meets them and
-       brings the pushing at tt to +1.07 MHz/mV in all, now set by the V2I and ring supply, but its bands
-       drift more at -40 C and it is not in the design. The pushing is not printed by the ring bench yet, and
-       the item stands on the open-items list.
+     - Not met. Four attempts at a reference that does not follow vdd are recorded with their figures in the
+       design notes (Bias generator). Without the supply the reference loses the corner term that 3VDD/8
+       gave, and every Vgs difference that stands in for it carries a temperature slope in this kit, so the
+       bands drift further over temperature. The fourth, on a V2I and ring that were not taken, met the ring
+       rows and gave more room after a 20 mV drift than the built design, but found no operating point at
+       -40 C in two benches. The ring bench prints the DC pushing at every point (-7.31, -3.03 and -9.72
+       MHz/mV at tt, ss and ff near 4.2 GHz), the supply_push bench splits it by block, and the item stands on
+       the open-items list.
    * - R44
      - The static phase error follows DIV's edge shape from the divider's last stage against REF's source edge.
      - moderate
@@ -414,7 +421,7 @@ The last column says what covers the finding today. Where that work is not built
      - The fixed ring current follows vdd by design.
      - serious
      - The fixed current referred to a voltage that does not follow vdd.
-     - Not met: the same two recorded attempts as R43, and the item stands on the open-items list.
+     - Not met: the same four recorded attempts as R43, and the item stands on the open-items list.
    * - R50
      - The modes' CPU budget did not cover their runs.
      - serious
@@ -523,3 +530,67 @@ The last column says what covers the finding today. Where that work is not built
        held within 20 ps and 1 ps of drift. It matched the model's band, trim and lock time (2.580 against
        2.579 us) and its counts within one edge, and its last 20 cycles the loop bench's run in lock at the
        same reference (design notes, Controller; datasheet, Power-up and reset).
+   * - R64
+     - The controller's slew and capacitance counts gated nothing, so an RTL or SDC change that let a weak
+       cell drive b3's 288 fins would pass with the same slack.
+     - moderate
+     - Four locked rows, ``max_slew_slow``, ``max_slew_fast``, ``max_cap_slow`` and ``max_cap_fast``, each at
+       most 0, on the flow bench's figures.
+     - The flow bench in both variants.
+   * - R65
+     - Through the V2I and ring supply alone the ring was pushed by +0.52, +2.30 and -0.90 MHz/mV within
+       nanoseconds of a supply step at tt, ss and ff, unfiltered, so at ss about 12 nV/rtHz of flat supply
+       noise added 10% to the jitter.
+     - serious
+     - The pushing at 1 and 10 MHz tones at most 1 MHz/mV at every corner, with the tolerated density given at
+       each frequency and the filtering that an integrator must provide.
+     - Not met. The ring bench composes the pushing at 1 and 10 MHz at each point: 0.45 and 0.40 MHz/mV at tt,
+       but 2.69 at ss, from the V2I and ring supply. A remedy that met it at every corner (SLVT ring stages
+       and a 1440-fin mirror, +0.65 MHz/mV at ss) spent the ring's temperature room and failed the logic
+       bench's temperature cases, so it is recorded and not taken (design notes, Oscillator), and the item
+       stands on the open-items list.
+   * - R66
+     - The calibration on transistors had been seen only at tt.
+     - serious
+     - The transistor cold start at ss at the slowest reference of the sweep and at ff at 250 MHz.
+     - Not built. It follows the bandwidth work (R70).
+   * - R67
+     - The datasheet's programming figures predate the controller that ships.
+     - serious
+     - Every timing figure of the power-up, programming and recovery sections regenerated from the shipped
+       RTL, with the meaning of ``lock`` and a recovery sequence that also polls for ``cal_fail``.
+     - Not built.
+   * - R68
+     - The first tolerated supply densities cut the supply noise off at the loop's bandwidth.
+     - serious
+     - Every tolerated density is taken through the model's 1 - H at each corner.
+     - The supply table's tolerated density is computed through the model's 1 - H from the composed K(f) at
+       each corner, with a test of a frequency-dependent K against a hand integral (44.6, 11.7 and 35.6
+       nV/rtHz at tt, ss and ff, supply_push bench of ``make integration-figures`` at 30b679e, schematic and
+       model), in the datasheet's supply section.
+   * - R69
+     - The transistor cold start at ss could pass a lock beyond 3 us against a comparison with the model
+       within 10%.
+     - serious
+     - Each transistor cold start is judged against the 3 us row and the model within one lock window.
+     - Not built (R66).
+   * - R70
+     - The transistor cold starts would run before the work that changes the calibration.
+     - moderate
+     - The bandwidth work comes first.
+     - The order of work.
+   * - R71
+     - The ss cold start cannot resolve the bias settling that it is chosen for.
+     - moderate
+     - The run reports the mirror gate's distance from its settled value at pon's rise and at the first
+       count window.
+     - Not built (R66).
+   * - R72
+     - Supply tones in the ring bench would cost 115 to 130 CPU minutes in a CI run.
+     - moderate
+     - The bench composes K(f) = K_fast + K_slow/(1 + jf/fp) from a step run, the DC runs and the gate's pole,
+       and a make target checks the composition against a 2 us tone.
+     - The ring bench's pushing figures at every point, from a step up and a step down, the DC runs and an
+       ``.ac`` run of the gate's pole, and ``make supply-tone``: at tt the 2 us tone reads 0.451 and 0.409
+       MHz/mV at 1 and 10 MHz against 0.446 and 0.404 composed (design notes, Benches). The tone runs at ss
+       and ff are not made.

@@ -13,13 +13,9 @@ class PushingError(measure.MeasurementError):
 
 def _finite(name, value, nonzero=False, positive=False):
     try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise PushingError(f"{name} {value!r} is not a number") from None
-    if not math.isfinite(number):
-        raise PushingError(f"{name} is not finite")
-    if positive and number <= 0:
-        raise PushingError(f"{name} {number:g} is not positive")
+        number = measure._number(name, value, positive)
+    except measure.MeasurementError as error:
+        raise PushingError(str(error)) from None
     if nonzero and number == 0:
         raise PushingError(f"{name} is zero")
     return number

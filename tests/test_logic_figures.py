@@ -46,6 +46,16 @@ def test_a_figure_that_cannot_be_measured_leaves_the_case_unjudged(measure):
     assert log[0].startswith("NOT RUN case: figures can't be measured")
 
 
+def test_a_failed_case_without_figures_is_judged_as_failed():
+    log = []
+    failing = Case("case", [], lambda runs, expect: expect("lock held", False, "lock edges none"),
+                   measure=lambda runs: 1 / 0)
+    results, values = logic.judge(failing, [Passing()], log)
+    assert values is None
+    assert [passed for _, passed, _ in results] == [True, False]
+    assert log[0].startswith("case: figures not measured, because the case failed")
+
+
 def test_a_check_that_judges_nothing_leaves_the_case_unjudged():
     log = []
     assert logic.judge(Case("case", [], lambda runs, expect: None), [Passing()], log) is None

@@ -86,12 +86,17 @@ def judge(case, runs, log):
         log.append(f"NOT RUN {case.name}: its check judged nothing")
         return None
 
-    # A case whose figures can't be had is not judged, so the bench fails
+    # A passing case whose figures can't be had is not judged, so the bench fails. A failed case counts as a
+    # failure without them: a loop that never locks has no band to take a room from.
     values = {}
     if case.measure is not None:
         try:
             values = checked_figures(case.name, case.measure(runs))
         except Exception:
+            if any(not passed for _, passed, _ in checks.results):
+                log.append(f"{case.name}: figures not measured, because the case failed\n"
+                           f"{traceback.format_exc(limit=4)}")
+                return checks.results, None
             log.append(f"NOT RUN {case.name}: figures can't be measured\n{traceback.format_exc(limit=4)}")
             return None
     return checks.results, values
@@ -114,7 +119,7 @@ def main():
     plans = [plan for case in cases for plan in case.plans]
     runs = cosim.run_plans(plans, folder / "cosim", keep_errors=True)
 
-    failures = judged = 0
+    failures = judged = unmeasured = 0
     position = 0
     measured = []
     for case in cases:
@@ -125,18 +130,24 @@ def main():
             incomplete = True
             continue
         results, values = judged_case
-        measured.append(values)
+        if values is None:
+            unmeasured += 1
+        else:
+            measured.append(values)
         judged += 1
         failed = [(name, detail) for name, passed, detail in results if not passed]
         seconds = sum(run.record.get("cpu_s", 0.0) for run in own)
         log.append(f"{'FAIL' if failed else 'pass'} {case.name}: {len(results)} checks, {seconds:.1f} CPU s")
         for name, passed, detail in results:
             log.append(f"  {'pass' if passed else 'FAIL'} {name}" + (f" ({detail})" if detail else ""))
-        for name, value in values.items():
+        for name, value in (values or {}).items():
             log.append(f"  figure {name} = {value:.6g}")
         for name, detail in failed:
             print(f"logic check failed: {name} ({detail})", file=sys.stderr)
         failures += len(failed)
+
+    if unmeasured:
+        log.append(f"least figures left out: {unmeasured} failed cases gave none")
 
     # Icarus reset test
     from pudix import rtl
@@ -157,7 +168,9 @@ def main():
     figures = {"failures": failures, "cases": judged + (unknown is not None)}
     if unknown is not None:
         figures["unknown_outputs"] = unknown
-    figures.update(least_figures(measured))
+    # A least figure over only the cases that could be measured would read as the whole bench's, so none is given
+    if not unmeasured:
+        figures.update(least_figures(measured))
     figures["cpu_minutes"] = cpu_minutes()
     spice.figures(figures)
     if incomplete:

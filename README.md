@@ -51,7 +51,7 @@ and `doc/datasheet.rst` is written for the engineer who integrates the IP.
 Each figure below names its bench and says whether it comes from the schematic (ngspice on the transistor
 netlists) or from the model (the edge-by-edge loop model on block figures that the same bench measured on the
 schematic at that corner, with the RTL as the controller). They come from the two sign-off runs of a CI run
-(`.ci/run`, which runs `make test`) in a fresh clone at commit e19634e with an empty HOME, with nominal wire
+(`.ci/run`, which runs `make test`) in a fresh clone at commit 30b679e with an empty HOME, with nominal wire
 loads and with the detector and pump wire loads doubled (`-D wires=double`). The tt, ss and ff columns hold
 the nominal run, and the last column the doubled run's worst point. `doc/datasheet.rst` gives every point of
 both runs, and `doc/wire_margins.rst` gives the margin of each point in both.
@@ -68,7 +68,7 @@ both runs, and `doc/wire_margins.rst` gives the margin of each point in both.
 | closed-loop bandwidth, after trim | 7 to 13 MHz | 9.96 to 11.0 MHz | 8.33 to 11.5 MHz | 8.76 to 11.3 MHz | 8.27 and 11.4 MHz (ss) | model, at 250, 262.5 and 275 MHz |
 | phase margin | at least 55° | 68.8 to 68.8° | 67.3 to 69.0° | 65.3 to 67.4° | 65.1° (ff) | model, three references |
 | cold start to lock | at most 3 µs | 2.46 to 2.71 µs | 2.62 to 2.75 µs | 2.46 to 2.58 µs | 2.75 µs (ss) | model with the RTL, three references |
-| random jitter, 10 kHz to 100 MHz | at most 5 ps at ss (stretch 4 ps) and 1.5 ps at every corner (stretch 1.0 ps) | 1.20 ps | 1.23 ps | 1.38 ps | 1.25 ps at ss, 1.40 ps at ff | model estimate from the ISF and `.noise` |
+| random jitter, 10 kHz to 100 MHz | at most 5 ps at ss (stretch 4 ps) and 1.5 ps at every corner (stretch 1.0 ps) | 1.21 ps | 1.26 ps | 1.38 ps | 1.27 ps at ss, 1.40 ps at ff | model estimate from the ISF and `.noise`, with the detector's and divider's edge noise |
 | lock after a 100 ps step, last 20 of 60 cycles | at most 20 ps | 8.13 ps | 8.87 ps | 8.87 ps | 10.3 ps (ff) | step, schematic |
 | static phase error, run started in lock | at most 10 ps | 0.26 ps | 0.36 ps | 0.25 ps | 0.73 ps (ss) | loop, schematic |
 | detrended peak-to-peak phase error in lock | at most 0.2 ps | 0.071 ps | 0.091 ps | 0.008 ps | 0.080 ps (ss) | loop, schematic |
@@ -76,26 +76,31 @@ both runs, and `doc/wire_margins.rst` gives the margin of each point in both.
 | reference spur, with the run's floor | at most -35 dBc (stretch -40) | -86.3 dBc, floor -103 (not a row) | -88.1 dBc, floor -106 | -108 dBc, floor -120 (not a row) | -87.4 dBc, floor -107 (ss) | loop, schematic, noiseless run |
 | power of the analog blocks in lock | at most 12 mW | 2.75 mW | 2.30 mW (not a row) | 3.49 mW (not a row) | 2.75 mW (tt) | loop, schematic |
 | step response, model against transistors | at most 20% | 2.58% | 4.46% | 3.20% | 4.88% (ss) | step, schematic and model |
-| logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 71, 0 | | | 0, 71, 0 | logic, RTL against the model on every corner's block figures |
+| logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 83, 0 | | | 0, 83, 0 | logic, RTL against the model on every corner's block figures |
 | controller flow: routing violations, derate | 0, at least 5% | 0, 5% | | | the same | flow, OpenROAD on the RTL |
 | controller setup and hold slack, slow and fast Liberty | at least 0 | 0.038 and 0.045 ns slow, 0.178 and 0.020 ns fast | | | the same | flow, OpenSTA on the routed layout with its extracted parasitics |
 
-Every spec row is met in both runs, 29 of 29, and the lock check passes. The stretch rows `jitter_stretch` and
-`spur_stretch` are met, and `jitter_next` (1.0 ps at every corner) is missed at every corner. The doubled run
-ended `SIGNOFF PASS` with its five planted faults caught (detector, pump, input squaring, controller and
-flow), and the nominal run ended `SIGNOFF PASS` with its four caught (detector, pump, ring and input
-squaring). Both runs are made without `--release`, because `signoff/pending` still lists open items, so PUDIX
-is not released: the ring's supply pushing (-7.16 MHz/mV at tt against an aim of 1 MHz/mV, with two recorded
-attempts at a supply-independent ring reference, the second at +1.07 MHz/mV but not in the design), the
-temperature and supply room of a calibrated loop, the detector's and divider's timing noise in the jitter
-estimate, the `jitter_next` row, the ring feed's and R1's jitter budgets at ff, the V2I and ring power budget,
-the step limit at ff, where no coarser step met the convergence study's bounds, the CPU budgets of the step
-bench at ff and of the flow bench, and the CI run's CPU against its aim.
+Every spec row is met in both runs, 33 of 33 with the controller's four slew and capacitance rows, and the
+lock check passes. The stretch rows `jitter_stretch` and `spur_stretch` are met, and `jitter_next` (1.0 ps at
+every corner) is missed at every corner. The nominal run ended `SIGNOFF PASS` with its four planted faults
+caught (detector, pump, ring and input squaring). The doubled run caught four of its five and ended `SIGNOFF
+FAIL`: with the controller's lock fault planted the loop never locks, and the logic bench's new temperature
+cases then found no chosen band to take a room from, so the bench stopped unjudged instead of counting the
+failures. The logic bench now counts a failed case without its figures as failed and leaves the least room
+figures out (scratch run of the faulted bench: 105 failures), and the CI run of the commit that carries
+that mend is the check. Both runs are made without `--release`, because `signoff/pending` still lists open
+items, so PUDIX is not released: the ring's supply pushing (-6.60, -4.02 and -10.23 MHz/mV at DC at tt, ss
+and ff at the lock states, and 2.7 MHz/mV at ss at 1 and 10 MHz supply tones, against 1 MHz/mV, with four
+recorded attempts at a supply-independent ring reference and one at the V2I's fast pushing, none in the
+design), the temperature and supply room of a calibrated loop at the measured pushing, the `jitter_next` row,
+the ring feed's and R1's jitter budgets at ff, the V2I and ring power budget, the step limit at ff, where no
+coarser step met the convergence study's bounds, the CPU budgets of the step bench at ff and of the flow
+bench, the CI run's CPU against its aim, the ring reference's mismatch and the fine range at ss.
 
-The CI run took 43 minutes and 285 CPU minutes on eight cores with the host to itself, against 37 minutes
-and 260 CPU minutes at a1fae66 and 76 minutes and 531 CPU minutes at b9ba946. Most of the 25 CPU minutes
-more than at a1fae66 are the faults check's, and the input squaring fault, planted in both runs, takes 15.5
-of them. `doc/bench_times.rst` gives the CPU minutes and the whole-IP time points of every point.
+The CI run at 30b679e took 54 minutes and 349 CPU minutes on eight cores, but it shared the host with the
+reference sweep and the integration figures' runs (its reference deck took 15.6 CPU seconds against 11.6
+alone), so its CPU minutes are high. The CI run at e19634e, with the host to itself, took 43 minutes and 285
+CPU minutes. `doc/bench_times.rst` gives the CPU minutes and the whole-IP time points of every point.
 The loop and step benches take their step limit by corner from a recorded convergence study (2.2, 3.3 and
 2.2 ps for the loop bench and 4.4, 3.3 and 2.2 ps for the step bench at tt, ss and ff), the loop bench's
 lead-in is 5, 15 and 5 cycles, and the held runs read the ring from every run of 16 OUT periods, so that
@@ -238,7 +243,7 @@ times) unless the last column names another source. A bench target runs the poin
 | `make signoff` | both sign-off runs | 285 | CI run at e19634e |
 | `make pending` | prints the open items of `signoff/pending` | none | |
 | `make check-args` | checks `CORNER` and `WIRES` alone | 0.5 s of wall time | measured here |
-| `make ring` | oscillator bench: every band at both ends of vctrl, divider slips | 1 to 1.21 a point, 3 points | |
+| `make ring` | oscillator bench: every band at both ends of vctrl, divider slips, and the supply pushing at the band nearest 4.2 GHz (DC, fast from a 10 mV step up and down, the mirror gate's pole, and K at 1 and 10 MHz composed from them) | 1.05 to 1.27 a point, 3 points | measured here, commit 11b0057 |
 | `make pfd` | detector bench: UP and DN pump current pulses and their skew | 0.72 to 1.22 a point, 3 points | |
 | `make mismatch` | 40 mismatch seeds of the detector and pump at VDD/2 | 6.07 at tt | |
 | `make model` | block benches, cold starts at three references, loop figures, jitter | 3.6 to 4.4 | |
@@ -247,7 +252,7 @@ times) unless the last column names another source. A bench target runs the poin
 | `make blocks` | the block figures that the model reads | 3.25 at tt | measured here, commit e68c8d3 |
 | `make filter` | force levels on the loop filter | 1.4 at tt, ss and ff, and 84 s of wall time | measured here, working tree at 0cbcaf3 with the cells as loads |
 | `make generator` | the bias generator from power-up, with the pump, replica amplifier and V2I as its loads, with `force` high and low at three temperatures, every internal node, and the force buffer's loop margin at each level | 7.6 to 7.8 at tt, ss and ff | measured here, working tree at 0cbcaf3 |
-| `make logic` | the controller's cocotb scenarios on the model, and the Icarus reset test | 1.11 | |
+| `make logic` | the controller's cocotb scenarios on the model (83 cases, with the temperature cases' supply drift and room), and the Icarus reset test | 1.05 to 1.16 | measured here, commit 1dd2439 |
 | `make flow` | the controller's OpenROAD flow and OpenSTA at the slow and fast Liberty | 14.4 | |
 | `make ctrl-layout` | draws the routed controller that `make flow` leaves | none | |
 | `make cases` | the block bench at the ten points of `tests/cases` (seven with nominal wires, tt, ss and ff with doubled wires), side by side | ten `make blocks` | |
@@ -256,12 +261,14 @@ times) unless the last column names another source. A bench target runs the poin
 | `make phase-noise-plot` | `make model` at ss, then `phase_noise_ss.png` | as `make model` | |
 | `make plots` | the three plots above | the sum of the three | |
 | `make reference-sweep` | cold starts over the reference range at every corner, on the model bench's figures | the model bench at three corners, then the sweep | the sweep is not timed |
-| `make integration-figures` | the datasheet's reference-input, supply and OUT-before-lock tables: the detector with REF edges of 20 to 400 ps at 40 to 60% duty at tt, ss and ff, the ring's supply pushing at three corners, and `make loop` at tt | 2.9 to 4.3 a corner for the reference inputs, about 17 for the loop bench, and the sweep first if it is missing | reference inputs measured on the branch that added them, loop bench from Bench times |
+| `make integration-figures` | the datasheet's reference-input, supply and OUT-before-lock tables: the detector with REF edges of 20 to 400 ps at 40 to 60% duty at tt, ss and ff, the ring's supply pushing by block at DC, after steps and composed at 1 and 10 MHz at three corners, and `make loop` at tt | 2.9 to 4.3 a corner for the reference inputs, 1.7 to 2.0 a corner for the pushing, about 17 for the loop bench, and the sweep first if it is missing | reference inputs measured on the branch that added them, pushing measured here at commit c8e015f, loop bench from Bench times |
 | `make ref-edge-runs` | the mismatch bench at tt and the loop bench at ss with 200 ps REF edges (`PUDIX_REF_EDGE=200e-12`), in `build/ref-edge-mismatch` and `build/ref-edge-loop`, then their `misalign_3sigma_ps` and `static_phase_error_ps`; a figure that a run does not print fails the target | as `make mismatch` and `make loop` | |
 | `make gate-capacitance RUN="..."` | the gate capacitance per fin of each device type on the kit's cards at tt, into `flow/gate_capacitance.json` | 0.02 | scratch run of the working tree at 6895ecf |
 | `make pin-table` | the datasheet's pin table (`doc/pin_loads.rst`) and the controller's per-pin loads (`flow/pin_loads.sdc`), from the netlists in `ip/` and the gate capacitance | none | |
 | `make ref-edge-table` | REF's converter alone at six REF edges and three duties, 40 first-inverter seeds and a 10 mV supply step each way at tt, ss and ff (`make ref-edge-converter`), the loop bench at ss with 200 ps REF edges (`make ref-edge-loop`) and the same loop started at the converter's offset (`make ref-edge-start`), then `doc/ref_edge.rst` | 5.6 to 5.7 a corner for the converter, 6.1 and 6.8 for the two loop runs | scratch runs of the working tree at 6895ecf, beside a CI run |
 | `make cold-start RUN="..."` | the whole IP on transistors at tt from power-up with the controller's RTL in ngspice's `d_cosim` (Icarus), REF at 262.5 MHz, to 20 settled cycles after lock or 4 µs, beside the loop bench's run in lock at the same reference (`make cold-start-runs`), then `doc/cold_start.rst` and `cold_start_tt.png` against the model's cold start (`make cold-start-report`, with `PLOTS=doc/plots` for the committed ones) | 178 for the cold start on one core (3.7 CPU seconds a simulated nanosecond), 7.4 for the loop run | scratch run of the working tree at 4001875 |
+| `make supply-tone` | the ring bench's pushing point at one corner (`CORNER`, tt by default), then 1 and 10 MHz tones of 5 and 2 mV on every supply for 2 µs from the operating point, read by a lock-in over the last microsecond against the composed pushing, into `build/supply_tone_CORNER.txt` | 26.9 at tt | measured here, commit 11b0057 |
+| `make temperature-sweep` | the logic bench's temperature scenario over 250 to 275 MHz in 1 MHz steps at ss, tt and ff, calibrated at either end, moved to the other and its supply drifted by ±20 mV at the 1 MHz/mV pushing target, in `JOBS` Icarus sessions, then its room table (`doc/temperature_room.rst` with `PLOTS=doc/plots`) | 6.2 with `JOBS=2`, and 3.4 minutes of wall time | measured here, commit 7455644 |
 | `make recovery` | loss of lock after a reference step out of the band's reach, with and without auto-recover | 0.35, and 64 s of wall time | measured here, commit d1295e4, beside a CI run |
 | `make reference-deck` | the fixed reference deck, a 3 ns held run of the whole IP at tt, alone; `make test` runs it first | 0.2, about 12 s of CPU | CI run at a1fae66 |
 | `make crowding` | the reference deck alone, then as many copies at once as cores and twice that | 1 + 8 + 16 decks | measured here, with the deck of commit adde173 |
