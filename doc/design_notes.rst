@@ -3805,6 +3805,42 @@ A supply step up read the ring's fast pushing low.
    point, and the bench takes 1.05 to 1.27 CPU minutes a point against 0.66 to 0.85 before (all nine
    points, commits 11b0057 and b1368b0).
 
+   At ss and ff the same target (``make supply-tone CORNER=ss`` and ``CORNER=ff`` on the working tree at
+   444160e, schematic, run folders ``build/supply-tone-ss`` and ``build/supply-tone-ff``) agrees as well.
+
+   .. list-table:: Supply tones against the composed pushing at ss and ff (schematic, 444160e)
+      :header-rows: 1
+
+      * - Point
+        - Tone
+        - Tone run (MHz/mV, degrees)
+        - Composed (MHz/mV, degrees)
+        - Ratio
+      * - ss, 125 C, band 2, vctrl 0.3798 V
+        - 1 MHz, 5 mV
+        - 2.6933 at 2.3
+        - 2.6941 at 2.2
+        - 1.000
+      * - ss, 125 C, band 2, vctrl 0.3798 V
+        - 10 MHz, 2 mV
+        - 2.6937 at 0.4
+        - 2.6939 at 0.2
+        - 1.000
+      * - ff, -40 C, band 14, vctrl 0.3602 V
+        - 1 MHz, 5 mV
+        - 0.4699 at 123.3
+        - 0.4668 at 124.9
+        - 1.007
+      * - ff, -40 C, band 14, vctrl 0.3602 V
+        - 10 MHz, 2 mV
+        - 0.2501 at 164.4
+        - 0.2544 at 171.3
+        - 0.983
+
+   The runs took 33.4 and 36.4 CPU minutes. At ss the fast part rules at both tones, so the phase stays near
+   zero. At ff the DC and fast parts have opposite signs, and the 10 MHz tone's phase sits 6.9 degrees from
+   the composition's, which the magnitude does not show (1.7% apart).
+
 CI cost
 -------
 

@@ -592,5 +592,5 @@ The last column says what covers the finding today. Where that work is not built
        and a make target checks the composition against a 2 us tone.
      - The ring bench's pushing figures at every point, from a step up and a step down, the DC runs and an
        ``.ac`` run of the gate's pole, and ``make supply-tone``: at tt the 2 us tone reads 0.451 and 0.409
-       MHz/mV at 1 and 10 MHz against 0.446 and 0.404 composed (design notes, Benches). The tone runs at ss
-       and ff are not made.
+       MHz/mV at 1 and 10 MHz against 0.446 and 0.404 composed, at ss 2.693 and 2.694 against 2.694 and 2.694,
+       and at ff 0.470 and 0.250 against 0.467 and 0.254 (design notes, Benches).

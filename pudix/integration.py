@@ -629,7 +629,7 @@ def supply_text(command, loop_name, power, whole, vdd, pushes, estimates_by_corn
         "",
         f"The last two columns give the magnitude of K at each tone. The blocks' DC pushing adds up to that of "
         f"every supply together within {max(parts) / 1e9:.2f} MHz/mV. "
-        f"The composition at {tones} is checked at one corner against a run with supply tones on the same deck "
+        f"The composition at {tones} is checked at every corner against a run with supply tones on the same deck "
         "(``make supply-tone``).",
         "",
         f"The supply noise below is the flat density that adds {ADDED * 100:g}% to each corner's jitter estimate "

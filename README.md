@@ -267,7 +267,7 @@ times) unless the last column names another source. A bench target runs the poin
 | `make pin-table` | the datasheet's pin table (`doc/pin_loads.rst`) and the controller's per-pin loads (`flow/pin_loads.sdc`), from the netlists in `ip/` and the gate capacitance | none | |
 | `make ref-edge-table` | REF's converter alone at six REF edges and three duties, 40 first-inverter seeds and a 10 mV supply step each way at tt, ss and ff (`make ref-edge-converter`), the loop bench at ss with 200 ps REF edges (`make ref-edge-loop`) and the same loop started at the converter's offset (`make ref-edge-start`), then `doc/ref_edge.rst` | 5.6 to 5.7 a corner for the converter, 6.1 and 6.8 for the two loop runs | scratch runs of the working tree at 6895ecf, beside a CI run |
 | `make cold-start RUN="..."` | the whole IP on transistors at tt from power-up with the controller's RTL in ngspice's `d_cosim` (Icarus), REF at 262.5 MHz, to 20 settled cycles after lock or 4 µs, beside the loop bench's run in lock at the same reference (`make cold-start-runs`), then `doc/cold_start.rst` and `cold_start_tt.png` against the model's cold start (`make cold-start-report`, with `PLOTS=doc/plots` for the committed ones) | 178 for the cold start on one core (3.7 CPU seconds a simulated nanosecond), 7.4 for the loop run | scratch run of the working tree at 4001875 |
-| `make supply-tone` | the ring bench's pushing point at one corner (`CORNER`, tt by default), then 1 and 10 MHz tones of 5 and 2 mV on every supply for 2 µs from the operating point, read by a lock-in over the last microsecond against the composed pushing, into `build/supply_tone_CORNER.txt` | 26.9 at tt | measured here, commit 11b0057 |
+| `make supply-tone` | the ring bench's pushing point at one corner (`CORNER`, tt by default), then 1 and 10 MHz tones of 5 and 2 mV on every supply for 2 µs from the operating point, read by a lock-in over the last microsecond against the composed pushing, into `build/supply_tone_CORNER.txt` | 26.9 at tt, 33.4 at ss, 36.4 at ff | measured here, commits 11b0057 (tt) and 444160e (ss, ff) |
 | `make temperature-sweep` | the logic bench's temperature scenario over 250 to 275 MHz in 1 MHz steps at ss, tt and ff, calibrated at either end, moved to the other and its supply drifted by ±20 mV at the 1 MHz/mV pushing target, in `JOBS` Icarus sessions, then its room table (`doc/temperature_room.rst` with `PLOTS=doc/plots`) | 6.2 with `JOBS=2`, and 3.4 minutes of wall time | measured here, commit 7455644 |
 | `make recovery` | loss of lock after a reference step out of the band's reach, with and without auto-recover | 0.35, and 64 s of wall time | measured here, commit d1295e4, beside a CI run |
 | `make reference-deck` | the fixed reference deck, a 3 ns held run of the whole IP at tt, alone; `make test` runs it first | 0.2, about 12 s of CPU | CI run at a1fae66 |
