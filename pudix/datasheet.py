@@ -542,7 +542,8 @@ def power_text(nominal, double):
     out = [f"The loop bench reads each block's power from its own vdd pin at tt in lock, over the {loop.CYCLES} measured",
            "reference cycles of its run started in lock (schematic), as the supply voltage times the current that",
            "the block draws, so a block that gives charge back is credited with it. The blocks add up to the",
-           "supply of the analog macro. The controller's power comes from the OpenROAD flow and is not part of",
+           "supply of the analog macro. The controller's power is OpenSTA's on its routed netlist at tt, with",
+           "the switching activity of a gate-level run of that netlist in lock (flow bench), and is not part of",
            "the ``power`` row.", ""]
     return out + list_table(f"Power at tt in lock in runs {nominal.signoff.name} and {double.signoff.name} (mW)",
                             ["Block", "Instance", "Nominal wires", "Doubled wires"], rows, [14, 44, 14, 14])

@@ -202,3 +202,100 @@ def drivers(text, ports):
     if extra:
         raise ReportError(f"drivers of ports that the pin table does not name: {', '.join(extra)}")
     return {port: found[port] for port in ports}
+
+
+# Activity of the gate-level run in lock, as the STA script and the testbench print it
+NET_COUNTS = ("signal_nets", "dumped_nets", "clock_nets", "unconnected_nets")
+NET_COUNT = re.compile(r"^(\w+_nets) (\d+)$")
+NOT_DUMPED = re.compile(r"^not_dumped (\S+) (\S+)$")
+LOCKED = re.compile(r"^pudix power: lock (\d+) REF cycles after the reset release, band (\d+), trim (\d+)$",
+                    re.MULTILINE)
+DUMPED = re.compile(r"^pudix power: dumped (\d+) REF cycles in lock from (\d+\.\d+) ps to (\d+\.\d+) ps$",
+                    re.MULTILINE)
+
+
+def dumped_nets(text):
+    """The percentage of the netlist's signal nets whose activity came from the dump, and the number of
+    clock-tree nets, whose activity OpenSTA takes from the clocks. Any other net fails the dump."""
+    counts = {}
+    missing = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or NOTICE.match(stripped):
+            continue
+        count = NET_COUNT.match(stripped)
+        not_dumped = NOT_DUMPED.match(stripped)
+        if count and count.group(1) in NET_COUNTS:
+            if count.group(1) in counts:
+                raise ReportError(f"line {number}: a second {count.group(1)} count")
+            counts[count.group(1)] = int(count.group(2))
+        elif not_dumped:
+            missing.append(f"{not_dumped.group(1)} ({not_dumped.group(2)})")
+        else:
+            raise ReportError(f"line {number} of the activity list can't be read: {line!r}")
+    absent = [name for name in NET_COUNTS if name not in counts]
+    if absent:
+        raise ReportError(f"the activity list gives no {', '.join(absent)}")
+    signal, dumped, clocked = counts["signal_nets"], counts["dumped_nets"], counts["clock_nets"]
+    if dumped + clocked + len(missing) != signal:
+        raise ReportError(f"{dumped} dumped, {clocked} clock and {len(missing)} other nets do not add up to "
+                          f"{signal} signal nets")
+    if missing:
+        shown = ", ".join(missing[:8]) + (f" and {len(missing) - 8} more" if len(missing) > 8 else "")
+        raise ReportError(f"{len(missing)} of {signal} nets have no activity from the dump: {shown}")
+    if not dumped:
+        raise ReportError("no net has its activity from the dump")
+    return 100 * dumped / signal, clocked
+
+
+def locked_run(text, cycles, ref_ps):
+    """The REF cycles to lock, band and trim of the testbench's run and the start and end of its dump in ps,
+    checked for a dump of exactly cycles REF periods in lock."""
+    locked = LOCKED.findall(text)
+    dumped = DUMPED.findall(text)
+    if len(locked) != 1 or len(dumped) != 1:
+        raise ReportError("the testbench's log shows no single lock and dump")
+    count, start, end = int(dumped[0][0]), float(dumped[0][1]), float(dumped[0][2])
+    if count != cycles:
+        raise ReportError(f"the testbench dumped {count} REF cycles, not {cycles}")
+    if abs(end - start - cycles * ref_ps) > 1.0:
+        raise ReportError(f"the dump spans {end - start:.3f} ps, not {cycles} REF periods of {ref_ps} ps")
+    lock_cycles, band, trim = (int(value) for value in locked[0])
+    return lock_cycles, band, trim, start, end
+
+
+VCD_TIMESCALE = re.compile(r"\$timescale\s+(\d+)\s*(fs|ps|ns|us)\s+\$end")
+VCD_TIME = re.compile(rb"^#(\d+)\s*$", re.MULTILINE)
+TIME_UNITS_PS = {"fs": 1e-3, "ps": 1.0, "ns": 1e3, "us": 1e6}
+
+
+def dump_span_ps(path, tail=1 << 16):
+    """The first and last time stamp of a VCD file, in ps. Only its head and tail are read, because a dump
+    of the whole netlist runs to tens of MB."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise ReportError(f"missing or empty dump {path}")
+    header = b""
+    first = None
+    with open(path, "rb") as dump:
+        while first is None:
+            block = dump.read(1 << 20)
+            header += block
+            whole = len(block) < 1 << 20
+            found = VCD_TIME.search(header, 0, len(header) if whole else header.rfind(b"\n") + 1)
+            if found:
+                first = int(found.group(1))
+            if whole:
+                break
+        dump.seek(max(0, path.stat().st_size - tail))
+        stamps = VCD_TIME.findall(dump.read())
+    scale = VCD_TIMESCALE.search(header.decode("ascii", "replace"))
+    if not scale:
+        raise ReportError(f"{path} gives no timescale")
+    if first is None or not stamps:
+        raise ReportError(f"{path} holds no time stamp")
+    unit = int(scale.group(1)) * TIME_UNITS_PS[scale.group(2)]
+    last = int(stamps[-1])
+    if last <= first:
+        raise ReportError(f"{path} spans no time")
+    return first * unit, last * unit

@@ -219,3 +219,152 @@ def test_driver_lines_need_the_same_cells_at_both_corners():
     fast["pon"] = ("output285", "BUFx2_ASAP7_75t_R", 70.0)
     with pytest.raises(reports.ReportError):
         flow.driver_lines({"slow": slow, "fast": fast})
+
+
+# Power with the activity of the gate-level run in lock
+
+def power_log():
+    return (CASES / "sta_power_locked.log").read_text()
+
+
+def run_log():
+    return (CASES / "locked_run.log").read_text()
+
+
+def test_power_in_lock_from_the_dump_and_vectorless():
+    vectorless = (CASES / "sta_power.log").read_text()
+    figures, clock_nets = flow.power(vectorless, power_log())
+    assert figures["ctrl_power_uw"] == pytest.approx(333.0)
+    assert figures["ctrl_power_vectorless_uw"] == pytest.approx(618.0)
+    assert figures["ctrl_power_dumped_nets_pct"] == pytest.approx(100 * 2703 / 2726)
+    assert clock_nets == 23
+
+
+def wrapped(name, text):
+    return f"pudix begin {name}\n{text}pudix end {name}\n"
+
+
+def test_power_takes_each_figure_from_its_own_session():
+    vectorless = reports.section((CASES / "sta_power.log").read_text(), "power")
+    locked = reports.section(power_log(), "power_locked")
+    activity = wrapped("activity", reports.section(power_log(), "activity"))
+    figures, _ = flow.power(wrapped("power", locked), activity + wrapped("power_locked", vectorless))
+    assert figures["ctrl_power_uw"] == pytest.approx(618.0)
+    assert figures["ctrl_power_vectorless_uw"] == pytest.approx(333.0)
+
+
+def test_power_fails_without_its_sections_or_on_a_clock_period_warning():
+    vectorless = (CASES / "sta_power.log").read_text()
+    for marker in ("pudix end activity", "pudix begin power_locked"):
+        with pytest.raises(reports.ReportError):
+            flow.power(vectorless, power_log().replace(marker, ""))
+    with pytest.raises(reports.ReportError):
+        flow.power(vectorless.replace("pudix end power", ""), power_log())
+    with pytest.raises(reports.ReportError):
+        flow.power(power_log(), power_log())
+    warned = power_log().replace("Annotated 9559", "[WARNING STA-1452] clock fb4 vcd period 909.090 differs from "
+                                                   "SDC clock period 2000.000\nAnnotated 9559")
+    with pytest.raises(reports.ReportError, match="period"):
+        flow.power(vectorless, warned)
+
+
+def test_dumped_nets_with_every_net_from_the_dump_or_a_clock():
+    assert reports.dumped_nets("signal_nets 10\ndumped_nets 8\nclock_nets 2\nunconnected_nets 2\n") == (80.0, 2)
+    assert reports.dumped_nets("signal_nets 4\ndumped_nets 4\nclock_nets 0\nunconnected_nets 0\n") == (100.0, 0)
+
+
+GARBLED_ACTIVITY = [
+    ("dumped_nets 2703", "dumped_nets 2702"),
+    ("dumped_nets 2703", "dumped_nets 2702\nnot_dumped _0007_ propagated"),
+    ("dumped_nets 2703", "dumped_nets 0\nclock_nets 2703"),
+    ("clock_nets 23\n", ""),
+    ("signal_nets 2726", "signal nets 2726"),
+    ("clock_nets 23", "clock_nets 23\nclock_nets 23"),
+    ("unconnected_nets 2", "unconnected_nets 2\nnot_dumped net386"),
+]
+
+
+def test_garbled_or_partly_dumped_activity_fails():
+    text = reports.section(power_log(), "activity")
+    for old, new in GARBLED_ACTIVITY:
+        assert old in text
+        with pytest.raises(reports.ReportError):
+            reports.dumped_nets(text.replace(old, new))
+    with pytest.raises(reports.ReportError, match="_0007_ \\(propagated\\)"):
+        reports.dumped_nets(text.replace("dumped_nets 2703", "dumped_nets 2702\nnot_dumped _0007_ propagated"))
+    with pytest.raises(reports.ReportError):
+        reports.dumped_nets("")
+
+
+def test_locked_run_reads_the_lock_and_the_dump_window():
+    cycles, band, trim, start, end = reports.locked_run(run_log(), 1024, 3636.3636)
+    assert (cycles, band, trim) == (678, 7, 2)
+    assert start == pytest.approx(2725454.818)
+    assert end - start == pytest.approx(1024 * 3636.3636, abs=1.0)
+
+
+@pytest.mark.parametrize("change", [
+    {"cycles": 512},
+    {"ref_ps": 3636.0},
+    {"text": lambda text: text.replace("pudix power: lock 678", "pudix power: no lock within 2000")},
+    {"text": lambda text: text + "pudix power: dumped 1024 REF cycles in lock from 1.000 ps to 2.000 ps\n"},
+    {"text": lambda text: text.replace("dumped 1024", "dumped 1,024")},
+    {"text": lambda text: ""},
+])
+def test_locked_run_without_a_whole_window_in_lock_fails(change):
+    text = change.get("text", lambda text: text)(run_log())
+    with pytest.raises(reports.ReportError):
+        reports.locked_run(text, change.get("cycles", 1024), change.get("ref_ps", 3636.3636))
+
+
+DUMP = """$date
+	Wed Dec 23 06:56:49 2026
+$end
+$timescale
+	{scale}
+$end
+$scope module pudix_power_tb $end
+$scope module dut $end
+$var wire 1 ! fb4 $end
+$var wire 1 # penable $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+{changes}"""
+
+
+def test_dump_span_in_ps(tmp_path):
+    path = tmp_path / "locked.vcd"
+    path.write_text(DUMP.format(scale="1fs", changes="#2725451820\n$dumpvars\n0!\n0#\n$end\n#2725679093\n1!\n"
+                                                      "#3656359980\n0!\n"))
+    assert reports.dump_span_ps(path) == (pytest.approx(2725451.82), pytest.approx(3656359.98))
+    path.write_text(DUMP.format(scale="10 ps", changes="#5\n0!\n#40\n1!\n"))
+    assert reports.dump_span_ps(path) == (pytest.approx(50.0), pytest.approx(400.0))
+
+
+def test_dump_span_reads_a_time_stamp_across_its_first_block(tmp_path):
+    path = tmp_path / "locked.vcd"
+    head = DUMP.format(scale="1ps", changes="")
+    filler = "$comment padding $end\n" * (((1 << 20) - len(head) - 100) // 22)
+    # The first stamp starts two bytes before the first MB ends, so a search of that MB alone reads #1
+    padding = (1 << 20) - len(head) - len(filler) - 3
+    text = head + filler + " " * padding + "\n#123456\n1!\n#123999\n0!\n"
+    assert text[(1 << 20) - 2:1 << 20] == "#1"
+    path.write_text(text)
+    assert reports.dump_span_ps(path) == (pytest.approx(123456.0), pytest.approx(123999.0))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    DUMP.format(scale="1fs", changes=""),
+    DUMP.format(scale="1fs", changes="#100\n0!\n"),
+    DUMP.format(scale="1 parsec", changes="#100\n0!\n#200\n1!\n"),
+    DUMP.format(scale="1fs", changes="#100\n0!\n#200\n1!\n").replace("$timescale", "$comment"),
+])
+def test_empty_or_garbled_dump_fails(tmp_path, text):
+    path = tmp_path / "locked.vcd"
+    path.write_text(text)
+    with pytest.raises(reports.ReportError):
+        reports.dump_span_ps(path)
+    with pytest.raises(reports.ReportError):
+        reports.dump_span_ps(tmp_path / "absent.vcd")
