@@ -3426,6 +3426,81 @@ The analog controls were timed at a fraction of their load.
    changed SDC and is still caught, with a setup slack of -150 ps at the slow corner in a scratch run of a
    patched copy.
 
+The controller's power was OpenSTA's vectorless estimate.
+   The flow bench took the controller's power from ``report_power`` with FB4 declared at its lock
+   frequency and every other net at OpenSTA's default activity, 717 µW at tt (scratch run of the flow bench
+   at commit 444160e, ``build/flow-before``). That default toggles each input at a tenth of the fastest
+   clock, 110 million transitions a second, and carries it through the logic, so the combinational cells
+   took 512 µW of it, while in lock the REF-domain logic barely moves and the FB4 counter counts every
+   cycle.
+
+   The bench now runs the routed netlist (``6_final.v``) in Icarus with the kit's RVT cell models and the
+   delays that OpenSTA writes as SDF at the typical library, and OpenSTA reads the dump of that run before
+   a second ``report_power``. The testbench (``flow/power_tb.v``) clocks REF at 275 MHz, holds the APB
+   idle and releases reset after eight cycles. A ring stand-in gives FB4 a frequency that falls by 5% a
+   band code and moves by 8% at the low and high level selects, so the calibration passes, and once the
+   loop is closed FB4 runs at exactly four times REF, its edges a sixteenth of a REF period after REF's.
+   The controller locks 678 REF cycles after the reset release at band 7 and trim 2, and the dump covers
+   1024 REF cycles from 64 cycles after lock, one wrap of the 12-bit FB4 counter. In lock the stand-in
+   plays no part beyond the band and trim it led to, which are static there. The figures are at the
+   highest reference, so a 250 MHz reference gives less.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Group
+        - Vectorless
+        - Dump, cells without delay
+        - Dump, SDF delays
+      * - Sequential
+        - 112 µW
+        - 139 µW
+        - 139 µW
+      * - Combinational
+        - 512 µW
+        - 42.8 µW
+        - 99.7 µW
+      * - Clock
+        - 93.5 µW
+        - 93.5 µW
+        - 93.5 µW
+      * - Total
+        - 717 µW
+        - 275 µW
+        - 333 µW
+
+   The last column is the bench's ``ctrl_power_uw`` (scratch run of the flow bench at commit 71f8f10,
+   ``build/flow-after``), and the vectorless figure stays beside it as ``ctrl_power_vectorless_uw``. The
+   middle column is a scratch run on the layout of ``build/flow-before`` (``build/try1``) with the kit's
+   cells at zero delay and 10 ps on each flop output. The delays more than double the combinational power,
+   because the glitches of unequal paths are then in the dump. The sequential power rises over the
+   vectorless figure, because the FB4 counter, its Gray copy and the REF watchdog toggle far more often
+   than the default gives them.
+
+   The dump annotates 2703 of the 2726 signal nets (99.16%, the bench's ``ctrl_power_dumped_nets_pct``).
+   The other 23 are the clock tree (21 buffered clock nets and the two clock ports), where OpenSTA always
+   takes the activity of the declared clocks, so the Clock group is the same in every column. Both clocks
+   are declared at the run's own periods, and the bench fails on OpenSTA's warning (STA-1452) that a
+   clock's period in the dump differs. VDD and VSS have no pins and are not counted. The bench also fails
+   when the run does not lock, when the dump is missing or empty, when its time stamps do not match the
+   run's window in lock, and when any other net has no activity from the dump, which is what a dump of
+   another netlist or under another scope gives.
+
+   Icarus needed four changes to run the kit's models with the SDF delays. It rejects ``ifnone`` on an
+   edge-sensitive path, so in the run's copies of the models those paths become plain paths from the same
+   pin. It reads the dots of an escaped instance name in an SDF file as hierarchy, so the 477 escaped
+   instances are renamed in the simulated netlist and in the SDF, and their scopes get their names back in
+   the dump before OpenSTA reads it. It takes no ``COND``, so each port pair keeps the largest of its
+   conditional delays. With the cells in ns, the SDF's figures in ps acted as ns (the outputs took 200 ns
+   to leave X after the reset), so the copies are set to ps. The timing checks of the models are not run.
+
+   The gate-level run took 0.31 CPU minutes and the two power sessions 0.17, against 0.11 for the single
+   session before, so the bench grew by 0.37 CPU minutes. The whole bench took 11.0 CPU minutes before the
+   change and 15.0 after, but the flow's own steps went from 10.0 to 13.5 CPU minutes on the same input,
+   with the host at a load of 8, so the rest of the difference is the host. The flow fault is still
+   caught, with a setup slack of -150 ps at the slow corner in a scratch run of a patched copy
+   (``build/flow-fault``), whose layout locks in the same cycles and gives 337 µW.
+
 Model
 -----
 

@@ -287,7 +287,9 @@ The last column says what covers the finding today. Where that work is not built
        is taken with the activity of a locked run.
      - Partly: the whole force buffer is off while ``force`` is low (R42), which returns 0.17 mW at tt. The
        ring and its feed now draw 1.48 to 1.62 mW at tt (ring bench), three times their old current, within
-       the 3 mW of analog power at tt. The controller's power with a locked run's activity is not built.
+       the 3 mW of analog power at tt. The flow bench now takes the controller's power with the activity of
+       a gate-level run of the routed netlist in lock, 333 µW at tt against 717 µW vectorless (design
+       notes, Controller flow).
    * - R35
      - A lower mirror-gate pole can leave the ring current settling after calibration, and the resized feed
        sets the band drift over temperature that a calibrated loop must hold; no row would show either.
