@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -368,3 +369,34 @@ def test_empty_or_garbled_dump_fails(tmp_path, text):
         reports.dump_span_ps(path)
     with pytest.raises(reports.ReportError):
         reports.dump_span_ps(tmp_path / "absent.vcd")
+
+
+def power_testbench(tmp_path, **parameters):
+    """The power testbench on the controller's RTL, as (exit status, log, dump)."""
+    from pudix import rtl
+
+    sdf = tmp_path / "empty.sdf"
+    sdf.write_text('(DELAYFILE (SDFVERSION "3.0") (DESIGN "pudix_ctrl") (DIVIDER /) (TIMESCALE 1ps))\n')
+    image = tmp_path / "tb.vvp"
+    overrides = [f"-P{flow.TESTBENCH}.{name}={value}" for name, value in parameters.items()]
+    flow.run(["iverilog", "-g2012", "-o", str(image), *overrides, str(rtl.ROOT / "flow" / "power_tb.v"),
+              *(str(source) for source in rtl.SOURCES)], tmp_path / "iverilog.log", tmp_path)
+    dump = tmp_path / "locked.vcd"
+    done = subprocess.run(["vvp", "-n", str(image), f"+vcd={dump}", f"+sdf={sdf}"], cwd=tmp_path,
+                          capture_output=True, text=True)
+    return done.returncode, done.stdout, dump
+
+
+def test_power_testbench_locks_the_rtl_and_dumps_its_window(tmp_path):
+    status, log, dump = power_testbench(tmp_path, REF_PS="3636.3636", DUMP_CYCLES=64)
+    assert status == 0
+    cycles, band, trim, start, end = reports.locked_run(log, 64, 3636.3636)
+    assert (cycles, band, trim) == (678, 7, 2)
+    assert reports.dump_span_ps(dump) == (pytest.approx(start, abs=1.0), pytest.approx(end, abs=1.0))
+
+
+def test_power_testbench_fails_without_lock(tmp_path):
+    status, log, dump = power_testbench(tmp_path, LOCK_LIMIT=100)
+    assert status != 0
+    assert "no lock within 100 REF cycles" in log
+    assert not dump.exists()
