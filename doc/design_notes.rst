@@ -3475,7 +3475,9 @@ The controller's power was OpenSTA's vectorless estimate.
    cells at zero delay and 10 ps on each flop output. The delays more than double the combinational power,
    because the glitches of unequal paths are then in the dump. The sequential power rises over the
    vectorless figure, because the FB4 counter, its Gray copy and the REF watchdog toggle far more often
-   than the default gives them.
+   than the default gives them. Scratch runs on the layout of ``build/flow-after`` gave the same 333 µW
+   with a dump of 256 cycles (``build/try5/d256``), and 334 µW with STATUS read every eight REF cycles,
+   as the logic bench's bus master does (``build/try5/poll``).
 
    The dump annotates 2703 of the 2726 signal nets (99.16%, the bench's ``ctrl_power_dumped_nets_pct``).
    The other 23 are the clock tree (21 buffered clock nets and the two clock ports), where OpenSTA always
