@@ -181,7 +181,7 @@ The project needs these on the machine. Only `make setup` installs anything (the
 | `signoff` | the project's sign-off command. It runs the benches at every corner and holds each figure to the locked limits. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. |
 | ngspice 45 with OSDI | every circuit simulation |
 | ASAP7 under `$PDK_ROOT` | BSIM-CMG models (`models/ngspice/7nm_*.pm`, `models/osdi/bsimcmg.osdi`) |
-| Icarus Verilog 13 (`/usr/local/bin/iverilog`) | the controller under cocotb, and its reset test |
+| Icarus Verilog 13 (`/usr/local/bin/iverilog`) | the controller under cocotb, its reset test, and the routed controller's gate-level run in lock for its power |
 | Yosys with `read_slang` | the controller's synthesis check (no latch) |
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and OpenSTA | the controller's layout on the kit's ASAP7 cells (`flow/`), and its timing at the slow and fast Liberty |
 | `$PYTHON_EXE` with the klayout module | the picture of the routed controller (`flow/plot_layout.py`) |
@@ -253,7 +253,7 @@ times) unless the last column names another source. A bench target runs the poin
 | `make filter` | force levels on the loop filter | 1.4 at tt, ss and ff, and 84 s of wall time | measured here, working tree at 0cbcaf3 with the cells as loads |
 | `make generator` | the bias generator from power-up, with the pump, replica amplifier and V2I as its loads, with `force` high and low at three temperatures, every internal node, and the force buffer's loop margin at each level | 7.6 to 7.8 at tt, ss and ff | measured here, working tree at 0cbcaf3 |
 | `make logic` | the controller's cocotb scenarios on the model (83 cases, with the temperature cases' supply drift and room), and the Icarus reset test | 1.05 to 1.16 | measured here, commit 1dd2439 |
-| `make flow` | the controller's OpenROAD flow and OpenSTA at the slow and fast Liberty | 14.4 | |
+| `make flow` | the controller's OpenROAD flow and OpenSTA at the slow and fast Liberty, and its power at the typical Liberty with the activity of a gate-level Icarus run of the routed netlist in lock | 15.0 | measured here, commit 71f8f10, with the host at a load of 8 |
 | `make ctrl-layout` | draws the routed controller that `make flow` leaves | none | |
 | `make cases` | the block bench at the ten points of `tests/cases` (seven with nominal wires, tt, ss and ff with doubled wires), side by side | ten `make blocks` | |
 | `make tuning-plot` | `make ring` at tt, then `tuning_tt.png` | as `make ring` | |
