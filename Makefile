@@ -19,7 +19,7 @@ endif
 RELEASE := $(if $(shell grep -v -e '^[[:space:]]*\#' -e '^[[:space:]]*$$' $(PENDING)),,--release)
 
 .PHONY: setup test unit reference-deck crowding signoff signoff-nominal signoff-double wire-margins bench-times datasheet pending ring pfd mismatch model loop step logic blocks filter generator cases plots \
-        tuning-plot lock-plot phase-noise-plot reference-sweep recovery flow ctrl-layout contributions check-args \
+        tuning-plot lock-plot phase-noise-plot reference-sweep count-sweep recovery flow ctrl-layout contributions check-args \
         gate-capacitance pin-table temperature-sweep
 
 # CORNER and WIRES are checked before signoff starts, because signoff empties a bench's run folder before it
@@ -216,6 +216,18 @@ reference-sweep: check-args setup
 	$(PYTHON) -m pudix.reference_sweep $(SWEEP_RUNS)-model --output-table $(SWEEP_TABLE) \
 	  --output-csv $(SWEEP_RUNS) $(if $(RUN),--name "$(RUN)")
 	$(PYTHON) -m pudix.plots.reference_sweep $(SWEEP_RUNS) $(PLOTS)/reference_sweep.png
+
+# The specification's range again with the vhi gain count forced one count high and one low beside each
+# nominal cold start, on the reference sweep's model bench run, which is made first when it is missing
+COUNT_RUNS := build/count-sweep
+COUNT_TABLE = $(if $(filter doc/plots,$(PLOTS:%/=%)),doc/count_sweep.rst,$(PLOTS)/count_sweep.rst)
+
+count-sweep: check-args setup
+	@mkdir -p $(PLOTS)
+	@test -d $(SWEEP_RUNS)-model/spec/model || \
+	  signoff sim $(CONFIG) model --corner tt,ss,ff -j 3 -D wires=$(WIRES) --out $(SWEEP_RUNS)-model
+	$(PYTHON) -m pudix.count_sweep $(SWEEP_RUNS)-model --output-table $(COUNT_TABLE) \
+	  --output-csv $(COUNT_RUNS) $(if $(RUN),--name "$(RUN)")
 
 # Reference input, supply and OUT before lock. The detector with other REF inputs and the ring's supply
 # pushing run as bench entries written beside their run folders, at the lock states of the reference

@@ -25,8 +25,15 @@ RESET_CYCLES = 4
 SETTLED_S = 20e-12
 WINDOW_CYCLES = 32
 
-# STATUS register fields
+# A forced gain count edits FB4 from this REF cycle of the vhi force on, one edge a cycle, which lies inside
+# the count window at every settle time (the window opens at most 18 cycles in and lasts 128 by default)
+VHI = 2
+COUNT_EDIT_CYCLE = 64
+COUNT_OFFSET_MAX = 8
+
+# Registers and STATUS fields
 STATUS_ADDRESS = 3
+GAIN_ADDRESS = 5
 STATUS_LOCK = 0
 STATUS_LOST = 1
 STATUS_CAL_FAIL = 2
@@ -212,6 +219,33 @@ class Straddle:
             del pairs[late[-1]]
             self.carried = [(t1 + self.offset, 1)]
         return sorted(pairs)
+
+
+def edit_count(pairs, sign):
+    """One REF cycle's FB4 toggles with one rising edge more (sign +1) or fewer (sign -1).
+
+    The first high stretch that starts and ends inside the cycle is split into two pulses to add an edge,
+    or dropped to take one away, so the levels keep alternating.
+    """
+    if isinstance(sign, bool) or not isinstance(sign, int) or sign not in (1, -1):
+        raise CosimError(f"count edit {sign!r} is not +1 or -1")
+    pairs = sorted(pairs)
+    for index in range(len(pairs) - 1):
+        (rise, high), (fall, low) = pairs[index], pairs[index + 1]
+        if high == 1 and low == 0 and fall > rise:
+            if sign < 0:
+                return pairs[:index] + pairs[index + 2:]
+            third = (fall - rise) / 3
+            return pairs[:index + 1] + [(rise + third, 0), (rise + 2 * third, 1)] + pairs[index + 1:]
+    raise CosimError("no whole FB4 high stretch in the cycle to edit the count with")
+
+
+def count_offset(value):
+    """A forced gain count offset checked as a whole number of counts."""
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or abs(value) > COUNT_OFFSET_MAX:
+        raise CosimError(f"count offset {value!r} is not a whole number from {-COUNT_OFFSET_MAX} to "
+                         f"{COUNT_OFFSET_MAX}")
+    return int(value)
 
 
 # Traces
@@ -410,10 +444,12 @@ def cold_start_result(run):
 # Plans
 
 def plan(name, blocks, fref_hz, stop_us=6.0, div_phase=None, actions=(), transfers=(), poll_cycles=8,
-         fb4_held=False, stop_after_lock_us=None, fb4_delay_s=0.0):
+         fb4_held=False, stop_after_lock_us=None, fb4_delay_s=0.0, vhi_count_offset=0):
     """One run of the controller from reset, to stop_us after release or stop_after_lock_us after the
     first lock, whichever comes first. Blocks is a path to a Blocks JSON file. fb4_delay_s (0 to two
-    reference periods) delays the FB4 pin behind the model's divider from reset on."""
+    reference periods) delays the FB4 pin behind the model's divider from reset on. vhi_count_offset adds
+    FB4 rising edges to every vhi gain window (or takes them away when negative), so that its count reads
+    that much high or low."""
     if not 0 <= fb4_delay_s <= 2 / fref_hz:
         raise CosimError(f"FB4 delay {fb4_delay_s!r} s is not within two reference periods")
     return {
@@ -421,6 +457,7 @@ def plan(name, blocks, fref_hz, stop_us=6.0, div_phase=None, actions=(), transfe
         "stop_after_lock_s": None if stop_after_lock_us is None else stop_after_lock_us * 1e-6,
         "div_phase": div_phase, "actions": list(actions), "apb": list(transfers),
         "poll_cycles": poll_cycles, "fb4_held": fb4_held, "fb4_delay_s": float(fb4_delay_s),
+        "vhi_count_offset": count_offset(vhi_count_offset),
     }
 
 

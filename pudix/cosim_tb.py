@@ -11,8 +11,9 @@ from cocotb.triggers import ReadOnly, Timer
 from cocotb.simtime import get_sim_time
 
 from pudix.blocks import Blocks
-from pudix.cosim import (FEMTOSECOND, PLANS, RESET_CYCLES, RESULTS, STATUS_ADDRESS, CosimError, Reference,
-                         Straddle, femtoseconds, schedule, supply_drift, toggles)
+from pudix.cosim import (COUNT_EDIT_CYCLE, FEMTOSECOND, PLANS, RESET_CYCLES, RESULTS, STATUS_ADDRESS, VHI,
+                         CosimError, Reference, Straddle, count_offset, edit_count, femtoseconds, schedule,
+                         supply_drift, toggles)
 from pudix.model import Controls, Loop
 
 OUTPUTS = ("band", "trim", "cp_en", "force_en", "vsel", "pon", "lock")
@@ -144,6 +145,9 @@ class Bench:
         self.first_lock = None
         self.div_phase = plan["div_phase"]
         self.forced_seen = False
+        self.count_offset = count_offset(plan.get("vhi_count_offset", 0))
+        self.vhi_cycles = 0
+        self.count_edits = []
         self.cycles = {name: [] for name in ("t", "band", "trim", "cp_en", "force", "vsel", "pon", "lock",
                                                "vctrl", "vc1", "freq")}
         self.cycles.update({name: [] for name in self.outputs if name in OPTIONAL_OUTPUTS})
@@ -296,6 +300,13 @@ class Bench:
                             force=outputs["force_en"], vsel=outputs["vsel"], pon=outputs["pon"])
         out = self.loop.cycle(t0, t1, controls)
         pairs = toggles(out.fb4_toggles)
+
+        # Forced gain count
+        forced_high = outputs["force_en"] == 1 and outputs["vsel"] == VHI
+        self.vhi_cycles = self.vhi_cycles + 1 if forced_high else 0
+        if self.count_offset and COUNT_EDIT_CYCLE <= self.vhi_cycles < COUNT_EDIT_CYCLE + abs(self.count_offset):
+            pairs = edit_count(pairs, 1 if self.count_offset > 0 else -1)
+            self.count_edits.append(since)
         self.div_edges.extend(float(time) - self.release for time in out.div_edges)
         for name, value in (("t", since), ("band", outputs["band"]), ("trim", outputs["trim"]),
                             ("cp_en", outputs["cp_en"]), ("force", outputs["force_en"]),
@@ -341,6 +352,7 @@ class Bench:
             "name": self.plan["name"], "fref_hz": self.fref, "stop_s": end, "error": None,
             "cycles": self.cycles, "div_edges": self.div_edges, "lock_edges": self.lock_edges,
             "apb": self.apb.transfers, "status": self.apb.polls, "unknown": self.unknown, "fired": self.fired,
+            "count_edits": self.count_edits,
         }
 
 

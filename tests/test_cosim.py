@@ -111,6 +111,50 @@ def test_straddle_keeps_levels_alternating():
     assert all(a != b for a, b in zip(levels, levels[1:]))
 
 
+# Forced gain count
+
+def rising(pairs):
+    return sum(1 for _, level in pairs if level == 1)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("offset", [20e-12, PERIOD / 8 + 20e-12])
+def test_count_edit_adds_or_takes_one_rising_edge(sign, offset):
+    pairs = locked_fb4(0.0, PERIOD, offset)
+    edited = cosim.edit_count(pairs, sign)
+    assert rising(pairs) == 4
+    assert rising(edited) == 4 + sign
+    assert [level for _, level in edited][0] == pairs[0][1]
+    levels = [level for _, level in sorted(edited)]
+    assert all(a != b for a, b in zip(levels, levels[1:]))
+    assert all(0 <= time < PERIOD for time, _ in edited)
+
+
+def test_count_edit_splits_the_first_whole_high_stretch():
+    pairs = [(0.5e-9, 0), (1.0e-9, 1), (1.6e-9, 0), (2.0e-9, 1)]
+    added = cosim.edit_count(pairs, 1)
+    assert [level for _, level in added] == [0, 1, 0, 1, 0, 1]
+    assert [time for time, _ in added] == pytest.approx([0.5e-9, 1.0e-9, 1.2e-9, 1.4e-9, 1.6e-9, 2.0e-9])
+    assert cosim.edit_count(pairs, -1) == [(0.5e-9, 0), (2.0e-9, 1)]
+
+
+@pytest.mark.parametrize("sign", [0, 2, True, 1.0])
+def test_count_edit_refuses_a_garbled_sign(sign):
+    with pytest.raises(cosim.CosimError):
+        cosim.edit_count(locked_fb4(0.0, PERIOD, 20e-12), sign)
+
+
+def test_count_edit_without_a_high_stretch_raises():
+    with pytest.raises(cosim.CosimError):
+        cosim.edit_count([(1e-9, 0), (2e-9, 1)], 1)
+
+
+@pytest.mark.parametrize("value", [1.5, "1", True, 9, -9, None])
+def test_plan_refuses_a_garbled_count_offset(value):
+    with pytest.raises(cosim.CosimError):
+        cosim.plan("x", "blocks.json", 250e6, vhi_count_offset=value)
+
+
 # Phase error, settling and false lock
 
 def test_phase_errors_keep_their_sign():
@@ -300,3 +344,18 @@ def test_supply_drift_moves_the_locked_vctrl(tmp_path):
     assert [name for name, _ in drifted.record["fired"]] == ["supply"]
     assert drifted.final("vctrl") - still.final("vctrl") == pytest.approx(-20e6 / gain, rel=0.05)
     assert drifted.final("freq") == pytest.approx(16 * reference, rel=1e-4)
+
+
+def test_forced_count_moves_the_controllers_gain_reading(tmp_path):
+    reference = 262.5e6
+    blocks = tmp_path / "blocks.json"
+    hand_blocks().to_json(blocks)
+    read = [cosim.transfer("gain", cosim.GAIN_ADDRESS, after_lock_us=0.1)]
+    plans = [cosim.plan(f"count {offset:+d}", blocks, reference, stop_us=4.0, stop_after_lock_us=0.3,
+                        transfers=read, vhi_count_offset=offset) for offset in (0, 1, -1, 2)]
+    runs = cosim.run_plans(plans, tmp_path)
+    gains = [run.transfer("gain")["data"] for run in runs]
+    assert [len(run.record["count_edits"]) for run in runs] == [0, 1, 1, 2]
+    assert [gain - gains[0] for gain in gains] == [0, 1, -1, 2]
+    # 32 x 16 x 0.24 x 0.35 = 43 counts for a band locked near 0.35 V
+    assert 40 <= gains[0] <= 46

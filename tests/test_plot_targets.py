@@ -8,10 +8,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Each target's plot, the recovery study's table beside it, and the temperature sweep's table
+# Each target's plot, the recovery study's table beside it, and the temperature and count sweeps' tables
 OUTPUTS = {"tuning-plot": ["tuning_tt.png"], "lock-plot": ["lock_tt.png"], "phase-noise-plot": ["phase_noise_ss.png"],
            "recovery": ["recovery.png", "recovery.rst"], "ctrl-layout": ["ctrl_layout.png"],
-           "temperature-sweep": ["temperature_room.rst"]}
+           "temperature-sweep": ["temperature_room.rst"], "count-sweep": ["count_sweep.rst"]}
 
 
 def planned(target, *arguments):
