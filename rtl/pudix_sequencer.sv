@@ -2,7 +2,8 @@
 // closes the loop under the lock detector. Each count is the difference of two samples of the
 // free-running FB4 counter taken a window apart while the outputs hold still. The search keeps the
 // slowest band whose vmid count reaches the target, or the next slower band if its count is nearer,
-// and the vlo and vhi counts of that band must bracket the target and give the trim from their difference.
+// and the vlo and vhi counts of that band must bracket the target. The trim comes from their difference,
+// corrected to the gain where the two counts place the lock voltage.
 
 module pudix_sequencer #(
   // 320 ns at 275 MHz, which the V2I's mirror gate filter needs at ss to bring the ring current within
@@ -180,7 +181,8 @@ module pudix_sequencer #(
   assign difference = count_value >= count_low ? count_value - count_low : 12'd0;
 
   pudix_trim_table #(.TRIM_TARGET(TRIM_TARGET)) trim_table (
-    .difference(difference),
+    .count_low (count_low),
+    .count_high(count_value),
     .gain_log2 (gain_log2),
     .code      (trim_code)
   );

@@ -652,57 +652,89 @@ def test_manual_write_while_locked_restarts_lock(tmp_path, view):
 
 TRIM_TB = r"""
 module trim_tb;
-  logic [11:0] difference;
+  logic [11:0] count_low, count_high;
   logic [3:0] gain_log2;
   logic [2:0] code;
 
-  pudix_trim_table #(.TRIM_TARGET(`TARGET)) dut (.*);
+  pudix_trim_table #(.TRIM_TARGET(`TARGET), .SLOPE_SIXTEENTHS(`SLOPE)) dut (.*);
 
   initial begin
     for (int window = 4; window <= 8; window++)
-      for (int count = 0; count < 600; count++) begin
-        gain_log2 = window;
-        difference = count;
-        #1 $display("trim %0d %0d %0d", window, count, code);
-      end
+      for (int low = 0; low <= 4 << window; low += 1 << (window - 4))
+        for (int high = 4 << window; high <= (4 << window) + 320; high += 3) begin
+          gain_log2 = window;
+          count_low = low;
+          count_high = high;
+          #1 $display("trim %0d %0d %0d %0d", window, low, high, code);
+        end
     $finish;
   end
 endmodule
 """
 
-
-def nearest_code(difference, target):
-    return min(range(8), key=lambda code: abs(1.21 ** code * difference - target))
+FINS = (11, 13, 16, 19, 23, 29, 35, 42)
 
 
-@pytest.mark.parametrize("target", [140, 97])
-def test_trim_is_nearest_code(tmp_path, target):
+def local_gain(window, low, high, slope):
+    """D + alpha * (T - (low + high) / 2) scaled to a 128-cycle window, in counts."""
+    target = 4 << window
+    return ((high - low) + slope / 16 * (target - (low + high) / 2)) * 128 / 2 ** window
+
+
+def table_code(window, low, high, target, slope):
+    gain = local_gain(window, low, high, slope)
+    return sum(1 for k in range(7) if gain < 22 * target / (FINS[k] + FINS[k + 1]))
+
+
+def trim_rows(tmp_path, target, slope):
     text = run_result(tmp_path, "trim_tb", TRIM_TB, "trim_tb", sources=[rtl.ROOT / "rtl" / "pudix_trim_table.sv"],
-                      defines=[f"TARGET={target}"])
-    rows = [tuple(map(int, row)) for row in re.findall(r"^trim (\d+) (\d+) (\d+)$", text, re.MULTILINE)]
-    assert len(rows) == 5 * 600
-    limits = [2 * target / (2.21 * 1.21 ** code) for code in range(7)]
+                      defines=[f"TARGET={target}", f"SLOPE={slope}"])
+    return {tuple(map(int, row[:3])): int(row[3])
+            for row in re.findall(r"^trim (\d+) (\d+) (\d+) (\d+)$", text, re.MULTILINE)}
+
+
+@pytest.mark.parametrize("target, slope", [(130, 6), (97, 0), (150, 12)])
+def test_trim_follows_the_local_gain(tmp_path, target, slope):
+    codes = trim_rows(tmp_path, target, slope)
+    assert len(codes) > 20000
+    limits = [22 * target / (FINS[k] + FINS[k + 1]) for k in range(7)]
     compared = 0
-    for window, count, code in rows:
-        difference = count * 128 / 2 ** window
-        if count == 0 or any(abs(difference - limit) < 0.07 for limit in limits):
+    for (window, low, high), code in codes.items():
+        gain = local_gain(window, low, high, slope)
+        if any(abs(gain - limit) < 0.02 for limit in limits):
             continue
-        assert code == nearest_code(difference, target), (window, count, code)
+        assert code == table_code(window, low, high, target, slope), (window, low, high, code)
         compared += 1
-    assert compared > 2900
+    assert compared > 0.99 * len(codes)
+    assert set(codes.values()) == set(range(8))
+
+
+def known_tb(vectors):
+    lines = [f"    gain_log2 = {window}; count_low = {low}; count_high = {high};\n"
+             f"    #1 $display(\"trim %0d %0d %0d %0d\", gain_log2, count_low, count_high, code);"
+             for window, low, high in vectors]
+    body = "\n".join(lines)
+    return TRIM_TB.replace(TRIM_TB[TRIM_TB.index("    for (int window"):TRIM_TB.index("    $finish")], body + "\n")
 
 
 def test_trim_known_answers(tmp_path):
-    text = run_result(tmp_path, "trim_tb", TRIM_TB, "trim_tb", sources=[rtl.ROOT / "rtl" / "pudix_trim_table.sv"],
-                      defines=["TARGET=140"])
-    codes = {(int(w), int(c)): int(k) for w, c, k in re.findall(r"^trim (\d+) (\d+) (\d+)$", text, re.MULTILINE)}
-    # Limits for 140 are 126.7, 104.7, 86.5, 71.5, 59.1, 48.8 and 40.4 counts
-    assert codes[7, 127] == 0
-    assert codes[7, 126] == 1
-    assert codes[7, 64] == 4
-    assert codes[7, 40] == 7
-    assert codes[8, 128] == 4
-    assert codes[6, 32] == 4
+    vectors = [(7, 456, 574), (7, 446, 564), (7, 490, 536), (7, 497, 543), (8, 980, 1075), (4, 61, 67),
+               (7, 512, 512)]
+    text = run_result(tmp_path, "trim_tb", known_tb(vectors), "trim_tb",
+                      sources=[rtl.ROOT / "rtl" / "pudix_trim_table.sv"], defines=["TARGET=130", "SLOPE=6"])
+    codes = {tuple(map(int, row[:3])): int(row[3])
+             for row in re.findall(r"^trim (\d+) (\d+) (\d+) (\d+)$", text, re.MULTILINE)}
+    # Limits for 130 are 119.17, 98.62, 81.71, 68.10, 55.00, 44.69 and 37.14 counts of a 128-cycle window.
+    # A difference of 118 reads 116.88 with the counts' midpoint above the target and 120.63 below it,
+    # and one of 46 reads 45.63 and 43.00 with the midpoint 1 and 8 counts above it.
+    assert codes[7, 456, 574] == 1
+    assert codes[7, 446, 564] == 0
+    assert codes[7, 490, 536] == 5
+    assert codes[7, 497, 543] == 6
+    # 256- and 16-cycle windows of the same ring
+    assert codes[8, 980, 1075] == 5
+    assert codes[4, 61, 67] == 5
+    assert codes[7, 512, 512] == 7
 
 
 # Band search
