@@ -261,8 +261,9 @@ def main(argv=None):
             raise SweepError(f"two model bench folders at {corner.corner}: {corners[corner.corner][1]} and {folder}")
         corners[corner.corner] = (corner, folder)
 
+    ordered = [name for name in CORNERS if name in corners] + sorted(set(corners) - set(CORNERS))
     points, failures = [], []
-    for name in [name for name in CORNERS if name in corners] + sorted(set(corners) - set(CORNERS)):
+    for name in ordered:
         blocks, folder = corners[name]
         found, failed = run_corner(blocks, folder / "blocks.json", arguments.offsets, output / f"cosim_{name}")
         points += found
@@ -279,7 +280,7 @@ def main(argv=None):
     if arguments.offsets != OFFSETS:
         command += ["--offsets", ",".join(f"{offset:+d}" for offset in arguments.offsets)]
     command = shlex.join(command + (["--name", arguments.name] if arguments.name else []))
-    sources = [blocks.generated_by for blocks, _ in corners.values()]
+    sources = [corners[name][0].generated_by for name in ordered]
     names = "; ".join(([arguments.name] if arguments.name else []) + sources)
     table_path.write_text(table(points, failures, names, command, arguments.offsets,
                                 arguments.name or "; ".join(sources), not unforced))
