@@ -3288,6 +3288,86 @@ The cold start on transistors agrees with the model's.
    figures for the same buffers (102 to 239, 87 to 202 and 74 to 171 ps). The tables and the plot are in
    the datasheet's power-up section.
 
+The bandwidth after trim spanned 7.77 to 11.97 MHz, and ff sat on trim code 0.
+   Over the 1 MHz reference sweep (``make reference-sweep`` at 30b679e, model with the RTL on the schematic
+   block figures) the bandwidth after trim read 9.69 to 10.98 MHz at tt (code 3), 7.77 to 11.97 MHz at ss
+   (codes 5 and 6) and 8.76 to 11.30 MHz at ff (codes 0 and 1), against 8 to 12 MHz with no corner on an end
+   code. The count difference D between vlo and vhi is the secant gain across the force span, while the loop
+   follows the ring's gain where it locks. In band 1 at ss code 5 gives 7.84 MHz at 263 MHz, where the loop
+   locks at 0.245 V, and 9.76 MHz at 271 MHz, at 0.355 V, with D near 46 and 45 counts. The pump's code steps
+   are also not 1.21 but follow its fins (11, 13, 16, 19, 23, 29, 35 and 42), from 1.18 to 1.26.
+
+   The two counts already tell where the lock voltage sits between vlo and vhi, so the trim table now takes
+   D' = D + alpha * (T - (c_lo + c_hi) / 2) as the gain at the lock voltage, with T the window's target (512
+   counts at 128 cycles) and alpha = 6/16, and its code limits sit at the midpoints of the fin counts. The
+   sequence and its windows are those of before. alpha and TRIM_TARGET were fitted together on the model over
+   the sweep at the three corners, from the bandwidth of every code at every point (scratch runs of the model
+   at each code, checked against the cold starts' codes in Icarus). alpha = 6/16 with TRIM_TARGET = 130 keeps
+   every corner off codes 0 and 7 with the most room to 8 to 12 MHz. With the block figures measured again at
+   commit c4027df (``signoff sim`` of the model bench at tt, ss and ff, 15.3 CPU minutes) the reference sweep
+   reads:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Bandwidth (MHz)
+        - Codes
+        - Least phase margin (deg)
+        - Slowest lock (us)
+      * - tt
+        - 9.69 to 10.98
+        - 3
+        - 68.8
+        - 2.708
+      * - ss
+        - 8.98 to 11.80
+        - 5, 6
+        - 67.1
+        - 2.766
+      * - ff
+        - 10.22 to 11.30
+        - 1
+        - 66.6
+        - 2.697
+
+   The slowest lock at each corner is that of before, so 234 ns of the 3 us row are still left at ss. With the
+   vhi count forced one count high and one low (``make count-sweep`` on the same block figures) ss
+   reads 8.92 to 11.46 and 8.98 to 11.80 MHz, and tt and ff keep their codes, so every forced point stays
+   within 8 to 12 MHz.
+
+   The least room, 1.7%, is at ss, 270 MHz. That point locks in band 1 near the middle of the force span, where
+   alpha does nothing, and its counts give D = 44 (45.3 on the ring table), just below the limit of 44.69 at
+   which code 5 (9.63 MHz) turns to code 6 (11.80 MHz). A lower TRIM_TARGET moves it to code 5, but ff's
+   highest D', 116.5 at 260 MHz and also near the middle of the span, comes within a count of code 0 (its
+   limit is 119.17 at 130). By the fins the limits into codes 1 and 6 lie 64/24 = 2.67 apart, and the two
+   points are 2.65 apart. The settings that were tried and not taken:
+
+   * alpha = 5/16, TRIM_TARGET = 129, which the fit on the ring table's fractional counts had chosen: ss read
+     8.92 to 11.80 MHz on the sweep (scratch, working tree at 444160e with the table), because the integer
+     counts put 258, 268 and 270 MHz on code 6 where the fit had code 5. With the count one high ss fell to
+     8.10 MHz (the cold starts' codes in Icarus, scratch).
+   * alpha = 6/16 with TRIM_TARGET = 128: 9.69 to 10.98, 8.92 to 11.46 and 10.22 to 11.30 MHz, 4.5% of room,
+     but only because ss at 270 MHz reads D' = 44.00, exactly on its limit. The count one low puts it back
+     on code 6 at 11.80 MHz, the count one high puts ff at 273 MHz on code 0, and 127 puts ff at 258 and
+     273 MHz on code 0 without a forced count (the cold starts' codes in Icarus, scratch).
+   * alpha = 0 (the secant alone) with the fin limits: on the fractional counts TRIM_TARGET from 137 to 142
+     keeps 8 to 12 MHz with 0.2% of room, with all of ss on code 6 at 9.50 to 11.97 MHz (the highest at
+     272 MHz), and every lower target leaves ss at 254 MHz on code 5 at 7.77 MHz.
+   * Settings that leave ff on code 0, for up to 4.7% of room: alpha = 12/16 with TRIM_TARGET = 120 gives 8.38
+     to 10.77 MHz at tt (codes 2 and 3), 8.92 to 10.66 MHz at ss and 9.11 to 10.60 MHz at ff (codes 0 and 1),
+     alpha = 10/16 with 122 gives 8.38 to 10.98, 8.92 to 10.66 and 9.11 to 11.07 MHz, and alpha = 8/16 with
+     124 gives 8.61 to 10.98, 8.92 to 10.66 and 9.11 to 11.30 MHz (the cold starts' codes in Icarus on the
+     sweep's block figures, scratch).
+
+   More room with every corner off the end codes needs a pump whose range starts about half a code lower, so
+   that ff's best code (0.1 to 0.7 on the model) moves off the bottom, or a finer trim.
+
+   The logic bench passes its 83 cases with the new table (``signoff sim`` at tt of commit f7a552c). The
+   routed controller grows from 2975 cells and 340.8 µm² to 3583 cells and 409.7 µm², and its least setup
+   slack at the slow corner moves from 38.1 to 35.7 ps, with 21.5 ps of hold slack at the fast corner (flow
+   bench at commit c4027df, 14.5 CPU minutes).
+
 Controller flow
 ---------------
 
