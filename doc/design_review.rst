@@ -159,9 +159,9 @@ The last column says what covers the finding today. Where that work is not built
        gain.
      - serious
      - 128-cycle gain windows at vlo and vhi (about 40 counts at ss), and a wider trim.
-     - Partly: the model bench prints the bandwidth one trim code either side. At 262.5 and 275 MHz at tt and
-       ff one code high exceeds 13 MHz, so a count that errs by a code would break the row. The case with the
-       count forced one high and one low is not built, and this finding is still open.
+     - ``make count-sweep`` forces the vhi count one high and one low over the 1 MHz sweep at tt, ss and ff,
+       and the trim takes the gain at the predicted lock voltage. On the model with the block figures of
+       commit c4027df every forced point stays within 8.92 to 11.80 MHz.
    * - R20
      - A run started from a 440 ppm preset at zero phase was not in lock.
      - serious
@@ -227,8 +227,10 @@ The last column says what covers the finding today. Where that work is not built
      - serious
      - After trim, 8 to 12 MHz at every point of a 1 MHz reference sweep at every corner, no corner on an end
        code, and 7 to 13 MHz with the gain count forced one count high and one count low.
-     - Not built. The model bench prints the bandwidth one trim code either side, and the centring belongs to
-       the work on the bandwidth and the jitter that follows the release.
+     - The trim table corrects the count difference to the gain at the lock voltage that the two counts
+       predict. Over the 1 MHz sweep on the model (block figures of commit c4027df) the bandwidth reads 9.69
+       to 10.98, 8.98 to 11.80 and 10.22 to 11.30 MHz at tt, ss and ff, on codes 3, 5 and 6, and 1, and with
+       the count forced it stays within 8.92 to 11.80 MHz. The least room is 1.7% at ss, 270 MHz.
    * - R28
      - Benches limited runs by wall-clock time, and a CI run on a loaded machine failed on one.
      - serious
@@ -333,7 +335,8 @@ The last column says what covers the finding today. Where that work is not built
      - serious
      - Robustness to the gain count rather than to a whole code, over the 1 MHz sweep, with the slope at the
        predicted lock voltage or a finer trim where centring alone cannot give 8 to 12 MHz.
-     - Not built. It belongs to the bandwidth work that follows the release, with R27's test.
+     - The slope at the predicted lock voltage, taken from the two counts that the cold start already makes,
+       with R27's test. The figures are those of R27.
    * - R40
      - After a long UP pulse the UP current, set through vbp by the replica amplifier, overshot and rang for
        about ten cycles (0.21 to 1.51 of its benched charge at ss), while DN held, and the model's ring table
