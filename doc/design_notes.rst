@@ -3520,7 +3520,8 @@ The controller's power was OpenSTA's vectorless estimate.
    idle and releases reset after eight cycles. A ring stand-in gives FB4 a frequency that falls by 5% a
    band code and moves by 8% at the low and high level selects, so the calibration passes, and once the
    loop is closed FB4 runs at exactly four times REF, its edges a sixteenth of a REF period after REF's.
-   The controller locks 678 REF cycles after the reset release at band 7 and trim 2, and the dump covers
+   The controller locks 678 REF cycles after the reset release at band 7 and trim 2 (trim 3 once the trim
+   table took the gain at the predicted lock voltage, see the Controller note on the trim), and the dump covers
    1024 REF cycles from 64 cycles after lock, one wrap of the 12-bit FB4 counter. In lock the stand-in
    plays no part beyond the band and trim it led to, which are static there. The figures are at the
    highest reference, so a 250 MHz reference gives less.

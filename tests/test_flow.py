@@ -391,7 +391,7 @@ def test_power_testbench_locks_the_rtl_and_dumps_its_window(tmp_path):
     status, log, dump = power_testbench(tmp_path, REF_PS="3636.3636", DUMP_CYCLES=64)
     assert status == 0
     cycles, band, trim, start, end = reports.locked_run(log, 64, 3636.3636)
-    assert (cycles, band, trim) == (678, 7, 2)
+    assert (cycles, band, trim) == (678, 7, 3)
     assert reports.dump_span_ps(dump) == (pytest.approx(start, abs=1.0), pytest.approx(end, abs=1.0))
 
 
