@@ -86,7 +86,7 @@ sets between calibration steps.
      - oscillator band, b0 least significant. A higher code adds capacitance and lowers the frequency.
    * - t0 to t2
      - in
-     - pump-current trim, t0 least significant. Each code raises the pump current by about 1.21 times.
+     - pump-current trim, t0 least significant. Each code raises the pump current by 1.18 to 1.26 times.
    * - cp_en
      - in
      - pump enable, low while the controller counts the oscillator with the loop open
@@ -396,7 +396,10 @@ values in the registers. It holds ``pon`` low for 88 reference cycles while the 
 opens the loop (``cp_en`` low), forces the C1 node to vmid and finds the band by a binary search on 32-cycle
 counts of FB4, most significant bit first. It keeps whichever of the last two bands counts nearer 128, the
 count of a ring at 16 times REF. Two 128-cycle counts at vlo and vhi then give the oscillator gain, and the controller picks the trim code
-whose pump current brings the loop gain nearest its design value. Calibration fails (``cal_fail``) when the two
+whose pump current brings the loop gain nearest its design value. Because the gain rises with vctrl, the
+difference of the two counts (D) is corrected to the gain where the counts predict that the loop will lock:
+D + 6/16 (512 - (c_lo + c_hi)/2), with 512 the count of a ring at 16 times REF in 128 cycles. For example
+counts of 480 and 526 (D = 46) predict a lock above the middle of the span and give 49.375. Calibration fails (``cal_fail``) when the two
 counts do not bracket the target.
 
 The controller then releases the force switch, enables the pump and watches a running sum of (window count -
@@ -568,7 +571,8 @@ only enables the interrupt and waits for the result.
    * - read
      - BAND, TRIM, GAIN
      -
-     - the band and trim that the calibration chose, and the gain count that chose the trim
+     - the band and trim that the calibration chose, and the count difference vhi - vlo from which, with the
+       counts' mean, the trim was chosen
 
 Manual band and trim
 ~~~~~~~~~~~~~~~~~~~~
@@ -791,6 +795,11 @@ The controller's own cold starts over the whole reference range show the band an
 loop that results at each point.
 
 .. include:: reference_sweep.rst
+
+The trim must also hold when a gain count reads one FB4 edge off. The table below repeats the 1 MHz sweep
+with the vhi count forced one count high and one count low.
+
+.. include:: count_sweep.rst
 
 .. figure:: plots/reference_sweep.png
 

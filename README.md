@@ -40,7 +40,8 @@ in lock (loop bench, schematic, CI run at 156d932).
 
 The controller `rtl/pudix_ctrl.sv` runs the cold start by itself after reset: 88 reference cycles with `pon`
 low for the bias, a binary band search by FB4 count with the C1 node forced to VDD/2, a gain count at VDD/4 and
-3VDD/4 that picks the pump trim (codes in steps of 1.21), then it closes the loop and watches lock with a
+3VDD/4 that picks the pump trim for the gain where the two counts predict lock (codes in steps of 1.18 to
+1.26), then it closes the loop and watches lock with a
 running sum of count errors, checked at every reference cycle once locked. An APB3 register block gives
 manual band and trim, auto-recover, the status and a level interrupt (`irq`) on `lost` or `cal_fail`.
 `views/pudix_analog.sv` is a behavioural SystemVerilog view of the analog macro for top-level simulation,
