@@ -238,6 +238,27 @@ integration-figures: check-args setup
 	$(PYTHON) -m pudix.integration tables --model $(SWEEP_RUNS)-model --reference $(INTEGRATION)-reference \
 	  --push $(INTEGRATION)-push --loop $(INTEGRATION)-loop --sweep $(SWEEP_RUNS) --output doc
 
+# The jitter estimate against the free-running ring with seeded noise in the time domain, at the model bench's
+# tt lock state: the feed's noise into iring as a PWL and the ring's white noise at its stage nodes, in
+# NOISE_RUNS seeded runs of NOISE_STOP side by side (about 16 CPU minutes a microsecond each, so 3 runs of 5 us
+# take about 85 minutes). The model bench at tt runs first when NOISE_MODEL holds no run of it. It runs as a bench entry
+# written beside its run folder, and its table goes to build/noise_check.md.
+.PHONY: noise-check
+NOISE_CHECK := build/noise-check
+NOISE_MODEL ?= $(NOISE_CHECK)-model
+NOISE_STOP ?= 5e-6
+NOISE_RUNS ?= 3
+
+noise-check: check-args setup
+	@test -f $(NOISE_MODEL)/spec/model/tt/results.md || \
+	  signoff sim $(CONFIG) model --corner tt -D wires=$(WIRES) --out $(NOISE_MODEL)
+	@printf '%s\n' 'include = ["$(CONFIG)"]' '' '[[bench]]' 'name = "noise_check"' \
+	  'command = "$(PYTHON) -m pudix.noise_check bench $(NOISE_MODEL) --stop $(NOISE_STOP) --runs $(NOISE_RUNS)"' \
+	  'cell = [$(RING_CELLS)]' 'minutes = 300' > $(NOISE_CHECK).toml
+	signoff sim $(NOISE_CHECK).toml noise_check --corner tt -D wires=$(WIRES) --out $(NOISE_CHECK)
+	cp $(NOISE_CHECK)/spec/noise_check/tt/noise_check.md build/noise_check.md
+	@cat build/noise_check.md
+
 # Supply tones of 1 and 10 MHz (5 and 2 mV) on every supply and level of the ring bench's deck together, 2 us
 # from the operating point at one corner, at the band and vctrl of the ring bench's pushing, against the
 # pushing that the bench composes there (about 27 CPU minutes at tt). It runs as a bench entry written beside

@@ -963,23 +963,51 @@ def _vctrl_number(vctrl, vdd):
     return value
 
 
-def estimate(corner, blocks, band, trim, vctrl, transfer):
-    """Random jitter at the lock state, by source, with the spectra written to the corner folder."""
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+@dataclass(frozen=True)
+class FreeRunning:
+    """The ring's own spectra at a lock state, before the loop shapes them.
+
+    feed holds each feed source's current density into iring (A^2/Hz) and white and flicker the ring
+    devices' densities into a stage node, by device and bias point. ring_white and ring_flicker are
+    their phase noise (rad^2/Hz), gain the ring's current-to-frequency gain (Hz/A).
+    """
+    netlist: str
+    offsets: np.ndarray
+    carrier: float
+    table_frequency: float
+    kvco: float
+    ring_current: float
+    gain: float
+    phases: np.ndarray
+    gamma: np.ndarray
+    gamma_points: np.ndarray
+    kicks: np.ndarray
+    charge: float
+    stepped: float
+    checked: float
+    predicted: float
+    feed: dict
+    white: np.ndarray
+    flicker: np.ndarray
+    ring_white: np.ndarray
+    ring_flicker: np.ndarray
+
+    def feed_phase(self, density):
+        """Free-running phase noise (rad^2/Hz) of a current density into iring, through the ring's gain."""
+        return self.gain ** 2 * np.asarray(density, dtype=float) / self.offsets ** 2
+
+
+def free_running(corner, blocks, band, vctrl):
+    """The ring's impulse sensitivity, gain and noise sources at a band and vctrl, from the ISF and .noise decks."""
     band = _band_bits(band)
-    if isinstance(trim, bool) or not isinstance(trim, (int, np.integer)) or not 0 <= trim < 8:
-        raise JitterError(f"trim {trim!r} is not a trim code")
     vctrl = _vctrl_number(vctrl, blocks.vdd)
     offsets = offset_grid()
-    closed = transfer_on(transfer, offsets)
-    oscillator = np.abs(1 - closed) ** 2
     netlist_path = Path(corner.netlist)
     if not netlist_path.is_file():
         raise spice.SimulationError(f"{netlist_path} is missing")
     netlist = netlist_path.read_text()
     probe = probe_copy(netlist, "ring", STAGE_NODES, "ring_probe")
     kvco, table_frequency = _kvco(blocks, band, vctrl)
-    temperature = blocks.temp + KELVIN
 
     # Ring current, which sizes the current steps, from the feed with iring near its usual 0.6 VDD
     _, ring_current = run_feed_noise(corner, netlist, vctrl, 0.6 * blocks.vdd, offsets)
@@ -991,7 +1019,7 @@ def estimate(corner, blocks, band, trim, vctrl, transfer):
     check_carrier(carrier, table_frequency)
     stepped, checked = step_frequencies(waves, steps, period)
     gain = (stepped - carrier) / steps["iring"][1]
-    gamma_mean, gamma_rms = isf_moments(phases, gamma)
+    gamma_mean, _ = isf_moments(phases, gamma)
     predicted = gamma_mean * steps["p1"][1] / (2 * math.pi)
     if predicted == 0:
         raise JitterError("the impulse sensitivity has no mean")
@@ -1006,6 +1034,25 @@ def estimate(corner, blocks, band, trim, vctrl, transfer):
     bias_phases = 2 * math.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
     gamma_points = isf_at(phases, gamma, bias_phases)
     ring_white, ring_flicker = ring_phase_noise(offsets, gamma_points, white, flicker, len(STAGE_NODES))
+    return FreeRunning(netlist, offsets, carrier, table_frequency, kvco, ring_current, gain, phases, gamma,
+                       gamma_points, kicks, charge, stepped, checked, predicted, feed_groups(feed), white, flicker,
+                       ring_white, ring_flicker)
+
+
+def estimate(corner, blocks, band, trim, vctrl, transfer):
+    """Random jitter at the lock state, by source, with the spectra written to the corner folder."""
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    band = _band_bits(band)
+    if isinstance(trim, bool) or not isinstance(trim, (int, np.integer)) or not 0 <= trim < 8:
+        raise JitterError(f"trim {trim!r} is not a trim code")
+    vctrl = _vctrl_number(vctrl, blocks.vdd)
+    offsets = offset_grid()
+    closed = transfer_on(transfer, offsets)
+    oscillator = np.abs(1 - closed) ** 2
+    ring = free_running(corner, blocks, band, vctrl)
+    netlist, carrier, kvco, gain = ring.netlist, ring.carrier, ring.kvco, ring.gain
+    ring_white, ring_flicker = ring.ring_white, ring.ring_flicker
+    temperature = blocks.temp + KELVIN
 
     # Pump, gated by the concurrent on-time
     pump_frequency, pump_density = run_pump_noise(corner, netlist, trim, vctrl, offsets)
@@ -1038,8 +1085,8 @@ def estimate(corner, blocks, band, trim, vctrl, transfer):
         source("ring devices, white (ISF, 6 stage nodes)", "1 - H", ring_white * oscillator),
         source("ring devices, flicker (ISF, 6 stage nodes)", "1 - H", ring_flicker * oscillator),
     ]
-    for name, density in feed_groups(feed).items():
-        phase = gain ** 2 * density / offsets ** 2 * oscillator
+    for name, density in ring.feed.items():
+        phase = ring.feed_phase(density) * oscillator
         sources.append(source(f"{name} into iring", "Kring / f, 1 - H", phase))
     sources.append(source("R1 thermal noise", "filter, Kvco / f, 1 - H", resistor))
     sources.append(source(f"pump, gated by {duty * 100:.2f}% on-time", "filter, Kvco / f, 1 - H", pump_phase))
@@ -1055,12 +1102,14 @@ def estimate(corner, blocks, band, trim, vctrl, transfer):
     total = sum(item.phase_noise for item in sources)
     jitter = rms_jitter(offsets, total, carrier)
 
+    gamma_mean, gamma_rms = isf_moments(ring.phases, ring.gamma)
     figures = {
-        "carrier_hz": carrier, "ring_table_hz": table_frequency, "kvco_hz_v": kvco,
-        "ring_current_a": ring_current, "ring_gain_hz_a": gain,
-        "ring_gain_pct_per_pct": gain * ring_current / carrier,
-        "isf_mean_rad_c": gamma_mean, "isf_rms_rad_c": gamma_rms, "kicks": len(kicks), "kick_charge_c": charge,
-        "isf_check_hz": checked - stepped, "isf_check_predicted_hz": predicted,
+        "carrier_hz": carrier, "ring_table_hz": ring.table_frequency, "kvco_hz_v": kvco,
+        "ring_current_a": ring.ring_current, "ring_gain_hz_a": gain,
+        "ring_gain_pct_per_pct": gain * ring.ring_current / carrier,
+        "isf_mean_rad_c": gamma_mean, "isf_rms_rad_c": gamma_rms, "kicks": len(ring.kicks),
+        "kick_charge_c": ring.charge, "isf_check_hz": ring.checked - ring.stepped,
+        "isf_check_predicted_hz": ring.predicted,
         "on_time": duty, "ngspice_cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu,
         "free_running_dbc_1mhz": float(np.interp(6, np.log10(offsets), dbc(ring_white + ring_flicker))),
     }
@@ -1071,7 +1120,8 @@ def estimate(corner, blocks, band, trim, vctrl, transfer):
         values = [dbc(item.phase_noise[index]) for item in sources] + [dbc(total[index])]
         rows.append(",".join([f"{offset:.6e}"] + [f"{value:.3f}" for value in values]))
     csv.write_text("\n".join(rows) + "\n")
-    isf_rows = ["phase_rad,isf_rad_per_c"] + [f"{phase:.6f},{value:.6e}" for phase, value in zip(phases, gamma)]
+    isf_rows = ["phase_rad,isf_rad_per_c"]
+    isf_rows += [f"{phase:.6f},{value:.6e}" for phase, value in zip(ring.phases, ring.gamma)]
     (Path(corner.folder) / "isf.csv").write_text("\n".join(isf_rows) + "\n")
     (Path(corner.folder) / "edge_noise.md").write_text(edge_table(stages, offsets, transfer, carrier, reference))
     result = Estimate(jitter, carrier, offsets, sources, figures, csv)
