@@ -219,3 +219,24 @@ def test_feed_source_is_a_whole_pwl():
     assert text.startswith("Inoise_feed 0 iring pwl(")
     words = " ".join(line[1:] for line in text.split("\n")[1:] if line.startswith("+")).replace(")", "").split()
     assert [float(word) for word in words] == pytest.approx([0.0, 0.0, 1e-9, 1e-6, 2e-9, -2e-6], abs=1e-15)
+
+
+def test_record_edges_are_the_rising_crossings_after_the_settling():
+    time = np.arange(0, 60e-9, 1e-12)
+    values = 0.35 + 0.3 * np.sin(2 * math.pi * 4e9 * time)
+    edges = noise_check.record_edges(time, values)
+    assert edges[0] > noise_check.SETTLE
+    assert np.diff(edges) == pytest.approx(np.full(edges.size - 1, 250e-12), rel=1e-6)
+    assert edges == pytest.approx(np.round(edges / 250e-12) * 250e-12, abs=1e-15)
+    with pytest.raises(NoiseCheckError):
+        noise_check.record_edges(time[time < 10e-9], values[time < 10e-9])
+
+
+def test_sources_round_trip_and_a_missing_file_raises(tmp_path):
+    found = noise_check.sources(FakeRing())
+    noise_check.save_sources(tmp_path, found)
+    again = noise_check.load_sources(tmp_path)
+    assert again.node_white == found.node_white
+    assert np.array_equal(again.phase, found.phase)
+    with pytest.raises(NoiseCheckError):
+        noise_check.load_sources(tmp_path / "elsewhere")
