@@ -248,12 +248,13 @@ NOISE_CHECK := build/noise-check
 NOISE_MODEL ?= $(NOISE_CHECK)-model
 NOISE_STOP ?= 5e-6
 NOISE_RUNS ?= 3
+NOISE_SEGMENT ?= 1.6e-6
 
 noise-check: check-args setup
 	@test -f $(NOISE_MODEL)/spec/model/tt/results.md || \
 	  signoff sim $(CONFIG) model --corner tt -D wires=$(WIRES) --out $(NOISE_MODEL)
 	@printf '%s\n' 'include = ["$(CONFIG)"]' '' '[[bench]]' 'name = "noise_check"' \
-	  'command = "$(PYTHON) -m pudix.noise_check bench $(NOISE_MODEL) --stop $(NOISE_STOP) --runs $(NOISE_RUNS)"' \
+	  'command = "$(PYTHON) -m pudix.noise_check bench $(NOISE_MODEL) --stop $(NOISE_STOP) --runs $(NOISE_RUNS) --segment $(NOISE_SEGMENT)"' \
 	  'cell = [$(RING_CELLS)]' 'minutes = 300' > $(NOISE_CHECK).toml
 	signoff sim $(NOISE_CHECK).toml noise_check --corner tt -D wires=$(WIRES) --out $(NOISE_CHECK)
 	cp $(NOISE_CHECK)/spec/noise_check/tt/noise_check.md build/noise_check.md

@@ -17,10 +17,13 @@ from pudix import integration, jitter, measure, spice
 from pudix.blocks import Blocks, BlocksError
 
 # Transient of each run. The ring's white sources hold each value for five steps, because a value
-# held for one step cuts every step in four around its breakpoints.
+# held for one step cuts every step in four around its breakpoints. The feed's PWL points fall midway
+# between the held values' changes, because with 1 ns points every run stopped 3.816 us in, where a point
+# and a change coincide, on a time step of 6e-24 s.
 STEP = 4.8e-12
 HOLD = 24e-12
-FEED_STEP = 1e-9
+FEED_STEP = 42 * HOLD
+FEED_START = HOLD / 2
 SETTLE = 20e-9
 STOP = 5e-6
 RUNS = 3
@@ -225,8 +228,8 @@ def lock_state(model_run, corner):
     return estimate, blocks
 
 
-def feed_source(samples, step):
-    points = [(index * step, value) for index, value in enumerate(samples)]
+def feed_source(samples, step, start=0.0):
+    points = [(start + index * step, value) for index, value in enumerate(samples)]
     words = spice.pwl(points).split()
     lines = ["Inoise_feed 0 iring pwl("]
     for first in range(0, len(words), 12):
@@ -263,7 +266,7 @@ def noise_run(corner, ring, sources_, band, vctrl, seed, stop):
     run.folder.mkdir(parents=True, exist_ok=True)
     count = int(math.ceil(stop / FEED_STEP)) + 1
     feed = shaped_noise(sources_.offsets, sources_.feed, FEED_STEP, count, seed)
-    (run.folder / "jitter_noise_feed.sp").write_text(feed_source(feed, FEED_STEP))
+    (run.folder / "jitter_noise_feed.sp").write_text(feed_source(feed, FEED_STEP, FEED_START))
 
     noise = spice.template("jitter_noise").split("\n", 1)[1]
     probe = jitter.probe_copy(ring.netlist, "ring", jitter.STAGE_NODES, "ring_probe")

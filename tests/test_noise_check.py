@@ -240,3 +240,11 @@ def test_sources_round_trip_and_a_missing_file_raises(tmp_path):
     assert np.array_equal(again.phase, found.phase)
     with pytest.raises(NoiseCheckError):
         noise_check.load_sources(tmp_path / "elsewhere")
+
+
+def test_feed_points_fall_midway_between_the_held_values():
+    text = noise_check.feed_source(np.zeros(5000), noise_check.FEED_STEP, noise_check.FEED_START)
+    words = " ".join(line[1:] for line in text.split("\n")[1:] if line.startswith("+")).replace(")", "").split()
+    times = np.array([float(word) for word in words[0::2]])
+    phase = times / noise_check.HOLD % 1
+    assert phase == pytest.approx(np.full(times.size, 0.5), abs=1e-3)
