@@ -3522,6 +3522,75 @@ The full ring table read its first segments low and its odd bands high.
    table still reads the full tables of the earlier bench, and the miss stays listed until they are
    read again.
 
+Jitter estimate
+---------------
+
+Nothing checked the jitter estimate against noise in the time domain.
+   Every jitter figure comes from the model bench's estimate, which turns the ring's impulse sensitivity,
+   the ``.noise`` of its devices and the ``.noise`` of its feed into phase noise. A wrong sign in a transfer
+   or a missed source would have gone unseen. ``make noise-check`` now runs the ring with its V2I and bias
+   in a transient with seeded noise and holds the phase noise of its edges against the estimate's
+   free-running spectra for the same sources. The deck is the estimate's own kick deck
+   (``benches/jitter_isf.sp``) with its kicks and current steps at zero, at the model bench's tt lock state
+   (band 8, vctrl held at 0.3551 V, the 250 MHz reference), with the sources of ``benches/jitter_noise.sp``
+   placed before it. The sources are sized from the estimate's own ``.noise`` runs at that state:
+
+   * the feed, as the sum of every feed group's current density into iring (white and 1/f, held flat
+     below 10 kHz and above 100 MHz), shaped by a seeded FFT filter into a PWL current into iring
+   * the ring devices' white noise, as a ``trrandom`` Gaussian current into each of the six stage nodes,
+     sized to the white density into p1 summed over the ring's devices and averaged over the cycle
+     (2.19e-22 A^2/Hz), with each value held for 24 ps and seeded by ``setseed`` in the control block
+
+   The ring's flicker noise is left out. In the estimate it lies 18 dB below the feed at 1 MHz and 21 dB
+   below at 10 MHz. The feed holds 73% of the estimate's free-running phase noise at 1 MHz and 38% at
+   10 MHz, and the two sources together hold 99%.
+
+   The estimate for exactly these sources comes from the estimate's own functions (``jitter.free_running``,
+   which the model bench's estimate now calls for its spectra before the loop's transfer). The feed goes
+   through the ring's current-to-frequency gain. A stationary source cannot follow the cycle, so the ring's
+   white part is formed again by the estimate's ``ring_phase_noise`` with each device's density held at its
+   mean over the cycle, which reads 1.1 dB above the estimate's cyclostationary figure. A value held for
+   24 ps has the density of white noise times sinc^2(f 24 ps), and weighted by the impulse sensitivity's
+   harmonics it passes 97.5% of the phase noise. The estimate for the transient includes that loss.
+
+   The check reads the rising edges of p2 after 20 ns. Their period errors are cut into Hann segments,
+   and each segment's periodogram is divided by ``|2 sin(pi f T)|^2``. This undoes the difference, so the
+   phase's random walk leaks nothing into the offsets read. The densities are averaged over the segments of all
+   seeds, and each figure is the mean of f^2 S_phi over an octave either side of its offset, referred to
+   the offset. The estimate is read in the same way on the same frequencies, and the standard error comes
+   from the spread of the segments.
+
+   The transient and the estimate agree within 1.3 dB at 1 MHz and 0.5 dB at 10 MHz, inside the 2 dB
+   asked, and both differences lie within about one standard error of the transient's reading.
+
+   ============  ================  =================  ==========  ==========  ===========
+   Offset (MHz)  Transient         Estimate, same     Difference  Feed alone  Ring white
+                 (dBc/Hz)          sources (dBc/Hz)   (dB)        (dBc/Hz)    (dBc/Hz)
+   ============  ================  =================  ==========  ==========  ===========
+   1             -86.71 +- 1.28    -85.45             -1.26       -86.97      -90.59
+   10            -109.33 +- 0.38   -108.85            -0.48       -113.66     -110.59
+   ============  ================  =================  ==========  ==========  ===========
+
+   In half-octave bands centred from 1 to 64 MHz the differences lie between -1.5 and +0.7 dB, of both
+   signs and each within 2.3 standard errors, so no trend with offset shows. The ring runs at 3.9993 GHz
+   in the transients and at 4.0009 GHz in the estimate's kick run.
+
+   The three runs (seeds 1 to 3, 5 us each, 4.8 ps steps) stopped at 3.816 us on a time step of 6e-24 s.
+   The feed's PWL then had 1 ns points, and at 3.816 us one coincides with a change of the held values.
+   Every seed took the same 1,279,637 time points, so the step pattern was set by the breakpoints alone.
+   The points now fall midway between the changes, 42 holds apart. The figures above are read from the
+   three waveforms up to the stop, with the check's own functions, in 1.25 us segments (three a run, nine in
+   all). The check's default 1.6 us segments give two a run there, and read -0.66 +- 1.16 dB at 1 MHz and
+   -1.02 +- 0.32 dB at 10 MHz. The runs took about 58 CPU minutes each, 65 to 66 minutes of wall time side
+   by side on a host whose load rose from 5 to 22, and the estimate's decks 1.2 CPU minutes. In 20 ns
+   scratch runs of the same deck (``build/scratch/cost``) the held values cost 1.6 times the time points of
+   a quiet ring and 1.2 times its CPU, while values held for one step cost 4.5 times the points.
+
+   Runs (schematic): the model bench at tt in ``build/noise-check-model`` (the working tree of commit
+   ea26d5d, jitter 1.21035 ps as before ``jitter.free_running`` was split out), and the check's runs in
+   ``build/noise-check-stopped`` (``make noise-check`` at commit ea26d5d, read with the check's functions
+   by a scratch script).
+
 Mismatch
 --------
 
