@@ -240,15 +240,15 @@ integration-figures: check-args setup
 
 # The jitter estimate against the free-running ring with seeded noise in the time domain, at the model bench's
 # tt lock state: the feed's noise into iring as a PWL and the ring's white noise at its stage nodes, in
-# NOISE_RUNS seeded runs of NOISE_STOP side by side (about 16 CPU minutes a microsecond each, so 3 runs of 5 us
-# take about 85 minutes). The model bench at tt runs first when NOISE_MODEL holds no run of it. It runs as a bench entry
+# NOISE_RUNS seeded runs of NOISE_STOP side by side (about 16 CPU minutes a microsecond each, so 3 runs of 3.8 us
+# take about 65 minutes). The model bench at tt runs first when NOISE_MODEL holds no run of it. It runs as a bench entry
 # written beside its run folder, and its table goes to build/noise_check.md.
 .PHONY: noise-check
 NOISE_CHECK := build/noise-check
 NOISE_MODEL ?= $(NOISE_CHECK)-model
-NOISE_STOP ?= 5e-6
+NOISE_STOP ?= 3.8e-6
 NOISE_RUNS ?= 3
-NOISE_SEGMENT ?= 1.6e-6
+NOISE_SEGMENT ?= 1.25e-6
 
 noise-check: check-args setup
 	@test -f $(NOISE_MODEL)/spec/model/tt/results.md || \

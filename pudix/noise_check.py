@@ -17,25 +17,25 @@ from pudix import integration, jitter, measure, spice
 from pudix.blocks import Blocks, BlocksError
 
 # Transient of each run. The ring's white sources hold each value for five steps, because a value
-# held for one step cuts every step in four around its breakpoints. The feed's PWL points fall midway
-# between the held values' changes, because with 1 ns points every run stopped 3.816 us in, where a point
-# and a change coincide, on a time step of 6e-24 s.
+# held for one step cuts every step in four around its breakpoints. With these steps every run stops
+# 3.816 us in, where a feed point and a change of the held values coincide, on a time step of 6e-24 s, so
+# the runs end at 3.8 us. Feed points placed between the changes instead left trrandom at its first value.
 STEP = 4.8e-12
 HOLD = 24e-12
-FEED_STEP = 42 * HOLD
-FEED_START = HOLD / 2
+FEED_STEP = 1e-9
 SETTLE = 20e-9
-STOP = 5e-6
+STOP = 3.8e-6
 RUNS = 3
 FIRST_SEED = 1
 
 # Phase noise reading: Hann segments of the period error, and each figure as the mean of f^2 S_phi over
 # an octave either side of its offset, referred to the offset
-SEGMENT = 1.6e-6
+SEGMENT = 1.25e-6
 OFFSETS = (1e6, 10e6)
 BAND = 2.0
 AGREEMENT_DB = 2.0
 
+HELD_POINTS = 1.3
 EDGE_NODE = "p2"
 WAVES = "jitter_noise.txt"
 EDGES = "edges.txt"
@@ -228,8 +228,8 @@ def lock_state(model_run, corner):
     return estimate, blocks
 
 
-def feed_source(samples, step, start=0.0):
-    points = [(start + index * step, value) for index, value in enumerate(samples)]
+def feed_source(samples, step):
+    points = [(index * step, value) for index, value in enumerate(samples)]
     words = spice.pwl(points).split()
     lines = ["Inoise_feed 0 iring pwl("]
     for first in range(0, len(words), 12):
@@ -266,7 +266,7 @@ def noise_run(corner, ring, sources_, band, vctrl, seed, stop):
     run.folder.mkdir(parents=True, exist_ok=True)
     count = int(math.ceil(stop / FEED_STEP)) + 1
     feed = shaped_noise(sources_.offsets, sources_.feed, FEED_STEP, count, seed)
-    (run.folder / "jitter_noise_feed.sp").write_text(feed_source(feed, FEED_STEP, FEED_START))
+    (run.folder / "jitter_noise_feed.sp").write_text(feed_source(feed, FEED_STEP))
 
     noise = spice.template("jitter_noise").split("\n", 1)[1]
     probe = jitter.probe_copy(ring.netlist, "ring", jitter.STAGE_NODES, "ring_probe")
@@ -278,9 +278,20 @@ def noise_run(corner, ring, sources_, band, vctrl, seed, stop):
     text = jitter.bench_deck(run, "jitter_isf", parameters, control, probe + "\n" + noise)
     _, cpu = run_deck(run.folder, "jitter_noise", text)
     table = spice.read_table(run.folder / WAVES, ["time", f"v({EDGE_NODE})"])
+    check_held_values(table["time"], stop)
     edges = record_edges(table["time"], table[f"v({EDGE_NODE})"])
     np.savetxt(run.folder / EDGES, edges, fmt="%.15e")
     return edges, cpu
+
+
+def check_held_values(time, stop):
+    """Raise unless the run took the extra time points of held values that change, about 1.6 a step.
+
+    A run whose trrandom sources stay at their first value takes one point a step.
+    """
+    points = measure._times("time", time).size
+    if points < HELD_POINTS * stop / STEP:
+        raise NoiseCheckError(f"{points} time points in {stop:g} s, so the ring's noise sources did not change")
 
 
 def record_edges(time, values):

@@ -242,9 +242,10 @@ def test_sources_round_trip_and_a_missing_file_raises(tmp_path):
         noise_check.load_sources(tmp_path / "elsewhere")
 
 
-def test_feed_points_fall_midway_between_the_held_values():
-    text = noise_check.feed_source(np.zeros(5000), noise_check.FEED_STEP, noise_check.FEED_START)
-    words = " ".join(line[1:] for line in text.split("\n")[1:] if line.startswith("+")).replace(")", "").split()
-    times = np.array([float(word) for word in words[0::2]])
-    phase = times / noise_check.HOLD % 1
-    assert phase == pytest.approx(np.full(times.size, 0.5), abs=1e-3)
+
+def test_a_run_whose_held_values_never_change_raises():
+    stop = 100e-9
+    steps = int(stop / noise_check.STEP)
+    noise_check.check_held_values(np.linspace(0, stop, int(1.6 * steps)), stop)
+    with pytest.raises(NoiseCheckError):
+        noise_check.check_held_values(np.linspace(0, stop, steps + 1), stop)
