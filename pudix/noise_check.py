@@ -114,8 +114,10 @@ def phase_spectrum(records, segment):
             rows.append(2 * period * np.abs(spectrum) ** 2 / power)
     if not rows:
         raise NoiseCheckError(f"no record is as long as one segment of {segment:g} s")
-    frequency = np.fft.rfftfreq(count, period)[1:-1]
-    steps = np.array(rows)[:, 1:-1]
+    # The window's lobe at the first bin reaches the mean that each segment loses, which reads it low, so
+    # the spectrum starts at the second bin
+    frequency = np.fft.rfftfreq(count, period)[2:-1]
+    steps = np.array(rows)[:, 2:-1]
     phase = (2 * math.pi / period) ** 2 * steps / (2 * np.sin(math.pi * frequency * period)) ** 2
     return Spectrum(frequency, phase.mean(axis=0), phase, 1 / period)
 

@@ -41,6 +41,15 @@ def test_white_period_jitter_reads_back():
         assert 0 < error < 0.05 * level
 
 
+def test_white_period_jitter_reads_back_at_the_lowest_bins():
+    # The first bin reads white noise 16% low, because its lobe reaches the mean that each segment loses
+    records = [edge_train(100_000, jitter_s=20e-15, seed=seed) for seed in range(1, 13)]
+    spectrum = noise_check.phase_spectrum(records, SEGMENT)
+    assert spectrum.offsets[0] == close(2 / SEGMENT, rel=1e-3)
+    level, _ = spectrum.level(4e6, 1.5)
+    assert level == close(white_level(20e-15, 4e6), rel=0.06)
+
+
 def test_doubled_jitter_reads_four_times_the_density():
     quiet = noise_check.phase_spectrum([edge_train(100_000, jitter_s=20e-15)], SEGMENT).level(20e6)[0]
     loud = noise_check.phase_spectrum([edge_train(100_000, jitter_s=40e-15)], SEGMENT).level(20e6)[0]
@@ -197,7 +206,7 @@ def test_sources_are_the_feed_and_the_stationary_white_noise():
 
 
 def test_estimate_is_read_over_the_same_offsets():
-    spectrum = noise_check.phase_spectrum([edge_train(20_000, jitter_s=20e-15)], SEGMENT)
+    spectrum = noise_check.phase_spectrum([edge_train(20_000, jitter_s=20e-15)], 2e-6)
     offsets = jitter.offset_grid()
     sources = noise_check.Sources(offsets, offsets, 1e-23, 1e-2 / offsets ** 2, 0 * offsets, 0 * offsets,
                                   0 * offsets, 1.0, 4e9)
