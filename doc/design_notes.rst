@@ -3555,41 +3555,57 @@ Nothing checked the jitter estimate against noise in the time domain.
 
    The check reads the rising edges of p2 after 20 ns. Their period errors are cut into Hann segments,
    and each segment's periodogram is divided by ``|2 sin(pi f T)|^2``. This undoes the difference, so the
-   phase's random walk leaks nothing into the offsets read. The densities are averaged over the segments of all
-   seeds, and each figure is the mean of f^2 S_phi over an octave either side of its offset, referred to
-   the offset. The estimate is read in the same way on the same frequencies, and the standard error comes
-   from the spread of the segments.
+   phase's random walk leaks nothing into the offsets read. The first bin of each segment is left out,
+   because the window's lobe there reaches the mean that the segment loses, and it reads white noise 16%
+   low (a synthetic edge train). The densities are averaged over the segments of all seeds, and each
+   figure is the mean of f^2 S_phi over an octave either side of its offset, referred to the offset. The
+   estimate is read in the same way on the same frequencies, and the standard error comes from the spread
+   of the segments.
 
-   The transient and the estimate agree within 1.3 dB at 1 MHz and 0.5 dB at 10 MHz, inside the 2 dB
-   asked, and both differences lie within about one standard error of the transient's reading.
+   The transient and the estimate agree within 0.9 dB at 1 MHz and 0.5 dB at 10 MHz, inside the 2 dB
+   asked, and both differences lie within about one standard error of the transient's reading. In
+   1.25 us segments the only bin within an octave of 1 MHz is 1.6 MHz, so the 1 MHz figures are both read
+   there and referred to 1 MHz (the estimate's own value at 1 MHz is -85.40 dBc/Hz). The feed and ring
+   columns give the estimate at the offset itself.
 
    ============  ================  =================  ==========  ==========  ===========
    Offset (MHz)  Transient         Estimate, same     Difference  Feed alone  Ring white
                  (dBc/Hz)          sources (dBc/Hz)   (dB)        (dBc/Hz)    (dBc/Hz)
    ============  ================  =================  ==========  ==========  ===========
-   1             -86.71 +- 1.28    -85.45             -1.26       -86.97      -90.59
+   1             -88.04 +- 0.85    -87.17             -0.87       -86.97      -90.59
    10            -109.33 +- 0.38   -108.85            -0.48       -113.66     -110.59
    ============  ================  =================  ==========  ==========  ===========
 
-   In half-octave bands centred from 1 to 64 MHz the differences lie between -1.5 and +0.7 dB, of both
+   In half-octave bands centred from 2 to 64 MHz the differences lie between -0.8 and +0.7 dB, of both
    signs and each within 2.3 standard errors, so no trend with offset shows. The ring runs at 3.9993 GHz
    in the transients and at 4.0009 GHz in the estimate's kick run.
 
-   The three runs (seeds 1 to 3, 5 us each, 4.8 ps steps) stopped at 3.816 us on a time step of 6e-24 s.
-   The feed's PWL then had 1 ns points, and at 3.816 us one coincides with a change of the held values.
-   Every seed took the same 1,279,637 time points, so the step pattern was set by the breakpoints alone.
-   The points now fall midway between the changes, 42 holds apart. The figures above are read from the
-   three waveforms up to the stop, with the check's own functions, in 1.25 us segments (three a run, nine in
-   all). The check's default 1.6 us segments give two a run there, and read -0.66 +- 1.16 dB at 1 MHz and
-   -1.02 +- 0.32 dB at 10 MHz. The runs took about 58 CPU minutes each, 65 to 66 minutes of wall time side
-   by side on a host whose load rose from 5 to 22, and the estimate's decks 1.2 CPU minutes. In 20 ns
-   scratch runs of the same deck (``build/scratch/cost``) the held values cost 1.6 times the time points of
-   a quiet ring and 1.2 times its CPU, while values held for one step cost 4.5 times the points.
+   The three runs (seeds 1 to 3, asked for 5 us each, 4.8 ps steps) stopped at 3.816 us on a time step of
+   6e-24 s, where a 1 ns point of the feed's PWL coincides with a change of the held values. Every seed took
+   the same 1,279,637 time points, 335,000 a microsecond to the end, so the breakpoints alone set the step
+   pattern and the stop comes at the same time in every run. Feed points moved midway between the changes
+   left the held values at their first value: a 0.6 us run of the check (``build/noise-check-mid-hold``,
+   commit 8ab791b) took one time point a step and read the feed alone, and a 20 ns scratch deck with one
+   held source changed it once instead of 834 times. The points therefore stay at 1 ns, the runs now end
+   at 3.8 us, and a run that takes under 1.3 time points a step fails. The figures above are read from the
+   three waveforms up to the stop with the check's own functions, in its 1.25 us segments (three a run,
+   nine in all). In 1.6 us and 1.89 us segments (two a run) the differences are -0.30 +- 1.13 and
+   -0.12 +- 1.21 dB at 1 MHz and -1.02 +- 0.32 and -0.88 +- 0.33 dB at 10 MHz. With the first bins kept,
+   the 1.25 us reading at 1 MHz was -1.26 +- 1.28 dB.
+
+   A 0.6 us run of the check's present deck (``build/noise-check``, commit 0e1d9f3, three seeds) ran
+   from end to end in 8.0 CPU minutes a run, with its held values changing (1.6 time points a step). Its
+   0.5 us segments read +1.22 +- 0.51 dB at 10 MHz and are too short for 1 MHz.
+
+   The three runs to 3.816 us took about 58 CPU minutes each and 65 to 66 minutes of wall time side by
+   side, on a host whose load rose from 5 to 22, and the estimate's decks took 1.2 CPU minutes. In 20 ns scratch runs of the
+   same deck (``build/scratch/cost``) the held values cost 1.6 times the time points of a quiet ring and
+   1.2 times its CPU, while values held for one step cost 4.5 times the points.
 
    Runs (schematic): the model bench at tt in ``build/noise-check-model`` (the working tree of commit
    ea26d5d, jitter 1.21035 ps as before ``jitter.free_running`` was split out), and the check's runs in
-   ``build/noise-check-stopped`` (``make noise-check`` at commit ea26d5d, read with the check's functions
-   by a scratch script).
+   ``build/noise-check-stopped`` (``make noise-check`` at commit ea26d5d, read by a scratch script with
+   the check's functions at commit a86c2d3).
 
 Mismatch
 --------
