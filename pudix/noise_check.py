@@ -350,6 +350,10 @@ def table_text(result):
                      f"| {row['estimated_dbc_hz']:.2f} | {row['difference_db']:+.2f} | {row['feed_dbc_hz']:.2f} "
                      f"| {row['white_dbc_hz']:.2f} | {row['cyclostationary_white_dbc_hz']:.2f} "
                      f"| {row['whole_dbc_hz']:.2f} |")
+    apart = ", ".join(f"{row['offset_hz'] / 1e6:g}" for row in result["offsets"]
+                      if abs(row["difference_db"]) > AGREEMENT_DB)
+    lines += ["", f"More than {AGREEMENT_DB:g} dB apart at {apart} MHz." if apart else
+              f"Within {AGREEMENT_DB:g} dB at every offset."]
     return "\n".join(lines) + "\n"
 
 

@@ -258,3 +258,23 @@ def test_a_run_whose_held_values_never_change_raises():
     noise_check.check_held_values(np.linspace(0, stop, int(1.6 * steps)), stop)
     with pytest.raises(NoiseCheckError):
         noise_check.check_held_values(np.linspace(0, stop, steps + 1), stop)
+
+
+def table_result(differences):
+    rows = [{"offset_hz": offset, "measured_dbc_hz": -100.0, "error_db": 0.5, "estimated_dbc_hz": -101.0,
+             "difference_db": difference, "feed_dbc_hz": -101.0, "white_dbc_hz": -105.0,
+             "cyclostationary_white_dbc_hz": -106.0, "whole_dbc_hz": -100.5}
+            for offset, difference in zip((1e6, 10e6), differences)]
+    return {"name": "tt", "carrier_hz": 4e9, "estimate_carrier_hz": 4e9, "segments": 9, "segment_s": 1.25e-6,
+            "cpu_minutes_runs": [58.0, 58.0, 58.0], "cpu_minutes_estimate": 1.2, "node_white_a2_hz": 2e-22,
+            "hold_factor": 0.975, "offsets": rows}
+
+
+@pytest.mark.parametrize("differences, verdict", [
+    ((-1.9, 1.9), "Within 2 dB at every offset."),
+    ((-2.1, 0.3), "More than 2 dB apart at 1 MHz."),
+    ((0.3, 2.1), "More than 2 dB apart at 10 MHz."),
+    ((2.5, -2.5), "More than 2 dB apart at 1, 10 MHz."),
+])
+def test_table_names_the_offsets_beyond_the_agreement(differences, verdict):
+    assert noise_check.table_text(table_result(differences)).rstrip().split("\n")[-1] == verdict
