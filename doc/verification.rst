@@ -12,7 +12,7 @@ Sign-off status
 
 CI runs both sign-off runs (``make test``, ``-D wires=nominal`` and ``-D wires=double``) on every landing,
 without ``--release`` while an item is open. The figures of the datasheet come from the CI run at commit
-30b679e (``.ci/run`` in a fresh clone with an empty HOME, on eight cores). Its checks were these:
+8596805 (``.ci/run`` in a fresh clone with an empty HOME, on eight cores). Its checks were these:
 
 .. list-table::
    :header-rows: 1
@@ -28,27 +28,22 @@ without ``--release`` while an item is open. The figures of the datasheet come f
      - pass, 33 of 33
    * - faults
      - pass, 4 of 4 (the detector, pump, ring and input squaring faults)
-     - fail, 4 of 5 (the detector, pump, input squaring and flow faults caught; the controller fault left the
-       logic bench unjudged, see below)
+     - pass, 5 of 5 (the detector, pump, input squaring, controller and flow faults)
    * - logic, reference, arcs, liberty, rebuilt, goals
      - not applicable
      - not applicable
    * - verdict
      - ``SIGNOFF PASS``
-     - ``SIGNOFF FAIL``
+     - ``SIGNOFF PASS``
 
-Every spec row is met in both variants. With the controller's lock fault planted the loop never locks, and
-the logic bench's temperature cases then had no chosen band to take a room from, so the bench stopped
-unjudged instead of counting its failures, and signoff could not see the fault. The bench now counts such a
-case as failed and leaves its least room figures out, which a scratch run of the faulted bench confirms (105
-failures), and the CI run of the commit with that mend is the check. PUDIX is not released: ``signoff/pending``
-holds the ring's supply pushing and the room of a calibrated loop at the measured pushing, the stretch row
-``jitter_next`` (1.0 ps at every corner, missed at 1.21 to 1.40 ps, model estimate), the ring feed's and R1's
-jitter budgets at ff, the V2I and ring power budget, the step limit at ff, the CPU budgets of the step bench
-at ff and of the flow bench, the CI run's CPU against its aim, the ring reference's mismatch and the fine
-range at ss. So ``make test`` does not pass ``--release``. The whole CI run took 54 minutes on a host that it
-shared with other runs, and Bench times gives its CPU minutes and time points with the signoff minutes of each
-bench.
+Every spec row is met in both variants, and every planted fault is caught. PUDIX is not released:
+``signoff/pending`` holds the ring's supply pushing and the room of a calibrated loop at the measured pushing,
+the stretch row ``jitter_next`` (1.0 ps at every corner, missed at 1.21 to 1.29 ps, model estimate), the ring
+feed's and R1's jitter budgets at ff and the pump's at ss, the V2I and ring power budget, the step limit at ff, the flow bench's
+CPU budget, the CI run's CPU against its aim, the ring reference's mismatch and the fine range at ss. So
+``make test`` does not pass ``--release``. The whole CI run took 52 minutes on a host that it shared with
+three transient-noise runs, and Bench times gives its CPU minutes and time points with the signoff minutes of
+each bench.
 
 CPU minutes
 -----------

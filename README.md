@@ -52,7 +52,7 @@ and `doc/datasheet.rst` is written for the engineer who integrates the IP.
 Each figure below names its bench and says whether it comes from the schematic (ngspice on the transistor
 netlists) or from the model (the edge-by-edge loop model on block figures that the same bench measured on the
 schematic at that corner, with the RTL as the controller). They come from the two sign-off runs of a CI run
-(`.ci/run`, which runs `make test`) in a fresh clone at commit 30b679e with an empty HOME, with nominal wire
+(`.ci/run`, which runs `make test`) in a fresh clone at commit 8596805 with an empty HOME, with nominal wire
 loads and with the detector and pump wire loads doubled (`-D wires=double`). The tt, ss and ff columns hold
 the nominal run, and the last column the doubled run's worst point. `doc/datasheet.rst` gives every point of
 both runs, and `doc/wire_margins.rst` gives the margin of each point in both.
@@ -66,41 +66,37 @@ both runs, and `doc/wire_margins.rst` gives the margin of each point in both.
 | UP/DN skew of the pump currents | at most 4 ps | 0.71 to 1.91 ps | 1.26 to 2.29 ps | 0.98 to 2.39 ps | 2.59 ps (ss, 125 °C) | pfd, schematic, three temperatures |
 | misalignment, mean + 3σ of 40 seeds | at most 4 ps | 2.86 ps | | | 2.96 ps | mismatch, schematic |
 | UP pulses unpaired with 400 ps REF edges | 0 | 0 | 0 | 0 | 0 | pfd, schematic, three temperatures |
-| closed-loop bandwidth, after trim | 7 to 13 MHz | 9.96 to 11.0 MHz | 8.33 to 11.5 MHz | 8.76 to 11.3 MHz | 8.27 and 11.4 MHz (ss) | model, at 250, 262.5 and 275 MHz |
-| phase margin | at least 55° | 68.8 to 68.8° | 67.3 to 69.0° | 65.3 to 67.4° | 65.1° (ff) | model, three references |
+| closed-loop bandwidth, after trim | 7 to 13 MHz | 9.96 to 11.0 MHz | 8.98 to 10.2 MHz | 10.2 to 11.3 MHz | 8.90 MHz (ss) and 11.1 MHz (ff) | model, at 250, 262.5 and 275 MHz |
+| phase margin | at least 55° | 68.8 to 68.8° | 68.2 to 68.7° | 66.6 to 67.4° | 66.5° (ff) | model, three references |
 | cold start to lock | at most 3 µs | 2.46 to 2.71 µs | 2.62 to 2.75 µs | 2.46 to 2.58 µs | 2.75 µs (ss) | model with the RTL, three references |
-| random jitter, 10 kHz to 100 MHz | at most 5 ps at ss (stretch 4 ps) and 1.5 ps at every corner (stretch 1.0 ps) | 1.21 ps | 1.26 ps | 1.38 ps | 1.27 ps at ss, 1.40 ps at ff | model estimate from the ISF and `.noise`, with the detector's and divider's edge noise |
-| lock after a 100 ps step, last 20 of 60 cycles | at most 20 ps | 8.13 ps | 8.87 ps | 8.87 ps | 10.3 ps (ff) | step, schematic |
+| random jitter, 10 kHz to 100 MHz | at most 5 ps at ss (stretch 4 ps) and 1.5 ps at every corner (stretch 1.0 ps) | 1.21 ps | 1.24 ps | 1.27 ps | 1.26 ps at ss, 1.29 ps at ff | model estimate from the ISF and `.noise`, with the detector's and divider's edge noise |
+| lock after a 100 ps step, last 20 of 60 cycles | at most 20 ps | 8.13 ps | 8.87 ps | 5.99 ps | 9.34 ps (ss) | step, schematic |
 | static phase error, run started in lock | at most 10 ps | 0.26 ps | 0.36 ps | 0.25 ps | 0.73 ps (ss) | loop, schematic |
-| detrended peak-to-peak phase error in lock | at most 0.2 ps | 0.071 ps | 0.091 ps | 0.008 ps | 0.080 ps (ss) | loop, schematic |
-| bias generator outputs in lock, peak to peak | at most 20 µV | 5.80 µV | 10.4 µV | 3.09 µV | 10.2 µV (ss) | loop, schematic |
+| detrended peak-to-peak phase error in lock | at most 0.2 ps | 0.071 ps | 0.091 ps | 0.006 ps | 0.080 ps (ss) | loop, schematic |
+| bias generator outputs in lock, peak to peak | at most 20 µV | 5.80 µV | 10.4 µV | 3.37 µV | 10.2 µV (ss) | loop, schematic |
 | reference spur, with the run's floor | at most -35 dBc (stretch -40) | -86.3 dBc, floor -103 (not a row) | -88.1 dBc, floor -106 | -108 dBc, floor -120 (not a row) | -87.4 dBc, floor -107 (ss) | loop, schematic, noiseless run |
 | power of the analog blocks in lock | at most 12 mW | 2.75 mW | 2.30 mW (not a row) | 3.49 mW (not a row) | 2.75 mW (tt) | loop, schematic |
 | step response, model against transistors | at most 20% | 2.58% | 4.46% | 3.20% | 4.88% (ss) | step, schematic and model |
 | logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 83, 0 | | | 0, 83, 0 | logic, RTL against the model on every corner's block figures |
 | controller flow: routing violations, derate | 0, at least 5% | 0, 5% | | | the same | flow, OpenROAD on the RTL |
-| controller setup and hold slack, slow and fast Liberty | at least 0 | 0.038 and 0.045 ns slow, 0.178 and 0.020 ns fast | | | the same | flow, OpenSTA on the routed layout with its extracted parasitics |
+| controller setup and hold slack, slow and fast Liberty | at least 0 | 0.036 and 0.051 ns slow, 0.183 and 0.022 ns fast | | | the same | flow, OpenSTA on the routed layout with its extracted parasitics |
 
 Every spec row is met in both runs, 33 of 33 with the controller's four slew and capacitance rows, and the
 lock check passes. The stretch rows `jitter_stretch` and `spur_stretch` are met, and `jitter_next` (1.0 ps at
 every corner) is missed at every corner. The nominal run ended `SIGNOFF PASS` with its four planted faults
-caught (detector, pump, ring and input squaring). The doubled run caught four of its five and ended `SIGNOFF
-FAIL`: with the controller's lock fault planted the loop never locks, and the logic bench's new temperature
-cases then found no chosen band to take a room from, so the bench stopped unjudged instead of counting the
-failures. The logic bench now counts a failed case without its figures as failed and leaves the least room
-figures out (scratch run of the faulted bench: 105 failures), and the CI run of the commit that carries
-that mend is the check. Both runs are made without `--release`, because `signoff/pending` still lists open
-items, so PUDIX is not released: the ring's supply pushing (-6.60, -4.02 and -10.23 MHz/mV at DC at tt, ss
-and ff at the lock states, and 2.7 MHz/mV at ss at 1 and 10 MHz supply tones, against 1 MHz/mV, with four
-recorded attempts at a supply-independent ring reference and one at the V2I's fast pushing, none in the
-design), the temperature and supply room of a calibrated loop at the measured pushing, the `jitter_next` row,
-the ring feed's and R1's jitter budgets at ff, the V2I and ring power budget, the step limit at ff, where no
-coarser step met the convergence study's bounds, the CPU budgets of the step bench at ff and of the flow
-bench, the CI run's CPU against its aim, the ring reference's mismatch and the fine range at ss.
+caught (detector, pump, ring and input squaring), and the doubled run `SIGNOFF PASS` with its five (the
+controller's lock fault and the flow fault as well). Both runs are made without `--release`, because
+`signoff/pending` still lists open items, so PUDIX is not released: the ring's supply pushing (-6.60, -4.02
+and -10.23 MHz/mV at DC at tt, ss and ff at the lock states, and 2.7 MHz/mV at ss at 1 and 10 MHz supply
+tones, against 1 MHz/mV, with four recorded attempts at a supply-independent ring reference and one at the
+V2I's fast pushing, none in the design), the temperature and supply room of a calibrated loop at the measured
+pushing, the `jitter_next` row, the ring feed's and R1's jitter budgets at ff and the pump's at ss, the V2I and ring power budget,
+the step limit at ff, where no coarser step met the convergence study's bounds, the flow bench's CPU budget,
+the CI run's CPU against its aim, the ring reference's mismatch and the fine range at ss.
 
-The CI run at 30b679e took 54 minutes and 349 CPU minutes on eight cores, but it shared the host with the
-reference sweep and the integration figures' runs (its reference deck took 15.6 CPU seconds against 11.6
-alone), so its CPU minutes are high. The CI run at e19634e, with the host to itself, took 43 minutes and 285
+The CI run at 8596805 took 52 minutes and 288 CPU minutes on eight cores, but it shared the host with three
+transient-noise runs (its reference deck took 18.9 CPU seconds against 11.6 alone), so its CPU minutes are
+high. The CI run at e19634e, with the host to itself, took 43 minutes and 285
 CPU minutes. `doc/bench_times.rst` gives the CPU minutes and the whole-IP time points of every point.
 The loop and step benches take their step limit by corner from a recorded convergence study (2.2, 3.3 and
 2.2 ps for the loop bench and 4.4, 3.3 and 2.2 ps for the step bench at tt, ss and ff), the loop bench's
