@@ -805,7 +805,7 @@ with the vhi count forced one count high and one count low.
 
    Cold starts over the reference range at tt, ss and ff: band and trim, lock voltage, lock time,
    bandwidth, phase margin and random jitter. Model bench's block figures and noise spectra in make
-   reference-sweep at commit 25778cc, nominal wires (model with the RTL, jitter an estimate).
+   reference-sweep at commit 28b07e4, nominal wires (model with the RTL, jitter an estimate).
 
 Loss-of-lock recovery
 ---------------------
