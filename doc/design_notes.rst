@@ -3765,6 +3765,22 @@ Nothing checked the jitter estimate against noise in the time domain.
    ``build/noise-check-stopped`` (``make noise-check`` at commit ea26d5d, read by a scratch script with
    the check's functions at commit a86c2d3).
 
+   The present deck then ran end to end at its defaults (``make noise-check`` at commit 78dbb86 on the model
+   bench run of ``make reference-sweep`` at 28b07e4, run folder ``build/noise-check``, schematic), three
+   seeds of 3.8 us in 49.9 to 50.1 CPU minutes each, with the estimate's decks in 1.0. It agrees more closely
+   than the stopped runs:
+
+   ============  ================  =================  ==========
+   Offset (MHz)  Transient         Estimate, same     Difference
+                 (dBc/Hz)          sources (dBc/Hz)   (dB)
+   ============  ================  =================  ==========
+   1             -86.99 +- 1.48    -87.17             +0.17
+   10            -108.76 +- 0.43   -108.85            +0.09
+   ============  ================  =================  ==========
+
+   The whole estimate, with the cyclostationary ring and every source, reads -85.62 and -109.46 dBc/Hz at
+   the same offsets.
+
 Mismatch
 --------
 

@@ -218,8 +218,11 @@ The last column says what covers the finding today. Where that work is not built
      - serious
      - A transient-noise run of the ring with its V2I and bias at tt, with seeded sources sized from the same
        .noise densities, held against the estimator's free-running figure within 2 dB.
-     - Not built. It belongs to the ring-feed redesign for the 1.5 ps jitter target, which follows the
-       release.
+     - ``make noise-check``: the free-running ring with its V2I and bias at the model bench's tt lock state,
+       with the feed's noise and the ring's white noise as seeded sources, reads -86.99 and -108.76 dBc/Hz at
+       1 and 10 MHz against -87.17 and -108.85 from the estimate for the same sources, within 0.2 dB
+       (schematic, commit 78dbb86, design notes, Jitter estimate). The ring's flicker noise, 18 dB below the
+       feed at 1 MHz, is left out of the check.
    * - R27
      - The bandwidth sits high in its 7 to 13 MHz window (10.3 to 12.46 MHz at tt), so a gain count one off at
        a trim-code boundary would break the row, and at ff from 250 to 260 MHz the trim already sits on code

@@ -259,7 +259,7 @@ times) unless the last column names another source. A bench target runs the poin
 | `make plots` | the three plots above | the sum of the three | |
 | `make reference-sweep` | cold starts over the reference range at every corner, on the model bench's figures | the model bench at three corners, then the sweep | the sweep is not timed |
 | `make count-sweep` | the specification's reference range again at every corner with the vhi gain count forced one count high and one low beside each nominal cold start, into `doc/count_sweep.rst` with `PLOTS=doc/plots` | the reference sweep's model bench run when it is missing, then three cold starts a point, 3.86 | measured here, commit 28b07e4 |
-| `make noise-check` | the free-running ring with its V2I and bias at the model bench's tt lock state, with the feed's and the ring's white noise as seeded sources, against the jitter estimate's free-running phase noise for those sources at 1 and 10 MHz, into `build/noise_check.md` | about 58 a run, three runs side by side | measured here, commit ea26d5d, runs stopped at 3.816 µs |
+| `make noise-check` | the free-running ring with its V2I and bias at the model bench's tt lock state, with the feed's and the ring's white noise as seeded sources, against the jitter estimate's free-running phase noise for those sources at 1 and 10 MHz, into `build/noise_check.md` | 49.9 to 50.1 a run, three runs side by side | measured here, commit 78dbb86 |
 | `make integration-figures` | the datasheet's reference-input, supply and OUT-before-lock tables: the detector with REF edges of 20 to 400 ps at 40 to 60% duty at tt, ss and ff, the ring's supply pushing by block at DC, after steps and composed at 1 and 10 MHz at three corners, and `make loop` at tt | 2.9 to 4.3 a corner for the reference inputs, 1.7 to 2.0 a corner for the pushing, about 17 for the loop bench, and the sweep first if it is missing | reference inputs measured on the branch that added them, pushing measured here at commit c8e015f, loop bench from Bench times |
 | `make ref-edge-runs` | the mismatch bench at tt and the loop bench at ss with 200 ps REF edges (`PUDIX_REF_EDGE=200e-12`), in `build/ref-edge-mismatch` and `build/ref-edge-loop`, then their `misalign_3sigma_ps` and `static_phase_error_ps`; a figure that a run does not print fails the target | as `make mismatch` and `make loop` | |
 | `make gate-capacitance RUN="..."` | the gate capacitance per fin of each device type on the kit's cards at tt, into `flow/gate_capacitance.json` | 0.02 | scratch run of the working tree at 6895ecf |
