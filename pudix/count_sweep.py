@@ -1,8 +1,6 @@
 """Cold starts over the specification's reference range with the vhi gain count forced high and low."""
 
 import argparse
-import csv
-import math
 import shlex
 import sys
 from dataclasses import dataclass, fields
@@ -143,35 +141,11 @@ def room(spreads, window_mhz):
 # Outputs
 
 def write_csv(points, path):
-    names = [field.name for field in fields(Point)]
-    lines = [",".join(names)]
-    for point in points:
-        values = [getattr(point, name) for name in names]
-        lines.append(",".join(str(value) if isinstance(value, (str, int)) else f"{value:.6g}" for value in values))
-    Path(path).write_text("\n".join(lines) + "\n")
+    reference_sweep.write_csv(points, path, Point)
 
 
 def read_csv(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"{path} does not exist")
-    with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    names = [field.name for field in fields(Point)]
-    if not rows or list(rows[0]) != names:
-        raise SweepError(f"{path} holds no count sweep points")
-    points = []
-    for row in rows:
-        try:
-            values = {name: row[name] if name == "corner" else
-                      int(row[name]) if name in ("offset", "band", "trim", "gain") else float(row[name])
-                      for name in names}
-        except (TypeError, ValueError):
-            raise SweepError(f"{path} has a row that can't be read: {row}") from None
-        if not all(math.isfinite(value) for value in values.values() if isinstance(value, float)):
-            raise SweepError(f"{path} has a value that is not finite: {row}")
-        points.append(Point(**values))
-    return points
+    return reference_sweep.read_csv(path, Point, ("offset", "band", "trim", "gain"), "count sweep points")
 
 
 def label(offset):

@@ -366,35 +366,36 @@ def check_own_point(points, spectra):
 
 # Outputs
 
-def write_csv(points, path):
-    names = [field.name for field in fields(Point)]
+def write_csv(points, path, kind=None):
+    names = [field.name for field in fields(kind or Point)]
     lines = [",".join(names)]
     for point in points:
-        lines.append(",".join(str(getattr(point, name)) if isinstance(getattr(point, name), (str, int))
-                              else f"{getattr(point, name):.6g}" for name in names))
+        values = [getattr(point, name) for name in names]
+        lines.append(",".join(str(value) if isinstance(value, (str, int)) else f"{value:.6g}" for value in values))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def read_csv(path):
-    """Points written by write_csv."""
+def read_csv(path, kind=None, integers=("band", "trim"), what="sweep points"):
+    """Points written by write_csv, as kind (Point by default), with the named fields read as integers."""
+    kind = kind or Point
     path = Path(path)
     if not path.is_file():
         raise SweepError(f"{path} does not exist")
     with open(path, newline="") as handle:
         rows = list(csv.DictReader(handle))
-    names = [field.name for field in fields(Point)]
+    names = [field.name for field in fields(kind)]
     if not rows or list(rows[0]) != names:
-        raise SweepError(f"{path} holds no sweep points")
+        raise SweepError(f"{path} holds no {what}")
     points = []
     for row in rows:
         try:
-            values = {name: (row[name] if name == "corner" else int(row[name]) if name in ("band", "trim")
+            values = {name: (row[name] if name == "corner" else int(row[name]) if name in integers
                              else float(row[name])) for name in names}
         except (TypeError, ValueError):
             raise SweepError(f"{path} has a row that can't be read: {row}") from None
         if not all(math.isfinite(value) for value in values.values() if isinstance(value, float)):
             raise SweepError(f"{path} has a value that is not finite: {row}")
-        points.append(Point(**values))
+        points.append(kind(**values))
     return points
 
 
