@@ -103,6 +103,19 @@ def corners(path=LIMITS):
     return names
 
 
+def supplies(path=LIMITS):
+    """{corner: VDD} of every [[corner]] of the limits that gives its supply."""
+    found = {}
+    for corner in tomllib.loads(Path(path).read_text()).get("corner", []):
+        if "vdd" not in corner:
+            continue
+        vdd = corner["vdd"]
+        if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not 0 < vdd < math.inf:
+            raise DatasheetError(f"{path}: corner {corner.get('name')} gives vdd = {vdd!r}")
+        found[corner["name"]] = float(vdd)
+    return found
+
+
 def load(folder, name, variant):
     """One signoff run folder, which must be the run of the given wire variant."""
     folder = Path(folder)
@@ -212,7 +225,7 @@ def source(spec, netlists):
 
 
 def point_label(where, count, repeats, bench):
-    """The corner, its temperature, and the reference where the model bench printed one figure for each.
+    """The corner, its temperature and supply, and the reference where the model bench printed one figure for each.
 
     repeats holds how many times each run printed the figure at this point. signoff keeps one of equal
     values at a point, so a point that lost one is numbered in printing order and not given a reference.
@@ -221,7 +234,7 @@ def point_label(where, count, repeats, bench):
     words = [corner]
     for change in changes:
         name, _, value = change.partition("=")
-        words.append(f"{value} °C" if name == "temp" else change)
+        words.append(f"{value} °C" if name == "temp" else f"{value} V" if name == "vdd" else change)
     if bench == "model" and set(repeats) == {len(REFERENCES_HZ)}:
         words.append(f"REF {REFERENCES_HZ[count - 1] / 1e6:g} MHz")
     elif max(repeats) > 1:
@@ -409,32 +422,70 @@ def jitter_text(nominal, double):
 
 # Temperature drift
 
-def ring_tables(run, spec_rows):
-    """{process corner: {temperature: [(f_low, f_high) of each band]}} from the ring bench's points."""
+def ring_point(where, supplies=None):
+    """(corner, VDD, temperature) of a ring bench point.
+
+    Runs made before the ring rows swept the supply give no vdd, and their points are at the corner's own
+    supply, which supplies ({corner: VDD} of the limits) must then give.
+    """
+    corner, *changes = where.split() or ["="]
+    if "=" in corner:
+        raise DatasheetError(f"the ring bench point {where!r} names no corner")
+    found = {}
+    for change in changes:
+        name, equals, value = change.partition("=")
+        if name not in ("temp", "vdd") or not equals or name in found:
+            raise DatasheetError(f"the ring bench point {where!r} is not one corner at one temperature and supply")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            found[name] = math.nan
+        if not math.isfinite(found[name]) or name == "vdd" and not found[name] > 0:
+            raise DatasheetError(f"the ring bench point {where!r} gives {change}")
+    if "temp" not in found:
+        raise DatasheetError(f"the ring bench point {where!r} gives no temperature")
+    if "vdd" not in found:
+        if corner not in (supplies or {}):
+            raise DatasheetError(f"the ring bench point {where!r} gives no vdd, and the limits give no supply "
+                                 f"for {corner}")
+        found["vdd"] = supplies[corner]
+    return corner, found["vdd"], found["temp"]
+
+
+def ring_tables(run, spec_rows, supplies=None):
+    """{(process corner, VDD): {temperature: [(f_low, f_high) of each band]}} from the ring bench's points."""
     wheres = {where for spec in spec_rows if spec.bench == "ring"
               for where, _ in run.signoff.values.get(spec.limit.name, {})}
     if not wheres:
         raise DatasheetError(f"run {run.signoff.name} holds no figure of the ring bench")
-    tables = {}
+    tables, seen = {}, {}
     for where in sorted(wheres):
-        corner, *changes = where.split()
-        temps = [float(change.partition("=")[2]) for change in changes if change.startswith("temp=")]
-        if len(temps) != 1 or len(changes) != 1:
-            raise DatasheetError(f"the ring bench point {where!r} is not one corner at one temperature")
+        corner, vdd, temp = ring_point(where, supplies)
+        if (corner, vdd, temp) in seen:
+            raise DatasheetError(f"the ring bench points {seen[corner, vdd, temp]!r} and {where!r} are both "
+                                 f"{corner} at {vdd:g} V and {temp:g} °C")
+        seen[corner, vdd, temp] = where
         folder = run.folder / "spec" / "ring" / re.sub(r"[^\w.+-]", "_", where)
-        tables.setdefault(corner, {})[temps[0]] = tuning(folder / "tuning.csv")
-    for corner, by_temp in tables.items():
+        tables.setdefault((corner, vdd), {})[temp] = tuning(folder / "tuning.csv")
+    for (corner, vdd), by_temp in tables.items():
         if REFERENCE_TEMP not in by_temp or len(by_temp) < 2:
-            raise DatasheetError(f"the ring bench ran {corner} at {sorted(by_temp)} C, without {REFERENCE_TEMP:g} C"
-                                 " and another temperature")
-        if len({len(bands) for bands in by_temp.values()}) != 1:
-            raise DatasheetError(f"the ring bench's tables at {corner} hold different numbers of bands")
+            temps = ", ".join(f"{temp:g}" for temp in sorted(by_temp))
+            raise DatasheetError(f"the ring bench ran {corner} at {vdd:g} V at {temps} °C only, without "
+                                 f"{REFERENCE_TEMP:g} °C and another temperature")
+    if len({len(bands) for by_temp in tables.values() for bands in by_temp.values()}) != 1:
+        raise DatasheetError(f"the ring bench's tables in run {run.signoff.name} hold different numbers of bands")
+
+    # Every corner and supply must share its temperatures, because the drift text names one span for all
+    if len({tuple(sorted(by_temp)) for by_temp in tables.values()}) != 1:
+        raise DatasheetError(f"the ring bench ran the corners and supplies of run {run.signoff.name} at different"
+                             " temperatures")
     return tables
 
 
 def band_drift(by_temp, band):
-    """Move of the band's two ends from the coldest to the hottest run, in % of the 25 C frequency, the least
-    half fine range over the temperatures in % of the band centre, and the range held at every temperature."""
+    """Move of the band's two ends from the coldest to the hottest run at one corner and supply, in % of the
+    25 C frequency, the least half fine range over the temperatures in % of the band centre, and the range
+    held at every temperature."""
     coldest, hottest = min(by_temp), max(by_temp)
     reference = by_temp[REFERENCE_TEMP][band]
     moves = [(by_temp[hottest][band][end] - by_temp[coldest][band][end]) / reference[end] * 100 for end in (0, 1)]
@@ -466,6 +517,11 @@ def least_room(drifts, low=OUT_LOW_HZ, high=OUT_HIGH_HZ):
 
     room, band, target = min((*best(target), target) for target in candidates)
     return room, target, band
+
+
+def largest_move(drifts):
+    """(move in %, band) of the band end that moves most, either way."""
+    return max(((move, drift["band"]) for drift in drifts for move in drift["moves"]), key=lambda item: abs(item[0]))
 
 
 # Document
@@ -582,33 +638,42 @@ def spur_text(nominal, double, corner_names):
                             f"{double.signoff.name} (dBc)", ["Corner", "Nominal wires", "Doubled wires"], rows)
 
 
-def drift_text(run, spec_rows, corner_names):
-    tables = ring_tables(run, spec_rows)
-    temps = sorted({temp for by_temp in tables.values() for temp in by_temp})
+def spoken(words):
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def drift_text(run, spec_rows, corner_names, supplies=None):
+    tables = ring_tables(run, spec_rows, supplies)
+    temps = sorted(next(iter(tables.values())))
+    volts = spoken([f"{vdd:g}" for vdd in sorted({vdd for _, vdd in tables})])
+    rank = {name: index for index, name in enumerate(corner_names)}
     summary, detail = [], []
-    for corner in sorted(tables, key=lambda name: corner_names.index(name) if name in corner_names else len(corner_names)):
-        by_temp = tables[corner]
+    for corner, vdd in sorted(tables, key=lambda key: (rank.get(key[0], len(rank)), *key)):
+        by_temp = tables[corner, vdd]
         drifts = [band_drift(by_temp, band) for band in bands_in_use(by_temp)]
         if not drifts:
-            raise DatasheetError(f"no band at {corner} reaches into {OUT_LOW_HZ / 1e9:g} to {OUT_HIGH_HZ / 1e9:g} GHz")
-        worst = max(drifts, key=lambda drift: max(map(abs, drift["moves"])))
-        move = max(worst["moves"], key=abs)
+            raise DatasheetError(f"no band at {corner} and {vdd:g} V reaches into {OUT_LOW_HZ / 1e9:g} to "
+                                 f"{OUT_HIGH_HZ / 1e9:g} GHz")
+        move, moved = largest_move(drifts)
         narrowest = min(drifts, key=lambda drift: drift["half"])
         room, target, band = least_room(drifts)
-        summary.append([corner, f"{drifts[0]['band']} to {drifts[-1]['band']}", f"{move:+.3g} (band {worst['band']})",
+        summary.append([corner, f"{vdd:g}", f"{drifts[0]['band']} to {drifts[-1]['band']}",
+                        f"{move:+.3g} (band {moved})",
                         f"{narrowest['half']:.3g} (band {narrowest['band']})",
                         f"{room:.3g}" + (", **not held**" if room < 0 else ""), f"{target / 1e9:.4g} (band {band})"])
         for drift in drifts:
             low, high = drift["held"]
-            detail.append([corner, str(drift["band"]), f"{drift['range'][0] / 1e9:.4g} to {drift['range'][1] / 1e9:.4g}",
+            detail.append([corner, f"{vdd:g}", str(drift["band"]),
+                           f"{drift['range'][0] / 1e9:.4g} to {drift['range'][1] / 1e9:.4g}",
                            *(f"{value:+.3g}" for value in drift["moves"]), f"{drift['half']:.3g}",
                            f"{low / 1e9:.4g} to {high / 1e9:.4g}" if low < high else "none"])
     span = f"{temps[0]:g} to {temps[-1]:g} °C"
     out = ["The controller calibrates once, so a locked loop must hold its band while the temperature moves over",
            f"{span}. The ring bench measures every band at both ends of the fine range (vctrl at 0.15 V and at",
-           f"VDD - 0.15 V) at each temperature (schematic, run {run.signoff.name}). From its tables we take, for",
-           f"each band whose fine range at {REFERENCE_TEMP:g} °C reaches into {OUT_LOW_HZ / 1e9:g} to "
-           f"{OUT_HIGH_HZ / 1e9:g} GHz:", "",
+           f"VDD - 0.15 V) at each temperature and at each supply of {volts} V (schematic, run {run.signoff.name}).",
+           "Each corner and supply is taken on its own, so the tables give the drift with temperature at a fixed",
+           f"supply. From its tables we take, for each band whose fine range at {REFERENCE_TEMP:g} °C and the same "
+           f"supply reaches into {OUT_LOW_HZ / 1e9:g} to {OUT_HIGH_HZ / 1e9:g} GHz:", "",
            f"* the move of each end of the fine range from {temps[0]:g} to {temps[-1]:g} °C, in % of its frequency "
            f"at {REFERENCE_TEMP:g} °C,",
            "* the half fine range, (f_high - f_low) / (f_high + f_low), at its least over the temperatures,",
@@ -618,12 +683,12 @@ def drift_text(run, spec_rows, corner_names):
            "the target, and the table gives the least room, over the output range, of the band with the most",
            "room at each target. The table does not replay the controller's band choice: it shows whether a",
            "band exists that holds each target, and the controller must also choose it.", ""]
-    out += list_table(f"Temperature drift by corner in run {run.signoff.name}",
-                      ["Corner", "Bands in use", "Largest move (%)", "Least half fine range (%)",
+    out += list_table(f"Temperature drift by corner and supply in run {run.signoff.name}",
+                      ["Corner", "Supply (V)", "Bands in use", "Largest move (%)", "Least half fine range (%)",
                        "Least room (%)", "At (GHz)"], summary)
     out += list_table(f"Bands in use in run {run.signoff.name}",
-                      ["Corner", "Band", f"Range at {REFERENCE_TEMP:g} °C (GHz)", "Move at vlo (%)", "Move at vhi (%)",
-                       "Least half fine range (%)", "Held at every temperature (GHz)"], detail)
+                      ["Corner", "Supply (V)", "Band", f"Range at {REFERENCE_TEMP:g} °C (GHz)", "Move at vlo (%)",
+                       "Move at vhi (%)", "Least half fine range (%)", "Held at every temperature (GHz)"], detail)
     return out
 
 
@@ -655,13 +720,13 @@ def times_text(nominal, double):
             "reruns are not counted.", "", *bench_times.table(*times), ""]
 
 
-def document(nominal, double, spec_rows, corner_names, entries, command):
+def document(nominal, double, spec_rows, corner_names, entries, command, corner_supplies=None):
     head = [f".. Generated by ``{command}`` from the runs {nominal.signoff.name} ({nominal.name}) and "
             f"{double.signoff.name} ({double.name}). Rerun the command rather than edit this file.", ""]
     parts = [("runs", runs_text(nominal, double)), ("rows", rows_text(spec_rows, nominal, double, entries)),
              ("power", power_text(nominal, double)), ("output", output_text(nominal, double, corner_names)),
              ("spur", spur_text(nominal, double, corner_names)), ("jitter", jitter_text(nominal, double)),
-             ("drift", drift_text(nominal, spec_rows, corner_names)),
+             ("drift", drift_text(nominal, spec_rows, corner_names, corner_supplies)),
              ("controller", controller_text(nominal, double, spec_rows)),
              ("times", times_text(nominal, double))]
     return "\n".join(head + [line for name, lines in parts for line in part(name, lines)])
@@ -683,7 +748,7 @@ def main(argv=None):
         nominal = load(args.nominal, args.nominal_name, "nominal")
         double = load(args.double, args.double_name, "double")
         text = document(nominal, double, specs(args.limits), corners(args.limits), pending_entries(args.pending),
-                        command)
+                        command, supplies(args.limits))
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -48,8 +48,8 @@ def test_every_point_of_a_row_with_both_runs_side_by_side():
     limit = skew["spec"].limit
     assert datasheet.figure_cell(limit, 3.5) == "3.5, pass"
     assert datasheet.figure_cell(limit, 4.5) == "4.5, **missed**"
-    assert line(lines, "overlap", "ss, -40 °C")["values"] == [6.0, 6.0]
-    assert len([line for line in lines if line["spec"].limit.name == "overlap"]) == 6
+    assert line(lines, "overlap", "ss, -40 °C, 0.665 V")["values"] == [6.0, 6.0]
+    assert len([line for line in lines if line["spec"].limit.name == "overlap"]) == 18
 
 
 def test_model_points_are_named_by_reference_only_when_every_run_printed_three():
@@ -155,7 +155,7 @@ def test_a_missing_or_garbled_block_figure_fails(tmp_path, change):
         datasheet.block_power(runs(tmp_path)[0])
 
 
-@pytest.mark.parametrize("missing", ["spec/loop/ss", "spec/flow/tt/command.log", "spec/ring/ss_temp_125/tuning.csv",
+@pytest.mark.parametrize("missing", ["spec/loop/ss", "spec/flow/tt/command.log", "spec/ring/ss_temp_125_vdd_0.665/tuning.csv",
                                      "report.json", "spec/values.csv"])
 def test_a_missing_file_fails(tmp_path, missing):
     path = copy(tmp_path) / "nominal" / missing
@@ -166,13 +166,13 @@ def test_a_missing_file_fails(tmp_path, missing):
 
 # Temperature drift
 
-def drifts(corner):
-    tables = datasheet.ring_tables(runs()[0], specs())[corner]
+def drifts(corner, vdd, folder=CASES):
+    tables = datasheet.ring_tables(runs(folder)[0], specs())[corner, vdd]
     return [datasheet.band_drift(tables, band) for band in datasheet.bands_in_use(tables)]
 
 
 def test_band_drift_against_the_half_fine_range():
-    tt, ss = drifts("tt"), drifts("ss")
+    tt, ss = drifts("tt", 0.7), drifts("ss", 0.665)
     assert [drift["band"] for drift in tt] == [1, 2, 3]
     assert [drift["band"] for drift in ss] == [1, 2]
     assert tt[0]["moves"] == pytest.approx([2.0, 2.0])
@@ -184,10 +184,10 @@ def test_band_drift_against_the_half_fine_range():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_least_room_in_either_band_order(order):
-    room, target, _ = datasheet.least_room(drifts("tt")[::order])
+    room, target, _ = datasheet.least_room(drifts("tt", 0.7)[::order])
     assert target == pytest.approx((4.35e9 * 0.99 + 4.20e9 * 1.01) / 2)
     assert room == pytest.approx((4.35e9 * 0.99 - target) / target * 100)
-    room, target, _ = datasheet.least_room(drifts("ss")[::order])
+    room, target, _ = datasheet.least_room(drifts("ss", 0.665)[::order])
     assert room < 0
     assert target == pytest.approx((4.20e9 * 0.97 + 4.10e9 * 1.025) / 2)
 
@@ -196,7 +196,7 @@ def test_least_room_in_either_band_order(order):
 def test_largest_move_is_picked_in_either_band_order(tmp_path, order):
     text = copy(tmp_path)
     for temp in (-40, 25, 125):
-        table = text / "nominal" / "spec" / "ring" / f"ss_temp_{temp}" / "tuning.csv"
+        table = text / "nominal" / "spec" / "ring" / f"ss_temp_{temp}_vdd_0.665" / "tuning.csv"
         lines = table.read_text().split("\n")
         if order < 0:
             lines[2], lines[3] = lines[3].replace("2,", "1,", 1), lines[2].replace("1,", "2,", 1)
@@ -209,12 +209,158 @@ def test_largest_move_is_picked_in_either_band_order(tmp_path, order):
 @pytest.mark.parametrize("row", ["1,4.1e9,nan,0.15,0.515", "1,4.1e9,4.0e9,0.15,0.515", "1,4.1e9,4.4e9",
                                  "3,4.1e9,4.4e9,0.15,0.515", "one,4.1e9,4.4e9,0.15,0.515"])
 def test_a_garbled_tuning_table_fails(tmp_path, row):
-    table = copy(tmp_path) / "nominal" / "spec" / "ring" / "tt_temp_25" / "tuning.csv"
+    table = copy(tmp_path) / "nominal" / "spec" / "ring" / "tt_temp_25_vdd_0.7" / "tuning.csv"
     lines = table.read_text().split("\n")
     lines[2] = row
     table.write_text("\n".join(lines))
     with pytest.raises(DatasheetError):
         datasheet.ring_tables(runs(tmp_path)[0], specs())
+
+
+# Supplies
+
+def swap_bands(table, first=1, second=2):
+    lines = table.read_text().split("\n")
+    cells = {band: lines[band + 1].split(",") for band in (first, second)}
+    lines[first + 1] = ",".join([str(first), *cells[second][1:]])
+    lines[second + 1] = ",".join([str(second), *cells[first][1:]])
+    table.write_text("\n".join(lines))
+
+
+def summary_rows(text):
+    """Cells of each row of the drift summary."""
+    table = text.split("Temperature drift by corner and supply")[1].split(".. list-table::")[0]
+    return [[cell.strip() for cell in row.split("     - ")] for row in table.split("   * - ")[2:]]
+
+
+def test_a_ring_point_reads_its_temperature_and_supply():
+    assert datasheet.point_label("ss temp=125 vdd=0.665", 1, [1], "ring") == "ss, 125 °C, 0.665 V"
+    assert datasheet.ring_point("tt temp=-40 vdd=0.735") == ("tt", 0.735, -40.0)
+    lines = datasheet.row_lines(specs(), *runs())
+    assert line(lines, "overlap", "tt, -40 °C, 0.735 V")["values"] == [10.5, 10.2]
+    assert line(lines, "overlap", "tt, -40 °C, 0.665 V")["values"] == [9.5, 9.5]
+
+
+def test_band_drift_at_each_supply():
+    low, high = drifts("tt", 0.665), drifts("tt", 0.735)
+    assert [drift["band"] for drift in low] == [1, 2]
+    assert [drift["band"] for drift in high] == [1, 2, 3]
+    assert low[0]["moves"] == pytest.approx([4.0, 4.0])
+    assert high[0]["moves"] == pytest.approx([1.0, 0.5])
+    assert low[0]["held"] == pytest.approx((4.10e9 * 1.02, 4.50e9 * 0.98))
+    assert high[0]["held"] == pytest.approx((4.30e9 * 1.005, 4.70e9 * 0.9975))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_rows_by_corner_then_supply_with_each_supplys_own_worst(tmp_path, order):
+    # Band 1 moves most at 0.665 V and band 2 at 0.735 V, until the two bands trade places
+    folder = copy(tmp_path)
+    if order < 0:
+        for vdd in ("0.665", "0.735"):
+            for temp in (-40, 25, 125):
+                swap_bands(folder / "nominal" / "spec" / "ring" / f"tt_temp_{temp}_vdd_{vdd}" / "tuning.csv")
+    rows = summary_rows("\n".join(datasheet.drift_text(runs(folder)[0], specs(), ["tt", "ss", "ff"])))
+    assert [row[:2] for row in rows] == [["tt", "0.665"], ["tt", "0.7"], ["tt", "0.735"],
+                                         ["ss", "0.665"], ["ss", "0.7"], ["ss", "0.735"]]
+    first, second = (1, 2) if order > 0 else (2, 1)
+    assert rows[0][3] == f"+4 (band {first})"
+    assert rows[1][3] == "+2 (band 1)"
+    assert rows[2][3] == f"+1.5 (band {second})"
+    assert [row[3] for row in rows[3:]] == ["-6 (band 2)", "-4 (band 1)", "-3 (band 1)"]
+
+
+def add_point(folder, where, like="tt temp=25 vdd=0.7"):
+    """A ring point in values.csv with a tuning table of its own, copied from another point's."""
+    ring = folder / "nominal" / "spec" / "ring"
+    (ring / re.sub(r"[^\w.+-]", "_", where)).mkdir()
+    shutil.copy(ring / re.sub(r"[^\w.+-]", "_", like) / "tuning.csv", ring / re.sub(r"[^\w.+-]", "_", where))
+    values = folder / "nominal" / "spec" / "values.csv"
+    values.write_text(values.read_text() + f"overlap,{where},11,%,schematic\n")
+
+
+def remove_point(folder, where):
+    values = folder / "nominal" / "spec" / "values.csv"
+    lines = values.read_text().split("\n")
+    values.write_text("\n".join(line for line in lines if not line.startswith(f"overlap,{where},")))
+    shutil.rmtree(folder / "nominal" / "spec" / "ring" / re.sub(r"[^\w.+-]", "_", where))
+
+
+@pytest.mark.parametrize("added, removed, message", [
+    (["tt temp=25 vdd=0.7 cload=1p"], [], "not one corner"),
+    (["tt temp=25 temp=125 vdd=0.7"], [], "not one corner"),
+    (["tt vdd=0.7"], [], "no temperature"),
+    (["tt temp=hot vdd=0.7"], [], "gives temp=hot"),
+    (["tt temp=25 vdd=-0.7"], [], "gives vdd=-0.7"),
+    (["temp=25 vdd=0.7"], [], "names no corner"),
+    (["tt temp=25 vdd=0.70"], [], "are both tt at 0.7 V and 25 °C"),
+    (["tt temp=25"], [], "are both tt at 0.7 V and 25 °C"),
+    ([], ["tt temp=25 vdd=0.735"], "tt at 0.735 V at -40, 125 °C only"),
+    ([], ["tt temp=-40 vdd=0.735", "tt temp=125 vdd=0.735"], "tt at 0.735 V at 25 °C only"),
+    ([], ["ss temp=-40 vdd=0.7"], "different temperatures"),
+])
+def test_a_garbled_or_missing_ring_point_fails(tmp_path, added, removed, message):
+    folder = copy(tmp_path)
+    for where in added:
+        add_point(folder, where)
+    for where in removed:
+        remove_point(folder, where)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.ring_tables(runs(folder)[0], specs(), datasheet.supplies(LIMITS))
+
+
+@pytest.mark.parametrize("temps", [(125,), (-40, 25, 125)])
+def test_tables_with_different_band_counts_fail(tmp_path, temps):
+    folder = copy(tmp_path)
+    for temp in temps:
+        table = folder / "nominal" / "spec" / "ring" / f"tt_temp_{temp}_vdd_0.735" / "tuning.csv"
+        table.write_text("\n".join(table.read_text().split("\n")[:-2]) + "\n")
+    with pytest.raises(DatasheetError, match="numbers of bands"):
+        datasheet.ring_tables(runs(folder)[0], specs())
+
+
+def old_style(folder):
+    """The cases as runs made before the supply sweep: ring points at their corner's own supply, with no vdd."""
+    own = {"tt": "0.7", "ss": "0.665"}
+    for run in ("nominal", "double"):
+        spec = folder / run / "spec"
+        lines = []
+        for text in (spec / "values.csv").read_text().split("\n"):
+            point = re.fullmatch(r"(overlap,(\w+) temp=\S+) vdd=([\d.]+)(,.*)", text)
+            if point is None:
+                lines.append(text)
+            elif point[3] == own[point[2]]:
+                lines.append(point[1] + point[4])
+        (spec / "values.csv").write_text("\n".join(lines))
+        for table in (spec / "ring").iterdir():
+            name, _, vdd = table.name.rpartition("_vdd_")
+            if vdd == own[name.split("_")[0]]:
+                table.rename(table.with_name(name))
+            else:
+                shutil.rmtree(table)
+    return folder
+
+
+def test_an_old_style_run_is_read_at_each_corners_own_supply(tmp_path):
+    folder = old_style(copy(tmp_path))
+    own = datasheet.supplies(LIMITS)
+    assert own == {"tt": 0.7, "ss": 0.665, "ff": 0.735}
+    tables = datasheet.ring_tables(runs(folder)[0], specs(), own)
+    new = datasheet.ring_tables(runs()[0], specs())
+    assert tables == {("tt", 0.7): new["tt", 0.7], ("ss", 0.665): new["ss", 0.665]}
+    with pytest.raises(DatasheetError, match="no vdd"):
+        datasheet.ring_tables(runs(folder)[0], specs())
+    with pytest.raises(DatasheetError, match="no supply for ss"):
+        datasheet.ring_tables(runs(folder)[0], specs(), {"tt": 0.7})
+    assert generate(folder, tmp_path / "old.rst") == 0
+    rows = summary_rows((tmp_path / "old.rst").read_text())
+    assert [row[:4] for row in rows] == [["tt", "0.7", "1 to 3", "+2 (band 1)"], ["ss", "0.665", "1 to 2", "-6 (band 2)"]]
+
+
+def test_a_corner_with_a_garbled_supply_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS.read_text().replace("vdd = 0.665\n", 'vdd = "low"\n'))
+    with pytest.raises(DatasheetError, match="vdd"):
+        datasheet.supplies(limits)
 
 
 # The generated file

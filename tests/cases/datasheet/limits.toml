@@ -24,7 +24,7 @@ figure = "ring.overlap_pct"
 min = 3
 unit = "%"
 corners = ["tt", "ss"]
-at = {temp = [-40, 25, 125]}
+at = {temp = [-40, 25, 125], vdd = [0.665, 0.7, 0.735]}
 
 [[spec]]
 name = "skew"
