@@ -168,9 +168,11 @@ pin-table:
 
 # Block figures that the logic bench reads, regenerated from the block benches. Each file's
 # generated_by names its run.
-# Each case is POINT:NAME, or POINT:NAME:WIRES for a wire load other than nominal. The loop and step benches
+# Each case is POINT:NAME, or POINT:NAME:WIRES for a wire load other than nominal. A POINT names its corner and
+# may add a temperature and a supply (ff_temp_125.0_vdd_0.665), as signoff names the run's folder. The loop and step benches
 # take their block figures from the cases at tt, ss and ff when the digest fits, so both wire loads are here.
 CASES := tt:tt ss:ss ff:ff tt_temp_-40.0:tt_-40c tt_temp_125.0:tt_125c ss_temp_-40.0:ss_-40c ff_temp_125.0:ff_125c \
+         ff_temp_125.0_vdd_0.665:ff_125c_665mv ss_temp_125.0_vdd_0.735:ss_125c_735mv \
          tt:tt_double:double ss:ss_double:double ff:ff_double:double
 
 # The points run side by side, each in its own folder, and a point that fails fails the target
@@ -178,7 +180,8 @@ cases: setup
 	@mkdir -p build; pids=""; for case in $(CASES); do \
 	  point=$${case%%:*}; rest=$${case#*:}; name=$${rest%%:*}; wires=nominal; \
 	  case $$rest in *:*) wires=$${rest#*:};; esac; corner=$${point%%_*}; \
-	  case $$point in *_temp_*) at="--at temp=$${point##*_temp_}";; *) at="";; esac; \
+	  at=""; case $$point in *_temp_*) temp=$${point##*_temp_}; at="--at temp=$${temp%%_vdd_*}";; esac; \
+	  case $$point in *_vdd_*) at="$$at --at vdd=$${point##*_vdd_}";; esac; \
 	  ( signoff sim $(CONFIG) blocks --corner $$corner $$at -D wires=$$wires --out build/cases-$$name \
 	      > build/cases-$$name.log 2>&1 && \
 	    cp build/cases-$$name/spec/blocks/$$point/blocks.json tests/cases/blocks_$$name.json ) & pids="$$pids $$!"; \

@@ -5,12 +5,14 @@ import re
 import subprocess
 import sys
 import threading
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "pudix.limits.toml"
 
 # Lines of an ngspice log that void its results. ngspice can abort a transient and still exit 0.
 FATAL = re.compile(
@@ -51,6 +53,21 @@ def corner_from_environment(environ=None):
     return Corner(get("CORNER"), get("PROCESS"), float(get("VDD")), float(get("TEMP")),
                   float(get("RSCALE")), float(get("CSCALE")), Path(get("DIR")),
                   Path(get("HEADER")), Path(get("NETLIST")))
+
+
+def own_point(name, path=LIMITS):
+    """The supply and temperature of the named corner in the limits, the point that the corner signs off at."""
+    try:
+        corners = tomllib.loads(Path(path).read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"the corners cannot be read: {error}") from None
+    found = [corner for corner in corners if isinstance(corner, dict) and corner.get("name") == name]
+    if len(found) != 1:
+        raise SimulationError(f"{path} holds {len(found)} corners named {name}, not one")
+    try:
+        return float(found[0]["vdd"]), float(found[0]["temp"])
+    except (KeyError, TypeError, ValueError):
+        raise SimulationError(f"the corner {name} in {path} gives no supply and temperature") from None
 
 
 def deck(corner, title, body, parents=()):

@@ -206,3 +206,22 @@ def test_the_scan_sees_a_timeout(tmp_path):
     path = tmp_path / "planted.py"
     path.write_text("import subprocess\nsubprocess.run(['ngspice'], timeout=60)\n")
     assert _calls_with_timeouts(path) == ["planted.py:2"]
+
+
+# Corner points
+
+@pytest.mark.parametrize("name, point", [("tt", (0.7, 25.0)), ("ss", (0.665, 125.0)), ("ff", (0.735, -40.0))])
+def test_each_corner_signs_off_at_its_own_supply_and_temperature(name, point):
+    assert spice.own_point(name) == pytest.approx(point)
+
+
+@pytest.mark.parametrize("text", ['[[corner]]\nname = "tt"\nvdd = 0.7\n', '[[corner]]\nname = "tt"\nvdd = "high"\ntemp = 25\n',
+                                  '[[corner]]\nname = "ss"\nvdd = 0.665\ntemp = 125\n', "[[corner]\n",
+                                  '[[corner]]\nname = "tt"\nvdd = 0.7\ntemp = 25\n[[corner]]\nname = "tt"\nvdd = 0.7\ntemp = 25\n'])
+def test_a_missing_or_garbled_corner_fails(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        spice.own_point("tt", path)
+    with pytest.raises(spice.SimulationError):
+        spice.own_point("tt", tmp_path / "missing.toml")

@@ -40,11 +40,11 @@ LEVEL_SETTLE = 2e-9
 
 # A band step settles within one period, which is its settling time. Each window holds
 # WINDOW_PERIODS periods, so at least 4 edges, of a ring that runs at SLOW_HZ in band 0 and slows by
-# BAND_SLOWING a code. That is 11% slower than the slowest point (ss at -40 C runs 2.50 to 4.17 GHz
-# at the bottom of vctrl).
+# BAND_SLOWING a code. That is about 10% slower than the slowest point in band 0 and 5% slower in band 15
+# (ss at 0.735 V and -40 C runs 3.71 and 1.84 GHz there at the bottom of vctrl).
 WINDOW_PERIODS = 3.8
-SLOW_HZ = 3.7e9
-BAND_SLOWING = 0.047
+SLOW_HZ = 3.3e9
+BAND_SLOWING = 0.06
 
 # The table keeps 4 ps, although the loop bench runs at 2.2 ps at tt and ff, where the finer step reads the
 # ring about 530 ppm faster. The table's own error at the lock point, from its short windows and from
@@ -675,8 +675,9 @@ def generated_by(corner):
     parts = relative.parts
     if "spec" in parts[:-2]:
         index = parts.index("spec")
-        nominal = {"tt": 25, "ss": 125, "ff": -40}.get(corner.name)
-        at = "" if corner.temp == nominal else f" --at temp={corner.temp:g}"
+        vdd, temp = spice.own_point(corner.name)
+        at = "" if abs(corner.temp - temp) < 1e-6 else f" --at temp={corner.temp:g}"
+        at += "" if abs(corner.vdd - vdd) < 1e-6 else f" --at vdd={corner.vdd:g}"
         command = (f"signoff sim signoff/pudix.toml {parts[index + 1]} --corner {corner.name}{at}"
                    f" --out {'/'.join(parts[:index])}")
     else:

@@ -8,6 +8,9 @@ from pudix import cosim
 
 CORNERS = ("tt", "ss", "ff")
 REFERENCES_MHZ = (250, 262.5, 275)
+
+# The fastest and the slowest ring of the supply range, each at its process's far supply end at 125 C
+SUPPLY_ENDS = ("ff_125c_665mv", "ss_125c_735mv")
 SWEEP_MHZ = [float(reference) for reference in np.arange(255, 275, 5) if reference not in REFERENCES_MHZ]
 SWEEP_HOLD_US = 0.5
 PHASES = 8
@@ -30,6 +33,14 @@ def cases(context):
             name = f"cold start {corner} {reference:g} MHz"
             found.append(Case(name, [cosim.plan(name, blocks, reference * 1e6, stop_us=STOP_US,
                                                  stop_after_lock_us=HOLD_US)], check_lock(vdd)))
+
+    for point in SUPPLY_ENDS:
+        blocks = context.blocks(point)
+        loaded = context.load(point)
+        for reference in REFERENCES_MHZ:
+            name = f"cold start {loaded.process} {loaded.temp:g} C {loaded.vdd:g} V {reference:g} MHz"
+            found.append(Case(name, [cosim.plan(name, blocks, reference * 1e6, stop_us=STOP_US,
+                                                 stop_after_lock_us=HOLD_US)], check_lock(loaded.vdd)))
 
     # The band search's decisions over the whole reference range, held more briefly
     for corner in CORNERS:
