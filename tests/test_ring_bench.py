@@ -167,7 +167,7 @@ def test_band_fault_applies_and_changes_only_the_b1_capacitors(tmp_path):
     changed = [(before, after) for before, after in zip(clean, patched) if before != after]
     assert len(clean) == len(patched) and len(changed) == 6
     for before, after in changed:
-        assert re.match(r"Cb1_[pn][123] ", before) and after == before.replace("{10.2f*", "{20.4f*")
+        assert re.match(r"Cb1_[pn][123] ", before) and after == before.replace("{14.8f*", "{29.6f*")
 
 
 # Supply pushing decks
@@ -280,3 +280,18 @@ def test_tone_table_gives_each_reading_against_the_composition():
     assert rows[0] == ["1", "5", "0.4919", "26.6", "0.4472", "26.6", "1.100"]
     assert rows[1] == ["10", "2", "0.2000", "180.0", "0.4000", "180.0", "0.500"]
     assert "26.9 CPU minutes" in text and "fast +0.404 MHz/mV" in text
+
+
+# Pushing only at the corner's own supply
+
+@pytest.mark.parametrize("name, vdd, taken", [("tt", 0.7, True), ("ss", 0.665, True), ("ff", 0.735, True),
+                                              ("ff", 0.665, False), ("ss", 0.735, False), ("tt", 0.665, False)])
+def test_pushing_is_taken_at_the_corners_own_supply_alone(name, vdd, taken):
+    corner = spice.Corner(name, name, vdd, 25, 1.0, 1.0, Path("run"), Path("header.spice"), Path("cells.spice"))
+    assert ring.takes_pushing(corner) is taken
+
+
+def test_a_corner_missing_from_the_limits_fails():
+    corner = spice.Corner("hot", "tt", 0.7, 25, 1.0, 1.0, Path("run"), Path("header.spice"), Path("cells.spice"))
+    with pytest.raises(spice.SimulationError):
+        ring.takes_pushing(corner)

@@ -29,10 +29,11 @@ WINDOW_PERIODS = 2
 MIN_EDGES = 2
 
 # Windows are counted in periods of a ring that runs at SLOW_HZ in band 0 and slows by BAND_SLOWING
-# a code, about 10% below the slowest corner (ss at -40 C runs 2.50 to 4.17 GHz at vlo). Two of
-# them hold at least two edges of every series at every corner.
-SLOW_HZ = 3.7e9
-BAND_SLOWING = 0.047
+# a code, about 10% below the slowest point in band 0 and 5% below it in band 15 (ss at 0.735 V and
+# -40 C runs 3.71 and 1.84 GHz there at vlo). Two of them hold at least two edges of every series at
+# every point.
+SLOW_HZ = 3.3e9
+BAND_SLOWING = 0.06
 
 # Gain segments, each after a vctrl step of a quarter of vlo to vhi
 GAIN_WINDOW = 1.0e-9
@@ -55,7 +56,9 @@ STARTS = [
 
 SAVED = ["v(outp)", "v(outn)", "v(div)", "i(vosc)"]
 
-# Supply pushing, at the band nearest 4.2 GHz and the vctrl at which it runs there. Every supply and level
+# Supply pushing, at the band nearest 4.2 GHz and the vctrl at which it runs there, at the corner's own
+# supply only. The range rows also run each corner at the far ends of the supply range, where the pushing
+# would cost a third of the point's CPU and is not used. Every supply and level
 # moves: vdd (generator, divider and buffer), vdd_osc (V2I and ring), and pon with the band bits' high level.
 # The fast part is read over 2 to 8 ns after a step, before the mirror gate's filter moves. A step up alone
 # reads 0.25 to 0.30 MHz/mV at tt, 25 C, and a step down 0.51 to 0.53, at 2 mV as at 10 mV, while a 2 us
@@ -342,6 +345,12 @@ def supply_push(corner, name, band, vctrl, groups=GROUPS, start=None):
 
 # Figures
 
+def takes_pushing(corner):
+    """Whether the point is at the corner's own supply, where the bench measures the pushing."""
+    vdd, _ = spice.own_point(corner.name)
+    return abs(corner.vdd - vdd) < 1e-6
+
+
 def gain_curve(levels, frequencies):
     """Gain from the first to the last level, and the largest departure of a step's gain from it in percent."""
     chord = (frequencies[-1] - frequencies[0]) / (levels[-1] - levels[0])
@@ -385,16 +394,10 @@ def point(corner):
     mid_edges = window_edges(table["edges"], gains[2])
     power = measure.average_power(table["time"], table["i(vosc)"], corner.vdd, mid_edges[0], mid_edges[-1])
 
-    # Pushing at the band nearest 4.2 GHz and the vctrl where it runs there
-    push_vctrl = pushing.level_at(levels, gain, PUSH_HZ, MARGIN, top)
-    push = supply_push(corner, "ring_push", nearest, push_vctrl, start=start)
-    (corner.folder / "pushing.json").write_text(json.dumps(push, indent=1) + "\n")
-    tones = [abs(complex(*value)) for value in push["tone_hz_v"]]
-
     _, _, overlap = measure.band_coverage(f_low, f_high)
     steps = (f_low[:-1] - f_low[1:]) / f_low[1:] * 100
     fine = (f_high / f_low - 1) * 100
-    return {
+    figures = {
         "f_low_ghz": f_low[-1] / 1e9,
         "f_high_ghz": f_high[0] / 1e9,
         "overlap_pct": overlap,
@@ -407,6 +410,16 @@ def point(corner):
         "kvco_vlo_vhi_ghz_v": chord / 1e9,
         "kvco_curvature_pct": curvature,
         "power_mw": power * 1e3,
+    }
+    if not takes_pushing(corner):
+        return figures, None
+
+    # Pushing at the band nearest 4.2 GHz and the vctrl where it runs there
+    push_vctrl = pushing.level_at(levels, gain, PUSH_HZ, MARGIN, top)
+    push = supply_push(corner, "ring_push", nearest, push_vctrl, start=start)
+    (corner.folder / "pushing.json").write_text(json.dumps(push, indent=1) + "\n")
+    tones = [abs(complex(*value)) for value in push["tone_hz_v"]]
+    return figures | {
         "push_band": nearest,
         "push_vctrl_v": push_vctrl,
         "push_f_ghz": push["frequency_hz"] / 1e9,

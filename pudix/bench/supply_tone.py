@@ -41,6 +41,9 @@ def table_text(corner, push, readings, minutes):
 def main():
     corner = spice.corner_from_environment()
     _, push = ring.point(corner)
+    if push is None:
+        raise spice.SimulationError(f"the ring bench takes no pushing at {corner.vdd:g} V, off the corner's own "
+                                    "supply, so the tones have no composed pushing to be held against")
     (corner.folder / "pushing.json").write_text(json.dumps(push, indent=1) + "\n")
 
     level = ring.tone_expression(corner.vdd, ring.TONES, AMPLITUDES)
