@@ -119,16 +119,16 @@ def test_status_levels_hold_the_last_read():
 
 def test_band_reach_and_step_check():
     blocks = Blocks.from_json(ROOT / "tests" / "cases" / "blocks_tt.json")
-    low, high = recovery.band_reach(blocks, 8)
+    low, high = recovery.band_reach(blocks, 6)
 
-    # The table's end segments carried on straight to the rails give 213.7 and 289.5 MHz
-    assert low == pytest.approx(213.7e6, abs=1.5e6)
-    assert high == pytest.approx(289.5e6, abs=1.5e6)
-    recovery.check_step(blocks, 8, 250e6, 310e6)
-    recovery.check_step(blocks, 8, 250e6, 200e6)
+    # The table's end segments carried on straight to the rails give 210.4 and 286.0 MHz
+    assert low == pytest.approx(210.4e6, abs=1.5e6)
+    assert high == pytest.approx(286.0e6, abs=1.5e6)
+    recovery.check_step(blocks, 6, 250e6, 310e6)
+    recovery.check_step(blocks, 6, 250e6, 200e6)
     for inside in (280e6, 215e6, 295e6):
         with pytest.raises(recovery.RecoveryError):
-            recovery.check_step(blocks, 8, 250e6, inside)
+            recovery.check_step(blocks, 6, 250e6, inside)
 
 
 def test_reference_retune_continues_from_the_last_edge():
