@@ -19,7 +19,7 @@ endif
 RELEASE := $(if $(shell grep -v -e '^[[:space:]]*\#' -e '^[[:space:]]*$$' $(PENDING)),,--release)
 
 .PHONY: setup test unit reference-deck crowding signoff signoff-nominal signoff-double wire-margins bench-times datasheet pending ring pfd mismatch model loop step logic blocks filter generator cases plots \
-        tuning-plot lock-plot phase-noise-plot reference-sweep count-sweep recovery flow ctrl-layout contributions check-args \
+        tuning-plot lock-plot phase-noise-plot reference-sweep count-sweep supply-sweep recovery flow ctrl-layout contributions check-args \
         gate-capacitance pin-table temperature-sweep
 
 # CORNER and WIRES are checked before signoff starts, because signoff empties a bench's run folder before it
@@ -192,9 +192,9 @@ cases: setup
 plots: tuning-plot lock-plot phase-noise-plot
 
 tuning-plot: check-args setup
-	signoff sim $(CONFIG) ring --corner tt -D wires=$(WIRES)
+	signoff sim $(CONFIG) ring --corner tt --at temp=25 --at vdd=0.7 -D wires=$(WIRES)
 	@mkdir -p $(PLOTS)
-	$(PYTHON) -m pudix.plots.tuning $(RUNS).sim.ring/spec/ring/tt_temp_25/tuning.csv --output $(PLOTS)/tuning_tt.png
+	$(PYTHON) -m pudix.plots.tuning $(RUNS).sim.ring/spec/ring/tt_temp_25.0_vdd_0.7/tuning.csv --output $(PLOTS)/tuning_tt.png
 
 lock-plot: check-args setup
 	signoff sim $(CONFIG) step --corner tt -D wires=$(WIRES)
@@ -219,6 +219,19 @@ reference-sweep: check-args setup
 	$(PYTHON) -m pudix.reference_sweep $(SWEEP_RUNS)-model --output-table $(SWEEP_TABLE) \
 	  --output-csv $(SWEEP_RUNS) $(if $(RUN),--name "$(RUN)")
 	$(PYTHON) -m pudix.plots.reference_sweep $(SWEEP_RUNS) $(PLOTS)/reference_sweep.png
+
+# Cold starts over 250 to 275 MHz in 1 MHz steps at both ends of the supply range, at every process and at -40,
+# 25 and 125 C, each on the block figures that the block bench measures there: 18 block bench points of about
+# 4 CPU minutes, two processes each, then 468 cold starts in Icarus. PLOTS=doc/plots writes doc/supply_sweep.rst.
+SUPPLY_RUNS := build/supply-sweep
+SUPPLY_TABLE = $(if $(filter doc/plots,$(PLOTS:%/=%)),doc/supply_sweep.rst,$(PLOTS)/supply_sweep.rst)
+
+supply-sweep: check-args setup
+	@mkdir -p $(PLOTS)
+	signoff sim $(CONFIG) blocks --corner tt,ss,ff --at vdd=0.665,0.735 --at temp=-40,25,125 \
+	  -j $$(( ($(JOBS) + 1) / 2 )) -D wires=$(WIRES) --out $(SUPPLY_RUNS)-blocks
+	$(PYTHON) -m pudix.supply_sweep $(SUPPLY_RUNS)-blocks --output-table $(SUPPLY_TABLE) \
+	  --output-csv $(SUPPLY_RUNS) $(if $(RUN),--name "$(RUN)")
 
 # The specification's range again with the vhi gain count forced one count high and one low beside each
 # nominal cold start, on the reference sweep's model bench run, which is made first when it is missing

@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 ROOT = Path(__file__).resolve().parents[2]
-TABLE = ROOT / "build/signoff/pudix-nominal.sim.ring/spec/ring/tt_temp_25/tuning.csv"
+TABLE = ROOT / "build/signoff/pudix-nominal.sim.ring/spec/ring/tt_temp_25.0_vdd_0.7/tuning.csv"
 PLOT = ROOT / "doc/plots/tuning_tt.png"
 
 
