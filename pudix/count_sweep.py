@@ -220,10 +220,7 @@ def main(argv=None):
                         help="forced count offsets of the vhi window, as +1,-1")
     parser.add_argument("--name", help="how the runs were made, for the table's first line")
     arguments = parser.parse_args(argv)
-    runs = [reference_sweep.repository_path(run) for run in arguments.runs]
-    output = ROOT / reference_sweep.repository_path(arguments.output_csv)
-    table_path = ROOT / reference_sweep.repository_path(arguments.output_table)
-    output.mkdir(parents=True, exist_ok=True)
+    runs, output, table_path = reference_sweep.sweep_paths(arguments)
 
     corners = {}
     for folder in [folder for run in runs for folder in reference_sweep.model_folders(ROOT / run)]:

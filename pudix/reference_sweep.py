@@ -492,6 +492,13 @@ def repository_path(path):
         raise SweepError(f"{path} lies outside the repository") from None
 
 
+def sweep_paths(arguments):
+    """The run folders, the output folder (made here) and the table of a sweep's arguments, each inside the
+    repository."""
+    runs, output, table_path = sweep_paths(arguments)
+    return runs, output, table_path
+
+
 def beyond_lines(corners):
     lines = []
     for corner in corners:

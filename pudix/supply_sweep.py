@@ -151,10 +151,7 @@ def main(argv=None):
     parser.add_argument("--output-csv", type=Path, required=True, help="folder for the points and the cosim runs")
     parser.add_argument("--name", help="how the runs were made, for the table's first line")
     arguments = parser.parse_args(argv)
-    runs = [reference_sweep.repository_path(run) for run in arguments.runs]
-    output = ROOT / reference_sweep.repository_path(arguments.output_csv)
-    table_path = ROOT / reference_sweep.repository_path(arguments.output_table)
-    output.mkdir(parents=True, exist_ok=True)
+    runs, output, table_path = reference_sweep.sweep_paths(arguments)
 
     limit_s = reference_sweep.lock_limit_s()
     conditions = block_sets([ROOT / run for run in runs])
