@@ -19,7 +19,7 @@ START_HZ = 250e6
 
 # Steps at least REACH_MARGIN beyond what the band chosen at 250 MHz gives with vctrl at a rail. They lie
 # outside the specified reference range, because at tt and ff that band reaches the whole of it.
-STEPS_HZ = {"tt": 310e6, "ss": 285e6, "ff": 335e6}
+STEPS_HZ = {"tt": 310e6, "ss": 295e6, "ff": 335e6}
 REACH_MARGIN = 0.04
 
 STEP_AFTER_LOCK_US = 1.0
