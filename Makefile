@@ -132,7 +132,7 @@ pending:
 check-args:
 	@$(PYTHON) -c "$$ARGUMENT_CHECK" $(CONFIG) '$(CORNER)' '$(WIRES)' $(WIRE_FOLDER)
 
-# One bench at one corner, with the temperatures of its rows
+# One bench at one corner, with the temperatures and supplies of its rows
 ring pfd mismatch model loop step blocks filter generator: check-args setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER) -D wires=$(WIRES)
 

@@ -52,7 +52,8 @@ Features and operating conditions
      - -40 to 125 °C
    * - Corners
      - tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R and C +20%), ff (0.735 V, -40 °C, R and C -20%), with
-       -40, 25 and 125 °C at every process corner for the oscillator, divider and detector rows
+       -40, 25 and 125 °C at every process corner for the oscillator, divider and detector rows, and the
+       oscillator and divider rows also at 0.665, 0.7 and 0.735 V at every process corner and temperature
    * - Calibration
      - 16 oscillator bands by binary search on an FB4 count, and eight pump-current codes chosen from a gain count
    * - Lock detection
@@ -213,18 +214,20 @@ The ring follows the supply along two paths. The V2I and the ring follow it with
 that part is not filtered. The bias generator's ring current, which falls with vdd by design, reaches the
 ring through the V2I's mirror gate filter, whose pole near 18 to 41 kHz keeps it out of the loop's band. The
 pushing at a supply frequency is therefore the fast part plus the slow part through that pole, and the
-tolerated density is taken through it. At ss the fast part (+2.4 MHz/mV) sets it, and about 11.7 nV/rtHz of
+tolerated density is taken through it. At ss the fast part (+2.2 MHz/mV) sets it, and about 12.4 nV/rtHz of
 flat noise from 10 kHz to 100 MHz adds 10% to the jitter there. vdd must therefore come from a filtered or
 regulated supply of its own, which an SoC's shared digital rail does not give.
 
 The DC pushing matters for a calibrated loop. The controller calibrates once, and the loop must then hold
 its band over the temperature range while the supply drifts. The least room of the band that the controller
-chooses, before any drift, is about 1.8% at ss, 5.4% at tt and 9.2% at ff (the temperature room table below,
-at the 1 MHz/mV bound, with that bound's 0.48% added back), and the DC pushing of -4.02, -6.60 and -10.23
-MHz/mV moves the ring by 0.091, 0.165 and 0.256% for each millivolt. A calibrated loop therefore holds about
-20 mV of drift after calibration at ss, 33 mV at tt and 36 mV at ff over the whole temperature range. A
-larger drift needs a new calibration (a write of CTRL, or auto-recover after ``lost``). The target of at most
-1 MHz/mV at DC and at the tones is not met in this release.
+chooses, before any drift, is about 0.67% at ss, 4.5% at tt and 9.4% at ff (the temperature room table below,
+at the 1 MHz/mV bound, with that bound's 0.46 to 0.48% added back), and the DC pushing of -4.09, -7.79 and
+-9.56 MHz/mV moves the ring by 0.097, 0.185 and 0.239% for each millivolt. A calibrated loop therefore holds
+about 7 mV of drift after calibration at ss, 24 mV at tt and 39 mV at ff over the whole temperature range. A
+larger drift needs a new calibration (a write of CTRL, or auto-recover after ``lost``). The band bank spans
+the whole supply range at every process, so a calibration at any supply in 0.665 to 0.735 V finds a band
+(Behaviour across the supply range). The target of at most 1 MHz/mV at DC and at the tones is not met in
+this release.
 
 .. include:: supply.rst
 
@@ -459,7 +462,8 @@ on after ``lock`` rises until the phase error has stayed within 20 ps and moved 
 REF cycles. It chose the model's band and trim, asserted lock 2.580 µs after the release against the
 model's 2.579 µs, and read every count within one FB4 edge of the model's. The tables compare it with the
 model's cold start with the RTL at the same corner and reference, and its last 20 cycles with the loop
-bench's run in lock at the same reference.
+bench's run in lock at the same reference. That run was made on the band bank before the present one, with
+a 5.1 fF unit and a 46.5 fF fixed load, and it has not been repeated on the present bank.
 
 .. include:: cold_start.rst
 
@@ -518,7 +522,8 @@ The tuning curves at tt show where each band lies against the output range.
 .. figure:: plots/tuning_tt.png
 
    Ring frequency against vctrl for each of the 16 bands at tt, 25 °C, with the 4.0 to 4.4 GHz output
-   range shaded. Ring bench tuning table in the nominal run at commit 10eb657 (schematic).
+   range shaded. Ring bench tuning table at tt, 25 °C and 0.7 V in the nominal sign-off run of the CI run
+   at commit 8c348df (schematic).
 
 The SoC passes OUT to the converter through a glitch-free clock gate of its own, such as an integrated
 clock-gating cell, whose enable is ``lock`` synchronised to the gated clock. ``lock`` leaves a flop clocked
@@ -617,7 +622,7 @@ node again for the settling wait and restarts the lock detector, as after a cali
 when the loop has pulled in at the new code (0.52 µs after a one-band step at tt, 262.5 MHz, in the logic
 bench, model with the RTL). It does not set ``lost``, so ``irq`` stays low. Writing the code already driven
 changes nothing. A
-step of one band moves OUT by 2 to 4% (the band ranges under Temperature drift), which the loop pulls in.
+step of one band moves OUT by 2.7 to 6.7% (the band ranges under Temperature drift), which the loop pulls in.
 A band that does not reach 16 times REF never locks.
 
 .. list-table::
@@ -696,7 +701,7 @@ lock.
    * - read
      - STATUS
      - until bit 0 (lock)
-     - In the Loss-of-lock recovery table lock is asserted again 1.86 to 2.35 µs after the reference step.
+     - In the Loss-of-lock recovery table lock is asserted again 1.77 to 2.16 µs after the reference step.
    * - write
      - STATUS
      - 0x0002
@@ -779,7 +784,7 @@ The lock transient shows the loop on transistors and the model pulling in a 100 
 
    Phase error after a 100 ps phase step at tt with a 250 MHz reference, transistors against the model,
    and vctrl of the transistor run. Step bench at tt in the nominal sign-off run of the CI run at commit
-   e19634e (schematic and model).
+   8c348df (schematic and model).
 
 Power
 -----
@@ -805,7 +810,22 @@ with the vhi count forced one count high and one count low.
 
    Cold starts over the reference range at tt, ss and ff: band and trim, lock voltage, lock time,
    bandwidth, phase margin and random jitter. Model bench's block figures and noise spectra in make
-   reference-sweep at commit 28b07e4, nominal wires (model with the RTL, jitter an estimate).
+   reference-sweep at commit 563340e, nominal wires (model with the RTL, jitter an estimate).
+
+Behaviour across the supply range
+---------------------------------
+
+The bias generator's ring current falls as vdd rises (Supply), so the whole band bank moves by about a fifth
+at ff between 0.665 and 0.735 V. The ring bench's range, overlap and divider rows hold at 0.665, 0.7 and
+0.735 V at every process and temperature (Electrical characteristics), and the controller's cold starts at
+both ends of the supply range follow. A supply that moves after calibration is a separate matter, which
+Supply and Temperature drift cover.
+
+.. include:: supply_sweep.rst
+
+At ss and 0.735 V the cold starts come closest to the lock-time row. There the phase error settles within
+20 ps well after ``lock`` is asserted: at 125 °C and 250 and 251 MHz, ``lock`` rises at 2.752 and 2.869 µs
+and the error settles at 2.834 and 2.998 µs (the same block figures, model with the RTL).
 
 Loss-of-lock recovery
 ---------------------
@@ -818,7 +838,7 @@ loop locks again with auto-recover.
 .. figure:: plots/recovery.png
 
    Reference step from 250 to 310 MHz at tt, with and without auto-recover: vctrl, band and trim, lock and
-   ``lost``. Block figures of the logic bench at tt, by ``make recovery`` at commit d1295e4 (model with the
+   ``lost``. Block figures of the logic bench at tt, by ``make recovery`` at commit 317a7c4 (model with the
    RTL).
 
 Temperature drift
@@ -851,14 +871,13 @@ Random jitter by source
    :start-after: .. begin jitter
    :end-before: .. end jitter
 
-The phase noise by source at ff, the corner with the most jitter, gives the same sources against offset
-frequency. Below about 1 MHz the bias generator, Rflt and the pump set it; around the loop's bandwidth the
-ring's own devices and its mirror do.
+The phase noise by source at ff gives the same sources against offset frequency. Below about 1 MHz the bias
+generator, Rflt and the pump set it; around the loop's bandwidth the ring's own devices and its mirror do.
 
 .. figure:: plots/phase_noise_ff.png
 
    Locked phase noise at ff, -40 °C, by source. Model bench at ff in the nominal sign-off run of the CI run
-   at commit b9ba946 (model estimate from the ISF and ``.noise``, reference noiseless). The same plot at ss
+   at commit 8c348df (model estimate from the ISF and ``.noise``, reference noiseless). The same plot at ss
    is ``plots/phase_noise_ss.png``, from the same run.
 
 Reference spur
@@ -872,10 +891,10 @@ A floor read at one frequency can be too low. In a scratch ``signoff sim`` of th
 38fe721 (schematic), the phase error of the run in lock still wandered by about 0.8 ps over its 20 cycles
 (1.41 ps at most, 0.61 ps at least), at roughly a fifteenth of REF, and that wander leaked into every fit:
 at 0.5, 1.0, 1.5 and 2.0 times REF it read -76.6, -78.0, -85.6 and -87.9 dBc, so the ff spur of -78 dBc
-was the settling wander and not a reference tone. In the CI run at e19634e the phase error at ff drifts by
-0.05 ps over the 20 cycles with nominal wires and 0.07 ps with doubled wires, and the spur reads -108.2 and
--105.1 dBc over floors of -120.3 and -106.5 dBc. The spur row is judged at ss, where the floor reads -106.4
-and -107.0 dBc, 18 and 20 dB under the spur.
+was the settling wander and not a reference tone. In the CI run at 8c348df the phase error at ff drifts by
+0.12 and 0.11 ps over the 20 cycles with nominal and doubled wires, and the spur reads -88.7 and -90.4 dBc
+over floors of -116.7 and -117.1 dBc. The spur row is judged at ss, where it reads -84.0 and -84.3 dBc over
+floors of -104.1 and -105.2 dBc, 20 and 21 dB under the spur.
 
 Controller implementation
 -------------------------

@@ -2893,6 +2893,86 @@ The oscillator's own supply pushed the ring by up to 2.2 MHz/mV within nanosecon
    open item, and a remedy must keep the ring's temperature drift, which the LVT ring's stages set, or win
    the room back with more fine range.
 
+The band bank did not reach 4.0 GHz at ff on a low supply.
+   The range rows were held at each process's own supply only, and at ff that is 0.735 V. With the supply
+   at 0.665 V the lowest reachable output at ff was 4.291 GHz at -40 C, and at 25 and 125 C the ring bench
+   found no band that reached into 4.0 to 4.4 GHz at all. The controller's cold starts on block figures
+   taken at ff, 125 C and 0.665 V ended in ``cal_fail`` at 250, 262.5 and 275 MHz (logic bench, model with
+   the RTL). The cause is the ring's DC supply pushing, -8 to -13 MHz/mV at ff, most of it from the bias
+   generator, whose ring reference holds its device's drain at 3VDD/8 (Bias generator). From 0.735 to 0.665 V
+   it lifts the whole bank by about a fifth (band 15 at vlo and -40 C from 3.580 to 4.291 GHz). The bank
+   spanned 1.47 to 1 from band 0 to band 15 at ff, and each process was centred at its own supply, where the
+   pushing helps. So ff ran fastest at 0.665 V, and ss slowest at 0.735 V, where band 0 topped out at 4.500
+   GHz at 125 C.
+
+   A supply-independent ring reference would take the spread out at its source, and the second to fourth of
+   the four attempts at one under Bias generator met the ring rows at the corners' own supplies with little
+   pushing left. None is in the design, for the reasons recorded there: the band drift over temperature, the
+   room of a calibrated loop, and operating points that the benches did not find at -40 C. The bank therefore
+   spans the supply range as well as process and temperature. The unit grew from 5.1 to 7.4 fF, which takes
+   band 15 at ff, 0.665 V and 125 C down to 3.870 GHz, and the fixed load fell from 46.5 to 45 fF, which lifts
+   band 0 at ss, 0.735 V and 125 C to 4.560 GHz. A larger unit widens the steps most at ss, where the fine
+   range is narrowest, so the unit was sized for about 3% of margin on both range rows and no more. The least
+   overlap fell from 5.75 to 4.09% (ss, 0.665 V, 125 C), and the widest step grew from 4.66 to 6.70% (ss, 0.7
+   V, -40 C) against the 7% of the block budget. A first try at 7.4 fF with the old fixed load left band 0 at
+   ss, 0.735 V and 125 C 2.3% above 4.4 GHz and band 15 at ff, 0.665 V and 125 C 3.8% below 4.0 GHz, and the
+   smaller load evens the two. The band switches keep their fins, so the controller's band pins see the loads
+   they had.
+
+   .. list-table:: Ring bench at the far ends of the range, old and new bank (GHz and %, schematic, scratch
+      runs of the working tree at 73fed88, the new one with the capacitors that f311c9b commits)
+      :header-rows: 1
+
+      * - Point
+        - Row
+        - Old
+        - New
+      * - ff, 0.665 V, -40 / 25 / 125 C
+        - ``f_low_ghz`` (at most 4.0)
+        - 4.291 / none / none
+        - 3.735 / 3.786 / 3.870
+      * - ss, 0.735 V, -40 / 25 / 125 C
+        - ``f_high_ghz`` (at least 4.4)
+        - 4.564 / 4.550 / 4.500
+        - 4.626 / 4.614 / 4.560
+      * - ss, 0.665 V, -40 / 25 / 125 C
+        - ``overlap_pct`` (at least 3)
+        - 7.20 / 6.48 / 5.75
+        - 5.25 / 4.59 / 4.09
+      * - ff, 0.665 V, -40 / 25 / 125 C
+        - ``f_high_ghz``, band 0 at vhi, for the divider
+        - 7.234 / none / none
+        - 7.303 / 7.261 / 7.220
+      * - every point
+        - ``band_step_max_pct``
+        - 4.66 (ss, 0.735 V, -40 C)
+        - 6.70 (ss, 0.7 V, -40 C)
+
+   The divider counts 16 at band 0 and vhi at all 27 points, up to 7.30 GHz, where FB4 runs at 1.83 GHz,
+   inside the 2 GHz at which the controller's flow times it. At ss and 0.735 V band 15 now runs at 1.84 GHz at
+   vlo (-40 C), and the ring bench's count windows, sized for 2.50 GHz or more, held a single edge there. The
+   ring and block benches now count in periods of a ring at 3.3 GHz in band 0 that slows by 6% a code. The
+   blocks bench already failed at ss, 0.735 V and 125 C with the old bank, at band 2 and vlo, for the same
+   reason. Over the 1 MHz sweep of 250 to 275 MHz at the corners' own points the controller now picks bands 4
+   to 6 at tt, 1 and 2 at ss and 8 to 11 at ff, against 5 to 8, 0 to 3 and 12 to 15 before, and the same trim
+   codes (3 at tt, 5 and 6 at ss, 1 at ff; make reference-sweep at 563340e and 28b07e4, model with the RTL).
+
+   ``make supply-sweep`` (at 563340e, model with the RTL on block figures of the schematic at each point) runs
+   the controller's cold starts over 250 to 275 MHz in 1 MHz steps at 0.665 and 0.735 V at every process and
+   at -40, 25 and 125 C, and all 468 lock within 3 us. The least room is at ss and 0.735 V, 2 ns at 125 C and
+   251 MHz, where ``lock`` rises at 2.869 us and the phase error settles within 20 ps only at 2.998 us. That
+   point was thin with the old bank too: its logic bench case at ss, 125 C, 0.735 V and 250 MHz settled at
+   2.958 us (logic bench on the old ring's block figures, blocks bench with ip/ at cde7670). No row holds the
+   lock time at the supply ends, and the sequence was left as it is.
+
+   The wider steps cost room over temperature at ss. A calibrated loop there keeps at least 0.19% of room
+   against 1.36% before (``make temperature-sweep`` at 8c348df and at 7455644, at the 1 MHz/mV drift bound,
+   model with the RTL), and the best band's least room at ss and 0.665 V in the datasheet's drift table fell
+   from 2.78 to 1.85% (CI runs at 8c348df and 8596805). At the measured DC pushing of -4.09 MHz/mV, a
+   calibrated loop at ss holds about 7 mV of supply drift over the temperature range, against about 20 mV
+   before. A supply-independent ring reference would win this back, because it would let the bank span
+   less, and it stays the open item of the supply pushing.
+
 Loop settling
 -------------
 

@@ -12,7 +12,7 @@ Sign-off status
 
 CI runs both sign-off runs (``make test``, ``-D wires=nominal`` and ``-D wires=double``) on every landing,
 without ``--release`` while an item is open. The figures of the datasheet come from the CI run at commit
-8596805 (``.ci/run`` in a fresh clone with an empty HOME, on eight cores). Its checks were these:
+8c348df (``.ci/run`` in a fresh clone with an empty HOME, on eight cores). Its checks were these:
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ without ``--release`` while an item is open. The figures of the datasheet come f
      - pass, 2 of 2
    * - spec
      - pass, 33 of 33
-     - pass, 33 of 33
+     - fail, 32 of 33 (``misalignment`` at ss, 4.02 ps)
    * - faults
      - pass, 4 of 4 (the detector, pump, ring and input squaring faults)
      - pass, 5 of 5 (the detector, pump, input squaring, controller and flow faults)
@@ -34,16 +34,20 @@ without ``--release`` while an item is open. The figures of the datasheet come f
      - not applicable
    * - verdict
      - ``SIGNOFF PASS``
-     - ``SIGNOFF PASS``
+     - ``SIGNOFF FAIL``
 
-Every spec row is met in both variants, and every planted fault is caught. PUDIX is not released:
-``signoff/pending`` holds the ring's supply pushing and the room of a calibrated loop at the measured pushing,
-the stretch row ``jitter_next`` (1.0 ps at every corner, missed at 1.21 to 1.29 ps, model estimate), the ring
-feed's and R1's jitter budgets at ff and the pump's at ss, the V2I and ring power budget, the step limit at ff, the flow bench's
-CPU budget, the CI run's CPU against its aim, the ring reference's mismatch and the fine range at ss. So
-``make test`` does not pass ``--release``. The whole CI run took 52 minutes on a host that it shared with
-three transient-noise runs, and Bench times gives its CPU minutes and time points with the signoff minutes of
-each bench.
+The locked limits now hold ``misalignment`` at every corner, where the mismatch bench ran at tt alone before,
+and the ring rows at 0.665, 0.7 and 0.735 V as well. With doubled wire loads the mismatch bench reads 4.02 ps
+at ss, which was not on ``signoff/pending`` when the run was made. It is listed there now, as a miss of the
+doubled-wire run alone, so the same figures give ``SIGNOFF OPEN`` for that run. Every other spec row is met in
+both variants, and every planted fault is caught. PUDIX is not released: ``signoff/pending`` also holds the
+mismatch bench's single trim code, the ring's supply pushing and the room of a calibrated loop at the measured
+pushing, the stretch row ``jitter_next`` (1.0 ps at every corner, missed at 1.21 to 1.26 ps, model estimate),
+the ring feed's and R1's jitter budgets, the V2I and ring power budget, the step limit at ff, the flow and
+step benches' CPU budgets, the CI run's CPU against its aim, the ring reference's mismatch and the fine range
+at ss. So ``make test`` does not pass ``--release``. The whole CI run took 64 minutes, with one Icarus process
+of a temperature sweep beside it for its first 30 minutes, and Bench times gives its CPU minutes and time
+points with the signoff minutes of each bench.
 
 CPU minutes
 -----------

@@ -47,7 +47,7 @@ def read(path):
 
 
 def draw(offsets, spectra, path, title):
-    figure, axes = plt.subplots(figsize=(8.0, 4.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(8.0, 6.0), dpi=100)
     total = spectra["total"]
     colours = plt.get_cmap("tab10")
     shown = [name for name in spectra if name != "total"
@@ -63,7 +63,8 @@ def draw(offsets, spectra, path, title):
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(title, fontsize=9)
     axes.grid(alpha=0.3, which="both")
-    axes.legend(loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=6, frameon=False)
+    # The edge-noise sources have long labels, so the legend goes under the axes in two columns
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.14), ncol=2, fontsize=6, frameon=False)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
