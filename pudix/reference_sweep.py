@@ -495,7 +495,10 @@ def repository_path(path):
 def sweep_paths(arguments):
     """The run folders, the output folder (made here) and the table of a sweep's arguments, each inside the
     repository."""
-    runs, output, table_path = sweep_paths(arguments)
+    runs = [repository_path(run) for run in arguments.runs]
+    output = ROOT / repository_path(arguments.output_csv)
+    table_path = ROOT / repository_path(arguments.output_table)
+    output.mkdir(parents=True, exist_ok=True)
     return runs, output, table_path
 
 
@@ -516,10 +519,7 @@ def main(argv=None):
     parser.add_argument("--output-csv", type=Path, required=True, help="folder for the points and the cosim runs")
     parser.add_argument("--name", help="how the runs were made, for the table's first line")
     arguments = parser.parse_args(argv)
-    runs = [repository_path(run) for run in arguments.runs]
-    output = ROOT / repository_path(arguments.output_csv)
-    table_path = ROOT / repository_path(arguments.output_table)
-    output.mkdir(parents=True, exist_ok=True)
+    runs, output, table_path = sweep_paths(arguments)
 
     corners = {}
     for folder in [folder for run in runs for folder in model_folders(ROOT / run)]:
