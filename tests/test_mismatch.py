@@ -278,8 +278,77 @@ def test_a_bad_edge_fails_the_bench_before_any_run(monkeypatch, text):
     runs = []
     monkeypatch.setenv("PUDIX_REF_EDGE", text)
     monkeypatch.setattr(spice, "corner_from_environment", lambda: TT)
-    monkeypatch.setattr(bench, "pump_current", lambda corner: runs.append("icp") or 50e-6)
+    monkeypatch.setattr(bench, "pump_currents", lambda corner, codes: runs.append("icp") or {3: 50e-6})
     monkeypatch.setattr(pfd, "run_clean", lambda *arguments, **options: runs.append("run"))
     with pytest.raises(MeasurementError, match="PUDIX_REF_EDGE"):
         bench.main()
     assert runs == []
+
+
+# Trim codes
+
+def sweep_codes(text):
+    """The trim codes of the reference sweep's table over 250 to 275 MHz, by corner."""
+    import re
+
+    rows = re.findall(r"\* - (tt|ss|ff)\n\s+- ([\d.]+)\n\s+- (\d+)\n\s+- (\d+)\n", text)
+    codes, references = {}, {}
+    for corner, reference, _, trim in rows:
+        if 250 <= float(reference) <= 275:
+            codes.setdefault(corner, set()).add(int(trim))
+            references.setdefault(corner, set()).add(float(reference))
+    return codes, references
+
+
+def test_the_codes_are_those_of_the_reference_sweep():
+    codes, references = sweep_codes((spice.ROOT / "doc" / "reference_sweep.rst").read_text())
+    assert set(references) == {"tt", "ss", "ff"}
+    assert all(found >= set(map(float, range(250, 276))) for found in references.values())
+    assert codes == {corner: set(found) for corner, found in bench.CODES.items()}
+
+
+def test_a_corner_without_codes_fails():
+    assert bench.codes_of(TT) == bench.CODES["tt"]
+    other = spice.Corner("tt_temp_125", "tt", 0.7, 125, 1.0, 1.0, None, Path("h"), Path("c"))
+    with pytest.raises(MeasurementError, match="no trim codes"):
+        bench.codes_of(other)
+
+
+def test_the_deck_takes_the_trim_code():
+    assert "trim=6" in line_of(bench.timed_body(TT, pfd.SOLVER, trim=6), ".param").replace(" ", "")
+    assert "trim=4" in line_of(bench.timed_body(TT, pfd.SOLVER), ".param").replace(" ", "")
+    kept, instances = bench.split(bench.timed_body(TT, pfd.SOLVER, trim=5))
+    assert len(instances) == len(bench.MISMATCHED)
+    with pytest.raises(MeasurementError, match="trim code"):
+        bench.timed_body(TT, pfd.SOLVER, trim=8)
+
+
+@pytest.mark.parametrize("order", [(5, 6), (6, 5)])
+def test_the_row_takes_the_worst_code(order):
+    figures = {5: {"misalign_3sigma_ps": 3.79, "fall_mean_ps": 1.49}, 6: {"misalign_3sigma_ps": 7.12,
+                                                                             "fall_mean_ps": 4.38}}
+    printed = bench.figures_of({code: figures[code] for code in order}, 20e-12)
+    assert printed["misalign_3sigma_ps"] == 7.12 and printed["trim_worst"] == 6
+    assert printed["misalign_3sigma_ps_trim5"] == 3.79 and printed["fall_mean_ps_trim6"] == 4.38
+    assert printed["ref_edge_ps"] == pytest.approx(20.0)
+    with pytest.raises(MeasurementError, match="no trim code"):
+        bench.figures_of({}, 20e-12)
+
+
+def test_every_code_runs_every_seed(monkeypatch, tmp_path):
+    ss = spice.Corner("ss", "ss", 0.665, 125, 1.2, 1.2, tmp_path, Path("h"), Path("c"))
+    runs, printed = [], {}
+    monkeypatch.setattr(spice, "corner_from_environment", lambda: ss)
+    monkeypatch.delenv("PUDIX_REF_EDGE", raising=False)
+    monkeypatch.setattr(bench, "pump_currents", lambda corner, codes: {code: 10e-6 * code for code in codes})
+    monkeypatch.setattr(bench, "cells_of", lambda corner: None)
+
+    def code_figures(corner, cells, code, icp, edge):
+        runs.append((code, icp))
+        return {"misalign_3sigma_ps": float(code), "seeds": len(bench.SEEDS)}
+
+    monkeypatch.setattr(bench, "code_figures", code_figures)
+    monkeypatch.setattr(spice, "figures", printed.update)
+    bench.main()
+    assert runs == [(5, pytest.approx(50e-6)), (6, pytest.approx(60e-6))]
+    assert printed["misalign_3sigma_ps"] == 6.0 and printed["trim_worst"] == 6 and printed["seeds_trim5"] == 40

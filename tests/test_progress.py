@@ -98,17 +98,18 @@ def test_the_mismatch_bench_names_each_seed_before_its_run(monkeypatch, capsys, 
         (tmp_path / "pfd_mid.txt").write_text("")
 
     monkeypatch.setattr(spice, "corner_from_environment", lambda: corner)
-    monkeypatch.setattr(mismatch, "pump_current", lambda corner: 10e-6)
+    monkeypatch.setattr(mismatch, "pump_currents", lambda corner, codes: {code: 10e-6 for code in codes})
     monkeypatch.setattr(mismatch, "cells_of", lambda corner: {})
     monkeypatch.setattr(mismatch.pfd, "run_clean", run_clean)
     monkeypatch.setattr(mismatch, "skews", lambda corner, name, icp: (1e-12 * len(runs), -2e-12 * len(runs)))
     mismatch.main()
 
     assert len(runs) == 1 + len(mismatch.SEEDS)
-    assert runs[0] == ("Detector and pump, no mismatch", "pump current at VDD/2, tt\nseed 0, no mismatch\n")
+    assert runs[0] == ("Detector and pump at trim 3, no mismatch",
+                       "pump current at VDD/2, tt, trim 3\ntrim 3, seed 0, no mismatch\n")
     for seed, (title, printed) in zip(mismatch.SEEDS, runs[1:]):
-        assert title.endswith(f"seed {seed}")
-        assert printed == f"seed {seed} of 40\n"
+        assert title.endswith(f"trim 3, mismatch seed {seed}")
+        assert printed == f"trim 3, seed {seed} of 40\n"
 
     # The figures after the last run are unchanged, one a line
     lines = capsys.readouterr().out.splitlines()

@@ -1,4 +1,5 @@
-"""Mismatch bench: UP/DN misalignment of the pump currents over fixed seeds at VDD/2."""
+"""Mismatch bench: UP/DN misalignment of the pump currents over fixed seeds at VDD/2, at each trim code that the
+controller picks at the corner."""
 
 import resource
 from pathlib import Path
@@ -9,6 +10,11 @@ from pudix import measure, mismatch, spice
 from pudix.bench import pfd
 
 SEEDS = range(1, 41)
+
+# The pump trim codes that the controller picks at each corner for a 250 to 275 MHz reference, in the
+# reference sweep's 1 MHz steps (make reference-sweep, whose table a test holds this one against). The
+# misalignment row holds at each of them, so every seed runs at each.
+CODES = {"tt": (3,), "ss": (5, 6), "ff": (1,)}
 
 # Two pulses after pon are enough: only the pump-current edges are timed.
 PULSES = 2
@@ -67,10 +73,11 @@ def stop_time():
     return pfd.FIRST_EDGE + (PULSES - 1) * period + period / 4
 
 
-def timed_body(corner, solver, edge=pfd.EDGE):
-    """The detector deck at VDD/2 alone, with the bench's pulses and REF at edge."""
+def timed_body(corner, solver, edge=pfd.EDGE, trim=pfd.TRIM):
+    """The detector deck at VDD/2 alone at a trim code, with the bench's pulses and REF at edge."""
     sources = None if edge == pfd.EDGE else pfd.reference_sources(corner.vdd, 0.5, edge)
-    return pfd.transient_body(corner, stop_time(), levels=[("mid", corner.vdd / 2)], solver=solver, sources=sources)
+    return pfd.transient_body(corner, stop_time(), levels=[("mid", corner.vdd / 2)], solver=solver, sources=sources,
+                              trim=trim)
 
 
 def cells_of(corner):
@@ -78,55 +85,56 @@ def cells_of(corner):
     return mismatch.library(Path(corner.netlist).read_text(), (spice.ROOT / "ip" / "pfd.sp").read_text())
 
 
-def offset_body(corner, expand, edge=pfd.EDGE):
+def offset_body(corner, expand, edge=pfd.EDGE, trim=pfd.TRIM):
     """A deck body whose mismatched instances expand(instances) rewrites, for pfd.run_clean."""
     def body(solver):
-        kept, instances = split(timed_body(corner, solver, edge))
+        kept, instances = split(timed_body(corner, solver, edge, trim))
         definitions, renamed = expand(instances)
         return definitions + "\n".join(renamed + kept)
     return body
 
 
-def seeded_body(corner, cells, seed, edge=pfd.EDGE):
-    return offset_body(corner, lambda instances: mismatch.mismatched(cells, instances, seed, shared=SHARED), edge)
+def seeded_body(corner, cells, seed, edge=pfd.EDGE, trim=pfd.TRIM):
+    return offset_body(corner, lambda instances: mismatch.mismatched(cells, instances, seed, shared=SHARED), edge,
+                       trim)
 
 
-def pump_current(corner):
-    """Icp at VDD/2 from the held deck, as a positive number."""
+def codes_of(corner):
+    """The trim codes that the controller picks at the corner, which the row holds at."""
+    if corner.name not in CODES:
+        raise measure.MeasurementError(f"no trim codes known at corner {corner.name!r}: the controller's codes "
+                                       f"are taken at {', '.join(CODES)}")
+    return CODES[corner.name]
+
+
+def pump_currents(corner, codes):
+    """Icp at VDD/2 at each trim code, from one held deck, as positive numbers by code."""
     static = pfd.run_clean(corner, "mismatch_static", "Pump current held on",
-                           lambda solver: pfd.static_body(corner, solver=solver))
-    icp = -spice.measures(static, ["icp_mid"])["icp_mid"]
-    if icp <= 0:
-        raise measure.MeasurementError("no pump current at VDD/2")
-    return icp
+                           lambda solver: pfd.static_body(corner, solver=solver, codes=codes))
+    _, icp = pfd.held_currents(static, pfd.control_levels(corner.vdd), codes)
+    return dict(zip(codes, icp))
 
 
-def main():
-    corner = spice.corner_from_environment()
-    edge = pfd.reference_edge()
-    spice.progress(f"pump current at VDD/2, {corner.name}")
-    icp = pump_current(corner)
-    cells = cells_of(corner)
-
-    # Seed 0 is the nominal netlist
-    spice.progress("seed 0, no mismatch")
-    pfd.run_clean(corner, "mismatch_nominal", "Detector and pump, no mismatch",
-                  lambda solver: timed_body(corner, solver, edge), parents=["pfd"])
-    (corner.folder / "mismatch_nominal_pfd.txt").write_bytes((corner.folder / "pfd_mid.txt").read_bytes())
-    nominal = skews(corner, "mismatch_nominal_pfd", icp)
+def code_figures(corner, cells, code, icp, edge):
+    """The misalignment figures at one trim code: the nominal run, then every seed."""
+    spice.progress(f"trim {code}, seed 0, no mismatch")
+    pfd.run_clean(corner, "mismatch_nominal", f"Detector and pump at trim {code}, no mismatch",
+                  lambda solver: timed_body(corner, solver, edge, code), parents=["pfd"])
+    nominal_name = f"mismatch_nominal_trim{code}_pfd"
+    (corner.folder / f"{nominal_name}.txt").write_bytes((corner.folder / "pfd_mid.txt").read_bytes())
+    nominal = skews(corner, nominal_name, icp)
 
     rising, falling, rows = [], [], ["seed,rise_skew_ps,fall_skew_ps"]
     for seed in SEEDS:
-        spice.progress(f"seed {seed} of {len(SEEDS)}")
-        pfd.run_clean(corner, "mismatch_seed", f"Detector and pump, mismatch seed {seed}",
-                      seeded_body(corner, cells, seed, edge))
+        spice.progress(f"trim {code}, seed {seed} of {len(SEEDS)}")
+        pfd.run_clean(corner, "mismatch_seed", f"Detector and pump at trim {code}, mismatch seed {seed}",
+                      seeded_body(corner, cells, seed, edge, code))
         rise, fall = skews(corner, "pfd_mid", icp)
         rising.append(rise)
         falling.append(fall)
         rows.append(f"{seed},{rise * 1e12:.4f},{fall * 1e12:.4f}")
-    (corner.folder / "mismatch.csv").write_text("\n".join(rows) + "\n")
-
-    spice.figures({
+    (corner.folder / f"mismatch_trim{code}.csv").write_text("\n".join(rows) + "\n")
+    return {
         "misalign_3sigma_ps": misalignment(rising, falling) * 1e12,
         "rise_mean_ps": np.mean(rising) * 1e12,
         "rise_sigma_ps": np.std(rising, ddof=1) * 1e12,
@@ -134,8 +142,36 @@ def main():
         "fall_sigma_ps": np.std(falling, ddof=1) * 1e12,
         "nominal_rise_ps": nominal[0] * 1e12,
         "nominal_fall_ps": nominal[1] * 1e12,
+        "icp_ua": icp * 1e6,
         "seeds": len(rising),
-        "ref_edge_ps": edge * 1e12,
+    }
+
+
+def worst_code(by_code):
+    """The code whose misalignment is the largest, from {code: figures}."""
+    if not by_code:
+        raise measure.MeasurementError("no trim code was run")
+    return max(by_code, key=lambda code: by_code[code]["misalign_3sigma_ps"])
+
+
+def figures_of(by_code, edge):
+    """The row's figure, the worst code's, then every code's figures under its own names."""
+    worst = worst_code(by_code)
+    printed = {"misalign_3sigma_ps": by_code[worst]["misalign_3sigma_ps"], "trim_worst": worst}
+    for code, figures in by_code.items():
+        printed |= {f"{name}_trim{code}": value for name, value in figures.items()}
+    return printed | {"ref_edge_ps": edge * 1e12}
+
+
+def main():
+    corner = spice.corner_from_environment()
+    edge = pfd.reference_edge()
+    codes = codes_of(corner)
+    spice.progress(f"pump current at VDD/2, {corner.name}, trim {', '.join(map(str, codes))}")
+    icp = pump_currents(corner, codes)
+    cells = cells_of(corner)
+    by_code = {code: code_figures(corner, cells, code, icp[code], edge) for code in codes}
+    spice.figures(figures_of(by_code, edge) | {
         "cpu_minutes": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60,
     })
 

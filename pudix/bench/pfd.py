@@ -147,15 +147,17 @@ def trim_bits(code):
     return [code >> bit & 1 for bit in range(3)]
 
 
-def transient_body(corner, stop, levels=None, solver=SOLVER, sources=None):
-    """Detector, converters and the two pumps, one transient for each held vctrl level.
+def transient_body(corner, stop, levels=None, solver=SOLVER, sources=None, trim=TRIM):
+    """Detector, converters and the two pumps at a trim code, one transient for each held vctrl level.
 
     REF and DIV are the bench's aligned clocks unless sources gives others.
     """
+    if trim not in CODES:
+        raise measure.MeasurementError(f"trim code {trim!r} is not one of 0 to 7")
     vdd = corner.vdd
     levels = levels or control_levels(vdd)
     clocks = spice.pwl(clock_points(vdd, FIRST_EDGE, CYCLES))
-    values = {"vctrl_level": f"{levels[0][1]:.4f}", "trim": TRIM, "ref_period": f"{1 / REFERENCE_HZ:.6e}",
+    values = {"vctrl_level": f"{levels[0][1]:.4f}", "trim": trim, "ref_period": f"{1 / REFERENCE_HZ:.6e}",
               "ref_first": f"{FIRST_EDGE:.6e}", "release": f"{PON_RISE:.6e}", "edge": f"{EDGE:.6e}"}
     sources = sources or {"Vref": f"Vref ref_source 0 PWL({clocks})", "Vdiv": f"Vdiv div_source 0 PWL({clocks})",
                           **fine_grid()}
