@@ -23,11 +23,11 @@ Rtail tail vss {1k*rscale}
 No1n a1 a vss vss nmos_lvt l=135n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 No1p a1 a vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 
-* rstn falls through the b side, whose 4-fin PMOS brings it in well ahead of rstp.
-* The latches then lift qn before qp falls, which turns the pump's DN current off earlier, and
-* centres the falling edges. The outputs are static while the flip-flops rise.
+* rstn falls through the b side, whose 2-fin PMOS brings it in ahead of rstp. The latches then
+* lift qn before qp falls, which turns the pump's DN current off earlier (see the latch's rn
+* device for how far). The outputs are static while the flip-flops rise.
 Nq1n b1 b vss vss nmos_lvt l=40n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
-Nq1p b1 b vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
+Nq1p b1 b vdd vdd pmos_lvt l=20n nfin=2 asej={2*ajunc} adej={2*ajunc} psej={2*pjunc} pdej={2*pjunc}
 
 * 8 and 10 fins drive the reset gates of the four latches
 No2n op a1 vss vss nmos_lvt l=20n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}

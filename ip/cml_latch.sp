@@ -23,11 +23,13 @@ Rtail tail vss {1k*rscale}
 
 * Reset pair beside the clock pair. Its drive is rail to rail, so rp pulls qp down directly
 * and rn lifts qn, with no third level in the stack. 8 fins hold qp near 0.1 V against the load.
-* The SLVT 6-fin PMOS lifts qn ahead of qp's fall, because the pump's DN current follows qn at
+* The LVT 6-fin PMOS lifts qn ahead of qp's fall, because the pump's DN current follows qn at
 * turn-off more closely than UP does. It is off while the outputs rise, so the rising edge keeps
-* its timing.
+* its timing. An SLVT device, with the reset amplifier's 4-fin rstn pull-up, put DN's fall at ss
+* 1 ps ahead of UP's with the 44-fin steering pairs; LVT and 2 fins put it 0.4 ps ahead at ss,
+* and 0.5 and 1.1 ps behind at tt and ff.
 Nrp qp rp vss vss nmos_lvt l=20n nfin=8 asej={8*ajunc} adej={8*ajunc} psej={8*pjunc} pdej={8*pjunc}
-Nrn qn rn vdd vdd pmos_slvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
+Nrn qn rn vdd vdd pmos_lvt l=20n nfin=6 asej={6*ajunc} adej={6*ajunc} psej={6*pjunc} pdej={6*pjunc}
 
 Cw_track track vss {cwire_dp}
 Cw_hold hold vss {cwire_dp}

@@ -88,16 +88,23 @@ Nup01 sp bp01 vdd vdd pmos_rvt l=40n nfin=1 asej={1*ajunc} adej={1*ajunc} psej={
 Nup02 sp bp02 vdd vdd pmos_rvt l=40n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
 Nup12 sp bp12 vdd vdd pmos_rvt l=40n nfin=7 asej={7*ajunc} adej={7*ajunc} psej={7*pjunc} pdej={7*pjunc}
 
-* Steering pairs, 32 RVT fins on every side. With LVT pairs the vctrl-side device was in triode
+* Steering pairs, 44 RVT fins on every side. With LVT pairs the vctrl-side device was in triode
 * at one end of the control range and saturated at the other, and a saturated device loses its
 * current early at turn-off because its source node cannot follow the gate. UP and DN swap
 * regimes across the range, so their fall edges parted by up to 5 ps. The higher threshold gives
 * both pairs nearly the same dead band around the drivers' crossing at every vctrl.
-* 32 fins keep the drop under 50 mV at code 7 at ss, 125 C, so the sources keep 0.1 V.
-Nsuv vctrl upn sp vdd pmos_rvt l=20n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
-Nsud dump upp sp vdd pmos_rvt l=20n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
-Nsdv vctrl dnp sn vss nmos_rvt l=20n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
-Nsdd dump dnn sn vss nmos_rvt l=20n nfin=32 asej={32*ajunc} adej={32*ajunc} psej={32*pjunc} pdej={32*pjunc}
+* At turn-off the DN device's channel cuts early, in the top of dnp's fall, and its gate charge
+* then carries the DN current's lower part until dnp has fallen. UP's channel cuts later, in the
+* fast part of upn's rise, so the two currents meet only under that feedthrough. It grows with the
+* fins: at 32 fins it was near 31 uA at ss, 125 C, half of Icp at trim 6 (33 uA) lay above it, and
+* the falling offset jumped from 1.7 ps at trim 5 to 4.5 ps. 44 fins lift it to about 38 uA at ss,
+* above half of Icp at every code up to 6 at every corner. More fins move the turn-on at the
+* ends of the vctrl range apart (48 fins: 3.7 ps at ff, -40 C and vctrl VDD-0.15 V).
+* 44 fins keep the drop under 60 mV at trim 6 at ss, 125 C, so the sources keep 0.1 V.
+Nsuv vctrl upn sp vdd pmos_rvt l=20n nfin=44 asej={44*ajunc} adej={44*ajunc} psej={44*pjunc} pdej={44*pjunc}
+Nsud dump upp sp vdd pmos_rvt l=20n nfin=44 asej={44*ajunc} adej={44*ajunc} psej={44*pjunc} pdej={44*pjunc}
+Nsdv vctrl dnp sn vss nmos_rvt l=20n nfin=44 asej={44*ajunc} adej={44*ajunc} psej={44*pjunc} pdej={44*pjunc}
+Nsdd dump dnn sn vss nmos_rvt l=20n nfin=44 asej={44*ajunc} adej={44*ajunc} psej={44*pjunc} pdej={44*pjunc}
 
 * Keeper. While disabled, this UP and DN pair on dump alone lets the replica amplifier keep
 * dump and vbp at their working values, so the pump restarts balanced. 48 fins (120 uA) move

@@ -27,8 +27,8 @@ Nxap ab bb vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*p
 Nxbn bb ab vss vss nmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
 Nxbp bb ab vdd vdd pmos_lvt l=20n nfin=4 asej={4*ajunc} adej={4*ajunc} psej={4*pjunc} pdej={4*pjunc}
 
-* Output inverters, 12 and 16 fins: 9 ps edges (10 to 90%) at ss, 125 C and 4.5 ps at ff, -40 C
-* into a 32-fin RVT steering pair. The P to N ratio also sets the output crossing, where the UP
+* Output inverters, 12 and 16 fins: 9 ps edges (10 to 90%) at ss, 125 C and 4.6 ps at ff, -40 C
+* into a 44-fin RVT steering pair. The P to N ratio also sets the output crossing, where the UP
 * and DN pairs must see equal dead bands. Equal 14-fin devices lowered the crossing, which helped
 * UP when cold but left the DN current rising 7 ps late at ff, 125 C.
 Noan op ab vss vss nmos_lvt l=20n nfin=12 asej={12*ajunc} adej={12*ajunc} psej={12*pjunc} pdej={12*pjunc}
