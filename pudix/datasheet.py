@@ -11,7 +11,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from pudix import bench_times, wire_margins
-from pudix.bench import loop
+from pudix.bench import loop, pfd
+from pudix.bench import mismatch as mismatch_bench
 from pudix.bench.model import REFERENCES_HZ
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -60,6 +61,19 @@ NOISELESS = "noiseless"
 # The pump's row names its on-time, which differs by corner
 PUMP_SOURCE = re.compile(r"^pump, gated by ([0-9.]+)% on-time$")
 PUMP_LABEL = "pump, gated by its on-time"
+
+# Detector figures by pump trim code (mismatch bench) and by control voltage (pfd bench)
+MISALIGNMENT = "mismatch.misalign_3sigma_ps"
+SKEW = "pfd.skew_ps"
+CODE_FIGURES = ["misalign_3sigma_ps", "rise_mean_ps", "rise_sigma_ps", "fall_mean_ps", "fall_sigma_ps",
+                "nominal_rise_ps", "nominal_fall_ps", "icp_ua", "seeds"]
+TRIM_SUFFIX = re.compile(r"_trim(\d+)$")
+EDGES = {"rise": "Rising", "fall": "Falling"}
+# REF's and DIV's series resistors in the detector bench's deck, which the mismatch bench runs as well
+CLOCK_RESISTORS = ("Rref", "Rdiv")
+PFD_DECK = ROOT / "benches" / "pfd.sp"
+# The benches print six significant digits, so two prints of one value can differ by one in the sixth
+PRINTED = 2e-5
 
 
 class DatasheetError(RuntimeError):
@@ -182,9 +196,9 @@ def printed(log, names):
     return found
 
 
-def point_folder(run, bench, corner):
-    """The folder of one bench at one corner, with no other condition."""
-    folder = run.folder / "spec" / bench / corner
+def point_folder(run, bench, where):
+    """The folder of one bench at one point (a corner, and any conditions), as signoff names it."""
+    folder = run.folder / "spec" / bench / re.sub(r"[^\w.+-]", "_", where)
     if not folder.is_dir():
         raise DatasheetError(f"{folder} is missing")
     return folder
@@ -311,6 +325,124 @@ def block_power(run):
 
 def controller_figures(run):
     return printed(point_folder(run, "flow", "tt") / "command.log", list(CONTROLLER))
+
+
+# Detector by trim code and by control voltage
+
+def same_figure(first, second):
+    return math.isclose(first, second, rel_tol=PRINTED, abs_tol=1e-9)
+
+
+def row_figures(run, spec_rows, figure):
+    """{point: [values]} of the rows that take one bench figure, in the order of the run's values.csv."""
+    found = {}
+    for spec in spec_rows:
+        if spec.figure == figure:
+            for (where, _), value in run.signoff.values.get(spec.limit.name, {}).items():
+                found.setdefault(where, []).append(value)
+    return found
+
+
+def bench_points(nominal, double, spec_rows, figure):
+    """The points at which both runs hold the rows of one figure, in the nominal run's order."""
+    points = [row_figures(run, spec_rows, figure) for run in (nominal, double)]
+    if not points[0] or set(points[0]) != set(points[1]):
+        raise DatasheetError(f"the runs {nominal.signoff.name} and {double.signoff.name} hold {figure} at "
+                             f"{', '.join(points[0]) or 'no point'} and at {', '.join(points[1]) or 'no point'}")
+    return list(points[0])
+
+
+def as_in_row(run, spec_rows, figure, where, value):
+    """Fail unless every row of the figure holds at the point the value that the bench printed there."""
+    held = row_figures(run, spec_rows, figure).get(where, [])
+    if not held or not all(same_figure(row, value) for row in held):
+        raise DatasheetError(f"run {run.signoff.name} at {where}: the bench prints {figure} = {value:g}, and "
+                             f"values.csv holds {', '.join(f'{row:g}' for row in held) or 'none'}")
+
+
+def printed_codes(log):
+    """The trim codes that a mismatch bench log prints figures for."""
+    matches = (FIGURE_LINE.match(line) for line in existing(log).read_text(errors="replace").split("\n"))
+    return {int(code[1]) for match in matches if match and (code := TRIM_SUFFIX.search(match[1]))}
+
+
+def trim_figures(run, corner):
+    """({code: figures}, worst code) of the mismatch bench at one corner, at the codes of its own table."""
+    if corner not in mismatch_bench.CODES:
+        raise DatasheetError(f"the mismatch bench point {corner!r} is none of the corners with trim codes, "
+                             f"{', '.join(mismatch_bench.CODES)}")
+    codes = mismatch_bench.CODES[corner]
+    log = point_folder(run, "mismatch", corner) / "command.log"
+    found = printed(log, ["misalign_3sigma_ps", "trim_worst", "ref_edge_ps",
+                          *(f"{name}_trim{code}" for code in codes for name in CODE_FIGURES)])
+    if printed_codes(log) != set(codes):
+        raise DatasheetError(f"{log} prints figures at trim {', '.join(map(str, sorted(printed_codes(log))))}, "
+                             f"and the mismatch bench runs {', '.join(map(str, codes))} at {corner}")
+    by_code = {code: {name: found[f"{name}_trim{code}"] for name in CODE_FIGURES} for code in codes}
+
+    # The row takes the worst code, which must be the one that the log names
+    worst, largest = found["trim_worst"], max(figures["misalign_3sigma_ps"] for figures in by_code.values())
+    if (worst not in codes or not same_figure(by_code[int(worst)]["misalign_3sigma_ps"], largest)
+            or not same_figure(found["misalign_3sigma_ps"], largest)):
+        raise DatasheetError(f"{log} prints misalign_3sigma_ps = {found['misalign_3sigma_ps']:g} at trim_worst = "
+                             f"{worst:g}, and the largest of its codes is {largest:g}")
+
+    for code, figures in by_code.items():
+        if figures["seeds"] != len(mismatch_bench.SEEDS):
+            raise DatasheetError(f"{log} gives {figures['seeds']:g} seeds at trim {code}, and the bench runs "
+                                 f"{len(mismatch_bench.SEEDS)}")
+        if min(figures["rise_sigma_ps"], figures["fall_sigma_ps"]) < 0 or not figures["icp_ua"] > 0:
+            raise DatasheetError(f"{log} gives a negative spread or no pump current at trim {code}")
+    if not same_figure(found["ref_edge_ps"], pfd.EDGE * 1e12):
+        raise DatasheetError(f"{log} gives REF edges of {found['ref_edge_ps']:g} ps, not the bench's "
+                             f"{pfd.EDGE * 1e12:g} ps")
+    return by_code, int(worst)
+
+
+def level_words():
+    """(name, words) of each vctrl level of the detector bench: a fixed voltage, a fraction of VDD or a fixed
+    distance below VDD."""
+    # The levels are taken at two supplies to tell a fixed voltage from one that follows VDD
+    words = []
+    for (name, at_one), (_, at_two) in zip(pfd.control_levels(1.0), pfd.control_levels(2.0)):
+        if math.isclose(at_one, at_two):
+            words.append((name, f"{at_one:g} V"))
+        elif math.isclose(at_two, 2 * at_one):
+            words.append((name, f"VDD/{1 / at_one:g}"))
+        elif math.isclose(at_two - at_one, 1.0):
+            words.append((name, f"VDD - {1 - at_one:g} V"))
+        else:
+            raise DatasheetError(f"the detector bench's vctrl level {name} is {at_one:g} V at 1 V and {at_two:g} V "
+                                 "at 2 V, which the datasheet can't put in words")
+    return words
+
+
+def detector_offsets(run, where):
+    """Signed UP minus DN offsets (ps) of the detector bench at one point, by edge and level, and its skew_ps,
+    which must be the largest magnitude of them."""
+    names = [f"{edge}_{level}_ps" for edge in EDGES for level, _ in level_words()]
+    found = printed(point_folder(run, "pfd", where) / "command.log", [*names, "skew_ps"])
+    worst = max(abs(found[name]) for name in names)
+    if not same_figure(found["skew_ps"], worst):
+        raise DatasheetError(f"run {run.signoff.name} at {where}: the detector bench prints skew_ps = "
+                             f"{found['skew_ps']:g}, and its largest offset is {worst:g} ps")
+    return found
+
+
+def clock_source_ohms(path=PFD_DECK):
+    """The series resistance of REF and DIV in the detector bench's deck, which must be one value."""
+    lines = [line.split() for line in existing(path).read_text().split("\n")]
+    resistors = sorted((words[0], words[-1]) for words in lines if words and words[0] in CLOCK_RESISTORS)
+    values = {value for _, value in resistors}
+    if [name for name, _ in resistors] != sorted(CLOCK_RESISTORS) or len(values) != 1:
+        raise DatasheetError(f"{path} does not give {' and '.join(CLOCK_RESISTORS)} once each and alike")
+    try:
+        ohms = float(values.pop())
+    except ValueError:
+        ohms = math.nan
+    if not 0 < ohms < math.inf:
+        raise DatasheetError(f"{path} gives {' and '.join(CLOCK_RESISTORS)} no resistance in ohms")
+    return ohms
 
 
 # Jitter by source
@@ -586,6 +718,80 @@ def rows_text(spec_rows, nominal, double, entries):
     return out
 
 
+def row_names(spec_rows, figure):
+    return spoken([f"``{spec.limit.name}``" for spec in spec_rows if spec.figure == figure])
+
+
+def misalignment_rows(run, spec_rows, corners):
+    rows = []
+    for corner in corners:
+        by_code, worst = trim_figures(run, corner)
+        as_in_row(run, spec_rows, MISALIGNMENT, corner, by_code[worst]["misalign_3sigma_ps"])
+        for code, figures in by_code.items():
+            misalignment = f"{figures['misalign_3sigma_ps']:.2f}"
+            spreads = [f"{figures[f'{edge}_mean_ps']:+.2f} ± {figures[f'{edge}_sigma_ps']:.2f}" for edge in EDGES]
+            rows.append([corner, str(code), f"{figures['icp_ua']:.4g}",
+                         f"**{misalignment}**" if code == worst and len(by_code) > 1 else misalignment,
+                         *spreads, f"{figures['nominal_fall_ps']:+.2f}"])
+    return rows
+
+
+def misalignment_text(nominal, double, spec_rows):
+    corners = bench_points(nominal, double, spec_rows, MISALIGNMENT)
+    picked = spoken([f"{spoken([str(code) for code in codes])} at {corner}"
+                     for corner, codes in mismatch_bench.CODES.items()])
+    seeds, edge_ps, ohms = len(mismatch_bench.SEEDS), pfd.EDGE * 1e12, clock_source_ohms()
+    low, high = REFERENCES_HZ[0] / 1e6, REFERENCES_HZ[-1] / 1e6
+    out = ["The mismatch bench holds vctrl at VDD/2 and runs the detector and pump once without mismatch and",
+           f"once with the device offsets of each of {seeds} fixed seeds (schematic). REF and DIV are aligned,",
+           f"with {edge_ps:g} ps edges through {ohms:g} Ω, and each pump current edge is timed where it crosses",
+           "half of Icp. Every seed runs at each pump trim code that the controller picks at the corner for a",
+           f"{low:g} to {high:g} MHz reference, which is {picked}. At each code the rising and",
+           "the falling edges give the UP minus DN offset as a mean and a sigma over the seeds, and the",
+           "misalignment of the code is 3 sigma plus the magnitude of the mean, at the worse edge. The",
+           f"{row_names(spec_rows, MISALIGNMENT)} row takes the worst code at each corner, in bold where the "
+           "controller picks more than",
+           "one. The last column gives the falling offset of the run without mismatch.", ""]
+    head = ["Corner", "Trim", "Icp (µA)", "Misalignment (ps)", "Rising edge, mean ± sigma (ps)",
+            "Falling edge, mean ± sigma (ps)", "Falling, no mismatch (ps)"]
+    for variant, run in (("nominal", nominal), ("double", double)):
+        out += list_table(f"Misalignment by trim code in the {VARIANTS[variant]} run {run.signoff.name}", head,
+                          misalignment_rows(run, spec_rows, corners))
+    return out
+
+
+def skew_rows(run, spec_rows, points):
+    rows = []
+    for where in points:
+        found = detector_offsets(run, where)
+        as_in_row(run, spec_rows, SKEW, where, found["skew_ps"])
+        rows.append([point_label(where, 1, [1], "pfd"),
+                     *(f"{found[f'{edge}_{level}_ps']:+.2f}" for edge in EDGES for level, _ in level_words()),
+                     f"{found['skew_ps']:.2f}"])
+    return rows
+
+
+def skew_text(nominal, double, spec_rows):
+    points = bench_points(nominal, double, spec_rows, SKEW)
+    levels = level_words()
+    voltages = spoken([words for _, words in levels])
+    out = [f"The detector bench holds the pump at trim code {pfd.TRIM} and vctrl at {voltages} in turn,",
+           "with aligned REF and DIV and no mismatch (schematic). Each table gives the signed UP minus DN offset",
+           "of the rising and of the falling pump current edges, timed at half of Icp, from the worst pulse at",
+           f"each level. The {row_names(spec_rows, SKEW)} figure of a point is the largest magnitude of these "
+           "offsets, the worst over",
+           f"the levels and the two edges, and it holds at trim {pfd.TRIM} at each of the control voltages.", ""]
+    head = ["Point", *(f"{EDGES[edge]} at {words}" for edge in EDGES for _, words in levels), "Largest magnitude"]
+    for variant, run in (("nominal", nominal), ("double", double)):
+        out += list_table(f"UP minus DN offsets by control voltage in the {VARIANTS[variant]} run "
+                          f"{run.signoff.name} (ps)", head, skew_rows(run, spec_rows, points))
+    return out
+
+
+def detector_text(nominal, double, spec_rows):
+    return misalignment_text(nominal, double, spec_rows) + skew_text(nominal, double, spec_rows)
+
+
 def power_text(nominal, double):
     blocks = [block_power(run) for run in (nominal, double)]
     flow = [controller_figures(run) for run in (nominal, double)]
@@ -724,7 +930,8 @@ def document(nominal, double, spec_rows, corner_names, entries, command, corner_
     head = [f".. Generated by ``{command}`` from the runs {nominal.signoff.name} ({nominal.name}) and "
             f"{double.signoff.name} ({double.name}). Rerun the command rather than edit this file.", ""]
     parts = [("runs", runs_text(nominal, double)), ("rows", rows_text(spec_rows, nominal, double, entries)),
-             ("power", power_text(nominal, double)), ("output", output_text(nominal, double, corner_names)),
+             ("detector", detector_text(nominal, double, spec_rows)), ("power", power_text(nominal, double)),
+             ("output", output_text(nominal, double, corner_names)),
              ("spur", spur_text(nominal, double, corner_names)), ("jitter", jitter_text(nominal, double)),
              ("drift", drift_text(nominal, spec_rows, corner_names, corner_supplies)),
              ("controller", controller_text(nominal, double, spec_rows)),
