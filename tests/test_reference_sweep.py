@@ -139,15 +139,21 @@ def test_paths_outside_the_repository_are_refused(tmp_path):
 def test_sweep_paths_give_the_runs_output_and_table_inside_the_repository(tmp_path):
     from pudix.spice import ROOT
 
-    output = ROOT / "build" / "test-sweep-paths" / "csv"
+    import shutil
+
+    folder = ROOT / "build" / "test-sweep-paths"
+    output = folder / "csv"
     arguments = SimpleNamespace(runs=[ROOT / "build" / "run-a", ROOT / "build" / "run-b"], output_csv=output,
-                                output_table=ROOT / "build" / "test-sweep-paths" / "table.rst")
-    runs, made, table = SWEEP.sweep_paths(arguments)
-    assert [str(run) for run in runs] == ["build/run-a", "build/run-b"]
-    assert made == output and made.is_dir()
-    assert table == ROOT / "build" / "test-sweep-paths" / "table.rst"
-    with pytest.raises(SWEEP.SweepError):
-        SWEEP.sweep_paths(SimpleNamespace(runs=[tmp_path], output_csv=output, output_table=table))
+                                output_table=folder / "table.rst")
+    try:
+        runs, made, table = SWEEP.sweep_paths(arguments)
+        assert [str(run) for run in runs] == ["build/run-a", "build/run-b"]
+        assert made == output and made.is_dir()
+        assert table == folder / "table.rst"
+        with pytest.raises(SWEEP.SweepError):
+            SWEEP.sweep_paths(SimpleNamespace(runs=[tmp_path], output_csv=output, output_table=table))
+    finally:
+        shutil.rmtree(folder, ignore_errors=True)
 
 
 # Model bench files, in the formats that the model bench writes
