@@ -4058,6 +4058,59 @@ Contributions after the redesign.
    and 3.09 ps with doubled wires (rising +0.71 +- 0.79 ps, falling +0.38 +- 0.59 ps), schematic, 40 seeds,
    at commit 72c067b.
 
+Misalignment at the slow corner's higher trim codes.
+   The mismatch bench ran at trim 4 alone, a code that the controller picks at no corner. Run at the codes
+   that it does pick (3 at tt, 5 and 6 at ss, 1 at ff over 250 to 275 MHz), it read 7.12 ps at ss and trim 6
+   against 4 ps (falling edges +4.38 +- 0.92 ps, +4.51 ps with no mismatch) and 3.79 ps at trim 5 (mismatch
+   bench at 52efa4d, schematic, 40 seeds).
+
+   At turn-off each pump current at vctrl is the channel current of its vctrl-side device plus the
+   feedthrough of that device's gate edge (channel charge and gate-drain capacitance). The DN device
+   conducts only in the top 0.1 V of dnp's swing, and dnp is the driver's falling output, which leaves the
+   rail first. So DN's channel cuts about 4.5 ps before UP's at ss, 125 C, and the feedthrough of dnp's
+   fall then carries the DN current at a nearly constant 31 uA until dnp has fallen, which ends within
+   1.6 ps of upn's rise. Half of Icp therefore meets the channel cut when it lies above that plateau and
+   the end of the feedthrough when it lies below it. At ss the falling offset read +1.6 ps at trims 0 to 5
+   and +4.5 ps at trim 6 (33 uA), and at tt the same jump showed between 35 and 49 uA (trim 5 at 50 and 70%
+   of Icp). The plateau is an absolute current that follows the device's size: 16 fins halve it, and
+   48 fins lift it to between 40 and 46 uA at ss (scratch runs of the bench's decks, schematic, offsets timed at 30, 50 and 70% of Icp
+   at every code).
+
+   Three remedies were run before the one in the design, each at the four points of the row with 40 seeds
+   in scratch runs of the bench's decks (schematic, nominal wires).
+
+   * Drivers whose outputs switch together. A 10-fin cross-coupled pair, with an LVT DN pair, makes the two
+     outputs of each driver cross at once, and the falling offsets become nearly the same at every code
+     (-1.2 to -1.9 ps). But the latch
+     then sets the switching instant, and the rising sigma grew from 1.00 to 1.72 ps at ss (6.17 ps at trim 5,
+     with UP's driver at a lower output crossing to centre the edges). A 6-fin pair gave 1.18 ps rising sigma
+     and 4.72 ps at ss and trim 6.
+   * The feedthrough cancelled. A 16-fin dummy on vctrl beside each vctrl-side device, gated by the other
+     output, holds the falling offset at +2.8 ps at every code at ss. The channel alone then shows the
+     drivers' lead at turn-on, and a dummy's charge arrives ahead of the channel current at ff: rising
+     -3.3 ps, 4.99 ps at ff and trim 1.
+   * An SLVT DN pair. DN's channel then cuts under its own feedthrough as UP's does, with no jump (+1.2 to
+     +1.8 ps at ss), but DN turns on earlier in dnp's rise. The rising sigma grew to 0.96 ps at tt and
+     1.02 ps at ff with the latches' rn device in LVT, which read 4.11 ps at ss and trim 6, and the rising
+     offset at vctrl 0.15 V reached -3.4 ps at ff, 125 C.
+
+   The design keeps the drivers and the RVT pairs, and gives every steering device 44 fins, which lifts
+   the plateau to about 40 uA at ss, above half of Icp at every code up to 6 at every corner. Half of Icp
+   then meets the end of the gate edge for UP and DN alike, and the falling offset moves by under 0.4 ps
+   from code 0 to 6 at ss (scratch). The offset there was +1.5 to +1.7 ps, so the reset now reaches qn less early: a
+   2-fin rstn pull-up in the reset amplifier (4 before) and an LVT rn device in the latches (SLVT before)
+   move the falling edges by -1.0, -0.5 and -0.6 ps at ss, tt and ff. The mismatch bench then read 3.34 and
+   3.31 ps at ss (trims 5 and 6), 3.22 ps at tt and 3.26 ps at ff, and 3.49, 3.43, 3.18 and 3.17 ps with
+   doubled wires (CI run at 7848a6d, schematic; the datasheet gives the edges at each code).
+
+   It costs margin elsewhere. The larger source nodes move the turn-on at the ends of the control range
+   apart, so ``detector_skew`` reads 3.49 ps at ff, 125 C and vctrl 0.15 V, where it read 2.39 ps, and
+   48 fins gave 3.7 ps. The eased reset order lengthens the reset pulse at ss, and the larger pairs shorten
+   it at ff, so it spans 35.6 to 83.2 ps against its 36 to 80 ps target (the open items list it). The pump's
+   jitter at ss, which its on-time gates, rose with the pulse from 0.491 to 0.520 ps, over its 0.5 ps
+   budget, and the static phase error at ss grew from 0.22 to 1.53 ps, whose split between charge mismatch
+   and edge offset was not taken (CI run at 7848a6d).
+
 Benches
 -------
 

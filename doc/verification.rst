@@ -12,7 +12,7 @@ Sign-off status
 
 CI runs both sign-off runs (``make test``, ``-D wires=nominal`` and ``-D wires=double``) on every landing,
 without ``--release`` while an item is open. The figures of the datasheet come from the CI run at commit
-8c348df (``.ci/run`` in a fresh clone with an empty HOME, on eight cores). Its checks were these:
+7848a6d (``.ci/run`` in a fresh clone with an empty HOME, on eight cores). Its checks were these:
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ without ``--release`` while an item is open. The figures of the datasheet come f
      - pass, 2 of 2
    * - spec
      - pass, 33 of 33
-     - fail, 32 of 33 (``misalignment`` at ss, 4.02 ps)
+     - pass, 33 of 33
    * - faults
      - pass, 4 of 4 (the detector, pump, ring and input squaring faults)
      - pass, 5 of 5 (the detector, pump, input squaring, controller and flow faults)
@@ -34,20 +34,18 @@ without ``--release`` while an item is open. The figures of the datasheet come f
      - not applicable
    * - verdict
      - ``SIGNOFF PASS``
-     - ``SIGNOFF FAIL``
+     - ``SIGNOFF PASS``
 
-The locked limits now hold ``misalignment`` at every corner, where the mismatch bench ran at tt alone before,
-and the ring rows at 0.665, 0.7 and 0.735 V as well. With doubled wire loads the mismatch bench reads 4.02 ps
-at ss, which was not on ``signoff/pending`` when the run was made. It is listed there now, as a miss of the
-doubled-wire run alone, so the same figures give ``SIGNOFF OPEN`` for that run. Every other spec row is met in
-both variants, and every planted fault is caught. PUDIX is not released: ``signoff/pending`` also holds the
-mismatch bench's single trim code, the ring's supply pushing and the room of a calibrated loop at the measured
-pushing, the stretch row ``jitter_next`` (1.0 ps at every corner, missed at 1.21 to 1.26 ps, model estimate),
-the ring feed's and R1's jitter budgets, the V2I and ring power budget, the step limit at ff, the flow and
-step benches' CPU budgets, the CI run's CPU against its aim, the ring reference's mismatch and the fine range
-at ss. So ``make test`` does not pass ``--release``. The whole CI run took 64 minutes, with one Icarus process
-of a temperature sweep beside it for its first 30 minutes, and Bench times gives its CPU minutes and time
-points with the signoff minutes of each bench.
+``misalignment`` is judged at each pump trim code that the controller picks at the corner (3 at tt, 5 and 6
+at ss, 1 at ff), and reads 3.49 ps at worst (ss, trim 5, doubled wires). Every spec row is met in both
+variants, and every planted fault is caught. PUDIX is not released: ``signoff/pending`` holds the reset
+pulse's design window, the ring's supply pushing and the room of a calibrated loop at the measured pushing,
+the stretch row ``jitter_next`` (1.0 ps at every corner, missed at 1.22 to 1.26 ps, model estimate), R1's
+jitter budget at ff, the V2I and ring power budget, the step limit at ff, the benches' CPU budgets, the CI
+run's CPU against its aim, the ring reference's mismatch and the fine range at ss. So ``make test`` does not
+pass ``--release``. The whole CI run took 87 minutes, with a reference sweep and a count sweep beside it for
+about its first 40 minutes, so its reference deck took 25.7 CPU seconds, and Bench times gives its CPU minutes
+and time points with the signoff minutes of each bench.
 
 CPU minutes
 -----------

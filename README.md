@@ -52,7 +52,7 @@ and `doc/datasheet.rst` is written for the engineer who integrates the IP.
 Each figure below names its bench and says whether it comes from the schematic (ngspice on the transistor
 netlists) or from the model (the edge-by-edge loop model on block figures that the same bench measured on the
 schematic at that corner, with the RTL as the controller). They come from the two sign-off runs of a CI run
-(`.ci/run`, which runs `make test`) in a fresh clone at commit 8c348df with an empty HOME, with nominal wire
+(`.ci/run`, which runs `make test`) in a fresh clone at commit 7848a6d with an empty HOME, with nominal wire
 loads and with the detector and pump wire loads doubled (`-D wires=double`). The tt, ss and ff columns hold
 the nominal run, and the last column the doubled run's worst point. `doc/datasheet.rst` gives every point of
 both runs, and `doc/wire_margins.rst` gives the margin of each point in both.
@@ -63,46 +63,57 @@ both runs, and `doc/wire_margins.rst` gives the margin of each point in both.
 | highest reachable output | at least 4.4 GHz | 5.43 to 5.85 GHz | 4.56 to 4.80 GHz | 6.68 to 7.30 GHz | 4.56 GHz (ss, 0.735 V, 125 °C) | ring, schematic, nine points a corner |
 | least band overlap | at least 3% | 8.17 to 20.4% | 4.09 to 15.8% | 10.8 to 26.0% | 4.09% (ss, 0.665 V, 125 °C) | ring, schematic, nine points a corner |
 | divider slips at band 0, top of vctrl | 0 | 0 | 0 | 0 | 0 | ring, schematic, nine points a corner, up to 7.30 GHz |
-| UP/DN skew of the pump currents | at most 4 ps | 0.71 to 1.91 ps | 1.26 to 2.29 ps | 0.98 to 2.39 ps | 2.59 ps (ss, 125 °C) | pfd, schematic, three temperatures |
-| misalignment, mean + 3σ of 40 seeds, trim 4 | at most 4 ps | 2.86 ps | 3.52 ps | 2.45 ps | 4.02 ps (ss), **missed** | mismatch, schematic |
+| UP/DN skew of the pump currents | at most 4 ps | 1.24 to 2.83 ps | 1.29 to 1.98 ps | 3.03 to 3.49 ps | 3.47 ps (ff, 125 °C) | pfd, schematic, three temperatures, trim 4, vctrl at 0.15 V, VDD/2 and VDD-0.15 V |
+| misalignment, mean + 3σ of 40 seeds, at the controller's trim codes | at most 4 ps | 3.22 ps (trim 3) | 3.34 ps (trim 5; 3.31 ps at trim 6) | 3.26 ps (trim 1) | 3.49 ps (ss, trim 5) | mismatch, schematic, vctrl at VDD/2 |
 | UP pulses unpaired with 400 ps REF edges | 0 | 0 | 0 | 0 | 0 | pfd, schematic, three temperatures |
-| closed-loop bandwidth, after trim | 7 to 13 MHz | 9.61 to 10.8 MHz | 9.65 to 9.79 MHz | 10.7 to 11.5 MHz | 9.50 MHz (tt) and 11.4 MHz (ff) | model, at 250, 262.5 and 275 MHz |
-| phase margin | at least 55° | 68.8 to 68.8° | 68.3 to 68.4° | 66.8 to 67.5° | 66.7° (ff) | model, three references |
-| cold start to lock | at most 3 µs | 2.46 to 2.71 µs | 2.61 to 2.71 µs | 2.46 to 2.58 µs | 2.71 µs (tt and ss) | model with the RTL, three references |
-| random jitter, 10 kHz to 100 MHz | at most 5 ps at ss (stretch 4 ps) and 1.5 ps at every corner (stretch 1.0 ps) | 1.24 ps | 1.21 ps | 1.23 ps | 1.22 ps at ss, 1.26 ps at tt | model estimate from the ISF and `.noise`, with the detector's and divider's edge noise |
-| lock after a 100 ps step, last 20 of 60 cycles | at most 20 ps | 8.21 ps | 7.70 ps | 5.63 ps | 8.14 ps (tt) | step, schematic |
-| static phase error, run started in lock | at most 10 ps | 0.32 ps | 0.22 ps | 0.15 ps | 0.35 ps (tt) | loop, schematic |
-| detrended peak-to-peak phase error in lock | at most 0.2 ps | 0.084 ps | 0.108 ps | 0.052 ps | 0.115 ps (ss) | loop, schematic |
-| bias generator outputs in lock, peak to peak | at most 20 µV | 6.15 µV | 10.5 µV | 3.84 µV | 10.2 µV (ss) | loop, schematic |
-| reference spur, with the run's floor | at most -35 dBc (stretch -40) | -85.1 dBc, floor -102 (not a row) | -84.0 dBc, floor -104 | -88.7 dBc, floor -117 (not a row) | -84.3 dBc, floor -105 (ss) | loop, schematic, noiseless run |
+| closed-loop bandwidth, after trim | 7 to 13 MHz | 9.64 to 10.8 MHz | 9.70 to 9.83 MHz | 10.7 to 11.5 MHz | 9.55 MHz (tt) and 11.4 MHz (ff) | model, at 250, 262.5 and 275 MHz |
+| phase margin | at least 55° | 68.8 to 68.9° | 68.3 to 68.4° | 66.8 to 67.5° | 66.7° (ff) | model, three references |
+| cold start to lock | at most 3 µs | 2.46 to 2.71 µs | 2.60 to 2.71 µs | 2.46 to 2.58 µs | 2.71 µs (tt and ss) | model with the RTL, three references |
+| random jitter, 10 kHz to 100 MHz | at most 5 ps at ss (stretch 4 ps) and 1.5 ps at every corner (stretch 1.0 ps) | 1.25 ps | 1.22 ps | 1.24 ps | 1.24 ps at ss, 1.26 ps at tt | model estimate from the ISF and `.noise`, with the detector's and divider's edge noise |
+| lock after a 100 ps step, last 20 of 60 cycles | at most 20 ps | 8.42 ps | 6.25 ps | 5.65 ps | 8.87 ps (tt) | step, schematic |
+| static phase error, run started in lock | at most 10 ps | 0.58 ps | 1.53 ps | 0.44 ps | 1.52 ps (ss) | loop, schematic |
+| detrended peak-to-peak phase error in lock | at most 0.2 ps | 0.144 ps | 0.150 ps | 0.076 ps | 0.185 ps (ss) | loop, schematic |
+| bias generator outputs in lock, peak to peak | at most 20 µV | 4.56 µV | 7.52 µV | 3.06 µV | 7.54 µV (ss) | loop, schematic |
+| reference spur, with the run's floor | at most -35 dBc (stretch -40) | -87.5 dBc, floor -96 (not a row) | -82.2 dBc, floor -105 | -99.0 dBc, floor -109 (not a row) | -82.6 dBc, floor -104 (ss) | loop, schematic, noiseless run |
 | power of the analog blocks in lock | at most 12 mW | 2.76 mW | 2.30 mW (not a row) | 3.50 mW (not a row) | 2.77 mW (tt) | loop, schematic |
-| step response, model against transistors | at most 20% | 2.93% | 6.02% | 1.91% | 6.49% (ss) | step, schematic and model |
+| step response, model against transistors | at most 20% | 2.79% | 6.37% | 2.40% | 7.33% (ss) | step, schematic and model |
 | logic bench failures, cases, unknown outputs | 0, at least 6, 0 | 0, 89, 0 | | | 0, 89, 0 | logic, RTL against the model on every corner's block figures and at both supply ends |
 | controller flow: routing violations, derate | 0, at least 5% | 0, 5% | | | the same | flow, OpenROAD on the RTL |
 | controller setup and hold slack, slow and fast Liberty | at least 0 | 0.036 and 0.051 ns slow, 0.183 and 0.022 ns fast | | | the same | flow, OpenSTA on the routed layout with its extracted parasitics |
 
-The nominal run meets every spec row, 33 of 33 with the controller's four slew and capacitance rows, and
-ended `SIGNOFF PASS` with its four planted faults caught (detector, pump, ring and input squaring). The
-doubled run met 32 of 33 and caught its five (the controller's lock fault and the flow fault as well), but
-missed `misalignment` at ss with 4.02 ps: the locked limits now hold that row at every corner, where the
-mismatch bench ran at tt alone before, and the miss was not yet on `signoff/pending`, so that run ended
-`SIGNOFF FAIL`. It is listed now, as a miss of the doubled-wire run, and the same figures give `SIGNOFF
-OPEN` there. The lock check passes in both. The stretch rows `jitter_stretch` and `spur_stretch` are met,
-and `jitter_next` (1.0 ps at every corner) is missed at every corner. Both runs are made without
-`--release`, because `signoff/pending` still lists open items, so PUDIX is not released: the misalignment
-at ss with doubled wires and the mismatch bench's single trim code (it runs trim 4, while the row asks for
-each code that the controller picks at the corner), the ring's supply pushing (-7.79, -4.09 and -9.56 MHz/mV
-at DC at tt, ss and ff at the lock states, and 2.2 MHz/mV at ss at 1 and 10 MHz supply tones, against
-1 MHz/mV, with four recorded attempts at a supply-independent ring reference and one at the V2I's fast
-pushing, none in the design), the temperature and supply room of a calibrated loop at the measured pushing,
-the `jitter_next` row, R1's jitter budget at ff, the V2I and ring power budget, the step limit at ff, where
-no coarser step met the convergence study's bounds, the flow and step benches' CPU budgets, the CI run's CPU
-against its aim, the ring reference's mismatch and the fine range at ss.
+Both runs meet every spec row, 33 of 33 with the controller's four slew and capacitance rows, and ended
+`SIGNOFF PASS` with their planted faults caught: four in the nominal run (detector, pump, ring and input
+squaring) and five in the doubled run (detector, pump, input squaring, the controller's lock fault and the
+flow fault). The lock check passes in both. `misalignment` now holds at each pump trim code that the
+controller picks at the corner (3 at tt, 5 and 6 at ss, 1 at ff over 250 to 275 MHz), where the mismatch
+bench ran at trim 4 alone before. The stretch rows `jitter_stretch` and `spur_stretch` are met, and
+`jitter_next` (1.0 ps at every corner) is missed at every corner. Both runs are made without `--release`,
+because `signoff/pending` still lists open items, so PUDIX is not released: the reset pulse's design window,
+the ring's supply pushing (-7.79, -4.09 and -9.56 MHz/mV at DC at tt, ss and ff at the lock states, and
+2.2 MHz/mV at ss at 1 and 10 MHz supply tones, against 1 MHz/mV, with four recorded attempts at a
+supply-independent ring reference and one at the V2I's fast pushing, none in the design), the temperature and
+supply room of a calibrated loop at the measured pushing, the `jitter_next` row, R1's jitter budget at ff,
+the V2I and ring power budget, the step limit at ff, where no coarser step met the convergence study's
+bounds, the benches' CPU budgets, the CI run's CPU against its aim, the ring reference's mismatch and the
+fine range at ss.
 
-The CI run at 8c348df took 64 minutes and 442 CPU minutes on eight cores. Its reference deck took 15.5 CPU
-seconds against 11.6 in the CI run at e19634e (43 minutes and 285 CPU minutes), so part of the growth is
-the host's. The rest is the work that the locked limits now ask for: the ring rows at three supplies (27
-points a variant against 9, and the ring fault at all 27) and `misalignment` at three corners.
+The pump's steering pairs have 44 RVT fins a device (32 before). At turn-off the DN current's channel cuts
+in the top of dnp's fall, about 4.5 ps ahead of UP's at ss, and the feedthrough of dnp's gate edge then
+carries its lower part. With 32 fins that feedthrough sat near 31 µA at ss, so half of Icp at trim 6
+(33 µA) met the early cut and the falling offset jumped from 1.7 ps at trim 5 to 4.5 ps: the mismatch bench
+read 7.12 ps there. The 44-fin pairs lift it to about 40 µA at ss, above half of Icp at every code up to 6
+at every corner, and the reset now reaches qn a little less early (a 2-fin rstn pull-up in the reset
+amplifier and an LVT rn device in the latches), which centres the falling edges. The larger pairs cost
+`detector_skew` margin at the ends of the control range at ff (3.49 ps at 125 °C and vctrl 0.15 V, 2.39 ps
+before), and the static phase error at ss grew from 0.22 to 1.53 ps, within its 10 ps (design notes,
+Mismatch).
+
+The CI run at 7848a6d took 87 minutes and 585 CPU minutes on eight cores, while a reference sweep and a
+count sweep ran beside it, and its reference deck took 25.7 CPU seconds against 15.5 in the CI run at 8c348df
+(64 minutes and 442 CPU minutes). The mismatch bench now runs a second trim code at ss, about 5 CPU minutes
+a variant. The CI run at 8c348df had grown from the CI run at e19634e (43 minutes and 285 CPU minutes) with the
+work that the locked limits ask for: the ring rows at three supplies (27 points a variant against 9, and the
+ring fault at all 27) and `misalignment` at three corners.
 `doc/bench_times.rst` gives the CPU minutes and the whole-IP time points of every point.
 The loop and step benches take their step limit by corner from a recorded convergence study (2.2, 3.3 and
 2.2 ps for the loop bench and 4.4, 3.3 and 2.2 ps for the step bench at tt, ss and ff), the loop bench's
@@ -118,8 +129,8 @@ a mirror of 4.125 and a mirror gate filter of 100 kohm and 60 pF, which took the
 2.54 and 3.28 ps to 1.20, 1.15 and 1.39 ps at tt, ss and ff (CI run at a1fae66; 1.20, 1.23 and 1.38 ps in this
 run) and the analog power at tt from 1.73 to 2.75 mW (design notes, Oscillator). The controller's bias wait
 grew from 25 to 88 reference cycles for the larger filter, and lock is now asserted after three lock windows
-instead of four, so the slowest cold start over 250 to 275 MHz in 1 MHz steps takes 2.784 µs (ss, 271 MHz), at
-least 216 ns inside the 3 µs row (`make reference-sweep` at commit 563340e, model with the RTL; design notes,
+instead of four, so the slowest cold start over 250 to 275 MHz in 1 MHz steps takes 2.795 µs (ss, 271 MHz), at
+least 205 ns inside the 3 µs row (`make reference-sweep` at commit 7848a6d, model with the RTL; design notes,
 Controller).
 
 The ring's band bank reaches 4.0 to 4.4 GHz at both ends of the supply range. The bias generator's ring
@@ -134,9 +145,9 @@ point). The wider steps cost room over temperature at ss: the least room of the 
 Oscillator).
 
 The wire loads reach only the detector and pump, so the ring rows are the same in both runs. The detector's
-reset pulse, which is not a row, spans 36.2 ps (ff, -40 °C, nominal) to 79.6 ps (ss, 125 °C, doubled wires)
-against the 36 to 80 ps of its design target. The static phase error, 3.03, 4.80 and 0.39 ps at tt, ss and
-ff in the CI run at c8f9dbf before the squaring stages, is 0.32, 0.22 and 0.15 ps in this run, and the phase
+reset pulse, which is not a row, spans 35.6 ps (ff, -40 °C, nominal) to 83.2 ps (ss, 125 °C, doubled wires)
+against the 36 to 80 ps of its design target, which the open items list. The static phase error, 3.03, 4.80 and 0.39 ps at tt, ss and
+ff in the CI run at c8f9dbf before the squaring stages, is 0.58, 1.53 and 0.44 ps in this run, and the phase
 error no longer swings at ff, where the force buffer's tone used to beat with REF's harmonics.
 
 The pfd bench's run with 400 ps REF edges (0 to 100%, 40% duty) pairs every UP pulse with a REF rising edge
@@ -178,11 +189,12 @@ reference, the supply and the layout are not modelled (the datasheet gives the r
 that would add 10% to the jitter).
 
 The plots in `doc/plots/` are drawn from bench outputs. `tuning_tt.png` comes from the ring bench's tuning
-table at tt, 25 °C and 0.7 V (schematic), `phase_noise_ff.png` and `phase_noise_ss.png` from the model bench
-at ff and ss (model estimate), and `lock_tt.png` from the step bench at tt (schematic and model), all in the
-nominal sign-off run of the CI run at commit 8c348df (`python3 -m pudix.plots.tuning`, `pudix.plots.phase_noise`
-and `pudix.plots.lock` on its folders). `reference_sweep.png` comes from `make reference-sweep` at commit
-563340e (model with the RTL, on the model bench's block figures), `recovery.png` from the block figures of
+table at tt, 25 °C and 0.7 V (schematic) in the nominal sign-off run of the CI run at commit 8c348df
+(`python3 -m pudix.plots.tuning`), and `phase_noise_ff.png` and `phase_noise_ss.png` from the model bench at ff
+and ss (model estimate) and `lock_tt.png` from the step bench at tt (schematic and model), in the nominal
+sign-off run of the CI run at commit 7848a6d (`pudix.plots.phase_noise` and `pudix.plots.lock` on its folders).
+`reference_sweep.png` comes from `make reference-sweep` at commit 7848a6d (model with the RTL, on the model
+bench's block figures), `recovery.png` from the block figures of
 `tests/cases` at tt, ss and ff by `make recovery` at commit 317a7c4 (model with the RTL), and `ctrl_layout.png`
 from the flow bench's routed layout in the nominal sign-off run of the CI run at c8f9dbf.
 `cold_start_tt.png` is the transistor cold start at tt of `make cold-start` at 4001875, on the band bank
@@ -218,8 +230,8 @@ set vctrl, and the whole IP then runs 60 reference cycles on transistors after a
 `build/plots/lock_tt.png`, from the run folder `build/signoff/pudix-nominal.sim.step`. The step bench at
 tt runs at a 4.4 ps step limit and took 11.7 CPU minutes in the CI run at 8c348df.
 
-`make test` took 64 minutes of wall time and 442 CPU minutes on eight cores in the CI run at commit
-8c348df (Bench times, `doc/bench_times.rst`). It first runs a fixed reference deck alone (`make
+`make test` took 87 minutes of wall time and 585 CPU minutes on eight cores in the CI run at commit
+7848a6d, beside two sweeps on the same cores (Bench times, `doc/bench_times.rst`). It first runs a fixed reference deck alone (`make
 reference-deck`, a 3 ns held run of the whole IP at tt) and prints its CPU seconds, which time the host. It
 then runs the two sign-off runs side by side on one pool of
 cores (`signoff run signoff/pudix.toml -D wires=nominal` and `-D wires=double`, each with `-j` of every
@@ -261,7 +273,7 @@ times) unless the last column names another source. A bench target runs the poin
 | `make check-args` | checks `CORNER` and `WIRES` alone | 0.5 s of wall time | measured here |
 | `make ring` | oscillator bench: every band at both ends of vctrl and divider slips at -40, 25 and 125 °C and at 0.665, 0.7 and 0.735 V, and at the corner's own supply the supply pushing at the band nearest 4.2 GHz (DC, fast from a 10 mV step up and down, the mirror gate's pole, and K at 1 and 10 MHz composed from them) | 1.38 to 1.66 a point at the corner's own supply and 0.84 to 1.08 at the others, 9 points | CI run at 8c348df, both variants |
 | `make pfd` | detector bench: UP and DN pump current pulses and their skew | 0.72 to 1.22 a point, 3 points | |
-| `make mismatch` | 40 mismatch seeds of the detector and pump at VDD/2, at trim 4 | 4.79 to 5.11 | CI run at 8c348df |
+| `make mismatch` | 40 mismatch seeds of the detector and pump at VDD/2, at each trim code that the controller picks at the corner (3 at tt, 5 and 6 at ss, 1 at ff) | 6.3 to 11.7, the most at ss with two codes | CI run at 7848a6d, on a host that also ran two sweeps |
 | `make model` | block benches, cold starts at three references, loop figures, jitter | 5.1 to 5.9 | CI run at 8c348df |
 | `make loop` | the IP on transistors started in lock: static phase error, spur, power, bias ripple, phase swing | 9.4 to 10.3 | CI run at 8c348df |
 | `make step` | the IP on transistors after a 100 ps step, against the model | 11.6 to 19.6 | CI run at 8c348df |
