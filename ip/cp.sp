@@ -95,11 +95,10 @@ Nup12 sp bp12 vdd vdd pmos_rvt l=40n nfin=7 asej={7*ajunc} adej={7*ajunc} psej={
 * both pairs nearly the same dead band around the drivers' crossing at every vctrl.
 * At turn-off the DN device's channel cuts early, in the top of dnp's fall, and its gate charge
 * then carries the DN current's lower part until dnp has fallen. UP's channel cuts later, in the
-* fast part of upn's rise, so the two currents meet only under that feedthrough. It grows with the
-* fins: at 32 fins it was near 31 uA at ss, 125 C, half of Icp at trim 6 (33 uA) lay above it, and
-* the falling offset jumped from 1.7 ps at trim 5 to 4.5 ps. 44 fins lift it to about 40 uA at ss,
-* above half of Icp at every code up to 6 at every corner. More fins move the turn-on at the
-* ends of the vctrl range apart (48 fins: 3.7 ps at ff, -40 C and vctrl VDD-0.15 V).
+* fast part of upn's rise, so the two currents meet only under that feedthrough, which grows with
+* the fins. 44 fins hold it near 40 uA at ss, 125 C, above half of Icp at every code up to 6 at
+* every corner; 32 fins gave 31 uA, under half of Icp at trim 6 at ss. More fins move the turn-on
+* at the ends of the vctrl range apart (48 fins: 3.7 ps at ff, -40 C and vctrl VDD-0.15 V).
 * 44 fins keep the drop under 60 mV at trim 6 at ss, 125 C, so the sources keep 0.1 V.
 Nsuv vctrl upn sp vdd pmos_rvt l=20n nfin=44 asej={44*ajunc} adej={44*ajunc} psej={44*pjunc} pdej={44*pjunc}
 Nsud dump upp sp vdd pmos_rvt l=20n nfin=44 asej={44*ajunc} adej={44*ajunc} psej={44*pjunc} pdej={44*pjunc}

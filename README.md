@@ -85,8 +85,7 @@ Both runs meet every spec row, 33 of 33 with the controller's four slew and capa
 `SIGNOFF PASS` with their planted faults caught: four in the nominal run (detector, pump, ring and input
 squaring) and five in the doubled run (detector, pump, input squaring, the controller's lock fault and the
 flow fault). The lock check passes in both. `misalignment` now holds at each pump trim code that the
-controller picks at the corner (3 at tt, 5 and 6 at ss, 1 at ff over 250 to 275 MHz), where the mismatch
-bench ran at trim 4 alone before. The stretch rows `jitter_stretch` and `spur_stretch` are met, and
+controller picks at the corner (3 at tt, 5 and 6 at ss, 1 at ff over 250 to 275 MHz). The stretch rows `jitter_stretch` and `spur_stretch` are met, and
 `jitter_next` (1.0 ps at every corner) is missed at every corner. Both runs are made without `--release`,
 because `signoff/pending` still lists open items, so PUDIX is not released: the reset pulse's design window,
 the ring's supply pushing (-7.79, -4.09 and -9.56 MHz/mV at DC at tt, ss and ff at the lock states, and
@@ -97,16 +96,14 @@ the V2I and ring power budget, the step limit at ff, where no coarser step met t
 bounds, the benches' CPU budgets, the CI run's CPU against its aim, the ring reference's mismatch and the
 fine range at ss.
 
-The pump's steering pairs have 44 RVT fins a device (32 before). At turn-off the DN current's channel cuts
-in the top of dnp's fall, about 4.5 ps ahead of UP's at ss, and the feedthrough of dnp's gate edge then
-carries its lower part. With 32 fins that feedthrough sat near 31 µA at ss, so half of Icp at trim 6
-(33 µA) met the early cut and the falling offset jumped from 1.7 ps at trim 5 to 4.5 ps: the mismatch bench
-read 7.12 ps there. The 44-fin pairs lift it to about 40 µA at ss, above half of Icp at every code up to 6
-at every corner, and the reset now reaches qn a little less early (a 2-fin rstn pull-up in the reset
-amplifier and an LVT rn device in the latches), which centres the falling edges. The larger pairs cost
-`detector_skew` margin at the ends of the control range at ff (3.49 ps at 125 °C and vctrl 0.15 V, 2.39 ps
-before), and the static phase error at ss grew from 0.22 to 1.53 ps, within its 10 ps (design notes,
-Mismatch).
+The pump's steering pairs have 44 RVT fins a device. At turn-off the DN current's channel cuts in the top of
+dnp's fall, about 4.5 ps ahead of UP's at ss, and the feedthrough of each vctrl-side gate edge then carries
+the current's lower part until the edge ends. At 44 fins that feedthrough stays above half of Icp at every
+trim code up to 6 at every corner (about 40 µA at ss), so the UP and DN currents cross half of Icp at the
+ends of their gate edges at every code that the controller picks, and the reset reaches qn a little ahead of
+qp (a 2-fin rstn pull-up in the reset amplifier and an LVT rn device in the latches), which centres the
+falling edges. The pairs' source nodes set the turn-on at the ends of the control range, where
+`detector_skew` reads 3.49 ps at ff, 125 °C and vctrl 0.15 V (design notes, Mismatch).
 
 The CI run at 7848a6d took 87 minutes and 585 CPU minutes on eight cores, while a reference sweep and a
 count sweep ran beside it, and its reference deck took 25.7 CPU seconds against 15.5 in the CI run at 8c348df
