@@ -788,7 +788,7 @@ The lock transient shows the loop on transistors and the model pulling in a 100 
 
    Phase error after a 100 ps phase step at tt with a 250 MHz reference, transistors against the model,
    and vctrl of the transistor run. Step bench at tt in the nominal sign-off run of the CI run at commit
-   7848a6d (schematic and model).
+   da0ba87 (schematic and model).
 
 Power
 -----
@@ -881,7 +881,7 @@ generator, Rflt and the pump set it; around the loop's bandwidth the ring's own 
 .. figure:: plots/phase_noise_ff.png
 
    Locked phase noise at ff, -40 °C, by source. Model bench at ff in the nominal sign-off run of the CI run
-   at commit 7848a6d (model estimate from the ISF and ``.noise``, reference noiseless). The same plot at ss
+   at commit da0ba87 (model estimate from the ISF and ``.noise``, reference noiseless). The same plot at ss
    is ``plots/phase_noise_ss.png``, from the same run.
 
 Reference spur
@@ -895,7 +895,7 @@ A floor read at one frequency can be too low. In a scratch ``signoff sim`` of th
 38fe721 (schematic), the phase error of the run in lock still wandered by about 0.8 ps over its 20 cycles
 (1.41 ps at most, 0.61 ps at least), at roughly a fifteenth of REF, and that wander leaked into every fit:
 at 0.5, 1.0, 1.5 and 2.0 times REF it read -76.6, -78.0, -85.6 and -87.9 dBc, so the ff spur of -78 dBc
-was the settling wander and not a reference tone. In the CI run at 7848a6d the phase error at ff drifts by
+was the settling wander and not a reference tone. In the CI run at da0ba87 the phase error at ff drifts by
 0.33 and 0.44 ps over the 20 cycles with nominal and doubled wires, and the spur reads -99.0 and -96.9 dBc
 over floors of -108.7 and -104.3 dBc. The spur row is judged at ss, where it reads -82.2 and -82.6 dBc over
 floors of -105.2 and -103.8 dBc, 23 and 21 dB under the spur.

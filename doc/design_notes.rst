@@ -4101,7 +4101,7 @@ Misalignment at the slow corner's higher trim codes.
    2-fin rstn pull-up in the reset amplifier (4 before) and an LVT rn device in the latches (SLVT before)
    move the falling edges by -1.0, -0.5 and -0.6 ps at ss, tt and ff. The mismatch bench then read 3.34 and
    3.31 ps at ss (trims 5 and 6), 3.22 ps at tt and 3.26 ps at ff, and 3.49, 3.43, 3.18 and 3.17 ps with
-   doubled wires (CI run at 7848a6d, schematic; the datasheet gives the edges at each code).
+   doubled wires (CI run at da0ba87, schematic; the datasheet gives the edges at each code).
 
    It costs margin elsewhere. The larger source nodes move the turn-on at the ends of the control range
    apart, so ``detector_skew`` reads 3.49 ps at ff, 125 C and vctrl 0.15 V, where it read 2.39 ps, and
@@ -4109,7 +4109,7 @@ Misalignment at the slow corner's higher trim codes.
    it at ff, so it spans 35.6 to 83.2 ps against its 36 to 80 ps target (the open items list it). The pump's
    jitter at ss, which its on-time gates, rose with the pulse from 0.491 to 0.520 ps, over its 0.5 ps
    budget, and the static phase error at ss grew from 0.22 to 1.53 ps, whose split between charge mismatch
-   and edge offset was not taken (CI run at 7848a6d).
+   and edge offset was not taken (CI run at da0ba87).
 
 Benches
 -------

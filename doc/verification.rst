@@ -12,7 +12,7 @@ Sign-off status
 
 CI runs both sign-off runs (``make test``, ``-D wires=nominal`` and ``-D wires=double``) on every landing,
 without ``--release`` while an item is open. The figures of the datasheet come from the CI run at commit
-7848a6d (``.ci/run`` in a fresh clone with an empty HOME, on eight cores). Its checks were these:
+da0ba87 (``.ci/run`` in a fresh clone with an empty HOME, on eight cores). Its checks were these:
 
 .. list-table::
    :header-rows: 1
@@ -43,9 +43,8 @@ pulse's design window, the ring's supply pushing and the room of a calibrated lo
 the stretch row ``jitter_next`` (1.0 ps at every corner, missed at 1.22 to 1.26 ps, model estimate), R1's
 jitter budget at ff, the V2I and ring power budget, the step limit at ff, the benches' CPU budgets, the CI
 run's CPU against its aim, the ring reference's mismatch and the fine range at ss. So ``make test`` does not
-pass ``--release``. The whole CI run took 87 minutes, with a reference sweep and a count sweep beside it for
-about its first 40 minutes, so its reference deck took 25.7 CPU seconds, and Bench times gives its CPU minutes
-and time points with the signoff minutes of each bench.
+pass ``--release``. The whole CI run took 60 minutes, and Bench times gives its CPU minutes and time points
+with the signoff minutes of each bench.
 
 CPU minutes
 -----------

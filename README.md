@@ -52,7 +52,7 @@ and `doc/datasheet.rst` is written for the engineer who integrates the IP.
 Each figure below names its bench and says whether it comes from the schematic (ngspice on the transistor
 netlists) or from the model (the edge-by-edge loop model on block figures that the same bench measured on the
 schematic at that corner, with the RTL as the controller). They come from the two sign-off runs of a CI run
-(`.ci/run`, which runs `make test`) in a fresh clone at commit 7848a6d with an empty HOME, with nominal wire
+(`.ci/run`, which runs `make test`) in a fresh clone at commit da0ba87 with an empty HOME, with nominal wire
 loads and with the detector and pump wire loads doubled (`-D wires=double`). The tt, ss and ff columns hold
 the nominal run, and the last column the doubled run's worst point. `doc/datasheet.rst` gives every point of
 both runs, and `doc/wire_margins.rst` gives the margin of each point in both.
@@ -105,12 +105,12 @@ qp (a 2-fin rstn pull-up in the reset amplifier and an LVT rn device in the latc
 falling edges. The pairs' source nodes set the turn-on at the ends of the control range, where
 `detector_skew` reads 3.49 ps at ff, 125 °C and vctrl 0.15 V (design notes, Mismatch).
 
-The CI run at 7848a6d took 87 minutes and 585 CPU minutes on eight cores, while a reference sweep and a
-count sweep ran beside it, and its reference deck took 25.7 CPU seconds against 15.5 in the CI run at 8c348df
-(64 minutes and 442 CPU minutes). The mismatch bench now runs a second trim code at ss, about 5 CPU minutes
-a variant. The CI run at 8c348df had grown from the CI run at e19634e (43 minutes and 285 CPU minutes) with the
-work that the locked limits ask for: the ring rows at three supplies (27 points a variant against 9, and the
-ring fault at all 27) and `misalignment` at three corners.
+The CI run at da0ba87 took 60 minutes and 427 CPU minutes on eight cores, and its reference deck took 16.0 CPU
+seconds against 15.5 in the CI run at 8c348df (64 minutes and 442 CPU minutes). The mismatch bench runs a
+second trim code at ss, 8.8 CPU minutes at that point against 4.6 to 4.9 at tt and ff. The CI run at 8c348df
+had grown from the CI run at e19634e (43 minutes and 285 CPU minutes) with the work that the locked limits ask
+for: the ring rows at three supplies (27 points a variant against 9, and the ring fault at all 27) and
+`misalignment` at three corners.
 `doc/bench_times.rst` gives the CPU minutes and the whole-IP time points of every point.
 The loop and step benches take their step limit by corner from a recorded convergence study (2.2, 3.3 and
 2.2 ps for the loop bench and 4.4, 3.3 and 2.2 ps for the step bench at tt, ss and ff), the loop bench's
@@ -189,7 +189,7 @@ The plots in `doc/plots/` are drawn from bench outputs. `tuning_tt.png` comes fr
 table at tt, 25 °C and 0.7 V (schematic) in the nominal sign-off run of the CI run at commit 8c348df
 (`python3 -m pudix.plots.tuning`), and `phase_noise_ff.png` and `phase_noise_ss.png` from the model bench at ff
 and ss (model estimate) and `lock_tt.png` from the step bench at tt (schematic and model), in the nominal
-sign-off run of the CI run at commit 7848a6d (`pudix.plots.phase_noise` and `pudix.plots.lock` on its folders).
+sign-off run of the CI run at commit da0ba87 (`pudix.plots.phase_noise` and `pudix.plots.lock` on its folders).
 `reference_sweep.png` comes from `make reference-sweep` at commit 7848a6d (model with the RTL, on the model
 bench's block figures), `recovery.png` from the block figures of
 `tests/cases` at tt, ss and ff by `make recovery` at commit 317a7c4 (model with the RTL), and `ctrl_layout.png`
@@ -227,8 +227,8 @@ set vctrl, and the whole IP then runs 60 reference cycles on transistors after a
 `build/plots/lock_tt.png`, from the run folder `build/signoff/pudix-nominal.sim.step`. The step bench at
 tt runs at a 4.4 ps step limit and took 11.7 CPU minutes in the CI run at 8c348df.
 
-`make test` took 87 minutes of wall time and 585 CPU minutes on eight cores in the CI run at commit
-7848a6d, beside two sweeps on the same cores (Bench times, `doc/bench_times.rst`). It first runs a fixed reference deck alone (`make
+`make test` took 60 minutes of wall time and 427 CPU minutes on eight cores in the CI run at commit
+da0ba87 (Bench times, `doc/bench_times.rst`). It first runs a fixed reference deck alone (`make
 reference-deck`, a 3 ns held run of the whole IP at tt) and prints its CPU seconds, which time the host. It
 then runs the two sign-off runs side by side on one pool of
 cores (`signoff run signoff/pudix.toml -D wires=nominal` and `-D wires=double`, each with `-j` of every
@@ -270,7 +270,7 @@ times) unless the last column names another source. A bench target runs the poin
 | `make check-args` | checks `CORNER` and `WIRES` alone | 0.5 s of wall time | measured here |
 | `make ring` | oscillator bench: every band at both ends of vctrl and divider slips at -40, 25 and 125 °C and at 0.665, 0.7 and 0.735 V, and at the corner's own supply the supply pushing at the band nearest 4.2 GHz (DC, fast from a 10 mV step up and down, the mirror gate's pole, and K at 1 and 10 MHz composed from them) | 1.38 to 1.66 a point at the corner's own supply and 0.84 to 1.08 at the others, 9 points | CI run at 8c348df, both variants |
 | `make pfd` | detector bench: UP and DN pump current pulses and their skew | 0.72 to 1.22 a point, 3 points | |
-| `make mismatch` | 40 mismatch seeds of the detector and pump at VDD/2, at each trim code that the controller picks at the corner (3 at tt, 5 and 6 at ss, 1 at ff) | 6.3 to 11.7, the most at ss with two codes | CI run at 7848a6d, on a host that also ran two sweeps |
+| `make mismatch` | 40 mismatch seeds of the detector and pump at VDD/2, at each trim code that the controller picks at the corner (3 at tt, 5 and 6 at ss, 1 at ff) | 4.6 to 8.8, the most at ss with two codes | CI run at da0ba87 |
 | `make model` | block benches, cold starts at three references, loop figures, jitter | 5.1 to 5.9 | CI run at 8c348df |
 | `make loop` | the IP on transistors started in lock: static phase error, spur, power, bias ripple, phase swing | 9.4 to 10.3 | CI run at 8c348df |
 | `make step` | the IP on transistors after a 100 ps step, against the model | 11.6 to 19.6 | CI run at 8c348df |
